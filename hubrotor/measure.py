@@ -1,0 +1,133 @@
+"""Edge times, periods, jitter, duty, lock and power from simulated waveforms."""
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def _checked(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape:
+        raise MeasureError(f"time and value must be equal 1-D arrays, got {t.shape} and {v.shape}")
+    if t.size < 2:
+        raise MeasureError("a waveform needs at least two points")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError("waveform holds values that are not finite")
+    if np.any(np.diff(t) < 0):
+        raise MeasureError("time must not decrease")
+    return t, v
+
+
+def crossings(t, v, level, edge="rise"):
+    """Times at which v crosses level, by linear interpolation between points."""
+    t, v = _checked(t, v)
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"edge must be rise or fall, not {edge!r}")
+    above = v > level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1, v0, v1 = t[index], t[index + 1], v[index], v[index + 1]
+    span = v1 - v0
+    return t0 + (level - v0) * (t1 - t0) / np.where(span == 0, 1.0, span)
+
+
+def periods(times):
+    times = np.asarray(times, dtype=float)
+    if times.size < 2:
+        raise MeasureError("periods need at least two edges")
+    return np.diff(times)
+
+
+def frequency(t, v, level, skip=2):
+    """Mean frequency over whole cycles, after skipping the first edges."""
+    edges = crossings(t, v, level, "rise")[skip:]
+    if edges.size < 2:
+        raise MeasureError(f"only {edges.size} rising edges after skipping {skip}")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def duty(t, v, level):
+    """High time over period, averaged over whole cycles between the first and last rising edge."""
+    rises = crossings(t, v, level, "rise")
+    falls = crossings(t, v, level, "fall")
+    if rises.size < 2:
+        raise MeasureError("duty needs two rising edges")
+    falls = falls[(falls > rises[0]) & (falls < rises[-1])]
+    if falls.size != rises.size - 1:
+        raise MeasureError(f"{rises.size} rising and {falls.size} falling edges do not alternate")
+    return float(np.sum(falls - rises[:-1]) / (rises[-1] - rises[0]))
+
+
+def pp_jitter(values):
+    values = np.asarray(values, dtype=float)
+    if values.size < 2:
+        raise MeasureError("peak-to-peak needs at least two periods")
+    return float(values.max() - values.min())
+
+
+def average_power(t, current, vdd):
+    """Mean power delivered by a supply of vdd whose branch current is given (ngspice's sign: into the + node)."""
+    t, current = _checked(t, current)
+    span = t[-1] - t[0]
+    if span <= 0:
+        raise MeasureError("power needs a time span")
+    charge = np.trapezoid(current, t)
+    return float(abs(charge) * vdd / span)
+
+
+def count_between(edges, start, stop):
+    """Edges in [start, stop)."""
+    edges = np.asarray(edges, dtype=float)
+    if stop < start:
+        raise MeasureError("window ends before it starts")
+    return int(np.count_nonzero((edges >= start) & (edges < stop)))
+
+
+def nearest_offsets(reference, other):
+    """For each reference edge, other's nearest edge minus it."""
+    reference = np.asarray(reference, dtype=float)
+    other = np.asarray(other, dtype=float)
+    if other.size == 0 or reference.size == 0:
+        raise MeasureError("offsets need edges on both sides")
+    index = np.clip(np.searchsorted(other, reference), 1, other.size - 1)
+    before, after = other[index - 1], other[index]
+    nearest = np.where(np.abs(before - reference) <= np.abs(after - reference), before, after)
+    if other.size == 1:
+        nearest = np.full_like(reference, other[0])
+    return nearest - reference
+
+
+def lock_check(ref_edges, div_edges, dco_edges, f_target, count=32, window=40e-12, ppm=100.0):
+    """Lock: each of the last count reference edges has a divider edge within +-window, and the mean DCO
+    frequency over them is within ppm of f_target. Returns (locked, worst offset, frequency error in ppm)."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    dco_edges = np.asarray(dco_edges, dtype=float)
+    if ref_edges.size < count:
+        raise MeasureError(f"lock needs {count} reference edges, got {ref_edges.size}")
+    last = ref_edges[-count:]
+    offsets = nearest_offsets(last, div_edges)
+    inside = dco_edges[(dco_edges >= last[0]) & (dco_edges <= last[-1])]
+    if inside.size < 2:
+        raise MeasureError("no DCO edges across the lock window")
+    f_mean = (inside.size - 1) / (inside[-1] - inside[0])
+    error_ppm = (f_mean / f_target - 1.0) * 1e6
+    worst = float(offsets[np.argmax(np.abs(offsets))])
+    locked = bool(np.all(np.abs(offsets) <= window) and abs(error_ppm) <= ppm)
+    return locked, worst, float(error_ppm)
+
+
+def spacing_error_3sigma(deltas, nominal):
+    """Worst pair of |mean| + 3 sigma of the signed spacing error (deltas[seed, pair] - nominal).
+
+    The sign is kept until the statistics are taken, because the sigma of an absolute value reads low."""
+    deltas = np.asarray(deltas, dtype=float)
+    if deltas.ndim != 2 or deltas.shape[0] < 2:
+        raise MeasureError("spacing needs a [seed, pair] table with two seeds or more")
+    error = deltas - nominal
+    figure = np.abs(error.mean(axis=0)) + 3.0 * error.std(axis=0, ddof=1)
+    return float(figure.max()), int(np.argmax(figure))

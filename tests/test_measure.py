@@ -1,0 +1,131 @@
+import numpy as np
+import pytest
+
+from hubrotor import measure
+
+
+def square(period, high, cycles, step=1e-12, delay=0.0, edge=5e-12):
+    """Trapezoid clock from 0 to 1 with linear edges, sampled every step."""
+    t = np.arange(0.0, cycles * period, step)
+    phase = np.mod(t - delay, period)
+    v = np.clip(phase / edge, 0, 1) - np.clip((phase - high) / edge, 0, 1)
+    return t, v
+
+
+# CROSSINGS
+def test_crossings_rise_and_fall_are_not_swapped():
+    t, v = square(250e-12, 100e-12, 4, delay=20e-12)
+    rises = measure.crossings(t, v, 0.5, "rise")
+    falls = measure.crossings(t, v, 0.5, "fall")
+    assert rises[0] == pytest.approx(22.5e-12, abs=0.1e-12)
+    assert falls[0] == pytest.approx(122.5e-12, abs=0.1e-12)
+
+
+def test_crossings_rejects_unknown_edge_and_garbled_input():
+    t, v = square(250e-12, 125e-12, 2)
+    with pytest.raises(measure.MeasureError):
+        measure.crossings(t, v, 0.5, "both")
+    with pytest.raises(measure.MeasureError):
+        measure.crossings(t, v[:-1], 0.5)
+    bad = v.copy()
+    bad[10] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.crossings(t, bad, 0.5)
+    with pytest.raises(measure.MeasureError):
+        measure.crossings(t[::-1], v, 0.5)
+
+
+# FREQUENCY AND DUTY
+def test_frequency_known_clock():
+    t, v = square(250e-12, 125e-12, 12)
+    assert measure.frequency(t, v, 0.5) == pytest.approx(4.0e9, rel=1e-4)
+
+
+def test_frequency_fails_without_edges():
+    t = np.linspace(0, 1e-9, 100)
+    with pytest.raises(measure.MeasureError):
+        measure.frequency(t, np.zeros_like(t), 0.5)
+
+
+def test_duty_known_values_both_sides():
+    t, v = square(250e-12, 100e-12, 8)
+    assert measure.duty(t, v, 0.5) == pytest.approx(0.40, abs=1e-3)
+    t, v = square(250e-12, 150e-12, 8)
+    assert measure.duty(t, v, 0.5) == pytest.approx(0.60, abs=1e-3)
+
+
+# JITTER
+def test_pp_jitter_of_one_short_period():
+    edges = np.arange(10) * 250e-12
+    edges[5:] -= 25e-12
+    assert measure.pp_jitter(measure.periods(edges)) == pytest.approx(25e-12)
+
+
+def test_pp_jitter_needs_two_periods():
+    with pytest.raises(measure.MeasureError):
+        measure.pp_jitter([1.0])
+
+
+# POWER
+def test_average_power_of_known_current():
+    t = np.linspace(0, 1e-9, 1001)
+    current = np.where(t < 0.5e-9, -2e-3, -6e-3)
+    assert measure.average_power(t, current, 0.7) == pytest.approx(0.7 * 4e-3, rel=1e-3)
+
+
+# LOCK
+def test_lock_check_passes_inside_window_and_fails_outside():
+    ref = np.arange(40) * 4e-9 + 1e-9
+    dco = np.arange(16 * 41) * 250e-12 + 1e-9
+    div = ref - 10e-12
+    locked, worst, ppm = measure.lock_check(ref, div, dco, 4.0e9)
+    assert locked and worst == pytest.approx(-10e-12) and abs(ppm) < 1
+    late = div.copy()
+    late[-3] += 60e-12
+    locked, worst, _ = measure.lock_check(ref, late, dco, 4.0e9)
+    assert not locked and worst == pytest.approx(50e-12)
+
+
+def test_lock_check_frequency_error_sign():
+    ref = np.arange(40) * 4e-9
+    fast = np.arange(16 * 41) * (250e-12 / 1.0005)
+    locked, _, ppm = measure.lock_check(ref, ref, fast, 4.0e9)
+    assert not locked and ppm == pytest.approx(500, rel=0.01)
+
+
+def test_lock_check_needs_enough_reference_edges():
+    with pytest.raises(measure.MeasureError):
+        measure.lock_check(np.arange(10) * 4e-9, np.arange(10) * 4e-9, np.arange(200) * 250e-12, 4e9)
+
+
+# COUNTS AND OFFSETS
+def test_count_between_half_open():
+    assert measure.count_between([1, 2, 3, 4], 2, 4) == 2
+    with pytest.raises(measure.MeasureError):
+        measure.count_between([1, 2], 3, 1)
+
+
+def test_nearest_offsets_sign():
+    assert measure.nearest_offsets([10.0, 20.0], [9.0, 21.5])[0] == pytest.approx(-1.0)
+    assert measure.nearest_offsets([10.0, 20.0], [9.0, 21.5])[1] == pytest.approx(1.5)
+
+
+# SPACING
+def test_spacing_keeps_sign_until_statistics():
+    rng = np.random.default_rng(1)
+    error = rng.normal(0.0, 1.13e-12, size=(20000, 1))
+    deltas = np.hstack([25e-12 + error, np.full_like(error, 25e-12) + 0.1e-12 * rng.normal(size=error.shape)])
+    figure, pair = measure.spacing_error_3sigma(deltas, 25e-12)
+    assert pair == 0
+    assert figure == pytest.approx(3.39e-12, rel=0.03)
+
+
+def test_spacing_worst_pair_in_either_order():
+    low = np.array([[25e-12, 26e-12], [25e-12, 27e-12], [25e-12, 26e-12]])
+    assert measure.spacing_error_3sigma(low, 25e-12)[1] == 1
+    assert measure.spacing_error_3sigma(low[:, ::-1], 25e-12)[1] == 0
+
+
+def test_spacing_needs_two_seeds():
+    with pytest.raises(measure.MeasureError):
+        measure.spacing_error_3sigma(np.ones((1, 10)), 1.0)
