@@ -1,0 +1,23 @@
+import pytest
+
+from hubrotor import kitcells
+
+
+def test_buffer_copy_binds_osdi_devices():
+    text = kitcells.extract(["BUFx2_ASAP7_75t_R"])
+    devices = [line for line in text.splitlines() if line[:1] in "NnMm"]
+    assert len(devices) == 6
+    assert all(line.startswith("NM") for line in devices)
+    assert " W=" not in text and "$X=" not in text
+    assert ".subckt BUFx2_ASAP7_75t_R VSS VDD A Y" in text
+    assert ".subckt PM_BUFx2_ASAP7_75t_R%Y" in text
+
+
+def test_unknown_cell_fails():
+    with pytest.raises(KeyError):
+        kitcells.extract(["nokit_BUF"])
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        kitcells.extract(["BUFx2_ASAP7_75t_R"], source=tmp_path / "none.sp")
