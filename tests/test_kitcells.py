@@ -5,7 +5,7 @@ from hubrotor import kitcells
 
 def test_buffer_copy_binds_osdi_devices():
     text = kitcells.extract(["BUFx2_ASAP7_75t_R"])
-    devices = [line for line in text.splitlines() if line[:1] in "NnMm"]
+    devices = [line for line in text.splitlines() if line[:1] and line[0] in "NnMm"]
     assert len(devices) == 6
     assert all(line.startswith("NM") for line in devices)
     assert " W=" not in text and "$X=" not in text
