@@ -1,10 +1,11 @@
 import pytest
 
 from hubrotor import kitcells
+from hubrotor.spice import SimulationError
 
 
 def test_buffer_copy_binds_osdi_devices():
-    text = kitcells.extract(["BUFx2_ASAP7_75t_R"])
+    text = kitcells.kit_subckts(["BUFx2_ASAP7_75t_R"])
     devices = [line for line in text.splitlines() if line[:1] and line[0] in "NnMm"]
     assert len(devices) == 6
     assert all(line.startswith("NM") for line in devices)
@@ -13,11 +14,17 @@ def test_buffer_copy_binds_osdi_devices():
     assert ".subckt PM_BUFx2_ASAP7_75t_R%Y" in text
 
 
+def test_tiny_resistors_are_raised():
+    text = kitcells.kit_subckts(["BUFx2_ASAP7_75t_R"])
+    values = [float(line.split()[3]) for line in text.splitlines() if line[:1] in ("r", "R")]
+    assert values and min(values) >= kitcells.SMALLEST_RESISTOR
+
+
 def test_unknown_cell_fails():
-    with pytest.raises(KeyError):
-        kitcells.extract(["nokit_BUF"])
+    with pytest.raises(SimulationError):
+        kitcells.kit_subckts(["nokit_BUF"])
 
 
 def test_missing_netlist_fails(tmp_path):
-    with pytest.raises(FileNotFoundError):
-        kitcells.extract(["BUFx2_ASAP7_75t_R"], source=tmp_path / "none.sp")
+    with pytest.raises(SimulationError):
+        kitcells.kit_subckts(["BUFx2_ASAP7_75t_R"], netlist=tmp_path / "none.sp")

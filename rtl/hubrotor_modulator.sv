@@ -1,0 +1,29 @@
+// First-order delta-sigma rotation modulator, modulo 1000.
+module hubrotor_modulator (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic [9:0] a,            // at most 1000
+  output logic       rot
+);
+
+  localparam logic [10:0] MODULUS = 11'd1000;
+
+  logic [9:0]  phase;
+  logic [10:0] sum;
+
+  assign sum = {1'b0, phase} + {1'b0, a};
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      phase <= '0;
+      rot   <= 1'b0;
+    end else if (sum >= MODULUS) begin
+      phase <= 10'(sum - MODULUS);
+      rot   <= 1'b1;
+    end else begin
+      phase <= sum[9:0];
+      rot   <= 1'b0;
+    end
+  end
+
+endmodule

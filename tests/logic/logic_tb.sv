@@ -1,0 +1,343 @@
+`timescale 1ns / 1ps
+
+module logic_tb;
+
+  localparam int ADDR_CTRL         = 'h00;
+  localparam int ADDR_AMAX         = 'h01;
+  localparam int ADDR_STEP         = 'h02;
+  localparam int ADDR_KP           = 'h03;
+  localparam int ADDR_KI           = 'h04;
+  localparam int ADDR_FINE_PRESET  = 'h06;
+  localparam int ADDR_FF_GAIN      = 'h07;
+  localparam int ADDR_MON_WIN      = 'h08;
+  localparam int ADDR_MON_COUNT_LO = 'h09;
+  localparam int ADDR_MON_COUNT_HI = 'h0A;
+  localparam int ADDR_STATUS       = 'h0B;
+  localparam int ADDR_A            = 'h0F;
+
+  localparam int DCO_EN    = 1 << 0;
+  localparam int LOOP_EN   = 1 << 1;
+  localparam int SPREAD_EN = 1 << 2;
+  localparam int HOLD      = 1 << 3;
+  localparam int FF_EN     = 1 << 4;
+  localparam int MON_GO    = 1 << 7;
+
+  logic        clk_ref = 1'b0;
+  logic        rst_n = 1'b0;
+  logic        early = 1'b0;
+  logic [3:0]  mon_q;
+  logic [5:0]  reg_addr = '0;
+  logic [15:0] reg_wdata = '0;
+  logic        reg_we = 1'b0;
+
+  logic [15:0] reg_rdata;
+  logic [5:0]  coarse;
+  logic [6:0]  fine;
+  logic        dco_en, div_rst_n, rot, mon_en, mon_clr, lock, lol, cal_done, cal_fail;
+
+  int passed = 0;
+  int failed = 0;
+
+  hubrotor_logic dut (.*);
+
+  always #2 clk_ref = ~clk_ref;
+
+  // BEHAVIOURAL MONCOUNT
+  // Ripple counter on a DCO phase, enable synchronised by two DCO flops, cleared by mon_clr.
+  real  dco_period = 0.2439;
+  logic dco = 1'b0;
+  logic [1:0] enable_sync = '0;
+  logic [3:0] ripple = '0;
+  int   dco_edges = 0;
+
+  logic dco_run = 1'b0;
+
+  always begin
+    wait (dco_run);
+    #(dco_period / 2) dco = ~dco;
+  end
+
+  always @(posedge dco or posedge mon_clr) begin
+    if (mon_clr) begin
+      enable_sync <= '0;
+      ripple      <= '0;
+    end else begin
+      enable_sync <= {enable_sync[0], mon_en};
+      if (enable_sync[1]) begin
+        ripple    <= ripple + 4'd1;
+        dco_edges <= dco_edges + 1;
+      end
+    end
+  end
+
+  assign mon_q = ripple;
+
+  // HELPERS
+  task automatic check(input string name, input logic condition);
+    if ($test$plusargs("verbose")) $display("%0t %s: %0d", $time, name, condition);
+    if (condition) passed++;
+    else begin
+      failed++;
+      $display("FAIL %s", name);
+    end
+  endtask
+
+  task automatic write_reg(input int addr, input int data);
+    @(negedge clk_ref);
+    reg_addr  = addr[5:0];
+    reg_wdata = data[15:0];
+    reg_we    = 1'b1;
+    @(negedge clk_ref);
+    reg_we    = 1'b0;
+  endtask
+
+  task automatic read_reg(input int addr, output int data);
+    @(negedge clk_ref);
+    reg_addr = addr[5:0];
+    @(negedge clk_ref);
+    data = int'(reg_rdata);
+  endtask
+
+  task automatic cycles(input int count);
+    repeat (count) @(posedge clk_ref);
+  endtask
+
+  task automatic restart;
+    rst_n = 1'b0;
+    cycles(2);
+    @(negedge clk_ref) rst_n = 1'b1;
+    cycles(3);
+  endtask
+
+  // DIVIDER RESET WATCH
+  int div_rst_errors = 0;
+
+  always @(posedge clk_ref) begin
+    #0.1;
+    if (!dco_en && div_rst_n) div_rst_errors++;
+  end
+
+  // TESTS
+  task automatic test_register_defaults;
+    int value;
+    read_reg(ADDR_AMAX, value);
+    check("AMAX default 800", value == 800);
+    read_reg(ADDR_FINE_PRESET, value);
+    check("FINE_PRESET default 64<<8", value == (64 << 8));
+    read_reg(ADDR_FF_GAIN, value);
+    check("FF_GAIN default 1802", value == 1802);
+    write_reg(ADDR_FF_GAIN, 'hfc07);
+    read_reg(ADDR_FF_GAIN, value);
+    check("FF_GAIN read back all bits", value == 'hfc07);
+  endtask
+
+  task automatic test_div_reset;
+    int cycle_count;
+    write_reg(ADDR_CTRL, DCO_EN);
+    @(posedge dco_en);
+    cycle_count = 0;
+    while (!div_rst_n) begin
+      @(posedge clk_ref);
+      #0.1;
+      cycle_count++;
+    end
+    check("div_rst_n released 4 cycles after dco_en", cycle_count == 4);
+    write_reg(ADDR_CTRL, 0);
+    cycles(3);
+    check("div_rst_n low with dco_en low", !dco_en && !div_rst_n);
+  endtask
+
+  task automatic test_loop_sign;
+    int fine_start;
+    write_reg(ADDR_KI, 'h4000);
+    write_reg(ADDR_CTRL, DCO_EN | LOOP_EN);
+    wait (div_rst_n);
+    @(negedge clk_ref) early = 1'b1;
+    cycles(2);
+    fine_start = fine;
+    cycles(40);
+    check("early lowers fine", fine <= fine_start - 9);
+    @(negedge clk_ref) early = 1'b0;
+    cycles(2);
+    fine_start = fine;
+    cycles(40);
+    check("late raises fine", fine >= fine_start + 9);
+    write_reg(ADDR_CTRL, 0);
+    write_reg(ADDR_KI, 128);
+  endtask
+
+  // Exact carry count over a long run at a constant A
+  task automatic test_density(input int amax, input int run);
+    int phase_start, carries, expected;
+    write_reg(ADDR_AMAX, amax);
+    write_reg(ADDR_CTRL, DCO_EN | LOOP_EN | HOLD);
+    wait (dut.a == amax[9:0]);
+    @(negedge clk_ref);
+    phase_start = int'(dut.modulator.phase);
+    carries = 0;
+    repeat (run) begin
+      @(posedge clk_ref);
+      #0.1;
+      carries += rot;
+    end
+    expected = (phase_start + run * amax) / 1000;
+    check($sformatf("carry count %0d at A=%0d over %0d cycles, expected %0d", carries, amax, run, expected),
+          carries == expected);
+    write_reg(ADDR_CTRL, 0);
+    cycles(2);
+  endtask
+
+  // Cycles between successive rises of A from 0
+  task automatic test_period(input int amax, input int step);
+    int start, period, value;
+    write_reg(ADDR_AMAX, amax);
+    write_reg(ADDR_STEP, step);
+    write_reg(ADDR_CTRL, DCO_EN | LOOP_EN | SPREAD_EN);
+    repeat (2) begin
+      wait (dut.a == 0);
+      wait (dut.a == 1);
+    end
+    start = $time;
+    wait (dut.a == 0);
+    wait (dut.a == 1);
+    period = ($time - start) / 4;
+    check($sformatf("triangle period %0d, expected %0d", period, 2 * amax * step), period == 2 * amax * step);
+    wait (dut.a == amax / 2 + 1);
+    read_reg(ADDR_A, value);
+    check("A readable", value == amax / 2 + 1 || value == amax / 2 + 2);
+
+    // Spread off runs A down to zero before rot stops
+    write_reg(ADDR_CTRL, DCO_EN | LOOP_EN);
+    wait (dut.a == 0);
+    cycles(2 * step + 1010);
+    check("A stays at zero after spread off", dut.a == 0);
+    cycles(2);
+    check("rot stops after spread off", rot == 1'b0);
+    write_reg(ADDR_CTRL, 0);
+    write_reg(ADDR_STEP, 5);
+  endtask
+
+  // Hold entry: the modulator and the fine code take A = AMAX at the same edge
+  task automatic test_hold;
+    int phase_before, phase_after, fine_before, ok_edge;
+    write_reg(ADDR_AMAX, 800);
+    write_reg(ADDR_KP, 0);
+    write_reg(ADDR_KI, 0);
+    write_reg(ADDR_FINE_PRESET, 120 << 8);
+    write_reg(ADDR_FF_GAIN, 'h2000);
+    write_reg(ADDR_CTRL, DCO_EN | LOOP_EN | FF_EN);
+    wait (div_rst_n);
+    cycles(4);
+    check("fine at preset before hold", fine == 120);
+    @(negedge clk_ref);
+    reg_addr  = ADDR_CTRL;
+    reg_wdata = DCO_EN | LOOP_EN | FF_EN | HOLD;
+    reg_we    = 1'b1;
+    @(negedge clk_ref) reg_we = 1'b0;
+    ok_edge = 0;
+    repeat (4) begin
+      phase_before = int'(dut.modulator.phase);
+      fine_before  = fine;
+      @(posedge clk_ref);
+      #0.1;
+      phase_after = int'(dut.modulator.phase);
+      if (fine_before == 120 && fine == 20)
+        ok_edge = (phase_after == (phase_before + 800) % 1000) ? 1 : -1;
+      else if (phase_after != phase_before && fine == 120)
+        ok_edge = -1;
+    end
+    check("hold applies feed-forward and rotation at the same edge", ok_edge == 1);
+
+    // Spread off from full depth runs down with its feed-forward
+    write_reg(ADDR_CTRL, DCO_EN | LOOP_EN | FF_EN);
+    cycles(5 * 400);
+    check("feed-forward follows A on the way down", fine == 120 - dut.a / 8 || fine == 120 - (dut.a + 1) / 8);
+    write_reg(ADDR_CTRL, 0);
+    write_reg(ADDR_KP, 51);
+    write_reg(ADDR_KI, 128);
+    write_reg(ADDR_FF_GAIN, 1802);
+  endtask
+
+  // Mean fine over 256 cycles equals the Q8 code
+  task automatic test_dither(input string name, input int control, input int preset, input int code_q8);
+    int sum;
+    write_reg(ADDR_KI, 0);
+    write_reg(ADDR_FINE_PRESET, preset);
+    write_reg(ADDR_CTRL, control);
+    cycles(20);
+    wait (control == 0 || dut.a == dut.amax || !(control & HOLD));
+    cycles(4);
+    sum = 0;
+    repeat (256) begin
+      @(posedge clk_ref);
+      #0.1;
+      sum += fine;
+    end
+    check($sformatf("dither mean %s: %0d/256, expected %0d/256", name, sum, code_q8), sum == code_q8);
+    write_reg(ADDR_CTRL, 0);
+    write_reg(ADDR_KI, 128);
+  endtask
+
+  // Monitor count against the edges that the behavioural counter saw
+  task automatic test_monitor(input int window, input real period_ns);
+    int low, high, status, count, mon_en_cycles;
+    dco_period = period_ns;
+    write_reg(ADDR_MON_WIN, window);
+    write_reg(ADDR_CTRL, MON_GO);
+    @(posedge mon_clr);
+    dco_edges = 0;
+    @(posedge mon_en);
+    mon_en_cycles = 0;
+    while (mon_en) begin
+      @(posedge clk_ref);
+      #0.1;
+      mon_en_cycles++;
+    end
+    check($sformatf("mon_en high for %0d cycles", window), mon_en_cycles == window);
+    cycles(8);
+    read_reg(ADDR_MON_COUNT_LO, low);
+    read_reg(ADDR_MON_COUNT_HI, high);
+    read_reg(ADDR_STATUS, status);
+    count = high * 65536 + low;
+    check($sformatf("monitor count %0d, counter saw %0d", count, dco_edges), count == dco_edges);
+    check("mon_done set", status[4] == 1'b1);
+  endtask
+
+  initial begin
+    restart;
+    test_register_defaults;
+    restart;
+    test_div_reset;
+    test_loop_sign;
+
+    test_density(800, 100000);
+    test_density(1, 30011);
+    test_density(333, 77777);
+    test_density(999, 5003);
+    test_density(1000, 1000);
+
+    test_period(800, 5);
+    test_period(37, 3);
+    test_period(5, 1);
+
+    restart;
+    test_hold;
+
+    restart;
+    test_dither("open loop", DCO_EN, (64 << 8) + 77, (64 << 8) + 77);
+    test_dither("with Kp", DCO_EN | LOOP_EN, (40 << 8) + 3, (40 << 8) + 3 + 51);
+    test_dither("with hold feed-forward", DCO_EN | LOOP_EN | HOLD | FF_EN, (90 << 8) + 200,
+                (90 << 8) + 200 + 51 - ((800 * 1802 + 128) >> 8));
+
+    restart;
+    dco_run = 1'b1;
+    test_monitor(64, 0.2500);
+    test_monitor(16, 0.2439);
+    test_monitor(4096, 0.2381);
+
+    check("div_rst_n never high while dco_en low", div_rst_errors == 0);
+    $display("%0d passed, %0d failed", passed, failed);
+    $finish;
+  end
+
+endmodule
