@@ -8,7 +8,7 @@ def test_buffer_copy_binds_osdi_devices():
     text = kitcells.kit_subckts(["BUFx2_ASAP7_75t_R"])
     devices = [line for line in text.splitlines() if line[:1] and line[0] in "NnMm"]
     assert len(devices) == 6
-    assert all(line.startswith("NM") for line in devices)
+    assert all(line.startswith("N") and " nfin=" in line for line in devices)
     assert not any(" W=" in line or "$X=" in line for line in devices)
     assert ".subckt BUFx2_ASAP7_75t_R VSS VDD A Y" in text
     assert ".subckt PM_BUFx2_ASAP7_75t_R%Y" in text
