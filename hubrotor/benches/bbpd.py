@@ -1,0 +1,91 @@
+"""Bang-bang detector bench: decision offset against equal edges and clean resolution near it."""
+
+import sys
+
+import numpy as np
+
+from hubrotor import measure, spice
+from hubrotor.bbpd_measure import flip_offset, levels_at
+from hubrotor.kitcells import write_kit_cells
+
+REF_PERIOD = 4e-9
+REF_DELAY = 1e-9
+SKIP = 2
+COARSE_STEP, COARSE_CYCLES, COARSE_START = -2e-12, 24, 24e-12
+FINE_STEP, FINE_CYCLES, FINE_SPAN = 0.1e-12, 26, 1.1e-12
+
+
+def ramp(folder, name, vdd, start, step, cycles):
+    """One run with the divider edge moving by step each reference cycle. Returns offsets, decisions, clean flags."""
+    params = {"ref_period": REF_PERIOD, "ref_delay": REF_DELAY, "div_start": start, "div_step": step,
+              "cycles": cycles, "step": 5e-12}
+    spice.run_deck(spice.ROOT / "benches" / "bbpd.sp", folder, name=name, params=params)
+    (folder / "bbpd.dat").replace(folder / f"{name}.dat")
+    t, values = spice.read_wrdata(folder / f"{name}.dat", columns=4)
+    ref, div, early, sampled = values.T
+
+    ref_rises = measure.crossings(t, ref, vdd / 2, "rise")
+    ref_falls = measure.crossings(t, ref, vdd / 2, "fall")
+    div_rises = measure.crossings(t, div, vdd / 2, "rise")
+    if ref_rises.size < SKIP + 3:
+        raise measure.MeasureError(f"{name}: only {ref_rises.size} reference edges")
+    offsets = measure.nearest_offsets(ref_rises, div_rises)
+
+    # each decision is taken at ref rising, retimed at ref falling and read by the logic at the next ref rising
+    decided = ref_rises[SKIP:-1]
+    retime = np.array([ref_falls[ref_falls > edge][0] for edge in decided])
+    read = ref_rises[SKIP + 1:]
+    resolved, resolved_clean = levels_at(t, sampled, retime, vdd)
+    decisions, early_clean = levels_at(t, early, read, vdd)
+    if np.any(resolved == decisions):
+        raise measure.MeasureError(f"{name}: early does not follow the sampled decision")
+    return offsets[SKIP:-1], decisions, resolved_clean & early_clean
+
+
+def programmed(start, step, count):
+    return start + step * np.arange(SKIP, SKIP + count)
+
+
+def main():
+    folder = spice.bench_folder()
+    spice.corner_files(folder)
+    vdd = float(spice.corner_value("vdd"))
+    write_kit_cells(folder, ["BUFx2_ASAP7_75t_R", "INVx1_ASAP7_75t_R"])
+
+    offsets, decisions, clean = ramp(folder, "bbpd_coarse", vdd, COARSE_START, COARSE_STEP, COARSE_CYCLES)
+    coarse, _ = flip_offset(offsets, decisions)
+    all_clean = [clean]
+
+    # Edge times read from the waveform carry about 0.1 ps of interpolation error, so the fine ramps use
+    # the programmed offsets plus the driver skew, which is constant and taken from the coarse ramp.
+    skew = float(np.median(offsets - programmed(COARSE_START, COARSE_STEP, offsets.size)))
+    if np.max(np.abs(offsets - programmed(COARSE_START, COARSE_STEP, offsets.size) - skew)) > 0.5e-12:
+        raise measure.MeasureError("the driver skew is not constant over the coarse ramp")
+    centre = coarse - skew
+
+    flips, widths = {}, []
+    for name, step in (("bbpd_falling", -FINE_STEP), ("bbpd_rising", FINE_STEP)):
+        start = centre - np.sign(step) * FINE_SPAN - step * SKIP
+        _, decisions, clean = ramp(folder, name, vdd, start, step, FINE_CYCLES)
+        flips[name], width = flip_offset(programmed(start, step, decisions.size) + skew, decisions)
+        widths.append(width)
+        all_clean.append(clean)
+
+    offset = 0.5 * (flips["bbpd_falling"] + flips["bbpd_rising"])
+    hysteresis = flips["bbpd_falling"] - flips["bbpd_rising"]
+    resolve_ok = int(all(np.all(flags) for flags in all_clean))
+
+    print(f"offset_ps = {1e12 * offset:.3f}")
+    print(f"hysteresis_ps = {1e12 * hysteresis:.3f}")
+    print(f"mixed_band_ps = {1e12 * max(widths):.3f}")
+    print(f"offset_coarse_ps = {1e12 * coarse:.2f}")
+    print(f"resolve_ok = {resolve_ok}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, measure.MeasureError) as error:
+        print(f"bbpd bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

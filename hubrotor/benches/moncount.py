@@ -1,0 +1,74 @@
+"""Monitor counter bench: two count windows against the clock edges seen while ens is high."""
+
+import sys
+
+import numpy as np
+
+from hubrotor import measure, spice
+from hubrotor.kitcells import write_kit_cells
+from hubrotor.moncount_measure import monitor_count, read_counter, window_edges
+
+PERIOD = 250e-12
+WINDOWS = (64, 200)
+CLEARS = (1e-9, 40e-9)
+STARTS = (10.1e-9, 50.13e-9)  # enable edges 100 and 130 ps after a clock edge
+READ_DELAY = 4e-9
+HOLD = 64e-9  # 16 reference cycles
+
+
+def main():
+    folder = spice.bench_folder()
+    spice.corner_files(folder)
+    vdd = float(spice.corner_value("vdd"))
+    write_kit_cells(folder, ["BUFx2_ASAP7_75t_R", "INVx1_ASAP7_75t_R"])
+
+    ends = [start + window * PERIOD for start, window in zip(STARTS, WINDOWS)]
+    reads = [end + READ_DELAY for end in ends]
+    stop = reads[-1] + HOLD + 1e-9
+    params = {"period": PERIOD, "window1": WINDOWS[0], "window2": WINDOWS[1], "start1": STARTS[0],
+              "start2": STARTS[1], "clear1": CLEARS[0], "clear2": CLEARS[1], "stop": stop}
+    spice.run_deck(spice.ROOT / "benches" / "moncount.sp", folder, params=params)
+
+    t, values = spice.read_wrdata(folder / "moncount.dat", columns=9)
+    clock, enable, clear, synced = values[:, 0], values[:, 1], values[:, 2], values[:, 3]
+    outputs, current = values[:, 4:8], values[:, 8]
+
+    windows = window_edges(t, clock, synced, vdd)
+    if len(windows) != len(WINDOWS):
+        raise measure.MeasureError(f"ens opened {len(windows)} windows, expected {len(WINDOWS)}")
+    clear_ends = measure.crossings(t, clear, vdd / 2, "fall")
+    if clear_ends.size != len(CLEARS):
+        raise measure.MeasureError(f"clr fell {clear_ends.size} times, expected {len(CLEARS)}")
+
+    errors, latencies = [], []
+    enable_rises = measure.crossings(t, enable, vdd / 2, "rise")
+    clock_rises = measure.crossings(t, clock, vdd / 2, "rise")
+    for (opened, closed, edges), cleared, read in zip(windows, clear_ends, reads):
+        if not cleared < opened < closed < read:
+            raise measure.MeasureError("clear, window and read are out of order")
+        errors.append(monitor_count(t, outputs, cleared, read, vdd) - edges)
+        requested = enable_rises[enable_rises < opened][-1]
+        latencies.append(measure.count_between(clock_rises, requested, opened))
+
+    held = read_counter(t, outputs, reads[-1] + HOLD, vdd) - read_counter(t, outputs, reads[-1], vdd)
+    counting = (t >= windows[-1][0]) & (t <= windows[-1][1])
+    power = measure.average_power(t[counting], current[counting], vdd)
+
+    worst = max(errors, key=abs)
+    print(f"count_error = {worst}")
+    print(f"count_error_64 = {errors[0]}")
+    print(f"count_error_200 = {errors[1]}")
+    print(f"edges_64 = {windows[0][2]}")
+    print(f"edges_200 = {windows[1][2]}")
+    print(f"latency_cycles = {max(latencies)}")
+    print(f"retention_error = {held}")
+    print(f"power_mw = {1e3 * power:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, measure.MeasureError) as error:
+        print(f"moncount bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

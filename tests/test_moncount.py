@@ -1,0 +1,61 @@
+import numpy as np
+import pytest
+
+from hubrotor.measure import MeasureError
+from hubrotor.moncount_measure import decode, monitor_count, read_counter, window_edges
+
+VDD = 0.7
+PERIOD = 250e-12
+
+
+def counter_waves(count, step=5e-12, tail=2e-9):
+    """q0..q3 of an ideal ripple counter that counts count rising clock edges, with 5 ps edges."""
+    t = np.arange(0.0, count * PERIOD + tail, step)
+    value = np.minimum(np.floor(t / PERIOD), count).astype(int)
+    bits = np.stack([(value >> bit) & 1 for bit in range(4)], axis=1).astype(float) * VDD
+    return t, bits
+
+
+def test_decode_puts_q0_first():
+    assert decode([1, 0, 1, 1]) == 13
+    assert decode([0, 0, 0, 1]) == 8
+
+
+def test_decode_rejects_garbled_levels():
+    with pytest.raises(MeasureError):
+        decode([1, 0, 1])
+    with pytest.raises(MeasureError):
+        decode([1, 0, 2, 0])
+
+
+def test_monitor_count_adds_sixteen_for_each_q3_fall():
+    t, bits = counter_waves(37)
+    assert monitor_count(t, bits, 0.0, t[-1], VDD) == 37
+    t, bits = counter_waves(200)
+    assert monitor_count(t, bits, 0.0, t[-1], VDD) == 200
+
+
+def test_read_rejects_a_mid_level_output():
+    t, bits = counter_waves(5)
+    bits[:, 2] = VDD / 2
+    with pytest.raises(MeasureError):
+        read_counter(t, bits, t[-1], VDD)
+    with pytest.raises(MeasureError):
+        read_counter(t, bits[:, :3], t[-1], VDD)
+
+
+def test_window_edges_counts_only_while_enabled():
+    t = np.arange(0.0, 40 * PERIOD, 1e-12)
+    clock = np.where(np.mod(t, PERIOD) < PERIOD / 2, VDD, 0.0)
+    enable = np.where((t > 3.5 * PERIOD) & (t < 13.5 * PERIOD), VDD, 0.0)
+    enable += np.where((t > 20.5 * PERIOD) & (t < 23.5 * PERIOD), VDD, 0.0)
+    windows = window_edges(t, clock, enable, VDD)
+    assert [edges for _, _, edges in windows] == [10, 3]
+
+
+def test_window_that_never_closes_fails():
+    t = np.arange(0.0, 10 * PERIOD, 1e-12)
+    clock = np.where(np.mod(t, PERIOD) < PERIOD / 2, VDD, 0.0)
+    enable = np.where(t > 3.5 * PERIOD, VDD, 0.0)
+    with pytest.raises(MeasureError):
+        window_edges(t, clock, enable, VDD)
