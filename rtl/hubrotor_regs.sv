@@ -74,10 +74,10 @@ module hubrotor_regs (
       amax        <= 10'd800;
       step        <= 8'd5;
       kp          <= 16'd51;
-      ki          <= 16'd128;
+      ki          <= 16'd256;
       coarse      <= 6'd32;
       fine_preset <= 15'(64 << 8);
-      ff_gain     <= 16'd1802;
+      ff_gain     <= 16'd1820;
       mon_win     <= 13'd64;
     end else begin
       mon_go <= we && addr == ADDR_CTRL && wdata[7];

@@ -125,7 +125,7 @@ module logic_tb;
     read_reg(ADDR_FINE_PRESET, value);
     check("FINE_PRESET default 64<<8", value == (64 << 8));
     read_reg(ADDR_FF_GAIN, value);
-    check("FF_GAIN default 1802", value == 1802);
+    check("FF_GAIN default 1820", value == 1820);
     write_reg(ADDR_FF_GAIN, 'hfc07);
     read_reg(ADDR_FF_GAIN, value);
     check("FF_GAIN read back all bits", value == 'hfc07);
@@ -163,7 +163,7 @@ module logic_tb;
     cycles(40);
     check("late raises fine", fine >= fine_start + 9);
     write_reg(ADDR_CTRL, 0);
-    write_reg(ADDR_KI, 128);
+    write_reg(ADDR_KI, 256);
   endtask
 
   // Exact carry count over a long run at a constant A
@@ -254,8 +254,8 @@ module logic_tb;
     check("feed-forward follows A on the way down", fine == 120 - dut.a / 8 || fine == 120 - (dut.a + 1) / 8);
     write_reg(ADDR_CTRL, 0);
     write_reg(ADDR_KP, 51);
-    write_reg(ADDR_KI, 128);
-    write_reg(ADDR_FF_GAIN, 1802);
+    write_reg(ADDR_KI, 256);
+    write_reg(ADDR_FF_GAIN, 1820);
   endtask
 
   // Mean fine over 256 cycles equals the Q8 code
@@ -275,7 +275,7 @@ module logic_tb;
     end
     check($sformatf("dither mean %s: %0d/256, expected %0d/256", name, sum, code_q8), sum == code_q8);
     write_reg(ADDR_CTRL, 0);
-    write_reg(ADDR_KI, 128);
+    write_reg(ADDR_KI, 256);
   endtask
 
   // Monitor count against the edges that the behavioural counter saw
@@ -327,7 +327,7 @@ module logic_tb;
     test_dither("open loop", DCO_EN, (64 << 8) + 77, (64 << 8) + 77);
     test_dither("with Kp", DCO_EN | LOOP_EN, (40 << 8) + 3, (40 << 8) + 3 + 51);
     test_dither("with hold feed-forward", DCO_EN | LOOP_EN | HOLD | FF_EN, (90 << 8) + 200,
-                (90 << 8) + 200 + 51 - ((800 * 1802 + 128) >> 8));
+                (90 << 8) + 200 + 51 - ((800 * 1820 + 128) >> 8));
 
     restart;
     dco_run = 1'b1;

@@ -1,0 +1,383 @@
+"""Behavioural loop in ngspice: OpenVAF DCO, behavioural mux, divider and counter, and the logic's RTL."""
+
+import argparse
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from hubrotor import spice
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "model" / "loop.sp"
+MODEL_BUILD = ROOT / "build" / "model"
+LOGIC_LIBRARY = Path(os.environ.get("HUBROTOR_LOGIC_COSIM", ROOT / "build" / "cosim" / "hubrotor_logic_cosim.so"))
+BLOCK_LIBRARIES = ("phase_mux_cosim.so", "div16_cosim.so", "moncount_cosim.so")
+
+F_REF = 250e6
+T_REF = 1 / F_REF
+RATIO = 16
+DENSITY_FULL = 0.8
+DCO_PHASES = 10
+
+# REGISTER MAP
+CTRL, AMAX, STEP, KP, KI, COARSE, FINE_PRESET, FF_GAIN, MON_WIN, MON_COUNT_LO = range(10)
+INTEG = 0x0C
+DCO_EN, LOOP_EN, SPREAD_EN, HOLD, FF_EN, CAL_EN, MON_GO = (1 << bit for bit in (0, 1, 2, 3, 4, 5, 7))
+
+# LOOP SETTINGS
+KP_HZ = 179.3e3                           # 0.2 LSB at 0.9 MHz a fine LSB, 2 MHz bandwidth at 1.4 ps rms
+KI_HZ = 3.516e3                           # damping about 0.8 against KP_HZ
+A_FULL = 1000
+LOCK_EDGES = 32
+LOCK_WINDOW = 40e-12
+LOCK_PPM = 100.0
+SETTLE_CYCLES = 64
+SETTLE_WINDOW = 5e-12
+MONITOR_WINDOW = 64
+
+# SIMULATION SETTINGS
+VDD = 0.7
+TIME_STEP = 2.5e-12
+START_CYCLES = 12                         # dco_en, div_rst_n and the first divider edges come first
+LOCK_CYCLES = 500
+SPREAD_CYCLES = 300
+REF_DELAY = 1e-9
+RESET_CYCLES = 3
+START_ERROR = 10e-12
+START_RAMP = 7.3e-12                      # enable ramp to the first ph0 edge, seen in the model
+THETA_REST = 0.15708
+DELAYS = {"logic_delay": 30e-12, "mux_delay": 8e-12, "div_delay": 8e-12, "mon_delay": 8e-12, "bbpd_delay": 5e-12}
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+@dataclass
+class Fit:
+    """DCO law fitted at one corner: f = f_band + coarse_step*(coarse - band) + k_fine*fine."""
+
+    f_band: float
+    k_fine: float
+    coarse_step: float
+    band: int
+    fine_preset: float = None
+
+    def preset(self, target):
+        if self.fine_preset is not None:
+            return float(self.fine_preset)
+        return (target - self.f_band) / self.k_fine
+
+
+def as_fit(fit):
+    if isinstance(fit, Fit):
+        return fit
+    try:
+        return Fit(**fit)
+    except TypeError as error:
+        raise ModelError(f"fit is not understood: {error}") from None
+
+
+# STIMULUS
+def register_writes(writes, cycles, reads=(), shift_cycle=None, shift=0.0):
+    """d_source lines for reset, register writes and reads, each set up half a reference cycle early.
+
+    writes holds (cycle, address, data) and the write is taken on rising edge number cycle. reads
+    holds (cycle, address) and puts the address on the bus from that edge on. From shift_cycle on the
+    reference is later by shift.
+    """
+    idle = f"1s 0s {bits(0, 6)} {bits(0, 16)}"
+    events = {0: f"0s 0s {bits(0, 6)} {bits(0, 16)}", RESET_CYCLES: idle}
+    last = RESET_CYCLES
+    for cycle, address, data in sorted(writes):
+        if cycle <= last:
+            raise ModelError(f"register write at cycle {cycle} is not after cycle {last}")
+        if not 0 <= data < 1 << 16 or not 0 <= address < 1 << 6:
+            raise ModelError(f"register write {address:#x} = {data:#x} is out of range")
+        events[cycle] = f"1s 1s {bits(address, 6)} {bits(data, 16)}"
+        events.setdefault(cycle + 1, idle)
+        last = cycle
+    for cycle, address in sorted(reads):
+        if cycle <= last:
+            raise ModelError(f"register read at cycle {cycle} is not after the writes")
+        events[cycle] = f"1s 0s {bits(address, 6)} {bits(0, 16)}"
+        last = cycle
+    if last >= cycles:
+        raise ModelError("register accesses run past the end of the simulation")
+    lines = [f"{0.0 if cycle == 0 else setup_time(cycle, shift_cycle, shift):.6e} {state}"
+             for cycle, state in sorted(events.items())]
+    return "\n".join(lines) + "\n"
+
+
+def setup_time(cycle, shift_cycle, shift):
+    moved = shift if shift_cycle is not None and cycle > shift_cycle else 0.0
+    return REF_DELAY + (cycle - 0.5) * T_REF + moved
+
+
+def bits(value, width):
+    return " ".join("1s" if value >> index & 1 else "0s" for index in reversed(range(width)))
+
+
+# EVENT FILE
+def read_vcd(path):
+    """Signal histories from an ngspice eprvcd file: {name: (times, values)}, unknown states as NaN."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path} is missing")
+    scale, names, changes, now = None, {}, {}, None
+    for line in path.read_text().splitlines():
+        word = line.split()
+        if not word:
+            continue
+        if word[0] == "$timescale":
+            scale = unit_seconds(word[1], word[2])
+        elif word[0] == "$var":
+            names[word[3]] = word[4]
+            changes[word[4]] = []
+        elif line[0] == "#":
+            now = int(line[1:]) * scale
+        elif line[0] in "01xXzZ" and len(line) > 1 and line[1:] in names:
+            if now is None:
+                now = 0.0
+            value = float(line[0]) if line[0] in "01" else np.nan
+            changes[names[line[1:]]].append((now, value))
+    if scale is None or not names:
+        raise ModelError(f"{path} is not an event file")
+    return {name: (np.array([c[0] for c in seq]), np.array([c[1] for c in seq])) for name, seq in changes.items()}
+
+
+def unit_seconds(number, unit):
+    units = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
+    if unit not in units:
+        raise ModelError(f"unknown time unit {unit}")
+    return float(number) * units[unit]
+
+
+def rising_edges(history):
+    times, values = history
+    previous = np.concatenate(([0.0], values[:-1]))
+    return times[(values == 1) & (previous == 0)]
+
+
+def bus_at(events, prefix, width, instants):
+    """Value of a bus (prefix0 is the LSB) just before each instant; NaN where a bit is unknown."""
+    total = np.zeros(len(instants))
+    for index in range(width):
+        times, values = events[f"{prefix}{index}"]
+        position = np.searchsorted(times, instants, side="left") - 1
+        bit = np.where(position >= 0, values[np.clip(position, 0, None)], np.nan)
+        total += bit * (1 << index)
+    return total
+
+
+# MEASUREMENTS
+def phase_errors(reference, divider):
+    """Divider edge minus the nearest reference edge for every reference edge (positive when div lags)."""
+    reference, divider = np.asarray(reference), np.asarray(divider)
+    if len(reference) == 0 or len(divider) == 0:
+        raise ModelError("no reference or no divider edges")
+    index = np.clip(np.searchsorted(divider, reference), 1, len(divider) - 1)
+    before, after = divider[index - 1], divider[index]
+    nearest = np.where(np.abs(before - reference) <= np.abs(after - reference), before, after)
+    return nearest - reference
+
+
+def edge_frequency(edges, start, stop):
+    """Mean frequency of the edges that fall in [start, stop], over whole cycles."""
+    edges = np.asarray(edges)
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if len(inside) < 3:
+        raise ModelError(f"only {len(inside)} edges between {start:.3e} and {stop:.3e} s")
+    return (len(inside) - 1) / (inside[-1] - inside[0])
+
+
+def lock_figures(reference, divider, dco, target, edges=LOCK_EDGES):
+    """Lock over the last edges reference edges: each within the window and the mean frequency on target."""
+    reference = np.asarray(reference)
+    if len(reference) < edges + 1:
+        raise ModelError(f"{len(reference)} reference edges, {edges + 1} needed")
+    last = reference[-edges - 1:-1]
+    error = phase_errors(last, divider)
+    frequency = edge_frequency(dco, last[0], last[-1])
+    ppm = (frequency / target - 1) * 1e6
+    locked = bool(np.all(np.abs(error) <= LOCK_WINDOW) and abs(ppm) <= LOCK_PPM)
+    return {"locked": int(locked), "frequency_hz": frequency, "frequency_ppm": ppm,
+            "phase_error_ps": float(np.mean(error)) * 1e12, "phase_error_max_ps": float(np.max(np.abs(error))) * 1e12}
+
+
+def settle_time(reference, divider, window=LOCK_WINDOW, edges=LOCK_EDGES):
+    """Time of the first reference edge after which every later edge stays inside the window."""
+    error = phase_errors(reference, divider)
+    outside = np.nonzero(np.abs(error) > window)[0]
+    first = 0 if len(outside) == 0 else outside[-1] + 1
+    if len(reference) - first < edges:
+        return float("nan")
+    return float(reference[first])
+
+
+# RUN
+def loop_params(fit, stop, shift_cycle, shift):
+    params = {"vdd": VDD, "f_band": f"{fit.f_band:.9e}", "k_fine": f"{fit.k_fine:.6e}",
+              "coarse_step": f"{fit.coarse_step:.6e}", "band": int(fit.band), "theta_rest": f"{THETA_REST:.6f}",
+              "tstep": f"{TIME_STEP:.4e}", "tstop": f"{stop:.6e}", "ref_delay": f"{REF_DELAY:.4e}",
+              "ref_shift": f"{shift:.6e}", "ref_step_time": f"{step_time(shift_cycle, shift):.6e}"}
+    params.update({name: f"{value:.3e}" for name, value in DELAYS.items()})
+    return params
+
+
+def step_time(cycle, shift):
+    """Middle of the time in cycle when the reference and its moved copy are both low."""
+    low = REF_DELAY + cycle * T_REF + T_REF / 2 + 20e-12 + shift
+    return (low + REF_DELAY + (cycle + 1) * T_REF) / 2
+
+
+def libraries():
+    found = [MODEL_BUILD / name for name in BLOCK_LIBRARIES] + [LOGIC_LIBRARY, MODEL_BUILD / "dco.osdi"]
+    missing = [str(path) for path in found if not path.is_file()]
+    if missing:
+        raise ModelError("missing build products (make model cosim): " + ", ".join(missing))
+    return found[:-1], found[-1]
+
+
+def run_model(folder, fit, spread=False, lock_cycles=LOCK_CYCLES, spread_cycles=SPREAD_CYCLES,
+              profile_cycles=0, kp=None, ki=None, error=START_ERROR):
+    """Warm start at 4.000 GHz with a phase error, lock, then with spread hold mode at full depth.
+
+    With profile_cycles the triangle profile runs instead of hold mode. Returns locked (0/1), the
+    settled fine code and integrator, the DCO frequency and the phase error at the end.
+    """
+    fit = as_fit(fit)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    cosim, osdi = libraries()
+    target = F_REF * RATIO
+    preset = fit.preset(target)
+    if not 0 <= preset <= 127:
+        raise ModelError(f"fine preset {preset:.1f} is outside the fine range")
+    ff_gain = min(round(F_REF / DCO_PHASES / A_FULL / fit.k_fine * 65536), 0xFFFF)
+    kp = round(KP_HZ / fit.k_fine * 256) if kp is None else kp
+    ki = round(KI_HZ / fit.k_fine * 65536) if ki is None else ki
+
+    # register writes
+    first = RESET_CYCLES + 1
+    writes = [(first, KP, kp), (first + 1, KI, ki), (first + 2, COARSE, fit.band),
+              (first + 3, FINE_PRESET, round(preset * 256)), (first + 4, FF_GAIN, ff_gain),
+              (first + 5, MON_WIN, MONITOR_WINDOW), (first + 6, CTRL, DCO_EN | LOOP_EN | FF_EN)]
+    shift_cycle = first + 6 + START_CYCLES
+    shift = start_error(target) - error
+    lock_end = shift_cycle + lock_cycles
+    if lock_cycles < 2 * MONITOR_WINDOW:
+        raise ModelError(f"{lock_cycles} lock cycles leave no room for the monitor window")
+    monitor_go = lock_end - MONITOR_WINDOW - 24
+    writes.append((monitor_go, CTRL, DCO_EN | LOOP_EN | FF_EN | MON_GO))
+    cycles = lock_end
+    if spread and profile_cycles:
+        writes.append((cycles, CTRL, DCO_EN | LOOP_EN | SPREAD_EN | FF_EN))
+        cycles += profile_cycles
+    elif spread:
+        writes.append((cycles, CTRL, DCO_EN | LOOP_EN | SPREAD_EN | HOLD | FF_EN))
+        cycles += spread_cycles
+    cycles += 8
+    reads = [(cycles - 6, INTEG), (cycles - 3, MON_COUNT_LO)]
+    (folder / "regwrites.txt").write_text(register_writes(writes, cycles, reads, shift_cycle, shift))
+
+    # simulation
+    stop = REF_DELAY + cycles * T_REF + shift
+    began = child_cpu()
+    text = spice.run_deck(DECK, folder, name="loop", params=loop_params(fit, stop, shift_cycle, shift),
+                          osdi=[osdi], minutes=120, extra_files=cosim)
+    cpu = child_cpu() - began
+    if "model_done = 1" not in text:
+        raise ModelError(f"the model deck did not finish (see {folder / 'loop.log'})")
+
+    # figures
+    events = read_vcd(folder / "events.vcd")
+    reference = rising_edges(events["clk_ref"])
+    divider = rising_edges(events["div"])
+    dco = rising_edges(events["p0"])
+    if len(reference) < cycles - 1:
+        raise ModelError(f"{len(reference)} reference edges in a run of {cycles} cycles")
+    hold = spread and not profile_cycles
+    expected = target * (1 - DENSITY_FULL / DCO_PHASES / RATIO) if hold else target
+    result = lock_figures(reference, divider, dco, expected)
+    if spread and profile_cycles:
+        error_all = phase_errors(reference[lock_end:], divider)
+        result["locked"] = int(np.all(np.abs(error_all) <= LOCK_WINDOW))
+        result["phase_error_max_ps"] = float(np.max(np.abs(error_all))) * 1e12
+    lock_edges = reference[lock_end - SETTLE_CYCLES:lock_end]
+    end_edges = reference[-SETTLE_CYCLES - 8:-8]
+    after = reference[reference > step_time(shift_cycle, shift)]
+    read_time = REF_DELAY + shift + (np.array([cycles - 5, cycles - 2]) + 0.75) * T_REF
+    integ, count = bus_at(events, "reg_rdata", 16, read_time)
+    if np.any(np.isnan([integ, count])):
+        raise ModelError("the register port reads unknown values")
+    result.update({
+        "settled_fine": mean_code(events, "fine", 7, end_edges + T_REF / 2),
+        "settled_fine_lock": mean_code(events, "fine", 7, lock_edges + T_REF / 2),
+        "settled_integ": integ / 256,
+        "monitor_count": count,
+        "monitor_expected": MONITOR_WINDOW * RATIO,
+        "lock_time_ns": (settle_time(after, divider) - after[0]) * 1e9,
+        "settle_time_ns": (settle_time(after, divider, SETTLE_WINDOW) - after[0]) * 1e9,
+        "start_error_ps": float(phase_errors(after[:1], divider)[0]) * 1e12,
+        "preset": preset, "kp": kp, "ki": ki, "ff_gain": ff_gain, "cpu_s": cpu})
+    return result
+
+
+def mean_code(events, prefix, width, instants):
+    code = bus_at(events, prefix, width, instants)
+    if np.any(np.isnan(code)):
+        raise ModelError(f"{prefix} is unknown at the end of the run")
+    return float(np.mean(code))
+
+
+def start_error(target, theta_rest=THETA_REST):
+    """Lag of the first divider edge behind its reference edge after a warm start.
+
+    ph0 first rises (2*pi - theta)/w after dco_en, div_rst_n follows dco_en by exactly 64 DCO cycles,
+    and the mux takes ph0 from its first falling edge after the release.
+    """
+    period = 1 / target
+    first_rise = np.mod((2 * np.pi - theta_rest) / (2 * np.pi) * period + START_RAMP, period)
+    first_fall = np.mod(first_rise - period / 2, period)
+    return DELAYS["logic_delay"] + first_fall + period / 2 + DELAYS["mux_delay"] + DELAYS["div_delay"]
+
+
+def child_cpu():
+    usage = os.times()
+    return usage.children_user + usage.children_system
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--folder", default=str(spice.bench_folder() / "model"))
+    parser.add_argument("--f-band", type=float, default=3.9424e9)
+    parser.add_argument("--k-fine", type=float, default=0.9e6)
+    parser.add_argument("--coarse-step", type=float, default=67e6)
+    parser.add_argument("--band", type=int, default=32)
+    parser.add_argument("--spread", action="store_true")
+    parser.add_argument("--lock-cycles", type=int, default=LOCK_CYCLES)
+    parser.add_argument("--spread-cycles", type=int, default=SPREAD_CYCLES)
+    parser.add_argument("--error", type=float, default=START_ERROR)
+    parser.add_argument("--profile-cycles", type=int, default=0)
+    parser.add_argument("--kp", type=int, help="Q8 gain, scaled from KP_HZ by default")
+    parser.add_argument("--ki", type=int, help="Q16 gain, scaled from KI_HZ by default")
+    options = parser.parse_args(argv)
+    fit = Fit(options.f_band, options.k_fine, options.coarse_step, options.band)
+    try:
+        result = run_model(options.folder, fit, spread=options.spread, lock_cycles=options.lock_cycles,
+                           spread_cycles=options.spread_cycles, profile_cycles=options.profile_cycles,
+                           kp=options.kp, ki=options.ki, error=options.error)
+    except (ModelError, spice.SimulationError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,83 @@
+`include "constants.vams"
+`include "disciplines.vams"
+
+module dco(en, coarse0, coarse1, coarse2, coarse3, coarse4, coarse5,
+           fine0, fine1, fine2, fine3, fine4, fine5, fine6,
+           ph0, ph1, ph2, ph3, ph4, ph5, ph6, ph7, ph8, ph9);
+    input en, coarse0, coarse1, coarse2, coarse3, coarse4, coarse5;
+    input fine0, fine1, fine2, fine3, fine4, fine5, fine6;
+    output ph0, ph1, ph2, ph3, ph4, ph5, ph6, ph7, ph8, ph9;
+    electrical en, coarse0, coarse1, coarse2, coarse3, coarse4, coarse5;
+    electrical fine0, fine1, fine2, fine3, fine4, fine5, fine6;
+    electrical ph0, ph1, ph2, ph3, ph4, ph5, ph6, ph7, ph8, ph9;
+    electrical x, y;
+
+    // FITTED FREQUENCY LAW
+    parameter real f_band = 3.9424e9 from (0:inf);   // frequency of the fitted band at fine 0
+    parameter real k_fine = 0.9e6 from [0:inf);      // Hz per fine LSB
+    parameter real coarse_step = 67e6;               // Hz per coarse band
+    parameter integer band = 32 from [0:63];         // fitted band
+    parameter real f_floor = 0.5e9 from (0:inf);
+
+    // OUTPUTS AND START
+    parameter real vdd = 0.7 from (0:inf);
+    parameter real vlogic = 0.7 from (0:inf);        // high level of the code and enable inputs
+    parameter real edge_gain = 5 from (0:inf);       // limiter gain, sets the phase edge rate
+    parameter real theta_rest = 0.15708;             // phase held while disabled (rad)
+    parameter real settle = 0.2 from (0:inf);        // amplitude loop rate against the angular frequency
+
+    // Trapezoidal integration turns a rotation of w*h a step into 2*atan(w*h/2), which is
+    // 330 ppm slow at 100 steps a cycle. Give the deck's maximum step here to predistort w.
+    parameter real tstep = 0 from [0:inf);
+
+    real code_coarse, code_fine, enable, freq, omega, rate, radius2, s;
+    real c0, s0;
+
+    analog begin
+        code_coarse = V(coarse0) + 2*V(coarse1) + 4*V(coarse2) + 8*V(coarse3)
+                    + 16*V(coarse4) + 32*V(coarse5);
+        code_coarse = code_coarse / vlogic;
+        code_fine = V(fine0) + 2*V(fine1) + 4*V(fine2) + 8*V(fine3)
+                  + 16*V(fine4) + 32*V(fine5) + 64*V(fine6);
+        code_fine = code_fine / vlogic;
+        enable = min(max(V(en) / vlogic, 0.0), 1.0);
+
+        freq = f_band + coarse_step*(code_coarse - band) + k_fine*code_fine;
+        freq = max(freq, f_floor);
+        omega = `M_TWO_PI * freq;
+        if (tstep > 0)
+            omega = 2.0 * tan(omega * tstep / 2.0) / tstep;
+
+        // QUADRATURE CORE
+        rate = settle * `M_TWO_PI * f_band;
+        radius2 = V(x)*V(x) + V(y)*V(y);
+        c0 = cos(theta_rest);
+        s0 = sin(theta_rest);
+        I(x) <+ 1e-12 * ddt(V(x));
+        I(x) <+ -1e-12 * (-enable*omega*V(y) + rate*(1 - radius2)*V(x) + 2*rate*(1 - enable)*(c0 - V(x)));
+        I(y) <+ 1e-12 * ddt(V(y));
+        I(y) <+ -1e-12 * (enable*omega*V(x) + rate*(1 - radius2)*V(y) + 2*rate*(1 - enable)*(s0 - V(y)));
+
+        // TEN PHASES
+        s = V(y)*cos(0.0) - V(x)*sin(0.0);
+        V(ph0) <+ vdd * 0.5 * (1 + tanh(edge_gain * s));
+        s = V(y)*cos(0.2*`M_PI) - V(x)*sin(0.2*`M_PI);
+        V(ph1) <+ vdd * 0.5 * (1 + tanh(edge_gain * s));
+        s = V(y)*cos(0.4*`M_PI) - V(x)*sin(0.4*`M_PI);
+        V(ph2) <+ vdd * 0.5 * (1 + tanh(edge_gain * s));
+        s = V(y)*cos(0.6*`M_PI) - V(x)*sin(0.6*`M_PI);
+        V(ph3) <+ vdd * 0.5 * (1 + tanh(edge_gain * s));
+        s = V(y)*cos(0.8*`M_PI) - V(x)*sin(0.8*`M_PI);
+        V(ph4) <+ vdd * 0.5 * (1 + tanh(edge_gain * s));
+        s = V(y)*cos(1.0*`M_PI) - V(x)*sin(1.0*`M_PI);
+        V(ph5) <+ vdd * 0.5 * (1 + tanh(edge_gain * s));
+        s = V(y)*cos(1.2*`M_PI) - V(x)*sin(1.2*`M_PI);
+        V(ph6) <+ vdd * 0.5 * (1 + tanh(edge_gain * s));
+        s = V(y)*cos(1.4*`M_PI) - V(x)*sin(1.4*`M_PI);
+        V(ph7) <+ vdd * 0.5 * (1 + tanh(edge_gain * s));
+        s = V(y)*cos(1.6*`M_PI) - V(x)*sin(1.6*`M_PI);
+        V(ph8) <+ vdd * 0.5 * (1 + tanh(edge_gain * s));
+        s = V(y)*cos(1.8*`M_PI) - V(x)*sin(1.8*`M_PI);
+        V(ph9) <+ vdd * 0.5 * (1 + tanh(edge_gain * s));
+    end
+endmodule

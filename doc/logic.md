@@ -49,10 +49,10 @@ Registers are 16 bits wide in the clk_ref domain. Unlisted bits and addresses re
 | 0x01 | AMAX | rw | [9:0] profile peak A_max, saturates at 1000 on write | 800 |
 | 0x02 | STEP | rw | [7:0] reference cycles per profile step, 0 acts as 1 | 5 |
 | 0x03 | KP | rw | [15:0] proportional gain, fine LSB per decision, Q8 | 51 |
-| 0x04 | KI | rw | [15:0] integral gain, fine LSB per decision, Q16 | 128 |
+| 0x04 | KI | rw | [15:0] integral gain, fine LSB per decision, Q16 | 256 |
 | 0x05 | COARSE | rw | [5:0] band for a warm start | 32 |
 | 0x06 | FINE_PRESET | rw | [14:0] integrator preset, Q7.8 | 0x4000 |
-| 0x07 | FF_GAIN | rw | [15:0] feed-forward, fine LSB per unit of A, Q16 | 1802 |
+| 0x07 | FF_GAIN | rw | [15:0] feed-forward, fine LSB per unit of A, Q16 | 1820 |
 | 0x08 | MON_WIN | rw | [12:0] monitor window in reference cycles, saturates to 16..4096 on write | 64 |
 | 0x09 | MON_COUNT_LO | ro | [15:0] last monitor count, low half | 0 |
 | 0x0A | MON_COUNT_HI | ro | [3:0] last monitor count, bits 19:16 | 0 |
