@@ -1,0 +1,105 @@
+"""Rotation step and edge errors of the phase mux and divider, from edge lists."""
+
+import numpy as np
+
+from hubrotor.measure import MeasureError
+
+RATIO = 16
+STEP = 0.1            # rotation step in DCO periods
+NARROW = 0.3          # shortest sane mux_out pulse, high or low, in DCO periods
+SANE = (0.75, 1.25)   # sane mux_out period in DCO periods
+
+
+def _edges(name, values, least):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < least:
+        raise MeasureError(f"{name} needs at least {least} edges, got {values.size}")
+    if not np.all(np.isfinite(values)) or np.any(np.diff(values) <= 0):
+        raise MeasureError(f"{name} edges must be finite and increasing")
+    return values
+
+
+def dco_period(mux_rises):
+    """Mean period of the mux_out cycles that carry no rotation."""
+    cycles = np.diff(_edges("mux_out", mux_rises, 3))
+    rough = np.median(cycles)
+    plain = cycles[np.abs(cycles - rough) < 0.5 * STEP * rough]
+    if plain.size < cycles.size / 2:
+        raise MeasureError("mux_out has no steady period")
+    return float(plain.mean())
+
+
+def divider_lag(mux_rises, div_rises, period):
+    """Delay from the mux_out edge that clocks the divider to the div edge it makes."""
+    before = np.searchsorted(mux_rises, div_rises) - 1
+    if np.any(before < 0):
+        raise MeasureError("a div edge comes before the first mux_out edge")
+    lags = div_rises - mux_rises[before]
+    middle = np.median(lags)
+    lags = np.where(lags < middle - period / 2, lags + period, lags)
+    if np.ptp(lags) > period / 4:
+        raise MeasureError(f"div edges drift against mux_out by {1e12 * np.ptp(lags):.1f} ps")
+    return float(np.median(lags))
+
+
+def edge_errors(mux_rises, mux_falls, div_rises, period=None):
+    """Divided periods that do not hold exactly 16 sane mux_out cycles.
+
+    A mux_out cycle is not sane when its period lies outside SANE or its high or low time is under NARROW,
+    both in DCO periods, so runts and lost edges both count. Returns (errors, periods checked)."""
+    mux_rises = _edges("mux_out rising", mux_rises, 2 * RATIO)
+    mux_falls = _edges("mux_out falling", mux_falls, 2 * RATIO)
+    div_rises = _edges("div rising", div_rises, 3)
+    period = dco_period(mux_rises) if period is None else period
+    lag = divider_lag(mux_rises, div_rises, period)
+
+    # each mux_out cycle: one falling edge between its rising edges, sane period and pulse widths
+    first = np.searchsorted(mux_falls, mux_rises[:-1], side="right")
+    last = np.searchsorted(mux_falls, mux_rises[1:], side="left")
+    single = (last - first) == 1
+    fall = mux_falls[np.minimum(first, mux_falls.size - 1)]
+    high = fall - mux_rises[:-1]
+    low = mux_rises[1:] - fall
+    cycle = np.diff(mux_rises)
+    sane = (single & (cycle > SANE[0] * period) & (cycle < SANE[1] * period)
+            & (high > NARROW * period) & (low > NARROW * period))
+
+    errors = 0
+    starts = div_rises - lag - period / 2
+    for begin, end in zip(starts[:-1], starts[1:]):
+        inside = np.nonzero((mux_rises > begin) & (mux_rises <= end))[0]
+        cycles = inside[inside < sane.size]
+        if inside.size != RATIO or cycles.size != RATIO or not np.all(sane[cycles]):
+            errors += 1
+    return errors, len(starts) - 1
+
+
+def rotation_steps(div_rises, period):
+    """Shortening of every divided period against its nearest unrotated neighbours on both sides.
+
+    Returns (shortening, rotated), where rotated marks the periods shortened by more than half a step."""
+    div_rises = _edges("div rising", div_rises, 3)
+    lengths = np.diff(div_rises)
+    rotated = lengths < (RATIO - STEP / 2) * period
+    plain = np.nonzero(~rotated)[0]
+    if plain.size == 0:
+        raise MeasureError("no unrotated divided period to compare with")
+
+    shortening = np.empty(lengths.size)
+    for n in range(lengths.size):
+        earlier = plain[plain < n]
+        later = plain[plain > n]
+        neighbours = [lengths[side] for side in (earlier[-1:], later[:1]) if side.size]
+        if not neighbours:
+            raise MeasureError(f"divided period {n} has no unrotated neighbour")
+        shortening[n] = np.mean(np.concatenate(neighbours)) - lengths[n]
+    return shortening, rotated
+
+
+def step_error(div_rises, period):
+    """Worst distance of a divided period's shortening from its legal value, T/10 when rotated and 0 when not.
+
+    Returns (worst error, number of rotated periods)."""
+    shortening, rotated = rotation_steps(div_rises, period)
+    target = np.where(rotated, STEP * period, 0.0)
+    return float(np.max(np.abs(shortening - target))), int(np.count_nonzero(rotated))
