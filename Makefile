@@ -7,9 +7,11 @@ IVERILOG  ?= iverilog
 VVP       ?= vvp
 NGSPICE   ?= ngspice
 
-.PHONY: all cosim lint reset-test logic-test clean
+.PHONY: all build cosim lint reset-test logic-test test check loop clean
 
-all: cosim
+all: build
+
+build: cosim model
 
 # COSIM LIBRARY
 # vlnggen names the library after the first .v source on its command line and ignores
@@ -53,7 +55,23 @@ $(BUILD)/logic/%.vvp: tests/logic/%.sv $(RTL)
 	$(IVERILOG) -g2012 -Wall -Wno-sensitivity-entire-vector -Wno-timescale -o $@ -s $* $< $(RTL)
 
 clean:
-	rm -rf $(BUILD)/cosim $(BUILD)/logic
+	rm -rf $(BUILD)/cosim $(BUILD)/logic $(BUILD)/model
+
+# PROJECT TESTS AND SIGN-OFF
+SIGNOFF ?= signoff
+PYTHON  ?= python3
+
+test: build
+	$(PYTHON) -m pytest -q tests
+	$(MAKE) --no-print-directory reset-test logic-test
+
+check: test
+	@echo "== pending (signoff/pending)"
+	@cat signoff/pending
+	$(SIGNOFF) run signoff/hubrotor.toml
+
+loop: build
+	$(SIGNOFF) sim signoff/hubrotor.toml loop --corner tt
 
 # BEHAVIOURAL MODEL
 # ngspice opens every d_cosim library with RTLD_GLOBAL and vlnggen calls every Verilated class Vlng,
