@@ -103,20 +103,29 @@ xdetector 0 bench div detector_input INVx1_ASAP7_75t_R
 * ROTATION REQUESTS
 * A first-order delta-sigma at density 0.8 carries in four reference cycles out of five. div stands in for the
 * locked reference, so a five-flop ring clocked by div gives the same sequence and rot moves just after div rises.
+* ring0 to ring4 set the ring's starting state, which picks the accumulator phase that this run starts from.
 * The start is retimed by div too, so the first request is no closer to the sampling edge than the others.
 adiv [div go_source] [div_digital go] sample
-aring0 carry4 div_digital null null carry0 null carry_one
-aring1 carry0 div_digital null null carry1 null carry_one
-aring2 carry1 div_digital null null carry2 null carry_one
-aring3 carry2 div_digital null null carry3 null carry_one
-aring4 carry3 div_digital null null carry4 null carry_zero
+aring0 carry4 div_digital null null carry0 null carry_start0
+aring1 carry0 div_digital null null carry1 null carry_start1
+aring2 carry1 div_digital null null carry2 null carry_start2
+aring3 carry2 div_digital null null carry3 null carry_start3
+aring4 carry3 div_digital null null carry4 null carry_start4
 agate go div_digital null null go_synced null carry_zero
 arequest [carry0 go_synced] request both
 adrive [request] [rot_source] drive
 vgo go_source 0 pwl(0 0 {t_go} 0 {t_go+20p} {vdd})
 xdrive_rot 0 bench rot_source rot BUFx2_ASAP7_75t_R
 .model sample adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1p fall_delay=1p)
-.model carry_one d_dff(clk_delay=40p set_delay=40p reset_delay=40p ic=1 rise_delay=1p fall_delay=1p
+.model carry_start0 d_dff(clk_delay=40p set_delay=40p reset_delay=40p ic={ring0} rise_delay=1p fall_delay=1p
++ data_load=0 clk_load=0 set_load=0 reset_load=0)
+.model carry_start1 d_dff(clk_delay=40p set_delay=40p reset_delay=40p ic={ring1} rise_delay=1p fall_delay=1p
++ data_load=0 clk_load=0 set_load=0 reset_load=0)
+.model carry_start2 d_dff(clk_delay=40p set_delay=40p reset_delay=40p ic={ring2} rise_delay=1p fall_delay=1p
++ data_load=0 clk_load=0 set_load=0 reset_load=0)
+.model carry_start3 d_dff(clk_delay=40p set_delay=40p reset_delay=40p ic={ring3} rise_delay=1p fall_delay=1p
++ data_load=0 clk_load=0 set_load=0 reset_load=0)
+.model carry_start4 d_dff(clk_delay=40p set_delay=40p reset_delay=40p ic={ring4} rise_delay=1p fall_delay=1p
 + data_load=0 clk_load=0 set_load=0 reset_load=0)
 .model carry_zero d_dff(clk_delay=40p set_delay=40p reset_delay=40p ic=0 rise_delay=1p fall_delay=1p
 + data_load=0 clk_load=0 set_load=0 reset_load=0)

@@ -82,13 +82,14 @@ def as_fit(fit):
 
 
 # STIMULUS
-def register_writes(writes, cycles, reads=(), shift_cycle=None, shift=0.0):
+def register_writes(writes, cycles, reads=(), shift_cycle=None, shift=0.0, setup=None):
     """d_source lines for reset, register writes and reads, each set up half a reference cycle early.
 
     writes holds (cycle, address, data) and the write is taken on rising edge number cycle. reads
     holds (cycle, address) and puts the address on the bus from that edge on. From shift_cycle on the
-    reference is later by shift.
+    reference is later by shift. setup(cycle), where given, is the set-up time of each access instead.
     """
+    setup = setup or (lambda cycle: setup_time(cycle, shift_cycle, shift))
     idle = f"1s 0s {bits(0, 6)} {bits(0, 16)}"
     events = {0: f"0s 0s {bits(0, 6)} {bits(0, 16)}", RESET_CYCLES: idle}
     last = RESET_CYCLES
@@ -107,7 +108,7 @@ def register_writes(writes, cycles, reads=(), shift_cycle=None, shift=0.0):
         last = cycle
     if last >= cycles:
         raise ModelError("register accesses run past the end of the simulation")
-    lines = [f"{0.0 if cycle == 0 else setup_time(cycle, shift_cycle, shift):.6e} {state}"
+    lines = [f"{0.0 if cycle == 0 else setup(cycle):.6e} {state}"
              for cycle, state in sorted(events.items())]
     return "\n".join(lines) + "\n"
 

@@ -103,3 +103,73 @@ def step_error(div_rises, period):
     shortening, rotated = rotation_steps(div_rises, period)
     target = np.where(rotated, STEP * period, 0.0)
     return float(np.max(np.abs(shortening - target))), int(np.count_nonzero(rotated))
+
+
+def carries(first, count, word=800, modulus=1000):
+    """Carry of a first-order delta-sigma accumulator in each of count reference cycles from cycle first.
+
+    The accumulator holds 0 before cycle 0 and adds word modulo modulus every cycle."""
+    if first < 0 or count < 0 or not 0 <= word <= modulus or modulus <= 0:
+        raise MeasureError(f"no delta-sigma sequence for first={first}, count={count}, word={word}/{modulus}")
+    cycles = np.arange(first, first + count)
+    return ((cycles % modulus) * word % modulus + word >= modulus).astype(int)
+
+
+def part_cycles(parts, rotations, word=800, modulus=1000):
+    """First reference cycle and cycle count of each part, so that every part holds exactly rotations carries.
+
+    Part k starts on the cycle after the one that carries rotation k * rotations of the whole sequence."""
+    if parts < 1 or rotations < 1 or word <= 0:
+        raise MeasureError(f"cannot split {parts} parts of {rotations} rotations at word {word}")
+    total = int(np.ceil(parts * rotations * modulus / word)) + 2
+    ends = np.nonzero(carries(0, total, word, modulus))[0][rotations - 1::rotations][:parts] + 1
+    starts = np.concatenate(([0], ends[:-1]))
+    return [(int(start), int(end - start)) for start, end in zip(starts, ends)]
+
+
+def ring_state(first, lead, word=800, modulus=1000, length=5):
+    """Starting state of a ring of length flops whose first flop, after lead shifts, gives the carry of cycle first.
+
+    The ring repeats the sequence, so its length must be a whole number of sequence periods."""
+    if modulus % length or (word * length) % modulus:
+        raise MeasureError(f"a ring of {length} flops does not repeat word {word}/{modulus}")
+    sequence = carries(first, length, word, modulus)
+    return [int(sequence[(-flop - lead) % length]) for flop in range(length)]
+
+
+def pattern_errors(div_rises, rotated, go, expected):
+    """Divided periods whose rotation disagrees with the requested sequence.
+
+    The first request is made in the divided period that starts at the first div edge after go, and rotates the
+    next one. No period before that may be rotated. Returns (errors, periods compared with expected)."""
+    div_rises = _edges("div rising", div_rises, 3)
+    rotated = np.asarray(rotated, dtype=bool)
+    expected = np.asarray(expected, dtype=bool)
+    if rotated.ndim != 1 or rotated.size != div_rises.size - 1:
+        raise MeasureError(f"{rotated.size} rotation flags for {div_rises.size - 1} divided periods")
+    first = int(np.searchsorted(div_rises, go, side="right")) + 1
+    if first >= rotated.size:
+        raise MeasureError("no divided period follows the first rotation request")
+    followed = rotated.size - first
+    if expected.size < followed:
+        raise MeasureError(f"the sequence holds {expected.size} cycles, {followed} are needed")
+    wanted = np.concatenate((np.zeros(first, dtype=bool), expected[:followed]))
+    return int(np.count_nonzero(wanted != rotated)), followed
+
+
+def merge_parts(parts, least_each=1, least_total=1):
+    """Worst step error, summed edge errors and summed rotations of runs that split one sequence.
+
+    Each part is (step error, edge errors, rotations). Returns (step error, edge errors, rotations)."""
+    if not parts:
+        raise MeasureError("no parts to merge")
+    figures = np.array(parts, dtype=float)
+    if figures.ndim != 2 or figures.shape[1] != 3 or not np.all(np.isfinite(figures)):
+        raise MeasureError(f"parts must be (step error, edge errors, rotations), got {parts}")
+    if np.any(figures < 0) or np.any(figures[:, 1:] != np.round(figures[:, 1:])):
+        raise MeasureError(f"parts hold a negative or fractional figure: {parts}")
+    if np.any(figures[:, 2] < least_each):
+        raise MeasureError(f"a part has fewer than {least_each} rotations: {figures[:, 2].astype(int).tolist()}")
+    if figures[:, 2].sum() < least_total:
+        raise MeasureError(f"{int(figures[:, 2].sum())} rotations in all, {least_total} are needed")
+    return float(figures[:, 0].max()), int(figures[:, 1].sum()), int(figures[:, 2].sum())

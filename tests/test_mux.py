@@ -155,3 +155,123 @@ def test_garbled_edges_fail():
     bad[4] = np.nan
     with pytest.raises(MeasureError):
         mux_measure.step_error(bad, T)
+
+
+# DELTA-SIGMA SEQUENCE
+def test_carries_known_sequence():
+    assert mux_measure.carries(0, 10).tolist() == [0, 1, 1, 1, 1, 0, 1, 1, 1, 1]
+    assert mux_measure.carries(32, 5).tolist() == [1, 1, 1, 0, 1]
+
+
+def test_carries_density():
+    assert mux_measure.carries(0, 1000).sum() == 800
+    assert mux_measure.carries(7, 1000, word=400).sum() == 400
+
+
+def test_parts_continue_one_sequence():
+    parts = mux_measure.part_cycles(4, 25)
+    assert parts == [(0, 32), (32, 31), (63, 31), (94, 31)]
+    for first, count in parts:
+        assert mux_measure.carries(first, count).sum() == 25
+    joined = np.concatenate([mux_measure.carries(first, count) for first, count in parts])
+    assert joined.tolist() == mux_measure.carries(0, 125).tolist()
+
+
+def test_ring_state_gives_the_sequence_after_lead_shifts():
+    assert mux_measure.ring_state(0, 2) == [1, 1, 1, 0, 1]
+    for first in (0, 32, 63, 94):
+        for lead in (2, 3):
+            ring = mux_measure.ring_state(first, lead)
+            for _ in range(lead):
+                ring = ring[-1:] + ring[:-1]
+            heads = []
+            for _ in range(10):
+                heads.append(ring[0])
+                ring = ring[-1:] + ring[:-1]
+            assert heads == mux_measure.carries(first, 10).tolist()
+
+
+def test_bad_sequence_requests_fail():
+    with pytest.raises(MeasureError):
+        mux_measure.ring_state(0, 2, word=300)
+    with pytest.raises(MeasureError):
+        mux_measure.carries(-1, 5)
+    with pytest.raises(MeasureError):
+        mux_measure.part_cycles(0, 25)
+
+
+# ROTATION PATTERN
+def pattern_run(expected):
+    """Edges of a run whose first request is made in period 3, so period 4 is the first that can rotate."""
+    rotated = {4 + i for i, bit in enumerate(expected) if bit}
+    rises, _, div = make_edges(rotated)
+    _, flags = mux_measure.rotation_steps(div, T)
+    return div, flags, 0.5 * (div[2] + div[3])
+
+
+def test_pattern_that_follows_the_sequence():
+    expected = mux_measure.carries(32, 8)
+    div, flags, go = pattern_run(expected)
+    assert mux_measure.pattern_errors(div, flags, go, expected) == (0, 8)
+
+
+def test_missed_and_extra_rotations_are_counted():
+    expected = mux_measure.carries(32, 8)
+    div, flags, go = pattern_run(expected)
+    missed, extra = flags.copy(), flags.copy()
+    missed[4] = False
+    extra[1] = True
+    assert mux_measure.pattern_errors(div, missed, go, expected)[0] == 1
+    assert mux_measure.pattern_errors(div, extra, go, expected)[0] == 1
+
+
+def test_pattern_one_cycle_late_is_caught():
+    expected = mux_measure.carries(32, 8)
+    div, flags, go = pattern_run(expected)
+    errors, _ = mux_measure.pattern_errors(div, flags, go, mux_measure.carries(33, 8))
+    assert errors >= 2
+
+
+def test_bad_pattern_input_fails():
+    expected = mux_measure.carries(32, 8)
+    div, flags, go = pattern_run(expected)
+    with pytest.raises(MeasureError):
+        mux_measure.pattern_errors(div, flags, go, expected[:5])
+    with pytest.raises(MeasureError):
+        mux_measure.pattern_errors(div, flags[:-1], go, expected)
+    with pytest.raises(MeasureError):
+        mux_measure.pattern_errors(div, flags, div[-1] + T, expected)
+    with pytest.raises(MeasureError):
+        mux_measure.pattern_errors(div[::-1], flags, go, expected)
+
+
+# MERGING PARTS
+def test_merge_known_values():
+    parts = [(1.0e-12, 0, 25), (2.0e-12, 1, 26), (0.5e-12, 2, 25), (1.5e-12, 0, 25)]
+    error, errors, rotations = mux_measure.merge_parts(parts, 25, 100)
+    assert error == pytest.approx(2.0e-12, abs=1e-18)
+    assert (errors, rotations) == (3, 101)
+
+
+def test_merge_picks_worst_in_both_orders():
+    for parts in ([(1.0e-12, 0, 25), (2.2e-12, 0, 25)], [(2.2e-12, 0, 25), (1.0e-12, 0, 25)]):
+        error, _, _ = mux_measure.merge_parts(parts, 25, 50)
+        assert error == pytest.approx(2.2e-12, abs=1e-18)
+
+
+def test_merge_needs_enough_rotations():
+    with pytest.raises(MeasureError):
+        mux_measure.merge_parts([(1e-12, 0, 25), (1e-12, 0, 24), (1e-12, 0, 26), (1e-12, 0, 25)], 25, 100)
+    with pytest.raises(MeasureError):
+        mux_measure.merge_parts([(1e-12, 0, 25)] * 3, 25, 100)
+
+
+def test_merge_garbled_parts_fail():
+    with pytest.raises(MeasureError):
+        mux_measure.merge_parts([])
+    with pytest.raises(MeasureError):
+        mux_measure.merge_parts([(np.nan, 0, 25)])
+    with pytest.raises(MeasureError):
+        mux_measure.merge_parts([(1e-12, -1, 25)])
+    with pytest.raises(MeasureError):
+        mux_measure.merge_parts([(1e-12, 0)])

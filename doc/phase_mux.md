@@ -117,17 +117,48 @@ after it (mux bench deck with en raised after rst_n, schematic).
 ## Verification
 
 The mux bench runs the dco at the band and fine code nearest 4 GHz, with phase_mux and div16, through at least
-100 rotations at density 0.8. div clocks a five-flop ring in the bench that gives the first-order delta-sigma
-sequence at that density, so rot moves just after div rises as it would after the locked reference.
+100 rotations at density 0.8. The codes are found once, by a short dco sweep, and every run uses them. div clocks
+a five-flop ring in the bench that gives the first-order delta-sigma sequence at that density, so rot moves just
+after div rises as it would after the locked reference.
 
-- step_error_ps is the worst distance of a divided period's shortening from T/10 if it was rotated, or from 0 if
-  not. The shortening is taken against the nearest unrotated divided period on each side.
-- edge_errors counts divided periods that do not hold exactly 16 mux_out cycles, each with a period between 0.75 T
-  and 1.25 T and a high and low time over 0.3 T.
+The 100 rotations are split into four runs of 25 that start together, each from reset in its own folder with one
+thread. Each run sets its ring to the accumulator phase where the run before it ended. Counted from an empty
+accumulator, the runs start at reference cycles 0, 32, 63 and 94, so together they cover the first 125 cycles of
+the full-depth sequence. Reset is released 4 ns after en and the first request follows one divided period later.
+One unrotated divided period is therefore measured ahead of the first rotated one, and it is the neighbour that the
+first shortening is taken against.
 
-A divided period counts as rotated when it is more than T/20 shorter than sixteen mean unrotated mux_out cycles.
-The bench fails if fewer than 100 rotated periods are found. It runs with a 3 ps step, because at 5 ps the trap
-error alone moved unrotated periods by up to 0.5 ps.
+| figure | meaning | across runs |
+|---|---|---|
+| step_error_ps | worst distance of a divided period's shortening from T/10 if it was rotated, or from 0 if not | worst |
+| edge_errors | divided periods that do not hold exactly 16 sane mux_out cycles | sum |
+| rotations | rotated divided periods | sum |
+| pattern_errors | divided periods whose rotation differs from the requested sequence | sum |
+
+The shortening is taken against the nearest unrotated divided period on each side. A mux_out cycle is sane when
+its period lies between 0.75 T and 1.25 T and its high and low times are over 0.3 T. A divided period counts as
+rotated when it is more than T/20 shorter than sixteen mean unrotated mux_out cycles. The bench fails if a run finds
+fewer than 25 rotated periods, if fewer divided periods follow its first request than its share of the
+sequence holds, or if any run fails.
+pattern_errors catches a lost or extra rotation, which the step error alone would read as a correct unrotated
+period. It is reported but not held to a limit.
+
+The bench runs with a 3 ps step, because at 5 ps the trap error alone moved unrotated periods by up to 0.5 ps.
+
+## Results
+
+| run | corner | band, fine | dco | rotations | step_error_ps | edge_errors | pattern_errors | CPU | wall time |
+|---|---|---|---|---|---|---|---|---|---|
+| full, four runs | tt | 42, 44 | 3.972 GHz | 103 | 0.60 | 0 | 0 | 5647 s | 25.3 min |
+| full, four runs | ss | 58, 51 | 3.953 GHz | 103 | 0.92 | 0 | 0 | 5009 s | 21.9 min |
+
+The full runs went through signoff on the schematic. The ff corner has not been run in full yet. Each of the four
+runs simulates about 148 ns and took 1372 s to 1472 s of CPU at tt and 1221 s to 1289 s at ss, about 9.5 and 8.3
+CPU seconds per simulated nanosecond. The four runs end within two minutes of each other, so a corner needs a time-out
+of 40 minutes.
+
+Earlier short runs of the same deck with fewer periods (tt at a 2 ps step, the others at 3 ps) gave these figures.
+The slow-cold crossing is ss at 0.665 V and -20 C with the ss passives.
 
 | run | corner | rotations | step_error_ps | edge_errors | CPU |
 |---|---|---|---|---|---|
@@ -135,8 +166,3 @@ error alone moved unrotated periods by up to 0.5 ps.
 | short | ss | 3 | 0.32 | 0 | 340 s |
 | short | ff | 3 | 0.90 | 0 | 355 s |
 | short | ss, -20 C | 5 | 0.66 | 0 | 443 s |
-
-The short runs used the bench deck with fewer periods (tt at a 2 ps step, the others at 3 ps). The slow-cold
-crossing is ss at 0.665 V and -20 C with the ss passives. A full run costs about 8 CPU seconds per simulated
-nanosecond, so about 75 CPU minutes a corner for 133 divided periods, and the bench needs a time-out of 90 minutes.
-No full run has completed yet.
