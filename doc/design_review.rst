@@ -46,7 +46,7 @@ First review
      - high
      - Kp of about 0.2 LSB through the dither. Transistor runs start from the model's settled codes with a
        10 ps phase error.
-     - ``loop`` and ``loop_spread`` bench times in ``doc/cpu_time.rst``. The agreement rows are pending.
+     - ``loop`` and ``loop_spread`` bench times in ``doc/cpu_time.md``. The agreement rows are pending.
    * - R5
      - A fine range of 1.45 coarse steps leaves 31 % overlap and lets band hops chatter. A coarse step measured
        over 64-cycle windows is off by up to 5.6 LSB.
@@ -60,7 +60,7 @@ First review
      - high
      - Hand-drawn flops, short runs from settled codes, a loop bench fits only the locked band, mismatch seeds
        start from ``.ic``, and loop benches allow 40 minutes.
-     - CPU time of every bench in ``doc/cpu_time.rst``.
+     - CPU time of every bench in ``doc/cpu_time.md``.
    * - R7
      - A stopped TSPC counter node was claimed to lose 0.3 V in under a nanosecond at ss and 100 C. The kit's
        leakage gives about 270 ns. Not a fault.

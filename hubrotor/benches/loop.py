@@ -15,10 +15,9 @@ from hubrotor.benches import dco as dco_bench
 from hubrotor.kitcells import write_kit_cells
 
 DECK = spice.ROOT / "benches" / "loop.sp"
-FIT_DECK = spice.ROOT / "benches" / "loop_fit.sp"
 CORE = spice.ROOT / "top" / "hubrotor_core.sp"
 KIT = ["BUFx2_ASAP7_75t_R", "INVx1_ASAP7_75t_R"]
-LOAD_GUESS = 1.04                          # DCO bench frequency over the loop's, at equal codes
+LOAD_GUESS = 1.011                         # DCO bench frequency over the loop's at equal codes (tt, band 42)
 
 F_REF = model.F_REF
 T_REF = model.T_REF
@@ -28,18 +27,22 @@ HOLD_TARGET = TARGET * (1 - model.DENSITY_FULL / model.DCO_PHASES / RATIO)
 START_ERROR = 10e-12                      # divider leads the reference at the first closed-loop decision
 
 # CYCLE PLAN (reference edges)
+# The register writes, the DCO's start and the divider's release run on a 1 ns reference, because the loop is
+# open and the detector is not read until then. This saves about 40 ns of transistor simulation a run.
 WRITE_START = model.RESET_CYCLES + 1
-ENABLE_CYCLE = WRITE_START + 6            # CTRL.dco_en, the DCO starts one edge later
-SHIFT_CYCLE = ENABLE_CYCLE + 7            # divider released and counting by then
+ENABLE_CYCLE = WRITE_START + 5            # CTRL.dco_en, the DCO starts one edge later
+FAST_CYCLES = ENABLE_CYCLE + 5            # div_rst_n released at this edge, the reference slows to 4 ns after it
+FAST_PERIOD = 1e-9
+SHIFT_CYCLE = FAST_CYCLES                 # the reference moves in the low half of this cycle
 CLOSE_CYCLE = SHIFT_CYCLE + 1             # CTRL.loop_en written here, first decision one edge later
-LOCKED_CYCLES = 12                        # closed-loop reference cycles on transistors
-DECK_STEP = 2.5e-12                       # 100 points a DCO cycle, also in the jitter window
+PHASE_END = 1.5 * T_REF                   # the phase run ends this long after SHIFT_CYCLE, past the first divider edge
+RELEASE_SETTLE = 0.3e-9                   # the running mux loads the ring about 0.1 % more than in reset
+LOCKED_CYCLES = 11                        # closed-loop reference edges on transistors, 160 DCO cycles between
+                                          # (one more in hold, where the DCO runs at 3.980 GHz)
+DECK_STEP = 2.5e-12                       # 100 points a DCO cycle
 
-# FIT SEGMENTS (DCO with the loop's own loads, mux and divider in reset)
+# FIT (DCO bench, scaled to the loop's phase loads)
 FIT_CODES = (32, 96)
-FIT_POWER_UP = 0.4e-9
-FIT_SETTLE = 0.6e-9
-FIT_WINDOW = 3e-9
 FIT_TRIES = 3
 FINE_MARGIN = 12
 
@@ -70,16 +73,22 @@ class Line:
 def edge_time(cycle, shift_cycle=None, shift=0.0):
     """Start of the rising edge of reference cycle number cycle (the edge reaches mid-rail 10 ps later)."""
     moved = shift if shift_cycle is not None and cycle > shift_cycle else 0.0
-    return model.REF_DELAY + cycle * T_REF + moved
+    fast = min(cycle, FAST_CYCLES)
+    return model.REF_DELAY + fast * FAST_PERIOD + (cycle - fast) * T_REF + moved
+
+
+def period_of(cycle):
+    return FAST_PERIOD if cycle < FAST_CYCLES else T_REF
 
 
 def reference_source(cycles, vdd, shift_cycle=None, shift=0.0, edge=20e-12):
-    """PWL reference with 20 ps edges; from shift_cycle on every edge is later by shift."""
+    """PWL reference with 20 ps edges; from shift_cycle on every edge is later by shift, which stretches the low
+    half of cycle shift_cycle."""
     points = [(0.0, 0.0)]
     for cycle in range(cycles + 1):
         rise = edge_time(cycle, shift_cycle, shift)
-        fall = model.REF_DELAY + cycle * T_REF + T_REF / 2 + (shift if shift_cycle is not None and cycle > shift_cycle else 0.0)
-        if fall - rise < 2 * edge or (points and rise < points[-1][0] + edge):
+        fall = edge_time(cycle, shift_cycle, 0.0) + period_of(cycle) / 2 + (rise - edge_time(cycle))
+        if fall - rise < 2 * edge or rise < points[-1][0] + edge:
             raise LoopError(f"reference shift {shift:.3e} s leaves no room for edges")
         points += [(rise, 0.0), (rise + edge, vdd), (fall, vdd), (fall + edge, 0.0)]
     text = " ".join(f"{time:.6e} {level:g}" for time, level in points)
@@ -90,7 +99,7 @@ def writes_for(line, preset, gains, control):
     kp, ki, ff_gain = gains
     return [(WRITE_START, model.KP, kp), (WRITE_START + 1, model.KI, ki), (WRITE_START + 2, model.COARSE, line.band),
             (WRITE_START + 3, model.FINE_PRESET, int(round(preset * 256))), (WRITE_START + 4, model.FF_GAIN, ff_gain),
-            (WRITE_START + 5, model.CTRL, 0), (ENABLE_CYCLE, model.CTRL, model.DCO_EN)] + control
+            (ENABLE_CYCLE, model.CTRL, model.DCO_EN)] + control
 
 
 def gains_for(line):
@@ -109,14 +118,17 @@ def prepare(folder, kit=KIT):
     shutil.copyfile(CORE, folder / "core.spice")
 
 
-def run_transistors(folder, name, writes, cycles, vdd, shift_cycle=None, shift=0.0):
-    """One run of the transistor loop deck. Returns the time, the waveforms, the events and the CPU seconds."""
+def run_transistors(folder, name, writes, cycles, vdd, shift_cycle=None, shift=0.0, after=T_REF / 2):
+    """One run of the transistor loop deck to after past edge cycles.
+
+    Returns the time, the waveforms, the events and the CPU seconds."""
     prepare(folder)
     if not LOGIC.is_file():
         raise LoopError(f"{LOGIC} is missing (make cosim)")
     shutil.copyfile(LOGIC, folder / LOGIC.name)
-    stop = edge_time(cycles, shift_cycle, shift) + T_REF / 2
-    (folder / "regwrites.txt").write_text(model.register_writes(writes, cycles, (), shift_cycle, shift))
+    stop = edge_time(cycles, shift_cycle, shift) + after
+    setup = lambda cycle: edge_time(cycle, shift_cycle, shift) - period_of(cycle - 1) / 2
+    (folder / "regwrites.txt").write_text(model.register_writes(writes, cycles, (), setup=setup))
     (folder / "ref.spice").write_text(reference_source(cycles + 1, vdd, shift_cycle, shift))
     params = {"tstep": f"{DECK_STEP:.3e}", "tmax": f"{DECK_STEP:.3e}", "tstop": f"{stop:.6e}",
               "logic_delay": model.DELAYS["logic_delay"]}
@@ -135,36 +147,21 @@ def rises(t, wave, vdd):
     return measure.crossings(t, wave, vdd / 2, "rise")
 
 
-def fit_segments(folder, band, vdd):
-    """DCO frequencies at FIT_CODES in band, with the loop's own phase loads."""
-    prepare(folder, ["INVx1_ASAP7_75t_R"])
-    segments = [dco_bench.Segment(band, FIT_CODES[0], 0, FIT_POWER_UP)]
-    segments += [dco_bench.Segment(band, code, 1, FIT_SETTLE + FIT_WINDOW, FIT_SETTLE) for code in FIT_CODES]
-    segments[1].settle += 1e-9
-    segments[1].length += 1e-9
-    stop = dco_bench.write_codes(folder / "codes.spice", segments, vdd)
-    spice.run_deck(FIT_DECK, folder, name="loop_fit", params={"step": DECK_STEP, "stop": stop}, minutes=20)
-    t, values = spice.read_wrdata(folder / "dco.dat", columns=12)
-    starts = np.cumsum([0.0] + [segment.length for segment in segments])
-    return dco_bench.segment_frequencies(t, values[:, 1:11], starts[1:-1], segments[1:], vdd)
-
-
 def fit_line(folder, target, vdd):
-    """The band that holds target with margin, and its fine line, with the loop's own loads."""
+    """The band that holds target with margin, and its fine line, from the DCO bench scaled to the loop's loads."""
     coarse = list(range(0, 64, 4))
     bench = np.array(dco_bench.measure_codes(folder / "bands", [(band, 64) for band in coarse])) * 1e9
     if not np.all(np.diff(bench) > 0):
         raise LoopError(f"band frequencies do not rise with the code: {bench}")
-    coarse_step = float(np.interp(target, bench[1:], np.diff(bench)) / 4)
+    coarse_step = float(np.interp(target, bench[1:], np.diff(bench)) / 4 / LOAD_GUESS)
 
-    # the loop's phase loads slow the ring against the DCO bench, so the band is found again with them
     band = int(np.clip(round(np.interp(target * LOAD_GUESS, bench, coarse)), 0, 63))
     for attempt in range(FIT_TRIES):
-        low, high = fit_segments(folder / f"fit{attempt}", band, vdd)
-        k = (high - low) / (FIT_CODES[1] - FIT_CODES[0])
+        low, high = np.array(dco_bench.measure_codes(folder / f"line{attempt}", [(band, code) for code in FIT_CODES]))
+        k = (high - low) * 1e9 / LOAD_GUESS / (FIT_CODES[1] - FIT_CODES[0])
         if k <= 0:
             raise LoopError(f"the fine code does not raise the frequency in band {band}")
-        line = Line(band, low - k * FIT_CODES[0], k, coarse_step)
+        line = Line(band, low * 1e9 / LOAD_GUESS - k * FIT_CODES[0], k, coarse_step)
         code = line.code(target)
         if FINE_MARGIN <= code <= 127 - FINE_MARGIN:
             return line
@@ -175,17 +172,36 @@ def fit_line(folder, target, vdd):
     raise LoopError(f"no band holds {target / 1e9:.4f} GHz with {FINE_MARGIN} codes of margin (last band {band})")
 
 
-def shift_for(t, waves, vdd, error=START_ERROR):
-    """Reference shift that puts the divider edge at CLOSE_CYCLE + 1 error ahead of the reference."""
+def enable_time():
+    """The DCO's enable at its pin: one logic delay and a kit inverter after the edge that follows the write."""
+    return edge_time(ENABLE_CYCLE + 1) + 10e-12 + model.DELAYS["logic_delay"] + 10e-12
+
+
+def shift_for(t, waves, vdd, f_locked, error=START_ERROR):
+    """Reference shift that puts the divider edge at CLOSE_CYCLE + 1 error ahead of the reference, and the DCO
+    frequency that the phase run measured.
+
+    The phase run ends a cycle after the divider's first edge. That edge is carried forward at the DCO period,
+    and scaled from the DCO's start to the frequency f_locked that the locked run will have. The frequency is
+    taken after the mux and divider are released, since the running mux slows the ring a little."""
     ref = rises(t, waves["ref"], vdd)
     div = rises(t, waves["div"], vdd)
-    nominal = edge_time(CLOSE_CYCLE + 1) + 10e-12
-    ref_edge = ref[np.argmin(np.abs(ref - nominal))]
-    if abs(ref_edge - nominal) > 0.2e-9 or div.size == 0:
-        raise LoopError("the phase run has no reference or divider edge near the first decision")
-    div_edge = div[np.argmin(np.abs(div - ref_edge))]
-    shift = div_edge + error - ref_edge
-    return float((shift + 1.5e-9) % T_REF - 1.5e-9)
+    ph0 = rises(t, waves["ph0"], vdd)
+    if div.size < 1 or ref.size == 0:
+        raise LoopError(f"the phase run shows {div.size} divider and {ref.size} reference edges")
+    running = ph0[ph0 > edge_time(FAST_CYCLES) + RELEASE_SETTLE]
+    if running.size < RATIO:
+        raise LoopError("the DCO ran too short a time in the phase run")
+    f_phase = (running.size - 1) / (running[-1] - running[0])
+    delay = ref[-1] - edge_time(SHIFT_CYCLE)
+    if not 0 < delay < 0.2e-9:
+        raise LoopError(f"the last reference edge of the phase run is {delay:.3e} s from its cycle")
+    nominal = edge_time(CLOSE_CYCLE + 1) + delay
+    start = enable_time()
+    first = start + (div[0] - start) * f_phase / f_locked
+    ahead = np.round((nominal - first) * f_locked / RATIO)
+    shift = first + ahead * RATIO / f_locked + error - nominal
+    return float((shift + 1.5e-9) % T_REF - 1.5e-9), f_phase
 
 
 def main(argv=None):
@@ -213,11 +229,17 @@ def main(argv=None):
     if options.spread:
         closed |= model.SPREAD_EN | model.HOLD
     writes = writes_for(line, preset, gains, [])
-    t, waves, _, cpu["phase"] = run_transistors(folder / "phase", "loop_phase", writes, CLOSE_CYCLE + 2, vdd)
-    shift = shift_for(t, waves, vdd)
+    t, waves, _, cpu["phase"] = run_transistors(folder / "phase", "loop_phase", writes, SHIFT_CYCLE, vdd,
+                                                after=PHASE_END)
+
+    # The fit deck holds the mux in reset, and the running mux loads the ring a little more, so the preset is
+    # moved by the frequency error that the phase run shows at the model's code.
+    f_model = line.frequency(preset)
+    shift, f_phase = shift_for(t, waves, vdd, f_model)
+    preset += (f_model - f_phase) / line.k
 
     # TRANSISTORS: STARTED IN LOCK WITH A PHASE ERROR
-    cycles = CLOSE_CYCLE + LOCKED_CYCLES
+    cycles = CLOSE_CYCLE + LOCKED_CYCLES + int(options.spread)
     writes = writes_for(line, preset, gains, [(CLOSE_CYCLE, model.CTRL, closed)])
     t, waves, events, cpu["locked"] = run_transistors(folder / "locked", "loop_locked", writes, cycles, vdd,
                                                       SHIFT_CYCLE, shift)
@@ -242,10 +264,10 @@ def locked_figures(t, waves, events, vdd, target, cycles, shift, expected):
     first = edge_time(CLOSE_CYCLE + 1, SHIFT_CYCLE, shift)
     end = edge_time(cycles, SHIFT_CYCLE, shift)
     ref = rises(t, waves["ref"], vdd)
-    ref = ref[(ref > first) & (ref < end + 20e-12)]
+    ref = ref[(ref > first) & (ref < end + 0.2e-9)]
     div = rises(t, waves["div"], vdd)
     mux = rises(t, waves["mux_out"], vdd)
-    if ref.size < LOCKED_CYCLES - 1:
+    if ref.size < LOCKED_CYCLES:
         raise LoopError(f"only {ref.size} reference edges in the closed-loop run")
     errors = measure.nearest_offsets(ref, div)
 
@@ -261,7 +283,7 @@ def locked_figures(t, waves, events, vdd, target, cycles, shift, expected):
     correction = float(np.mean(fine) - expected)
 
     clk = rises(t, waves["clk_out"], vdd)
-    clk = clk[(clk > ref[0]) & (clk < ref[-1])]
+    clk = clk[(clk > ref[0] - T_REF / 32) & (clk < ref[-1] + T_REF / 32)]
     if clk.size < 161:
         raise LoopError(f"only {clk.size} clk_out edges in the closed-loop run")
     ph0 = rises(t, waves["ph0"], vdd)

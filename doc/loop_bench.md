@@ -12,19 +12,26 @@ and a short run on transistors alone, started in lock. Each figure names its run
 
 ## Sequence
 
-1. **Band.** The DCO bench's `measure_codes` scans every fourth band at fine 64. The band that should hold
-   4.000 GHz is then measured again with the loop's own phase loads (`benches/loop_fit.sp`: the whole analog
-   top with the mux and divider held in reset) at fine 32 and 96, and moved until the target lies at least 12
-   codes inside the fine range. This gives the line f = f0 + k·fine used below.
+1. **Band and line.** The DCO bench's `measure_codes` scans every fourth band at fine 64, then measures the
+   chosen band at fine 32 and 96. The band is moved until 4.000 GHz lies at least 12 codes inside the fine
+   range. The loop's phase loads (mux inputs and the balancing dummies) slow the ring by about 1.1 % against the
+   DCO bench's lighter loads at tt, so the bench line is divided by that factor. This gives the line
+   f = f0 + k·fine used below.
 2. **Settling run (model).** `hubrotor.model.run_model` warm-starts the behavioural loop (OpenVAF DCO on the
    fitted line, behavioural mux, divider and counter, and the logic's RTL) from a 10 ps phase error, locks it
    and reads the settled integrator back through the register port. With `--spread` it then holds the
    modulator at full depth.
-3. **Phase run (transistors).** The transistor deck `benches/loop.sp` is run with the loop open, from the
-   register writes to the first closed-loop decision, to find where the divider's edge falls.
-4. **Locked run (transistors).** The same deck is run again with the reference moved once, while the loop is
-   still open, so that the divider leads it by 10 ps at the first decision. The loop is then closed from the
-   model's settled integrator, with the gains in Hz scaled by the measured fine gain, for 12 reference cycles.
+3. **Phase run (transistors).** The transistor deck `benches/loop.sp` is run with the loop open at the model's
+   settled code until a cycle after the divider's first edge. It gives the divider's phase and the DCO's
+   frequency with every block running. The preset is moved by the difference between that frequency and the
+   line, which is a fraction of a fine step.
+4. **Locked run (transistors).** The same deck is run again from the corrected preset, with the reference moved
+   once while the loop is still open, so that the divider leads it by 10 ps at the first decision. The loop is
+   then closed, with the gains in Hz scaled by the fine gain, for 11 reference edges (12 in hold), so that at
+   least 160 DCO cycles lie between the first and the last.
+
+The register writes, the DCO's start and the divider's release run on a 1 ns reference in both transistor runs.
+The loop is open and the detector is not read until then, and this saves about 40 ns of simulation a run.
 
 ## Figures
 
