@@ -4,6 +4,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -124,3 +125,14 @@ def read_values(text, names):
             raise SimulationError(f"the log prints no value for {name}")
         found[name] = float(matches[-1])
     return found
+
+
+def run_bench(main, name, errors=()):
+    """Run a bench command's main; a simulation or measurement that fails exits 1 with one line on stderr."""
+    from hubrotor.measure import MeasureError
+
+    try:
+        sys.exit(main())
+    except (SimulationError, MeasureError, *errors) as error:
+        print(f"{name} bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,6 +1,5 @@
 """Bang-bang detector bench: decision offset against equal edges and clean resolution near it."""
 
-import sys
 
 import numpy as np
 
@@ -84,8 +83,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SimulationError, measure.MeasureError) as error:
-        print(f"bbpd bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.run_bench(main, "bbpd")

@@ -1,7 +1,6 @@
 """DCO bench: every band at both ends of the fine code, start-up from en, and the 4 GHz operating point."""
 
 import resource
-import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -184,8 +183,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SimulationError, measure.MeasureError) as error:
-        print(f"dco bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.run_bench(main, "dco")

@@ -2,7 +2,6 @@
 
 import re
 import subprocess
-import sys
 
 from hubrotor import spice
 
@@ -40,8 +39,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (RuntimeError, subprocess.TimeoutExpired) as error:
-        print(f"logic: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.run_bench(main, "logic", (RuntimeError, subprocess.TimeoutExpired))

@@ -4,7 +4,6 @@ from the model's settled codes with a phase error."""
 import argparse
 import os
 import shutil
-import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -301,8 +300,4 @@ def locked_figures(t, waves, events, vdd, target, cycles, shift, expected):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (LoopError, model.ModelError, spice.SimulationError, measure.MeasureError) as error:
-        print(f"loop: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.run_bench(main, "loop", (LoopError, model.ModelError))

@@ -1,6 +1,5 @@
 """Monitor counter bench: two count windows against the clock edges seen while ens is high."""
 
-import sys
 
 import numpy as np
 
@@ -67,8 +66,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SimulationError, measure.MeasureError) as error:
-        print(f"moncount bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.run_bench(main, "moncount")

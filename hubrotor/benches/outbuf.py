@@ -1,6 +1,5 @@
 """Output buffer bench: duty cycle, edge rates and supply power at 4 GHz."""
 
-import sys
 
 from hubrotor import measure, spice
 from hubrotor.kitcells import write_kit_cells
@@ -42,8 +41,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SimulationError, measure.MeasureError) as error:
-        print(f"outbuf bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.run_bench(main, "outbuf")
