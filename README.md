@@ -21,7 +21,27 @@ output is 250 MHz × (16 - 0.1 d) for a rotation density d, down to 3.980 GHz (5
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from the schematic (transistor cells, no extraction) and the behavioural model, one
+row per specification limit that a bench prints today. "CI" means the sign-off run `signoff run
+signoff/hubrotor.toml`; the other runs were `signoff sim signoff/hubrotor.toml BENCH --corner C` on the same
+netlists. Rows still open are listed in `signoff/pending`.
+
+| figure | limit | tt | ss | ff | run, source |
+|---|---|---|---|---|---|
+| DCO lowest frequency, slowest band | ≤ 3.8 GHz | 2.23 | 1.35 | 3.57 | dco bench, schematic |
+| DCO highest frequency, fastest band | ≥ 4.2 GHz | 6.56 | 4.92 | 8.13 | dco bench, schematic |
+| adjacent band overlap | ≥ 30 % | 57.9 | 58.0 | 57.6 | dco bench, schematic |
+| band overlap within 3.8 to 4.2 GHz | ≥ 20 MHz | 96 | 176 | 49 | dco bench, schematic |
+| DCO start-up, ten cycles | ≤ 5 ns | 4.77 | 7.87 (missed) | 2.99 | dco bench, schematic |
+| rotation step error, 100 rotations | ≤ 2.5 ps | 0.60 | 0.92 | 0.62 | mux bench, schematic |
+| divider edge errors | 0 | 0 | 0 | 0 | mux bench, schematic |
+LOOP_ROWS
+| logic outputs unknown after reset | 0 | 0 | | | logic bench, Icarus on the RTL |
+
+The closed-loop figures use the specification's two-run form: a settling run on the model fitted at the corner,
+and a short run on transistors alone started in lock (doc/loop_bench.md). Jitter is deterministic jitter of a
+noiseless run; no random jitter is estimated yet. Power counts the analog blocks only, because the logic is
+simulated as RTL.
 
 ## Commands
 
