@@ -55,7 +55,7 @@ def phase_run(first_div, f_dco, vdd=0.7, step=1e-12):
             wave[(t >= edge) & (t < edge + high)] = vdd
         return wave
 
-    refs = [loop.edge_time(cycle) + 20e-12 for cycle in range(loop.SHIFT_CYCLE + 1)]
+    refs = [loop.edge_time(cycle) + 20e-12 for cycle in range(loop.SHIFT_CYCLE + 3) if loop.edge_time(cycle) < stop]
     ph0 = loop.enable_time() + np.arange(0, stop * f_dco) / f_dco
     div = first_div + np.arange(0, 4) * loop.RATIO / f_dco
     return t, {"ref": clock(refs, 0.4e-9), "ph0": clock(ph0, 0.4 / f_dco), "div": clock(div, 1e-9)}

@@ -192,9 +192,10 @@ def shift_for(t, waves, vdd, f_locked, error=START_ERROR):
     if running.size < RATIO:
         raise LoopError("the DCO ran too short a time in the phase run")
     f_phase = (running.size - 1) / (running[-1] - running[0])
-    delay = ref[-1] - edge_time(SHIFT_CYCLE)
+    measured = ref[np.argmin(np.abs(ref - edge_time(SHIFT_CYCLE)))]
+    delay = measured - edge_time(SHIFT_CYCLE)
     if not 0 < delay < 0.2e-9:
-        raise LoopError(f"the last reference edge of the phase run is {delay:.3e} s from its cycle")
+        raise LoopError(f"the reference edge of cycle {SHIFT_CYCLE} is {delay:.3e} s from its nominal time")
     nominal = edge_time(CLOSE_CYCLE + 1) + delay
     start = enable_time()
     first = start + (div[0] - start) * f_phase / f_locked
