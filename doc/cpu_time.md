@@ -8,8 +8,8 @@ other benches shared the machine take longer.
 |---|---|---|---|---|
 | dco | 287 s | 318 s | 388 s | every band at fine 0 and 127, start-up runs |
 | mux | 5647 s (1519 s wall) | 5009 s (1316 s wall) | 6466 s (1728 s wall, with other runs) | four parallel parts of 25 or more rotations, 3 ps step |
-| loop | 1953 s | 1660 s | not run alone | band and line 87 s, model 48 s, phase run 339 s, locked run 1479 s at tt (run before the phase run was lengthened by 3 ns) |
-| loop_spread | not run alone | not run alone | not run alone | as loop with one more closed-loop cycle; the CI run gives its times |
+| loop | 1779 s | 1409 s | 2291 s | band and line 63 s, model 35 s, phase run 330 s, locked run 1351 s at tt; six loop runs shared the machine |
+| loop_spread | 1893 s | 1470 s | see run log | as loop with one more closed-loop cycle |
 | bbpd | 68 s | | | four ngspice runs, plain ngspice with a hand-made corner header |
 | outbuf | 7 s | | | |
 | moncount | 143 s | | | plain ngspice with a hand-made corner header |
@@ -17,8 +17,8 @@ other benches shared the machine take longer.
 
 ## Budget
 
-The loop bench passes 30 minutes a corner even in the two-run form: 1953 CPU seconds (32.6 minutes) at tt, of
-which the transistor runs are 1818 s. The locked run simulates about 55 ns with the DCO running, and the phase
+The loop bench passes 30 minutes a corner even in the two-run form at ff: 2291 CPU seconds (38 minutes), of
+which the transistor runs are 2134 s. At tt it takes 1779 s (30 minutes). The locked run simulates about 55 ns with the DCO running, and the phase
 run about 10 ns.
 
 The closed loop on transistors costs about 25 CPU seconds per simulated nanosecond with the DCO running
