@@ -37,8 +37,8 @@ netlists. Rows still open are listed in `signoff/pending`.
 | divider edge errors | 0 | 0 | 0 | 0 | mux bench, schematic |
 | closed-loop lock, spread off (two-run form) | 1 | 1 | 1 | 0 (open) | loop bench, model and schematic |
 | deterministic period jitter, spread off | ≤ 4 ps | 0.12 | 0.22 | 0.08 | loop bench, schematic, 160 cycles |
-| closed-loop lock at full depth (two-run form) | 1 | 0 (open) | 0 (open) | FF_SLOCK | loop_spread bench, model and schematic |
-| deterministic period jitter at full depth | ≤ 4 ps | 1.65 | 2.33 | FF_SJIT | loop_spread bench, schematic, 175 cycles |
+| closed-loop lock at full depth (two-run form) | 1 | 0 (open) | 0 (open) | 0 (open) | loop_spread bench, model and schematic |
+| deterministic period jitter at full depth | ≤ 4 ps | 1.65 | 2.33 | 1.39 | loop_spread bench, schematic, 175 cycles |
 | power of the analog blocks | ≤ 15 mW | 1.90 | 1.18 | 3.00 | loop bench, schematic |
 | logic outputs unknown after reset | 0 | 0 | | | logic bench, Icarus on the RTL |
 

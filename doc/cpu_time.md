@@ -9,7 +9,7 @@ other benches shared the machine take longer.
 | dco | 287 s | 318 s | 388 s | every band at fine 0 and 127, start-up runs |
 | mux | 5647 s (1519 s wall) | 5009 s (1316 s wall) | 6466 s (1728 s wall, with other runs) | four parallel parts of 25 or more rotations, 3 ps step |
 | loop | 1779 s | 1409 s | 2291 s | band and line 63 s, model 35 s, phase run 330 s, locked run 1351 s at tt; six loop runs shared the machine |
-| loop_spread | 1893 s | 1470 s | see run log | as loop with one more closed-loop cycle |
+| loop_spread | 1893 s | 1470 s | 2361 s | as loop with one more closed-loop cycle |
 | bbpd | 68 s | | | four ngspice runs, plain ngspice with a hand-made corner header |
 | outbuf | 7 s | | | |
 | moncount | 143 s | | | plain ngspice with a hand-made corner header |
