@@ -151,4 +151,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    spice.run_bench(main, "mux")
