@@ -289,7 +289,7 @@ def run_model(folder, fit, spread=False, lock_cycles=LOCK_CYCLES, spread_cycles=
     stop = REF_DELAY + cycles * T_REF + shift
     began = child_cpu()
     text = spice.run_deck(DECK, folder, name="loop", params=loop_params(fit, stop, shift_cycle, shift),
-                          osdi=[osdi], minutes=120, extra_files=cosim)
+                          osdi=[osdi], extra_files=cosim)
     cpu = child_cpu() - began
     if "model_done = 1" not in text:
         raise ModelError(f"the model deck did not finish (see {folder / 'loop.log'})")

@@ -62,7 +62,7 @@ def write_params(path, params):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def run_deck(deck, folder, name=None, params=None, osdi=(), minutes=30, extra_files=()):
+def run_deck(deck, folder, name=None, params=None, osdi=(), extra_files=()):
     """Copy a deck into folder, write its params.spice and .spiceinit, run ngspice in batch and check the log.
 
     The deck includes header.spice, cells.spice and params.spice by those names. Returns the log's text.
@@ -80,12 +80,10 @@ def run_deck(deck, folder, name=None, params=None, osdi=(), minutes=30, extra_fi
 
     log = folder / f"{name}.log"
     environment = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
-                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
-                              timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from None
+    # No wall-clock limit here: CI runs many benches at once, and the bench's own limit in signoff/hubrotor.toml
+    # bounds the whole run.
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     text = done.stdout.decode(errors="replace")
     log.write_text(text)
     if done.returncode != 0:

@@ -87,7 +87,7 @@ def simulate(folder, segments, step, name="dco"):
     vdd = float(spice.corner_value("vdd"))
     write_kit_cells(folder, ["INVx1_ASAP7_75t_R"])
     stop = write_codes(folder / "codes.spice", segments, vdd)
-    spice.run_deck(DECK, folder, name=name, params={"step": step, "stop": stop}, minutes=20)
+    spice.run_deck(DECK, folder, name=name, params={"step": step, "stop": stop})
     t, values = spice.read_wrdata(folder / "dco.dat", columns=12)
     starts = np.cumsum([0.0] + [segment.length for segment in segments])
     return t, values[:, 0], values[:, 1:11], values[:, 11], starts, vdd

@@ -132,7 +132,7 @@ def run_transistors(folder, name, writes, cycles, vdd, shift_cycle=None, shift=0
     params = {"tstep": f"{DECK_STEP:.3e}", "tmax": f"{DECK_STEP:.3e}", "tstop": f"{stop:.6e}",
               "logic_delay": model.DELAYS["logic_delay"]}
     began = model.child_cpu()
-    text = spice.run_deck(DECK, folder, name=name, params=params, minutes=40)
+    text = spice.run_deck(DECK, folder, name=name, params=params)
     cpu = model.child_cpu() - began
     if "loop_done = 1" not in text:
         raise LoopError(f"{name} did not finish (see {folder / (name + '.log')})")

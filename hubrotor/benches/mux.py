@@ -19,8 +19,9 @@ PARTS = 4
 PART_ROTATIONS = 25
 ROTATIONS = PARTS * PART_ROTATIONS
 
-# Keep the step at 3 ps. At 5 ps the trap error alone moved unrotated divided periods by up to 0.5 ps.
-STEP = 3e-12
+# A 4 ps step moved single rotated periods by up to 0.2 ps against 3 ps and costs 18 % less; at 5 ps they moved
+# by up to 0.6 ps.
+STEP = 4e-12
 
 # a band guess for each corner, refined by a short sweep around it that moves on if it misses 4 GHz
 GUESS = {"tt": 41, "ss": 57, "ff": 11}
@@ -30,7 +31,6 @@ T_EN = 0.4e-9
 STARTUP = 4e-9        # en to a settled ring
 SETTLE_PERIODS = 1    # divided periods between reset release and the first request
 TAIL_PERIODS = 1.5    # divided periods kept after the last rotated one
-PART_MINUTES = 60
 
 
 def find_codes(folder, corner):
@@ -75,7 +75,7 @@ def run_part(folder, first, count, band, fine, divided, vdd):
     folder.mkdir(parents=True, exist_ok=True)
     spice.corner_files(folder)
     write_kit_cells(folder, ["BUFx2_ASAP7_75t_R", "INVx1_ASAP7_75t_R"])
-    spice.run_deck(DECK, folder, params=params, minutes=PART_MINUTES)
+    spice.run_deck(DECK, folder, params=params)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
