@@ -19,9 +19,9 @@ PARTS = 4
 PART_ROTATIONS = 25
 ROTATIONS = PARTS * PART_ROTATIONS
 
-# A 4 ps step moved single rotated periods by up to 0.2 ps against 3 ps and costs 18 % less; at 5 ps they moved
-# by up to 0.6 ps.
-STEP = 4e-12
+# Keep the step at 3 ps. At 4 ps the ff corner stopped with "timestep too small" before the first rotation, and at
+# 5 ps the trap error alone moved single rotated periods by up to 0.6 ps.
+STEP = 3e-12
 
 # a band guess for each corner, refined by a short sweep around it that moves on if it misses 4 GHz
 GUESS = {"tt": 41, "ss": 57, "ff": 11}

@@ -86,5 +86,5 @@ Icarus if they are missing.
 | benches/ | plain ngspice decks for the benches |
 | hubrotor/ | Python: ngspice runner, measurements, bench commands, model driver |
 | tests/ | pytest tests, logic tests and test inputs |
-| doc/ | datasheet, design review, logic notes, CPU times, design failures |
+| doc/ | design review, loop bench, logic notes, CPU times, design failures |
 | signoff/ | sign-off configuration, locked limits and the pending list |
