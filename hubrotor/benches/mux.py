@@ -1,5 +1,6 @@
 """Mux bench: rotation step and divider edge errors of the dco, phase_mux and div16 at full depth."""
 
+import os
 import resource
 import sys
 import time
@@ -31,6 +32,7 @@ T_EN = 0.4e-9
 STARTUP = 4e-9        # en to a settled ring
 SETTLE_PERIODS = 1    # divided periods between reset release and the first request
 TAIL_PERIODS = 1.5    # divided periods kept after the last rotated one
+PART_NICE = 10
 
 
 def find_codes(folder, corner):
@@ -114,8 +116,10 @@ def main():
     # PARTS IN PARALLEL
     # Every part starts from reset with its ring set to the accumulator phase where the part before it ended,
     # so the parts together cover the whole full-depth sequence.
+    # The parts run at a lower priority. When benches share the machine, the loop benches' single-thread runs then
+    # get the cores first, and the parts take what is left.
     cycles = mux_measure.part_cycles(PARTS, PART_ROTATIONS, WORD, MODULUS)
-    with ProcessPoolExecutor(max_workers=PARTS) as pool:
+    with ProcessPoolExecutor(max_workers=PARTS, initializer=os.nice, initargs=(PART_NICE,)) as pool:
         futures = [pool.submit(run_part, folder / f"part{k}", first, count, band, fine, divided, vdd)
                    for k, (first, count) in enumerate(cycles)]
         results, failures = [], []
