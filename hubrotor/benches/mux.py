@@ -20,8 +20,7 @@ PARTS = 4
 PART_ROTATIONS = 25
 ROTATIONS = PARTS * PART_ROTATIONS
 
-# Keep the step at 3 ps. At 4 ps the ff corner stopped with "timestep too small" before the first rotation, and at
-# 5 ps the trap error alone moved single rotated periods by up to 0.6 ps.
+# Keep the step at 3 ps. At 4 ps ff stopped with "timestep too small", and 5 ps moved rotated periods by 0.6 ps.
 STEP = 3e-12
 
 # a band guess for each corner, refined by a short sweep around it that moves on if it misses 4 GHz
@@ -115,9 +114,8 @@ def main():
 
     # PARTS IN PARALLEL
     # Every part starts from reset with its ring set to the accumulator phase where the part before it ended,
-    # so the parts together cover the whole full-depth sequence.
-    # The parts run at a lower priority. When benches share the machine, the loop benches' single-thread runs then
-    # get the cores first, and the parts take what is left.
+    # so the parts together cover the whole full-depth sequence. They run at a lower priority, so that the loop
+    # benches' single-thread runs get the cores first when benches share the machine.
     cycles = mux_measure.part_cycles(PARTS, PART_ROTATIONS, WORD, MODULUS)
     with ProcessPoolExecutor(max_workers=PARTS, initializer=os.nice, initargs=(PART_NICE,)) as pool:
         futures = [pool.submit(run_part, folder / f"part{k}", first, count, band, fine, divided, vdd)

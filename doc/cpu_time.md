@@ -26,18 +26,18 @@ The closed loop on transistors costs about 25 CPU seconds per simulated nanoseco
 13 ms a point. The loop benches use the two-run form for that reason (doc/loop_bench.md), and a direct run
 from a phase error through a 32-edge lock window would take over 50 minutes a corner.
 
-All benches at three corners come to about 420 CPU minutes, so CI needs about an hour on 8 cores, over the
-45-minute aim and under the 120-minute limit. The mux bench alone is about 95 CPU minutes a corner, because
-100 rotations at density 0.8 need 125 divided periods on a 550-transistor netlist at a 3 ps step. A 4 ps step
-would save 18 %, but it stopped with "timestep too small" at ff (doc/failures/ci-run-limits.md).
+All benches at three corners come to 420 to 470 CPU minutes, so CI needs about an hour on 8 cores, over the
+45-minute aim and under the 120-minute limit. The mux bench alone is about 85 CPU minutes a corner, because
+100 rotations at density 0.8 need 125 divided periods on a 550-transistor netlist at a 3 ps step. A larger step
+failed at ff (doc/failures/ci-run-limits.md).
 
 ## Sharing the machine in CI
 
 signoff runs eight benches at a time, in the order of the rows: dco, mux, loop and loop_spread at the three
 corners. The mux bench starts four ngspice runs of its own, so about 17 simulations share the 8 cores while the
 long benches run. The loop benches are single-thread chains (fit, model, phase run, locked run), and the last
-one to start sets the end of the run. The mux bench therefore runs its parts at nice 10, so the loop runs get
-the cores first and the mux parts take what is left.
+of them starts only when an earlier bench ends. The mux bench therefore runs its parts at nice 10, so the loop
+runs get the cores first and the mux parts take what is left.
 
 In the CI run of commit b22a1b7 (a fresh clone on this machine, 8 cores), `.ci/run` took 57 minutes of wall time
 and 422 CPU minutes, of which the specification stage took 56 minutes. The benches used these CPU seconds:
@@ -50,7 +50,8 @@ and 422 CPU minutes, of which the specification stage took 56 minutes. The bench
 | loop_spread (same stages) | 59, 58, 286, 1187 | 42, 48, 234, 913 | 88, 46, 331, 1644 |
 
 loop_spread at ff started last, once the loop bench at tt had ended, and it finished last, 30 minutes later.
-The mux parts at nice 10 took about 52 minutes of wall time.
+The mux parts at nice 10 took about 52 minutes of wall time. A second CI run, of commit 242f490, took 63 minutes
+and 472 CPU minutes. There loop_spread at ff started earlier, and the mux parts finished last.
 
 No bench sets a wall-clock limit of its own. signoff/hubrotor.toml gives mux, loop and loop_spread 110 minutes
 each, which a bench reaches only if the whole run is near the 120-minute limit.
