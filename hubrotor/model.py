@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -21,15 +22,23 @@ T_REF = 1 / F_REF
 RATIO = 16
 DENSITY_FULL = 0.8
 DCO_PHASES = 10
+FINE_BITS = 7
 
 # REGISTER MAP
 CTRL, AMAX, STEP, KP, KI, COARSE, FINE_PRESET, FF_GAIN, MON_WIN, MON_COUNT_LO = range(10)
-INTEG = 0x0C
-DCO_EN, LOOP_EN, SPREAD_EN, HOLD, FF_EN, CAL_EN, MON_GO = (1 << bit for bit in (0, 1, 2, 3, 4, 5, 7))
+MON_COUNT_HI, STATUS, INTEG, FINE_GAIN, COARSE_STEP, A = range(0x0A, 0x10)
+KP_ACQ, KI_ACQ, ACQ_CYCLES = 0x10, 0x11, 0x12
+DCO_EN, LOOP_EN, SPREAD_EN, HOLD, FF_EN, CAL_EN, ROT_UNLOCKED, MON_GO = (1 << bit for bit in range(8))
 
 # LOOP SETTINGS
-KP_HZ = 179.3e3                           # 0.2 LSB at 0.9 MHz a fine LSB, 2 MHz bandwidth at 1.4 ps rms
-KI_HZ = 3.516e3                           # damping about 0.8 against KP_HZ
+# A +-1 decision on a phase error with sigma of Gaussian jitter has a mean slope of sqrt(2/pi)/sigma. With
+# 1.4 ps at the detector, KP_HZ and KI_HZ give about 2 MHz with a damping of 1.1 (hubrotor.noise).
+DETECTOR_JITTER = 1.4e-12
+KP_HZ = 88e3
+KI_HZ = 0.9e3
+KP_ACQ_HZ = 4 * KP_HZ                     # four times the bandwidth at the same damping
+KI_ACQ_HZ = 16 * KI_HZ
+ACQ_CYCLES_DEFAULT = 256
 A_FULL = 1000
 LOCK_EDGES = 32
 LOCK_WINDOW = 40e-12
@@ -41,6 +50,7 @@ MONITOR_WINDOW = 64
 # SIMULATION SETTINGS
 VDD = 0.7
 TIME_STEP = 2.5e-12
+ANALOG_GRID = 1e-9                        # print step; events are read back, not analog points
 START_CYCLES = 12                         # dco_en, div_rst_n and the first divider edges come first
 LOCK_CYCLES = 500
 SPREAD_CYCLES = 300
@@ -58,18 +68,59 @@ class ModelError(RuntimeError):
 
 @dataclass
 class Fit:
-    """DCO law fitted at one corner: f = f_band + coarse_step*(coarse - band) + k_fine*fine."""
+    """DCO law fitted at one corner: f = f_band + coarse_step*(coarse - band) + k_fine*fine.
+
+    With fine_weights (seven Hz values, bits 0 to 6) the fine term is the sum of the weights of the bits that
+    are set, and k_fine is only the mean LSB that scales the gains.
+    """
 
     f_band: float
     k_fine: float
     coarse_step: float
     band: int
     fine_preset: float = None
+    fine_weights: tuple = None
+
+    def __post_init__(self):
+        if self.fine_weights is not None:
+            try:
+                weights = np.asarray(self.fine_weights, dtype=float)
+            except (TypeError, ValueError):
+                weights = np.array([])
+            if weights.shape != (FINE_BITS,) or not np.all(np.isfinite(weights)) or np.any(weights <= 0):
+                raise ModelError(f"fine_weights must be seven positive Hz values, not {self.fine_weights!r}")
+            self.fine_weights = tuple(float(weight) for weight in weights)
+        if not self.k_fine > 0:
+            raise ModelError(f"k_fine must be positive, not {self.k_fine}")
+
+    def weights(self):
+        if self.fine_weights is None:
+            return tuple(self.k_fine * (1 << bit) for bit in range(FINE_BITS))
+        return self.fine_weights
+
+    def frequency(self, fine, coarse=None):
+        """DCO frequency at an integer fine code (and coarse code, the fitted band by default)."""
+        coarse = self.band if coarse is None else coarse
+        fine = np.asarray(fine, dtype=int)
+        bits = (fine[..., None] >> np.arange(FINE_BITS)) & 1
+        return self.f_band + self.coarse_step * (coarse - self.band) + bits @ np.array(self.weights())
 
     def preset(self, target):
+        """Fractional fine code whose dithered mean gives target, between the two codes around it."""
         if self.fine_preset is not None:
             return float(self.fine_preset)
-        return (target - self.f_band) / self.k_fine
+        line = (target - self.f_band) / self.k_fine
+        if self.fine_weights is None:
+            return line
+
+        # a rising step that holds target, the nearest one to the line where the law is not monotonic
+        law = self.frequency(np.arange(1 << FINE_BITS))
+        low, high = law[:-1], law[1:]
+        holding = np.nonzero((high > low) & (low <= target) & (target <= high))[0]
+        if holding.size == 0:
+            return line
+        code = holding[np.argmin(np.abs(holding - line))]
+        return float(code + (target - low[code]) / (high[code] - low[code]))
 
 
 def as_fit(fit):
@@ -220,11 +271,25 @@ def settle_time(reference, divider, window=LOCK_WINDOW, edges=LOCK_EDGES):
 
 
 # RUN
-def loop_params(fit, stop, shift_cycle, shift):
+def default_gains(k_fine):
+    """Register values of the gains in Hz, scaled by the fine LSB k_fine."""
+    return {"kp": min(round(KP_HZ / k_fine * 256), 0xFFFF), "ki": min(round(KI_HZ / k_fine * 65536), 0xFFFF),
+            "kp_acq": min(round(KP_ACQ_HZ / k_fine * 256), 0xFFFF),
+            "ki_acq": min(round(KI_ACQ_HZ / k_fine * 65536), 0xFFFF), "acq_cycles": ACQ_CYCLES_DEFAULT,
+            "ff_gain": min(round(F_REF / DCO_PHASES / A_FULL / k_fine * 65536), 0xFFFF)}
+
+
+GAIN_REGISTERS = {"kp": KP, "ki": KI, "kp_acq": KP_ACQ, "ki_acq": KI_ACQ, "acq_cycles": ACQ_CYCLES,
+                  "ff_gain": FF_GAIN}
+
+
+def loop_params(fit, stop, time_step=TIME_STEP, threshold=VDD / 2):
     params = {"vdd": VDD, "f_band": f"{fit.f_band:.9e}", "k_fine": f"{fit.k_fine:.6e}",
               "coarse_step": f"{fit.coarse_step:.6e}", "band": int(fit.band), "theta_rest": f"{THETA_REST:.6f}",
-              "tstep": f"{TIME_STEP:.4e}", "tstop": f"{stop:.6e}", "ref_delay": f"{REF_DELAY:.4e}",
-              "ref_shift": f"{shift:.6e}", "ref_step_time": f"{step_time(shift_cycle, shift):.6e}"}
+              "tstep": f"{time_step:.4e}", "tstop": f"{stop:.6e}", "tgrid": f"{ANALOG_GRID:.3e}",
+              "ref_threshold": f"{threshold:.4f}"}
+    weights = fit.fine_weights or (-1.0,) + (0.0,) * (FINE_BITS - 1)
+    params.update({f"weight{bit}": f"{weight:.6e}" for bit, weight in enumerate(weights)})
     params.update({name: f"{value:.3e}" for name, value in DELAYS.items()})
     return params
 
@@ -235,6 +300,13 @@ def step_time(cycle, shift):
     return (low + REF_DELAY + (cycle + 1) * T_REF) / 2
 
 
+def moved_reference(shift_cycle, shift):
+    """Reference of the warm start: 250 MHz pulses that move later by shift in the low half of shift_cycle."""
+    return (f"vearly ref_early 0 pulse(0 {VDD} {REF_DELAY:.4e} 20p 20p {T_REF / 2 - 20e-12:.4e} {T_REF:.4e})\n"
+            f"vlate ref_late 0 pulse(0 {VDD} {REF_DELAY + shift:.6e} 20p 20p {T_REF / 2 - 20e-12:.4e} {T_REF:.4e})\n"
+            f"bref ref_source 0 v = time < {step_time(shift_cycle, shift):.6e} ? v(ref_early) : v(ref_late)\n")
+
+
 def libraries():
     found = [MODEL_BUILD / name for name in BLOCK_LIBRARIES] + [LOGIC_LIBRARY, MODEL_BUILD / "dco.osdi"]
     missing = [str(path) for path in found if not path.is_file()]
@@ -243,31 +315,74 @@ def libraries():
     return found[:-1], found[-1]
 
 
-def run_model(folder, fit, spread=False, lock_cycles=LOCK_CYCLES, spread_cycles=SPREAD_CYCLES,
-              profile_cycles=0, kp=None, ki=None, error=START_ERROR):
-    """Warm start at 4.000 GHz with a phase error, lock, then with spread hold mode at full depth.
-
-    With profile_cycles the triangle profile runs instead of hold mode. Returns locked (0/1), the
-    settled fine code and integrator, the DCO frequency and the phase error at the end.
-    """
-    fit = as_fit(fit)
+def simulate(folder, fit, regwrites_text, reference_text, stop, time_step=TIME_STEP, threshold=VDD / 2):
+    """One run of the model deck. Returns the events and the CPU seconds of ngspice."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     cosim, osdi = libraries()
+    (folder / "regwrites.txt").write_text(regwrites_text)
+    (folder / "reference.spice").write_text(reference_text)
+    began = child_cpu()
+    text = spice.run_deck(DECK, folder, name="loop", params=loop_params(fit, stop, time_step, threshold),
+                          osdi=[osdi], extra_files=cosim)
+    cpu = child_cpu() - began
+    if "model_done = 1" not in text:
+        raise ModelError(f"the model deck did not finish (see {folder / 'loop.log'})")
+    return read_vcd(folder / "events.vcd"), cpu
+
+
+def run_replay(folder, fit, regwrites_text, reference_text, stop):
+    """The model deck driven by a given register-write file and reference source, to time stop.
+
+    reference_text is one PWL source on node ref_source, which the deck thresholds at half its high level.
+    Returns (events, cpu_s).
+    """
+    fit = as_fit(fit)
+    levels = re.findall(r"pwl\s*\(([^)]*)\)", reference_text, re.IGNORECASE)
+    if len(levels) != 1 or not reference_text.lstrip().lower().startswith("vref ref_source 0"):
+        raise ModelError("the reference must be one source 'vref ref_source 0 pwl(...)'")
+    try:
+        values = np.array(levels[0].split(), dtype=float)
+    except ValueError:
+        raise ModelError("the reference PWL holds a value that is not a number") from None
+    if values.size < 4 or values.size % 2:
+        raise ModelError("the reference PWL is not a list of time and value pairs")
+    high = float(np.max(values[1::2]))
+    if not high > 0:
+        raise ModelError("the reference never rises")
+    if not stop > 0:
+        raise ModelError(f"stop time {stop} is not positive")
+    return simulate(folder, fit, regwrites_text, reference_text, stop, threshold=high / 2)
+
+
+def run_model(folder, fit, spread=False, lock_cycles=LOCK_CYCLES, spread_cycles=SPREAD_CYCLES,
+              profile_cycles=0, kp=None, ki=None, error=START_ERROR, gains=None, time_step=TIME_STEP):
+    """Warm start at 4.000 GHz with a phase error, lock, then with spread hold mode at full depth.
+
+    With profile_cycles the triangle profile runs instead of hold mode. gains holds register values by name
+    (kp, ki, kp_acq, ki_acq, acq_cycles, ff_gain), each scaled from its value in Hz where it is left out.
+    Returns locked (0/1), the settled fine code and integrator, the DCO frequency and the phase error at the end.
+    """
+    fit = as_fit(fit)
+    folder = Path(folder)
     target = F_REF * RATIO
     preset = fit.preset(target)
     if not 0 <= preset <= 127:
         raise ModelError(f"fine preset {preset:.1f} is outside the fine range")
-    ff_gain = min(round(F_REF / DCO_PHASES / A_FULL / fit.k_fine * 65536), 0xFFFF)
-    kp = round(KP_HZ / fit.k_fine * 256) if kp is None else kp
-    ki = round(KI_HZ / fit.k_fine * 65536) if ki is None else ki
+    values = default_gains(fit.k_fine)
+    unknown = set(gains or {}) - set(values)
+    if unknown:
+        raise ModelError(f"unknown gains: {', '.join(sorted(unknown))}")
+    values.update(gains or {})
+    values.update({name: value for name, value in (("kp", kp), ("ki", ki)) if value is not None})
 
     # register writes
     first = RESET_CYCLES + 1
-    writes = [(first, KP, kp), (first + 1, KI, ki), (first + 2, COARSE, fit.band),
-              (first + 3, FINE_PRESET, round(preset * 256)), (first + 4, FF_GAIN, ff_gain),
-              (first + 5, MON_WIN, MONITOR_WINDOW), (first + 6, CTRL, DCO_EN | LOOP_EN | FF_EN)]
-    shift_cycle = first + 6 + START_CYCLES
+    writes = [(first + index, GAIN_REGISTERS[name], int(values[name])) for index, name in enumerate(GAIN_REGISTERS)]
+    first += len(writes)
+    writes += [(first, COARSE, fit.band), (first + 1, FINE_PRESET, round(preset * 256)),
+               (first + 2, MON_WIN, MONITOR_WINDOW), (first + 3, CTRL, DCO_EN | LOOP_EN | FF_EN)]
+    shift_cycle = first + 3 + START_CYCLES
     shift = start_error(target) - error
     lock_end = shift_cycle + lock_cycles
     if lock_cycles < 2 * MONITOR_WINDOW:
@@ -275,24 +390,22 @@ def run_model(folder, fit, spread=False, lock_cycles=LOCK_CYCLES, spread_cycles=
     monitor_go = lock_end - MONITOR_WINDOW - 24
     writes.append((monitor_go, CTRL, DCO_EN | LOOP_EN | FF_EN | MON_GO))
     cycles = lock_end
+
+    # The warm start stands for a loop already in lock, so rotation may start before lock is asserted.
+    spread_control = DCO_EN | LOOP_EN | SPREAD_EN | FF_EN | ROT_UNLOCKED
     if spread and profile_cycles:
-        writes.append((cycles, CTRL, DCO_EN | LOOP_EN | SPREAD_EN | FF_EN))
+        writes.append((cycles, CTRL, spread_control))
         cycles += profile_cycles
     elif spread:
-        writes.append((cycles, CTRL, DCO_EN | LOOP_EN | SPREAD_EN | HOLD | FF_EN))
+        writes.append((cycles, CTRL, spread_control | HOLD))
         cycles += spread_cycles
     cycles += 8
     reads = [(cycles - 6, INTEG), (cycles - 3, MON_COUNT_LO)]
-    (folder / "regwrites.txt").write_text(register_writes(writes, cycles, reads, shift_cycle, shift))
+    regwrites = register_writes(writes, cycles, reads, shift_cycle, shift)
 
     # simulation
     stop = REF_DELAY + cycles * T_REF + shift
-    began = child_cpu()
-    text = spice.run_deck(DECK, folder, name="loop", params=loop_params(fit, stop, shift_cycle, shift),
-                          osdi=[osdi], extra_files=cosim)
-    cpu = child_cpu() - began
-    if "model_done = 1" not in text:
-        raise ModelError(f"the model deck did not finish (see {folder / 'loop.log'})")
+    events, cpu = simulate(folder, fit, regwrites, moved_reference(shift_cycle, shift), stop, time_step)
 
     # figures
     events = read_vcd(folder / "events.vcd")
@@ -324,7 +437,7 @@ def run_model(folder, fit, spread=False, lock_cycles=LOCK_CYCLES, spread_cycles=
         "lock_time_ns": (settle_time(after, divider) - after[0]) * 1e9,
         "settle_time_ns": (settle_time(after, divider, SETTLE_WINDOW) - after[0]) * 1e9,
         "start_error_ps": float(phase_errors(after[:1], divider)[0]) * 1e12,
-        "preset": preset, "kp": kp, "ki": ki, "ff_gain": ff_gain, "cpu_s": cpu})
+        "preset": preset, "kp": values["kp"], "ki": values["ki"], "ff_gain": values["ff_gain"], "cpu_s": cpu})
     return result
 
 

@@ -14,10 +14,19 @@ module dco(en, coarse0, coarse1, coarse2, coarse3, coarse4, coarse5,
 
     // FITTED FREQUENCY LAW
     parameter real f_band = 3.9424e9 from (0:inf);   // frequency of the fitted band at fine 0
-    parameter real k_fine = 0.9e6 from [0:inf);      // Hz per fine LSB
+    parameter real k_fine = 0.9e6 from [0:inf);      // Hz per fine LSB, when no bit weights are given
     parameter real coarse_step = 67e6;               // Hz per coarse band
     parameter integer band = 32 from [0:63];         // fitted band
     parameter real f_floor = 0.5e9 from (0:inf);
+
+    // Weights of fine bits 0 to 6 in the fitted band. A negative weight0 selects the line k_fine*fine.
+    parameter real weight0 = -1;
+    parameter real weight1 = 0;
+    parameter real weight2 = 0;
+    parameter real weight3 = 0;
+    parameter real weight4 = 0;
+    parameter real weight5 = 0;
+    parameter real weight6 = 0;
 
     // OUTPUTS AND START
     parameter real vdd = 0.7 from (0:inf);
@@ -30,19 +39,23 @@ module dco(en, coarse0, coarse1, coarse2, coarse3, coarse4, coarse5,
     // 330 ppm slow at 100 steps a cycle. Give the deck's maximum step here to predistort w.
     parameter real tstep = 0 from [0:inf);
 
-    real code_coarse, code_fine, enable, freq, omega, rate, radius2, s;
+    real code_coarse, fine_hz, enable, freq, omega, rate, radius2, s;
     real c0, s0;
 
     analog begin
         code_coarse = V(coarse0) + 2*V(coarse1) + 4*V(coarse2) + 8*V(coarse3)
                     + 16*V(coarse4) + 32*V(coarse5);
         code_coarse = code_coarse / vlogic;
-        code_fine = V(fine0) + 2*V(fine1) + 4*V(fine2) + 8*V(fine3)
-                  + 16*V(fine4) + 32*V(fine5) + 64*V(fine6);
-        code_fine = code_fine / vlogic;
+        if (weight0 < 0)
+            fine_hz = k_fine * (V(fine0) + 2*V(fine1) + 4*V(fine2) + 8*V(fine3)
+                                  + 16*V(fine4) + 32*V(fine5) + 64*V(fine6));
+        else
+            fine_hz = weight0*V(fine0) + weight1*V(fine1) + weight2*V(fine2) + weight3*V(fine3)
+                      + weight4*V(fine4) + weight5*V(fine5) + weight6*V(fine6);
+        fine_hz = fine_hz / vlogic;
         enable = min(max(V(en) / vlogic, 0.0), 1.0);
 
-        freq = f_band + coarse_step*(code_coarse - band) + k_fine*code_fine;
+        freq = f_band + coarse_step*(code_coarse - band) + fine_hz;
         freq = max(freq, f_floor);
         omega = `M_TWO_PI * freq;
         if (tstep > 0)

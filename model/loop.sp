@@ -2,12 +2,9 @@ hubrotor behavioural loop
 .include params.spice
 
 * REFERENCE
-* The reference moves later by ref_shift at ref_step_time, while both copies are low. This sets the
-* phase error once the divider runs, or makes a phase step.
-vearly ref_early 0 pulse(0 {vdd} {ref_delay} 20p 20p {2n-20p} 4n)
-vlate ref_late 0 pulse(0 {vdd} {ref_delay+ref_shift} 20p 20p {2n-20p} 4n)
-bref ref 0 v = time < {ref_step_time} ? v(ref_early) : v(ref_late)
-aref [ref] [clk_ref] threshold
+.include reference.spice
+aref [ref_source] [clk_ref] reference
+.model reference adc_bridge in_low={ref_threshold} in_high={ref_threshold} rise_delay=1e-12 fall_delay=1e-12
 
 * REGISTER PORT
 astimulus [rst_n reg_we reg_addr5 reg_addr4 reg_addr3 reg_addr2 reg_addr1 reg_addr0
@@ -38,6 +35,8 @@ ndco en_a coarse0_a coarse1_a coarse2_a coarse3_a coarse4_a coarse5_a
 + fine0_a fine1_a fine2_a fine3_a fine4_a fine5_a fine6_a
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 oscillator
 .model oscillator dco f_band={f_band} k_fine={k_fine} coarse_step={coarse_step} band={band}
++ weight0={weight0} weight1={weight1} weight2={weight2} weight3={weight3} weight4={weight4} weight5={weight5}
++ weight6={weight6}
 + vdd={vdd} vlogic={vdd} theta_rest={theta_rest} tstep={tstep}
 
 aphases [ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9] [p0 p1 p2 p3 p4 p5 p6 p7 p8 p9] threshold
@@ -59,8 +58,8 @@ aretime sample ~clk_ref null null early null flop
 
 * Only events are read back, so analog points are kept on a coarse grid to save memory.
 .options interp
-.tran 1n {tstop} 0 {tstep}
-.save ref
+.tran {tgrid} {tstop} 0 {tstep}
+.save ref_source
 
 .control
 run

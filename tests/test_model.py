@@ -159,3 +159,85 @@ def test_fit_preset_and_bad_fit():
     assert model.as_fit(dict(fit.__dict__, fine_preset=70.5)).preset(4e9) == 70.5
     with pytest.raises(model.ModelError):
         model.as_fit({"f_band": 3.9e9, "k_fine": 0.9e6})
+
+
+# FINE LAW
+BINARY = [0.9e6 * (1 << bit) for bit in range(7)]
+
+
+def test_bit_weights_give_the_law_and_its_inverse():
+    line = model.Fit(3.9424e9, 0.9e6, 67e6, 32)
+    weighted = model.Fit(3.9424e9, 0.9e6, 67e6, 32, fine_weights=BINARY)
+    codes = np.arange(128)
+    assert weighted.frequency(codes) == pytest.approx(line.frequency(codes), rel=1e-12)
+    assert weighted.frequency(64, coarse=33) == pytest.approx(3.9424e9 + 67e6 + 64 * 0.9e6)
+    assert weighted.preset(4e9) == pytest.approx(64.0)
+    assert weighted.preset(4e9 + 0.45e6) == pytest.approx(64.5)
+
+
+def test_a_heavy_bit_moves_the_preset_and_the_step():
+    weights = list(BINARY)
+    weights[6] = 64 * 0.9e6 + 4.5e6                      # code 63 to 64 is a 5.4 MHz step
+    fit = model.Fit(3.9424e9, 0.9e6, 67e6, 32, fine_weights=weights)
+    assert fit.frequency(64) - fit.frequency(63) == pytest.approx(5.4e6)
+    assert fit.preset(3.9424e9 + 63 * 0.9e6 + 2.7e6) == pytest.approx(63.5)
+    assert fit.preset(4e9 + 4.5e6) == pytest.approx(64.0)
+
+
+def test_a_falling_step_is_never_chosen():
+    weights = list(BINARY)
+    weights[6] = 64 * 0.9e6 - 2.7e6                      # code 63 to 64 falls by 1.8 MHz
+    fit = model.Fit(3.9424e9, 0.9e6, 67e6, 32, fine_weights=weights)
+    target = fit.frequency(63) - 0.45e6
+    preset = fit.preset(target)
+    low = int(np.floor(preset))
+    assert fit.frequency(low + 1) > fit.frequency(low)
+    assert fit.frequency(low) + (preset - low) * (fit.frequency(low + 1) - fit.frequency(low)) == \
+        pytest.approx(target)
+
+
+def test_bad_bit_weights_fail():
+    for weights in (BINARY[:6], BINARY[:6] + [-1.0], BINARY[:6] + [float("nan")], "garbled"):
+        with pytest.raises(model.ModelError):
+            model.Fit(3.9424e9, 0.9e6, 67e6, 32, fine_weights=weights)
+    with pytest.raises(model.ModelError):
+        model.as_fit({"f_band": 3.9e9, "k_fine": 0.0, "coarse_step": 67e6, "band": 32})
+
+
+def test_deck_gets_the_weights_or_the_line():
+    weighted = model.loop_params(model.Fit(3.9424e9, 0.9e6, 67e6, 32, fine_weights=BINARY), 1e-6)
+    assert float(weighted["weight6"]) == pytest.approx(57.6e6)
+    line = model.loop_params(model.Fit(3.9424e9, 0.9e6, 67e6, 32), 1e-6)
+    assert float(line["weight0"]) < 0
+
+
+# GAINS AND REGISTERS
+def test_gains_scale_with_the_fine_lsb():
+    tt, ss = model.default_gains(1.46e6), model.default_gains(2 * 1.46e6)
+    assert tt["kp"] == round(88e3 / 1.46e6 * 256)
+    assert tt["ki"] == round(0.9e3 / 1.46e6 * 65536)
+    assert ss["kp"] == pytest.approx(tt["kp"] / 2, abs=0.5)
+    assert ss["ff_gain"] == pytest.approx(tt["ff_gain"] / 2, abs=0.5)
+    assert tt["kp_acq"] == pytest.approx(4 * tt["kp"], abs=2)
+    assert set(tt) == set(model.GAIN_REGISTERS)
+
+
+def test_new_register_constants():
+    assert (model.KP_ACQ, model.KI_ACQ, model.ACQ_CYCLES) == (0x10, 0x11, 0x12)
+    assert model.ROT_UNLOCKED == 0x40 and model.MON_GO == 0x80 and model.CAL_EN == 0x20
+    assert (model.MON_COUNT_HI, model.STATUS, model.INTEG, model.A) == (0x0A, 0x0B, 0x0C, 0x0F)
+
+
+def test_model_rejects_unknown_gains(tmp_path):
+    with pytest.raises(model.ModelError):
+        model.run_model(tmp_path, model.Fit(3.9424e9, 0.9e6, 67e6, 32), gains={"kd": 3})
+
+
+def test_replay_rejects_a_garbled_reference(tmp_path):
+    fit = model.Fit(3.9424e9, 0.9e6, 67e6, 32)
+    text = model.register_writes([(4, model.CTRL, model.DCO_EN)], 10)
+    for reference in ("vref ref_source 0 pulse(0 0.7 1n 20p 20p 2n 4n)\n",
+                      "vref ref_source 0 pwl(0 0 1n)\n", "vref ref_source 0 pwl(0 0 1n x)\n",
+                      "vclk other 0 pwl(0 0 1n 0.7)\n", "vref ref_source 0 pwl(0 0 1n 0)\n"):
+        with pytest.raises(model.ModelError):
+            model.run_replay(tmp_path, fit, text, reference, 40e-9)
