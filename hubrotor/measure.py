@@ -131,3 +131,55 @@ def spacing_error_3sigma(deltas, nominal):
     error = deltas - nominal
     figure = np.abs(error.mean(axis=0)) + 3.0 * error.std(axis=0, ddof=1)
     return float(figure.max()), int(np.argmax(figure))
+
+
+# LOCK ON TRANSISTORS
+def filter_codes(preset, decisions, kp, ki, feed_forward=None):
+    """Fine code of the PI filter before its dither, after each decision (1 when div led, else 0).
+
+    The proportional step is kp either way of the integrator, which moves ki a decision. Codes in LSB."""
+    decisions = np.asarray(decisions)
+    if decisions.ndim != 1 or decisions.size == 0 or not np.all(np.isin(decisions, (0, 1))):
+        raise MeasureError(f"decisions must be a row of 0 and 1, got {decisions!r}")
+    sign = np.where(decisions == 1, -1.0, 1.0)
+    feed_forward = np.zeros(sign.size) if feed_forward is None else np.asarray(feed_forward, dtype=float)
+    if feed_forward.shape != sign.shape:
+        raise MeasureError("feed-forward must give one value a decision")
+    return preset + ki * np.cumsum(sign) + kp * sign - feed_forward
+
+
+def loop_lock(phase_error, decisions, fine, preset, kp, ki, mux_counts, dco_count, dco_expected,
+              feed_forward=None, window=40e-12, final=5e-12, reversals=2, ratio=16):
+    """Lock of a short closed-loop run started with a phase error.
+
+    phase_error holds divider minus reference at every edge of the window (first edge first), decisions the
+    detector output that the logic took at each later edge, and fine the code it applied after each. A
+    code may differ from the undithered filter code by less than one LSB, because the dither's residue
+    lies in [0, 1). Returns each check as 0 or 1, the reversals, and locked."""
+    phase_error = np.asarray(phase_error, dtype=float)
+    decisions = np.asarray(decisions)
+    fine = np.asarray(fine, dtype=float)
+    mux_counts = np.asarray(mux_counts)
+    if phase_error.ndim != 1 or phase_error.size < 3 or not np.all(np.isfinite(phase_error)):
+        raise MeasureError("the phase error needs three finite values at least")
+    if decisions.size != phase_error.size - 1 or fine.shape != decisions.shape:
+        raise MeasureError(f"{phase_error.size} phase errors need {phase_error.size - 1} decisions and codes, "
+                           f"got {decisions.size} and {fine.size}")
+    if not np.all(np.isfinite(fine)):
+        raise MeasureError("a fine code is unknown")
+    if mux_counts.size < phase_error.size - 1:
+        raise MeasureError(f"{mux_counts.size} divided periods in a window of {phase_error.size - 1}")
+    if not np.isfinite(dco_expected) or dco_count < 0:
+        raise MeasureError("the DCO edge count is missing")
+
+    expected = np.clip(filter_codes(preset, decisions, kp, ki, feed_forward), 0, 127)
+    turned = int(np.count_nonzero(np.diff(decisions.astype(int))))
+    checks = {"count_ok": int(abs(dco_count - dco_expected) <= 1),
+              "periods_ok": int(np.all(mux_counts == ratio)),
+              "window_ok": int(np.all(np.abs(phase_error) <= window)),
+              "reversals_ok": int(turned >= reversals),
+              "final_ok": int(abs(phase_error[-1]) < final),
+              "steps_ok": int(np.all(np.abs(fine - expected) < 1 + 1 / 128))}
+    checks["locked"] = int(all(checks.values()))
+    checks["reversals"] = turned
+    return checks

@@ -129,3 +129,102 @@ def test_spacing_worst_pair_in_either_order():
 def test_spacing_needs_two_seeds():
     with pytest.raises(measure.MeasureError):
         measure.spacing_error_3sigma(np.ones((1, 10)), 1.0)
+
+
+# LOCK ON TRANSISTORS
+def loop_record(ppm=0.0, start=-10e-12, closed=True, dco_sign=1, filter_sign=1, frozen=False, kp=2.0, ki=0.1,
+                k_lsb=1.46e6, cycles=10, preset=64.3):
+    """Bang-bang loop at 4 GHz / 16 with a dithered PI filter and a one-cycle decision delay.
+
+    The DCO runs ppm off target at the preset. frozen keeps the DCO at the preset whatever the logic sends,
+    filter_sign = -1 moves the code against the decision, dco_sign = -1 makes the code lower the frequency."""
+    period = 4e-9
+    error, decisions, fine = [start], [], []
+    applied, integrator, residue = preset, preset, 0.0
+    for _ in range(cycles):
+        offset = ppm * 1e-6 + dco_sign * k_lsb * (applied - preset) / 4e9
+        error.append(error[-1] - offset * period)
+        early = int(error[-2] < 0)
+        sign = (-1 if early else 1) * filter_sign if closed else 0
+        integrator += sign * ki
+        total = integrator + sign * kp + residue
+        code = np.floor(total)
+        residue = total - code
+        fine.append(code)
+        decisions.append(early)
+        applied = preset if frozen else code
+    count = round(16 * cycles * (1 + ppm * 1e-6))
+    return dict(phase_error=np.array(error), decisions=np.array(decisions), fine=np.array(fine), preset=preset,
+                kp=kp, ki=ki, mux_counts=np.full(cycles, 16), dco_count=count, dco_expected=16 * cycles)
+
+
+def test_loop_lock_passes_a_locked_record():
+    result = measure.loop_lock(**loop_record())
+    assert result["locked"] == 1
+    assert result["reversals"] >= 2
+
+
+@pytest.mark.parametrize("ppm", [-750, -250, 0, 120, 400, 1250])
+def test_loop_lock_fails_open_loops(ppm):
+    record = loop_record(ppm=ppm, closed=False)
+    result = measure.loop_lock(**record)
+    assert result["locked"] == 0
+    assert result["reversals"] <= 1
+    assert result["count_ok"] == 1 and result["periods_ok"] == 1
+
+
+@pytest.mark.parametrize("ppm", [-250, 0, 250])
+def test_loop_lock_fails_a_frozen_dco_code(ppm):
+    result = measure.loop_lock(**loop_record(ppm=ppm, frozen=True))
+    assert result["locked"] == 0
+    assert result["steps_ok"] == 1
+
+
+def test_loop_lock_fails_an_inverted_dco():
+    result = measure.loop_lock(**loop_record(dco_sign=-1))
+    assert result["locked"] == 0
+    assert result["final_ok"] == 0
+
+
+def test_loop_lock_fails_a_filter_moving_against_its_decisions():
+    record = loop_record(filter_sign=-1)
+    assert measure.loop_lock(**record)["steps_ok"] == 0
+    assert measure.loop_lock(**record)["locked"] == 0
+
+
+def test_loop_lock_fails_a_frozen_logic_code():
+    record = loop_record()
+    record["fine"] = np.full_like(record["fine"], np.round(record["preset"]))
+    assert measure.loop_lock(**record)["steps_ok"] == 0
+
+
+def test_loop_lock_needs_every_condition():
+    record = loop_record()
+    assert measure.loop_lock(**dict(record, dco_count=record["dco_expected"] + 2))["locked"] == 0
+    assert measure.loop_lock(**dict(record, dco_count=record["dco_expected"] - 1))["locked"] == 1
+    assert measure.loop_lock(**dict(record, mux_counts=np.r_[record["mux_counts"][:-1], 15]))["locked"] == 0
+    late = record["phase_error"].copy()
+    late[-1] = 6e-12
+    assert measure.loop_lock(**dict(record, phase_error=late))["final_ok"] == 0
+    wide = record["phase_error"].copy()
+    wide[3] = -41e-12
+    assert measure.loop_lock(**dict(record, phase_error=wide))["window_ok"] == 0
+
+
+def test_loop_lock_rejects_garbled_records():
+    record = loop_record()
+    with pytest.raises(measure.MeasureError):
+        measure.loop_lock(**dict(record, decisions=record["decisions"][:-1]))
+    with pytest.raises(measure.MeasureError):
+        measure.loop_lock(**dict(record, decisions=np.r_[record["decisions"][:-1], 2]))
+    with pytest.raises(measure.MeasureError):
+        measure.loop_lock(**dict(record, fine=np.r_[record["fine"][:-1], np.nan]))
+    with pytest.raises(measure.MeasureError):
+        measure.loop_lock(**dict(record, dco_expected=np.nan))
+
+
+def test_filter_codes_follow_the_decisions():
+    codes = measure.filter_codes(64.0, [1, 1, 0], kp=2.0, ki=0.25)
+    assert codes == pytest.approx([61.75, 61.5, 65.75])
+    held = measure.filter_codes(64.0, [1, 1, 0], kp=2.0, ki=0.25, feed_forward=[0, 10, 10])
+    assert held == pytest.approx([61.75, 51.5, 55.75])
