@@ -18,25 +18,34 @@ build: cosim model
 # .sv names, so the wrapper is linked in as a .v file. It goes first so that its
 # timescale covers every module.
 # The stock verilator_shim.cpp tests output bits with (1 << i), which is wrong above bit 30
-# of the 39-bit dout. A copy with 1ULL is made in the build folder and put ahead on
-# vlnggen's sourcepath through a local .spiceinit. The installed ngspice is left untouched.
+# of the 39-bit dout. A copy with 1ULL is placed in vlnggen's working folder, which comes
+# first on its default sourcepath. A sourcepath set in .spiceinit is not used, because
+# ngspice lowercases that line and a path with capitals is then lost silently.
+# The library is built in a scratch folder and renamed into place only after the checks,
+# so a failed build never leaves a library behind and a reader never sees half a file.
 NGSPICE_SRC ?= $(abspath $(dir $(shell command -v $(NGSPICE)))../share/ngspice/scripts/src)
 COSIM_DIR   := $(CURDIR)/$(BUILD)/cosim
+COSIM_WORK  := $(COSIM_DIR)/work
 
 cosim: $(BUILD)/cosim/hubrotor_logic_cosim.so
 
 $(BUILD)/cosim/hubrotor_logic_cosim.so: $(COSIM_SV) $(RTL)
-	rm -rf $(COSIM_DIR) && mkdir -p $(COSIM_DIR)/shim $(COSIM_DIR)/home
+	rm -rf $(COSIM_WORK) && mkdir -p $(COSIM_WORK)/home
 	test -f $(NGSPICE_SRC)/verilator_shim.cpp
-	sed 's/(1 << /(1ULL << /g' $(NGSPICE_SRC)/verilator_shim.cpp > $(COSIM_DIR)/shim/verilator_shim.cpp
-	ln -s $(NGSPICE_SRC)/verilator_main.cpp $(NGSPICE_SRC)/ngspice $(COSIM_DIR)/shim/
-	echo 'set sourcepath = ( $(COSIM_DIR)/shim $$sourcepath )' > $(COSIM_DIR)/.spiceinit
-	ln -s $(CURDIR)/$(COSIM_SV) $(COSIM_DIR)/hubrotor_logic_cosim.v
-	cd $(COSIM_DIR) && HOME=$(COSIM_DIR)/home $(NGSPICE) vlnggen -- \
+	sed 's/(1 << /(1ULL << /g' $(NGSPICE_SRC)/verilator_shim.cpp > $(COSIM_WORK)/verilator_shim.cpp
+	grep -q '(1ULL << ' $(COSIM_WORK)/verilator_shim.cpp
+	! grep -q '(1 << ' $(COSIM_WORK)/verilator_shim.cpp
+	ln -s $(NGSPICE_SRC)/verilator_main.cpp $(NGSPICE_SRC)/ngspice $(COSIM_WORK)/
+	ln -s $(CURDIR)/$(COSIM_SV) $(COSIM_WORK)/hubrotor_logic_cosim.v
+	cd $(COSIM_WORK) && HOME=$(COSIM_WORK)/home $(NGSPICE) vlnggen -- \
 		--top-module hubrotor_logic_cosim -Wall --build-jobs 2 \
-		hubrotor_logic_cosim.v $(addprefix $(CURDIR)/,$(RTL)) > vlnggen.log 2>&1
-	grep -q 'I$(COSIM_DIR)/shim' $(COSIM_DIR)/vlnggen.log || (cat $(COSIM_DIR)/vlnggen.log; exit 1)
-	test -f $@ || (cat $(COSIM_DIR)/vlnggen.log; exit 1)
+		hubrotor_logic_cosim.v $(addprefix $(CURDIR)/,$(RTL)) > vlnggen.log 2>&1 \
+		|| (cat $(COSIM_WORK)/vlnggen.log; exit 1)
+	grep -q -- '-o verilator_shim.o \.\./verilator_shim.cpp' $(COSIM_WORK)/vlnggen.log \
+		|| (cat $(COSIM_WORK)/vlnggen.log; echo "vlnggen did not compile the patched shim"; exit 1)
+	test -f $(COSIM_WORK)/hubrotor_logic_cosim.so || (cat $(COSIM_WORK)/vlnggen.log; exit 1)
+	cp $(COSIM_WORK)/hubrotor_logic_cosim.so $@.partial
+	mv -f $@.partial $@
 
 # LINT
 lint:
@@ -85,14 +94,17 @@ MODEL_BLOCKS := phase_mux div16 moncount
 
 model: $(BUILD)/model/dco.osdi $(MODEL_BLOCKS:%=$(BUILD)/model/%_cosim.so)
 
+# Each product is made under a temporary name and renamed, so a running bench never loads half a file.
 $(BUILD)/model/dco.osdi: model/dco.va
 	mkdir -p $(BUILD)/model
-	$(OPENVAF) $< -o $@
+	$(OPENVAF) $< -o $@.tmp
+	mv -f $@.tmp $@
 
 $(BUILD)/model/%_cosim.so: model/cosim/%_cosim.v model/%.v model/cosim/cosim.map
 	rm -rf $(MODEL_DIR)/$*_cosim_obj_dir && mkdir -p $(MODEL_DIR)/home
 	cd $(MODEL_DIR) && HOME=$(MODEL_DIR)/home $(NGSPICE) vlnggen -- -Wall \
 		$(CURDIR)/model/cosim/$*_cosim.v $(CURDIR)/model/$*.v > $*_vlnggen.log 2>&1
 	cd $(MODEL_DIR)/$*_cosim_obj_dir && g++ -shared verilator_shim.o verilated.o verilated_threads.o \
-		Vlng__ALL.a -pthread -Wl,--version-script=$(CURDIR)/model/cosim/cosim.map -o $(MODEL_DIR)/$*_cosim.so \
+		Vlng__ALL.a -pthread -Wl,--version-script=$(CURDIR)/model/cosim/cosim.map -o $(MODEL_DIR)/$*_cosim.so.tmp \
 		|| (cat $(MODEL_DIR)/$*_vlnggen.log; exit 1)
+	mv -f $(MODEL_DIR)/$*_cosim.so.tmp $(MODEL_DIR)/$*_cosim.so

@@ -2,6 +2,7 @@
 module hubrotor_modulator (
   input  logic       clk,
   input  logic       rst_n,
+  input  logic       clear,
   input  logic [9:0] a,            // at most 1000
   output logic       rot
 );
@@ -15,6 +16,9 @@ module hubrotor_modulator (
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
+      phase <= '0;
+      rot   <= 1'b0;
+    end else if (clear) begin
       phase <= '0;
       rot   <= 1'b0;
     end else if (sum >= MODULUS) begin

@@ -1,14 +1,19 @@
-// Frequency monitor window, upper counter and count capture.
+// Frequency monitor window, upper counter and count capture, shared by the register port and the sequencer.
 module hubrotor_monitor (
   input  logic        clk,
   input  logic        rst_n,
-  input  logic        go,
-  input  logic [12:0] window,       // reference cycles, 16 to 4096
+  input  logic        user_go,             // one-cycle pulse from CTRL.mon_go
+  input  logic [12:0] user_window,         // reference cycles, 4 to 4096
+  input  logic        sequencer_go,        // level, a window starts whenever the monitor is free
+  input  logic [12:0] sequencer_window,
   input  logic [3:0]  mon_q,
   output logic        mon_en,
   output logic        mon_clr,
-  output logic        done,
-  output logic [19:0] count
+  output logic        user_done,           // level, cleared when the next user window starts
+  output logic [19:0] user_count,
+  output logic        sequencer_window_on, // mon_en of a sequencer window
+  output logic        sequencer_done,      // one-cycle pulse
+  output logic [19:0] sequencer_count
 );
 
   typedef enum logic [1:0] {IDLE, CLEAR, RUN, SETTLE} state_t;
@@ -18,25 +23,41 @@ module hubrotor_monitor (
 
   state_t      state;
   logic [12:0] timer;
+  logic [12:0] window;
+  logic        user_pending;
+  logic        user_owner;
   logic [15:0] upper;
 
   // WINDOW
-  // A go during a window is ignored.
+  // A user request waits for a running window to end and goes ahead of the sequencer's next one.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state   <= IDLE;
-      timer   <= '0;
-      mon_en  <= 1'b0;
-      mon_clr <= 1'b0;
-      done    <= 1'b0;
-      count   <= '0;
+      state           <= IDLE;
+      timer           <= '0;
+      window          <= '0;
+      user_pending    <= 1'b0;
+      user_owner      <= 1'b0;
+      mon_en          <= 1'b0;
+      mon_clr         <= 1'b0;
+      user_done       <= 1'b0;
+      user_count      <= '0;
+      sequencer_done  <= 1'b0;
+      sequencer_count <= '0;
     end else begin
+      sequencer_done <= 1'b0;
+      if (user_go) user_pending <= 1'b1;
+
       case (state)
-        IDLE: if (go) begin
-          state   <= CLEAR;
-          timer   <= CLEAR_CYCLES - 13'd1;
-          mon_clr <= 1'b1;
-          done    <= 1'b0;
+        IDLE: if (user_pending || sequencer_go) begin
+          state      <= CLEAR;
+          timer      <= CLEAR_CYCLES - 13'd1;
+          mon_clr    <= 1'b1;
+          user_owner <= user_pending;
+          window     <= user_pending ? user_window : sequencer_window;
+          if (user_pending) begin
+            user_pending <= user_go;
+            user_done    <= 1'b0;
+          end
         end
         CLEAR: if (timer == 0) begin
           state   <= RUN;
@@ -51,13 +72,20 @@ module hubrotor_monitor (
         end else timer <= timer - 13'd1;
         SETTLE: if (timer == 0) begin
           state <= IDLE;
-          count <= {upper, mon_q};
-          done  <= 1'b1;
+          if (user_owner) begin
+            user_count <= {upper, mon_q};
+            user_done  <= 1'b1;
+          end else begin
+            sequencer_count <= {upper, mon_q};
+            sequencer_done  <= 1'b1;
+          end
         end else timer <= timer - 13'd1;
         default: state <= IDLE;
       endcase
     end
   end
+
+  assign sequencer_window_on = mon_en && !user_owner;
 
   // UPPER COUNTER
   // Clocked by the falling edge of mon_q[3] and cleared asynchronously by mon_clr. The

@@ -8,10 +8,13 @@ module hubrotor_pi_filter (
   input  logic [15:0] kp,           // Q8
   input  logic [15:0] ki,           // Q16
   input  logic [15:0] ff_gain,      // Q16 per unit of A
-  input  logic [14:0] preset,       // Q7.8
+  input  logic [14:0] preset,       // Q7.8, loaded while the loop is open
+  input  logic        load,         // closed-loop reload of the integrator
+  input  logic [14:0] load_value,   // Q7.8
   input  logic [9:0]  a,
   output logic [6:0]  fine,
-  output logic [14:0] integ         // Q7.8
+  output logic [14:0] integ,        // Q7.8
+  output logic        saturated     // the integrator met a rail this cycle
 );
 
   localparam logic signed [16:0] INTEG_MAX = 17'sd32767;
@@ -34,10 +37,16 @@ module hubrotor_pi_filter (
                              : $signed({2'b00, integ}) + $signed({8'd0, ki_step});
 
   always_comb begin
-    if (!active)                       integ_next = preset;
-    else if (integ_moved < 0)          integ_next = '0;
-    else if (integ_moved > INTEG_MAX)  integ_next = '1;
-    else                               integ_next = integ_moved[14:0];
+    saturated = 1'b0;
+    if (!active)                      integ_next = preset;
+    else if (load)                    integ_next = load_value;
+    else if (integ_moved < 0) begin
+      integ_next = '0;
+      saturated  = 1'b1;
+    end else if (integ_moved > INTEG_MAX) begin
+      integ_next = '1;
+      saturated  = 1'b1;
+    end else                          integ_next = integ_moved[14:0];
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -69,11 +78,15 @@ module hubrotor_pi_filter (
 
   // DITHER AND CLAMP
   // First-order error feedback on the eight fraction bits, so the mean of fine equals code.
+  // The integer part is taken with an arithmetic shift, because a part-select of a signed
+  // vector is unsigned and would turn a negative code into a large positive one.
   logic [8:0]         dither_sum;
+  logic signed [13:0] code_integer;
   logic signed [14:0] code_rounded;
 
   assign dither_sum   = {1'b0, dither_residue} + {1'b0, code[7:0]};
-  assign code_rounded = code[21:8] + {13'd0, dither_sum[8]};
+  assign code_integer = 14'(code >>> 8);
+  assign code_rounded = 15'(code_integer) + $signed({14'd0, dither_sum[8]});
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin

@@ -2,7 +2,8 @@
 module hubrotor_profile (
   input  logic       clk,
   input  logic       rst_n,
-  input  logic       run,          // spread on and loop closed
+  input  logic       clear,        // rotation stopped, A back to zero at once
+  input  logic       run,          // spread on and rotation allowed
   input  logic       hold,
   input  logic [9:0] amax,
   input  logic [7:0] step,         // reference cycles per step, 0 counts as 1
@@ -18,6 +19,10 @@ module hubrotor_profile (
   // Once spread is turned off, A keeps falling at the profile slope until it reaches zero.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
+      a          <= '0;
+      rising     <= 1'b1;
+      step_count <= '0;
+    end else if (clear) begin
       a          <= '0;
       rising     <= 1'b1;
       step_count <= '0;

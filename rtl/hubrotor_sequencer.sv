@@ -1,74 +1,646 @@
-// Start-up control of the DCO and divider, warm start only.
+// Start-up, band search, gain calibration, lock, loss of lock and band hops of the loop.
 module hubrotor_sequencer (
-  input  logic       clk,
-  input  logic       rst_n,
-  input  logic       dco_en_reg,
-  input  logic       loop_en_reg,
-  input  logic       cal_en_reg,
-  input  logic [5:0] coarse_reg,
-  output logic       dco_en,
-  output logic       div_rst_n,
-  output logic       loop_active,
-  output logic [5:0] coarse,
-  output logic       lock,
-  output logic       lol,
-  output logic       cal_done,
-  output logic       cal_fail
+  input  logic        clk,
+  input  logic        rst_n,
+
+  // CONTROL
+  input  logic        dco_en_reg,
+  input  logic        loop_en_reg,
+  input  logic        cal_en_reg,
+  input  logic        spread_en_reg,
+  input  logic        rot_unlocked_reg,
+  input  logic [5:0]  coarse_reg,
+  input  logic [14:0] fine_preset_reg,
+  input  logic [15:0] kp_reg,
+  input  logic [15:0] ki_reg,
+  input  logic [15:0] kp_acq_reg,
+  input  logic [15:0] ki_acq_reg,
+  input  logic [15:0] acq_cycles_reg,
+  input  logic [15:0] ff_gain_reg,
+  input  logic [15:0] kp_hz_reg,
+  input  logic [15:0] ki_hz_reg,
+  input  logic [15:0] kp_acq_hz_reg,
+  input  logic [15:0] ki_acq_hz_reg,
+  input  logic [15:0] ff_hz_reg,
+
+  // LOOP
+  input  logic        early,
+  input  logic [14:0] integ,
+  input  logic        saturated,
+  input  logic [9:0]  a,
+  output logic        dco_en,
+  output logic        div_rst_n,
+  output logic        loop_active,
+  output logic        rot_allowed,
+  output logic [5:0]  coarse,
+  output logic [14:0] preset,
+  output logic        load,
+  output logic [14:0] load_value,
+  output logic [15:0] kp,
+  output logic [15:0] ki,
+  output logic [15:0] ff_gain,
+
+  // MONITOR
+  input  logic        sequencer_done,
+  input  logic [19:0] sequencer_count,
+  input  logic        sequencer_window_on,
+  output logic        sequencer_go,
+  output logic [12:0] sequencer_window,
+
+  // STATUS
+  output logic        lock,
+  output logic        lol,
+  output logic        cal_done,
+  output logic        cal_fail,
+  output logic [3:0]  sequence_state,
+  output logic [15:0] fine_gain,
+  output logic [15:0] coarse_step,  // Q7.8
+  output logic [15:0] kp_cal,
+  output logic [15:0] ki_cal,
+  output logic [15:0] kp_acq_cal,
+  output logic [15:0] ki_acq_cal,
+  output logic [15:0] ff_cal,
+  output logic [14:0] preset_cal
 );
 
-  localparam logic [1:0] RELEASE_DELAY = 2'd3;
+  typedef enum logic [3:0] {
+    OFF, RELEASE, WARM, RESTART, SETTLE, SEARCH, GAIN, SCALE,
+    ACQUIRE, STEP_HOME, STEP_ESTIMATE, STEP_AWAY, STEP_BACK, LOCKED, FAIL
+  } state_t;
 
-  logic [1:0] release_count;
+  // Gains in Q8 and Q16 fine LSB are the register in Hz times these factors over FINE_GAIN.
+  // FINE_GAIN counts the DCO cycles gained from fine 16 to 112 in 1024 reference cycles, so
+  // one fine LSB is FINE_GAIN * 250 MHz / 98304.
+  localparam logic [35:0] FACTOR_KP     = 36'd105553;         // 16 Hz units to Q8
+  localparam logic [35:0] FACTOR_KI     = 36'd1688850;        // 1 Hz units to Q16
+  localparam logic [35:0] FACTOR_PRESET = 36'd1610612736;     // counts to Q8 codes above fine 16
+  localparam logic [35:0] FACTOR_STEP   = 36'd25769803776;    // 64-cycle counts to Q8 codes
 
-  // DCO ENABLE AND DIVIDER RESET
-  // The divider and mux stay in reset while the DCO is stopped, so the mux pointer is
-  // reloaded every time the DCO restarts.
+  localparam logic [1:0]  RELEASE_DELAY  = 2'd3;
+  localparam logic [15:0] SETTLE_CYCLES  = 16'd64;
+  localparam logic [15:0] PULSE_CYCLES   = 16'd4;
+  localparam logic [15:0] AVERAGE_CYCLES = 16'd256;
+  localparam logic [6:0]  HOP_CYCLES     = 7'd64;
+  localparam logic [12:0] SEARCH_WINDOW  = 13'd64;
+  localparam logic [12:0] GAIN_WINDOW    = 13'd1024;
+  localparam logic [12:0] CHECK_WINDOW   = 13'd1024;
+  localparam logic [15:0] TARGET_SEARCH  = 16'd1024;          // 4.000 GHz over 64 cycles
+  localparam logic [15:0] TARGET_SEARCH_SPREAD = 16'd1021;    // 3.990 GHz
+  localparam logic [19:0] TARGET_GAIN    = 20'd16384;         // 4.000 GHz over 1024 cycles
+  localparam logic [19:0] TARGET_GAIN_SPREAD   = 20'd16343;   // 3.990 GHz
+  localparam logic [14:0] FINE_MID       = 15'(64 << 8);
+  localparam logic [14:0] FINE_LOW       = 15'(16 << 8);
+  localparam logic [14:0] FINE_HIGH      = 15'(112 << 8);
+  localparam logic [14:0] RELOAD_LOW     = 15'(1 << 8);
+  localparam logic [14:0] RELOAD_HIGH    = 15'(127 << 8);
+  localparam logic [14:0] INTEG_LOW      = 15'd3277;          // 12.8, outer 10 %
+  localparam logic [14:0] INTEG_HIGH     = 15'd29491;         // 115.2
+  localparam logic [14:0] INTEG_MAX      = 15'h7FFF;
+  localparam logic signed [36:0] CHECK_EXPECTED  = 37'sd163840000;  // 10000 * 16 * 1024
+  localparam logic signed [36:0] CHECK_TOLERANCE = 37'sd163840;     // 0.1 %
+
+  state_t      state;
+  logic [1:0]  release_count;
+  logic [15:0] timer;
+  logic [3:0]  search_index;
+  logic [5:0]  search_band;
+  logic [5:0]  band;
+  logic        spread_target;
+  logic [15:0] count_below;
+  logic [15:0] count_centre;
+  logic [15:0] count_above;
+  logic        below_valid;
+  logic        above_valid;
+  logic [19:0] count_fine_low;
+  logic        gain_phase;
+  logic [2:0]  scale_index;
+  logic        scale_started;
+  logic        want_window;
+  logic [22:0] integ_sum;
+  logic [14:0] integ_home;
+  logic        step_up;
+  logic [6:0]  hop_count;
+  logic [19:0] a_sum;
+  logic        warm_lock;
+  logic        detector_restart;
+  logic [15:0] acq_count;
+
+  // DETECTORS
+  logic in_lock;
+  logic long_run;
+
+  hubrotor_lock_detect lock_detect (
+    .clk      (clk),
+    .rst_n    (rst_n),
+    .active   (loop_active),
+    .restart  (detector_restart),
+    .early    (early),
+    .integ    (integ),
+    .in_lock  (in_lock),
+    .long_run (long_run)
+  );
+
+  // GAIN SCALER
+  logic        scaler_start;
+  logic [15:0] scaler_operand;
+  logic [35:0] scaler_factor;
+  logic        scaler_done;
+  logic [15:0] scaler_result;
+
+  hubrotor_gain_scaler gain_scaler (
+    .clk     (clk),
+    .rst_n   (rst_n),
+    .start   (scaler_start),
+    .operand (scaler_operand),
+    .factor  (scaler_factor),
+    .divisor (fine_gain),
+    .done    (scaler_done),
+    .result  (scaler_result)
+  );
+
+  logic [19:0] preset_span;
+  logic [16:0] preset_sum;
+  logic [15:0] step_counts;
+
+  assign preset_sum = 17'(scaler_result) + 17'(FINE_LOW);
+
+  always_comb begin
+    if (step_up) step_counts = count_above > count_centre ? count_above - count_centre : 16'd0;
+    else         step_counts = count_centre > count_below ? count_centre - count_below : 16'd0;
+  end
+
+  assign preset_span = spread_target ? TARGET_GAIN_SPREAD - count_fine_low : TARGET_GAIN - count_fine_low;
+
+  always_comb begin
+    scaler_operand = '0;
+    scaler_factor  = FACTOR_KI;
+    if (state == STEP_ESTIMATE) begin
+      scaler_operand = step_counts;
+      scaler_factor  = FACTOR_STEP;
+    end else begin
+      case (scale_index)
+        3'd0: begin scaler_operand = kp_hz_reg;     scaler_factor = FACTOR_KP; end
+        3'd1: begin scaler_operand = ki_hz_reg;     scaler_factor = FACTOR_KI; end
+        3'd2: begin scaler_operand = kp_acq_hz_reg; scaler_factor = FACTOR_KP; end
+        3'd3: begin scaler_operand = ki_acq_hz_reg; scaler_factor = FACTOR_KI; end
+        3'd4: begin scaler_operand = ff_hz_reg;     scaler_factor = FACTOR_KI; end
+        default: begin
+          scaler_operand = |preset_span[19:16] ? 16'hFFFF : preset_span[15:0];
+          scaler_factor  = FACTOR_PRESET;
+        end
+      endcase
+    end
+  end
+
+  assign scaler_start = (state == SCALE || state == STEP_ESTIMATE) && !scale_started;
+
+  // SEARCH AND CHECK TARGETS
+  logic [15:0] target_search;
+  logic [19:0] target_gain;
+
+  assign target_search = spread_target ? TARGET_SEARCH_SPREAD : TARGET_SEARCH;
+  assign target_gain   = spread_target ? TARGET_GAIN_SPREAD : TARGET_GAIN;
+
+  function automatic logic [15:0] distance(input logic [15:0] count, input logic [15:0] target);
+    return count > target ? count - target : target - count;
+  endfunction
+
+  logic [15:0] window_count;
+  logic [5:0]  search_result;
+
+  assign window_count  = |sequencer_count[19:16] ? 16'hFFFF : sequencer_count[15:0];
+  assign search_result = window_count <= target_search ? band : search_band;
+
+  // Nearest of the band found and its neighbours, from the three search counts
+  logic [5:0] nearest_band;
+
+  always_comb begin
+    nearest_band = search_band;
+    if (below_valid && distance(count_below, target_search) < distance(count_centre, target_search))
+      nearest_band = search_band - 6'd1;
+    if (above_valid && distance(count_above, target_search) < distance(count_centre, target_search) &&
+        !(below_valid && distance(count_below, target_search) <= distance(count_above, target_search)))
+      nearest_band = search_band + 6'd1;
+  end
+
+  // Monitor check net of the profile, all scaled by 10000 so the profile sum needs no division
+  logic signed [36:0] check_error;
+  logic               check_failed;
+
+  assign check_error  = CHECK_EXPECTED - $signed({1'b0, 36'(sequencer_count) * 36'd10000}) -
+                        $signed({17'd0, a_sum});
+  assign check_failed = check_error > CHECK_TOLERANCE || check_error < -CHECK_TOLERANCE;
+
+  // Predicted integrator in the neighbouring band, valid with scaler_done
+  logic signed [16:0] step_reload;
+
+  assign step_reload = step_up ? $signed({2'b00, integ_home}) - $signed({1'b0, scaler_result})
+                               : $signed({2'b00, integ_home}) + $signed({1'b0, scaler_result});
+
+  // Integrator reload of a band hop
+  logic [15:0] hop_up_value;
+  logic [16:0] hop_down_value;
+
+  assign hop_up_value   = {1'b0, integ} - coarse_step;
+  assign hop_down_value = {2'b00, integ} + {1'b0, coarse_step};
+
+  // SEQUENCE
+  logic closed_state;
+  logic loss;
+
+  assign closed_state = state == WARM || state == ACQUIRE || state == STEP_HOME || state == STEP_ESTIMATE ||
+                        state == STEP_AWAY || state == STEP_BACK || state == LOCKED;
+  assign loop_active  = closed_state && loop_en_reg && div_rst_n;
+  assign loss         = loop_active && (long_run || saturated);
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      dco_en        <= 1'b0;
-      div_rst_n     <= 1'b0;
-      release_count <= '0;
+      state            <= OFF;
+      dco_en           <= 1'b0;
+      div_rst_n        <= 1'b0;
+      release_count    <= '0;
+      timer            <= '0;
+      search_index     <= '0;
+      search_band      <= '0;
+      band             <= 6'd32;
+      spread_target    <= 1'b0;
+      count_below      <= '0;
+      count_centre     <= '0;
+      count_above      <= '0;
+      below_valid      <= 1'b0;
+      above_valid      <= 1'b0;
+      count_fine_low   <= '0;
+      gain_phase       <= 1'b0;
+      scale_index      <= '0;
+      scale_started    <= 1'b0;
+      want_window      <= 1'b0;
+      integ_sum        <= '0;
+      integ_home       <= '0;
+      step_up          <= 1'b0;
+      hop_count        <= '0;
+      a_sum            <= '0;
+      warm_lock        <= 1'b0;
+      detector_restart <= 1'b0;
+      load             <= 1'b0;
+      load_value       <= '0;
+      lol              <= 1'b0;
+      cal_done         <= 1'b0;
+      fine_gain        <= '0;
+      coarse_step      <= '0;
+      kp_cal           <= '0;
+      ki_cal           <= '0;
+      kp_acq_cal       <= '0;
+      ki_acq_cal       <= '0;
+      ff_cal           <= '0;
+      preset_cal       <= FINE_MID;
     end else if (!dco_en_reg) begin
-      dco_en        <= 1'b0;
-      div_rst_n     <= 1'b0;
-      release_count <= '0;
+      // DCO DISABLE
+      // The mux and divider stay in reset while the DCO is stopped, so the mux pointer is
+      // reloaded every time the DCO restarts.
+      state            <= OFF;
+      dco_en           <= 1'b0;
+      div_rst_n        <= 1'b0;
+      release_count    <= '0;
+      want_window      <= 1'b0;
+      warm_lock        <= 1'b0;
+      load             <= 1'b0;
+      detector_restart <= 1'b0;
+      cal_done         <= 1'b0;
     end else begin
-      dco_en <= 1'b1;
-      if (dco_en) begin
-        if (release_count == RELEASE_DELAY) div_rst_n <= 1'b1;
-        else                                release_count <= release_count + 2'd1;
+      load             <= 1'b0;
+      detector_restart <= 1'b0;
+
+      case (state)
+        OFF: begin
+          dco_en <= 1'b1;
+          state  <= RELEASE;
+        end
+
+        // DIVIDER RELEASE
+        RELEASE: begin
+          if (release_count == RELEASE_DELAY) begin
+            div_rst_n <= 1'b1;
+            timer     <= SETTLE_CYCLES;
+            if (cal_en_reg) begin
+              state         <= SETTLE;
+              band          <= 6'd32;
+              spread_target <= spread_en_reg;
+            end else state <= WARM;
+          end else release_count <= release_count + 2'd1;
+        end
+
+        // WARM START
+        // Loss of lock is flagged and rot stops, but the loop runs on from where it is.
+        WARM: begin
+          band <= coarse_reg;
+          if (in_lock && loop_active) begin
+            warm_lock <= 1'b1;
+            lol       <= 1'b0;
+          end else if (!loop_active) warm_lock <= 1'b0;
+          if (warm_lock && loss) begin
+            warm_lock <= 1'b0;
+            lol       <= 1'b1;
+          end
+          if (cal_en_reg) begin
+            state     <= RESTART;
+            warm_lock <= 1'b0;
+            div_rst_n <= 1'b0;
+            timer     <= PULSE_CYCLES;
+          end
+        end
+
+        // RECALIBRATION PULSE
+        // div_rst_n drops for a few cycles, which leaves the mux with exactly one enable even
+        // if a late rot edge cleared them all.
+        RESTART: begin
+          want_window <= 1'b0;
+          cal_done    <= 1'b0;
+          if (timer > 1) timer <= timer - 16'd1;
+          else begin
+            div_rst_n <= 1'b1;
+            timer     <= SETTLE_CYCLES;
+            if (cal_en_reg) begin
+              state         <= SETTLE;
+              band          <= 6'd32;
+              spread_target <= spread_en_reg;
+            end else state <= WARM;
+          end
+        end
+
+        SETTLE: begin
+          if (timer > 1) timer <= timer - 16'd1;
+          else begin
+            state        <= SEARCH;
+            search_index <= '0;
+            search_band  <= '0;
+            band         <= 6'd32;
+            want_window  <= 1'b1;
+          end
+        end
+
+        // BAND SEARCH
+        // Six binary steps find the highest band at or below the target, then that band and
+        // its two neighbours are measured again and the nearest is kept.
+        SEARCH: if (sequencer_done) begin
+          case (search_index)
+            4'd6: begin
+              count_below  <= window_count;
+              band         <= search_band;
+              search_index <= 4'd7;
+            end
+            4'd7: begin
+              count_centre <= window_count;
+              above_valid  <= search_band != 6'd63;
+              if (search_band == 6'd63) begin
+                search_index <= 4'd9;
+                want_window  <= 1'b0;
+              end else begin
+                band         <= search_band + 6'd1;
+                search_index <= 4'd8;
+              end
+            end
+            4'd8: begin
+              count_above  <= window_count;
+              search_index <= 4'd9;
+              want_window  <= 1'b0;
+            end
+            default: begin
+              search_band <= search_result;
+              if (search_index != 4'd5) begin
+                band         <= search_result | (6'd16 >> search_index);
+                search_index <= search_index + 4'd1;
+              end else if (search_result == 6'd0) begin
+                below_valid  <= 1'b0;
+                band         <= search_result;
+                search_index <= 4'd7;
+              end else begin
+                below_valid  <= 1'b1;
+                band         <= search_result - 6'd1;
+                search_index <= 4'd6;
+              end
+            end
+          endcase
+        end else if (search_index == 4'd9) begin
+          band        <= nearest_band;
+          state       <= GAIN;
+          gain_phase  <= 1'b0;
+          want_window <= 1'b1;
+        end
+
+        // GAIN CALIBRATION
+        GAIN: if (sequencer_done) begin
+          if (!gain_phase) begin
+            count_fine_low <= sequencer_count;
+            gain_phase     <= 1'b1;
+          end else begin
+            want_window <= 1'b0;
+            fine_gain   <= sequencer_count <= count_fine_low ? 16'd0 :
+                           |(sequencer_count - count_fine_low) >> 16 ? 16'hFFFF :
+                           16'(sequencer_count - count_fine_low);
+            if (sequencer_count > count_fine_low && count_fine_low <= target_gain &&
+                target_gain <= sequencer_count) begin
+              state         <= SCALE;
+              scale_index   <= '0;
+              scale_started <= 1'b0;
+            end else state <= FAIL;
+          end
+        end
+
+        // GAIN SCALING
+        SCALE: begin
+          if (scaler_start) scale_started <= 1'b1;
+          if (scaler_done) begin
+            scale_started <= 1'b0;
+            scale_index   <= scale_index + 3'd1;
+            case (scale_index)
+              3'd0: kp_cal     <= scaler_result;
+              3'd1: ki_cal     <= scaler_result;
+              3'd2: kp_acq_cal <= scaler_result;
+              3'd3: ki_acq_cal <= scaler_result;
+              3'd4: ff_cal     <= scaler_result;
+              default: begin
+                preset_cal <= preset_sum > 17'(INTEG_MAX) ? INTEG_MAX : preset_sum[14:0];
+                cal_done   <= 1'b1;
+                state      <= ACQUIRE;
+              end
+            endcase
+          end
+        end
+
+        // ACQUISITION
+        ACQUIRE: begin
+          if (loss) begin
+            state     <= RESTART;
+            lol       <= 1'b1;
+            div_rst_n <= 1'b0;
+            timer     <= PULSE_CYCLES;
+          end else if (in_lock) begin
+            state     <= STEP_HOME;
+            timer     <= AVERAGE_CYCLES;
+            integ_sum <= '0;
+          end
+        end
+
+        // CLOSED-LOOP COARSE STEP
+        // The integrator is averaged in lock at the chosen band and at one neighbour, and the
+        // loop then returns to the chosen band with its own integrator value.
+        STEP_HOME, STEP_AWAY: begin
+          if (loss) begin
+            state     <= RESTART;
+            lol       <= 1'b1;
+            div_rst_n <= 1'b0;
+            timer     <= PULSE_CYCLES;
+          end else if (timer != AVERAGE_CYCLES || in_lock) begin
+            integ_sum <= integ_sum + 23'(integ);
+            if (timer > 1) timer <= timer - 16'd1;
+            else if (state == STEP_HOME) begin
+              integ_home    <= 15'((integ_sum + 23'(integ)) >> 8);
+              step_up       <= (((integ_sum + 23'(integ)) >> 8) >= 23'(FINE_MID) && above_valid) ||
+                               !below_valid;
+              state         <= STEP_ESTIMATE;
+              scale_started <= 1'b0;
+            end else begin
+              coarse_step <= 16'(integ_home) > 16'((integ_sum + 23'(integ)) >> 8) ?
+                             16'(integ_home) - 16'((integ_sum + 23'(integ)) >> 8) :
+                             16'((integ_sum + 23'(integ)) >> 8) - 16'(integ_home);
+              state            <= STEP_BACK;
+              band             <= nearest_band;
+              load             <= 1'b1;
+              load_value       <= integ_home;
+              detector_restart <= 1'b1;
+            end
+          end
+        end
+
+        STEP_ESTIMATE: begin
+          if (scaler_start) scale_started <= 1'b1;
+          if (scaler_done) begin
+            if (step_reload < $signed({2'b00, RELOAD_LOW}) || step_reload > $signed({2'b00, RELOAD_HIGH})) begin
+              coarse_step <= scaler_result;
+              state       <= LOCKED;
+              want_window <= 1'b1;
+              a_sum       <= '0;
+              hop_count   <= '0;
+              lol         <= 1'b0;
+            end else begin
+              state            <= STEP_AWAY;
+              band             <= step_up ? nearest_band + 6'd1 : nearest_band - 6'd1;
+              load             <= 1'b1;
+              load_value       <= step_reload[14:0];
+              detector_restart <= 1'b1;
+              timer            <= AVERAGE_CYCLES;
+              integ_sum        <= '0;
+            end
+          end
+        end
+
+        STEP_BACK: begin
+          if (loss) begin
+            state     <= RESTART;
+            lol       <= 1'b1;
+            div_rst_n <= 1'b0;
+            timer     <= PULSE_CYCLES;
+          end else if (in_lock) begin
+            state       <= LOCKED;
+            want_window <= 1'b1;
+            a_sum       <= '0;
+            hop_count   <= '0;
+            lol         <= 1'b0;
+          end
+        end
+
+        // TRACKING
+        LOCKED: begin
+          if (sequencer_window_on) a_sum <= a_sum + 20'(a);
+          if (sequencer_done) a_sum <= '0;
+
+          // Band hop
+          if (integ < INTEG_LOW || integ > INTEG_HIGH) begin
+            if (hop_count != HOP_CYCLES) hop_count <= hop_count + 7'd1;
+          end else hop_count <= '0;
+          if (hop_count == HOP_CYCLES && loop_active) begin
+            hop_count <= '0;
+            if (integ < INTEG_LOW && band != 6'd0) begin
+              band       <= band - 6'd1;
+              load       <= 1'b1;
+              load_value <= hop_down_value > 17'(INTEG_MAX) ? INTEG_MAX : hop_down_value[14:0];
+            end else if (integ > INTEG_HIGH && band != 6'd63) begin
+              band       <= band + 6'd1;
+              load       <= 1'b1;
+              load_value <= hop_up_value[15] ? 15'd0 : hop_up_value[14:0];
+            end
+          end
+
+          if (loss || (sequencer_done && check_failed)) begin
+            state       <= RESTART;
+            lol         <= 1'b1;
+            want_window <= 1'b0;
+            div_rst_n   <= 1'b0;
+            timer       <= PULSE_CYCLES;
+          end
+        end
+
+        // Calibration failure: the loop stays open at the nearest band
+        FAIL: ;
+
+        default: state <= OFF;
+      endcase
+
+      // A calibrated start left by clearing cal_en continues as a warm start
+      if (!cal_en_reg && state != OFF && state != RELEASE && state != WARM && state != RESTART) begin
+        state       <= WARM;
+        want_window <= 1'b0;
+        div_rst_n   <= 1'b1;
       end
     end
   end
 
-  assign loop_active = loop_en_reg && div_rst_n;
-
-  // BAND
+  // ACQUISITION GEAR
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) coarse <= 6'd32;
-    else        coarse <= coarse_reg;
+    if (!rst_n)                                   acq_count <= '0;
+    else if (!loop_active || detector_restart)    acq_count <= '0;
+    else if (acq_count != 16'hFFFF)               acq_count <= acq_count + 16'd1;
   end
 
-  // STATUS
-  // Band search, gain calibration and lock detection are not built yet. cal_en is accepted
-  // and the start is always warm, from COARSE and FINE_PRESET.
-  /* verilator lint_off UNUSEDSIGNAL */
-  logic cal_request;
-  assign cal_request = cal_en_reg;
-  /* verilator lint_on UNUSEDSIGNAL */
+  logic acquiring;
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      lock     <= 1'b0;
-      lol      <= 1'b0;
-      cal_done <= 1'b0;
-      cal_fail <= 1'b0;
+  assign acquiring = acq_cycles_reg == 16'hFFFF || acq_count < acq_cycles_reg;
+
+  // GAINS AND CODES IN USE
+  always_comb begin
+    if (state == WARM || state == OFF || state == RELEASE) begin
+      kp      = acquiring ? kp_acq_reg : kp_reg;
+      ki      = acquiring ? ki_acq_reg : ki_reg;
+      ff_gain = ff_gain_reg;
+      preset  = fine_preset_reg;
     end else begin
-      lock     <= 1'b0;
-      lol      <= 1'b0;
-      cal_done <= 1'b0;
-      cal_fail <= 1'b0;
+      kp      = acquiring ? kp_acq_cal : kp_cal;
+      ki      = acquiring ? ki_acq_cal : ki_cal;
+      ff_gain = ff_cal;
+      case (state)
+        GAIN:    preset = gain_phase ? FINE_HIGH : FINE_LOW;
+        ACQUIRE, STEP_HOME, STEP_ESTIMATE, STEP_AWAY, STEP_BACK, LOCKED: preset = preset_cal;
+        default: preset = FINE_MID;
+      endcase
     end
   end
+
+  // STATUS AND BAND OUTPUTS
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      coarse   <= 6'd32;
+      lock     <= 1'b0;
+      cal_fail <= 1'b0;
+    end else begin
+      coarse   <= state == WARM || state == OFF || state == RELEASE ? coarse_reg : band;
+      lock     <= (state == WARM && warm_lock) || (state == LOCKED && loop_active);
+      cal_fail <= state == FAIL;
+    end
+  end
+
+  assign rot_allowed    = loop_active && (lock || rot_unlocked_reg);
+  assign sequencer_go   = want_window && !sequencer_done;
+  assign sequencer_window = state == LOCKED ? CHECK_WINDOW : state == GAIN ? GAIN_WINDOW : SEARCH_WINDOW;
+  assign sequence_state = state;
 
 endmodule

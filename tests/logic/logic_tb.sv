@@ -20,6 +20,7 @@ module logic_tb;
   localparam int SPREAD_EN = 1 << 2;
   localparam int HOLD      = 1 << 3;
   localparam int FF_EN     = 1 << 4;
+  localparam int ROT_FREE  = 1 << 6;
   localparam int MON_GO    = 1 << 7;
 
   logic        clk_ref = 1'b0;
@@ -170,7 +171,7 @@ module logic_tb;
   task automatic test_density(input int amax, input int run);
     int phase_start, carries, expected;
     write_reg(ADDR_AMAX, amax);
-    write_reg(ADDR_CTRL, DCO_EN | LOOP_EN | HOLD);
+    write_reg(ADDR_CTRL, DCO_EN | LOOP_EN | HOLD | ROT_FREE);
     wait (dut.a == amax[9:0]);
     @(negedge clk_ref);
     phase_start = int'(dut.modulator.phase);
@@ -192,7 +193,7 @@ module logic_tb;
     int start, period, value;
     write_reg(ADDR_AMAX, amax);
     write_reg(ADDR_STEP, step);
-    write_reg(ADDR_CTRL, DCO_EN | LOOP_EN | SPREAD_EN);
+    write_reg(ADDR_CTRL, DCO_EN | LOOP_EN | SPREAD_EN | ROT_FREE);
     repeat (2) begin
       wait (dut.a == 0);
       wait (dut.a == 1);
@@ -207,7 +208,7 @@ module logic_tb;
     check("A readable", value == amax / 2 + 1 || value == amax / 2 + 2);
 
     // Spread off runs A down to zero before rot stops
-    write_reg(ADDR_CTRL, DCO_EN | LOOP_EN);
+    write_reg(ADDR_CTRL, DCO_EN | LOOP_EN | ROT_FREE);
     wait (dut.a == 0);
     cycles(2 * step + 1010);
     check("A stays at zero after spread off", dut.a == 0);
@@ -225,13 +226,13 @@ module logic_tb;
     write_reg(ADDR_KI, 0);
     write_reg(ADDR_FINE_PRESET, 120 << 8);
     write_reg(ADDR_FF_GAIN, 'h2000);
-    write_reg(ADDR_CTRL, DCO_EN | LOOP_EN | FF_EN);
+    write_reg(ADDR_CTRL, DCO_EN | LOOP_EN | FF_EN | ROT_FREE);
     wait (div_rst_n);
     cycles(4);
     check("fine at preset before hold", fine == 120);
     @(negedge clk_ref);
     reg_addr  = ADDR_CTRL;
-    reg_wdata = DCO_EN | LOOP_EN | FF_EN | HOLD;
+    reg_wdata = DCO_EN | LOOP_EN | FF_EN | HOLD | ROT_FREE;
     reg_we    = 1'b1;
     @(negedge clk_ref) reg_we = 1'b0;
     ok_edge = 0;
@@ -249,7 +250,7 @@ module logic_tb;
     check("hold applies feed-forward and rotation at the same edge", ok_edge == 1);
 
     // Spread off from full depth runs down with its feed-forward
-    write_reg(ADDR_CTRL, DCO_EN | LOOP_EN | FF_EN);
+    write_reg(ADDR_CTRL, DCO_EN | LOOP_EN | FF_EN | ROT_FREE);
     cycles(5 * 400);
     check("feed-forward follows A on the way down", fine == 120 - dut.a / 8 || fine == 120 - (dut.a + 1) / 8);
     write_reg(ADDR_CTRL, 0);
@@ -303,6 +304,62 @@ module logic_tb;
     check("mon_done set", status[4] == 1'b1);
   endtask
 
+  // Fine code clamp at both ends of the range, from codes well outside it
+  task automatic test_clamp;
+    int fine_low, fine_high, fine_small;
+    write_reg(ADDR_KI, 0);
+    write_reg(ADDR_KP, 0);
+    write_reg(ADDR_AMAX, 800);
+    write_reg(ADDR_FF_GAIN, 'h2000);
+    write_reg(ADDR_FINE_PRESET, 10 << 8);
+    write_reg(ADDR_CTRL, DCO_EN | LOOP_EN | FF_EN | HOLD | ROT_FREE);
+    wait (div_rst_n);
+    wait (dut.a == 800);
+    cycles(3);
+    fine_low = fine;
+    check($sformatf("code 10 - 100 clamps to fine 0, got %0d", fine_low), fine_low == 0);
+    write_reg(ADDR_CTRL, 0);
+
+    write_reg(ADDR_FINE_PRESET, 0);
+    write_reg(ADDR_KP, 'h100);
+    @(negedge clk_ref) early = 1'b1;
+    write_reg(ADDR_CTRL, DCO_EN | LOOP_EN);
+    wait (div_rst_n);
+    cycles(3);
+    fine_small = fine;
+    check($sformatf("code -1 clamps to fine 0, got %0d", fine_small), fine_small == 0);
+    write_reg(ADDR_CTRL, 0);
+
+    write_reg(ADDR_FINE_PRESET, (127 << 8) + 255);
+    write_reg(ADDR_KP, 'h800);
+    @(negedge clk_ref) early = 1'b0;
+    write_reg(ADDR_CTRL, DCO_EN | LOOP_EN);
+    wait (div_rst_n);
+    cycles(3);
+    fine_high = fine;
+    check($sformatf("code 136 clamps to fine 127, got %0d", fine_high), fine_high == 127);
+    write_reg(ADDR_CTRL, 0);
+    write_reg(ADDR_KP, 51);
+    write_reg(ADDR_KI, 256);
+    write_reg(ADDR_FF_GAIN, 1820);
+    write_reg(ADDR_FINE_PRESET, 64 << 8);
+  endtask
+
+  // Without ROT_UNLOCKED the profile and rot wait for lock
+  task automatic test_rotation_waits_for_lock;
+    int rotations;
+    write_reg(ADDR_CTRL, DCO_EN | LOOP_EN | SPREAD_EN | HOLD | FF_EN);
+    wait (div_rst_n);
+    rotations = 0;
+    repeat (200) begin
+      @(posedge clk_ref);
+      #0.1;
+      rotations += rot;
+    end
+    check("no rotation and A = 0 before lock", rotations == 0 && dut.a == 0 && lock == 1'b0);
+    write_reg(ADDR_CTRL, 0);
+  endtask
+
   initial begin
     restart;
     test_register_defaults;
@@ -324,9 +381,13 @@ module logic_tb;
     test_hold;
 
     restart;
+    test_clamp;
+    test_rotation_waits_for_lock;
+
+    restart;
     test_dither("open loop", DCO_EN, (64 << 8) + 77, (64 << 8) + 77);
     test_dither("with Kp", DCO_EN | LOOP_EN, (40 << 8) + 3, (40 << 8) + 3 + 51);
-    test_dither("with hold feed-forward", DCO_EN | LOOP_EN | HOLD | FF_EN, (90 << 8) + 200,
+    test_dither("with hold feed-forward", DCO_EN | LOOP_EN | HOLD | FF_EN | ROT_FREE, (90 << 8) + 200,
                 (90 << 8) + 200 + 51 - ((800 * 1820 + 128) >> 8));
 
     restart;
@@ -334,6 +395,7 @@ module logic_tb;
     test_monitor(64, 0.2500);
     test_monitor(16, 0.2439);
     test_monitor(4096, 0.2381);
+    test_monitor(4, 0.2500);
 
     check("div_rst_n never high while dco_en low", div_rst_errors == 0);
     $display("%0d passed, %0d failed", passed, failed);
