@@ -283,8 +283,8 @@ GAIN_REGISTERS = {"kp": KP, "ki": KI, "kp_acq": KP_ACQ, "ki_acq": KI_ACQ, "acq_c
                   "ff_gain": FF_GAIN}
 
 
-def loop_params(fit, stop, time_step=TIME_STEP, threshold=VDD / 2):
-    params = {"vdd": VDD, "f_band": f"{fit.f_band:.9e}", "k_fine": f"{fit.k_fine:.6e}",
+def loop_params(fit, stop, time_step=TIME_STEP, threshold=VDD / 2, frame=0.0):
+    params = {"f_frame": f"{frame:.6e}", "vdd": VDD, "f_band": f"{fit.f_band:.9e}", "k_fine": f"{fit.k_fine:.6e}",
               "coarse_step": f"{fit.coarse_step:.6e}", "band": int(fit.band), "theta_rest": f"{THETA_REST:.6f}",
               "tstep": f"{time_step:.4e}", "tstop": f"{stop:.6e}", "tgrid": f"{ANALOG_GRID:.3e}",
               "ref_threshold": f"{threshold:.4f}"}
@@ -315,15 +315,17 @@ def libraries():
     return found[:-1], found[-1]
 
 
-def simulate(folder, fit, regwrites_text, reference_text, stop, time_step=TIME_STEP, threshold=VDD / 2):
-    """One run of the model deck. Returns the events and the CPU seconds of ngspice."""
+def simulate(folder, fit, regwrites_text, reference_text, stop, time_step=TIME_STEP, threshold=VDD / 2, frame=0.0):
+    """One run of the model deck. Returns the events and the CPU seconds of ngspice.
+
+    frame, where given, is the frequency of the DCO model's rotating frame (f_frame), for long steps."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     cosim, osdi = libraries()
     (folder / "regwrites.txt").write_text(regwrites_text)
     (folder / "reference.spice").write_text(reference_text)
     began = child_cpu()
-    text = spice.run_deck(DECK, folder, name="loop", params=loop_params(fit, stop, time_step, threshold),
+    text = spice.run_deck(DECK, folder, name="loop", params=loop_params(fit, stop, time_step, threshold, frame),
                           osdi=[osdi], extra_files=cosim)
     cpu = child_cpu() - began
     if "model_done = 1" not in text:

@@ -10,7 +10,7 @@ module dco(en, coarse0, coarse1, coarse2, coarse3, coarse4, coarse5,
     electrical en, coarse0, coarse1, coarse2, coarse3, coarse4, coarse5;
     electrical fine0, fine1, fine2, fine3, fine4, fine5, fine6;
     electrical ph0, ph1, ph2, ph3, ph4, ph5, ph6, ph7, ph8, ph9;
-    electrical x, y;
+    electrical xf, yf;
 
     // FITTED FREQUENCY LAW
     parameter real f_band = 3.9424e9 from (0:inf);   // frequency of the fitted band at fine 0
@@ -39,8 +39,13 @@ module dco(en, coarse0, coarse1, coarse2, coarse3, coarse4, coarse5,
     // 330 ppm slow at 100 steps a cycle. Give the deck's maximum step here to predistort w.
     parameter real tstep = 0 from [0:inf);
 
-    real code_coarse, fine_hz, enable, freq, omega, rate, radius2, s;
-    real c0, s0;
+    // With f_frame the pair turns in a frame that rotates at f_frame, and the outputs are turned back
+    // by 2*pi*f_frame*$abstime. The pair then moves only at the offset frequency, so a long step
+    // costs no frequency error even where breakpoints make the steps unequal. tstep is not used then.
+    parameter real f_frame = 0 from [0:inf);
+
+    real code_coarse, fine_hz, enable, freq, omega, rate, radius2, s, turn;
+    real c0, s0, frame, x, y;
 
     analog begin
         code_coarse = V(coarse0) + 2*V(coarse1) + 4*V(coarse2) + 8*V(coarse3)
@@ -58,39 +63,43 @@ module dco(en, coarse0, coarse1, coarse2, coarse3, coarse4, coarse5,
         freq = f_band + coarse_step*(code_coarse - band) + fine_hz;
         freq = max(freq, f_floor);
         omega = `M_TWO_PI * freq;
-        if (tstep > 0)
+        if (tstep > 0 && f_frame == 0)
             omega = 2.0 * tan(omega * tstep / 2.0) / tstep;
 
         // QUADRATURE CORE
+        frame = `M_TWO_PI * f_frame * $abstime;
+        turn = enable*omega - `M_TWO_PI * f_frame;
         rate = settle * `M_TWO_PI * f_band;
-        radius2 = V(x)*V(x) + V(y)*V(y);
-        c0 = cos(theta_rest);
-        s0 = sin(theta_rest);
-        I(x) <+ 1e-12 * ddt(V(x));
-        I(x) <+ -1e-12 * (-enable*omega*V(y) + rate*(1 - radius2)*V(x) + 2*rate*(1 - enable)*(c0 - V(x)));
-        I(y) <+ 1e-12 * ddt(V(y));
-        I(y) <+ -1e-12 * (enable*omega*V(x) + rate*(1 - radius2)*V(y) + 2*rate*(1 - enable)*(s0 - V(y)));
+        radius2 = V(xf)*V(xf) + V(yf)*V(yf);
+        c0 = cos(theta_rest - frame);
+        s0 = sin(theta_rest - frame);
+        I(xf) <+ 1e-12 * ddt(V(xf));
+        I(xf) <+ -1e-12 * (-turn*V(yf) + rate*(1 - radius2)*V(xf) + 2*rate*(1 - enable)*(c0 - V(xf)));
+        I(yf) <+ 1e-12 * ddt(V(yf));
+        I(yf) <+ -1e-12 * (turn*V(xf) + rate*(1 - radius2)*V(yf) + 2*rate*(1 - enable)*(s0 - V(yf)));
+        x = V(xf)*cos(frame) - V(yf)*sin(frame);
+        y = V(xf)*sin(frame) + V(yf)*cos(frame);
 
         // TEN PHASES
-        s = V(y)*cos(0.0) - V(x)*sin(0.0);
+        s = y*cos(0.0) - x*sin(0.0);
         V(ph0) <+ vdd * 0.5 * (1 + tanh(edge_gain * s));
-        s = V(y)*cos(0.2*`M_PI) - V(x)*sin(0.2*`M_PI);
+        s = y*cos(0.2*`M_PI) - x*sin(0.2*`M_PI);
         V(ph1) <+ vdd * 0.5 * (1 + tanh(edge_gain * s));
-        s = V(y)*cos(0.4*`M_PI) - V(x)*sin(0.4*`M_PI);
+        s = y*cos(0.4*`M_PI) - x*sin(0.4*`M_PI);
         V(ph2) <+ vdd * 0.5 * (1 + tanh(edge_gain * s));
-        s = V(y)*cos(0.6*`M_PI) - V(x)*sin(0.6*`M_PI);
+        s = y*cos(0.6*`M_PI) - x*sin(0.6*`M_PI);
         V(ph3) <+ vdd * 0.5 * (1 + tanh(edge_gain * s));
-        s = V(y)*cos(0.8*`M_PI) - V(x)*sin(0.8*`M_PI);
+        s = y*cos(0.8*`M_PI) - x*sin(0.8*`M_PI);
         V(ph4) <+ vdd * 0.5 * (1 + tanh(edge_gain * s));
-        s = V(y)*cos(1.0*`M_PI) - V(x)*sin(1.0*`M_PI);
+        s = y*cos(1.0*`M_PI) - x*sin(1.0*`M_PI);
         V(ph5) <+ vdd * 0.5 * (1 + tanh(edge_gain * s));
-        s = V(y)*cos(1.2*`M_PI) - V(x)*sin(1.2*`M_PI);
+        s = y*cos(1.2*`M_PI) - x*sin(1.2*`M_PI);
         V(ph6) <+ vdd * 0.5 * (1 + tanh(edge_gain * s));
-        s = V(y)*cos(1.4*`M_PI) - V(x)*sin(1.4*`M_PI);
+        s = y*cos(1.4*`M_PI) - x*sin(1.4*`M_PI);
         V(ph7) <+ vdd * 0.5 * (1 + tanh(edge_gain * s));
-        s = V(y)*cos(1.6*`M_PI) - V(x)*sin(1.6*`M_PI);
+        s = y*cos(1.6*`M_PI) - x*sin(1.6*`M_PI);
         V(ph8) <+ vdd * 0.5 * (1 + tanh(edge_gain * s));
-        s = V(y)*cos(1.8*`M_PI) - V(x)*sin(1.8*`M_PI);
+        s = y*cos(1.8*`M_PI) - x*sin(1.8*`M_PI);
         V(ph9) <+ vdd * 0.5 * (1 + tanh(edge_gain * s));
     end
 endmodule

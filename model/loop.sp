@@ -36,7 +36,7 @@ ndco en_a coarse0_a coarse1_a coarse2_a coarse3_a coarse4_a coarse5_a
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 oscillator
 .model oscillator dco f_band={f_band} k_fine={k_fine} coarse_step={coarse_step} band={band}
 + weight0={weight0} weight1={weight1} weight2={weight2} weight3={weight3} weight4={weight4} weight5={weight5}
-+ weight6={weight6}
++ weight6={weight6} f_frame={f_frame}
 + vdd={vdd} vlogic={vdd} theta_rest={theta_rest} tstep={tstep}
 
 aphases [ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9] [p0 p1 p2 p3 p4 p5 p6 p7 p8 p9] threshold

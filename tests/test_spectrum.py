@@ -1,0 +1,63 @@
+import numpy as np
+import pytest
+
+from hubrotor import spectrum
+
+
+def hopping_edges(frequencies, dwell):
+    """Rising edges of a clock that runs dwell seconds at each frequency in turn."""
+    edges, now = [], 0.0
+    for frequency in frequencies:
+        count = int(round(dwell * frequency))
+        edges.append(now + np.arange(count) / frequency)
+        now += count / frequency
+    return np.concatenate(edges + [[now]])
+
+
+def triangle_edges(depth, period=32e-6, periods=2, top=4e9, step=10e-12):
+    """Edges of a down-spread triangle: the phase is integrated on a fine grid and inverted."""
+    times = np.arange(0, periods * period + 2e-9, step)
+    position = (times / period) % 1
+    frequency = top * (1 - depth * (1 - np.abs(2 * position - 1)))
+    cycles = np.concatenate([[0], np.cumsum((frequency[1:] + frequency[:-1]) / 2 * step)])
+    return np.interp(np.arange(int(cycles[-1])), cycles, times)
+
+
+def test_a_carrier_has_no_reduction():
+    edges = np.arange(300000) / 4.001e9
+    assert spectrum.peak_reduction_db(edges, 1e-9, 64e-6) == pytest.approx(0, abs=0.05)
+
+
+def test_power_split_over_hops_in_both_orders():
+    # A wide band holds all of each hop's line, which the window's taper broadens.
+    two = hopping_edges([4.0e9, 3.98e9], 32e-6)
+    assert spectrum.peak_reduction_db(two, 0, 64e-6 - 1e-9, rbw=1e6) == pytest.approx(3.0, abs=0.1)
+    reverse = hopping_edges([3.98e9, 4.0e9], 32e-6)
+    assert spectrum.peak_reduction_db(reverse, 0, 64e-6 - 1e-9, rbw=1e6) == pytest.approx(3.0, abs=0.1)
+
+    # Hann weighting leaves 3/32 + 1/(4 pi) of the 3/8 total in each middle quarter
+    four = hopping_edges([4.0e9, 3.99e9, 3.98e9, 3.97e9], 16e-6)
+    middle = (3 / 32 + 1 / (4 * np.pi)) / (3 / 8)
+    assert spectrum.peak_reduction_db(four, 0, 64e-6 - 1e-9, rbw=1e6) == \
+        pytest.approx(-10 * np.log10(middle), abs=0.1)
+
+
+def test_triangle_spread_and_half_depth():
+    full = spectrum.peak_reduction_db(triangle_edges(5000e-6), 1e-9, 64e-6)
+    half = spectrum.peak_reduction_db(triangle_edges(2500e-6), 1e-9, 64e-6)
+    assert 15 < full < 23
+    assert full - half == pytest.approx(3.0, abs=1.0)
+
+
+def test_bad_records_fail():
+    edges = np.arange(1000) / 4e9
+    with pytest.raises(spectrum.SpectrumError):
+        spectrum.peak_reduction_db([], 0, 1e-9)
+    with pytest.raises(spectrum.SpectrumError):
+        spectrum.peak_reduction_db(edges[::-1], 0, 1e-9)
+    with pytest.raises(spectrum.SpectrumError):
+        spectrum.peak_reduction_db(edges, 0, 2 * edges[-1])
+    with pytest.raises(spectrum.SpectrumError):
+        spectrum.peak_reduction_db(edges, 0, edges[-1])
+    with pytest.raises(spectrum.SpectrumError):
+        spectrum.peak_reduction_db(np.array([0, np.nan, 1e-9]), 0, 1e-9)
