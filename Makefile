@@ -7,11 +7,11 @@ IVERILOG  ?= iverilog
 VVP       ?= vvp
 NGSPICE   ?= ngspice
 
-.PHONY: all build cosim lint reset-test logic-test test check loop clean
+.PHONY: all build cosim logic-bench lint reset-test logic-test test check loop clean
 
 all: build
 
-build: cosim model
+build: cosim logic-bench model
 
 # COSIM LIBRARY
 # vlnggen names the library after the first .v source on its command line and ignores
@@ -47,6 +47,20 @@ $(BUILD)/cosim/hubrotor_logic_cosim.so: $(COSIM_SV) $(RTL)
 	cp $(COSIM_WORK)/hubrotor_logic_cosim.so $@.partial
 	mv -f $@.partial $@
 
+# LOGIC BENCH
+# Verilator bench that closes the loop around behavioural DCO, mux, divider and detector models.
+# --public-flat-rw lets the bench read the sequencer state to reset the logic in each state.
+LOGIC_BENCH_DIR := $(BUILD)/logic_bench
+LOGIC_BENCH_SRC := tests/verilator/logic_bench.cpp
+
+logic-bench: $(LOGIC_BENCH_DIR)/hubrotor_logic_bench
+
+$(LOGIC_BENCH_DIR)/hubrotor_logic_bench: $(LOGIC_BENCH_SRC) $(RTL)
+	rm -rf $(LOGIC_BENCH_DIR)
+	$(VERILATOR) --cc --exe --build -j 2 --top-module hubrotor_logic --public-flat-rw \
+		-Mdir $(LOGIC_BENCH_DIR) -o hubrotor_logic_bench -CFLAGS -O2 $(LOGIC_BENCH_SRC) $(RTL) \
+		> $(BUILD)/logic_bench.log 2>&1 || (cat $(BUILD)/logic_bench.log; exit 1)
+
 # LINT
 lint:
 	$(VERILATOR) --lint-only -Wall --top-module hubrotor_logic $(RTL)
@@ -64,7 +78,7 @@ $(BUILD)/logic/%.vvp: tests/logic/%.sv $(RTL)
 	$(IVERILOG) -g2012 -Wall -Wno-sensitivity-entire-vector -Wno-timescale -o $@ -s $* $< $(RTL)
 
 clean:
-	rm -rf $(BUILD)/cosim $(BUILD)/logic $(BUILD)/model
+	rm -rf $(BUILD)/cosim $(BUILD)/logic $(BUILD)/logic_bench $(BUILD)/model
 
 # PROJECT TESTS AND SIGN-OFF
 SIGNOFF ?= signoff

@@ -63,6 +63,7 @@ module hubrotor_logic (
   logic        mon_done;
   logic [19:0] mon_count;
   logic        sequencer_go;
+  logic        sequencer_abort;
   logic [12:0] sequencer_window;
   logic        sequencer_window_on;
   logic        sequencer_done;
@@ -178,6 +179,7 @@ module hubrotor_logic (
     .sequencer_count     (sequencer_count),
     .sequencer_window_on (sequencer_window_on),
     .sequencer_go        (sequencer_go),
+    .sequencer_abort     (sequencer_abort),
     .sequencer_window    (sequencer_window),
     .lock                (lock),
     .lol                 (lol),
@@ -241,6 +243,7 @@ module hubrotor_logic (
     .user_go             (mon_go),
     .user_window         (mon_win),
     .sequencer_go        (sequencer_go),
+    .sequencer_abort     (sequencer_abort),
     .sequencer_window    (sequencer_window),
     .mon_q               (mon_q),
     .mon_en              (mon_en),

@@ -5,6 +5,7 @@ module hubrotor_monitor (
   input  logic        user_go,             // one-cycle pulse from CTRL.mon_go
   input  logic [12:0] user_window,         // reference cycles, 4 to 4096
   input  logic        sequencer_go,        // level, a window starts whenever the monitor is free
+  input  logic        sequencer_abort,     // drop a running sequencer window without a result
   input  logic [12:0] sequencer_window,
   input  logic [3:0]  mon_q,
   output logic        mon_en,
@@ -47,7 +48,12 @@ module hubrotor_monitor (
       sequencer_done <= 1'b0;
       if (user_go) user_pending <= 1'b1;
 
-      case (state)
+      // A window of a sequence that was left is dropped, so its count never reaches the next one
+      if (sequencer_abort && !user_owner && state != IDLE) begin
+        state   <= IDLE;
+        mon_en  <= 1'b0;
+        mon_clr <= 1'b0;
+      end else case (state)
         IDLE: if (user_pending || sequencer_go) begin
           state      <= CLEAR;
           timer      <= CLEAR_CYCLES - 13'd1;

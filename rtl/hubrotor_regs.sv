@@ -113,10 +113,10 @@ module hubrotor_regs (
       kp_acq      <= 16'd204;
       ki_acq      <= 16'd4096;
       acq_cycles  <= 16'd0;
-      kp_hz       <= 16'd5625;
-      ki_hz       <= 16'd900;
-      kp_acq_hz   <= 16'd22500;
-      ki_acq_hz   <= 16'd14400;
+      kp_hz       <= 16'd11250;
+      ki_hz       <= 16'd3600;
+      kp_acq_hz   <= 16'd62500;
+      ki_acq_hz   <= 16'd60000;
       ff_hz       <= 16'd25000;
     end else begin
       mon_go <= we && addr == ADDR_CTRL && wdata[7];

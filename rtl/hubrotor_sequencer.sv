@@ -45,6 +45,7 @@ module hubrotor_sequencer (
   input  logic [19:0] sequencer_count,
   input  logic        sequencer_window_on,
   output logic        sequencer_go,
+  output logic        sequencer_abort,
   output logic [12:0] sequencer_window,
 
   // STATUS
@@ -73,8 +74,7 @@ module hubrotor_sequencer (
   // one fine LSB is FINE_GAIN * 250 MHz / 98304.
   localparam logic [35:0] FACTOR_KP     = 36'd105553;         // 16 Hz units to Q8
   localparam logic [35:0] FACTOR_KI     = 36'd1688850;        // 1 Hz units to Q16
-  localparam logic [35:0] FACTOR_PRESET = 36'd1610612736;     // counts to Q8 codes above fine 16
-  localparam logic [35:0] FACTOR_STEP   = 36'd25769803776;    // 64-cycle counts to Q8 codes
+  localparam logic [35:0] FACTOR_CODES  = 36'd1610612736;     // 1024-cycle counts to Q8 fine codes
 
   localparam logic [1:0]  RELEASE_DELAY  = 2'd3;
   localparam logic [15:0] SETTLE_CYCLES  = 16'd64;
@@ -112,7 +112,10 @@ module hubrotor_sequencer (
   logic        below_valid;
   logic        above_valid;
   logic [19:0] count_fine_low;
-  logic        gain_phase;
+  logic [1:0]  gain_phase;
+  logic [5:0]  home_band;
+  logic [19:0] count_home;
+  logic [19:0] count_neighbour;
   logic [2:0]  scale_index;
   logic        scale_started;
   logic        want_window;
@@ -160,14 +163,11 @@ module hubrotor_sequencer (
 
   logic [19:0] preset_span;
   logic [16:0] preset_sum;
-  logic [15:0] step_counts;
+  logic [19:0] step_counts;
 
   assign preset_sum = 17'(scaler_result) + 17'(FINE_LOW);
 
-  always_comb begin
-    if (step_up) step_counts = count_above > count_centre ? count_above - count_centre : 16'd0;
-    else         step_counts = count_centre > count_below ? count_centre - count_below : 16'd0;
-  end
+  assign step_counts = count_neighbour > count_home ? count_neighbour - count_home : count_home - count_neighbour;
 
   assign preset_span = spread_target ? TARGET_GAIN_SPREAD - count_fine_low : TARGET_GAIN - count_fine_low;
 
@@ -175,8 +175,8 @@ module hubrotor_sequencer (
     scaler_operand = '0;
     scaler_factor  = FACTOR_KI;
     if (state == STEP_ESTIMATE) begin
-      scaler_operand = step_counts;
-      scaler_factor  = FACTOR_STEP;
+      scaler_operand = |step_counts[19:16] ? 16'hFFFF : step_counts[15:0];
+      scaler_factor  = FACTOR_CODES;
     end else begin
       case (scale_index)
         3'd0: begin scaler_operand = kp_hz_reg;     scaler_factor = FACTOR_KP; end
@@ -186,7 +186,7 @@ module hubrotor_sequencer (
         3'd4: begin scaler_operand = ff_hz_reg;     scaler_factor = FACTOR_KI; end
         default: begin
           scaler_operand = |preset_span[19:16] ? 16'hFFFF : preset_span[15:0];
-          scaler_factor  = FACTOR_PRESET;
+          scaler_factor  = FACTOR_CODES;
         end
       endcase
     end
@@ -270,7 +270,10 @@ module hubrotor_sequencer (
       below_valid      <= 1'b0;
       above_valid      <= 1'b0;
       count_fine_low   <= '0;
-      gain_phase       <= 1'b0;
+      gain_phase       <= '0;
+      home_band        <= 6'd32;
+      count_home       <= '0;
+      count_neighbour  <= '0;
       scale_index      <= '0;
       scale_started    <= 1'b0;
       want_window      <= 1'b0;
@@ -422,28 +425,45 @@ module hubrotor_sequencer (
           endcase
         end else if (search_index == 4'd9) begin
           band        <= nearest_band;
+          home_band   <= nearest_band;
           state       <= GAIN;
-          gain_phase  <= 1'b0;
+          gain_phase  <= '0;
           want_window <= 1'b1;
         end
 
         // GAIN CALIBRATION
+        // The fine gain comes from fine 16 and 112 in the chosen band. Both bands of the
+        // closed-loop step are then measured at fine 64, which gives the reload of the step
+        // measurement, or the step itself where the loop cannot hold the neighbour.
         GAIN: if (sequencer_done) begin
-          if (!gain_phase) begin
-            count_fine_low <= sequencer_count;
-            gain_phase     <= 1'b1;
-          end else begin
-            want_window <= 1'b0;
-            fine_gain   <= sequencer_count <= count_fine_low ? 16'd0 :
+          gain_phase <= gain_phase + 2'd1;
+          case (gain_phase)
+            2'd0: count_fine_low <= sequencer_count;
+            2'd1: begin
+              fine_gain <= sequencer_count <= count_fine_low ? 16'd0 :
                            |(sequencer_count - count_fine_low) >> 16 ? 16'hFFFF :
                            16'(sequencer_count - count_fine_low);
-            if (sequencer_count > count_fine_low && count_fine_low <= target_gain &&
-                target_gain <= sequencer_count) begin
+              step_up   <= home_band == 6'd0 ||
+                           (home_band != 6'd63 && (preset_span << 1) >= sequencer_count - count_fine_low);
+              if (!(sequencer_count > count_fine_low && count_fine_low <= target_gain &&
+                    target_gain <= sequencer_count)) begin
+                state       <= FAIL;
+                want_window <= 1'b0;
+              end
+            end
+            2'd2: begin
+              count_home <= sequencer_count;
+              band       <= step_up ? home_band + 6'd1 : home_band - 6'd1;
+            end
+            default: begin
+              count_neighbour <= sequencer_count;
+              want_window   <= 1'b0;
+              band          <= home_band;
               state         <= SCALE;
               scale_index   <= '0;
               scale_started <= 1'b0;
-            end else state <= FAIL;
-          end
+            end
+          endcase
         end
 
         // GAIN SCALING
@@ -458,8 +478,11 @@ module hubrotor_sequencer (
               3'd2: kp_acq_cal <= scaler_result;
               3'd3: ki_acq_cal <= scaler_result;
               3'd4: ff_cal     <= scaler_result;
+              // The loop closes at once, so the preset goes in through the closed-loop load
               default: begin
                 preset_cal <= preset_sum > 17'(INTEG_MAX) ? INTEG_MAX : preset_sum[14:0];
+                load       <= 1'b1;
+                load_value <= preset_sum > 17'(INTEG_MAX) ? INTEG_MAX : preset_sum[14:0];
                 cal_done   <= 1'b1;
                 state      <= ACQUIRE;
               end
@@ -490,13 +513,11 @@ module hubrotor_sequencer (
             lol       <= 1'b1;
             div_rst_n <= 1'b0;
             timer     <= PULSE_CYCLES;
-          end else if (timer != AVERAGE_CYCLES || in_lock) begin
+          end else if (timer != AVERAGE_CYCLES || (in_lock && !detector_restart)) begin
             integ_sum <= integ_sum + 23'(integ);
             if (timer > 1) timer <= timer - 16'd1;
             else if (state == STEP_HOME) begin
               integ_home    <= 15'((integ_sum + 23'(integ)) >> 8);
-              step_up       <= (((integ_sum + 23'(integ)) >> 8) >= 23'(FINE_MID) && above_valid) ||
-                               !below_valid;
               state         <= STEP_ESTIMATE;
               scale_started <= 1'b0;
             end else begin
@@ -504,7 +525,7 @@ module hubrotor_sequencer (
                              16'(integ_home) - 16'((integ_sum + 23'(integ)) >> 8) :
                              16'((integ_sum + 23'(integ)) >> 8) - 16'(integ_home);
               state            <= STEP_BACK;
-              band             <= nearest_band;
+              band             <= home_band;
               load             <= 1'b1;
               load_value       <= integ_home;
               detector_restart <= 1'b1;
@@ -524,7 +545,7 @@ module hubrotor_sequencer (
               lol         <= 1'b0;
             end else begin
               state            <= STEP_AWAY;
-              band             <= step_up ? nearest_band + 6'd1 : nearest_band - 6'd1;
+              band             <= step_up ? home_band + 6'd1 : home_band - 6'd1;
               load             <= 1'b1;
               load_value       <= step_reload[14:0];
               detector_restart <= 1'b1;
@@ -540,7 +561,7 @@ module hubrotor_sequencer (
             lol       <= 1'b1;
             div_rst_n <= 1'b0;
             timer     <= PULSE_CYCLES;
-          end else if (in_lock) begin
+          end else if (in_lock && !detector_restart) begin
             state       <= LOCKED;
             want_window <= 1'b1;
             a_sum       <= '0;
@@ -618,7 +639,7 @@ module hubrotor_sequencer (
       ki      = acquiring ? ki_acq_cal : ki_cal;
       ff_gain = ff_cal;
       case (state)
-        GAIN:    preset = gain_phase ? FINE_HIGH : FINE_LOW;
+        GAIN:    preset = gain_phase == 2'd0 ? FINE_LOW : gain_phase == 2'd1 ? FINE_HIGH : FINE_MID;
         ACQUIRE, STEP_HOME, STEP_ESTIMATE, STEP_AWAY, STEP_BACK, LOCKED: preset = preset_cal;
         default: preset = FINE_MID;
       endcase
@@ -639,7 +660,8 @@ module hubrotor_sequencer (
   end
 
   assign rot_allowed    = loop_active && (lock || rot_unlocked_reg);
-  assign sequencer_go   = want_window && !sequencer_done;
+  assign sequencer_go    = want_window && !sequencer_done;
+  assign sequencer_abort = !want_window;
   assign sequencer_window = state == LOCKED ? CHECK_WINDOW : state == GAIN ? GAIN_WINDOW : SEARCH_WINDOW;
   assign sequence_state = state;
 

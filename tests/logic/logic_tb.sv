@@ -14,6 +14,9 @@ module logic_tb;
   localparam int ADDR_MON_COUNT_HI = 'h0A;
   localparam int ADDR_STATUS       = 'h0B;
   localparam int ADDR_A            = 'h0F;
+  localparam int ADDR_KP_ACQ       = 'h10;
+  localparam int ADDR_KI_ACQ       = 'h11;
+  localparam int ADDR_ACQ_CYCLES   = 'h12;
 
   localparam int DCO_EN    = 1 << 0;
   localparam int LOOP_EN   = 1 << 1;
@@ -130,6 +133,43 @@ module logic_tb;
     write_reg(ADDR_FF_GAIN, 'hfc07);
     read_reg(ADDR_FF_GAIN, value);
     check("FF_GAIN read back all bits", value == 'hfc07);
+    read_reg(ADDR_ACQ_CYCLES, value);
+    check("ACQ_CYCLES default 0", value == 0);
+    write_reg(ADDR_MON_WIN, 1);
+    read_reg(ADDR_MON_WIN, value);
+    check("MON_WIN saturates at 4", value == 4);
+    write_reg(ADDR_MON_WIN, 64);
+    write_reg(ADDR_CTRL, ROT_FREE);
+    read_reg(ADDR_CTRL, value);
+    check("CTRL bit 6 read back", value == ROT_FREE);
+    write_reg(ADDR_CTRL, 0);
+  endtask
+
+  // Acquisition gains for ACQ_CYCLES cycles after the loop closes, then the tracking gains
+  task automatic test_gear(input int acq_cycles, input int run);
+    int acquiring;
+    write_reg(ADDR_KP, 0);
+    write_reg(ADDR_KI, 0);
+    write_reg(ADDR_KP_ACQ, 'h200);
+    write_reg(ADDR_KI_ACQ, 0);
+    write_reg(ADDR_ACQ_CYCLES, acq_cycles);
+    write_reg(ADDR_FINE_PRESET, 64 << 8);
+    @(negedge clk_ref) early = 1'b1;
+    write_reg(ADDR_CTRL, DCO_EN | LOOP_EN);
+    wait (div_rst_n);
+    acquiring = 0;
+    repeat (run) begin
+      @(posedge clk_ref);
+      #0.1;
+      acquiring += fine == 62;
+    end
+    check($sformatf("acquisition gain for %0d cycles, expected %0d", acquiring,
+                    acq_cycles == 'hffff ? run : acq_cycles), acquiring == (acq_cycles == 'hffff ? run : acq_cycles));
+    write_reg(ADDR_CTRL, 0);
+    @(negedge clk_ref) early = 1'b0;
+    write_reg(ADDR_ACQ_CYCLES, 0);
+    write_reg(ADDR_KP, 51);
+    write_reg(ADDR_KI, 256);
   endtask
 
   task automatic test_div_reset;
@@ -379,6 +419,11 @@ module logic_tb;
 
     restart;
     test_hold;
+
+    restart;
+    test_gear(10, 40);
+    test_gear(1, 40);
+    test_gear('hffff, 300);
 
     restart;
     test_clamp;
