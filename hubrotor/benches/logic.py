@@ -1,42 +1,94 @@
-"""Logic bench: the Icarus reset test of the loop logic, built and run in the bench's own folder."""
+"""Logic bench: the Verilator loop bench and the Icarus reset test, run in the bench's own folder."""
 
+import os
 import re
+import resource
 import subprocess
+from pathlib import Path
 
 from hubrotor import spice
 
 RTL = sorted((spice.ROOT / "rtl").glob("*.sv"))
 RESET_BENCH = spice.ROOT / "tests" / "logic" / "reset_tb.sv"
+LOOP_BENCH = Path(os.environ.get("HUBROTOR_LOGIC_BENCH",
+                                 spice.ROOT / "build" / "logic_bench" / "hubrotor_logic_bench"))
+LOOP_FIGURES = ("failures", "cases", "cal_fail_flagged")
+
+FIGURE = re.compile(r"^(\w+) = (.*)$", re.MULTILINE)
+CASE = re.compile(r"^case (.+): (pass|fail)$", re.MULTILINE)
+
+
+class LogicBenchError(RuntimeError):
+    pass
 
 
 def run(command, folder):
     done = subprocess.run(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                          stdin=subprocess.DEVNULL, timeout=600)
+                          stdin=subprocess.DEVNULL)
     text = done.stdout.decode(errors="replace")
-    (folder / f"{command[0]}.log").write_text(text)
+    (folder / f"{Path(command[0]).name}.log").write_text(text)
     if done.returncode != 0:
-        raise RuntimeError(f"{' '.join(map(str, command))} exited {done.returncode}:\n{text}")
+        raise LogicBenchError(f"{' '.join(map(str, command))} exited {done.returncode}:\n{text}")
     return text
+
+
+def figures(text, names):
+    """The integer figures `name = N` of names, each printed exactly once."""
+    found = {}
+    for name, value in FIGURE.findall(text):
+        if name not in names:
+            continue
+        if name in found:
+            raise LogicBenchError(f"{name} is printed twice")
+        if not re.fullmatch(r"\d+", value.strip()):
+            raise LogicBenchError(f"{name} = {value} is not a count")
+        found[name] = int(value)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise LogicBenchError("missing figures: " + ", ".join(missing))
+    return found
+
+
+def loop_results(text):
+    """Figures of the loop bench, checked against its own case lines."""
+    result = figures(text, LOOP_FIGURES)
+    cases = CASE.findall(text)
+    if len(cases) != result["cases"]:
+        raise LogicBenchError(f"{len(cases)} case lines against cases = {result['cases']}")
+    failed = [name for name, verdict in cases if verdict == "fail"]
+    if bool(failed) != (result["failures"] > 0):
+        raise LogicBenchError(f"failed cases {failed} against failures = {result['failures']}")
+    if result["cal_fail_flagged"] > 1:
+        raise LogicBenchError(f"cal_fail_flagged = {result['cal_fail_flagged']} is not 0 or 1")
+    return result
+
+
+def loop_bench(folder):
+    if not LOOP_BENCH.is_file():
+        raise LogicBenchError(f"{LOOP_BENCH} is missing (make build)")
+    return loop_results(run([str(LOOP_BENCH)], folder))
 
 
 def reset_unknown_outputs(folder):
     if not RTL or not RESET_BENCH.is_file():
-        raise RuntimeError("the RTL or the reset bench is missing")
+        raise LogicBenchError("the RTL or the reset bench is missing")
     image = folder / "reset_tb.vvp"
     run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(image), "-s", "reset_tb",
          str(RESET_BENCH), *map(str, RTL)], folder)
     text = run(["vvp", "-n", str(image)], folder)
-    found = re.findall(r"^reset_unknown_outputs = (\d+)$", text, re.MULTILINE)
-    if len(found) != 1:
-        raise RuntimeError(f"the reset bench printed {len(found)} results:\n{text}")
-    return int(found[0])
+    return figures(text, ("reset_unknown_outputs",))["reset_unknown_outputs"]
 
 
 def main():
     folder = spice.bench_folder()
-    print(f"reset_unknown_outputs = {reset_unknown_outputs(folder)}")
+    result = loop_bench(folder)
+    result["reset_unknown_outputs"] = reset_unknown_outputs(folder)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    for name, value in result.items():
+        print(f"{name} = {value}")
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     return 0
 
 
 if __name__ == "__main__":
-    spice.run_bench(main, "logic", (RuntimeError, subprocess.TimeoutExpired))
+    spice.run_bench(main, "logic", (LogicBenchError,))
