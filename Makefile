@@ -56,7 +56,7 @@ LOGIC_BENCH_SRC := tests/verilator/logic_bench.cpp
 logic-bench: $(LOGIC_BENCH_DIR)/hubrotor_logic_bench
 
 $(LOGIC_BENCH_DIR)/hubrotor_logic_bench: $(LOGIC_BENCH_SRC) $(RTL)
-	rm -rf $(LOGIC_BENCH_DIR)
+	rm -rf $(LOGIC_BENCH_DIR) && mkdir -p $(BUILD)
 	$(VERILATOR) --cc --exe --build -j 2 --top-module hubrotor_logic --public-flat-rw \
 		-Mdir $(LOGIC_BENCH_DIR) -o hubrotor_logic_bench -CFLAGS -O2 $(LOGIC_BENCH_SRC) $(RTL) \
 		> $(BUILD)/logic_bench.log 2>&1 || (cat $(BUILD)/logic_bench.log; exit 1)
