@@ -163,7 +163,7 @@ module hubrotor_logic (
     .early               (early),
     .integ               (integ),
     .saturated           (saturated),
-    .a                   (a),
+    .rot                 (rot),
     .dco_en              (dco_en),
     .div_rst_n           (div_rst_n),
     .loop_active         (loop_active),

@@ -27,7 +27,7 @@ module hubrotor_sequencer (
   input  logic        early,
   input  logic [14:0] integ,
   input  logic        saturated,
-  input  logic [9:0]  a,
+  input  logic        rot,
   output logic        dco_en,
   output logic        div_rst_n,
   output logic        loop_active,
@@ -96,8 +96,8 @@ module hubrotor_sequencer (
   localparam logic [14:0] INTEG_LOW      = 15'd3277;          // 12.8, outer 10 %
   localparam logic [14:0] INTEG_HIGH     = 15'd29491;         // 115.2
   localparam logic [14:0] INTEG_MAX      = 15'h7FFF;
-  localparam logic signed [36:0] CHECK_EXPECTED  = 37'sd163840000;  // 10000 * 16 * 1024
-  localparam logic signed [36:0] CHECK_TOLERANCE = 37'sd163840;     // 0.1 %
+  localparam logic signed [24:0] CHECK_EXPECTED  = 25'sd163840;     // 10 * 16 * 1024
+  localparam logic signed [24:0] CHECK_TOLERANCE = 25'sd164;        // 0.1 %
 
   state_t      state;
   logic [1:0]  release_count;
@@ -123,7 +123,7 @@ module hubrotor_sequencer (
   logic [14:0] integ_home;
   logic        step_up;
   logic [6:0]  hop_count;
-  logic [19:0] a_sum;
+  logic [10:0] rotations;
   logic        warm_lock;
   logic        detector_restart;
   logic [15:0] acq_count;
@@ -164,6 +164,9 @@ module hubrotor_sequencer (
   logic [19:0] preset_span;
   logic [16:0] preset_sum;
   logic [19:0] step_counts;
+  logic [19:0] gain_counts;
+
+  assign gain_counts = sequencer_count - count_fine_low;
 
   assign preset_sum = 17'(scaler_result) + 17'(FINE_LOW);
 
@@ -223,12 +226,14 @@ module hubrotor_sequencer (
       nearest_band = search_band + 6'd1;
   end
 
-  // Monitor check net of the profile, all scaled by 10000 so the profile sum needs no division
-  logic signed [36:0] check_error;
+  // Monitor check net of the profile
+  // Each rotation in the window takes a tenth of a DCO cycle off the count, so the check is
+  // scaled by ten and uses the rotations that the modulator actually sent.
+  logic signed [24:0] check_error;
   logic               check_failed;
 
-  assign check_error  = CHECK_EXPECTED - $signed({1'b0, 36'(sequencer_count) * 36'd10000}) -
-                        $signed({17'd0, a_sum});
+  assign check_error  = CHECK_EXPECTED - $signed({1'b0, 24'(sequencer_count) * 24'd10}) -
+                        $signed({14'd0, rotations});
   assign check_failed = check_error > CHECK_TOLERANCE || check_error < -CHECK_TOLERANCE;
 
   // Predicted integrator in the neighbouring band, valid with scaler_done
@@ -281,7 +286,7 @@ module hubrotor_sequencer (
       integ_home       <= '0;
       step_up          <= 1'b0;
       hop_count        <= '0;
-      a_sum            <= '0;
+      rotations        <= '0;
       warm_lock        <= 1'b0;
       detector_restart <= 1'b0;
       load             <= 1'b0;
@@ -441,8 +446,7 @@ module hubrotor_sequencer (
             2'd0: count_fine_low <= sequencer_count;
             2'd1: begin
               fine_gain <= sequencer_count <= count_fine_low ? 16'd0 :
-                           |(sequencer_count - count_fine_low) >> 16 ? 16'hFFFF :
-                           16'(sequencer_count - count_fine_low);
+                           |gain_counts[19:16] ? 16'hFFFF : gain_counts[15:0];
               step_up   <= home_band == 6'd0 ||
                            (home_band != 6'd63 && (preset_span << 1) >= sequencer_count - count_fine_low);
               if (!(sequencer_count > count_fine_low && count_fine_low <= target_gain &&
@@ -540,7 +544,7 @@ module hubrotor_sequencer (
               coarse_step <= scaler_result;
               state       <= LOCKED;
               want_window <= 1'b1;
-              a_sum       <= '0;
+              rotations   <= '0;
               hop_count   <= '0;
               lol         <= 1'b0;
             end else begin
@@ -564,7 +568,7 @@ module hubrotor_sequencer (
           end else if (in_lock && !detector_restart) begin
             state       <= LOCKED;
             want_window <= 1'b1;
-            a_sum       <= '0;
+            rotations   <= '0;
             hop_count   <= '0;
             lol         <= 1'b0;
           end
@@ -572,8 +576,8 @@ module hubrotor_sequencer (
 
         // TRACKING
         LOCKED: begin
-          if (sequencer_window_on) a_sum <= a_sum + 20'(a);
-          if (sequencer_done) a_sum <= '0;
+          if (sequencer_window_on && rot) rotations <= rotations + 11'd1;
+          if (sequencer_done) rotations <= '0;
 
           // Band hop
           if (integ < INTEG_LOW || integ > INTEG_HIGH) begin
