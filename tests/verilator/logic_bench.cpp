@@ -321,6 +321,20 @@ void case_cold_start(const DcoLine& line) {
   check_lock(test, loop, 4000);
 }
 
+void case_spread_start() {
+  Case test("cold start with spread enabled");
+  Loop loop(LINE_TT, 19, true);
+  bool locked = cold_start(loop, SPREAD_EN);
+  test.check(locked, "lock not asserted");
+  if (!locked) return;
+  // The band is chosen for the centre of the spread, 3.990 GHz
+  test.check(int(loop.top->coarse) == nearest_band(LINE_TT, 3.990e9),
+             format("band %.0f is not the nearest to 3.990 GHz", loop.top->coarse));
+  test.check(loop.profile() == 0, "A not zero at lock");
+  check_lock(test, loop, 17000);
+  test.check(loop.rotations > 0, "no rotation after lock");
+}
+
 void case_midway() {
   Case test("target midway between bands");
   DcoLine line = LINE_TT;
@@ -580,6 +594,7 @@ int main(int argc, char** argv) {
   case_cold_start(LINE_SS);
   case_cold_start(LINE_FF);
   case_warm_start();
+  case_spread_start();
   case_midway();
   case_calibration_failure();
   case_noise();
