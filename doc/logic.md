@@ -1,6 +1,6 @@
 # Loop logic
 
-The loop logic (`hubrotor_logic`) runs on the 250 MHz reference clock. Each cycle it takes the bang-bang decision, updates the PI filter and writes a dithered fine code to the DCO. It also steps the triangular spread profile and its modulo-1000 rotation modulator, runs the frequency monitor and serves the register port. The only logic outside the clk_ref domain is the monitor's upper counter, which is clocked by the falling edge of `mon_q[3]`.
+The loop logic (`hubrotor_logic`) runs on the 250 MHz reference clock. Each cycle it takes the bang-bang decision, updates the PI filter and writes a dithered fine code to the DCO. It steps the triangular spread profile and its modulo-1000 rotation modulator, runs the frequency monitor and serves the register port. A sequencer brings the loop up, either from a cold start (band search and gain calibration) or from a warm start (band and fine code from registers), detects lock and loss of lock, and hops the coarse band when the ring drifts. The only logic outside the clk_ref domain is the monitor's upper counter, which is clocked by the falling edge of `mon_q[3]`.
 
 Reset is asserted asynchronously and released through a two-flop synchroniser. Every flop has a reset value, and the reset test confirms that no output is unknown after reset.
 
@@ -9,11 +9,13 @@ Reset is asserted asynchronously and released through a two-flop synchroniser. E
 | rtl/hubrotor_logic.sv | hubrotor_logic | top level |
 | rtl/hubrotor_reset_sync.sv | hubrotor_reset_sync | reset synchroniser |
 | rtl/hubrotor_regs.sv | hubrotor_regs | register block, registered read data |
-| rtl/hubrotor_sequencer.sv | hubrotor_sequencer | dco_en, div_rst_n, band, status bits |
-| rtl/hubrotor_pi_filter.sv | hubrotor_pi_filter | integrator, Ki rounding, Kp, feed-forward, dither, clamp |
+| rtl/hubrotor_sequencer.sv | hubrotor_sequencer | start-up, band search, gain calibration, lock, loss of lock, band hop, gains in use |
+| rtl/hubrotor_lock_detect.sv | hubrotor_lock_detect | lock criterion and equal-decision run counter |
+| rtl/hubrotor_gain_scaler.sv | hubrotor_gain_scaler | serial multiply and divide by the measured fine gain |
+| rtl/hubrotor_pi_filter.sv | hubrotor_pi_filter | integrator, Ki rounding, Kp, feed-forward, dither, clamp, reload |
 | rtl/hubrotor_profile.sv | hubrotor_profile | triangle profile and hold |
 | rtl/hubrotor_modulator.sv | hubrotor_modulator | first-order delta-sigma, modulo 1000 |
-| rtl/hubrotor_monitor.sv | hubrotor_monitor | monitor window, upper counter, count capture |
+| rtl/hubrotor_monitor.sv | hubrotor_monitor | monitor window shared by the port and the sequencer, upper counter, count capture |
 | rtl/cosim/hubrotor_logic_cosim.sv | hubrotor_logic_cosim | d_cosim wrapper, not product RTL |
 
 ## Ports
@@ -41,28 +43,43 @@ Every output comes from a flop, so it changes one clock-to-out after clk_ref ris
 
 ## Registers
 
-Registers are 16 bits wide in the clk_ref domain. Unlisted bits and addresses read 0, and writes to read-only registers are ignored.
+Registers are 16 bits wide in the clk_ref domain. Unlisted bits and addresses read 0, and writes to read-only registers are ignored. Q8 and Q16 gains are in fine LSB per decision.
 
 | addr | name | access | bits | reset |
 |---|---|---|---|---|
-| 0x00 | CTRL | rw | [0] dco_en, [1] loop_en, [2] spread_en, [3] hold, [4] ff_en, [5] cal_en, [7] mon_go (write 1 to start a window, reads 0) | 0x0000 |
+| 0x00 | CTRL | rw | [0] dco_en, [1] loop_en, [2] spread_en, [3] hold, [4] ff_en, [5] cal_en, [6] rot_unlocked, [7] mon_go (write 1 to request a window, reads 0) | 0x0000 |
 | 0x01 | AMAX | rw | [9:0] profile peak A_max, saturates at 1000 on write | 800 |
 | 0x02 | STEP | rw | [7:0] reference cycles per profile step, 0 acts as 1 | 5 |
-| 0x03 | KP | rw | [15:0] proportional gain, fine LSB per decision, Q8 | 51 |
-| 0x04 | KI | rw | [15:0] integral gain, fine LSB per decision, Q16 | 256 |
+| 0x03 | KP | rw | [15:0] tracking proportional gain, Q8, warm start | 51 |
+| 0x04 | KI | rw | [15:0] tracking integral gain, Q16, warm start | 256 |
 | 0x05 | COARSE | rw | [5:0] band for a warm start | 32 |
-| 0x06 | FINE_PRESET | rw | [14:0] integrator preset, Q7.8 | 0x4000 |
-| 0x07 | FF_GAIN | rw | [15:0] feed-forward, fine LSB per unit of A, Q16 | 1820 |
-| 0x08 | MON_WIN | rw | [12:0] monitor window in reference cycles, saturates to 16..4096 on write | 64 |
-| 0x09 | MON_COUNT_LO | ro | [15:0] last monitor count, low half | 0 |
-| 0x0A | MON_COUNT_HI | ro | [3:0] last monitor count, bits 19:16 | 0 |
+| 0x06 | FINE_PRESET | rw | [14:0] integrator preset for a warm start, Q7.8 | 0x4000 |
+| 0x07 | FF_GAIN | rw | [15:0] feed-forward for a warm start, fine LSB per unit of A, Q16 | 1820 |
+| 0x08 | MON_WIN | rw | [12:0] monitor window in reference cycles, saturates to 4..4096 on write | 64 |
+| 0x09 | MON_COUNT_LO | ro | [15:0] count of the last window requested through CTRL, low half | 0 |
+| 0x0A | MON_COUNT_HI | ro | [3:0] same count, bits 19:16 | 0 |
 | 0x0B | STATUS | ro | [0] lock, [1] lol, [2] cal_done, [3] cal_fail, [4] mon_done, [10:5] band in use | 0 |
 | 0x0C | INTEG | ro | [14:0] integrator, Q7.8 | 0 |
-| 0x0D | FINE_GAIN | ro | [15:0] calibrated fine gain, reads 0 for now | 0 |
-| 0x0E | COARSE_STEP | ro | [15:0] measured coarse step, reads 0 for now | 0 |
+| 0x0D | FINE_GAIN | ro | [15:0] DCO cycles gained from fine 16 to 112 over 1024 reference cycles | 0 |
+| 0x0E | COARSE_STEP | ro | [15:0] coarse step in fine LSB, Q7.8 | 0 |
 | 0x0F | A | ro | [9:0] current profile word A | 0 |
+| 0x10 | KP_ACQ | rw | [15:0] acquisition proportional gain, Q8, warm start | 204 |
+| 0x11 | KI_ACQ | rw | [15:0] acquisition integral gain, Q16, warm start | 4096 |
+| 0x12 | ACQ_CYCLES | rw | [15:0] reference cycles with the acquisition gains after the loop closes, 0xFFFF keeps them | 0 |
+| 0x13 | KP_HZ | rw | [15:0] tracking proportional gain for a cold start, 16 Hz a unit | 11250 (180 kHz) |
+| 0x14 | KI_HZ | rw | [15:0] tracking integral gain for a cold start, Hz | 3600 |
+| 0x15 | KP_ACQ_HZ | rw | [15:0] acquisition proportional gain for a cold start, 16 Hz a unit | 62500 (1 MHz) |
+| 0x16 | KI_ACQ_HZ | rw | [15:0] acquisition integral gain for a cold start, Hz | 60000 |
+| 0x17 | FF_HZ | rw | [15:0] feed-forward for a cold start, Hz per unit of A | 25000 |
+| 0x18 | SEQUENCE | ro | [3:0] sequencer state (table below) | 0 |
+| 0x19 | KP_CAL | ro | [15:0] KP_HZ scaled to Q8 | 0 |
+| 0x1A | KI_CAL | ro | [15:0] KI_HZ scaled to Q16 | 0 |
+| 0x1B | KP_ACQ_CAL | ro | [15:0] KP_ACQ_HZ scaled to Q8 | 0 |
+| 0x1C | KI_ACQ_CAL | ro | [15:0] KI_ACQ_HZ scaled to Q16 | 0 |
+| 0x1D | FF_CAL | ro | [15:0] FF_HZ scaled to Q16 | 0 |
+| 0x1E | PRESET_CAL | ro | [14:0] calibrated integrator preset, Q7.8 | 0x4000 |
 
-Note that the band reset value (32) shows in STATUS and on `coarse` once reset is released.
+Note that the band reset value (32) shows in STATUS and on `coarse` once reset is released. ACQ_CYCLES resets to 0, so a warm start that writes only KP and KI behaves as before the acquisition gear was added. A cold start should write ACQ_CYCLES (the testbench uses 4096).
 
 ## Port timing
 
@@ -73,32 +90,93 @@ We keep the port simple and fully synchronous:
 - A CTRL field reaches its output one cycle after the write (dco_en, for example, rises at the edge after the write edge). div_rst_n rises 4 edges after dco_en.
 - early goes straight into the integrator and fine flops, so fine answers a decision at the same edge that samples it. The bbpd retimes early on the falling edge of ref, which leaves half a cycle for this path.
 
+## Sequences
+
+The sequencer state reads in SEQUENCE.
+
+| code | state | what happens |
+|---|---|---|
+| 0 | OFF | DCO stopped, mux and divider in reset |
+| 1 | RELEASE | DCO running, divider released after 4 cycles |
+| 2 | WARM | warm start, loop closed by loop_en |
+| 3 | RESTART | div_rst_n held low for 4 cycles before a recalibration |
+| 4 | SETTLE | 64 cycles at coarse 32, fine 64 |
+| 5 | SEARCH | band search |
+| 6 | GAIN | fine gain and step windows |
+| 7 | SCALE | gains, feed-forward and preset scaled by the fine gain |
+| 8 | ACQUIRE | loop closed at the chosen band, waiting for the lock criterion |
+| 9 | STEP_HOME | integrator averaged over 256 cycles at the chosen band |
+| 10 | STEP_ESTIMATE | reload for the neighbouring band |
+| 11 | STEP_AWAY | lock criterion and integrator average in the neighbouring band |
+| 12 | STEP_BACK | back at the chosen band, waiting for the lock criterion |
+| 13 | LOCKED | lock asserted, tracking, band hops, monitor check |
+| 14 | FAIL | calibration failed, loop open at the nearest band |
+
+### Cold start
+
+A cold start is a write of CTRL with dco_en, loop_en and cal_en set. The sequencer enables the DCO at coarse 32 and fine 64, releases the divider 4 cycles later and waits 64 cycles.
+
+- **Band search.** Six binary steps over the 64 bands, each a 64-cycle monitor window at fine 64, find the highest band whose count is at or below the target. The target is 1024 counts (4.000 GHz), or 1021 (3.990 GHz, the centre of the spread) when spread_en is set at the start. That band and its two neighbours are measured again, and the one nearest the target is kept.
+- **Gain calibration.** Open loop at the chosen band, 1024-cycle windows at fine 16 and 112 give FINE_GAIN. One fine LSB is FINE_GAIN · 250 MHz / 98304 (2543 Hz a count, 0.2 % at tt). The target must lie between the two counts, otherwise the calibration fails. Two more 1024-cycle windows at fine 64 measure the chosen band and the neighbour on the side of the operating point.
+- **Scaling.** One serial multiply-divide unit computes KP_CAL, KI_CAL, KP_ACQ_CAL, KI_ACQ_CAL and FF_CAL from the Hz registers and FINE_GAIN, and PRESET_CAL as the fine code that the two gain windows put on the target. It takes about 70 cycles per value.
+- **Acquisition.** The loop closes with the integrator at PRESET_CAL and the acquisition gains for ACQ_CYCLES cycles. The lock criterion is both decisions in each of eight consecutive 8-cycle slices (64 cycles) with the integrator inside its middle 80 % (12.8 to 115.2).
+- **Closed-loop coarse step.** In lock, the integrator is averaged over 256 cycles. The loop then moves to the neighbouring band with the integrator reloaded by the open-loop step, waits for the lock criterion again and averages once more. COARSE_STEP is the difference, and the loop returns to the chosen band with its own averaged integrator. Where the reload would leave the fine range (a step over about 64 LSB with the operating point near mid-range, as on the ff line below), the open-loop step from the two 1024-cycle windows is kept, which is good to about 0.2 LSB.
+- **Lock.** lock and cal_done are asserted, lol is cleared, and the profile may start.
+
+### Tracking and loss of lock
+
+While locked, the sequencer runs 1024-cycle monitor windows back to back and checks each count against 16 · 1024 less a tenth of the rotations sent during the window. Loss of lock is flagged on any of:
+
+- a window count off its target by more than 0.1 % (16 counts),
+- 1024 equal decisions in a row,
+- the integrator meeting a rail.
+
+DCO noise gives runs of 32 equal decisions every microsecond or two (the bench sees runs up to 172 at tt), so a short run never counts as a loss. On a loss, rot stops and the profile returns to A = 0 at once, lol is set and lock falls one cycle later, and the sequencer recalibrates from RESTART. The recalibration starts with div_rst_n low for 4 cycles, which gives the mux exactly one enable again even if a late rot edge left it with none.
+
+A **band hop** is made when the integrator stays in its outer 10 % for 64 cycles. The integrator holds the loop's code net of the feed-forward, so the profile alone never causes a hop. The band moves by one and the integrator is reloaded by COARSE_STEP in the same cycle.
+
+### Warm start
+
+With cal_en clear, the start works as before the sequencer was added: coarse comes from COARSE, the integrator preset from FINE_PRESET, and the loop closes when loop_en is set. KP, KI, KP_ACQ, KI_ACQ, ACQ_CYCLES and FF_GAIN are used as written. Lock is asserted on the same criterion. A loss of lock clears lock and sets lol, but the loop runs on from where it is, with no recalibration and no band hop. Setting cal_en during a warm start starts a recalibration.
+
+### Spread, hold and rotation
+
+Without rot_unlocked, rot is held low and A held at 0 until lock is asserted, and both return there at once on a loss of lock. With rot_unlocked (a warm start from a state known to be locked, as in the transistor benches) the profile and rotation run as soon as the loop is closed.
+
+- The profile starts from A = 0 after lock and rises by one every STEP cycles to AMAX and back, so a period is 2 · AMAX · STEP cycles (8000 cycles, 31.25 kHz, at the reset values).
+- When spread_en is cleared, A falls at the profile slope to 0, and rot stops by itself.
+- hold sets A = AMAX at once. The rotation density and the feed-forward change at the same edge. Clearing hold lets A run down to 0, or continue the triangle when spread_en is set.
+- The feed-forward needs ff_en in every mode.
+
+### DCO disable
+
+Clearing dco_en stops the DCO and holds the mux and divider in reset, and the sequencer returns to OFF. When dco_en is set again, the divider is released 4 cycles after dco_en rises and the chosen start runs again from the beginning.
+
 ## Loop filter
 
-The integrator I is Q7.8 and saturates at 0 and 127.996. The loop is closed while loop_en is set and div_rst_n has been released. While it is open, I is loaded with FINE_PRESET every cycle, so closing the loop starts from the preset.
+The integrator I is Q7.8 and saturates at 0 and 127.996. While the loop is open, I is loaded with the preset of the current state every cycle. The sequencer can also load I in a closed loop (at the close of a cold start, on a band hop and during the step measurement).
 
 Each closed-loop cycle the decision e is +1 when early is 1 (the DCO is fast) and -1 otherwise. The filter computes:
 
 - the integral step KI' in Q8, with the low byte of KI accumulated in its own residue register so that the mean step keeps the full Q16 precision,
 - I(n) = sat(I(n-1) - e·KI'),
 - the code P = I(n) - e·KP in Q8, using the updated integrator,
-- with ff_en, the code P - round(A·FF_GAIN / 256), also in Q8,
-- fine = the integer part of the code plus the carry of a first-order error-feedback accumulator on its eight fraction bits, clamped to 0..127.
+- with ff_en, the code P - round(A·FF / 256), also in Q8,
+- fine = the integer part of the code, taken with an arithmetic shift, plus the carry of a first-order error-feedback accumulator on its eight fraction bits, clamped to 0..127.
 
 The mean of fine over 256 cycles equals the Q8 code exactly. Codes raise the frequency as they rise, so an early decision lowers fine.
 
-## Profile and modulator
+### Gains
 
-The profile word A rises from 0 to AMAX by one every STEP cycles and falls back, so a period is 2·AMAX·STEP cycles (8000 cycles, 31.25 kHz, at the reset values). The modulator adds A to a phase modulo 1000 each cycle, and rot is the carry, so the carry density is exactly A/1000. The fine code and the modulator take the same A register at the same edge.
+The cold-start gains are given in Hz and scaled by the measured fine LSB: KP_CAL = KP_HZ · 16 · 256 / LSB and KI_CAL = KI_HZ · 65536 / LSB, rounded and saturated to 16 bits. The feed-forward is FF_HZ · 65536 / LSB, where 25 kHz per unit of A is a tenth of 250 MHz over 1000.
 
-- The profile runs while spread_en and loop_en are both set and the loop is closed, starting from A = 0.
-- When spread_en is cleared, A keeps falling at the profile slope to 0, and rot stops by itself.
-- hold sets A = AMAX at once while the loop is closed. The rotation density and the feed-forward both change at the same edge. Clearing hold lets A run down to 0 (or continue the triangle when spread_en is set).
-- The feed-forward needs ff_en in every mode, including hold.
+The default tracking gains (180 kHz and 3.6 kHz) are twice and four times the values derived from a detector gain of √(2/π)/σ with σ = 1.4 ps. With the DCO random walk of the budget (0.63 ps a reference cycle), 90 kHz lets the phase error grow to 4.6 ps rms, which lowers the detector gain and takes the loop to about 0.6 MHz. At 180 kHz the bench measures 2.4 ps rms, which gives about 2.3 MHz. The acquisition gains (1 MHz and 60 kHz) bring the loop from its preset to the lock criterion in 889 to 1329 cycles in the bench, from any starting phase.
 
 ## Monitor
 
-Writing CTRL with bit 7 set starts a window. mon_clr is high for 2 cycles, then mon_en is high for exactly MON_WIN cycles. Four cycles after mon_en falls the count {upper, mon_q} is captured into MON_COUNT and mon_done is set. mon_done is cleared when the next window starts, and a mon_go during a window is ignored.
+Writing CTRL with bit 7 set requests a window of MON_WIN cycles. mon_clr is high for 2 cycles, then mon_en is high for exactly the window. Four cycles after mon_en falls the count {upper, mon_q} is captured and the window is done. Windows requested through CTRL set mon_done and MON_COUNT. mon_done is cleared when the next such window starts.
+
+The sequencer uses the same monitor for its own windows (64 and 1024 cycles). A request through CTRL waits for a running window to end and goes ahead of the sequencer's next one, so register windows back to back are served without a gap while the loop is locked. A sequencer window is dropped without a result when the sequence that asked for it is left, so that a stale count never reaches the next search.
 
 The upper counter (16 bits) counts falling edges of `mon_q[3]` and is cleared asynchronously by mon_clr. The count is therefore 20 bits, which covers a 4096-cycle window at any band. The capture of the upper counter and mon_q has no synchroniser. The counter has stopped several reference cycles before it is read, so the flow must treat these paths as false paths, and `mon_q[3]` needs its own clock definition (up to DCO/16).
 
@@ -111,25 +189,16 @@ The upper counter (16 bits) counts falling edges of `mon_q[3]` and is cleared as
 | din | [0] clk_ref, [1] rst_n, [2] early, [6:3] mon_q, [12:7] reg_addr, [28:13] reg_wdata, [29] reg_we |
 | dout | [5:0] coarse, [12:6] fine, [13] dco_en, [14] div_rst_n, [15] rot, [16] mon_en, [17] mon_clr, [18] lock, [19] lol, [20] cal_done, [21] cal_fail, [37:22] reg_rdata, [38] spare (0) |
 
+The library is built in build/cosim/work and copied into place under a temporary name, then renamed, so a reader never sees a partial file and a failed build leaves the previous library. The stock shim that vlnggen compiles tests output bits with a 32-bit shift, which corrupts `dout[31]` and above. The build writes a corrected copy into the working folder, which vlnggen searches first, and checks in its log that this copy was compiled. A sourcepath in .spiceinit is not used, because ngspice lowercases that line and a path with capitals would be lost. A library built by hand with plain `ngspice vlnggen` will show wrong reg_rdata[15:9].
+
 A deck must respect the following:
 
 - d_cosim takes each vector MSB first. The first input node is `din[29]` (reg_we) and the last is `din[0]` (clk_ref). The first output node is `dout[38]` and the last is `dout[0]`.
 - d_cosim delays every output by its `delay` parameter, which is 1 ns when not given. Set it to the clock-to-out that the bench wants (`delay=20p`, for example), because 1 ns is a quarter of the reference period.
-- The stock shim that vlnggen compiles tests output bits with a 32-bit shift, which corrupts `dout[31]` and above. The Makefile builds from a corrected copy in the build folder, so a library built by hand with plain `ngspice vlnggen` will show wrong reg_rdata[15:9].
-
-## Not built yet
-
-The band search, gain calibration, lock detection and loss-of-lock detection are not built. Until they are:
-
-- lock, lol, cal_done and cal_fail are driven low, and STATUS reads them as 0,
-- cal_en is stored and read back but has no effect, so every start is a warm start from COARSE and FINE_PRESET,
-- FINE_GAIN and COARSE_STEP read 0, and the gains are used as written (not scaled by a measured fine gain),
-- the profile starts on spread_en with the loop closed instead of after lock, and nothing stops rot on a loss of lock,
-- coarse follows the COARSE register, with no band hop.
 
 ## Verification
 
-`make lint` runs Verilator lint with -Wall on the product RTL and on the wrapper. `make reset-test` and `make logic-test` run the Icarus benches in tests/logic. The self-check compares every figure with an exact expected value.
+`make lint` runs Verilator lint with -Wall on the product RTL and on the wrapper, with no warning. `make reset-test` and `make logic-test` run the Icarus benches in tests/logic, and the self-check compares every figure with an exact expected value.
 
 | check | case | expected |
 |---|---|---|
@@ -138,9 +207,47 @@ The band search, gain calibration, lock detection and loss-of-lock detection are
 | spread off | after a period | A runs down to 0, then rot stays low |
 | hold entry | preset 120, FF_GAIN 0x2000, AMAX 800 | fine steps to 20 at the edge where the modulator first adds 800 |
 | dither mean | loop open, loop closed with Kp, hold with feed-forward | sum of 256 fine codes equals the Q8 code |
-| monitor | windows of 16, 64 and 4096 cycles, behavioural counter at 4.0 to 4.2 GHz | MON_COUNT equals the edges counted, mon_done set |
+| clamp | codes 10 - 100, -1 and 136 | fine 0, 0 and 127 |
+| acquisition gear | ACQ_CYCLES 10, 1 and 0xFFFF | acquisition gain for exactly that many cycles |
+| rotation before lock | spread and hold without rot_unlocked | no rot, A = 0 |
+| monitor | windows of 4, 16, 64 and 4096 cycles, behavioural counter at 4.0 to 4.2 GHz | MON_COUNT equals the edges counted, mon_done set |
 | div_rst_n | whole run | never high while dco_en is low, released after 4 cycles |
 | loop sign | KI = 0x4000, 40 cycles each way | early lowers fine, late raises it |
-| registers | reset values, FF_GAIN = 0xFC07 | read back |
+| registers | reset values, FF_GAIN = 0xFC07, MON_WIN = 1, CTRL bit 6 | read back |
 
-Yosys with read_slang synthesises rtl/ without warnings to 2600 generic cells (259 flops). Mapped to the ASAP7 RVT libraries it comes to about 2300 cells and 270 µm², which is inside the 2,000 to 4,000 cell budget. The 10 by 16 bit feed-forward multiplier is the largest single block.
+The clamp cases fail on the unsigned part-select that the filter used before (both low cases gave 127).
+
+### Loop bench
+
+`make build` builds the Verilator bench tests/verilator/logic_bench.cpp, and the logic bench command runs it with the Icarus reset test. The bench closes the loop around a behavioural DCO, mux, divider, counter and detector, advanced in eight slices a reference cycle. The DCO follows f = f_band + step · (coarse - band) + LSB · fine. It carries a random walk of 0.63 ps a reference cycle, which is L(1 MHz) = -88 dBc/Hz at 4 GHz (the ss budget), and the detector sees 1 ps rms of white jitter, both from fixed seeds. The decision reaches the logic one cycle after it is sampled, as through the bbpd's retiming flop. `hubrotor_logic_bench trace` prints every state change.
+
+| line | f_band at band | step | fine LSB | source |
+|---|---|---|---|---|
+| tt | 3.8874 GHz at 42 | 68.59 MHz | 1.467 MHz | model fit of the loop bench at tt |
+| ss | 3.872 GHz at 30 | 64.0 MHz | 2.56 MHz | fine LSB of the plan, fine range 5.1 steps |
+| ff | 3.9475 GHz at 52 | 56.0 MHz | 0.75 MHz | fine LSB of the plan, fine range 1.7 steps |
+
+A case passes when every check in it holds. "In lock" below means every reference edge within ±40 ps of its divider edge, the mean frequency within 100 ppm of (16 - 0.1·density) · 250 MHz, and neither a drop of lock nor lol.
+
+| case | checks | result |
+|---|---|---|
+| cold start, tt line | lock, nearest band, FINE_GAIN within 2 %, COARSE_STEP within 1 LSB, in lock for 4000 cycles | lock after 7194 cycles, 1.4674 MHz, 46.75 LSB (line 46.75) |
+| cold start, ss line | as above | 6954 cycles, 2.5584 MHz, 25.00 LSB (line 25.00) |
+| cold start, ff line | as above, step from the open-loop windows | 6927 cycles, 0.7502 MHz, 74.52 LSB (line 74.67) |
+| warm start | band from COARSE, lock, in lock for 4000 cycles | pass |
+| cold start with spread | band nearest 3.990 GHz, A = 0 at lock, in lock for 17000 cycles with rotation | pass |
+| target midway between bands | lock in either band, in lock | pass |
+| calibration that cannot succeed (whole range under 2.9 GHz) | cal_fail, never lock, band 63, fine 64, STATUS | pass, cal_fail_flagged = 1 |
+| DCO noise | 20000 cycles in lock, no lol, runs of 32 equal decisions do occur | 2.4 ps rms, 18.0 ps worst, longest run 172 |
+| profile | both turn-arounds at A_max and 0, in lock, rot stops after A reaches 0 | pass |
+| hold at full depth | A = A_max a cycle after the write, in lock in hold and after exit | pass |
+| forced band hop with spread on | ring slows by one step over 60000 cycles, exactly one hop up, reload within 1 LSB of COARSE_STEP, in lock | one hop 42 to 43, reload 46.77 LSB |
+| DCO disable and re-enable, pointer corrupted | outputs off, release 4 cycles after dco_en, mux restored, lock again | pass |
+| mux with no enable | lol after more than 32 equal decisions, rot and lock low a cycle later, div_rst_n pulse, lock again | pass |
+| reset in every sequencer state | each of the 15 states reached, reset values on every output, OFF after release, lock again after a reset in LOCKED | pass |
+
+The whole bench runs in about 1 s of CPU time. The fault tests/logic/faults/short_equal_run.patch (loss of lock after 32 equal decisions) makes 16 checks fail.
+
+### Synthesis
+
+Yosys with read_slang synthesises rtl/ without warnings to 8540 generic cells and about 1050 flops, against 2600 before the sequencer. The sequencer with its scaler and lock detector is 5140 of them. This is over the plan's budget of 2,000 to 4,000 ASAP7 cells, and the ASAP7 mapping has not been run on this version.
