@@ -170,7 +170,7 @@ The mean of fine over 256 cycles equals the Q8 code exactly. Codes raise the fre
 
 The cold-start gains are given in Hz and scaled by the measured fine LSB: KP_CAL = KP_HZ · 16 · 256 / LSB and KI_CAL = KI_HZ · 65536 / LSB, rounded and saturated to 16 bits. The feed-forward is FF_HZ · 65536 / LSB, where 25 kHz per unit of A is a tenth of 250 MHz over 1000.
 
-The default tracking gains (180 kHz and 3.6 kHz) are twice and four times the values derived from a detector gain of √(2/π)/σ with σ = 1.4 ps. With the DCO random walk of the budget (0.63 ps a reference cycle), 90 kHz lets the phase error grow to 4.6 ps rms, which lowers the detector gain and takes the loop to about 0.6 MHz. At 180 kHz the bench measures 2.4 ps rms, which gives about 2.3 MHz. The acquisition gains (1 MHz and 60 kHz) bring the loop from its preset to the lock criterion in 889 to 1329 cycles in the bench, from any starting phase.
+The default tracking gains (180 kHz and 3.6 kHz) are twice and four times the values derived from a detector gain of √(2/π)/σ with σ = 1.4 ps. With the DCO random walk of the budget (0.63 ps a reference cycle), 90 kHz lets the phase error grow to 4.6 ps rms, which lowers the detector gain and takes the loop to about 0.6 MHz. At 180 kHz the bench measures 2.4 ps rms, which gives about 2.3 MHz. The acquisition gains (1 MHz and 60 kHz) bring the loop from its preset to the lock criterion in 889 to 1329 cycles in the bench cases.
 
 ## Monitor
 
@@ -250,4 +250,4 @@ The whole bench runs in about 1 s of CPU time. The fault tests/logic/faults/shor
 
 ### Synthesis
 
-Yosys with read_slang synthesises rtl/ without warnings to 8540 generic cells and about 1050 flops, against 2600 before the sequencer. The sequencer with its scaler and lock detector is 5140 of them. This is over the plan's budget of 2,000 to 4,000 ASAP7 cells, and the ASAP7 mapping has not been run on this version.
+Yosys with read_slang synthesises rtl/ without warnings to 8540 generic cells, of which the sequencer with its scaler and lock detector takes 5140. Mapped by Yosys and ABC to the ASAP7 RVT TT libraries (no placement) it comes to 7302 cells and 882 µm², with 936 flops. Before the sequencer it was about 2300 cells and 270 µm². This is over the plan's budget of 2,000 to 4,000 cells. The largest parts are the register file (about 250 flops), the 10 by 16 bit feed-forward multiplier and the 52-bit scaler.
