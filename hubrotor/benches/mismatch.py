@@ -1,0 +1,267 @@
+"""Mismatch bench: phase spacing and output duty of the core at the 4 GHz code over 30 seeds of threshold offset."""
+
+import csv
+import resource
+import shutil
+from pathlib import Path
+
+import numpy as np
+
+from hubrotor import measure, spice
+from hubrotor import mismatch_measure as mismatch
+from hubrotor.benches.dco import measure_codes
+from hubrotor.kitcells import write_kit_cells
+
+SEED_DECK = spice.ROOT / "benches" / "mismatch.sp"
+START_DECK = spice.ROOT / "benches" / "mismatch_start.sp"
+OFFSET_DECK = spice.ROOT / "benches" / "mismatch_vth.sp"
+CORE = spice.ROOT / "top" / "hubrotor_core.sp"
+KIT = ["BUFx2_ASAP7_75t_R", "INVx1_ASAP7_75t_R"]
+
+SEEDS = range(1, 31)
+TARGET = 4.0e9
+FINE_TOP = 127
+FINE_MIDDLE = 64
+
+# CODE SEARCH
+# A band guess for each corner, moved by the measured frequencies until the band's fine range holds 4 GHz.
+GUESS = {"tt": 42, "ss": 57, "ff": 11}
+BAND_TRIES = 5
+STEP_GUESS = 0.5                # coarse step over fine range, for the first move only
+
+# NOMINAL START
+# The ring at the 4 GHz bands runs within three cycles of en. The mux is released once it runs, and the
+# state is taken a nanosecond later, with the divider and the enable flops settled.
+START_STEP = 2.5e-12
+T_EN = 0.1e-9
+T_RELEASE = 1.0e-9
+START_STOP = 2.0e-9
+KEPT_PERIODS = 2.2
+EDGE = 20e-12
+
+# SEED RUNS
+# A seed run starts a tenth of a cycle ahead of a rising edge of ph0 or ph5 and measures the whole cycle from
+# that edge. The offsets settle within that tenth: on a tt seed the cycle from the second phase edge read the
+# same spacing as the third cycle to 0.003 ps, while the cycle from an edge at the very start was 0.07 ps off.
+# clk_out lags the ph0 and ph5 crossing by the buffer delay (0.17 of a cycle at tt), so the duty is read from
+# the first pulse after the first measured phase edge. An earlier pulse would still come from the nominal state.
+STEPS_PER_CYCLE = 200
+LEAD = 0.1
+GUARD = 0.04                    # of a period, a seed's first edge may come this much earlier
+MARGIN = 0.06                   # of a period, for a seed's slower ring
+
+# OFFSET CHECK
+OFFSET_TOLERANCE = 0.02         # share of the set offset
+OFFSET_LEVEL = 1e-7             # A, constant-current threshold
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def prepare(folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    spice.corner_files(folder)
+    return folder
+
+
+def code_params(band, fine):
+    params = {f"coarse{i}": (band >> i) & 1 for i in range(6)}
+    params.update({f"fine{i}": (fine >> i) & 1 for i in range(7)})
+    return params
+
+
+# OFFSET CHECK
+def check_offsets(folder):
+    """Threshold shift that delvtrand gives each transistor flavour of the cells. Returns the one furthest
+    from the set offset, in volts."""
+    prepare(folder)
+    spice.run_deck(OFFSET_DECK, folder, name="vth", params={"offset": mismatch.SIGMA})
+    gate, currents = spice.read_wrdata(folder / "vth.dat", columns=8)
+
+    # A positive delvtrand lowers the threshold of either type.
+    shifts = [-mismatch.threshold_shift(gate, currents[:, k], currents[:, k + 1], OFFSET_LEVEL)
+              for k in range(0, 8, 2)]
+    worst = max(shifts, key=lambda shift: abs(shift - mismatch.SIGMA))
+    if abs(worst / mismatch.SIGMA - 1) > OFFSET_TOLERANCE:
+        raise measure.MeasureError(f"delvtrand of {mismatch.SIGMA * 1e3:g} mV moves a threshold by "
+                                   f"{worst * 1e3:.3f} mV")
+    return worst
+
+
+# CODE NEAREST 4 GHZ
+def nearest_fine(codes, frequencies, target=TARGET):
+    """Fine code nearest the target, interpolated along the measured points of one band, or None when the
+    band misses the target."""
+    codes = np.asarray(codes, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if codes.size < 2 or codes.size != frequencies.size or not np.all(np.diff(frequencies) > 0):
+        raise measure.MeasureError(f"fine code does not raise the frequency: {list(frequencies)}")
+    if not frequencies[0] <= target <= frequencies[-1]:
+        return None
+    return int(np.clip(round(float(np.interp(target, frequencies, codes))), 0, FINE_TOP))
+
+
+def next_band(tried, target=TARGET):
+    """The band to try after the bands tried so far missed the target.
+
+    tried maps each band to its frequencies at the fine codes measured. The move uses the coarse step
+    between the two nearest bands tried, or half the fine range when only one band is known, and is at
+    least one band."""
+    bands = sorted(tried)
+    middles = np.array([np.mean(tried[band]) for band in bands])
+    nearest = bands[int(np.argmin(np.abs(middles - target)))]
+    if len(bands) > 1:
+        step = np.polyfit(bands, middles, 1)[0]
+    else:
+        step = STEP_GUESS * (tried[nearest][-1] - tried[nearest][0])
+    if step <= 0:
+        raise measure.MeasureError(f"frequency does not rise with the band code: {tried}")
+    move = (target - np.mean(tried[nearest])) / step
+    move = int(np.sign(move) * max(1, round(abs(move))))
+    band = int(np.clip(nearest + move, 0, 63))
+    if band in tried:
+        raise measure.MeasureError(f"bands {bands} leave a gap at {target / 1e9:.1f} GHz")
+    return band
+
+
+def find_code(folder, corner):
+    """Band and fine code nearest 4 GHz at this corner, from the DCO bench's measurement."""
+    codes = (0, FINE_MIDDLE, FINE_TOP)
+    band, tried = GUESS.get(corner, GUESS["tt"]), {}
+    for attempt in range(BAND_TRIES):
+        found = np.array(measure_codes(folder / f"band{band}", [(band, code) for code in codes])) * 1e9
+        fine = nearest_fine(codes, found)
+        if fine is not None:
+            return band, fine, float(np.interp(fine, codes, found))
+        tried[band] = found
+        band = next_band(tried)
+    raise measure.MeasureError(f"no band of {sorted(tried)} holds {TARGET / 1e9:.1f} GHz")
+
+
+# NOMINAL START
+def read_state(path):
+    """Names and rows of a wrdata table written with wr_vecnames and wr_singlescale."""
+    path = Path(path)
+    if not path.is_file():
+        raise spice.SimulationError(f"{path} is missing")
+    with open(path) as table:
+        names = table.readline().split()
+    try:
+        rows = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise spice.SimulationError(f"{path} is not a wrdata table: {error}") from None
+    if rows.shape[0] < 2 or rows.shape[1] != len(names):
+        raise spice.SimulationError(f"{path} has {rows.shape} values for {len(names)} names")
+    return names, rows
+
+
+def start_run(folder, band, fine, vdd, period):
+    """Nominal core from power-up. Returns the .ic lines of the seeds' starting state and the nominal period."""
+    prepare(folder)
+    write_kit_cells(folder, KIT)
+    shutil.copyfile(CORE, folder / "core.spice")
+    params = {"t_en": T_EN, "t_rst": T_RELEASE, "edge": EDGE, "step": START_STEP, "stop": START_STOP,
+              "keep_from": START_STOP - KEPT_PERIODS * period}
+    params.update(code_params(band, fine))
+    spice.run_deck(START_DECK, folder, name="start", params=params)
+
+    names, rows = read_state(folder / "state.dat")
+    phase_names = [f"xcore.ph{k}" for k in range(10)]
+    for name in phase_names:
+        if name not in names:
+            raise spice.SimulationError(f"the nominal state has no {name}")
+    t = rows[:, names.index("time")]
+    phases = rows[:, [names.index(name) for name in phase_names]]
+    rises = measure.crossings(t, phases[:, 0], vdd / 2, "rise")
+    if rises.size < 2:
+        raise measure.MeasureError(f"the nominal ring rises {rises.size} times in its last {KEPT_PERIODS} periods")
+    nominal = float(np.mean(np.diff(rises)))
+    index = mismatch.start_index(t, phases[:, [0, 5]], vdd, LEAD * nominal)
+    return mismatch.state_lines(names, rows[index]), nominal
+
+
+# SEED RUNS
+def seed_run(folder, start, seed, netlist, state, band, fine, vdd, period):
+    """One seed from the nominal state. Returns (delays of the ten pairs, period, duty)."""
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in ("header.spice", "kit.spice", "core.spice"):
+        shutil.copyfile(start / name, folder / name)
+    text, _ = mismatch.offset_netlist(netlist, seed)
+    (folder / "cells.spice").write_text(text)
+    (folder / "state.spice").write_text("\n".join(state) + "\n")
+    params = {"step": period / STEPS_PER_CYCLE, "stop": (LEAD + 1 + MARGIN) * period}
+    params.update(code_params(band, fine))
+    spice.run_deck(SEED_DECK, folder, name="seed", params=params)
+
+    t, values = spice.read_wrdata(folder / "seed.dat", columns=11)
+    delays, cycle, begin = mismatch.cycle_spacing(t, values[:, :10], vdd, (LEAD - GUARD) * period)
+    return delays, cycle, mismatch.pulse_duty(t, values[:, 10], vdd, begin, cycle)
+
+
+def main():
+    folder = spice.bench_folder()
+    prepare(folder)
+    vdd = float(spice.corner_value("vdd"))
+    corner = spice.corner_value("corner", "tt")
+    began = cpu_seconds()
+
+    # NETLIST AND OFFSET CHECKS
+    netlist = (folder / "cells.spice").read_text()
+    mismatch.offset_netlist(netlist, SEEDS[0])
+    shift = check_offsets(folder / "offsets")
+
+    # CODE AND NOMINAL STATE
+    band, fine, f_code = find_code(folder / "codes", corner)
+    searched = cpu_seconds()
+
+    state, period = start_run(folder / "start", band, fine, vdd, 1.0 / f_code)
+    started = cpu_seconds()
+
+    # SEEDS
+    delays, periods, duties = [], [], []
+    for seed in SEEDS:
+        seed_delays, seed_period, seed_duty = seed_run(folder / f"seed{seed:02d}", folder / "start", seed, netlist,
+                                                       state, band, fine, vdd, period)
+        delays.append(seed_delays)
+        periods.append(seed_period)
+        duties.append(seed_duty)
+    delays, periods, duties = np.array(delays), np.array(periods), np.array(duties)
+    finished = cpu_seconds()
+
+    # FIGURES
+    errors = delays - periods[:, None] / 10
+    spacing, pair = measure.spacing_error_3sigma(delays, periods[:, None] / 10)
+    duty_mean, duty_sigma, duty_low, duty_high = mismatch.seed_statistics(100 * duties)
+    with open(folder / "seeds.csv", "w", newline="") as table:
+        writer = csv.writer(table)
+        writer.writerow(["seed", "period_ps", "duty_pct"] + [f"pair{k}_error_ps" for k in range(10)])
+        for seed, seed_period, seed_duty, seed_errors in zip(SEEDS, periods, duties, errors):
+            writer.writerow([seed, f"{seed_period * 1e12:.4f}", f"{100 * seed_duty:.4f}"]
+                            + [f"{error * 1e12:.4f}" for error in seed_errors])
+
+    print(f"spacing_err_3sigma_ps = {spacing * 1e12:.3f}")
+    print(f"spacing_worst_pair = {pair}")
+    print(f"spacing_mean_ps = {errors[:, pair].mean() * 1e12:.3f}")
+    print(f"spacing_sigma_ps = {errors[:, pair].std(ddof=1) * 1e12:.3f}")
+    print(f"duty_low_pct = {duty_low:.3f}")
+    print(f"duty_high_pct = {duty_high:.3f}")
+    print(f"duty_mean_pct = {duty_mean:.3f}")
+    print(f"duty_sigma_pct = {duty_sigma:.3f}")
+    print(f"seeds = {len(SEEDS)}")
+    print(f"band = {band}")
+    print(f"fine = {fine}")
+    print(f"code_ghz = {f_code / 1e9:.4f}")
+    print(f"core_ghz = {1e-9 / period:.4f}")
+    print(f"period_sigma_ps = {periods.std(ddof=1) * 1e12:.3f}")
+    print(f"threshold_shift_mv = {shift * 1e3:.3f}")
+    print(f"cpu_codes_s = {searched - began:.1f}")
+    print(f"cpu_start_s = {started - searched:.1f}")
+    print(f"cpu_seeds_s = {finished - started:.1f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    spice.run_bench(main, "mismatch")

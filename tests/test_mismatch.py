@@ -1,0 +1,274 @@
+import re
+
+import numpy as np
+import pytest
+
+from hubrotor import measure, spice
+from hubrotor import mismatch_measure as mismatch
+from hubrotor.benches import mismatch as bench
+from hubrotor.measure import MeasureError
+
+VDD = 0.7
+PERIOD = 250e-12
+
+CELL_TEXT = """.subckt dco vdd vss en ph0 ph1
+* RING
+N1 ph1 ph0 vss vss nmos_lvt l=50n nfin=4 $ stage pull-down
+N2 ph1 ph0 vdd vdd pmos_lvt l=50n nfin=4
++ nfin=4 $ continued
+C1 ph1 vss {0.15f*wfac*cfac} $ wire load
+.ends dco
+.subckt phase_mux vdd vss a y
+N1 y a vss vss nmos_rvt l=20n nfin=2
+N2 y a vdd vdd pmos_rvt l=20n nfin=2
+.ends phase_mux
+.subckt div16 vdd vss a y
+N1 y a vss vss nmos_rvt l=20n nfin=2
+.ends div16
+.subckt outbuf vdd vss a y
+N1 y a vss vss nmos_rvt l=20n nfin=2
+.ends outbuf
+.subckt moncount vdd vss a y
+N1 y a vdd vdd pmos_rvt l=20n nfin=2
+.ends moncount
+"""
+
+
+def device_offsets(text):
+    """delvtrand values on each device statement, keyed by (cell, device)."""
+    found, cell, last = {}, None, None
+    for line in text.splitlines():
+        words = line.split("$")[0].split()
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            cell = words[1]
+        elif words[0].startswith(".ends"):
+            cell = None
+        elif words[0][0] == "N":
+            last = (cell, words[0])
+            found[last] = []
+        if words[0][0] in "N+":
+            found[last] += [float(value) for value in re.findall(r"delvtrand=(\S+)", line)]
+    return found
+
+
+# NETLIST WRITER
+def test_every_device_of_the_cells_gets_exactly_one_offset():
+    text, offsets = mismatch.offset_netlist(CELL_TEXT, 7)
+    found = device_offsets(text)
+    for (cell, device), values in found.items():
+        assert len(values) == (0 if cell == "div16" else 1), (cell, device)
+    assert len(offsets) == 6
+    assert [(cell, device) for cell, device, _ in offsets] == [key for key in found if key[0] != "div16"]
+    assert "+ nfin=4 delvtrand=" in text and "$ continued" in text
+    assert "$ stage pull-down" in text
+
+
+def test_offsets_are_reproducible_and_differ_between_seeds():
+    first, _ = mismatch.offset_netlist(CELL_TEXT, 3)
+    again, _ = mismatch.offset_netlist(CELL_TEXT, 3)
+    other, _ = mismatch.offset_netlist(CELL_TEXT, 4)
+    assert first == again
+    assert first != other
+    values = [value for _, _, value in mismatch.offset_netlist(CELL_TEXT, 3)[1]]
+    assert values == list(np.random.default_rng(3).normal(0.0, mismatch.SIGMA, 6))
+
+
+def test_offsets_have_the_stated_sigma():
+    lines = [".subckt dco vdd vss a y"] + [f"N{i} y a vss vss nmos_lvt l=20n nfin=2" for i in range(4000)]
+    lines += [".ends dco"] + [f".subckt {cell} vdd vss a y\nN1 y a vss vss nmos_rvt l=20n nfin=2\n.ends {cell}"
+                              for cell in ("phase_mux", "outbuf", "moncount")]
+    _, offsets = mismatch.offset_netlist("\n".join(lines), 11)
+    values = np.array([value for _, _, value in offsets])
+    assert values.std() == pytest.approx(10e-3, rel=0.05)
+    assert abs(values.mean()) < 1e-3
+
+
+def test_real_cells_get_one_offset_on_every_transistor():
+    text = "".join((spice.ROOT / "cells" / f"{cell}.sp").read_text() for cell in
+                   ("dco", "phase_mux", "div16", "outbuf", "moncount", "phase_dummy"))
+    out, offsets = mismatch.offset_netlist(text, 1)
+    transistors = {cell: len(re.findall(r"^N", (spice.ROOT / "cells" / f"{cell}.sp").read_text(), re.MULTILINE))
+                   for cell in mismatch.CELLS}
+    assert len(offsets) == sum(transistors.values())
+    assert out.count("delvtrand=") == len(offsets)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    ".subckt dco vdd vss\nC1 a vss 1f\n.ends dco\n.subckt phase_mux a\n.ends\n.subckt outbuf a\n.ends\n"
+    ".subckt moncount a\n.ends\n",
+    CELL_TEXT.replace("N1 y a vdd vdd pmos_rvt l=20n nfin=2", "N1 y a vdd pmos_rvt l=20n nfin=2"),
+    CELL_TEXT.replace("N1 y a vdd vdd pmos_rvt l=20n nfin=2", "N1 y a vdd vdd resistor r=1"),
+    CELL_TEXT.replace("nfin=4 $ stage", "nfin=4 delvtrand=0.01 $ stage"),
+    CELL_TEXT.replace(".ends moncount", ""),
+    CELL_TEXT.replace(".subckt outbuf", ".subckt other"),
+    "+ nfin=2\n" + CELL_TEXT,
+    CELL_TEXT.replace("N1 y a vss vss nmos_rvt l=20n nfin=2\n.ends outbuf", "x1 y a inv\n.ends outbuf"),
+])
+def test_missing_empty_or_garbled_netlists_fail(text):
+    with pytest.raises(MeasureError):
+        mismatch.offset_netlist(text, 1)
+
+
+# PHASE SPACING
+def ring(offsets, period=PERIOD, cycles=3, step=0.2e-12):
+    """Clipped sines with steep edges, phase k rising offsets[k] into each period."""
+    t = np.arange(0.0, cycles * period, step)
+    phases = np.empty((t.size, len(offsets)))
+    for k, offset in enumerate(offsets):
+        phases[:, k] = VDD / 2 + VDD / 2 * np.clip(3 * np.sin(2 * np.pi * (t - offset) / period), -1, 1)
+    return t, phases
+
+
+def test_spacing_reads_a_late_phase_with_its_sign():
+    offsets = np.arange(10) * PERIOD / 10 + 5e-12
+    offsets[3] += 1e-12
+    t, phases = ring(offsets)
+    expected = np.full(10, PERIOD / 10)
+    expected[2] += 1e-12
+    expected[3] -= 1e-12
+    for start in (0.0, 60e-12, 140e-12):
+        delays, period, _ = mismatch.cycle_spacing(t, phases, VDD, start)
+        assert period == pytest.approx(PERIOD, rel=1e-4)
+        assert delays == pytest.approx(expected, abs=0.02e-12)
+
+
+def test_spacing_starts_at_the_first_edge_of_any_phase():
+    offsets = np.arange(10) * PERIOD / 10 + 5e-12
+    t, phases = ring(offsets, cycles=1.4)
+    delays, _, begin = mismatch.cycle_spacing(t, phases, VDD, 60e-12)
+    assert begin == pytest.approx(80e-12, abs=0.05e-12)
+    assert delays == pytest.approx(np.full(10, PERIOD / 10), abs=0.02e-12)
+    with pytest.raises(MeasureError):
+        mismatch.cycle_spacing(t, phases, VDD, 120e-12)
+
+
+def test_spacing_needs_the_phases_in_order_and_a_whole_cycle():
+    offsets = np.arange(10) * PERIOD / 10 + 5e-12
+    swapped = offsets.copy()
+    swapped[[4, 5]] = swapped[[5, 4]]
+    t, phases = ring(swapped)
+    with pytest.raises(MeasureError):
+        mismatch.cycle_spacing(t, phases, VDD, 0.0)
+    t, phases = ring(offsets, cycles=1.0)
+    with pytest.raises(MeasureError):
+        mismatch.cycle_spacing(t, phases, VDD, 0.0)
+    with pytest.raises(MeasureError):
+        mismatch.cycle_spacing(t, phases[:, :1], VDD, 0.0)
+    with pytest.raises(MeasureError):
+        mismatch.cycle_spacing(t, np.zeros_like(phases), VDD, 0.0)
+
+
+def test_spacing_figure_takes_each_seeds_own_period():
+    rng = np.random.default_rng(5)
+    periods = PERIOD * (1 + 0.01 * rng.normal(size=30))
+    delays = np.tile(periods[:, None] / 10, (1, 10))
+    delays[:, 6] += 0.5e-12 + 0.2e-12 * rng.normal(size=30)
+    delays[:, 7] -= 0.5e-12
+    figure, pair = measure.spacing_error_3sigma(delays, periods[:, None] / 10)
+    errors = delays[:, 6] - periods / 10
+    assert pair == 6
+    assert figure == pytest.approx(abs(errors.mean()) + 3 * errors.std(ddof=1), rel=1e-9)
+
+
+# DUTY
+def square(high, period=PERIOD, cycles=3, step=0.1e-12, edge=10e-12):
+    t = np.arange(0.0, cycles * period, step)
+    phase = np.mod(t, period)
+    v = VDD * (np.clip(phase / edge, 0, 1) - np.clip((phase - high * period) / edge, 0, 1))
+    return t, v
+
+
+def test_duty_reads_known_high_share_from_either_pulse():
+    t, v = square(0.47)
+    for start in (0.0, 0.3 * PERIOD, 0.6 * PERIOD):
+        assert mismatch.pulse_duty(t, v, VDD, start, PERIOD) == pytest.approx(0.47, abs=1e-4)
+        assert mismatch.pulse_duty(t, VDD - v, VDD, start, PERIOD) == pytest.approx(0.53, abs=1e-4)
+    assert mismatch.pulse_duty(t, v, VDD, 0.0, 2 * PERIOD) == pytest.approx(0.235, abs=1e-4)
+
+
+def test_duty_fails_on_small_swing_no_pulse_or_bad_period():
+    t, v = square(0.5)
+    with pytest.raises(MeasureError):
+        mismatch.pulse_duty(t, 0.5 * v + 0.2, VDD, 0.0, PERIOD)
+    with pytest.raises(MeasureError):
+        mismatch.pulse_duty(t, v, VDD, 2.6 * PERIOD, PERIOD)
+    with pytest.raises(MeasureError):
+        mismatch.pulse_duty(t, np.zeros_like(t), VDD, 0.0, PERIOD)
+    with pytest.raises(MeasureError):
+        mismatch.pulse_duty(t, v, VDD, 0.0, 0.4 * PERIOD)
+    with pytest.raises(MeasureError):
+        mismatch.pulse_duty(t, v, VDD, 0.0, 0.0)
+
+
+def test_seed_statistics_use_three_sigma_over_seeds():
+    values = np.array([49.0, 50.0, 51.0, 50.0])
+    mean, sigma, low, high = mismatch.seed_statistics(values)
+    assert mean == pytest.approx(50.0)
+    assert sigma == pytest.approx(np.sqrt(2 / 3))
+    assert low == pytest.approx(50.0 - 3 * np.sqrt(2 / 3))
+    assert high == pytest.approx(50.0 + 3 * np.sqrt(2 / 3))
+    with pytest.raises(MeasureError):
+        mismatch.seed_statistics([50.0])
+    with pytest.raises(MeasureError):
+        mismatch.seed_statistics([50.0, np.nan])
+
+
+# OFFSET CHECK
+def test_threshold_shift_has_the_sign_of_the_gate_voltage_needed():
+    gate = np.linspace(0.0, 0.7, 701)
+    nominal = 1e-9 * np.exp(gate / 0.03)
+    lowered = 1e-9 * np.exp((gate + 0.01) / 0.03)
+    assert mismatch.threshold_shift(gate, nominal, lowered, 1e-7) == pytest.approx(-0.01, abs=1e-5)
+    assert mismatch.threshold_shift(gate, lowered, nominal, 1e-7) == pytest.approx(0.01, abs=1e-5)
+    with pytest.raises(MeasureError):
+        mismatch.threshold_shift(gate, nominal, lowered, 100.0)
+    with pytest.raises(MeasureError):
+        mismatch.threshold_shift(gate, nominal, np.zeros_like(gate), 1e-7)
+
+
+# NOMINAL STATE
+def test_state_keeps_circuit_nodes_only():
+    names = ["time", "vdd", "xcore.xdco.sa0", "n.xcore.xdco.na0n#di", "vsupply#branch", "xb_c0.x_pm%a.1"]
+    lines = mismatch.state_lines(names, [1e-9, 0.7, 0.01, 0.5, -1e-3, 0.0])
+    assert lines == [".ic v(vdd)=0.7", ".ic v(xcore.xdco.sa0)=0.01", ".ic v(xb_c0.x_pm%a.1)=0"]
+    with pytest.raises(MeasureError):
+        mismatch.state_lines(names, [0.0] * 5)
+    with pytest.raises(MeasureError):
+        mismatch.state_lines(["time", "n.a#di"], [0.0, 0.1])
+    with pytest.raises(MeasureError):
+        mismatch.state_lines(["vdd"], [np.nan])
+
+
+def test_start_leads_the_first_edge_of_any_phase():
+    offsets = np.arange(10) * PERIOD / 10 + 7e-12
+    t, phases = ring(offsets, cycles=1.3, step=2.5e-12)
+    index = mismatch.start_index(t, phases, VDD, 24e-12)
+    assert t[index] == pytest.approx(7.5e-12)
+    index = mismatch.start_index(t, phases[:, ::-1], VDD, 24e-12)
+    assert t[index] == pytest.approx(7.5e-12)
+    with pytest.raises(MeasureError):
+        mismatch.start_index(t, phases, VDD, 2 * PERIOD)
+
+
+# CODE SEARCH
+def test_next_band_moves_toward_the_target():
+    assert bench.next_band({42: [3.80e9, 3.85e9, 3.90e9]}) == 45
+    assert bench.next_band({42: [3.50e9, 3.55e9, 3.60e9]}) == 51
+    assert bench.next_band({42: [4.30e9, 4.35e9, 4.40e9]}) == 35
+    assert bench.next_band({42: [3.50e9, 3.55e9, 3.60e9], 50: [3.90e9, 3.95e9, 3.98e9]}) == 51
+    with pytest.raises(MeasureError):
+        bench.next_band({42: [3.80e9, 3.85e9, 3.90e9], 43: [4.05e9, 4.10e9, 4.15e9]})
+    with pytest.raises(MeasureError):
+        bench.next_band({42: [3.80e9, 3.85e9, 3.90e9], 50: [3.70e9, 3.75e9, 3.80e9]})
+
+
+def test_nearest_fine_follows_the_measured_law():
+    codes = (0, 64, 127)
+    assert bench.nearest_fine(codes, [3.9e9, 4.0e9, 4.1e9]) == 64
+    assert bench.nearest_fine(codes, [3.95e9, 3.99e9, 4.053e9]) == 74
+    assert bench.nearest_fine(codes, [4.01e9, 4.1e9, 4.2e9]) is None
+    with pytest.raises(MeasureError):
+        bench.nearest_fine(codes, [4.1e9, 4.0e9, 3.9e9])
