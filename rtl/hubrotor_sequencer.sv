@@ -215,16 +215,29 @@ module hubrotor_sequencer (
   assign search_result = window_count <= target_search ? band : search_band;
 
   // Nearest of the band found and its neighbours, from the three search counts
-  logic [5:0] nearest_band;
+  logic [5:0]  nearest_band;
+  logic [15:0] distance_below;
+  logic [15:0] distance_centre;
+  logic [15:0] distance_above;
+
+  assign distance_below  = distance(count_below, target_search);
+  assign distance_centre = distance(count_centre, target_search);
+  assign distance_above  = distance(count_above, target_search);
 
   always_comb begin
     nearest_band = search_band;
-    if (below_valid && distance(count_below, target_search) < distance(count_centre, target_search))
+    if (below_valid && distance_below < distance_centre)
       nearest_band = search_band - 6'd1;
-    if (above_valid && distance(count_above, target_search) < distance(count_centre, target_search) &&
-        !(below_valid && distance(count_below, target_search) <= distance(count_above, target_search)))
+    if (above_valid && distance_above < distance_centre && !(below_valid && distance_below <= distance_above))
       nearest_band = search_band + 6'd1;
   end
+
+  // Integrator average over AVERAGE_CYCLES, valid in the last cycle of the average
+  logic [22:0] integ_total;
+  logic [14:0] integ_average;
+
+  assign integ_total   = integ_sum + 23'(integ);
+  assign integ_average = integ_total[22:8];
 
   // Monitor check net of the profile
   // Each rotation in the window takes a tenth of a DCO cycle off the count, so the check is
@@ -518,16 +531,15 @@ module hubrotor_sequencer (
             div_rst_n <= 1'b0;
             timer     <= PULSE_CYCLES;
           end else if (timer != AVERAGE_CYCLES || (in_lock && !detector_restart)) begin
-            integ_sum <= integ_sum + 23'(integ);
+            integ_sum <= integ_total;
             if (timer > 1) timer <= timer - 16'd1;
             else if (state == STEP_HOME) begin
-              integ_home    <= 15'((integ_sum + 23'(integ)) >> 8);
+              integ_home    <= integ_average;
               state         <= STEP_ESTIMATE;
               scale_started <= 1'b0;
             end else begin
-              coarse_step <= 16'(integ_home) > 16'((integ_sum + 23'(integ)) >> 8) ?
-                             16'(integ_home) - 16'((integ_sum + 23'(integ)) >> 8) :
-                             16'((integ_sum + 23'(integ)) >> 8) - 16'(integ_home);
+              coarse_step <= integ_home > integ_average ? 16'(integ_home - integ_average) :
+                                                          16'(integ_average - integ_home);
               state            <= STEP_BACK;
               band             <= home_band;
               load             <= 1'b1;
