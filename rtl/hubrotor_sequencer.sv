@@ -82,17 +82,21 @@ module hubrotor_sequencer (
   localparam logic [15:0] AVERAGE_CYCLES = 16'd256;
   localparam logic [6:0]  HOP_CYCLES     = 7'd64;
   localparam logic [12:0] SEARCH_WINDOW  = 13'd64;
+  localparam logic [12:0] NEIGHBOUR_WINDOW = 13'd256;
   localparam logic [12:0] GAIN_WINDOW    = 13'd1024;
   localparam logic [12:0] CHECK_WINDOW   = 13'd1024;
   localparam logic [15:0] TARGET_SEARCH  = 16'd1024;          // 4.000 GHz over 64 cycles
   localparam logic [15:0] TARGET_SEARCH_SPREAD = 16'd1021;    // 3.990 GHz
+  localparam logic [15:0] TARGET_NEIGHBOUR = 16'd4096;        // 4.000 GHz over 256 cycles
+  localparam logic [15:0] TARGET_NEIGHBOUR_SPREAD = 16'd4086; // 3.990 GHz
   localparam logic [19:0] TARGET_GAIN    = 20'd16384;         // 4.000 GHz over 1024 cycles
   localparam logic [19:0] TARGET_GAIN_SPREAD   = 20'd16343;   // 3.990 GHz
   localparam logic [14:0] FINE_MID       = 15'(64 << 8);
   localparam logic [14:0] FINE_LOW       = 15'(16 << 8);
   localparam logic [14:0] FINE_HIGH      = 15'(112 << 8);
-  localparam logic [14:0] RELOAD_LOW     = 15'(1 << 8);
-  localparam logic [14:0] RELOAD_HIGH    = 15'(127 << 8);
+  localparam logic [14:0] RELOAD_LOW     = 15'd3789;          // 14.8, lock range less 2 LSB
+  localparam logic [14:0] RELOAD_HIGH    = 15'd28979;         // 113.2
+  localparam logic [14:0] WAIT_LIMIT     = 15'h7FFF;          // cycles to reach the lock criterion
   localparam logic [14:0] INTEG_LOW      = 15'd3277;          // 12.8, outer 10 %
   localparam logic [14:0] INTEG_HIGH     = 15'd29491;         // 115.2
   localparam logic [14:0] INTEG_MAX      = 15'h7FFF;
@@ -127,6 +131,8 @@ module hubrotor_sequencer (
   logic        warm_lock;
   logic        detector_restart;
   logic [15:0] acq_count;
+  logic [14:0] wait_cycles;
+  logic        wait_over;
 
   // DETECTORS
   logic in_lock;
@@ -172,7 +178,8 @@ module hubrotor_sequencer (
 
   assign step_counts = count_neighbour > count_home ? count_neighbour - count_home : count_home - count_neighbour;
 
-  assign preset_span = spread_target ? TARGET_GAIN_SPREAD - count_fine_low : TARGET_GAIN - count_fine_low;
+  // The profile starts from A = 0 after lock, so the preset is the 4.000 GHz code even with spread
+  assign preset_span = TARGET_GAIN - count_fine_low;
 
   always_comb begin
     scaler_operand = '0;
@@ -199,9 +206,11 @@ module hubrotor_sequencer (
 
   // SEARCH AND CHECK TARGETS
   logic [15:0] target_search;
+  logic [15:0] target_neighbour;
   logic [19:0] target_gain;
 
-  assign target_search = spread_target ? TARGET_SEARCH_SPREAD : TARGET_SEARCH;
+  assign target_search    = spread_target ? TARGET_SEARCH_SPREAD : TARGET_SEARCH;
+  assign target_neighbour = spread_target ? TARGET_NEIGHBOUR_SPREAD : TARGET_NEIGHBOUR;
   assign target_gain   = spread_target ? TARGET_GAIN_SPREAD : TARGET_GAIN;
 
   function automatic logic [15:0] distance(input logic [15:0] count, input logic [15:0] target);
@@ -220,9 +229,9 @@ module hubrotor_sequencer (
   logic [15:0] distance_centre;
   logic [15:0] distance_above;
 
-  assign distance_below  = distance(count_below, target_search);
-  assign distance_centre = distance(count_centre, target_search);
-  assign distance_above  = distance(count_above, target_search);
+  assign distance_below  = distance(count_below, target_neighbour);
+  assign distance_centre = distance(count_centre, target_neighbour);
+  assign distance_above  = distance(count_above, target_neighbour);
 
   always_comb begin
     nearest_band = search_band;
@@ -400,8 +409,9 @@ module hubrotor_sequencer (
         end
 
         // BAND SEARCH
-        // Six binary steps find the highest band at or below the target, then that band and
-        // its two neighbours are measured again and the nearest is kept.
+        // Six binary steps of 64 cycles find the highest band at or below the target. That band
+        // and its two neighbours are measured again over 256 cycles, which resolves a coarse step
+        // to about 1 MHz, and the nearest is kept.
         SEARCH: if (sequencer_done) begin
           case (search_index)
             4'd6: begin
@@ -508,8 +518,10 @@ module hubrotor_sequencer (
         end
 
         // ACQUISITION
+        // Pull-in from a large phase error gives long runs of equal decisions, so only a rail or
+        // the wait limit restarts the calibration here.
         ACQUIRE: begin
-          if (loss) begin
+          if ((loop_active && saturated) || wait_over) begin
             state     <= RESTART;
             lol       <= 1'b1;
             div_rst_n <= 1'b0;
@@ -530,6 +542,14 @@ module hubrotor_sequencer (
             lol       <= 1'b1;
             div_rst_n <= 1'b0;
             timer     <= PULSE_CYCLES;
+          end else if (wait_over) begin
+            // The neighbouring band never met the lock criterion, so the open-loop step is kept
+            coarse_step      <= scaler_result;
+            state            <= STEP_BACK;
+            band             <= home_band;
+            load             <= 1'b1;
+            load_value       <= integ_home;
+            detector_restart <= 1'b1;
           end else if (timer != AVERAGE_CYCLES || (in_lock && !detector_restart)) begin
             integ_sum <= integ_total;
             if (timer > 1) timer <= timer - 16'd1;
@@ -572,7 +592,7 @@ module hubrotor_sequencer (
         end
 
         STEP_BACK: begin
-          if (loss) begin
+          if (loss || wait_over) begin
             state     <= RESTART;
             lol       <= 1'b1;
             div_rst_n <= 1'b0;
@@ -632,6 +652,20 @@ module hubrotor_sequencer (
     end
   end
 
+  // LOCK CRITERION WAIT
+  logic waiting;
+
+  assign waiting = loop_active &&
+                   (state == ACQUIRE || state == STEP_BACK || (state == STEP_AWAY && timer == AVERAGE_CYCLES));
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)                                wait_cycles <= '0;
+    else if (!waiting || detector_restart)     wait_cycles <= '0;
+    else if (!wait_over)                       wait_cycles <= wait_cycles + 15'd1;
+  end
+
+  assign wait_over = wait_cycles == WAIT_LIMIT;
+
   // ACQUISITION GEAR
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)                                   acq_count <= '0;
@@ -678,7 +712,9 @@ module hubrotor_sequencer (
   assign rot_allowed    = loop_active && (lock || rot_unlocked_reg);
   assign sequencer_go    = want_window && !sequencer_done;
   assign sequencer_abort = !want_window;
-  assign sequencer_window = state == LOCKED ? CHECK_WINDOW : state == GAIN ? GAIN_WINDOW : SEARCH_WINDOW;
+  assign sequencer_window = state == LOCKED                         ? CHECK_WINDOW :
+                            state == GAIN                           ? GAIN_WINDOW :
+                            state == SEARCH && search_index >= 4'd6 ? NEIGHBOUR_WINDOW : SEARCH_WINDOW;
   assign sequence_state = state;
 
 endmodule

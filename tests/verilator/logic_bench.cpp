@@ -348,6 +348,30 @@ void case_midway() {
   check_lock(test, loop, 4000);
 }
 
+// Target at 16 places across one coarse step of each line, with and without spread and the
+// acquisition gear, and with noise off in some runs
+void case_target_sweep() {
+  Case test("cold start with the target across a coarse step");
+  for (const DcoLine* base : {&LINE_TT, &LINE_SS, &LINE_FF}) {
+    for (int place = 0; place < 16; ++place) {
+      DcoLine line = *base;
+      line.f_band += line.step * place / 16.0;
+      Loop loop(line, 200 + place, place % 4 != 1);
+      int spread = place % 3 == 0 ? SPREAD_EN : 0;
+      if (place % 5 != 2) loop.write(ACQ_CYCLES, 4096);
+      loop.write(CTRL, DCO_EN | LOOP_EN | FF_EN | CAL_EN | spread);
+      std::string where = line.name + format(" line, place %.0f", place);
+      bool locked = loop.run_until([&] { return loop.top->lock != 0; }, 80000);
+      test.check(locked, "no lock, " + where);
+      if (!locked) continue;
+      double step = loop.read(COARSE_STEP) / 256.0;
+      test.check(std::fabs(step - line.step / line.lsb) < 1.0, format("coarse step %.2f LSB, ", step) + where);
+      Tracking run = track(loop, 2000);
+      test.check(run.worst_error <= WINDOW_S && run.lol_cycles == 0, "not held in lock, " + where);
+    }
+  }
+}
+
 void case_calibration_failure() {
   Case test("calibration that cannot succeed");
   DcoLine line = LINE_TT;
@@ -596,6 +620,7 @@ int main(int argc, char** argv) {
   case_warm_start();
   case_spread_start();
   case_midway();
+  case_target_sweep();
   case_calibration_failure();
   case_noise();
   case_profile();
