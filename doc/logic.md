@@ -116,11 +116,11 @@ The sequencer state reads in SEQUENCE.
 
 A cold start is a write of CTRL with dco_en, loop_en and cal_en set. The sequencer enables the DCO at coarse 32 and fine 64, releases the divider 4 cycles later and waits 64 cycles.
 
-- **Band search.** Six binary steps over the 64 bands, each a 64-cycle monitor window at fine 64, find the highest band whose count is at or below the target. The target is 1024 counts (4.000 GHz), or 1021 (3.990 GHz, the centre of the spread) when spread_en is set at the start. That band and its two neighbours are measured again, and the one nearest the target is kept.
+- **Band search.** Six binary steps over the 64 bands, each a 64-cycle monitor window at fine 64, find the highest band whose count is at or below the target. The target is 1024 counts (4.000 GHz), or 1021 (3.990 GHz, the centre of the spread) when spread_en is set at the start. That band and its two neighbours are measured again over 256-cycle windows (target 4096 or 4086), and the one nearest the target is kept. The longer windows resolve about 1 MHz, because a 64-cycle count (3.9 MHz a count) often ties two bands at ff.
 - **Gain calibration.** Open loop at the chosen band, 1024-cycle windows at fine 16 and 112 give FINE_GAIN. One fine LSB is FINE_GAIN · 250 MHz / 98304 (2543 Hz a count, 0.2 % at tt). The target must lie between the two counts, otherwise the calibration fails. Two more 1024-cycle windows at fine 64 measure the chosen band and the neighbour on the side of the operating point.
-- **Scaling.** One serial multiply-divide unit computes KP_CAL, KI_CAL, KP_ACQ_CAL, KI_ACQ_CAL and FF_CAL from the Hz registers and FINE_GAIN, and PRESET_CAL as the fine code that the two gain windows put on the target. It takes about 70 cycles per value.
-- **Acquisition.** The loop closes with the integrator at PRESET_CAL and the acquisition gains for ACQ_CYCLES cycles. The lock criterion is both decisions in each of eight consecutive 8-cycle slices (64 cycles) with the integrator inside its middle 80 % (12.8 to 115.2).
-- **Closed-loop coarse step.** In lock, the integrator is averaged over 256 cycles. The loop then moves to the neighbouring band with the integrator reloaded by the open-loop step, waits for the lock criterion again and averages once more. COARSE_STEP is the difference, and the loop returns to the chosen band with its own averaged integrator. Where the reload would leave the fine range (a step over about 64 LSB with the operating point near mid-range, as on the ff line below), the open-loop step from the two 1024-cycle windows is kept, which is good to about 0.2 LSB.
+- **Scaling.** One serial multiply-divide unit computes KP_CAL, KI_CAL, KP_ACQ_CAL, KI_ACQ_CAL and FF_CAL from the Hz registers and FINE_GAIN, and PRESET_CAL as the fine code that the two gain windows put on 4.000 GHz. The preset is the 4.000 GHz code even with spread, because the profile starts from A = 0 after lock. The unit takes about 70 cycles per value.
+- **Acquisition.** The loop closes with the integrator at PRESET_CAL and the acquisition gains for ACQ_CYCLES cycles. The lock criterion is both decisions in each of eight consecutive 8-cycle slices (64 cycles) with the integrator inside its middle 80 % (12.8 to 115.2). Pull-in from a large phase error gives long runs of equal decisions, so in this state only an integrator rail, or 32767 cycles without the lock criterion, restarts the calibration.
+- **Closed-loop coarse step.** In lock, the integrator is averaged over 256 cycles. The loop then moves to the neighbouring band with the integrator reloaded by the open-loop step, waits for the lock criterion again and averages once more. COARSE_STEP is the difference, and the loop returns to the chosen band with its own averaged integrator. The open-loop step from the two 1024-cycle windows, good to about 0.3 LSB, is kept instead when the reload would fall outside 14.8 to 113.2 (the lock range less 2 LSB), or when the neighbouring band does not meet the lock criterion within 32767 cycles. On the ff line below this happens whenever the operating point is near mid-range.
 - **Lock.** lock and cal_done are asserted, lol is cleared, and the profile may start.
 
 ### Tracking and loss of lock
@@ -131,7 +131,7 @@ While locked, the sequencer runs 1024-cycle monitor windows back to back and che
 - 1024 equal decisions in a row,
 - the integrator meeting a rail.
 
-DCO noise gives runs of 32 equal decisions every microsecond or two (the bench sees runs up to 172 at tt), so a short run never counts as a loss. On a loss, rot stops and the profile returns to A = 0 at once, lol is set and lock falls one cycle later, and the sequencer recalibrates from RESTART. The recalibration starts with div_rst_n low for 4 cycles, which gives the mux exactly one enable again even if a late rot edge left it with none.
+DCO noise gives runs of 32 equal decisions every microsecond or two (the bench sees runs over 100 at tt), so a short run never counts as a loss. The same three rules apply during the step measurement, and the return to the chosen band also restarts the calibration when it does not meet the lock criterion within 32767 cycles. On a loss, rot stops and the profile returns to A = 0 at once, lol is set and lock falls one cycle later, and the sequencer recalibrates from RESTART. The recalibration starts with div_rst_n low for 4 cycles, which gives the mux exactly one enable again even if a late rot edge left it with none.
 
 A **band hop** is made when the integrator stays in its outer 10 % for 64 cycles. The integrator holds the loop's code net of the feed-forward, so the profile alone never causes a hop. The band moves by one and the integrator is reloaded by COARSE_STEP in the same cycle.
 
@@ -170,7 +170,7 @@ The mean of fine over 256 cycles equals the Q8 code exactly. Codes raise the fre
 
 The cold-start gains are given in Hz and scaled by the measured fine LSB: KP_CAL = KP_HZ · 16 · 256 / LSB and KI_CAL = KI_HZ · 65536 / LSB, rounded and saturated to 16 bits. The feed-forward is FF_HZ · 65536 / LSB, where 25 kHz per unit of A is a tenth of 250 MHz over 1000.
 
-The default tracking gains (180 kHz and 3.6 kHz) are twice and four times the values derived from a detector gain of √(2/π)/σ with σ = 1.4 ps. With the DCO random walk of the budget (0.63 ps a reference cycle), 90 kHz lets the phase error grow to 4.6 ps rms, which lowers the detector gain and takes the loop to about 0.6 MHz. At 180 kHz the bench measures 2.4 ps rms, which gives about 2.3 MHz. The acquisition gains (1 MHz and 60 kHz) bring the loop from its preset to the lock criterion in 889 to 1329 cycles in the bench cases.
+The default tracking gains (180 kHz and 3.6 kHz) are twice and four times the values derived from a detector gain of √(2/π)/σ with σ = 1.4 ps. With the DCO random walk of the budget (0.63 ps a reference cycle), 90 kHz lets the phase error grow to 4.6 ps rms in the logic bench, which lowers the detector gain and takes the loop to about 0.6 MHz. At 180 kHz the bench measures 2.0 to 2.4 ps rms, which gives about 2.3 MHz. The acquisition gains (1 MHz and 60 kHz) bring the loop from its preset to the lock criterion in about 1000 cycles in the bench. With ACQ_CYCLES at 0 the tracking gains alone take several thousand cycles, which the bench also covers.
 
 ## Monitor
 
@@ -231,22 +231,23 @@ A case passes when every check in it holds. "In lock" below means every referenc
 
 | case | checks | result |
 |---|---|---|
-| cold start, tt line | lock, nearest band, FINE_GAIN within 2 %, COARSE_STEP within 1 LSB, in lock for 4000 cycles | lock after 7194 cycles, 1.4674 MHz, 46.75 LSB (line 46.75) |
-| cold start, ss line | as above | 6954 cycles, 2.5584 MHz, 25.00 LSB (line 25.00) |
-| cold start, ff line | as above, step from the open-loop windows | 6927 cycles, 0.7502 MHz, 74.52 LSB (line 74.67) |
+| cold start, tt line | lock, nearest band, FINE_GAIN within 2 %, COARSE_STEP within 1 LSB, in lock for 4000 cycles | lock after 6802 cycles, 1.4674 MHz, 46.77 LSB (line 46.75) |
+| cold start, ss line | as above | 7746 cycles, 2.5584 MHz, 25.02 LSB (line 25.00) |
+| cold start, ff line | as above, step from the open-loop windows | 6527 cycles, 0.7502 MHz, 74.52 LSB (line 74.67) |
 | warm start | band from COARSE, lock, in lock for 4000 cycles | pass |
 | cold start with spread | band nearest 3.990 GHz, A = 0 at lock, in lock for 17000 cycles with rotation | pass |
 | target midway between bands | lock in either band, in lock | pass |
+| target across a coarse step | 16 places a line at all three lines, a third with spread, a fifth with ACQ_CYCLES 0, a quarter without noise: lock, COARSE_STEP within 1 LSB, in lock for 2000 cycles | pass, 48 cold starts |
 | calibration that cannot succeed (whole range under 2.9 GHz) | cal_fail, never lock, band 63, fine 64, STATUS | pass, cal_fail_flagged = 1 |
-| DCO noise | 20000 cycles in lock, no lol, runs of 32 equal decisions do occur | 2.4 ps rms, 18.0 ps worst, longest run 172 |
+| DCO noise | 20000 cycles in lock, no lol, runs of 32 equal decisions do occur | 2.0 ps rms, 10.8 ps worst, longest run 105 |
 | profile | both turn-arounds at A_max and 0, in lock, rot stops after A reaches 0 | pass |
 | hold at full depth | A = A_max a cycle after the write, in lock in hold and after exit | pass |
-| forced band hop with spread on | ring slows by one step over 60000 cycles, exactly one hop up, reload within 1 LSB of COARSE_STEP, in lock | one hop 42 to 43, reload 46.77 LSB |
+| forced band hop with spread on | ring slows by one step over 60000 cycles, exactly one hop up, reload within 1 LSB of COARSE_STEP, in lock | one hop 42 to 43, reload 46.75 LSB |
 | DCO disable and re-enable, pointer corrupted | outputs off, release 4 cycles after dco_en, mux restored, lock again | pass |
 | mux with no enable | lol after more than 32 equal decisions, rot and lock low a cycle later, div_rst_n pulse, lock again | pass |
 | reset in every sequencer state | each of the 15 states reached, reset values on every output, OFF after release, lock again after a reset in LOCKED | pass |
 
-The whole bench runs in about 1 s of CPU time. The fault tests/logic/faults/short_equal_run.patch (loss of lock after 32 equal decisions) makes 16 checks fail.
+The whole bench runs in about 3.5 s of CPU time. The fault tests/logic/faults/short_equal_run.patch (loss of lock after 32 equal decisions) makes 26 checks fail.
 
 ### Synthesis
 
