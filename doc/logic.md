@@ -251,4 +251,4 @@ The whole bench runs in about 3.5 s of CPU time. The fault tests/logic/faults/sh
 
 ### Synthesis
 
-Yosys with read_slang synthesises rtl/ without warnings. Mapped by Yosys and ABC to the ASAP7 RVT TT libraries (no placement) it comes to 7391 cells and 886 µm², with 936 flops. Before the sequencer it was about 2300 cells and 270 µm². This is over the plan's budget of 2,000 to 4,000 cells. The largest parts are the register file (about 250 flops), the 10 by 16 bit feed-forward multiplier and the 52-bit scaler.
+Yosys with read_slang synthesises rtl/ without warnings. Mapped by Yosys and ABC to the ASAP7 RVT TT libraries (no placement) it comes to 7436 cells and 896 µm², with 951 flops. Before the sequencer it was about 2300 cells and 270 µm². This is over the plan's budget of 2,000 to 4,000 cells. The largest parts are the register file (about 250 flops), the 10 by 16 bit feed-forward multiplier and the 52-bit scaler.
