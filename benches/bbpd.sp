@@ -3,7 +3,7 @@ bbpd decision offset and resolution on a slow phase ramp
 .include params.spice
 .include kit.spice
 .include cells.spice
-.option klu reltol=1e-4 vntol=1e-7
+.option klu reltol=1e-4 chgtol=1e-17
 
 * SUPPLIES
 vbench bench 0 {vdd}
@@ -25,7 +25,10 @@ xdetector vdd 0 ref div early bbpd
 cearly early 0 {0.5f*wfac*cfac}
 xlogic 0 bench early logic_input INVx1_ASAP7_75t_R
 
-.tran {step} {cycles*ref_period} 0 {step} uic
+* The default chgtol of 10 fC is more than any node here holds, so the step would be set by tmax alone and
+* trap stalls on the kit drivers' stiff internal nodes at a fixed 5 ps. With chgtol at 10 aC the truncation
+* error sets the step at every edge, and tmax only spans the quiet part of the cycle.
+.tran {step} {cycles*ref_period} 0 {tmax} uic
 
 .control
 run

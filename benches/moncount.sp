@@ -3,7 +3,7 @@ moncount count windows against the clock edges seen while ens is high
 .include params.spice
 .include kit.spice
 .include cells.spice
-.option klu reltol=1e-4 vntol=1e-7
+.option klu reltol=1e-4 chgtol=1e-16
 
 * SUPPLIES
 vbench bench 0 {vdd}
@@ -12,7 +12,10 @@ rsupply supply vdd 0.25
 cdecouple vdd 0 200p
 
 * DCO PHASE
-vclock clock_source 0 pulse(0 {vdd} 0 20p 20p {period/2-20p} {period})
+* clock.spice holds the clock source: 4 GHz through both windows and their reads, then a slower clock for the
+* hold. The count clock is parked and driven high while ens is low, so the held bits see no clock edge at
+* either rate, and the slower clock only saves time steps while the synchroniser is kept refreshed.
+.include clock.spice
 xdrive_clock 0 bench clock_source clk BUFx2_ASAP7_75t_R
 cclk clk 0 {0.5f*wfac*cfac}
 
@@ -40,7 +43,10 @@ xlogic1 0 bench q1 logic1 INVx1_ASAP7_75t_R
 xlogic2 0 bench q2 logic2 INVx1_ASAP7_75t_R
 xlogic3 0 bench q3 logic3 INVx1_ASAP7_75t_R
 
-.tran {period/50} {stop} 0 {period/50} uic
+* The default chgtol of 10 fC is more than any node here holds, so only tmax would set the step, and a fixed
+* step that lands across a fast edge at ff stalls Newton. At 0.1 fC the truncation error shortens the step at
+* every edge.
+.tran 1p {stop} 0 {period/25} uic
 
 .control
 run

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from hubrotor.measure import MeasureError
+from hubrotor.benches.moncount import clock_source
+from hubrotor.measure import MeasureError, crossings
 from hubrotor.moncount_measure import decode, monitor_count, read_counter, window_edges
 
 VDD = 0.7
@@ -59,3 +60,27 @@ def test_window_that_never_closes_fails():
     enable = np.where(t > 3.5 * PERIOD, VDD, 0.0)
     with pytest.raises(MeasureError):
         window_edges(t, clock, enable, VDD)
+
+
+# HOLD CLOCK
+def pwl_points(text):
+    body = text[text.index("pwl(") + 4:text.rindex(")")].replace("\n+", " ")
+    values = np.array(body.split(), dtype=float)
+    return values[0::2], values[1::2]
+
+
+def test_clock_source_slows_after_the_last_read():
+    t, v = pwl_points(clock_source(VDD, PERIOD, 2e-9, 1e-9, 6e-9))
+    assert np.all(np.diff(t) > 0)
+    rises = crossings(t, v, VDD / 2, "rise")
+    assert np.count_nonzero(rises < 2e-9) == 8
+    assert np.count_nonzero(rises >= 2e-9) == 4
+    assert np.diff(rises)[:7] == pytest.approx(PERIOD)
+    assert np.diff(rises)[-3:] == pytest.approx(1e-9)
+
+
+def test_clock_source_rejects_a_faster_hold_clock():
+    with pytest.raises(MeasureError):
+        clock_source(VDD, PERIOD, 2e-9, 0.1e-9, 6e-9)
+    with pytest.raises(MeasureError):
+        clock_source(VDD, PERIOD, 6e-9, 1e-9, 2e-9)

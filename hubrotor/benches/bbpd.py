@@ -17,7 +17,7 @@ FINE_STEP, FINE_CYCLES, FINE_SPAN = 0.1e-12, 26, 1.1e-12
 def ramp(folder, name, vdd, start, step, cycles):
     """One run with the divider edge moving by step each reference cycle. Returns offsets, decisions, clean flags."""
     params = {"ref_period": REF_PERIOD, "ref_delay": REF_DELAY, "div_start": start, "div_step": step,
-              "cycles": cycles, "step": 5e-12}
+              "cycles": cycles, "step": 1e-12, "tmax": 20e-12}
     spice.run_deck(spice.ROOT / "benches" / "bbpd.sp", folder, name=name, params=params)
     (folder / "bbpd.dat").replace(folder / f"{name}.dat")
     t, values = spice.read_wrdata(folder / f"{name}.dat", columns=4)

@@ -8,11 +8,27 @@ from hubrotor.kitcells import write_kit_cells
 from hubrotor.moncount_measure import monitor_count, read_counter, window_edges
 
 PERIOD = 250e-12
-WINDOWS = (64, 200)
-CLEARS = (1e-9, 40e-9)
-STARTS = (10.1e-9, 50.13e-9)  # enable edges 100 and 130 ps after a clock edge
+HOLD_PERIOD = 1e-9
+EDGE = 20e-12
+WINDOWS = (24, 40)
+CLEARS = (1e-9, 17e-9)
+STARTS = (6.1e-9, 22.13e-9)  # enable edges 100 and 130 ps after a clock edge
 READ_DELAY = 4e-9
 HOLD = 64e-9  # 16 reference cycles
+
+
+def clock_source(vdd, period, slow_from, slow_period, stop):
+    """PWL clock with 20 ps edges: period up to slow_from (rounded up to a whole cycle), then slow_period."""
+    if not 0 < period <= slow_period or stop <= slow_from:
+        raise measure.MeasureError("the clock needs a fast part, then a slower part that ends later")
+    points, start = [], 0.0
+    while start < stop:
+        cycle = period if start < slow_from else slow_period
+        points += [(start, 0.0), (start + EDGE, vdd), (start + cycle / 2, vdd), (start + cycle / 2 + EDGE, 0.0)]
+        start += cycle
+    pairs = [f"{time:.6e} {value:.4f}" for time, value in points]
+    lines = [" ".join(pairs[i:i + 6]) for i in range(0, len(pairs), 6)]
+    return "vclock clock_source 0 pwl(\n+ " + "\n+ ".join(lines) + ")\n"
 
 
 def main():
@@ -24,6 +40,7 @@ def main():
     ends = [start + window * PERIOD for start, window in zip(STARTS, WINDOWS)]
     reads = [end + READ_DELAY for end in ends]
     stop = reads[-1] + HOLD + 1e-9
+    (folder / "clock.spice").write_text(clock_source(vdd, PERIOD, reads[-1], HOLD_PERIOD, stop))
     params = {"period": PERIOD, "window1": WINDOWS[0], "window2": WINDOWS[1], "start1": STARTS[0],
               "start2": STARTS[1], "clear1": CLEARS[0], "clear2": CLEARS[1], "stop": stop}
     spice.run_deck(spice.ROOT / "benches" / "moncount.sp", folder, params=params)
@@ -55,10 +72,9 @@ def main():
 
     worst = max(errors, key=abs)
     print(f"count_error = {worst}")
-    print(f"count_error_64 = {errors[0]}")
-    print(f"count_error_200 = {errors[1]}")
-    print(f"edges_64 = {windows[0][2]}")
-    print(f"edges_200 = {windows[1][2]}")
+    for window, error, (_, _, edges) in zip(WINDOWS, errors, windows):
+        print(f"count_error_{window} = {error}")
+        print(f"edges_{window} = {edges}")
     print(f"latency_cycles = {max(latencies)}")
     print(f"retention_error = {held}")
     print(f"power_mw = {1e3 * power:.4f}")
