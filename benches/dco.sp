@@ -1,8 +1,9 @@
-dco frequency over code steps, start-up from en and supply current
+dco frequency over code steps and start-up from en, with the core's own phase loads
 .include header.spice
 .include params.spice
 .include kit.spice
 .include cells.spice
+.include core.spice
 .option klu reltol=1e-4
 
 * SUPPLIES
@@ -11,11 +12,11 @@ vsupply supply 0 {vdd}
 rsupply supply vdd 0.25
 cdecouple vdd 0 200p
 
-* ENABLE AND CODES
-* The sources in codes.spice step en, coarse and fine between the segments of the run. They are inverted
-* because the kit driver is an inverter, the cheapest kit cell in a long sweep.
+* ENABLE, RESET AND CODES
+* The sources in codes.spice are inverted, because each pin is driven by a kit inverter.
 .include codes.spice
-xdrive_en 0 bench en_source en INVx1_ASAP7_75t_R
+xdrive_en 0 bench en_source dco_en INVx1_ASAP7_75t_R
+xdrive_reset 0 bench reset_source div_rst_n INVx1_ASAP7_75t_R
 xdrive_coarse0 0 bench coarse0_source coarse0 INVx1_ASAP7_75t_R
 xdrive_coarse1 0 bench coarse1_source coarse1 INVx1_ASAP7_75t_R
 xdrive_coarse2 0 bench coarse2_source coarse2 INVx1_ASAP7_75t_R
@@ -29,58 +30,28 @@ xdrive_fine3 0 bench fine3_source fine3 INVx1_ASAP7_75t_R
 xdrive_fine4 0 bench fine4_source fine4 INVx1_ASAP7_75t_R
 xdrive_fine5 0 bench fine5_source fine5 INVx1_ASAP7_75t_R
 xdrive_fine6 0 bench fine6_source fine6 INVx1_ASAP7_75t_R
-cen en 0 {0.5f*wfac*cfac}
-ccoarse0 coarse0 0 {0.5f*wfac*cfac}
-ccoarse1 coarse1 0 {0.5f*wfac*cfac}
-ccoarse2 coarse2 0 {0.5f*wfac*cfac}
-ccoarse3 coarse3 0 {0.5f*wfac*cfac}
-ccoarse4 coarse4 0 {0.5f*wfac*cfac}
-ccoarse5 coarse5 0 {0.5f*wfac*cfac}
-cfine0 fine0 0 {0.5f*wfac*cfac}
-cfine1 fine1 0 {0.5f*wfac*cfac}
-cfine2 fine2 0 {0.5f*wfac*cfac}
-cfine3 fine3 0 {0.5f*wfac*cfac}
-cfine4 fine4 0 {0.5f*wfac*cfac}
-cfine5 fine5 0 {0.5f*wfac*cfac}
-cfine6 fine6 0 {0.5f*wfac*cfac}
 
-* OSCILLATOR
-xdco vdd 0 en coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 fine0 fine1 fine2 fine3 fine4 fine5 fine6
-+ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 dco
+* IDLE INPUTS
+* The reference, rotation and monitor inputs are held low by kit inverters, as the logic holds them here.
+xdrive_ref 0 bench bench ref INVx1_ASAP7_75t_R
+xdrive_rot 0 bench bench rot INVx1_ASAP7_75t_R
+xdrive_mon_en 0 bench bench mon_en INVx1_ASAP7_75t_R
+xdrive_mon_clr 0 bench bench mon_clr INVx1_ASAP7_75t_R
 
-* PHASE LOADS
-* Every phase carries the same gate as a phase mux input, which also stands for the output buffer on ph0 and ph5.
-.subckt phase_load vdd vss in
-n1 out in vss vss nmos_lvt l=20n nfin=2
-n2 out in vdd vdd pmos_lvt l=20n nfin=2
-c1 out vss {0.5f*wfac*cfac}
-.ends phase_load
-xload0 bench 0 ph0 phase_load
-xload1 bench 0 ph1 phase_load
-xload2 bench 0 ph2 phase_load
-xload3 bench 0 ph3 phase_load
-xload4 bench 0 ph4 phase_load
-xload5 bench 0 ph5 phase_load
-xload6 bench 0 ph6 phase_load
-xload7 bench 0 ph7 phase_load
-xload8 bench 0 ph8 phase_load
-xload9 bench 0 ph9 phase_load
-cph0 ph0 0 {0.5f*wfac*cfac}
-cph1 ph1 0 {0.5f*wfac*cfac}
-cph2 ph2 0 {0.5f*wfac*cfac}
-cph3 ph3 0 {0.5f*wfac*cfac}
-cph4 ph4 0 {0.5f*wfac*cfac}
-cph5 ph5 0 {0.5f*wfac*cfac}
-cph6 ph6 0 {0.5f*wfac*cfac}
-cph7 ph7 0 {0.5f*wfac*cfac}
-cph8 ph8 0 {0.5f*wfac*cfac}
-cph9 ph9 0 {0.5f*wfac*cfac}
+* CORE
+xcore vdd 0 ref dco_en div_rst_n rot mon_en mon_clr coarse0 coarse1 coarse2 coarse3 coarse4 coarse5
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 early q0 q1 q2 q3 clk_out hubrotor_core
+cserializer clk_out 0 40f
 
 * The floating plates of the switched capacitors have no DC path, so the run starts from uic with en low.
+.ic v(vdd)={vdd}
 .tran {step} {stop} 0 {step} uic
 
 .control
+save v(dco_en) v(xcore.ph0) v(xcore.ph1) v(xcore.ph2) v(xcore.ph3) v(xcore.ph4) v(xcore.ph5) v(xcore.ph6)
++ v(xcore.ph7) v(xcore.ph8) v(xcore.ph9) i(vsupply)
 run
-wrdata dco.dat v(en) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) i(vsupply)
+wrdata dco.dat v(dco_en) v(xcore.ph0) v(xcore.ph1) v(xcore.ph2) v(xcore.ph3) v(xcore.ph4) v(xcore.ph5)
++ v(xcore.ph6) v(xcore.ph7) v(xcore.ph8) v(xcore.ph9) i(vsupply)
 .endc
 .end

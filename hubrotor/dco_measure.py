@@ -5,32 +5,6 @@ import numpy as np
 from hubrotor.measure import MeasureError, crossings
 
 
-def segment_frequency(t, phases, vdd, start, stop, min_cycles=2):
-    """Mean frequency of every phase over the whole cycles inside [start, stop], averaged over the phases.
-
-    Each phase must swing from under 10 % to over 90 % of vdd inside the window, so a stopped or collapsed
-    ring is an error and never a frequency."""
-    t = np.asarray(t, dtype=float)
-    phases = np.asarray(phases, dtype=float)
-    if phases.ndim == 1:
-        phases = phases[:, None]
-    if phases.shape[0] != t.size:
-        raise MeasureError(f"time has {t.size} points, phases have {phases.shape[0]}")
-    inside = (t >= start) & (t <= stop)
-    if np.count_nonzero(inside) < 4:
-        raise MeasureError(f"no samples in {start:.4g} to {stop:.4g} s")
-    result = []
-    for index in range(phases.shape[1]):
-        v = phases[inside, index]
-        if v.min() > 0.1 * vdd or v.max() < 0.9 * vdd:
-            raise MeasureError(f"phase {index} does not swing full rail in {start:.4g} to {stop:.4g} s")
-        edges = crossings(t[inside], v, vdd / 2, "rise")
-        if edges.size < min_cycles + 1:
-            raise MeasureError(f"phase {index} has {edges.size} rising edges in {start:.4g} to {stop:.4g} s")
-        result.append((edges.size - 1) / (edges[-1] - edges[0]))
-    return float(np.mean(result))
-
-
 def startup_time(t, v, enable, vdd, cycles=10):
     """Time from the rising edge of enable to the end of the cycles-th full-swing cycle of v.
 
@@ -144,3 +118,133 @@ def phase_spacing(t, phases, vdd):
     if np.any(np.abs(delays.sum(axis=1) - period) > 0.25 * period):
         raise MeasureError("phase edges do not follow in order within one period")
     return delays.mean(axis=0), period
+
+
+def window_frequency(t, phases, vdd, start, stop, min_phases=None):
+    """Frequency from the first whole period of each phase inside [start, stop], averaged over the phases.
+
+    A period runs between two rising or two falling crossings of vdd/2, whichever pair ends first, so a
+    window of 1.5 periods gives every phase one period. Phases with no whole period are left out, and fewer
+    than min_phases (all of them by default) is an error, as is a phase that does not swing full rail."""
+    t = np.asarray(t, dtype=float)
+    phases = np.asarray(phases, dtype=float)
+    if phases.ndim == 1:
+        phases = phases[:, None]
+    if phases.shape[0] != t.size:
+        raise MeasureError(f"time has {t.size} points, phases have {phases.shape[0]}")
+    count = phases.shape[1]
+    min_phases = count if min_phases is None else min_phases
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 4:
+        raise MeasureError(f"no samples in {start:.4g} to {stop:.4g} s")
+    found = []
+    for index in range(count):
+        v = phases[inside, index]
+        if v.min() > 0.1 * vdd or v.max() < 0.9 * vdd:
+            raise MeasureError(f"phase {index} does not swing full rail in {start:.4g} to {stop:.4g} s")
+        pairs = []
+        for edge in ("rise", "fall"):
+            edges = crossings(t[inside], v, vdd / 2, edge)
+            if edges.size >= 2:
+                pairs.append((edges[1], edges[1] - edges[0]))
+        if pairs:
+            found.append(min(pairs)[1])
+    if len(found) < min_phases:
+        raise MeasureError(f"only {len(found)} of {count} phases have a whole period in {start:.4g} to {stop:.4g} s")
+    return float(1.0 / np.mean(found))
+
+
+FINE_BITS = 7
+LSB_BITS = 4
+UNIT = 1 << LSB_BITS
+UNITS = (1 << FINE_BITS) // UNIT - 1
+FINE_TOP = (1 << FINE_BITS) - 1
+
+
+def fine_law_codes():
+    """Fine codes that switch each element alone: 0, the four LSBs, and each thermometer unit added in turn."""
+    return [0] + [1 << bit for bit in range(LSB_BITS)] + [UNIT * unit for unit in range(1, UNITS + 1)]
+
+
+def boundary_codes():
+    """The codes on both sides of every thermometer boundary, 15/16 to 111/112."""
+    return sorted({code for unit in range(1, UNITS + 1) for code in (UNIT * unit - 1, UNIT * unit)})
+
+
+def _frequencies_at(table, codes):
+    missing = [code for code in codes if code not in table]
+    if missing:
+        raise MeasureError(f"no frequency measured at fine codes {missing}")
+    values = np.array([table[code] for code in codes], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("fine law holds values that are not finite")
+    return values
+
+
+def element_weights(table):
+    """Weights of the four LSB elements and the seven unit cells, each switched alone.
+
+    table maps fine code to frequency or period in one band. An LSB weight is its code against code 0, and
+    unit k is code 16k against code 16(k-1). Returns (value at code 0, LSB weights, unit weights)."""
+    base = _frequencies_at(table, [0])[0]
+    lsb = _frequencies_at(table, [1 << bit for bit in range(LSB_BITS)]) - base
+    steps = _frequencies_at(table, [UNIT * unit for unit in range(UNITS + 1)])
+    return base, lsb, np.diff(steps)
+
+
+def law_value(base, lsb, units, code):
+    """Value at a fine code from the element weights, each element adding its own weight."""
+    if not 0 <= code <= FINE_TOP:
+        raise MeasureError(f"fine code {code} is out of range")
+    low = sum(lsb[bit] for bit in range(LSB_BITS) if (code >> bit) & 1)
+    return base + low + float(np.sum(units[:code >> LSB_BITS]))
+
+
+def fine_law(table):
+    """Frequency at every fine code from the weights of the elements in table, each switched alone.
+
+    The weights add in period, because a ring's period grows with its load capacitance, and the frequency
+    step of one element then grows with the frequency as it does on the ring."""
+    codes = fine_law_codes()
+    frequencies = _frequencies_at(table, codes)
+    if np.any(frequencies <= 0):
+        raise MeasureError("fine law holds frequencies that are not positive")
+    base, lsb, units = element_weights(dict(zip(codes, 1.0 / frequencies)))
+    return np.array([1.0 / law_value(base, lsb, units, code) for code in range(FINE_TOP + 1)])
+
+
+def fine_dnl(table):
+    """Worst |step / mean step - 1| over the 127 fine steps, from the element weights.
+
+    Returns (from_weights, at_boundaries). The second is read from the measured codes on both sides of every
+    thermometer boundary, against the mean step of the measured codes 0 and 127."""
+    law = fine_law(table)
+    steps = np.diff(law)
+    mean = (law[-1] - law[0]) / FINE_TOP
+    if mean <= 0:
+        raise MeasureError("the fine code does not raise the frequency")
+    from_weights = float(np.max(np.abs(steps / mean - 1)))
+
+    low, high = _frequencies_at(table, [0, FINE_TOP])
+    measured_mean = (high - low) / FINE_TOP
+    if measured_mean <= 0:
+        raise MeasureError("the fine code does not raise the frequency")
+    codes = [UNIT * unit for unit in range(1, UNITS + 1)]
+    after = _frequencies_at(table, codes)
+    before = _frequencies_at(table, [code - 1 for code in codes])
+    at_boundaries = float(np.max(np.abs((after - before) / measured_mean - 1)))
+    return from_weights, at_boundaries
+
+
+def bit_weights(table):
+    """f at fine 0 and the weight in Hz of each fine bit 0 to 6 switched alone against code 0."""
+    base = _frequencies_at(table, [0])[0]
+    return base, _frequencies_at(table, [1 << bit for bit in range(FINE_BITS)]) - base
+
+
+def fine_range_excess(f_low, f_high, band):
+    """Fine range of band less the larger coarse step to either neighbour, at both ends of the fine code, in Hz."""
+    f_low, f_high = _bands(f_low, f_high)
+    steps = fine_range_steps(f_low, f_high, band)
+    width = f_high[band] - f_low[band]
+    return float(width - width / steps)

@@ -22,27 +22,6 @@ def ring(frequency, offsets=None, count=10, duration=3e-9, step=0.5e-12, start=0
     return t, phases
 
 
-# SEGMENT FREQUENCY
-
-def test_segment_frequency_reads_known_rate_and_not_double():
-    t, phases = ring(4.0e9)
-    f = dco_measure.segment_frequency(t, phases, VDD, 0.1e-9, 2.9e-9)
-    assert f == pytest.approx(4.0e9, rel=1e-4)
-    t, phases = ring(2.0e9)
-    assert dco_measure.segment_frequency(t, phases, VDD, 0.1e-9, 2.9e-9) == pytest.approx(2.0e9, rel=1e-4)
-
-
-def test_segment_frequency_rejects_small_swing_and_empty_window():
-    t, phases = ring(4.0e9, swing=0.5 * VDD)
-    with pytest.raises(MeasureError):
-        dco_measure.segment_frequency(t, phases, VDD, 0.1e-9, 2.9e-9)
-    t, phases = ring(4.0e9)
-    with pytest.raises(MeasureError):
-        dco_measure.segment_frequency(t, phases, VDD, 5e-9, 6e-9)
-    with pytest.raises(MeasureError):
-        dco_measure.segment_frequency(t, phases[:-3], VDD, 0.1e-9, 2.9e-9)
-
-
 # START-UP
 
 def test_startup_counts_ten_full_swing_cycles_from_enable():
@@ -169,6 +148,164 @@ def test_codes_switch_at_segment_boundaries_and_are_inverted(tmp_path):
 
 def test_segments_reject_codes_out_of_range():
     with pytest.raises(ValueError):
-        dco.measuring_segment(64, 0)
+        dco.measuring_segment(64, 0, 250e-12)
     with pytest.raises(ValueError):
-        dco.measuring_segment(0, 128)
+        dco.measuring_segment(0, 128, 250e-12)
+    with pytest.raises(ValueError):
+        dco.rough_period(0, -1)
+
+
+def test_reset_follows_its_own_bit_and_stays_out_of_the_sweep(tmp_path):
+    segments = [dco.Segment(32, 64, 0, 0.3e-9, running=0), dco.Segment(32, 64, 1, 0.3e-9, running=0),
+                dco.Segment(32, 64, 1, 1e-9)]
+    dco.write_codes(tmp_path / "core.spice", segments, VDD, reset=True)
+    lines = {line.split()[0]: line for line in (tmp_path / "core.spice").read_text().splitlines()}
+    # en rises at 0.3 ns and div_rst_n 0.3 ns later, both through inverters
+    assert "3.000000e-10 0.7 3.200000e-10 0" in lines["ven"]
+    assert "6.000000e-10 0.7 6.200000e-10 0" in lines["vreset"]
+    dco.write_codes(tmp_path / "sweep.spice", segments, VDD)
+    assert "vreset" not in (tmp_path / "sweep.spice").read_text()
+
+
+def test_rough_period_is_longest_at_the_slow_corner(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
+    typical = dco.rough_period(0, 0)
+    assert typical == pytest.approx(dco.MARGIN / dco.TT_BOTTOM)
+    assert dco.rough_period(63, 127) == pytest.approx(dco.MARGIN / dco.TT_TOP)
+    monkeypatch.setenv("SIGNOFF_PROCESS", "ss")
+    assert dco.rough_period(0, 0) > typical
+    monkeypatch.setenv("SIGNOFF_PROCESS", "ff")
+    assert dco.rough_period(0, 0) < typical
+
+
+def test_core_run_starts_at_the_first_code_with_the_divider_in_reset():
+    segments = dco.core_segments([(40, 0), (40, 64)], [250e-12, 240e-12], long_codes=[(40, 64)])
+    assert [(s.coarse, s.fine, s.enable, s.running) for s in segments] == [
+        (40, 0, 0, 0), (40, 0, 1, 0), (40, 0, 1, 1), (40, 64, 1, 1)]
+    assert segments[2].settle == pytest.approx(dco.SETTLE + dco.START_SETTLE)
+    assert segments[3].length - segments[3].settle == pytest.approx(dco.SPACING_PERIODS * 240e-12)
+
+
+def test_sweep_holds_every_band_end_once_and_three_starts():
+    segments, starts = dco.sweep_segments()
+    codes = [(s.coarse, s.fine) for s in segments[1:starts[1] - 1]]
+    assert len(codes) == 2 * dco.BANDS and len(set(codes)) == 2 * dco.BANDS
+    assert [(segments[i].coarse, segments[i].fine) for i in starts] == [(0, 0), (63, 127), dco.RESET_CODE]
+    for i in starts:
+        assert segments[i - 1].enable == 0 and segments[i].enable == 1
+
+
+# WINDOW FREQUENCY
+
+def test_window_frequency_needs_only_one_and_a_half_periods():
+    t, phases = ring(4.0e9, duration=2e-9, step=0.25e-12)
+    f = dco_measure.window_frequency(t, phases, VDD, 0.3e-9, 0.3e-9 + 1.55 * 250e-12)
+    assert f == pytest.approx(4.0e9, rel=2e-4)
+    t, phases = ring(2.0e9, duration=2e-9, step=0.25e-12)
+    f = dco_measure.window_frequency(t, phases, VDD, 0.3e-9, 0.3e-9 + 1.55 * 500e-12)
+    assert f == pytest.approx(2.0e9, rel=2e-4)
+
+
+def test_window_frequency_counts_phases_that_miss_a_period():
+    t, phases = ring(4.0e9, duration=2e-9, step=0.25e-12)
+    with pytest.raises(MeasureError):
+        dco_measure.window_frequency(t, phases, VDD, 0.3e-9, 0.3e-9 + 1.1 * 250e-12)
+    f = dco_measure.window_frequency(t, phases, VDD, 0.3e-9, 0.3e-9 + 1.1 * 250e-12, min_phases=1)
+    assert f == pytest.approx(4.0e9, rel=2e-4)
+
+
+def test_window_frequency_rejects_small_swing_and_short_input():
+    t, phases = ring(4.0e9, duration=2e-9, swing=0.5 * VDD)
+    with pytest.raises(MeasureError):
+        dco_measure.window_frequency(t, phases, VDD, 0.3e-9, 0.8e-9)
+    t, phases = ring(4.0e9, duration=2e-9)
+    with pytest.raises(MeasureError):
+        dco_measure.window_frequency(t, phases[:-5], VDD, 0.3e-9, 0.8e-9)
+    with pytest.raises(MeasureError):
+        dco_measure.window_frequency(t, phases, VDD, 3e-9, 4e-9)
+
+
+# FINE LAW AND DNL
+
+T0, DT = 1 / 3.9e9, 2.5e-15   # one LSB shortens the period by about 10 ppm
+
+
+def fine_table(units=(16,) * 7, lsb=(1, 2, 4, 8)):
+    """Measured codes of a ring whose period each element shortens by its weight in LSB."""
+    units, lsb = np.array(units, dtype=float), np.array(lsb, dtype=float)
+    codes = set(dco_measure.fine_law_codes()) | set(dco_measure.boundary_codes()) | {64, 127}
+    return {code: 1 / (T0 - DT * dco_measure.law_value(0.0, lsb, units, code)) for code in codes}
+
+
+def test_codes_switch_each_element_alone_and_straddle_every_boundary():
+    assert dco_measure.fine_law_codes() == [0, 1, 2, 4, 8, 16, 32, 48, 64, 80, 96, 112]
+    assert dco_measure.boundary_codes() == [15, 16, 31, 32, 47, 48, 63, 64, 79, 80, 95, 96, 111, 112]
+
+
+def test_fine_law_adds_weights_in_period():
+    law = dco_measure.fine_law(fine_table())
+    codes = np.arange(128)
+    assert law == pytest.approx(1 / (T0 - DT * codes), rel=1e-12)
+    # frequency steps grow with f squared, 0.25 % over the range, and the DNL sees that and no more
+    from_weights, at_boundaries = dco_measure.fine_dnl(fine_table())
+    assert from_weights == pytest.approx(0.00123, abs=1e-4)
+    assert 0.0008 < at_boundaries < from_weights
+
+
+def test_weights_come_back_from_the_measured_codes():
+    table = fine_table()
+    base, lsb, units = dco_measure.element_weights({code: 1 / f for code, f in table.items()})
+    assert base == pytest.approx(T0)
+    assert lsb / DT == pytest.approx([-1, -2, -4, -8])
+    assert units / DT == pytest.approx([-16] * 7)
+    f0, weights = dco_measure.bit_weights(table)
+    assert f0 == pytest.approx(1 / T0)
+    lsb_hz = DT / T0 ** 2
+    assert weights / lsb_hz == pytest.approx([1, 2, 4, 8, 16, 32, 64], rel=2e-3)
+
+
+def test_a_heavy_unit_gives_a_double_step_and_a_light_one_a_flat_step():
+    # unit 3 of 17 LSB: the step 47 to 48 is 2 LSB against a mean of 128/127
+    table = fine_table(units=(16, 16, 17, 16, 16, 16, 16))
+    from_weights, at_boundaries = dco_measure.fine_dnl(table)
+    assert from_weights == pytest.approx(2 * 127 / 128 - 1, abs=3e-3)
+    assert at_boundaries == pytest.approx(2 * 127 / 128 - 1, abs=3e-3)
+    # unit 6 of 15 LSB: the step 95 to 96 is zero
+    table = fine_table(units=(16, 16, 16, 16, 16, 15, 16))
+    assert dco_measure.fine_dnl(table) == pytest.approx((1.0, 1.0), abs=3e-3)
+
+
+def test_a_weak_lsb_shows_in_every_carry():
+    # bit 3 of 7 LSB: 7 to 8 is a flat step, 15 to 16 is 2 LSB, against a mean of 126/127
+    table = fine_table(lsb=(1, 2, 4, 7))
+    from_weights, at_boundaries = dco_measure.fine_dnl(table)
+    assert from_weights == pytest.approx(2 * 127 / 126 - 1, abs=3e-3)
+    assert at_boundaries == pytest.approx(2 * 127 / 126 - 1, abs=3e-3)
+
+
+def test_boundary_check_catches_what_the_weights_miss():
+    table = fine_table()
+    lsb_hz = (table[127] - table[0]) / 127
+    table[47] += 0.5 * lsb_hz
+    from_weights, at_boundaries = dco_measure.fine_dnl(table)
+    assert from_weights == pytest.approx(0.0, abs=2e-3)
+    assert at_boundaries == pytest.approx(0.5, abs=3e-3)
+
+
+def test_fine_law_rejects_missing_codes_and_a_falling_law():
+    table = fine_table()
+    del table[80]
+    with pytest.raises(MeasureError):
+        dco_measure.fine_dnl(table)
+    falling = {code: 2 / T0 - f for code, f in fine_table().items()}
+    with pytest.raises(MeasureError):
+        dco_measure.fine_dnl(falling)
+    with pytest.raises(MeasureError):
+        dco_measure.law_value(T0, np.ones(4), np.ones(7), 128)
+
+
+def test_fine_range_excess_is_range_less_the_larger_step():
+    # band 2 is 140 MHz wide and its larger step is 80 MHz
+    assert dco_measure.fine_range_excess(LOW, HIGH, 2) == pytest.approx(60e6)
+    with pytest.raises(MeasureError):
+        dco_measure.fine_range_excess(LOW, HIGH, 9)

@@ -1,6 +1,8 @@
-"""DCO bench: every band at both ends of the fine code, start-up from en, and the 4 GHz operating point."""
+"""DCO bench: the band table, the fine law of the band that serves 4 GHz, and start-up from en."""
 
+import os
 import resource
+import shutil
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -10,25 +12,38 @@ from hubrotor import dco_measure, measure, spice
 from hubrotor.kitcells import write_kit_cells
 
 DECK = spice.ROOT / "benches" / "dco.sp"
+SWEEP_DECK = spice.ROOT / "benches" / "dco_sweep.sp"
+CORE = spice.ROOT / "top" / "hubrotor_core.sp"
+KIT = ["INVx1_ASAP7_75t_R"]
+CORE_CELLS = ["dco", "phase_mux", "div16", "bbpd", "outbuf", "moncount", "phase_dummy"]
+
 BANDS = 64
-FINE_TOP = 127
+FINE_TOP = dco_measure.FINE_TOP
 TARGET = 4.0e9
 SPREAD_LOW, SPREAD_HIGH = 3.8e9, 4.2e9
+RESET_CODE = (32, 64)
+STARTUP_CYCLES = 10
+
+# The loop deck's own step, so that a fit and the loop agree. The sweep uses it too, because at 5 ps it stopped
+# with "timestep too small" at tt in band 0 and saved only a fifth of the CPU time.
+STEP = 2.5e-12
 
 EDGE = 20e-12
-POWER_UP = 0.4e-9
-SETTLE = 0.15e-9
-SWEEP_STEP = 5e-12
-FINE_STEP = 1e-12
+STOP = 0.3e-9             # en low before a start
+RELEASE = 0.3e-9          # en to div_rst_n in the core run
+START_SETTLE = 1.2e-9     # en to the first measured code in the core run
+SETTLE = 0.2e-9           # an open plate drifts for about 150 ps after its switch opens
+WINDOW_PERIODS = 1.6      # every phase completes one period in 1.5
+SPACING_PERIODS = 3.6     # phase spacing needs three rising edges of ph0
+SWEEP_SETTLE = 0.1e-9     # within 0.1 % of the settled frequency, enough for the band table
+SWEEP_PERIODS = 1.1       # one phase completes a period in 1.05
+SWEEP_PHASES = 3
 
-# measure_codes sizes its segments from a rough band model at tt, stretched for the slow corner. The full
-# sweep sizes them from the slowest and fastest bands that its own start-up run measured at this corner.
-TT_TOP, TT_BOTTOM = 6.8e9, 2.24e9
-SLOW_FACTOR = 0.55
-WINDOW_PERIODS = 3
-STARTUP_WINDOW_SLOW = 9e-9
-STARTUP_WINDOW_FAST = 3e-9
-STARTUP_MEASURE = 1e-9
+# Segments are sized from a rough band model, period linear in the code between these frequencies at tt,
+# scaled by the process of the corner and widened by MARGIN for supply and temperature.
+TT_BOTTOM, TT_TOP = 2.2e9, 6.35e9
+SPEED = {"ss": 0.6, "tt": 1.0, "ff": 1.4}
+MARGIN = 1.15
 
 
 @dataclass
@@ -38,29 +53,33 @@ class Segment:
     enable: int
     length: float
     settle: float = SETTLE
+    running: int = 1
 
 
-def expected_frequency(coarse, fine):
-    """Rough tt frequency, linear in period over the code, only used to size segments."""
-    code = coarse + fine / FINE_TOP
-    return 1.0 / (1.0 / TT_TOP + (BANDS - 1 - min(code, BANDS - 1)) / (BANDS - 1) * (1.0 / TT_BOTTOM - 1.0 / TT_TOP))
-
-
-def measuring_segment(coarse, fine):
+def check_code(coarse, fine):
     if not (0 <= coarse < BANDS and 0 <= fine <= FINE_TOP):
         raise ValueError(f"code ({coarse}, {fine}) is out of range")
-    return Segment(coarse, fine, 1, SETTLE + WINDOW_PERIODS / (SLOW_FACTOR * expected_frequency(coarse, fine)))
 
 
-def sweep_segment(coarse, fine, f_bottom, f_top):
-    """A segment sized from this corner's own slowest and fastest bands, period taken linear in coarse."""
-    period = 1 / f_bottom - (1 / f_bottom - 1 / f_top) * coarse / (BANDS - 1)
-    return Segment(coarse, fine, 1, SETTLE + WINDOW_PERIODS * period)
+def rough_period(coarse, fine):
+    """Period at this corner from the rough band model, made long enough for the slowest case."""
+    check_code(coarse, fine)
+    code = coarse + fine / FINE_TOP
+    period = 1 / TT_BOTTOM - (1 / TT_BOTTOM - 1 / TT_TOP) * min(code, BANDS - 1) / (BANDS - 1)
+    speed = SPEED.get(os.environ.get("SIGNOFF_PROCESS", "tt"), SPEED["ss"])
+    return MARGIN * period / speed
 
 
-def write_codes(path, segments, vdd):
-    """PWL sources for en and every code bit, inverted for the kit inverters that drive the pins."""
+def measuring_segment(coarse, fine, period, periods=WINDOW_PERIODS):
+    check_code(coarse, fine)
+    return Segment(coarse, fine, 1, SETTLE + periods * period)
+
+
+def write_codes(path, segments, vdd, reset=False):
+    """PWL sources for en, div_rst_n and every code bit, inverted for the kit inverters that drive the pins."""
     bits = [("en", lambda s: s.enable)]
+    if reset:
+        bits.append(("reset", lambda s: s.running))
     bits += [(f"coarse{i}", lambda s, i=i: (s.coarse >> i) & 1) for i in range(6)]
     bits += [(f"fine{i}", lambda s, i=i: (s.fine >> i) & 1) for i in range(7)]
     lines = []
@@ -79,106 +98,175 @@ def write_codes(path, segments, vdd):
     return now
 
 
-def simulate(folder, segments, step, name="dco"):
-    """Run the deck over the segments. Returns (t, en, phases[n, 10], supply current, segment starts, vdd)."""
+def simulate(folder, segments, core, name="dco"):
+    """Run the core deck or the sweep deck over the segments.
+
+    Returns (t, en, phases[n, 10], supply current, segment starts, vdd)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     spice.corner_files(folder)
     vdd = float(spice.corner_value("vdd"))
-    write_kit_cells(folder, ["INVx1_ASAP7_75t_R"])
-    stop = write_codes(folder / "codes.spice", segments, vdd)
-    spice.run_deck(DECK, folder, name=name, params={"step": step, "stop": stop})
+    write_kit_cells(folder, KIT)
+    if core:
+        netlist = (folder / "cells.spice").read_text().lower()
+        missing = [cell for cell in CORE_CELLS if f".subckt {cell} " not in netlist]
+        if missing:
+            raise spice.SimulationError(f"the netlist lacks {', '.join(missing)}: the bench must list every cell of the core")
+        shutil.copyfile(CORE, folder / "core.spice")
+    stop = write_codes(folder / "codes.spice", segments, vdd, reset=core)
+    spice.run_deck(DECK if core else SWEEP_DECK, folder, name=name, params={"step": STEP, "stop": stop})
     t, values = spice.read_wrdata(folder / "dco.dat", columns=12)
     starts = np.cumsum([0.0] + [segment.length for segment in segments])
     return t, values[:, 0], values[:, 1:11], values[:, 11], starts, vdd
 
 
-def segment_frequencies(t, phases, starts, segments, vdd):
-    return [dco_measure.segment_frequency(t, phases, vdd, start + segment.settle, start + segment.length,
-                                          min_cycles=1)
+def window_frequencies(t, phases, starts, segments, vdd, min_phases=None):
+    return [dco_measure.window_frequency(t, phases, vdd, start + segment.settle, start + segment.length,
+                                         min_phases)
             for segment, start in zip(segments, starts)]
 
 
-def measure_codes(folder, codes, step=SWEEP_STEP):
-    """DCO frequency in GHz at each (coarse, fine) of codes, at the corner signoff has set.
+# CORE RUNS
+def core_segments(codes, periods, long_codes=()):
+    """A start at the first code with the mux and divider held in reset, then one segment for each code."""
+    first = codes[0]
+    segments = [Segment(*first, 0, STOP, running=0), Segment(*first, 1, RELEASE, running=0)]
+    for code, period in zip(codes, periods):
+        segments.append(measuring_segment(*code, period, SPACING_PERIODS if code in long_codes else WINDOW_PERIODS))
+    segments[2].settle += START_SETTLE
+    segments[2].length += START_SETTLE
+    return segments
 
-    The simulator's time step biases the result: at tt a 5 ps step reads about 0.3 % below a 1 ps step, so
-    a caller that fits a run should pass the step of that run."""
-    codes = list(codes)
+
+def run_core(folder, codes, periods=None, long_codes=(), name="dco_codes"):
+    """Frequencies in Hz of codes in the core, and the run for any other figure."""
+    codes = [tuple(code) for code in codes]
     if not codes:
         raise ValueError("no codes to measure")
-    segments = [Segment(codes[0][0], codes[0][1], 0, POWER_UP)]
-    segments += [measuring_segment(coarse, fine) for coarse, fine in codes]
-    segments[1].settle += 1.5e-9
-    segments[1].length += 1.5e-9
-    t, _, phases, _, starts, vdd = simulate(folder, segments, step, name="dco_codes")
-    frequencies = segment_frequencies(t, phases, starts[1:-1], segments[1:], vdd)
+    if periods is None:
+        periods = [rough_period(*code) for code in codes]
+    segments = core_segments(codes, periods, long_codes)
+    run = simulate(folder, segments, core=True, name=name)
+    t, _, phases, _, starts, vdd = run
+    frequencies = window_frequencies(t, phases, starts[2:-1], segments[2:], vdd)
+    return frequencies, segments, run
+
+
+def measure_codes(folder, codes):
+    """DCO frequency in GHz at each (coarse, fine) of codes, in the core with its own loads, at the corner
+    signoff has set."""
+    frequencies, _, _ = run_core(folder, codes)
     return [f / 1e9 for f in frequencies]
 
 
-def startup_segments():
-    """Slowest band from en, a stop, then the fastest band from en."""
-    return [Segment(0, 0, 0, POWER_UP),
-            Segment(0, 0, 1, STARTUP_WINDOW_SLOW, STARTUP_WINDOW_SLOW - 3 * STARTUP_MEASURE),
-            Segment(BANDS - 1, FINE_TOP, 0, POWER_UP),
-            Segment(BANDS - 1, FINE_TOP, 1, STARTUP_WINDOW_FAST, STARTUP_WINDOW_FAST - STARTUP_MEASURE)]
+def measure_fine_law(folder, band):
+    """Frequency at fine 0 and the weight in Hz of each fine bit 0 to 6, in band, in the core."""
+    codes = [0] + [1 << bit for bit in range(7)]
+    frequencies, _, _ = run_core(folder, [(band, code) for code in codes], name="dco_fine_law")
+    f0, weights = dco_measure.bit_weights(dict(zip(codes, frequencies)))
+    return float(f0), [float(weight) for weight in weights]
+
+
+# SWEEP
+def sweep_segments():
+    """Start-up in the slowest band, every band at both ends of the fine code, then start-up in the fastest
+    band and at the reset code. Returns the segments and the indices of the three starts."""
+    slow = rough_period(0, 0)
+    fast = rough_period(BANDS - 1, FINE_TOP)
+    reset = rough_period(*RESET_CODE)
+    segments = [Segment(0, 0, 0, STOP)]
+    segments.append(Segment(0, 0, 1, (STARTUP_CYCLES + WINDOW_PERIODS) * slow + 1e-9))
+    segments[-1].settle = segments[-1].length - WINDOW_PERIODS * slow
+    starts = [1]
+    segments += [Segment(coarse, fine, 1, SWEEP_SETTLE + SWEEP_PERIODS * rough_period(coarse, fine), SWEEP_SETTLE)
+                 for coarse in range(BANDS) for fine in (0, FINE_TOP) if (coarse, fine) != (0, 0)]
+    for code, period in (((BANDS - 1, FINE_TOP), fast), (RESET_CODE, reset)):
+        segments.append(Segment(*code, 0, STOP))
+        segments.append(Segment(*code, 1, (STARTUP_CYCLES + 2) * period + 0.5e-9))
+        starts.append(len(segments) - 1)
+    return segments, starts
+
+
+def startup_times(t, enable, phases, starts, start_indices, vdd):
+    """en to the tenth full-swing cycle of ph0 for each start, each measured from its stop segment on."""
+    times = []
+    for index in start_indices:
+        inside = (t >= starts[index - 1]) & (t <= starts[index + 1])
+        times.append(dco_measure.startup_time(t[inside], phases[inside, 0], enable[inside], vdd, STARTUP_CYCLES))
+    return times
 
 
 def main():
     folder = spice.bench_folder()
 
-    # START-UP
-    segments = startup_segments()
-    t, enable, phases, _, starts, vdd = simulate(folder / "startup", segments, SWEEP_STEP, name="dco_startup")
-    slow, fast = (t < starts[2]), (t >= starts[2])
-    startup = max(dco_measure.startup_time(t[slow], phases[slow, 0], enable[slow], vdd),
-                  dco_measure.startup_time(t[fast], phases[fast, 0], enable[fast], vdd))
-    f_bottom, f_top = segment_frequencies(t, phases, [starts[1], starts[3]], [segments[1], segments[3]], vdd)
-
-    # BAND SWEEP
-    segments = [Segment(0, 0, 0, POWER_UP), Segment(0, 0, 1, 1.5e-9 + WINDOW_PERIODS / f_bottom, 1.5e-9)]
-    segments += [sweep_segment(coarse, fine, f_bottom, f_top)
-                 for coarse in range(BANDS) for fine in (0, FINE_TOP) if (coarse, fine) != (0, 0)]
-    t, _, phases, _, starts, vdd = simulate(folder / "sweep", segments, SWEEP_STEP)
-    frequencies = segment_frequencies(t, phases, starts[1:-1], segments[1:], vdd)
-    table = {(s.coarse, s.fine): f for s, f in zip(segments[1:], frequencies)}
+    # SWEEP AND START-UP
+    segments, start_indices = sweep_segments()
+    t, enable, phases, _, starts, vdd = simulate(folder / "sweep", segments, core=False, name="dco_sweep")
+    slow_start, fast_start, reset_start = startup_times(t, enable, phases, starts, start_indices, vdd)
+    measured = list(range(1, start_indices[1] - 1))
+    frequencies = window_frequencies(t, phases, starts[measured], [segments[i] for i in measured], vdd,
+                                     SWEEP_PHASES)
+    table = {(segments[i].coarse, segments[i].fine): f for i, f in zip(measured, frequencies)}
     f_low = np.array([table[(c, 0)] for c in range(BANDS)])
     f_high = np.array([table[(c, FINE_TOP)] for c in range(BANDS)])
 
     _, overlap_share = dco_measure.band_overlaps(f_low, f_high)
     band = dco_measure.band_for(f_low, f_high, TARGET)
-    lsb = (f_high[band] - f_low[band]) / FINE_TOP
     steps = dco_measure.fine_range_steps(f_low, f_high, band)
+    excess = dco_measure.fine_range_excess(f_low, f_high, band)
 
-    # 4 GHZ OPERATING POINT
-    fine = int(np.clip(round((TARGET - f_low[band]) / lsb), 0, FINE_TOP))
-    point = [Segment(band, fine, 0, POWER_UP), Segment(band, fine, 1, 3e-9, 1.5e-9)]
-    t4, _, phases4, current4, starts4, _ = simulate(folder / "point", point, FINE_STEP)
-    window = t4 >= starts4[1] + point[1].settle
+    # FINE LAW IN THE CORE
+    codes = sorted(set(dco_measure.fine_law_codes()) | set(dco_measure.boundary_codes()) | {64, FINE_TOP})
+    periods = [1.02 / np.interp(code, [0, FINE_TOP], [f_low[band], f_high[band]]) for code in codes]
+    found, core_segs, run = run_core(folder / "core", [(band, code) for code in codes], periods,
+                                     long_codes=[(band, 64)])
+    law = dict(zip(codes, found))
+    dnl_weights, dnl_boundaries = dco_measure.fine_dnl(law)
+    fine_law = dco_measure.fine_law(law)
+    fine = int(np.argmin(np.abs(fine_law - TARGET)))
+
+    # PHASES AND POWER AT FINE 64
+    t4, _, phases4, current4, starts4, _ = run
+    index = 2 + codes.index(64)
+    window = (t4 >= starts4[index] + core_segs[index].settle) & (t4 <= starts4[index + 1])
     delays, period = dco_measure.phase_spacing(t4[window], phases4[window], vdd)
     rises = measure.crossings(t4[window], phases4[window, 0], vdd / 2, "rise")
     whole = (t4 >= rises[0]) & (t4 <= rises[-1])
     power = measure.average_power(t4[whole], current4[whole], vdd)
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"fmin_ghz = {f_low.min() / 1e9:.4f}")
-    print(f"fmax_ghz = {f_high.max() / 1e9:.4f}")
-    print(f"overlap_min_pct = {100 * overlap_share.min():.2f}")
-    print(f"overlap_min_mhz = {dco_measure.overlap_min_in(f_low, f_high, SPREAD_LOW, SPREAD_HIGH) / 1e6:.2f}")
-    print(f"startup_ns = {startup * 1e9:.3f}")
-    print(f"band_4g = {band}")
-    print(f"fine_4g = {fine}")
-    print(f"fine_lsb_mhz = {lsb / 1e6:.4f}")
-    print(f"fine_range_steps = {steps:.3f}")
-    print(f"power_mw = {power * 1e3:.4f}")
-    print(f"phase_spacing_max_ps = {np.max(np.abs(delays - period / 10)) * 1e12:.3f}")
-    print(f"overlap_min_pair = {int(np.argmin(overlap_share))}")
-    print(f"f_4g_ghz = {1e-9 / period:.4f}")
-    print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
+    figures = {
+        "fmin_ghz": f_low.min() / 1e9,
+        "fmax_ghz": f_high.max() / 1e9,
+        "overlap_min_pct": 100 * overlap_share.min(),
+        "overlap_min_mhz": dco_measure.overlap_min_in(f_low, f_high, SPREAD_LOW, SPREAD_HIGH) / 1e6,
+        "startup_ns": max(slow_start, fast_start) * 1e9,
+        "startup_reset_ns": reset_start * 1e9,
+        "fine_dnl_lsb": max(dnl_weights, dnl_boundaries),
+        "fine_dnl_weights_lsb": dnl_weights,
+        "fine_dnl_boundary_lsb": dnl_boundaries,
+        "fine_range_steps": steps,
+        "fine_excess_mhz": excess / 1e6,
+        "band_4g": band,
+        "fine_4g": fine,
+        "f_4g_ghz": fine_law[fine] / 1e9,
+        "fine_lsb_mhz": (law[FINE_TOP] - law[0]) / FINE_TOP / 1e6,
+        "sweep_offset_pct": 100 * (f_low[band] / law[0] - 1),
+        "phase_spacing_max_ps": np.max(np.abs(delays - period / 10)) * 1e12,
+        "core_power_mw": power * 1e3,
+        "overlap_min_pair": int(np.argmin(overlap_share)),
+        "cpu_s": cpu.ru_utime + cpu.ru_stime,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
     with open(folder / "bands.csv", "w") as table_file:
         table_file.write("band,f_fine0_ghz,f_fine127_ghz\n")
         for coarse in range(BANDS):
             table_file.write(f"{coarse},{f_low[coarse] / 1e9:.5f},{f_high[coarse] / 1e9:.5f}\n")
+    with open(folder / "fine_law.csv", "w") as law_file:
+        law_file.write("fine,f_ghz\n")
+        for code in codes:
+            law_file.write(f"{code},{law[code] / 1e9:.6f}\n")
     return 0
 
 
