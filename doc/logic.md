@@ -86,7 +86,7 @@ Note that the band reset value (32) shows in STATUS and on `coarse` once reset i
 We keep the port simple and fully synchronous:
 
 - A write is taken at the clk_ref rising edge where reg_we is high. The register holds the new value after that edge.
-- Reset is released through two flops, so the first edge that takes a write is the second rising edge after rst_n rises. A write at the first edge is lost (the register keeps its reset value).
+- Reset is released through two flops, so the first edge that takes a write is the third rising edge after rst_n rises. A write at either of the first two is lost, and the register keeps its reset value.
 - reg_rdata is registered. It shows the register selected by reg_addr at the previous rising edge, so a read needs reg_addr stable for one edge.
 - A CTRL field reaches its output one cycle after the write (dco_en, for example, rises at the edge after the write edge). div_rst_n rises 4 edges after dco_en.
 - early goes straight into the integrator and fine flops, so fine answers a decision at the same edge that samples it. The bbpd retimes early on the falling edge of ref, which leaves half a cycle for this path.
