@@ -145,6 +145,30 @@ module logic_tb;
     write_reg(ADDR_CTRL, 0);
   endtask
 
+  // Writes after reset release: lost at the first two edges, taken from the third
+  task automatic test_write_after_reset;
+    int value;
+    rst_n = 1'b0;
+    cycles(2);
+    @(negedge clk_ref);
+    rst_n     = 1'b1;
+    reg_we    = 1'b1;
+    reg_addr  = ADDR_KP;
+    reg_wdata = 11;
+    @(negedge clk_ref) reg_addr = ADDR_KI;
+    reg_wdata = 22;
+    @(negedge clk_ref) reg_addr = ADDR_AMAX;
+    reg_wdata = 33;
+    @(negedge clk_ref) reg_we = 1'b0;
+    read_reg(ADDR_KP, value);
+    check($sformatf("write at the first edge lost, KP %0d", value), value == 51);
+    read_reg(ADDR_KI, value);
+    check($sformatf("write at the second edge lost, KI %0d", value), value == 256);
+    read_reg(ADDR_AMAX, value);
+    check($sformatf("write at the third edge taken, AMAX %0d", value), value == 33);
+    write_reg(ADDR_AMAX, 800);
+  endtask
+
   // Acquisition gains for ACQ_CYCLES cycles after the loop closes, then the tracking gains
   task automatic test_gear(input int acq_cycles, input int run);
     int acquiring;
@@ -419,6 +443,8 @@ module logic_tb;
 
     restart;
     test_hold;
+
+    test_write_after_reset;
 
     restart;
     test_gear(10, 40);

@@ -215,6 +215,7 @@ A deck must respect the following:
 | div_rst_n | whole run | never high while dco_en is low, released after 4 cycles |
 | loop sign | KI = 0x4000, 40 cycles each way | early lowers fine, late raises it |
 | registers | reset values, FF_GAIN = 0xFC07, MON_WIN = 1, CTRL bit 6 | read back |
+| write after reset | writes at the first three edges after rst_n rises | first two lost, third taken |
 
 The clamp cases fail on the unsigned part-select that the filter used before (both low cases gave 127).
 
