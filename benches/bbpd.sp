@@ -25,9 +25,9 @@ xdetector vdd 0 ref div early bbpd
 cearly early 0 {0.5f*wfac*cfac}
 xlogic 0 bench early logic_input INVx1_ASAP7_75t_R
 
-* The default chgtol of 10 fC is more than any node here holds, so the step would be set by tmax alone and
-* trap stalls on the kit drivers' stiff internal nodes at a fixed 5 ps. With chgtol at 10 aC the truncation
-* error sets the step at every edge, and tmax only spans the quiet part of the cycle.
+* The default chgtol of 10 fC is more than any node here holds, so only tmax would set the step, and a fixed
+* step that lands across a fast edge at ff stalls Newton. At 10 aC the truncation error shortens the step at
+* every edge, and tmax only spans the quiet part of the cycle.
 .tran {step} {cycles*ref_period} 0 {tmax} uic
 
 .control

@@ -38,8 +38,8 @@ N29 count_clock clock_bar gate_foot vss nmos_rvt l=20n nfin=3 $ series pair size
 N30 gate_foot ens vss vss nmos_rvt l=20n nfin=3 $ series pair sized for equal rise and fall at 4 GHz
 
 * BIT 0
-N31 bit0_top state0 vdd vdd pmos_rvt l=20n nfin=2 $ stage 1 pull-up, minimum stack
-N32 bit0_first count_clock bit0_top vdd pmos_rvt l=20n nfin=2 $ series with the data pmos, equal size
+N31 bit0_top state0 vdd vdd pmos_sram l=20n nfin=2 $ stage 1 pull-up, high threshold so a floating low first stage holds through the read
+N32 bit0_first count_clock bit0_top vdd pmos_sram l=20n nfin=2 $ series with the data pmos, equal size and threshold
 N33 bit0_first state0 vss vss nmos_rvt l=20n nfin=1 $ one fin, the pmos stack is the slow side
 N34 bit0_second count_clock vdd vdd pmos_rvt l=20n nfin=2 $ precharge within half a count clock cycle
 N35 bit0_second bit0_first bit0_foot2 vss nmos_rvt l=20n nfin=3 $ evaluates ahead of stage 3 to keep its output glitch small
@@ -52,8 +52,8 @@ N41 q0 state0 vdd vdd pmos_rvt l=20n nfin=2 $ drives the logic input and its wir
 N42 q0 state0 vss vss nmos_rvt l=20n nfin=2 $ drives the logic input and its wire
 
 * BIT 1
-N43 bit1_top state1 vdd vdd pmos_rvt l=20n nfin=2 $ stage 1 pull-up, minimum stack
-N44 bit1_first state0 bit1_top vdd pmos_rvt l=20n nfin=2 $ series with the data pmos, equal size
+N43 bit1_top state1 vdd vdd pmos_sram l=20n nfin=2 $ stage 1 pull-up, high threshold so a floating low first stage holds through the read
+N44 bit1_first state0 bit1_top vdd pmos_sram l=20n nfin=2 $ series with the data pmos, equal size and threshold
 N45 bit1_first state1 vss vss nmos_rvt l=20n nfin=1 $ one fin, the pmos stack is the slow side
 N46 bit1_second state0 vdd vdd pmos_rvt l=20n nfin=2 $ precharge within half a bit cycle
 N47 bit1_second bit1_first bit1_foot2 vss nmos_rvt l=20n nfin=3 $ evaluates ahead of stage 3 to keep its output glitch small
@@ -66,8 +66,8 @@ N53 q1 state1 vdd vdd pmos_rvt l=20n nfin=2 $ drives the logic input and its wir
 N54 q1 state1 vss vss nmos_rvt l=20n nfin=2 $ drives the logic input and its wire
 
 * BIT 2
-N55 bit2_top state2 vdd vdd pmos_rvt l=20n nfin=2 $ stage 1 pull-up, minimum stack
-N56 bit2_first state1 bit2_top vdd pmos_rvt l=20n nfin=2 $ series with the data pmos, equal size
+N55 bit2_top state2 vdd vdd pmos_sram l=20n nfin=2 $ stage 1 pull-up, high threshold so a floating low first stage holds through the read
+N56 bit2_first state1 bit2_top vdd pmos_sram l=20n nfin=2 $ series with the data pmos, equal size and threshold
 N57 bit2_first state2 vss vss nmos_rvt l=20n nfin=1 $ one fin, the pmos stack is the slow side
 N58 bit2_second state1 vdd vdd pmos_rvt l=20n nfin=2 $ precharge within half a bit cycle
 N59 bit2_second bit2_first bit2_foot2 vss nmos_rvt l=20n nfin=3 $ evaluates ahead of stage 3 to keep its output glitch small
@@ -80,8 +80,8 @@ N65 q2 state2 vdd vdd pmos_rvt l=20n nfin=2 $ drives the logic input and its wir
 N66 q2 state2 vss vss nmos_rvt l=20n nfin=2 $ drives the logic input and its wire
 
 * BIT 3
-N67 bit3_top state3 vdd vdd pmos_rvt l=20n nfin=2 $ stage 1 pull-up, minimum stack
-N68 bit3_first state2 bit3_top vdd pmos_rvt l=20n nfin=2 $ series with the data pmos, equal size
+N67 bit3_top state3 vdd vdd pmos_sram l=20n nfin=2 $ stage 1 pull-up, high threshold so a floating low first stage holds through the read
+N68 bit3_first state2 bit3_top vdd pmos_sram l=20n nfin=2 $ series with the data pmos, equal size and threshold
 N69 bit3_first state3 vss vss nmos_rvt l=20n nfin=1 $ one fin, the pmos stack is the slow side
 N70 bit3_second state2 vdd vdd pmos_rvt l=20n nfin=2 $ precharge within half a bit cycle
 N71 bit3_second bit3_first bit3_foot2 vss nmos_rvt l=20n nfin=3 $ evaluates ahead of stage 3 to keep its output glitch small

@@ -46,3 +46,18 @@ def window_edges(t, clock, enable, vdd):
             raise MeasureError(f"the enable window opened at {start:.3e} s never closes")
         windows.append((start, after[0], count_between(edges, start, after[0])))
     return windows
+
+
+def hold_droop(t, nodes, start, stop, vdd):
+    """Largest fall over [start, stop] of the stored nodes (one column each) that are high at start."""
+    nodes = np.asarray(nodes, dtype=float)
+    if nodes.ndim != 2 or nodes.shape[0] != np.size(t):
+        raise MeasureError("stored nodes must be one column a node, one row a time point")
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasureError("the hold lies outside the waveform")
+    before = np.array([np.interp(start, t, column) for column in nodes.T])
+    after = np.array([np.interp(stop, t, column) for column in nodes.T])
+    high = before > vdd / 2
+    if not np.any(high):
+        raise MeasureError("no stored node is high when the hold starts")
+    return float(np.max(before[high] - after[high]))

@@ -3,7 +3,7 @@ import pytest
 
 from hubrotor.benches.moncount import clock_source
 from hubrotor.measure import MeasureError, crossings
-from hubrotor.moncount_measure import decode, monitor_count, read_counter, window_edges
+from hubrotor.moncount_measure import decode, hold_droop, monitor_count, read_counter, window_edges
 
 VDD = 0.7
 PERIOD = 250e-12
@@ -84,3 +84,23 @@ def test_clock_source_rejects_a_faster_hold_clock():
         clock_source(VDD, PERIOD, 2e-9, 0.1e-9, 6e-9)
     with pytest.raises(MeasureError):
         clock_source(VDD, PERIOD, 6e-9, 1e-9, 2e-9)
+
+
+# HOLD DROOP
+def test_droop_reads_only_the_nodes_stored_high():
+    t = np.linspace(0.0, 100e-9, 101)
+    leaking = VDD - 0.002e9 * t            # 0.2 V lost over the hold
+    rising_low = 0.001e9 * t               # a low node that drifts up is not a droop
+    held = np.full_like(t, VDD)
+    nodes = np.stack([held, leaking, rising_low, held], axis=1)
+    assert hold_droop(t, nodes, 0.0, 100e-9, VDD) == pytest.approx(0.2)
+    assert hold_droop(t, nodes[:, ::-1], 0.0, 100e-9, VDD) == pytest.approx(0.2)
+
+
+def test_droop_needs_a_high_node_and_a_hold_inside_the_run():
+    t = np.linspace(0.0, 100e-9, 101)
+    low = np.zeros((t.size, 4))
+    with pytest.raises(MeasureError):
+        hold_droop(t, low, 0.0, 100e-9, VDD)
+    with pytest.raises(MeasureError):
+        hold_droop(t, low + VDD, 0.0, 200e-9, VDD)

@@ -5,12 +5,12 @@ import numpy as np
 
 from hubrotor import measure, spice
 from hubrotor.kitcells import write_kit_cells
-from hubrotor.moncount_measure import monitor_count, read_counter, window_edges
+from hubrotor.moncount_measure import hold_droop, monitor_count, read_counter, window_edges
 
 PERIOD = 250e-12
 HOLD_PERIOD = 1e-9
 EDGE = 20e-12
-WINDOWS = (24, 40)
+WINDOWS = (24, 41)  # 41 ends at 9 (1001), which leaves bits 0 and 3 with a floating first stage in the hold
 CLEARS = (1e-9, 17e-9)
 STARTS = (6.1e-9, 22.13e-9)  # enable edges 100 and 130 ps after a clock edge
 READ_DELAY = 4e-9
@@ -45,9 +45,9 @@ def main():
               "start2": STARTS[1], "clear1": CLEARS[0], "clear2": CLEARS[1], "stop": stop}
     spice.run_deck(spice.ROOT / "benches" / "moncount.sp", folder, params=params)
 
-    t, values = spice.read_wrdata(folder / "moncount.dat", columns=9)
+    t, values = spice.read_wrdata(folder / "moncount.dat", columns=13)
     clock, enable, clear, synced = values[:, 0], values[:, 1], values[:, 2], values[:, 3]
-    outputs, current = values[:, 4:8], values[:, 8]
+    outputs, current, stored = values[:, 4:8], values[:, 8], values[:, 9:13]
 
     windows = window_edges(t, clock, synced, vdd)
     if len(windows) != len(WINDOWS):
@@ -67,6 +67,7 @@ def main():
         latencies.append(measure.count_between(clock_rises, requested, opened))
 
     held = read_counter(t, outputs, reads[-1] + HOLD, vdd) - read_counter(t, outputs, reads[-1], vdd)
+    droop = hold_droop(t, stored, reads[-1], reads[-1] + HOLD, vdd)
     counting = (t >= windows[-1][0]) & (t <= windows[-1][1])
     power = measure.average_power(t[counting], current[counting], vdd)
 
@@ -77,6 +78,7 @@ def main():
         print(f"edges_{window} = {edges}")
     print(f"latency_cycles = {max(latencies)}")
     print(f"retention_error = {held}")
+    print(f"retention_droop_mv = {1e3 * droop:.2f}")
     print(f"power_mw = {1e3 * power:.4f}")
     return 0
 
