@@ -124,6 +124,18 @@ A cold start is a write of CTRL with dco_en, loop_en and cal_en set. The sequenc
 - **Closed-loop coarse step.** In lock, the integrator is averaged over 256 cycles. The loop then moves to the neighbouring band with the integrator reloaded by the open-loop step, waits for the lock criterion again and averages once more. COARSE_STEP is the difference, and the loop returns to the chosen band with its own averaged integrator. The open-loop step from the two 1024-cycle windows, good to about 0.3 LSB, is kept instead when the reload would fall outside 14.8 to 113.2 (the lock range less 2 LSB), or when the neighbouring band does not meet the lock criterion within 32767 cycles. On the ff line below this happens whenever the operating point is near mid-range.
 - **Lock.** lock and cal_done are asserted, lol is cleared, and the profile may start.
 
+The sequence takes about 7000 reference cycles (28 µs) in the loop bench, and most of it is fixed by the windows.
+
+| phase | reference cycles |
+|---|---|
+| release and settle | 68 |
+| binary search, 6 windows of 64 | about 430 |
+| neighbour check, 3 windows of 256 | about 790 |
+| gain and step windows, 4 of 1024 | about 4120 |
+| scaling | about 430 |
+| acquisition | about 1000 in the bench, with the acquisition gear |
+| closed-loop step | about 900 |
+
 ### Tracking and loss of lock
 
 While locked, the sequencer runs 1024-cycle monitor windows back to back and checks each count against 16 · 1024 less a tenth of the rotations sent during the window. Loss of lock is flagged on any of:
