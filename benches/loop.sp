@@ -5,7 +5,8 @@ hubrotor closed loop on transistors with the logic's RTL
 .include cells.spice
 .include core.spice
 .include ref.spice
-.option klu reltol=1e-4 vntol=1e-7
+* The fit runs at the same reltol and step, because a looser reltol moves the DCO by about 560 ppm.
+.option klu reltol=1e-4
 
 * SUPPLIES
 * The IP is fed through 0.25 ohm with 200 pF of decoupling; bench drivers have their own supply.
@@ -85,7 +86,7 @@ save v(ref) v(xcore.div) v(xcore.ph0) v(xcore.ph3) v(clk_out) i(vsupply) v(xcore
 run
 wrdata loop.dat v(ref) v(xcore.div) v(xcore.ph0) v(xcore.ph3) v(clk_out) i(vsupply) v(xcore.xmon.ens)
 + v(xcore.mux_out)
-eprvcd clk_ref drot ddco_en ddiv_rst_n dmon_en dmon_clr
+eprvcd clk_ref dearly drot ddco_en ddiv_rst_n dmon_en dmon_clr
 + dfine6 dfine5 dfine4 dfine3 dfine2 dfine1 dfine0 dcoarse5 dcoarse4 dcoarse3 dcoarse2 dcoarse1 dcoarse0
 + reg_rdata15 reg_rdata14 reg_rdata13 reg_rdata12 reg_rdata11 reg_rdata10 reg_rdata9 reg_rdata8
 + reg_rdata7 reg_rdata6 reg_rdata5 reg_rdata4 reg_rdata3 reg_rdata2 reg_rdata1 reg_rdata0 > events.vcd

@@ -1,86 +1,149 @@
 import numpy as np
 import pytest
 
+from hubrotor import model
 from hubrotor.benches import loop
 
+GAINS = loop.gains_for(1.46e6)
 
-def edges_of(text, vdd):
+
+def ramps(text, vdd):
     values = [float(word) for word in text[text.index("pwl(") + 4:text.rindex(")")].split()]
     times, levels = np.array(values[0::2]), np.array(values[1::2])
     assert np.all(np.diff(times) > 0)
-    rises = times[1:][(levels[:-1] == 0) & (levels[1:] == vdd)]
-    falls = times[1:][(levels[:-1] == vdd) & (levels[1:] == 0)]
+    rises = times[:-1][(levels[:-1] == 0) & (levels[1:] == vdd)]
+    falls = times[:-1][(levels[:-1] == vdd) & (levels[1:] == 0)]
     return rises, falls
 
 
-# REFERENCE TIMING
-def test_edge_time_fast_then_reference_period():
-    fast = loop.FAST_CYCLES
-    assert loop.edge_time(fast) - loop.edge_time(fast - 1) == pytest.approx(loop.FAST_PERIOD)
-    assert loop.edge_time(fast + 1) - loop.edge_time(fast) == pytest.approx(loop.T_REF)
+# REFERENCE PLAN
+def test_reference_source_fast_then_reference_halves():
+    edges = loop.fast_edges(6, 3) + [4e-9 + index * loop.T_REF for index in range(3)]
+    rises, falls = ramps(loop.reference_source(edges, 0.7), 0.7)
+    assert rises == pytest.approx(edges, abs=1e-15)
+    highs = falls - rises
+    assert highs[:3] == pytest.approx([loop.WRITE_PERIOD / 2] * 3)
+    assert highs[3:5] == pytest.approx([loop.FAST_PERIOD / 2] * 2)
+    assert highs[6:] == pytest.approx([loop.T_REF / 2] * 3)
 
 
-def test_shift_moves_only_later_edges():
-    shift = 0.3e-9
-    assert loop.edge_time(loop.SHIFT_CYCLE, loop.SHIFT_CYCLE, shift) == loop.edge_time(loop.SHIFT_CYCLE)
-    moved = loop.edge_time(loop.SHIFT_CYCLE + 1, loop.SHIFT_CYCLE, shift) - loop.edge_time(loop.SHIFT_CYCLE + 1)
-    assert moved == pytest.approx(shift)
-
-
-@pytest.mark.parametrize("shift", [-1.2e-9, 0.7e-9])
-def test_reference_source_stretches_one_low_half(shift):
-    rises, falls = edges_of(loop.reference_source(loop.SHIFT_CYCLE + 3, 0.7, loop.SHIFT_CYCLE, shift), 0.7)
-    lows = rises[1:] - falls[:rises.size - 1]
-    highs = falls - rises[:falls.size]
-    stretched = np.nonzero(np.abs(np.diff(lows)) > 1e-12)[0]
-    assert lows[loop.SHIFT_CYCLE] == pytest.approx(loop.T_REF / 2 + shift, abs=1e-15)
-    assert np.allclose(highs[loop.FAST_CYCLES:], loop.T_REF / 2)
-    assert stretched.size in (1, 2)
-
-
-def test_reference_source_refuses_a_shift_with_no_low_time():
+def test_reference_source_refuses_crowded_edges():
     with pytest.raises(loop.LoopError):
-        loop.reference_source(loop.SHIFT_CYCLE + 2, 0.7, loop.SHIFT_CYCLE, -2.1e-9)
+        loop.reference_source([1e-9, 1.1e-9, 2e-9], 0.7)
 
 
-# PHASE OF THE DIVIDER
-def phase_run(first_div, f_dco, vdd=0.7, step=1e-12):
-    """Ideal waveforms of a phase run: reference edges, ph0 at f_dco from the enable, divider every 16 cycles."""
-    stop = loop.edge_time(loop.SHIFT_CYCLE) + loop.PHASE_END
-    t = np.arange(0.0, stop, step)
-
-    def clock(edges, high):
-        wave = np.zeros_like(t)
-        for edge in edges:
-            wave[(t >= edge) & (t < edge + high)] = vdd
-        return wave
-
-    refs = [loop.edge_time(cycle) + 20e-12 for cycle in range(loop.SHIFT_CYCLE + 3) if loop.edge_time(cycle) < stop]
-    ph0 = loop.enable_time() + np.arange(0, stop * f_dco) / f_dco
-    div = first_div + np.arange(0, 4) * loop.RATIO / f_dco
-    return t, {"ref": clock(refs, 0.4e-9), "ph0": clock(ph0, 0.4 / f_dco), "div": clock(div, 1e-9)}
+def test_phase_plan_runs_past_the_first_divider_edge():
+    plan = loop.phase_plan(40, 64.0, GAINS, 4e9)
+    enable = loop.programming(40, 64.0, GAINS)[1]
+    release = plan.edges[enable + loop.RELEASE_EDGES]
+    assert plan.stop - release > 8 / 4e9 + 0.5e-9
+    assert plan.edges[-1] >= plan.stop
+    assert (enable, model.CTRL, model.DCO_EN) in plan.writes
 
 
-def test_shift_puts_the_divider_ahead_by_the_error():
-    f_dco = 4.0e9
-    first_div = loop.edge_time(loop.FAST_CYCLES) + 2.1e-9
-    t, waves = phase_run(first_div, f_dco)
-    shift, f_phase = loop.shift_for(t, waves, 0.7, f_dco)
-    assert f_phase == pytest.approx(f_dco, rel=1e-3)
-    target = loop.edge_time(loop.CLOSE_CYCLE + 1) + 20e-12 + shift
-    divider = first_div + np.arange(0, 20) * loop.RATIO / f_dco
-    nearest = divider[np.argmin(np.abs(divider - target))]
-    assert nearest - target == pytest.approx(-loop.START_ERROR, abs=1.5e-12)
+def test_locked_plan_closes_on_the_given_edge():
+    closing = 14.123e-9
+    plan = loop.locked_plan(40, 64.0, GAINS, closing)
+    assert plan.edges[plan.close] == closing
+    assert np.diff(plan.edges[plan.close:]) == pytest.approx([loop.T_REF] * (len(plan.edges) - plan.close - 1))
+    assert plan.edges[plan.close] - plan.edges[plan.close - 1] >= loop.FAST_PERIOD
+    writes = {cycle: (address, value) for cycle, address, value in plan.writes}
+    assert writes[plan.close] == (model.CTRL, model.DCO_EN | model.LOOP_EN | model.FF_EN)
+    assert writes[plan.close - loop.MONITOR_LEAD] == (model.CTRL, model.DCO_EN | model.MON_GO)
+    assert plan.reads == [(plan.close + 1, model.MON_COUNT_LO)]
+    assert plan.stop == pytest.approx(closing + loop.WINDOW_CYCLES * loop.T_REF + loop.RUN_TAIL)
+    text = plan.regwrites()
+    assert len(text.splitlines()) > len(plan.writes)
 
 
-def test_shift_scales_to_a_slower_locked_frequency():
-    t, waves = phase_run(loop.edge_time(loop.FAST_CYCLES) + 2.1e-9, 4.01e9)
-    fast, _ = loop.shift_for(t, waves, 0.7, 4.01e9)
-    slow, _ = loop.shift_for(t, waves, 0.7, 4.0e9)
-    assert slow != pytest.approx(fast, abs=1e-12)
+def test_locked_plan_holds_two_cycles_after_closing():
+    plan = loop.locked_plan(40, 64.0, GAINS, 14.123e-9, spread=True)
+    writes = {cycle: value for cycle, address, value in plan.writes if address == model.CTRL}
+    hold = writes[plan.close + loop.HOLD_AFTER]
+    assert hold & model.HOLD and hold & model.ROT_UNLOCKED and hold & model.SPREAD_EN
+    assert not writes[plan.close] & model.HOLD
+    assert plan.reads == []
 
 
-def test_shift_needs_a_divider_edge():
-    t, waves = phase_run(1.0, 4.0e9)
+def test_locked_plan_needs_room_for_the_monitor():
     with pytest.raises(loop.LoopError):
-        loop.shift_for(t, waves, 0.7, 4.0e9)
+        loop.locked_plan(40, 64.0, GAINS, loop.fast_edges(20, 13)[-1])
+
+
+def test_gains_are_acquisition_gains_for_good():
+    slow = loop.gains_for(2.92e6)
+    assert GAINS["acq_cycles"] == 0xFFFF
+    assert GAINS["kp_acq"] == GAINS["kp"] and GAINS["ki_acq"] == GAINS["ki"]
+    assert GAINS["kp_acq"] / 256 * 1.46e6 == pytest.approx(loop.KP_ACQ_HZ, rel=0.01)
+    assert slow["kp_acq"] == pytest.approx(GAINS["kp_acq"] / 2, abs=1)
+
+
+# PHASE OF THE CLOSING EDGE
+def test_closing_edge_puts_the_divider_ahead():
+    divider, delay = 13.5e-9, 17e-12
+    start = loop.closing_edge(divider, delay)
+    assert start + delay - divider == pytest.approx(loop.START_ERROR)
+    assert loop.closing_edge(divider, delay, -3e-12) + delay - divider == pytest.approx(-3e-12)
+
+
+def test_reference_delay_of_known_crossings():
+    edges = np.array(loop.fast_edges(8, 4))
+    assert loop.reference_delay(edges + 23e-12, edges) == pytest.approx(23e-12)
+    with pytest.raises(loop.LoopError):
+        loop.reference_delay(edges[:2] + 23e-12, edges)
+    with pytest.raises(loop.LoopError):
+        loop.reference_delay(edges + np.linspace(0, 20e-12, edges.size), edges)
+
+
+def test_first_divider_edge_after_release():
+    assert loop.first_divider_edge([1e-9, 5e-9, 9e-9], 4e-9) == 5e-9
+    with pytest.raises(loop.LoopError):
+        loop.first_divider_edge([1e-9], 4e-9)
+
+
+def test_mean_frequency_of_a_fractional_preset():
+    fit = model.Fit(f_band=3.9e9, k_fine=1e6, coarse_step=60e6, band=40)
+    assert loop.mean_frequency(fit, 64.25) == pytest.approx(3.9e9 + 64.25e6)
+
+
+# FEED-FORWARD
+def test_hold_feed_forward_found_at_the_code_step():
+    step = ((800 * GAINS["ff_gain"] + 128) >> 8) / 256
+    fine = np.array([64, 63, 65, 64 - step, 63 - step, 64 - step], dtype=float).round()
+    feed_forward = loop.hold_feed_forward(fine, GAINS["ff_gain"])
+    assert list(feed_forward > 0) == [False, False, False, True, True, True]
+    with pytest.raises(loop.LoopError):
+        loop.hold_feed_forward(np.array([64, 63, 65, 64, 63, 64.0]), GAINS["ff_gain"])
+
+
+# AGREEMENT
+def test_phase_agreement_of_a_known_offset():
+    window = np.arange(11) * loop.T_REF
+    errors = np.linspace(-10e-12, 0, 11)
+    result = loop.agreement(window, window + errors + 2e-12, None, window, errors, None, spread=False)
+    assert result["phase_step_error_pct"] == pytest.approx(20.0)
+
+
+def test_frequency_agreement_of_a_known_offset():
+    window = np.arange(12) * loop.T_REF
+    transistors = np.arange(0, 12 * loop.T_REF, 1 / 3.98e9)
+    slower = np.arange(0, 12 * loop.T_REF, 1 / (3.98e9 - 4e6))
+    result = loop.agreement(window, None, slower, window, None, transistors, spread=True)
+    assert result["frequency_step_error_pct"] == pytest.approx(20.0, rel=1e-3)
+    result = loop.agreement(window, None, transistors, window, None, slower, spread=True)
+    assert result["frequency_step_error_pct"] == pytest.approx(20.0, rel=1e-3)
+
+
+def test_cycle_frequencies_need_edges():
+    with pytest.raises(loop.LoopError):
+        loop.cycle_frequencies(np.array([1e-9, 2e-9]), np.array([0.0, 4e-9]))
+
+
+def test_level_at_needs_the_signal():
+    events = {"dearly": (np.array([0.0, 2e-9]), np.array([0.0, 1.0]))}
+    assert list(loop.level_at(events, "dearly", np.array([1e-9, 3e-9]))) == [0, 1]
+    with pytest.raises(loop.LoopError):
+        loop.level_at(events, "drot", np.array([1e-9]))
+    unknown = {"dearly": (np.array([0.0]), np.array([np.nan]))}
+    with pytest.raises(loop.LoopError):
+        loop.level_at(unknown, "dearly", np.array([1e-9]))

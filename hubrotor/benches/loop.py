@@ -1,47 +1,56 @@
-"""Closed loop on transistors: fit the locked band at this corner, lock the model, then run the transistor loop
-from the model's settled codes with a phase error."""
-
 import argparse
 import os
 import shutil
-from dataclasses import dataclass
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
 
-from hubrotor import measure, model, spice
+from hubrotor import measure, model, moncount_measure, spice
 from hubrotor.benches import dco as dco_bench
 from hubrotor.kitcells import write_kit_cells
 
 DECK = spice.ROOT / "benches" / "loop.sp"
 CORE = spice.ROOT / "top" / "hubrotor_core.sp"
 KIT = ["BUFx2_ASAP7_75t_R", "INVx1_ASAP7_75t_R"]
-LOAD_GUESS = 1.011                         # DCO bench frequency over the loop's at equal codes (tt, band 42)
 
 F_REF = model.F_REF
 T_REF = model.T_REF
 RATIO = model.RATIO
 TARGET = F_REF * RATIO
 HOLD_TARGET = TARGET * (1 - model.DENSITY_FULL / model.DCO_PHASES / RATIO)
-START_ERROR = 10e-12                      # divider leads the reference at the first closed-loop decision
+START_ERROR = 10e-12                      # divider ahead of the reference at the closing edge
+FREQUENCY_STEP = F_REF / model.DCO_PHASES * model.DENSITY_FULL
 
-# CYCLE PLAN (reference edges)
-# The register writes, the DCO's start and the divider's release run on a 1 ns reference, because the loop is
-# open and the detector is not read until then. This saves about 40 ns of transistor simulation a run.
+# ACQUISITION GAINS
+# Ten cycles must show the 10 ps lead corrected and the bang-bang limit cycle, so the transistor run keeps
+# the acquisition gains for good (ACQ_CYCLES = 0xFFFF). 3 MHz a decision moves the divider about 3 ps a cycle.
+KP_ACQ_HZ = 3e6
+KI_ACQ_HZ = 0.15e6
+ACQ_FOREVER = 0xFFFF
+
+# REFERENCE PLAN
+# Registers are written on a 0.2 ns reference, and the DCO is started and the divider released on a 0.4 ns one,
+# because the loop is open and the detector is not read until then. The closing edge is placed 10 ps after the
+# divider's first edge, which the phase run finds, and the 4 ns reference starts there.
+EDGE = 20e-12
+WRITE_PERIOD = 0.2e-9
+FAST_PERIOD = 0.4e-9
 WRITE_START = model.RESET_CYCLES + 1
-ENABLE_CYCLE = WRITE_START + 5            # CTRL.dco_en, the DCO starts one edge later
-FAST_CYCLES = ENABLE_CYCLE + 5            # div_rst_n released at this edge, the reference slows to 4 ns after it
-FAST_PERIOD = 1e-9
-SHIFT_CYCLE = FAST_CYCLES                 # the reference moves in the low half of this cycle
-CLOSE_CYCLE = SHIFT_CYCLE + 1             # CTRL.loop_en written here, first decision one edge later
-PHASE_END = 1.5 * T_REF                   # the phase run ends this long after SHIFT_CYCLE, past the first divider edge
-RELEASE_SETTLE = 0.3e-9                   # the running mux loads the ring about 0.1 % more than in reset
-LOCKED_CYCLES = 11                        # closed-loop reference edges on transistors, 160 DCO cycles between
-                                          # (one more in hold, where the DCO runs at 3.980 GHz)
-DECK_STEP = 2.5e-12                       # 100 points a DCO cycle
+RELEASE_EDGES = 5                         # div_rst_n rises this many edges after the enable write
+RELEASE_SETTLE = 0.3e-9                   # the running mux loads the ring a little more than in reset
+WINDOW_CYCLES = 10                        # closed-loop cycles after the closing edge
+HOLD_AFTER = 2                            # loop_spread enters hold this many cycles after closing
+MONITOR_CYCLES = 8
+MONITOR_LEAD = 7                          # monitor start this many edges before closing
+MONITOR_SPAN = 17                         # edges from the start to a readable count
+RUN_TAIL = 0.25e-9                        # past the last edge, for its divider edge and the count read
+JITTER_CYCLES = 160
+DECK_STEP = 2.5e-12                       # 100 points a DCO cycle, as the fit
+REPLAY_STEP = 0.25e-12
 
-# FIT (DCO bench, scaled to the loop's phase loads)
-FIT_CODES = (32, 96)
+# FIT
+BAND_SCAN = range(0, 64, 4)
 FIT_TRIES = 3
 FINE_MARGIN = 12
 
@@ -53,60 +62,106 @@ class LoopError(RuntimeError):
 
 
 @dataclass
-class Line:
-    """DCO frequency against the fine code in one band, with the loop's own loads: f = f0 + k * fine."""
+class Plan:
+    """Reference edges (start of each rising ramp), register accesses by edge number, and the stop time."""
 
-    band: int
-    f0: float
-    k: float
-    coarse_step: float
+    edges: list
+    writes: list
+    reads: list = field(default_factory=list)
+    close: int = None
+    stop: float = None
 
-    def code(self, target):
-        return (target - self.f0) / self.k
+    def setup(self, cycle):
+        return (self.edges[cycle - 1] + self.edges[cycle]) / 2
 
-    def frequency(self, code):
-        return self.f0 + self.k * code
+    def regwrites(self):
+        return model.register_writes(self.writes, len(self.edges) - 1, self.reads, setup=self.setup)
+
+    def reference(self, vdd):
+        return reference_source(self.edges, vdd)
 
 
 # STIMULUS
-def edge_time(cycle, shift_cycle=None, shift=0.0):
-    """Start of the rising edge of reference cycle number cycle (the edge reaches mid-rail 10 ps later)."""
-    moved = shift if shift_cycle is not None and cycle > shift_cycle else 0.0
-    fast = min(cycle, FAST_CYCLES)
-    return model.REF_DELAY + fast * FAST_PERIOD + (cycle - fast) * T_REF + moved
-
-
-def period_of(cycle):
-    return FAST_PERIOD if cycle < FAST_CYCLES else T_REF
-
-
-def reference_source(cycles, vdd, shift_cycle=None, shift=0.0, edge=20e-12):
-    """PWL reference with 20 ps edges; from shift_cycle on every edge is later by shift, which stretches the low
-    half of cycle shift_cycle."""
+def reference_source(edges, vdd):
+    """PWL reference with 20 ps ramps, high for half of the fast period or of the reference period."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 2 or np.any(np.diff(edges) < WRITE_PERIOD - 1e-15):
+        raise LoopError("reference edges must rise and leave room for a high and a low half")
     points = [(0.0, 0.0)]
-    for cycle in range(cycles + 1):
-        rise = edge_time(cycle, shift_cycle, shift)
-        fall = edge_time(cycle, shift_cycle, 0.0) + period_of(cycle) / 2 + (rise - edge_time(cycle))
-        if fall - rise < 2 * edge or rise < points[-1][0] + edge:
-            raise LoopError(f"reference shift {shift:.3e} s leaves no room for edges")
-        points += [(rise, 0.0), (rise + edge, vdd), (fall, vdd), (fall + edge, 0.0)]
+    for index, rise in enumerate(edges):
+        gap = edges[index + 1] - rise if index + 1 < edges.size else T_REF
+        high = T_REF / 2 if gap > T_REF * 0.9 else min(gap, FAST_PERIOD) / 2
+        if rise <= points[-1][0] + EDGE:
+            raise LoopError(f"reference edge at {rise:.4e} s overlaps the one before")
+        points += [(rise, 0.0), (rise + EDGE, vdd), (rise + high, vdd), (rise + high + EDGE, 0.0)]
     text = " ".join(f"{time:.6e} {level:g}" for time, level in points)
     return f"vref ref_source 0 pwl({text})\n"
 
 
-def writes_for(line, preset, gains, control):
-    kp, ki, ff_gain = gains
-    return [(WRITE_START, model.KP, kp), (WRITE_START + 1, model.KI, ki), (WRITE_START + 2, model.COARSE, line.band),
-            (WRITE_START + 3, model.FINE_PRESET, int(round(preset * 256))), (WRITE_START + 4, model.FF_GAIN, ff_gain),
-            (ENABLE_CYCLE, model.CTRL, model.DCO_EN)] + control
+def gain_writes(gains):
+    return [(model.KP, gains["kp"]), (model.KI, gains["ki"]), (model.KP_ACQ, gains["kp_acq"]),
+            (model.KI_ACQ, gains["ki_acq"]), (model.ACQ_CYCLES, gains["acq_cycles"]),
+            (model.FF_GAIN, gains["ff_gain"])]
 
 
-def gains_for(line):
-    """Gains in Hz scaled by the fine gain, as the model uses them."""
-    kp = round(model.KP_HZ / line.k * 256)
-    ki = round(model.KI_HZ / line.k * 65536)
-    ff_gain = min(round(F_REF / model.DCO_PHASES / model.A_FULL / line.k * 65536), 0xFFFF)
-    return kp, ki, ff_gain
+def programming(band, preset, gains):
+    """Writes of the warm start and the DCO enable, one an edge from WRITE_START; returns them and the
+    enable's edge."""
+    registers = gain_writes(gains) + [(model.COARSE, band), (model.FINE_PRESET, int(round(preset * 256))),
+                                      (model.MON_WIN, MONITOR_CYCLES)]
+    writes = [(WRITE_START + index, address, value) for index, (address, value) in enumerate(registers)]
+    enable = WRITE_START + len(writes)
+    return writes + [(enable, model.CTRL, model.DCO_EN)], enable
+
+
+def fast_edges(count, enable):
+    """The first count edges: writes up to the enable, then the start-up period."""
+    return [model.REF_DELAY + min(index, enable) * WRITE_PERIOD + max(index - enable, 0) * FAST_PERIOD
+            for index in range(count)]
+
+
+def phase_plan(band, preset, gains, f_dco, extra=0):
+    """Open loop until just past the divider's first edge, on the fast reference throughout, and extra DCO
+    cycles more. The divider's output first rises eight mux cycles after its release."""
+    writes, enable = programming(band, preset, gains)
+    release = fast_edges(enable + RELEASE_EDGES + 1, enable)[-1]
+    stop = release + (RATIO // 2 + 3 + extra) / f_dco + RUN_TAIL
+    count = enable + int(np.ceil((stop - release) / FAST_PERIOD)) + RELEASE_EDGES + 2
+    return Plan(fast_edges(count, enable), writes, stop=stop)
+
+
+def locked_plan(band, preset, gains, closing_edge, spread=False):
+    """Fast edges up to the closing edge, then the 4 ns reference; the loop closes at the closing edge."""
+    writes, enable = programming(band, preset, gains)
+    edges = [t for t in fast_edges(int((closing_edge - model.REF_DELAY) / WRITE_PERIOD) + 1, enable)
+             if t <= closing_edge - FAST_PERIOD]
+    close = len(edges)
+    cycles = WINDOW_CYCLES + int(spread)
+    edges += [closing_edge + index * T_REF for index in range(cycles + 2)]
+    closed = model.DCO_EN | model.LOOP_EN | model.FF_EN
+    reads = []
+    if spread:
+        hold = closed | model.SPREAD_EN | model.HOLD | model.ROT_UNLOCKED
+        control = [(close, model.CTRL, closed), (close + HOLD_AFTER, model.CTRL, hold)]
+    else:
+        start = close - MONITOR_LEAD
+        if start <= enable or start + MONITOR_SPAN > close + cycles:
+            raise LoopError(f"the monitor window does not fit between edges {enable} and {close + cycles}")
+        control = [(start, model.CTRL, model.DCO_EN | model.MON_GO), (close, model.CTRL, closed)]
+        reads = [(close + 1, model.MON_COUNT_LO)]
+    stop = edges[close + cycles] + RUN_TAIL
+    return Plan(edges, writes + control, reads, close, stop)
+
+
+def gains_for(k_fine):
+    """Register values: acquisition gains for good, and the feed-forward scaled by the fine LSB.
+
+    KP and KI get the acquisition values too, so the run does not rest on when the gear would change."""
+    gains = model.default_gains(k_fine)
+    kp = min(round(KP_ACQ_HZ / k_fine * 256), 0xFFFF)
+    ki = min(round(KI_ACQ_HZ / k_fine * 65536), 0xFFFF)
+    gains.update({"kp": kp, "ki": ki, "kp_acq": kp, "ki_acq": ki, "acq_cycles": ACQ_FOREVER})
+    return gains
 
 
 # RUNS
@@ -117,19 +172,15 @@ def prepare(folder, kit=KIT):
     shutil.copyfile(CORE, folder / "core.spice")
 
 
-def run_transistors(folder, name, writes, cycles, vdd, shift_cycle=None, shift=0.0, after=T_REF / 2):
-    """One run of the transistor loop deck to after past edge cycles.
-
-    Returns the time, the waveforms, the events and the CPU seconds."""
+def run_transistors(folder, name, plan, vdd):
+    """One run of the transistor deck. Returns the time, the waveforms, the events and the CPU seconds."""
     prepare(folder)
     if not LOGIC.is_file():
         raise LoopError(f"{LOGIC} is missing (make cosim)")
     shutil.copyfile(LOGIC, folder / LOGIC.name)
-    stop = edge_time(cycles, shift_cycle, shift) + after
-    setup = lambda cycle: edge_time(cycle, shift_cycle, shift) - period_of(cycle - 1) / 2
-    (folder / "regwrites.txt").write_text(model.register_writes(writes, cycles, (), setup=setup))
-    (folder / "ref.spice").write_text(reference_source(cycles + 1, vdd, shift_cycle, shift))
-    params = {"tstep": f"{DECK_STEP:.3e}", "tmax": f"{DECK_STEP:.3e}", "tstop": f"{stop:.6e}",
+    (folder / "regwrites.txt").write_text(plan.regwrites())
+    (folder / "ref.spice").write_text(plan.reference(vdd))
+    params = {"tstep": f"{DECK_STEP:.3e}", "tmax": f"{DECK_STEP:.3e}", "tstop": f"{plan.stop:.6e}",
               "logic_delay": model.DELAYS["logic_delay"]}
     began = model.child_cpu()
     text = spice.run_deck(DECK, folder, name=name, params=params)
@@ -146,158 +197,283 @@ def rises(t, wave, vdd):
     return measure.crossings(t, wave, vdd / 2, "rise")
 
 
-def fit_line(folder, target, vdd):
-    """The band that holds target with margin, and its fine line, from the DCO bench scaled to the loop's loads."""
-    coarse = list(range(0, 64, 4))
-    bench = np.array(dco_bench.measure_codes(folder / "bands", [(band, 64) for band in coarse])) * 1e9
-    if not np.all(np.diff(bench) > 0):
-        raise LoopError(f"band frequencies do not rise with the code: {bench}")
-    coarse_step = float(np.interp(target, bench[1:], np.diff(bench)) / 4 / LOAD_GUESS)
+def reference_delay(crossings, edges):
+    """Delay from the start of each reference ramp to its crossing at the core, the same for every edge."""
+    edges = np.asarray(edges)
+    delays = [crossing - edges[np.argmin(np.abs(edges - crossing))] for crossing in crossings]
+    if len(delays) < 4 or not 0 < np.median(delays) < 0.2e-9 or np.ptp(delays[-4:]) > 2e-12:
+        raise LoopError(f"the reference crossings do not follow their edges: {np.round(np.array(delays) * 1e12, 2)}")
+    return float(np.median(delays[-4:]))
 
-    band = int(np.clip(round(np.interp(target * LOAD_GUESS, bench, coarse)), 0, 63))
+
+def first_divider_edge(divider, release):
+    after = np.asarray(divider)[np.asarray(divider) > release]
+    if after.size == 0:
+        raise LoopError("the divider has no edge after its release")
+    return float(after[0])
+
+
+def dco_frequency(edges, start, stop, least=RATIO):
+    edges = np.asarray(edges)
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < least:
+        raise LoopError(f"only {inside.size} DCO edges between {start:.4e} and {stop:.4e} s")
+    return (inside.size - 1) / (inside[-1] - inside[0])
+
+
+def mean_frequency(fit, preset):
+    """Open-loop frequency of a fractional preset, which the dither spreads over the two codes around it."""
+    low = int(np.floor(preset))
+    return float(fit.frequency(low) + (preset - low) * (fit.frequency(min(low + 1, 127)) - fit.frequency(low)))
+
+
+def closing_edge(divider_edge, reference_delay, error=START_ERROR):
+    """Start of the reference ramp that reaches the core error after the divider edge."""
+    return divider_edge + error - reference_delay
+
+
+# FIT
+def fit_band(folder, target):
+    """The band that holds target with margin and its fine law (the bit weights), measured in the core."""
+    coarse = list(BAND_SCAN)
+    bands = np.array(dco_bench.measure_codes(folder / "bands", [(band, 64) for band in coarse])) * 1e9
+    if not np.all(np.diff(bands) > 0):
+        raise LoopError(f"band frequencies do not rise with the code: {bands}")
+    coarse_step = float(np.interp(target, bands[1:], np.diff(bands)) / BAND_SCAN.step)
+    band = int(np.clip(round(np.interp(target, bands, coarse)), 0, 63))
     for attempt in range(FIT_TRIES):
-        low, high = np.array(dco_bench.measure_codes(folder / f"line{attempt}", [(band, code) for code in FIT_CODES]))
-        k = (high - low) * 1e9 / LOAD_GUESS / (FIT_CODES[1] - FIT_CODES[0])
-        if k <= 0:
-            raise LoopError(f"the fine code does not raise the frequency in band {band}")
-        line = Line(band, low * 1e9 / LOAD_GUESS - k * FIT_CODES[0], k, coarse_step)
-        code = line.code(target)
+        f0, weights = dco_bench.measure_fine_law(folder / f"law{attempt}", band)
+        fit = model.Fit(f_band=f0, k_fine=float(np.sum(weights)) / 127, coarse_step=coarse_step, band=band,
+                        fine_weights=tuple(weights))
+        code = fit.preset(target)
         if FINE_MARGIN <= code <= 127 - FINE_MARGIN:
-            return line
-        moved = int(np.clip(band + round((target - line.frequency(63.5)) / coarse_step), 0, 63))
+            return fit
+        moved = int(np.clip(band + round((target - fit.frequency(64)) / coarse_step), 0, 63))
         if moved == band:
             break
         band = moved
     raise LoopError(f"no band holds {target / 1e9:.4f} GHz with {FINE_MARGIN} codes of margin (last band {band})")
 
 
-def enable_time():
-    """The DCO's enable at its pin: one logic delay and a kit inverter after the edge that follows the write."""
-    return edge_time(ENABLE_CYCLE + 1) + 10e-12 + model.DELAYS["logic_delay"] + 10e-12
+# FIGURES
+def window_edges(reference, plan, spread):
+    """Reference crossings at the core from the closing edge to the end of the window."""
+    cycles = WINDOW_CYCLES + int(spread)
+    first = plan.edges[plan.close]
+    window = reference[(reference > first) & (reference < plan.edges[plan.close + cycles] + T_REF / 4)]
+    if window.size != cycles + 1:
+        raise LoopError(f"{window.size} reference edges in a window of {cycles + 1}")
+    return window
 
 
-def shift_for(t, waves, vdd, f_locked, error=START_ERROR):
-    """Reference shift that puts the divider edge at CLOSE_CYCLE + 1 error ahead of the reference, and the DCO
-    frequency that the phase run measured.
-
-    The phase run ends a cycle after the divider's first edge. That edge is carried forward at the DCO period,
-    and scaled from the DCO's start to the frequency f_locked that the locked run will have. The frequency is
-    taken after the mux and divider are released, since the running mux slows the ring a little."""
-    ref = rises(t, waves["ref"], vdd)
-    div = rises(t, waves["div"], vdd)
+def transistor_figures(t, waves, events, vdd, plan, preset, gains, spread):
+    """Lock, frequency, monitor, jitter and power of the locked run from its closing edge on."""
+    reference = rises(t, waves["ref"], vdd)
+    window = window_edges(reference, plan, spread)
+    divider = rises(t, waves["div"], vdd)
+    mux = rises(t, waves["mux_out"], vdd)
     ph0 = rises(t, waves["ph0"], vdd)
-    if div.size < 1 or ref.size == 0:
-        raise LoopError(f"the phase run shows {div.size} divider and {ref.size} reference edges")
-    running = ph0[ph0 > edge_time(FAST_CYCLES) + RELEASE_SETTLE]
-    if running.size < RATIO:
-        raise LoopError("the DCO ran too short a time in the phase run")
-    f_phase = (running.size - 1) / (running[-1] - running[0])
-    measured = ref[np.argmin(np.abs(ref - edge_time(SHIFT_CYCLE)))]
-    delay = measured - edge_time(SHIFT_CYCLE)
-    if not 0 < delay < 0.2e-9:
-        raise LoopError(f"the reference edge of cycle {SHIFT_CYCLE} is {delay:.3e} s from its nominal time")
-    nominal = edge_time(CLOSE_CYCLE + 1) + delay
-    start = enable_time()
-    first = start + (div[0] - start) * f_phase / f_locked
-    ahead = np.round((nominal - first) * f_locked / RATIO)
-    shift = first + ahead * RATIO / f_locked + error - nominal
-    return float((shift + 1.5e-9) % T_REF - 1.5e-9), f_phase
+    errors = measure.nearest_offsets(window, divider)
+
+    # decisions and codes
+    # The detector retimes its decision on the falling reference edge, so the logic takes the decision on
+    # edge n at edge n + 1, and the fine code it then sets is read half a cycle later.
+    taken = window[1:]
+    decisions = level_at(events, "dearly", taken)
+    fine = model.bus_at(events, "dfine", 7, taken + T_REF / 2)
+    rotation = level_at(events, "drot", taken + T_REF / 2)
+    if np.any(np.isnan(fine)):
+        raise LoopError("a fine code is unknown in the closed-loop run")
+    feed_forward = np.zeros(decisions.size)
+    if spread:
+        feed_forward = hold_feed_forward(fine, gains["ff_gain"])
+
+    # divided periods and DCO edges
+    periods = [measure.count_between(mux, start, stop) for start, stop in zip(divider[:-1], divider[1:])
+               if start >= window[0] - T_REF / 2 and stop <= window[-1] + T_REF / 2]
+    count = measure.count_between(ph0, window[0], window[-1])
+    expected = RATIO * (window.size - 1) - float(np.sum(rotation[:-1])) / model.DCO_PHASES
+    lock = measure.loop_lock(errors, decisions.astype(int), fine, round(preset * 256) / 256,
+                             gains["kp_acq"] / 256, gains["ki_acq"] / 65536, np.array(periods), count, expected,
+                             feed_forward)
+
+    target = HOLD_TARGET if spread else TARGET
+    span = (t >= window[0]) & (t <= window[-1])
+    figures = {f"lock_{name}": value for name, value in lock.items() if name != "locked"}
+    figures.update({"transistor_locked": lock["locked"], "dco_count": count, "dco_count_expected": expected,
+                    "phase_error_first_ps": errors[0] * 1e12, "phase_error_last_ps": errors[-1] * 1e12,
+                    "phase_error_max_ps": float(np.max(np.abs(errors))) * 1e12,
+                    "frequency_error_ppm": (dco_frequency(ph0, window[0], window[-1]) / target - 1) * 1e6,
+                    "power_mw": measure.average_power(t[span], waves["supply"][span], vdd) * 1e3})
+    if lock["locked"]:
+        clk = rises(t, waves["clk_out"], vdd)
+        clk = clk[clk >= window[0]][:JITTER_CYCLES + 1]
+        if clk.size < JITTER_CYCLES + 1:
+            raise LoopError(f"only {clk.size} clk_out edges in the closed-loop run")
+        figures["jitter_pp_ps"] = measure.pp_jitter(measure.periods(clk)) * 1e12
+        figures["jitter_cycles"] = clk.size - 1
+    if not spread:
+        figures.update(monitor_figures(t, waves, events, vdd, window[-1]))
+    return figures, errors, window
+
+
+def level_at(events, name, instants):
+    """A one-bit event signal just before each instant, which must be known."""
+    if name not in events:
+        raise LoopError(f"the event file has no {name}")
+    level = model.bus_at({f"{name}0": events[name]}, name, 1, instants)
+    if np.any(np.isnan(level)):
+        raise LoopError(f"{name} is unknown in the closed-loop run")
+    return level
+
+
+def hold_feed_forward(fine, ff_gain):
+    """Feed-forward in LSB after each decision. It starts where the code first drops by half its step, no
+    earlier than the hold write; the decision that A takes effect on is the logic's own timing."""
+    step = ((round(model.DENSITY_FULL * model.A_FULL) * ff_gain + 128) >> 8) / 256
+    drops = np.nonzero(np.diff(fine[HOLD_AFTER - 1:]) < -step / 2)[0]
+    if drops.size == 0:
+        raise LoopError(f"the fine code shows no feed-forward step of {step:.1f} LSB after the hold write")
+    feed_forward = np.zeros(fine.size)
+    feed_forward[HOLD_AFTER + drops[0]:] = step
+    return feed_forward
+
+
+def monitor_figures(t, waves, events, vdd, end):
+    """The monitor's count against the DCO edges at the counter's input over its own synchronised enable."""
+    # The synchronised enable starts high for a few picoseconds before reset reaches the counter.
+    started = model.rising_edges(events["dmon_en"])
+    if started.size != 1:
+        raise LoopError(f"the logic opened {started.size} monitor windows, one expected")
+    windows = [window for window in moncount_measure.window_edges(t, waves["ph3"], waves["ens"], vdd)
+               if window[0] > started[0]]
+    if len(windows) != 1:
+        raise LoopError(f"{len(windows)} monitor windows at the counter, one expected")
+    count = model.bus_at(events, "reg_rdata", 16, np.array([end + RUN_TAIL - 0.05e-9]))[0]
+    if np.isnan(count):
+        raise LoopError("the monitor count reads unknown")
+    edges = windows[0][2]
+    return {"monitor_count": count, "monitor_edges": edges, "monitor_error_counts": abs(count - edges)}
+
+
+def cycle_frequencies(dco, reference):
+    """DCO frequency over whole DCO cycles inside each reference cycle."""
+    return np.array([dco_frequency(dco, start, stop, RATIO // 2) for start, stop in zip(reference[:-1], reference[1:])])
+
+
+# MODEL REPLAY
+def model_run(folder, fit, plan, vdd):
+    """The model deck with the plan's writes and reference at REPLAY_STEP.
+
+    The model's edges are events on its time grid, and at its own 2.5 ps step that grid alone would be about
+    10 % of the phase step, so the replay runs the deck at a finer step. It costs a few CPU seconds."""
+    return model.simulate(folder, fit, plan.regwrites(), plan.reference(vdd), plan.stop, time_step=REPLAY_STEP,
+                          threshold=vdd / 2)
+
+
+def replay(folder, fit, band, preset, gains, transistor_error, spread, vdd):
+    """The model with the same writes, gains and codes. Its own phase run places its closing edge so that it
+    starts with the transistors' phase error. Returns the reference edges, divider edges, DCO edges and CPU s."""
+    phase = phase_plan(band, preset, gains, TARGET, extra=RATIO)
+    events, cpu_phase = model_run(folder / "phase", fit, phase, vdd)
+    reference = model.rising_edges(events["clk_ref"])
+    delay = reference_delay(reference, phase.edges)
+    release = phase.edges[programming(band, preset, gains)[1] + RELEASE_EDGES]
+
+    # The model's divider first rises a mux cycle after its release, not eight, so its first edge can come
+    # too soon for the monitor write. The next edge, a divided period later, is then taken.
+    divider = model.rising_edges(events["div"])
+    divider = divider[divider > release]
+    for edge in divider:
+        try:
+            plan = locked_plan(band, preset, gains, closing_edge(edge, delay, -transistor_error), spread)
+            break
+        except LoopError:
+            continue
+    else:
+        raise LoopError(f"no model divider edge among {divider.size} leaves room for the writes")
+    events, cpu = model_run(folder / "locked", fit, plan, vdd)
+    reference = model.rising_edges(events["clk_ref"])
+    window = window_edges(reference, plan, spread)
+    return window, model.rising_edges(events["div"]), model.rising_edges(events["p0"]), cpu_phase + cpu
+
+
+def agreement(model_window, model_divider, model_dco, window, errors, ph0, spread):
+    """RMS difference of model and transistors: phase error at every edge (loop) or the DCO frequency of every
+    reference cycle after rotation starts (loop_spread), as a share of the step."""
+    if not spread:
+        model_errors = model.phase_errors(model_window, model_divider)
+        return {"phase_step_error_pct": rms(model_errors - errors) / START_ERROR * 100,
+                "model_phase_error_last_ps": model_errors[-1] * 1e12}
+    rotating = slice(HOLD_AFTER + 1, None)
+    model_cycles = cycle_frequencies(model_dco, model_window)[rotating]
+    transistor_cycles = cycle_frequencies(ph0, window)[rotating]
+    return {"frequency_step_error_pct": rms(model_cycles - transistor_cycles) / FREQUENCY_STEP * 100}
+
+
+def rms(values):
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise LoopError("no finite values to compare")
+    return float(np.sqrt(np.mean(values ** 2)))
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--spread", action="store_true", help="modulator held at full depth")
+    parser = argparse.ArgumentParser(description="Closed loop on transistors from the model's settled codes")
+    parser.add_argument("--spread", action="store_true", help="hold at full depth two cycles after closing")
     options = parser.parse_args(argv)
     folder = spice.bench_folder()
     spice.corner_files(folder)
     vdd = float(spice.corner_value("vdd"))
-    target = HOLD_TARGET if options.spread else TARGET
     cpu = {}
 
     # FIT AND MODEL SETTLING RUN
     began = model.child_cpu()
-    line = fit_line(folder, TARGET, vdd)
+    fit = fit_band(folder, TARGET)
     cpu["fit"] = model.child_cpu() - began
-    fit = model.Fit(f_band=line.f0, k_fine=line.k, coarse_step=line.coarse_step, band=line.band)
-    settled = model.run_model(folder / "model", fit, spread=options.spread)
+    settled = model.run_model(folder / "model", fit, spread=False)
     cpu["model"] = settled["cpu_s"]
     preset = settled["settled_integ"]
-    gains = gains_for(line)
+    gains = gains_for(fit.k_fine)
 
-    # TRANSISTORS: DIVIDER PHASE BEFORE THE LOOP CLOSES
-    closed = model.DCO_EN | model.LOOP_EN | model.FF_EN
-    if options.spread:
-        closed |= model.SPREAD_EN | model.HOLD
-    writes = writes_for(line, preset, gains, [])
-    t, waves, _, cpu["phase"] = run_transistors(folder / "phase", "loop_phase", writes, SHIFT_CYCLE, vdd,
-                                                after=PHASE_END)
+    # PHASE RUN
+    plan = phase_plan(fit.band, preset, gains, mean_frequency(fit, preset))
+    t, waves, _, cpu["phase"] = run_transistors(folder / "phase", "loop_phase", plan, vdd)
+    reference = rises(t, waves["ref"], vdd)
+    delay = reference_delay(reference, plan.edges)
+    release = plan.edges[programming(fit.band, preset, gains)[1] + RELEASE_EDGES]
+    divider = first_divider_edge(rises(t, waves["div"], vdd), release)
+    f_phase = dco_frequency(rises(t, waves["ph0"], vdd), release + RELEASE_SETTLE, plan.stop, RATIO // 2)
+    f_preset = mean_frequency(fit, preset)
 
-    # The fit deck holds the mux in reset, and the running mux loads the ring a little more, so the preset is
-    # moved by the frequency error that the phase run shows at the model's code.
-    f_model = line.frequency(preset)
-    shift, f_phase = shift_for(t, waves, vdd, f_model)
-    preset += (f_model - f_phase) / line.k
+    # The model's fit is moved to the frequency that the transistors show at the preset, so the replay starts
+    # from the same frequency.
+    fit = replace(fit, f_band=fit.f_band + f_phase - f_preset)
 
-    # TRANSISTORS: STARTED IN LOCK WITH A PHASE ERROR
-    cycles = CLOSE_CYCLE + LOCKED_CYCLES + int(options.spread)
-    writes = writes_for(line, preset, gains, [(CLOSE_CYCLE, model.CTRL, closed)])
-    t, waves, events, cpu["locked"] = run_transistors(folder / "locked", "loop_locked", writes, cycles, vdd,
-                                                      SHIFT_CYCLE, shift)
-    expected = preset - (model.A_FULL * model.DENSITY_FULL * gains[2] / 65536 if options.spread else 0.0)
-    figures = locked_figures(t, waves, events, vdd, target, cycles, shift, expected)
+    # LOCKED RUN
+    plan = locked_plan(fit.band, preset, gains, closing_edge(divider, delay), options.spread)
+    t, waves, events, cpu["locked"] = run_transistors(folder / "locked", "loop_locked", plan, vdd)
+    figures, errors, window = transistor_figures(t, waves, events, vdd, plan, preset, gains, options.spread)
+
+    # MODEL REPLAY
+    model_window, model_divider, model_dco, cpu["replay"] = replay(
+        folder / "replay", fit, fit.band, preset, gains, errors[0], options.spread, vdd)
+    figures.update(agreement(model_window, model_divider, model_dco, window, errors,
+                             rises(t, waves["ph0"], vdd), options.spread))
+
     figures["settle_locked"] = settled["locked"]
     figures["settle_time_ns"] = settled["settle_time_ns"]
-    figures["locked"] = int(settled["locked"] and figures["window_ok"] and figures["count_ok"]
-                            and figures["correction_ok"])
-    figures["band"] = line.band
+    figures["locked"] = int(settled["locked"] and figures["transistor_locked"])
+    figures["preset_error_ppm"] = (f_phase / TARGET - 1) * 1e6
+    figures["band"] = fit.band
     figures["fine_preset"] = preset
-    figures["fine_gain_mhz"] = line.k / 1e6
+    figures["fine_gain_mhz"] = fit.k_fine / 1e6
     for stage, seconds in cpu.items():
         figures[f"cpu_{stage}_s"] = seconds
+    figures["cpu_s"] = sum(cpu.values())
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
-
-
-def locked_figures(t, waves, events, vdd, target, cycles, shift, expected):
-    """Figures of the transistor run from the first closed-loop decision to the end."""
-    first = edge_time(CLOSE_CYCLE + 1, SHIFT_CYCLE, shift)
-    end = edge_time(cycles, SHIFT_CYCLE, shift)
-    ref = rises(t, waves["ref"], vdd)
-    ref = ref[(ref > first) & (ref < end + 0.2e-9)]
-    div = rises(t, waves["div"], vdd)
-    mux = rises(t, waves["mux_out"], vdd)
-    if ref.size < LOCKED_CYCLES:
-        raise LoopError(f"only {ref.size} reference edges in the closed-loop run")
-    errors = measure.nearest_offsets(ref, div)
-
-    # every divided period holds 16 mux cycles
-    div_closed = div[(div > first - T_REF) & (div < end)]
-    counts = [measure.count_between(mux, start, stop) for start, stop in zip(div_closed[:-1], div_closed[1:])]
-    count_ok = len(counts) >= LOCKED_CYCLES - 2 and all(count == RATIO for count in counts)
-
-    # correction: the divider led by START_ERROR, so the fine code must sit below the settled code
-    fine = model.bus_at(events, "dfine", 7, ref + T_REF / 2)
-    if np.any(np.isnan(fine)):
-        raise LoopError("the fine code is unknown in the closed-loop run")
-    correction = float(np.mean(fine) - expected)
-
-    clk = rises(t, waves["clk_out"], vdd)
-    clk = clk[(clk > ref[0] - T_REF / 32) & (clk < ref[-1] + T_REF / 32)]
-    if clk.size < 161:
-        raise LoopError(f"only {clk.size} clk_out edges in the closed-loop run")
-    ph0 = rises(t, waves["ph0"], vdd)
-    inside = ph0[(ph0 >= ref[0]) & (ph0 <= ref[-1])]
-    span = (t >= ref[0]) & (t <= ref[-1])
-    return {"window_ok": int(np.all(np.abs(errors) <= 40e-12)), "count_ok": int(count_ok),
-            "correction_ok": int(correction < 0),
-            "phase_error_first_ps": errors[0] * 1e12, "phase_error_last_ps": errors[-1] * 1e12,
-            "phase_error_max_ps": float(np.max(np.abs(errors))) * 1e12,
-            "fine_correction_lsb": correction,
-            "frequency_error_ppm": ((inside.size - 1) / (inside[-1] - inside[0]) / target - 1) * 1e6,
-            "jitter_pp_ps": measure.pp_jitter(measure.periods(clk)) * 1e12,
-            "jitter_cycles": clk.size - 1,
-            "power_mw": measure.average_power(t[span], waves["supply"][span], vdd) * 1e3}
 
 
 if __name__ == "__main__":

@@ -1,58 +1,97 @@
 # Closed-loop benches
 
 The `loop` and `loop_spread` benches close the loop with every analog block as transistors and the logic's own
-RTL running through d_cosim and Verilator. `loop_spread` does the same with the modulator held at full depth
-(CTRL.hold), so the rotation path is in the loop.
+RTL running through d_cosim and Verilator. `loop_spread` runs the same loop and enters hold at full depth
+(CTRL.hold) two reference cycles after it closes, so rotation starts inside the transistor run.
 
-A closed loop that settles from a phase error and is then held for a 32-edge lock window costs about 15 CPU
-seconds per simulated nanosecond on this netlist (about 700 BSIM-CMG transistors, 100 points a DCO cycle), so a
-direct run of 200 ns or more takes over 50 minutes a corner. The benches therefore use the two runs that the
-specification allows in its place: a settling run with behavioural oscillator and dividers fitted at the corner,
-and a short run on transistors alone, started in lock. Each figure names its run below.
+A direct run from a phase error through the model's 32-edge lock window would take over 50 CPU minutes a
+corner, so both benches use the two-run form of the specification. The model settles the loop, and a short run
+on transistors alone starts in lock from the model's settled code with the divider 10 ps ahead. The model is
+then replayed with the transistor run's own register writes, reference and codes, and the two are compared.
 
 ## Sequence
 
-1. **Band and line.** The DCO bench's `measure_codes` scans every fourth band at fine 64, then measures the
-   chosen band at fine 32 and 96. The band is moved until 4.000 GHz lies at least 12 codes inside the fine
-   range. The loop's phase loads (mux inputs and the balancing dummies) slow the ring by about 1.1 % against the
-   DCO bench's lighter loads at tt, so the bench line is divided by that factor. This gives the line
-   f = f0 + k·fine used below.
-2. **Settling run (model).** `hubrotor.model.run_model` warm-starts the behavioural loop (OpenVAF DCO on the
-   fitted line, behavioural mux, divider and counter, and the logic's RTL) from a 10 ps phase error, locks it
-   and reads the settled integrator back through the register port. With `--spread` it then holds the
-   modulator at full depth.
-3. **Phase run (transistors).** The transistor deck `benches/loop.sp` is run with the loop open at the model's
-   settled code until a cycle after the divider's first edge. It gives the divider's phase and the DCO's
-   frequency with every block running. The preset is moved by the difference between that frequency and the
-   line, which is a fraction of a fine step.
-4. **Locked run (transistors).** The same deck is run again from the corrected preset, with the reference moved
-   once while the loop is still open, so that the divider leads it by 10 ps at the first decision. The loop is
-   then closed, with the gains in Hz scaled by the fine gain, for 11 reference edges (12 in hold), so that at
-   least 160 DCO cycles lie between the first and the last.
+1. **Fit.** The DCO bench's `measure_codes` scans every fourth band at fine 64 and picks the band that holds
+   4.000 GHz at least 12 codes inside the fine range. The fine law of that band comes from `measure_fine_law`
+   (the frequency at fine 0 and the weight of each fine bit) with the core's own phase loads. Until that
+   function is in the DCO bench, the bench fits a line through fine 32 and 96 and divides it by a load factor
+   measured at tt (1.011), as the first loop did.
+2. **Settling run (model).** `hubrotor.model.run_model` warm-starts the behavioural loop from a 10 ps phase
+   error, locks it and reads the settled integrator back through the register port.
+3. **Phase run (transistors).** The transistor deck runs open-loop at the settled code until just past the
+   divider's first edge. It gives the delay of the reference driver, the time of that edge and the DCO's
+   frequency with the mux and divider running. The model's fit is moved to that frequency, so the replay
+   starts at the frequency the transistors have.
+4. **Locked run (transistors).** The deck runs again with the same writes. The reference edge on which the
+   loop closes is placed so that it reaches the core 10 ps after the divider's first edge, and from there the
+   reference runs at 4 ns for the window. In `loop` a monitor window of 8 cycles is started seven edges before
+   the loop closes and read back at the end of the window.
+5. **Replay (model).** The model deck runs with the same register values, gains and preset, and its fit
+   moved to the phase run's frequency. A short model run to its own divider edges places its closing edge so
+   that it starts with the transistors' measured phase error, because the model's start-up and block delays
+   differ from the transistors' by tens of picoseconds, and its divider first rises one mux cycle after its
+   release instead of eight. The model's edges are events on its time grid, so the replay runs at a 0.25 ps
+   step (a 2.5 ps grid alone would be about 10 % of the phase step).
 
-The register writes, the DCO's start and the divider's release run on a 1 ns reference in both transistor runs.
-The loop is open and the detector is not read until then, and this saves about 40 ns of simulation a run.
+The register writes, the DCO's start and the divider's release run on a fast reference (0.2 ns while writing,
+0.4 ns from the enable on). The loop is open and the detector is not read until the closing edge, and the
+fast reference saves about 6 ns of simulation in each transistor run.
+
+| cycle | `loop` | `loop_spread` |
+|---|---|---|
+| closing edge − 7 | CTRL = dco_en, mon_go (MON_WIN = 8) | |
+| closing edge | CTRL = dco_en, loop_en, ff_en | the same |
+| closing edge + 2 | | CTRL adds spread_en, hold, rot_unlocked |
+| window | 10 reference cycles | 11 reference cycles (160 DCO cycles at 3.980 GHz) |
+
+## Gains
+
+Both runs use the acquisition gains for good (ACQ_CYCLES = 0xFFFF), and KP and KI get the same values, so the
+run does not depend on when the gear would change. A 10 ps lead must be corrected inside ten cycles and the
+bang-bang limit cycle must show, so the transistor run uses Kp = 3 MHz and Ki = 150 kHz a decision, scaled
+by the fitted fine LSB. At these gains the divider moves about 3 ps a cycle. They are higher than the model's
+own acquisition gains, which aim at a 2 MHz loop bandwidth.
+
+## Lock on transistors
+
+`hubrotor.measure.loop_lock` judges the window from the closing edge to its last edge. Locked needs all of:
+
+- the DCO edge count over the window within ±1 of 16 per cycle, less a tenth for every rotation request;
+- 16 mux cycles in every divided period;
+- the phase error within ±40 ps at every edge;
+- at least two decision reversals, because an open loop at a constant frequency gives at most one;
+- the last phase error under 5 ps;
+- every fine code within one LSB of the PI filter's undithered code, rebuilt from the preset, the gains and
+  the decisions the logic took (the dither's residue lies in [0, 1), so the applied code never differs from it
+  by one LSB or more).
+
+The detector retimes its decision on the falling reference edge, so the logic takes the decision on edge n at
+edge n + 1. In hold the feed-forward starts where the fine code first drops by half its step.
+
+The bench's `locked` also needs the settling run's own lock (the model's 32-edge criterion with the 100 ppm
+frequency condition). In a ten-cycle window the correction of the 10 ps step alone needs 250 ppm, so the mean
+frequency error is printed beside it and not judged.
 
 ## Figures
 
 | figure | run | meaning |
 |---|---|---|
-| locked | both | 1 when the settling run locked and, in the locked run, every reference edge had its divider edge within ±40 ps, every divided period held 16 mux cycles and the fine code moved the right way |
-| settle_locked, settle_time_ns | settling (model) | lock criterion of the model and its settling time to within 5 ps |
-| window_ok, phase_error_first_ps, phase_error_last_ps, phase_error_max_ps | locked (transistors) | divider edge against the reference at each closed-loop edge |
-| count_ok | locked (transistors) | 16 mux_out rising edges in every divided period |
-| correction_ok, fine_correction_lsb | locked (transistors) | mean fine code less the settled code (less the hold feed-forward in `loop_spread`); negative when the loop corrects the leading divider |
-| frequency_error_ppm | locked (transistors) | mean DCO frequency over the closed-loop edges against 4.000 GHz (3.980 GHz in hold) |
-| jitter_pp_ps, jitter_cycles | locked (transistors) | peak-to-peak of clk_out periods over the closed-loop edges, at 100 points a DCO cycle |
-| power_mw | locked (transistors) | supply power of the analog blocks over the closed-loop edges; the logic is not simulated at transistor level |
+| locked | all | settling run locked and `transistor_locked` |
+| transistor_locked, lock_* | locked run | `loop_lock` and each of its checks |
+| phase_error_first_ps, phase_error_last_ps, phase_error_max_ps | locked run | divider edge less reference edge at the core |
+| frequency_error_ppm | locked run | mean DCO frequency over the window against 4.000 GHz (3.980 GHz in `loop_spread`) |
+| preset_error_ppm | phase run | DCO frequency at the preset, before the loop closes, against 4.000 GHz |
+| jitter_pp_ps | locked run | peak-to-peak of clk_out periods over the window, printed only when the run locked |
+| monitor_error_counts | locked run (`loop`) | the monitor's count against the DCO edges at the counter's input over its synchronised enable |
+| power_mw | locked run | supply power of the analog blocks over the window; the logic is RTL |
+| phase_step_error_pct | locked run and replay (`loop`) | RMS of the model's less the transistors' phase error at each edge, over the 10 ps step |
+| frequency_step_error_pct | locked run and replay (`loop_spread`) | RMS of the model's less the transistors' DCO frequency over each reference cycle after rotation starts, over the 20 MHz step |
+| cpu_fit_s, cpu_model_s, cpu_phase_s, cpu_locked_s, cpu_replay_s | | CPU seconds of each stage |
 
-The monitor window (16 reference cycles at least) does not fit in the locked run, so `monitor_error_counts`
-is not printed yet and `monitor_count` stays pending. The moncount check bench counts windows of 64 and 200
-edges on transistors.
+Jitter is the deterministic jitter of a noiseless run at 100 points a DCO cycle, not random jitter.
 
 ## Simulator settings
 
-The deck uses trap with a maximum step of 2.5 ps (100 points a DCO cycle) everywhere, including the fit deck, so
-the DCO's frequency error from the integration method is the same in the fit and in the loop. A 5 ps step read
-the DCO about 0.3 % slow, and the whole analog top stopped with "timestep too small" at clk_out. The plan's
-200 points a cycle for jitter would double the run time again.
+Every transistor run uses trap with a 2.5 ps maximum step and `.option klu reltol=1e-4` at the default vntol,
+as the DCO fit does, so the DCO's frequency error from the integration method is the same in the fit and in the
+loop. A 5 ps step read the DCO about 0.3 % slow. Only the nodes that are measured are saved.
