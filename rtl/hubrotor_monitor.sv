@@ -28,9 +28,13 @@ module hubrotor_monitor (
   logic        user_pending;
   logic        user_owner;
   logic [15:0] upper;
+  logic        user_request;
+
+  assign user_request = user_go || user_pending;
 
   // WINDOW
-  // A user request waits for a running window to end and goes ahead of the sequencer's next one.
+  // A register request starts at once when the monitor is free, as it did before the sequencer
+  // shared it. Otherwise it waits for the running window and goes ahead of the sequencer's next one.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state           <= IDLE;
@@ -54,14 +58,14 @@ module hubrotor_monitor (
         mon_en  <= 1'b0;
         mon_clr <= 1'b0;
       end else case (state)
-        IDLE: if (user_pending || sequencer_go) begin
+        IDLE: if (user_request || sequencer_go) begin
           state      <= CLEAR;
           timer      <= CLEAR_CYCLES - 13'd1;
           mon_clr    <= 1'b1;
-          user_owner <= user_pending;
-          window     <= user_pending ? user_window : sequencer_window;
-          if (user_pending) begin
-            user_pending <= user_go;
+          user_owner <= user_request;
+          window     <= user_request ? user_window : sequencer_window;
+          if (user_request) begin
+            user_pending <= 1'b0;
             user_done    <= 1'b0;
           end
         end

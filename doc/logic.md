@@ -189,7 +189,7 @@ The default tracking gains (180 kHz and 3.6 kHz) are twice and four times the va
 
 Writing CTRL with bit 7 set requests a window of MON_WIN cycles. mon_clr is high for 2 cycles, then mon_en is high for exactly the window. Four cycles after mon_en falls the count {upper, mon_q} is captured and the window is done. Windows requested through CTRL set mon_done and MON_COUNT. mon_done is cleared when the next such window starts.
 
-The sequencer uses the same monitor for its own windows (64 and 1024 cycles). A request through CTRL waits for a running window to end and goes ahead of the sequencer's next one, so register windows back to back are served without a gap while the loop is locked. A sequencer window is dropped without a result when the sequence that asked for it is left, so that a stale count never reaches the next search.
+The sequencer uses the same monitor for its own windows (64, 256 and 1024 cycles). A request through CTRL starts at once when the monitor is free, with the same timing as before the sequencer shared it. Otherwise it waits for the running window to end and goes ahead of the sequencer's next one, so register windows back to back are served without a gap while the loop is locked. A sequencer window is dropped without a result when the sequence that asked for it is left, so that a stale count never reaches the next search.
 
 The upper counter (16 bits) counts falling edges of `mon_q[3]` and is cleared asynchronously by mon_clr. The count is therefore 20 bits, which covers a 4096-cycle window at any band. The capture of the upper counter and mon_q has no synchroniser. The counter has stopped several reference cycles before it is read, so the flow must treat these paths as false paths, and `mon_q[3]` needs its own clock definition (up to DCO/16).
 
