@@ -31,14 +31,14 @@ KP_ACQ, KI_ACQ, ACQ_CYCLES = 0x10, 0x11, 0x12
 DCO_EN, LOOP_EN, SPREAD_EN, HOLD, FF_EN, CAL_EN, ROT_UNLOCKED, MON_GO = (1 << bit for bit in range(8))
 
 # LOOP SETTINGS
-# A +-1 decision on a phase error with sigma of Gaussian jitter has a mean slope of sqrt(2/pi)/sigma. With
-# 1.4 ps at the detector, KP_HZ and KI_HZ give about 2 MHz with a damping of 1.1 (hubrotor.noise).
-DETECTOR_JITTER = 1.4e-12
-KP_HZ = 88e3
-KI_HZ = 0.9e3
-KP_ACQ_HZ = 4 * KP_HZ                     # four times the bandwidth at the same damping
-KI_ACQ_HZ = 16 * KI_HZ
-ACQ_CYCLES_DEFAULT = 256
+# A +-1 decision on a phase error with sigma of Gaussian jitter has a mean slope of sqrt(2/pi)/sigma. The
+# DCO's own wander leaves about 1.5 to 2.5 ps at the detector, where these gains give about 2 MHz (the model
+# bench prints the bandwidth it finds at each corner). Twice the gains of a loop designed for 1.4 ps.
+KP_HZ = 180e3
+KI_HZ = 3.6e3
+KP_ACQ_HZ = 1e6
+KI_ACQ_HZ = 60e3
+ACQ_CYCLES_DEFAULT = 0                    # warm starts run on the tracking gains
 A_FULL = 1000
 LOCK_EDGES = 32
 LOCK_WINDOW = 40e-12
@@ -160,6 +160,30 @@ def register_writes(writes, cycles, reads=(), shift_cycle=None, shift=0.0, setup
     if last >= cycles:
         raise ModelError("register accesses run past the end of the simulation")
     lines = [f"{0.0 if cycle == 0 else setup(cycle):.6e} {state}"
+             for cycle, state in sorted(events.items())]
+    return "\n".join(lines) + "\n"
+
+
+def register_program(writes, cycles, idle_address=0):
+    """d_source lines for register writes, with the bus reading idle_address between them.
+
+    Each write is taken on rising edge number cycle and set up half a reference cycle early, as in
+    register_writes. reg_rdata then shows idle_address from the second edge after each write on.
+    """
+    events = {0: f"0s 0s {bits(0, 6)} {bits(0, 16)}",
+              RESET_CYCLES: f"1s 0s {bits(idle_address, 6)} {bits(0, 16)}"}
+    last = RESET_CYCLES
+    for cycle, address, data in sorted(writes):
+        if cycle <= last:
+            raise ModelError(f"register write at cycle {cycle} is not after cycle {last}")
+        if not 0 <= data < 1 << 16 or not 0 <= address < 1 << 6:
+            raise ModelError(f"register write {address:#x} = {data:#x} is out of range")
+        events[cycle] = f"1s 1s {bits(address, 6)} {bits(data, 16)}"
+        events.setdefault(cycle + 1, f"1s 0s {bits(idle_address, 6)} {bits(0, 16)}")
+        last = cycle
+    if last >= cycles:
+        raise ModelError("register accesses run past the end of the simulation")
+    lines = [f"{0.0 if cycle == 0 else setup_time(cycle, None, 0.0):.6e} {state}"
              for cycle, state in sorted(events.items())]
     return "\n".join(lines) + "\n"
 

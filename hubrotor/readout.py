@@ -92,3 +92,49 @@ def fit_triangle(counts, starts, stops):
         raise ReadoutError(f"the fit gives a top of {top:.4e} Hz and a drop of {drop:.4e} Hz")
     return Readout(mean_hz=top - drop / 2, depth_ppm=drop / top * 1e6, rate_hz=rate, top_hz=top,
                    residual_counts=residual)
+
+
+# MONITOR WINDOWS IN A MODEL RUN
+def bus_value(events, prefix, width, instant):
+    value = 0
+    for bit in range(width):
+        times, values = events[f"{prefix}{bit}"]
+        position = np.searchsorted(times, instant, side="left") - 1
+        if position < 0 or np.isnan(values[position]):
+            raise ReadoutError(f"{prefix}{bit} is unknown at {instant:.6e} s")
+        value += int(values[position]) << bit
+    return value
+
+
+def monitor_windows(events, window_cycles, write_cycles, period, first_edge, slack=2):
+    """Counts and spans of the register-port monitor windows in a model run.
+
+    Windows are the mon_en pulses of window_cycles (within slack cycles), which tells them from the
+    sequencer's own windows. Each count is read from reg_rdata, which shows MON_COUNT from the fifth edge
+    after mon_en falls, on the first such edge that does not carry a register write. Returns counts,
+    starts and stops (s).
+    """
+    for name in ("clk_ref", "mon_en", "reg_rdata0"):
+        if name not in events:
+            raise ReadoutError(f"the events hold no {name}")
+    times, values = events["mon_en"]
+    previous = np.concatenate(([0.0], values[:-1]))
+    rises = times[(values == 1) & (previous == 0)]
+    falls = times[(values == 0) & (previous == 1)]
+    writes = set(write_cycles)
+    counts, starts, stops = [], [], []
+    for rise in rises:
+        later = falls[falls > rise]
+        if later.size == 0:
+            break
+        fall = later[0]
+        if abs((fall - rise) / period - window_cycles) > slack:
+            continue
+        edge = int(np.floor((fall - first_edge) / period + 1e-6))
+        read = edge + 5
+        while read in writes:
+            read += 1
+        counts.append(bus_value(events, "reg_rdata", 16, first_edge + (read + 0.75) * period))
+        starts.append(rise)
+        stops.append(fall)
+    return np.array(counts, dtype=float), np.array(starts), np.array(stops)

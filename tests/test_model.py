@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from hubrotor import model
+from hubrotor import model, spice
 
 T_DCO = 250e-12
 
@@ -214,11 +214,11 @@ def test_deck_gets_the_weights_or_the_line():
 # GAINS AND REGISTERS
 def test_gains_scale_with_the_fine_lsb():
     tt, ss = model.default_gains(1.46e6), model.default_gains(2 * 1.46e6)
-    assert tt["kp"] == round(88e3 / 1.46e6 * 256)
-    assert tt["ki"] == round(0.9e3 / 1.46e6 * 65536)
+    assert tt["kp"] == round(180e3 / 1.46e6 * 256)
+    assert tt["ki"] == round(3.6e3 / 1.46e6 * 65536)
     assert ss["kp"] == pytest.approx(tt["kp"] / 2, abs=0.5)
     assert ss["ff_gain"] == pytest.approx(tt["ff_gain"] / 2, abs=0.5)
-    assert tt["kp_acq"] == pytest.approx(4 * tt["kp"], abs=2)
+    assert tt["kp_acq"] == round(1e6 / 1.46e6 * 256)
     assert set(tt) == set(model.GAIN_REGISTERS)
 
 
@@ -241,3 +241,67 @@ def test_replay_rejects_a_garbled_reference(tmp_path):
                       "vclk other 0 pwl(0 0 1n 0.7)\n", "vref ref_source 0 pwl(0 0 1n 0)\n"):
         with pytest.raises(model.ModelError):
             model.run_replay(tmp_path, fit, text, reference, 40e-9)
+
+
+def test_program_reads_the_idle_address_between_writes():
+    text = model.register_program([(10, model.CTRL, 0x81), (20, model.CTRL, 0x81)], 30, idle_address=0x09)
+    lines = [line.split() for line in text.splitlines()]
+    assert [float(line[0]) for line in lines[2:]] == pytest.approx(
+        [model.REF_DELAY + (cycle - 0.5) * model.T_REF for cycle in (10, 11, 20, 21)])
+    address = lambda line: int("".join("1" if bit == "1s" else "0" for bit in line[3:9]), 2)
+    assert [address(line) for line in lines[1:]] == [0x09, 0x00, 0x09, 0x00, 0x09]
+    assert [line[2] for line in lines[1:]] == ["0s", "1s", "0s", "1s", "0s"]
+    with pytest.raises(model.ModelError):
+        model.register_program([(10, model.CTRL, 1), (10, model.KP, 1)], 30)
+    with pytest.raises(model.ModelError):
+        model.register_program([(40, model.CTRL, 1)], 30)
+
+
+# MODEL BENCH
+from hubrotor.benches import model as bench  # noqa: E402
+
+
+def test_kick_delays_from_edges():
+    period = 250e-12
+    kicks = 3e-9 + np.arange(8) * 3.1 * period
+    delays = np.array([1.0, -0.5, 0.3, 2.0, -1.2, 0.0, 0.7, -0.4]) * 1e-12
+    edges = 2e-9 + np.arange(120) * period
+    for kick, delay in zip(kicks, delays):
+        edges[edges > kick] += delay
+    found, measured = bench.edge_delays(edges, kicks, period * 1.01)
+    assert found == pytest.approx(delays, abs=1e-16)
+    assert measured == pytest.approx(period, rel=1e-9)
+
+
+def test_flicker_fit_finds_floor_and_corner():
+    frequency = np.logspace(4, 9, 21)
+    level, corner = bench.flicker_fit(frequency, 2e-22 * (1 + 3e6 / frequency))
+    assert level == pytest.approx(2e-22, rel=1e-6)
+    assert corner == pytest.approx(3e6, rel=1e-6)
+    with pytest.raises(bench.ModelBenchError):
+        bench.flicker_fit(frequency[:3], np.ones(3))
+    with pytest.raises(bench.ModelBenchError):
+        bench.flicker_fit(frequency, np.full(21, np.nan))
+
+
+def test_noise_log_accepts_only_completed_gmin_stepping():
+    completed = ("Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node xdco.ncoarse4\n\n"
+                 "Warning: singular matrix:  check node n.xdco.nscoarse5_6#t\n\nNote: Dynamic gmin stepping completed\n")
+    bench.check_noise_log("Circuit: dco\n" + completed + "No. of Data Rows : 21\n")
+    with pytest.raises(spice.SimulationError):
+        bench.check_noise_log("Warning: singular matrix:  check node xdco.ncoarse4\n")
+    with pytest.raises(spice.SimulationError):
+        bench.check_noise_log(completed + "Error: The operating point could not be simulated successfully.\n")
+
+
+def test_cold_start_program_requests_windows_after_calibration():
+    writes = bench.cold_start_program()
+    cycles = [cycle for cycle, _, _ in writes]
+    assert cycles == sorted(cycles)
+    control = [(cycle, data) for cycle, address, data in writes if address == model.CTRL]
+    assert control[0][1] & model.CAL_EN and not control[0][1] & model.SPREAD_EN
+    assert control[1][1] & model.SPREAD_EN and not control[1][1] & model.MON_GO
+    requests = [cycle for cycle, data in control if data & model.MON_GO]
+    assert requests[0] == bench.MONITOR_START
+    assert np.all(np.diff(requests) == bench.MONITOR_REQUEST)
+    assert requests[-1] < bench.RUN_CYCLES - bench.MONITOR_WINDOW

@@ -55,3 +55,50 @@ def test_missing_or_garbled_counts_fail():
         readout.fit_triangle(counts, stops, starts)
     with pytest.raises(readout.ReadoutError):
         readout.fit_triangle(np.zeros_like(counts), starts, stops)
+
+
+# MONITOR WINDOWS FROM MODEL EVENTS
+DELAY = 30e-12
+FIRST = 1e-9
+
+
+def run_events(windows, writes, cycles=400):
+    """clk_ref, mon_en and reg_rdata histories: windows are (first edge, length, count)."""
+    at = lambda edge: FIRST + edge * T_REF + DELAY
+    clock = [(0.0, 0.0)]
+    for edge in range(cycles):
+        clock += [(FIRST + edge * T_REF, 1.0), (FIRST + (edge + 0.5) * T_REF, 0.0)]
+    enable = [(0.0, 0.0)]
+    data = [(0.0, 0)]
+    for first, length, count in windows:
+        enable += [(at(first), 1.0), (at(first + length), 0.0)]
+        data.append((at(first + length + 5), count))
+    base = lambda instant: [value for time, value in data if time <= instant][-1]
+    written = {at(cycle) for cycle in writes}
+    changes = sorted({time for time, _ in data} | written | {at(cycle + 1) for cycle in writes})
+    data = [(time, 0x81 if time in written else base(time)) for time in changes]
+    events = {"clk_ref": tuple(np.array(column) for column in zip(*clock)),
+              "mon_en": tuple(np.array(column) for column in zip(*enable))}
+    for bit in range(16):
+        events[f"reg_rdata{bit}"] = (np.array([time for time, _ in data]),
+                                     np.array([float(value >> bit & 1) for _, value in data]))
+    return events
+
+
+def test_monitor_windows_pick_the_port_windows_and_their_counts():
+    windows = [(10, 16, 257), (40, 64, 1030), (120, 16, 263), (200, 16, 251)]
+    events = run_events(windows, writes=[50, 141, 300])
+    counts, starts, stops = readout.monitor_windows(events, 16, [50, 141, 300], T_REF, FIRST)
+    assert list(counts) == [257, 263, 251]
+    assert starts == pytest.approx([FIRST + edge * T_REF + DELAY for edge in (10, 120, 200)])
+    assert stops - starts == pytest.approx(np.full(3, 16 * T_REF))
+
+
+def test_monitor_windows_need_the_port_and_known_data():
+    events = run_events([(10, 16, 257)], writes=[])
+    for name in ("mon_en", "clk_ref", "reg_rdata0"):
+        with pytest.raises(readout.ReadoutError):
+            readout.monitor_windows({k: v for k, v in events.items() if k != name}, 16, [], T_REF, FIRST)
+    events["reg_rdata3"] = (np.array([0.0]), np.array([np.nan]))
+    with pytest.raises(readout.ReadoutError):
+        readout.monitor_windows(events, 16, [], T_REF, FIRST)
