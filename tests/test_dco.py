@@ -169,13 +169,17 @@ def test_reset_follows_its_own_bit_and_stays_out_of_the_sweep(tmp_path):
 
 def test_rough_period_is_longest_at_the_slow_corner(monkeypatch):
     monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
+    bottom, top = dco.BAND_RANGE["tt"]
     typical = dco.rough_period(0, 0)
-    assert typical == pytest.approx(dco.MARGIN / dco.TT_BOTTOM)
-    assert dco.rough_period(63, 127) == pytest.approx(dco.MARGIN / dco.TT_TOP)
+    assert typical == pytest.approx(dco.MARGIN / bottom)
+    assert dco.rough_period(32, 0) == pytest.approx(dco.MARGIN * (1 / bottom + 1 / top) / 2)
+    assert dco.rough_period(63, 127) == pytest.approx(dco.MARGIN / top)
     monkeypatch.setenv("SIGNOFF_PROCESS", "ss")
     assert dco.rough_period(0, 0) > typical
     monkeypatch.setenv("SIGNOFF_PROCESS", "ff")
     assert dco.rough_period(0, 0) < typical
+    monkeypatch.delenv("SIGNOFF_PROCESS")
+    assert dco.rough_period(0, 0) == pytest.approx(dco.MARGIN / dco.BAND_RANGE["ss"][0])
 
 
 def test_core_run_starts_at_the_first_code_with_the_divider_in_reset():

@@ -25,13 +25,15 @@ RESET_CODE = (32, 64)
 STARTUP_CYCLES = 10
 
 # The loop deck's own step, so that a fit and the loop agree. The sweep uses it too, because at 5 ps it stopped
-# with "timestep too small" at tt in band 0 and saved only a fifth of the CPU time.
+# with "timestep too small" at tt in band 0 and saved only a fifth of the CPU time. At ff the sweep also stopped
+# once at 2.5 ps, at a coarse carry, so a sweep that stops that way is run again at RETRY_STEP.
 STEP = 2.5e-12
+RETRY_STEP = 2e-12
 
 EDGE = 20e-12
 STOP = 0.3e-9             # en low before a start
 RELEASE = 0.3e-9          # en to div_rst_n in the core run
-START_SETTLE = 1.2e-9     # en to the first measured code in the core run
+START_SETTLE = 0.5e-9     # en to the first measured code in the core run
 SETTLE = 0.2e-9           # an open plate drifts for about 150 ps after its switch opens
 WINDOW_PERIODS = 1.6      # every phase completes one period in 1.5
 SPACING_PERIODS = 3.6     # phase spacing needs three rising edges of ph0
@@ -39,10 +41,10 @@ SWEEP_SETTLE = 0.1e-9     # within 0.1 % of the settled frequency, enough for th
 SWEEP_PERIODS = 1.1       # one phase completes a period in 1.05
 SWEEP_PHASES = 3
 
-# Segments are sized from a rough band model, period linear in the code between these frequencies at tt,
-# scaled by the process of the corner and widened by MARGIN for supply and temperature.
-TT_BOTTOM, TT_TOP = 2.2e9, 6.35e9
-SPEED = {"ss": 0.6, "tt": 1.0, "ff": 1.4}
+# Segments are sized from a rough band model: period linear in the code between the slowest and fastest
+# frequency of the corner's process, widened by MARGIN for supply and temperature. It is within 5 % of the
+# sweep at tt, ss and ff.
+BAND_RANGE = {"tt": (2.2e9, 6.3e9), "ss": (1.3e9, 4.7e9), "ff": (3.5e9, 7.8e9)}
 MARGIN = 1.15
 
 
@@ -64,10 +66,9 @@ def check_code(coarse, fine):
 def rough_period(coarse, fine):
     """Period at this corner from the rough band model, made long enough for the slowest case."""
     check_code(coarse, fine)
+    bottom, top = BAND_RANGE.get(os.environ.get("SIGNOFF_PROCESS", "ss"), BAND_RANGE["ss"])
     code = coarse + fine / FINE_TOP
-    period = 1 / TT_BOTTOM - (1 / TT_BOTTOM - 1 / TT_TOP) * min(code, BANDS - 1) / (BANDS - 1)
-    speed = SPEED.get(os.environ.get("SIGNOFF_PROCESS", "tt"), SPEED["ss"])
-    return MARGIN * period / speed
+    return MARGIN * (1 / bottom - (1 / bottom - 1 / top) * code / BANDS)
 
 
 def measuring_segment(coarse, fine, period, periods=WINDOW_PERIODS):
@@ -98,7 +99,7 @@ def write_codes(path, segments, vdd, reset=False):
     return now
 
 
-def simulate(folder, segments, core, name="dco"):
+def simulate(folder, segments, core, name="dco", step=STEP):
     """Run the core deck or the sweep deck over the segments.
 
     Returns (t, en, phases[n, 10], supply current, segment starts, vdd)."""
@@ -114,7 +115,7 @@ def simulate(folder, segments, core, name="dco"):
             raise spice.SimulationError(f"the netlist lacks {', '.join(missing)}: the bench must list every cell of the core")
         shutil.copyfile(CORE, folder / "core.spice")
     stop = write_codes(folder / "codes.spice", segments, vdd, reset=core)
-    spice.run_deck(DECK if core else SWEEP_DECK, folder, name=name, params={"step": STEP, "stop": stop})
+    spice.run_deck(DECK if core else SWEEP_DECK, folder, name=name, params={"step": step, "stop": stop})
     t, values = spice.read_wrdata(folder / "dco.dat", columns=12)
     starts = np.cumsum([0.0] + [segment.length for segment in segments])
     return t, values[:, 0], values[:, 1:11], values[:, 11], starts, vdd
@@ -201,7 +202,16 @@ def main():
 
     # SWEEP AND START-UP
     segments, start_indices = sweep_segments()
-    t, enable, phases, _, starts, vdd = simulate(folder / "sweep", segments, core=False, name="dco_sweep")
+    retried = 0
+    try:
+        run = simulate(folder / "sweep", segments, core=False, name="dco_sweep")
+    except spice.SimulationError:
+        log = folder / "sweep" / "dco_sweep.log"
+        if not log.is_file() or "timestep too small" not in log.read_text(errors="replace").lower():
+            raise
+        retried = 1
+        run = simulate(folder / "sweep_retry", segments, core=False, name="dco_sweep", step=RETRY_STEP)
+    t, enable, phases, _, starts, vdd = run
     slow_start, fast_start, reset_start = startup_times(t, enable, phases, starts, start_indices, vdd)
     measured = list(range(1, start_indices[1] - 1))
     frequencies = window_frequencies(t, phases, starts[measured], [segments[i] for i in measured], vdd,
@@ -255,6 +265,7 @@ def main():
         "phase_spacing_max_ps": np.max(np.abs(delays - period / 10)) * 1e12,
         "core_power_mw": power * 1e3,
         "overlap_min_pair": int(np.argmin(overlap_share)),
+        "sweep_retried": retried,
         "cpu_s": cpu.ru_utime + cpu.ru_stime,
     }
     for name, value in figures.items():
