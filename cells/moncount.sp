@@ -1,8 +1,8 @@
 .subckt moncount vdd vss clk en clr q0 q1 q2 q3
 
 * CLOCK INPUT
-N1 clock_bar clk vdd vdd pmos_rvt l=20n nfin=2 $ same small gate as every phase dummy
-N2 clock_bar clk vss vss nmos_rvt l=20n nfin=2 $ same small gate as every phase dummy
+N1 clock_bar clk vdd vdd pmos_slvt l=20n nfin=2 $ same gate as every phase dummy
+N2 clock_bar clk vss vss nmos_slvt l=20n nfin=2 $ same gate as every phase dummy
 N3 clock clock_bar vdd vdd pmos_rvt l=20n nfin=2 $ drives the eight clock gates of the synchroniser
 N4 clock clock_bar vss vss nmos_rvt l=20n nfin=2 $ drives the eight clock gates of the synchroniser
 
