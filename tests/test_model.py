@@ -305,3 +305,37 @@ def test_cold_start_program_requests_windows_after_calibration():
     assert requests[0] == bench.MONITOR_START
     assert np.all(np.diff(requests) == bench.MONITOR_REQUEST)
     assert requests[-1] < bench.RUN_CYCLES - bench.MONITOR_WINDOW
+
+
+def fake_dco(weights, calls):
+    """measure_codes of a made-up DCO: bands 20 MHz apart at fine 0, the given bit weights in every band."""
+    def measure_codes(folder, codes):
+        calls.append(list(codes))
+        return [(3.2e9 + 20e6 * band + sum(w for bit, w in enumerate(weights) if fine >> bit & 1)) / 1e9
+                for band, fine in codes]
+    return measure_codes
+
+
+def test_fit_finds_the_band_and_its_bit_weights(monkeypatch, tmp_path):
+    weights = [1.1e6, 2.3e6, 4.4e6, 9.1e6, 17.5e6, 36.0e6, 73.0e6]
+    calls = []
+    monkeypatch.setattr(bench.dco_bench, "measure_codes", fake_dco(weights, calls))
+    fit = bench.fit_dco(tmp_path)
+    # fine 64 adds 73 MHz, so band 36 (3.993 GHz) and band 37 (4.013 GHz) lie either side of 4.000 GHz
+    assert fit.band == 36
+    assert fit.fine_weights == pytest.approx(weights)
+    assert fit.f_band == pytest.approx(3.2e9 + 20e6 * 36)
+    assert fit.coarse_step == pytest.approx(20e6)
+    assert fit.k_fine == pytest.approx(sum(weights) / 127)
+    assert len(calls) == 2
+    assert all(band == 36 for band, _ in calls[-1][-8:])
+
+
+def test_fit_rejects_bands_out_of_order_and_a_falling_bit(monkeypatch, tmp_path):
+    monkeypatch.setattr(bench.dco_bench, "measure_codes", lambda folder, codes: [4.0 - 0.01 * i for i in range(len(codes))])
+    with pytest.raises(bench.ModelBenchError):
+        bench.fit_dco(tmp_path)
+    weights = [1.1e6, 2.3e6, -4.4e6, 9.1e6, 17.5e6, 36.0e6, 73.0e6]
+    monkeypatch.setattr(bench.dco_bench, "measure_codes", fake_dco(weights, []))
+    with pytest.raises(bench.ModelBenchError):
+        bench.fit_dco(tmp_path)

@@ -13,7 +13,8 @@ from hubrotor.kitcells import write_kit_cells
 TARGET = model.F_REF * model.RATIO
 SPREAD_CENTRE = TARGET * (1 - model.DENSITY_FULL / model.DCO_PHASES / model.RATIO / 2)
 DEPTH_PPM = 5000.0
-SURVEY_BANDS = range(0, 64, 4)
+SURVEY_BANDS = range(0, 64, 8)
+NEAR_BANDS = 2                            # bands measured on each side of the survey's guess
 FINE_MID = 64
 
 # NOISE BUDGET
@@ -51,28 +52,29 @@ class ModelBenchError(RuntimeError):
 
 
 # DCO FIT
-def fine_law(folder, band):
-    """f at fine 0 and the seven bit weights in band, from the DCO bench."""
-    measure_law = getattr(dco_bench, "measure_fine_law", None)
-    if measure_law is not None:
-        f0, weights = measure_law(folder / "fine_law", band)
-        return float(f0), np.asarray(weights, dtype=float)
-    print("note: the DCO bench has no measure_fine_law, so each fine bit is measured alone with measure_codes")
-    codes = [(band, 0)] + [(band, 1 << bit) for bit in range(model.FINE_BITS)]
-    frequencies = np.array(dco_bench.measure_codes(folder / "fine_law", codes)) * 1e9
-    return float(frequencies[0]), frequencies[1:] - frequencies[0]
+def fine_law_codes(band):
+    return [(band, 0)] + [(band, 1 << bit) for bit in range(model.FINE_BITS)]
 
 
 def fit_dco(folder):
-    """Band that the band search will choose, its fine law and the local coarse step, as a model fit."""
+    """Band that the band search will choose, its fine law and the local coarse step, as a model fit.
+
+    The fine law of the survey's guess is measured in the same run as the bands around it. Only when a
+    neighbour turns out nearer to 4.000 GHz is its fine law measured in a run of its own.
+    """
     survey = np.array(dco_bench.measure_codes(folder / "survey", [(band, FINE_MID) for band in SURVEY_BANDS])) * 1e9
     if not np.all(np.diff(survey) > 0):
         raise ModelBenchError(f"band frequencies do not rise with the code: {survey}")
-    guess = int(np.clip(round(np.interp(TARGET, survey, list(SURVEY_BANDS))), 1, 62))
-    near = [guess - 1, guess, guess + 1]
-    local = np.array(dco_bench.measure_codes(folder / "near", [(band, FINE_MID) for band in near])) * 1e9
+    guess = int(np.clip(round(np.interp(TARGET, survey, list(SURVEY_BANDS))), NEAR_BANDS, 63 - NEAR_BANDS))
+    near = list(range(guess - NEAR_BANDS, guess + NEAR_BANDS + 1))
+
+    codes = [(band, FINE_MID) for band in near] + fine_law_codes(guess)
+    frequencies = np.array(dco_bench.measure_codes(folder / "near", codes)) * 1e9
+    local, law = frequencies[:len(near)], frequencies[len(near):]
     band = near[int(np.argmin(np.abs(local - TARGET)))]
-    f0, weights = fine_law(folder, band)
+    if band != guess:
+        law = np.array(dco_bench.measure_codes(folder / "fine_law", fine_law_codes(band))) * 1e9
+    f0, weights = float(law[0]), law[1:] - law[0]
     if np.any(weights <= 0):
         raise ModelBenchError(f"a fine bit lowers the frequency in band {band}: {weights}")
     coarse_step = float(np.mean(np.diff(local)))
