@@ -65,6 +65,14 @@ def test_locked_plan_holds_two_cycles_after_closing():
     assert plan.reads == []
 
 
+def test_locked_plan_closes_after_the_release():
+    enable = loop.programming(40, 64.0, GAINS)[1]
+    release = loop.fast_edges(enable + loop.RELEASE_EDGES + 1, enable)[-1]
+    with pytest.raises(loop.LoopError):
+        loop.locked_plan(40, 64.0, GAINS, release + 0.2e-9, spread=True)
+    assert loop.locked_plan(40, 64.0, GAINS, release + 2e-9, spread=True).close > enable + loop.RELEASE_EDGES
+
+
 def test_locked_plan_needs_room_for_the_monitor():
     with pytest.raises(loop.LoopError):
         loop.locked_plan(40, 64.0, GAINS, loop.fast_edges(20, 13)[-1])

@@ -1,3 +1,6 @@
+import json
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -228,3 +231,26 @@ def test_filter_codes_follow_the_decisions():
     assert codes == pytest.approx([61.75, 61.5, 65.75])
     held = measure.filter_codes(64.0, [1, 1, 0], kp=2.0, ki=0.25, feed_forward=[0, 10, 10])
     assert held == pytest.approx([61.75, 51.5, 55.75])
+
+
+# RECORDED TRANSISTOR RUNS
+CASES = Path(__file__).parent / "cases" / "loop"
+
+
+def recorded(name):
+    record = json.loads((CASES / name).read_text())
+    record["phase_error"] = np.array(record.pop("phase_error_ps")) * 1e-12
+    return record
+
+
+def test_recorded_run_with_a_fast_preset_is_not_locked():
+    result = measure.loop_lock(**recorded("tt_preset_fast.json"))
+    assert result["locked"] == 0
+    assert result["reversals"] == 0
+    assert result["window_ok"] == result["final_ok"] == result["steps_ok"] == result["count_ok"] == 1
+
+
+def test_recorded_run_with_its_codes_mirrored_fails_the_steps():
+    record = recorded("tt_preset_fast.json")
+    record["fine"] = 2 * np.round(record["preset"]) - np.array(record["fine"])
+    assert measure.loop_lock(**record)["steps_ok"] == 0

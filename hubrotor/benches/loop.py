@@ -50,7 +50,7 @@ DECK_STEP = 2.5e-12                       # 100 points a DCO cycle, as the fit
 REPLAY_STEP = 0.25e-12
 
 # FIT
-BAND_SCAN = range(0, 64, 4)
+BAND_SCAN = (8, 24, 40, 56)
 FIT_TRIES = 3
 FINE_MARGIN = 12
 
@@ -136,6 +136,8 @@ def locked_plan(band, preset, gains, closing_edge, spread=False):
     edges = [t for t in fast_edges(int((closing_edge - model.REF_DELAY) / WRITE_PERIOD) + 1, enable)
              if t <= closing_edge - FAST_PERIOD]
     close = len(edges)
+    if close <= enable + RELEASE_EDGES:
+        raise LoopError(f"the loop would close at edge {close}, before the divider's release")
     cycles = WINDOW_CYCLES + int(spread)
     edges += [closing_edge + index * T_REF for index in range(cycles + 2)]
     closed = model.DCO_EN | model.LOOP_EN | model.FF_EN
@@ -235,12 +237,15 @@ def closing_edge(divider_edge, reference_delay, error=START_ERROR):
 # FIT
 def fit_band(folder, target):
     """The band that holds target with margin and its fine law (the bit weights), measured in the core."""
-    coarse = list(BAND_SCAN)
+    coarse = np.array(BAND_SCAN)
     bands = np.array(dco_bench.measure_codes(folder / "bands", [(band, 64) for band in coarse])) * 1e9
     if not np.all(np.diff(bands) > 0):
         raise LoopError(f"band frequencies do not rise with the code: {bands}")
-    coarse_step = float(np.interp(target, bands[1:], np.diff(bands)) / BAND_SCAN.step)
-    band = int(np.clip(round(np.interp(target, bands, coarse)), 0, 63))
+
+    # The switched capacitors make the period, not the frequency, close to linear in the band.
+    periods = 1 / bands[::-1]
+    band = int(np.clip(round(np.interp(1 / target, periods, coarse[::-1])), 0, 63))
+    coarse_step = float(np.interp(band, (coarse[1:] + coarse[:-1]) / 2, np.diff(bands) / np.diff(coarse)))
     for attempt in range(FIT_TRIES):
         f0, weights = dco_bench.measure_fine_law(folder / f"law{attempt}", band)
         fit = model.Fit(f_band=f0, k_fine=float(np.sum(weights)) / 127, coarse_step=coarse_step, band=band,
@@ -446,9 +451,13 @@ def main(argv=None):
     f_phase = dco_frequency(rises(t, waves["ph0"], vdd), release + RELEASE_SETTLE, plan.stop, RATIO // 2)
     f_preset = mean_frequency(fit, preset)
 
-    # The model's fit is moved to the frequency that the transistors show at the preset, so the replay starts
-    # from the same frequency.
+    # The fit is moved to the frequency that the transistors show at the model's code, and the preset is taken
+    # again from the moved fit. The fine law comes from single bits, and at tt their sum missed the preset's
+    # frequency by about 750 ppm. The divider's first edge is scaled from the enable to the new frequency.
     fit = replace(fit, f_band=fit.f_band + f_phase - f_preset)
+    preset = fit.preset(TARGET)
+    started = plan.edges[programming(fit.band, preset, gains)[1] + 1]
+    divider = started + (divider - started) * f_phase / mean_frequency(fit, preset)
 
     # LOCKED RUN
     plan = locked_plan(fit.band, preset, gains, closing_edge(divider, delay), options.spread)
@@ -467,6 +476,7 @@ def main(argv=None):
     figures["preset_error_ppm"] = (f_phase / TARGET - 1) * 1e6
     figures["band"] = fit.band
     figures["fine_preset"] = preset
+    figures["fine_preset_model"] = settled["settled_integ"]
     figures["fine_gain_mhz"] = fit.k_fine / 1e6
     for stage, seconds in cpu.items():
         figures[f"cpu_{stage}_s"] = seconds

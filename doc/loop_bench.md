@@ -20,8 +20,9 @@ then replayed with the transistor run's own register writes, reference and codes
    error, locks it and reads the settled integrator back through the register port.
 3. **Phase run (transistors).** The transistor deck runs open-loop at the settled code until just past the
    divider's first edge. It gives the delay of the reference driver, the time of that edge and the DCO's
-   frequency with the mux and divider running. The model's fit is moved to that frequency, so the replay
-   starts at the frequency the transistors have.
+   frequency with the mux and divider running. The fit is moved to that frequency and the preset is taken
+   again from it, because the fine law is summed from single bits and that sum missed the transistors by about
+   750 ppm at tt. The divider's first edge is scaled from the enable to the new frequency.
 4. **Locked run (transistors).** The deck runs again with the same writes. The reference edge on which the
    loop closes is placed so that it reaches the core 10 ps after the divider's first edge, and from there the
    reference runs at 4 ns for the window. In `loop` a monitor window of 8 cycles is started seven edges before
