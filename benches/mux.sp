@@ -103,8 +103,8 @@ xdetector 0 bench div detector_input INVx1_ASAP7_75t_R
 * ROTATION REQUESTS
 * A first-order delta-sigma at density 0.8 carries in four reference cycles out of five. div stands in for the
 * locked reference, so a five-flop ring clocked by div gives the same sequence and rot moves just after div rises.
-* ring0 to ring4 set the ring's starting state, which picks the accumulator phase that this run starts from.
-* The start is retimed by div too, so the first request is no closer to the sampling edge than the others.
+* ring0 to ring4 set the accumulator phase of the first request. go is retimed by div too, so the first request is
+* no closer to the sampling edge than the others.
 adiv [div go_source] [div_digital go] sample
 aring0 carry4 div_digital null null carry0 null carry_start0
 aring1 carry0 div_digital null null carry1 null carry_start1
@@ -136,7 +136,8 @@ xdrive_rot 0 bench rot_source rot BUFx2_ASAP7_75t_R
 .tran {step} {stop} 0 {step} uic
 
 .control
+save v(mux_out) v(div)
 run
-wrdata mux.dat v(mux_out) v(div) v(rot) v(tc)
+wrdata mux.dat v(mux_out) v(div)
 .endc
 .end

@@ -10,37 +10,58 @@ Ntcbn tc_buf tc_b vss vss nmos_lvt l=20n nfin=2 $ drives a flop clock and the sa
 
 * ROT SYNCHRONISER
 * rot is sampled as tc rises, seven mux_out cycles after div rises and so far from the reference edge.
-Nsync1xp sync1xc rot vdd vdd pmos_lvt l=20n nfin=1 $ data pull-up, slow input
-Nsync1xc sync1x tc_buf sync1xc vdd pmos_lvt l=20n nfin=1 $ clock device next to x, so the stack cannot share charge into it
-Nsync1xn sync1x rot vss vss nmos_lvt l=20n nfin=1 $ data pull-down, slow input
-Nsync1yp sync1y tc_buf sync1yp vdd pmos_lvt l=20n nfin=1 $ precharge while clock is low
-Nsync1yn sync1y sync1x sync1ys vss nmos_lvt l=20n nfin=2 $ fast evaluate keeps the stage-3 dip short
-Nsync1yc sync1ys tc_buf vss vss nmos_lvt l=20n nfin=2 $ clocked foot, same as the evaluate device
-Nsync1yr sync1yp rst vdd vdd pmos_lvt l=20n nfin=1 $ reset cut-off in the precharge path
-Nsync1yq sync1y rst vss vss nmos_lvt l=20n nfin=1 $ reset pull-down, static only
-Nsync1zp sync1z sync1y vdd vdd pmos_lvt l=20n nfin=2 $ light load, one gate pair
-Nsync1zn sync1z sync1y sync1zs vss nmos_lvt l=20n nfin=2 $ two-stack pull-down
-Nsync1zc sync1zs tc_buf vss vss nmos_lvt l=20n nfin=2 $ clocked foot
-Nsync2xp sync2xc sync1z vdd vdd pmos_lvt l=20n nfin=1 $ data pull-up, slow input
-Nsync2xc sync2x tc_b sync2xc vdd pmos_lvt l=20n nfin=1 $ clock device next to x, so the stack cannot share charge into it
-Nsync2xn sync2x sync1z vss vss nmos_lvt l=20n nfin=1 $ data pull-down, slow input
-Nsync2yp sync2y tc_b vdd vdd pmos_lvt l=20n nfin=1 $ precharge while clock is low
-Nsync2yn sync2y sync2x sync2ys vss nmos_lvt l=20n nfin=2 $ fast evaluate keeps the stage-3 dip short
-Nsync2yc sync2ys tc_b vss vss nmos_lvt l=20n nfin=2 $ clocked foot, same as the evaluate device
-Nsync2yr sync2y rst_n vdd vdd pmos_lvt l=20n nfin=1 $ reset pull-up, static only
-Nsync2zp sync2z sync2y sync2zt vdd pmos_lvt l=20n nfin=2 $ light load, one gate pair
-Nsync2zr sync2zt rst vdd vdd pmos_lvt l=20n nfin=2 $ reset cut-off in series with the pull-up
-Nsync2zn sync2z sync2y sync2zs vss nmos_lvt l=20n nfin=2 $ two-stack pull-down
-Nsync2zc sync2zs tc_b vss vss nmos_lvt l=20n nfin=2 $ clocked foot
-Nsync2zq sync2z rst vss vss nmos_lvt l=20n nfin=1 $ reset pull-down, static only
+* Both flops are sense-amplifier flops. The cross-coupled pair regenerates a rot edge that lands on the clock edge
+* within a few tens of ps, and the SR latch behind it holds the old value until one side has fallen, so neither
+* output ever rests at a mid level.
+Nrotp rot_n rot vdd vdd pmos_lvt l=20n nfin=1 $ complement for the input pair, light load on rot
+Nrotn rot_n rot vss vss nmos_lvt l=20n nfin=1 $ complement for the input pair, light load on rot
+Nsync1t sync1tail tc_buf vss vss nmos_lvt l=20n nfin=2 $ tail, carries both sides while they fall together
+Nsync1ia sync1left rot sync1tail vss nmos_lvt l=20n nfin=2 $ input pair
+Nsync1ib sync1right rot_n sync1tail vss nmos_lvt l=20n nfin=2 $ input pair
+Nsync1sh sync1left vdd sync1right vss nmos_lvt l=20n nfin=1 $ always on, keeps the low side static after rot moves
+Nsync1ln sync1high_n sync1low_n sync1left vss nmos_lvt l=20n nfin=2 $ cross-coupled pair, regenerates
+Nsync1rn sync1low_n sync1high_n sync1right vss nmos_lvt l=20n nfin=2 $ cross-coupled pair, regenerates
+Nsync1lp sync1high_n sync1low_n vdd vdd pmos_lvt l=20n nfin=1 $ cross-coupled pair, regenerates
+Nsync1rp sync1low_n sync1high_n vdd vdd pmos_lvt l=20n nfin=1 $ cross-coupled pair, regenerates
+Nsync1lc sync1high_n tc_buf vdd vdd pmos_lvt l=20n nfin=1 $ precharge while tc is low
+Nsync1rc sync1low_n tc_buf vdd vdd pmos_lvt l=20n nfin=1 $ precharge while tc is low
+Nsync1qp sync1q sync1high_n vdd vdd pmos_lvt l=20n nfin=1 $ SR latch, q set by high_n
+Nsync1qf sync1q sync1q_n vdd vdd pmos_lvt l=20n nfin=1 $ SR latch feedback
+Nsync1qn sync1q sync1high_n sync1qs vss nmos_lvt l=20n nfin=1 $ SR latch, q set by high_n
+Nsync1qm sync1qs sync1q_n vss vss nmos_lvt l=20n nfin=1 $ SR latch feedback
+Nsync1bp sync1q_n sync1low_n vdd vdd pmos_lvt l=20n nfin=1 $ SR latch, q_n set by low_n
+Nsync1bf sync1q_n sync1q vdd vdd pmos_lvt l=20n nfin=1 $ SR latch feedback
+Nsync1br sync1q_n rst_n vdd vdd pmos_lvt l=20n nfin=1 $ reset sets q_n, which clears q while tc is low
+Nsync1bn sync1q_n sync1low_n sync1bs vss nmos_lvt l=20n nfin=1 $ SR latch, q_n set by low_n
+Nsync1bm sync1bs sync1q sync1bt vss nmos_lvt l=20n nfin=1 $ SR latch feedback
+Nsync1bc sync1bt rst_n vss vss nmos_lvt l=20n nfin=1 $ reset cut-off
+* sync2 needs no reset of its own: tc is low in reset, so it evaluates the cleared sync1 the whole time.
+Nsync2t sync2tail tc_b vss vss nmos_lvt l=20n nfin=2 $ tail, carries both sides while they fall together
+Nsync2ia sync2left sync1q sync2tail vss nmos_lvt l=20n nfin=2 $ input pair
+Nsync2ib sync2right sync1q_n sync2tail vss nmos_lvt l=20n nfin=2 $ input pair
+Nsync2sh sync2left vdd sync2right vss nmos_lvt l=20n nfin=1 $ always on, keeps the low side static for 15 cycles
+Nsync2ln sync2high_n sync2low_n sync2left vss nmos_lvt l=20n nfin=2 $ cross-coupled pair, regenerates
+Nsync2rn sync2low_n sync2high_n sync2right vss nmos_lvt l=20n nfin=2 $ cross-coupled pair, regenerates
+Nsync2lp sync2high_n sync2low_n vdd vdd pmos_lvt l=20n nfin=1 $ cross-coupled pair, regenerates
+Nsync2rp sync2low_n sync2high_n vdd vdd pmos_lvt l=20n nfin=1 $ cross-coupled pair, regenerates
+Nsync2lc sync2high_n tc_b vdd vdd pmos_lvt l=20n nfin=1 $ precharge while tc is high
+Nsync2rc sync2low_n tc_b vdd vdd pmos_lvt l=20n nfin=1 $ precharge while tc is high
+Nsync2qp sync2q sync2high_n vdd vdd pmos_lvt l=20n nfin=1 $ SR latch, q set by high_n
+Nsync2qf sync2q sync2q_n vdd vdd pmos_lvt l=20n nfin=1 $ SR latch feedback
+Nsync2qn sync2q sync2high_n sync2qs vss nmos_lvt l=20n nfin=1 $ SR latch, q set by high_n
+Nsync2qm sync2qs sync2q_n vss vss nmos_lvt l=20n nfin=1 $ SR latch feedback
+Nsync2bp sync2q_n sync2low_n vdd vdd pmos_lvt l=20n nfin=1 $ SR latch, q_n set by low_n
+Nsync2bf sync2q_n sync2q vdd vdd pmos_lvt l=20n nfin=1 $ SR latch feedback
+Nsync2bn sync2q_n sync2low_n sync2bs vss nmos_lvt l=20n nfin=1 $ SR latch, q_n set by low_n
+Nsync2bm sync2bs sync2q vss vss nmos_lvt l=20n nfin=1 $ SR latch feedback
 
 * SHIFT PULSE
 * shift is high for exactly one mux_out cycle, from the falling edge after tc to the next falling edge.
-Nshift1xs shift1xc sync2z vdd vdd pmos_lvt l=20n nfin=1 $ NAND pull-up, a full cycle to settle
+Nshift1xs shift1xc sync2q vdd vdd pmos_lvt l=20n nfin=1 $ NAND pull-up, a full cycle to settle
 Nshift1xt shift1xc tc_buf vdd vdd pmos_lvt l=20n nfin=1 $ NAND pull-up, a full cycle to settle
 Nshift1xc shift1x mux_out shift1xc vdd pmos_lvt l=20n nfin=1 $ clock device next to x, so tc falling cannot share charge into it
 Nshift1xn shift1x tc_buf shift1xm vss nmos_lvt l=20n nfin=1 $ NAND pull-down, a full cycle to settle
-Nshift1xm shift1xm sync2z vss vss nmos_lvt l=20n nfin=1 $ NAND pull-down, a full cycle to settle
+Nshift1xm shift1xm sync2q vss vss nmos_lvt l=20n nfin=1 $ NAND pull-down, a full cycle to settle
 Nshift1yp shift1y mux_out shift1yp vdd pmos_lvt l=20n nfin=1 $ precharge while clock is low
 Nshift1yn shift1y shift1x shift1ys vss nmos_lvt l=20n nfin=2 $ fast evaluate keeps the stage-3 dip short
 Nshift1yc shift1ys mux_out vss vss nmos_lvt l=20n nfin=2 $ clocked foot, same as the evaluate device
@@ -373,20 +394,26 @@ Noan mux_out mux_b vss vss nmos_lvt l=20n nfin=3 $ drives the divider, a flop cl
 Cwrst rst vss {0.15f*wfac*cfac} $ local wire load
 Cwtc_b tc_b vss {0.15f*wfac*cfac} $ local wire load
 Cwtc_buf tc_buf vss {0.15f*wfac*cfac} $ local wire load
-Cwsync1x sync1x vss {0.15f*wfac*cfac} $ local wire load
-Cwsync1xc sync1xc vss {0.15f*wfac*cfac} $ local wire load
-Cwsync1y sync1y vss {0.15f*wfac*cfac} $ local wire load
-Cwsync1ys sync1ys vss {0.15f*wfac*cfac} $ local wire load
-Cwsync1yp sync1yp vss {0.15f*wfac*cfac} $ local wire load
-Cwsync1z sync1z vss {0.15f*wfac*cfac} $ local wire load
-Cwsync1zs sync1zs vss {0.15f*wfac*cfac} $ local wire load
-Cwsync2x sync2x vss {0.15f*wfac*cfac} $ local wire load
-Cwsync2xc sync2xc vss {0.15f*wfac*cfac} $ local wire load
-Cwsync2y sync2y vss {0.15f*wfac*cfac} $ local wire load
-Cwsync2ys sync2ys vss {0.15f*wfac*cfac} $ local wire load
-Cwsync2z sync2z vss {0.15f*wfac*cfac} $ local wire load
-Cwsync2zs sync2zs vss {0.15f*wfac*cfac} $ local wire load
-Cwsync2zt sync2zt vss {0.15f*wfac*cfac} $ local wire load
+Cwrot_n rot_n vss {0.15f*wfac*cfac} $ local wire load
+Cwsync1tail sync1tail vss {0.15f*wfac*cfac} $ local wire load
+Cwsync1left sync1left vss {0.15f*wfac*cfac} $ local wire load
+Cwsync1right sync1right vss {0.15f*wfac*cfac} $ local wire load
+Cwsync1high_n sync1high_n vss {0.15f*wfac*cfac} $ local wire load
+Cwsync1low_n sync1low_n vss {0.15f*wfac*cfac} $ local wire load
+Cwsync1q sync1q vss {0.15f*wfac*cfac} $ local wire load
+Cwsync1q_n sync1q_n vss {0.15f*wfac*cfac} $ local wire load
+Cwsync1qs sync1qs vss {0.15f*wfac*cfac} $ local wire load
+Cwsync1bs sync1bs vss {0.15f*wfac*cfac} $ local wire load
+Cwsync2tail sync2tail vss {0.15f*wfac*cfac} $ local wire load
+Cwsync2left sync2left vss {0.15f*wfac*cfac} $ local wire load
+Cwsync2right sync2right vss {0.15f*wfac*cfac} $ local wire load
+Cwsync2high_n sync2high_n vss {0.15f*wfac*cfac} $ local wire load
+Cwsync2low_n sync2low_n vss {0.15f*wfac*cfac} $ local wire load
+Cwsync2q sync2q vss {0.15f*wfac*cfac} $ local wire load
+Cwsync2q_n sync2q_n vss {0.15f*wfac*cfac} $ local wire load
+Cwsync2qs sync2qs vss {0.15f*wfac*cfac} $ local wire load
+Cwsync2bs sync2bs vss {0.15f*wfac*cfac} $ local wire load
+Cwsync1bt sync1bt vss {0.15f*wfac*cfac} $ local wire load
 Cwshift1x shift1x vss {0.15f*wfac*cfac} $ local wire load
 Cwshift1xc shift1xc vss {0.15f*wfac*cfac} $ local wire load
 Cwshift1xm shift1xm vss {0.15f*wfac*cfac} $ local wire load

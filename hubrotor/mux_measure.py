@@ -115,18 +115,6 @@ def carries(first, count, word=800, modulus=1000):
     return ((cycles % modulus) * word % modulus + word >= modulus).astype(int)
 
 
-def part_cycles(parts, rotations, word=800, modulus=1000):
-    """First reference cycle and cycle count of each part, so that every part holds exactly rotations carries.
-
-    Part k starts on the cycle after the one that carries rotation k * rotations of the whole sequence."""
-    if parts < 1 or rotations < 1 or word <= 0:
-        raise MeasureError(f"cannot split {parts} parts of {rotations} rotations at word {word}")
-    total = int(np.ceil(parts * rotations * modulus / word)) + 2
-    ends = np.nonzero(carries(0, total, word, modulus))[0][rotations - 1::rotations][:parts] + 1
-    starts = np.concatenate(([0], ends[:-1]))
-    return [(int(start), int(end - start)) for start, end in zip(starts, ends)]
-
-
 def ring_state(first, lead, word=800, modulus=1000, length=5):
     """Starting state of a ring of length flops whose first flop, after lead shifts, gives the carry of cycle first.
 
@@ -157,19 +145,40 @@ def pattern_errors(div_rises, rotated, go, expected):
     return int(np.count_nonzero(wanted != rotated)), followed
 
 
-def merge_parts(parts, least_each=1, least_total=1):
-    """Worst step error, summed edge errors and summed rotations of runs that split one sequence.
+def enable_errors(t, enables, checks, vdd):
+    """Check times at which the enables are not one-hot at the rails.
 
-    Each part is (step error, edge errors, rotations). Returns (step error, edge errors, rotations)."""
-    if not parts:
-        raise MeasureError("no parts to merge")
-    figures = np.array(parts, dtype=float)
-    if figures.ndim != 2 or figures.shape[1] != 3 or not np.all(np.isfinite(figures)):
-        raise MeasureError(f"parts must be (step error, edge errors, rotations), got {parts}")
-    if np.any(figures < 0) or np.any(figures[:, 1:] != np.round(figures[:, 1:])):
-        raise MeasureError(f"parts hold a negative or fractional figure: {parts}")
-    if np.any(figures[:, 2] < least_each):
-        raise MeasureError(f"a part has fewer than {least_each} rotations: {figures[:, 2].astype(int).tolist()}")
-    if figures[:, 2].sum() < least_total:
-        raise MeasureError(f"{int(figures[:, 2].sum())} rotations in all, {least_total} are needed")
-    return float(figures[:, 0].max()), int(figures[:, 1].sum()), int(figures[:, 2].sum())
+    enables holds one column for each input. At each check time exactly one enable must be above 0.9 vdd and
+    every other one below 0.1 vdd. Returns (errors, the hot input at each check or -1)."""
+    t = np.asarray(t, dtype=float)
+    enables = np.asarray(enables, dtype=float)
+    checks = np.asarray(checks, dtype=float)
+    if enables.ndim != 2 or enables.shape[0] != t.size or enables.shape[1] < 2:
+        raise MeasureError(f"enables of shape {enables.shape} do not match {t.size} time points")
+    if checks.size == 0 or np.any(checks < t[0]) or np.any(checks > t[-1]):
+        raise MeasureError("a check time lies outside the run")
+    if vdd <= 0 or not np.all(np.isfinite(enables)):
+        raise MeasureError("enables or vdd are not usable")
+    errors, hot = 0, []
+    for when in checks:
+        levels = np.array([np.interp(when, t, column) for column in enables.T])
+        high = levels > 0.9 * vdd
+        low = levels < 0.1 * vdd
+        if np.count_nonzero(high) == 1 and np.count_nonzero(high | low) == levels.size:
+            hot.append(int(np.argmax(high)))
+        else:
+            errors += 1
+            hot.append(-1)
+    return errors, hot
+
+
+def mid_level(t, signals, when, vdd):
+    """Largest distance from the nearer rail of any signal at time when, as a share of vdd."""
+    t = np.asarray(t, dtype=float)
+    signals = np.asarray(signals, dtype=float)
+    if signals.ndim == 1:
+        signals = signals[:, None]
+    if signals.ndim != 2 or signals.shape[0] != t.size or not t[0] <= when <= t[-1]:
+        raise MeasureError("signals or time do not cover the check")
+    levels = np.array([np.interp(when, t, column) for column in signals.T]) / vdd
+    return float(np.max(np.minimum(levels, 1 - levels)))

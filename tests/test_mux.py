@@ -1,7 +1,10 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from hubrotor import mux_measure
+from hubrotor.benches import mux as mux_bench
 from hubrotor.measure import MeasureError
 
 T = 250e-12
@@ -168,19 +171,10 @@ def test_carries_density():
     assert mux_measure.carries(7, 1000, word=400).sum() == 400
 
 
-def test_parts_continue_one_sequence():
-    parts = mux_measure.part_cycles(4, 25)
-    assert parts == [(0, 32), (32, 31), (63, 31), (94, 31)]
-    for first, count in parts:
-        assert mux_measure.carries(first, count).sum() == 25
-    joined = np.concatenate([mux_measure.carries(first, count) for first, count in parts])
-    assert joined.tolist() == mux_measure.carries(0, 125).tolist()
-
-
 def test_ring_state_gives_the_sequence_after_lead_shifts():
     assert mux_measure.ring_state(0, 2) == [1, 1, 1, 0, 1]
-    for first in (0, 32, 63, 94):
-        for lead in (2, 3):
+    for first in (0, 1, 32, 63, 94):
+        for lead in (1, 2, 3):
             ring = mux_measure.ring_state(first, lead)
             for _ in range(lead):
                 ring = ring[-1:] + ring[:-1]
@@ -196,8 +190,6 @@ def test_bad_sequence_requests_fail():
         mux_measure.ring_state(0, 2, word=300)
     with pytest.raises(MeasureError):
         mux_measure.carries(-1, 5)
-    with pytest.raises(MeasureError):
-        mux_measure.part_cycles(0, 25)
 
 
 # ROTATION PATTERN
@@ -245,33 +237,112 @@ def test_bad_pattern_input_fails():
         mux_measure.pattern_errors(div[::-1], flags, go, expected)
 
 
-# MERGING PARTS
-def test_merge_known_values():
-    parts = [(1.0e-12, 0, 25), (2.0e-12, 1, 26), (0.5e-12, 2, 25), (1.5e-12, 0, 25)]
-    error, errors, rotations = mux_measure.merge_parts(parts, 25, 100)
-    assert error == pytest.approx(2.0e-12, abs=1e-18)
-    assert (errors, rotations) == (3, 101)
+# ENABLES
+def enable_trace(hot_before, hot_after, switch=2e-9, stop=4e-9, vdd=0.7):
+    """One-hot enables that move from one input to another at switch, with 20 ps edges."""
+    t = np.linspace(0, stop, 4001)
+    enables = np.zeros((t.size, 10))
+    enables[:, hot_before] = vdd * np.clip((switch + 10e-12 - t) / 20e-12, 0, 1)
+    enables[:, hot_after] += vdd * np.clip((t - switch + 10e-12) / 20e-12, 0, 1)
+    return t, enables
 
 
-def test_merge_picks_worst_in_both_orders():
-    for parts in ([(1.0e-12, 0, 25), (2.2e-12, 0, 25)], [(2.2e-12, 0, 25), (1.0e-12, 0, 25)]):
-        error, _, _ = mux_measure.merge_parts(parts, 25, 50)
-        assert error == pytest.approx(2.2e-12, abs=1e-18)
+def test_one_hot_enables_pass():
+    t, enables = enable_trace(0, 9)
+    errors, hot = mux_measure.enable_errors(t, enables, [1e-9, 3e-9], 0.7)
+    assert errors == 0
+    assert hot == [0, 9]
 
 
-def test_merge_needs_enough_rotations():
-    with pytest.raises(MeasureError):
-        mux_measure.merge_parts([(1e-12, 0, 25), (1e-12, 0, 24), (1e-12, 0, 26), (1e-12, 0, 25)], 25, 100)
-    with pytest.raises(MeasureError):
-        mux_measure.merge_parts([(1e-12, 0, 25)] * 3, 25, 100)
+def test_lost_and_doubled_enables_are_counted():
+    t, enables = enable_trace(0, 9)
+    lost = enables.copy()
+    lost[t > 2e-9, 9] = 0
+    errors, hot = mux_measure.enable_errors(t, lost, [1e-9, 3e-9], 0.7)
+    assert (errors, hot) == (1, [0, -1])
+    doubled = enables.copy()
+    doubled[:, 4] = 0.7
+    assert mux_measure.enable_errors(t, doubled, [1e-9, 3e-9], 0.7)[0] == 2
 
 
-def test_merge_garbled_parts_fail():
+def test_mid_level_enable_is_counted():
+    t, enables = enable_trace(0, 9)
+    enables[:, 3] = 0.2
+    assert mux_measure.enable_errors(t, enables, [1e-9], 0.7)[0] == 1
+
+
+def test_bad_enable_input_fails():
+    t, enables = enable_trace(0, 9)
     with pytest.raises(MeasureError):
-        mux_measure.merge_parts([])
+        mux_measure.enable_errors(t, enables[:-1], [1e-9], 0.7)
     with pytest.raises(MeasureError):
-        mux_measure.merge_parts([(np.nan, 0, 25)])
+        mux_measure.enable_errors(t, enables, [5e-9], 0.7)
     with pytest.raises(MeasureError):
-        mux_measure.merge_parts([(1e-12, -1, 25)])
+        mux_measure.enable_errors(t, enables, [], 0.7)
+    enables[5, 2] = np.nan
     with pytest.raises(MeasureError):
-        mux_measure.merge_parts([(1e-12, 0)])
+        mux_measure.enable_errors(t, enables, [1e-9], 0.7)
+
+
+def test_mid_level_known_value_in_both_orders():
+    t = np.array([0.0, 1e-9])
+    for pair in ([0.07, 0.63], [0.63, 0.07]):
+        signals = np.array([pair, pair])
+        assert mux_measure.mid_level(t, signals, 0.5e-9, 0.7) == pytest.approx(0.1)
+    assert mux_measure.mid_level(t, np.array([0.0, 0.7]), 0.25e-9, 0.7) == pytest.approx(0.25)
+
+
+def test_mid_level_outside_the_run_fails():
+    t = np.array([0.0, 1e-9])
+    with pytest.raises(MeasureError):
+        mux_measure.mid_level(t, np.array([[0.0, 0.7], [0.0, 0.7]]), 2e-9, 0.7)
+    with pytest.raises(MeasureError):
+        mux_measure.mid_level(t, np.array([0.0, 0.7, 0.7]), 0.5e-9, 0.7)
+
+
+# CODES NEAR 4 GHZ
+def fake_dco(monkeypatch, per_band=0.05, zero=2.0):
+    """A dco whose fine code spans 0.12 GHz and whose band steps by per_band GHz."""
+    calls = []
+
+    def measure_codes(folder, codes):
+        calls.append([band for band, _ in codes])
+        return [zero + per_band * band + 0.12 * fine / 127 for band, fine in codes]
+
+    monkeypatch.setattr(mux_bench, "measure_codes", measure_codes)
+    return calls
+
+
+def test_codes_found_from_a_good_guess(monkeypatch):
+    calls = fake_dco(monkeypatch, zero=1.93)
+    band, fine, f_ghz = mux_bench.find_codes(Path("unused"), "tt")
+    assert band == 41 and calls == [[42, 42], [41, 41]]
+    assert fine == round((4.0 - 3.98) / 0.12 * 127)
+    assert f_ghz == pytest.approx(4.0, abs=0.12 / 127)
+
+
+def test_codes_search_moves_both_ways(monkeypatch):
+    for zero, direction in ((2.1, -1), (1.7, 1)):
+        calls = fake_dco(monkeypatch, zero=zero)
+        _, _, f_ghz = mux_bench.find_codes(Path("unused"), "tt")
+        assert np.sign(calls[-1][0] - calls[0][0]) == direction
+        assert f_ghz == pytest.approx(4.0, abs=0.12 / 127)
+
+
+def test_codes_out_of_reach_fail(monkeypatch):
+    fake_dco(monkeypatch, per_band=0.001)
+    with pytest.raises(MeasureError):
+        mux_bench.find_codes(Path("unused"), "tt")
+
+
+def test_run_params_request_ten_rotations():
+    params = mux_bench.run_params(42, 44, 4e-9)
+    assert [params[f"coarse{i}"] for i in range(6)] == [0, 1, 0, 1, 0, 1]
+    assert [params[f"fine{i}"] for i in range(7)] == [0, 0, 1, 1, 0, 1, 0]
+    ring = [params[f"ring{i}"] for i in range(5)]
+    heads = []
+    for _ in range(mux_bench.CYCLES):
+        ring = ring[-1:] + ring[:-1]
+        heads.append(ring[0])
+    assert sum(heads) == mux_bench.ROTATIONS
+    assert params["stop"] > params["t_go"] + (mux_bench.CYCLES + 1) * 4e-9

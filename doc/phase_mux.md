@@ -18,7 +18,7 @@ one mux_out cycle in each 16 with tc. Both cells are hand-drawn TSPC logic with 
 | div16 | div | out | divided clock, high for counts 8 to 15 |
 | div16 | tc | out | high during count 15 |
 
-phase_mux has 343 transistors and div16 has 56.
+phase_mux has 360 transistors and div16 has 56.
 
 ## Select and merge
 
@@ -49,14 +49,65 @@ rot crosses into the mux_out domain through four flops:
 
 | flop | clock | input | role |
 |---|---|---|---|
-| sync1 | tc rising | rot | samples rot once per divided period |
-| sync2 | tc falling | sync1 | second synchroniser flop, a mux cycle to resolve |
+| sync1 | tc rising | rot | samples rot once per divided period, sense-amplifier flop |
+| sync2 | tc falling | sync1 | second synchroniser flop, sense-amplifier flop, a mux cycle to resolve |
 | shift1 | mux_out rising | sync2 and tc | high for the mux cycle after tc |
 | shift2 | mux_out falling | shift1 | shift, high for one mux cycle between falling edges |
 
 The latency is one reference cycle. rot as sampled in divided period n (div edge n to n+1) shortens divided
 period n+1. In lock div rises with the reference, so rot set for reference cycle n shortens the divided period that
 starts at the next reference edge.
+
+## Synchroniser
+
+sync1 and sync2 are sense-amplifier flops, so each holds a regenerative stage. While the clock is low both sides
+of the sense amplifier are precharged high. When it rises, the input pair steers the tail current and the
+cross-coupled inverters regenerate the difference until one side is at ground. An SR latch of two NAND gates
+follows, and it keeps its old value for as long as both sides are high. A rot edge on the clock edge therefore
+only delays the decision and never leaves a mid level at q. A weak always-on device joins the drains of the input
+pair, so the low side stays driven when rot moves after the decision, and sync2 holds its decision through the
+15 cycles that tc is low.
+
+The TSPC flops used before had no regeneration. At ss a rot edge at the critical point left sync1 at 0.34 V for
+the whole of tc high, and enable flops that read the resulting shift level differently could be left with no
+enable at all.
+
+We swept the rot edge through the first tc window at ss, with the phases from kit inverters driven by sines, so
+tc lands at the same time in every run and only rot moves. rot rises at the offset shown and falls 2 ns later,
+away from the next tc edge. Every run checks the ten enables three mux cycles after each tc falling edge and at
+the end, where exactly one must be above 0.9 vdd and the others below 0.1 vdd, and it reads both sync1 outputs
+when tc falls. Seven coarse points bracket the critical point, and 13 bisection steps close in on it.
+
+```
+python3 -m hubrotor.benches.mux --sync-sweep
+```
+
+The command takes the corner's header and netlist as signoff gives them to a command bench. The sweep below took
+1166 CPU s (20 runs and one run to find the tc edge, schematic).
+
+| rot edge after tc | sampled | sync1 q delay from tc | enable errors |
+|---|---|---|---|
+| -35.76 ps | 1 | 48.2 ps | 0 |
+| -5.71 ps | 1 | 48.2 ps | 0 |
+| +14.26 ps | 1 | 48.3 ps | 0 |
+| +24.33 ps | 1 | 52.4 ps | 0 |
+| +25.5951 ps | 1 | 66.8 ps | 0 |
+| +25.6354 ps | 1 | 74.0 ps | 0 |
+| +25.6455 ps | 1 | 83.2 ps | 0 |
+| +25.6480 ps | 0 | | 0 |
+| +25.6506 ps | 0 | | 0 |
+| +25.6556 ps | 0 | | 0 |
+| +25.6758 ps | 0 | | 0 |
+| +26.90 ps | 0 | | 0 |
+| +34.39 ps | 0 | | 0 |
+| +314.18 ps | 0 | | 0 |
+
+The table leaves out six of the 20 points, which lie between those shown and agree with them. The last two points
+either side of the critical point are 2.4 fs apart in rot source time. The sampled 1 comes later as the edge
+approaches that point, about 5.5 ps for each factor of e, and it is still more than 150 ps ahead of the tc falling
+edge at which sync2 samples. A sampled 0 leaves q low throughout. Neither output of sync1 was further than 0.07 %
+of vdd from its rail when tc fell, and every run left exactly one enable. Either outcome is therefore a clean
+pointer, and only the cycle in which the request is taken depends on the edge. In lock rot is kept far from tc.
 
 ## Timing
 
@@ -110,59 +161,60 @@ whose clock is stopped high never precharges it, and such a flop would flip when
 left without clocks holds its level for about 1 us, so after the DCO has been stopped, reset is the way back to a
 single enabled input. The logic holds rst_n low while the DCO is disabled.
 
+In the synchroniser, reset sets q_n of sync1, which clears q while tc is low and the sense amplifier is
+precharged. sync2 has no reset device. The divider holds tc low in reset, so sync2 evaluates the cleared sync1 for
+the whole reset and its q is low when reset is released.
+
 We checked reset at tt with the DCO stopped and every internal node starting at 0 V, which enables all ten inputs.
 Reset left exactly en0 set, and it stayed the only enable through a release before the DCO started and 28 cycles
 after it (mux bench deck with en raised after rst_n, schematic).
 
 ## Verification
 
-The mux bench runs the dco at the band and fine code nearest 4 GHz, with phase_mux and div16, through at least
-100 rotations at density 0.8. The codes are found once, by a short dco sweep, and every run uses them. div clocks
-a five-flop ring in the bench that gives the first-order delta-sigma sequence at that density, so rot moves just
-after div rises as it would after the locked reference.
+The mux bench runs the dco at the band and fine code nearest 4 GHz, with phase_mux and div16, through ten
+rotations at density 0.8, so the pointer stops once at every input. The codes come from a dco run at both ends
+of the fine code in the band expected at the corner, and the band moves by one until 4 GHz lies inside its range.
+div clocks a five-flop ring in the bench that gives the first-order delta-sigma sequence at that density, so rot
+moves just after div rises as it would after the locked reference.
 
-The 100 rotations are split into four runs of 25 that start together, each from reset in its own folder with one
-thread. Each run sets its ring to the accumulator phase where the run before it ended. Counted from an empty
-accumulator, the runs start at reference cycles 0, 32, 63 and 94, so together they cover the first 125 cycles of
-the full-depth sequence. Reset is released 4 ns after en and the first request follows one divided period later.
-One unrotated divided period is therefore measured ahead of the first rotated one, and it is the neighbour that the
-first shortening is taken against.
+The run starts from reset. en rises at 0.2 ns and reset is released at 2 ns. The ring starts at the accumulator
+phase of reference cycle 1, whose carries run 1111 0 1111 0 11, so the ten rotations fit in twelve divided periods.
+The first request is made in the first divided period after reset, which is not rotated and is the earlier
+neighbour of the first four rotated ones. The run stops just past the div edge that ends the twelfth period, about
+57 ns in all.
 
-| figure | meaning | across runs |
-|---|---|---|
-| step_error_ps | worst distance of a divided period's shortening from T/10 if it was rotated, or from 0 if not | worst |
-| edge_errors | divided periods that do not hold exactly 16 sane mux_out cycles | sum |
-| rotations | rotated divided periods | sum |
-| pattern_errors | divided periods whose rotation differs from the requested sequence | sum |
+| figure | meaning |
+|---|---|
+| step_error_ps | worst distance of a divided period's shortening from T/10 if it was rotated, or from 0 if not |
+| edge_errors | divided periods that do not hold exactly 16 sane mux_out cycles |
+| rotations | rotated divided periods |
+| pattern_errors | divided periods whose rotation differs from the requested sequence |
 
 The shortening is taken against the nearest unrotated divided period on each side. A mux_out cycle is sane when
 its period lies between 0.75 T and 1.25 T and its high and low times are over 0.3 T. A divided period counts as
-rotated when it is more than T/20 shorter than sixteen mean unrotated mux_out cycles. The bench fails if a run finds
-fewer than 25 rotated periods, if fewer divided periods follow its first request than its share of the
-sequence holds, or if any run fails.
-pattern_errors catches a lost or extra rotation, which the step error alone would read as a correct unrotated
-period. It is reported but not held to a limit.
+rotated when it is more than T/20 shorter than sixteen mean unrotated mux_out cycles. The bench fails if fewer
+than twelve divided periods follow the first request or if fewer than ten are rotated. pattern_errors catches a
+lost or extra rotation, which the step error alone would read as a correct unrotated period. It is reported but
+not held to a limit.
 
 The bench runs with a 3 ps step, because at 5 ps the trap error alone moved unrotated periods by up to 0.5 ps.
+Only mux_out and div are saved.
 
 ## Results
 
-| run | corner | band, fine | dco | rotations | step_error_ps | edge_errors | pattern_errors | CPU | wall time |
-|---|---|---|---|---|---|---|---|---|---|
-| full, four runs | tt | 42, 44 | 3.972 GHz | 103 | 0.60 | 0 | 0 | 5647 s | 25.3 min |
-| full, four runs | ss | 58, 51 | 3.953 GHz | 103 | 0.92 | 0 | 0 | 5009 s | 21.9 min |
+| corner | band, fine | dco | rotations | step_error_ps | edge_errors | pattern_errors | CPU | of which codes |
+|---|---|---|---|---|---|---|---|---|
+| tt | 42, 44 | 3.972 GHz | 10 | 0.597 | 0 | 0 | 433 s | 10 s |
+| ss | 58, 71 | 4.020 GHz | 10 | 0.954 | 0 | 0 | 587 s | 44 s |
+| ff | 12, 64 | 4.009 GHz | 10 | 0.494 | 0 | 0 | 584 s | |
 
-The full runs went through signoff on the schematic. The ff corner has not been run in full yet. Each of the four
-runs simulates about 148 ns and took 1372 s to 1472 s of CPU at tt and 1221 s to 1289 s at ss, about 9.5 and 8.3
-CPU seconds per simulated nanosecond. The four runs end within two minutes of each other, so a corner needs a time-out
-of 40 minutes.
+Every run is the mux bench command on the schematic, with the corner header and netlist that signoff writes, run
+one at a time while other benches shared the machine. The tt run measured its codes on the dco alone, and the ss
+run measured them in the core. At ff the code run in the core stopped with "timestep too small" at vdd in band
+11, so that run was given band 12 and fine 64 by hand. The rotation run itself takes 420 s to 590 s, about 7.5
+to 10 CPU seconds per simulated ns, which is over the six-minute budget of a corner. The note on the bench's cost
+in the design failures gives the breakdown.
 
-Earlier short runs of the same deck with fewer periods (tt at a 2 ps step, the others at 3 ps) gave these figures.
-The slow-cold crossing is ss at 0.665 V and -20 C with the ss passives.
-
-| run | corner | rotations | step_error_ps | edge_errors | CPU |
-|---|---|---|---|---|---|
-| short | tt | 3 | 0.65 | 0 | 530 s |
-| short | ss | 3 | 0.32 | 0 | 340 s |
-| short | ff | 3 | 0.90 | 0 | 355 s |
-| short | ss, -20 C | 5 | 0.66 | 0 | 443 s |
+Before the synchroniser was changed, four runs of 25 rotations each took 5647 s of CPU at tt and 5009 s at ss and
+gave step errors of 0.60 ps and 0.92 ps with no edge or pattern errors. Earlier short runs of three to five
+rotations on that design gave 0.32 to 0.90 ps at tt, ss, ff and at ss with -20 C.
