@@ -22,8 +22,8 @@ cclk clk 0 {0.5f*wfac*cfac}
 * LOGIC SIGNALS
 * Two windows of window1 and window2 clock periods, each after a clear. Enable edges fall between clock edges
 * at the offsets set in params.spice.
-vclear clear_source 0 pwl(0 0 {clear1} 0 {clear1+20p} {vdd} {clear1+4n} {vdd} {clear1+4n+20p} 0
-+ {clear2} 0 {clear2+20p} {vdd} {clear2+4n} {vdd} {clear2+4n+20p} 0)
+vclear clear_source 0 pwl(0 0 {clear1} 0 {clear1+20p} {vdd} {clear1+clear_length} {vdd} {clear1+clear_length+20p} 0
++ {clear2} 0 {clear2+20p} {vdd} {clear2+clear_length} {vdd} {clear2+clear_length+20p} 0)
 venable enable_source 0 pwl(0 0 {start1} 0 {start1+20p} {vdd} {start1+window1*period} {vdd}
 + {start1+window1*period+20p} 0 {start2} 0 {start2+20p} {vdd} {start2+window2*period} {vdd}
 + {start2+window2*period+20p} 0)

@@ -11,9 +11,10 @@ PERIOD = 250e-12
 HOLD_PERIOD = 1e-9
 EDGE = 20e-12
 WINDOWS = (24, 41)  # 41 ends at 9 (1001), which leaves bits 0 and 3 with a floating first stage in the hold
-CLEARS = (1e-9, 17e-9)
-STARTS = (6.1e-9, 22.13e-9)  # enable edges 100 and 130 ps after a clock edge
-READ_DELAY = 4e-9
+CLEARS = (0.5e-9, 12.5e-9)
+CLEAR_LENGTH = 1e-9
+STARTS = (2.1e-9, 14.13e-9)  # enable edges 100 and 130 ps after a clock edge
+READ_DELAY = 2e-9
 HOLD = 64e-9  # 16 reference cycles
 
 
@@ -42,7 +43,8 @@ def main():
     stop = reads[-1] + HOLD + 1e-9
     (folder / "clock.spice").write_text(clock_source(vdd, PERIOD, reads[-1], HOLD_PERIOD, stop))
     params = {"period": PERIOD, "window1": WINDOWS[0], "window2": WINDOWS[1], "start1": STARTS[0],
-              "start2": STARTS[1], "clear1": CLEARS[0], "clear2": CLEARS[1], "stop": stop}
+              "start2": STARTS[1], "clear1": CLEARS[0], "clear2": CLEARS[1], "clear_length": CLEAR_LENGTH,
+              "stop": stop}
     spice.run_deck(spice.ROOT / "benches" / "moncount.sp", folder, params=params)
 
     t, values = spice.read_wrdata(folder / "moncount.dat", columns=13)
