@@ -254,3 +254,11 @@ def test_recorded_run_with_its_codes_mirrored_fails_the_steps():
     record = recorded("tt_preset_fast.json")
     record["fine"] = 2 * np.round(record["preset"]) - np.array(record["fine"])
     assert measure.loop_lock(**record)["steps_ok"] == 0
+
+
+def test_recorded_hold_entry_leaves_the_window():
+    record = recorded("tt_hold_entry.json")
+    result = measure.loop_lock(**record)
+    assert result["locked"] == 0
+    assert result["window_ok"] == 0 and result["steps_ok"] == 1 and result["count_ok"] == 1
+    assert np.count_nonzero(record["feed_forward"]) == 8

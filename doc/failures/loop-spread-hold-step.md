@@ -1,18 +1,21 @@
-# Hold mode on transistors: the feed-forward step misses the DCO
+# Hold mode on transistors: the divider steps back at hold entry
 
-In `loop_spread` the locked run enters hold at the first closed-loop decision, so the feed-forward lowers the
-fine code by A·FF_GAIN, about 7.8 codes at ss and 13.6 at tt, in one step. The step assumes the fine line that
-the DCO bench gives. On transistors the DCO then ran 996 ppm slow at tt and 2309 ppm slow at ss against
-3.980 GHz, and the divider drifted 81 ps and 130 ps behind the reference in 12 cycles (runs of 2026-12-20,
-schematic). The step crosses code 64, where the binary fine bank's largest bit changes, and its frequency
-step there differs from the line by about 4 MHz at tt and 9 MHz at ss. The integrator, at 3.5 kHz a decision,
-would take thousands of cycles to absorb that.
+In `loop_spread` the loop closes with the divider 10 ps ahead, and CTRL.hold is written two cycles later. The
+feed-forward lowers the fine code by A·FF_GAIN (13.6 codes at tt) on the edge where A reaches A_max, while the
+first rotation reaches the divider a cycle or more later, after the modulator's register, the mux's two
+synchroniser flops and the next tc. Until then the DCO runs 5000 ppm slow with nothing to shorten the divided
+period, and the divider falls about 20 ps behind the reference for every such cycle.
 
-The fix has two parts, neither built yet:
+In the tt run (schematic, loop_spread at tt with the preset retaken from the phase run) the phase error was
+-10.2, -10.7, -6.5, -1.7 and 2.7 ps up to hold entry, then 32.4 and 57.5 ps, stayed near 57 ps, and was 80.0 ps
+at the last edge. The model replay with the same writes showed the same step (-10.8 to 18.0 ps at hold entry,
+then 21.8 ps), so the cause is in the sequence and not in a block. The window (±40 ps), the reversals (one)
+and the last error failed, and loop_spread.locked was 0. The count (175 against 175.5) and the divided periods
+were met.
 
-- In the bench, the phase run also measures the DCO at the hold code after the divider's first edge, and the
-  preset is corrected so that the hold frequency, not the open-loop one, is on target.
-- In the design, the feed-forward gain must come from a fine gain measured across the codes the profile
-  sweeps, and the fine bank's upper bits should be unary so that the code 64 step is no larger than the others.
+The ΔΣ rotation also moves the divider by design. At density 0.8 one cycle in five has no rotation, so the
+phase error at the detector swings by about 25 ps from cycle to cycle in hold (the last step above, 56.5 to
+80.0 ps, is such a cycle). The last-error check under 5 ps can then be met only at some edges of the pattern.
 
-The row `lock_full_depth` stays pending until then. Jitter at full depth is measured in the same runs.
+Not fixed here. The feed-forward would have to reach the fine code in the cycle in which the first rotation
+reaches the divider, which is a change in the logic.
