@@ -76,7 +76,8 @@ xl_q3 0 bench q3 q3_b BUFx2_ASAP7_75t_R
 .control
 save xcore.ph0 xcore.ph1 xcore.ph2 xcore.ph3 xcore.ph4 xcore.ph5 xcore.ph6 xcore.ph7 xcore.ph8 xcore.ph9 clk_out
 run
-wrdata seed.dat xcore.ph0 xcore.ph1 xcore.ph2 xcore.ph3 xcore.ph4 xcore.ph5 xcore.ph6 xcore.ph7 xcore.ph8 xcore.ph9 clk_out
+wrdata seed.dat xcore.ph0 xcore.ph1 xcore.ph2 xcore.ph3 xcore.ph4 xcore.ph5 xcore.ph6 xcore.ph7 xcore.ph8
++ xcore.ph9 clk_out
 echo seed_done = 1
 .endc
 .end

@@ -183,21 +183,28 @@ def seed_statistics(values):
     return mean, sigma, mean - 3 * sigma, mean + 3 * sigma
 
 
-def threshold_shift(gate, nominal, shifted, level):
+def threshold_shift(gate, nominal, shifted, level=None):
     """Gate voltage at which the shifted device reaches the current level, less the nominal device's.
 
-    Currents are taken as magnitudes and must rise with the gate voltage over the sweep."""
+    Currents are taken as magnitudes. The level defaults to the geometric mean of the nominal device's currents
+    at both ends of the sweep. Only the sweep above a tenth of the level is read, because the leakage floor
+    below it is flat to within the simulator's rounding, and that part must rise with the gate voltage."""
     gate = np.asarray(gate, dtype=float)
+    if level is None:
+        ends = np.abs(np.asarray(nominal, dtype=float)[[0, -1]])
+        level = float(np.sqrt(ends[0] * ends[1]))
     found = []
     for current in (nominal, shifted):
         current = np.abs(np.asarray(current, dtype=float))
         if current.shape != gate.shape or gate.size < 2:
             raise MeasureError("gate sweep and currents must be equal 1-D arrays")
-        if np.any(current <= 0) or np.any(np.diff(current) <= 0):
-            raise MeasureError("drain current does not rise with the gate voltage")
         if not current[0] < level < current[-1]:
             raise MeasureError(f"current level {level:.3g} A is outside the sweep")
-        found.append(float(np.interp(np.log(level), np.log(current), gate)))
+        low = np.nonzero(current < level / 10)[0]
+        read = slice(low[-1] if low.size else 0, None)
+        if np.any(np.diff(current[read]) <= 0):
+            raise MeasureError("drain current does not rise with the gate voltage")
+        found.append(float(np.interp(np.log(level), np.log(current[read]), gate[read])))
     return found[1] - found[0]
 
 
@@ -219,7 +226,9 @@ def state_lines(names, values):
 
 
 def start_index(t, phases, vdd, lead):
-    """The last saved point at least lead ahead of the first rising edge of any phase that allows it."""
+    """The last saved point at least lead ahead of the last rising edge of any phase that allows it.
+
+    Returns (index, time of that edge)."""
     t = np.asarray(t, dtype=float)
     phases = np.asarray(phases, dtype=float)
     if phases.ndim != 2 or phases.shape[0] != t.size:
@@ -228,4 +237,4 @@ def start_index(t, phases, vdd, lead):
     edges = edges[edges - lead >= t[0]]
     if edges.size == 0:
         raise MeasureError(f"no phase rises {lead:.4g} s or more into the saved stretch")
-    return int(np.nonzero(t <= edges[0] - lead)[0][-1])
+    return int(np.nonzero(t <= edges[-1] - lead)[0][-1]), float(edges[-1])

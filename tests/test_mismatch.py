@@ -223,10 +223,21 @@ def test_threshold_shift_has_the_sign_of_the_gate_voltage_needed():
     lowered = 1e-9 * np.exp((gate + 0.01) / 0.03)
     assert mismatch.threshold_shift(gate, nominal, lowered, 1e-7) == pytest.approx(-0.01, abs=1e-5)
     assert mismatch.threshold_shift(gate, lowered, nominal, 1e-7) == pytest.approx(0.01, abs=1e-5)
+    assert mismatch.threshold_shift(gate, nominal, lowered) == pytest.approx(-0.01, abs=1e-5)
     with pytest.raises(MeasureError):
         mismatch.threshold_shift(gate, nominal, lowered, 100.0)
     with pytest.raises(MeasureError):
         mismatch.threshold_shift(gate, nominal, np.zeros_like(gate), 1e-7)
+    with pytest.raises(MeasureError):
+        mismatch.threshold_shift(gate, nominal, np.where(gate > 0.2, 1e-6, lowered), 1e-7)
+
+
+def test_threshold_shift_ignores_a_flat_leakage_floor():
+    gate = np.linspace(0.0, 0.7, 701)
+    nominal = 1e-11 + 1e-9 * np.exp(gate / 0.03)
+    lowered = 1e-11 + 1e-9 * np.exp((gate + 0.01) / 0.03)
+    nominal[:5] = nominal[0]
+    assert mismatch.threshold_shift(gate, nominal, lowered, 1e-7) == pytest.approx(-0.01, abs=1e-5)
 
 
 # NOMINAL STATE
@@ -242,13 +253,19 @@ def test_state_keeps_circuit_nodes_only():
         mismatch.state_lines(["vdd"], [np.nan])
 
 
-def test_start_leads_the_first_edge_of_any_phase():
+def test_start_leads_the_last_edge_of_any_phase():
     offsets = np.arange(10) * PERIOD / 10 + 7e-12
     t, phases = ring(offsets, cycles=1.3, step=2.5e-12)
-    index = mismatch.start_index(t, phases, VDD, 24e-12)
-    assert t[index] == pytest.approx(7.5e-12)
-    index = mismatch.start_index(t, phases[:, ::-1], VDD, 24e-12)
-    assert t[index] == pytest.approx(7.5e-12)
+    index, edge = mismatch.start_index(t, phases, VDD, 24e-12)
+    assert edge == pytest.approx(1.2 * PERIOD + 7e-12, abs=0.05e-12)
+    assert t[index] == pytest.approx(282.5e-12)
+    index, edge = mismatch.start_index(t, phases[:, ::-1], VDD, 24e-12)
+    assert t[index] == pytest.approx(282.5e-12)
+    index, edge = mismatch.start_index(t, phases[:, [0, 5]], VDD, 24e-12)
+    assert edge == pytest.approx(PERIOD + 7e-12, abs=0.05e-12)
+    assert t[index] == pytest.approx(232.5e-12)
+    index, edge = mismatch.start_index(t, phases[:, [5]], VDD, 24e-12)
+    assert edge == pytest.approx(PERIOD / 2 + 7e-12, abs=0.05e-12)
     with pytest.raises(MeasureError):
         mismatch.start_index(t, phases, VDD, 2 * PERIOD)
 
@@ -269,6 +286,22 @@ def test_nearest_fine_follows_the_measured_law():
     codes = (0, 64, 127)
     assert bench.nearest_fine(codes, [3.9e9, 4.0e9, 4.1e9]) == 64
     assert bench.nearest_fine(codes, [3.95e9, 3.99e9, 4.053e9]) == 74
+    assert bench.nearest_fine((0, 127), [3.9e9, 4.154e9]) == 50
     assert bench.nearest_fine(codes, [4.01e9, 4.1e9, 4.2e9]) is None
     with pytest.raises(MeasureError):
         bench.nearest_fine(codes, [4.1e9, 4.0e9, 3.9e9])
+
+
+def test_saved_state_must_match_its_names(tmp_path):
+    path = tmp_path / "state.dat"
+    path.write_text(" time vdd xcore.ph0\n 1e-9 0.7 0.1\n 2e-9 0.7 0.2\n")
+    names, rows = bench.read_state(path)
+    assert names == ["time", "vdd", "xcore.ph0"] and rows.shape == (2, 3)
+    path.write_text(" time vdd xcore.ph0\n 1e-9 0.7\n 2e-9 0.7\n")
+    with pytest.raises(spice.SimulationError):
+        bench.read_state(path)
+    path.write_text(" time vdd\n 1e-9 0.7\n 2e-9 nan?\n")
+    with pytest.raises(spice.SimulationError):
+        bench.read_state(path)
+    with pytest.raises(spice.SimulationError):
+        bench.read_state(tmp_path / "missing.dat")

@@ -1,4 +1,4 @@
-"""Mismatch bench: phase spacing and output duty of the core at the 4 GHz code over 30 seeds of threshold offset."""
+"""Mismatch bench: phase spacing and clk_out duty over 30 seeds of threshold offset."""
 
 import csv
 import resource
@@ -21,38 +21,42 @@ KIT = ["BUFx2_ASAP7_75t_R", "INVx1_ASAP7_75t_R"]
 SEEDS = range(1, 31)
 TARGET = 4.0e9
 FINE_TOP = 127
-FINE_MIDDLE = 64
 
 # CODE SEARCH
-# A band guess for each corner, moved by the measured frequencies until the band's fine range holds 4 GHz.
-GUESS = {"tt": 42, "ss": 57, "ff": 11}
+# A band guess for each corner, moved by the measured frequencies until the band's fine range holds 4 GHz. Each
+# try measures both ends of the fine range only, because every code costs a segment of a core run. The top of
+# the range goes first, since at ff the core run from fine 0 in band 11 stopped with "timestep too small".
+FINE_ORDER = (127, 0)
+GUESS = {"tt": 42, "ss": 58, "ff": 11}
 BAND_TRIES = 5
 STEP_GUESS = 0.5                # coarse step over fine range, for the first move only
 
 # NOMINAL START
-# The ring at the 4 GHz bands runs within three cycles of en. The mux is released once it runs, and the
-# state is taken a nanosecond later, with the divider and the enable flops settled.
+# The ring at the 4 GHz bands runs within two cycles of en. The mux is released once it runs, and the state
+# is taken near the end, about two cycles later, with the divider and the enable flops settled.
 START_STEP = 2.5e-12
+RETRY_STEP = 2e-12              # a start that stops with "timestep too small" runs once more at this step
 T_EN = 0.1e-9
-T_RELEASE = 1.0e-9
-START_STOP = 2.0e-9
+T_RELEASE = 0.5e-9
+START_STOP = 1.1e-9
 KEPT_PERIODS = 2.2
+SETTLED = 2e-3                  # largest spread of the saved periods, as a share of their mean
 EDGE = 20e-12
 
 # SEED RUNS
-# A seed run starts a tenth of a cycle ahead of a rising edge of ph0 or ph5 and measures the whole cycle from
-# that edge. The offsets settle within that tenth: on a tt seed the cycle from the second phase edge read the
-# same spacing as the third cycle to 0.003 ps, while the cycle from an edge at the very start was 0.07 ps off.
-# clk_out lags the ph0 and ph5 crossing by the buffer delay (0.17 of a cycle at tt), so the duty is read from
-# the first pulse after the first measured phase edge. An earlier pulse would still come from the nominal state.
+# A seed starts a tenth of a cycle ahead of a rising edge of ph0 or ph5, which is long enough for its offsets to
+# settle, and runs one cycle and MARGIN past that edge. clk_out lags that edge by the buffer delay, so the duty
+# is read from the first pulse after it, because an earlier pulse still comes from the nominal state.
 STEPS_PER_CYCLE = 200
 LEAD = 0.1
 GUARD = 0.04                    # of a period, a seed's first edge may come this much earlier
-MARGIN = 0.06                   # of a period, for a seed's slower ring
+MARGIN = 0.04                   # of a period, for a seed's slower ring (up to 0.016 seen)
 
 # OFFSET CHECK
+# Every kit flavour, in the order of the check deck's columns, each nominal then with the offset.
+FLAVOURS = [f"{kind}mos_{flavour} l={length}n" for kind in "np"
+            for flavour, length in (("lvt", 50), ("lvt", 20), ("rvt", 20), ("slvt", 20), ("sram", 20))]
 OFFSET_TOLERANCE = 0.02         # share of the set offset
-OFFSET_LEVEL = 1e-7             # A, constant-current threshold
 
 
 def cpu_seconds():
@@ -74,20 +78,20 @@ def code_params(band, fine):
 
 # OFFSET CHECK
 def check_offsets(folder):
-    """Threshold shift that delvtrand gives each transistor flavour of the cells. Returns the one furthest
-    from the set offset, in volts."""
+    """Threshold shift that delvtrand gives each kit transistor flavour. Returns the one furthest from the set
+    offset, in volts."""
     prepare(folder)
     spice.run_deck(OFFSET_DECK, folder, name="vth", params={"offset": mismatch.SIGMA})
-    gate, currents = spice.read_wrdata(folder / "vth.dat", columns=8)
+    gate, currents = spice.read_wrdata(folder / "vth.dat", columns=2 * len(FLAVOURS))
 
     # A positive delvtrand lowers the threshold of either type.
-    shifts = [-mismatch.threshold_shift(gate, currents[:, k], currents[:, k + 1], OFFSET_LEVEL)
-              for k in range(0, 8, 2)]
-    worst = max(shifts, key=lambda shift: abs(shift - mismatch.SIGMA))
-    if abs(worst / mismatch.SIGMA - 1) > OFFSET_TOLERANCE:
-        raise measure.MeasureError(f"delvtrand of {mismatch.SIGMA * 1e3:g} mV moves a threshold by "
-                                   f"{worst * 1e3:.3f} mV")
-    return worst
+    shifts = {flavour: -mismatch.threshold_shift(gate, currents[:, 2 * k], currents[:, 2 * k + 1])
+              for k, flavour in enumerate(FLAVOURS)}
+    worst = max(shifts, key=lambda flavour: abs(shifts[flavour] - mismatch.SIGMA))
+    if abs(shifts[worst] / mismatch.SIGMA - 1) > OFFSET_TOLERANCE:
+        raise measure.MeasureError(f"delvtrand of {mismatch.SIGMA * 1e3:g} mV moves the threshold of {worst} by "
+                                   f"{shifts[worst] * 1e3:.3f} mV")
+    return shifts[worst]
 
 
 # CODE NEAREST 4 GHZ
@@ -128,10 +132,11 @@ def next_band(tried, target=TARGET):
 
 def find_code(folder, corner):
     """Band and fine code nearest 4 GHz at this corner, from the DCO bench's measurement."""
-    codes = (0, FINE_MIDDLE, FINE_TOP)
+    codes = sorted(FINE_ORDER)
     band, tried = GUESS.get(corner, GUESS["tt"]), {}
-    for attempt in range(BAND_TRIES):
-        found = np.array(measure_codes(folder / f"band{band}", [(band, code) for code in codes])) * 1e9
+    for _ in range(BAND_TRIES):
+        found = measure_codes(folder / f"band{band}", [(band, code) for code in FINE_ORDER])
+        found = np.array([found[FINE_ORDER.index(code)] for code in codes]) * 1e9
         fine = nearest_fine(codes, found)
         if fine is not None:
             return band, fine, float(np.interp(fine, codes, found))
@@ -158,14 +163,23 @@ def read_state(path):
 
 
 def start_run(folder, band, fine, vdd, period):
-    """Nominal core from power-up. Returns the .ic lines of the seeds' starting state and the nominal period."""
+    """Nominal core from power-up. Returns the .ic lines of the seeds' starting state, the nominal period, the
+    time from that state to the next rising edge of ph0 or ph5, and 1 if the run was made again."""
     prepare(folder)
     write_kit_cells(folder, KIT)
     shutil.copyfile(CORE, folder / "core.spice")
     params = {"t_en": T_EN, "t_rst": T_RELEASE, "edge": EDGE, "step": START_STEP, "stop": START_STOP,
               "keep_from": START_STOP - KEPT_PERIODS * period}
     params.update(code_params(band, fine))
-    spice.run_deck(START_DECK, folder, name="start", params=params)
+    try:
+        spice.run_deck(START_DECK, folder, name="start", params=params)
+        retried = 0
+    except spice.SimulationError:
+        log = folder / "start.log"
+        if not log.is_file() or "timestep too small" not in log.read_text(errors="replace").lower():
+            raise
+        spice.run_deck(START_DECK, folder, name="start", params=dict(params, step=RETRY_STEP))
+        retried = 1
 
     names, rows = read_state(folder / "state.dat")
     phase_names = [f"xcore.ph{k}" for k in range(10)]
@@ -174,16 +188,19 @@ def start_run(folder, band, fine, vdd, period):
             raise spice.SimulationError(f"the nominal state has no {name}")
     t = rows[:, names.index("time")]
     phases = rows[:, [names.index(name) for name in phase_names]]
-    rises = measure.crossings(t, phases[:, 0], vdd / 2, "rise")
-    if rises.size < 2:
-        raise measure.MeasureError(f"the nominal ring rises {rises.size} times in its last {KEPT_PERIODS} periods")
-    nominal = float(np.mean(np.diff(rises)))
-    index = mismatch.start_index(t, phases[:, [0, 5]], vdd, LEAD * nominal)
-    return mismatch.state_lines(names, rows[index]), nominal
+    cycles = np.concatenate([np.diff(measure.crossings(t, phases[:, k], vdd / 2, "rise")) for k in range(10)])
+    if cycles.size < 10:
+        raise measure.MeasureError(f"the nominal ring has {cycles.size} whole cycles in its saved stretch")
+    nominal = float(np.mean(cycles))
+    spread = float(np.ptp(cycles))
+    if spread > SETTLED * nominal:
+        raise measure.MeasureError(f"the nominal ring has not settled, its periods spread by {spread * 1e12:.2f} ps")
+    index, edge = mismatch.start_index(t, phases[:, [0, 5]], vdd, LEAD * nominal)
+    return mismatch.state_lines(names, rows[index]), nominal, edge - t[index], retried
 
 
 # SEED RUNS
-def seed_run(folder, start, seed, netlist, state, band, fine, vdd, period):
+def seed_run(folder, start, seed, netlist, state, band, fine, vdd, period, lead):
     """One seed from the nominal state. Returns (delays of the ten pairs, period, duty)."""
     folder.mkdir(parents=True, exist_ok=True)
     for name in ("header.spice", "kit.spice", "core.spice"):
@@ -191,12 +208,12 @@ def seed_run(folder, start, seed, netlist, state, band, fine, vdd, period):
     text, _ = mismatch.offset_netlist(netlist, seed)
     (folder / "cells.spice").write_text(text)
     (folder / "state.spice").write_text("\n".join(state) + "\n")
-    params = {"step": period / STEPS_PER_CYCLE, "stop": (LEAD + 1 + MARGIN) * period}
+    params = {"step": period / STEPS_PER_CYCLE, "stop": lead + (1 + MARGIN) * period}
     params.update(code_params(band, fine))
     spice.run_deck(SEED_DECK, folder, name="seed", params=params)
 
     t, values = spice.read_wrdata(folder / "seed.dat", columns=11)
-    delays, cycle, begin = mismatch.cycle_spacing(t, values[:, :10], vdd, (LEAD - GUARD) * period)
+    delays, cycle, begin = mismatch.cycle_spacing(t, values[:, :10], vdd, lead - GUARD * period)
     return delays, cycle, mismatch.pulse_duty(t, values[:, 10], vdd, begin, cycle)
 
 
@@ -216,14 +233,14 @@ def main():
     band, fine, f_code = find_code(folder / "codes", corner)
     searched = cpu_seconds()
 
-    state, period = start_run(folder / "start", band, fine, vdd, 1.0 / f_code)
+    state, period, lead, retried = start_run(folder / "start", band, fine, vdd, 1.0 / f_code)
     started = cpu_seconds()
 
     # SEEDS
     delays, periods, duties = [], [], []
     for seed in SEEDS:
         seed_delays, seed_period, seed_duty = seed_run(folder / f"seed{seed:02d}", folder / "start", seed, netlist,
-                                                       state, band, fine, vdd, period)
+                                                       state, band, fine, vdd, period, lead)
         delays.append(seed_delays)
         periods.append(seed_period)
         duties.append(seed_duty)
@@ -256,6 +273,7 @@ def main():
     print(f"core_ghz = {1e-9 / period:.4f}")
     print(f"period_sigma_ps = {periods.std(ddof=1) * 1e12:.3f}")
     print(f"threshold_shift_mv = {shift * 1e3:.3f}")
+    print(f"start_retried = {retried}")
     print(f"cpu_codes_s = {searched - began:.1f}")
     print(f"cpu_start_s = {started - searched:.1f}")
     print(f"cpu_seeds_s = {finished - started:.1f}")
