@@ -48,6 +48,7 @@ N37 state0 bit0_second vdd vdd pmos_rvt l=20n nfin=2 $ drives the next clock or 
 N38 state0 count_clock bit0_foot3 vss nmos_rvt l=20n nfin=2 $ drives the next clock or data input
 N39 bit0_foot3 bit0_second vss vss nmos_rvt l=20n nfin=2 $ drives the next clock or data input
 N40 bit0_second clr vss vss nmos_rvt l=20n nfin=1 $ one fin clears while the clock is parked high, so it never fights the precharge
+N79 bit0_second state0 vdd vdd pmos_rvt l=40n nfin=1 $ weak keeper for a stored high through the read, lets go as state rises
 N41 q0 state0 vdd vdd pmos_rvt l=20n nfin=2 $ drives the logic input and its wire
 N42 q0 state0 vss vss nmos_rvt l=20n nfin=2 $ drives the logic input and its wire
 
@@ -62,6 +63,7 @@ N49 state1 bit1_second vdd vdd pmos_rvt l=20n nfin=2 $ drives the next clock or 
 N50 state1 state0 bit1_foot3 vss nmos_rvt l=20n nfin=2 $ drives the next clock or data input
 N51 bit1_foot3 bit1_second vss vss nmos_rvt l=20n nfin=2 $ drives the next clock or data input
 N52 bit1_second clr vss vss nmos_rvt l=20n nfin=1 $ one fin clears while the clock is parked high, so it never fights the precharge
+N80 bit1_second state1 vdd vdd pmos_rvt l=40n nfin=1 $ weak keeper for a stored high through the read, lets go as state rises
 N53 q1 state1 vdd vdd pmos_rvt l=20n nfin=2 $ drives the logic input and its wire
 N54 q1 state1 vss vss nmos_rvt l=20n nfin=2 $ drives the logic input and its wire
 
@@ -76,6 +78,7 @@ N61 state2 bit2_second vdd vdd pmos_rvt l=20n nfin=2 $ drives the next clock or 
 N62 state2 state1 bit2_foot3 vss nmos_rvt l=20n nfin=2 $ drives the next clock or data input
 N63 bit2_foot3 bit2_second vss vss nmos_rvt l=20n nfin=2 $ drives the next clock or data input
 N64 bit2_second clr vss vss nmos_rvt l=20n nfin=1 $ one fin clears while the clock is parked high, so it never fights the precharge
+N81 bit2_second state2 vdd vdd pmos_rvt l=40n nfin=1 $ weak keeper for a stored high through the read, lets go as state rises
 N65 q2 state2 vdd vdd pmos_rvt l=20n nfin=2 $ drives the logic input and its wire
 N66 q2 state2 vss vss nmos_rvt l=20n nfin=2 $ drives the logic input and its wire
 
@@ -90,6 +93,7 @@ N73 state3 bit3_second vdd vdd pmos_rvt l=20n nfin=2 $ drives the next clock or 
 N74 state3 state2 bit3_foot3 vss nmos_rvt l=20n nfin=2 $ drives the next clock or data input
 N75 bit3_foot3 bit3_second vss vss nmos_rvt l=20n nfin=2 $ drives the next clock or data input
 N76 bit3_second clr vss vss nmos_rvt l=20n nfin=1 $ one fin clears while the clock is parked high, so it never fights the precharge
+N82 bit3_second state3 vdd vdd pmos_rvt l=40n nfin=1 $ weak keeper for a stored high through the read, lets go as state rises
 N77 q3 state3 vdd vdd pmos_rvt l=20n nfin=2 $ drives the logic input and its wire
 N78 q3 state3 vss vss nmos_rvt l=20n nfin=2 $ drives the logic input and its wire
 

@@ -49,7 +49,8 @@ def window_edges(t, clock, enable, vdd):
 
 
 def hold_droop(t, nodes, start, stop, vdd):
-    """Largest fall over [start, stop] of the stored nodes (one column each) that are high at start."""
+    """Largest fall over [start, stop] of the stored nodes (one column each) that are high at start, or 0 when
+    none of them falls."""
     nodes = np.asarray(nodes, dtype=float)
     if nodes.ndim != 2 or nodes.shape[0] != np.size(t):
         raise MeasureError("stored nodes must be one column a node, one row a time point")
@@ -60,4 +61,4 @@ def hold_droop(t, nodes, start, stop, vdd):
     high = before > vdd / 2
     if not np.any(high):
         raise MeasureError("no stored node is high when the hold starts")
-    return float(np.max(before[high] - after[high]))
+    return max(0.0, float(np.max(before[high] - after[high])))

@@ -97,6 +97,13 @@ def test_droop_reads_only_the_nodes_stored_high():
     assert hold_droop(t, nodes[:, ::-1], 0.0, 100e-9, VDD) == pytest.approx(0.2)
 
 
+def test_droop_of_a_held_node_that_rises_is_zero():
+    t = np.linspace(0.0, 100e-9, 101)
+    kept = VDD - 0.01 + 1e-4 * t / t[-1]
+    nodes = np.stack([kept, kept, np.zeros_like(t), kept], axis=1)
+    assert hold_droop(t, nodes, 0.0, 100e-9, VDD) == 0.0
+
+
 def test_droop_needs_a_high_node_and_a_hold_inside_the_run():
     t = np.linspace(0.0, 100e-9, 101)
     low = np.zeros((t.size, 4))
