@@ -2,7 +2,7 @@
 
 The phase mux passes one of the DCO's ten phases to mux_out, and a rotation moves the selection to the next
 earlier phase (ph[j] to ph[j-1], modulo 10) without a runt or a lost edge. div16 divides mux_out by 16 and marks
-one mux_out cycle in each 16 with tc. Both cells are hand-drawn TSPC logic with no kit cells.
+one mux_out cycle in each 16 with tc. Both cells are hand-drawn, mostly TSPC logic, with no kit cells.
 
 ## Ports
 
@@ -68,10 +68,6 @@ only delays the decision and never leaves a mid level at q. A weak always-on dev
 pair, so the low side stays driven when rot moves after the decision, and sync2 holds its decision through the
 15 cycles that tc is low.
 
-The TSPC flops used before had no regeneration. At ss a rot edge at the critical point left sync1 at 0.34 V for
-the whole of tc high, and enable flops that read the resulting shift level differently could be left with no
-enable at all.
-
 We swept the rot edge through the first tc window at ss, with the phases from kit inverters driven by sines, so
 tc lands at the same time in every run and only rot moves. rot rises at the offset shown and falls 2 ns later,
 away from the next tc edge. Every run checks the ten enables three mux cycles after each tc falling edge and at
@@ -82,8 +78,9 @@ when tc falls. Seven coarse points bracket the critical point, and 13 bisection 
 python3 -m hubrotor.benches.mux --sync-sweep
 ```
 
-The command takes the corner's header and netlist as signoff gives them to a command bench. The sweep below took
-1166 CPU s (20 runs and one run to find the tc edge, schematic).
+The command takes the corner's header and netlist as signoff gives them to a command bench. In the sign-off
+configuration it is the bench mux_sync (`signoff sim signoff/hubrotor.toml mux_sync --corner ss`), which no row
+reads, so CI never runs it. The sweep below took 1166 CPU s (20 runs and one run to find the tc edge, schematic).
 
 | rot edge after tc | sampled | sync1 q delay from tc | enable errors |
 |---|---|---|---|
@@ -204,16 +201,17 @@ Only mux_out and div are saved.
 
 | corner | band, fine | dco | rotations | step_error_ps | edge_errors | pattern_errors | CPU | of which codes |
 |---|---|---|---|---|---|---|---|---|
-| tt | 42, 44 | 3.972 GHz | 10 | 0.597 | 0 | 0 | 433 s | 10 s |
-| ss | 58, 71 | 4.020 GHz | 10 | 0.954 | 0 | 0 | 587 s | 44 s |
+| tt | 42, 73 | 4.019 GHz | 10 | 0.564 | 0 | 0 | 508 s | 42 s |
+| ss | 58, 74 | 4.027 GHz | 10 | 0.864 | 0 | 0 | 544 s | 38 s |
 | ff | 12, 64 | 4.009 GHz | 10 | 0.494 | 0 | 0 | 584 s | |
 
-Every run is the mux bench command on the schematic, with the corner header and netlist that signoff writes, run
-one at a time while other benches shared the machine. The tt run measured its codes on the dco alone, and the ss
-run measured them in the core. At ff the code run in the core stopped with "timestep too small" at vdd in band
-11, so that run was given band 12 and fine 64 by hand. The rotation run itself takes 420 s to 590 s, about 7.5
-to 10 CPU seconds per simulated ns, which is over the six-minute budget of a corner. The note on the bench's cost
-in the design failures gives the breakdown.
+The tt and ss rows are `signoff sim` runs of the mux bench on the schematic, with every cell of the core in the
+bench's netlist because the code runs are made in the core. At ff the code run in the core stopped with "timestep
+too small" at vdd in bands 11 and 12, also after its retry at a 2 ps step, so the ff row comes from the bench
+command with band 12 and fine 64 given by hand and the same corner header. The codes are measured with the loop
+deck's settings, so the mux run, at its own step and tolerance, lands about 0.5 % above 4 GHz. The rotation run
+takes 470 s to 590 s, about 8 to 10 CPU seconds per simulated ns, which is over the six-minute budget of a corner.
+The note on the bench's cost in the design failures gives the breakdown.
 
 Before the synchroniser was changed, four runs of 25 rotations each took 5647 s of CPU at tt and 5009 s at ss and
 gave step errors of 0.60 ps and 0.92 ps with no edge or pattern errors. Earlier short runs of three to five
