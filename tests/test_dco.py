@@ -191,12 +191,42 @@ def test_core_run_starts_at_the_first_code_with_the_divider_in_reset():
 
 
 def test_sweep_holds_every_band_end_once_and_three_starts():
-    segments, starts = dco.sweep_segments()
-    codes = [(s.coarse, s.fine) for s in segments[1:starts[1] - 1]]
+    codes, starts = [], []
+    for segments, measured, start_indices in dco.sweep_runs():
+        assert segments[0].enable == 0 and all(s.enable for s in segments[1:measured[-1] + 1])
+        codes += [(segments[i].coarse, segments[i].fine) for i in measured]
+        starts += [(segments[i].coarse, segments[i].fine) for i in start_indices]
+        for i in start_indices:
+            assert segments[i - 1].enable == 0 and segments[i].enable == 1
     assert len(codes) == 2 * dco.BANDS and len(set(codes)) == 2 * dco.BANDS
-    assert [(segments[i].coarse, segments[i].fine) for i in starts] == [(0, 0), (63, 127), dco.RESET_CODE]
-    for i in starts:
-        assert segments[i - 1].enable == 0 and segments[i].enable == 1
+    assert starts == [(0, 0), (63, 127), dco.RESET_CODE]
+
+
+def test_a_stopped_run_runs_again_at_the_finer_step(tmp_path, monkeypatch):
+    steps = []
+
+    def stopping(folder, segments, core, name="dco", step=dco.STEP):
+        steps.append(step)
+        folder.mkdir(parents=True, exist_ok=True)
+        if step == dco.STEP:
+            (folder / "dco_sweep.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 3.6e-08\n")
+            raise dco.spice.SimulationError("dco_sweep: ngspice exit code 1")
+        return "run"
+
+    monkeypatch.setattr(dco, "simulate", stopping)
+    assert dco.simulate_checked(tmp_path / "sweep0", [], False, "dco_sweep") == ("run", 1)
+    assert steps == [dco.STEP, dco.RETRY_STEP]
+
+
+def test_a_run_that_fails_another_way_is_not_run_again(tmp_path, monkeypatch):
+    def failing(folder, segments, core, name="dco", step=dco.STEP):
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "dco_sweep.log").write_text("Error: unknown subckt\n")
+        raise dco.spice.SimulationError("dco_sweep: ngspice exit code 1")
+
+    monkeypatch.setattr(dco, "simulate", failing)
+    with pytest.raises(dco.spice.SimulationError):
+        dco.simulate_checked(tmp_path / "sweep0", [], False, "dco_sweep")
 
 
 # WINDOW FREQUENCY

@@ -25,8 +25,8 @@ RESET_CODE = (32, 64)
 STARTUP_CYCLES = 10
 
 # The loop deck's own step, so that a fit and the loop agree. The sweep uses it too, because at 5 ps it stopped
-# with "timestep too small" at tt in band 0 and saved only a fifth of the CPU time. At ff the sweep also stopped
-# once at 2.5 ps, at a coarse carry, so a sweep that stops that way is run again at RETRY_STEP.
+# with "timestep too small" at tt in band 0 and saved only a fifth of the CPU time. At ff both decks also stopped
+# that way at 2.5 ps just after many fine plates opened at once, so a run that stops so is run again at RETRY_STEP.
 STEP = 2.5e-12
 RETRY_STEP = 2e-12
 
@@ -40,6 +40,8 @@ SPACING_PERIODS = 3.6     # phase spacing needs three rising edges of ph0
 SWEEP_SETTLE = 0.1e-9     # within 0.1 % of the settled frequency, enough for the band table
 SWEEP_PERIODS = 1.1       # one phase completes a period in 1.05
 SWEEP_PHASES = 3
+SWEEP_BANDS = 16
+SWEEP_START = 2.5         # periods from en to a steady ring, the first of them long
 
 # Segments are sized from a rough band model: period linear in the code between the slowest and fastest
 # frequency of the corner's process, widened by MARGIN for supply and temperature. It is within 5 % of the
@@ -121,6 +123,20 @@ def simulate(folder, segments, core, name="dco", step=STEP):
     return t, values[:, 0], values[:, 1:11], values[:, 11], starts, vdd
 
 
+def simulate_checked(folder, segments, core, name="dco"):
+    """simulate, run once more at RETRY_STEP in a folder of its own if ngspice stops with "timestep too small".
+
+    Returns the run and 1 if it was run again."""
+    folder = Path(folder)
+    try:
+        return simulate(folder, segments, core, name), 0
+    except spice.SimulationError:
+        log = folder / f"{name}.log"
+        if not log.is_file() or "timestep too small" not in log.read_text(errors="replace").lower():
+            raise
+    return simulate(folder.with_name(folder.name + "_retry"), segments, core, name, step=RETRY_STEP), 1
+
+
 def window_frequencies(t, phases, starts, segments, vdd, min_phases=None):
     return [dco_measure.window_frequency(t, phases, vdd, start + segment.settle, start + segment.length,
                                          min_phases)
@@ -140,52 +156,63 @@ def core_segments(codes, periods, long_codes=()):
 
 
 def run_core(folder, codes, periods=None, long_codes=(), name="dco_codes"):
-    """Frequencies in Hz of codes in the core, and the run for any other figure."""
+    """Frequencies in Hz of codes in the core, the segments, the run for any other figure and 1 if it was run
+    again."""
     codes = [tuple(code) for code in codes]
     if not codes:
         raise ValueError("no codes to measure")
     if periods is None:
         periods = [rough_period(*code) for code in codes]
     segments = core_segments(codes, periods, long_codes)
-    run = simulate(folder, segments, core=True, name=name)
+    run, retried = simulate_checked(folder, segments, core=True, name=name)
     t, _, phases, _, starts, vdd = run
     frequencies = window_frequencies(t, phases, starts[2:-1], segments[2:], vdd)
-    return frequencies, segments, run
+    return frequencies, segments, run, retried
 
 
 def measure_codes(folder, codes):
     """DCO frequency in GHz at each (coarse, fine) of codes, in the core with its own loads, at the corner
     signoff has set."""
-    frequencies, _, _ = run_core(folder, codes)
+    frequencies, _, _, _ = run_core(folder, codes)
     return [f / 1e9 for f in frequencies]
 
 
 def measure_fine_law(folder, band):
     """Frequency at fine 0 and the weight in Hz of each fine bit 0 to 6, in band, in the core."""
     codes = [0] + [1 << bit for bit in range(7)]
-    frequencies, _, _ = run_core(folder, [(band, code) for code in codes], name="dco_fine_law")
+    frequencies, _, _, _ = run_core(folder, [(band, code) for code in codes], name="dco_fine_law")
     f0, weights = dco_measure.bit_weights(dict(zip(codes, frequencies)))
     return float(f0), [float(weight) for weight in weights]
 
 
 # SWEEP
-def sweep_segments():
-    """Start-up in the slowest band, every band at both ends of the fine code, then start-up in the fastest
-    band and at the reset code. Returns the segments and the indices of the three starts."""
-    slow = rough_period(0, 0)
-    fast = rough_period(BANDS - 1, FINE_TOP)
-    reset = rough_period(*RESET_CODE)
-    segments = [Segment(0, 0, 0, STOP)]
-    segments.append(Segment(0, 0, 1, (STARTUP_CYCLES + WINDOW_PERIODS) * slow + 1e-9))
-    segments[-1].settle = segments[-1].length - WINDOW_PERIODS * slow
-    starts = [1]
-    segments += [Segment(coarse, fine, 1, SWEEP_SETTLE + SWEEP_PERIODS * rough_period(coarse, fine), SWEEP_SETTLE)
-                 for coarse in range(BANDS) for fine in (0, FINE_TOP) if (coarse, fine) != (0, 0)]
-    for code, period in (((BANDS - 1, FINE_TOP), fast), (RESET_CODE, reset)):
-        segments.append(Segment(*code, 0, STOP))
-        segments.append(Segment(*code, 1, (STARTUP_CYCLES + 2) * period + 0.5e-9))
-        starts.append(len(segments) - 1)
-    return segments, starts
+def sweep_runs():
+    """The band table in four runs of 16 bands, each started from en, so that a run that stops costs only its
+    own bands. The first run starts in the slowest band, and the last ends with start-ups in the fastest band and
+    at the reset code. Returns (segments, indices of measured segments, indices of start-ups) for each run."""
+    runs = []
+    for first in range(0, BANDS, SWEEP_BANDS):
+        codes = [(coarse, fine) for coarse in range(first, first + SWEEP_BANDS) for fine in (0, FINE_TOP)]
+        period = rough_period(*codes[0])
+        segments = [Segment(*codes[0], 0, STOP)]
+        if first == 0:
+            length = (STARTUP_CYCLES + WINDOW_PERIODS) * period + 1e-9
+            segments.append(Segment(*codes[0], 1, length, length - WINDOW_PERIODS * period))
+            starts = [1]
+        else:
+            settle = SWEEP_START * period + SWEEP_SETTLE
+            segments.append(Segment(*codes[0], 1, settle + SWEEP_PERIODS * period, settle))
+            starts = []
+        segments += [Segment(*code, 1, SWEEP_SETTLE + SWEEP_PERIODS * rough_period(*code), SWEEP_SETTLE)
+                     for code in codes[1:]]
+        measured = list(range(1, len(segments)))
+        if first + SWEEP_BANDS == BANDS:
+            for code in ((BANDS - 1, FINE_TOP), RESET_CODE):
+                segments.append(Segment(*code, 0, STOP))
+                segments.append(Segment(*code, 1, (STARTUP_CYCLES + 2) * rough_period(*code) + 0.5e-9))
+                starts.append(len(segments) - 1)
+        runs.append((segments, measured, starts))
+    return runs
 
 
 def startup_times(t, enable, phases, starts, start_indices, vdd):
@@ -201,22 +228,16 @@ def main():
     folder = spice.bench_folder()
 
     # SWEEP AND START-UP
-    segments, start_indices = sweep_segments()
-    retried = 0
-    try:
-        run = simulate(folder / "sweep", segments, core=False, name="dco_sweep")
-    except spice.SimulationError:
-        log = folder / "sweep" / "dco_sweep.log"
-        if not log.is_file() or "timestep too small" not in log.read_text(errors="replace").lower():
-            raise
-        retried = 1
-        run = simulate(folder / "sweep_retry", segments, core=False, name="dco_sweep", step=RETRY_STEP)
-    t, enable, phases, _, starts, vdd = run
-    slow_start, fast_start, reset_start = startup_times(t, enable, phases, starts, start_indices, vdd)
-    measured = list(range(1, start_indices[1] - 1))
-    frequencies = window_frequencies(t, phases, starts[measured], [segments[i] for i in measured], vdd,
-                                     SWEEP_PHASES)
-    table = {(segments[i].coarse, segments[i].fine): f for i, f in zip(measured, frequencies)}
+    table, startups, retried = {}, [], 0
+    for index, (segments, measured, start_indices) in enumerate(sweep_runs()):
+        run, again = simulate_checked(folder / f"sweep{index}", segments, core=False, name="dco_sweep")
+        t, enable, phases, _, starts, vdd = run
+        retried += again
+        startups += startup_times(t, enable, phases, starts, start_indices, vdd)
+        frequencies = window_frequencies(t, phases, starts[measured], [segments[i] for i in measured], vdd,
+                                         SWEEP_PHASES)
+        table.update(((segments[i].coarse, segments[i].fine), f) for i, f in zip(measured, frequencies))
+    slow_start, fast_start, reset_start = startups
     f_low = np.array([table[(c, 0)] for c in range(BANDS)])
     f_high = np.array([table[(c, FINE_TOP)] for c in range(BANDS)])
 
@@ -228,8 +249,9 @@ def main():
     # FINE LAW IN THE CORE
     codes = sorted(set(dco_measure.fine_law_codes()) | set(dco_measure.boundary_codes()) | {64, FINE_TOP})
     periods = [1.02 / np.interp(code, [0, FINE_TOP], [f_low[band], f_high[band]]) for code in codes]
-    found, core_segs, run = run_core(folder / "core", [(band, code) for code in codes], periods,
-                                     long_codes=[(band, 64)])
+    found, core_segs, run, again = run_core(folder / "core", [(band, code) for code in codes], periods,
+                                            long_codes=[(band, 64)])
+    retried += again
     law = dict(zip(codes, found))
     dnl_weights, dnl_boundaries = dco_measure.fine_dnl(law)
     fine_law = dco_measure.fine_law(law)
@@ -265,7 +287,7 @@ def main():
         "phase_spacing_max_ps": np.max(np.abs(delays - period / 10)) * 1e12,
         "core_power_mw": power * 1e3,
         "overlap_min_pair": int(np.argmin(overlap_share)),
-        "sweep_retried": retried,
+        "runs_retried": retried,
         "cpu_s": cpu.ru_utime + cpu.ru_stime,
     }
     for name, value in figures.items():
