@@ -63,7 +63,7 @@ aretime sample ~clk_ref null null early null flop
 
 .control
 run
-eprvcd clk_ref div p0 early rot dco_en div_rst_n mon_en mon_clr lock lol
+eprvcd clk_ref div p0 early rot dco_en div_rst_n mon_en mon_clr lock lol cal_done cal_fail
 + fine6 fine5 fine4 fine3 fine2 fine1 fine0 coarse5 coarse4 coarse3 coarse2 coarse1 coarse0
 + reg_rdata15 reg_rdata14 reg_rdata13 reg_rdata12 reg_rdata11 reg_rdata10 reg_rdata9 reg_rdata8
 + reg_rdata7 reg_rdata6 reg_rdata5 reg_rdata4 reg_rdata3 reg_rdata2 reg_rdata1 reg_rdata0 > events.vcd

@@ -302,7 +302,8 @@ def loop_figures(events, write_cycles):
     dco = model.rising_edges(events["p0"])
     lock_time = first_rise(events, "lock")
     if np.isnan(lock_time):
-        raise ModelBenchError("lock was never asserted in the model run")
+        print("note: lock was never asserted, so there is no profile to give peak_reduction_db or the readout")
+        return {"locked": 0}
     lock_times, lock_values = events["lock"]
     dropped = bool(np.any((lock_times > lock_time) & (lock_values == 0)))
     lol_times, lol_values = events["lol"]
@@ -312,7 +313,8 @@ def loop_figures(events, write_cycles):
     start = int(np.searchsorted(reference, lock_time))
     end = start + PROFILE_CYCLES
     if end + 1 > reference.size:
-        raise ModelBenchError(f"lock came at {lock_time * 1e6:.2f} us, too late for two profile periods")
+        print(f"note: lock came at {lock_time * 1e6:.2f} us, too late for two profile periods in the run")
+        return {"locked": 0, "lock_time_us": lock_time * 1e6}
     at_lock = model.lock_figures(reference[:start + 1], divider, dco, TARGET)
     profile_errors = model.phase_errors(reference[start:end + 1], divider)
     worst = float(np.max(np.abs(profile_errors)))
@@ -359,25 +361,34 @@ def main():
     kd_full = noise.detector_gain(sigma, levels, weights)
     bandwidth_full, peaking_full = noise.bandwidth(kd_full, model.KP_HZ, model.KI_HZ, TARGET * 0.995)
 
+    figures = {"rj_ps": rj * 1e12, "rj_time_domain_ps": rj_time * 1e12, "rj_free_running_ps": free * 1e12,
+               "detector_jitter_ps": sigma * 1e12, "bandwidth_mhz": bandwidth / 1e6, "peaking_db": peaking,
+               "bandwidth_full_depth_mhz": bandwidth_full / 1e6, "peaking_full_depth_db": peaking_full,
+               "fit_band": fit.band, "fit_f_band_ghz": fit.f_band / 1e9, "fit_lsb_mhz": fit.k_fine / 1e6,
+               "fit_coarse_step_mhz": fit.coarse_step / 1e6,
+               "fit_step_63_64_mhz": (fit.frequency(64) - fit.frequency(63)) / 1e6,
+               "isf_rms_ps_per_fc": float(np.sqrt(np.mean(isf ** 2))) * 1e-3, "dco_period_ps": period * 1e12}
+    figures.update({f"fit_weight{bit}_mhz": weight / 1e6 for bit, weight in enumerate(fit.fine_weights)})
+    print("note: rj_ps is an estimate from impulse sensitivity and .noise at bias points, not a simulated figure")
+    report(figures)
+
     # COLD START AND TWO PROFILE PERIODS
     events, cpu["model"], write_cycles = run_cold_start(folder / "run", fit)
     figures = loop_figures(events, write_cycles)
-
-    figures.update({"rj_ps": rj * 1e12, "rj_time_domain_ps": rj_time * 1e12, "rj_free_running_ps": free * 1e12,
-                    "detector_jitter_ps": sigma * 1e12,
-                    "bandwidth_mhz": bandwidth / 1e6, "peaking_db": peaking,
-                    "bandwidth_full_depth_mhz": bandwidth_full / 1e6, "peaking_full_depth_db": peaking_full,
-                    "fit_band": fit.band, "fit_f_band_ghz": fit.f_band / 1e9, "fit_lsb_mhz": fit.k_fine / 1e6,
-                    "fit_coarse_step_mhz": fit.coarse_step / 1e6, "isf_rms_ps_per_fc": float(np.sqrt(np.mean(isf ** 2))) * 1e-3,
-                    "dco_period_ps": period * 1e12})
+    end = model.rising_edges(events["clk_ref"])[-2:-1]
+    figures["logic_band"] = model.bus_at(events, "coarse", 6, end)[0]
+    figures["cal_fail"] = float(events["cal_fail"][1][-1])
     for stage, seconds in cpu.items():
         figures[f"cpu_{stage}_s"] = seconds
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_s"] = usage.ru_utime + usage.ru_stime
-    print("note: rj_ps is an estimate from impulse sensitivity and .noise at bias points, not a simulated figure")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    report(figures)
     return 0
+
+
+def report(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}", flush=True)
 
 
 if __name__ == "__main__":
