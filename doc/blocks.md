@@ -56,7 +56,7 @@ before ph0 rises. clk_out sits within 0.15 % of 50 % at every corner, and its ed
 ph0: when ph5 alone is delayed, both clk_out edges move by 0.43 to 0.52 of the delay. A buffer that followed ph0
 alone would read 0 and give about 48 %.
 
-The testbench runs the DCO at a band near 4 GHz (band 42 at tt, 57 at ss, 11 at ff, fine code 64) with every phase
+The testbench runs the DCO at a band near 4 GHz (band 42 at tt, 58 at ss, 11 at ff, fine code 64) with every phase
 loaded as in the core: two gates of the buffer's input size on every phase, real or dummy, and a stand-in for the
 phase mux's gates (6 n-fins, 5 p-fins), the same on every phase. The step is 1.25 ps (200 a cycle). Two more decks
 use kit buffers as the phase drivers. One drives two buffers with the same ph0 and with ph5 8 ps apart and gives
@@ -117,15 +117,15 @@ the whole bench command on a shared machine.
 | moncount | retention_droop_mv | 0 | 0.01 | 0 |
 | moncount | power_mw | 0.0114 | 0.0102 | 0.0132 |
 | moncount | CPU s | 100 | 108 | 113 |
-| outbuf | duty_pct | 50.013 | 49.862 | 50.085 |
-| outbuf | ph0_duty_pct, ph5_duty_pct | 47.73, 48.17 | 47.82, 48.34 | 47.98, 48.37 |
-| outbuf | ph5_fall_to_ph0_rise_ps | 4.73 | 4.46 | 4.20 |
-| outbuf | delay_rise_ps, delay_fall_ps | 31.95, 32.50 | 41.14, 41.47 | 26.03, 26.67 |
+| outbuf | duty_pct | 50.007 | 49.869 | 50.083 |
+| outbuf | ph0_duty_pct, ph5_duty_pct | 47.77, 48.20 | 47.91, 48.44 | 47.99, 48.38 |
+| outbuf | ph5_fall_to_ph0_rise_ps | 4.67 | 4.13 | 4.19 |
+| outbuf | delay_rise_ps, delay_fall_ps | 32.00, 32.54 | 40.99, 41.34 | 26.06, 26.69 |
 | outbuf | ph5_share_rise, ph5_share_fall | 0.435, 0.523 | 0.429, 0.519 | 0.437, 0.520 |
-| outbuf | frequency_ghz | 3.979 | 3.841 | 3.954 |
-| outbuf | rise_ps, fall_ps (20 to 80 %) | 12.65, 11.82 | 18.25, 15.95 | 9.22, 9.02 |
-| outbuf | power_mw | 0.118 | 0.101 | 0.134 |
-| outbuf | CPU s | 27 | 24 | 39 |
+| outbuf | frequency_ghz | 3.947 | 3.902 | 3.937 |
+| outbuf | rise_ps, fall_ps (20 to 80 %) | 12.65, 11.82 | 18.25, 15.96 | 9.22, 9.03 |
+| outbuf | power_mw | 0.116 | 0.103 | 0.134 |
+| outbuf | CPU s | 47 | 56 | 49 |
 | outbuf_offsets | offset_duty_sigma_pct | 0.204 | 0.301 | 0.151 |
 | outbuf_offsets | offset_worst_shift_pct (N21) | 0.093 | 0.137 | 0.067 |
 | outbuf_offsets | CPU s | 60 | 97 | 67 |
