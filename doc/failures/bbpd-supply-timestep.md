@@ -8,8 +8,8 @@ The step was set by tmax alone. The default chgtol of 10 fC is far above the cha
 
 | bench | options | tmax | CPU a corner |
 |---|---|---|---|
-| bbpd | reltol=1e-4 chgtol=1e-17 | 20 ps | 49 to 50 s |
-| moncount | reltol=1e-4 chgtol=1e-16 | 10 ps | 102 to 112 s |
+| bbpd | reltol=1e-4 chgtol=1e-17 | 20 ps | 32 to 45 s |
+| moncount | reltol=1e-4 chgtol=1e-16 | 10 ps | 100 to 113 s |
 
 The counter needs reltol=1e-4 as well: with the default reltol it stopped at 9.1 ns at ff. At chgtol=1e-17 and a 5 ps tmax the old 170 ns counter run took 734 CPU seconds, so its windows are now 24 and 41 edges, and the clock runs at 1 GHz during the 64 ns hold.
 
