@@ -2,7 +2,7 @@
 
 Long transients with the 0.25 ohm and 200 pF supply stopped with "timestep too small, trouble with node vdd", 20 to 40 ps after a ref edge and at a time that moved with the cell sizes. Tightening the tolerances to reltol=1e-4 and vntol=1e-7 (with KLU) let the tt and ss runs finish, but at ff the detector's coarse ramp still stopped at 5.03 ns and the counter at 10.4 ns, always at a source edge.
 
-The stop time did not move with a larger Newton iteration limit, gmin, a trap damping factor, rshunt, a looser abstol, the sparse solver in place of KLU, a 2 pF or 1 milliohm supply, or with the kit cells' parasitic capacitors removed. With resistive drivers in place of the kit buffers the detector still stopped later in the run, and with an ideal supply the trouble node became the kit buffer's gate, so the supply network is not the cause. A fixed 2.5 ps step passed one ramp with vntol=1e-7 and stopped at 9 ns without it.
+The stop stayed at the same time point with a larger Newton iteration limit, gmin, a trap damping factor, rshunt, a looser abstol, the sparse solver in place of KLU or a 1 milliohm supply resistor. It still came, at other times, with a 2 pF decoupling capacitor, with the kit cells' parasitic capacitors removed and with resistive drivers in place of the kit buffers, and with an ideal supply the trouble node became the kit buffer's gate. So neither the supply network nor the kit drivers are the cause. A fixed 2.5 ps step passed one ramp with vntol=1e-7 and stopped at 9 ns without it.
 
 The step was set by tmax alone. The default chgtol of 10 fC is far above the charge of any node in these cells (about 0.1 fC), so the truncation error never shortened the step at an edge, and a step that landed across a fast ff edge left Newton without a solution at any smaller step. We now set chgtol so that the truncation error sets the step at every edge:
 
