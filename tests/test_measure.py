@@ -262,3 +262,15 @@ def test_recorded_hold_entry_leaves_the_window():
     assert result["locked"] == 0
     assert result["window_ok"] == 0 and result["steps_ok"] == 1 and result["count_ok"] == 1
     assert np.count_nonzero(record["feed_forward"]) == 8
+
+
+def test_recorded_locked_run():
+    record = recorded("tt_locked.json")
+    result = measure.loop_lock(**record)
+    assert result["locked"] == 1 and result["reversals"] == 2
+
+
+def test_recorded_locked_run_with_inverted_decisions_fails():
+    record = recorded("tt_locked.json")
+    record["decisions"] = 1 - np.array(record["decisions"])
+    assert measure.loop_lock(**record)["steps_ok"] == 0
