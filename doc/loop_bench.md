@@ -91,6 +91,45 @@ frequency error is printed beside it and not judged.
 
 Jitter is the deterministic jitter of a noiseless run at 100 points a DCO cycle, not random jitter.
 
+## Results
+
+The figures below come from `signoff sim signoff/hubrotor.toml BENCH --corner C` on the schematic (transistor
+cells, no extraction) with the logic's RTL, and from the model for the settling run and the replay. Jitter is
+deterministic jitter of a noiseless run.
+
+| figure | loop tt | loop_spread tt |
+|---|---|---|
+| locked | 1 | 0 |
+| reversals | 2 | 1 |
+| phase error, first / last / largest | -10.2 / -3.5 / 10.6 ps | -10.2 / 80.0 / 80.0 ps |
+| DCO edges over the window (expected) | 160 (160) | 175 (175.5) |
+| frequency error over the window | -167 ppm | +670 ppm against 3.980 GHz |
+| preset error at the model's code | +722 ppm | +715 ppm |
+| jitter_pp_ps (160 periods) | 0.48 | not printed (unlocked) |
+| monitor_error_counts (87 edges) | 0 | |
+| power_mw | 1.91 | 1.91 |
+| phase_step_error_pct | 18.7 | |
+| frequency_step_error_pct | | 19.4 |
+
+The full-depth run fails at hold entry, where the feed-forward reaches the fine code one to two cycles before
+the first rotation reaches the divider (see the failure notes). The model replay shows the same step.
+
+## CPU time
+
+| stage | loop tt | loop_spread tt |
+|---|---|---|
+| fit (four bands and the fine law, in the core) | 222 s | 163 s |
+| model settling run | 30 s | 42 s |
+| phase run | 158 s | 180 s |
+| locked run | 988 s | 1134 s |
+| replay | 6 s | 10 s |
+| total | 1404 s | 1529 s |
+
+The locked run simulates about 48 ns, of which about 4 ns are the register writes, 4 ns the DCO's start and
+the divider's release, and 40 ns the window (41 ns of them with the DCO running). With the present core (682
+transistors and the bench's kit drivers) it costs about 21 CPU seconds a simulated nanosecond, so the window
+alone takes about 850 s and neither bench stays under 16 CPU minutes a corner.
+
 ## Simulator settings
 
 Every transistor run uses trap with a 2.5 ps maximum step and `.option klu reltol=1e-4` at the default vntol,
