@@ -125,10 +125,10 @@ the first rotation reaches the divider (see the failure notes). The model replay
 | replay | 6 s | 10 s |
 | total | 1404 s | 1529 s |
 
-The locked run simulates about 48 ns, of which about 4 ns are the register writes, 4 ns the DCO's start and
-the divider's release, and 40 ns the window (41 ns of them with the DCO running). With the present core (682
-transistors and the bench's kit drivers) it costs about 21 CPU seconds a simulated nanosecond, so the window
-alone takes about 850 s and neither bench stays under 16 CPU minutes a corner.
+Of the 48 ns that the locked run simulates, the register writes take about 4 ns, the DCO's start and the
+divider's release about 4 ns, and the window 40 ns. With the present core (682 transistors and the bench's kit
+drivers) a simulated nanosecond costs about 21 CPU seconds, so the window alone takes about 850 s and neither
+bench stays under 16 CPU minutes a corner. The smaller phase_mux is the lever left.
 
 ## Simulator settings
 
