@@ -80,7 +80,8 @@ python3 -m hubrotor.benches.mux --sync-sweep
 
 The command takes the corner's header and netlist as signoff gives them to a command bench. In the sign-off
 configuration it is the bench mux_sync (`signoff sim signoff/hubrotor.toml mux_sync --corner ss`), which no row
-reads, so CI never runs it. The sweep below took 1166 CPU s (20 runs and one run to find the tc edge, schematic).
+reads, so CI never runs it. The sweep below took 1087 CPU s in such a run (20 runs and one run to find the tc edge,
+schematic).
 
 | rot edge after tc | sampled | sync1 q delay from tc | enable errors |
 |---|---|---|---|
