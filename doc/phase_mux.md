@@ -102,7 +102,7 @@ schematic).
 
 The table leaves out six of the 20 points, which lie between those shown and agree with them. The last two points
 either side of the critical point are 2.4 fs apart in rot source time. The sampled 1 comes later as the edge
-approaches that point, about 5.5 ps for each factor of e, and it is still more than 150 ps ahead of the tc falling
+approaches that point, by 4 to 5 ps for each factor of e, and it is still more than 150 ps ahead of the tc falling
 edge at which sync2 samples. A sampled 0 leaves q low throughout. Neither output of sync1 was further than 0.07 %
 of vdd from its rail when tc fell, and every run left exactly one enable. Either outcome is therefore a clean
 pointer, and only the cycle in which the request is taken depends on the edge. In lock rot is kept far from tc.
