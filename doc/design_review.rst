@@ -116,3 +116,102 @@ Second review
      - The mean and sigma are taken of the signed error of each pair, and the figure is abs(mean) + 3 sigma of
        the worst pair.
      - ``hubrotor.measure.spacing_error_3sigma`` and its test with a known zero-mean distribution.
+
+Review of the first closed loop
+-------------------------------
+
+The first closed loop (six cells, the loop logic, the model and the two-run loop benches) was read cell by
+cell, bench by bench and in the RTL, with short decks at tt, ss and ff and DCO runs at corner crossings. Each
+finding was checked against the netlists, the RTL or a rerun before the plan was changed. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - L1
+     - The transistor half of ``loop.locked`` passed open loops. A +-40 ps window from a 10 ps lead holds for ten
+       cycles at any open-loop error from -750 to +1250 ppm, the count of 16 holds for any working divider, and
+       the sign test sat inside the dither's own wander (60 made-up open-loop records passed window and count
+       60 of 60, the sign test 33 of 60).
+     - high
+     - The transistor run uses the acquisition gains, so a 10 ps lead is corrected visibly in the window. Lock
+       needs the DCO edge count exact to +-1, every divided period 16 mux cycles, the phase error within +-40 ps,
+       at least two decision reversals, the last error under 5 ps and every fine step consistent with its
+       decision.
+     - COVER_L1
+   * - L2
+     - The fine bank was non-monotonic at every corner: at tt the step at code 63 to 64 was +6.5 MHz (4.5 LSB),
+       and 5.6 LSB at ss. Bits 4 and 5 used the small bits' switch, and closed plates sat 0.25 to 0.39 V above
+       vss. The loop sits near code 64, so the hold step missed.
+     - high
+     - The top three fine bits drive seven identical unit cells through a thermometer decoder, the four LSBs are
+       binary fractions of the unit with switches scaled with their capacitors, and closed plates are held at
+       vss. DNL within +-0.5 LSB is a project row.
+     - COVER_L2
+   * - L3
+     - The DCO bench loaded each phase with one inverter, lighter than the core, so the ring ran 1.09 % (tt) to
+       1.45 % (ss) faster than in the loop, and a factor fitted at tt was applied at every corner.
+     - medium-high
+     - The DCO is characterised with the core's own phase loads at the loop's time step, with no load factor,
+       and the band table near 4 GHz is measured.
+     - COVER_L3
+   * - L4
+     - ph0 and ph5 are not complements (47.7 to 48.4 % high), and clk_out reached 50 % only through the buffer's
+       rise and fall imbalance. The buffer bench drove ideal pulses and saw neither.
+     - medium
+     - The buffer's input stage switches at the ph0/ph5 crossing with both halves equally strong, and duty is
+       measured with the DCO driving the buffer.
+     - COVER_L4
+   * - L5
+     - A negative fine code came out as 127 through an unsigned part-select; in hold mode the model lost lock
+       with a 1.9 ns phase error.
+     - high
+     - Signed fine-code arithmetic with a clamp at 0 and 127, with cases at both ends.
+     - COVER_L5
+   * - L6
+     - The model linearised the detector at half its gain, so the loop ran at about 4 MHz, and the gain defaults
+       assumed a 0.9 MHz fine LSB against 0.75 to 2.56 MHz measured.
+     - medium
+     - Gains from sqrt(2/pi)/sigma and the measured fine LSB, an acquisition gear ahead of the tracking gains,
+       and the bandwidth stated with spread off and at full depth.
+     - COVER_L6
+   * - L7
+     - The rot synchroniser had no regeneration. At ss a rot edge 311.7 ps into the tc window left the first flop
+       at 0.34 V through tc high, and a mux with no enable never recovers by itself.
+     - medium
+     - A regenerative stage in both synchroniser flops, rot held low until lock, and a ``div_rst_n`` pulse at the
+       start of every recalibration.
+     - COVER_L7
+   * - L8
+     - The bbpd and moncount benches stopped at ff with "timestep too small", and no row read their figures, so CI
+       stayed silent.
+     - high
+     - Every block bench runs at tt, ss and ff, and its figures are rows of the project's configuration.
+     - COVER_L8
+   * - L9
+     - The whole CI cost 422 to 472 CPU minutes, about four hours on a 2-core machine.
+     - high
+     - Ten rotations in the mux bench, default vntol, no separate phase run, only measured nodes saved.
+     - COVER_L9
+   * - L10
+     - ``startup_ns`` (ten cycles of the slowest band) is out of reach: the slowest band must stay under 3.8 GHz
+       at ff and the ring's ff-to-ss ratio is 2.64, so ten cycles at ss take at least 6.6 ns.
+     - plan error
+     - The row stays unmet with this analysis; the start-up at the sequencer's reset code is a project row.
+     - COVER_L10
+   * - L11
+     - A failed cosim build left a library that make accepted, and in a path with capitals the stock shim with
+       its 32-bit output fault was linked silently.
+     - medium
+     - Build to a temporary name, check, then rename; the patched shim sits in the working folder.
+     - COVER_L11
+   * - L12
+     - The jitter rows passed on runs that the same bench reported as unlocked.
+     - medium
+     - Jitter is printed only from a locked run.
+     - COVER_L12
