@@ -320,7 +320,8 @@ def test_fit_finds_the_band_and_its_bit_weights(monkeypatch, tmp_path):
     weights = [1.1e6, 2.3e6, 4.4e6, 9.1e6, 17.5e6, 36.0e6, 73.0e6]
     calls = []
     monkeypatch.setattr(bench.dco_bench, "measure_codes", fake_dco(weights, calls))
-    fit = bench.fit_dco(tmp_path)
+    fit, offset = bench.fit_dco(tmp_path)
+    assert offset == pytest.approx(0, abs=1)
     # fine 64 adds 73 MHz, so band 36 (3.993 GHz) and band 37 (4.013 GHz) lie either side of 4.000 GHz
     assert fit.band == 36
     assert fit.fine_weights == pytest.approx(weights)
@@ -339,3 +340,24 @@ def test_fit_rejects_bands_out_of_order_and_a_falling_bit(monkeypatch, tmp_path)
     monkeypatch.setattr(bench.dco_bench, "measure_codes", fake_dco(weights, []))
     with pytest.raises(bench.ModelBenchError):
         bench.fit_dco(tmp_path)
+
+
+def test_fit_is_anchored_on_the_run_that_compared_the_bands(monkeypatch, tmp_path):
+    weights = [1.1e6, 2.3e6, 4.4e6, 9.1e6, 17.5e6, 36.0e6, 73.0e6]
+    calls = []
+    measure = fake_dco(weights, calls)
+
+    def measure_codes(folder, codes):
+        # the survey reads its bands 0.5 % fast, so the guess is one band low and a third run follows,
+        # which reads the ring 40 MHz slow
+        values = measure(folder, codes)
+        if len(calls) == 1:
+            return [value * 1.005 for value in values]
+        return [value - (0.04 if len(calls) == 3 else 0.0) for value in values]
+
+    monkeypatch.setattr(bench.dco_bench, "measure_codes", measure_codes)
+    fit, offset = bench.fit_dco(tmp_path)
+    assert len(calls) == 3
+    assert fit.band == 36
+    assert fit.frequency(64) == pytest.approx(3.2e9 + 20e6 * 36 + 73e6)
+    assert offset == pytest.approx(-40e6)

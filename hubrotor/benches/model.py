@@ -39,7 +39,7 @@ WANDER_SEED = 1
 PROGRAM_START = model.RESET_CYCLES + 1
 SPREAD_DELAY = 40                         # spread_en after cal_en, once the band search has taken its target
 MONITOR_WINDOW = 512
-MONITOR_START = 9000                      # port windows from here on, after lock at every corner
+MONITOR_START = 10500                     # port windows from here on, after lock (8560 at tt, 9600 at ss)
 MONITOR_REQUEST = 64                      # mon_go this often keeps the port ahead of the sequencer
 PROFILE_CYCLES = 16000                    # two periods of 8000
 RUN_CYCLES = MONITOR_START + PROFILE_CYCLES + 200
@@ -74,12 +74,18 @@ def fit_dco(folder):
     band = near[int(np.argmin(np.abs(local - TARGET)))]
     if band != guess:
         law = np.array(dco_bench.measure_codes(folder / "fine_law", fine_law_codes(band))) * 1e9
-    f0, weights = float(law[0]), law[1:] - law[0]
+    weights = law[1:] - law[0]
     if np.any(weights <= 0):
         raise ModelBenchError(f"a fine bit lowers the frequency in band {band}: {weights}")
+
+    # The law is anchored on the band's fine-64 frequency from the run that compared the bands, so that the
+    # model's own band search picks the fitted band. A separate fine-law run can read the ring 1 % off.
+    f_mid = float(local[near.index(band)])
     coarse_step = float(np.mean(np.diff(local)))
     k_fine = float(np.sum(weights) / 127)
-    return model.Fit(f_band=f0, k_fine=k_fine, coarse_step=coarse_step, band=band, fine_weights=tuple(weights))
+    fit = model.Fit(f_band=f_mid - weights[-1], k_fine=k_fine, coarse_step=coarse_step, band=band,
+                    fine_weights=tuple(weights))
+    return fit, float(law[0] + weights[-1] - f_mid)
 
 
 # NOISE BUDGET
@@ -344,7 +350,7 @@ def main():
 
     # FIT
     began = model.child_cpu()
-    fit = fit_dco(folder)
+    fit, run_offset = fit_dco(folder)
     cpu["fit"] = model.child_cpu() - began
 
     # NOISE BUDGET
@@ -367,6 +373,7 @@ def main():
                "fit_band": fit.band, "fit_f_band_ghz": fit.f_band / 1e9, "fit_lsb_mhz": fit.k_fine / 1e6,
                "fit_coarse_step_mhz": fit.coarse_step / 1e6,
                "fit_step_63_64_mhz": (fit.frequency(64) - fit.frequency(63)) / 1e6,
+               "fit_run_offset_mhz": run_offset / 1e6,
                "isf_rms_ps_per_fc": float(np.sqrt(np.mean(isf ** 2))) * 1e-3, "dco_period_ps": period * 1e12}
     figures.update({f"fit_weight{bit}_mhz": weight / 1e6 for bit, weight in enumerate(fit.fine_weights)})
     print("note: rj_ps is an estimate from impulse sensitivity and .noise at bias points, not a simulated figure")
