@@ -268,7 +268,7 @@ def test_kick_delays_from_edges():
     edges = 2e-9 + np.arange(120) * period
     for kick, delay in zip(kicks, delays):
         edges[edges > kick] += delay
-    found, measured = bench.edge_delays(edges, kicks, period * 1.01)
+    found, measured = bench.edge_delays(edges, kicks)
     assert found == pytest.approx(delays, abs=1e-16)
     assert measured == pytest.approx(period, rel=1e-9)
 

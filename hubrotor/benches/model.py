@@ -11,7 +11,6 @@ from hubrotor.benches import dco as dco_bench
 from hubrotor.kitcells import write_kit_cells
 
 TARGET = model.F_REF * model.RATIO
-SPREAD_CENTRE = TARGET * (1 - model.DENSITY_FULL / model.DCO_PHASES / model.RATIO / 2)
 DEPTH_PPM = 5000.0
 SURVEY_BANDS = range(0, 64, 8)
 NEAR_BANDS = 2                            # bands measured on each side of the survey's guess
@@ -129,7 +128,7 @@ def kick_source(times, charge=KICK_CHARGE, width=KICK_WIDTH):
     return f"ikick 0 ph0 pwl({text})\n"
 
 
-def edge_delays(edges, kick_times, period):
+def edge_delays(edges, kick_times):
     """Delay that each kick adds to the later ph0 edges, by least squares over the whole record.
 
     Edges are modelled as t0 + n*T plus the delays of the kicks before them. The first edge after each kick
@@ -168,13 +167,13 @@ def run_kicks(folder, fit, fine, vdd):
     return t, values, times
 
 
-def impulse_sensitivity(t, values, times, period, vdd):
+def impulse_sensitivity(t, values, times, vdd):
     """ISF of ph0 from the kick run, and the phase voltages at BIAS_POINTS instants of one cycle before the kicks."""
     edges = measure.crossings(t, values[:, 0], vdd / 2, "rise")
     edges = edges[edges > KICK_START]
     if edges.size < KICKS * KICK_SPACING:
         raise ModelBenchError(f"only {edges.size} ph0 edges in the kick run")
-    delays, measured_period = edge_delays(edges, times, period)
+    delays, measured_period = edge_delays(edges, times)
     last_before = np.array([edges[edges < time][-1] for time in times])
     place, isf = noise.impulse_sensitivity(times - last_before, delays, KICK_CHARGE, measured_period)
 
@@ -357,7 +356,7 @@ def main():
     began = model.child_cpu()
     fine = int(np.clip(round(fit.preset(TARGET)), 0, 127))
     t, values, times = run_kicks(folder / "kick", fit, fine, vdd)
-    place, isf, noise_place, bias, period = impulse_sensitivity(t, values, times, 1 / fit.frequency(fine), vdd)
+    place, isf, noise_place, bias, period = impulse_sensitivity(t, values, times, vdd)
     white, corner = device_noise(folder / "noise", fit, fine, vdd, bias)
     rj, sigma, free, rj_time = jitter_budget(place, isf, noise_place, white, corner, (model.KP_HZ, model.KI_HZ))
     cpu["noise"] = model.child_cpu() - began
