@@ -31,9 +31,9 @@ KP_ACQ, KI_ACQ, ACQ_CYCLES = 0x10, 0x11, 0x12
 DCO_EN, LOOP_EN, SPREAD_EN, HOLD, FF_EN, CAL_EN, ROT_UNLOCKED, MON_GO = (1 << bit for bit in range(8))
 
 # LOOP SETTINGS
-# A +-1 decision on a phase error with sigma of Gaussian jitter has a mean slope of sqrt(2/pi)/sigma. The
-# DCO's own wander leaves about 1.5 to 2.5 ps at the detector, where these gains give about 2 MHz (the model
-# bench prints the bandwidth it finds at each corner). Twice the gains of a loop designed for 1.4 ps.
+# A +-1 decision on a phase error with sigma of Gaussian jitter has a mean slope of sqrt(2/pi)/sigma. These are
+# the logic's register defaults, set for about 2 ps at the detector, which a DCO walking 0.63 ps a reference
+# cycle leaves. The model bench prints the bandwidth that its own noise budget gives at each corner.
 KP_HZ = 180e3
 KI_HZ = 3.6e3
 KP_ACQ_HZ = 1e6

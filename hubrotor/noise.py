@@ -65,7 +65,7 @@ def open_loop(frequencies, kd, kp_hz, ki_hz, f_dco, f_ref=F_REF):
     """Loop gain L at each frequency: detector, PI filter in Hz a decision, and the DCO's phase in time."""
     z = np.exp(2j * np.pi * np.asarray(frequencies, dtype=float) / f_ref)
     accumulate = 1 / (1 - 1 / z)
-    return kd / f_ref / f_dco * (kp_hz + ki_hz * accumulate) * accumulate * z ** (-(LATENCY - 1))
+    return kd / f_ref / f_dco * (kp_hz + ki_hz * accumulate) * accumulate * z ** -LATENCY
 
 
 def bandwidth(kd, kp_hz, ki_hz, f_dco, f_ref=F_REF):
@@ -153,11 +153,12 @@ def dco_wander(frequencies, psd, cycles, seed, f_ref=F_REF):
 def bang_bang_loop(wander, kp_hz, ki_hz, f_dco, f_ref=F_REF):
     """Phase error at the detector (s, positive when the divider lags) of the bang-bang loop against wander.
 
-    Each decision moves the DCO by kp_hz and its integral by ki_hz from the second edge after it on.
+    The decision at edge n sets the DCO's correction, kp_hz and the integral of ki_hz, from edge n + 1 on, so it
+    first moves the error at edge n + 2.
     """
     scale = 1 / f_ref / f_dco
     error = np.zeros(wander.size)
-    correction = np.zeros(LATENCY)
+    correction = np.zeros(LATENCY - 1)
     integral = 0.0
     for n in range(wander.size - 1):
         decision = 1.0 if error[n] > 0 else -1.0

@@ -37,12 +37,21 @@ def test_bad_detector_inputs_fail():
 # LOOP
 def test_bandwidth_follows_the_proportional_gain():
     kd = noise.detector_gain(1.4e-12)
-    slow, _ = noise.bandwidth(kd, 88e3, 0.0, 4e9)
-    fast, _ = noise.bandwidth(kd, 176e3, 0.0, 4e9)
-    # a first-order loop of gain G a cycle has its -3 dB point near G*f_ref/(2*pi)
-    gain = kd * noise.T_REF * 88e3 / 4e9
-    assert slow == pytest.approx(gain * noise.F_REF / (2 * np.pi), rel=0.1)
-    assert fast / slow == pytest.approx(2, rel=0.1)
+    slow, _ = noise.bandwidth(kd, 20e3, 0.0, 4e9)
+    fast, _ = noise.bandwidth(kd, 40e3, 0.0, 4e9)
+    # a first-order loop of gain G a cycle, well below one, has its -3 dB point near G*f_ref/(2*pi)
+    gain = kd * noise.T_REF * 20e3 / 4e9
+    assert slow == pytest.approx(gain * noise.F_REF / (2 * np.pi), rel=0.05)
+    assert fast / slow == pytest.approx(2, rel=0.05)
+
+
+def test_latency_of_two_edges_peaks_the_loop():
+    # with the decision acting two edges later, a loop gain of 0.5 a cycle rings; one of 0.05 does not
+    kd = 1.0
+    _, calm = noise.bandwidth(kd, 0.05 * 4e9 * noise.F_REF, 0.0, 4e9)
+    _, ringing = noise.bandwidth(kd, 0.5 * 4e9 * noise.F_REF, 0.0, 4e9)
+    assert calm < 0.5
+    assert ringing > 3
 
 
 def test_dco_noise_is_suppressed_inside_the_loop_and_passed_outside():
