@@ -274,3 +274,9 @@ def test_recorded_locked_run_with_inverted_decisions_fails():
     record = recorded("tt_locked.json")
     record["decisions"] = 1 - np.array(record["decisions"])
     assert measure.loop_lock(**record)["steps_ok"] == 0
+
+
+def test_recorded_ss_run_misses_only_the_last_error():
+    result = measure.loop_lock(**recorded("ss_last_error.json"))
+    assert result["locked"] == 0 and result["final_ok"] == 0
+    assert result["window_ok"] == result["reversals_ok"] == result["steps_ok"] == result["count_ok"] == 1
