@@ -1,0 +1,15 @@
+# Loop on transistors at ss: last phase error over 5 ps
+
+The `loop` run at ss (schematic, band 60, fine gain 2.52 MHz, preset retaken from the phase run) corrected
+the 10 ps lead and showed two decision reversals, but the bang-bang limit cycle carried the last edge past the
+5 ps bound. The phase error at the eleven edges of the window was -10.3, -10.2, -7.5, -4.6, 0.7, 4.0, 2.4,
+0.6, -1.2, -2.9 and -7.0 ps. The window, count, periods and filter steps were met, and loop.locked was 0.
+
+The logic acts on the decision from edge n at edge n + 1, and the new code moves the divider from there on, so
+the loop has two edges of delay. With the acquisition gains (1.19 LSB proportional, 0.06 LSB integral a
+decision at ss) a code held across one cycle moved the divider by up to 4.1 ps, which is about the swing of the
+limit cycle at each turn. At tt the same gains ended at -3.5 ps.
+
+Not fixed. A smaller proportional gain shortens the swing but corrects the 10 ps lead more slowly, and a
+discrete-time check of the loop with the plan's three fine gains showed fewer than two reversals in ten cycles
+below about 2.5 MHz. The record is kept as a test case (ss_last_error.json).
