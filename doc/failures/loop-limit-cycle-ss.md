@@ -11,5 +11,5 @@ decision at ss) a code held across one cycle moved the divider by up to 4.1 ps, 
 limit cycle at each turn. At tt the same gains ended at -3.5 ps.
 
 Not fixed. A smaller proportional gain shortens the swing but corrects the 10 ps lead more slowly, and a
-discrete-time check of the loop with the plan's three fine gains showed fewer than two reversals in ten cycles
-below about 2.5 MHz. The record is kept as a test case (ss_last_error.json).
+discrete-time check of the loop at fine gains of 0.75, 1.46 and 2.56 MHz and preset errors up to 150 ppm gave
+cases with a single reversal in ten cycles at 2 and 2.5 MHz. The record is kept as a test case (ss_last_error.json).
