@@ -288,6 +288,12 @@ def test_noise_log_accepts_only_completed_gmin_stepping():
     completed = ("Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node xdco.ncoarse4\n\n"
                  "Warning: singular matrix:  check node n.xdco.nscoarse5_6#t\n\nNote: Dynamic gmin stepping completed\n")
     bench.check_noise_log("Circuit: dco\n" + completed + "No. of Data Rows : 21\n")
+    stepped = ("Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node n.xdco.nsfine3b_8#di\n\n"
+               "Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n"
+               "Warning: True gmin stepping failed\nNote: Starting source stepping\nNote: Source stepping completed\n")
+    bench.check_noise_log(stepped + "No. of Data Rows : 21\n")
+    with pytest.raises(spice.SimulationError):
+        bench.check_noise_log(stepped.replace("Note: Source stepping completed", "Warning: source stepping failed"))
     with pytest.raises(spice.SimulationError):
         bench.check_noise_log("Warning: singular matrix:  check node xdco.ncoarse4\n")
     with pytest.raises(spice.SimulationError):

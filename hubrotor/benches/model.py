@@ -215,14 +215,17 @@ def device_noise(folder, fit, fine, vdd, bias):
 
 
 def check_noise_log(text):
-    """Accept a noise log whose only complaint is a singular matrix inside gmin stepping that then completed.
+    """Accept a noise log whose only complaint is a singular matrix on the way to an operating point that the
+    gmin or source stepping then reached.
 
     Floating capacitor plates and the internal nodes of their off switches have no DC path, and ngspice warns
     while it steps gmin to the operating point. Anything else in the log fails, and a point without its noise
     file fails later.
     """
-    tolerated = re.compile(r"Note: Starting dynamic gmin stepping\s*(Warning: singular matrix: +check node "
-                           r"\S+\s*)+Note: Dynamic gmin stepping completed")
+    tolerated = re.compile(r"Note: Starting dynamic gmin stepping\s*(Warning: singular matrix: +check node \S+\s*)+"
+                           r"(Warning: Dynamic gmin stepping failed\s*Note: Starting true gmin stepping\s*"
+                           r"(Warning: True gmin stepping failed\s*Note: Starting source stepping\s*)?)?"
+                           r"Note: (Dynamic gmin|True gmin|Source) stepping completed")
     rest = tolerated.sub("", text)
     if spice.FAILURE.search(rest):
         line = spice.FAILURE.search(rest)
