@@ -25,10 +25,11 @@ RESET_CODE = (32, 64)
 STARTUP_CYCLES = 10
 
 # The loop deck's own step, so that a fit and the loop agree. The sweep uses it too, because at 5 ps it stopped
-# with "timestep too small" at tt in band 0 and saved only a fifth of the CPU time. At ff both decks also stopped
-# that way at 2.5 ps just after many fine plates opened at once, so a run that stops so is run again at RETRY_STEP.
+# with "timestep too small" at tt in band 0 and saved only a fifth of the CPU time. At ff both decks also stop that
+# way at 2.5 ps, the core at start-up and the sweep in the upper bands, so a run that stops so is run again at
+# RETRY_STEP. The core stopped at 2 ps too.
 STEP = 2.5e-12
-RETRY_STEP = 2e-12
+RETRY_STEP = 1.5e-12
 
 EDGE = 20e-12
 STOP = 0.3e-9             # en low before a start
