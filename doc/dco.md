@@ -80,7 +80,7 @@ last runs also hold the start-ups: ten full-swing cycles of ph0 from en in the s
 (`startup_ns`), and at the sequencer's reset code, coarse 32 and fine 64 (`startup_reset_ns`). The window lengths
 come from a rough period model of the corner, and a window that turns out short is an error, never a shorter
 average. A run that ngspice stops with "timestep too
-small" is run once more at a 2 ps step, and `runs_retried` counts them.
+small" is run once more at a 1.5 ps step, and `runs_retried` counts them (failure note "sweep stopped with timestep too small").
 
 The DNL is taken in the band that serves 4 GHz. The four LSB codes (1, 2, 4, 8) and the unit codes (16 to 112)
 give the weight of every element switched alone. The weights add in period, where the ring's delay grows with its
@@ -137,7 +137,7 @@ unit cells in period, is within 0.1 MHz there.
 
 ## CPU
 
-The bench takes 10 to 16 CPU minutes a corner, against a budget of 5 (doc/failures/dco-bench-cpu.md).
+The bench takes 10 to 16 CPU minutes a corner, against a budget of 5 (failure note "over its CPU budget").
 
 | corner | sweep | core | whole bench |
 |---|---|---|---|
@@ -149,5 +149,5 @@ The bench takes 10 to 16 CPU minutes a corner, against a budget of 5 (doc/failur
 
 With the cells as committed now (the output buffer and phase dummies on slvt, and the latest phase_mux), the core
 deck stops at ff with "timestep too small" at node vdd 0.3 to 0.6 ns after en, before the first code is measured,
-at 2.5 ps and again at 2 ps. The first DCO cell stops the same way in the same deck, so the stop comes with the new
-loads, not with the fine bank. Until it is found, `measure_codes` and `measure_fine_law` fail at ff.
+at 2.5 ps and at 2 ps, and passes at 1.5 ps. The first DCO cell stops the same way in the same deck, so the stop
+comes with the new loads, not with the fine bank. The loop deck starts the same core at 2.5 ps and may meet it.

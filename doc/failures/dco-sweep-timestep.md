@@ -10,5 +10,10 @@ At ff the 2.5 ps sweep then stopped the same way 0.23 ns after the carry from ba
 39 ns into the run. A short deck that started in band 39 and made the same step twice passed, so the stop depends
 on the run's history. trtol = 1 cost 2.2 times the CPU at 2.5 ps. We did not find the cause.
 
-The bench now runs the sweep once more at a 2 ps step when ngspice stops with "timestep too small", and prints
-`sweep_retried`. The ff sweep passed at 2 ps. Any other failure, or a second stop, fails the bench.
+The core deck stopped the same way at ff. With the cells of that time it stopped 5.4 ns in, 30 ps after the fine
+code went from 16 to 31, and passed at 2 ps. With the output buffer and phase dummies moved to slvt it stops
+0.3 to 0.6 ns after en, before any code is measured, at 2.5 ps and at 2 ps, with the first DCO cell as well as the
+new one, and it passes at 1.5 ps.
+
+The bench now runs a sweep or core run once more at a 1.5 ps step when ngspice stops with "timestep too small",
+and prints `runs_retried`. Any other failure, or a second stop, fails the bench. We did not find the cause.
