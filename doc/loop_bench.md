@@ -11,11 +11,11 @@ then replayed with the transistor run's own register writes, reference and codes
 
 ## Sequence
 
-1. **Fit.** The DCO bench's `measure_codes` scans every fourth band at fine 64 and picks the band that holds
-   4.000 GHz at least 12 codes inside the fine range. The fine law of that band comes from `measure_fine_law`
-   (the frequency at fine 0 and the weight of each fine bit) with the core's own phase loads. Until that
-   function is in the DCO bench, the bench fits a line through fine 32 and 96 and divides it by a load factor
-   measured at tt (1.011), as the first loop did.
+1. **Fit.** The DCO bench's `measure_codes` measures bands 8, 24, 40 and 56 at fine 64 in the core, and the
+   band that holds 4.000 GHz is interpolated on the period, which the switched capacitors make close to linear
+   in the band. `measure_fine_law` then gives the frequency at fine 0 and the weight of each fine bit in that
+   band. If 4.000 GHz lies within 12 codes of either end of the fine range, the band is moved by the local
+   coarse step and the law is measured again.
 2. **Settling run (model).** `hubrotor.model.run_model` warm-starts the behavioural loop from a 10 ps phase
    error, locks it and reads the settled integrator back through the register port.
 3. **Phase run (transistors).** The transistor deck runs open-loop at the settled code until just past the
@@ -95,35 +95,37 @@ Jitter is the deterministic jitter of a noiseless run at 100 points a DCO cycle,
 
 The figures below come from `signoff sim signoff/hubrotor.toml BENCH --corner C` on the schematic (transistor
 cells, no extraction) with the logic's RTL, and from the model for the settling run and the replay. Jitter is
-deterministic jitter of a noiseless run.
+deterministic jitter of a noiseless run. The tt runs were made on the DCO with the binary fine bank, before its
+three upper bits were thermometer-coded, and the ss and ff runs on the thermometer-coded bank.
 
-| figure | loop tt | loop_spread tt |
-|---|---|---|
-| locked | 1 | 0 |
-| reversals | 2 | 1 |
-| phase error, first / last / largest | -10.2 / -3.5 / 10.6 ps | -10.2 / 80.0 / 80.0 ps |
-| DCO edges over the window (expected) | 160 (160) | 175 (175.5) |
-| frequency error over the window | -167 ppm | +670 ppm against 3.980 GHz |
-| preset error at the model's code | +722 ppm | +715 ppm |
-| jitter_pp_ps (160 periods) | 0.48 | not printed (unlocked) |
-| monitor_error_counts (87 edges) | 0 | |
-| power_mw | 1.91 | 1.91 |
-| phase_step_error_pct | 18.7 | |
-| frequency_step_error_pct | | 19.4 |
+| figure | loop tt | loop ss | loop ff | loop_spread tt |
+|---|---|---|---|---|
+| locked | 1 | 0 | not run | 0 |
+| reversals | 2 | 2 | not run | 1 |
+| phase error, first / last / largest (ps) | -10.2 / -3.5 / 10.6 | -10.3 / -7.0 / 10.3 | not run | -10.2 / 80.0 / 80.0 |
+| DCO edges over the window (expected) | 160 (160) | 160 (160) | not run | 175 (175.5) |
+| frequency error over the window (ppm) | -167 | -85 | not run | +670 against 3.980 GHz |
+| preset error at the model's code (ppm) | +722 | +476 | not run | +715 |
+| jitter_pp_ps (160 periods) | 0.48 | not printed | not run | not printed |
+| monitor_error_counts | 0 (87 edges) | 0 (71 edges) | not run | |
+| power_mw | 1.91 | 1.18 | not run | 1.91 |
+| phase_step_error_pct | 18.7 | 22.4 | not run | |
+| frequency_step_error_pct | | | | 19.4 |
 
+At ss only the last phase error missed (-7.0 ps against 5 ps), at the turn of the bang-bang limit cycle.
 The full-depth run fails at hold entry, where the feed-forward reaches the fine code one to two cycles before
 the first rotation reaches the divider (see the failure notes). The model replay shows the same step.
 
 ## CPU time
 
-| stage | loop tt | loop_spread tt |
-|---|---|---|
-| fit (four bands and the fine law, in the core) | 222 s | 163 s |
-| model settling run | 30 s | 42 s |
-| phase run | 158 s | 180 s |
-| locked run | 988 s | 1134 s |
-| replay | 6 s | 10 s |
-| total | 1404 s | 1529 s |
+| stage | loop tt | loop ss | loop ff | loop_spread tt |
+|---|---|---|---|---|
+| fit (four bands and the fine law, in the core) | 222 s | 194 s | not run | 163 s |
+| model settling run | 30 s | 23 s | not run | 42 s |
+| phase run | 158 s | 109 s | not run | 180 s |
+| locked run | 988 s | 724 s | not run | 1134 s |
+| replay | 6 s | 7 s | not run | 10 s |
+| total | 1404 s | 1057 s | not run | 1529 s |
 
 Of the 48 ns that the locked run simulates, the register writes take about 4 ns, the DCO's start and the
 divider's release about 4 ns, and the window 40 ns. With the present core (682 transistors and the bench's kit
