@@ -96,30 +96,29 @@ carries about 0.05 LSB of cycle-to-cycle variation from the running divider.
 
 The figures below come from `signoff sim` runs of the dco bench on the schematic, one corner at a time. The band
 table, start-up and overlap figures come from the sweep deck, and the fine law, DNL, 4 GHz code, phase spacing and
-power from the core. The tt and ss runs used the cells as committed. At ff the final run stopped in the core (see
-below), so its core figures come from the run just before it, whose core still had the earlier output buffer, phase
-dummies and phase_mux. Its sweep figures equal the final run's.
+power from the core. Every run used the cells as committed. At ff two sweep runs and the core run were run again
+at 1.5 ps.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
 | fmin_ghz | ≤ 3.8 | 2.206 | 1.334 | 3.522 |
-| fmax_ghz | ≥ 4.2 | 6.352 | 4.752 | 7.881 |
+| fmax_ghz | ≥ 4.2 | 6.352 | 4.752 | 7.888 |
 | overlap_min_pct | ≥ 30 | 57.2 | 58.2 | 56.2 |
 | overlap_min_mhz | ≥ 20 | 93.1 | 165.7 | 47.7 |
 | startup_ns | ≤ 5 | 4.82 | 7.97 | 3.03 |
 | startup_reset_ns | ≤ 5 | 3.20 | 5.02 | 2.17 |
-| fine_dnl_lsb | ≤ 0.5 | 0.10 | 0.38 | 0.47 |
-| fine_dnl_weights_lsb | | 0.07 | 0.30 | 0.47 |
-| fine_dnl_boundary_lsb | | 0.10 | 0.38 | 0.30 |
+| fine_dnl_lsb | ≤ 0.5 | 0.10 | 0.38 | 0.24 |
+| fine_dnl_weights_lsb | | 0.07 | 0.30 | 0.24 |
+| fine_dnl_boundary_lsb | | 0.10 | 0.38 | 0.22 |
 | fine_range_steps | ≥ 1.7 | 2.27 | 2.39 | 2.17 |
 | fine_excess_mhz | ≥ 20 | 100.2 | 187.9 | 49.7 |
-| band_4g, fine_4g | | 43, 43 | 59, 49 | 13, 31 |
-| fine_lsb_mhz | | 1.429 | 2.574 | 0.739 |
-| sweep_offset_pct | | -0.12 | -0.16 | -0.23 |
-| phase_spacing_max_ps | | 0.17 | 0.19 | 0.12 |
-| core_power_mw | | 1.91 | 1.19 | 3.01 |
+| band_4g, fine_4g | | 43, 43 | 59, 49 | 13, 37 |
+| fine_lsb_mhz | | 1.429 | 2.574 | 0.737 |
+| sweep_offset_pct | | -0.12 | -0.16 | -0.13 |
+| phase_spacing_max_ps | | 0.17 | 0.19 | 0.13 |
+| core_power_mw | | 1.91 | 1.19 | 3.04 |
 | runs_retried | | 0 | 0 | 3 |
-| cpu_s | | 726 | 583 | 923 |
+| cpu_s | | 726 | 583 | 802 |
 
 Two start-up figures miss at ss. The slowest band must stay under 3.8 GHz at ff, so at ss it runs at 1.33 GHz and
 ten cycles take 7.5 ns on their own (design review, finding L10). At the reset code the ring runs at 2.13 GHz at
@@ -128,7 +127,7 @@ of 469 ps follow, which gives 5.02 ns.
 
 The fine bank is monotonic at every corner. The DNL is set by the LSBs, which weigh less against a unit at ss
 than at tt and more at ff. The boundary steps run from 0.90 to 1.07 LSB at tt, 1.19 to 1.38 at ss
-and 0.70 to 0.84 at ff.
+and 0.78 to 0.85 at ff.
 `measure_fine_law` returns the measured f at fine 0 and the seven bit weights, each bit switched alone against
 code 0. Note that the bit weights of the top three bits do not add up to the unit cells they switch. Bit 4 is unit 1, bit 5 units 1 and 2,
 and bit 6 units 1 to 4, while code 112 switches units 1 to 7, whose steps grow with f² across the band. A sum of
@@ -137,13 +136,13 @@ unit cells in period, is within 0.1 MHz there.
 
 ## CPU
 
-The bench takes 10 to 16 CPU minutes a corner, against a budget of 5 (failure note "over its CPU budget").
+The bench takes 10 to 14 CPU minutes a corner, against a budget of 5 (failure note "over its CPU budget").
 
 | corner | sweep | core | whole bench |
 |---|---|---|---|
 | tt | 522 s, 81 ns | 221 s, 14 ns | 726 s |
 | ss | 434 s, 118 ns | 150 s, 14 ns | 583 s |
-| ff | about 590 s, two runs again at 2 ps | about 340 s, 14 ns, again at 2 ps | 923 s |
+| ff | 497 s, 60 ns, two runs again at 1.5 ps | 308 s, 14 ns, again at 1.5 ps | 802 s |
 
 ## Open at ff
 

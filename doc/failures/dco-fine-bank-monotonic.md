@@ -14,8 +14,8 @@ light, and every thermometer boundary stepped 2.2 LSB at tt (scratch runs of the
 band 42, schematic). We resized the four capacitors from those measured weights, which brought the boundary
 steps to 0.97 to 1.11 LSB at tt in the same runs.
 
-In the final bench runs the DNL in the core is 0.10 LSB at tt, 0.38 LSB at ss and 0.47 LSB at ff (dco bench,
+In the final bench runs the DNL in the core is 0.10 LSB at tt, 0.38 LSB at ss and 0.24 LSB at ff (dco bench,
 schematic). The LSBs weigh less against a unit at ss than at tt and more at ff, so the boundary steps spread from
-about 0.7 LSB at ff to 1.4 LSB at ss. We have not found the cause. A likely one is that the open plates of the
+about 0.8 LSB at ff to 1.4 LSB at ss. We have not found the cause. A likely one is that the open plates of the
 large unit cells swing below vss and clamp through their switches while the small LSB plates barely do, which
 would make the units' open capacitance depend on the corner.
