@@ -1,7 +1,7 @@
 # dco bench: over its CPU budget
 
 The dco bench should stay under 5 CPU minutes a corner. With the new fine bank and the core's own loads it takes
-725 s at tt (final runs of the bench on the schematic, `signoff sim`; ss and ff in the DCO notes). At tt the four sweep
+726 s at tt (final runs of the bench on the schematic, `signoff sim`; ss and ff in the DCO notes). At tt the four sweep
 runs took 522 s for 81 ns of simulation and the core run 221 s for 14 ns.
 
 Three things set the cost:
