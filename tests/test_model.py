@@ -367,3 +367,15 @@ def test_fit_is_anchored_on_the_run_that_compared_the_bands(monkeypatch, tmp_pat
     assert fit.band == 36
     assert fit.frequency(64) == pytest.approx(3.2e9 + 20e6 * 36 + 73e6)
     assert offset == pytest.approx(-40e6)
+
+
+def test_coarse_step_is_the_one_towards_the_target(monkeypatch, tmp_path):
+    # band 36 reads 3.990 GHz at fine 64 and band 37 lies 60 MHz above it, three times the other steps
+    def measure_codes(folder, codes):
+        return [(3.2e9 + 20e6 * band + 40e6 * (band >= 37) + 1e6 * fine / 64 * 73) / 1e9 for band, fine in codes]
+
+    monkeypatch.setattr(bench.dco_bench, "measure_codes", measure_codes)
+    fit, _ = bench.fit_dco(tmp_path)
+    assert fit.band == 36
+    assert fit.coarse_step == pytest.approx(60e6)
+    assert abs(fit.frequency(64) - 4e9) < abs(fit.frequency(64, coarse=37) - 4e9)

@@ -79,8 +79,12 @@ def fit_dco(folder):
 
     # The law is anchored on the band's fine-64 frequency from the run that compared the bands, so that the
     # model's own band search picks the fitted band. A separate fine-law run can read the ring 1 % off.
-    f_mid = float(local[near.index(band)])
-    coarse_step = float(np.mean(np.diff(local)))
+    # The model places the other bands one coarse step apart, so the step is the measured one towards 4.000 GHz,
+    # which decides the band search's choice. At ss a mean step put a neighbour nearer than the measurement did.
+    index = near.index(band)
+    f_mid = float(local[index])
+    side = index + 1 if f_mid < TARGET else index - 1
+    coarse_step = float(abs(local[side] - f_mid))
     k_fine = float(np.sum(weights) / 127)
     fit = model.Fit(f_band=f_mid - weights[-1], k_fine=k_fine, coarse_step=coarse_step, band=band,
                     fine_weights=tuple(weights))

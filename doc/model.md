@@ -29,7 +29,7 @@ The model bench fits the DCO at its own corner with the DCO bench's measure_code
 |---|---|
 | band | eight bands at fine 64 locate 4.000 GHz, then the guess and two bands on each side are measured at fine 64, and the band nearest 4.000 GHz is the one the band search will choose |
 | f_band and w0 to w6 | frequency at fine 0 and with each fine bit alone, in that band (a third run only when the band is not the guess) |
-| coarse_step | mean step between the five bands at fine 64 |
+| coarse_step | step at fine 64 from the chosen band to its neighbour on the side of 4.000 GHz |
 | k_fine | sum of the seven weights over 127 |
 
 Only the fitted band follows its measured law. The other bands are placed one coarse step apart, which keeps the band search in order but puts far bands at rough frequencies.
@@ -117,7 +117,7 @@ The figures below are model figures from `signoff sim signoff/hubrotor.toml mode
 
 At tt the cold start took 28.1 us: band search, gain calibration, acquisition, the closed-loop coarse step and lock. The two profile periods then ran with every edge within 26 ps, and the spectrum's peak is 18.9 dB below the carrier's. The monitor's counts give 4996 ppm against 5000 ppm.
 
-With the binary fine bank the tt run lost lock 3700 cycles into the profile, where the fine code crossed 64. The step from 63 to 64 was 5.5 LSB there, and the integrator could not take it up in time. At ss lock came at cycle 9600, too late for two profile periods before the run ended at cycle 25200, so the bench printed locked = 0 with no spectrum or readout. The logic chose band 59 where the fit had chosen 58. The model's law, built on the separate fine-law run, put band 59 nearer to 4.000 GHz, so that run must have read the ring at least 70 MHz lower than the run that compared the bands. The law is now anchored on the comparing run, and the port's windows start at cycle 10500. An earlier ss run, with an earlier fit, never locked: the loop stayed open at band 58 with the fine code at 70 and 71 from about cycle 6000 on.
+With the binary fine bank the tt run lost lock 3700 cycles into the profile, where the fine code crossed 64. The step from 63 to 64 was 5.5 LSB there, and the integrator could not take it up in time. At ss lock came at cycle 9600, too late for two profile periods before the run ended at cycle 25200, so the bench printed locked = 0 with no spectrum or readout. The logic chose band 59 where the fit had chosen 58. A later ss run shows the fine-law run only 0.33 MHz off the run that compared the bands, so the cause is the coarse step: the model placed band 59 one mean step (105 MHz) above band 58, nearer to 4.000 GHz than the measured step put it. The model now takes the measured step towards 4.000 GHz, and the port's windows start at cycle 10500. Neither change has been run at ss yet. An earlier ss run, with an earlier fit, never locked: the loop stayed open at band 58 with the fine code at 70 and 71 from about cycle 6000 on.
 
 The bandwidth with spread off comes out five to ten times the 2 MHz of the plan, because the DCO's wander in this budget leaves under 1 ps at the detector, where the tracking gains were chosen for about 2 ps. At tt the DCO's own noise is then raised by about 3 dB near 25 MHz. At full depth the rotation pattern brings the bandwidth to 2.3 to 3.1 MHz. If the budget holds, the tracking gains should come down by about four times at tt, which the logic's defaults and their bench would have to follow.
 
