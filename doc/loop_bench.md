@@ -100,19 +100,19 @@ three upper bits were thermometer-coded, and the ss and ff runs on the thermomet
 
 | figure | loop tt | loop ss | loop ff | loop_spread tt |
 |---|---|---|---|---|
-| locked | 1 | 0 | not run | 0 |
-| reversals | 2 | 2 | not run | 1 |
-| phase error, first / last / largest (ps) | -10.2 / -3.5 / 10.6 | -10.3 / -7.0 / 10.3 | not run | -10.2 / 80.0 / 80.0 |
-| DCO edges over the window (expected) | 160 (160) | 160 (160) | not run | 175 (175.5) |
-| frequency error over the window (ppm) | -167 | -85 | not run | +670 against 3.980 GHz |
-| preset error at the model's code (ppm) | +722 | +476 | not run | +715 |
-| jitter_pp_ps (160 periods) | 0.48 | not printed | not run | not printed |
-| monitor_error_counts | 0 (87 edges) | 0 (71 edges) | not run | |
-| power_mw | 1.91 | 1.18 | not run | 1.91 |
-| phase_step_error_pct | 18.7 | 22.4 | not run | |
+| locked | 1 | 0 | 1 | 0 |
+| reversals | 2 | 2 | 2 | 1 |
+| phase error, first / last / largest (ps) | -10.2 / -3.5 / 10.6 | -10.3 / -7.0 / 10.3 | -10.2 / -3.8 / 10.2 | -10.2 / 80.0 / 80.0 |
+| DCO edges over the window (expected) | 160 (160) | 160 (160) | 160 (160) | 175 (175.5) |
+| frequency error over the window (ppm) | -167 | -85 | -165 | +670 against 3.980 GHz |
+| preset error at the model's code (ppm) | +722 | +476 | +363 | +715 |
+| jitter_pp_ps (160 periods) | 0.48 | not printed | 0.43 | not printed |
+| monitor_error_counts | 0 (87 edges) | 0 (71 edges) | 0 (72 edges) | |
+| power_mw | 1.91 | 1.18 | 3.03 | 1.91 |
+| phase_step_error_pct | 18.7 | 22.4 | 2.7 | |
 | frequency_step_error_pct | | | | 19.4 |
 
-At ss only the last phase error missed (-7.0 ps against 5 ps), at the turn of the bang-bang limit cycle.
+At ss only the last phase error missed (-7.0 ps against 5 ps), at the turn of the bang-bang limit cycle. At ff the model and the transistors agreed within 2.7 % of the step.
 The full-depth run fails at hold entry, where the feed-forward reaches the fine code one to two cycles before
 the first rotation reaches the divider (see the failure notes). The model replay shows the same step.
 
@@ -120,12 +120,12 @@ the first rotation reaches the divider (see the failure notes). The model replay
 
 | stage | loop tt | loop ss | loop ff | loop_spread tt |
 |---|---|---|---|---|
-| fit (four bands and the fine law, in the core) | 222 s | 194 s | not run | 163 s |
-| model settling run | 30 s | 23 s | not run | 42 s |
-| phase run | 158 s | 109 s | not run | 180 s |
-| locked run | 988 s | 724 s | not run | 1134 s |
-| replay | 6 s | 7 s | not run | 10 s |
-| total | 1404 s | 1057 s | not run | 1529 s |
+| fit (four bands and the fine law, in the core) | 222 s | 194 s | 288 s | 163 s |
+| model settling run | 30 s | 23 s | 27 s | 42 s |
+| phase run | 158 s | 109 s | 161 s | 180 s |
+| locked run | 988 s | 724 s | 1280 s | 1134 s |
+| replay | 6 s | 7 s | 7 s | 10 s |
+| total | 1404 s | 1057 s | 1763 s | 1529 s |
 
 Of the 48 ns that the locked run simulates, the register writes take about 4 ns, the DCO's start and the
 divider's release about 4 ns, and the window 40 ns. With the present core (682 transistors and the bench's kit
