@@ -94,42 +94,42 @@ by a grid over the rate (20 to 45 kHz) and the start of the profile, refined fou
 
 ## Results
 
-The figures below are model figures from `signoff sim signoff/hubrotor.toml model --corner C` on the schematic netlists. rj_ps is an estimate from the transistor DCO of the corner. The first column is the last tt run, with the DCO whose top three fine bits drive seven thermometer unit cells. The other two ran on the earlier DCO with seven binary fine bits. Their noise and bandwidth rows were computed again from each run's own kick and noise outputs by the bench's functions, after the loop's latency was corrected from one edge to two. No ff figures exist yet, because the DCO bench's measure_codes stopped at ff with "timestep too small" at node vdd in the survey and in its retry at a 2 ps step.
+The figures below are model figures from `signoff sim signoff/hubrotor.toml model --corner C` on the schematic netlists. rj_ps is an estimate from the transistor DCO of the corner. The first two columns are the last tt and ss runs, with the DCO whose top three fine bits drive seven thermometer unit cells. The other two ran on the earlier DCO with seven binary fine bits. Their noise and bandwidth rows were computed again from each run's own kick and noise outputs by the bench's functions, after the loop's latency was corrected from one edge to two. No ff figures exist yet, because the DCO bench's measure_codes stopped at ff with "timestep too small" at node vdd in the survey and in its retry at a 2 ps step.
 
-| figure | tt | tt, binary fine bank | ss, binary fine bank |
-|---|---|---|---|
-| locked | 1 | 0 | 0 |
-| lock asserted at | 28.1 us | 34.2 us | 38.4 us |
-| lock at assertion (32 edges) | +65 ppm, 5 ps worst | -32 ppm, 5 ps worst | |
-| worst phase error in the two profile periods | 26 ps | 8385 ps, loss of lock at 48.8 us | |
-| peak_reduction_db | 18.9 | 0.16 (not in lock) | not measured |
-| readout_error_pct | 0.08 (4996 ppm, 3.99005 GHz, 31.20 kHz, 22 windows) | 2654 (not in lock) | not measured |
-| rj_ps (estimate) | 0.48 | 0.49 | 0.73 |
-| rj from the time-domain run | 0.53 | 0.55 | 0.79 |
-| free-running DCO, 100 kHz to 100 MHz | 3.6 ps | 3.8 ps | 4.7 ps |
-| jitter at the detector | 0.54 ps | 0.55 ps | 0.80 ps |
-| bandwidth, spread off | 21.6 MHz (0.6 dB peaking) | 20.8 MHz (0.6 dB) | 11.5 MHz (0.8 dB) |
-| bandwidth at full depth | 3.1 MHz (1.8 dB) | 3.1 MHz (1.8 dB) | 2.3 MHz (2.4 dB) |
-| fitted band, mean fine LSB, coarse step | 43, 1.39 MHz, 71 MHz | 42, 1.38 MHz, 72 MHz | 58, 2.31 MHz, 105 MHz |
-| step from fine 63 to 64 in the bit-weight law | 2.6 MHz (1.9 LSB) | 7.6 MHz (5.5 LSB) | 6.7 MHz (2.9 LSB) |
-| band chosen by the logic | 43 | 42 | 59 |
-| CPU | 961 s | 982 s | 801 s |
+| figure | tt | ss | tt, binary fine bank | ss, binary fine bank |
+|---|---|---|---|---|
+| locked | 1 | 1 | 0 | 0 |
+| lock asserted at | 28.1 us | 27.0 us | 34.2 us | 38.4 us |
+| lock at assertion (32 edges) | +65 ppm, 5 ps worst | -32 ppm, 5 ps worst | -32 ppm, 5 ps worst | |
+| worst phase error in the two profile periods | 26 ps | 26 ps | 8385 ps, loss of lock at 48.8 us | |
+| peak_reduction_db | 18.9 | 18.6 | 0.16 (not in lock) | not measured |
+| readout_error_pct | 0.08 (4996 ppm, 3.99005 GHz, 31.20 kHz, 22 windows) | 1.09 (5055 ppm, 3.9901 GHz, 31.16 kHz, 22 windows) | 2654 (not in lock) | not measured |
+| rj_ps (estimate) | 0.48 | 0.75 | 0.49 | 0.73 |
+| rj from the time-domain run | 0.53 | 0.80 | 0.55 | 0.79 |
+| free-running DCO, 100 kHz to 100 MHz | 3.6 ps | 4.7 ps | 3.8 ps | 4.7 ps |
+| jitter at the detector | 0.54 ps | 0.82 ps | 0.55 ps | 0.80 ps |
+| bandwidth, spread off | 21.6 MHz (0.6 dB peaking) | 11.2 MHz (0.8 dB) | 20.8 MHz (0.6 dB) | 11.5 MHz (0.8 dB) |
+| bandwidth at full depth | 3.1 MHz (1.8 dB) | 2.2 MHz (2.4 dB) | 3.1 MHz (1.8 dB) | 2.3 MHz (2.4 dB) |
+| fitted band, mean fine LSB, coarse step | 43, 1.39 MHz, 71 MHz | 58, 2.31 MHz, 105 MHz | 42, 1.38 MHz, 72 MHz | 58, 2.31 MHz, 105 MHz |
+| step from fine 63 to 64 in the bit-weight law | 2.6 MHz (1.9 LSB) | 6.7 MHz (2.9 LSB) | 7.6 MHz (5.5 LSB) | 6.7 MHz (2.9 LSB) |
+| band chosen by the logic | 43 | 59 | 42 | 59 |
+| CPU | 961 s | 999 s | 982 s | 801 s |
 
-At tt the cold start took 28.1 us: band search, gain calibration, acquisition, the closed-loop coarse step and lock. The two profile periods then ran with every edge within 26 ps, and the spectrum's peak is 18.9 dB below the carrier's. The monitor's counts give 4996 ppm against 5000 ppm.
+At tt the cold start took 28.1 us: band search, gain calibration, acquisition, the closed-loop coarse step and lock. The two profile periods then ran with every edge within 26 ps, and the spectrum's peak is 18.9 dB below the carrier's. The monitor's counts give 4996 ppm against 5000 ppm. At ss the same holds (27.0 us, 26 ps, 18.6 dB, 5055 ppm), but in band 59, one above the fitted band, where the model's law is the fitted band's moved by one mean coarse step. That run was made before the fit took the measured step towards 4.000 GHz.
 
-With the binary fine bank the tt run lost lock 3700 cycles into the profile, where the fine code crossed 64. The step from 63 to 64 was 5.5 LSB there, and the integrator could not take it up in time. At ss lock came at cycle 9600, too late for two profile periods before the run ended at cycle 25200, so the bench printed locked = 0 with no spectrum or readout. The logic chose band 59 where the fit had chosen 58. A later ss run shows the fine-law run only 0.33 MHz off the run that compared the bands, so the cause is the coarse step: the model placed band 59 one mean step (105 MHz) above band 58, nearer to 4.000 GHz than the measured step put it. The model now takes the measured step towards 4.000 GHz, and the port's windows start at cycle 10500. Neither change has been run at ss yet. An earlier ss run, with an earlier fit, never locked: the loop stayed open at band 58 with the fine code at 70 and 71 from about cycle 6000 on.
+With the binary fine bank the tt run lost lock 3700 cycles into the profile, where the fine code crossed 64. The step from 63 to 64 was 5.5 LSB there, and the integrator could not take it up in time. At ss lock came at cycle 9600, too late for two profile periods before the run ended at cycle 25200, so the bench printed locked = 0 with no spectrum or readout. The logic chose band 59 where the fit had chosen 58. A later ss run shows the fine-law run only 0.33 MHz off the run that compared the bands, so the cause is the coarse step: the model placed band 59 one mean step (105 MHz) above band 58, nearer to 4.000 GHz than the measured step put it. The port's windows now start at cycle 10500, which the last ss run used, and the model takes the measured step towards 4.000 GHz, which no run has used yet. An earlier ss run, with an earlier fit, never locked: the loop stayed open at band 58 with the fine code at 70 and 71 from about cycle 6000 on.
 
 The bandwidth with spread off comes out five to ten times the 2 MHz of the plan, because the DCO's wander in this budget leaves under 1 ps at the detector, where the tracking gains were chosen for about 2 ps. At tt the DCO's own noise is then raised by about 3 dB near 25 MHz. At full depth the rotation pattern brings the bandwidth to 2.3 to 3.1 MHz. If the budget holds, the tracking gains should come down by about four times at tt, which the logic's defaults and their bench would have to follow.
 
 ## CPU
 
-The model bench took 961 CPU seconds in the last tt run, 982 in the first and 801 at ss, against a budget of 480 (8 minutes). Other benches shared the machine, so these are upper figures.
+The model bench took 961 CPU seconds in the last tt run and 999 in the last ss run, against a budget of 480 (8 minutes). Other benches shared the machine, so these are upper figures.
 
 | stage | tt | ss | what it runs |
 |---|---|---|---|
-| DCO fit | 310 s | 319 s | three runs of the DCO in the core (survey, near bands, and the fine law of the chosen band, which was not the guess) |
-| noise budget | 156 s | 109 s | kick transient and ten .noise points |
-| model | 495 s | 373 s | 26700 reference cycles (106.8 us) of the loop deck at a 10 ps step at tt, 25200 at ss |
+| DCO fit | 310 s | 363 s | three runs of the DCO in the core (survey, near bands, and the fine law of the chosen band, which was not the guess) |
+| noise budget | 156 s | 146 s | kick transient and ten .noise points |
+| model | 495 s | 490 s | 26700 reference cycles (106.8 us) of the loop deck at a 10 ps step |
 
 The model deck costs about 5 ms of CPU a simulated ns at a 10 ps step, 9 ms at 5 ps and 15 ms at 2.5 ps. About half of it at 10 ps is the analog solution of the DCO, and the rest is event handling: removing the mux's d_cosim saves 15 % and the counter's 25 %. A 20 ps step saves a further 15 % but puts the detector's view of the phase on a 20 ps grid, so we keep 10 ps. The run is long because the cold start itself takes 7000 to 9600 reference cycles (28 to 38 us) before the two profile periods (64 us). The fit is now two runs of the DCO in the core where the guess is right. These are the levers left:
 
