@@ -26,8 +26,9 @@ First review
      - high
      - The profile is fed forward into the fine code, scaled by the measured fine gain. The profile starts and
        ends at A = 0, and hold mode applies A_max and its feed-forward in the same cycle.
-     - ``loop_spread`` (hold mode at full depth, transistors). The model over two profile periods and the logic
-       bench cases are pending.
+     - ``loop_spread`` (hold mode at full depth, transistors), the model bench over two profile periods and the
+       logic bench's cases of hold entry and exit and of the profile passing A = 0. Hold entry on transistors
+       still steps the divider (``lock_full_depth`` pending).
    * - R2
      - The coarse range misses 4.2 GHz at ss by the plan's own drift figures.
      - high
@@ -46,14 +47,15 @@ First review
      - high
      - Kp of about 0.2 LSB through the dither. Transistor runs start from the model's settled codes with a
        10 ps phase error.
-     - ``loop`` and ``loop_spread`` bench times in ``doc/cpu_time.md``. The agreement rows are pending.
+     - ``loop`` and ``loop_spread`` bench times in ``doc/cpu_time.md`` and their agreement figures.
    * - R5
      - A fine range of 1.45 coarse steps leaves 31 % overlap and lets band hops chatter. A coarse step measured
        over 64-cycle windows is off by up to 5.6 LSB.
      - high
      - Fine range of at least 1.7 steps from (0.8 R - 1) step >= spread + 2 Kp + reload error, hops decided net
        of the feed-forward, coarse step measured closed-loop, fine gain over 1024-cycle windows.
-     - ``dco`` bench prints R near 4 GHz. Band hop and calibration cases in the logic bench are pending.
+     - ``dco`` bench row ``dco_fine_range``; the logic bench's cases of a target midway between bands, a forced
+       band hop with spread on and calibration at three corners.
    * - R6
      - With kit flops and 2 MHz gains the loop benches reach about 40 minutes a corner, and the mismatch bench was
        not budgeted.
@@ -66,7 +68,7 @@ First review
        leakage gives about 270 ns. Not a fault.
      - none
      - The count is read within 16 reference cycles of the stop and cleared before each window.
-     - ``moncount`` check deck. The hot-crossing retention run is pending.
+     - ``moncount`` rows ``moncount_retention`` and ``moncount_droop`` at tt, ss and ff.
 
 Second review
 -------------
@@ -87,8 +89,8 @@ Second review
      - high
      - Loss of lock is to be flagged from the monitor's frequency error or a run of about 1000 equal decisions,
        never from 32.
-     - Pending with the lock detector; the logic bench gets cases with DCO noise and with the profile passing
-       A = 0.
+     - The lock detector in the logic; the logic bench's cases of DCO noise over 20,000 cycles with no false
+       loss of lock and of the profile passing A = 0, and a planted fault with the 32-decision rule.
    * - S2
      - At ff the coarse step near 4 GHz is smaller in time but about 44 MHz wide, and R = 1.7 leaves only
        16 MHz for a 20 MHz spread, so the band can chatter twice a profile period.
@@ -101,14 +103,17 @@ Second review
      - high
      - The logic holds phase_mux and div16 in reset (``div_rst_n``) while the DCO is disabled, and releases them
        four reference cycles after it starts.
-     - ``div_rst_n`` in the logic's own tests. The disable, wait and re-enable case on transistors is pending.
+     - ``div_rst_n`` in the logic's own tests and the logic bench's case of a disable and re-enable with the
+       pointer corrupted. The same case on transistors is pending.
    * - S4
      - A frequency step compared 128 reference cycles after it needs about 39 minutes on transistors, and the
        two-run fallback would compare the model with a fitted copy of itself.
      - medium
      - The transistor side of each agreement figure comes from an all-transistor run, compared within about 24
        cycles, with gains raised equally in the model and the transistors for that step.
-     - Pending with ``agree_frequency_step``.
+     - The agreement figures compare the ten-cycle transistor run with a model replay of the same writes,
+       reference and codes, with the acquisition gains in both; ``agree_frequency_step`` stays pending until the
+       hold entry locks.
    * - S5
      - The spacing figure took sigma of an absolute value, which reads about 13 % low and lets 3.4 ps pass as
        2.95 ps.
@@ -143,7 +148,10 @@ finding was checked against the netlists, the RTL or a rerun before the plan was
        needs the DCO edge count exact to +-1, every divided period 16 mux cycles, the phase error within +-40 ps,
        at least two decision reversals, the last error under 5 ps and every fine step consistent with its
        decision.
-     - COVER_L1
+     - ``hubrotor.measure.loop_lock`` and its tests: made-up open-loop records at six frequency errors, a frozen
+       DCO code, an inverted DCO, a filter moving against its decisions and a frozen logic code each give 0, a
+       locked record gives 1, and four recorded transistor runs in ``tests/cases/loop``. ``loop`` and
+       ``loop_spread`` at tt, ss and ff (``lock_corners`` and ``lock_full_depth`` stay pending).
    * - L2
      - The fine bank was non-monotonic at every corner: at tt the step at code 63 to 64 was +6.5 MHz (4.5 LSB),
        and 5.6 LSB at ss. Bits 4 and 5 used the small bits' switch, and closed plates sat 0.25 to 0.39 V above
@@ -152,66 +160,74 @@ finding was checked against the netlists, the RTL or a rerun before the plan was
      - The top three fine bits drive seven identical unit cells through a thermometer decoder, the four LSBs are
        binary fractions of the unit with switches scaled with their capacitors, and closed plates are held at
        vss. DNL within +-0.5 LSB is a project row.
-     - COVER_L2
+     - ``dco`` bench row ``dco_fine_dnl`` at tt, ss and ff (0.10, 0.38 and 0.24 LSB in the DCO runs recorded in
+       ``doc/dco.md``).
    * - L3
      - The DCO bench loaded each phase with one inverter, lighter than the core, so the ring ran 1.09 % (tt) to
        1.45 % (ss) faster than in the loop, and a factor fitted at tt was applied at every corner.
      - medium-high
      - The DCO is characterised with the core's own phase loads at the loop's time step, with no load factor,
        and the band table near 4 GHz is measured.
-     - COVER_L3
+     - ``measure_codes`` and ``measure_fine_law`` run the ring inside the core; the loop bench prints
+       ``preset_error_ppm``.
    * - L4
      - ph0 and ph5 are not complements (47.7 to 48.4 % high), and clk_out reached 50 % only through the buffer's
        rise and fall imbalance. The buffer bench drove ideal pulses and saw neither.
      - medium
      - The buffer's input stage switches at the ph0/ph5 crossing with both halves equally strong, and duty is
        measured with the DCO driving the buffer.
-     - COVER_L4
+     - ``outbuf`` rows ``outbuf_duty``, ``outbuf_crossing_rise`` and ``outbuf_crossing_fall`` with the DCO driving
+       the buffer; ``mismatch`` duty rows.
    * - L5
      - A negative fine code came out as 127 through an unsigned part-select; in hold mode the model lost lock
        with a 1.9 ns phase error.
      - high
      - Signed fine-code arithmetic with a clamp at 0 and 127, with cases at both ends.
-     - COVER_L5
+     - Icarus logic tests at fine codes -90, -1 and 136; the logic bench.
    * - L6
      - The model linearised the detector at half its gain, so the loop ran at about 4 MHz, and the gain defaults
        assumed a 0.9 MHz fine LSB against 0.75 to 2.56 MHz measured.
      - medium
      - Gains from sqrt(2/pi)/sigma and the measured fine LSB, an acquisition gear ahead of the tracking gains,
        and the bandwidth stated with spread off and at full depth.
-     - COVER_L6
+     - The model bench prints the bandwidth with spread off and at full depth; the logic bench's cold starts at
+       the three corners' DCO lines.
    * - L7
      - The rot synchroniser had no regeneration. At ss a rot edge 311.7 ps into the tc window left the first flop
        at 0.34 V through tc high, and a mux with no enable never recovers by itself.
      - medium
      - A regenerative stage in both synchroniser flops, rot held low until lock, and a ``div_rst_n`` pulse at the
        start of every recalibration.
-     - COVER_L7
+     - ``mux`` rotation rows at tt, ss and ff; the synchroniser sweep at ss (``mux_sync``, run by hand, recorded in
+       ``doc/phase_mux.md``); the logic bench's case of a mux left with no enable.
    * - L8
      - The bbpd and moncount benches stopped at ff with "timestep too small", and no row read their figures, so CI
        stayed silent.
      - high
      - Every block bench runs at tt, ss and ff, and its figures are rows of the project's configuration.
-     - COVER_L8
+     - Project rows of the ``bbpd``, ``moncount`` and ``outbuf`` benches at tt, ss and ff.
    * - L9
      - The whole CI cost 422 to 472 CPU minutes, about four hours on a 2-core machine.
      - high
      - Ten rotations in the mux bench, default vntol, no separate phase run, only measured nodes saved.
-     - COVER_L9
+     - ``doc/cpu_time.md``; the whole CI is still over 200 CPU minutes and stands in ``signoff/pending``
+       (``ci-cost``).
    * - L10
      - ``startup_ns`` (ten cycles of the slowest band) is out of reach: the slowest band must stay under 3.8 GHz
        at ff and the ring's ff-to-ss ratio is 2.64, so ten cycles at ss take at least 6.6 ns.
      - plan error
      - The row stays unmet with this analysis; the start-up at the sequencer's reset code is a project row.
-     - COVER_L10
+     - ``dco_startup`` stays pending with this analysis; ``dco_startup_reset`` is a project row (5.02 ns at ss,
+       pending).
    * - L11
      - A failed cosim build left a library that make accepted, and in a path with capitals the stock shim with
        its 32-bit output fault was linked silently.
      - medium
      - Build to a temporary name, check, then rename; the patched shim sits in the working folder.
-     - COVER_L11
+     - ``make build`` in a path with capitals (run while the fix was made) and in a fresh clone in every CI run.
    * - L12
      - The jitter rows passed on runs that the same bench reported as unlocked.
      - medium
      - Jitter is printed only from a locked run.
-     - COVER_L12
+     - ``loop`` and ``loop_spread``; the unlocked ``loop_spread`` run at tt and the unlocked ``loop`` run at ss
+       printed no jitter.

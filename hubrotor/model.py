@@ -133,7 +133,7 @@ def as_fit(fit):
 
 
 # STIMULUS
-def register_writes(writes, cycles, reads=(), shift_cycle=None, shift=0.0, setup=None):
+def register_writes(writes, cycles, reads=(), shift_cycle=None, shift=0.0, setup=None, idle_address=0):
     """d_source lines for reset, register writes and reads, each set up half a reference cycle early.
 
     writes holds (cycle, address, data) and the write is taken on rising edge number cycle. reads
@@ -141,7 +141,7 @@ def register_writes(writes, cycles, reads=(), shift_cycle=None, shift=0.0, setup
     reference is later by shift. setup(cycle), where given, is the set-up time of each access instead.
     """
     setup = setup or (lambda cycle: setup_time(cycle, shift_cycle, shift))
-    idle = f"1s 0s {bits(0, 6)} {bits(0, 16)}"
+    idle = f"1s 0s {bits(idle_address, 6)} {bits(0, 16)}"
     events = {0: f"0s 0s {bits(0, 6)} {bits(0, 16)}", RESET_CYCLES: idle}
     last = RESET_CYCLES
     for cycle, address, data in sorted(writes):
@@ -170,22 +170,7 @@ def register_program(writes, cycles, idle_address=0):
     Each write is taken on rising edge number cycle and set up half a reference cycle early, as in
     register_writes. reg_rdata then shows idle_address from the second edge after each write on.
     """
-    events = {0: f"0s 0s {bits(0, 6)} {bits(0, 16)}",
-              RESET_CYCLES: f"1s 0s {bits(idle_address, 6)} {bits(0, 16)}"}
-    last = RESET_CYCLES
-    for cycle, address, data in sorted(writes):
-        if cycle <= last:
-            raise ModelError(f"register write at cycle {cycle} is not after cycle {last}")
-        if not 0 <= data < 1 << 16 or not 0 <= address < 1 << 6:
-            raise ModelError(f"register write {address:#x} = {data:#x} is out of range")
-        events[cycle] = f"1s 1s {bits(address, 6)} {bits(data, 16)}"
-        events.setdefault(cycle + 1, f"1s 0s {bits(idle_address, 6)} {bits(0, 16)}")
-        last = cycle
-    if last >= cycles:
-        raise ModelError("register accesses run past the end of the simulation")
-    lines = [f"{0.0 if cycle == 0 else setup_time(cycle, None, 0.0):.6e} {state}"
-             for cycle, state in sorted(events.items())]
-    return "\n".join(lines) + "\n"
+    return register_writes(writes, cycles, idle_address=idle_address)
 
 
 def setup_time(cycle, shift_cycle, shift):

@@ -379,3 +379,21 @@ def test_coarse_step_is_the_one_towards_the_target(monkeypatch, tmp_path):
     assert fit.band == 36
     assert fit.coarse_step == pytest.approx(60e6)
     assert abs(fit.frequency(64) - 4e9) < abs(fit.frequency(64, coarse=37) - 4e9)
+
+
+def test_coarse_step_when_the_nearest_band_closes_the_compared_run(monkeypatch, tmp_path):
+    # the survey reads 2 % fast, so the guess is four bands low and the nearest compared band is the last one,
+    # still below 4.000 GHz; the step on its inner side stands in
+    weights = [1.1e6, 2.3e6, 4.4e6, 9.1e6, 17.5e6, 36.0e6, 73.0e6]
+    calls = []
+    measure = fake_dco(weights, calls)
+
+    def measure_codes(folder, codes):
+        values = measure(folder, codes)
+        return [value * 1.02 for value in values] if len(calls) == 1 else values
+
+    monkeypatch.setattr(bench.dco_bench, "measure_codes", measure_codes)
+    fit, _ = bench.fit_dco(tmp_path)
+    near = [band for band, _ in calls[1][:2 * bench.NEAR_BANDS + 1]]
+    assert fit.band == near[-1] < 36
+    assert fit.coarse_step == pytest.approx(20e6)

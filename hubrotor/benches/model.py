@@ -84,6 +84,9 @@ def fit_dco(folder):
     index = near.index(band)
     f_mid = float(local[index])
     side = index + 1 if f_mid < TARGET else index - 1
+    if not 0 <= side < len(near):
+        # the nearest band closes the compared run, so the step on its inner side stands in
+        side = 2 * index - side
     coarse_step = float(abs(local[side] - f_mid))
     k_fine = float(np.sum(weights) / 127)
     fit = model.Fit(f_band=f_mid - weights[-1], k_fine=k_fine, coarse_step=coarse_step, band=band,

@@ -21,31 +21,52 @@ output is 250 MHz × (16 - 0.1 d) for a rotation density d, down to 3.980 GHz (5
 
 ## Results
 
-The figures below come from the schematic (transistor cells, no extraction) and the behavioural model, one
-row per specification limit that a bench prints today. "CI" means the sign-off run `signoff run
-signoff/hubrotor.toml`; the other runs were `signoff sim signoff/hubrotor.toml BENCH --corner C` on the same
-netlists. Rows still open are listed in `signoff/pending`.
+The figures below come from the CI run of commit b5d3c5b (`signoff run signoff/hubrotor.toml` in a fresh clone),
+on the schematic (transistor cells, no extraction), the behavioural model and the logic's RTL, as each row says.
+The model bench at ss stopped in its DCO fit in that run; its ss column comes from `signoff sim
+signoff/hubrotor.toml model --corner ss` after the fix (897 CPU s). Rows still open are listed in
+`signoff/pending`, with their reasons.
 
-| figure | limit | tt | ss | ff | run, source |
+| figure | limit | tt | ss | ff | bench, source |
 |---|---|---|---|---|---|
-| DCO lowest frequency, slowest band | ≤ 3.8 GHz | 2.23 | 1.35 | 3.57 | dco bench, schematic |
-| DCO highest frequency, fastest band | ≥ 4.2 GHz | 6.56 | 4.92 | 8.13 | dco bench, schematic |
-| adjacent band overlap | ≥ 30 % | 57.9 | 58.0 | 57.6 | dco bench, schematic |
-| band overlap within 3.8 to 4.2 GHz | ≥ 20 MHz | 96 | 176 | 49 | dco bench, schematic |
-| DCO start-up, ten cycles | ≤ 5 ns | 4.77 | 7.87 (missed) | 2.99 | dco bench, schematic |
-| rotation step error, 100 rotations | ≤ 2.5 ps | 0.60 | 0.92 | 0.62 | mux bench, schematic |
-| divider edge errors | 0 | 0 | 0 | 0 | mux bench, schematic |
-| closed-loop lock, spread off (two-run form) | 1 | 1 | 1 | 0 (open) | loop bench, model and schematic |
-| deterministic period jitter, spread off | ≤ 4 ps | 0.12 | 0.22 | 0.08 | loop bench, schematic, 160 cycles |
-| closed-loop lock at full depth (two-run form) | 1 | 0 (open) | 0 (open) | 0 (open) | loop_spread bench, model and schematic |
-| deterministic period jitter at full depth | ≤ 4 ps | 1.65 | 2.33 | 1.39 | loop_spread bench, schematic, 175 cycles |
-| power of the analog blocks | ≤ 15 mW | 1.90 | 1.18 | 3.00 | loop bench, schematic |
-| logic outputs unknown after reset | 0 | 0 | | | logic bench, Icarus on the RTL |
+| DCO lowest frequency, slowest band (GHz) | ≤ 3.8 | 2.21 | 1.33 | 3.52 | dco, schematic |
+| DCO highest frequency, fastest band (GHz) | ≥ 4.2 | 6.35 | 4.75 | 7.89 | dco, schematic |
+| adjacent band overlap (%) | ≥ 30 | 57.2 | 58.2 | 56.2 | dco, schematic |
+| band overlap within 3.8 to 4.2 GHz (MHz) | ≥ 20 | 93 | 166 | 48 | dco, schematic |
+| DCO start-up, ten cycles of the slowest and fastest bands (ns) | ≤ 5 | 4.82 | 7.97 (open) | 3.03 | dco, schematic |
+| start-up at the reset code (ns), project row | ≤ 5 | 3.20 | 5.02 (open) | 2.17 | dco, schematic |
+| fine DNL (LSB), project row | ≤ 0.5 | 0.10 | 0.38 | 0.24 | dco, schematic |
+| fine range in coarse steps, project row | ≥ 1.7 | 2.27 | 2.39 | 2.17 | dco, schematic |
+| rotation step error, ten rotations (ps) | ≤ 2.5 | 0.56 | 0.93 | 0.47 | mux, schematic |
+| divider edge errors | 0 | 0 | 0 | 0 | mux, schematic |
+| phase spacing error, 3 sigma over 30 seeds (ps) | ≤ 3 | 2.52 | 2.56 | 2.16 | mismatch, schematic |
+| output duty, mean - 3 sigma / mean + 3 sigma (%) | 48 / 52 | 48.51 / 51.63 | 48.23 / 51.62 | 48.72 / 51.56 | mismatch, schematic |
+| closed-loop lock on transistors, spread off | 1 | 0 (open) | 0 (open) | 1 | loop, model and schematic |
+| deterministic period jitter, spread off (ps) | ≤ 4 | not printed | not printed | 0.43 | loop, schematic, 160 periods |
+| closed-loop lock at full depth | 1 | 0 (open) | 0 (open) | 0 (open) | loop_spread, model and schematic |
+| deterministic period jitter at full depth (ps) | ≤ 4 | not printed | not printed | not printed | loop_spread, schematic |
+| monitor count against the DCO edges | ≤ 1 | 0 | 0 | 0 | loop, schematic with the RTL |
+| power of the analog blocks (mW) | ≤ 15 | 1.90 | 1.18 | 3.03 | loop, schematic |
+| phase-step agreement, model against transistors (%) | ≤ 20 | 16.8 | 22.4 (open) | 2.7 | loop, model and schematic |
+| frequency-step agreement when rotation starts (%) | ≤ 20 | 14.6 | 15.3 | 11.0 | loop_spread, model and schematic |
+| model lock from cold start | 1 | 1 | 1 | 0 (open) | model |
+| random jitter, 100 kHz to 100 MHz (ps rms, estimate) | ≤ 5 | 0.48 | 0.75 | 0.31 | model, estimate from .noise and charge kicks |
+| spectral peak reduction (dB) | ≥ 15 | 18.9 | 19.1 | not printed | model |
+| spread readout against 5000 ppm (%) | ≤ 10 | 0.05 | 0.04 | not printed | model |
+| bbpd offset (ps), project row | ±2 | 0.81 | -0.48 | 1.65 | bbpd, schematic |
+| monitor counter errors and retention, project rows | 0 | 0, 0 | 0, 0 | 0, 0 | moncount, schematic |
+| nominal output duty with the DCO driving (%), project row | 49.5 to 50.5 | 50.01 | 49.87 | 50.08 | outbuf, schematic |
+| logic bench failures, cases, calibration failure flagged | 0, ≥ 8, 1 | 0, 15, 1 | | | logic, Verilator on the RTL |
+| logic outputs unknown after reset | 0 | 0 | | | logic, Icarus on the RTL |
 
 The closed-loop figures use the specification's two-run form: a settling run on the model fitted at the corner,
-and a short run on transistors alone started in lock (doc/loop_bench.md). Jitter is deterministic jitter of a
-noiseless run; no random jitter is estimated yet. Power counts the analog blocks only, because the logic is
-simulated as RTL.
+and a run of ten reference cycles on transistors alone, started in lock with the divider 10 ps ahead and the
+acquisition gains (doc/loop_bench.md). Lock on transistors needs the edge count, every divided period, the
+±40 ps window, two decision reversals, a last phase error under 5 ps and every fine step consistent with its
+decision. At tt the run made one reversal in its ten cycles, and at ss the last phase error was -7.0 ps. At full
+depth the hold entry steps the divider by 30 to 55 ps, because the feed-forward reaches the fine code before the
+first rotation reaches the divider. Jitter is the deterministic jitter of a noiseless run and is printed only
+from a locked run. Power counts the analog blocks only, because the logic is simulated as RTL.
 
 ## Commands
 
@@ -55,11 +76,19 @@ The main job runs the closed loop on transistors at the typical corner and print
 make build && make loop
 ```
 
-The tests, the same command that CI runs, build everything from source, run the unit and logic tests and the
-whole sign-off, and print the pending list:
+The tests, the same command that CI runs, build everything from source (the d_cosim libraries, the
+behavioural model and the Verilator logic bench), run the unit and logic tests and the whole sign-off, and print
+the pending list:
 
 ```
 make check
+```
+
+The synchroniser sweep of the phase mux (the rot edge stepped through the tc window at ss) is not read by any row
+and runs by hand:
+
+```
+signoff sim signoff/hubrotor.toml mux_sync --corner ss
 ```
 
 ## Sign-off
@@ -86,5 +115,5 @@ Icarus if they are missing.
 | benches/ | plain ngspice decks for the benches |
 | hubrotor/ | Python: ngspice runner, measurements, bench commands, model driver |
 | tests/ | pytest tests, logic tests and test inputs |
-| doc/ | design review, loop bench, logic notes, CPU times, design failures |
+| doc/ | block notes (dco, phase_mux, blocks, mismatch, model, logic, loop bench), design review, CPU times, design failures |
 | signoff/ | sign-off configuration, locked limits and the pending list |

@@ -1,57 +1,46 @@
 # CPU time of the benches
 
-Each figure is the CPU time of one bench at one corner, from `signoff sim signoff/hubrotor.toml BENCH --corner
-C` on this machine (8 cores, every ngspice run on one thread), unless the row says otherwise. Runs made while
-other benches shared the machine take longer.
+Each figure is the CPU time of one bench at one corner, as the bench prints it (`cpu_s`, the user and system
+time of its ngspice and Verilator children), from the CI run of commit b5d3c5b: `.ci/run` in a fresh clone with
+an empty HOME and a copy of the locked files beside it, on this machine (8 cores, every ngspice run on one
+thread). In CI signoff runs eight benches at once, so these figures are 10 to 40 % above those of the same
+bench run alone.
 
 | bench | tt | ss | ff | notes |
 |---|---|---|---|---|
-| dco | 287 s | 318 s | 388 s | every band at fine 0 and 127, start-up runs |
-| mux | 5647 s (1519 s wall) | 5009 s (1316 s wall) | 6466 s (1728 s wall, with other runs) | four parallel parts of 25 or more rotations, 3 ps step |
-| loop | 1779 s | 1409 s | 2291 s | band and line 63 s, model 35 s, phase run 330 s, locked run 1351 s at tt; six loop runs shared the machine |
-| loop_spread | 1893 s | 1470 s | 2361 s | as loop with one more closed-loop cycle |
-| bbpd | 68 s | | | four ngspice runs, plain ngspice with a hand-made corner header |
-| outbuf | 7 s | | | |
-| moncount | 143 s | | | plain ngspice with a hand-made corner header |
-| logic | about 1 s | | | Icarus reset test, no corner |
+| dco | 759 s | 914 s | 1001 s | band table on the light sweep deck, codes and fine law in the core, three start-ups |
+| mux | 707 s | 717 s | 805 s | ten rotations at full depth in one run, codes from the core (46 s at tt) |
+| loop | 1698 s | 1501 s | 2141 s | fit 200 to 361 s, model 40 s, phase run 149 to 232 s, locked run 991 to 1500 s, replay 8 s |
+| loop_spread | 1734 s | 1551 s | 2184 s | the same stages; locked run 1024 to 1559 s |
+| mismatch | 392 s | 365 s | 594 s | codes 50 s, nominal start 26 s, 30 seeds 317 s at tt |
+| model | 1210 s | stopped in its fit (897 s alone after the fix) | 1338 s | DCO fit, noise budget, cold start and two profile periods |
+| bbpd, moncount, outbuf | about 190 s | about 200 s | about 200 s | these benches print no CPU figure; the numbers are from their own runs with `/usr/bin/time` (doc/blocks.md) |
+| logic | 4 s | | | Verilator loop bench and Icarus reset test, no corner |
 
-## Budget
+## Whole CI
 
-The loop bench passes 30 minutes a corner even in the two-run form at ff: 2291 CPU seconds (38 minutes), of
-which the transistor runs are 2134 s. At tt it takes 1779 s (30 minutes). The locked run simulates about 55 ns with the DCO running, and the phase
-run about 10 ns.
+The CI run of commit b5d3c5b took 54 minutes of wall time (3247 s, build and unit tests included). The benches'
+own figures above add up to about 340 CPU minutes, with the model bench at ss counted at the 300 s it ran before
+it stopped. That is under the first loop's 422 to 472 minutes, although two benches (mismatch and model) are
+new, and it is still over the 200-minute budget, so a 2-core machine would need about three hours. The item
+stands in `signoff/pending` as `ci-cost`.
 
-The closed loop on transistors costs about 25 CPU seconds per simulated nanosecond with the DCO running
-(682 transistors in the analog top, a 2.5 ps maximum step, 4.3 Newton iterations a point), against the plan's
-13 ms a point. The loop benches use the two-run form for that reason (doc/loop_bench.md), and a direct run
-from a phase error through a 32-edge lock window would take over 50 minutes a corner.
+The saving came from the mux bench (ten rotations in one run instead of 100 in four parts: 5000 to 6500 s a
+corner before, 700 to 800 s now), from default vntol and from saving only the measured nodes. What costs most
+now:
 
-All benches at three corners come to 420 to 470 CPU minutes, so CI needs about an hour on 8 cores, over the
-45-minute aim and under the 120-minute limit. The mux bench alone is about 85 CPU minutes a corner, because
-100 rotations at density 0.8 need 125 divided periods on a 550-transistor netlist at a 3 ps step. A larger step
-failed at ff (doc/failures/ci-run-limits.md).
+- The transistor loop runs. The ten-cycle window alone is about 1000 to 1500 s a corner at about 21 CPU s per
+  simulated ns, and each loop bench still makes a separate phase run (150 to 230 s) because the fine law summed
+  from single bits misses the running core by 360 to 720 ppm.
+- The DCO bench, whose codes and fine law are measured in the whole core (16 to 18 CPU s per simulated ns).
+- The model bench's cold start (28 to 38 us of model time) ahead of the two profile periods.
+
+The longest single bench at one corner is loop_spread at ff (2184 s, 36 minutes), over the 25-minute aim, and
+it sets the end of the CI run on 8 cores.
 
 ## Sharing the machine in CI
 
-signoff runs eight benches at a time, in the order of the rows: dco, mux, loop and loop_spread at the three
-corners. The mux bench starts four ngspice runs of its own, so about 17 simulations share the 8 cores while the
-long benches run. The loop benches are single-thread chains (fit, model, phase run, locked run), and the last
-of them starts only when an earlier bench ends. The mux bench therefore runs its parts at nice 10, so the loop
-runs get the cores first and the mux parts take what is left.
-
-In the CI run of commit b22a1b7 (a fresh clone on this machine, 8 cores), `.ci/run` took 57 minutes of wall time
-and 422 CPU minutes, of which the specification stage took 56 minutes. The benches used these CPU seconds:
-
-| bench | tt | ss | ff |
-|---|---|---|---|
-| dco | 322 | 365 | 434 |
-| mux (four parts) | 4848 | 4631 | 5095 |
-| loop (fit, model, phase run, locked run) | 72, 46, 340, 1083 | 64, 41, 277, 863 | 120, 35, 329, 1410 |
-| loop_spread (same stages) | 59, 58, 286, 1187 | 42, 48, 234, 913 | 88, 46, 331, 1644 |
-
-loop_spread at ff started last, once the loop bench at tt had ended, and it finished last, 30 minutes later.
-The mux parts at nice 10 took about 52 minutes of wall time. A second CI run, of commit 242f490, took 63 minutes
-and 472 CPU minutes. There loop_spread at ff started earlier, and the mux parts finished last.
-
-No bench sets a wall-clock limit of its own. signoff/hubrotor.toml gives mux, loop and loop_spread 110 minutes
-each, which a bench reaches only if the whole run is near the 120-minute limit.
+signoff runs eight benches at a time in the order of the rows. Every bench now runs a single ngspice process at a
+time, so no bench needs a lower priority. The loop benches are single-thread chains (fit, model, phase run,
+locked run, replay). signoff/hubrotor.toml gives mux 60 minutes and loop and loop_spread 110 minutes each, which
+a bench reaches only if the whole run is near the 120-minute CI limit.

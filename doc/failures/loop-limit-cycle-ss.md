@@ -13,3 +13,12 @@ limit cycle at each turn. At tt the same gains ended at -3.5 ps.
 Not fixed. A smaller proportional gain shortens the swing but corrects the 10 ps lead more slowly, and a
 discrete-time check of the loop at fine gains of 0.75, 1.46 and 2.56 MHz and preset errors up to 150 ppm gave
 cases with a single reversal in ten cycles at 2 and 2.5 MHz. The record is kept as a test case (ss_last_error.json).
+
+## The same limit at tt
+
+In the CI run of commit b5d3c5b (thermometer fine bank, band 43, fine gain 1.39 MHz, preset 626 ppm fast
+before the phase run moved it) the tt run went from -10.5 ps to -1.4 ps with a single decision reversal in its
+ten cycles, so loop.locked was 0 at tt as well; every other check was met. The earlier tt run on the binary fine
+bank had made two. The gains trade the two checks against each other (a faster correction of the lead gives the
+reversals, a slower one the last error), and ten cycles hold little more than one turn of the limit cycle. The
+next attempt is a window of twelve cycles at both corners, which costs about 170 CPU s a run.
