@@ -139,12 +139,12 @@ finding was checked against the netlists, the RTL or a rerun before the plan was
      - fix
      - covered by
    * - L1
-     - The transistor half of ``loop.locked`` passed open loops. A +-40 ps window from a 10 ps lead holds for ten
+     - The transistor half of ``loop.locked`` passed open loops. A +-40 ps window from a 10 ps phase error holds for ten
        cycles at any open-loop error from -750 to +1250 ppm, the count of 16 holds for any working divider, and
        the sign test sat inside the dither's own wander (60 made-up open-loop records passed window and count
        60 of 60, the sign test 33 of 60).
      - high
-     - The transistor run uses the acquisition gains, so a 10 ps lead is corrected visibly in the window. Lock
+     - The transistor run uses the acquisition gains, so a 10 ps phase error is corrected visibly in the window. Lock
        needs the DCO edge count exact to +-1, every divided period 16 mux cycles, the phase error within +-40 ps,
        at least two decision reversals, the last error under 5 ps and every fine step consistent with its
        decision.

@@ -313,17 +313,23 @@ def test_cold_start_program_requests_windows_after_calibration():
     assert requests[-1] < bench.RUN_CYCLES - bench.MONITOR_WINDOW
 
 
-def fake_dco(weights, calls):
-    """measure_codes of a made-up DCO: bands 20 MHz apart at fine 0, the given bit weights in every band."""
+WEIGHTS = [1.1e6, 2.3e6, 4.4e6, 9.1e6, 17.5e6, 36.0e6, 73.0e6]
+
+
+def fake_dco(weights, calls, survey_scale=1.0):
+    """measure_codes of a made-up DCO: bands 20 MHz apart at fine 0, the given bit weights in every band.
+
+    The first run, the survey, reads every frequency survey_scale times its value."""
     def measure_codes(folder, codes):
         calls.append(list(codes))
-        return [(3.2e9 + 20e6 * band + sum(w for bit, w in enumerate(weights) if fine >> bit & 1)) / 1e9
+        scale = survey_scale if len(calls) == 1 else 1.0
+        return [scale * (3.2e9 + 20e6 * band + sum(w for bit, w in enumerate(weights) if fine >> bit & 1)) / 1e9
                 for band, fine in codes]
     return measure_codes
 
 
 def test_fit_finds_the_band_and_its_bit_weights(monkeypatch, tmp_path):
-    weights = [1.1e6, 2.3e6, 4.4e6, 9.1e6, 17.5e6, 36.0e6, 73.0e6]
+    weights = WEIGHTS
     calls = []
     monkeypatch.setattr(bench.dco_bench, "measure_codes", fake_dco(weights, calls))
     fit, offset = bench.fit_dco(tmp_path)
@@ -349,16 +355,13 @@ def test_fit_rejects_bands_out_of_order_and_a_falling_bit(monkeypatch, tmp_path)
 
 
 def test_fit_is_anchored_on_the_run_that_compared_the_bands(monkeypatch, tmp_path):
-    weights = [1.1e6, 2.3e6, 4.4e6, 9.1e6, 17.5e6, 36.0e6, 73.0e6]
+    # the survey reads its bands 0.5 % fast, so the guess is one band low and a third run follows,
+    # which reads the ring 40 MHz slow
     calls = []
-    measure = fake_dco(weights, calls)
+    measure = fake_dco(WEIGHTS, calls, survey_scale=1.005)
 
     def measure_codes(folder, codes):
-        # the survey reads its bands 0.5 % fast, so the guess is one band low and a third run follows,
-        # which reads the ring 40 MHz slow
         values = measure(folder, codes)
-        if len(calls) == 1:
-            return [value * 1.005 for value in values]
         return [value - (0.04 if len(calls) == 3 else 0.0) for value in values]
 
     monkeypatch.setattr(bench.dco_bench, "measure_codes", measure_codes)
@@ -384,15 +387,8 @@ def test_coarse_step_is_the_one_towards_the_target(monkeypatch, tmp_path):
 def test_coarse_step_when_the_nearest_band_closes_the_compared_run(monkeypatch, tmp_path):
     # the survey reads 2 % fast, so the guess is four bands low and the nearest compared band is the last one,
     # still below 4.000 GHz; the step on its inner side stands in
-    weights = [1.1e6, 2.3e6, 4.4e6, 9.1e6, 17.5e6, 36.0e6, 73.0e6]
     calls = []
-    measure = fake_dco(weights, calls)
-
-    def measure_codes(folder, codes):
-        values = measure(folder, codes)
-        return [value * 1.02 for value in values] if len(calls) == 1 else values
-
-    monkeypatch.setattr(bench.dco_bench, "measure_codes", measure_codes)
+    monkeypatch.setattr(bench.dco_bench, "measure_codes", fake_dco(WEIGHTS, calls, survey_scale=1.02))
     fit, _ = bench.fit_dco(tmp_path)
     near = [band for band, _ in calls[1][:2 * bench.NEAR_BANDS + 1]]
     assert fit.band == near[-1] < 36

@@ -23,7 +23,7 @@ START_ERROR = 10e-12                      # divider ahead of the reference at th
 FREQUENCY_STEP = F_REF / model.DCO_PHASES * model.DENSITY_FULL
 
 # ACQUISITION GAINS
-# Ten cycles must show the 10 ps lead corrected and the bang-bang limit cycle, so the transistor run keeps
+# Ten cycles must show the 10 ps phase error corrected and the bang-bang limit cycle, so the transistor run keeps
 # the acquisition gains for good (ACQ_CYCLES = 0xFFFF). 3 MHz a decision moves the divider about 3 ps a cycle.
 KP_ACQ_HZ = 3e6
 KI_ACQ_HZ = 0.15e6

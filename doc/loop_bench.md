@@ -48,7 +48,7 @@ fast reference saves about 6 ns of simulation in each transistor run.
 ## Gains
 
 Both runs use the acquisition gains for good (ACQ_CYCLES = 0xFFFF), and KP and KI get the same values, so the
-run does not depend on when the gear would change. A 10 ps lead must be corrected inside ten cycles and the
+run does not depend on when the gear would change. A 10 ps phase error must be corrected inside ten cycles and the
 bang-bang limit cycle must show, so the transistor run uses Kp = 3 MHz and Ki = 150 kHz a decision, scaled
 by the fitted fine LSB. At these gains the divider moves about 3 ps a cycle. They are higher than the model's
 own acquisition gains, which aim at a 2 MHz loop bandwidth.

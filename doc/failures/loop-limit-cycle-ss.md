@@ -1,7 +1,7 @@
 # Loop on transistors at ss: last phase error over 5 ps
 
 The `loop` run at ss (schematic, band 60, fine gain 2.52 MHz, preset retaken from the phase run) corrected
-the 10 ps lead and showed two decision reversals, but the bang-bang limit cycle carried the last edge past the
+the 10 ps phase error and showed two decision reversals, but the bang-bang limit cycle carried the last edge past the
 5 ps bound. The phase error at the eleven edges of the window was -10.3, -10.2, -7.5, -4.6, 0.7, 4.0, 2.4,
 0.6, -1.2, -2.9 and -7.0 ps. The window, count, periods and filter steps were met, and loop.locked was 0.
 
@@ -10,7 +10,7 @@ the loop has two edges of delay. With the acquisition gains (1.19 LSB proportion
 decision at ss) a code held across one cycle moved the divider by up to 4.1 ps, which is about the swing of the
 limit cycle at each turn. At tt the same gains ended at -3.5 ps.
 
-Not fixed. A smaller proportional gain shortens the swing but corrects the 10 ps lead more slowly, and a
+Not fixed. A smaller proportional gain shortens the swing but corrects the 10 ps phase error more slowly, and a
 discrete-time check of the loop at fine gains of 0.75, 1.46 and 2.56 MHz and preset errors up to 150 ppm gave
 cases with a single reversal in ten cycles at 2 and 2.5 MHz. The record is kept as a test case (ss_last_error.json).
 
@@ -19,6 +19,6 @@ cases with a single reversal in ten cycles at 2 and 2.5 MHz. The record is kept 
 In the CI run of commit b5d3c5b (thermometer fine bank, band 43, fine gain 1.39 MHz, preset 626 ppm fast
 before the phase run moved it) the tt run went from -10.5 ps to -1.4 ps with a single decision reversal in its
 ten cycles, so loop.locked was 0 at tt as well; every other check was met. The earlier tt run on the binary fine
-bank had made two. The gains trade the two checks against each other (a faster correction of the lead gives the
+bank had made two. The gains trade the two checks against each other (a faster correction of the 10 ps error gives the
 reversals, a slower one the last error), and ten cycles hold little more than one turn of the limit cycle. The
 next attempt is a window of twelve cycles at both corners, which costs about 170 CPU s a run.
