@@ -5,7 +5,8 @@ hubrotor closed loop on transistors with the logic's RTL
 .include cells.spice
 .include core.spice
 .include ref.spice
-* The fit runs at the same reltol and step, because a looser reltol moves the DCO by about 560 ppm.
+* The fit runs at the same reltol and step, because a looser reltol moves the DCO by about 560 ppm; the bench
+* sets xtrtol for the fit's trtol of 7 (hubrotor/benches/loop.py, FIT_TRTOL).
 .option klu reltol=1e-4
 
 * SUPPLIES

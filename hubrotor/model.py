@@ -316,6 +316,38 @@ def moved_reference(shift_cycle, shift):
             f"bref ref_source 0 v = time < {step_time(shift_cycle, shift):.6e} ? v(ref_early) : v(ref_late)\n")
 
 
+# MONITOR COUNTER
+# The deck includes one of these as monitor.spice. Both count p0 rising edges behind a two-flop synchroniser of
+# mon_en and clear at once on mon_clr, as model/moncount.v does, with q mon_delay after p0. An XSPICE flop's
+# output follows its clock by clk_delay plus rise_delay or fall_delay (1 ns unless set).
+#
+# d_cosim drops an input that comes later in the same analog step than an input that changed an output, when the
+# step reaches further than the instance's delay past it: the queued input is discarded while d_cosim has already
+# recorded its new value, so it never reaches the counter. At the model bench's 10 ps step and the counter's 8 ps
+# delay, a mon_en fall in the same fs as a p0 edge was lost at ff, the counter ran on through the settle cycles and
+# the logic read 4095 for 4034 edges. The XSPICE flops are rolled back with the analog step and lose no input.
+MONITORS = {
+    "cosim": (
+        "amonitor [mon_clr mon_en p0] [mon_q3 mon_q2 mon_q1 mon_q0] monitor\n"
+        ".model monitor d_cosim simulation=\"./moncount_cosim.so\" delay={mon_delay} irreversible=4\n"),
+    "native": (
+        "amon_sync1 mon_en p0 null mon_clr mon_en1 null mon_sync\n"
+        "amon_sync2 mon_en1 p0 null mon_clr mon_en2 null mon_sync\n"
+        ".model mon_sync d_dff clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12"
+        " ic=0\n"
+        "amon_t1 [mon_en2 mon_q0] mon_t1 mon_and\n"
+        "amon_t2 [mon_t1 mon_q1] mon_t2 mon_and\n"
+        "amon_t3 [mon_t2 mon_q2] mon_t3 mon_and\n"
+        ".model mon_and d_and rise_delay=1e-12 fall_delay=1e-12\n"
+        "amon_q0 mon_en2 p0 null mon_clr mon_q0 null mon_bit\n"
+        "amon_q1 mon_t1 p0 null mon_clr mon_q1 null mon_bit\n"
+        "amon_q2 mon_t2 p0 null mon_clr mon_q2 null mon_bit\n"
+        "amon_q3 mon_t3 p0 null mon_clr mon_q3 null mon_bit\n"
+        ".model mon_bit d_tff clk_delay={mon_delay-1e-12} set_delay={mon_delay-1e-12} reset_delay={mon_delay-1e-12}"
+        " rise_delay=1e-12 fall_delay=1e-12 ic=0\n"),
+}
+
+
 def libraries():
     found = [MODEL_BUILD / name for name in BLOCK_LIBRARIES] + [LOGIC_LIBRARY, MODEL_BUILD / "dco.osdi"]
     missing = [str(path) for path in found if not path.is_file()]
@@ -324,15 +356,20 @@ def libraries():
     return found[:-1], found[-1]
 
 
-def simulate(folder, fit, regwrites_text, reference_text, stop, time_step=TIME_STEP, threshold=VDD / 2, frame=0.0):
+def simulate(folder, fit, regwrites_text, reference_text, stop, time_step=TIME_STEP, threshold=VDD / 2, frame=0.0,
+             monitor="cosim"):
     """One run of the model deck. Returns the events and the CPU seconds of ngspice.
 
-    frame, where given, is the frequency of the DCO model's rotating frame (f_frame), for long steps."""
+    frame, where given, is the frequency of the DCO model's rotating frame (f_frame), for long steps. monitor picks
+    the counter of MONITORS; "native" is needed wherever the step is longer than mon_delay."""
+    if monitor not in MONITORS:
+        raise ModelError(f"unknown monitor counter {monitor!r}")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     cosim, osdi = libraries()
     (folder / "regwrites.txt").write_text(regwrites_text)
     (folder / "reference.spice").write_text(reference_text)
+    (folder / "monitor.spice").write_text(MONITORS[monitor])
     began = child_cpu()
     text = spice.run_deck(DECK, folder, name="loop", params=loop_params(fit, stop, time_step, threshold, frame),
                           osdi=[osdi], extra_files=cosim)

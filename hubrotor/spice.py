@@ -62,10 +62,11 @@ def write_params(path, params):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def run_deck(deck, folder, name=None, params=None, osdi=(), extra_files=()):
+def run_deck(deck, folder, name=None, params=None, osdi=(), extra_files=(), settings=()):
     """Copy a deck into folder, write its params.spice and .spiceinit, run ngspice in batch and check the log.
 
-    The deck includes header.spice, cells.spice and params.spice by those names. Returns the log's text.
+    The deck includes header.spice, cells.spice and params.spice by those names. settings are further lines of
+    .spiceinit (control variables such as "set xtrtol=7"). Returns the log's text.
     """
     deck, folder = Path(deck), Path(folder)
     name = name or deck.stem
@@ -76,6 +77,7 @@ def run_deck(deck, folder, name=None, params=None, osdi=(), extra_files=()):
     write_params(folder / "params.spice", params or {})
     init = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10", f"osdi {KIT_OSDI}"]
     init += [f"osdi {Path(model).resolve()}" for model in osdi]
+    init += list(settings)
     (folder / ".spiceinit").write_text("\n".join(init) + "\n")
 
     log = folder / f"{name}.log"

@@ -47,8 +47,9 @@ amux [tc rot p9 p8 p7 p6 p5 p4 p3 p2 p1 p0 div_rst_n] [mux_out] mux
 .model mux d_cosim simulation="./phase_mux_cosim.so" delay={mux_delay} irreversible=2
 adivider [mux_out div_rst_n] [tc div] divider
 .model divider d_cosim simulation="./div16_cosim.so" delay={div_delay} irreversible=3
-amonitor [mon_clr mon_en p0] [mon_q3 mon_q2 mon_q1 mon_q0] monitor
-.model monitor d_cosim simulation="./moncount_cosim.so" delay={mon_delay} irreversible=4
+* The monitor counter comes from monitor.spice: model/moncount.v through d_cosim, or the same counter in
+* XSPICE flops (hubrotor/model.py, MONITORS).
+.include monitor.spice
 
 * BBPD
 asample div clk_ref null null sample null flop

@@ -9,25 +9,35 @@ module phase_mux (
 );
 
     reg [3:0] select;
-    reg [1:0] rot_sync;
+    reg       rot_sampled;
+    reg       rot_taken;
     reg       armed;
 
     // The cell takes an enable only while its phase is low, so after reset the output starts on a
     // whole pulse. The initial values stand for the reset state, which has no edge at time zero.
     initial begin
-        select   = 4'd0;
-        rot_sync = 2'b00;
-        armed    = 1'b0;
+        select      = 4'd0;
+        rot_sampled = 1'b0;
+        rot_taken   = 1'b0;
+        armed       = 1'b0;
     end
 
     assign mux_out = armed & ph[select];
 
     // ROT SYNCHRONISER
-    always @(posedge mux_out or negedge rst_n)
+    // As in the cell, rot is sampled as tc rises and passed on as it falls, so a request sampled in one
+    // divided period shortens the next.
+    always @(posedge tc or negedge rst_n)
         if (!rst_n)
-            rot_sync <= 2'b00;
+            rot_sampled <= 1'b0;
         else
-            rot_sync <= {rot_sync[0], rot};
+            rot_sampled <= rot;
+
+    always @(negedge tc or negedge rst_n)
+        if (!rst_n)
+            rot_taken <= 1'b0;
+        else
+            rot_taken <= rot_sampled;
 
     // ENABLE AFTER RESET
     always @(negedge ph[0] or negedge rst_n)
@@ -41,7 +51,7 @@ module phase_mux (
     always @(negedge mux_out or negedge rst_n)
         if (!rst_n)
             select <= 4'd0;
-        else if (tc && rot_sync[1])
+        else if (tc && rot_taken)
             select <= (select == 4'd0) ? 4'd9 : select - 4'd1;
 
 endmodule

@@ -59,6 +59,7 @@ module hubrotor_logic (
   logic [14:0] integ;
   logic        saturated;
   logic [9:0]  a;
+  logic [9:0]  a_ff;           // A as the feed-forward takes it
 
   logic        mon_done;
   logic [19:0] mon_count;
@@ -209,11 +210,19 @@ module hubrotor_logic (
     .preset     (preset),
     .load       (load),
     .load_value (load_value),
-    .a          (a),
+    .a          (a_ff),
     .fine       (fine),
     .integ      (integ),
     .saturated  (saturated)
   );
+
+  // FEED-FORWARD TIMING
+  // The mux takes a rotation in the divided period after the one in which rot is set, so the feed-forward
+  // follows A a cycle late and slows the DCO in the period that the first rotation shortens.
+  always_ff @(posedge clk_ref or negedge rst_sync_n) begin
+    if (!rst_sync_n) a_ff <= '0;
+    else             a_ff <= a;
+  end
 
   // PROFILE AND MODULATOR
   // Without ROT_UNLOCKED, rotation waits for lock and stops at once when lock is lost.

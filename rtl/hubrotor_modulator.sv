@@ -8,6 +8,11 @@ module hubrotor_modulator (
 );
 
   localparam logic [10:0] MODULUS = 11'd1000;
+  localparam logic [9:0]  RESTART = 10'd500;
+
+  // The accumulator restarts at half the modulus, so the rotation count stays within half a rotation of the
+  // running sum of A. From zero the first carry came a cycle after the feed-forward had already slowed the
+  // DCO, and hold entry stepped the divider back by a fifth of a DCO cycle.
 
   logic [9:0]  phase;
   logic [10:0] sum;
@@ -16,10 +21,10 @@ module hubrotor_modulator (
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      phase <= '0;
+      phase <= RESTART;
       rot   <= 1'b0;
     end else if (clear) begin
-      phase <= '0;
+      phase <= RESTART;
       rot   <= 1'b0;
     end else if (sum >= MODULUS) begin
       phase <= 10'(sum - MODULUS);

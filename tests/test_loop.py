@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from hubrotor import model
+from hubrotor import model, spice
 from hubrotor.benches import loop
 
 GAINS = loop.gains_for(1.46e6)
@@ -155,3 +155,54 @@ def test_level_at_needs_the_signal():
     unknown = {"dearly": (np.array([0.0]), np.array([np.nan]))}
     with pytest.raises(loop.LoopError):
         loop.level_at(unknown, "dearly", np.array([1e-9]))
+
+
+# TRTOL RETRY
+def fake_runs(monkeypatch, tmp_path, outcomes):
+    """run_deck stand-in: each call takes the next outcome ("ok", "small" or "other") and records its settings."""
+    calls = []
+
+    def run_deck(deck, folder, name=None, params=None, settings=()):
+        calls.append((folder.name, list(settings)))
+        outcome = outcomes[len(calls) - 1]
+        if outcome != "ok":
+            text = "doAnalyses: TRAN:  Timestep too small" if outcome == "small" else "Error: singular matrix"
+            (folder / f"{name}.log").write_text(text)
+            raise spice.SimulationError(f"{name}: {text}")
+        return "loop_done = 1"
+
+    monkeypatch.setattr(loop, "prepare", lambda folder: folder.mkdir(parents=True, exist_ok=True))
+    monkeypatch.setattr(loop, "LOGIC", tmp_path / "logic.so")
+    (tmp_path / "logic.so").write_text("")
+    monkeypatch.setattr(loop.spice, "run_deck", run_deck)
+    monkeypatch.setattr(loop.spice, "read_wrdata", lambda path, columns: (np.zeros(2), np.zeros((2, 8))))
+    monkeypatch.setattr(loop.model, "read_vcd", lambda path: {})
+    return calls
+
+
+def test_run_transistors_retries_at_trtol_1_after_a_step_stop(monkeypatch, tmp_path):
+    calls = fake_runs(monkeypatch, tmp_path, ["small", "ok"])
+    plan = loop.phase_plan(40, 64.0, GAINS, 4e9)
+    *_, retried = loop.run_transistors(tmp_path / "phase", "loop_phase", plan, 0.7)
+    assert retried == 1
+    assert calls == [("phase", [f"set xtrtol={loop.FIT_TRTOL}"]), ("phase_trtol1", [])]
+
+
+def test_run_transistors_keeps_the_fit_trtol_when_it_runs(monkeypatch, tmp_path):
+    calls = fake_runs(monkeypatch, tmp_path, ["ok"])
+    plan = loop.phase_plan(40, 64.0, GAINS, 4e9)
+    *_, retried = loop.run_transistors(tmp_path / "phase", "loop_phase", plan, 0.7)
+    assert retried == 0 and calls == [("phase", [f"set xtrtol={loop.FIT_TRTOL}"])]
+
+
+def test_run_transistors_at_trtol_1_alone_and_other_failures_raise(monkeypatch, tmp_path):
+    calls = fake_runs(monkeypatch, tmp_path, ["ok"])
+    plan = loop.phase_plan(40, 64.0, GAINS, 4e9)
+    *_, retried = loop.run_transistors(tmp_path / "locked", "loop_locked", plan, 0.7, fit_trtol=False)
+    assert retried == 1 and calls == [("locked_trtol1", [])]
+    fake_runs(monkeypatch, tmp_path, ["other"])
+    with pytest.raises(spice.SimulationError):
+        loop.run_transistors(tmp_path / "other", "loop_locked", plan, 0.7)
+    fake_runs(monkeypatch, tmp_path, ["small", "small"])
+    with pytest.raises(spice.SimulationError):
+        loop.run_transistors(tmp_path / "twice", "loop_locked", plan, 0.7)

@@ -1,3 +1,6 @@
+import shutil
+import subprocess
+
 import numpy as np
 import pytest
 
@@ -393,3 +396,53 @@ def test_coarse_step_when_the_nearest_band_closes_the_compared_run(monkeypatch, 
     near = [band for band, _ in calls[1][:2 * bench.NEAR_BANDS + 1]]
     assert fit.band == near[-1] < 36
     assert fit.coarse_step == pytest.approx(20e6)
+
+
+# MONITOR COUNTER IN XSPICE FLOPS
+COUNTER_DECK = """monitor counter check
+.param mon_delay=8e-12
+vp0 p0_a 0 pulse(0 1 0.1n 1p 1p 124p 250p)
+ven en_a 0 pwl(0 0 1n 0 1.001n 1 5.1n 1 5.101n 0)
+vclr clr_a 0 pwl(0 0 0.5n 0 0.501n 1 0.7n 1 0.701n 0 6.5n 0 6.501n 1)
+abridge [p0_a en_a clr_a] [p0 mon_en mon_clr] bridge
+.model bridge adc_bridge in_low=0.5 in_high=0.5 rise_delay=1e-12 fall_delay=1e-12
+.include monitor.spice
+.tran 1p 7n 0 10p
+.control
+run
+eprvcd p0 mon_en mon_clr mon_q3 mon_q2 mon_q1 mon_q0 > count.vcd
+.endc
+.end
+"""
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
+def test_native_monitor_counts_like_moncount(tmp_path):
+    # mon_en falls on a p0 edge, at 10 ps steps: the count stops two edges later and is held until mon_clr
+    (tmp_path / "monitor.spice").write_text(model.MONITORS["native"])
+    (tmp_path / "count.sp").write_text(COUNTER_DECK)
+    subprocess.run(["ngspice", "-b", "count.sp"], cwd=tmp_path, capture_output=True, timeout=60, check=True)
+    events = model.read_vcd(tmp_path / "count.vcd")
+    p0 = model.rising_edges(events["p0"])
+    fall = events["mon_en"][0][-1]
+    assert np.min(np.abs(p0 - fall)) < 1e-15
+
+    # p0 edges at 0.1 ns + k*250 ps; en rises before edge 4, so edges 6 to 21 count (16), or to 22 where the edge
+    # on which en falls still takes it high, and q follows each edge by 8 ps
+    def count(at):
+        return model.bus_at(events, "mon_q", 4, np.array([at]))[0]
+    times = np.unique(np.concatenate([events[f"mon_q{bit}"][0] for bit in range(4)]))
+    steps = times[(times > 1e-9) & (times < 6.4e-9)]
+    assert len(steps) in (16, 17)
+    assert not np.any((times > 5.62e-9) & (times < 6.5e-9))    # held until mon_clr
+    assert steps[0] - p0[p0 < steps[0]][-1] == pytest.approx(8e-12, abs=0.5e-12)
+    assert count(3.3e-9) == 7
+    assert count(6.6e-9) == 0                                   # cleared
+
+
+def test_simulate_rejects_an_unknown_monitor(tmp_path):
+    fit = model.Fit(f_band=3.9e9, k_fine=1e6, coarse_step=60e6, band=40)
+    with pytest.raises(model.ModelError, match="monitor"):
+        model.simulate(tmp_path, fit, "", "", 1e-9, monitor="verilog")
+    assert set(model.MONITORS) == {"cosim", "native"}
+    assert "d_cosim" in model.MONITORS["cosim"] and "d_cosim" not in model.MONITORS["native"]

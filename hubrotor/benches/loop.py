@@ -23,7 +23,7 @@ START_ERROR = 10e-12                      # divider ahead of the reference at th
 FREQUENCY_STEP = F_REF / model.DCO_PHASES * model.DENSITY_FULL
 
 # ACQUISITION GAINS
-# Ten cycles must show the 10 ps phase error corrected and the bang-bang limit cycle, so the transistor run keeps
+# The window must show the 10 ps phase error corrected and the bang-bang limit cycle, so the transistor run keeps
 # the acquisition gains for good (ACQ_CYCLES = 0xFFFF). 3 MHz a decision moves the divider about 3 ps a cycle.
 KP_ACQ_HZ = 3e6
 KI_ACQ_HZ = 0.15e6
@@ -39,7 +39,8 @@ FAST_PERIOD = 0.4e-9
 WRITE_START = model.RESET_CYCLES + 1
 RELEASE_EDGES = 5                         # div_rst_n rises this many edges after the enable write
 RELEASE_SETTLE = 0.3e-9                   # the running mux loads the ring a little more than in reset
-WINDOW_CYCLES = 10                        # closed-loop cycles after the closing edge
+WINDOW_CYCLES = 12                        # closed-loop cycles after the closing edge, spread off
+SPREAD_CYCLES = 11                        # and in loop_spread: two spread off, then nine in hold
 HOLD_AFTER = 2                            # loop_spread enters hold this many cycles after closing
 MONITOR_CYCLES = 8
 MONITOR_LEAD = 7                          # monitor start this many edges before closing
@@ -47,6 +48,14 @@ MONITOR_SPAN = 17                         # edges from the start to a readable c
 RUN_TAIL = 0.25e-9                        # past the last edge, for its divider edge and the count read
 JITTER_CYCLES = 160
 DECK_STEP = 2.5e-12                       # 100 points a DCO cycle, as the fit
+
+# TIME-STEP CONTROL
+# ngspice lowers trtol from 7 to 1 in a deck with XSPICE devices unless xtrtol is set. At trtol 1 the core ran
+# about 530 ppm faster than in the DCO deck (no XSPICE devices, trtol 7), and 19 to 24 % slower in CPU at tt and
+# ss (16 ns of the locked deck: 258 s against 208 s at tt, 283 s against 231 s at ss). The loop deck therefore
+# runs at the fit's trtol. At ff it stopped with "timestep too small" 4.5 to 7 ns in, near the DCO's start, at
+# xtrtol 2, 3 and 7, so a run that stops so is made again at ngspice's trtol of 1 in a folder of its own.
+FIT_TRTOL = 7
 REPLAY_STEP = 0.25e-12
 
 # FIT
@@ -130,6 +139,10 @@ def phase_plan(band, preset, gains, f_dco, extra=0):
     return Plan(fast_edges(count, enable), writes, stop=stop)
 
 
+def window_cycles(spread):
+    return SPREAD_CYCLES if spread else WINDOW_CYCLES
+
+
 def locked_plan(band, preset, gains, closing_edge, spread=False):
     """Fast edges up to the closing edge, then the 4 ns reference; the loop closes at the closing edge."""
     writes, enable = programming(band, preset, gains)
@@ -138,7 +151,7 @@ def locked_plan(band, preset, gains, closing_edge, spread=False):
     close = len(edges)
     if close <= enable + RELEASE_EDGES:
         raise LoopError(f"the loop would close at edge {close}, before the divider's release")
-    cycles = WINDOW_CYCLES + int(spread)
+    cycles = window_cycles(spread)
     edges += [closing_edge + index * T_REF for index in range(cycles + 2)]
     closed = model.DCO_EN | model.LOOP_EN | model.FF_EN
     reads = []
@@ -174,25 +187,39 @@ def prepare(folder, kit=KIT):
     shutil.copyfile(CORE, folder / "core.spice")
 
 
-def run_transistors(folder, name, plan, vdd):
-    """One run of the transistor deck. Returns the time, the waveforms, the events and the CPU seconds."""
-    prepare(folder)
-    if not LOGIC.is_file():
-        raise LoopError(f"{LOGIC} is missing (make cosim)")
-    shutil.copyfile(LOGIC, folder / LOGIC.name)
-    (folder / "regwrites.txt").write_text(plan.regwrites())
-    (folder / "ref.spice").write_text(plan.reference(vdd))
-    params = {"tstep": f"{DECK_STEP:.3e}", "tmax": f"{DECK_STEP:.3e}", "tstop": f"{plan.stop:.6e}",
-              "logic_delay": model.DELAYS["logic_delay"]}
+def run_transistors(folder, name, plan, vdd, fit_trtol=True):
+    """One run of the transistor deck at FIT_TRTOL, made again at trtol 1 if it stops with "timestep too small",
+    or at trtol 1 alone without fit_trtol.
+
+    Returns the time, the waveforms, the events, the CPU seconds of both attempts and 1 if it ran at trtol 1."""
     began = model.child_cpu()
-    text = spice.run_deck(DECK, folder, name=name, params=params)
+    attempts = ([f"set xtrtol={FIT_TRTOL}"], []) if fit_trtol else ([],)
+    for attempt, settings in enumerate(attempts):
+        retried = int(not settings)
+        run = folder if not retried else folder.with_name(folder.name + "_trtol1")
+        prepare(run)
+        if not LOGIC.is_file():
+            raise LoopError(f"{LOGIC} is missing (make cosim)")
+        shutil.copyfile(LOGIC, run / LOGIC.name)
+        (run / "regwrites.txt").write_text(plan.regwrites())
+        (run / "ref.spice").write_text(plan.reference(vdd))
+        params = {"tstep": f"{DECK_STEP:.3e}", "tmax": f"{DECK_STEP:.3e}", "tstop": f"{plan.stop:.6e}",
+                  "logic_delay": model.DELAYS["logic_delay"]}
+        try:
+            text = spice.run_deck(DECK, run, name=name, params=params, settings=settings)
+            break
+        except spice.SimulationError:
+            log = run / f"{name}.log"
+            stopped = log.is_file() and "timestep too small" in log.read_text(errors="replace").lower()
+            if attempt == len(attempts) - 1 or not stopped:
+                raise
     cpu = model.child_cpu() - began
     if "loop_done = 1" not in text:
-        raise LoopError(f"{name} did not finish (see {folder / (name + '.log')})")
-    t, values = spice.read_wrdata(folder / "loop.dat", columns=8)
+        raise LoopError(f"{name} did not finish (see {run / (name + '.log')})")
+    t, values = spice.read_wrdata(run / "loop.dat", columns=8)
     waves = dict(zip(["ref", "div", "ph0", "ph3", "clk_out", "supply", "ens", "mux_out"], values.T))
-    events = model.read_vcd(folder / "events.vcd")
-    return t, waves, events, cpu
+    events = model.read_vcd(run / "events.vcd")
+    return t, waves, events, cpu, retried
 
 
 def rises(t, wave, vdd):
@@ -263,7 +290,7 @@ def fit_band(folder, target):
 # FIGURES
 def window_edges(reference, plan, spread):
     """Reference crossings at the core from the closing edge to the end of the window."""
-    cycles = WINDOW_CYCLES + int(spread)
+    cycles = window_cycles(spread)
     first = plan.edges[plan.close]
     window = reference[(reference > first) & (reference < plan.edges[plan.close + cycles] + T_REF / 4)]
     if window.size != cycles + 1:
@@ -443,7 +470,7 @@ def main(argv=None):
 
     # PHASE RUN
     plan = phase_plan(fit.band, preset, gains, mean_frequency(fit, preset))
-    t, waves, _, cpu["phase"] = run_transistors(folder / "phase", "loop_phase", plan, vdd)
+    t, waves, _, cpu["phase"], retried = run_transistors(folder / "phase", "loop_phase", plan, vdd)
     reference = rises(t, waves["ref"], vdd)
     delay = reference_delay(reference, plan.edges)
     release = plan.edges[programming(fit.band, preset, gains)[1] + RELEASE_EDGES]
@@ -461,7 +488,10 @@ def main(argv=None):
 
     # LOCKED RUN
     plan = locked_plan(fit.band, preset, gains, closing_edge(divider, delay), options.spread)
-    t, waves, events, cpu["locked"] = run_transistors(folder / "locked", "loop_locked", plan, vdd)
+    # The locked run starts as the phase run did, so it takes the trtol that the phase run needed.
+    t, waves, events, cpu["locked"], again = run_transistors(folder / "locked", "loop_locked", plan, vdd,
+                                                             fit_trtol=not retried)
+    retried += again
     figures, errors, window = transistor_figures(t, waves, events, vdd, plan, preset, gains, options.spread)
 
     # MODEL REPLAY
@@ -478,6 +508,7 @@ def main(argv=None):
     figures["fine_preset"] = preset
     figures["fine_preset_model"] = settled["settled_integ"]
     figures["fine_gain_mhz"] = fit.k_fine / 1e6
+    figures["runs_retried"] = retried
     for stage, seconds in cpu.items():
         figures[f"cpu_{stage}_s"] = seconds
     figures["cpu_s"] = sum(cpu.values())

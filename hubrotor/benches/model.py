@@ -301,7 +301,9 @@ def run_cold_start(folder, fit):
     writes = cold_start_program()
     text = model.register_program(writes, RUN_CYCLES, idle_address=model.MON_COUNT_LO)
     stop = model.REF_DELAY + RUN_CYCLES * model.T_REF
-    events, cpu = model.simulate(folder, fit, text, reference_sine(), stop, MODEL_STEP, frame=TARGET)
+    # At the 10 ps step the counter's d_cosim loses inputs (hubrotor/model.py, MONITORS), so it runs as XSPICE flops
+    events, cpu = model.simulate(folder, fit, text, reference_sine(), stop, MODEL_STEP, frame=TARGET,
+                                 monitor="native")
     return events, cpu, [cycle for cycle, _, _ in writes]
 
 

@@ -282,9 +282,10 @@ module logic_tb;
     write_reg(ADDR_STEP, 5);
   endtask
 
-  // Hold entry: the modulator and the fine code take A = AMAX at the same edge
+  // Hold entry: the first rotation on the edge after A = AMAX, and the feed-forward one edge later,
+  // because the mux takes a rotation in the divided period after rot
   task automatic test_hold;
-    int phase_before, phase_after, fine_before, ok_edge;
+    int a_edge, rot_edge, ff_edge;
     write_reg(ADDR_AMAX, 800);
     write_reg(ADDR_KP, 0);
     write_reg(ADDR_KI, 0);
@@ -299,19 +300,19 @@ module logic_tb;
     reg_wdata = DCO_EN | LOOP_EN | FF_EN | HOLD | ROT_FREE;
     reg_we    = 1'b1;
     @(negedge clk_ref) reg_we = 1'b0;
-    ok_edge = 0;
-    repeat (4) begin
-      phase_before = int'(dut.modulator.phase);
-      fine_before  = fine;
+    a_edge = -1;
+    rot_edge = -1;
+    ff_edge = -1;
+    for (int edge_count = 0; edge_count < 6; edge_count++) begin
       @(posedge clk_ref);
       #0.1;
-      phase_after = int'(dut.modulator.phase);
-      if (fine_before == 120 && fine == 20)
-        ok_edge = (phase_after == (phase_before + 800) % 1000) ? 1 : -1;
-      else if (phase_after != phase_before && fine == 120)
-        ok_edge = -1;
+      if (dut.a == 800 && a_edge < 0) a_edge = edge_count;
+      if (rot && rot_edge < 0) rot_edge = edge_count;
+      if (fine == 20 && ff_edge < 0) ff_edge = edge_count;
+      else if (fine != 120 && ff_edge < 0) ff_edge = -2;
     end
-    check("hold applies feed-forward and rotation at the same edge", ok_edge == 1);
+    check($sformatf("hold: A at edge %0d, first rotation at %0d, feed-forward at %0d", a_edge, rot_edge, ff_edge),
+          a_edge >= 0 && rot_edge == a_edge + 1 && ff_edge == rot_edge + 1);
 
     // Spread off from full depth runs down with its feed-forward
     write_reg(ADDR_CTRL, DCO_EN | LOOP_EN | FF_EN | ROT_FREE);

@@ -108,6 +108,10 @@ class Loop {
     double f = frequency();
     bool divider_running = top->div_rst_n && top->dco_en;
     if (!top->div_rst_n) mux = Mux::SINGLE;
+
+    // The mux samples rot at tc, near the end of a divided period, and shortens the next period
+    bool rotating = divider_running && rot_sampled;
+    rot_sampled = divider_running && top->rot;
     double walk = noisy ? f * DCO_WALK_S * gaussian(random) : 0.0;
     cycle_frequency = f;
     rotations += top->rot;
@@ -120,7 +124,7 @@ class Loop {
       if (!divider_running) {
         mux_phase = 0.0;
       } else if (mux == Mux::SINGLE) {
-        mux_phase += advance + (top->rot ? 0.1 / SUBSTEPS : 0.0);
+        mux_phase += advance + (rotating ? 0.1 / SUBSTEPS : 0.0);
       } else if (mux == Mux::DOUBLE) {
         mux_phase += 2.0 * advance;
       }
@@ -196,6 +200,7 @@ class Loop {
   double drift_per_cycle = 0.0;
   double dco_phase = 0.0;
   double mux_phase = 0.0;
+  bool rot_sampled = false;
   long monitor_count = 0;
   double phase_error = 0.0;
   double cycle_frequency = 0.0;

@@ -158,7 +158,8 @@ Without rot_unlocked, rot is held low and A held at 0 until lock is asserted, an
 
 - The profile starts from A = 0 after lock and rises by one every STEP cycles to AMAX and back, so a period is 2 · AMAX · STEP cycles (8000 cycles, 31.25 kHz, at the reset values).
 - When spread_en is cleared, A falls at the profile slope to 0, and rot stops by itself.
-- hold sets A = AMAX at once. The rotation density and the feed-forward change at the same edge. Clearing hold lets A run down to 0, or continue the triangle when spread_en is set.
+- hold sets A = AMAX at once. The modulator takes it on the next edge, and the feed-forward an edge later, because the mux samples rot at tc and shortens the divided period after the one in which rot was set. The feed-forward then slows the DCO in exactly the period that the first rotation shortens. Clearing hold lets A run down to 0, or continue the triangle when spread_en is set.
+- The modulator restarts at half its modulus (500) whenever rotation is stopped, so the count of rotations stays within half a rotation of the running sum of A from the first cycle.
 - The feed-forward needs ff_en in every mode.
 
 ### DCO disable
@@ -218,7 +219,7 @@ A deck must respect the following:
 | carry count | A = 1, 333, 800, 999, 1000, hold, 1000 to 100000 cycles | floor((phase + N·A) / 1000) |
 | triangle period | AMAX·STEP = 800·5, 37·3, 5·1 | 2·AMAX·STEP cycles |
 | spread off | after a period | A runs down to 0, then rot stays low |
-| hold entry | preset 120, FF_GAIN 0x2000, AMAX 800 | fine steps to 20 at the edge where the modulator first adds 800 |
+| hold entry | preset 120, FF_GAIN 0x2000, AMAX 800 | the first rotation on the edge after A = 800, and fine steps to 20 one edge later |
 | dither mean | loop open, loop closed with Kp, hold with feed-forward | sum of 256 fine codes equals the Q8 code |
 | clamp | codes 10 - 100, -1 and 136 | fine 0, 0 and 127 |
 | acquisition gear | ACQ_CYCLES 10, 1 and 0xFFFF | acquisition gain for exactly that many cycles |
@@ -233,7 +234,7 @@ The clamp cases fail on the unsigned part-select that the filter used before (bo
 
 ### Loop bench
 
-`make build` builds the Verilator bench tests/verilator/logic_bench.cpp, and the logic bench command runs it with the Icarus reset test. The bench closes the loop around a behavioural DCO, mux, divider, counter and detector, advanced in eight slices a reference cycle. The DCO follows f = f_band + step · (coarse - band) + LSB · fine. It carries a random walk of 0.63 ps a reference cycle, which is L(1 MHz) = -88 dBc/Hz at 4 GHz (the ss budget), and the detector sees 1 ps rms of white jitter, both from fixed seeds. The decision reaches the logic one cycle after it is sampled, as through the bbpd's retiming flop. `hubrotor_logic_bench trace` prints every state change.
+`make build` builds the Verilator bench tests/verilator/logic_bench.cpp, and the logic bench command runs it with the Icarus reset test. The bench closes the loop around a behavioural DCO, mux, divider, counter and detector, advanced in eight slices a reference cycle. The DCO follows f = f_band + step · (coarse - band) + LSB · fine. It carries a random walk of 0.63 ps a reference cycle, which is L(1 MHz) = -88 dBc/Hz at 4 GHz (the ss budget), and the detector sees 1 ps rms of white jitter, both from fixed seeds. The decision reaches the logic one cycle after it is sampled, as through the bbpd's retiming flop. A rotation shortens the divided period after the one in which rot is set, as in the phase_mux cell. `hubrotor_logic_bench trace` prints every state change.
 
 | line | f_band at band | step | fine LSB | source |
 |---|---|---|---|---|

@@ -43,12 +43,12 @@ fast reference saves about 6 ns of simulation in each transistor run.
 | closing edge − 7 | CTRL = dco_en, mon_go (MON_WIN = 8) | |
 | closing edge | CTRL = dco_en, loop_en, ff_en | the same |
 | closing edge + 2 | | CTRL adds spread_en, hold, rot_unlocked |
-| window | 10 reference cycles | 11 reference cycles (160 DCO cycles at 3.980 GHz) |
+| window | 12 reference cycles | 11 reference cycles (160 DCO cycles at 3.980 GHz) |
 
 ## Gains
 
 Both runs use the acquisition gains for good (ACQ_CYCLES = 0xFFFF), and KP and KI get the same values, so the
-run does not depend on when the gear would change. A 10 ps phase error must be corrected inside ten cycles and the
+run does not depend on when the gear would change. A 10 ps phase error must be corrected inside the window and the
 bang-bang limit cycle must show, so the transistor run uses Kp = 3 MHz and Ki = 150 kHz a decision, scaled
 by the fitted fine LSB. At these gains the divider moves about 3 ps a cycle. They are higher than the model's
 own acquisition gains, which aim at a 2 MHz loop bandwidth.
@@ -136,4 +136,8 @@ bench stays under 16 CPU minutes a corner. The smaller phase_mux is the lever le
 
 Every transistor run uses trap with a 2.5 ps maximum step and `.option klu reltol=1e-4` at the default vntol,
 as the DCO fit does, so the DCO's frequency error from the integration method is the same in the fit and in the
-loop. A 5 ps step read the DCO about 0.3 % slow. Only the nodes that are measured are saved.
+loop. ngspice lowers trtol from 7 to 1 in a deck with XSPICE devices, and the DCO deck has none, so the bench sets
+xtrtol to 7 in the loop deck's .spiceinit. At trtol 1 the same locked deck ran the DCO 530 ppm faster and took
+258 CPU s for 16 ns against 208 s at tt (283 against 231 s at ss). At ff the deck stops with "timestep too small"
+near the DCO's start at any xtrtol from 2 to 7, so a phase run that stops so is made again at trtol 1, and the
+locked run then starts at trtol 1 (`runs_retried` counts both). A 5 ps step read the DCO about 0.3 % slow. Only the nodes that are measured are saved.

@@ -1,6 +1,6 @@
 # Behavioural model
 
-The model is the loop in ngspice with the logic's own RTL. The DCO is a Verilog-A model compiled by OpenVAF, the phase mux, divider and monitor counter are behavioural Verilog, and the logic, mux, divider and counter run through d_cosim and Verilator. The bang-bang detector is two d_dff in the deck, as in the cell (a sampling flop on the reference's rising edge and a retiming flop on its falling edge). The model is noiseless. Random jitter comes from a separate budget, described below, and is always an estimate.
+The model is the loop in ngspice with the logic's own RTL. The DCO is a Verilog-A model compiled by OpenVAF, the phase mux, divider and monitor counter are behavioural Verilog, and the logic, mux, divider and counter run through d_cosim and Verilator. The bang-bang detector is two d_dff in the deck, as in the cell (a sampling flop on the reference's rising edge and a retiming flop on its falling edge). The mux model samples rot as tc rises and passes it on as tc falls, as the cell's synchroniser does, so a request sampled in one divided period shortens the next. An earlier model took rot within the same period, which put the hold entry one cycle ahead of the transistors (replay of loop_spread at tt: 23.5 ps at hold entry against 24.0 ps on transistors, and 46.5 against 43.4 ps a cycle later, once the model took the cell's timing). The model is noiseless. Random jitter comes from a separate budget, described below, and is always an estimate.
 
 ## DCO
 
@@ -76,6 +76,8 @@ The bench `python3 -m hubrotor.benches.model` fits the DCO, runs the noise budge
 
 The reference is a sine through mid-rail at each reference edge, because a PWL source sets breakpoints that would cut the long steps short. Events fall on the 10 ps grid of the analog solver.
 
+The monitor counter runs as XSPICE flops in this bench (`monitor="native"`: a two-flop synchroniser of mon_en and a 4-bit counter on p0, as model/moncount.v). Its d_cosim drops an input that follows an output-changing input within one analog step when the step reaches more than the instance's 8 ps delay past it, and at ff a mon_en fall in the same femtosecond as a p0 edge was lost that way, so the band search read 4095 counts for 4034 edges (failure note model-ff-band-search). The loop benches, at a 2.5 ps step, keep the d_cosim counter.
+
 | figure | meaning |
 |---|---|
 | locked | lock asserted by the logic and never dropped, the last 32 reference edges before the profile each within ±40 ps of the divider edge with the DCO within 100 ppm of 4.000 GHz, and every edge of the two profile periods within ±40 ps |
@@ -144,3 +146,4 @@ None of them brings the bench under 8 minutes. That would need the profile in a 
 - Edges move by up to one step, 10 ps in the model bench, so the detector sees the phase error in 10 ps steps. The model bench's phase figures are therefore coarser than the loop benches' replays at 2.5 ps.
 - Only the fitted band has its measured law, and the bit-weight law cannot show the thermometer decoding of the top three fine bits, where code 96 is not bit 5 plus bit 6.
 - The model is noiseless, so its lock and spectrum do not include the DCO's wander.
+- The mux and divider still run through d_cosim with an 8 ps delay, shorter than the model bench's 10 ps step, so an input that follows an output-changing one within a step can be lost there too (rot at the mux is the exposed one). No run has shown it yet.

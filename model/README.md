@@ -7,6 +7,7 @@ The model closes the loop in ngspice with the logic's own RTL. The DCO is a Veri
 | dco.va | ten-phase DCO on a quadrature pair, fitted law of one band with seven fine bit weights |
 | loop.sp | the loop deck: reference from reference.spice, register port from regwrites.txt, events to events.vcd |
 | phase_mux.v, div16.v, moncount.v | behavioural mux, divider and counter, with their d_cosim wrappers in cosim/ |
+| monitor.spice (written by `simulate`) | the monitor counter: moncount.v through d_cosim (`monitor="cosim"`, the default) or the same counter in XSPICE flops (`"native"`, the model bench) |
 | dco_kick.sp | transistor DCO with charge kicks into ph0, for the impulse sensitivity |
 | dco_noise.sp | transistor DCO held at one bias point of its cycle, for .noise |
 

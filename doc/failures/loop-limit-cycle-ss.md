@@ -20,5 +20,21 @@ In the CI run of commit b5d3c5b (thermometer fine bank, band 43, fine gain 1.39 
 before the phase run moved it) the tt run went from -10.5 ps to -1.4 ps with a single decision reversal in its
 ten cycles, so loop.locked was 0 at tt as well; every other check was met. The earlier tt run on the binary fine
 bank had made two. The gains trade the two checks against each other (a faster correction of the 10 ps error gives the
-reversals, a slower one the last error), and ten cycles hold little more than one turn of the limit cycle. The
-next attempt is a window of twelve cycles at both corners, which costs about 170 CPU s a run.
+reversals, a slower one the last error), and ten cycles hold little more than one turn of the limit cycle.
+
+## Twelve cycles
+
+The `loop` window is now twelve reference cycles (loop_spread keeps eleven), and the loop deck runs at the fit's
+trtol of 7 at tt and ss. In `signoff sim` runs of `loop` on the schematic:
+
+| corner | reversals | phase error first / last / largest (ps) | locked |
+|---|---|---|---|
+| tt | 3 | -10.4 / 7.4 / 10.8 | 0 |
+| ss | 2 | -10.2 / 0.7 / 11.6 | 1 |
+| ff | 2 | -10.2 / 3.0 / 10.2 | 1 |
+
+At tt the reversals are now met and the last edge falls at the far turn of the limit cycle, 7.4 ps out. With
+the loop's two edges of delay, a code held over a cycle at 3 MHz a decision moves the divider about 3 ps, and
+the limit cycle swings by roughly 2.5 such steps either way (7 to 8 ps), so the last-error bound of 5 ps is met
+only at some edges of the cycle. A smaller proportional gain narrows the swing but leaves fewer than two
+reversals in the window, as the discrete-time check above showed. This is the third recorded attempt at tt.

@@ -17,5 +17,30 @@ The ΔΣ rotation also moves the divider by design. At density 0.8 one cycle in 
 phase error at the detector swings by about 25 ps from cycle to cycle in hold (the last step above, 56.5 to
 80.0 ps, is such a cycle). The last-error check under 5 ps can then be met only at some edges of the pattern.
 
-Not fixed here. The feed-forward would have to reach the fine code in the cycle in which the first rotation
-reaches the divider, which is a change in the logic.
+## Cause and fix
+
+Two things put the feed-forward ahead of the rotation:
+
+- The modulator restarted from 0, so at A = 800 its first carry came one edge after it took A, while the fine
+  code had already dropped.
+- The phase_mux cell samples rot as tc rises and shortens the divided period after the one in which rot was set
+  (doc/phase_mux.md). The behavioural mux took rot within the same period, so the model showed one cycle of
+  step (about 20 ps) where the transistors showed two (24.0 and 43.4 ps in the tt run above).
+
+The logic now restarts the modulator at 500, half its modulus, so the first carry comes on the edge after
+A = AMAX, and the pi filter takes A through one more flop, so the fine code drops on the next edge, in the
+divided period that the first rotation shortens. The behavioural mux samples rot on tc as the cell does. The
+Icarus hold-entry test checks both edges, and the Verilator bench's mux shortens the period after rot.
+
+Model replays of the tt and ss loop_spread runs above, with the transistor runs' writes, codes and gains:
+
+| replay | phase error from closing to the last edge (ps) |
+|---|---|
+| tt, old logic, old mux model | -10.3 -11.0 -7.7 -4.3 -0.8 23.5 21.3 13.7 7.5 -0.3 15.7 15.0 |
+| tt, old logic, mux model with the cell's timing | -10.3 -11.0 -7.7 -4.3 -0.8 23.5 46.5 38.7 32.5 25.0 15.7 33.3 |
+| tt, transistors, old logic | -10.4 -10.7 -7.1 -3.0 0.8 24.0 43.4 36.9 27.9 21.4 13.8 30.8 |
+| tt, new logic, mux model with the cell's timing | -10.3 -11.0 -7.7 -4.3 -0.8 2.7 1.8 -5.7 11.8 10.7 3.2 -4.2 |
+| ss, new logic, mux model with the cell's timing | -10.1 -11.5 -8.5 -5.2 -1.7 1.5 -1.0 -7.8 15.0 13.0 5.9 -3.2 |
+
+What remains is the modulator's own pattern. At A = 800 one cycle in five has no rotation, so the divider
+swings by about 20 ps over five cycles, and the last-error check under 5 ps holds only at some edges of it.
