@@ -25,10 +25,11 @@ First review
        more integral gain than a damped 2 MHz loop has.
      - high
      - The profile is fed forward into the fine code, scaled by the measured fine gain. The profile starts and
-       ends at A = 0, and hold mode applies A_max and its feed-forward in the same cycle.
+       ends at A = 0. In hold mode the modulator restarts at half its modulus and takes A_max on the next edge,
+       and the feed-forward follows an edge later, in the divided period that the first rotation shortens.
      - ``loop_spread`` (hold mode at full depth, transistors), the model bench over two profile periods and the
-       logic bench's cases of hold entry and exit and of the profile passing A = 0. Hold entry on transistors
-       still steps the divider (``lock_full_depth`` pending).
+       logic bench's cases of hold entry and exit and of the profile passing A = 0, and the Icarus hold-entry
+       test of both edges. ``loop_spread`` locked at tt, ss and ff in the CI run of commit e70b5d4.
    * - R2
      - The coarse range misses 4.2 GHz at ss by the plan's own drift figures.
      - high
@@ -112,8 +113,8 @@ Second review
      - The transistor side of each agreement figure comes from an all-transistor run, compared within about 24
        cycles, with gains raised equally in the model and the transistors for that step.
      - The agreement figures compare the ten-cycle transistor run with a model replay of the same writes,
-       reference and codes, with the acquisition gains in both; ``agree_frequency_step`` stays pending until the
-       hold entry locks.
+       reference and codes, with the acquisition gains in both. The mux model takes rot with the cell's latency
+       of one divided period.
    * - S5
      - The spacing figure took sigma of an absolute value, which reads about 13 % low and lets 3.4 ps pass as
        2.95 ps.
@@ -151,7 +152,8 @@ finding was checked against the netlists, the RTL or a rerun before the plan was
      - ``hubrotor.measure.loop_lock`` and its tests: made-up open-loop records at six frequency errors, a frozen
        DCO code, an inverted DCO, a filter moving against its decisions and a frozen logic code each give 0, a
        locked record gives 1, and four recorded transistor runs in ``tests/cases/loop``. ``loop`` and
-       ``loop_spread`` at tt, ss and ff (``lock_corners`` and ``lock_full_depth`` stay pending).
+       ``loop_spread`` at tt, ss and ff (``lock_corners`` stays pending at tt, where the last phase error is
+       7.4 ps at the turn of the limit cycle).
    * - L2
      - The fine bank was non-monotonic at every corner: at tt the step at code 63 to 64 was +6.5 MHz (4.5 LSB),
        and 5.6 LSB at ss. Bits 4 and 5 used the small bits' switch, and closed plates sat 0.25 to 0.39 V above

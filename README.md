@@ -21,11 +21,10 @@ output is 250 MHz × (16 - 0.1 d) for a rotation density d, down to 3.980 GHz (5
 
 ## Results
 
-The figures below come from the CI run of commit b5d3c5b (`signoff run signoff/hubrotor.toml` in a fresh clone),
-on the schematic (transistor cells, no extraction), the behavioural model and the logic's RTL, as each row says.
-The model bench at ss stopped in its DCO fit in that run; its ss column comes from `signoff sim
-signoff/hubrotor.toml model --corner ss` after the fix (897 CPU s). Rows still open are listed in
-`signoff/pending`, with their reasons.
+The figures below come from the CI run of commit e70b5d4 (`.ci/run` in a fresh clone, which ends with
+`signoff run signoff/hubrotor.toml`), on the schematic (transistor cells, no extraction), the behavioural model
+and the logic's RTL, as each row says. The run ended SIGNOFF OPEN with 38 of 48 specification items met. Rows
+still open are listed in `signoff/pending`, with their reasons.
 
 | figure | limit | tt | ss | ff | bench, source |
 |---|---|---|---|---|---|
@@ -41,18 +40,18 @@ signoff/hubrotor.toml model --corner ss` after the fix (897 CPU s). Rows still o
 | divider edge errors | 0 | 0 | 0 | 0 | mux, schematic |
 | phase spacing error, 3 sigma over 30 seeds (ps) | ≤ 3 | 2.52 | 2.56 | 2.16 | mismatch, schematic |
 | output duty, mean - 3 sigma / mean + 3 sigma (%) | 48 / 52 | 48.51 / 51.63 | 48.23 / 51.62 | 48.72 / 51.56 | mismatch, schematic |
-| closed-loop lock on transistors, spread off | 1 | 0 (open) | 0 (open) | 1 | loop, model and schematic |
-| deterministic period jitter, spread off (ps) | ≤ 4 | not printed | not printed | 0.43 | loop, schematic, 160 periods |
-| closed-loop lock at full depth | 1 | 0 (open) | 0 (open) | 0 (open) | loop_spread, model and schematic |
-| deterministic period jitter at full depth (ps) | ≤ 4 | not printed | not printed | not printed | loop_spread, schematic |
+| closed-loop lock on transistors, spread off | 1 | 0 (open) | 1 | 1 | loop, model and schematic |
+| deterministic period jitter, spread off (ps) | ≤ 4 | not printed | 0.50 | 0.43 | loop, schematic, 160 periods |
+| closed-loop lock at full depth | 1 | 1 | 1 | 1 | loop_spread, model and schematic |
+| deterministic period jitter at full depth (ps) | ≤ 4 | 1.75 | 1.62 | 1.53 | loop_spread, schematic, 160 periods |
 | monitor count against the DCO edges | ≤ 1 | 0 | 0 | 0 | loop, schematic with the RTL |
 | power of the analog blocks (mW) | ≤ 15 | 1.90 | 1.18 | 3.03 | loop, schematic |
-| phase-step agreement, model against transistors (%) | ≤ 20 | 16.8 | 22.4 (open) | 2.7 | loop, model and schematic |
-| frequency-step agreement when rotation starts (%) | ≤ 20 | 14.6 | 15.3 | 11.0 | loop_spread, model and schematic |
-| model lock from cold start | 1 | 1 | 1 | 0 (open) | model |
+| phase-step agreement, model against transistors (%) | ≤ 20 | 25.7 (open) | 18.6 | 3.4 | loop, model and schematic |
+| frequency-step agreement when rotation starts (%) | ≤ 20 | 17.5 | 10.0 | 11.1 | loop_spread, model and schematic |
+| model lock from cold start | 1 | 1 | 1 | 1 | model |
 | random jitter, 100 kHz to 100 MHz (ps rms, estimate) | ≤ 5 | 0.48 | 0.75 | 0.31 | model, estimate from .noise and charge kicks |
-| spectral peak reduction (dB) | ≥ 15 | 18.9 | 19.1 | not printed | model |
-| spread readout against 5000 ppm (%) | ≤ 10 | 0.05 | 0.04 | not printed | model |
+| spectral peak reduction (dB) | ≥ 15 | 18.7 | 19.0 | 19.1 | model |
+| spread readout against 5000 ppm (%) | ≤ 10 | 0.42 | 0.40 | 0.64 | model |
 | bbpd offset (ps), project row | ±2 | 0.81 | -0.48 | 1.65 | bbpd, schematic |
 | monitor counter errors and retention, project rows | 0 | 0, 0 | 0, 0 | 0, 0 | moncount, schematic |
 | nominal output duty with the DCO driving (%), project row | 49.5 to 50.5 | 50.01 | 49.87 | 50.08 | outbuf, schematic |
@@ -60,13 +59,14 @@ signoff/hubrotor.toml model --corner ss` after the fix (897 CPU s). Rows still o
 | logic outputs unknown after reset | 0 | 0 | | | logic, Icarus on the RTL |
 
 The closed-loop figures use the specification's two-run form: a settling run on the model fitted at the corner,
-and a run of ten reference cycles on transistors alone, started in lock with the divider 10 ps ahead and the
-acquisition gains (doc/loop_bench.md). Lock on transistors needs the edge count, every divided period, the
-±40 ps window, two decision reversals, a last phase error under 5 ps and every fine step consistent with its
-decision. At tt the run made one reversal in its ten cycles, and at ss the last phase error was -7.0 ps. At full
-depth the hold entry steps the divider by 30 to 55 ps, because the feed-forward reaches the fine code before the
-first rotation reaches the divider. Jitter is the deterministic jitter of a noiseless run and is printed only
-from a locked run. Power counts the analog blocks only, because the logic is simulated as RTL.
+and a run on transistors alone (twelve reference cycles with spread off, eleven with hold at full depth from
+the third), started in lock with the divider 10 ps ahead and the acquisition gains (doc/loop_bench.md). Lock on
+transistors needs the edge count, every divided period, the ±40 ps window, two decision reversals, a last phase
+error under 5 ps and every fine step consistent with its decision. At tt the spread-off run made three reversals
+and ended 7.4 ps out, at the far turn of the bang-bang limit cycle. At full depth the feed-forward now slows the
+DCO in the divided period that the first rotation shortens, and the run locks at every corner with its largest
+phase error 12 to 17 ps. Jitter is the deterministic jitter of a noiseless run and is printed only from a locked
+run. Power counts the analog blocks only, because the logic is simulated as RTL.
 
 ## Commands
 

@@ -1,42 +1,48 @@
 # CPU time of the benches
 
 Each figure is the CPU time of one bench at one corner, as the bench prints it (`cpu_s`, the user and system
-time of its ngspice and Verilator children), from the CI run of commit b5d3c5b: `.ci/run` in a fresh clone with
+time of its ngspice and Verilator children), from the CI run of commit e70b5d4: `.ci/run` in a fresh clone with
 an empty HOME and a copy of the locked files beside it, on this machine (8 cores, every ngspice run on one
-thread). In CI signoff runs eight benches at once, so these figures are 10 to 40 % above those of the same
-bench run alone.
+thread). In CI signoff runs eight benches at once, and in this run one more loop_spread run shared the machine
+for its first 15 minutes, so these figures are 10 to 40 % above those of the same bench run alone.
 
 | bench | tt | ss | ff | notes |
 |---|---|---|---|---|
-| dco | 759 s | 914 s | 1001 s | band table on the light sweep deck, codes and fine law in the core, three start-ups |
-| mux | 707 s | 717 s | 805 s | ten rotations at full depth in one run, codes from the core (46 s at tt) |
-| loop | 1698 s | 1501 s | 2141 s | fit 200 to 361 s, model 40 s, phase run 149 to 232 s, locked run 991 to 1500 s, replay 8 s |
-| loop_spread | 1734 s | 1551 s | 2184 s | the same stages; locked run 1024 to 1559 s |
-| mismatch | 392 s | 365 s | 594 s | codes 50 s, nominal start 26 s, 30 seeds 317 s at tt |
-| model | 1210 s | stopped in its fit (897 s alone after the fix) | 1338 s | DCO fit, noise budget, cold start and two profile periods |
+| dco | 859 s | 1002 s | 1116 s | band table on the light sweep deck, codes and fine law in the core, three start-ups |
+| mux | 775 s | 745 s | 846 s | ten rotations at full depth in one run, codes from the core |
+| loop | 1506 s | 1519 s | 2471 s | fit 214 to 341 s, model 38 to 40 s, phase run 157 to 323 s, locked run (12 cycles) 986 to 1760 s, replay 8 to 12 s |
+| loop_spread | 1414 s | 1436 s | 2326 s | the same stages, locked run (11 cycles) 910 to 1608 s |
+| mismatch | 438 s | 413 s | 607 s | codes 50 to 221 s, nominal start 25 s, 30 seeds 338 to 359 s |
+| model | 1272 s | 1284 s | 1361 s | DCO fit 442 to 715 s, noise budget 171 to 203 s, cold start and two profile periods 476 to 627 s |
 | bbpd, moncount, outbuf | about 190 s | about 200 s | about 200 s | these benches print no CPU figure; the numbers are from their own runs with `/usr/bin/time` (doc/blocks.md) |
 | logic | 4 s | | | Verilator loop bench and Icarus reset test, no corner |
 
 ## Whole CI
 
-The CI run of commit b5d3c5b took 54 minutes of wall time (3247 s, build and unit tests included). The benches'
-own figures above add up to about 340 CPU minutes, with the model bench at ss counted at the 300 s it ran before
-it stopped. That is under the first loop's 422 to 472 minutes, although two benches (mismatch and model) are
-new, and it is still over the 200-minute budget, so a 2-core machine would need about three hours. The item
-stands in `signoff/pending` as `ci-cost`.
+The CI run of commit e70b5d4 took 61 minutes of wall time (05:49:48 to 06:50:55, build and unit tests
+included). The benches' own figures above add up to about 366 CPU minutes, against 340 for commit b5d3c5b and
+the 200-minute budget, so a 2-core machine would need about three hours. The item stands in `signoff/pending` as
+`ci-cost`. The longest single bench at one corner is loop at ff (2471 s, 41 minutes), over the 25-minute aim,
+and it sets the end of the CI run on 8 cores.
 
-The saving came from the mux bench (ten rotations in one run instead of 100 in four parts: 5000 to 6500 s a
-corner before, 700 to 800 s now), from default vntol and from saving only the measured nodes. What costs most
-now:
+What moved since b5d3c5b:
 
-- The transistor loop runs. The ten-cycle window alone is about 1000 to 1500 s a corner at about 21 CPU s per
-  simulated ns, and each loop bench still makes a separate phase run (150 to 230 s) because the fine law summed
-  from single bits misses the running core by 360 to 720 ppm.
-- The DCO bench, whose codes and fine law are measured in the whole core (16 to 18 CPU s per simulated ns).
-- The model bench's cold start (28 to 38 us of model time) ahead of the two profile periods.
+- The loop deck now runs at the fit's trtol of 7 (xtrtol) at tt and ss. On 16 ns of the locked deck this saved
+  19 % at tt (208 against 258 s) and 18 % at ss. At ff the deck stops with "timestep too small" at any xtrtol
+  from 2 to 7, so its phase run is tried at 7 and made again at 1 (about 160 s lost), and the locked run runs at
+  1 from the start.
+- The spread-off window grew from ten to twelve reference cycles, about 170 CPU s a run more.
+- The model bench's fit took 442 to 715 s against about 310 s before. At ff its core runs stop at the 2.5 ps
+  step and are made again at 1.5 ps.
 
-The longest single bench at one corner is loop_spread at ff (2184 s, 36 minutes), over the 25-minute aim, and
-it sets the end of the CI run on 8 cores.
+What costs most:
+
+- The transistor loop runs. A simulated nanosecond of the whole core costs about 20 CPU s at tt and ss and about 30 at
+  ff, and each loop bench simulates about 55 ns in its locked run and 10 ns in its phase run.
+- The DCO's fit is measured three times over in CI, once in each of loop, loop_spread and model, at 200 to
+  715 s each.
+- The model bench's cold start (28 to 35 us of model time) ahead of the two profile periods.
+- The DCO bench, whose codes and fine law are measured in the whole core.
 
 ## Sharing the machine in CI
 

@@ -93,44 +93,46 @@ Jitter is the deterministic jitter of a noiseless run at 100 points a DCO cycle,
 
 ## Results
 
-The figures below come from `signoff sim signoff/hubrotor.toml BENCH --corner C` on the schematic (transistor
-cells, no extraction) with the logic's RTL, and from the model for the settling run and the replay. Jitter is
-deterministic jitter of a noiseless run. The tt runs were made on the DCO with the binary fine bank, before its
-three upper bits were thermometer-coded, and the ss and ff runs on the thermometer-coded bank.
+The figures below come from the CI run of commit e70b5d4 (`signoff run` in a fresh clone) on the schematic
+(transistor cells, no extraction) with the logic's RTL, and from the model for the settling run and the replay.
+Jitter is deterministic jitter of a noiseless run.
 
-| figure | loop tt | loop ss | loop ff | loop_spread tt |
-|---|---|---|---|---|
-| locked | 1 | 0 | 1 | 0 |
-| reversals | 2 | 2 | 2 | 1 |
-| phase error, first / last / largest (ps) | -10.2 / -3.5 / 10.6 | -10.3 / -7.0 / 10.3 | -10.2 / -3.8 / 10.2 | -10.2 / 80.0 / 80.0 |
-| DCO edges over the window (expected) | 160 (160) | 160 (160) | 160 (160) | 175 (175.5) |
-| frequency error over the window (ppm) | -167 | -85 | -165 | +670 against 3.980 GHz |
-| preset error at the model's code (ppm) | +722 | +476 | +363 | +715 |
-| jitter_pp_ps (160 periods) | 0.48 | not printed | 0.43 | not printed |
-| monitor_error_counts | 0 (87 edges) | 0 (71 edges) | 0 (72 edges) | |
-| power_mw | 1.91 | 1.18 | 3.03 | 1.91 |
-| phase_step_error_pct | 18.7 | 22.4 | 2.7 | |
-| frequency_step_error_pct | | | | 19.4 |
+| figure | loop tt | loop ss | loop ff | loop_spread tt | loop_spread ss | loop_spread ff |
+|---|---|---|---|---|---|---|
+| locked | 0 | 1 | 1 | 1 | 1 | 1 |
+| reversals | 3 | 2 | 2 | 3 | 3 | 3 |
+| phase error, last / largest (ps) | 7.4 / 10.8 | 0.7 / 11.6 | 3.0 / 10.2 | 0.2 / 15.0 | -2.5 / 12.3 | 2.0 / 17.2 |
+| DCO edges over the window (expected) | 192 (192) | 192 (192) | 192 (192) | 175 (175.4) | 176 (175.4) | 175 (175.4) |
+| frequency error over the window (ppm) | -374 | -231 | -285 | +1923 | +1987 | +1872 |
+| preset error at the model's code (ppm) | +210 | +244 | +363 | +210 | +244 | +363 |
+| jitter_pp_ps (160 periods) | not printed | 0.50 | 0.43 | 1.75 | 1.62 | 1.53 |
+| monitor_error_counts | 0 (72 edges) | 0 (71 edges) | 0 (72 edges) | | | |
+| power_mw | 1.90 | 1.18 | 3.03 | 1.90 | 1.18 | 3.03 |
+| phase_step_error_pct | 25.7 | 18.6 | 3.4 | | | |
+| frequency_step_error_pct | | | | 17.5 | 10.0 | 11.1 |
+| runs made again at trtol 1 | 0 | 0 | 2 | 0 | 0 | 2 |
 
-At ss only the last phase error missed (-7.0 ps against 5 ps), at the turn of the bang-bang limit cycle. At ff the model and the transistors agreed within 2.7 % of the step.
-The full-depth run fails at hold entry, where the feed-forward reaches the fine code one to two cycles before
-the first rotation reaches the divider (see the failure notes). The model replay shows the same step.
+The first phase error is -10.2 to -10.4 ps in every run. In loop_spread the frequency error is against
+3.980 GHz and includes the first two cycles at 4.000 GHz. At tt the spread-off run ends 7.4 ps out, at the far
+turn of the bang-bang limit cycle (doc/failures/loop-limit-cycle-ss.md), and the model's last edge lies 3.75 ps
+from it there, which sets the phase-step figure of 25.7 %. At full depth the divider swings by about 20 ps over
+the modulator's five-cycle pattern, so the largest phase error lies 12 to 17 ps out and the last edge falls
+where the pattern allows.
 
 ## CPU time
 
-| stage | loop tt | loop ss | loop ff | loop_spread tt |
-|---|---|---|---|---|
-| fit (four bands and the fine law, in the core) | 222 s | 194 s | 288 s | 163 s |
-| model settling run | 30 s | 23 s | 27 s | 42 s |
-| phase run | 158 s | 109 s | 161 s | 180 s |
-| locked run | 988 s | 724 s | 1280 s | 1134 s |
-| replay | 6 s | 7 s | 7 s | 10 s |
-| total | 1404 s | 1057 s | 1763 s | 1529 s |
+| stage | loop tt | loop ss | loop ff | loop_spread tt | loop_spread ss | loop_spread ff |
+|---|---|---|---|---|---|---|
+| fit (four bands and the fine law, in the core) | 214 s | 323 s | 341 s | 214 s | 327 s | 333 s |
+| model settling run | 38 s | 40 s | 39 s | 39 s | 40 s | 41 s |
+| phase run | 157 s | 158 s | 323 s | 158 s | 149 s | 334 s |
+| locked run | 1086 s | 986 s | 1760 s | 992 s | 910 s | 1608 s |
+| replay | 11 s | 12 s | 8 s | 11 s | 10 s | 9 s |
+| total | 1506 s | 1519 s | 2471 s | 1414 s | 1436 s | 2326 s |
 
-Of the 48 ns that the locked run simulates, the register writes take about 4 ns, the DCO's start and the
-divider's release about 4 ns, and the window 40 ns. With the present core (682 transistors and the bench's kit
-drivers) a simulated nanosecond costs about 21 CPU seconds, so the window alone takes about 850 s and neither
-bench stays under 16 CPU minutes a corner. The smaller phase_mux is the lever left.
+At ff the phase run is tried at trtol 7 first and made again at 1, which costs about 160 s, and the locked run
+runs at 1 throughout. A simulated nanosecond of the core costs about 20 CPU s at tt and ss and about 30 at ff, and
+neither bench stays under 16 CPU minutes a corner. The smaller phase_mux is the lever left.
 
 ## Simulator settings
 

@@ -32,7 +32,8 @@ A = AMAX, and the pi filter takes A through one more flop, so the fine code drop
 divided period that the first rotation shortens. The behavioural mux samples rot on tc as the cell does. The
 Icarus hold-entry test checks both edges, and the Verilator bench's mux shortens the period after rot.
 
-Model replays of the tt and ss loop_spread runs above, with the transistor runs' writes, codes and gains:
+Model replays of `signoff sim` runs of loop_spread at tt and ss made before the fix (schematic, loop deck at
+trtol 7), with those runs' writes, codes and gains:
 
 | replay | phase error from closing to the last edge (ps) |
 |---|---|
@@ -41,6 +42,10 @@ Model replays of the tt and ss loop_spread runs above, with the transistor runs'
 | tt, transistors, old logic | -10.4 -10.7 -7.1 -3.0 0.8 24.0 43.4 36.9 27.9 21.4 13.8 30.8 |
 | tt, new logic, mux model with the cell's timing | -10.3 -11.0 -7.7 -4.3 -0.8 2.7 1.8 -5.7 11.8 10.7 3.2 -4.2 |
 | ss, new logic, mux model with the cell's timing | -10.1 -11.5 -8.5 -5.2 -1.7 1.5 -1.0 -7.8 15.0 13.0 5.9 -3.2 |
+
+In the CI run of commit e70b5d4, with the fix, loop_spread locked at tt, ss and ff. The phase error at the edges
+after hold entry was 5.0, -2.1, -9.7, 15.0, 14.1, 6.8 and 0.2 ps at tt, the last error -2.5 ps at ss and 2.0 ps at
+ff, the largest 15.0, 12.3 and 17.2 ps, with three decision reversals at each corner.
 
 What remains is the modulator's own pattern. At A = 800 one cycle in five has no rotation, so the divider
 swings by about 20 ps over five cycles, and the last-error check under 5 ps holds only at some edges of it.
