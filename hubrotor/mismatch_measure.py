@@ -225,8 +225,8 @@ def state_lines(names, values):
     return lines
 
 
-def start_index(t, phases, vdd, lead):
-    """The last saved point at least lead ahead of the last rising edge of any phase that allows it.
+def start_index(t, phases, vdd, advance):
+    """The last saved point at least advance ahead of the last rising edge of any phase that allows it.
 
     Returns (index, time of that edge)."""
     t = np.asarray(t, dtype=float)
@@ -234,7 +234,7 @@ def start_index(t, phases, vdd, lead):
     if phases.ndim != 2 or phases.shape[0] != t.size:
         raise MeasureError(f"phases must be [time, phase] with {t.size} points, got {phases.shape}")
     edges = np.sort(np.concatenate([crossings(t, phases[:, k], vdd / 2, "rise") for k in range(phases.shape[1])]))
-    edges = edges[edges - lead >= t[0]]
+    edges = edges[edges - advance >= t[0]]
     if edges.size == 0:
-        raise MeasureError(f"no phase rises {lead:.4g} s or more into the saved stretch")
-    return int(np.nonzero(t <= edges[-1] - lead)[0][-1]), float(edges[-1])
+        raise MeasureError(f"no phase rises {advance:.4g} s or more into the saved stretch")
+    return int(np.nonzero(t <= edges[-1] - advance)[0][-1]), float(edges[-1])

@@ -115,14 +115,14 @@ def carries(first, count, word=800, modulus=1000):
     return ((cycles % modulus) * word % modulus + word >= modulus).astype(int)
 
 
-def ring_state(first, lead, word=800, modulus=1000, length=5):
-    """Starting state of a ring of length flops whose first flop, after lead shifts, gives the carry of cycle first.
+def ring_state(first, shifts, word=800, modulus=1000, length=5):
+    """Starting state of a ring of length flops whose first flop, after that many shifts, gives the carry of cycle first.
 
     The ring repeats the sequence, so its length must be a whole number of sequence periods."""
     if modulus % length or (word * length) % modulus:
         raise MeasureError(f"a ring of {length} flops does not repeat word {word}/{modulus}")
     sequence = carries(first, length, word, modulus)
-    return [int(sequence[(-flop - lead) % length]) for flop in range(length)]
+    return [int(sequence[(-flop - shifts) % length]) for flop in range(length)]
 
 
 def pattern_errors(div_rises, rotated, go, expected):

@@ -174,9 +174,9 @@ def test_carries_density():
 def test_ring_state_gives_the_sequence_after_lead_shifts():
     assert mux_measure.ring_state(0, 2) == [1, 1, 1, 0, 1]
     for first in (0, 1, 32, 63, 94):
-        for lead in (1, 2, 3):
-            ring = mux_measure.ring_state(first, lead)
-            for _ in range(lead):
+        for shifts in (1, 2, 3):
+            ring = mux_measure.ring_state(first, shifts)
+            for _ in range(shifts):
                 ring = ring[-1:] + ring[:-1]
             heads = []
             for _ in range(10):

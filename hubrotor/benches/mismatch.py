@@ -48,7 +48,7 @@ EDGE = 20e-12
 # settle, and runs one cycle and MARGIN past that edge. clk_out lags that edge by the buffer delay, so the duty
 # is read from the first pulse after it, because an earlier pulse still comes from the nominal state.
 STEPS_PER_CYCLE = 200
-LEAD = 0.1
+ADVANCE = 0.1
 GUARD = 0.04                    # of a period, a seed's first edge may come this much earlier
 MARGIN = 0.04                   # of a period, for a seed's slower ring (up to 0.016 seen)
 
@@ -195,12 +195,12 @@ def start_run(folder, band, fine, vdd, period):
     spread = float(np.ptp(cycles))
     if spread > SETTLED * nominal:
         raise measure.MeasureError(f"the nominal ring has not settled, its periods spread by {spread * 1e12:.2f} ps")
-    index, edge = mismatch.start_index(t, phases[:, [0, 5]], vdd, LEAD * nominal)
+    index, edge = mismatch.start_index(t, phases[:, [0, 5]], vdd, ADVANCE * nominal)
     return mismatch.state_lines(names, rows[index]), nominal, edge - t[index], retried
 
 
 # SEED RUNS
-def seed_run(folder, start, seed, netlist, state, band, fine, vdd, period, lead):
+def seed_run(folder, start, seed, netlist, state, band, fine, vdd, period, advance):
     """One seed from the nominal state. Returns (delays of the ten pairs, period, duty)."""
     folder.mkdir(parents=True, exist_ok=True)
     for name in ("header.spice", "kit.spice", "core.spice"):
@@ -208,12 +208,12 @@ def seed_run(folder, start, seed, netlist, state, band, fine, vdd, period, lead)
     text, _ = mismatch.offset_netlist(netlist, seed)
     (folder / "cells.spice").write_text(text)
     (folder / "state.spice").write_text("\n".join(state) + "\n")
-    params = {"step": period / STEPS_PER_CYCLE, "stop": lead + (1 + MARGIN) * period}
+    params = {"step": period / STEPS_PER_CYCLE, "stop": advance + (1 + MARGIN) * period}
     params.update(code_params(band, fine))
     spice.run_deck(SEED_DECK, folder, name="seed", params=params)
 
     t, values = spice.read_wrdata(folder / "seed.dat", columns=11)
-    delays, cycle, begin = mismatch.cycle_spacing(t, values[:, :10], vdd, lead - GUARD * period)
+    delays, cycle, begin = mismatch.cycle_spacing(t, values[:, :10], vdd, advance - GUARD * period)
     return delays, cycle, mismatch.pulse_duty(t, values[:, 10], vdd, begin, cycle)
 
 
@@ -233,14 +233,14 @@ def main():
     band, fine, f_code = find_code(folder / "codes", corner)
     searched = cpu_seconds()
 
-    state, period, lead, retried = start_run(folder / "start", band, fine, vdd, 1.0 / f_code)
+    state, period, advance, retried = start_run(folder / "start", band, fine, vdd, 1.0 / f_code)
     started = cpu_seconds()
 
     # SEEDS
     delays, periods, duties = [], [], []
     for seed in SEEDS:
         seed_delays, seed_period, seed_duty = seed_run(folder / f"seed{seed:02d}", folder / "start", seed, netlist,
-                                                       state, band, fine, vdd, period, lead)
+                                                       state, band, fine, vdd, period, advance)
         delays.append(seed_delays)
         periods.append(seed_period)
         duties.append(seed_duty)
