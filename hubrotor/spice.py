@@ -97,6 +97,12 @@ def run_deck(deck, folder, name=None, params=None, osdi=(), extra_files=(), sett
     return text
 
 
+def stopped_on_step(log):
+    """True if the ngspice log exists and tells of a transient that stopped with "timestep too small"."""
+    log = Path(log)
+    return log.is_file() and "timestep too small" in log.read_text(errors="replace").lower()
+
+
 def read_wrdata(path, columns=None):
     """Read an ngspice wrdata file: time then value for each vector. Returns (time, values[n, k])."""
     path = Path(path)

@@ -48,3 +48,12 @@ def test_run_deck_fails_on_a_broken_deck(tmp_path):
     path = deck(tmp_path, "v1 a 0 1\nr1 a b 1k\nx1 b nosuchcell\n.control\nop\nprint v(b)\n.endc")
     with pytest.raises(spice.SimulationError):
         spice.run_deck(path, tmp_path / "run")
+
+
+def test_stopped_on_step_reads_the_log(tmp_path):
+    log = tmp_path / "run.log"
+    assert not spice.stopped_on_step(log)
+    log.write_text("doAnalyses: TRAN:  Timestep too small; time = 4.5e-09\n")
+    assert spice.stopped_on_step(log)
+    log.write_text("Error: singular matrix\n")
+    assert not spice.stopped_on_step(log)

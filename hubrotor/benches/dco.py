@@ -132,8 +132,7 @@ def simulate_checked(folder, segments, core, name="dco"):
     try:
         return simulate(folder, segments, core, name), 0
     except spice.SimulationError:
-        log = folder / f"{name}.log"
-        if not log.is_file() or "timestep too small" not in log.read_text(errors="replace").lower():
+        if not spice.stopped_on_step(folder / f"{name}.log"):
             raise
     return simulate(folder.with_name(folder.name + "_retry"), segments, core, name, step=RETRY_STEP), 1
 

@@ -209,9 +209,7 @@ def run_transistors(folder, name, plan, vdd, fit_trtol=True):
             text = spice.run_deck(DECK, run, name=name, params=params, settings=settings)
             break
         except spice.SimulationError:
-            log = run / f"{name}.log"
-            stopped = log.is_file() and "timestep too small" in log.read_text(errors="replace").lower()
-            if attempt == len(attempts) - 1 or not stopped:
+            if attempt == len(attempts) - 1 or not spice.stopped_on_step(run / f"{name}.log"):
                 raise
     cpu = model.child_cpu() - began
     if "loop_done = 1" not in text:

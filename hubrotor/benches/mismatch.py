@@ -175,8 +175,7 @@ def start_run(folder, band, fine, vdd, period):
         spice.run_deck(START_DECK, folder, name="start", params=params)
         retried = 0
     except spice.SimulationError:
-        log = folder / "start.log"
-        if not log.is_file() or "timestep too small" not in log.read_text(errors="replace").lower():
+        if not spice.stopped_on_step(folder / "start.log"):
             raise
         spice.run_deck(START_DECK, folder, name="start", params=dict(params, step=RETRY_STEP))
         retried = 1
