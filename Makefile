@@ -96,6 +96,59 @@ check: test
 loop: build
 	$(SIGNOFF) sim signoff/hubrotor.toml loop --corner tt
 
+# WIRE-LOAD STUDY AND CORNER CROSSINGS (outside CI; run with make -j8)
+# Each bench and corner runs once in an output folder of its own, through signoff sim with --at. signoff sim
+# returns 0 when a bench fails, so the reports read every figure and name a missing one. The CPU seconds of each
+# run (signoff and its children) go beside it in cpu.txt.
+CONFIG    := signoff/hubrotor.toml
+CORNERS   := tt ss ff
+STUDY_DIR := $(BUILD)/study
+# nominal figures: the spec/values.csv that signoff run leaves (made here when missing)
+NOMINAL   ?= $(BUILD)/signoff/hubrotor
+
+# every transistor bench that a row reads, longest first; the model bench fits its blocks at wfac = 2 itself
+WIRELOAD_BENCHES := loop loop_spread model dco mux mismatch bbpd moncount outbuf
+WIRELOAD_RUNS    := $(foreach b,$(WIRELOAD_BENCHES),$(foreach c,ff ss tt,$(STUDY_DIR)/wireload/$(b)-$(c)/spec/values.csv))
+
+# each block's shortest bench: dco (dco), mux (phase_mux, div16), bbpd, moncount, outbuf
+CROSSING_BENCHES := dco mux bbpd moncount outbuf
+CROSSING_slow_cold      := --corner ss --at temp=-20
+CROSSING_slow_cold_high := --corner ss --at temp=-20 --at vdd=0.735
+CROSSING_fast_hot_low   := --corner ff --at temp=100 --at vdd=0.665
+CROSSING_ss_passives_low  := --corner ss --at cfac=0.8 --at rfac=0.8
+CROSSING_ff_passives_high := --corner ff --at cfac=1.2 --at rfac=1.2
+CROSSINGS    := slow_cold slow_cold_high fast_hot_low ss_passives_low ff_passives_high
+CROSSING_RUNS := $(foreach x,$(CROSSINGS),$(foreach b,$(CROSSING_BENCHES),$(STUDY_DIR)/crossings/$(b)-$(x)/spec/values.csv))
+
+.PHONY: wireload wireload-runs crossings crossing-runs
+
+wireload-runs: $(WIRELOAD_RUNS)
+crossing-runs: $(CROSSING_RUNS)
+
+$(STUDY_DIR)/wireload/%/spec/values.csv: | build
+	rm -rf $(STUDY_DIR)/wireload/$* && mkdir -p $(STUDY_DIR)/wireload
+	/usr/bin/time -f "%U %S" -o $(STUDY_DIR)/wireload/$*.cpu $(SIGNOFF) sim $(CONFIG) $(word 1,$(subst -, ,$*)) \
+		--corner $(word 2,$(subst -, ,$*)) --at wfac=2 --out $(STUDY_DIR)/wireload/$* \
+		> $(STUDY_DIR)/wireload/$*.log 2>&1
+	mv $(STUDY_DIR)/wireload/$*.cpu $(STUDY_DIR)/wireload/$*/cpu.txt
+
+$(STUDY_DIR)/crossings/%/spec/values.csv: | build
+	rm -rf $(STUDY_DIR)/crossings/$* && mkdir -p $(STUDY_DIR)/crossings
+	/usr/bin/time -f "%U %S" -o $(STUDY_DIR)/crossings/$*.cpu $(SIGNOFF) sim $(CONFIG) $(word 1,$(subst -, ,$*)) \
+		$(CROSSING_$(word 2,$(subst -, ,$*))) --out $(STUDY_DIR)/crossings/$* > $(STUDY_DIR)/crossings/$*.log 2>&1
+	mv $(STUDY_DIR)/crossings/$*.cpu $(STUDY_DIR)/crossings/$*/cpu.txt
+
+$(NOMINAL)/spec/values.csv:
+	$(SIGNOFF) run $(CONFIG)
+
+wireload: wireload-runs $(NOMINAL)/spec/values.csv
+	$(PYTHON) -m hubrotor.study wireload --config $(CONFIG) --nominal $(NOMINAL) \
+		--runs $(STUDY_DIR)/wireload --out doc/wire_load.md
+
+crossings: crossing-runs
+	$(PYTHON) -m hubrotor.study crossings --config $(CONFIG) --runs $(STUDY_DIR)/crossings \
+		--out doc/crossings.md
+
 # BEHAVIOURAL MODEL
 # ngspice opens every d_cosim library with RTLD_GLOBAL and vlnggen calls every Verilated class Vlng,
 # so a library that exports its symbols takes over the code of the next one. The model's libraries

@@ -214,8 +214,29 @@ def test_a_stopped_run_runs_again_at_the_finer_step(tmp_path, monkeypatch):
         return "run"
 
     monkeypatch.setattr(dco, "simulate", stopping)
+    monkeypatch.setattr(dco, "FINER_STEP", set())
     assert dco.simulate_checked(tmp_path / "sweep0", [], False, "dco_sweep") == ("run", 1)
     assert steps == [dco.STEP, dco.RETRY_STEP]
+    # the next sweep goes to the finer step at once; the core deck still tries the loop's step first
+    assert dco.simulate_checked(tmp_path / "sweep1", [], False, "dco_sweep") == ("run", 1)
+    assert steps == [dco.STEP, dco.RETRY_STEP, dco.RETRY_STEP]
+    assert dco.simulate_checked(tmp_path / "core", [], True, "dco_sweep") == ("run", 1)
+    assert steps == [dco.STEP, dco.RETRY_STEP, dco.RETRY_STEP, dco.STEP, dco.RETRY_STEP]
+    assert dco.FINER_STEP == {"sweep", "core"}
+
+
+def test_a_run_that_passes_leaves_the_step_alone(tmp_path, monkeypatch):
+    steps = []
+
+    def passing(folder, segments, core, name="dco", step=dco.STEP):
+        steps.append(step)
+        return "run"
+
+    monkeypatch.setattr(dco, "simulate", passing)
+    monkeypatch.setattr(dco, "FINER_STEP", set())
+    assert dco.simulate_checked(tmp_path / "core", [], True) == ("run", 0)
+    assert dco.simulate_checked(tmp_path / "core2", [], True) == ("run", 0)
+    assert steps == [dco.STEP, dco.STEP] and not dco.FINER_STEP
 
 
 def test_a_run_that_fails_another_way_is_not_run_again(tmp_path, monkeypatch):
@@ -225,6 +246,7 @@ def test_a_run_that_fails_another_way_is_not_run_again(tmp_path, monkeypatch):
         raise dco.spice.SimulationError("dco_sweep: ngspice exit code 1")
 
     monkeypatch.setattr(dco, "simulate", failing)
+    monkeypatch.setattr(dco, "FINER_STEP", set())
     with pytest.raises(dco.spice.SimulationError):
         dco.simulate_checked(tmp_path / "sweep0", [], False, "dco_sweep")
 

@@ -206,3 +206,12 @@ def test_run_transistors_at_trtol_1_alone_and_other_failures_raise(monkeypatch, 
     fake_runs(monkeypatch, tmp_path, ["small", "small"])
     with pytest.raises(spice.SimulationError):
         loop.run_transistors(tmp_path / "twice", "loop_locked", plan, 0.7)
+
+
+def test_fit_step_held_follows_the_fit_core_runs(monkeypatch):
+    monkeypatch.setattr(loop.dco_bench, "FINER_STEP", set())
+    assert loop.fit_step_held()
+    monkeypatch.setattr(loop.dco_bench, "FINER_STEP", {"sweep"})
+    assert loop.fit_step_held()
+    monkeypatch.setattr(loop.dco_bench, "FINER_STEP", {"core"})
+    assert not loop.fit_step_held()

@@ -124,17 +124,31 @@ def simulate(folder, segments, core, name="dco", step=STEP):
     return t, values[:, 0], values[:, 1:11], values[:, 11], starts, vdd
 
 
-def simulate_checked(folder, segments, core, name="dco"):
-    """simulate, run once more at RETRY_STEP in a folder of its own if ngspice stops with "timestep too small".
+# Decks ("core" or "sweep") that have stopped at STEP in this bench's process. At ff every core run stopped so,
+# each after up to a minute of CPU, so once one has, the later runs of the same deck go to RETRY_STEP at once.
+FINER_STEP = set()
 
-    Returns the run and 1 if it was run again."""
+
+def deck_kind(core):
+    return "core" if core else "sweep"
+
+
+def simulate_checked(folder, segments, core, name="dco"):
+    """simulate, run once more at RETRY_STEP in a folder of its own if ngspice stops with "timestep too small",
+    or at RETRY_STEP alone once a run of the same deck has stopped so in this process.
+
+    Returns the run and 1 if it ran at RETRY_STEP."""
     folder = Path(folder)
+    retry = folder.with_name(folder.name + "_retry")
+    if deck_kind(core) in FINER_STEP:
+        return simulate(retry, segments, core, name, step=RETRY_STEP), 1
     try:
         return simulate(folder, segments, core, name), 0
     except spice.SimulationError:
         if not spice.stopped_on_step(folder / f"{name}.log"):
             raise
-    return simulate(folder.with_name(folder.name + "_retry"), segments, core, name, step=RETRY_STEP), 1
+    FINER_STEP.add(deck_kind(core))
+    return simulate(retry, segments, core, name, step=RETRY_STEP), 1
 
 
 def window_frequencies(t, phases, starts, segments, vdd, min_phases=None):

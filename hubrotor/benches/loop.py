@@ -260,6 +260,11 @@ def closing_edge(divider_edge, reference_delay, error=START_ERROR):
 
 
 # FIT
+def fit_step_held():
+    """True unless a core run of the fit stopped at the DCO bench's step and ran again at the finer one."""
+    return "core" not in dco_bench.FINER_STEP
+
+
 def fit_band(folder, target):
     """The band that holds target with margin and its fine law (the bit weights), measured in the core."""
     coarse = np.array(BAND_SCAN)
@@ -467,8 +472,11 @@ def main(argv=None):
     gains = gains_for(fit.k_fine)
 
     # PHASE RUN
+    # A corner whose core runs stopped at the fit's step (ff so far) has also stopped the loop deck at every
+    # xtrtol above 1, each time after 150 to 300 CPU s, so the phase run then goes to trtol 1 at once.
     plan = phase_plan(fit.band, preset, gains, mean_frequency(fit, preset))
-    t, waves, _, cpu["phase"], retried = run_transistors(folder / "phase", "loop_phase", plan, vdd)
+    t, waves, _, cpu["phase"], retried = run_transistors(folder / "phase", "loop_phase", plan, vdd,
+                                                         fit_trtol=fit_step_held())
     reference = rises(t, waves["ref"], vdd)
     delay = reference_delay(reference, plan.edges)
     release = plan.edges[programming(fit.band, preset, gains)[1] + RELEASE_EDGES]
