@@ -97,9 +97,10 @@ loop: build
 	$(SIGNOFF) sim signoff/hubrotor.toml loop --corner tt
 
 # WIRE-LOAD STUDY AND CORNER CROSSINGS (outside CI; run with make -j8)
-# Each bench and corner runs once in an output folder of its own, through signoff sim with --at. signoff sim
-# returns 0 when a bench fails, so the reports read every figure and name a missing one. The CPU seconds of each
-# run (signoff and its children) go beside it in cpu.txt.
+# Each bench and corner runs once in an output folder of its own, through signoff sim with --at. A bench that
+# fails there is a result of the study, not a stop: the reports read every figure and name a missing one, and a
+# run that left no spec/values.csv fails the report. The CPU seconds of each run (signoff and its children) go
+# beside it in cpu.txt.
 CONFIG    := signoff/hubrotor.toml
 CORNERS   := tt ss ff
 STUDY_DIR := $(BUILD)/study
@@ -127,14 +128,14 @@ crossing-runs: $(CROSSING_RUNS)
 
 $(STUDY_DIR)/wireload/%/spec/values.csv: | build
 	rm -rf $(STUDY_DIR)/wireload/$* && mkdir -p $(STUDY_DIR)/wireload
-	/usr/bin/time -f "%U %S" -o $(STUDY_DIR)/wireload/$*.cpu $(SIGNOFF) sim $(CONFIG) $(word 1,$(subst -, ,$*)) \
+	-/usr/bin/time -f "%U %S" -o $(STUDY_DIR)/wireload/$*.cpu $(SIGNOFF) sim $(CONFIG) $(word 1,$(subst -, ,$*)) \
 		--corner $(word 2,$(subst -, ,$*)) --at wfac=2 --out $(STUDY_DIR)/wireload/$* \
 		> $(STUDY_DIR)/wireload/$*.log 2>&1
 	mv $(STUDY_DIR)/wireload/$*.cpu $(STUDY_DIR)/wireload/$*/cpu.txt
 
 $(STUDY_DIR)/crossings/%/spec/values.csv: | build
 	rm -rf $(STUDY_DIR)/crossings/$* && mkdir -p $(STUDY_DIR)/crossings
-	/usr/bin/time -f "%U %S" -o $(STUDY_DIR)/crossings/$*.cpu $(SIGNOFF) sim $(CONFIG) $(word 1,$(subst -, ,$*)) \
+	-/usr/bin/time -f "%U %S" -o $(STUDY_DIR)/crossings/$*.cpu $(SIGNOFF) sim $(CONFIG) $(word 1,$(subst -, ,$*)) \
 		$(CROSSING_$(word 2,$(subst -, ,$*))) --out $(STUDY_DIR)/crossings/$* > $(STUDY_DIR)/crossings/$*.log 2>&1
 	mv $(STUDY_DIR)/crossings/$*.cpu $(STUDY_DIR)/crossings/$*/cpu.txt
 

@@ -215,3 +215,49 @@ def test_fit_step_held_follows_the_fit_core_runs(monkeypatch):
     assert loop.fit_step_held()
     monkeypatch.setattr(loop.dco_bench, "FINER_STEP", {"core"})
     assert not loop.fit_step_held()
+
+
+def made_up_ring(period_56=281.7e-12, per_band=7.3e-12, per_lsb=0.0977e-12):
+    """A ring whose period falls linearly with band and fine code, like the DCO at ss with doubled wire loads:
+    4.000 GHz lies in band 60, above the scan's upper bands, where the frequency steps grow."""
+    def period(band, fine):
+        return period_56 - (band - 56) * per_band - (fine - 64) * per_lsb
+    return period
+
+
+def fake_fit_runs(monkeypatch, period):
+    laws = []
+
+    def measure_codes(folder, codes):
+        return [1 / period(band, fine) / 1e9 for band, fine in codes]
+
+    def measure_fine_law(folder, band):
+        laws.append(band)
+        f0 = 1 / period(band, 0)
+        weights = [1 / period(band, 1 << bit) - f0 for bit in range(7)]
+        return f0, weights
+
+    monkeypatch.setattr(loop.dco_bench, "measure_codes", measure_codes)
+    monkeypatch.setattr(loop.dco_bench, "measure_fine_law", measure_fine_law)
+    return laws
+
+
+def test_fit_finds_a_band_above_the_scan_with_fine_margin(monkeypatch, tmp_path):
+    period = made_up_ring()
+    laws = fake_fit_runs(monkeypatch, period)
+    fit = loop.fit_band(tmp_path, 4.0e9)
+    assert fit.band == 60 and len(laws) <= 2
+    assert loop.FINE_MARGIN <= fit.preset(4.0e9) <= 127 - loop.FINE_MARGIN
+    assert 1 / period(60, fit.preset(4.0e9)) == pytest.approx(4.0e9, rel=2e-3)
+
+
+def test_fit_finds_a_low_band_and_fails_where_no_band_reaches(monkeypatch, tmp_path):
+    # the same ring 2.4 times faster puts 4.000 GHz in band 12
+    fast = made_up_ring(281.7e-12 / 2.4, 7.3e-12 / 2.4, 0.0977e-12 / 2.4)
+    fake_fit_runs(monkeypatch, fast)
+    fit = loop.fit_band(tmp_path, 4.0e9)
+    assert loop.FINE_MARGIN <= fit.preset(4.0e9) <= 127 - loop.FINE_MARGIN and fit.band < 20
+    # a ring too slow for 4.000 GHz in its top band
+    fake_fit_runs(monkeypatch, made_up_ring(281.7e-12 * 1.3))
+    with pytest.raises(loop.LoopError):
+        loop.fit_band(tmp_path, 4.0e9)

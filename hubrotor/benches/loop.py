@@ -59,7 +59,7 @@ FIT_TRTOL = 7
 REPLAY_STEP = 0.25e-12
 
 # FIT
-BAND_SCAN = (8, 24, 40, 56)
+BAND_SCAN = (8, 24, 40, 56, 63)        # both ends of the range in reach of the interpolation
 FIT_TRIES = 3
 FINE_MARGIN = 12
 
@@ -272,19 +272,32 @@ def fit_band(folder, target):
     if not np.all(np.diff(bands) > 0):
         raise LoopError(f"band frequencies do not rise with the code: {bands}")
 
-    # The switched capacitors make the period, not the frequency, close to linear in the band.
+    # The switched capacitors make the period, not the frequency, close to linear in the band, and the scan
+    # reaches both ends of the range, so the band is read off the scan's periods rather than a mean step.
     periods = 1 / bands[::-1]
-    band = int(np.clip(round(np.interp(1 / target, periods, coarse[::-1])), 0, 63))
-    coarse_step = float(np.interp(band, (coarse[1:] + coarse[:-1]) / 2, np.diff(bands) / np.diff(coarse)))
+
+    def scan_band(frequency):
+        return int(np.clip(round(np.interp(1 / frequency, periods, coarse[::-1])), 0, 63))
+
+    def scan_frequency(band):
+        return float(1 / np.interp(band, coarse, 1 / bands))
+
+    band, tried = scan_band(target), []
     for attempt in range(FIT_TRIES):
+        tried.append(band)
         f0, weights = dco_bench.measure_fine_law(folder / f"law{attempt}", band)
+        coarse_step = float(np.interp(band, (coarse[1:] + coarse[:-1]) / 2, np.diff(bands) / np.diff(coarse)))
         fit = model.Fit(f_band=f0, k_fine=float(np.sum(weights)) / 127, coarse_step=coarse_step, band=band,
                         fine_weights=tuple(weights))
         code = fit.preset(target)
         if FINE_MARGIN <= code <= 127 - FINE_MARGIN:
             return fit
-        moved = int(np.clip(band + round((target - fit.frequency(64)) / coarse_step), 0, 63))
+        # The next band comes from the scan's curve scaled by what this band measured against it; where the
+        # curve names this band again, the target sits at its edge, and the neighbour towards it is taken.
+        moved = scan_band(target * scan_frequency(band) / fit.frequency(64))
         if moved == band:
+            moved = band + (1 if fit.frequency(64) < target else -1)
+        if moved in tried or not 0 <= moved <= 63:
             break
         band = moved
     raise LoopError(f"no band holds {target / 1e9:.4f} GHz with {FINE_MARGIN} codes of margin (last band {band})")
