@@ -319,14 +319,14 @@ def test_cold_start_program_requests_windows_after_calibration():
 WEIGHTS = [1.1e6, 2.3e6, 4.4e6, 9.1e6, 17.5e6, 36.0e6, 73.0e6]
 
 
-def fake_dco(weights, calls, survey_scale=1.0):
-    """measure_codes of a made-up DCO: bands 20 MHz apart at fine 0, the given bit weights in every band.
+def fake_dco(weights, calls, survey_scale=1.0, base=3.2e9):
+    """measure_codes of a made-up DCO: bands 20 MHz apart from base at fine 0, the given bit weights in every band.
 
     The first run, the survey, reads every frequency survey_scale times its value."""
     def measure_codes(folder, codes):
         calls.append(list(codes))
         scale = survey_scale if len(calls) == 1 else 1.0
-        return [scale * (3.2e9 + 20e6 * band + sum(w for bit, w in enumerate(weights) if fine >> bit & 1)) / 1e9
+        return [scale * (base + 20e6 * band + sum(w for bit, w in enumerate(weights) if fine >> bit & 1)) / 1e9
                 for band, fine in codes]
     return measure_codes
 
@@ -446,3 +446,12 @@ def test_simulate_rejects_an_unknown_monitor(tmp_path):
         model.simulate(tmp_path, fit, "", "", 1e-9, monitor="verilog")
     assert set(model.MONITORS) == {"cosim", "native"}
     assert "d_cosim" in model.MONITORS["cosim"] and "d_cosim" not in model.MONITORS["native"]
+
+
+def test_fit_finds_a_band_above_the_eighth_band_of_the_survey(monkeypatch, tmp_path):
+    # 4.000 GHz at fine 64 lies in band 60, above the survey's band 56, as at ss with the wire loads doubled
+    calls = []
+    monkeypatch.setattr(bench.dco_bench, "measure_codes", fake_dco(WEIGHTS, calls, base=4.0e9 - 73e6 - 20e6 * 60))
+    fit, _ = bench.fit_dco(tmp_path)
+    assert fit.band == 60 and len(calls) == 2
+    assert (63, bench.FINE_MID) in calls[0]

@@ -12,7 +12,7 @@ from hubrotor.kitcells import write_kit_cells
 
 TARGET = model.F_REF * model.RATIO
 DEPTH_PPM = 5000.0
-SURVEY_BANDS = range(0, 64, 8)
+SURVEY_BANDS = tuple(range(0, 64, 8)) + (63,)   # every eighth band and the top one, so no target lies beyond
 NEAR_BANDS = 2                            # bands measured on each side of the survey's guess
 FINE_MID = 64
 
