@@ -329,6 +329,15 @@ def test_codes_search_moves_both_ways(monkeypatch):
         assert f_ghz == pytest.approx(4.0, abs=0.12 / 127)
 
 
+def test_codes_search_reaches_a_band_far_from_the_guess(monkeypatch):
+    # 4.000 GHz lies in band 33, nine bands below the guess, as at a corner crossing
+    calls = fake_dco(monkeypatch, zero=4.0 - 0.05 * 33 - 0.06)
+    band, _, f_ghz = mux_bench.find_codes(Path("unused"), "tt")
+    assert band in (33, 34) and len(calls) <= 4          # both bands hold 4.000 GHz
+    assert all(later[0] < earlier[0] for earlier, later in zip(calls, calls[1:]))
+    assert f_ghz == pytest.approx(4.0, abs=0.12 / 127)
+
+
 def test_codes_out_of_reach_fail(monkeypatch):
     fake_dco(monkeypatch, per_band=0.001)
     with pytest.raises(MeasureError):

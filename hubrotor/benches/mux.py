@@ -28,6 +28,7 @@ STEP = 3e-12
 # band nearest 4 GHz at each corner, checked by the dco at both ends of its fine code
 GUESS = {"tt": 42, "ss": 58, "ff": 12}
 BAND_MOVE = 1
+FINE_STEPS = 1.7             # the fine range in coarse steps, at least (row dco_fine_range)
 ATTEMPTS = 6
 
 T_EN = 0.2e-9
@@ -55,7 +56,12 @@ def find_codes(folder, corner):
         if low * 1e9 <= TARGET <= high * 1e9:
             fine = int(round((TARGET / 1e9 - low) / (high - low) * FINE_TOP))
             return band, fine, low + (high - low) * fine / FINE_TOP
-        band += BAND_MOVE if high * 1e9 < TARGET else -BAND_MOVE
+        # The fine range spans at least FINE_STEPS coarse steps, so this step estimate is never short and the
+        # move never overshoots; it is at least one band. Off the locked corners (the crossings) the band that
+        # serves 4 GHz can lie several bands from the guess.
+        step = (high - low) / FINE_STEPS
+        move = max(BAND_MOVE, int(abs(TARGET / 1e9 - (low + high) / 2) / step))
+        band += move if high * 1e9 < TARGET else -move
         if not 0 <= band < BANDS:
             break
     raise measure.MeasureError(f"no band reaches {TARGET / 1e9:.1f} GHz within {ATTEMPTS} tries")
