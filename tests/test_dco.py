@@ -365,3 +365,37 @@ def test_fine_range_excess_is_range_less_the_larger_step():
     assert dco_measure.fine_range_excess(LOW, HIGH, 2) == pytest.approx(60e6)
     with pytest.raises(MeasureError):
         dco_measure.fine_range_excess(LOW, HIGH, 9)
+
+
+def test_a_short_sweep_window_runs_again_with_wider_segments(tmp_path, monkeypatch):
+    margins = []
+
+    def measure(folder, segments, measured, start_indices):
+        wide = folder.name.endswith("_wide")
+        margins.append((folder.name, segments[2].length))
+        if not wide:
+            raise dco.dco_measure.MeasureError("only 2 of 10 phases have a whole period")
+        return {(0, 0): 1e9}, [1e-9], 0
+
+    monkeypatch.setattr(dco, "measure_sweep", measure)
+    found, startups, again, wide = dco.sweep_table(tmp_path, 1)
+    assert wide == 1 and found == {(0, 0): 1e9}
+    assert [name for name, _ in margins] == ["sweep1", "sweep1_wide"]
+    assert margins[1][1] > margins[0][1] * 1.2        # segments sized at 1.5 against 1.15
+
+
+def test_a_sweep_that_serves_is_not_widened_and_a_wide_miss_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(dco, "measure_sweep", lambda folder, *args: ({}, [], 0))
+    assert dco.sweep_table(tmp_path, 0)[3] == 0
+
+    def never(folder, *args):
+        raise dco.dco_measure.MeasureError("no whole period")
+
+    monkeypatch.setattr(dco, "measure_sweep", never)
+    with pytest.raises(dco.dco_measure.MeasureError):
+        dco.sweep_table(tmp_path, 0)
+
+
+def test_rough_period_scales_with_the_margin():
+    assert dco.rough_period(10, 0, dco.WIDE_MARGIN) == pytest.approx(
+        dco.rough_period(10, 0) * dco.WIDE_MARGIN / dco.MARGIN)

@@ -49,6 +49,10 @@ SWEEP_START = 2.5         # periods from en to a steady ring, the first of them 
 # sweep at tt, ss and ff.
 BAND_RANGE = {"tt": (2.2e9, 6.3e9), "ss": (1.3e9, 4.7e9), "ff": (3.5e9, 7.8e9)}
 MARGIN = 1.15
+# Off the locked corners the ring can run slower than the margin allows: at ss with the wire loads doubled, band 63
+# left only two phases with a whole period in its window. A sweep run whose windows come up short is run once more
+# with segments sized at WIDE_MARGIN, which costs nothing where the first run serves.
+WIDE_MARGIN = 1.5
 
 
 @dataclass
@@ -66,12 +70,12 @@ def check_code(coarse, fine):
         raise ValueError(f"code ({coarse}, {fine}) is out of range")
 
 
-def rough_period(coarse, fine):
+def rough_period(coarse, fine, margin=MARGIN):
     """Period at this corner from the rough band model, made long enough for the slowest case."""
     check_code(coarse, fine)
     bottom, top = BAND_RANGE.get(os.environ.get("SIGNOFF_PROCESS", "ss"), BAND_RANGE["ss"])
     code = coarse + fine / FINE_TOP
-    return MARGIN * (1 / bottom - (1 / bottom - 1 / top) * code / BANDS)
+    return margin * (1 / bottom - (1 / bottom - 1 / top) * code / BANDS)
 
 
 def measuring_segment(coarse, fine, period, periods=WINDOW_PERIODS):
@@ -200,14 +204,18 @@ def measure_fine_law(folder, band):
 
 
 # SWEEP
-def sweep_runs():
+def sweep_runs(margin=MARGIN):
     """The band table in four runs of 16 bands, each started from en, so that a run that stops costs only its
     own bands. The first run starts in the slowest band, and the last ends with start-ups in the fastest band and
     at the reset code. Returns (segments, indices of measured segments, indices of start-ups) for each run."""
+
+    def rough(coarse, fine):
+        return rough_period(coarse, fine, margin)
+
     runs = []
     for first in range(0, BANDS, SWEEP_BANDS):
         codes = [(coarse, fine) for coarse in range(first, first + SWEEP_BANDS) for fine in (0, FINE_TOP)]
-        period = rough_period(*codes[0])
+        period = rough(*codes[0])
         segments = [Segment(*codes[0], 0, STOP)]
         if first == 0:
             length = (STARTUP_CYCLES + WINDOW_PERIODS) * period + 1e-9
@@ -217,13 +225,13 @@ def sweep_runs():
             settle = SWEEP_START * period + SWEEP_SETTLE
             segments.append(Segment(*codes[0], 1, settle + SWEEP_PERIODS * period, settle))
             starts = []
-        segments += [Segment(*code, 1, SWEEP_SETTLE + SWEEP_PERIODS * rough_period(*code), SWEEP_SETTLE)
+        segments += [Segment(*code, 1, SWEEP_SETTLE + SWEEP_PERIODS * rough(*code), SWEEP_SETTLE)
                      for code in codes[1:]]
         measured = list(range(1, len(segments)))
         if first + SWEEP_BANDS == BANDS:
             for code in ((BANDS - 1, FINE_TOP), RESET_CODE):
                 segments.append(Segment(*code, 0, STOP))
-                segments.append(Segment(*code, 1, (STARTUP_CYCLES + 2) * rough_period(*code) + 0.5e-9))
+                segments.append(Segment(*code, 1, (STARTUP_CYCLES + 2) * rough(*code) + 0.5e-9))
                 starts.append(len(segments) - 1)
         runs.append((segments, measured, starts))
     return runs
@@ -238,19 +246,35 @@ def startup_times(t, enable, phases, starts, start_indices, vdd):
     return times
 
 
+def measure_sweep(folder, segments, measured, start_indices):
+    """Frequencies {(coarse, fine): Hz} and start-up times of one sweep run, and 1 if it went to the finer step."""
+    run, again = simulate_checked(folder, segments, core=False, name="dco_sweep")
+    t, enable, phases, _, starts, vdd = run
+    startups = startup_times(t, enable, phases, starts, start_indices, vdd)
+    frequencies = window_frequencies(t, phases, starts[measured], [segments[i] for i in measured], vdd, SWEEP_PHASES)
+    return {(segments[i].coarse, segments[i].fine): f for i, f in zip(measured, frequencies)}, startups, again
+
+
+def sweep_table(folder, index):
+    """measure_sweep of sweep run index, made once more with segments sized at WIDE_MARGIN when a window or a
+    start holds too few edges; 1 more at the end if it was."""
+    try:
+        return measure_sweep(folder / f"sweep{index}", *sweep_runs(MARGIN)[index]) + (0,)
+    except dco_measure.MeasureError:
+        return measure_sweep(folder / f"sweep{index}_wide", *sweep_runs(WIDE_MARGIN)[index]) + (1,)
+
+
 def main():
     folder = spice.bench_folder()
 
     # SWEEP AND START-UP
-    table, startups, retried = {}, [], 0
-    for index, (segments, measured, start_indices) in enumerate(sweep_runs()):
-        run, again = simulate_checked(folder / f"sweep{index}", segments, core=False, name="dco_sweep")
-        t, enable, phases, _, starts, vdd = run
+    table, startups, retried, widened = {}, [], 0, 0
+    for index in range(len(sweep_runs())):
+        found, starts_found, again, wide = sweep_table(folder, index)
+        table.update(found)
+        startups += starts_found
         retried += again
-        startups += startup_times(t, enable, phases, starts, start_indices, vdd)
-        frequencies = window_frequencies(t, phases, starts[measured], [segments[i] for i in measured], vdd,
-                                         SWEEP_PHASES)
-        table.update(((segments[i].coarse, segments[i].fine), f) for i, f in zip(measured, frequencies))
+        widened += wide
     slow_start, fast_start, reset_start = startups
     f_low = np.array([table[(c, 0)] for c in range(BANDS)])
     f_high = np.array([table[(c, FINE_TOP)] for c in range(BANDS)])
@@ -302,6 +326,7 @@ def main():
         "core_power_mw": power * 1e3,
         "overlap_min_pair": int(np.argmin(overlap_share)),
         "runs_retried": retried,
+        "sweeps_widened": widened,
         "cpu_s": cpu.ru_utime + cpu.ru_stime,
     }
     for name, value in figures.items():
