@@ -15,8 +15,8 @@ Nb0_yc b0ys in vss vss nmos_lvt l=20n nfin=2 $ clocked foot, same as the evaluat
 Nb0_yr b0yp rst vdd vdd pmos_lvt l=20n nfin=1 $ reset cut-off in the precharge path
 Nb0_yq b0y rst vss vss nmos_lvt l=20n nfin=1 $ reset pull-down, static only
 Nb0_zp b0z b0y vdd vdd pmos_lvt l=20n nfin=2 $ clocks the next bit and feeds the decode
-Nb0_zn b0z b0y b0zs vss nmos_lvt l=20n nfin=2 $ two-stack pull-down
-Nb0_zc b0zs in vss vss nmos_lvt l=20n nfin=2 $ clocked foot
+Nb0_zc b0z in b0zs vss nmos_lvt l=20n nfin=2 $ clocked device next to z, so y rising in precharge cannot share z's charge
+Nb0_zn b0zs b0y vss vss nmos_lvt l=20n nfin=2 $ two-stack pull-down, data at the foot
 * bit 1
 Nb1_xd b1xc b1z vdd vdd pmos_lvt l=20n nfin=1 $ toggle feedback pull-up
 Nb1_xc b1x b0z b1xc vdd pmos_lvt l=20n nfin=1 $ clocked pull-up
@@ -27,8 +27,8 @@ Nb1_yc b1ys b0z vss vss nmos_lvt l=20n nfin=2 $ clocked foot, same as the evalua
 Nb1_yr b1yp rst vdd vdd pmos_lvt l=20n nfin=1 $ reset cut-off in the precharge path
 Nb1_yq b1y rst vss vss nmos_lvt l=20n nfin=1 $ reset pull-down, static only
 Nb1_zp b1z b1y vdd vdd pmos_lvt l=20n nfin=2 $ clocks the next bit and feeds the decode
-Nb1_zn b1z b1y b1zs vss nmos_lvt l=20n nfin=2 $ two-stack pull-down
-Nb1_zc b1zs b0z vss vss nmos_lvt l=20n nfin=2 $ clocked foot
+Nb1_zc b1z b0z b1zs vss nmos_lvt l=20n nfin=2 $ clocked device next to z, so y rising in precharge cannot share z's charge
+Nb1_zn b1zs b1y vss vss nmos_lvt l=20n nfin=2 $ two-stack pull-down, data at the foot
 * bit 2
 Nb2_xd b2xc b2z vdd vdd pmos_lvt l=20n nfin=1 $ toggle feedback pull-up
 Nb2_xc b2x b1z b2xc vdd pmos_lvt l=20n nfin=1 $ clocked pull-up
@@ -39,8 +39,8 @@ Nb2_yc b2ys b1z vss vss nmos_lvt l=20n nfin=2 $ clocked foot, same as the evalua
 Nb2_yr b2yp rst vdd vdd pmos_lvt l=20n nfin=1 $ reset cut-off in the precharge path
 Nb2_yq b2y rst vss vss nmos_lvt l=20n nfin=1 $ reset pull-down, static only
 Nb2_zp b2z b2y vdd vdd pmos_lvt l=20n nfin=2 $ clocks the next bit and feeds the decode
-Nb2_zn b2z b2y b2zs vss nmos_lvt l=20n nfin=2 $ two-stack pull-down
-Nb2_zc b2zs b1z vss vss nmos_lvt l=20n nfin=2 $ clocked foot
+Nb2_zc b2z b1z b2zs vss nmos_lvt l=20n nfin=2 $ clocked device next to z, so y rising in precharge cannot share z's charge
+Nb2_zn b2zs b2y vss vss nmos_lvt l=20n nfin=2 $ two-stack pull-down, data at the foot
 * bit 3
 Nb3_xd b3xc b3z vdd vdd pmos_lvt l=20n nfin=1 $ toggle feedback pull-up
 Nb3_xc b3x b2z b3xc vdd pmos_lvt l=20n nfin=1 $ clocked pull-up
@@ -51,8 +51,8 @@ Nb3_yc b3ys b2z vss vss nmos_lvt l=20n nfin=2 $ clocked foot, same as the evalua
 Nb3_yr b3yp rst vdd vdd pmos_lvt l=20n nfin=1 $ reset cut-off in the precharge path
 Nb3_yq b3y rst vss vss nmos_lvt l=20n nfin=1 $ reset pull-down, static only
 Nb3_zp b3z b3y vdd vdd pmos_lvt l=20n nfin=2 $ clocks the next bit and feeds the decode
-Nb3_zn b3z b3y b3zs vss nmos_lvt l=20n nfin=2 $ two-stack pull-down
-Nb3_zc b3zs b2z vss vss nmos_lvt l=20n nfin=2 $ clocked foot
+Nb3_zc b3z b2z b3zs vss nmos_lvt l=20n nfin=2 $ clocked device next to z, so y rising in precharge cannot share z's charge
+Nb3_zn b3zs b3y vss vss nmos_lvt l=20n nfin=2 $ two-stack pull-down, data at the foot
 
 * OUTPUTS
 Ndvp div b3z vdd vdd pmos_lvt l=20n nfin=2 $ drives the detector's sampling flop

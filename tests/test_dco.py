@@ -399,3 +399,24 @@ def test_a_sweep_that_serves_is_not_widened_and_a_wide_miss_fails(tmp_path, monk
 def test_rough_period_scales_with_the_margin():
     assert dco.rough_period(10, 0, dco.WIDE_MARGIN) == pytest.approx(
         dco.rough_period(10, 0) * dco.WIDE_MARGIN / dco.MARGIN)
+
+
+def test_a_short_core_window_runs_again_with_wider_segments(tmp_path, monkeypatch):
+    calls = []
+
+    def frequencies(folder, codes, periods, long_codes, name):
+        calls.append((folder.name, periods[0]))
+        if len(calls) == 1:
+            raise dco.dco_measure.MeasureError("only 8 of 10 phases have a whole period")
+        return [4e9], [], None, 0
+
+    monkeypatch.setattr(dco, "core_frequencies", frequencies)
+    assert dco.run_core(tmp_path / "codes0", [(12, 0)])[0] == [4e9]
+    assert [name for name, _ in calls] == ["codes0", "codes0_wide"]
+    assert calls[1][1] == pytest.approx(calls[0][1] * dco.WIDE_MARGIN / dco.MARGIN)
+    # measured periods are not widened: a short window there fails at once
+    calls.clear()
+    with pytest.raises(dco.dco_measure.MeasureError):
+        monkeypatch.setattr(dco, "core_frequencies", lambda *args: (_ for _ in ()).throw(
+            dco.dco_measure.MeasureError("short")))
+        dco.run_core(tmp_path / "core", [(12, 0)], periods=[250e-12])

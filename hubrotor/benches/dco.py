@@ -179,8 +179,18 @@ def run_core(folder, codes, periods=None, long_codes=(), name="dco_codes"):
     codes = [tuple(code) for code in codes]
     if not codes:
         raise ValueError("no codes to measure")
-    if periods is None:
-        periods = [rough_period(*code) for code in codes]
+    if periods is not None:
+        return core_frequencies(folder, codes, periods, long_codes, name)
+    # Segments from the rough band model are made once more at WIDE_MARGIN when a window comes up short, as in
+    # the sweep (at ff, 100 °C and 0.665 V the mux bench's code search left 8 of 10 phases a whole period).
+    try:
+        return core_frequencies(folder, codes, [rough_period(*code) for code in codes], long_codes, name)
+    except dco_measure.MeasureError:
+        return core_frequencies(Path(folder).with_name(Path(folder).name + "_wide"), codes,
+                                [rough_period(*code, WIDE_MARGIN) for code in codes], long_codes, name)
+
+
+def core_frequencies(folder, codes, periods, long_codes, name):
     segments = core_segments(codes, periods, long_codes)
     run, retried = simulate_checked(folder, segments, core=True, name=name)
     t, _, phases, _, starts, vdd = run
