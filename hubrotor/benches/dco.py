@@ -306,7 +306,7 @@ def main():
     fine = int(np.argmin(np.abs(fine_law - TARGET)))
 
     # PHASES AND POWER AT FINE 64
-    t4, _, phases4, current4, starts4, _ = run
+    t4, _, phases4, current4, starts4, vdd = run
     index = 2 + codes.index(64)
     window = (t4 >= starts4[index] + core_segs[index].settle) & (t4 <= starts4[index + 1])
     delays, period = dco_measure.phase_spacing(t4[window], phases4[window], vdd)
