@@ -84,6 +84,14 @@ the pending list:
 make check
 ```
 
+The wire-load study and the corner crossings run outside CI, each bench and corner once through `signoff sim`,
+and write doc/wire_load.md and doc/crossings.md (with eight cores, about an hour and half an hour):
+
+```
+make -j8 wireload     # every transistor bench at tt, ss and ff with wfac = 2, against signoff run's figures
+make -j8 crossings    # each block's shortest bench at slow-cold, fast-hot at low supply, passives against transistors
+```
+
 The synchroniser sweep of the phase mux (the rot edge stepped through the tc window at ss) is not read by any row
 and runs by hand:
 
