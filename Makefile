@@ -144,10 +144,10 @@ $(NOMINAL)/spec/values.csv:
 
 wireload: wireload-runs $(NOMINAL)/spec/values.csv
 	$(PYTHON) -m hubrotor.study wireload --config $(CONFIG) --nominal $(NOMINAL) \
-		--runs $(STUDY_DIR)/wireload --out doc/wire_load.md
+		--runs $(STUDY_DIR)/wireload --causes doc/study_causes.toml --out doc/wire_load.md
 
 crossings: crossing-runs
-	$(PYTHON) -m hubrotor.study crossings --config $(CONFIG) --runs $(STUDY_DIR)/crossings \
+	$(PYTHON) -m hubrotor.study crossings --config $(CONFIG) --runs $(STUDY_DIR)/crossings --causes doc/study_causes.toml \
 		--out doc/crossings.md
 
 # BEHAVIOURAL MODEL
