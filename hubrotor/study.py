@@ -299,7 +299,18 @@ def main(argv=None):
     parser.add_argument("--nominal", help="folder of signoff run's output (its spec/values.csv)")
     parser.add_argument("--causes", help="TOML with a [causes] table of hand-written causes")
     parser.add_argument("--out", required=True)
+    parser.add_argument("--allow-missing", action="store_true",
+                        help="write the report with runs that left no values.csv named as missing, and still exit 1")
     options = parser.parse_args(argv)
+    missing = []
+
+    def run_values(folder):
+        """Values and CPU of one run; with --allow-missing, a run without values.csv is named and gives none."""
+        if options.allow_missing and not (folder / "spec" / "values.csv").is_file():
+            missing.append(folder.name)
+            return {}, 0.0
+        return read_values(folder / "spec" / "values.csv"), read_cpu(folder)
+
     try:
         rows = load_rows(options.config)
         causes = load_causes(options.causes)
@@ -311,10 +322,8 @@ def main(argv=None):
             doubled, cpu = {}, {}
             for bench in WIRELOAD_BENCHES:
                 for corner in CORNERS:
-                    folder = runs / f"{bench}-{corner}"
-                    found = read_values(folder / "spec" / "values.csv")
+                    found, cpu[(bench, corner)] = run_values(runs / f"{bench}-{corner}")
                     doubled.update({key: value for key, value in found.items() if key[1] == corner})
-                    cpu[(bench, corner)] = read_cpu(folder)
             benches = set(WIRELOAD_BENCHES)
             text, _ = wireload_report([row for row in rows if row.bench in benches], nominal, doubled, cpu,
                                       causes, options.nominal, options.runs)
@@ -322,16 +331,20 @@ def main(argv=None):
             values_by_run, cpu, commands = {}, {}, {}
             for crossing, args in CROSSING_ARGS.items():
                 for bench in CROSSING_BENCHES:
-                    folder = runs / f"{bench}-{crossing}"
-                    values_by_run[(bench, crossing)] = read_values(folder / "spec" / "values.csv")
-                    cpu[(bench, crossing)] = read_cpu(folder)
+                    values_by_run[(bench, crossing)], cpu[(bench, crossing)] = run_values(runs / f"{bench}-{crossing}")
                     commands[(bench, crossing)] = f"signoff sim signoff/hubrotor.toml {bench} {args}"
             text, _ = crossings_report(rows, values_by_run, cpu, commands, causes, options.runs)
     except StudyError as error:
         print(f"study: {error}", file=sys.stderr)
         return 1
+    if missing:
+        text += ("\n## Runs missing\n\nThese runs left no figures, so their rows read 'no figure' above and the report "
+                 "is incomplete: " + ", ".join(sorted(missing)) + ".\n")
     Path(options.out).write_text(text)
     print(f"wrote {options.out}")
+    if missing:
+        print(f"study: {len(missing)} runs missing: {', '.join(sorted(missing))}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -135,3 +135,14 @@ def test_the_makefile_runs_what_the_report_reads():
     assert tuple(variable("CROSSINGS")) == tuple(study.CROSSING_ARGS)
     for name, args in study.CROSSING_ARGS.items():
         assert " ".join(variable(f"CROSSING_{name}")) == args
+
+
+def test_allow_missing_names_the_runs_and_still_fails(monkeypatch, tmp_path):
+    monkeypatch.chdir(ROOT)
+    nominal = tmp_path / "nominal" / "spec"
+    nominal.mkdir(parents=True)
+    shutil.copyfile(CASES / "nominal.csv", nominal / "values.csv")
+    code = study.main(["wireload", "--config", str(CASES / "config.toml"), "--runs", str(tmp_path / "runs"),
+                       "--nominal", str(tmp_path / "nominal"), "--out", str(tmp_path / "out.md"), "--allow-missing"])
+    text = (tmp_path / "out.md").read_text()
+    assert code == 1 and "## Runs missing" in text and "loop-tt" in text

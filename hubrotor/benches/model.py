@@ -38,7 +38,9 @@ WANDER_SEED = 1
 PROGRAM_START = model.RESET_CYCLES + 1
 SPREAD_DELAY = 40                         # spread_en after cal_en, once the band search has taken its target
 MONITOR_WINDOW = 512
-MONITOR_START = 10500                     # port windows from here on, after lock (8560 at tt, 9600 at ss)
+# Port windows from here on, after lock. Lock came at 8560 and 9600 cycles at tt and ss in earlier runs and at
+# 15695 at tt in the CI run of 4ec1f64 (calibration done at 5860), so the run leaves room for a lock that late.
+MONITOR_START = 16500
 MONITOR_REQUEST = 64                      # mon_go this often keeps the port ahead of the sequencer
 PROFILE_CYCLES = 16000                    # two periods of 8000
 RUN_CYCLES = MONITOR_START + PROFILE_CYCLES + 200
