@@ -162,7 +162,11 @@ def load_causes(path):
 
 
 def cause_of(causes, row, where):
-    return causes.get(f"{row}:{where}", causes.get(row, "not analysed yet"))
+    """The cause written for ROW:WHERE, else ROW, else BENCH:WHERE (a run that gave no figures at all)."""
+    for key in (f"{row.name}:{where}", row.name, f"{row.bench}:{where}"):
+        if key in causes:
+            return causes[key]
+    return "not analysed yet"
 
 
 # WIRE-LOAD REPORT
@@ -199,7 +203,7 @@ def wireload_report(rows, nominal, doubled, cpu, causes, nominal_source, runs_so
         row = entry["row"]
         state = "also unmet at wfac = 1" if entry["failed_before"] else "met at wfac = 1"
         lines.append(f"- `{row.name}` at {entry['corner']}: {number(entry['doubled'])} {row.unit} against "
-                     f"{row.limit_text()} ({state}). Cause: {cause_of(causes, row.name, entry['corner'])}")
+                     f"{row.limit_text()} ({state}). Cause: {cause_of(causes, row, entry['corner'])}")
     moves = {(entry["row"].name, entry["corner"]): entry["move"] for entry in table if not entry["row"].stretch}
     try:
         (name, corner), move = worst_move(moves)
@@ -264,7 +268,7 @@ def crossings_report(rows, values_by_run, cpu, commands, causes, runs_source):
     for entry in failing:
         row = entry["row"]
         lines.append(f"- `{row.name}` at {entry['crossing']}: {number(entry['value'])} {row.unit} against "
-                     f"{row.limit_text()}. Cause: {cause_of(causes, row.name, entry['crossing'])}")
+                     f"{row.limit_text()}. Cause: {cause_of(causes, row, entry['crossing'])}")
     lines += ["", "## Every figure", "", "| crossing | row | limit | figure | margin | status |",
               "|---|---|---|---|---|---|"]
     for entry in table:

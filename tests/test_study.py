@@ -114,11 +114,16 @@ def test_crossings_report_misses_a_row_without_figure(monkeypatch):
                                                                          ("counts", True)}
 
 
-def test_the_command_fails_on_a_missing_run(monkeypatch, tmp_path):
-    monkeypatch.chdir(ROOT)
+def nominal_run(tmp_path):
+    """A signoff run folder holding the made-up nominal values."""
     nominal = tmp_path / "nominal" / "spec"
     nominal.mkdir(parents=True)
     shutil.copyfile(CASES / "nominal.csv", nominal / "values.csv")
+
+
+def test_the_command_fails_on_a_missing_run(monkeypatch, tmp_path):
+    monkeypatch.chdir(ROOT)
+    nominal_run(tmp_path)
     code = study.main(["wireload", "--config", str(CASES / "config.toml"), "--runs", str(tmp_path / "runs"),
                        "--nominal", str(tmp_path / "nominal"), "--out", str(tmp_path / "out.md")])
     assert code == 1 and not (tmp_path / "out.md").exists()
@@ -139,10 +144,17 @@ def test_the_makefile_runs_what_the_report_reads():
 
 def test_allow_missing_names_the_runs_and_still_fails(monkeypatch, tmp_path):
     monkeypatch.chdir(ROOT)
-    nominal = tmp_path / "nominal" / "spec"
-    nominal.mkdir(parents=True)
-    shutil.copyfile(CASES / "nominal.csv", nominal / "values.csv")
+    nominal_run(tmp_path)
     code = study.main(["wireload", "--config", str(CASES / "config.toml"), "--runs", str(tmp_path / "runs"),
                        "--nominal", str(tmp_path / "nominal"), "--out", str(tmp_path / "out.md"), "--allow-missing"])
     text = (tmp_path / "out.md").read_text()
     assert code == 1 and "## Runs missing" in text and "loop-tt" in text
+
+
+def test_causes_go_from_the_row_and_place_to_the_bench_and_place():
+    row = study.Row("speed", "ring.frequency_ghz", high=10)
+    causes = {"speed:tt": "at tt", "speed": "any corner", "ring:ss": "the ss run stopped"}
+    assert study.cause_of(causes, row, "tt") == "at tt"
+    assert study.cause_of(causes, row, "ff") == "any corner"
+    assert study.cause_of({"ring:ss": "the ss run stopped"}, row, "ss") == "the ss run stopped"
+    assert study.cause_of({}, row, "ss") == "not analysed yet"

@@ -93,46 +93,50 @@ Jitter is the deterministic jitter of a noiseless run at 100 points a DCO cycle,
 
 ## Results
 
-The figures below come from the CI run of commit e70b5d4 (`signoff run` in a fresh clone) on the schematic
+The figures below come from the CI run of commit 4ec1f64 (`signoff run` in a fresh clone) on the schematic
 (transistor cells, no extraction) with the logic's RTL, and from the model for the settling run and the replay.
 Jitter is deterministic jitter of a noiseless run.
 
 | figure | loop tt | loop ss | loop ff | loop_spread tt | loop_spread ss | loop_spread ff |
 |---|---|---|---|---|---|---|
-| locked | 0 | 1 | 1 | 1 | 1 | 1 |
+| locked | 1 | 1 | 1 | 1 | 1 | 1 |
 | reversals | 3 | 2 | 2 | 3 | 3 | 3 |
-| phase error, last / largest (ps) | 7.4 / 10.8 | 0.7 / 11.6 | 3.0 / 10.2 | 0.2 / 15.0 | -2.5 / 12.3 | 2.0 / 17.2 |
+| phase error, last / largest (ps) | 4.9 / 10.2 | -1.2 / 10.4 | 1.8 / 11.0 | -2.4 / 11.4 | 3.2 / 16.0 | 0.9 / 16.7 |
 | DCO edges over the window (expected) | 192 (192) | 192 (192) | 192 (192) | 175 (175.4) | 176 (175.4) | 175 (175.4) |
-| frequency error over the window (ppm) | -374 | -231 | -285 | +1923 | +1987 | +1872 |
-| preset error at the model's code (ppm) | +210 | +244 | +363 | +210 | +244 | +363 |
-| jitter_pp_ps (160 periods) | not printed | 0.50 | 0.43 | 1.75 | 1.62 | 1.53 |
+| frequency error over the window (ppm) | -317 | -192 | -252 | +1989 | +1856 | +1906 |
+| preset error at the model's code (ppm) | +293 | +676 | +337 | +293 | +676 | +337 |
+| jitter_pp_ps (160 periods) | 0.51 | 0.79 | 0.45 | 1.58 | 1.86 | 1.61 |
 | monitor_error_counts | 0 (72 edges) | 0 (71 edges) | 0 (72 edges) | | | |
-| power_mw | 1.90 | 1.18 | 3.03 | 1.90 | 1.18 | 3.03 |
-| phase_step_error_pct | 25.7 | 18.6 | 3.4 | | | |
-| frequency_step_error_pct | | | | 17.5 | 10.0 | 11.1 |
-| runs made again at trtol 1 | 0 | 0 | 2 | 0 | 0 | 2 |
+| power_mw | 1.90 | 1.19 | 3.03 | 1.90 | 1.19 | 3.03 |
+| phase_step_error_pct | 33.6 | 43.6 | 6.8 | | | |
+| frequency_step_error_pct | | | | 11.6 | 14.5 | 11.7 |
+| runs made at trtol 1 | 0 | 0 | 2 | 0 | 0 | 2 |
 
-The first phase error is -10.2 to -10.4 ps in every run. In loop_spread the frequency error is against
-3.980 GHz and includes the first two cycles at 4.000 GHz. At tt the spread-off run ends 7.4 ps out, at the far
-turn of the bang-bang limit cycle (doc/failures/loop-limit-cycle-ss.md), and the model's last edge lies 3.75 ps
-from it there, which sets the phase-step figure of 25.7 %. At full depth the divider swings by about 20 ps over
-the modulator's five-cycle pattern, so the largest phase error lies 12 to 17 ps out and the last edge falls
+The first phase error is -10.1 to -10.3 ps in every run. In loop_spread the frequency error is against
+3.980 GHz and includes the first two cycles at 4.000 GHz. The spread-off run at tt now locks, with its last phase
+error 4.9 ps against the 5 ps of the rule (7.4 ps in the run of e70b5d4, before the div16 mend and the refitted
+band): the window still ends near a turn of the bang-bang limit cycle (doc/failures/loop-limit-cycle-ss.md), so
+the margin is small, and the model's last edges differ most from the transistors' there, which sets the
+phase-step figures of 33.6 % at tt and 43.6 % at ss. At ff both loop runs went to trtol 1 at once, because the
+fit's core runs had needed the finer step; no attempt failed. At full depth the divider swings by about 20 ps over
+the modulator's five-cycle pattern, so the largest phase error lies 11 to 17 ps out and the last edge falls
 where the pattern allows.
 
 ## CPU time
 
 | stage | loop tt | loop ss | loop ff | loop_spread tt | loop_spread ss | loop_spread ff |
 |---|---|---|---|---|---|---|
-| fit (four bands and the fine law, in the core) | 214 s | 323 s | 341 s | 214 s | 327 s | 333 s |
-| model settling run | 38 s | 40 s | 39 s | 39 s | 40 s | 41 s |
-| phase run | 157 s | 158 s | 323 s | 158 s | 149 s | 334 s |
-| locked run | 1086 s | 986 s | 1760 s | 992 s | 910 s | 1608 s |
-| replay | 11 s | 12 s | 8 s | 11 s | 10 s | 9 s |
-| total | 1506 s | 1519 s | 2471 s | 1414 s | 1436 s | 2326 s |
+| fit (five bands and the fine law, in the core) | 214 s | 223 s | 345 s | 210 s | 218 s | 345 s |
+| model settling run | 42 s | 40 s | 39 s | 40 s | 40 s | 41 s |
+| phase run | 162 s | 147 s | 232 s | 162 s | 141 s | 249 s |
+| locked run | 1131 s | 1044 s | 1934 s | 1049 s | 962 s | 1726 s |
+| replay | 12 s | 11 s | 7 s | 11 s | 12 s | 9 s |
+| total | 1561 s | 1466 s | 2556 s | 1472 s | 1373 s | 2371 s |
 
-At ff the phase run is tried at trtol 7 first and made again at 1, which costs about 160 s, and the locked run
-runs at 1 throughout. A simulated nanosecond of the core costs about 20 CPU s at tt and ss and about 30 at ff, and
-neither bench stays under 16 CPU minutes a corner. The smaller phase_mux is the lever left.
+From the CI run of 4ec1f64. At ff the fit's core runs stop at the 2.5 ps step and run again at 1.5 ps, and the
+phase and locked runs then go to trtol 1 at once; the failed phase attempt at trtol 7 (about 160 s) is gone. A
+simulated nanosecond of the core costs about 20 CPU s at tt and ss and about 35 at ff, and neither bench stays
+under 16 CPU minutes a corner. The smaller phase_mux is the lever left.
 
 ## Simulator settings
 
