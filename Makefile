@@ -150,6 +150,23 @@ crossings: crossing-runs
 	$(PYTHON) -m hubrotor.study crossings --config $(CONFIG) --runs $(STUDY_DIR)/crossings --causes doc/study_causes.toml \
 		--out doc/crossings.md
 
+# DATASHEET PLOTS AND RESULTS TABLE
+# Made from the bench folders and spec/values.csv of a finished sign-off run, which RUN names (for example a CI
+# clone's build/signoff/hubrotor) and LABEL describes (for example "CI run of 890ac61").
+RUN   ?= $(BUILD)/signoff/hubrotor
+PLOTS := dco_tuning:tuning lock_transient:lock spread_spectrum:spread phase_noise:noise
+
+.PHONY: plots results
+
+plots:
+	test -n "$(LABEL)" || (echo "LABEL names the run, e.g. LABEL='CI run of 890ac61'"; exit 1)
+	$(foreach p,$(PLOTS),$(PYTHON) -m hubrotor.plots $(word 2,$(subst :, ,$(p))) --run $(RUN) --label "$(LABEL)" \
+		--out doc/plots/$(word 1,$(subst :, ,$(p))).png &&) true
+
+results:
+	test -n "$(LABEL)" || (echo "LABEL names the run, e.g. LABEL='CI run of 890ac61'"; exit 1)
+	$(PYTHON) -m hubrotor.results --config $(CONFIG) --run $(RUN) --label "$(LABEL)" README.md doc/datasheet.md
+
 # BEHAVIOURAL MODEL
 # ngspice opens every d_cosim library with RTLD_GLOBAL and vlnggen calls every Verilated class Vlng,
 # so a library that exports its symbols takes over the code of the next one. The model's libraries
@@ -176,3 +193,9 @@ $(BUILD)/model/%_cosim.so: model/cosim/%_cosim.v model/%.v model/cosim/cosim.map
 		Vlng__ALL.a -pthread -Wl,--version-script=$(CURDIR)/model/cosim/cosim.map -o $(MODEL_DIR)/$*_cosim.so.tmp \
 		|| (cat $(MODEL_DIR)/$*_vlnggen.log; exit 1)
 	mv -f $(MODEL_DIR)/$*_cosim.so.tmp $(MODEL_DIR)/$*_cosim.so
+
+# STOCK FLOW OF THE LOGIC (ORFS asap7 on one core, build/flow)
+.PHONY: flow
+
+flow:
+	$(PYTHON) -m hubrotor.benches.flow

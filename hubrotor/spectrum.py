@@ -23,11 +23,11 @@ def phase_on_grid(edges, start, stop, grid=GRID):
     return times, np.interp(times, edges, np.arange(edges.size, dtype=float))
 
 
-def peak_power(times, cycles, rbw=RBW):
-    """Largest power in any rbw-wide band, as a share of the carrier's total power.
+def rbw_power(times, cycles, rbw=RBW):
+    """Power in an rbw-wide band around each offset from the mean frequency, as a share of the total power.
 
     The record is taken to baseband at its mean frequency and Hann-windowed, and the periodogram is summed
-    over a sliding band of rbw.
+    over a sliding band of rbw. Returns the band centres (Hz from the mean) and the shares.
     """
     times, cycles = np.asarray(times), np.asarray(cycles)
     if times.size < 16 or times.size != cycles.size:
@@ -40,9 +40,16 @@ def peak_power(times, cycles, rbw=RBW):
     window = np.hanning(times.size)
     power = np.abs(np.fft.fft(baseband * window)) ** 2
     power = np.fft.fftshift(power) / np.sum(power)
+    offsets = np.fft.fftshift(np.fft.fftfreq(times.size, (times[-1] - times[0]) / (times.size - 1)))
     bins = max(1, int(round(rbw * span)))
     band = np.convolve(power, np.ones(bins), mode="valid")
-    return float(np.max(band))
+    centres = np.convolve(offsets, np.ones(bins) / bins, mode="valid")
+    return centres, band
+
+
+def peak_power(times, cycles, rbw=RBW):
+    """Largest power in any rbw-wide band, as a share of the carrier's total power."""
+    return float(np.max(rbw_power(times, cycles, rbw)[1]))
 
 
 def peak_reduction_db(edges, start, stop, grid=GRID, rbw=RBW):

@@ -302,6 +302,8 @@ def main(argv=None):
     parser.add_argument("--runs", required=True, help="folder of the run folders BENCH-CORNER or BENCH-CROSSING")
     parser.add_argument("--nominal", help="folder of signoff run's output (its spec/values.csv)")
     parser.add_argument("--causes", help="TOML with a [causes] table of hand-written causes")
+    parser.add_argument("--nominal-label", help="the nominal run, as the report names it (default: its folder)")
+    parser.add_argument("--runs-label", help="the study's runs, as the report names them (default: their folder)")
     parser.add_argument("--out", required=True)
     parser.add_argument("--allow-missing", action="store_true",
                         help="write the report with runs that left no values.csv named as missing, and still exit 1")
@@ -330,14 +332,15 @@ def main(argv=None):
                     doubled.update({key: value for key, value in found.items() if key[1] == corner})
             benches = set(WIRELOAD_BENCHES)
             text, _ = wireload_report([row for row in rows if row.bench in benches], nominal, doubled, cpu,
-                                      causes, options.nominal, options.runs)
+                                      causes, options.nominal_label or options.nominal,
+                                      options.runs_label or options.runs)
         else:
             values_by_run, cpu, commands = {}, {}, {}
             for crossing, args in CROSSING_ARGS.items():
                 for bench in CROSSING_BENCHES:
                     values_by_run[(bench, crossing)], cpu[(bench, crossing)] = run_values(runs / f"{bench}-{crossing}")
                     commands[(bench, crossing)] = f"signoff sim signoff/hubrotor.toml {bench} {args}"
-            text, _ = crossings_report(rows, values_by_run, cpu, commands, causes, options.runs)
+            text, _ = crossings_report(rows, values_by_run, cpu, commands, causes, options.runs_label or options.runs)
     except StudyError as error:
         print(f"study: {error}", file=sys.stderr)
         return 1

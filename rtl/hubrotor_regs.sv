@@ -123,7 +123,7 @@ module hubrotor_regs (
       if (we) begin
         case (addr)
           ADDR_CTRL:        ctrl        <= wdata[6:0];
-          ADDR_AMAX:        amax        <= wdata[9:0] > AMAX_LIMIT ? AMAX_LIMIT : wdata[9:0];
+          ADDR_AMAX:        amax        <= wdata > 16'(AMAX_LIMIT) ? AMAX_LIMIT : wdata[9:0];
           ADDR_STEP:        step        <= wdata[7:0];
           ADDR_KP:          kp          <= wdata;
           ADDR_KI:          ki          <= wdata;
@@ -139,8 +139,8 @@ module hubrotor_regs (
           ADDR_KI_ACQ_HZ:   ki_acq_hz   <= wdata;
           ADDR_FF_HZ:       ff_hz       <= wdata;
           ADDR_MON_WIN: begin
-            if (wdata[12:0] < WIN_MIN)      mon_win <= WIN_MIN;
-            else if (wdata[12:0] > WIN_MAX) mon_win <= WIN_MAX;
+            if (wdata < 16'(WIN_MIN))      mon_win <= WIN_MIN;
+            else if (wdata > 16'(WIN_MAX)) mon_win <= WIN_MAX;
             else                            mon_win <= wdata[12:0];
           end
           default: ;

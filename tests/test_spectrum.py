@@ -61,3 +61,15 @@ def test_bad_records_fail():
         spectrum.peak_reduction_db(edges, 0, edges[-1])
     with pytest.raises(spectrum.SpectrumError):
         spectrum.peak_reduction_db(np.array([0, np.nan, 1e-9]), 0, 1e-9)
+
+
+def test_band_centres_put_each_hop_on_its_side():
+    # 4.000 GHz for two thirds of the time and 3.970 GHz for one: the mean is 3.990 GHz, so the stronger line
+    # sits at +10 MHz and the weaker at -20 MHz
+    edges = hopping_edges([4.0e9, 4.0e9, 3.97e9], 32e-6)
+    times, cycles = spectrum.phase_on_grid(edges, 0, 96e-6 - 1e-9)
+    centres, shares = spectrum.rbw_power(times, cycles, rbw=1e6)
+    assert centres[np.argmax(shares)] == pytest.approx(10e6, abs=0.6e6)
+    lower = centres < -5e6
+    assert centres[lower][np.argmax(shares[lower])] == pytest.approx(-20e6, abs=0.6e6)
+    assert np.max(shares) == pytest.approx(spectrum.peak_power(times, cycles, rbw=1e6))

@@ -43,7 +43,7 @@ MONITOR_WINDOW = 512
 MONITOR_START = 16500
 MONITOR_REQUEST = 64                      # mon_go this often keeps the port ahead of the sequencer
 PROFILE_CYCLES = 16000                    # two periods of 8000
-RUN_CYCLES = MONITOR_START + PROFILE_CYCLES + 200
+RUN_CYCLES = MONITOR_START + PROFILE_CYCLES + 800   # the first port window starts about 240 cycles in
 ACQUISITION_CYCLES = 2048
 MODEL_STEP = 10e-12                       # with the rotating frame the DCO law holds at any step
 
@@ -328,21 +328,25 @@ def loop_figures(events, write_cycles):
     lol_times, lol_values = events["lol"]
     lost = bool(np.any((lol_times > lock_time) & (lol_values == 1)))
 
-    # the plan's lock over the 32 edges before the profile starts, then the window over the profile
-    start = int(np.searchsorted(reference, lock_time))
+    # The spectrum and the readout take two profile periods from the first port window after lock, so that
+    # the readout has windows over both periods when lock comes before the port's windows begin. The plan's lock
+    # is judged over the 32 edges before the profile starts, and the window from lock to the end.
+    counts, starts, stops = readout.monitor_windows(events, MONITOR_WINDOW, write_cycles, model.T_REF,
+                                                    model.REF_DELAY)
+    locked_at = int(np.searchsorted(reference, lock_time))
+    after = starts[starts >= lock_time]
+    start = max(locked_at, int(np.searchsorted(reference, after[0]))) if after.size else locked_at
     end = start + PROFILE_CYCLES
     if end + 1 > reference.size:
         print(f"note: lock came at {lock_time * 1e6:.2f} us, too late for two profile periods in the run")
         return {"locked": 0, "lock_time_us": lock_time * 1e6}
-    at_lock = model.lock_figures(reference[:start + 1], divider, dco, TARGET)
-    profile_errors = model.phase_errors(reference[start:end + 1], divider)
+    at_lock = model.lock_figures(reference[:locked_at + 1], divider, dco, TARGET)
+    profile_errors = model.phase_errors(reference[locked_at:end + 1], divider)
     worst = float(np.max(np.abs(profile_errors)))
     locked = at_lock["locked"] and worst <= model.LOCK_WINDOW and not dropped and not lost
 
     # spectrum and readout over the two periods
     reduction = spectrum.peak_reduction_db(dco, reference[start], reference[end])
-    counts, starts, stops = readout.monitor_windows(events, MONITOR_WINDOW, write_cycles, model.T_REF,
-                                                    model.REF_DELAY)
     inside = (starts >= reference[start]) & (stops <= reference[end])
     spread = readout.fit_triangle(counts[inside], starts[inside], stops[inside])
     return {"locked": int(locked), "lock_time_us": lock_time * 1e6, "lock_frequency_ppm": at_lock["frequency_ppm"],

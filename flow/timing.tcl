@@ -1,0 +1,35 @@
+# ROUTED DESIGN AT ONE LIBRARY CORNER
+foreach lib $::env(TIMING_LIBS) {
+  read_liberty $lib
+}
+read_db $::env(TIMING_ODB)
+read_sdc $::env(TIMING_SDC)
+set_propagated_clock [all_clocks]
+read_spef $::env(TIMING_SPEF)
+
+# UNITS AND DERATES IN EFFECT
+# The timer's own copy of the constraints shows the derates it applies, whatever the SDC was meant to set.
+puts "== units"
+report_units
+
+set applied $::env(TIMING_APPLIED_SDC)
+write_sdc -no_timestamp $applied
+puts "== derate"
+set file [open $applied]
+foreach line [split [read $file] "\n"] {
+  if {[string match "set_timing_derate*" $line]} {
+    puts $line
+  }
+}
+close $file
+
+# SLACK
+puts "== setup"
+report_worst_slack -max -digits 2
+report_checks -path_delay max -format full_clock_expanded -digits 2
+
+puts "== hold"
+report_worst_slack -min -digits 2
+report_checks -path_delay min -format full_clock_expanded -digits 2
+
+puts "== end"

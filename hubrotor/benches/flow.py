@@ -1,0 +1,52 @@
+"""Flow bench: the loop logic through the stock ORFS asap7 flow, timed one library corner at a time."""
+
+import argparse
+import subprocess
+from pathlib import Path
+
+from hubrotor import flow_report, spice
+
+RUN_SCRIPT = spice.ROOT / "flow" / "run.sh"
+WORK = spice.ROOT / "build" / "flow"
+
+
+def run_flow(folder):
+    done = subprocess.run([str(RUN_SCRIPT)], cwd=spice.ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                          stdin=subprocess.DEVNULL)
+    text = done.stdout.decode(errors="replace")
+    (folder / "run.sh.log").write_text(text)
+    if done.returncode != 0:
+        raise flow_report.FlowReportError(f"{RUN_SCRIPT} exited {done.returncode}:\n{text}")
+
+
+def main():
+    parser = argparse.ArgumentParser(prog="python3 -m hubrotor.benches.flow")
+    parser.add_argument("--run", type=Path, help="read the reports of a finished run in this folder, "
+                        "the flow's WORK_HOME, instead of running the flow")
+    args = parser.parse_args()
+
+    folder = spice.bench_folder()
+    if args.run is None:
+        run_flow(folder)
+    figures = flow_report.read_run(args.run or WORK)
+
+    for corner, timing in figures["corners"].items():
+        print(f"setup_slack_{corner}_ns = {timing['setup']['slack_ns']:.4f}")
+        print(f"hold_slack_{corner}_ns = {timing['hold']['slack_ns']:.4f}")
+    print(f"setup_slack_ns = {figures['setup_slack_ns']:.4f}")
+    print(f"hold_slack_ns = {figures['hold_slack_ns']:.4f}")
+    print(f"derate_pct = {figures['derate_pct']:g}")
+    print(f"route_violations = {figures['route_violations']}")
+    print(f"cells = {figures['cells']}")
+    print(f"area_um2 = {figures['area_um2']:.1f}")
+    print(f"utilisation_pct = {figures['utilisation_pct']:g}")
+    for corner, power in figures["power_corners_mw"].items():
+        print(f"power_{corner}_mw = {power:.3f}")
+    print(f"power_mw = {figures['power_mw']:.3f}")
+    print(f"cpu_s = {figures['cpu_s']:.1f}")
+    print(f"wall_s = {figures['wall_s']:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    spice.run_bench(main, "flow", (flow_report.FlowReportError,))

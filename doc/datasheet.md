@@ -1,0 +1,543 @@
+# hubrotor datasheet
+
+hubrotor is a 4.0 GHz spread-spectrum clock generator IP. It makes the half-rate transmit clock of an 8 GT/s
+PCIe Gen3 lane and carries its own frequency and spread monitor. It is an all-digital PLL with a bang-bang phase
+detector, designed pre-layout on the ASAP7 predictive FinFET PDK for 0.7 V ±5 % and -20 to 100 °C. We spread the
+clock by phase rotation. A first-order delta-sigma modulator picks which of the DCO's ten phases clocks the
+divider, each rotation shortens one divided period by a tenth of a DCO cycle (25 ps), and the loop answers by
+slowing the DCO.
+
+## Features
+
+- 4.000 GHz from a 250 MHz reference with a divider ratio of 16.
+- Down-spread by phase rotation to 3.980 GHz (5000 ppm) under a 31.25 kHz triangle at the reset values. The output
+  is 250 MHz × (16 - 0.1 · A/1000) for a profile word A.
+- Profile fed forward into the fine code, so the loop corrects only the residue.
+- Ring DCO of five pseudo-differential stages with ten phases, 64 switched-capacitor coarse bands and a 7-bit fine
+  bank (three thermometer-coded MSBs, four binary LSBs).
+- Glitch-free 10:1 phase-select mux, TSPC divide-by-16, bang-bang detector with a retiming flop, tapered CMOS
+  output buffer and a 4-bit TSPC monitor counter, all hand-written transistor circuits.
+- PI filter with a dithered fine LSB, acquisition and tracking gains.
+- Cold start with band search and fine-gain calibration. Gains are programmed in Hz and scaled by the measured
+  fine LSB, so the loop dynamics hold across corners. Band hops follow temperature drift.
+- Lock, loss of lock, calibration done and calibration failure on status pins and in a register.
+- Frequency monitor that counts DCO cycles over 4 to 4096 reference cycles into a 20-bit count, with a Python
+  readout of mean frequency, spread depth and modulation rate.
+- 16-bit synchronous register port on the reference clock, 31 registers.
+
+## Block diagram
+
+```
+             early                     coarse, fine                ph[9:0]
+ ref ──► bbpd ──────► logic (clk_ref) ───────────────► dco ───────────────► phase_mux ──► div16 ──┐
+          ▲            │  ▲        │                    │ ph[0], ph[5]          ▲  ▲ mux_out │      │
+          │            │  │ q[3:0] │ rot                ├──────► outbuf ──► clk_out │  └──tc───┘      │
+          │            │  │        └────────────────────┼───────────────────────┘                  │
+          │            │  └──── moncount ◄── ph[3] ─────┘                                         │
+          └────────────┼────────────────────────────────────────────── div ────────────────────────┘
+                       └──► registers, status (lock, lol, cal_done, cal_fail)
+```
+
+The IP has two parts. The analog core (top/hubrotor_core.sp) holds the dco, phase_mux, div16, bbpd, outbuf and
+moncount cells and 17 phase_dummy loads that give every phase the same load, 838 transistors in all. The logic
+(rtl/hubrotor_logic.sv) runs on the reference clock and holds the sequencer, band search and gain calibration, PI
+filter, profile and modulator, lock detection, register block and the monitor's upper counter. Only the upper
+counter runs in another domain, clocked by the falling edge of the counter's bit 3.
+
+## Pins
+
+The IP's pins are those of the analog core and of the logic that do not join the two.
+
+| pin | part | dir | meaning |
+|---|---|---|---|
+| vdd | core | supply | analog supply, 0.7 V ±5 % |
+| vss | core | supply | analog ground |
+| ref | core | in | 250 MHz reference to the bang-bang detector (div sampled on the rising edge, decision retimed on the falling edge) |
+| clk_ref | logic | in | 250 MHz reference clock of the logic, the same clock as ref |
+| clk_out | core | out | DCO clock to the serializer (4.000 GHz with spread off), from the ph0/ph5 crossing |
+| rst_n | logic | in | reset, active low, asserted asynchronously and released through a two-flop synchroniser |
+| reg_addr[5:0] | logic | in | register address |
+| reg_wdata[15:0] | logic | in | write data |
+| reg_we | logic | in | write strobe, sampled on the rising edge of clk_ref |
+| reg_rdata[15:0] | logic | out | read data of the address at the previous rising edge (registered) |
+| lock | logic | out | loop in lock |
+| lol | logic | out | loss of lock seen, held until lock is reached again |
+| cal_done | logic | out | gain calibration complete |
+| cal_fail | logic | out | calibration failed, the loop stays open |
+
+The logic has no supply pins in the RTL, and the standard-cell flow connects its rows. The following nets join the
+logic to the core inside the IP. Every logic output comes from a flop and changes one clock-to-output after
+clk_ref rises.
+
+| logic port | core pin | dir (logic) | meaning |
+|---|---|---|---|
+| coarse[5:0] | coarse5 ... coarse0 | out | DCO band, reset 32 |
+| fine[6:0] | fine6 ... fine0 | out | DCO fine code, dithered in the LSB |
+| dco_en | dco_en | out | DCO enable (ph0 held high and ph5 low while low) |
+| div_rst_n | div_rst_n | out | reset of phase_mux and div16, released 4 reference cycles after dco_en rises |
+| rot | rot | out | rotation request, at most one per reference cycle |
+| mon_en | mon_en | out | monitor window, synchronised into the DCO domain by two TSPC flops |
+| mon_clr | mon_clr | out | monitor clear, high for 2 cycles before each window |
+| early | early | in | detector decision, 1 when div led ref |
+| mon_q[3:0] | q3 ... q0 | in | monitor ripple count, `mon_q[3]` falling clocks the 16-bit upper counter |
+
+## Register map
+
+Registers are 16 bits wide in the clk_ref domain. A write is taken at a rising edge of clk_ref with reg_we high
+and holds from that edge on. reg_rdata shows the register that reg_addr selected at the previous rising edge.
+Unlisted bits and addresses read 0, and writes to read-only registers are ignored. The first write that is taken
+is at the third rising edge after rst_n rises, because reset is released through two flops.
+
+| addr | name | access | bits | reset | meaning |
+|---|---|---|---|---|---|
+| 0x00 | CTRL | rw | [7:0] | 0x0000 | enables and monitor request (table below) |
+| 0x01 | AMAX | rw | [9:0] | 800 | profile peak A_max, rotation density A_max/1000. A write above 1000 is taken as 1000. |
+| 0x02 | STEP | rw | [7:0] | 5 | reference cycles per profile step, 0 acts as 1 |
+| 0x03 | KP | rw | [15:0] | 51 | tracking proportional gain for a warm start, fine LSB per decision, Q8 |
+| 0x04 | KI | rw | [15:0] | 256 | tracking integral gain for a warm start, fine LSB per decision, Q16 |
+| 0x05 | COARSE | rw | [5:0] | 32 | band for a warm start |
+| 0x06 | FINE_PRESET | rw | [14:0] | 0x4000 | integrator preset for a warm start, fine LSB, Q7.8 (0x4000 is fine 64) |
+| 0x07 | FF_GAIN | rw | [15:0] | 1820 | feed-forward for a warm start, fine LSB per unit of A, Q16 |
+| 0x08 | MON_WIN | rw | [12:0] | 64 | monitor window W in reference cycles, 4 to 4096. A write outside that range is taken as the nearer end. |
+| 0x09 | MON_COUNT_LO | ro | [15:0] | 0 | count of the last window requested through CTRL, bits 15:0 |
+| 0x0A | MON_COUNT_HI | ro | [3:0] | 0 | the same count, bits 19:16 |
+| 0x0B | STATUS | ro | [10:0] | 0x0400 | status and band in use (table below) |
+| 0x0C | INTEG | ro | [14:0] | 0 | integrator, fine LSB, Q7.8. While the loop is open it holds the preset in use. |
+| 0x0D | FINE_GAIN | ro | [15:0] | 0 | DCO cycles gained from fine 16 to fine 112 over 1024 reference cycles. One fine LSB is FINE_GAIN · 250 MHz / 98304. |
+| 0x0E | COARSE_STEP | ro | [15:0] | 0 | coarse step in fine LSB, Q7.8 |
+| 0x0F | A | ro | [9:0] | 0 | current profile word A |
+| 0x10 | KP_ACQ | rw | [15:0] | 204 | acquisition proportional gain for a warm start, Q8 |
+| 0x11 | KI_ACQ | rw | [15:0] | 4096 | acquisition integral gain for a warm start, Q16 |
+| 0x12 | ACQ_CYCLES | rw | [15:0] | 0 | reference cycles with the acquisition gains after the loop closes. 0xFFFF keeps them for good, 0 uses the tracking gains alone. |
+| 0x13 | KP_HZ | rw | [15:0] | 11250 | tracking proportional gain for a cold start, 16 Hz a unit (180 kHz) |
+| 0x14 | KI_HZ | rw | [15:0] | 3600 | tracking integral gain for a cold start, 1 Hz a unit (3.6 kHz) |
+| 0x15 | KP_ACQ_HZ | rw | [15:0] | 62500 | acquisition proportional gain for a cold start, 16 Hz a unit (1 MHz) |
+| 0x16 | KI_ACQ_HZ | rw | [15:0] | 60000 | acquisition integral gain for a cold start, 1 Hz a unit (60 kHz) |
+| 0x17 | FF_HZ | rw | [15:0] | 25000 | feed-forward for a cold start, Hz per unit of A (25 kHz is 250 MHz / 10 / 1000) |
+| 0x18 | SEQUENCE | ro | [3:0] | 0 | sequencer state (table below) |
+| 0x19 | KP_CAL | ro | [15:0] | 0 | KP_HZ scaled by the measured fine LSB, Q8 |
+| 0x1A | KI_CAL | ro | [15:0] | 0 | KI_HZ scaled, Q16 |
+| 0x1B | KP_ACQ_CAL | ro | [15:0] | 0 | KP_ACQ_HZ scaled, Q8 |
+| 0x1C | KI_ACQ_CAL | ro | [15:0] | 0 | KI_ACQ_HZ scaled, Q16 |
+| 0x1D | FF_CAL | ro | [15:0] | 0 | FF_HZ scaled, Q16 per unit of A |
+| 0x1E | PRESET_CAL | ro | [14:0] | 0x4000 | calibrated integrator preset (the 4.000 GHz code), Q7.8 |
+
+A gain in Hz is the DCO frequency step per decision. The calibrated values are KP_CAL = KP_HZ · 16 · 256 / LSB,
+KI_CAL = KI_HZ · 65536 / LSB and FF_CAL = FF_HZ · 65536 / LSB, rounded and saturated to 16 bits, with LSB the
+measured fine step in Hz. A cold start uses the *_HZ registers and a warm start uses KP, KI, KP_ACQ, KI_ACQ and
+FF_GAIN as written. AMAX and MON_WIN compare the whole write data with their limits, so a read returns the value in
+use.
+
+**CTRL (0x00).** A write sets every field at once, so a monitor request must carry the enables that are in use.
+
+| bit | field | reset | meaning |
+|---|---|---|---|
+| 0 | dco_en | 0 | runs the DCO and the sequencer. Clearing it stops the DCO and holds the mux and divider in reset. |
+| 1 | loop_en | 0 | lets the sequencer close the loop |
+| 2 | spread_en | 0 | runs the triangle profile once rotation is allowed |
+| 3 | hold | 0 | holds A at AMAX (full depth) |
+| 4 | ff_en | 0 | feeds the profile forward into the fine code, needed in every spread mode |
+| 5 | cal_en | 0 | cold start (band search and gain calibration). Clear for a warm start from COARSE and FINE_PRESET. |
+| 6 | rot_unlocked | 0 | allows the profile and rotation before lock, for a warm start from a state known to be locked |
+| 7 | mon_go | 0 | write 1 to request a monitor window of MON_WIN cycles, reads 0 |
+
+**STATUS (0x0B).**
+
+| bit | field | reset | meaning |
+|---|---|---|---|
+| 0 | lock | 0 | as the lock pin |
+| 1 | lol | 0 | as the lol pin |
+| 2 | cal_done | 0 | as the cal_done pin |
+| 3 | cal_fail | 0 | as the cal_fail pin |
+| 4 | mon_done | 0 | the window requested through CTRL is counted and MON_COUNT holds it. Cleared when the next such window starts. |
+| 10:5 | band | 32 | coarse band in use |
+
+**SEQUENCE (0x18).**
+
+| code | state | meaning |
+|---|---|---|
+| 0 | OFF | DCO stopped, mux and divider in reset |
+| 1 | RELEASE | DCO running, divider released after 4 cycles |
+| 2 | WARM | warm start, loop closed by loop_en |
+| 3 | RESTART | div_rst_n low for 4 cycles before a recalibration |
+| 4 | SETTLE | 64 cycles at coarse 32, fine 64 |
+| 5 | SEARCH | band search |
+| 6 | GAIN | fine gain and step windows |
+| 7 | SCALE | gains, feed-forward and preset scaled by the fine gain |
+| 8 | ACQUIRE | loop closed at the chosen band, waiting for the lock criterion |
+| 9 | STEP_HOME | integrator averaged at the chosen band |
+| 10 | STEP_ESTIMATE | reload for the neighbouring band |
+| 11 | STEP_AWAY | lock criterion and integrator average in the neighbouring band |
+| 12 | STEP_BACK | back at the chosen band, waiting for the lock criterion |
+| 13 | LOCKED | lock asserted, tracking, band hops, monitor check |
+| 14 | FAIL | calibration failed, loop open at the nearest band |
+
+## Operating modes
+
+### Spread off
+
+In lock with spread off, A is 0, rot stays low and the output is 16 · 250 MHz = 4.000 GHz. The PI filter runs
+with the tracking gains once ACQ_CYCLES reference cycles have passed since the loop closed. Each cycle the
+decision moves the integrator by the integral step and adds the proportional step to the code, and the fine code
+is the Q8 code with a first-order dither of its fraction bits, clamped to 0 and 127. An early decision (DCO fast)
+lowers the fine code. While locked the sequencer runs 1024-cycle monitor windows back to back and checks each
+count against 16 · 1024, less a tenth of the rotations sent in the window.
+
+### Triangle profile
+
+With spread_en set, the profile starts from A = 0 once lock is asserted. A rises by one every STEP reference
+cycles to AMAX and falls back, so a period is 2 · AMAX · STEP cycles (8000 cycles, 31.25 kHz, at the reset
+values). The modulator accumulates A modulo 1000 and sends a rotation on each carry, so the rotation density is
+exactly A/1000 and the spread depth is AMAX · 6.25 ppm (5000 ppm at 800). With AMAX at 800, only STEP = 5 gives a
+rate inside the specification's 30 to 33 kHz (STEP = 4 gives 39.1 kHz and 6 gives 26.0 kHz). The feed-forward
+slows the DCO by FF_CAL (or FF_GAIN) per unit of A, which needs ff_en, and the integrator holds only the loop's
+residue. AMAX above 800 asks for more spread than the fine range was sized for and has not been run.
+
+When spread_en is cleared, A runs down at the profile slope to 0 and rot then stops by itself. At the reset
+values this takes up to 4000 cycles (16 µs).
+
+### Hold at full depth
+
+Setting hold puts A at AMAX at once, so the output steps to 3.980 GHz at AMAX = 800. The modulator takes the new A
+on the next edge and the feed-forward an edge later, because the mux takes a request in the divided period after
+the one in which rot was set. The feed-forward then slows the DCO in exactly the period that the first rotation
+shortens. Clearing hold lets A run down to 0, or continue the triangle when spread_en is set. Without
+rot_unlocked, hold has no effect until lock is asserted.
+
+### Calibration
+
+A cold start is a write of CTRL with dco_en, loop_en and cal_en set. The sequencer enables the DCO at coarse 32 and
+fine 64, releases the mux and divider 4 cycles later and waits 64 cycles. It then runs the following steps, each
+on the monitor:
+
+- **Band search.** Six binary steps over the 64 bands, each a 64-cycle window at fine 64, find the highest band
+  whose count is at or below the target. That band and its two neighbours are measured again over 256-cycle
+  windows, and the nearest is kept. The target is 4.000 GHz, or 3.990 GHz (the centre of the spread) when
+  spread_en is already set as the divider is released.
+- **Gain calibration.** With the loop still open, 1024-cycle windows at fine 16 and fine 112 in the chosen band
+  give FINE_GAIN (61 ppm a count). Two more 1024-cycle windows at fine 64 measure the chosen band and the
+  neighbour on the side of the operating point.
+- **Scaling.** A serial multiply-divide unit computes the *_CAL gains and PRESET_CAL, about 70 cycles each.
+- **Acquisition.** The loop closes at PRESET_CAL with the acquisition gains, and waits for the lock criterion.
+- **Closed-loop coarse step.** The integrator is averaged over 256 cycles in the chosen band and again in the
+  neighbouring band, and COARSE_STEP is the difference. The open-loop step from the two fine-64 windows is kept
+  when the reload would fall outside 14.8 to 113.2 LSB or the neighbour does not meet the lock criterion.
+
+cal_done rises at the end of scaling. In the Verilator logic bench (RTL, doc/logic.md) the whole sequence takes
+about 7000 reference cycles (28 µs), most of it fixed by the windows.
+
+| phase | reference cycles (logic bench) |
+|---|---|
+| release and settle | 68 |
+| binary search, 6 windows of 64 | about 430 |
+| neighbour check, 3 windows of 256 | about 790 |
+| gain and step windows, 4 of 1024 | about 4120 |
+| scaling | about 430 |
+| acquisition with the acquisition gains | about 1000 |
+| closed-loop step | about 900 |
+
+**Calibration failure.** The calibration fails when the target does not lie between the fine-16 and fine-112
+counts of the chosen band. cal_fail is then asserted, the loop stays open at that band with fine 64, and lock is
+never asserted. The FAIL state is left by clearing dco_en (a new start when it is set again) or cal_en (a warm
+start). In the logic bench a DCO whose whole range lies under 2.9 GHz ends in FAIL at band 63 with fine 64.
+
+### Lock and loss of lock
+
+Lock is asserted when both decisions appear in each of eight consecutive 8-cycle slices (64 cycles) with the
+integrator inside its middle 80 % (12.8 to 115.2 LSB). After a cold start the sequencer meets this criterion in
+ACQUIRE and again during the closed-loop coarse step, and it asserts lock (with lol cleared) only on entering
+LOCKED. Loss of lock is flagged on any of:
+
+- a 1024-cycle monitor count off its target, net of the profile, by more than 0.1 % (16 counts),
+- 1024 equal decisions in a row,
+- the integrator meeting a rail.
+
+A short run of equal decisions never counts, because DCO noise gives runs of 32 every microsecond or two. On a loss
+rot stops and A returns to 0 at once, lol is set, lock falls one cycle later and the sequencer recalibrates. The
+recalibration starts with div_rst_n low for 4 cycles, which leaves the mux with exactly one enabled input even if
+a late rot edge cleared them all. During acquisition only a rail, or 32767 cycles (131 µs) without the lock
+criterion, restarts the calibration, because pull-in from a large phase error gives long one-sided runs.
+
+### Band hop
+
+When the integrator stays in its outer 10 % (under 12.8 or over 115.2 LSB) for 64 cycles in LOCKED, the band moves
+by one towards the operating point and the integrator is reloaded by COARSE_STEP in the same cycle. The integrator
+holds the loop's code net of the feed-forward, so the profile alone never causes a hop. The fine range of at least
+1.7 coarse steps keeps hops from chattering.
+
+### Warm start
+
+With cal_en clear, the band comes from COARSE, the integrator preset from FINE_PRESET, and the loop closes when
+loop_en is set. KP, KI, KP_ACQ, KI_ACQ, ACQ_CYCLES and FF_GAIN are used as written, and lock is asserted on the
+same criterion. A loss of lock clears lock and sets lol, but the loop runs on with no recalibration and no band
+hop. Setting cal_en during a warm start starts a recalibration, and clearing cal_en during a cold start continues
+it as a warm start. The transistor benches use a warm start with rot_unlocked.
+
+### DCO disable and re-enable
+
+Clearing dco_en stops the DCO (ph0 high, ph5 low), holds the mux and divider in reset, returns the sequencer to
+OFF and clears lock and cal_done. lol keeps its value. When dco_en is set again, the divider is released 4 cycles
+after dco_en rises and the selected start runs from the beginning. The reset puts the mux pointer back on ph0,
+whatever state its dynamic nodes were left in.
+
+### Cold start programming
+
+1. Release rst_n. The first write is taken at the third rising edge of clk_ref after that.
+2. Write ACQ_CYCLES (0x12), for example 4096 (logic bench) or 2048 (model bench). At its reset value of 0 the
+   tracking gains alone pull the loop in, which takes several thousand cycles longer.
+3. Write KP_HZ, KI_HZ, KP_ACQ_HZ, KI_ACQ_HZ and FF_HZ (0x13 to 0x17) if other than the reset values, and AMAX, STEP
+   and MON_WIN as needed.
+4. Write CTRL = 0x0033 (dco_en, loop_en, ff_en, cal_en).
+5. About 40 reference cycles later, write CTRL = 0x0037 to add spread_en. The calibration then aims at 4.000 GHz
+   and the profile starts by itself at lock, as in the model bench. Setting spread_en in the first write makes
+   the band search aim at 3.990 GHz instead, which only the logic bench covers.
+6. Poll STATUS (0x0B) until lock (bit 0) or cal_fail (bit 3) is set. Hold at full depth is CTRL = 0x003F.
+
+## Electrical characteristics
+
+The table below is generated from the sign-off report of the run that it names. The stock flow of the logic was not
+part of that run. Its own run on the same RTL with the register saturation fix gives 0.269 ns of setup slack,
+0.029 ns of hold slack, a 5 % derate and no routing violations (doc/flow.md, routed layout).
+
+<!-- RESULTS TABLE -->
+Figures of the CI run of 890ac61 (generated by `python3 -m hubrotor.results` from its spec/values.csv).
+
+| row | figure | unit | limit | tt | ss | ff | bench, source |
+|---|---|---|---|---|---|---|---|
+| dco_fmin | DCO lowest frequency, slowest band and fine code | GHz | ≤ 3.8 | 2.21 | 1.33 | 3.52 | dco, schematic |
+| dco_fmax | DCO highest frequency, fastest band and fine code | GHz | ≥ 4.2 | 6.35 | 4.75 | 7.89 | dco, schematic |
+| dco_band_overlap | least overlap of adjacent coarse bands, share of band width | % | ≥ 30 | 57.2 | 58.2 | 56.2 | dco, schematic |
+| dco_band_overlap_spread | least overlap of adjacent bands in 3.8 to 4.2 GHz, which must hold the 5000 ppm spread | MHz | ≥ 20 | 93.1 | 166 | 47.7 | dco, schematic |
+| dco_startup | time from enable to the tenth full-swing cycle, slowest and fastest bands | ns | ≤ 5 | 4.82 | 7.97 (unmet) | 3.03 | dco, schematic |
+| rotation_step | worst error of a rotated divided period against T/10, 100 rotations at full depth | ps | ≤ 2.5 | 0.611 | 0.87 | 0.41 | mux, schematic |
+| rotation_edges | divider edges that differ from 16 mux cycles (runts or lost edges), 100 rotations | edges | ≤ 0 | 0 | 0 | 0 | mux, schematic |
+| phase_spacing | ten-phase spacing error at 3 sigma, untrimmed | ps | ≤ 3 | 2.52 | 2.56 | 2.17 | mismatch, schematic |
+| duty_low | output duty cycle, mean less 3 sigma, untrimmed | % | ≥ 48 | 48.5 | 48.2 | 48.7 | mismatch, schematic |
+| duty_high | output duty cycle, mean plus 3 sigma, untrimmed | % | ≤ 52 | 51.6 | 51.6 | 51.6 | mismatch, schematic |
+| lock_typical | lock on transistors at typical, from preset codes with a phase error |  | ≥ 1 | 1 |  |  | loop, schematic and model |
+| lock_corners | lock on transistors at every corner, from preset codes with a phase error |  | ≥ 1 | 1 | 1 | 1 | loop, schematic and model |
+| jitter_spread_off | deterministic peak-to-peak period jitter, spread off | ps | ≤ 4 | 0.507 | 0.789 | 0.446 | loop, schematic and model |
+| lock_full_depth | lock on transistors with the modulator held at full depth |  | ≥ 1 | 1 | 1 | 1 | loop_spread, schematic and model |
+| jitter_full_depth | deterministic peak-to-peak period jitter, modulator held at full depth | ps | ≤ 4 | 1.58 | 1.86 | 1.61 | loop_spread, schematic and model |
+| monitor_count | monitor count against the DCO edges counted by the testbench | counts | ≤ 1 | 0 | 0 | 0 | loop, schematic and model |
+| power | supply power of the closed loop at typical | mW | ≤ 15 | 1.9 |  |  | loop, schematic and model |
+| agree_phase_step | model against transistors, response to a reference phase step | % | ≤ 20 | 33.6 (unmet) | 43.6 (unmet) | 6.79 | loop, schematic and model |
+| agree_frequency_step | model against transistors, frequency step when rotation starts | % | ≤ 20 | 11.6 | 14.5 | 11.7 | loop_spread, schematic and model |
+| model_lock | cold start, band calibration and lock in the model |  | ≥ 1 | 1 | 1 | 1 | model, model |
+| random_jitter | random jitter estimate, spread off, 100 kHz to 100 MHz | ps | ≤ 5 | 0.484 | 0.645 | 0.306 | model, model |
+| random_jitter_stretch | random jitter estimate, stretch goal | ps | ≤ 4 (goal) | 0.484 | 0.645 | 0.306 | model, model |
+| peak_reduction | spectral peak reduction at full spread, 100 kHz resolution bandwidth | dB | ≥ 15 | 19 | 19.1 | 19 | model, model |
+| peak_reduction_stretch | spectral peak reduction, stretch goal | dB | ≥ 18 (goal) | 19 | 19.1 | 19 | model, model |
+| spread_readout | monitor's spread readout against 5000 ppm | % | ≤ 10 | 0.175 | 7.56 | 7.46 | model, model |
+| logic_bench | self-checking logic bench around the behavioural loop, failed checks |  | ≤ 0 | 0 |  |  | logic, RTL |
+| logic_cases | logic bench cases run, calibration failure among them |  | ≥ 8 | 15 |  |  | logic, RTL |
+| logic_calibration_failure | a calibration that cannot succeed is flagged and never reports lock |  | ≥ 1 | 1 |  |  | logic, RTL |
+| logic_reset | outputs unknown after reset |  | ≤ 0 | 0 |  |  | logic, RTL |
+| flow_setup_slack | worst setup slack, slow and fast corners, 5 % derate | ns | ≥ 0 | not run |  |  | flow, stock flow, routed logic |
+| flow_hold_slack | worst hold slack, slow and fast corners, 5 % derate | ns | ≥ 0 | not run |  |  | flow, stock flow, routed logic |
+| flow_derate | on-chip variation derate applied in the flow's timing | % | ≥ 5 | not run |  |  | flow, stock flow, routed logic |
+| flow_route | violations after detailed routing |  | ≤ 0 | not run |  |  | flow, stock flow, routed logic |
+| dco_fine_dnl | worst fine step against the mean step, in the band that serves 4 GHz | LSB | ≤ 0.5 | 0.0986 | 0.378 | 0.237 | dco, schematic |
+| dco_fine_range | fine range over the larger coarse step near 4 GHz |  | ≥ 1.7 | 2.27 | 2.39 | 2.17 | dco, schematic |
+| dco_fine_excess | fine range less one coarse step near 4 GHz | MHz | ≥ 20 | 100 | 188 | 49.7 | dco, schematic |
+| dco_startup_reset | en to the tenth full-swing cycle at the sequencer's reset code, coarse 32 and fine 64 | ns | ≤ 5 | 3.2 | 5.02 (unmet) | 2.17 | dco, schematic |
+| divider_ratio_wire_load | divided periods that are not 16 mux cycles, every wire load doubled | periods | ≤ 0 | 0 | 0 | 0 | divider, schematic |
+| divider_tc_wire_load | divided periods without exactly one tc pulse, every wire load doubled | periods | ≤ 0 | 0 | 0 | 0 | divider, schematic |
+| bbpd_offset | detector decision offset, div edge against ref edge | ps | -2 to 2 | 0.808 | -0.48 | 1.65 | bbpd, schematic |
+| bbpd_hysteresis | falling-ramp flip less rising-ramp flip | ps | -0.5 to 0.5 | -0.2 | -0.3 | -0.3 | bbpd, schematic |
+| bbpd_resolution | width of offsets with mixed decisions on 0.1 ps ramps | ps | ≤ 0.5 | 0 | 0 | 0 | bbpd, schematic |
+| bbpd_regeneration | sampled node and early at a rail at every retiming and read edge |  | ≥ 1 | 1 | 1 | 1 | bbpd, schematic |
+| moncount_count | window count against the clock edges seen while the synchronised enable is high | counts | 0 to 0 | 0 | 0 | 0 | moncount, schematic |
+| moncount_retention | count change over a 64 ns hold | counts | 0 to 0 | 0 | 0 | 0 | moncount, schematic |
+| moncount_droop | largest fall of a stored high over the hold | mV | ≤ 100 | 0 | 0.01 | 0 | moncount, schematic |
+| outbuf_duty | nominal clk_out duty with the DCO driving the buffer | % | 49.5 to 50.5 | 50 | 49.9 | 50.1 | outbuf, schematic |
+| outbuf_crossing_rise | rising clk_out edge shift over a ph5-only delay, as a share of the delay |  | 0.35 to 0.65 | 0.435 | 0.429 | 0.437 | outbuf, schematic |
+| outbuf_crossing_fall | falling clk_out edge shift over a ph5-only delay, as a share of the delay |  | 0.35 to 0.65 | 0.523 | 0.519 | 0.52 | outbuf, schematic |
+| outbuf_rise | clk_out 20 to 80 % rise into 40 fF | ps | ≤ 25 | 12.7 | 18.2 | 9.22 | outbuf, schematic |
+| outbuf_fall | clk_out 80 to 20 % fall into 40 fF | ps | ≤ 25 | 11.8 | 16 | 9.03 | outbuf, schematic |
+| mismatch_offset | delvtrand moves the threshold of every kit flavour by the set 10 mV | mV | 9.8 to 10.2 | 10 | 10 | 10 | mismatch, schematic |
+<!-- END RESULTS TABLE -->
+
+## Plots
+
+Each plot is made by `make plots` (hubrotor/plots.py) from the bench folders of the CI run of 890ac61, except the
+routed logic, which flow/plot_routed.py draws from the stock flow's GDS (doc/flow.md).
+
+![DCO tuning, every band at tt, ss and ff](plots/dco_tuning.png)
+
+![Model cold start at tt with the transistor window](plots/lock_transient.png)
+
+![Spread spectrum against the unspread carrier](plots/spread_spectrum.png)
+
+![Phase noise by source, an estimate](plots/phase_noise.png)
+
+![Routed logic](plots/flow_routed.png)
+
+## Power
+
+The analog blocks draw the following supply power in the closed loop, spread off, over the 12-cycle window of the
+loop bench on transistors (CI run of commit 890ac61, schematic, noiseless). The figure includes clk_out driving
+its 40 fF load. loop_spread, at full depth, gives the same figures to 0.01 mW. The specification's limit is 15 mW
+at typical.
+
+| supply | tt | ss | ff | source |
+|---|---|---|---|---|
+| analog blocks (mW) | 1.90 | 1.19 | 3.03 | loop bench, CI run of 890ac61, schematic |
+
+No per-block split of the closed-loop power was measured. The block benches give 0.116 mW for the output buffer
+and 0.011 mW for the monitor counter at tt (outbuf and moncount benches recorded in doc/blocks.md, schematic). The
+logic's power comes from the stock OpenROAD flow for ASAP7:
+
+| supply | slow library | fast library | source |
+|---|---|---|---|
+| logic (mW) | 1.38 | 2.21 | stock flow's report_power on the routed logic, 250 MHz, OpenSTA's default activity (doc/flow.md) |
+
+With the analog blocks at tt, the whole IP comes to about 1.90 + 2.21 = 4.1 mW, taking the logic at its fast
+library as the bound, against the specification's 15 mW. The power row of the sign-off reads the analog blocks
+alone, because the logic is simulated as RTL in the loop bench.
+
+## Area estimate
+
+The analog blocks are not drawn on ASAP7, so their area is an estimate and not a layout figure. It was made from
+the device counts of cells/*.sp with these assumptions:
+
+- A device is split into fingers of at most three fins, as in the kit's 7.5-track standard cells.
+- A finger takes one contacted gate pitch (54 nm at the 20 nm gate, L + 34 nm for the 50 nm ring devices) by half
+  of the 270 nm cell height, which is 0.0073 µm² at 20 nm.
+- The finger area is doubled for diffusion breaks, wells, taps and local wiring. The kit's DFFHQNx1_ASAP7_75t_R
+  (24 devices on 1.08 µm × 0.27 µm) has 1.7 times its finger area.
+- The kit has no capacitor device and gives no capacitor density. The DCO's switched capacitors (808 fF nominal
+  over the coarse and fine banks) are taken at an assumed 2 fF/µm² for a metal finger capacitor. This is the
+  least certain term, and the area scales inversely with the density.
+- Wire loads are parasitics and take no area. The supply decoupling (200 pF in the benches) belongs to the SoC and
+  is not counted.
+
+| block | transistors | fins | fingers | transistor area (µm², estimate) | capacitor area (µm², estimate) |
+|---|---|---|---|---|---|
+| dco | 252 | 5804 | 2057 | 41 | 404 |
+| phase_mux | 360 | 503 | 361 | 5.3 | |
+| div16 | 56 | 85 | 56 | 0.8 | |
+| bbpd | 32 | 68 | 34 | 0.5 | |
+| outbuf | 22 | 176 | 68 | 1.0 | |
+| moncount | 82 | 162 | 82 | 1.2 | |
+| phase_dummy (17) | 34 | 68 | 34 | 0.5 | |
+| analog core | 838 | 6866 | 2692 | 50 | 404 |
+
+The analog core thus comes to about 450 µm² by this estimate, nine tenths of it the DCO's capacitors. Before
+placement, Yosys and ABC map the logic to 7436 ASAP7 RVT cells and 896 µm² against the TT libraries (mapping
+recorded in doc/logic.md). The placed area of the logic comes from the stock OpenROAD flow:
+
+The stock flow places 10,815 cells on 1249 µm² at 49 % utilisation (doc/flow.md, routed layout), so the logic
+takes about three times the analog core's estimated area.
+
+## Integration notes
+
+**Supply.** The core runs from 0.7 V ±5 %. Every transistor figure was made with the IP fed from its supply
+through 0.25 Ω with 200 pF of decoupling, and the SoC's supply network must be at least as stiff. Supply noise
+rejection is not measured.
+
+**Reference.** The reference is 250 MHz and must drive both ref (core) and clk_ref (logic), as one clock. Every
+figure was made with ref driven by a kit buffer (BUFx2_ASAP7_75t_R) from a 50 % source with 20 ps edges. The
+detector samples div on the rising edge of ref and retimes its decision on the falling edge, and the logic takes
+the decision at the next rising edge, so the logic's path from early has the low half of the cycle. A duty far from
+50 % shortens it. The specification sets no reference jitter and the random jitter estimate leaves the reference
+out, so reference jitter inside the loop bandwidth adds to clk_out's jitter. The skew between ref and clk_ref is not
+characterised. The benches drive both from one net.
+
+**Loop bandwidth.** The architecture plan (Frequency plan) aims at about 2 MHz. The linearised bandwidth that the
+model bench prints in the CI run of 890ac61 (model, from the noise budget) is 21.4 MHz at tt, 13.7 MHz at ss and
+40.1 MHz at ff with spread off, and 3.1, 2.5 and 4.5 MHz at full depth. It is higher than planned with spread off because the
+DCO's wander in the noise budget leaves under 1 ps of jitter at the detector, where the tracking gains were chosen
+for about 2 ps.
+
+**Clock load.** clk_out drives the serializer's clock input, taken as 40 fF plus 0.5 fF of wire. Into that load
+the outbuf bench gives rise and fall times (20 to 80 %) of 12.7 and 11.8 ps at tt, 18.3 and 16.0 ps at ss and 9.2
+and 9.0 ps at ff (outbuf bench recorded in doc/blocks.md, schematic). A heavier load is not characterised. clk_out
+is static while the DCO is disabled and runs at whatever the current code gives during calibration, so the
+serializer must not use it before lock.
+
+**Reset and start-up.** rst_n is asserted asynchronously and released through two flops. After reset the DCO is
+off, the mux and divider are in reset and the band is 32. The DCO reaches ten full-swing cycles at the reset code
+in 3.20 ns at tt, 5.02 ns at ss and 2.17 ns at ff (dco bench, CI run of 890ac61, schematic), well inside the
+4 reference cycles before the divider is released. In the CI run of 890ac61 the model's cold start asserted lock
+at 29.2 µs at ss and 29.8 µs at ff. At tt it finished calibration at 23.4 µs and asserted lock only at 62.8 µs
+(model). Software should therefore wait for lock or cal_fail rather than for a fixed time.
+
+**Reading the monitor.**
+
+1. Write MON_WIN with the window W (4 to 4096 reference cycles).
+2. Write CTRL with bit 7 set and the enables in use (0x00B7 in lock with spread on, for example).
+3. Wait for STATUS.mon_done, then read MON_COUNT_LO and MON_COUNT_HI. The count is HI · 65536 + LO.
+
+When the monitor is free, mon_en rises three cycles after the write edge and stays high for exactly W cycles, and
+MON_COUNT and mon_done follow four cycles after the window closes. The count is the number of DCO cycles in the
+window, so the mean frequency is count · 250 MHz / W, with a resolution of 250 MHz / W (61 kHz or 15 ppm at
+W = 4096). Each rotation removes a tenth of a DCO cycle, so the count over a window with spread also gives the
+window's mean frequency directly. While the loop is locked the sequencer runs its own 1024-cycle windows. A request
+then waits for the running window and goes ahead of the sequencer's next one. A request written while a register
+window runs is kept, so register windows follow one another every W + 7 cycles (W counted, 7 for capture and
+clear). While they do, the sequencer's frequency check does not run, and loss of lock rests on the decision run
+and the integrator rail alone.
+
+Spread depth and modulation rate come from a series of windows over at least one profile period, for example
+W = 512 with a request every 64 cycles as in the model bench. `hubrotor.readout.fit_triangle(counts, starts,
+stops)` takes the counts and each window's start and stop time in seconds, at least 8 windows. It fits
+
+    count = f_top · (window length) · (1 - depth · mean of the triangle over the window)
+
+over a grid of rates from 20 to 45 kHz and of profile phases, refined four times, with f_top and the drop from a
+least-squares fit at each point. It returns the mean frequency (f_top less half the drop), the depth in ppm, the
+rate, f_top and the RMS residual in counts. It raises `ReadoutError` on fewer than 8 windows, a count or time that
+is not a number, an empty window or a fit whose drop is negative or not below f_top. Only the relative times of the
+windows matter, because the fit searches the profile's phase. `monitor_windows` in the same module extracts the
+port's windows and counts from a model run's events. In the CI run of 890ac61 the readout gave the depth within
+0.17 % of 5000 ppm at tt from 28 windows, and 7.6 % and 7.5 % low at ss and ff from the 12 windows of one profile
+period (model). The model bench now takes its two periods from the first port window after lock, and the ss run's
+events read that way give 0.49 % from 29 windows.
+
+**What the SoC must constrain.** The logic's timing budget rests on the following:
+
+- clk_ref is a 4 ns clock. `mon_q[3]` is a clock of its own, up to 1.8 ns period (a DCO at 8.9 GHz, above the
+  fastest band at ff, because COARSE can select any band), asynchronous to clk_ref. The count is read only after
+  the counter has stopped for several reference cycles, so no path between the two domains is timed.
+- coarse, fine and dco_en must settle within 1 ns of the rising edge of clk_ref, because the DCO takes them with no
+  clock.
+- rot must settle within 1.5 ns and stay stable to 1.9 ns after the reference edge, because the mux samples it at
+  tc, 1.72 ns after the reference edge at tt and ss and 1.74 ns at ff.
+- early is valid 300 ps after the falling edge of ref.
+- The register port, status outputs, div_rst_n, mon_en, mon_clr and mon_q each have half the reference period. The
+  release of rst_n is bounded by half a period, and its hold is not timed.
+- In the benches every logic output reaches its core pin through a kit INVx1, and early and q3 to q0 each drive a
+  kit BUFx2 input. Nets between blocks carry 0.5 fF of wire each. The SoC's drivers, loads and wires should be
+  alike, and the wire-load study shows what doubling the wires does.
+
+## Not yet met
+
+The CI run of commit 890ac61 ended SIGNOFF OPEN with 43 of its 50 specification items met. Every item that is
+not met stands in `signoff/pending` with its figure and reason, and the following are open.
+
+- **DCO start-up at the slowest and fastest bands.** 7.97 ns at ss against the specification's 5 ns (4.82 ns at
+  tt, 3.03 ns at ff, dco bench, schematic). The slowest band must sit near 1.33 GHz at ss to stay under 3.8 GHz
+  at ff, and ten cycles of it take 7.5 ns alone. This is out of reach by that analysis, with the attempts in
+  doc/failures/dco-startup-slow-band.md. Cold or with the passives low the start-up is 5.9 to 6.7 ns (crossings).
+- **DCO start-up at the reset code (project row).** 5.02 ns at ss against 5 ns. Band 32 runs at 2.13 GHz at ss,
+  and a faster reset band would run the divider near 6 GHz at ff.
+- **Phase-step agreement of model and transistors.** 33.6 % at tt and 43.6 % at ss against 20 % (6.8 % at ff,
+  loop bench, model and schematic). The window ends near a turn of the bang-bang limit cycle, where the model's
+  last edges and the transistors' differ most, and the figure moves with any change of the edges.
+- **Logic size.** The stock flow places 10,995 cells (9,350 after synthesis) against the architecture plan's
+  budget of 2,000 to 4,000, and its power is above the plan's 1 mW (doc/flow.md).
+- **Fine DNL with every wire load doubled.** 2.37 LSB at tt, 2.83 at ss and 2.06 at ff against 0.5 (wire-load
+  study, schematic, outside CI). The four LSB capacitors were sized against the 0.15 fF load of their open plates,
+  and a heavier plate load cuts their share more than the unit's. Band overlap fell to 31 % (limit 30).
+- **Detector offset with every wire load doubled.** -3.99 ps at ss against ±2 ps (-1.74 ps at tt). The two-inverter
+  delay on div that matches the sampling flop's clock-to-evaluate time moves with the wire load of its nodes. At ff
+  the bench stopped with "timestep too small". At ff, 100 °C and 0.665 V the offset is 2.07 ps at nominal load.
+- **Lock with every wire load doubled.** No lock on transistors at ss, spread off and at full depth, nor at ff
+  spread off, each on the last phase error at a turn of the bang-bang limit cycle. The model at ss lost lock during
+  the profile (not analysed further), and at ff its noise run stopped on a singular matrix.
+- **DCO disable and re-enable on transistors.** The case with a corrupted mux pointer has not been run on
+  transistors. The logic bench holds it on the behavioural loop.
+- **Cost of CI.** The CI run of 890ac61 took 262 CPU minutes against 200, and its longest bench (loop at ff) 31
+  minutes against 25. The core's device count sets it, and the flow and the planted faults add to it
+  (doc/cpu_time.md).

@@ -1,0 +1,106 @@
+# Logic layout
+
+The loop logic (`hubrotor_logic`, rtl/*.sv) is laid out by the stock OpenROAD-flow-scripts (ORFS) flow on its asap7 platform, from synthesis to a routed, filled block with extracted parasitics. We add nothing to the flow itself. Our files set its variables (flow/config.mk), constrain the block (flow/constraint.sdc), run it (flow/run.sh), and time the routed block again at one library corner at a time (flow/timing.tcl).
+
+## Running it
+
+    make flow                                           # or: python3 -m hubrotor.benches.flow
+    python3 -m hubrotor.benches.flow --run build/flow   # read a finished run
+    $PYTHON_EXE flow/plot_routed.py build/flow/results/asap7/hubrotor_logic/base/6_final.gds doc/plots/flow_routed.png
+
+flow/run.sh empties build/flow, runs `make finish` of ORFS there at nice 10 with four threads (FLOW_THREADS), and then runs flow/timing.tcl in OpenROAD once for the slow and once for the fast library. Each timing session loads only that corner's Liberty files, the routed database (6_final.odb), the SPEF that the flow extracted from the routing (6_final.spef) and the committed SDC, with propagated clocks. The bench (hubrotor/benches/flow.py) reads the reports through hubrotor/flow_report.py and prints these figures:
+
+| figure | source |
+|---|---|
+| setup_slack_ns, hold_slack_ns | worst of the two one-corner sessions (report_worst_slack, checked against the worst path report) |
+| setup_slack_slow_ns and so on | each corner alone |
+| derate_pct | least derate over early and late, cell and net delays, clock and data, as the timer writes its constraints back (write_sdc) |
+| route_violations | last violation count of the detailed router (5_2_route.log) |
+| cells, area_um2, utilisation_pct | final cell usage without fill cells, and the final design area (6_report.log) |
+| power_slow_mw, power_fast_mw, power_mw | report_power of the flow's final report (6_finish.rpt) at each corner, and the higher of the two |
+| cpu_s, wall_s | user and system time of the flow and the two timing sessions |
+
+A report that is missing, a section that is missing or can't be read, an OpenROAD error in a timing session, or a worst slack that differs from its worst path stops the bench with exit code 1, and no figure is printed.
+
+## Settings
+
+- Synthesis reads the SystemVerilog through Yosys's slang front end (SYNTH_HDL_FRONTEND = slang).
+- Synthesis maps against the slow library (CORNER = WC). Placement, clock tree and routing repair at both corners, with CORNERS = slow fast, SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES) and FAST_LIB_FILES = $(BC_NLDM_LIB_FILES).
+- HOLD_SLACK_MARGIN is 20 ps. The flow times both corners in one session, and the margin covers the difference from the one-corner sessions that the bench reads.
+- The core is placed at 45 % utilisation with a 0.60 placement density and a 2 µm margin.
+- Port delays count from the clk_ref port, not from the mean clock arrival at the registers, so the flow's own timing repair after the clock tree serves and no POST_CTS_TCL is set.
+- NUM_CORES is four (FLOW_THREADS), and every tool runs at nice 10. The only seed in the flow, the detailed router's OR_SEED, is left unset, so the router keeps its built-in default.
+
+The asap7 kit's fast SIMPLE library (asap7sc7p5t_SIMPLE_RVT_FF_nldm_211120.lib.gz) is a link to a later release (250407) whose XOR, XNOR and half-adder cells carry arcs that the slow library lacks. The flow's two-corner sessions warn of this (STA-1111). The one-corner sessions of the bench are not affected.
+
+## Constraints
+
+The SDC is in ps and fF. clk_ref has a 4000 ps period. The upper monitor counter is clocked by the falling edge of mon_q[3], the DCO divided by 16, and its clock mon_q3 has a 1800 ps period, for a DCO at 8.9 GHz. That is 13 % above the fastest band at ff (7.89 GHz, doc/dco.md), which the coarse override register can select. The two clocks are asynchronous groups: the count crosses to clk_ref only after the counter has stopped for at least three reference cycles, and mon_clr clears it while it is stopped. A derate of 0.95 early and 1.05 late applies to every cell and net delay.
+
+| port | delay (ps) | reason |
+|---|---|---|
+| early | in, 0 to 300 after the falling clk_ref edge | retimed by the detector's TSPC flop on the falling edge of ref; 300 ps allows three times a kit flop's clock-to-output at ss and the skew of ref |
+| mon_q[3:0] | in, max 2000, no hold check | a DCO-domain count captured four reference cycles after mon_en falls, and changed again only after mon_clr rises a cycle later |
+| reg_addr, reg_wdata, reg_we | in, 0 to 2000 | SoC bus flops on clk_ref, half the period to the block |
+| rst_n | in, max 2000 (set_max_delay), no hold check | asserted asynchronously and released through the reset synchroniser |
+| coarse, fine, dco_en | out, 0 to 3000 | the DCO's switches have no clock; the code settles within 1 ns of the edge |
+| rot | out, 0 to 2500 | the mux samples rot at tc, 1.72 ns after the edge in lock, so rot settles by 1.5 ns |
+| div_rst_n | out, 0 to 2000 | asynchronous reset of the mux and divider, released four cycles after dco_en |
+| mon_en, mon_clr | out, 0 to 2000 | taken by the counter's two-flop TSPC synchroniser in the DCO domain |
+| reg_rdata, lock, lol, cal_done, cal_fail | out, 0 to 2000 | SoC flops on clk_ref, half the period to the block |
+
+The hold exception on mon_q is needed because mon_q[3] is a clock net. The capture of user_count[3] hangs on the buffers of the mon_q3 tree, and hold repair does not touch a clock net. In a first run of the same flow on 890ac61, earlier the same day with a zero minimum input delay on mon_q, that path was left 91 ps short of hold at slow and 61 ps at fast. The count is steady at its capture, so the check is not a real one.
+
+## Results
+
+The figures below come from one run of `python3 -m hubrotor.benches.flow` with four router threads, started on
+2026-12-21 at 15:23 UTC on the tree that this note is committed with (the RTL of 890ac61 with the register
+saturation fix). They are read from the stock flow's routed, filled layout and its extracted parasitics.
+doc/plots/flow_routed.png shows the same layout (metals M1 to M7), drawn by flow/plot_routed.py from its
+6_final.gds. The CI run of the same commit runs the flow again through `signoff run`.
+
+| figure | slow | fast |
+|---|---|---|
+| worst setup slack (ns) | 0.269 | 0.825 |
+| setup path | early to pi_filter.fine[2] | sequencer.coarse[5] to the port coarse[5] |
+| worst hold slack (ns) | 0.064 | 0.029 |
+| hold path | reset_sync.stage to reset_sync.rst_sync_n | the same |
+| power (mW) | 1.38 | 2.21 |
+
+| figure | value |
+|---|---|
+| setup_slack_ns | 0.2689 (slow) |
+| hold_slack_ns | 0.0292 (fast) |
+| derate_pct | 5, read back at both corners |
+| route_violations | 0 (2397 after the first pass) |
+| cells | 10,815 |
+| area_um2 | 1249.2 |
+| utilisation | 49 % |
+| power_mw | 2.21 (fast) |
+| cpu_s | 3241.5 |
+| wall time | 1099 s with four router threads |
+
+The worst setup path starts at early, which arrives 300 ps after the falling clk_ref edge, and runs through the PI
+filter's adders and clamp into the fine code. It has half a period, as the detector's retiming intends. At the
+fast corner the worst setup path is an output to the DCO against its 3000 ps budget. The worst hold path is the
+flop-to-flop step of the reset synchroniser, at both corners. The flow inserted 209 hold buffers after the clock
+tree.
+
+The cell count holds 962 tie cells, which hold the unused set or reset pins of the asynchronous-reset flops
+(DFFASRHQNx1), about 560 tap and end cells, 516 buffers from timing repair and 132 clock buffers and inverters,
+beside 961 flops. The logic stays well over the plan's 2,000 to 4,000 cells (doc/failures/logic-area.md).
+
+The power is the flow's own report_power at each corner in its final report, with clocks at their constraint
+periods. The fast library gives the higher figure, 2.21 mW against the plan's 1 mW logic budget.
+
+An earlier run on one thread at nice 10 (890ac61, 14:22 UTC, the machine's other cores busy) took 54 minutes, 44 of
+them in detailed routing, and gave 0.215 ns of setup slack, 0.029 ns of hold slack and 10,995 cells. The router's
+CPU time is the same on four threads, and its wall time falls to a third.
+
+The planted fault tests/faults/flow_no_derate.patch leaves the derate out of the SDC. `signoff run` lays the logic
+out again with it, and the bench must then read a derate of 0 % against the row's 5 %.
+
+## Known limitations
+
+- OpenROAD writes the names of the clock buffers on mon_q[3] (clkbuf_0_mon_q[3] and five more) into the SPEF with escaped brackets, and its SPEF reader then does not find these nets (STA-1648, STA-1650). These six nets of the mon_q3 tree are timed without wire parasitics. They carry the upper counter's clock, whose paths keep over 0.9 ns of setup slack, and the mon_q[3] capture, which has no hold check.
+- The power figure rests on OpenSTA's default activity (0.1 transitions per clock period on every input, propagated through the logic), not on a simulated one. The upper counter is counted at its constraint frequency (556 MHz), above its rate in operation.
