@@ -295,6 +295,11 @@ def test_noise_log_accepts_only_completed_gmin_stepping():
                "Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n"
                "Warning: True gmin stepping failed\nNote: Starting source stepping\nNote: Source stepping completed\n")
     bench.check_noise_log(stepped + "No. of Data Rows : 21\n")
+    two_nodes = ("Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check nodes n.xdco.nsunit3a_4#t and "
+                 "n.xdco.nsfine3b_6#di\n\nNote: Dynamic gmin stepping completed\n")
+    bench.check_noise_log(two_nodes + "No. of Data Rows : 21\n")
+    with pytest.raises(spice.SimulationError):
+        bench.check_noise_log("Warning: singular matrix:  check nodes n.xdco.nsunit3a_4#t and n.xdco.nsfine3b_6#di\n")
     with pytest.raises(spice.SimulationError):
         bench.check_noise_log(stepped.replace("Note: Source stepping completed", "Warning: source stepping failed"))
     with pytest.raises(spice.SimulationError):

@@ -231,7 +231,7 @@ def check_noise_log(text):
     while it steps gmin to the operating point. Anything else in the log fails, and a point without its noise
     file fails later.
     """
-    tolerated = re.compile(r"Note: Starting dynamic gmin stepping\s*(Warning: singular matrix: +check node \S+\s*)+"
+    tolerated = re.compile(r"Note: Starting dynamic gmin stepping\s*(Warning: singular matrix: +check nodes? \S+( and \S+)?\s*)+"
                            r"(Warning: Dynamic gmin stepping failed\s*Note: Starting true gmin stepping\s*"
                            r"(Warning: True gmin stepping failed\s*Note: Starting source stepping\s*)?)?"
                            r"Note: (Dynamic gmin|True gmin|Source) stepping completed")
