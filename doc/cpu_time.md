@@ -3,8 +3,8 @@
 Each figure is the CPU time of one bench at one corner, as the bench prints it (`cpu_s`, the user and system
 time of its ngspice and Verilator children), from the CI run of commit 890ac61: `.ci/run` in a fresh clone with
 an empty HOME and a copy of the locked files beside it, on this machine (8 cores, every ngspice run on one
-thread), with one more single-thread job (the stock flow of the logic) beside it for most of the run. In CI
-signoff runs eight benches at once.
+thread), with two more single-thread jobs beside it for part of the run (the stock flow of the logic, and the
+model bench of the planted DCO fault in a copy of the project). In CI signoff runs eight benches at once.
 
 | bench | tt | ss | ff | notes |
 |---|---|---|---|---|
@@ -53,6 +53,17 @@ By that count the budget is out of reach with the benches the plan defines: the 
 plan's ten reference cycles, would come to about 110 CPU minutes over the three corners (129 in this run), and
 the band table, rotation run, 30 mismatch seeds, model bench, block benches and the fault checks add about 190. A
 core with fewer devices (phase_mux holds 360 of them) is the lever left.
+
+## With the flow and four planted faults
+
+The CI run of commit 5f5168a, the first with the stock flow of the logic and the planted DCO and flow faults,
+took 64.7 minutes of wall time (3879 s) and 384 CPU minutes (22399 s of user and 661 s of system time). Its
+sign-off took 2582 s for the specification rows, with the flow bench at 3274 CPU s (four router threads, 1189 s of
+wall time) beside the transistor benches, and 1226 s for the four fault checks: the model bench at three corners in
+a copy with the DCO fault (790 to 934 CPU s a corner at tt and ss) and the flow again without its derate (2869 CPU
+s). The transistor benches' own figures were within 10 % of the table above. That run ended SIGNOFF FAIL only
+because the DCO fault's model run at ff stopped in its noise run on a log line that the bench did not yet accept
+(doc/failures/model-noise-log-two-nodes.md); the next commit mends the bench.
 
 ## Sharing the machine in CI
 
