@@ -154,14 +154,15 @@ crossings: crossing-runs
 # Made from the bench folders and spec/values.csv of a finished sign-off run, which RUN names (for example a CI
 # clone's build/signoff/hubrotor) and LABEL describes (for example "CI run of 890ac61").
 RUN   ?= $(BUILD)/signoff/hubrotor
-PLOTS := dco_tuning:tuning lock_transient:lock spread_spectrum:spread phase_noise:noise
 
 .PHONY: plots results
 
 plots:
 	test -n "$(LABEL)" || (echo "LABEL names the run, e.g. LABEL='CI run of 890ac61'"; exit 1)
-	$(foreach p,$(PLOTS),$(PYTHON) -m hubrotor.plots $(word 2,$(subst :, ,$(p))) --run $(RUN) --label "$(LABEL)" \
-		--out doc/plots/$(word 1,$(subst :, ,$(p))).png &&) true
+	$(PYTHON) -m hubrotor.plots tuning --run $(RUN) --label "$(LABEL)" --out doc/plots/dco_tuning.png
+	$(PYTHON) -m hubrotor.plots lock --run $(RUN) --label "$(LABEL)" --out doc/plots/lock_transient.png
+	$(PYTHON) -m hubrotor.plots spread --run $(RUN) --label "$(LABEL)" --out doc/plots/spread_spectrum.png
+	$(PYTHON) -m hubrotor.plots noise --run $(RUN) --label "$(LABEL)" --out doc/plots/phase_noise.png
 
 results:
 	test -n "$(LABEL)" || (echo "LABEL names the run, e.g. LABEL='CI run of 890ac61'"; exit 1)

@@ -75,17 +75,6 @@ def tuning(run, label, out):
 
 
 # LOCK TRANSIENT
-def cycle_frequencies(dco, reference):
-    """Mean DCO frequency over the whole DCO cycles inside each reference cycle (NaN with fewer than two)."""
-    dco = np.asarray(dco)
-    bounds = np.searchsorted(dco, reference)
-    frequencies = np.full(len(reference) - 1, np.nan)
-    for index, (first, last) in enumerate(zip(bounds[:-1], bounds[1:] - 1)):
-        if last > first:
-            frequencies[index] = (last - first) / (dco[last] - dco[first])
-    return frequencies
-
-
 def window_errors(folder, cycles, vdd):
     """Phase errors at the last cycles + 1 reference edges of a run, which the runs end on."""
     if (folder / "loop.dat").is_file():
@@ -106,14 +95,15 @@ def lock(run, label, out, corner="tt"):
     dco = model.rising_edges(events["p0"])
     lock_at = model.rising_edges(events["lock"])
     calibrated = model.rising_edges(events["cal_done"])
-    frequency = cycle_frequencies(dco, reference)
+    running = reference[reference > model.rising_edges(events["dco_en"])[0]]
+    frequency = loop_bench.cycle_frequencies(dco, running)
     errors = model.phase_errors(reference, model.rising_edges(events["div"]))
 
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
     fig, (top, middle, bottom) = pyplot.subplots(3, 1, figsize=(7.0, 7.2), dpi=DPI)
-    top.plot(reference[1:] * 1e6, frequency / 1e9, linewidth=0.6)
+    top.plot(running[1:] * 1e6, frequency / 1e9, linewidth=0.6)
     for time, name in ((calibrated, "cal_done"), (lock_at, "lock")):
         if time.size:
             top.axvline(time[0] * 1e6, color="k", linestyle=":", linewidth=0.8)

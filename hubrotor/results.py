@@ -27,14 +27,6 @@ def figure_text(value, row):
     return text if margin(value, row) >= 0 else f"{text} (unmet)"
 
 
-def limit_text(row):
-    if row.low is not None and row.high is not None:
-        text = f"{row.low:g} to {row.high:g}"
-    else:
-        text = f"≥ {row.low:g}" if row.low is not None else f"≤ {row.high:g}"
-    return f"{text} (goal)" if row.stretch else text
-
-
 def table(rows, values):
     """Markdown table: one line a row, its figure at each corner it is judged at. A row that the run holds no
     line of (its bench was not run) says so."""
@@ -48,7 +40,7 @@ def table(rows, values):
                 cells.append("not run")
             else:
                 cells.append(figure_text(values[(row.name, corner)], row))
-        lines.append(f"| {row.name} | {row.about} | {row.unit} | {limit_text(row)} | " + " | ".join(cells)
+        lines.append(f"| {row.name} | {row.about} | {row.unit} | {row.limit_text()}{' (goal)' if row.stretch else ''} | " + " | ".join(cells)
                      + f" | {row.bench}, {source(row.bench)} |")
     return "\n".join(lines)
 

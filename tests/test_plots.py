@@ -31,15 +31,6 @@ def test_kick_times_read_back(tmp_path):
         plots.kick_times(tmp_path / "missing.spice")
 
 
-def test_cycle_frequencies_of_two_clocks():
-    reference = 1e-9 + np.arange(5) * 4e-9
-    fast = np.arange(200) / 4e9 + 0.1e-9
-    slow = np.arange(200) / 3.98e9 + 0.1e-9
-    assert plots.cycle_frequencies(fast, reference) == pytest.approx(np.full(4, 4e9))
-    assert plots.cycle_frequencies(slow, reference) == pytest.approx(np.full(4, 3.98e9))
-    assert np.isnan(plots.cycle_frequencies(fast[:2], reference)).all()
-
-
 def test_band_table_and_tuning_plot(tmp_path):
     for corner in plots.CORNERS:
         write_bands(tmp_path / "spec" / "dco" / corner)

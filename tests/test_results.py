@@ -16,9 +16,9 @@ def lines_by_row(text):
 def test_every_row_at_its_corners():
     rows = load_rows(CASES / "config.toml")
     table = lines_by_row(results.table(rows, read_values(CASES / "values.csv")))
-    assert table["speed"][3:7] == ["≤ 10", "4", "12.5 (unmet)", "not measured"]
+    assert table["speed"][3:7] == ["at most 10", "4", "12.5 (unmet)", "not measured"]
     assert table["offset"][3:7] == ["-2 to 2", "-0.5", "", ""]
-    assert table["speed_goal"][3:5] == ["≤ 6 (goal)", "4"]
+    assert table["speed_goal"][3:5] == ["at most 6 (goal)", "4"]
     assert table["speed"][7] == "ring, schematic"
 
 

@@ -65,6 +65,15 @@ s). The transistor benches' own figures were within 10 % of the table above. Tha
 because the DCO fault's model run at ff stopped in its noise run on a log line that the bench did not yet accept
 (doc/failures/model-noise-log-two-nodes.md); the next commit mends the bench.
 
+The CI run of 2e6dc1a, with that mend, ended SIGNOFF OPEN with all four faults caught. It took 87 minutes and 437
+CPU minutes, but the stopped run before it still had eight ngspice runs going for its first ten minutes, so these
+figures are not a measure of the design's cost.
+
+The detailed router is the flow's cost: 39 CPU minutes of its 54. A layout at 35 % utilisation and a placement
+density of 0.45 (against 45 % and 0.60) left about as many violations after the first pass and took 35 CPU minutes
+to route clean, 9 % less, so the settings were kept. Each of the two flow runs in CI (the bench and its fault)
+costs about 54 CPU minutes whatever the thread count.
+
 ## Sharing the machine in CI
 
 signoff runs eight benches at a time in the order of the rows. Every bench now runs a single ngspice process at a
