@@ -1,11 +1,22 @@
-# ROUTED DESIGN AT ONE LIBRARY CORNER
+# ONE LIBRARY CORNER
 foreach lib $::env(TIMING_LIBS) {
   read_liberty $lib
 }
+
+# ROUTED DESIGN OR SYNTHESISED NETLIST
 read_db $::env(TIMING_ODB)
 read_sdc $::env(TIMING_SDC)
-set_propagated_clock [all_clocks]
-read_spef $::env(TIMING_SPEF)
+switch -exact -- $::env(TIMING_VIEW) {
+  routed {
+    set_propagated_clock [all_clocks]
+    read_spef $::env(TIMING_SPEF)
+  }
+  netlist {}
+  default {
+    puts "Error: TIMING_VIEW must be routed or netlist"
+    exit 1
+  }
+}
 
 # UNITS AND DERATES IN EFFECT
 # The timer's own copy of the constraints shows the derates it applies, whatever the SDC was meant to set.

@@ -219,3 +219,17 @@ def read_run(run):
     figures["wall_s"], figures["cpu_s"] = wall, cpu
     figures["corners"] = timings
     return figures
+
+
+def read_netlist_run(run):
+    """Figures of a synthesis run in the folder run, timed as a netlist at both library corners."""
+    run = Path(run)
+    timings = {corner: corner_timing(read(run / f"timing_{corner}.rpt")) for corner in CORNERS}
+    figures = worst_of(timings)
+    wall = cpu = 0.0
+    for name in ("synth.time", "timing_slow.time", "timing_fast.time"):
+        seconds = cpu_seconds(read(run / name))
+        wall, cpu = wall + seconds[0], cpu + seconds[1]
+    figures["wall_s"], figures["cpu_s"] = wall, cpu
+    figures["corners"] = timings
+    return figures

@@ -183,3 +183,29 @@ def test_garbled_area_fails():
     text = case("6_report.log").replace("Design area 1331 um^2", "Design area 2661 um^2")
     with pytest.raises(FlowReportError):
         flow_report.cells_and_area(text)
+
+
+# NETLIST TIMING RUN
+NETLIST_FILES = ("timing_slow.rpt", "timing_fast.rpt", "synth.time", "timing_slow.time", "timing_fast.time")
+
+
+def make_netlist_run(folder, leave_out=()):
+    for name in NETLIST_FILES:
+        if name not in leave_out:
+            (folder / name).write_text(case(name))
+    return folder
+
+
+def test_known_netlist_run(tmp_path):
+    figures = flow_report.read_netlist_run(make_netlist_run(tmp_path))
+    assert figures["setup_slack_ns"] == pytest.approx(0.08365, abs=1e-6)
+    assert figures["hold_slack_ns"] == pytest.approx(0.00927, abs=1e-6)
+    assert figures["derate_pct"] == pytest.approx(5.0)
+    assert figures["cpu_s"] == pytest.approx(22.9 + 1.0 + 18.2 + 1.2 + 0.9 + 1.1)
+    assert figures["wall_s"] == pytest.approx(27.7 + 24.0 + 22.1)
+
+
+@pytest.mark.parametrize("missing", NETLIST_FILES)
+def test_netlist_run_missing_file_fails(tmp_path, missing):
+    with pytest.raises(FlowReportError):
+        flow_report.read_netlist_run(make_netlist_run(tmp_path, leave_out=(missing,)))

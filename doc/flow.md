@@ -97,8 +97,19 @@ An earlier run on one thread at nice 10 (890ac61, 14:22 UTC, the machine's other
 them in detailed routing, and gave 0.215 ns of setup slack, 0.029 ns of hold slack and 10,995 cells. The router's
 CPU time is the same on four threads, and its wall time falls to a third.
 
-The planted fault tests/faults/flow_no_derate.patch leaves the derate out of the SDC. `signoff run` lays the logic
-out again with it, and the bench must then read a derate of 0 % against the row's 5 %.
+## Netlist timing bench
+
+The timing bench (hubrotor/benches/timing.py, flow/synth.sh) runs only the flow's synthesis in build/timing and
+times the synthesised netlist (1_synth.odb) at the slow and fast libraries with the same flow/timing.tcl and SDC,
+with ideal clocks and no wires. It prints the same slack and derate figures as the flow bench. Only the derate has
+a row (`timing_derate`, at least 5 %). The netlist's setup slack at the slow library is negative (-2.20 ns in its
+first run on the tree after fbf5b6e), because synthesis leaves high-fanout nets unbuffered and the flow's repair
+comes later, so that figure says nothing about the routed block and no row reads it. The bench took 28 CPU s.
+
+The planted fault tests/faults/flow_no_derate.patch leaves the derate out of the SDC. `signoff run` reruns the
+timing bench with it, not the whole layout, and the bench must then read a derate of 0 % against the row's 5 %
+(it did in a patched copy of that tree: derate_pct = 0). The routed timing still reads the same SDC, so the
+flow bench's own `flow_derate` row guards the layout's timing in every CI run.
 
 ## Known limitations
 
