@@ -261,3 +261,24 @@ def test_fit_finds_a_low_band_and_fails_where_no_band_reaches(monkeypatch, tmp_p
     fake_fit_runs(monkeypatch, made_up_ring(281.7e-12 * 1.3))
     with pytest.raises(loop.LoopError):
         loop.fit_band(tmp_path, 4.0e9)
+
+
+# SUPPLY STEP
+def test_supply_step_move_per_mv():
+    errors = np.array([10, 5, 2, 2, 8, 12, 6]) * 1e-12
+    figures = loop.supply_step_figures(errors, 2.0)
+    assert figures["supply_phase_move_ps_per_mv"] == pytest.approx(5.0)
+    assert figures["supply_phase_error_5_ps"] == pytest.approx(12.0)
+
+
+def test_supply_step_keeps_the_sign_of_the_larger_move():
+    later = np.array([10, 5, 2, 2, -12, 12, 6]) * 1e-12
+    assert loop.supply_step_figures(later, 1.0)["supply_phase_move_ps_per_mv"] == pytest.approx(-14.0)
+    earlier = np.array([10, 5, 2, 2, 12, -12, 6]) * 1e-12
+    assert loop.supply_step_figures(earlier, 1.0)["supply_phase_move_ps_per_mv"] == pytest.approx(-14.0)
+
+
+@pytest.mark.parametrize("errors", [np.array([1, 2, 3, 4]) * 1e-12, np.array([1, 2, 3, np.nan, 5, 6]) * 1e-12])
+def test_supply_step_short_or_unknown_fails(errors):
+    with pytest.raises(loop.LoopError):
+        loop.supply_step_figures(errors, 1.0)

@@ -47,6 +47,7 @@ MONITOR_LEAD = 7                          # monitor start this many edges before
 MONITOR_SPAN = 17                         # edges from the start to a readable count
 RUN_TAIL = 0.25e-9                        # past the last edge, for its divider edge and the count read
 JITTER_CYCLES = 160
+SUPPLY_STEP_AFTER = 2                     # the supply step comes a quarter cycle after this closed-loop edge
 DECK_STEP = 2.5e-12                       # 100 points a DCO cycle, as the fit
 
 # TIME-STEP CONTROL
@@ -187,7 +188,7 @@ def prepare(folder, kit=KIT):
     shutil.copyfile(CORE, folder / "core.spice")
 
 
-def run_transistors(folder, name, plan, vdd, fit_trtol=True):
+def run_transistors(folder, name, plan, vdd, fit_trtol=True, supply_step=0.0):
     """One run of the transistor deck at FIT_TRTOL, made again at trtol 1 if it stops with "timestep too small",
     or at trtol 1 alone without fit_trtol.
 
@@ -203,8 +204,10 @@ def run_transistors(folder, name, plan, vdd, fit_trtol=True):
         shutil.copyfile(LOGIC, run / LOGIC.name)
         (run / "regwrites.txt").write_text(plan.regwrites())
         (run / "ref.spice").write_text(plan.reference(vdd))
+        step_at = plan.edges[plan.close + SUPPLY_STEP_AFTER] + T_REF / 4 if supply_step else 2 * plan.stop
         params = {"tstep": f"{DECK_STEP:.3e}", "tmax": f"{DECK_STEP:.3e}", "tstop": f"{plan.stop:.6e}",
-                  "logic_delay": model.DELAYS["logic_delay"]}
+                  "logic_delay": model.DELAYS["logic_delay"], "supply_step": f"{supply_step:.6e}",
+                  "supply_step_at": f"{step_at:.6e}"}
         try:
             text = spice.run_deck(DECK, run, name=name, params=params, settings=settings)
             break
@@ -459,6 +462,21 @@ def agreement(model_window, model_divider, model_dco, window, errors, ph0, sprea
     return {"frequency_step_error_pct": rms(model_cycles - transistor_cycles) / FREQUENCY_STEP * 100}
 
 
+def supply_step_figures(errors, step_mv):
+    """Phase error at every closed-loop edge, and the largest move after the supply step against the error at
+    the last edge before it, per mV of step."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < SUPPLY_STEP_AFTER + 3 or not np.all(np.isfinite(errors)) or step_mv == 0:
+        raise LoopError("a supply step needs a finite phase error at every edge of the window and a step")
+    before = errors[SUPPLY_STEP_AFTER]
+    after = errors[SUPPLY_STEP_AFTER + 1:]
+    worst = after[np.argmax(np.abs(after - before))]
+    figures = {f"supply_phase_error_{index}_ps": value * 1e12 for index, value in enumerate(errors)}
+    figures["supply_step_mv"] = step_mv
+    figures["supply_phase_move_ps_per_mv"] = (worst - before) * 1e12 / step_mv
+    return figures
+
+
 def rms(values):
     values = np.asarray(values, dtype=float)
     if values.size == 0 or not np.all(np.isfinite(values)):
@@ -469,7 +487,12 @@ def rms(values):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Closed loop on transistors from the model's settled codes")
     parser.add_argument("--spread", action="store_true", help="hold at full depth two cycles after closing")
+    parser.add_argument("--supply-step-mv", type=float, default=0.0,
+                        help="step the IP's supply by this much a quarter cycle after the third closed-loop edge, "
+                        "and print the phase error at every edge instead of comparing with the model")
     options = parser.parse_args(argv)
+    if options.supply_step_mv and options.spread:
+        parser.error("the supply step runs with spread off")
     folder = spice.bench_folder()
     spice.corner_files(folder)
     vdd = float(spice.corner_value("vdd"))
@@ -509,15 +532,19 @@ def main(argv=None):
     plan = locked_plan(fit.band, preset, gains, closing_edge(divider, delay), options.spread)
     # The locked run starts as the phase run did, so it takes the trtol that the phase run needed.
     t, waves, events, cpu["locked"], again = run_transistors(folder / "locked", "loop_locked", plan, vdd,
-                                                             fit_trtol=not retried)
+                                                             fit_trtol=not retried,
+                                                             supply_step=options.supply_step_mv * 1e-3)
     retried += again
     figures, errors, window = transistor_figures(t, waves, events, vdd, plan, preset, gains, options.spread)
 
-    # MODEL REPLAY
-    model_window, model_divider, model_dco, cpu["replay"] = replay(
-        folder / "replay", fit, fit.band, preset, gains, errors[0], options.spread, vdd)
-    figures.update(agreement(model_window, model_divider, model_dco, window, errors,
-                             rises(t, waves["ph0"], vdd), options.spread))
+    # SUPPLY STEP OR MODEL REPLAY
+    if options.supply_step_mv:
+        figures.update(supply_step_figures(errors, options.supply_step_mv))
+    else:
+        model_window, model_divider, model_dco, cpu["replay"] = replay(
+            folder / "replay", fit, fit.band, preset, gains, errors[0], options.spread, vdd)
+        figures.update(agreement(model_window, model_divider, model_dco, window, errors,
+                                 rises(t, waves["ph0"], vdd), options.spread))
 
     figures["settle_locked"] = settled["locked"]
     figures["settle_time_ns"] = settled["settle_time_ns"]
