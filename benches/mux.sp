@@ -1,4 +1,4 @@
-mux rotation steps and divider edges of the dco, phase_mux and div16 at full depth
+mux rotation steps, divider edges and enables of the dco, phase_mux and div16 at full depth
 .include header.spice
 .include params.spice
 .include kit.spice
@@ -136,8 +136,10 @@ xdrive_rot 0 bench rot_source rot BUFx2_ASAP7_75t_R
 .tran {step} {stop} 0 {step} uic
 
 .control
-save v(mux_out) v(div)
+save v(mux_out) v(div) v(xmux.en0) v(xmux.en1) v(xmux.en2) v(xmux.en3) v(xmux.en4) v(xmux.en5) v(xmux.en6)
++ v(xmux.en7) v(xmux.en8) v(xmux.en9)
 run
-wrdata mux.dat v(mux_out) v(div)
+wrdata mux.dat v(mux_out) v(div) v(xmux.en0) v(xmux.en1) v(xmux.en2) v(xmux.en3) v(xmux.en4) v(xmux.en5)
++ v(xmux.en6) v(xmux.en7) v(xmux.en8) v(xmux.en9)
 .endc
 .end

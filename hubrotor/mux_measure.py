@@ -182,3 +182,25 @@ def mid_level(t, signals, when, vdd):
         raise MeasureError("signals or time do not cover the check")
     levels = np.array([np.interp(when, t, column) for column in signals.T]) / vdd
     return float(np.max(np.minimum(levels, 1 - levels)))
+
+
+def period_enable_errors(t, enables, div_rises, vdd, shares=(0.25, 0.75)):
+    """Divided periods without exactly one enable at the rails.
+
+    Each period from one div rising edge to the next is checked at the given shares of its length. A rotation
+    moves the pointer near div's falling edge (half way), where two enables overlap for a moment, so the checks
+    stay clear of it. Returns (errors, the hot input at each check or -1, in time order)."""
+    div_rises = _edges("div rising", div_rises, 2)
+    shares = np.asarray(shares, dtype=float)
+    if shares.size == 0 or np.any((shares <= 0) | (shares >= 1)):
+        raise MeasureError("check shares must lie inside the period")
+    starts, lengths = div_rises[:-1], np.diff(div_rises)
+    checks = (starts[:, None] + shares[None, :] * lengths[:, None]).ravel()
+    _, hot = enable_errors(t, enables, checks, vdd)
+    wrong = np.asarray(hot).reshape(starts.size, shares.size) < 0
+    return int(np.count_nonzero(np.any(wrong, axis=1))), hot
+
+
+def pointer_positions(hot):
+    """Inputs that held the pointer at one check or more (-1, no single enable, is left out)."""
+    return sorted({int(position) for position in hot if position >= 0})

@@ -300,6 +300,68 @@ def test_mid_level_outside_the_run_fails():
         mux_measure.mid_level(t, np.array([0.0, 0.7, 0.7]), 0.5e-9, 0.7)
 
 
+# ENABLES IN EACH DIVIDED PERIOD
+def rotating_enables(div, moves, stop, vdd=0.7):
+    """One-hot enables whose pointer moves to the next lower input half way through each divided period listed."""
+    t = np.linspace(0, stop, 20001)
+    position = np.zeros(t.size, dtype=int)
+    for k in moves:
+        position -= (t >= (div[k] + div[k + 1]) / 2).astype(int)
+    enables = np.zeros((t.size, 10))
+    enables[np.arange(t.size), np.mod(position, 10)] = vdd
+    return t, enables
+
+
+def test_period_enables_known_answer():
+    div = 4e-9 * np.arange(13)
+    t, enables = rotating_enables(div, range(1, 11), div[-1])
+    errors, hot = mux_measure.period_enable_errors(t, enables, div, 0.7)
+    assert errors == 0
+    assert hot[:4] == [0, 0, 0, 9]
+    assert mux_measure.pointer_positions(hot) == list(range(10))
+
+
+def test_two_stuck_enables_are_caught_in_every_period():
+    div = 4e-9 * np.arange(13)
+    t, enables = rotating_enables(div, range(1, 11), div[-1])
+    enables[:, 6] = 0.7
+    errors, hot = mux_measure.period_enable_errors(t, enables, div, 0.7)
+    assert errors == 12
+    assert mux_measure.pointer_positions(hot) == [6]     # only while the pointer itself stands on input 6
+
+
+def test_one_bad_check_makes_one_bad_period():
+    div = 4e-9 * np.arange(6)
+    t, enables = rotating_enables(div, [1, 2], div[-1])
+    late = (t > div[3] + 0.6 * 4e-9) & (t < div[4])
+    enables[late, 3] = 0.7                      # a second enable late in period 3 only
+    assert mux_measure.period_enable_errors(t, enables, div, 0.7)[0] == 1
+    enables = enables[:, ::-1].copy()
+    assert mux_measure.period_enable_errors(t, enables, div, 0.7)[0] == 1
+
+
+def test_pointer_that_stops_misses_positions():
+    div = 4e-9 * np.arange(13)
+    t, enables = rotating_enables(div, range(1, 5), div[-1])
+    hot = mux_measure.period_enable_errors(t, enables, div, 0.7)[1]
+    assert mux_measure.pointer_positions(hot) == [0, 6, 7, 8, 9]
+
+
+def test_period_enables_reject_bad_input():
+    div = 4e-9 * np.arange(4)
+    t, enables = rotating_enables(div, [1], div[-1])
+    with pytest.raises(MeasureError):
+        mux_measure.period_enable_errors(t, enables, div[:1], 0.7)
+    with pytest.raises(MeasureError):
+        mux_measure.period_enable_errors(t, enables, div[::-1], 0.7)
+    with pytest.raises(MeasureError):
+        mux_measure.period_enable_errors(t, enables, div + 3e-9, 0.7)
+    with pytest.raises(MeasureError):
+        mux_measure.period_enable_errors(t, enables, div, 0.7, shares=(0.0, 0.5))
+    with pytest.raises(MeasureError):
+        mux_measure.period_enable_errors(t, enables[:, :1], div, 0.7)
+
+
 # CODES NEAR 4 GHZ
 def fake_dco(monkeypatch, per_band=0.05, zero=2.0):
     """A dco whose fine code spans 0.12 GHz and whose band steps by per_band GHz."""

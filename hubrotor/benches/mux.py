@@ -1,4 +1,4 @@
-"""Mux bench: rotation step and divider edge errors of the dco, phase_mux and div16 at full depth."""
+"""Mux bench: rotation step, divider edge and enable errors of the dco, phase_mux and div16 at full depth."""
 
 import argparse
 import resource
@@ -16,6 +16,7 @@ BANDS = 64
 FINE_TOP = 127
 WORD, MODULUS = 800, 1000     # density 0.8
 ROTATIONS = 10                # every pointer position once
+INPUTS = 10
 
 # The first request carries the first of four carries in a row, so ten rotations fit in twelve reference cycles.
 # The divided period before it is the unrotated neighbour of the first four rotated ones.
@@ -80,8 +81,8 @@ def run_params(band, fine, divided):
 
 def measure_run(folder, params, divided, vdd):
     """Figures of one run from reset, read from mux_out and div."""
-    t, values = spice.read_wrdata(folder / "mux.dat", columns=2)
-    mux_out, div = values[:, 0], values[:, 1]
+    t, values = spice.read_wrdata(folder / "mux.dat", columns=2 + INPUTS)
+    mux_out, div, enables = values[:, 0], values[:, 1], values[:, 2:]
     start = params["t_rst"] + divided / 4
     mux_rises = measure.crossings(t, mux_out, vdd / 2, "rise")
     mux_falls = measure.crossings(t, mux_out, vdd / 2, "fall")
@@ -97,8 +98,10 @@ def measure_run(folder, params, divided, vdd):
     missed, followed = mux_measure.pattern_errors(div_rises, rotated, params["t_go"], expected)
     if followed < CYCLES:
         raise measure.MeasureError(f"{followed} divided periods after the first request, {CYCLES} are needed")
+    enable_errors, hot = mux_measure.period_enable_errors(t, enables, div_rises, vdd)
     return {"step_error": error, "edge_errors": errors, "rotations": rotations, "checked": checked,
-            "pattern_errors": missed, "period": period}
+            "pattern_errors": missed, "period": period, "enable_errors": enable_errors,
+            "positions": mux_measure.pointer_positions(hot), "hot": hot}
 
 
 def sync_params(t_rot, stop):
@@ -205,6 +208,9 @@ def rotation_bench():
     print(f"edge_errors = {figures['edge_errors']}")
     print(f"rotations = {figures['rotations']}")
     print(f"pattern_errors = {figures['pattern_errors']}")
+    print(f"enable_errors = {figures['enable_errors']}")
+    print(f"pointer_positions = {len(figures['positions'])}")
+    print("pointer at each check: " + " ".join(str(position) for position in figures["hot"]))
     print(f"divided_periods = {figures['checked']}")
     print(f"band = {band}")
     print(f"fine = {fine}")
@@ -214,6 +220,8 @@ def rotation_bench():
     print(f"wall_s = {time.monotonic() - began:.0f}")
     if figures["rotations"] < ROTATIONS:
         raise measure.MeasureError(f"{figures['rotations']} rotated periods, {ROTATIONS} were requested")
+    if len(figures["positions"]) < INPUTS:
+        raise measure.MeasureError(f"the pointer visited inputs {figures['positions']}, not all {INPUTS}")
     return 0
 
 
