@@ -44,6 +44,6 @@ xlogic3 0 bench q3 logic3 INVx1_ASAP7_75t_R
 run
 wrdata moncount.dat v(clk) v(en) v(clr) v(xmonitor.ens) v(q0) v(q1) v(q2) v(q3) i(vsupply)
 + v(xmonitor.bit0_second) v(xmonitor.bit1_second) v(xmonitor.bit2_second) v(xmonitor.bit3_second)
-+ v(xmonitor.count_clock)
++ v(xmonitor.count_clock) v(xmonitor.sync1q)
 .endc
 .end

@@ -38,10 +38,11 @@ COARSE = tuple(1e-12 * offset for offset in (-60, -40, -20, -10, 0, 10, 20, 30, 
 REVIEWED_RISE = 21.588e-12
 REVIEWED_FALL = -1.611e-12
 FINE_STEP = 0.5e-12
+BISECTIONS = 9          # from the fine step to about 1 fs, one short run each
 
 
 def pwl(name, points):
-    pairs = [f"{time:.6e} {value:.4f}" for time, value in points]
+    pairs = [f"{time:.9e} {value:.4f}" for time, value in points]
     lines = [" ".join(pairs[i:i + 6]) for i in range(0, len(pairs), 6)]
     return f"{name} {name.removeprefix('v')}_source 0 pwl(\n+ " + "\n+ ".join(lines) + ")\n"
 
@@ -97,10 +98,10 @@ def run(folder, name, vdd, enable_edges, clear_edges, fast_until, stop):
     write_kit_cells(folder, ["BUFx2_ASAP7_75t_R", "INVx1_ASAP7_75t_R"])
     write_sources(folder, vdd, enable_edges, clear_edges, fast_until, stop)
     spice.run_deck(DECK, folder, params={"period": PERIOD, "stop": stop})
-    t, values = spice.read_wrdata(folder / "moncount.dat", columns=14)
+    t, values = spice.read_wrdata(folder / "moncount.dat", columns=15)
     return t, {"clock": values[:, 0], "enable": values[:, 1], "clear": values[:, 2], "synced": values[:, 3],
                "outputs": values[:, 4:8], "current": values[:, 8], "stored": values[:, 9:13],
-               "count_clock": values[:, 13]}
+               "count_clock": values[:, 13], "sync1": values[:, 14]}
 
 
 def sweep_figures(t, waves, plan, vdd):
@@ -121,19 +122,42 @@ def sweep_figures(t, waves, plan, vdd):
 
     rise_cycles = [cycle(synced_rises, up, read) for (up, _), (_, read) in zip(references, spans)]
     fall_cycles = [cycle(synced_falls, down, read) for (_, down), (_, read) in zip(references, spans)]
+
+    # sync1 delay from the clock edge that took each en edge
+    delays = []
+    for edges in (measure.crossings(t, waves["sync1"], vdd / 2, "rise"),
+                  measure.crossings(t, waves["sync1"], vdd / 2, "fall")):
+        for begin, read in spans:
+            for edge in edges[(edges > begin) & (edges < read)]:
+                delays.append(edge - clock_rises[clock_rises < edge][-1])
+
+    if not delays:
+        raise measure.MeasureError("sync1 never moved in the sweep windows")
     found, longest = runts(t, waves["count_clock"], vdd, PERIOD / 4, clear_ends[0], spans[-1][1])
+    held, _ = runts(t, waves["sync1"], vdd, PERIOD / 4, clear_ends[0], spans[-1][1])
     return {"rising": list(rising), "falling": list(falling), "rise_cycles": rise_cycles,
             "fall_cycles": fall_cycles, "count_errors": sum(counted != edges for counted, edges in counts),
-            "runts": found, "longest": longest, "counts": counts}
+            "runts": found + held, "longest": longest, "counts": counts, "delay": max(delays)}
 
 
 def distinct(offsets, cycles):
     """One cycle for each offset; a repeated offset must have been taken in the same cycle."""
     taken = {}
     for offset, cycle in zip(offsets, cycles):
-        if taken.setdefault(round(offset * 1e16), cycle) != cycle:
+        first, seen = taken.setdefault(round(offset * 1e16), (offset, cycle))
+        if seen != cycle:
             raise measure.MeasureError(f"an en edge at {1e12 * offset:.4f} ps was taken in two cycles")
-    return [key * 1e-16 for key in taken], list(taken.values())
+    return [offset for offset, _ in taken.values()], [cycle for _, cycle in taken.values()]
+
+
+def early_cycle(results, direction, bracket):
+    """Cycle in which the early end of a bracket was taken."""
+    cycles = "rise_cycles" if direction == "rising" else "fall_cycles"
+    for result in results:
+        for offset, cycle in zip(result[direction], result[cycles]):
+            if offset == bracket[0]:
+                return cycle
+    raise measure.MeasureError("the early end of a bracket was never run")
 
 
 def fine_offsets(bracket):
@@ -186,11 +210,33 @@ def main():
     stop = plan[3][-1][1] + PERIOD
     t, waves = run(folder, "fine", vdd, plan[2], [(CLEAR, CLEAR + CLEAR_LENGTH)], stop, stop + PERIOD)
     fine = sweep_figures(t, waves, plan, vdd)
+    results = [coarse, fine]
     rise_bracket = flip_bracket(*distinct(coarse["rising"] + fine["rising"], coarse["rise_cycles"] + fine["rise_cycles"]))
     fall_bracket = flip_bracket(*distinct(coarse["falling"] + fine["falling"], coarse["fall_cycles"] + fine["fall_cycles"]))
 
+    # BISECTION OF BOTH FLIPS
+    # Each run holds one window, its rising edge half way across the rising bracket and its falling edge half
+    # way across the falling one.
+    for k in range(BISECTIONS):
+        plan = sweep_plan([sum(rise_bracket) / 2], [sum(fall_bracket) / 2])
+        stop = plan[3][-1][1] + PERIOD
+        t, waves = run(folder, f"bisect{k}", vdd, plan[2], [(CLEAR, CLEAR + CLEAR_LENGTH)], stop, stop + PERIOD)
+        result = sweep_figures(t, waves, plan, vdd)
+        results.append(result)
+        early_rise = early_cycle(results, "rising", rise_bracket)
+        early_fall = early_cycle(results, "falling", fall_bracket)
+        if result["rise_cycles"][0] not in (early_rise, early_rise + 1) or \
+                result["fall_cycles"][0] not in (early_fall, early_fall + 1):
+            raise measure.MeasureError(f"bisection {k} took an en edge outside the bracket's two cycles")
+        late_rise = result["rise_cycles"][0] > early_rise
+        late_fall = result["fall_cycles"][0] > early_fall
+        middle_rise, middle_fall = result["rising"][0], result["falling"][0]
+        rise_bracket = (rise_bracket[0], middle_rise) if late_rise else (middle_rise, rise_bracket[1])
+        fall_bracket = (fall_bracket[0], middle_fall) if late_fall else (middle_fall, fall_bracket[1])
+
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    sweep_errors = coarse["runts"] + coarse["count_errors"] + fine["runts"] + fine["count_errors"] + count_runts
+    sweep_runts = sum(result["runts"] for result in results) + count_runts
+    sweep_count_errors = sum(result["count_errors"] for result in results)
     worst = max(errors, key=abs)
     print(f"count_error = {worst}")
     for window, error, (_, _, edges) in zip(WINDOWS, errors, windows):
@@ -200,14 +246,17 @@ def main():
     print(f"retention_error = {held}")
     print(f"retention_droop_mv = {1e3 * droop:.2f}")
     print(f"power_mw = {1e3 * power:.4f}")
-    print(f"sweep_errors = {sweep_errors}")
-    print(f"sweep_runts = {coarse['runts'] + fine['runts'] + count_runts}")
-    print(f"sweep_count_errors = {coarse['count_errors'] + fine['count_errors']}")
-    print(f"sweep_points = {len(coarse['rising']) + len(fine['rising'])}")
-    print(f"sweep_mid_stay_max_ps = {1e12 * max(coarse['longest'], fine['longest']):.2f}")
-    print(f"flip_rise_ps = {1e12 * (rise_bracket[0] + rise_bracket[1]) / 2:.3f}")
-    print(f"flip_fall_ps = {1e12 * (fall_bracket[0] + fall_bracket[1]) / 2:.3f}")
-    for name, result in (("coarse", coarse), ("fine", fine)):
+    print(f"sweep_errors = {sweep_runts + sweep_count_errors}")
+    print(f"sweep_runts = {sweep_runts}")
+    print(f"sweep_count_errors = {sweep_count_errors}")
+    print(f"sweep_points = {sum(len(result['rising']) for result in results)}")
+    print(f"sweep_mid_stay_max_ps = {1e12 * max(result['longest'] for result in results):.2f}")
+    print(f"sync1_delay_max_ps = {1e12 * max(result['delay'] for result in results):.2f}")
+    print(f"flip_rise_ps = {1e12 * (rise_bracket[0] + rise_bracket[1]) / 2:.4f}")
+    print(f"flip_fall_ps = {1e12 * (fall_bracket[0] + fall_bracket[1]) / 2:.4f}")
+    print(f"flip_width_fs = {1e15 * max(rise_bracket[1] - rise_bracket[0], fall_bracket[1] - fall_bracket[0]):.2f}")
+    names = ["coarse", "fine"] + [f"bisection {k}" for k in range(len(results) - 2)]
+    for name, result in zip(names, results):
         for k, (up, down) in enumerate(zip(result["rising"], result["falling"])):
             counted, edges = result["counts"][k]
             print(f"sweep {name} {k}: rise {1e12 * up:+.3f} ps cycle {result['rise_cycles'][k]}, "

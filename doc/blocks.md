@@ -68,9 +68,13 @@ mismatch row, and the bench does not replace it.
 ## Monitor counter
 
 clk passes a 2-fin slvt inverter, the same gate as every phase dummy, and a second inverter that clocks the
-synchroniser. en crosses into the DCO domain through two TSPC flops, and the synchronised enable (ens) gates the
-count clock in a NAND. ens changes only while the inverted clock is low, so the gated clock is parked high with no
-runt pulse. The four bits are TSPC toggle flops in a ripple chain, each clocked by the state of the bit below. clr
+synchroniser. en crosses into the DCO domain through two sense-amplifier flops of the kind that synchronises rot in
+phase_mux, both clocked by the rising clock, and the synchronised enable (ens) gates the count clock in a NAND. ens
+changes only while the inverted clock is low, so the gated clock is parked high with no runt pulse. An en edge on
+the sampling edge only delays sync1's decision, because its SR latch keeps the old value until one side of the
+cross-coupled pair has fallen, and sync2 then has a whole clock cycle before it samples sync1. The first build used
+two TSPC flops here, and at ss a rising en 21.588 ps after the clock edge held the first flop at 0.35 to 0.55 vdd
+for a cycle, and a falling en at -1.611 ps dipped the count clock to 0.40 vdd. The four bits are TSPC toggle flops in a ripple chain, each clocked by the state of the bit below. clr
 discharges every stage 2 node while the count clock is parked. The logic holds the upper count in q3's falling
 edges.
 
@@ -82,14 +86,30 @@ also leaked through its own off evaluate device, so each stage 2 node has a weak
 the bit's state. The keeper holds the node while state is low and lets go as soon as an evaluation pulls the node
 down and state rises.
 
-The testbench counts two windows of 24 and 41 clock edges, each after a 1 ns clear, with the enable edges 100 and
-130 ps after a clock edge. The count is read 2 ns after each window and again 64 ns (16 reference cycles) after the
+The testbench first sweeps the en edges through the synchroniser's sampling window. Each sweep window raises en at
+one offset from a clock edge and lowers it three clock edges later at another offset, and its count is read five
+cycles later, with no clear between windows. Offsets are source edge against source edge, both through the same
+kit buffer. A coarse run places the rising and falling edges at -60 to +80 ps, together with the two offsets that
+failed on the TSPC flops (+21.588 ps rising, -1.611 ps falling). A fine run steps both edges by 0.5 ps across the
+pair of coarse offsets where the sampled cycle changes, and nine short runs then bisect each flip to about 1 fs.
+Every window's count must equal the clock edges seen while ens was high. A runt is a stay of the count clock, or
+of sync1's output, between 20 and 80 % of vdd that returns to the rail it left or lasts longer than a quarter
+period. The bench fails if either sampled cycle does not step exactly once by one across the offsets.
+
+The same run then counts two windows of 24 and 41 clock edges, each after a 1 ns clear, with the enable edges 100
+and 130 ps after a clock edge. The count is read 2 ns after each window and again 64 ns (16 reference cycles) after the
 last one. The second window ends at 9 (1001), which leaves bits 0 and 3 with a floating first stage through the
 hold. The clock runs at 4 GHz up to the last read and at 1 GHz during the hold. The count clock is parked and
 driven high through the hold, so the clock rate does not reach the held bits, and the slower clock saves steps
 while still refreshing the synchroniser. The figures are the count error of each window against the clock edges
 seen while ens is high, the latency from en to ens in clock cycles, the change of the count over the hold, and the
-largest droop of a stored high stage 2 node over the hold.
+largest droop of a stored high stage 2 node over the hold. The sweep gives sweep_errors (runts and wrong window
+counts, held to 0 by the row moncount_enable_sweep), the two flip offsets, the width of the last bisection bracket
+and sync1's longest delay from its clock edge.
+
+The divider bench carries the counter too, on ph3 as in the core, and counts one window of 40 edges. Its fast run
+drives phase_mux, div16 and the counter at 8.0 GHz, above the fastest band at ff (7.89 GHz), which the coarse
+override can select (doc/phase_mux.md).
 
 ## Simulation settings
 

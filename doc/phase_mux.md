@@ -151,6 +151,16 @@ before, so only bit 0 runs at the DCO rate. A rotated mux_out cycle is 225 ps wi
 count 8 (54 ps at tt, 76 ps at ss and 41 ps at ff). tc is a NOR4 of the inverted bits. It rises and falls with bit
 0 only, because the other bits are stable around count 15, so it is one clean mux cycle wide.
 
+The divider bench drives phase_mux, div16 and the monitor counter from kit inverters fed by sines 36 degrees
+apart, with rot held low, so every divided period must be 16 mux cycles with one tc pulse. Every phase carries two
+more gates of the buffer's input size, real or dummy, as in the core, and the counter sits on ph3 and counts one
+window of 40 edges after a clear. The bench runs at 4 GHz with every wire load doubled (rows
+divider_ratio_wire_load and divider_tc_wire_load) and, as divider_fast, at 8.0 GHz at ff. The coarse override can
+select any band, and the fastest band at ff runs at 7.89 GHz (dco bench, ff, schematic), so the rows
+divider_ratio_fastest_band and moncount_count_fastest_band hold the divider and the counter at a clock above any
+that the DCO can give them. tt and ss are not run at 8.0 GHz, because their fastest bands stop at 6.35 and
+4.75 GHz.
+
 ## Reset
 
 rst_n selects ph0 and clears every flop of the request path and the counter, whether the phases run or not. Every
@@ -187,6 +197,8 @@ neighbour of the first four rotated ones. The run stops just past the div edge t
 | edge_errors | divided periods that do not hold exactly 16 sane mux_out cycles |
 | rotations | rotated divided periods |
 | pattern_errors | divided periods whose rotation differs from the requested sequence |
+| enable_errors | divided periods without exactly one enable above 0.9 vdd and the other nine below 0.1 vdd |
+| pointer_positions | inputs that held the pointer alone at a check |
 
 The shortening is taken against the nearest unrotated divided period on each side. A mux_out cycle is sane when
 its period lies between 0.75 T and 1.25 T and its high and low times are over 0.3 T. A divided period counts as
@@ -195,8 +207,15 @@ than twelve divided periods follow the first request or if fewer than ten are ro
 lost or extra rotation, which the step error alone would read as a correct unrotated period. It is reported but
 not held to a limit.
 
+The ten enables are checked at a quarter and at three quarters of every divided period, counted from div's
+rising edge. A rotation moves the pointer near div's falling edge, half way, where two enables overlap for about
+25 ps, so the checks stay four mux cycles clear of it. Two enables stuck high pass both rotation rows (mux_out is
+then high for about 0.58 T and still over the 0.3 T floor), and only enable_errors sees them. The bench fails if
+the pointer does not stand alone on each of the ten inputs at one check or more, so the run is known to pass
+every pointer position.
+
 The bench runs with a 3 ps step, because at 5 ps the trap error alone moved unrotated periods by up to 0.5 ps.
-Only mux_out and div are saved.
+Only mux_out, div and the ten enables are saved.
 
 ## Results
 
