@@ -121,8 +121,9 @@ the setting of the loop's transistor deck.
 
 ## Results
 
-Schematic, noiseless, from `signoff sim BENCH --corner C` on the cells as committed. CPU seconds are user time of
-the whole bench command on a shared machine.
+Schematic, noiseless, from `signoff sim BENCH --corner C` on the cells as committed; the moncount rows are from
+commit 6233c5c. CPU seconds are user time of the whole bench command on a shared machine (moncount: its own
+cpu_s figure, the ngspice children).
 
 | bench | figure | tt | ss | ff |
 |---|---|---|---|---|
@@ -134,9 +135,13 @@ the whole bench command on a shared machine.
 | moncount | count_error (24 and 41 edges) | 0 | 0 | 0 |
 | moncount | latency_cycles | 2 | 2 | 2 |
 | moncount | retention_error | 0 | 0 | 0 |
-| moncount | retention_droop_mv | 0 | 0.01 | 0 |
-| moncount | power_mw | 0.0114 | 0.0102 | 0.0132 |
-| moncount | CPU s | 100 | 108 | 113 |
+| moncount | retention_droop_mv | 0 | 0.02 | 0 |
+| moncount | sweep_errors (40 sweep windows) | 0 | 0 | 0 |
+| moncount | flip_rise_ps, flip_fall_ps | 12.296, 14.558 | 17.317, 20.152 | 9.043, 10.895 |
+| moncount | flip_width_fs | 0.98 | 0.98 | 0.98 |
+| moncount | sync1_delay_max_ps | 63.6 | 98.7 | 44.3 |
+| moncount | power_mw | 0.0146 | 0.0133 | 0.0165 |
+| moncount | CPU s | 159 | 158 | 174 |
 | outbuf | duty_pct | 50.007 | 49.869 | 50.083 |
 | outbuf | ph0_duty_pct, ph5_duty_pct | 47.77, 48.20 | 47.91, 48.44 | 47.99, 48.38 |
 | outbuf | ph5_fall_to_ph0_rise_ps | 4.67 | 4.13 | 4.19 |

@@ -209,8 +209,8 @@ not held to a limit.
 
 The ten enables are checked at a quarter and at three quarters of every divided period, counted from div's
 rising edge. A rotation moves the pointer near div's falling edge, half way, where two enables overlap for about
-25 ps, so the checks stay four mux cycles clear of it. Two enables stuck high pass both rotation rows (mux_out is
-then high for about 0.58 T and still over the 0.3 T floor), and only enable_errors sees them. The bench fails if
+25 ps, so the checks stay four mux cycles clear of it. Two enables stuck high widen mux_out's high time but can
+leave it over the 0.3 T floor of a sane cycle, so both rotation rows can pass, and only enable_errors sees them. The bench fails if
 the pointer does not stand alone on each of the ten inputs at one check or more, so the run is known to pass
 every pointer position.
 
@@ -219,19 +219,22 @@ Only mux_out, div and the ten enables are saved.
 
 ## Results
 
-| corner | band, fine | dco | rotations | step_error_ps | edge_errors | pattern_errors | CPU | of which codes |
-|---|---|---|---|---|---|---|---|---|
-| tt | 42, 73 | 4.019 GHz | 10 | 0.564 | 0 | 0 | 508 s | 42 s |
-| ss | 58, 74 | 4.027 GHz | 10 | 0.864 | 0 | 0 | 544 s | 38 s |
-| ff | 12, 64 | 4.009 GHz | 10 | 0.494 | 0 | 0 | 584 s | |
+| corner | band, fine | dco | rotations | step_error_ps | edge_errors | pattern_errors | enable_errors | pointer_positions | CPU | of which codes |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 42, 96 | 4.017 GHz | 10 | 0.611 | 0 | 0 | 0 | 10 | 254 s | 16 s |
+| ss | 58, 98 | 4.021 GHz | 10 | 0.870 | 0 | 0 | 0 | 10 | 246 s | 15 s |
+| ff | 12, 91 | 4.011 GHz | 10 | 0.410 | 0 | 0 | 0 | 10 | 281 s | 33 s |
 
-The tt and ss rows are `signoff sim` runs of the mux bench on the schematic, with every cell of the core in the
-bench's netlist because the code runs are made in the core. At ff the code run in the core stopped with "timestep
-too small" at vdd in bands 11 and 12, also after its retry at a 2 ps step, so the ff row comes from the bench
-command with band 12 and fine 64 given by hand and the same corner header. The codes are measured with the loop
-deck's settings, so the mux run, at its own step and tolerance, lands about 0.5 % above 4 GHz. The rotation run
-takes 470 s to 590 s, about 8 to 10 CPU seconds per simulated ns, which is over the six-minute budget of a corner.
-The note on the bench's cost in the design failures gives the breakdown.
+The rows are `signoff sim` runs of the mux bench on the schematic at commit 81584b1, with every cell of the core in
+the bench's netlist because the code runs are made in the core. At all three corners the pointer stood alone on
+inputs 0, 9, 8, 7, 6, 5, 4, 3, 2, 1 and 0 again, one step down for each rotation, so the ten rotations pass every
+pointer position. The codes are measured with the loop deck's settings, so the mux run, at its own step and
+tolerance, lands about 0.5 % above 4 GHz. CPU is the bench's own cpu_s figure on a shared machine.
+
+The first rows of this table, on an earlier DCO, took 508 s and 544 s at tt and ss with step errors of 0.564 and
+0.864 ps. At ff the code run in the core then stopped with "timestep too small" at vdd in bands 11 and 12, and the
+ff row (0.494 ps, 584 s) came from the bench command with band 12 and fine 64 given by hand. The note on the
+bench's cost in the design failures gives the breakdown of those runs.
 
 Before the synchroniser was changed, four runs of 25 rotations each took 5647 s of CPU at tt and 5009 s at ss and
 gave step errors of 0.60 ps and 0.92 ps with no edge or pattern errors. Earlier short runs of three to five

@@ -1,0 +1,23 @@
+# moncount: en synchroniser left a mid level for a cycle
+
+The counter's en crossed into the DCO domain through two plain TSPC flops. The review of the built specification
+(M13) found that at ss a rising en 21.588 ps after the clock edge held the first flop's output at 0.35 to 0.55 vdd
+for a cycle, and that a falling en at -1.611 ps dipped the count clock to 0.40 vdd. The counter bench placed en
+100 and 130 ps from a clock edge, so it never came near the sampling point.
+
+The counter bench now sweeps both en edges through the sampling window (doc/blocks.md). We ran it at ss on the
+TSPC cell, in a copy of the project with the cell of commit fbf5b6e and sync1's stage 3 output saved in place of
+sync1q (schematic). The bisection of the rising flip converged to +21.587 ps, the review's offset, and the falling
+flip to -1.085 ps. The row moncount_enable_sweep read 119 errors, all on sync1's output. Near the flips it stayed
+between 20 and 80 % of vdd for longer than a quarter period at 19 points: for 252 ps, a whole clock cycle, in the
+window with the +21.588 ps rising edge, for 248 to 250 ps at every rising bisection point, and for 126 to 151 ps
+at nine more points. Its decision came up to 188 ps after the clock edge. The other errors were 12 ps glitches of
+the TSPC stage 3 output, which return to the rail they left and appear in every window. The count clock had no
+runt and every count was right in that run, so the dip of the count clock to 0.40 vdd at -1.611 ps was not
+reproduced with the bench's kit buffers.
+
+Fix: both flops are sense-amplifier flops with an SR latch, the topology that synchronises rot in phase_mux,
+clocked by the rising clock. An en edge on the sampling edge only delays sync1's decision, and sync2 has a whole
+cycle before it samples sync1. ens is a static inverter from sync2's latch. On the mended cell the bench reads no
+runt and no count error at tt, ss and ff, with each flip bisected to under 1 fs. sync1's longest delay from its
+clock edge is 64, 99 and 44 ps at tt, ss and ff, well inside the 250 ps cycle.
