@@ -160,8 +160,12 @@ The crossings outside the locked corners were run the same way with `--at`:
 | bench | corner | figures |
 |---|---|---|
 | bbpd | ff, 100 °C, 0.665 V | offset 2.07 ps, hysteresis -0.3 ps, mixed band 0, resolve_ok 1 |
-| moncount | ff, 100 °C, 0.735 V | count errors 0, retention error 0, droop 0.07 mV |
-| moncount | ss, -20 °C, 0.665 V | count errors 0, retention error 0, droop 0 |
+| moncount | ff, 100 °C, 0.735 V | count errors 0, retention error 0, droop 0.07 mV, sweep errors 0, flips +10.249 and +11.994 ps, sync1 delay up to 53.8 ps |
+| moncount | ss, -20 °C, 0.665 V | count errors 0, retention error 0, droop 0, sweep errors 0, flips +15.319 and +18.677 ps, sync1 delay up to 83.0 ps |
+| moncount | ss, wfac = 2 | count errors 0, retention error 0, droop 0.01 mV, sweep errors 0, flips +23.051 and +28.125 ps, sync1 delay up to 138.2 ps |
+
+The moncount crossings and its wfac = 2 run are from commit 6233c5c. With every wire load doubled sync1's longest
+delay at ss grows from 99 to 138 ps, still well inside the 250 ps before sync2 samples it.
 
 Before the keeper and the high-threshold pull-ups, the counter's droop was 316 mV at ss (rvt, a window ending at 8)
 and 235 mV at ff, 100 °C (pull-ups only). Before the slvt change the buffer gave 50.17, 50.05 and 50.22 % duty at
