@@ -105,7 +105,7 @@ def run(folder, name, vdd, enable_edges, clear_edges, fast_until, stop):
 
 
 def sweep_figures(t, waves, plan, vdd):
-    """Count errors and sampled cycles of the sweep windows, and runts of the count clock over them."""
+    """Count errors, sampled cycles and sync1 delays of the sweep windows, and runts of the count clock and sync1."""
     rising, falling, _, spans, references = plan
     clear_ends = measure.crossings(t, waves["clear"], vdd / 2, "fall")
     if clear_ends.size == 0 or clear_ends[0] > spans[0][0]:
@@ -144,7 +144,7 @@ def distinct(offsets, cycles):
     """One cycle for each offset; a repeated offset must have been taken in the same cycle."""
     taken = {}
     for offset, cycle in zip(offsets, cycles):
-        first, seen = taken.setdefault(round(offset * 1e16), (offset, cycle))
+        _, seen = taken.setdefault(round(offset * 1e16), (offset, cycle))
         if seen != cycle:
             raise measure.MeasureError(f"an en edge at {1e12 * offset:.4f} ps was taken in two cycles")
     return [offset for offset, _ in taken.values()], [cycle for _, cycle in taken.values()]
@@ -211,8 +211,10 @@ def main():
     t, waves = run(folder, "fine", vdd, plan[2], [(CLEAR, CLEAR + CLEAR_LENGTH)], stop, stop + PERIOD)
     fine = sweep_figures(t, waves, plan, vdd)
     results = [coarse, fine]
-    rise_bracket = flip_bracket(*distinct(coarse["rising"] + fine["rising"], coarse["rise_cycles"] + fine["rise_cycles"]))
-    fall_bracket = flip_bracket(*distinct(coarse["falling"] + fine["falling"], coarse["fall_cycles"] + fine["fall_cycles"]))
+    rise_bracket = flip_bracket(*distinct(coarse["rising"] + fine["rising"],
+                                          coarse["rise_cycles"] + fine["rise_cycles"]))
+    fall_bracket = flip_bracket(*distinct(coarse["falling"] + fine["falling"],
+                                          coarse["fall_cycles"] + fine["fall_cycles"]))
 
     # BISECTION OF BOTH FLIPS
     # Each run holds one window, its rising edge half way across the rising bracket and its falling edge half

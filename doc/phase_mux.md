@@ -173,8 +173,8 @@ that the DCO can give them. Those rows are judged at ff alone, because the faste
 
 These are `signoff sim` runs on the schematic with the divider files and cells of commit 6233c5c (the divider_fast
 run at ff with wfac = 1 was made at 48baf97, with the same files). The count window holds 40 edges in every run.
-The tt and ss runs at 8 GHz are not rows, and they show that the divider and the counter keep some margin above
-the fastest band. With the planted fault (tests/faults/div16_stack_order.patch applied to a copy) the divider
+The tt and ss runs at 8 GHz are not rows. They show that the cells count right there too, above the fastest band
+of those corners. With the planted fault (tests/faults/div16_stack_order.patch applied to a copy) the divider
 bench at ss with wfac = 2 still reads 6 of 6 divided periods at 8 mux cycles, with the counter in the deck.
 
 ## Reset
