@@ -151,6 +151,32 @@ before, so only bit 0 runs at the DCO rate. A rotated mux_out cycle is 225 ps wi
 count 8 (54 ps at tt, 76 ps at ss and 41 ps at ff). tc is a NOR4 of the inverted bits. It rises and falls with bit
 0 only, because the other bits are stable around count 15, so it is one clean mux cycle wide.
 
+The divider bench drives phase_mux, div16 and the monitor counter from kit inverters fed by sines 36 degrees
+apart, with rot held low, so every divided period must be 16 mux cycles with one tc pulse. Every phase carries two
+more gates of the buffer's input size, real or dummy, as in the core, and the counter sits on ph3 and counts one
+window of 40 edges after a clear. The bench runs at 4 GHz with every wire load doubled (rows
+divider_ratio_wire_load and divider_tc_wire_load) and, as divider_fast, at 8.0 GHz at ff. The coarse override can
+select any band, and the fastest band at ff runs at 7.89 GHz (dco bench, ff, schematic), so the rows
+divider_ratio_fastest_band and moncount_count_fastest_band hold the divider and the counter at a clock above any
+that the DCO can give them. Those rows are judged at ff alone, because the fastest bands at tt and ss stop at
+6.35 and 4.75 GHz.
+
+| bench | corner | wfac | clock | divided periods | period_errors | tc_errors | count_error | lowest high level | CPU |
+|---|---|---|---|---|---|---|---|---|---|
+| divider | tt | 2 | 4 GHz | 3 | 0 | 0 | 0 | 99.4 % | 54 s |
+| divider | ss | 2 | 4 GHz | 3 | 0 | 0 | 0 | 98.6 % | 54 s |
+| divider | ff | 2 | 4 GHz | 3 | 0 | 0 | 0 | 99.3 % | 62 s |
+| divider_fast | ff | 1 | 8 GHz | 2 | 0 | 0 | 0 | 99.0 % | 33 s |
+| divider_fast | ff | 2 | 8 GHz | 2 | 0 | 0 | 0 | 99.3 % | 35 s |
+| divider_fast | tt | 1 | 8 GHz | 3 | 0 | 0 | 0 | 99.1 % | 35 s |
+| divider_fast | ss | 1 | 8 GHz | 3 | 0 | 0 | 0 | 98.9 % | 32 s |
+
+These are `signoff sim` runs on the schematic with the divider files and cells of commit 6233c5c (the divider_fast
+run at ff with wfac = 1 was made at 48baf97, with the same files). The count window holds 40 edges in every run.
+The tt and ss runs at 8 GHz are not rows. They show that the cells count right there too, above the fastest band
+of those corners. With the planted fault (tests/faults/div16_stack_order.patch applied to a copy) the divider
+bench at ss with wfac = 2 still reads 6 of 6 divided periods at 8 mux cycles, with the counter in the deck.
+
 ## Reset
 
 rst_n selects ph0 and clears every flop of the request path and the counter, whether the phases run or not. Every
@@ -187,6 +213,8 @@ neighbour of the first four rotated ones. The run stops just past the div edge t
 | edge_errors | divided periods that do not hold exactly 16 sane mux_out cycles |
 | rotations | rotated divided periods |
 | pattern_errors | divided periods whose rotation differs from the requested sequence |
+| enable_errors | divided periods without exactly one enable above 0.9 vdd and the other nine below 0.1 vdd |
+| pointer_positions | inputs that held the pointer alone at a check |
 
 The shortening is taken against the nearest unrotated divided period on each side. A mux_out cycle is sane when
 its period lies between 0.75 T and 1.25 T and its high and low times are over 0.3 T. A divided period counts as
@@ -195,24 +223,34 @@ than twelve divided periods follow the first request or if fewer than ten are ro
 lost or extra rotation, which the step error alone would read as a correct unrotated period. It is reported but
 not held to a limit.
 
+The ten enables are checked at a quarter and at three quarters of every divided period, counted from div's
+rising edge. A rotation moves the pointer near div's falling edge, half way, where two enables overlap for about
+25 ps, so the checks stay four mux cycles clear of it. Two enables stuck high widen mux_out's high time but can
+leave it over the 0.3 T floor of a sane cycle, so both rotation rows can pass, and only enable_errors sees them. The bench fails if
+the pointer does not stand alone on each of the ten inputs at one check or more, so the run is known to pass
+every pointer position.
+
 The bench runs with a 3 ps step, because at 5 ps the trap error alone moved unrotated periods by up to 0.5 ps.
-Only mux_out and div are saved.
+Only mux_out, div and the ten enables are saved.
 
 ## Results
 
-| corner | band, fine | dco | rotations | step_error_ps | edge_errors | pattern_errors | CPU | of which codes |
-|---|---|---|---|---|---|---|---|---|
-| tt | 42, 73 | 4.019 GHz | 10 | 0.564 | 0 | 0 | 508 s | 42 s |
-| ss | 58, 74 | 4.027 GHz | 10 | 0.864 | 0 | 0 | 544 s | 38 s |
-| ff | 12, 64 | 4.009 GHz | 10 | 0.494 | 0 | 0 | 584 s | |
+| corner | band, fine | dco | rotations | step_error_ps | edge_errors | pattern_errors | enable_errors | pointer_positions | CPU | of which codes |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 42, 96 | 4.017 GHz | 10 | 0.611 | 0 | 0 | 0 | 10 | 254 s | 16 s |
+| ss | 58, 98 | 4.021 GHz | 10 | 0.870 | 0 | 0 | 0 | 10 | 246 s | 15 s |
+| ff | 12, 91 | 4.011 GHz | 10 | 0.410 | 0 | 0 | 0 | 10 | 281 s | 33 s |
 
-The tt and ss rows are `signoff sim` runs of the mux bench on the schematic, with every cell of the core in the
-bench's netlist because the code runs are made in the core. At ff the code run in the core stopped with "timestep
-too small" at vdd in bands 11 and 12, also after its retry at a 2 ps step, so the ff row comes from the bench
-command with band 12 and fine 64 given by hand and the same corner header. The codes are measured with the loop
-deck's settings, so the mux run, at its own step and tolerance, lands about 0.5 % above 4 GHz. The rotation run
-takes 470 s to 590 s, about 8 to 10 CPU seconds per simulated ns, which is over the six-minute budget of a corner.
-The note on the bench's cost in the design failures gives the breakdown.
+The rows are `signoff sim` runs of the mux bench on the schematic at commit 81584b1, with every cell of the core in
+the bench's netlist because the code runs are made in the core. At all three corners the pointer stood alone on
+inputs 0, 9, 8, 7, 6, 5, 4, 3, 2, 1 and 0 again, one step down for each rotation, so the ten rotations pass every
+pointer position. The codes are measured with the loop deck's settings, so the mux run, at its own step and
+tolerance, lands about 0.5 % above 4 GHz. CPU is the bench's own cpu_s figure on a shared machine.
+
+The first rows of this table, on an earlier DCO, took 508 s and 544 s at tt and ss with step errors of 0.564 and
+0.864 ps. At ff the code run in the core then stopped with "timestep too small" at vdd in bands 11 and 12, and the
+ff row (0.494 ps, 584 s) came from the bench command with band 12 and fine 64 given by hand. The note on the
+bench's cost in the design failures gives the breakdown of those runs.
 
 Before the synchroniser was changed, four runs of 25 rotations each took 5647 s of CPU at tt and 5009 s at ss and
 gave step errors of 0.60 ps and 0.92 ps with no edge or pattern errors. Earlier short runs of three to five
