@@ -53,46 +53,123 @@ def device_offsets(text):
     return found
 
 
+PATHS = {"dco": "xcore.xdco", "phase_mux": "xcore.xmux", "outbuf": "xcore.xbuf", "moncount": "xcore.xmon"}
+
+
+# OFFSET OF ONE DEVICE
+def test_offset_depends_on_seed_and_name_only():
+    first = mismatch.device_offset(3, "xcore.xdco.n1")
+    assert mismatch.device_offset(3, "xcore.xdco.n1") == first
+    assert mismatch.device_offset(3, "XCORE.XDCO.N1") == first
+    assert mismatch.device_offset(4, "xcore.xdco.n1") != first
+    assert mismatch.device_offset(3, "xcore.xdco.n2") != first
+    assert mismatch.device_offset(3, "xcore.xdco.n1", sigma=20e-3) == pytest.approx(2 * first, rel=1e-12)
+
+
+def test_offsets_over_many_names_have_the_stated_sigma():
+    names = [f"xcore.xdco.n{k}" for k in range(20000)]
+    values = np.array([mismatch.device_offset(1, name) for name in names])
+    assert values.std() == pytest.approx(10e-3, rel=0.03)
+    assert abs(values.mean()) < 0.3e-3
+    assert np.mean(np.abs(values) > 10e-3) == pytest.approx(0.3173, abs=0.015)
+    assert np.mean(np.abs(values) > 20e-3) == pytest.approx(0.0455, abs=0.006)
+    other = np.array([mismatch.device_offset(2, name) for name in names])
+    assert abs(np.corrcoef(values, other)[0, 1]) < 0.03
+
+
+@pytest.mark.parametrize("seed, name, sigma", [
+    (-1, "xcore.xdco.n1", 10e-3),
+    (1.5, "xcore.xdco.n1", 10e-3),
+    (True, "xcore.xdco.n1", 10e-3),
+    (1, "", 10e-3),
+    (1, "n1", 10e-3),
+    (1, "xcore..n1", 10e-3),
+    (1, "xcore.xdco n1", 10e-3),
+    (1, None, 10e-3),
+    (1, "xcore.xdco.n1", 0.0),
+    (1, "xcore.xdco.n1", float("nan")),
+])
+def test_garbled_seed_name_or_sigma_fails(seed, name, sigma):
+    with pytest.raises(MeasureError):
+        mismatch.device_offset(seed, name, sigma)
+
+
 # NETLIST WRITER
 def test_every_device_of_the_cells_gets_exactly_one_offset():
-    text, offsets = mismatch.offset_netlist(CELL_TEXT, 7)
+    text, offsets = mismatch.offset_netlist(CELL_TEXT, 7, PATHS)
     found = device_offsets(text)
     for (cell, device), values in found.items():
         assert len(values) == (0 if cell == "div16" else 1), (cell, device)
     assert len(offsets) == 6
-    assert [(cell, device) for cell, device, _ in offsets] == [key for key in found if key[0] != "div16"]
+    assert [name for _, name, _ in offsets] == ["xcore.xdco.n1", "xcore.xdco.n2", "xcore.xmux.n1", "xcore.xmux.n2",
+                                                "xcore.xbuf.n1", "xcore.xmon.n1"]
+    for _, name, value in offsets:
+        assert value == mismatch.device_offset(7, name)
     assert "+ nfin=4 delvtrand=" in text and "$ continued" in text
     assert "$ stage pull-down" in text
 
 
+def test_adding_a_device_changes_no_other_offset():
+    _, before = mismatch.offset_netlist(CELL_TEXT, 5, PATHS)
+    grown = CELL_TEXT.replace(".subckt dco vdd vss en ph0 ph1\n",
+                              ".subckt dco vdd vss en ph0 ph1\nN0 ph0 ph1 vss vss nmos_lvt l=20n nfin=2\n")
+    grown = grown.replace(".ends phase_mux", "N3 y a vss vss nmos_rvt l=20n nfin=3\n.ends phase_mux")
+    _, after = mismatch.offset_netlist(grown, 5, PATHS)
+    after = {name: value for _, name, value in after}
+    assert len(after) == len(before) + 2
+    for _, name, value in before:
+        assert after[name] == value
+
+
 def test_offsets_are_reproducible_and_differ_between_seeds():
-    first, _ = mismatch.offset_netlist(CELL_TEXT, 3)
-    again, _ = mismatch.offset_netlist(CELL_TEXT, 3)
-    other, _ = mismatch.offset_netlist(CELL_TEXT, 4)
+    first, _ = mismatch.offset_netlist(CELL_TEXT, 3, PATHS)
+    again, _ = mismatch.offset_netlist(CELL_TEXT, 3, PATHS)
+    other, _ = mismatch.offset_netlist(CELL_TEXT, 4, PATHS)
     assert first == again
     assert first != other
-    values = [value for _, _, value in mismatch.offset_netlist(CELL_TEXT, 3)[1]]
-    assert values == list(np.random.default_rng(3).normal(0.0, mismatch.SIGMA, 6))
 
 
-def test_offsets_have_the_stated_sigma():
-    lines = [".subckt dco vdd vss a y"] + [f"N{i} y a vss vss nmos_lvt l=20n nfin=2" for i in range(4000)]
-    lines += [".ends dco"] + [f".subckt {cell} vdd vss a y\nN1 y a vss vss nmos_rvt l=20n nfin=2\n.ends {cell}"
-                              for cell in ("phase_mux", "outbuf", "moncount")]
-    _, offsets = mismatch.offset_netlist("\n".join(lines), 11)
-    values = np.array([value for _, _, value in offsets])
-    assert values.std() == pytest.approx(10e-3, rel=0.05)
-    assert abs(values.mean()) < 1e-3
+def test_a_placed_cell_gets_a_copy_per_instance():
+    text = CELL_TEXT.replace("N1 y a vss vss nmos_rvt l=20n nfin=2\n.ends outbuf",
+                             "x1 y a vdd vss inv\nx2 a y vdd vss inv m=1\n.ends outbuf")
+    text += ".subckt inv a y vdd vss\nN1 y a vss vss nmos_rvt l=20n nfin=2\nN2 y a vdd vdd pmos_rvt l=20n nfin=2\n.ends\n"
+    out, offsets = mismatch.offset_netlist(text, 2, PATHS)
+    names = [name for _, name, _ in offsets]
+    assert "xcore.xbuf.x1.n1" in names and "xcore.xbuf.x2.n2" in names
+    assert "x1 y a vdd vss outbuf__x1" in out and "x2 a y vdd vss outbuf__x2 m=1" in out
+    assert ".subckt outbuf__x1 a y vdd vss" in out and ".subckt outbuf__x2 a y vdd vss" in out
+    assert len(offsets) == 9
+
+
+def test_a_renamed_copy_carries_the_instance_offsets():
+    copy, offsets = mismatch.offset_cell(CELL_TEXT, "dco", "xcore.xdco", 9, "dco_s09")
+    assert copy.startswith(".subckt dco_s09 vdd vss en ph0 ph1\n")
+    assert copy.rstrip().endswith(".ends dco_s09")
+    _, whole = mismatch.offset_netlist(CELL_TEXT, 9, PATHS)
+    assert offsets == [item for item in whole if item[0] == "dco"]
 
 
 def test_real_cells_get_one_offset_on_every_transistor():
     text = "".join((spice.ROOT / "cells" / f"{cell}.sp").read_text() for cell in
-                   ("dco", "phase_mux", "div16", "outbuf", "moncount", "phase_dummy"))
-    out, offsets = mismatch.offset_netlist(text, 1)
+                   ("dco", "phase_mux", "div16", "bbpd", "outbuf", "moncount", "phase_dummy"))
+    paths = mismatch.instance_paths((spice.ROOT / "top" / "hubrotor_core.sp").read_text())
+    assert paths["dco"] == "xcore.xdco" and paths["bbpd"] == "xcore.xpd"
+    out, offsets = mismatch.offset_netlist(text, 1, paths)
     transistors = {cell: len(re.findall(r"^N", (spice.ROOT / "cells" / f"{cell}.sp").read_text(), re.MULTILINE))
                    for cell in mismatch.CELLS}
     assert len(offsets) == sum(transistors.values())
     assert out.count("delvtrand=") == len(offsets)
+
+
+def test_instance_paths_need_exactly_one_instance():
+    core = ".subckt top vdd vss\nxa vdd vss a dco\nxb vdd vss\n+ b phase_mux\nxc vdd vss c dco_other\n.ends top\n"
+    assert mismatch.instance_paths(core, ("dco", "phase_mux"), "top") == {"dco": "xcore.xa", "phase_mux": "xcore.xb"}
+    with pytest.raises(MeasureError):
+        mismatch.instance_paths(core, ("dco", "outbuf"), "top")
+    with pytest.raises(MeasureError):
+        mismatch.instance_paths(core.replace("dco_other", "dco"), ("dco",), "top")
+    with pytest.raises(MeasureError):
+        mismatch.instance_paths(core, ("dco",), "core")
 
 
 @pytest.mark.parametrize("text", [
@@ -104,12 +181,48 @@ def test_real_cells_get_one_offset_on_every_transistor():
     CELL_TEXT.replace("nfin=4 $ stage", "nfin=4 delvtrand=0.01 $ stage"),
     CELL_TEXT.replace(".ends moncount", ""),
     CELL_TEXT.replace(".subckt outbuf", ".subckt other"),
+    CELL_TEXT + ".subckt dco a\nN1 a a a a nmos_rvt\n.ends\n",
     "+ nfin=2\n" + CELL_TEXT,
     CELL_TEXT.replace("N1 y a vss vss nmos_rvt l=20n nfin=2\n.ends outbuf", "x1 y a inv\n.ends outbuf"),
+    CELL_TEXT.replace("N1 y a vss vss nmos_rvt l=20n nfin=2\n.ends outbuf", "x1 y a outbuf\n.ends outbuf"),
 ])
 def test_missing_empty_or_garbled_netlists_fail(text):
     with pytest.raises(MeasureError):
-        mismatch.offset_netlist(text, 1)
+        mismatch.offset_netlist(text, 1, PATHS)
+
+
+# CONFIDENCE
+def test_chi_square_quantiles_match_the_tables():
+    assert mismatch.chi2_quantile(0.025, 29) == pytest.approx(16.047, abs=1e-3)
+    assert mismatch.chi2_quantile(0.975, 29) == pytest.approx(45.722, abs=1e-3)
+    assert mismatch.chi2_quantile(0.975, 1) == pytest.approx(5.0239, abs=1e-4)
+    assert mismatch.chi2_quantile(0.95, 2) == pytest.approx(-2 * np.log(0.05), rel=1e-9)
+    assert mismatch.chi2_quantile(0.5, 100) == pytest.approx(99.334, abs=1e-3)
+    for probability, dof in ((0.0, 5), (1.0, 5), (0.5, 0), (0.5, 2.5)):
+        with pytest.raises(MeasureError):
+            mismatch.chi2_quantile(probability, dof)
+
+
+def test_sigma_interval_brackets_the_estimate_and_narrows_with_seeds():
+    low, high = mismatch.sigma_interval(1.0, 30)
+    assert low == pytest.approx(np.sqrt(29 / 45.722), rel=1e-4)
+    assert high == pytest.approx(np.sqrt(29 / 16.047), rel=1e-4)
+    low60, high60 = mismatch.sigma_interval(1.0, 60)
+    assert low < low60 < 1.0 < high60 < high
+    assert mismatch.sigma_interval(2.0, 60)[1] == pytest.approx(2 * high60)
+    with pytest.raises(MeasureError):
+        mismatch.sigma_interval(1.0, 1)
+    with pytest.raises(MeasureError):
+        mismatch.sigma_interval(-1.0, 30)
+
+
+def test_three_sigma_bound_reads_the_magnitude_of_the_mean():
+    values = np.array([-1.0, -2.0, -3.0, -2.0])
+    figure, bound = bench.three_sigma(values)
+    sigma = np.sqrt(2 / 3)
+    assert figure == pytest.approx(2.0 + 3 * sigma)
+    assert bound == pytest.approx(2.0 + 3 * mismatch.sigma_interval(sigma, 4)[1])
+    assert bench.three_sigma(-values) == pytest.approx((figure, bound))
 
 
 # PHASE SPACING

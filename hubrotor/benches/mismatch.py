@@ -1,6 +1,7 @@
-"""Mismatch bench: phase spacing and clk_out duty over 30 seeds of threshold offset."""
+"""Mismatch bench: phase spacing, clk_out duty and detector offset over 60 seeds of threshold offset."""
 
 import csv
+import re
 import resource
 import shutil
 from pathlib import Path
@@ -9,16 +10,19 @@ import numpy as np
 
 from hubrotor import measure, spice
 from hubrotor import mismatch_measure as mismatch
+from hubrotor.bbpd_measure import flip_offset, levels_at
 from hubrotor.benches.dco import measure_codes
 from hubrotor.kitcells import write_kit_cells
 
 SEED_DECK = spice.ROOT / "benches" / "mismatch.sp"
 START_DECK = spice.ROOT / "benches" / "mismatch_start.sp"
 OFFSET_DECK = spice.ROOT / "benches" / "mismatch_vth.sp"
+DETECTOR_DECK = spice.ROOT / "benches" / "mismatch_bbpd.sp"
 CORE = spice.ROOT / "top" / "hubrotor_core.sp"
 KIT = ["BUFx2_ASAP7_75t_R", "INVx1_ASAP7_75t_R"]
 
-SEEDS = range(1, 31)
+SEEDS = range(1, 61)
+CONFIDENCE = 0.95
 TARGET = 4.0e9
 FINE_TOP = 127
 
@@ -51,6 +55,21 @@ STEPS_PER_CYCLE = 200
 ADVANCE = 0.1
 GUARD = 0.04                    # of a period, a seed's first edge may come this much earlier
 MARGIN = 0.04                   # of a period, for a seed's slower ring (up to 0.016 seen)
+
+# DETECTOR STAGE
+# Every seed's detector sits in one deck with its own drivers and divider source. Three runs ramp each divider
+# edge in finer steps across the flip that the run before found: 2 ps steps across COARSE_RANGE, then 0.4 ps
+# and 0.1 ps. The last run ramps each way, because a decision can hold its last value for a step or two, and
+# the offset is the mean of the two flips.
+REF_PERIOD = 4e-9
+REF_DELAY = 1e-9
+DECISION_SKIP = 1               # decisions from the uic start
+READ_AT = 0.95                  # of a reference period after the deciding edge, just before the next one
+COARSE_RANGE = 6e-12            # either way of equal edges
+RAMPS = ((2e-12, COARSE_RANGE), (0.4e-12, 1.4e-12), (0.1e-12, 0.5e-12))     # step, span either way
+DETECTOR_STEP = 1e-12
+DETECTOR_TMAX = 200e-12
+SKEW_SPREAD = 0.5e-12           # largest spread of the driver skew over the first run
 
 # OFFSET CHECK
 # Every kit flavour, in the order of the check deck's columns, each nominal then with the offset.
@@ -199,12 +218,12 @@ def start_run(folder, band, fine, vdd, period):
 
 
 # SEED RUNS
-def seed_run(folder, start, seed, netlist, state, band, fine, vdd, period, advance):
+def seed_run(folder, start, seed, netlist, paths, state, band, fine, vdd, period, advance):
     """One seed from the nominal state. Returns (delays of the ten pairs, period, duty)."""
     folder.mkdir(parents=True, exist_ok=True)
     for name in ("header.spice", "kit.spice", "core.spice"):
         shutil.copyfile(start / name, folder / name)
-    text, _ = mismatch.offset_netlist(netlist, seed)
+    text, _ = mismatch.offset_netlist(netlist, seed, paths)
     (folder / "cells.spice").write_text(text)
     (folder / "state.spice").write_text("\n".join(state) + "\n")
     params = {"step": period / STEPS_PER_CYCLE, "stop": advance + (1 + MARGIN) * period}
@@ -216,6 +235,124 @@ def seed_run(folder, start, seed, netlist, state, band, fine, vdd, period, advan
     return delays, cycle, mismatch.pulse_duty(t, values[:, 10], vdd, begin, cycle)
 
 
+# DETECTOR STAGE
+def stage_lines(label, cell, start, step):
+    """One detector stage, its divider edge start + k*step from the reference edge k."""
+    return [f"* STAGE {label.upper()}",
+            f"vsupply_{label} supply_{label} 0 {{vdd}}",
+            f"rsupply_{label} supply_{label} vdd_{label} 0.25",
+            f"cdecouple_{label} vdd_{label} 0 200p",
+            f"vdiv_{label} div_source_{label} 0 pulse(0 {{vdd}} {{ref_delay{start:+.6e}}} 20p 20p "
+            f"{{ref_period/2-20p}} {{ref_period{step:+.6e}}})",
+            f"xdrive_ref_{label} 0 bench ref_source ref_{label} BUFx2_ASAP7_75t_R",
+            f"xdrive_div_{label} 0 bench div_source_{label} div_{label} BUFx2_ASAP7_75t_R",
+            f"cref_{label} ref_{label} 0 {{0.5f*wfac*cfac}}",
+            f"cdiv_{label} div_{label} 0 {{0.5f*wfac*cfac}}",
+            f"xdetector_{label} vdd_{label} 0 ref_{label} div_{label} early_{label} {cell}",
+            f"cearly_{label} early_{label} 0 {{0.5f*wfac*cfac}}",
+            f"xlogic_{label} 0 bench early_{label} logic_input_{label} INVx1_ASAP7_75t_R",
+            f".save v(ref_{label}) v(div_{label}) v(early_{label})",
+            ""]
+
+
+def ramp_decisions(t, ref, div, early, vdd, count, skip=DECISION_SKIP, period=REF_PERIOD, read_at=READ_AT):
+    """Edge offset (div less ref) at each deciding reference edge after the first skip, and the decision read
+    read_at of a period later (1 when div led). Returns (offsets, decisions, clean flags)."""
+    ref_rises = measure.crossings(t, ref, vdd / 2, "rise")
+    div_rises = measure.crossings(t, div, vdd / 2, "rise")
+    if ref_rises.size < skip + count:
+        raise measure.MeasureError(f"{ref_rises.size} reference edges for {skip + count} decisions")
+    decided = ref_rises[skip:skip + count]
+    decisions, clean = levels_at(t, early, decided + read_at * period, vdd)
+    return measure.nearest_offsets(decided, div_rises), decisions, clean
+
+
+def run_stages(folder, name, netlist, copies, stages, count, vdd):
+    """One deck of detector stages. copies is the text of the detector copies, and stages a list of (label,
+    cell, start, step). Returns each label's (offsets, decisions, clean flags)."""
+    prepare(folder)
+    write_kit_cells(folder, KIT)
+    (folder / "cells.spice").write_text(netlist + copies)
+    (folder / "stages.spice").write_text("\n".join(line for stage in stages for line in stage_lines(*stage)))
+    params = {"ref_period": REF_PERIOD, "ref_delay": REF_DELAY, "step": DETECTOR_STEP, "tmax": DETECTOR_TMAX,
+              "stop": REF_DELAY + (DECISION_SKIP + count) * REF_PERIOD}
+    spice.run_deck(DETECTOR_DECK, folder, name=name, params=params)
+
+    names, rows = read_state(folder / "stages.dat")
+    names = [re.sub(r"^v\((.*)\)$", r"\1", label.lower()) for label in names]
+    t = rows[:, names.index("time")]
+    found = {}
+    for label, *_ in stages:
+        columns = []
+        for node in ("ref", "div", "early"):
+            if f"{node}_{label}" not in names:
+                raise spice.SimulationError(f"{name}: the run saved no {node}_{label}")
+            columns.append(rows[:, names.index(f"{node}_{label}")])
+        found[label] = ramp_decisions(t, *columns, vdd, count)
+    return found
+
+
+def ramp_flips(folder, name, netlist, copies, ramps, count, vdd, skew=None):
+    """Flip of each ramp in one run. ramps maps a label to (cell, centre, step): count decisions centred on
+    centre. Without a skew, the driver skew is read from the run. Returns (flips, mixed band widths, decisions
+    read off a rail, skew)."""
+    stages, programmed = [], {}
+    for label, (cell, centre, step) in ramps.items():
+        first = centre - step * (count - 1) / 2
+        stages.append((label, cell, first - DECISION_SKIP * step, step))
+        programmed[label] = first + step * np.arange(count)
+    found = run_stages(folder / name, name, netlist, copies, stages, count, vdd)
+
+    if skew is None:
+        skews = np.concatenate([found[label][0] - programmed[label] for label in ramps])
+        skew = float(np.median(skews))
+        if np.ptp(skews) > SKEW_SPREAD:
+            raise measure.MeasureError(f"the driver skew spreads by {np.ptp(skews) * 1e12:.2f} ps in {name}")
+    flips, widths, unclean = {}, [], 0
+    for label in ramps:
+        _, decisions, clean = found[label]
+        flips[label], width = flip_offset(programmed[label] + skew, decisions)
+        widths.append(width)
+        unclean += int(np.count_nonzero(~clean))
+    return flips, widths, unclean, skew
+
+
+def detector_offsets(folder, netlist, path, vdd):
+    """Decision offset of the nominal detector and of every seed's. Returns (nominal, offsets[seed],
+    hysteresis[seed], widest mixed band of the last run, decisions read off a rail)."""
+    cells = {"nominal": "bbpd"} | {f"s{seed:02d}": f"bbpd_s{seed:02d}" for seed in SEEDS}
+    copies = "".join(mismatch.offset_cell(netlist, "bbpd", path, seed, f"bbpd_s{seed:02d}")[0] for seed in SEEDS)
+
+    centres, skew, unclean = dict.fromkeys(cells, 0.0), None, 0
+    for index, (step, span) in enumerate(RAMPS[:-1]):
+        count = int(round(2 * span / step)) + 1
+        ramps = {label: (cell, centres[label] - (skew or 0.0), step) for label, cell in cells.items()}
+        centres, _, found, skew = ramp_flips(folder, f"ramp{index + 1}", netlist, copies, ramps, count, vdd, skew)
+        unclean += found
+
+    # last run, each way
+    step, span = RAMPS[-1]
+    count = int(round(2 * span / step)) + 1
+    ramps = {f"{label}{way}": (cell, centres[label] - skew, sign * step)
+             for label, cell in cells.items() for way, sign in (("r", 1), ("f", -1))}
+    flips, widths, found, _ = ramp_flips(folder, f"ramp{len(RAMPS)}", netlist, copies, ramps, count, vdd, skew)
+    unclean += found
+
+    offsets = {label: 0.5 * (flips[f"{label}r"] + flips[f"{label}f"]) for label in cells}
+    hysteresis = {label: flips[f"{label}f"] - flips[f"{label}r"] for label in cells}
+    seeds = [f"s{seed:02d}" for seed in SEEDS]
+    return (offsets["nominal"], np.array([offsets[label] for label in seeds]),
+            np.array([hysteresis[label] for label in seeds]), max(widths), unclean)
+
+
+# FIGURES
+def three_sigma(values, confidence=CONFIDENCE):
+    """|mean| + 3 sigma over seeds, and the same with sigma at the upper end of its confidence interval."""
+    mean, sigma, _, _ = mismatch.seed_statistics(values)
+    upper = mismatch.sigma_interval(sigma, len(values), confidence)[1]
+    return abs(mean) + 3 * sigma, abs(mean) + 3 * upper
+
+
 def main():
     folder = spice.bench_folder()
     prepare(folder)
@@ -225,8 +362,14 @@ def main():
 
     # NETLIST AND OFFSET CHECKS
     netlist = (folder / "cells.spice").read_text()
-    mismatch.offset_netlist(netlist, SEEDS[0])
+    paths = mismatch.instance_paths(CORE.read_text())
+    mismatch.offset_netlist(netlist, SEEDS[0], paths)
     shift = check_offsets(folder / "offsets")
+
+    # DETECTOR
+    detector_nominal, detector, hysteresis, mixed, unclean = detector_offsets(folder / "detector", netlist,
+                                                                              paths["bbpd"], vdd)
+    detected = cpu_seconds()
 
     # CODE AND NOMINAL STATE
     band, fine, f_code = find_code(folder / "codes", corner)
@@ -239,7 +382,7 @@ def main():
     delays, periods, duties = [], [], []
     for seed in SEEDS:
         seed_delays, seed_period, seed_duty = seed_run(folder / f"seed{seed:02d}", folder / "start", seed, netlist,
-                                                       state, band, fine, vdd, period, advance)
+                                                       paths, state, band, fine, vdd, period, advance)
         delays.append(seed_delays)
         periods.append(seed_period)
         duties.append(seed_duty)
@@ -249,23 +392,41 @@ def main():
     # FIGURES
     errors = delays - periods[:, None] / 10
     spacing, pair = measure.spacing_error_3sigma(delays, periods[:, None] / 10)
+    spacing_bound = max(three_sigma(errors[:, k])[1] for k in range(errors.shape[1]))
     duty_mean, duty_sigma, duty_low, duty_high = mismatch.seed_statistics(100 * duties)
+    duty_upper = mismatch.sigma_interval(duty_sigma, len(SEEDS), CONFIDENCE)[1]
+    detector_figure, detector_bound = three_sigma(detector)
     with open(folder / "seeds.csv", "w", newline="") as table:
         writer = csv.writer(table)
-        writer.writerow(["seed", "period_ps", "duty_pct"] + [f"pair{k}_error_ps" for k in range(10)])
-        for seed, seed_period, seed_duty, seed_errors in zip(SEEDS, periods, duties, errors):
-            writer.writerow([seed, f"{seed_period * 1e12:.4f}", f"{100 * seed_duty:.4f}"]
+        writer.writerow(["seed", "period_ps", "duty_pct", "bbpd_offset_ps", "bbpd_hysteresis_ps"]
+                        + [f"pair{k}_error_ps" for k in range(10)])
+        for seed, seed_period, seed_duty, seed_offset, seed_hysteresis, seed_errors in zip(
+                SEEDS, periods, duties, detector, hysteresis, errors):
+            writer.writerow([seed, f"{seed_period * 1e12:.4f}", f"{100 * seed_duty:.4f}",
+                             f"{seed_offset * 1e12:.3f}", f"{seed_hysteresis * 1e12:.3f}"]
                             + [f"{error * 1e12:.4f}" for error in seed_errors])
 
     print(f"spacing_err_3sigma_ps = {spacing * 1e12:.3f}")
+    print(f"spacing_err_3sigma_bound_ps = {spacing_bound * 1e12:.3f}")
     print(f"spacing_worst_pair = {pair}")
     print(f"spacing_mean_ps = {errors[:, pair].mean() * 1e12:.3f}")
     print(f"spacing_sigma_ps = {errors[:, pair].std(ddof=1) * 1e12:.3f}")
     print(f"duty_low_pct = {duty_low:.3f}")
     print(f"duty_high_pct = {duty_high:.3f}")
+    print(f"duty_low_bound_pct = {duty_mean - 3 * duty_upper:.3f}")
+    print(f"duty_high_bound_pct = {duty_mean + 3 * duty_upper:.3f}")
     print(f"duty_mean_pct = {duty_mean:.3f}")
     print(f"duty_sigma_pct = {duty_sigma:.3f}")
+    print(f"bbpd_offset_3sigma_ps = {detector_figure * 1e12:.3f}")
+    print(f"bbpd_offset_3sigma_bound_ps = {detector_bound * 1e12:.3f}")
+    print(f"bbpd_offset_mean_ps = {detector.mean() * 1e12:.3f}")
+    print(f"bbpd_offset_sigma_ps = {detector.std(ddof=1) * 1e12:.3f}")
+    print(f"bbpd_offset_nominal_ps = {detector_nominal * 1e12:.3f}")
+    print(f"bbpd_hysteresis_worst_ps = {hysteresis[np.argmax(np.abs(hysteresis))] * 1e12:.3f}")
+    print(f"bbpd_mixed_band_ps = {mixed * 1e12:.3f}")
+    print(f"bbpd_unclean_decisions = {unclean}")
     print(f"seeds = {len(SEEDS)}")
+    print(f"confidence_pct = {100 * CONFIDENCE:g}")
     print(f"band = {band}")
     print(f"fine = {fine}")
     print(f"code_ghz = {f_code / 1e9:.4f}")
@@ -273,7 +434,8 @@ def main():
     print(f"period_sigma_ps = {periods.std(ddof=1) * 1e12:.3f}")
     print(f"threshold_shift_mv = {shift * 1e3:.3f}")
     print(f"start_retried = {retried}")
-    print(f"cpu_codes_s = {searched - began:.1f}")
+    print(f"cpu_detector_s = {detected - began:.1f}")
+    print(f"cpu_codes_s = {searched - detected:.1f}")
     print(f"cpu_start_s = {started - searched:.1f}")
     print(f"cpu_seeds_s = {finished - started:.1f}")
     print(f"cpu_s = {cpu_seconds():.1f}")
