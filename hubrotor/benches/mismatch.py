@@ -62,7 +62,7 @@ MARGIN = 0.04                   # of a period, for a seed's slower ring (up to 0
 # and 0.1 ps. The last run ramps each way, because a decision can hold its last value for a step or two, and
 # the offset is the mean of the two flips.
 REF_PERIOD = 4e-9
-REF_DELAY = 1e-9
+REF_DELAY = 1e-9                # the supplies start at vdd, from .ic
 DECISION_SKIP = 1               # decisions from the uic start
 READ_AT = 0.95                  # of a reference period after the deciding edge, just before the next one
 COARSE_RANGE = 6e-12            # either way of equal edges
@@ -242,6 +242,7 @@ def stage_lines(label, cell, start, step):
             f"vsupply_{label} supply_{label} 0 {{vdd}}",
             f"rsupply_{label} supply_{label} vdd_{label} 0.25",
             f"cdecouple_{label} vdd_{label} 0 200p",
+            f".ic v(vdd_{label})={{vdd}}",
             f"vdiv_{label} div_source_{label} 0 pulse(0 {{vdd}} {{ref_delay{start:+.6e}}} 20p 20p "
             f"{{ref_period/2-20p}} {{ref_period{step:+.6e}}})",
             f"xdrive_ref_{label} 0 bench ref_source ref_{label} BUFx2_ASAP7_75t_R",
@@ -365,6 +366,7 @@ def main():
     paths = mismatch.instance_paths(CORE.read_text())
     mismatch.offset_netlist(netlist, SEEDS[0], paths)
     shift = check_offsets(folder / "offsets")
+    checked = cpu_seconds()
 
     # DETECTOR
     detector_nominal, detector, hysteresis, mixed, unclean = detector_offsets(folder / "detector", netlist,
@@ -434,7 +436,8 @@ def main():
     print(f"period_sigma_ps = {periods.std(ddof=1) * 1e12:.3f}")
     print(f"threshold_shift_mv = {shift * 1e3:.3f}")
     print(f"start_retried = {retried}")
-    print(f"cpu_detector_s = {detected - began:.1f}")
+    print(f"cpu_check_s = {checked - began:.1f}")
+    print(f"cpu_detector_s = {detected - checked:.1f}")
     print(f"cpu_codes_s = {searched - detected:.1f}")
     print(f"cpu_start_s = {started - searched:.1f}")
     print(f"cpu_seeds_s = {finished - started:.1f}")
