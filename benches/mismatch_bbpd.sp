@@ -13,8 +13,9 @@ vbench bench 0 {vdd}
 vref ref_source 0 pulse(0 {vdd} {ref_delay} 20p 20p {ref_period/2-20p} {ref_period})
 
 * STAGES
-* Each stage has its own supply and decoupling, its own divider source whose period differs from the
-* reference by the stage's ramp step, kit drivers for ref and div, one detector copy and the logic's input.
+* The divider sources differ in period from the reference by their ramp step. Each stage has its own supply
+* and decoupling, its own level-shifted divider source, kit drivers for ref and div, one detector copy and the
+* logic's input.
 .include stages.spice
 
 * The default chgtol leaves only tmax to set the step, so a step can land across a fast edge. At 0.1 fC the

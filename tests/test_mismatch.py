@@ -418,3 +418,58 @@ def test_saved_state_must_match_its_names(tmp_path):
         bench.read_state(path)
     with pytest.raises(spice.SimulationError):
         bench.read_state(tmp_path / "missing.dat")
+
+
+# DETECTOR STAGE
+def detector_waves(skews, period=4e-9, delay=1e-9, step=0.1e-12, edge=10e-12, early_when_led=True):
+    """ref rising every period, div rising skews[k] after ref edge k, early set at ref's fall to 1 when div led."""
+    t = np.arange(0.0, delay + (len(skews) + 0.5) * period, step * 50)
+    ref_edges = delay + period * np.arange(len(skews) + 1)
+    ramp = lambda x: np.clip(x / edge, 0, 1)
+    ref = np.zeros_like(t)
+    div = np.zeros_like(t)
+    early = np.zeros_like(t)
+    for k, rise in enumerate(ref_edges):
+        ref += VDD * (ramp(t - rise) - ramp(t - rise - period / 2))
+        if k < len(skews):
+            div += VDD * (ramp(t - rise - skews[k]) - ramp(t - rise - skews[k] - period / 2))
+            level = (skews[k] < 0) == early_when_led
+            early += VDD * level * (ramp(t - rise - period / 2) - ramp(t - rise - 1.5 * period))
+    return t, ref, div, early
+
+
+def test_ramp_decisions_read_each_edge_offset_and_its_decision():
+    skews = np.array([-3e-12, -1e-12, -0.2e-12, 0.3e-12, 2e-12])
+    t, ref, div, early = detector_waves(skews)
+    offsets, decisions, clean = bench.ramp_decisions(t, ref, div, early, VDD, 4, skip=1)
+    assert offsets == pytest.approx(skews[1:], abs=0.02e-12)
+    assert decisions.tolist() == [1, 1, 0, 0]
+    assert clean.all()
+    t, ref, div, early = detector_waves(skews, early_when_led=False)
+    assert bench.ramp_decisions(t, ref, div, early, VDD, 4, skip=1)[1].tolist() == [0, 0, 1, 1]
+    with pytest.raises(MeasureError):
+        bench.ramp_decisions(t, ref, div, early, VDD, 5, skip=1)
+
+
+def test_shift_law_inverts_the_calibrated_moves():
+    delays = {"a": -7e-12, "b": -5e-12, "c": -3e-12, "d": -1.5e-12}
+    skews = {label: 1e-12 + 1.1 * delay for label, delay in delays.items()} | {"zero": 1e-12}
+    shift = bench.shift_law(skews, "zero", delays)
+    assert shift(-1.1 * 4e-12) == pytest.approx(-4e-12)
+    assert shift(0.0) == 0.0
+    with pytest.raises(MeasureError):
+        shift(-9e-12)
+    with pytest.raises(MeasureError):
+        shift(0.5e-12)
+    with pytest.raises(MeasureError):
+        bench.shift_law(skews | {"b": skews["c"] + 0.1e-12}, "zero", delays)
+    with pytest.raises(MeasureError):
+        bench.shift_law({label: 1e-12 + 2 * delay for label, delay in delays.items()} | {"zero": 1e-12}, "zero",
+                        delays)
+
+
+def test_a_stage_line_moves_its_edge_by_the_level_shift():
+    text = "\n".join(bench.stage_lines("s07", "bbpd_s07", -8e-12, 2e-12, -2e-12))
+    assert "vdiv_s07 div_source_s07 0 pulse({+1.000000e-01*vdd} {vdd+1.000000e-01*vdd} {ref_delay-8.000000e-12}" in text
+    assert "{ref_period+2.000000e-12})" in text
+    assert "xdetector_s07 vdd_s07 0 ref_s07 div_s07 early_s07 bbpd_s07" in text

@@ -57,19 +57,28 @@ GUARD = 0.04                    # of a period, a seed's first edge may come this
 MARGIN = 0.04                   # of a period, for a seed's slower ring (up to 0.016 seen)
 
 # DETECTOR STAGE
-# Every seed's detector sits in one deck with its own drivers and divider source. Three runs ramp each divider
-# edge in finer steps across the flip that the run before found: 2 ps steps across COARSE_RANGE, then 0.4 ps
-# and 0.1 ps. The last run ramps each way, because a decision can hold its last value for a step or two, and
-# the offset is the mean of the two flips.
+# Every seed's detector sits in one deck with its own drivers. Three runs ramp each divider edge in finer steps
+# across the flip that the run before found: 2 ps steps across COARSE_RANGE, then 0.4 ps and 0.1 ps. The last
+# run ramps each way, because a decision can hold its last value for a step or two, and the offset is the mean
+# of the two flips. Sources with their own edge times would set two breakpoints an edge each, which tripled
+# the time points of a cycle, so the sources of a run share their edge times each way, and a level shift moves
+# each stage's edge along the source's linear 20 ps ramp to its own centre. Only early moves are used, because
+# a source lowered by 6 ps of its edge swings to 0.49 V and moved the driver's output by 17 ps at tt. The
+# driver's delay moves a little with the raised levels too (6.42 ps for 6 ps at tt), so the first run
+# calibrates that law on the nominal detector and every flip is read against each stage's own edges.
 REF_PERIOD = 4e-9
 REF_DELAY = 1e-9                # the supplies start at vdd, from .ic
 DECISION_SKIP = 1               # decisions from the uic start
 READ_AT = 0.95                  # of a reference period after the deciding edge, just before the next one
+EDGE = 20e-12                   # 0 to 100 % edge of the sources
 COARSE_RANGE = 6e-12            # either way of equal edges
 RAMPS = ((2e-12, COARSE_RANGE), (0.4e-12, 1.4e-12), (0.1e-12, 0.5e-12))     # step, span either way
+MAX_SHIFT = 7e-12               # largest edge move by level shift, 0.35 vdd on a 20 ps edge
+SHIFT_POINTS = (-7e-12, -5e-12, -3e-12, -1.5e-12)    # calibration of the level-shift law in the first run
+SHIFT_GAIN = 0.4                # largest departure of a shift's delay from the linear edge's, as a share
 DETECTOR_STEP = 1e-12
 DETECTOR_TMAX = 200e-12
-SKEW_SPREAD = 0.5e-12           # largest spread of the driver skew over the first run
+SKEW_SPREAD = 0.5e-12           # largest spread of one stage's driver skew over its ramp
 
 # OFFSET CHECK
 # Every kit flavour, in the order of the check deck's columns, each nominal then with the offset.
@@ -236,15 +245,17 @@ def seed_run(folder, start, seed, netlist, paths, state, band, fine, vdd, period
 
 
 # DETECTOR STAGE
-def stage_lines(label, cell, start, step):
-    """One detector stage, its divider edge start + k*step from the reference edge k."""
+def stage_lines(label, cell, start, step, delay):
+    """One detector stage, its divider edge start + k*step from the reference edge k and moved by delay with a
+    level shift of the source."""
+    shift = f"{-delay / EDGE:+.6e}*vdd"
     return [f"* STAGE {label.upper()}",
             f"vsupply_{label} supply_{label} 0 {{vdd}}",
             f"rsupply_{label} supply_{label} vdd_{label} 0.25",
             f"cdecouple_{label} vdd_{label} 0 200p",
             f".ic v(vdd_{label})={{vdd}}",
-            f"vdiv_{label} div_source_{label} 0 pulse(0 {{vdd}} {{ref_delay{start:+.6e}}} 20p 20p "
-            f"{{ref_period/2-20p}} {{ref_period{step:+.6e}}})",
+            f"vdiv_{label} div_source_{label} 0 pulse({{{shift}}} {{vdd{shift}}} {{ref_delay{start:+.6e}}} {EDGE:g} "
+            f"{EDGE:g} {{ref_period/2-{EDGE:g}}} {{ref_period{step:+.6e}}})",
             f"xdrive_ref_{label} 0 bench ref_source ref_{label} BUFx2_ASAP7_75t_R",
             f"xdrive_div_{label} 0 bench div_source_{label} div_{label} BUFx2_ASAP7_75t_R",
             f"cref_{label} ref_{label} 0 {{0.5f*wfac*cfac}}",
@@ -269,8 +280,8 @@ def ramp_decisions(t, ref, div, early, vdd, count, skip=DECISION_SKIP, period=RE
 
 
 def run_stages(folder, name, netlist, copies, stages, count, vdd):
-    """One deck of detector stages. copies is the text of the detector copies, and stages a list of (label,
-    cell, start, step). Returns each label's (offsets, decisions, clean flags)."""
+    """One deck of detector stages. copies is the text of the detector copies and stages a list of (label, cell,
+    start, step, delay). Returns each label's (offsets, decisions, clean flags)."""
     prepare(folder)
     write_kit_cells(folder, KIT)
     (folder / "cells.spice").write_text(netlist + copies)
@@ -293,57 +304,102 @@ def run_stages(folder, name, netlist, copies, stages, count, vdd):
     return found
 
 
-def ramp_flips(folder, name, netlist, copies, ramps, count, vdd, skew=None):
-    """Flip of each ramp in one run. ramps maps a label to (cell, centre, step): count decisions centred on
-    centre. Without a skew, the driver skew is read from the run. Returns (flips, mixed band widths, decisions
-    read off a rail, skew)."""
-    stages, programmed = [], {}
-    for label, (cell, centre, step) in ramps.items():
-        first = centre - step * (count - 1) / 2
-        stages.append((label, cell, first - DECISION_SKIP * step, step))
-        programmed[label] = first + step * np.arange(count)
+def ramp_flips(folder, name, netlist, copies, ramps, count, vdd, skew=0.0, shift=None, calibration=None):
+    """Flip of each ramp in one run.
+
+    ramps maps a label to (cell, centre, step): count decisions centred on centre, an offset at the detector's
+    pins. The sources of the stages with one step share their edge times, centred on the stages' latest centre
+    less the driver skew, and shift(delay) gives the level-shift delay that moves a stage's edge by delay at
+    the pins. calibration maps more labels to (cell, delay) on the first source, for a shift's own law. Returns
+    (flips, total skew of every stage, mixed band widths, decisions read off a rail), a stage's total skew
+    being its offset at the pins less its source's shared ramp."""
+    stages, ramp = [], {}
+    for step in sorted({step for _, _, step in ramps.values()}):
+        centres = {label: centre for label, (_, centre, own) in ramps.items() if own == step}
+        middle = max(centres.values())
+        first = middle - skew - step * (count - 1) / 2
+        members = {label: (ramps[label][0], (shift or (lambda delay: delay))(centre - middle))
+                   for label, centre in centres.items()}
+        if calibration and not stages:
+            members.update(calibration)
+        for label, (cell, delay) in members.items():
+            if abs(delay) > MAX_SHIFT:
+                raise measure.MeasureError(f"{name}: stage {label} needs a level shift of {delay * 1e12:.2f} ps")
+            stages.append((label, cell, first - DECISION_SKIP * step, step, delay))
+            ramp[label] = first + step * np.arange(count)
     found = run_stages(folder / name, name, netlist, copies, stages, count, vdd)
 
-    if skew is None:
-        skews = np.concatenate([found[label][0] - programmed[label] for label in ramps])
-        skew = float(np.median(skews))
-        if np.ptp(skews) > SKEW_SPREAD:
-            raise measure.MeasureError(f"the driver skew spreads by {np.ptp(skews) * 1e12:.2f} ps in {name}")
-    flips, widths, unclean = {}, [], 0
-    for label in ramps:
-        _, decisions, clean = found[label]
-        flips[label], width = flip_offset(programmed[label] + skew, decisions)
-        widths.append(width)
-        unclean += int(np.count_nonzero(~clean))
-    return flips, widths, unclean, skew
+    flips, skews, widths, unclean = {}, {}, [], 0
+    for label in ramp:
+        offsets, decisions, clean = found[label]
+        own = offsets - ramp[label]
+        if np.ptp(own) > SKEW_SPREAD:
+            raise measure.MeasureError(f"{name}: the driver skew of {label} spreads by {np.ptp(own) * 1e12:.2f} ps")
+        skews[label] = float(np.median(own))
+        if label in ramps:
+            flips[label], width = flip_offset(ramp[label] + skews[label], decisions)
+            widths.append(width)
+            unclean += int(np.count_nonzero(~clean))
+    return flips, skews, widths, unclean
+
+
+def shift_law(skews, zero, delays):
+    """The level-shift delay that moves an edge by a wanted delay, interpolated from calibration stages at the
+    given delays and the zero-shift stage zero."""
+    labels = sorted(delays, key=delays.get)
+    programmed = np.array([delays[label] for label in labels])
+    actual = np.array([skews[label] - skews[zero] for label in labels])
+    if np.any(np.diff(actual) <= 0) or np.any(np.abs(actual / programmed - 1) > SHIFT_GAIN):
+        raise measure.MeasureError(f"level shifts of {np.round(programmed * 1e12, 2).tolist()} ps moved the edge by "
+                                   f"{np.round(actual * 1e12, 2).tolist()} ps")
+    actual, programmed = np.concatenate([[0.0], actual]), np.concatenate([[0.0], programmed])
+    order = np.argsort(actual)
+    actual, programmed = actual[order], programmed[order]
+
+    def shift(delay):
+        if not actual[0] <= delay <= actual[-1]:
+            raise measure.MeasureError(f"a delay of {delay * 1e12:.2f} ps lies outside the level-shift law")
+        return float(np.interp(delay, actual, programmed))
+    return shift
 
 
 def detector_offsets(folder, netlist, path, vdd):
     """Decision offset of the nominal detector and of every seed's. Returns (nominal, offsets[seed],
-    hysteresis[seed], widest mixed band of the last run, decisions read off a rail)."""
+    hysteresis[seed], widest mixed band of the last run, spread of the zero-shift driver skews, decisions read
+    off a rail)."""
     cells = {"nominal": "bbpd"} | {f"s{seed:02d}": f"bbpd_s{seed:02d}" for seed in SEEDS}
     copies = "".join(mismatch.offset_cell(netlist, "bbpd", path, seed, f"bbpd_s{seed:02d}")[0] for seed in SEEDS)
+    calibration = {f"shift{k}": ("bbpd", delay) for k, delay in enumerate(SHIFT_POINTS)}
 
-    centres, skew, unclean = dict.fromkeys(cells, 0.0), None, 0
-    for index, (step, span) in enumerate(RAMPS[:-1]):
+    # first run, every stage at zero shift, with the calibration stages of the level-shift law
+    step, span = RAMPS[0]
+    count = int(round(2 * span / step)) + 1
+    ramps = {label: (cell, 0.0, step) for label, cell in cells.items()}
+    centres, skews, _, unclean = ramp_flips(folder, "ramp1", netlist, copies, ramps, count, vdd,
+                                            calibration=calibration)
+    spread = float(np.ptp([skews[label] for label in cells]))
+    skew = float(np.median([skews[label] for label in cells]))
+    shift = shift_law(skews, "nominal", {label: delay for label, (_, delay) in calibration.items()})
+
+    for index, (step, span) in enumerate(RAMPS[1:-1]):
         count = int(round(2 * span / step)) + 1
-        ramps = {label: (cell, centres[label] - (skew or 0.0), step) for label, cell in cells.items()}
-        centres, _, found, skew = ramp_flips(folder, f"ramp{index + 1}", netlist, copies, ramps, count, vdd, skew)
+        ramps = {label: (cell, centres[label], step) for label, cell in cells.items()}
+        centres, _, _, found = ramp_flips(folder, f"ramp{index + 2}", netlist, copies, ramps, count, vdd, skew, shift)
         unclean += found
 
     # last run, each way
     step, span = RAMPS[-1]
     count = int(round(2 * span / step)) + 1
-    ramps = {f"{label}{way}": (cell, centres[label] - skew, sign * step)
+    ramps = {f"{label}{way}": (cell, centres[label], sign * step)
              for label, cell in cells.items() for way, sign in (("r", 1), ("f", -1))}
-    flips, widths, found, _ = ramp_flips(folder, f"ramp{len(RAMPS)}", netlist, copies, ramps, count, vdd, skew)
+    flips, _, widths, found = ramp_flips(folder, f"ramp{len(RAMPS)}", netlist, copies, ramps, count, vdd, skew, shift)
     unclean += found
 
     offsets = {label: 0.5 * (flips[f"{label}r"] + flips[f"{label}f"]) for label in cells}
     hysteresis = {label: flips[f"{label}f"] - flips[f"{label}r"] for label in cells}
     seeds = [f"s{seed:02d}" for seed in SEEDS]
     return (offsets["nominal"], np.array([offsets[label] for label in seeds]),
-            np.array([hysteresis[label] for label in seeds]), max(widths), unclean)
+            np.array([hysteresis[label] for label in seeds]), max(widths), spread, unclean)
 
 
 # FIGURES
@@ -369,8 +425,8 @@ def main():
     checked = cpu_seconds()
 
     # DETECTOR
-    detector_nominal, detector, hysteresis, mixed, unclean = detector_offsets(folder / "detector", netlist,
-                                                                              paths["bbpd"], vdd)
+    detector_nominal, detector, hysteresis, mixed, skew_spread, unclean = detector_offsets(
+        folder / "detector", netlist, paths["bbpd"], vdd)
     detected = cpu_seconds()
 
     # CODE AND NOMINAL STATE
@@ -426,6 +482,7 @@ def main():
     print(f"bbpd_offset_nominal_ps = {detector_nominal * 1e12:.3f}")
     print(f"bbpd_hysteresis_worst_ps = {hysteresis[np.argmax(np.abs(hysteresis))] * 1e12:.3f}")
     print(f"bbpd_mixed_band_ps = {mixed * 1e12:.3f}")
+    print(f"bbpd_skew_spread_ps = {skew_spread * 1e12:.3f}")
     print(f"bbpd_unclean_decisions = {unclean}")
     print(f"seeds = {len(SEEDS)}")
     print(f"confidence_pct = {100 * CONFIDENCE:g}")
