@@ -464,7 +464,7 @@ def test_shift_law_inverts_the_calibrated_moves():
     with pytest.raises(MeasureError):
         bench.shift_law(skews | {"b": skews["c"] + 0.1e-12}, "zero", delays)
     with pytest.raises(MeasureError):
-        bench.shift_law({label: 1e-12 + 2 * delay for label, delay in delays.items()} | {"zero": 1e-12}, "zero",
+        bench.shift_law({label: 1e-12 + 2.5 * delay for label, delay in delays.items()} | {"zero": 1e-12}, "zero",
                         delays)
 
 

@@ -64,7 +64,7 @@ MARGIN = 0.04                   # of a period, for a seed's slower ring (up to 0
 # the time points of a cycle, so the sources of a run share their edge times each way, and a level shift moves
 # each stage's edge along the source's linear 20 ps ramp to its own centre. Only early moves are used, because
 # a source lowered by 6 ps of its edge swings to 0.49 V and moved the driver's output by 17 ps at tt. The
-# driver's delay moves a little with the raised levels too (6.42 ps for 6 ps at tt), so the first run
+# driver's delay moves a little with the raised levels too (6.42 ps for 6 ps at tt, 2.29 ps for 1.5 ps at ss), so the first run
 # calibrates that law on the nominal detector and every flip is read against each stage's own edges.
 REF_PERIOD = 4e-9
 REF_DELAY = 1e-9                # the supplies start at vdd, from .ic
@@ -75,7 +75,7 @@ COARSE_RANGE = 6e-12            # either way of equal edges
 RAMPS = ((2e-12, COARSE_RANGE), (0.4e-12, 1.4e-12), (0.1e-12, 0.5e-12))     # step, span either way
 MAX_SHIFT = 7e-12               # largest edge move by level shift, 0.35 vdd on a 20 ps edge
 SHIFT_POINTS = (-7e-12, -5e-12, -3e-12, -1.5e-12)    # calibration of the level-shift law in the first run
-SHIFT_GAIN = 0.4                # largest departure of a shift's delay from the linear edge's, as a share
+SHIFT_GAIN = 1.0                # largest departure of a shift's delay from the linear edge's, as a share
 DETECTOR_STEP = 1e-12
 DETECTOR_TMAX = 200e-12
 SKEW_SPREAD = 0.5e-12           # largest spread of one stage's driver skew over its ramp

@@ -1,101 +1,129 @@
 # Mismatch bench
 
-The `mismatch` bench gives every transistor of the dco, phase_mux, outbuf and moncount cells its own random
-threshold offset, and measures the spacing of the ten DCO phases and the duty cycle of clk_out. It simulates the
-analog core (top/hubrotor_core.sp) as it is. The ring therefore carries its real phase loads (mux, output buffer,
-counter and phase dummies), the mux and divider run, and clk_out drives the 40 fF serializer load. No trim is
-applied.
+The `mismatch` bench gives every transistor of the analog core its own random threshold offset and measures three
+things over 60 seeds: the spacing of the ten DCO phases, the duty cycle of clk_out and the decision offset of the
+bang-bang detector. The spacing and duty come from the core (top/hubrotor_core.sp) as it is, so the ring carries
+its real phase loads (mux, output buffer, counter and phase dummies), the mux and divider run, and clk_out drives
+the 40 fF serializer load. The detector is measured in a deck of its own. No trim is applied.
 
 ## Offsets
 
-The offset is the BSIM-CMG instance parameter DELVTRAND with a sigma of 10 mV on every device. The offsets are
-drawn with NumPy's `default_rng(seed)` in netlist order for seeds 1 to 30, and each seed gets its own copy of the
-corner's netlist. div16, bbpd and the phase dummies keep their nominal devices. The netlist writer fails on:
+The offset is the BSIM-CMG instance parameter DELVTRAND with a sigma of 10 mV. Each device's value depends only on
+the seed and the device's full hierarchical name (for example `xcore.xdco.nen0n`): the SHA-256 digest of
+`seed:name` gives a uniform number, and the normal quantile of that number times 10 mV is the offset. Adding,
+removing or reordering any other device therefore leaves a device's offset unchanged, and a netlist that places a
+cell under a new name gets new values for that cell only.
 
-- a cell that is missing or has no transistor,
+The names come from the core netlist. Every cell that the core places exactly once (dco, phase_mux, div16, bbpd,
+outbuf and moncount) is found with its instance path, and a cell placed inside one of them gets a copy of its own
+for each placement, so no two placed devices share an offset. The 17 phase dummies share one definition and
+keep their nominal devices, since their mismatch only moves the gate load on a phase. The netlist writer fails
+on:
+
+- a cell that is missing, placed twice in the core, or has no transistor,
 - a device line without four terminals and a kit model,
 - a device that already has an offset,
-- a subcircuit instance inside one of the four cells, because its copies would share one set of offsets.
+- an instance of a cell that the netlist does not define, or a hierarchy deeper than eight levels,
+- a seed that is not a whole number, or a name that is not a dotted hierarchical name.
 
 A positive DELVTRAND lowers the threshold magnitude of either device type by exactly its value. At each corner
 the bench checks this on every kit flavour (nmos and pmos in lvt, rvt, slvt and sram at 20 nm, and lvt at
-50 nm) by the gate voltage at a constant current, and fails if any of them is more than 2 % off. At tt, ss and ff
-every flavour moved by 10.000 mV for 10 mV set.
+50 nm) by the gate voltage at a constant current, and fails if any of them is more than 2 % off.
 
-## Run
+## Core runs
 
 1. **Code.** The DCO bench's `measure_codes` gives the frequency at both ends of the fine range of a band
    guessed for the corner. The band is moved until its fine range holds 4 GHz, and the fine code is
    interpolated between the two ends.
 2. **Nominal start.** The core without offsets starts from power-up (uic, en at 0.1 ns, div_rst_n released at
    0.5 ns) at a 2.5 ps step, and the last 2.2 cycles of the 1.1 ns run are saved with every node. The bench
-   fails if the periods in that stretch spread by more than 0.2 %, since the ring has then not settled.
+   fails if the periods in that stretch spread by more than 0.2 %.
 3. **Seed runs.** Each seed starts from the saved node voltages 0.1 of a cycle ahead of the last rising edge of
-   ph0 or ph5 in the stretch. The nodes are set with `.ic` and the operating point is solved with them held, so
-   the devices' internal nodes start consistent. The run lasts one cycle and 4 % past that edge, at 200 steps a
-   cycle of the nominal core.
+   ph0 or ph5, set with `.ic` and held while the operating point is solved. The run lasts one cycle and 4 %
+   past that edge at 200 steps a cycle. The spacing cycle starts with the first phase edge after 0.06 of a
+   cycle, and the duty is taken from the first clk_out pulse after it, because the buffer delay leaves an
+   earlier pulse from the nominal state.
 
 The controls are DC sources behind kit inverters, with dco_en and div_rst_n high and rot, mon_en, mon_clr and ref
 low. early and the counter outputs drive kit buffers, as in the loop bench.
 
-The offsets settle within the first tenth of a cycle. On a tt seed run for 3.4 cycles, the cycle that starts
-with the first phase edge after that tenth read the same spacing as the third cycle to within 0.003 ps, while a
-cycle from an edge at the very start was 0.07 ps off. The spacing cycle therefore starts with the first phase
-edge after 0.06 of a cycle. clk_out lags the ph0 and ph5 crossing by the buffer delay (0.17 of a cycle at tt with
-the first buffer), and the pulse before that lag still comes from the nominal state. The duty is therefore taken
-from the first clk_out pulse after the first measured phase edge.
+## Detector stage
+
+The detector is placed by its ports only (vdd vss ref div early), so the stage serves any cell with that
+interface. Every seed gets a copy of the cell with the offsets of the core's instance (`xcore.xpd`), so a seed's
+detector is the same die as its core run. All 60 copies and the nominal cell sit in one deck
+(benches/mismatch_bbpd.sp), each with its own supply (0.25 Ω and 200 pF), its own kit BUFx2 drivers for ref and
+div from 20 ps-edge sources, 0.5 fF on ref, div and early, and a kit inverter as the logic's input. The
+reference period is 4 ns, and div's period differs from it by the ramp step, so the skew moves by one step each
+cycle. A decision taken at a ref rise is read from early 0.95 of a period later, just before the next ref rise,
+which holds for a retimed output and for a latched one. The first decision after the uic start is dropped.
+
+Each seed's flip is found with three ramps, each across the flip that the ramp before found:
+
+| run | step | span | decisions |
+|---|---|---|---|
+| ramp1 | 2 ps | ±6 ps about equal edges | 7 |
+| ramp2 | 0.4 ps | ±1.4 ps | 8 |
+| ramp3 | 0.1 ps, rising and falling | ±0.5 ps | 11 each way |
+
+The seed's offset is the mean of its rising and falling flips, as in the bbpd bench, and each flip is the
+threshold that misclassifies the fewest decisions (`flip_offset`). The skew is the div edge less the ref edge at
+the detector's pins, so the driver skew is included. The bench fails if a ramp does not cross its flip, if a
+stage's driver skew spreads by more than 0.5 ps over a ramp, or if a level shift would move an edge by more than
+7 ps.
+
+A source of its own for every stage set two breakpoints an edge each, and with 122 stages on their own skews the
+last ramp took 427 time points a cycle against 165 for shared edges (tt, 884 CPU s for the stage). The sources of
+a run therefore share their edge times, and each stage's own centre is set by raising its source's levels, which
+moves the crossing earlier along the 20 ps edge. The kit driver's delay moves with the raised levels too (6.42 ps
+for a 6 ps shift at tt), and a lowered source swings too little (a 6 ps late shift moved the output by 17 ps), so
+only early shifts are used and the first run calibrates the law on four extra nominal stages at 1.5 to 7 ps. Every
+flip is then read against that stage's own measured edges. On ten seeds at tt the flips of the two versions agreed
+within 0.07 ps.
 
 ## Figures
 
 | figure | definition |
 |---|---|
 | spacing_err_3sigma_ps | for each of the ten adjacent pairs, \|mean\| + 3 sigma over seeds of the signed delay less T/10, worst pair |
-| spacing_worst_pair, spacing_mean_ps, spacing_sigma_ps | that pair (pair k runs from ph[k] to ph[k+1]) and its mean and sigma |
+| spacing_err_3sigma_bound_ps | the same with sigma at the upper end of its 95 % interval, worst pair |
+| spacing_worst_pair, spacing_mean_ps, spacing_sigma_ps | the worst pair (pair k runs from ph[k] to ph[k+1]), its mean and sigma |
 | duty_low_pct, duty_high_pct | mean − 3 sigma and mean + 3 sigma of the clk_out duty over seeds, at half the supply |
-| duty_mean_pct, duty_sigma_pct | mean and sigma of the duty over seeds |
-| period_sigma_ps | sigma of the ring period over seeds |
-| threshold_shift_mv | threshold shift of the flavour furthest from the set 10 mV |
-| band, fine, code_ghz, core_ghz | code used, its frequency from the DCO bench, and the nominal core's frequency |
+| duty_low_bound_pct, duty_high_bound_pct | the same with sigma at the upper end of its 95 % interval |
+| bbpd_offset_3sigma_ps | \|mean\| + 3 sigma of the detector's decision offset over seeds, a magnitude |
+| bbpd_offset_3sigma_bound_ps | the same with sigma at the upper end of its 95 % interval |
+| bbpd_offset_mean_ps, bbpd_offset_sigma_ps, bbpd_offset_nominal_ps | mean and sigma over seeds, and the nominal cell's offset |
+| bbpd_hysteresis_worst_ps, bbpd_mixed_band_ps | largest falling less rising flip of a seed, and widest band of mixed decisions in ramp3 |
+| bbpd_skew_spread_ps, bbpd_unclean_decisions | spread of the driver skew over the zero-shift stages, and decisions read off a rail |
+| period_sigma_ps, threshold_shift_mv | sigma of the ring period, and the threshold shift of the flavour furthest from 10 mV |
+| cpu_detector_s, cpu_codes_s, cpu_start_s, cpu_seeds_s, cpu_s | CPU seconds of each stage and of the whole bench |
 
-T is each seed's own period, and sigma is taken over the 30 seeds with n − 1. A duty pulse is converted with the
-ring's period, since clk_out runs at exactly that period in a noiseless run. The bench also writes seeds.csv with
-every seed's period, duty and pair errors.
+T is each seed's own period, and sigma is taken over the seeds with n − 1. The bench writes seeds.csv with every
+seed's period, duty, detector offset and hysteresis, and pair errors.
+
+## Confidence
+
+A 3-sigma figure from N seeds carries the error of the sigma estimate. For normal data (N − 1)s²/σ² follows a
+chi-square distribution with N − 1 degrees of freedom, so the 95 % interval of σ is s·√((N − 1)/χ²(0.975)) to
+s·√((N − 1)/χ²(0.025)). For 60 seeds that is 0.848 s to 1.220 s (for 30 seeds 0.796 s to 1.344 s). The bound
+figures put the upper end into the 3-sigma figure (|mean| + 3 · 1.220 s, or mean ± 3 · 1.220 s for the duty).
+The mean's own error (s/√60, 0.13 s) is not in the bound. A bound that passes its limit says that the row holds
+at 97.5 % confidence on sigma. A figure that passes while its bound does not says that 60 seeds cannot tell.
 
 ## Results
 
-The figures come from the schematic (cells of commit 11586cd), each from `signoff sim signoff/hubrotor.toml
-mismatch --corner C` on the 30 seeds. Limits are those of the specification.
-
-| figure | limit | tt | ss | ff |
-|---|---|---|---|---|
-| spacing_err_3sigma_ps | ≤ 3 | 2.413 | 2.555 | 2.154 |
-| worst pair, its mean and sigma (ps) | | 9, 0.121, 0.764 | 9, 0.103, 0.818 | 9, 0.057, 0.699 |
-| duty_low_pct | ≥ 48 | 48.216 | 48.232 | 48.468 |
-| duty_high_pct | ≤ 52 | 51.790 | 51.618 | 51.696 |
-| duty mean and sigma (%) | | 50.003, 0.596 | 49.925, 0.564 | 50.082, 0.538 |
-| period sigma (ps) | | 1.821 | 1.838 | 1.648 |
-| code (band, fine) | | 42, 73 | 58, 98 | 11, 121 |
-| core frequency at the code (GHz) | | 4.0008 | 3.9970 | 4.0011 |
-| nominal start retried at 2 ps | | no | no | yes |
-| CPU, code search, start, seeds (s) | | 35, 14, 278 | 42, 21, 305 | 47, 33, 267 |
-| CPU in all (s) | 360 | 327 | 368 | 346 |
-
-Every row is met at every corner. Each pair's sigma lies between 0.53 and 0.82 ps, and pair 9 (ph9 to ph0) is
-the worst at all three corners. Pair 4 (ph4 to ph5) has the largest mean at every corner (−0.37 to −0.45 ps).
-This is the ring's systematic short step into ph5, which the nominal ring shows too (−0.19 ps at tt with the
-earlier cells). With offsets on the DCO alone, every pair's spacing sigma was the same as with all four cells to
-0.001 ps (tt, earlier cells), so the spacing error comes from the ring's own devices.
-
-The duty missed its rows with the first output buffer (rvt devices), at tt and ss. The failure note on the
-clk_out duty at 3 sigma gives those figures and the split between the ring and the buffer.
+RESULTS
 
 ## CPU
 
-A seed run costs 9 to 10 CPU seconds (about 240 points at about 40 ms, four Newton iterations a point, on 782
-devices with the kit drivers). The seeds run one after another, so the bench never has more than one ngspice
-process. The code search costs one core run of the DCO bench when the band guess holds 4 GHz, and one more for
-each move.
+CPU
 
-The CPU seconds of the same bench at the same corner varied by up to 20 % between runs, with seven other
-simulations sharing the 8 cores. The ss run above, at 368 s, is 2 % over the 6-minute budget. An earlier ss run,
-with slightly longer seed runs on the previous cells, took 270 s.
+## Not covered
+
+- The phase dummies keep nominal devices (above).
+- The DCO's band overlap at the binary carries and its fine DNL are not measured under mismatch. They need the
+  frequency at both ends of the fine range of the two bands either side of each carry near the 4 GHz band, and
+  for DNL the weight of every fine element, per seed. Each code costs a core run of one to two cycles per seed
+  (about 4.5 CPU s at tt), so two carries at four codes add about 2,200 CPU s a corner, and a DNL sweep far more.
+  A DCO-only deck of the ring with its real loads, started from a nominal state at each code, would cut that by
+  the share of the core that is not the ring (about two thirds of the devices).
