@@ -78,8 +78,8 @@ a run therefore share their edge times, and each stage's own centre is set by ra
 moves the crossing earlier along the 20 ps edge. The kit driver's delay moves with the raised levels too (6.42 ps
 for a 6 ps shift at tt), and a lowered source swings too little (a 6 ps late shift moved the output by 17 ps), so
 only early shifts are used and the first run calibrates the law on four extra nominal stages at 1.5 to 7 ps. Every
-flip is then read against that stage's own measured edges. On ten seeds at tt the flips of the two versions agreed
-within 0.07 ps.
+flip is then read against that stage's own measured edges. A trial on ten seeds at tt gave flips within 0.07 ps
+of those with a source for every stage.
 
 ## Figures
 
@@ -112,11 +112,66 @@ at 97.5 % confidence on sigma. A figure that passes while its bound does not say
 
 ## Results
 
-RESULTS
+The figures come from the schematic, each from `signoff sim signoff/hubrotor.toml mismatch --corner C` at wfac = 1
+on 60 seeds: tt on commit eb57997, ss and ff on commit 17c0131 of branch mismatch (the two differ only in the
+tolerance of the level-shift law's check, which the tt run passed). Limits are those of the specification, and
+bbpd_offset_mismatch is a project row.
+
+| figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| spacing_err_3sigma_ps | ≤ 3 | 2.599 | 2.510 | 2.253 |
+| its 95 % bound | | 3.164 | 3.054 | 2.748 |
+| worst pair, its mean and sigma (ps) | | 9, 0.027, 0.857 | 9, 0.037, 0.825 | 9, 0.002, 0.750 |
+| duty_low_pct | ≥ 48 | 48.786 | 48.585 | 48.968 |
+| its 95 % bound | | 48.505 | 48.288 | 48.711 |
+| duty_high_pct | ≤ 52 | 51.349 | 51.298 | 51.307 |
+| its 95 % bound | | 51.631 | 51.596 | 51.564 |
+| duty mean and sigma (%) | | 50.068, 0.427 | 49.942, 0.452 | 50.138, 0.390 |
+| bbpd_offset_3sigma_ps | ≤ 2 | 2.907 (missed) | 2.758 (missed) | 3.322 (missed) |
+| its 95 % bound | | 3.323 | 3.311 | 3.658 |
+| detector mean, sigma and nominal (ps) | | 1.015, 0.631, 0.900 | -0.240, 0.839, -0.391 | 1.794, 0.510, 1.690 |
+| worst hysteresis, mixed band (ps) | | -0.294, 0 | -0.299, 0 | -0.297, 0 |
+| period sigma (ps) | | 1.618 | 1.538 | 1.442 |
+| code (band, fine) and core frequency (GHz) | | 42, 96, 3.9992 | 58, 98, 3.9970 | 12, 91, 3.9985 |
+| nominal start retried at 2 ps | | no | no | yes |
+
+The spacing and duty rows are met at every corner, but the 95 % bound of the spacing figure passes 3 ps at tt
+and ss, so 60 seeds show the row met with less than 97.5 % confidence there. The duty bounds stay inside 48 to
+52 %. Pair 9 (ph9 to ph0) is the worst at every corner, with each pair's sigma between 0.66 and 0.86 ps at tt.
+
+The detector row is missed at every corner. The present cell's nominal offset already takes up to 1.7 ps, and
+its sigma under mismatch is 0.51 to 0.84 ps. The failure note on the detector offset under mismatch gives the
+cause. The seeds' falling and rising flips differ by -0.19 to -0.30 ps, and no decision fell in a mixed band or
+off a rail.
+
+The split into halves shows why 30 seeds were not enough. Seeds 1 to 30 and 31 to 60 give a spacing figure of
+2.33 and 2.92 ps at tt, 2.22 and 2.90 ps at ss, and 2.07 and 2.55 ps at ff, and a detector figure of 2.34 and
+3.35 ps at tt. The earlier 30-seed table (cells of commit 11586cd, offsets dealt in netlist order to the dco,
+phase_mux, outbuf and moncount only) gave 2.41, 2.56 and 2.15 ps and duty limits of 48.2 to 51.8 %.
+
+The level shift moves a detector's edge shape a little as well as its time. The nominal cell read 0.900 ps at tt
+with the shared sources against 0.839 ps with a source of its own (commit bb03208) and 0.808 ps in the bbpd
+bench, and over the 60 seeds the mean and sigma moved from 0.988 and 0.646 ps to 1.015 and 0.631 ps.
 
 ## CPU
 
-CPU
+| CPU s | tt | ss | ff |
+|---|---|---|---|
+| detector stage | 725 | 709 | 703 |
+| code search | 19 | 21 | 55 |
+| nominal start | 11 | 11 | 22 |
+| 60 seeds | 287 | 334 | 255 |
+| whole bench | 1042 | 1074 | 1035 |
+
+The runs shared the 8 cores with other simulations (load average 4 to 8). A core seed run costs 4.3 to 5.6 CPU s,
+so 60 seeds cost 255 to 334 s a corner against 184 to 238 s for 30 seeds in the CI run of 890ac61.
+
+The detector stage costs more than the seeds. Its three runs simulate about 2,500 stage-cycles (65 stages for 8
+cycles, 61 for 9, and 122 for 12), at about 200 time points a cycle and 46 devices a stage, which is about
+1.4 ms a stage and time point. The last run is 60 % of it. Looser tolerances are not a way out, because a trial of
+the stage with reltol = 1e-3 stopped in its first run with "timestep too small" at tt. The levers left are a last ramp one way with
+the hysteresis taken from a few seeds ramped both ways (about 25 % less, since the hysteresis was -0.19 to
+-0.30 ps on every seed at every corner), and fewer seeds for the detector alone.
 
 ## Not covered
 
