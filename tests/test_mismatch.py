@@ -132,7 +132,8 @@ def test_offsets_are_reproducible_and_differ_between_seeds():
 def test_a_placed_cell_gets_a_copy_per_instance():
     text = CELL_TEXT.replace("N1 y a vss vss nmos_rvt l=20n nfin=2\n.ends outbuf",
                              "x1 y a vdd vss inv\nx2 a y vdd vss inv m=1\n.ends outbuf")
-    text += ".subckt inv a y vdd vss\nN1 y a vss vss nmos_rvt l=20n nfin=2\nN2 y a vdd vdd pmos_rvt l=20n nfin=2\n.ends\n"
+    text += (".subckt inv a y vdd vss\nN1 y a vss vss nmos_rvt l=20n nfin=2\n"
+             "N2 y a vdd vdd pmos_rvt l=20n nfin=2\n.ends\n")
     out, offsets = mismatch.offset_netlist(text, 2, PATHS)
     names = [name for _, name, _ in offsets]
     assert "xcore.xbuf.x1.n1" in names and "xcore.xbuf.x2.n2" in names

@@ -58,14 +58,12 @@ MARGIN = 0.04                   # of a period, for a seed's slower ring (up to 0
 
 # DETECTOR STAGE
 # Every seed's detector sits in one deck with its own drivers. Three runs ramp each divider edge in finer steps
-# across the flip that the run before found: 2 ps steps across COARSE_RANGE, then 0.4 ps and 0.1 ps. The last
-# run ramps each way, because a decision can hold its last value for a step or two, and the offset is the mean
-# of the two flips. Sources with their own edge times would set two breakpoints an edge each, which tripled
-# the time points of a cycle, so the sources of a run share their edge times each way, and a level shift moves
-# each stage's edge along the source's linear 20 ps ramp to its own centre. Only early moves are used, because
-# a source lowered by 6 ps of its edge swings to 0.49 V and moved the driver's output by 17 ps at tt. The
-# driver's delay moves a little with the raised levels too (6.42 ps for 6 ps at tt, 2.29 ps for 1.5 ps at ss), so the first run
-# calibrates that law on the nominal detector and every flip is read against each stage's own edges.
+# across the flip that the run before found, and the last ramps each way, because a decision can hold its last
+# value for a step or two. Sources with their own edge times set two breakpoints an edge each, which tripled the
+# time points of a cycle, so the sources of a run share their edge times and a raised level moves each stage's
+# edge earlier along the 20 ps ramp. A lowered level would swing too little (17 ps of driver delay for a 6 ps
+# move at tt), and the driver's delay moves with a raised level too (2.29 ps for 1.5 ps at ss), so the first
+# run calibrates that law and every flip is read against the stage's own edges.
 REF_PERIOD = 4e-9
 REF_DELAY = 1e-9                # the supplies start at vdd, from .ic
 DECISION_SKIP = 1               # decisions from the uic start

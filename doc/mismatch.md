@@ -147,7 +147,8 @@ off a rail.
 The split into halves shows why 30 seeds were not enough. Seeds 1 to 30 and 31 to 60 give a spacing figure of
 2.33 and 2.92 ps at tt, 2.22 and 2.90 ps at ss, and 2.07 and 2.55 ps at ff, and a detector figure of 2.34 and
 3.35 ps at tt. The earlier 30-seed table (cells of commit 11586cd, offsets dealt in netlist order to the dco,
-phase_mux, outbuf and moncount only) gave 2.41, 2.56 and 2.15 ps and duty limits of 48.2 to 51.8 %.
+phase_mux, outbuf and moncount only) gave 2.41, 2.56 and 2.15 ps and duty limits of 48.2 to 51.8 %. With the
+same dealing, the design review's seeds 31 to 60 gave 2.30 ps and 48.44 to 51.46 % at ss.
 
 The level shift moves a detector's edge shape a little as well as its time. The nominal cell read 0.900 ps at tt
 with the shared sources against 0.839 ps with a source of its own (commit bb03208) and 0.808 ps in the bbpd
