@@ -233,3 +233,61 @@ finding was checked against the netlists, the RTL or a rerun before the plan was
      - Jitter is printed only from a locked run.
      - ``loop`` and ``loop_spread``; the unlocked ``loop_spread`` run at tt and the unlocked ``loop`` run at ss
        printed no jitter.
+
+Review of the built specification
+----------------------------------
+
+The whole specification as built was read in six areas (oscillator, buffer and mismatch; mux, divider, detector
+and counter; the transistor loop and its lock rule; the logic, its flow and faults; the model, noise budget,
+spectrum and readout; the IP as a new user sees it), with reruns of the benches, single-line mutants of the RTL
+and of the lock rule, and small step-by-step loop models. The rows below are those that the present build
+answers; the others (M3, M4, M7 to M12, M15 to M17 and N1 to N3) stay open with the loop logic, the transistor
+lock rule and the documents.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - M13
+     - The rotation rows cannot see two mux enables stuck on together. The counter's en synchroniser was two
+       plain TSPC flops: at ss a rising en 21.588 ps after the clock edge held sync1 at 0.35 to 0.55 vdd for a
+       cycle, and a falling en at -1.611 ps dipped the count clock to 0.40 vdd. The counter bench placed en only
+       100 or 130 ps from a clock edge.
+     - medium
+     - The mux bench saves the ten enables and checks them at a quarter and three quarters of every divided
+       period, and it fails unless the pointer stands alone on every input during its ten rotations. The
+       counter's en goes through two sense-amplifier flops with SR latches, the topology of phase_mux's rot
+       synchroniser. The counter bench sweeps rising and falling en edges through the sampling window: a coarse
+       run that includes both failing offsets, 0.5 ps steps across each flip, then nine bisections to about 1 fs.
+       On the TSPC cell that sweep reads 119 errors at ss.
+     - ``rotation_enables`` (mux bench); ``moncount_enable_sweep`` (runts of the count clock and sync1, and
+       window count errors) at tt, ss and ff; ``divider_ratio_fastest_band`` and
+       ``moncount_count_fastest_band`` (divider bench at 8.0 GHz at ff). The count-clock dip itself did not
+       appear in this bench on the TSPC cell, and two adjacent enables stuck on are covered by the measurement's
+       unit tests only.
+   * - M14
+     - Mismatch margins rested on one draw of 30 seeds, where a 3-sigma figure carries about 13 % standard error
+       (seeds 31 to 60 gave 2.30 ps and 48.44 to 51.46 % at ss; at the 97.5 % bound on sigma 3.40 ps and
+       47.65 %), and offsets were dealt in netlist order, so any added device re-dealt them.
+     - medium
+     - Each offset is a normal draw from a hash of the seed and the device's hierarchical name; 60 seeds; every
+       3-sigma figure printed beside its bound from the chi-square interval of sigma; the detector's offset at
+       3 sigma added as a row.
+     - ``mismatch`` at tt, ss and ff (``phase_spacing``, ``duty_low``, ``duty_high``, ``bbpd_offset_mismatch``
+       and the bound figures); ``tests/test_mismatch.py`` (an added device leaves every other offset unchanged,
+       sigma over 20,000 names, garbled inputs fail). The spacing bound is over 3 ps at tt and ss, so 60 seeds
+       do not show that row met at 97.5 % confidence (doc/mismatch.md).
+   * - M17 (cost)
+     - The derate fault reran the whole layout (2869 CPU s) to check one SDC line, and the DCO fault reran the
+       model bench at three corners (790 to 930 CPU s each).
+     - medium
+     - The synthesised netlist is timed at the slow and fast libraries by a short bench of its own
+       (``timing``, about 30 CPU s) with its own derate row, which the derate fault reruns; the DCO fault is
+       aimed at a model row at typical alone (``model_lock_typical``).
+     - ``timing_derate`` and the fault entries in signoff/hubrotor.toml; the derate fault gave derate_pct = 0 in
+       a patched copy.
