@@ -152,7 +152,9 @@ make -j8 crossings    # each block's shortest bench at slow-cold, fast-hot at lo
 ```
 
 The stock OpenROAD flow lays out the loop logic on ASAP7 and times it at the slow and fast libraries
-(doc/flow.md); `signoff run` runs it as the flow bench. The datasheet's plots and the results table are made from a
+(doc/flow.md); `signoff run` runs it as the flow bench. The timing bench runs the flow's synthesis alone and
+times the netlist at both libraries in about 30 CPU s, so that the planted derate fault reruns it instead of the
+layout. The datasheet's plots and the results table are made from a
 finished sign-off run:
 
 ```
@@ -161,11 +163,13 @@ make plots RUN=build/signoff/hubrotor LABEL="CI run of <commit>"
 make results RUN=build/signoff/hubrotor LABEL="CI run of <commit>"
 ```
 
-The synchroniser sweep of the phase mux (the rot edge stepped through the tc window at ss) is not read by any row
-and runs by hand:
+Two benches are not read by any row and run by hand: the synchroniser sweep of the phase mux (the rot edge
+stepped through the tc window at ss), and the locked transistor loop with a 1 mV step on the IP's supply, which
+prints the phase error at every edge (about 18 CPU minutes at tt):
 
 ```
 signoff sim signoff/hubrotor.toml mux_sync --corner ss
+signoff sim signoff/hubrotor.toml loop_supply --corner tt
 ```
 
 ## Sign-off
