@@ -46,3 +46,4 @@ def flip_offset(offsets, decisions):
     early = offsets[decisions == 1]
     width = max(0.0, early.max() - late.min())
     return offset, width
+
