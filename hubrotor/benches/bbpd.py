@@ -4,7 +4,7 @@
 import numpy as np
 
 from hubrotor import measure, spice
-from hubrotor.bbpd_measure import flip_offset, levels_at
+from hubrotor.bbpd_measure import flip_offset, high_times, levels_at
 from hubrotor.kitcells import write_kit_cells
 
 REF_PERIOD = 4e-9
@@ -45,8 +45,7 @@ def ramp(folder, name, vdd, start, step, cycles):
         raise measure.MeasureError(f"{name}: early does not follow the latched decision")
 
     rises = decided + offsets[SKIP:-1]
-    highs = np.array([div_falls[div_falls > edge][0] - edge for edge in rises])
-    long_high = highs > 0.5 * (DIV_SHORT + DIV_LONG)
+    long_high = high_times(rises, div_falls) > 0.5 * (DIV_SHORT + DIV_LONG)
     if np.count_nonzero(long_high) < 2 or np.count_nonzero(~long_high) < 2:
         raise measure.MeasureError(f"{name}: div's high time does not alternate")
     return offsets[SKIP:-1], decisions, resolved_clean & early_clean, long_high

@@ -21,21 +21,52 @@ over a window set by the logic. All three are hand-drawn transistor cells with n
 
 ## Bang-bang detector
 
-ref samples div in a TSPC flop. A keeper latch on its precharged node regenerates a decision taken near equal edges
-to a rail, and because the latch starts from the precharged state every cycle it adds no memory of the last
-decision. A second TSPC flop retimes the decision on the falling edge of ref, so early is steady for the logic's
-flop at the next rising edge. Two small inverters delay div by about the sampling flop's clock-to-evaluate time,
-which brings the offset near zero.
+The detector is symmetric by construction. ref and div each pass through the same two inverters into a mutual
+exclusion arbiter of two cross-coupled NAND gates, so the offset between the two paths comes from device mismatch
+alone and not from a match between unlike circuits. The input that rises first pulls its own arbiter node low and
+holds the other side off. A metastability filter (four devices) raises a grant only when one arbiter node lies a
+threshold below the other, so an unresolved tie grants neither side.
+
+The arbiter holds a grant only while its input is high. With rotation, div stays high for 1985 to 2010 ps against
+ref's 2000 ps, so the grant changes hands as the first input falls, right at the falling edge of ref where the
+decision is retimed. The decision is therefore captured in a NAND latch during a short window. The window opens
+when both inputs are high and closes about 60 ps later (five long-channel inverters at tt), long before either
+input falls. Outside the window the latch holds the decision until the next evaluation. The window's NAND gate is
+built as two gates with the inputs in swapped stack order and a shared output, so ref_in and div_in carry the
+same load.
+
+A TSPC flop retimes the latched decision on the falling edge of ref, so early is steady for the logic's flop at
+the next rising edge (the input delay of early in the flow's constraints). The flop's clock comes from its own
+inverter on ref, and div drives an identical inverter into an equal gate load, so both ports see the same load.
+
+| stage | devices | names |
+|---|---|---|
+| input stages | 8 | Nref_first_p/n, Nref_second_p/n, Ndiv_first_p/n, Ndiv_second_p/n |
+| arbiter | 8 | Narb_ref_in_p/n, Narb_ref_fb_p/n, Narb_div_in_p/n, Narb_div_fb_p/n |
+| filter | 4 | Nfilter_ref_p/n, Nfilter_div_p/n |
+| window | 22 | Nboth_a_*, Nboth_b_*, Ndelay1_p/n to Ndelay5_p/n, Nwindow_a_p/n, Nwindow_b_p/n |
+| decision latch | 16 | Nset_ref_*, Nset_div_*, Nled_*, Nled_n_* |
+| retiming clock and its twin on div | 6 | Nclock_p/n, Ndummy_p/n, Ndummy_load_p/n |
+| retiming flop and output | 13 | Nretime_*, Nlate_p/n, Nearly_p/n |
+
+Near an exact tie the arbiter takes longer to resolve: at tt the grant comes 26 ps after the later input edge for
+offsets above 1 ps, 41 ps at 0.2 ps and 63 ps at 0 ps, and the window stays open until about 92 ps. A tie that
+has not resolved when the window closes leaves the last decision in the latch.
 
 The testbench drives ref and div through kit buffers from 20 ps-edge sources, with div's period a little longer or
-shorter than ref's, so the edge offset moves by a fixed step every cycle. A coarse ramp in 2 ps steps finds the
-flip, and two fine ramps in 0.1 ps steps cross it from either side. The figures are:
+shorter than ref's, so the edge offset moves by a fixed step every cycle. div's high time alternates between 1985
+and 2010 ps from cycle to cycle, so every ramp covers both ends of the rotation's range. A coarse ramp in 2 ps
+steps finds the flip, and two fine ramps in 0.1 ps steps cross it from either side over ±1.5 ps. The figures are:
 
-- offset_ps, the mean of the two fine flips, div's edge against ref's,
+- offset_ps, the mean of the two fine flips, div's edge against ref's, which the model takes as its detector's
+  offset at the corner,
 - hysteresis_ps, the falling ramp's flip less the rising ramp's, so a detector that holds its last decision reads
   negative,
-- mixed_band_ps, the width of offsets over which decisions are mixed,
-- resolve_ok, 1 when the sampled node and early were within 10 % of a rail at every retiming and read edge.
+- mixed_band_ps, the width of offsets over which decisions are mixed, which also grows if the two high times give
+  different flips,
+- offset_div_short_ps and offset_div_long_ps, the flips found from the cycles of each high time alone (0.2 ps
+  steps),
+- resolve_ok, 1 when the latched decision and early were within 10 % of a rail at every retiming and read edge.
 
 ## Output buffer
 
