@@ -133,15 +133,23 @@ the setting of the loop's transistor deck.
 ## Results
 
 Schematic, noiseless, from `signoff sim BENCH --corner C` on the cells as committed. CPU seconds are user time of
-the whole bench command on a shared machine.
+the whole bench command on a shared machine. The bbpd rows come from runs of commit fa15282, where one `signoff
+sim` at a corner also runs the rows' points at wfac = 2 and at 100 °C, 0.665 V. Its flips lie on a 0.1 ps grid
+(0.2 ps for each high time alone), so offsets within ±0.05 ps read as equal edges.
 
 | bench | figure | tt | ss | ff |
 |---|---|---|---|---|
-| bbpd | offset_ps | 0.808 | -0.480 | 1.653 |
-| bbpd | hysteresis_ps | -0.2 | -0.3 | -0.3 |
+| bbpd | offset_ps | 0 | 0.005 | 0 |
+| bbpd | hysteresis_ps | -0.1 | -0.1 | -0.1 |
 | bbpd | mixed_band_ps | 0 | 0 | 0 |
+| bbpd | offset_div_short_ps, offset_div_long_ps | 0, 0 | 0.005, 0.005 | 0, 0 |
 | bbpd | resolve_ok | 1 | 1 | 1 |
-| bbpd | CPU s | 45 | 32 | 38 |
+| bbpd, wfac = 2 | offset_ps | -0.049 | 0.002 | -0.05 |
+| bbpd, wfac = 2 | hysteresis_ps | 0 | -0.1 | 0 |
+| bbpd, wfac = 2 | mixed_band_ps | 0 | 0 | 0 |
+| bbpd, wfac = 2 | offset_div_short_ps, offset_div_long_ps | 0.001, -0.099 | 0.002, 0.002 | 0, -0.1 |
+| bbpd, wfac = 2 | resolve_ok | 1 | 1 | 1 |
+| bbpd | CPU s (each of the three runs) | 70 | 67 | 83 |
 | moncount | count_error (24 and 41 edges) | 0 | 0 | 0 |
 | moncount | latency_cycles | 2 | 2 | 2 |
 | moncount | retention_error | 0 | 0 | 0 |
@@ -165,9 +173,13 @@ The crossings outside the locked corners were run the same way with `--at`:
 
 | bench | corner | figures |
 |---|---|---|
-| bbpd | ff, 100 °C, 0.665 V | offset 2.07 ps, hysteresis -0.3 ps, mixed band 0, resolve_ok 1 |
+| bbpd | ff, 100 °C, 0.665 V | offset -0.001 ps, hysteresis -0.1 ps, mixed band 0, resolve_ok 1 |
 | moncount | ff, 100 °C, 0.735 V | count errors 0, retention error 0, droop 0.07 mV |
 | moncount | ss, -20 °C, 0.665 V | count errors 0, retention error 0, droop 0 |
+
+The first detector, two static inverters on div ahead of a TSPC sampling flop, gave offsets of 0.808, -0.480 and
+1.653 ps at tt, ss and ff, -1.74 and -3.99 ps at tt and ss with every wire load doubled (no figure at ff, where
+the bench stopped), and 2.07 ps at ff, 100 °C, 0.665 V (the wire-load study and the crossings, runs of 890ac61).
 
 Before the keeper and the high-threshold pull-ups, the counter's droop was 316 mV at ss (rvt, a window ending at 8)
 and 235 mV at ff, 100 °C (pull-ups only). Before the slvt change the buffer gave 50.17, 50.05 and 50.22 % duty at
