@@ -34,14 +34,14 @@ Nfilter_div_n div_grant div_wins_n vss vss nmos_rvt l=20n nfin=1 $ mirror of the
 * The window opens when both inputs are high and closes a few gate delays later. The first input to fall hands
 * the grant to the other while it is still high, so the latch must be shut long before either falls. Two NAND
 * gates with the inputs in swapped stack order share one output, so ref_in and div_in carry equal loads.
-Nboth_a_ref_p both_n ref_in vdd vdd pmos_rvt l=20n nfin=1 $ half of a shared NAND, ref_in outer
-Nboth_a_div_p both_n div_in vdd vdd pmos_rvt l=20n nfin=1 $ half of a shared NAND
-Nboth_a_ref_n both_n ref_in both_a_foot vss nmos_rvt l=20n nfin=1 $ half of a shared NAND
-Nboth_a_div_n both_a_foot div_in vss vss nmos_rvt l=20n nfin=1 $ half of a shared NAND
-Nboth_b_div_p both_n div_in vdd vdd pmos_rvt l=20n nfin=1 $ half of a shared NAND, div_in outer
-Nboth_b_ref_p both_n ref_in vdd vdd pmos_rvt l=20n nfin=1 $ half of a shared NAND
-Nboth_b_div_n both_n div_in both_b_foot vss nmos_rvt l=20n nfin=1 $ half of a shared NAND
-Nboth_b_ref_n both_b_foot ref_in vss vss nmos_rvt l=20n nfin=1 $ half of a shared NAND
+Nboth_a_ref_p both_n ref_in vdd vdd pmos_rvt l=20n nfin=1 $ NAND pull-up
+Nboth_a_div_p both_n div_in vdd vdd pmos_rvt l=20n nfin=1 $ NAND pull-up
+Nboth_a_ref_n both_n ref_in both_a_foot vss nmos_rvt l=20n nfin=1 $ ref_in next to the output
+Nboth_a_div_n both_a_foot div_in vss vss nmos_rvt l=20n nfin=1 $ series pair
+Nboth_b_div_p both_n div_in vdd vdd pmos_rvt l=20n nfin=1 $ NAND pull-up
+Nboth_b_ref_p both_n ref_in vdd vdd pmos_rvt l=20n nfin=1 $ NAND pull-up
+Nboth_b_div_n both_n div_in both_b_foot vss nmos_rvt l=20n nfin=1 $ div_in next to the output
+Nboth_b_ref_n both_b_foot ref_in vss vss nmos_rvt l=20n nfin=1 $ series pair
 Ndelay1_p delay1 both_n vdd vdd pmos_rvt l=50n nfin=1 $ long channel, the chain sets the window
 Ndelay1_n delay1 both_n vss vss nmos_rvt l=50n nfin=1 $ long channel, the chain sets the window
 Ndelay2_p delay2 delay1 vdd vdd pmos_rvt l=50n nfin=1 $ long channel
