@@ -62,7 +62,7 @@ def main():
     write_kit_cells(folder, ["BUFx2_ASAP7_75t_R", "INVx1_ASAP7_75t_R"])
 
     offsets, decisions, clean, _ = ramp(folder, "bbpd_coarse", vdd, COARSE_START, COARSE_STEP, COARSE_CYCLES)
-    coarse, _ = flip_offset(offsets, decisions)
+    coarse, coarse_width = flip_offset(offsets, decisions)
     all_clean = [clean]
 
     # Edge times read from the waveform carry about 0.1 ps of interpolation error, so the fine ramps use
@@ -73,7 +73,9 @@ def main():
     centre = coarse - skew
 
     # FINE RAMPS
-    flips, widths, by_high = {}, [], {False: [], True: []}
+    # A grant that changes hands as the first input falls turns decisions a few ps from the flip, on one high time
+    # only, so the coarse ramp's mixed band counts too.
+    flips, widths, by_high = {}, [coarse_width], {False: [], True: []}
     for direction, step in (("falling", -FINE_STEP), ("rising", FINE_STEP)):
         start = centre - np.sign(step) * FINE_SPAN - step * SKIP
         _, decisions, clean, long_high = ramp(folder, f"bbpd_{direction}", vdd, start, step, FINE_CYCLES)

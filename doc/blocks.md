@@ -62,8 +62,9 @@ steps finds the flip, and two fine ramps in 0.1 ps steps cross it from either si
   offset at the corner,
 - hysteresis_ps, the falling ramp's flip less the rising ramp's, so a detector that holds its last decision reads
   negative,
-- mixed_band_ps, the width of offsets over which decisions are mixed, which also grows if the two high times give
-  different flips,
+- mixed_band_ps, the width of offsets over which decisions are mixed on the coarse and the fine ramps. With the
+  latch bypassed (the planted fault bbpd_no_latch) the grant that changes hands as div falls reached early at
+  every 1985 ps cycle with div 12 ps or more ahead at tt, which the coarse ramp shows as a 20 ps band,
 - offset_div_short_ps and offset_div_long_ps, the flips found from the cycles of each high time alone (0.2 ps
   steps),
 - resolve_ok, 1 when the latched decision and early were within 10 % of a rail at every retiming and read edge.
