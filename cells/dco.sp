@@ -268,93 +268,94 @@ Ncoarse_unit2_9 ncoarse5 ph9 ncoarse5 vdd pmos_lvt l=540n nfin=16 $ coarse weigh
 Ncoarse_unit3_9 coarse_unit3_on ph9 coarse_unit3_on vdd pmos_lvt l=540n nfin=16 $ coarse weight 16
 
 * VARACTORS, FINE
-* A unit holds eight fins on every phase and an LSB five fins, so the LSBs sit on fewer phases (bit 0 on one,
-* bit 1 on a pair, bits 2 and 3 on two and four pairs) and every phase carries 5 or 10 of their fins. Each
-* phase of a complementary pair carries the same fins except for bit 0.
-Nfine0_4 fine0_on ph4 fine0_on vdd pmos_lvt l=20n nfin=5 $ fine weight 1
-Nfine1_0 fine1_on ph0 fine1_on vdd pmos_lvt l=20n nfin=5 $ fine weight 2
-Nfine1_5 fine1_on ph5 fine1_on vdd pmos_lvt l=20n nfin=5 $ fine weight 2
-Nfine2_0 fine2_on ph0 fine2_on vdd pmos_lvt l=20n nfin=5 $ fine weight 4
-Nfine2_5 fine2_on ph5 fine2_on vdd pmos_lvt l=20n nfin=5 $ fine weight 4
-Nfine2_2 fine2_on ph2 fine2_on vdd pmos_lvt l=20n nfin=5 $ fine weight 4
-Nfine2_7 fine2_on ph7 fine2_on vdd pmos_lvt l=20n nfin=5 $ fine weight 4
-Nfine3_6 fine3_on ph6 fine3_on vdd pmos_lvt l=20n nfin=5 $ fine weight 8
-Nfine3_1 fine3_on ph1 fine3_on vdd pmos_lvt l=20n nfin=5 $ fine weight 8
-Nfine3_2 fine3_on ph2 fine3_on vdd pmos_lvt l=20n nfin=5 $ fine weight 8
-Nfine3_7 fine3_on ph7 fine3_on vdd pmos_lvt l=20n nfin=5 $ fine weight 8
-Nfine3_8 fine3_on ph8 fine3_on vdd pmos_lvt l=20n nfin=5 $ fine weight 8
-Nfine3_3 fine3_on ph3 fine3_on vdd pmos_lvt l=20n nfin=5 $ fine weight 8
-Nfine3_4 fine3_on ph4 fine3_on vdd pmos_lvt l=20n nfin=5 $ fine weight 8
-Nfine3_9 fine3_on ph9 fine3_on vdd pmos_lvt l=20n nfin=5 $ fine weight 8
-Nfine_unit1_0 unit1_on ph0 unit1_on vdd pmos_lvt l=20n nfin=8 $ fine weight 16
-Nfine_unit2_0 unit2_on ph0 unit2_on vdd pmos_lvt l=20n nfin=8 $ fine weight 16
-Nfine_unit3_0 unit3_on ph0 unit3_on vdd pmos_lvt l=20n nfin=8 $ fine weight 16
-Nfine_unit4_0 unit4_on ph0 unit4_on vdd pmos_lvt l=20n nfin=8 $ fine weight 16
-Nfine_unit5_0 unit5_on ph0 unit5_on vdd pmos_lvt l=20n nfin=8 $ fine weight 16
-Nfine_unit6_0 unit6_on ph0 unit6_on vdd pmos_lvt l=20n nfin=8 $ fine weight 16
-Nfine_unit7_0 unit7_on ph0 unit7_on vdd pmos_lvt l=20n nfin=8 $ fine weight 16
-Nfine_unit1_1 unit1_on ph1 unit1_on vdd pmos_lvt l=20n nfin=8 $ fine weight 16
-Nfine_unit2_1 unit2_on ph1 unit2_on vdd pmos_lvt l=20n nfin=8 $ fine weight 16
-Nfine_unit3_1 unit3_on ph1 unit3_on vdd pmos_lvt l=20n nfin=8 $ fine weight 16
-Nfine_unit4_1 unit4_on ph1 unit4_on vdd pmos_lvt l=20n nfin=8 $ fine weight 16
-Nfine_unit5_1 unit5_on ph1 unit5_on vdd pmos_lvt l=20n nfin=8 $ fine weight 16
-Nfine_unit6_1 unit6_on ph1 unit6_on vdd pmos_lvt l=20n nfin=8 $ fine weight 16
-Nfine_unit7_1 unit7_on ph1 unit7_on vdd pmos_lvt l=20n nfin=8 $ fine weight 16
-Nfine_unit1_2 unit1_on ph2 unit1_on vdd pmos_lvt l=20n nfin=8 $ fine weight 16
-Nfine_unit2_2 unit2_on ph2 unit2_on vdd pmos_lvt l=20n nfin=8 $ fine weight 16
-Nfine_unit3_2 unit3_on ph2 unit3_on vdd pmos_lvt l=20n nfin=8 $ fine weight 16
-Nfine_unit4_2 unit4_on ph2 unit4_on vdd pmos_lvt l=20n nfin=8 $ fine weight 16
-Nfine_unit5_2 unit5_on ph2 unit5_on vdd pmos_lvt l=20n nfin=8 $ fine weight 16
-Nfine_unit6_2 unit6_on ph2 unit6_on vdd pmos_lvt l=20n nfin=8 $ fine weight 16
-Nfine_unit7_2 unit7_on ph2 unit7_on vdd pmos_lvt l=20n nfin=8 $ fine weight 16
-Nfine_unit1_3 unit1_on ph3 unit1_on vdd pmos_lvt l=20n nfin=8 $ fine weight 16
-Nfine_unit2_3 unit2_on ph3 unit2_on vdd pmos_lvt l=20n nfin=8 $ fine weight 16
-Nfine_unit3_3 unit3_on ph3 unit3_on vdd pmos_lvt l=20n nfin=8 $ fine weight 16
-Nfine_unit4_3 unit4_on ph3 unit4_on vdd pmos_lvt l=20n nfin=8 $ fine weight 16
-Nfine_unit5_3 unit5_on ph3 unit5_on vdd pmos_lvt l=20n nfin=8 $ fine weight 16
-Nfine_unit6_3 unit6_on ph3 unit6_on vdd pmos_lvt l=20n nfin=8 $ fine weight 16
-Nfine_unit7_3 unit7_on ph3 unit7_on vdd pmos_lvt l=20n nfin=8 $ fine weight 16
-Nfine_unit1_4 unit1_on ph4 unit1_on vdd pmos_lvt l=20n nfin=8 $ fine weight 16
-Nfine_unit2_4 unit2_on ph4 unit2_on vdd pmos_lvt l=20n nfin=8 $ fine weight 16
-Nfine_unit3_4 unit3_on ph4 unit3_on vdd pmos_lvt l=20n nfin=8 $ fine weight 16
-Nfine_unit4_4 unit4_on ph4 unit4_on vdd pmos_lvt l=20n nfin=8 $ fine weight 16
-Nfine_unit5_4 unit5_on ph4 unit5_on vdd pmos_lvt l=20n nfin=8 $ fine weight 16
-Nfine_unit6_4 unit6_on ph4 unit6_on vdd pmos_lvt l=20n nfin=8 $ fine weight 16
-Nfine_unit7_4 unit7_on ph4 unit7_on vdd pmos_lvt l=20n nfin=8 $ fine weight 16
-Nfine_unit1_5 unit1_on ph5 unit1_on vdd pmos_lvt l=20n nfin=8 $ fine weight 16
-Nfine_unit2_5 unit2_on ph5 unit2_on vdd pmos_lvt l=20n nfin=8 $ fine weight 16
-Nfine_unit3_5 unit3_on ph5 unit3_on vdd pmos_lvt l=20n nfin=8 $ fine weight 16
-Nfine_unit4_5 unit4_on ph5 unit4_on vdd pmos_lvt l=20n nfin=8 $ fine weight 16
-Nfine_unit5_5 unit5_on ph5 unit5_on vdd pmos_lvt l=20n nfin=8 $ fine weight 16
-Nfine_unit6_5 unit6_on ph5 unit6_on vdd pmos_lvt l=20n nfin=8 $ fine weight 16
-Nfine_unit7_5 unit7_on ph5 unit7_on vdd pmos_lvt l=20n nfin=8 $ fine weight 16
-Nfine_unit1_6 unit1_on ph6 unit1_on vdd pmos_lvt l=20n nfin=8 $ fine weight 16
-Nfine_unit2_6 unit2_on ph6 unit2_on vdd pmos_lvt l=20n nfin=8 $ fine weight 16
-Nfine_unit3_6 unit3_on ph6 unit3_on vdd pmos_lvt l=20n nfin=8 $ fine weight 16
-Nfine_unit4_6 unit4_on ph6 unit4_on vdd pmos_lvt l=20n nfin=8 $ fine weight 16
-Nfine_unit5_6 unit5_on ph6 unit5_on vdd pmos_lvt l=20n nfin=8 $ fine weight 16
-Nfine_unit6_6 unit6_on ph6 unit6_on vdd pmos_lvt l=20n nfin=8 $ fine weight 16
-Nfine_unit7_6 unit7_on ph6 unit7_on vdd pmos_lvt l=20n nfin=8 $ fine weight 16
-Nfine_unit1_7 unit1_on ph7 unit1_on vdd pmos_lvt l=20n nfin=8 $ fine weight 16
-Nfine_unit2_7 unit2_on ph7 unit2_on vdd pmos_lvt l=20n nfin=8 $ fine weight 16
-Nfine_unit3_7 unit3_on ph7 unit3_on vdd pmos_lvt l=20n nfin=8 $ fine weight 16
-Nfine_unit4_7 unit4_on ph7 unit4_on vdd pmos_lvt l=20n nfin=8 $ fine weight 16
-Nfine_unit5_7 unit5_on ph7 unit5_on vdd pmos_lvt l=20n nfin=8 $ fine weight 16
-Nfine_unit6_7 unit6_on ph7 unit6_on vdd pmos_lvt l=20n nfin=8 $ fine weight 16
-Nfine_unit7_7 unit7_on ph7 unit7_on vdd pmos_lvt l=20n nfin=8 $ fine weight 16
-Nfine_unit1_8 unit1_on ph8 unit1_on vdd pmos_lvt l=20n nfin=8 $ fine weight 16
-Nfine_unit2_8 unit2_on ph8 unit2_on vdd pmos_lvt l=20n nfin=8 $ fine weight 16
-Nfine_unit3_8 unit3_on ph8 unit3_on vdd pmos_lvt l=20n nfin=8 $ fine weight 16
-Nfine_unit4_8 unit4_on ph8 unit4_on vdd pmos_lvt l=20n nfin=8 $ fine weight 16
-Nfine_unit5_8 unit5_on ph8 unit5_on vdd pmos_lvt l=20n nfin=8 $ fine weight 16
-Nfine_unit6_8 unit6_on ph8 unit6_on vdd pmos_lvt l=20n nfin=8 $ fine weight 16
-Nfine_unit7_8 unit7_on ph8 unit7_on vdd pmos_lvt l=20n nfin=8 $ fine weight 16
-Nfine_unit1_9 unit1_on ph9 unit1_on vdd pmos_lvt l=20n nfin=8 $ fine weight 16
-Nfine_unit2_9 unit2_on ph9 unit2_on vdd pmos_lvt l=20n nfin=8 $ fine weight 16
-Nfine_unit3_9 unit3_on ph9 unit3_on vdd pmos_lvt l=20n nfin=8 $ fine weight 16
-Nfine_unit4_9 unit4_on ph9 unit4_on vdd pmos_lvt l=20n nfin=8 $ fine weight 16
-Nfine_unit5_9 unit5_on ph9 unit5_on vdd pmos_lvt l=20n nfin=8 $ fine weight 16
-Nfine_unit6_9 unit6_on ph9 unit6_on vdd pmos_lvt l=20n nfin=8 $ fine weight 16
-Nfine_unit7_9 unit7_on ph9 unit7_on vdd pmos_lvt l=20n nfin=8 $ fine weight 16
+* A unit holds 16 fins on every phase and the LSB ten fins in all, so the LSBs sit on fewer phases: bit 0 on
+* one complementary pair, bit 1 on another, bits 2 and 3 on two and four pairs, 10 to 20 of their fins on
+* every phase.
+Nfine0_0 fine0_on ph0 fine0_on vdd pmos_lvt l=20n nfin=5 $ fine weight 1
+Nfine0_5 fine0_on ph5 fine0_on vdd pmos_lvt l=20n nfin=5 $ fine weight 1
+Nfine1_6 fine1_on ph6 fine1_on vdd pmos_lvt l=20n nfin=10 $ fine weight 2
+Nfine1_1 fine1_on ph1 fine1_on vdd pmos_lvt l=20n nfin=10 $ fine weight 2
+Nfine2_2 fine2_on ph2 fine2_on vdd pmos_lvt l=20n nfin=10 $ fine weight 4
+Nfine2_7 fine2_on ph7 fine2_on vdd pmos_lvt l=20n nfin=10 $ fine weight 4
+Nfine2_8 fine2_on ph8 fine2_on vdd pmos_lvt l=20n nfin=10 $ fine weight 4
+Nfine2_3 fine2_on ph3 fine2_on vdd pmos_lvt l=20n nfin=10 $ fine weight 4
+Nfine3_0 fine3_on ph0 fine3_on vdd pmos_lvt l=20n nfin=10 $ fine weight 8
+Nfine3_5 fine3_on ph5 fine3_on vdd pmos_lvt l=20n nfin=10 $ fine weight 8
+Nfine3_2 fine3_on ph2 fine3_on vdd pmos_lvt l=20n nfin=10 $ fine weight 8
+Nfine3_7 fine3_on ph7 fine3_on vdd pmos_lvt l=20n nfin=10 $ fine weight 8
+Nfine3_8 fine3_on ph8 fine3_on vdd pmos_lvt l=20n nfin=10 $ fine weight 8
+Nfine3_3 fine3_on ph3 fine3_on vdd pmos_lvt l=20n nfin=10 $ fine weight 8
+Nfine3_4 fine3_on ph4 fine3_on vdd pmos_lvt l=20n nfin=10 $ fine weight 8
+Nfine3_9 fine3_on ph9 fine3_on vdd pmos_lvt l=20n nfin=10 $ fine weight 8
+Nfine_unit1_0 unit1_on ph0 unit1_on vdd pmos_lvt l=20n nfin=16 $ fine weight 16
+Nfine_unit2_0 unit2_on ph0 unit2_on vdd pmos_lvt l=20n nfin=16 $ fine weight 16
+Nfine_unit3_0 unit3_on ph0 unit3_on vdd pmos_lvt l=20n nfin=16 $ fine weight 16
+Nfine_unit4_0 unit4_on ph0 unit4_on vdd pmos_lvt l=20n nfin=16 $ fine weight 16
+Nfine_unit5_0 unit5_on ph0 unit5_on vdd pmos_lvt l=20n nfin=16 $ fine weight 16
+Nfine_unit6_0 unit6_on ph0 unit6_on vdd pmos_lvt l=20n nfin=16 $ fine weight 16
+Nfine_unit7_0 unit7_on ph0 unit7_on vdd pmos_lvt l=20n nfin=16 $ fine weight 16
+Nfine_unit1_1 unit1_on ph1 unit1_on vdd pmos_lvt l=20n nfin=16 $ fine weight 16
+Nfine_unit2_1 unit2_on ph1 unit2_on vdd pmos_lvt l=20n nfin=16 $ fine weight 16
+Nfine_unit3_1 unit3_on ph1 unit3_on vdd pmos_lvt l=20n nfin=16 $ fine weight 16
+Nfine_unit4_1 unit4_on ph1 unit4_on vdd pmos_lvt l=20n nfin=16 $ fine weight 16
+Nfine_unit5_1 unit5_on ph1 unit5_on vdd pmos_lvt l=20n nfin=16 $ fine weight 16
+Nfine_unit6_1 unit6_on ph1 unit6_on vdd pmos_lvt l=20n nfin=16 $ fine weight 16
+Nfine_unit7_1 unit7_on ph1 unit7_on vdd pmos_lvt l=20n nfin=16 $ fine weight 16
+Nfine_unit1_2 unit1_on ph2 unit1_on vdd pmos_lvt l=20n nfin=16 $ fine weight 16
+Nfine_unit2_2 unit2_on ph2 unit2_on vdd pmos_lvt l=20n nfin=16 $ fine weight 16
+Nfine_unit3_2 unit3_on ph2 unit3_on vdd pmos_lvt l=20n nfin=16 $ fine weight 16
+Nfine_unit4_2 unit4_on ph2 unit4_on vdd pmos_lvt l=20n nfin=16 $ fine weight 16
+Nfine_unit5_2 unit5_on ph2 unit5_on vdd pmos_lvt l=20n nfin=16 $ fine weight 16
+Nfine_unit6_2 unit6_on ph2 unit6_on vdd pmos_lvt l=20n nfin=16 $ fine weight 16
+Nfine_unit7_2 unit7_on ph2 unit7_on vdd pmos_lvt l=20n nfin=16 $ fine weight 16
+Nfine_unit1_3 unit1_on ph3 unit1_on vdd pmos_lvt l=20n nfin=16 $ fine weight 16
+Nfine_unit2_3 unit2_on ph3 unit2_on vdd pmos_lvt l=20n nfin=16 $ fine weight 16
+Nfine_unit3_3 unit3_on ph3 unit3_on vdd pmos_lvt l=20n nfin=16 $ fine weight 16
+Nfine_unit4_3 unit4_on ph3 unit4_on vdd pmos_lvt l=20n nfin=16 $ fine weight 16
+Nfine_unit5_3 unit5_on ph3 unit5_on vdd pmos_lvt l=20n nfin=16 $ fine weight 16
+Nfine_unit6_3 unit6_on ph3 unit6_on vdd pmos_lvt l=20n nfin=16 $ fine weight 16
+Nfine_unit7_3 unit7_on ph3 unit7_on vdd pmos_lvt l=20n nfin=16 $ fine weight 16
+Nfine_unit1_4 unit1_on ph4 unit1_on vdd pmos_lvt l=20n nfin=16 $ fine weight 16
+Nfine_unit2_4 unit2_on ph4 unit2_on vdd pmos_lvt l=20n nfin=16 $ fine weight 16
+Nfine_unit3_4 unit3_on ph4 unit3_on vdd pmos_lvt l=20n nfin=16 $ fine weight 16
+Nfine_unit4_4 unit4_on ph4 unit4_on vdd pmos_lvt l=20n nfin=16 $ fine weight 16
+Nfine_unit5_4 unit5_on ph4 unit5_on vdd pmos_lvt l=20n nfin=16 $ fine weight 16
+Nfine_unit6_4 unit6_on ph4 unit6_on vdd pmos_lvt l=20n nfin=16 $ fine weight 16
+Nfine_unit7_4 unit7_on ph4 unit7_on vdd pmos_lvt l=20n nfin=16 $ fine weight 16
+Nfine_unit1_5 unit1_on ph5 unit1_on vdd pmos_lvt l=20n nfin=16 $ fine weight 16
+Nfine_unit2_5 unit2_on ph5 unit2_on vdd pmos_lvt l=20n nfin=16 $ fine weight 16
+Nfine_unit3_5 unit3_on ph5 unit3_on vdd pmos_lvt l=20n nfin=16 $ fine weight 16
+Nfine_unit4_5 unit4_on ph5 unit4_on vdd pmos_lvt l=20n nfin=16 $ fine weight 16
+Nfine_unit5_5 unit5_on ph5 unit5_on vdd pmos_lvt l=20n nfin=16 $ fine weight 16
+Nfine_unit6_5 unit6_on ph5 unit6_on vdd pmos_lvt l=20n nfin=16 $ fine weight 16
+Nfine_unit7_5 unit7_on ph5 unit7_on vdd pmos_lvt l=20n nfin=16 $ fine weight 16
+Nfine_unit1_6 unit1_on ph6 unit1_on vdd pmos_lvt l=20n nfin=16 $ fine weight 16
+Nfine_unit2_6 unit2_on ph6 unit2_on vdd pmos_lvt l=20n nfin=16 $ fine weight 16
+Nfine_unit3_6 unit3_on ph6 unit3_on vdd pmos_lvt l=20n nfin=16 $ fine weight 16
+Nfine_unit4_6 unit4_on ph6 unit4_on vdd pmos_lvt l=20n nfin=16 $ fine weight 16
+Nfine_unit5_6 unit5_on ph6 unit5_on vdd pmos_lvt l=20n nfin=16 $ fine weight 16
+Nfine_unit6_6 unit6_on ph6 unit6_on vdd pmos_lvt l=20n nfin=16 $ fine weight 16
+Nfine_unit7_6 unit7_on ph6 unit7_on vdd pmos_lvt l=20n nfin=16 $ fine weight 16
+Nfine_unit1_7 unit1_on ph7 unit1_on vdd pmos_lvt l=20n nfin=16 $ fine weight 16
+Nfine_unit2_7 unit2_on ph7 unit2_on vdd pmos_lvt l=20n nfin=16 $ fine weight 16
+Nfine_unit3_7 unit3_on ph7 unit3_on vdd pmos_lvt l=20n nfin=16 $ fine weight 16
+Nfine_unit4_7 unit4_on ph7 unit4_on vdd pmos_lvt l=20n nfin=16 $ fine weight 16
+Nfine_unit5_7 unit5_on ph7 unit5_on vdd pmos_lvt l=20n nfin=16 $ fine weight 16
+Nfine_unit6_7 unit6_on ph7 unit6_on vdd pmos_lvt l=20n nfin=16 $ fine weight 16
+Nfine_unit7_7 unit7_on ph7 unit7_on vdd pmos_lvt l=20n nfin=16 $ fine weight 16
+Nfine_unit1_8 unit1_on ph8 unit1_on vdd pmos_lvt l=20n nfin=16 $ fine weight 16
+Nfine_unit2_8 unit2_on ph8 unit2_on vdd pmos_lvt l=20n nfin=16 $ fine weight 16
+Nfine_unit3_8 unit3_on ph8 unit3_on vdd pmos_lvt l=20n nfin=16 $ fine weight 16
+Nfine_unit4_8 unit4_on ph8 unit4_on vdd pmos_lvt l=20n nfin=16 $ fine weight 16
+Nfine_unit5_8 unit5_on ph8 unit5_on vdd pmos_lvt l=20n nfin=16 $ fine weight 16
+Nfine_unit6_8 unit6_on ph8 unit6_on vdd pmos_lvt l=20n nfin=16 $ fine weight 16
+Nfine_unit7_8 unit7_on ph8 unit7_on vdd pmos_lvt l=20n nfin=16 $ fine weight 16
+Nfine_unit1_9 unit1_on ph9 unit1_on vdd pmos_lvt l=20n nfin=16 $ fine weight 16
+Nfine_unit2_9 unit2_on ph9 unit2_on vdd pmos_lvt l=20n nfin=16 $ fine weight 16
+Nfine_unit3_9 unit3_on ph9 unit3_on vdd pmos_lvt l=20n nfin=16 $ fine weight 16
+Nfine_unit4_9 unit4_on ph9 unit4_on vdd pmos_lvt l=20n nfin=16 $ fine weight 16
+Nfine_unit5_9 unit5_on ph9 unit5_on vdd pmos_lvt l=20n nfin=16 $ fine weight 16
+Nfine_unit6_9 unit6_on ph9 unit6_on vdd pmos_lvt l=20n nfin=16 $ fine weight 16
+Nfine_unit7_9 unit7_on ph9 unit7_on vdd pmos_lvt l=20n nfin=16 $ fine weight 16
 
 .ends dco
