@@ -124,3 +124,61 @@ bands around the one that serves 4 GHz in a second, and the fine law of that ban
 `overlap_min_pct` is the least overlap over the pairs it measured.
 
 ## Results
+
+The figures below come from `signoff sim` runs of the dco and dco_wire benches on the schematic, one corner at a
+time, on the tree of commit 890dc42 (the cells and benches of that commit). The band table, start-up and overlap
+figures come from the sweep deck, and the fine law, DNL, 4 GHz code, pushing, phase spacing and power from the
+core.
+
+| figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| fmin_ghz | ≤ 3.8 | 2.984 | 2.364 | 3.414 |
+| fmax_ghz | ≥ 4.2 | 6.339 | 4.818 | 7.783 |
+| overlap_min_pct | ≥ 30 | 78.4 | 79.3 | 77.3 |
+| overlap_min_mhz | ≥ 20 | 140.6 | 175.8 | 120.7 |
+| startup_ns | ≤ 5 | 3.41 | 4.31 | 2.98 |
+| startup_reset_ns | ≤ 5 | 2.50 | 3.20 | 2.13 |
+| fine_dnl_lsb | ≤ 0.5 | 0.09 | 0.11 | 0.15 |
+| fine_dnl_weights_lsb | | 0.09 | 0.11 | 0.15 |
+| fine_dnl_boundary_lsb | | 0.06 | 0.11 | 0.10 |
+| fine_range_steps | ≥ 1.8 | 4.52 | 4.63 | 4.23 |
+| fine_excess_mhz | ≥ 20 | 156.6 | 197.3 | 133.9 |
+| band_4g, fine_4g | | 30, 61 | 52, 62 | 15, 67 |
+| fine_lsb_mhz | | 1.630 | 2.096 | 1.405 |
+| pushing_mhz_per_mv | | 4.39 | 6.02 | 2.69 |
+| sweep_offset_pct | | -0.02 | 0.16 | -0.15 |
+| phase_spacing_max_ps | | 0.21 | 0.22 | 0.20 |
+| core_power_mw | | 1.83 | 1.16 | 2.94 |
+| runs_retried | | 0 | 0 | 5 |
+| cpu_s | | 316 | 336 | 478 |
+
+With every wire load doubled (dco_wire, wfac = 2):
+
+| figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| overlap_min_pct | ≥ 30 | 78.2 | 79.0 | 77.4 |
+| fine_dnl_lsb | ≤ 0.5 | 0.10 | 0.11 | 0.48 |
+| fine_range_steps | | 4.51 | 4.57 | 4.31 |
+| cpu_s | | 156 | 154 | 187 |
+
+The first cut's banks gave a fine DNL of 2.37 LSB at tt and a band overlap of 31 % in the same case, because
+each weight rested on its wire load. The varactor weights move by a few tenths of a percent.
+
+Start-up is met at every corner. The slowest band runs at 2.36 GHz at ss against 3.41 GHz at ff, a ratio of 1.44
+where the first cut's ideal capacitors gave 2.64 (failure note "start-up from the slowest band takes over 5 ns
+at ss").
+
+Supply pushing at the 4 GHz code is 2.7 to 6.0 MHz/mV. A 1 % supply step therefore moves the ring by 19 to
+40 MHz, 13 to 29 fine LSBs, which the loop must absorb.
+
+## CPU
+
+The dco bench takes 5 to 8 CPU minutes a corner, against 583 to 802 s with the first cut's banks, and dco_wire
+under 3. The DCO holds 274 transistors and 43 capacitors, against 252 and 380 in the first cut. Part of the saving
+comes from shorter windows, because the rough band model follows the narrower band range.
+
+| corner | dco | dco_wire (wfac = 2) |
+|---|---|---|
+| tt | 316 s | 156 s |
+| ss | 336 s | 154 s |
+| ff | 478 s, five runs again at 1.5 ps | 187 s |
