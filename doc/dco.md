@@ -182,3 +182,27 @@ comes from shorter windows, because the rough band model follows the narrower ba
 | tt | 316 s | 156 s |
 | ss | 336 s | 154 s |
 | ff | 478 s, five runs again at 1.5 ps | 187 s |
+
+## Benches that fit the DCO
+
+The loop, loop_spread, mux and model benches fit the DCO from the core at their corner. The mux bench starts its
+code search at the band that serves 4 GHz with the varactor banks (30, 52 and 15 at tt, ss and ff). These runs
+were made on the schematic with the cells of commit e5fa079.
+
+| bench, corner | result | CPU |
+|---|---|---|
+| mux, tt | step error 0.64 ps, 0 edge errors, band 30, fine 60 | 304 s |
+| loop, ss | locked, jitter 0.86 ps, last phase error -2.5 ps, preset error +1014 ppm, phase-step figure 55.2 % | 633 s |
+| loop, tt | not locked: one reversal only | 1041 s |
+| loop_spread, tt | not locked: last phase error -9.0 ps | 987 s |
+| model, tt | stopped in its noise run | about 13 min |
+
+At tt both loop runs stopped with "timestep too small" at 4.76 ns (time step 3e-24 s) at xtrtol 7, and their
+locked runs went to trtol 1, where the ring runs about 500 ppm faster than in the fit. The same deck passes that
+instant with its step cut to 2.4 ps or at xtrtol 6, and a loop run at tt that retries once at 2.4 ps before
+trtol 1 locked (jitter 0.59 ps, last phase error -1.9 ps, phase-step figure 22.0 %, 709 CPU s). That retry is a
+change of the loop bench and is not on this branch.
+
+The model's noise run failed to reach the operating point of its first bias point (gmin and source stepping
+failed, ngspice naming internal nodes of the varactors), so the model figures at tt, and whether the planted
+fault is caught, are open.
