@@ -193,12 +193,14 @@ were made on the schematic with the cells of commit e5fa079.
 |---|---|---|
 | mux, tt | step error 0.64 ps, 0 edge errors, band 30, fine 60 | 304 s |
 | mux, ss | step error 1.01 ps, 0 edge errors, band 52, fine 60 | 273 s |
+| mux, ff | step error 0.47 ps, 0 edge errors, band 15, fine 66 | 311 s |
 | loop, tt | not locked: one reversal only (locked run at trtol 1, see below) | 1041 s |
 | loop, ss | locked, jitter 0.86 ps, last phase error -2.5 ps, preset error +1014 ppm, phase-step figure 55.2 % | 633 s |
 | loop, ff | locked, jitter 0.48 ps, last phase error 4.6 ps, preset error +272 ppm, phase-step figure 26.6 %, both runs at trtol 1 | 1251 s |
 | loop_spread, tt | not locked: last phase error -9.0 ps (locked run at trtol 1) | 987 s |
 | loop_spread, ss | locked, jitter 1.60 ps, last phase error 0.35 ps, frequency-step figure 13.6 % | 484 s |
 | model, tt | stopped in its noise run | about 13 min |
+| model, ss | stopped in its noise log check | about 6 min |
 
 At tt both loop runs stopped with "timestep too small" at 4.76 ns (time step 3e-24 s) at xtrtol 7, and their
 locked runs went to trtol 1, where the ring runs about 500 ppm faster than in the fit. The same deck passes that
@@ -210,6 +212,7 @@ change of the loop bench and is not on this branch.
 The start-up holds off the corners too: at ss and -20 °C the dco bench reads 3.39 ns from the slowest band and
 2.56 ns at the reset code (fmin 3.00 GHz, fmax 5.88 GHz).
 
-The model's noise run failed to reach the operating point of its first bias point (gmin and source stepping
-failed, ngspice naming internal nodes of the varactors), so the model figures at tt, and whether the planted
-fault is caught, are open.
+At tt the model's noise run failed to reach the operating point of its first bias point (gmin and source stepping
+failed, ngspice naming internal nodes of the varactors). At ss all ten bias points were solved and their spectra
+written, but the varactors' singular-matrix warnings also come during true gmin stepping, which the bench's log
+check does not accept. The model figures at every corner, and whether the planted fault is caught, are open.
