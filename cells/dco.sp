@@ -190,11 +190,11 @@ Cunit7_on unit7_on vss {0.15f*wfac*cfac} $ wire load
 * 0.0226 fF a fin at any length). A weight is therefore fins times length and no wire load enters it. Measured
 * swing a fin at tt: 0.025 fF at 20 nm and 0.12 fF at 100 nm for pmos_lvt, against 0.024 and 0.11 fF for
 * nmos_lvt. The pmos keeps the decoder's polarity (a line high puts its element in) with no added driver, and
-* its swing moves 0.85x at ss and 1.29x at ff, so the bank follows the devices and narrows the ff/ss spread of
-* the slowest band (1.33 to 2.46 GHz at ss against 3.52 to 3.53 GHz at ff).
+* its swing moves 0.85x at ss and 1.29x at ff, so the bank follows the devices: the slowest band runs 1.44x
+* faster at ff than at ss, against 2.64x with the ideal capacitors of the first cut, and start-up holds at ss.
 
 * VARACTORS, COARSE
-* Long channels keep the off capacitance near 3 % of the swing, so the bank's fixed load costs little of fmax.
+* Long channels keep the off capacitance at 3.5 % of the swing, so the bank's fixed load costs little of fmax.
 * coarse[5:4] are three equal units, because the device mismatch reaches these weights.
 Ncoarse0_0 ncoarse0 ph0 ncoarse0 vdd pmos_lvt l=540n nfin=1 $ coarse weight 1
 Ncoarse1_0 ncoarse1 ph0 ncoarse1 vdd pmos_lvt l=540n nfin=2 $ coarse weight 2
