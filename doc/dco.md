@@ -199,6 +199,7 @@ were made on the schematic with the cells of commit e5fa079.
 | loop, ff | locked, jitter 0.48 ps, last phase error 4.6 ps, preset error +272 ppm, phase-step figure 26.6 %, both runs at trtol 1 | 1251 s |
 | loop_spread, tt | not locked: last phase error -9.0 ps (locked run at trtol 1) | 987 s |
 | loop_spread, ss | locked, jitter 1.60 ps, last phase error 0.35 ps, frequency-step figure 13.6 % | 484 s |
+| loop_spread, ff | locked, jitter 1.60 ps, last phase error -1.07 ps, frequency-step figure 7.2 %, both runs at trtol 1 | 1170 s |
 | model, tt | stopped in its noise run | about 13 min |
 | model, ss | stopped in its noise log check | about 6 min |
 
