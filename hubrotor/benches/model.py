@@ -192,11 +192,22 @@ def impulse_sensitivity(t, values, times, vdd):
     return place, isf, np.arange(BIAS_POINTS) / BIAS_POINTS, bias, measured_period
 
 
+OPERATING_POINT_EVENTS = re.compile(r"(?P<singular>Warning: singular matrix: +check nodes? \S+( and \S+)?)|"
+                                    r"Note: Starting (?P<start>dynamic gmin|true gmin|source) stepping|"
+                                    r"Note: (?P<done>Dynamic gmin|True gmin|Source) stepping completed|"
+                                    r"(?P<given_up>Warning: source stepping failed|Note: Transient op started)")
+
+
 def noise_commands(bias):
+    """Each point starts from a reset circuit, and .noise finds its own operating point.
+
+    The operating point needs source stepping, whose first step at zero supply fails from the last point's
+    solution: a separate op before .noise left the circuit there and the noise run's own operating point failed.
+    """
     lines = []
     for index, point in enumerate(bias):
-        lines += [f"alter vhold{k} dc = {level:.6f}" for k, level in enumerate(point)]
-        lines += ["op", f"noise v(ph0,hold0) vhold0 dec 4 {NOISE_LOW:g} {NOISE_HIGH:g}",
+        lines += ["reset"] + [f"alter vhold{k} dc = {level:.6f}" for k, level in enumerate(point)]
+        lines += [f"noise v(ph0,hold0) vhold0 dec 4 {NOISE_LOW:g} {NOISE_HIGH:g}",
                   f"wrdata noise{index}.dat noise1.onoise_spectrum", "destroy all"]
     return "\n".join(lines) + "\n"
 
@@ -227,17 +238,30 @@ def check_noise_log(text):
     """Accept a noise log whose only complaint is a singular matrix on the way to an operating point that the
     gmin or source stepping then reached.
 
-    Floating capacitor plates and the internal nodes of their off switches have no DC path, and ngspice warns
-    while it steps gmin to the operating point. Anything else in the log fails, and a point without its noise
-    file fails later.
+    Every BSIM-CMG device adds source and drain nodes inside, tied to its terminals through about 1 mOhm, and
+    the varactors (source and drain on one code line) carry the most of them. Newton's first steps and the gmin
+    steps meet singular pivots there. A warning is accepted only when the stepping that follows it completes.
+    Warnings before a failed source stepping or a transient operating point stay, and so does anything else
+    in the log. A point without its noise file fails later.
     """
-    tolerated = re.compile(r"Note: Starting dynamic gmin stepping\s*(Warning: singular matrix: +check nodes? \S+( and \S+)?\s*)+"
-                           r"(Warning: Dynamic gmin stepping failed\s*Note: Starting true gmin stepping\s*"
-                           r"(Warning: True gmin stepping failed\s*Note: Starting source stepping\s*)?)?"
-                           r"Note: (Dynamic gmin|True gmin|Source) stepping completed")
-    rest = tolerated.sub("", text)
-    if spice.FAILURE.search(rest):
-        line = spice.FAILURE.search(rest)
+    tolerated, pending, started = [], [], None
+    for event in OPERATING_POINT_EVENTS.finditer(text):
+        if event.group("singular"):
+            pending.append(event.span())
+        elif event.group("start"):
+            started = event.group("start").lower()
+        elif event.group("given_up"):
+            pending, started = [], None
+        elif event.group("done"):
+            if event.group("done").lower() != started:
+                raise spice.SimulationError(f"dco_noise: '{event.group(0)}' without its start")
+            tolerated += pending
+            pending, started = [], None
+    rest = text
+    for begin, end in reversed(tolerated):
+        rest = rest[:begin] + rest[end:]
+    line = spice.FAILURE.search(rest)
+    if line:
         raise spice.SimulationError(f"dco_noise: {rest[line.start():rest.find(chr(10), line.end())].strip()}")
 
 
