@@ -308,6 +308,43 @@ def test_noise_log_accepts_only_completed_gmin_stepping():
         bench.check_noise_log(completed + "Error: The operating point could not be simulated successfully.\n")
 
 
+def test_noise_log_accepts_warnings_before_a_stepping_that_completes():
+    newton = "Warning: singular matrix:  check nodes n.xdco.nfine_unit2_3#t and n.xdco.nfine_unit3_3#t\n\n"
+    dynamic = ("Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node n.xdco.ncoarse1_6#t\n\n"
+               "Warning: Dynamic gmin stepping failed\n")
+    true_gmin = ("Note: Starting true gmin stepping\n"
+                 "Warning: singular matrix:  check nodes n.xdco.ncoarse0_2#di and n.xdco.nfine_unit5_8#t\n\n")
+    source = "Warning: True gmin stepping failed\nNote: Starting source stepping\nNote: Source stepping completed\n"
+    rows = "No. of Data Rows : 21\nNo. of Data Rows : 1\n"
+    point = newton + dynamic + true_gmin + source + rows
+    bench.check_noise_log(point + point)
+    bench.check_noise_log(newton + dynamic + true_gmin + "Note: True gmin stepping completed\n" + rows)
+    glued = dynamic.replace("Warning: Dynamic gmin stepping failed", "Note: Dynamic gmin stepping completed")
+    bench.check_noise_log(" Reference value :  1.00000e+04" + glued + rows)
+
+    with pytest.raises(spice.SimulationError):
+        bench.check_noise_log(newton + dynamic + true_gmin + "Warning: True gmin stepping failed\n"
+                              "Note: Starting source stepping\nWarning: source stepping failed\n")
+    with pytest.raises(spice.SimulationError):
+        bench.check_noise_log(point + newton + dynamic + true_gmin)
+    with pytest.raises(spice.SimulationError):
+        failed = source.replace("Note: Source stepping completed", "Warning: source stepping failed")
+        bench.check_noise_log(newton + dynamic + true_gmin + failed + "Note: Transient op started\n" + point)
+    with pytest.raises(spice.SimulationError):
+        bench.check_noise_log(newton + "Note: Source stepping completed\n")
+    with pytest.raises(spice.SimulationError):
+        bench.check_noise_log(point + "Error: The operating point could not be simulated successfully.\n")
+
+
+def test_noise_points_start_from_a_reset_circuit():
+    commands = bench.noise_commands(np.array([[0.1] * 10, [0.6] * 10])).splitlines()
+    assert commands.count("reset") == 2 and "op" not in commands
+    assert commands[0] == "reset" and commands[1] == "alter vhold0 dc = 0.100000"
+    assert commands[11].startswith("noise v(ph0,hold0) vhold0 dec 4")
+    assert commands[12] == "wrdata noise0.dat noise1.onoise_spectrum"
+    assert commands[14] == "reset" and commands[15] == "alter vhold0 dc = 0.600000"
+
+
 def test_cold_start_program_requests_windows_after_calibration():
     writes = bench.cold_start_program()
     cycles = [cycle for cycle, _, _ in writes]
