@@ -29,6 +29,8 @@ xdco vdd 0 en coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 fine0 fine1 fine2 
 .include hold.spice
 .option rshunt=1e9 gmin=1e-9
 
+* STARTING GUESS
+
 .control
 * BIAS POINT COMMANDS
 .endc

@@ -336,13 +336,29 @@ def test_noise_log_accepts_warnings_before_a_stepping_that_completes():
         bench.check_noise_log(point + "Error: The operating point could not be simulated successfully.\n")
 
 
-def test_noise_points_start_from_a_reset_circuit():
-    commands = bench.noise_commands(np.array([[0.1] * 10, [0.6] * 10])).splitlines()
-    assert commands.count("reset") == 2 and "op" not in commands
-    assert commands[0] == "reset" and commands[1] == "alter vhold0 dc = 0.100000"
-    assert commands[11].startswith("noise v(ph0,hold0) vhold0 dec 4")
-    assert commands[12] == "wrdata noise0.dat noise1.onoise_spectrum"
-    assert commands[14] == "reset" and commands[15] == "alter vhold0 dc = 0.600000"
+def test_noise_point_commands_and_starting_guess():
+    commands = bench.noise_commands(3, [0.1 * k for k in range(10)]).splitlines()
+    assert commands[0] == "alter vhold0 dc = 0.000000" and commands[9] == "alter vhold9 dc = 0.900000"
+    assert commands[10] == "noise v(ph0,hold0) vhold0 dec 4 10000 1e+09"
+    assert commands[11] == "wrdata noise3.dat noise1.onoise_spectrum" and "op" not in commands
+
+    t = np.array([0.0, 1e-9, 2e-9])
+    state = np.array([[0.0, 0.7], [0.2, 0.7], [0.6, 0.0]])
+    assert bench.nodesets(t, state, ["sb0", "ncoarse0"], 1.5e-9) == ".nodeset v(xdco.sb0)=0.400000 v(xdco.ncoarse0)=0.350000\n"
+
+
+def test_cell_nets_leave_out_the_ports(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt other a b\nR1 a inner 1\n.ends other\n"
+                       ".subckt dco vdd vss en ph0\n+ ph1\nN1 line ph0 line vdd pmos_lvt l=20n nfin=1 $ varactor\n"
+                       "* comment\nNinv line en vss vss nmos_rvt l=20n nfin=2\nC1 line vss 1f\nC2 sb0 0 1f\n.ends dco\n")
+    assert bench.cell_nets(netlist) == ["line", "sb0"]
+    netlist.write_text(".subckt dco vdd ph0\nX1 vdd ph0 sub\n.ends dco\n")
+    with pytest.raises(bench.ModelBenchError):
+        bench.cell_nets(netlist)
+    netlist.write_text(".subckt other a\n.ends other\n")
+    with pytest.raises(bench.ModelBenchError):
+        bench.cell_nets(netlist)
 
 
 def test_cold_start_program_requests_windows_after_calibration():
