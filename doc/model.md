@@ -62,7 +62,7 @@ The budget follows the usual impulse-sensitivity method, with both halves on the
 
 - One transient of the DCO with 24 charge kicks of 2 fC into ph0, three cycles apart, walking 1.5 cycles through the cycle. A least-squares fit of every later ph0 edge gives the delay that each kick adds. The delay per unit charge against the kick's place in the cycle is the impulse sensitivity h (s/C).
 - The ten phases are held at their voltages at 10 instants of one cycle through noiseless 1 Ω sense resistors, and .noise gives the noise current into ph0 at each bias point from 10 kHz to 1 GHz. Each spectrum is fitted with a white floor and a flicker corner. These runs use the default solver, because KLU breaks .noise.
-- Each bias point starts from a reset circuit, and .noise finds its operating point itself. With the varactor banks only source stepping reaches it, and from the solution of a separate op it failed at tt. ngspice warns of singular pivots at the devices' internal source and drain nodes on the way, and the bench accepts a warning only when the stepping after it completes.
+- Each bias point runs in a deck of its own. The kick run also writes every net of the DCO, and the point's deck starts from a .nodeset of each net at its level at that instant. .noise finds the operating point itself, with no separate op. With the varactor banks only source stepping reaches it, and ngspice warns of singular pivots at the devices' internal source and drain nodes on the way. The bench accepts a warning only when the stepping after it completes.
 - Every one of the ten phases is taken as ph0 moved in time, so the free-running DCO's time deviation has the one-sided spectrum
 
       S_x(f) = 10 * (mean(h^2 * S_white) + mean(h * sqrt(S_white * f_corner))^2 / f) / (2*pi*f)^2

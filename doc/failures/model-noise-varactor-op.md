@@ -17,8 +17,15 @@ as it stood and with abstol = 1e-10, and passed with a .nodeset of every code li
 pivrel = 1e-6. Without the separate `op`, the `.noise` run's own source stepping solved the point. None of these
 variants removed the warnings.
 
-Change: every bias point starts with `reset`, then the phase levels are altered and `.noise` finds the operating
-point, so each point starts from the zero state and the ten points do not depend on each other's order. The log
-check accepts a singular-matrix warning only when the stepping after it completes (dynamic gmin, true gmin or
-source stepping). A warning followed by a failed source stepping or a transient operating point still fails,
-and so does one left at the end of the log. The cell needs no change for this.
+Every bias point starting from a reset circuit (`reset`, then the phase levels, then `.noise`) was not enough:
+at tt the fourth point failed source stepping too. A .nodeset of the DCO's 43 nets (code lines, decoder and
+stack nodes, enable buffers) at the levels of the first point's solution then carried that deck past the
+fourth point through source stepping (four points with the stack nodes set and six without them, when we
+stopped the two runs).
+
+Change: the kick run also writes every net of the DCO (the bench reads their names from the cell's netlist),
+and each bias point runs in a deck of its own, which starts from a .nodeset of every net at its level in the
+kick run at that instant. `.noise` finds the operating point, with no separate `op`. The log check accepts a
+singular-matrix warning only when the stepping after it completes (dynamic gmin, true gmin or source
+stepping). A warning followed by a failed source stepping or a transient operating point still fails, and so
+does one left at the end of the log. The cell needs no change for this.
