@@ -212,13 +212,18 @@ def read_run(run):
     figures["power_corner"] = max(CORNERS, key=power.get)
     figures["power_mw"] = power[figures["power_corner"]]
     figures["power_corners_mw"] = power
-    wall = cpu = 0.0
-    for name in ("flow.time", "timing_slow.time", "timing_fast.time"):
-        seconds = cpu_seconds(read(run / name))
-        wall, cpu = wall + seconds[0], cpu + seconds[1]
-    figures["wall_s"], figures["cpu_s"] = wall, cpu
+    figures["wall_s"], figures["cpu_s"] = total_seconds(run, "flow.time")
     figures["corners"] = timings
     return figures
+
+
+def total_seconds(run, first):
+    """Wall and CPU seconds of the first stage's time record and the two timing sessions', added up."""
+    wall = cpu = 0.0
+    for name in (first, "timing_slow.time", "timing_fast.time"):
+        seconds = cpu_seconds(read(Path(run) / name))
+        wall, cpu = wall + seconds[0], cpu + seconds[1]
+    return wall, cpu
 
 
 def read_netlist_run(run):
@@ -226,10 +231,6 @@ def read_netlist_run(run):
     run = Path(run)
     timings = {corner: corner_timing(read(run / f"timing_{corner}.rpt")) for corner in CORNERS}
     figures = worst_of(timings)
-    wall = cpu = 0.0
-    for name in ("synth.time", "timing_slow.time", "timing_fast.time"):
-        seconds = cpu_seconds(read(run / name))
-        wall, cpu = wall + seconds[0], cpu + seconds[1]
-    figures["wall_s"], figures["cpu_s"] = wall, cpu
+    figures["wall_s"], figures["cpu_s"] = total_seconds(run, "synth.time")
     figures["corners"] = timings
     return figures

@@ -10,13 +10,23 @@ RUN_SCRIPT = spice.ROOT / "flow" / "run.sh"
 WORK = spice.ROOT / "build" / "flow"
 
 
-def run_flow(folder):
-    done = subprocess.run([str(RUN_SCRIPT)], cwd=spice.ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+def run_script(script, folder):
+    """Run one of the flow's shell scripts from the project's root, its output kept beside the bench's figures."""
+    done = subprocess.run([str(script)], cwd=spice.ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                           stdin=subprocess.DEVNULL)
     text = done.stdout.decode(errors="replace")
-    (folder / "run.sh.log").write_text(text)
+    (folder / f"{script.name}.log").write_text(text)
     if done.returncode != 0:
-        raise flow_report.FlowReportError(f"{RUN_SCRIPT} exited {done.returncode}:\n{text}")
+        raise flow_report.FlowReportError(f"{script} exited {done.returncode}:\n{text}")
+
+
+def print_timing(figures):
+    for corner, timing in figures["corners"].items():
+        print(f"setup_slack_{corner}_ns = {timing['setup']['slack_ns']:.4f}")
+        print(f"hold_slack_{corner}_ns = {timing['hold']['slack_ns']:.4f}")
+    print(f"setup_slack_ns = {figures['setup_slack_ns']:.4f}")
+    print(f"hold_slack_ns = {figures['hold_slack_ns']:.4f}")
+    print(f"derate_pct = {figures['derate_pct']:g}")
 
 
 def main():
@@ -27,15 +37,10 @@ def main():
 
     folder = spice.bench_folder()
     if args.run is None:
-        run_flow(folder)
+        run_script(RUN_SCRIPT, folder)
     figures = flow_report.read_run(args.run or WORK)
 
-    for corner, timing in figures["corners"].items():
-        print(f"setup_slack_{corner}_ns = {timing['setup']['slack_ns']:.4f}")
-        print(f"hold_slack_{corner}_ns = {timing['hold']['slack_ns']:.4f}")
-    print(f"setup_slack_ns = {figures['setup_slack_ns']:.4f}")
-    print(f"hold_slack_ns = {figures['hold_slack_ns']:.4f}")
-    print(f"derate_pct = {figures['derate_pct']:g}")
+    print_timing(figures)
     print(f"route_violations = {figures['route_violations']}")
     print(f"cells = {figures['cells']}")
     print(f"area_um2 = {figures['area_um2']:.1f}")
