@@ -261,15 +261,11 @@ lock rule and the documents.
      - medium
      - The mux bench saves the ten enables and checks them at a quarter and three quarters of every divided
        period, and it fails unless the pointer stands alone on every input during its ten rotations. The
-       counter's en goes through two sense-amplifier flops with SR latches, the topology of phase_mux's rot
-       synchroniser. The counter bench sweeps rising and falling en edges through the sampling window: a coarse
-       run that includes both failing offsets, 0.5 ps steps across each flip, then nine bisections to about 1 fs.
-       On the TSPC cell that sweep reads 119 errors at ss.
-     - ``rotation_enables`` (mux bench); ``moncount_enable_sweep`` (runts of the count clock and sync1, and
-       window count errors) at tt, ss and ff; ``divider_ratio_fastest_band`` and
-       ``moncount_count_fastest_band`` (divider bench at 8.0 GHz at ff). The count-clock dip itself did not
-       appear in this bench on the TSPC cell, and two adjacent enables stuck on are covered by the measurement's
-       unit tests only.
+       counter's en through two sense-amplifier flops with SR latches, an en-sweep bench and the divider and
+       counter at 8.0 GHz were built (commit c09d6b7), but the new counter moved the transistor loop at tt out of
+       lock by M11's limit cycle, so they wait outside the product.
+     - ``rotation_enables`` (mux bench) at tt, ss and ff. The counter's part stands in signoff/pending
+       (doc/failures/moncount-enable-synchroniser.md).
    * - M14
      - Mismatch margins rested on one draw of 30 seeds, where a 3-sigma figure carries about 13 % standard error
        (seeds 31 to 60 gave 2.30 ps and 48.44 to 51.46 % at ss; at the 97.5 % bound on sigma 3.40 ps and

@@ -43,7 +43,10 @@ MONITOR_WINDOW = 512
 MONITOR_START = 16500
 MONITOR_REQUEST = 64                      # mon_go this often keeps the port ahead of the sequencer
 PROFILE_CYCLES = 16000                    # two periods of 8000
-RUN_CYCLES = MONITOR_START + PROFILE_CYCLES + 800   # the first port window starts about 240 cycles in
+# A port request waits while the sequencer runs windows of its own, so the first port window can start well after
+# MONITOR_START: about 240 cycles in most runs, 981 at ss once, which left the run 181 cycles short of two periods.
+MONITOR_LATENCY = 2048
+RUN_CYCLES = MONITOR_START + PROFILE_CYCLES + MONITOR_LATENCY
 ACQUISITION_CYCLES = 2048
 MODEL_STEP = 10e-12                       # with the rotating frame the DCO law holds at any step
 

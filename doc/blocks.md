@@ -68,13 +68,9 @@ mismatch row, and the bench does not replace it.
 ## Monitor counter
 
 clk passes a 2-fin slvt inverter, the same gate as every phase dummy, and a second inverter that clocks the
-synchroniser. en crosses into the DCO domain through two sense-amplifier flops of the kind that synchronises rot in
-phase_mux, both clocked by the rising clock, and the synchronised enable (ens) gates the count clock in a NAND. ens
-changes only while the inverted clock is low, so the gated clock is parked high with no runt pulse. An en edge on
-the sampling edge only delays sync1's decision, because its SR latch keeps the old value until one side of the
-cross-coupled pair has fallen, and sync2 then has a whole clock cycle before it samples sync1. The first build used
-two TSPC flops here, and at ss a rising en 21.588 ps after the clock edge held the first flop at 0.35 to 0.55 vdd
-for a cycle, and a falling en at -1.611 ps dipped the count clock to 0.40 vdd. The four bits are TSPC toggle flops in a ripple chain, each clocked by the state of the bit below. clr
+synchroniser. en crosses into the DCO domain through two TSPC flops, and the synchronised enable (ens) gates the
+count clock in a NAND. ens changes only while the inverted clock is low, so the gated clock is parked high with no
+runt pulse. The four bits are TSPC toggle flops in a ripple chain, each clocked by the state of the bit below. clr
 discharges every stage 2 node while the count clock is parked. The logic holds the upper count in q3's falling
 edges.
 
@@ -86,30 +82,14 @@ also leaked through its own off evaluate device, so each stage 2 node has a weak
 the bit's state. The keeper holds the node while state is low and lets go as soon as an evaluation pulls the node
 down and state rises.
 
-The testbench first sweeps the en edges through the synchroniser's sampling window. Each sweep window raises en at
-one offset from a clock edge and lowers it three clock edges later at another offset, and its count is read five
-cycles later, with no clear between windows. Offsets are source edge against source edge, both through the same
-kit buffer. A coarse run places the rising and falling edges at -60 to +80 ps, together with the two offsets that
-failed on the TSPC flops (+21.588 ps rising, -1.611 ps falling). A fine run steps both edges by 0.5 ps across the
-pair of coarse offsets where the sampled cycle changes, and nine short runs then bisect each flip to about 1 fs.
-Every window's count must equal the clock edges seen while ens was high. A runt is a stay of the count clock, or
-of sync1's output, between 20 and 80 % of vdd that returns to the rail it left or lasts longer than a quarter
-period. The bench fails if either sampled cycle does not step exactly once by one across the offsets.
-
-The same run then counts two windows of 24 and 41 clock edges, each after a 1 ns clear, with the enable edges 100
-and 130 ps after a clock edge. The count is read 2 ns after each window and again 64 ns (16 reference cycles) after the
+The testbench counts two windows of 24 and 41 clock edges, each after a 1 ns clear, with the enable edges 100 and
+130 ps after a clock edge. The count is read 2 ns after each window and again 64 ns (16 reference cycles) after the
 last one. The second window ends at 9 (1001), which leaves bits 0 and 3 with a floating first stage through the
 hold. The clock runs at 4 GHz up to the last read and at 1 GHz during the hold. The count clock is parked and
 driven high through the hold, so the clock rate does not reach the held bits, and the slower clock saves steps
 while still refreshing the synchroniser. The figures are the count error of each window against the clock edges
 seen while ens is high, the latency from en to ens in clock cycles, the change of the count over the hold, and the
-largest droop of a stored high stage 2 node over the hold. The sweep gives sweep_errors (runts and wrong window
-counts, held to 0 by the row moncount_enable_sweep), the two flip offsets, the width of the last bisection bracket
-and sync1's longest delay from its clock edge.
-
-The divider bench carries the counter too, on ph3 as in the core, and counts one window of 40 edges. Its fast run
-drives phase_mux, div16 and the counter at 8.0 GHz, above the fastest band at ff (7.89 GHz), which the coarse
-override can select (doc/phase_mux.md).
+largest droop of a stored high stage 2 node over the hold.
 
 ## Simulation settings
 
@@ -121,9 +101,8 @@ the setting of the loop's transistor deck.
 
 ## Results
 
-Schematic, noiseless, from `signoff sim BENCH --corner C` on the cells as committed; the moncount rows are from
-commit 6233c5c. CPU seconds are user time of the whole bench command on a shared machine (moncount: its own
-cpu_s figure, the ngspice children).
+Schematic, noiseless, from `signoff sim BENCH --corner C` on the cells as committed. CPU seconds are user time of
+the whole bench command on a shared machine.
 
 | bench | figure | tt | ss | ff |
 |---|---|---|---|---|
@@ -135,13 +114,9 @@ cpu_s figure, the ngspice children).
 | moncount | count_error (24 and 41 edges) | 0 | 0 | 0 |
 | moncount | latency_cycles | 2 | 2 | 2 |
 | moncount | retention_error | 0 | 0 | 0 |
-| moncount | retention_droop_mv | 0 | 0.02 | 0 |
-| moncount | sweep_errors (40 sweep windows) | 0 | 0 | 0 |
-| moncount | flip_rise_ps, flip_fall_ps | 12.296, 14.558 | 17.317, 20.152 | 9.043, 10.895 |
-| moncount | flip_width_fs | 0.98 | 0.98 | 0.98 |
-| moncount | sync1_delay_max_ps | 63.6 | 98.7 | 44.3 |
-| moncount | power_mw | 0.0146 | 0.0133 | 0.0165 |
-| moncount | CPU s | 159 | 158 | 174 |
+| moncount | retention_droop_mv | 0 | 0.01 | 0 |
+| moncount | power_mw | 0.0114 | 0.0102 | 0.0132 |
+| moncount | CPU s | 100 | 108 | 113 |
 | outbuf | duty_pct | 50.007 | 49.869 | 50.083 |
 | outbuf | ph0_duty_pct, ph5_duty_pct | 47.77, 48.20 | 47.91, 48.44 | 47.99, 48.38 |
 | outbuf | ph5_fall_to_ph0_rise_ps | 4.67 | 4.13 | 4.19 |
@@ -160,12 +135,8 @@ The crossings outside the locked corners were run the same way with `--at`:
 | bench | corner | figures |
 |---|---|---|
 | bbpd | ff, 100 °C, 0.665 V | offset 2.07 ps, hysteresis -0.3 ps, mixed band 0, resolve_ok 1 |
-| moncount | ff, 100 °C, 0.735 V | count errors 0, retention error 0, droop 0.07 mV, sweep errors 0, flips +10.249 and +11.994 ps, sync1 delay up to 53.8 ps |
-| moncount | ss, -20 °C, 0.665 V | count errors 0, retention error 0, droop 0, sweep errors 0, flips +15.319 and +18.677 ps, sync1 delay up to 83.0 ps |
-| moncount | ss, wfac = 2 | count errors 0, retention error 0, droop 0.01 mV, sweep errors 0, flips +23.051 and +28.125 ps, sync1 delay up to 138.2 ps |
-
-The moncount crossings and its wfac = 2 run are from commit 6233c5c. With every wire load doubled sync1's longest
-delay at ss grows from 99 to 138 ps, still well inside the 250 ps before sync2 samples it.
+| moncount | ff, 100 °C, 0.735 V | count errors 0, retention error 0, droop 0.07 mV |
+| moncount | ss, -20 °C, 0.665 V | count errors 0, retention error 0, droop 0 |
 
 Before the keeper and the high-threshold pull-ups, the counter's droop was 316 mV at ss (rvt, a window ending at 8)
 and 235 mV at ff, 100 °C (pull-ups only). Before the slvt change the buffer gave 50.17, 50.05 and 50.22 % duty at

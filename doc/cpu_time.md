@@ -80,3 +80,23 @@ signoff runs eight benches at a time in the order of the rows. Every bench now r
 time, so no bench needs a lower priority. The loop benches are single-thread chains (fit, model, phase run,
 locked run, replay). signoff/hubrotor.toml gives mux 60 minutes and loop and loop_spread 110 minutes each, which
 a bench reaches only if the whole run is near the 120-minute CI limit.
+
+## Since the netlist timing bench and the 60-seed mismatch bench
+
+Bench CPU seconds measured on single `signoff sim` runs on the tree they name, on a machine shared with other
+runs (load average 4 to 12 on 8 cores), so they are upper figures:
+
+| bench | tt | ss | ff | run |
+|---|---|---|---|---|
+| timing | 28 s | | | synthesis and two timing sessions, tree after fbf5b6e, no corner |
+| mismatch | 1042 s | 1074 s | 1035 s | 60 seeds 287 / 334 / 255 s, detector stage 725 / 709 / 703 s, branch commits eb57997 and 17c0131 |
+| mux | 254 s | 246 s | 281 s | ten rotations with the enables saved, commit 81584b1 |
+| loop_supply | 1067 s | | | by hand, not in CI, commit b1b85da |
+| loop | 741 s | 758 s | 1320 s | tt on the tree of ee7a25c with the first counter cell, ss and ff on ee7a25c (the counter cell does not enter their figures' cost) |
+| loop_spread | | 711 s | 1247 s | ee7a25c |
+| model | 721 s | 642 s | 819 s | ee7a25c; ss with the longer run after it |
+
+The derate fault now reruns the timing bench (about 30 CPU s) instead of the whole layout (2869 CPU s), and the
+DCO fault reruns the model bench at tt alone (790 to 930 CPU s) instead of at three corners. The 60-seed mismatch
+bench adds about 40 CPU minutes over the three corners against the 30-seed one, two thirds of it in the detector
+stage.
