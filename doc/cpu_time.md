@@ -100,3 +100,13 @@ The derate fault now reruns the timing bench (about 30 CPU s) instead of the who
 DCO fault reruns the model bench at tt alone (790 to 930 CPU s) instead of at three corners. The 60-seed mismatch
 bench adds about 40 CPU minutes over the three corners against the 30-seed one, two thirds of it in the detector
 stage.
+
+## Whole CI of the netlist timing bench and the 60-seed mismatch bench
+
+`.ci/run` in a fresh clone of b7cf3de, with an empty HOME and a copy of the locked files beside it, on this machine
+(8 cores, nothing else running), ended SIGNOFF OPEN (spec 50 of 58 items, every failure on the pending list,
+faults 4 of 4 in 835 s). `/usr/bin/time` around it read 3504 s of wall time and 19474 s of user and 267 s of system
+time. The loop benches took 750 to 1476 CPU s a corner, the model bench 750 to 970 s, and the mismatch bench 1177
+to 1342 s. The fault stage is now set by the DCO fault's single model run at tt.
+
+Whole CI: 329 CPU minutes, 58 minutes of wall time, commit b7cf3de
