@@ -12,8 +12,7 @@ hubrotor closed loop on transistors with the logic's RTL
 * SUPPLIES
 * The IP is fed through 0.25 ohm with 200 pF of decoupling; bench drivers have their own supply.
 vbench bench 0 {vdd}
-* A supply step, where a run asks for one, comes in 20 ps; otherwise it lies past the end of the run.
-vsupply supply 0 pwl(0 {vdd} {supply_step_at} {vdd} {supply_step_at+20p} {vdd+supply_step})
+.include supply.spice
 rsupply supply vdd 0.25
 cdecouple vdd 0 200p
 

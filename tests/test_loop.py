@@ -282,3 +282,11 @@ def test_supply_step_keeps_the_sign_of_the_larger_move():
 def test_supply_step_short_or_unknown_fails(errors):
     with pytest.raises(loop.LoopError):
         loop.supply_step_figures(errors, 1.0)
+
+
+def test_supply_source_plain_or_stepped():
+    plan = loop.locked_plan(40, 64.0, GAINS, 20e-9)
+    assert loop.supply_source(plan, 0.0) == "vsupply supply 0 {vdd}\n"
+    stepped = loop.supply_source(plan, 1e-3)
+    at = plan.edges[plan.close + loop.SUPPLY_STEP_AFTER] + loop.T_REF / 4
+    assert f"{at:.6e} {{vdd}} {at + 20e-12:.6e} {{vdd+1.000000e-03}}" in stepped

@@ -188,6 +188,15 @@ def prepare(folder, kit=KIT):
     shutil.copyfile(CORE, folder / "core.spice")
 
 
+def supply_source(plan, step):
+    """The IP's supply source: {vdd}, or with a step of step volts in 20 ps a quarter cycle after the closed
+    loop's edge SUPPLY_STEP_AFTER."""
+    if not step:
+        return "vsupply supply 0 {vdd}\n"
+    at = plan.edges[plan.close + SUPPLY_STEP_AFTER] + T_REF / 4
+    return f"vsupply supply 0 pwl(0 {{vdd}} {at:.6e} {{vdd}} {at + 20e-12:.6e} {{vdd+{step:.6e}}})\n"
+
+
 def run_transistors(folder, name, plan, vdd, fit_trtol=True, supply_step=0.0):
     """One run of the transistor deck at FIT_TRTOL, made again at trtol 1 if it stops with "timestep too small",
     or at trtol 1 alone without fit_trtol.
@@ -204,10 +213,9 @@ def run_transistors(folder, name, plan, vdd, fit_trtol=True, supply_step=0.0):
         shutil.copyfile(LOGIC, run / LOGIC.name)
         (run / "regwrites.txt").write_text(plan.regwrites())
         (run / "ref.spice").write_text(plan.reference(vdd))
-        step_at = plan.edges[plan.close + SUPPLY_STEP_AFTER] + T_REF / 4 if supply_step else 2 * plan.stop
+        (run / "supply.spice").write_text(supply_source(plan, supply_step))
         params = {"tstep": f"{DECK_STEP:.3e}", "tmax": f"{DECK_STEP:.3e}", "tstop": f"{plan.stop:.6e}",
-                  "logic_delay": model.DELAYS["logic_delay"], "supply_step": f"{supply_step:.6e}",
-                  "supply_step_at": f"{step_at:.6e}"}
+                  "logic_delay": model.DELAYS["logic_delay"]}
         try:
             text = spice.run_deck(DECK, run, name=name, params=params, settings=settings)
             break
