@@ -349,7 +349,8 @@ def test_fit_finds_the_band_and_its_bit_weights(monkeypatch, tmp_path):
     assert fit.coarse_step == pytest.approx(20e6)
     assert fit.k_fine == pytest.approx(sum(weights) / 127)
     assert len(calls) == 2
-    assert all(band == 36 for band, _ in calls[-1][-8:])
+    # the fine law opens the run that compares the bands
+    assert calls[-1][:8] == [(36, 0)] + [(36, 1 << bit) for bit in range(7)]
 
 
 def test_fit_rejects_bands_out_of_order_and_a_falling_bit(monkeypatch, tmp_path):
@@ -398,7 +399,7 @@ def test_coarse_step_when_the_nearest_band_closes_the_compared_run(monkeypatch, 
     calls = []
     monkeypatch.setattr(bench.dco_bench, "measure_codes", fake_dco(WEIGHTS, calls, survey_scale=1.02))
     fit, _ = bench.fit_dco(tmp_path)
-    near = [band for band, _ in calls[1][:2 * bench.NEAR_BANDS + 1]]
+    near = [band for band, _ in calls[1][-(2 * bench.NEAR_BANDS + 1):]]
     assert fit.band == near[-1] < 36
     assert fit.coarse_step == pytest.approx(20e6)
 

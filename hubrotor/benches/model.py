@@ -72,9 +72,12 @@ def fit_dco(folder):
     guess = int(np.clip(round(np.interp(TARGET, survey, list(SURVEY_BANDS))), NEAR_BANDS, 63 - NEAR_BANDS))
     near = list(range(guess - NEAR_BANDS, guess + NEAR_BANDS + 1))
 
-    codes = [(band, FINE_MID) for band in near] + fine_law_codes(guess)
+    # The fine law goes first, from the run's settled start. Read after a jump from the neighbour band's fine 64,
+    # fine 0 came out about 1 MHz fast at tt with a varactor bank, which took 1 MHz off every bit's weight.
+    law_codes = fine_law_codes(guess)
+    codes = law_codes + [(band, FINE_MID) for band in near]
     frequencies = np.array(dco_bench.measure_codes(folder / "near", codes)) * 1e9
-    local, law = frequencies[:len(near)], frequencies[len(near):]
+    law, local = frequencies[:len(law_codes)], frequencies[len(law_codes):]
     band = near[int(np.argmin(np.abs(local - TARGET)))]
     if band != guess:
         law = np.array(dco_bench.measure_codes(folder / "fine_law", fine_law_codes(band))) * 1e9
@@ -181,7 +184,8 @@ def run_kicks(folder, fit, fine, vdd):
 
 def impulse_sensitivity(t, values, times, vdd):
     """ISF of ph0 from the kick run, and the phase voltages at BIAS_POINTS instants of one cycle before the kicks."""
-    edges = measure.crossings(t, values[:, 0], vdd / 2, "rise")
+    # A kick that lands on a falling edge near vdd/2 can take ph0 back above it for a moment.
+    edges = measure.clean_rises(t, values[:, 0], vdd / 2, vdd / 4)
     edges = edges[edges > KICK_START]
     if edges.size < KICKS * KICK_SPACING:
         raise ModelBenchError(f"only {edges.size} ph0 edges in the kick run")
