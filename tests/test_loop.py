@@ -290,3 +290,12 @@ def test_supply_source_plain_or_stepped():
     stepped = loop.supply_source(plan, 1e-3)
     at = plan.edges[plan.close + loop.SUPPLY_STEP_AFTER] + loop.T_REF / 4
     assert f"{at:.6e} {{vdd}} {at + 20e-12:.6e} {{vdd+1.000000e-03}}" in stepped
+
+
+def test_progress_names_the_stage_and_its_cpu_on_stderr(capsys):
+    loop.progress("fit", {"fit": 120.4})
+    loop.progress("model settling run", {"fit": 120.4, "model": 300.2})
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert captured.err.splitlines() == ["loop: fit done in 120 CPU s (120 s so far)",
+                                         "loop: model settling run done in 300 CPU s (421 s so far)"]

@@ -1,6 +1,7 @@
 import argparse
 import os
 import shutil
+import sys
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
@@ -229,6 +230,13 @@ def run_transistors(folder, name, plan, vdd, fit_trtol=True, supply_step=0.0):
     waves = dict(zip(["ref", "div", "ph0", "ph3", "clk_out", "supply", "ens", "mux_out"], values.T))
     events = model.read_vcd(run / "events.vcd")
     return t, waves, events, cpu, retried
+
+
+def progress(stage, cpu):
+    """A line on stderr as each stage ends, with its CPU seconds and the total so far."""
+    _, seconds = list(cpu.items())[-1]
+    print(f"loop: {stage} done in {seconds:.0f} CPU s ({sum(cpu.values()):.0f} s so far)", file=sys.stderr,
+          flush=True)
 
 
 def rises(t, wave, vdd):
@@ -510,8 +518,10 @@ def main(argv=None):
     began = model.child_cpu()
     fit = fit_band(folder, TARGET)
     cpu["fit"] = model.child_cpu() - began
+    progress("fit", cpu)
     settled = model.run_model(folder / "model", fit, spread=False)
     cpu["model"] = settled["cpu_s"]
+    progress("model settling run", cpu)
     preset = settled["settled_integ"]
     gains = gains_for(fit.k_fine)
 
@@ -521,6 +531,7 @@ def main(argv=None):
     plan = phase_plan(fit.band, preset, gains, mean_frequency(fit, preset))
     t, waves, _, cpu["phase"], retried = run_transistors(folder / "phase", "loop_phase", plan, vdd,
                                                          fit_trtol=fit_step_held())
+    progress("transistor phase run", cpu)
     reference = rises(t, waves["ref"], vdd)
     delay = reference_delay(reference, plan.edges)
     release = plan.edges[programming(fit.band, preset, gains)[1] + RELEASE_EDGES]
@@ -543,6 +554,7 @@ def main(argv=None):
                                                              fit_trtol=not retried,
                                                              supply_step=options.supply_step_mv * 1e-3)
     retried += again
+    progress("transistor locked run", cpu)
     figures, errors, window = transistor_figures(t, waves, events, vdd, plan, preset, gains, options.spread)
 
     # SUPPLY STEP OR MODEL REPLAY
@@ -553,6 +565,7 @@ def main(argv=None):
             folder / "replay", fit, fit.band, preset, gains, errors[0], options.spread, vdd)
         figures.update(agreement(model_window, model_divider, model_dco, window, errors,
                                  rises(t, waves["ph0"], vdd), options.spread))
+        progress("model replay", cpu)
 
     figures["settle_locked"] = settled["locked"]
     figures["settle_time_ns"] = settled["settle_time_ns"]
