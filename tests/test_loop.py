@@ -292,10 +292,10 @@ def test_supply_source_plain_or_stepped():
     assert f"{at:.6e} {{vdd}} {at + 20e-12:.6e} {{vdd+1.000000e-03}}" in stepped
 
 
-def test_progress_names_the_stage_and_its_cpu_on_stderr(capsys):
+def test_progress_names_the_stage_and_its_cpu(capsys):
     loop.progress("fit", {"fit": 120.4})
     loop.progress("model settling run", {"fit": 120.4, "model": 300.2})
-    captured = capsys.readouterr()
-    assert captured.out == ""
-    assert captured.err.splitlines() == ["loop: fit done in 120 CPU s (120 s so far)",
+    lines = capsys.readouterr().out.splitlines()
+    assert all(" = " not in line for line in lines)
+    assert lines == ["loop: fit done in 120 CPU s (120 s so far)",
                                          "loop: model settling run done in 300 CPU s (421 s so far)"]

@@ -1,7 +1,6 @@
 import argparse
 import os
 import shutil
-import sys
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
@@ -233,10 +232,9 @@ def run_transistors(folder, name, plan, vdd, fit_trtol=True, supply_step=0.0):
 
 
 def progress(stage, cpu):
-    """A line on stderr as each stage ends, with its CPU seconds and the total so far."""
+    """A line as each stage ends, with its CPU seconds and the total so far. It holds no "name = value"."""
     _, seconds = list(cpu.items())[-1]
-    print(f"loop: {stage} done in {seconds:.0f} CPU s ({sum(cpu.values()):.0f} s so far)", file=sys.stderr,
-          flush=True)
+    print(f"loop: {stage} done in {seconds:.0f} CPU s ({sum(cpu.values()):.0f} s so far)", flush=True)
 
 
 def rises(t, wave, vdd):
