@@ -73,6 +73,39 @@ The bench's `locked` also needs the settling run's own lock (the model's 32-edge
 frequency condition). In a ten-cycle window the correction of the 10 ps step alone needs 250 ppm, so the mean
 frequency error is printed beside it and not judged.
 
+## Limit cycle and the lock rule
+
+A bang-bang loop settles into a limit cycle, and the rule's last phase error samples it wherever the window
+ends. With today's timing a decision taken on edge n changes the code on edge n + 1, so it first moves the phase
+error seen on edge n + 2. At the window's gains (3 MHz and 0.15 MHz a decision, about 3 ps a cycle) the limit
+cycle swings about ±7.5 ps, wider than the rule's 5 ps, so whether a run passes depends on where its window ends.
+
+`python3 -m hubrotor.loop_steps` models the window step by step: the phase error at each reference edge, the
+decision there, the proportional and integral steps, the preset's error in ppm and, where asked, the PI filter's
+first-order dither to whole LSBs. It applies the rule's phase conditions (two reversals, every error within
+40 ps, the last under 5 ps) over start errors of -8 to -12 ps, preset errors of -300 to +300 ppm and ten dither
+fractions:
+
+| delay from decision edge to code, cycles | code | pass rate |
+|---|---|---|
+| 1 (today) | exact | 84.0 % |
+| 1 (today) | dithered, 1.5 MHz LSB | 83.6 % |
+| 0.5 (code register on the falling edge) | exact | 99.6 % |
+| 0.5 (code register on the falling edge) | dithered, 1.5 MHz LSB | 98.9 % |
+
+The table's delay column counts from the edge that took the decision; the model's own `delay` argument counts
+to the edge whose error the decision first moves, 2.0 and 1.5. The transistor runs agree with the first row as
+far as they go. Their first two errors are equal (-10.2 and -10.2 ps at ss with the arbiter detector,
+doc/failures/bbpd-arbiter-loop-ss.md), as a one-cycle delay gives, and of the spread-off windows recorded
+since the div16 mend, those of the CI run of b7cf3de passed at every corner (4.9 ps last at tt), while the
+runs with the varactor banks and the arbiter detector (doc/failures/dco-varactor-model-lock.md) and with the
+counter's new synchroniser (doc/failures/moncount-enable-synchroniser.md) each missed one corner by a turn of
+the cycle. The step model's steps are smaller than the transistors' (about 3 ps against 3 to 5 ps a cycle in
+that ss run), so it shows the effect of the delay, not each run's edges.
+
+The fix the plan asks for is the shorter delay: the detector retimed about 1 ns after ref rises, and the code
+register and dither on the falling edge. It is not built.
+
 ## Figures
 
 | figure | run | meaning |
