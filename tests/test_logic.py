@@ -1,6 +1,6 @@
 import pytest
 
-from hubrotor.benches.logic import LogicBenchError, figures, loop_results
+from hubrotor.benches.logic import LogicBenchError, figures, loop_results, run
 
 PASSING = """  tt: lock after 7194 cycles
 case cold start to lock, tt line: pass
@@ -25,7 +25,23 @@ def test_passing_run():
 
 
 def test_failing_run_keeps_its_count():
-    assert loop_results(FAILING) == {"failures": 2, "cases": 2, "cal_fail_flagged": 0}
+    assert loop_results(FAILING, 1) == {"failures": 2, "cases": 2, "cal_fail_flagged": 0}
+
+
+def test_exit_status_must_match_the_failures():
+    with pytest.raises(LogicBenchError, match="exit status"):
+        loop_results(FAILING, 0)
+    with pytest.raises(LogicBenchError, match="exit status"):
+        loop_results(PASSING, 1)
+
+
+def test_run_takes_status_one_only_as_failed_checks(tmp_path):
+    text, status = run(["sh", "-c", "echo failures = 1; exit 1"], tmp_path, failed_checks=True)
+    assert status == 1 and "failures = 1" in text
+    with pytest.raises(LogicBenchError):
+        run(["sh", "-c", "exit 1"], tmp_path)
+    with pytest.raises(LogicBenchError):
+        run(["sh", "-c", "exit 2"], tmp_path, failed_checks=True)
 
 
 def test_missing_figure_fails():
@@ -56,7 +72,7 @@ def test_failed_case_needs_failures():
     with pytest.raises(LogicBenchError, match="failed cases"):
         loop_results(FAILING.replace("failures = 2", "failures = 0"))
     with pytest.raises(LogicBenchError, match="failed cases"):
-        loop_results(PASSING.replace("failures = 0", "failures = 1"))
+        loop_results(PASSING.replace("failures = 0", "failures = 1"), 1)
 
 
 def test_flag_is_zero_or_one():

@@ -22,14 +22,16 @@ class LogicBenchError(RuntimeError):
     pass
 
 
-def run(command, folder):
+def run(command, folder, failed_checks=False):
+    """Output of command. With failed_checks, exit status 1 is taken as the bench's own report of failed
+    checks, whose counts the output must then show."""
     done = subprocess.run(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                           stdin=subprocess.DEVNULL)
     text = done.stdout.decode(errors="replace")
     (folder / f"{Path(command[0]).name}.log").write_text(text)
-    if done.returncode != 0:
+    if done.returncode != 0 and not (failed_checks and done.returncode == 1):
         raise LogicBenchError(f"{' '.join(map(str, command))} exited {done.returncode}:\n{text}")
-    return text
+    return text, done.returncode
 
 
 def figures(text, names):
@@ -49,9 +51,12 @@ def figures(text, names):
     return found
 
 
-def loop_results(text):
-    """Figures of the loop bench, checked against its own case lines."""
+def loop_results(text, status=0):
+    """Figures of the loop bench, checked against its own case lines and its exit status, which is 1 exactly
+    when a case failed."""
     result = figures(text, LOOP_FIGURES)
+    if (status != 0) != (result["failures"] > 0):
+        raise LogicBenchError(f"exit status {status} against failures = {result['failures']}")
     cases = CASE.findall(text)
     if len(cases) != result["cases"]:
         raise LogicBenchError(f"{len(cases)} case lines against cases = {result['cases']}")
@@ -66,7 +71,7 @@ def loop_results(text):
 def loop_bench(folder):
     if not LOOP_BENCH.is_file():
         raise LogicBenchError(f"{LOOP_BENCH} is missing (make build)")
-    return loop_results(run([str(LOOP_BENCH)], folder))
+    return loop_results(*run([str(LOOP_BENCH)], folder, failed_checks=True))
 
 
 def reset_unknown_outputs(folder):
@@ -75,7 +80,7 @@ def reset_unknown_outputs(folder):
     image = folder / "reset_tb.vvp"
     run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(image), "-s", "reset_tb",
          str(RESET_BENCH), *map(str, RTL)], folder)
-    text = run(["vvp", "-n", str(image)], folder)
+    text, _ = run(["vvp", "-n", str(image)], folder)
     return figures(text, ("reset_unknown_outputs",))["reset_unknown_outputs"]
 
 

@@ -478,6 +478,7 @@ module logic_tb;
 
     check("div_rst_n never high while dco_en low", div_rst_errors == 0);
     $display("%0d passed, %0d failed", passed, failed);
+    if (failed != 0) $fatal(1, "%0d checks failed", failed);
     $finish;
   end
 

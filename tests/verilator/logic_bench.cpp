@@ -638,5 +638,5 @@ int main(int argc, char** argv) {
   std::printf("failures = %d\n", failures);
   std::printf("cases = %d\n", cases);
   std::printf("cal_fail_flagged = %d\n", cal_fail_flagged);
-  return 0;
+  return failures == 0 ? 0 : 1;
 }
