@@ -137,9 +137,9 @@ make build && make loop
 
 The loop bench prints a line as each stage ends (fit, model settling run, transistor phase run, transistor locked
 run, model replay) with its CPU time, and its figures at the end. It took 741 to 1061 CPU s at tt in the CI runs
-recorded in doc/cpu_time.md, 12 to 18 minutes on one core, most of it in the 12-cycle locked run on transistors. `signoff sim` judges
-its rows and prints each as met or missed, but it does not set its exit status by them, so read the rows it
-prints.
+recorded in doc/cpu_time.md, 12 to 18 minutes on one core, most of it in the 12-cycle locked run on transistors. `signoff sim` prints each
+of the bench's rows as met or missed, and it exits non-zero when a row is missed, so `make loop` then ends with an
+error and the missed row is named in its output.
 
 The tests, the same command that CI runs, build everything from source (the d_cosim libraries, the
 behavioural model and the Verilator logic bench), run the unit and logic tests and the whole sign-off, and print
