@@ -78,7 +78,7 @@ With the model mended, the loop benches ran on the same tree (varactor banks, ar
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| loop: locked, last phase error | 0, 5.0025 ps | 1, 0.20 ps | see below |
+| loop: locked, last phase error | 0, 5.0025 ps | 1, 0.20 ps | 1, -3.21 ps |
 | loop_spread: locked, last phase error | 1, -2.25 ps | 0, -10.32 ps | 0, -5.98 ps |
 
 Every other lock condition held in each run. The fit in period moved each corner's preset, and with it where the
