@@ -163,6 +163,7 @@ plots:
 	$(PYTHON) -m hubrotor.plots lock --run $(RUN) --label "$(LABEL)" --out doc/plots/lock_transient.png
 	$(PYTHON) -m hubrotor.plots spread --run $(RUN) --label "$(LABEL)" --out doc/plots/spread_spectrum.png
 	$(PYTHON) -m hubrotor.plots noise --run $(RUN) --label "$(LABEL)" --out doc/plots/phase_noise.png
+	$(PYTHON) -m hubrotor.plots transfer --run $(RUN) --label "$(LABEL)" --out doc/plots/jitter_transfer.png
 
 results:
 	test -n "$(LABEL)" || (echo "LABEL names the run, e.g. LABEL='CI run of 890ac61'"; exit 1)

@@ -62,16 +62,24 @@ def read_bands(path):
 
 
 def tuning(run, label, out):
-    fig, axes = figure()
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+    fig, (whole, near) = pyplot.subplots(1, 2, figsize=(9.0, 4.2), dpi=DPI, gridspec_kw={"width_ratios": [3, 2]})
     for corner in CORNERS:
         bands, low, high = read_bands(bench_folder(run, "dco", corner) / "bands.csv")
-        axes.vlines(bands, low, high, colors=COLOURS[corner], linewidth=2.5, label=f"{corner}, fine 0 to 127")
-    axes.axhspan(3.98, 4.00, color="0.6", alpha=0.5, label="3.980 to 4.000 GHz")
-    axes.set_xlabel("coarse band")
-    axes.set_ylabel("DCO frequency (GHz)")
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=8, loc="upper left")
-    save(fig, axes, f"DCO tuning, schematic, {label}", out)
+        for axes, width in ((whole, 2.5), (near, 6)):
+            axes.vlines(bands, low, high, colors=COLOURS[corner], linewidth=width, alpha=0.8,
+                        label=f"{corner}, fine 0 to 127")
+    for axes in (whole, near):
+        axes.axhspan(3.98, 4.00, color="0.6", alpha=0.5, label="3.980 to 4.000 GHz")
+        axes.set_xlabel("coarse band")
+        axes.grid(alpha=0.3)
+    whole.set_ylabel("DCO frequency (GHz)")
+    whole.legend(fontsize=8, loc="upper left")
+    near.set_ylim(3.8, 4.2)
+    near.set_title("3.8 to 4.2 GHz: band overlap", fontsize=9, loc="left")
+    save(fig, whole, f"DCO tuning, schematic, {label}", out)
 
 
 # LOCK TRANSIENT
@@ -155,11 +163,12 @@ def spread(run, label, out, corner="tt"):
     times, cycles = spectrum.phase_on_grid(dco, reference[start], reference[end])
     offsets, shares = spectrum.rbw_power(times, cycles)
     mean = (cycles[-1] - cycles[0]) / (times[-1] - times[0])
-    carrier_offsets, carrier = spectrum.rbw_power(times, mean * (times - times[0]))
+    # An ideal 4.000 GHz tone on the same grid and window stands for the spread-off carrier.
+    carrier_offsets, carrier = spectrum.rbw_power(times, model_bench.TARGET * (times - times[0]))
 
     fig, axes = figure()
-    axes.plot((carrier_offsets + mean) / 1e9, 10 * np.log10(np.maximum(carrier, 1e-12)), color="0.5",
-              label="unspread carrier")
+    axes.plot((carrier_offsets + model_bench.TARGET) / 1e9, 10 * np.log10(np.maximum(carrier, 1e-12)), color="0.5",
+              label="ideal 4.000 GHz carrier, same window")
     axes.plot((offsets + mean) / 1e9, 10 * np.log10(np.maximum(shares, 1e-12)), label="spread, two profile periods")
     axes.set_xlim(3.970, 4.010)
     axes.set_ylim(-60, 2)
@@ -168,7 +177,8 @@ def spread(run, label, out, corner="tt"):
     axes.grid(alpha=0.3)
     axes.legend(fontsize=8)
     reduction = 10 * np.log10(np.max(carrier) / np.max(shares))
-    save(fig, axes, f"Model DCO spectrum at {corner}, peak {reduction:.1f} dB below the carrier, {label}", out)
+    save(fig, axes, f"Model DCO spectrum at {corner}, peak {reduction:.1f} dB below an ideal 4.000 GHz carrier, "
+                    f"{label}", out)
 
 
 # PHASE NOISE BY SOURCE
@@ -235,7 +245,31 @@ def phase_noise(run, label, out, corner="tt"):
                     f"loop linearised at {sigma * 1e12:.2f} ps of detector jitter", out)
 
 
-PLOTS = {"tuning": tuning, "lock": lock, "spread": spread, "noise": phase_noise}
+# JITTER TRANSFER
+def jitter_transfer(run, label, out, corner="tt"):
+    """Reference-to-output jitter transfer of the linearised loop, spread off and at full depth."""
+    _, _, _, _, _, sigma = noise_sources(run, corner)
+    levels, weights = noise.rotation_pattern(model.DENSITY_FULL * model.A_FULL, 1 / (model_bench.TARGET * 0.995))
+    modes = (("spread off", noise.detector_gain(sigma), model_bench.TARGET),
+             ("full depth", noise.detector_gain(sigma, levels, weights), model_bench.TARGET * 0.995))
+    frequencies = np.logspace(4, np.log10(noise.F_REF / 2), 400)
+    fig, axes = figure()
+    for name, kd, carrier in modes:
+        loop = noise.open_loop(frequencies, kd, model.KP_HZ, model.KI_HZ, carrier)
+        width, peaking = noise.bandwidth(kd, model.KP_HZ, model.KI_HZ, carrier)
+        axes.semilogx(frequencies, 20 * np.log10(np.abs(loop / (1 + loop))),
+                      label=f"{name}: -3 dB at {width / 1e6:.1f} MHz, peaking {peaking:.1f} dB")
+    axes.axvspan(2e6, 4e6, color="0.85", label="2 to 4 MHz")
+    axes.set_ylim(-30, 6)
+    axes.set_xlabel("jitter frequency (Hz)")
+    axes.set_ylabel("reference to output (dB)")
+    axes.grid(alpha=0.3, which="both")
+    axes.legend(fontsize=8, loc="lower left")
+    save(fig, axes, f"Jitter transfer at {corner}, tracking gains, linearised at {sigma * 1e12:.2f} ps of detector "
+                    f"jitter (estimate), {label}", out)
+
+
+PLOTS = {"tuning": tuning, "lock": lock, "spread": spread, "noise": phase_noise, "transfer": jitter_transfer}
 
 
 def main(argv=None):
