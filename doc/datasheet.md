@@ -371,6 +371,8 @@ routed logic, which flow/plot_routed.py draws from the stock flow's GDS (doc/flo
 
 ![Phase noise by source, an estimate](plots/phase_noise.png)
 
+![Jitter transfer from the reference, spread off and at full depth, an estimate from the linearised loop](plots/jitter_transfer.png)
+
 ![Routed logic](plots/flow_routed.png)
 
 ## Power
@@ -447,10 +449,17 @@ for the ring, which is not part of this IP yet.
 **Reference.** The reference is 250 MHz and must drive both ref (core) and clk_ref (logic), as one clock. Every
 figure was made with ref driven by a kit buffer (BUFx2_ASAP7_75t_R) from a 50 % source with 20 ps edges. The
 detector samples div on the rising edge of ref and retimes its decision on the falling edge, and the logic takes
-the decision at the next rising edge, so the logic's path from early has the low half of the cycle. A duty far from
-50 % shortens it. The specification sets no reference jitter and the random jitter estimate leaves the reference
-out, so reference jitter inside the loop bandwidth adds to clk_out's jitter. The skew between ref and clk_ref is not
-characterised. The benches drive both from one net.
+the decision at the next rising edge, so the logic's path from early has the low half of the cycle. The benches
+drove ref at 50 % duty only. The timing budget below (early valid 300 ps after the falling edge, captured on the
+next rising edge) holds for a low half of at least about 1 ns, so the reference's duty must stay between 25 and
+75 %, and a high half of at least 1 ns also leaves the detector's decision latch its window. The skew between ref
+and clk_ref is not characterised. The benches drive both from one net.
+
+**Reference jitter.** The random jitter estimate leaves the reference out. The reference's own jitter reaches
+clk_out through the jitter transfer (plot below), flat up to the loop bandwidth, and adds to the DCO's share in
+quadrature. The specification's 5 ps random-jitter limit, less the DCO's largest share (0.65 ps at ss, model
+estimate), leaves about 4.9 ps rms from 100 kHz to 100 MHz for the reference after that transfer. A reference
+with 1 ps rms in that band keeps the total within the 4 ps stretch goal at every corner.
 
 **Loop bandwidth.** The architecture plan (Frequency plan) aims at about 2 MHz. The linearised bandwidth that the
 model bench prints in the CI run of 890ac61 (model, from the noise budget) is 21.4 MHz at tt, 13.7 MHz at ss and
