@@ -4,6 +4,7 @@ import numpy as np
 
 GRID = 100e-12
 RBW = 100e3
+CARRIER = 4.0e9
 
 
 class SpectrumError(RuntimeError):
@@ -26,8 +27,11 @@ def phase_on_grid(edges, start, stop, grid=GRID):
 def rbw_power(times, cycles, rbw=RBW):
     """Power in an rbw-wide band around each offset from the mean frequency, as a share of the total power.
 
-    The record is taken to baseband at its mean frequency and Hann-windowed, and the periodogram is summed
-    over a sliding band of rbw. Returns the band centres (Hz from the mean) and the shares.
+    The record is taken to baseband at its mean frequency, and its periodogram, with no window, is summed over
+    a sliding band of rbw. A record of whole profile periods is then periodic, so its lines fall on the FFT's
+    bins and the figure does not depend on where the record starts; a tapered window weights the profile's
+    phases unequally and moved the peak by up to 1.2 dB with the start. Returns the band centres (Hz from the
+    mean) and the shares.
     """
     times, cycles = np.asarray(times), np.asarray(cycles)
     if times.size < 16 or times.size != cycles.size:
@@ -37,8 +41,7 @@ def rbw_power(times, cycles, rbw=RBW):
         raise SpectrumError(f"a {span * 1e6:.2f} us record cannot resolve {rbw / 1e3:.0f} kHz")
     mean = (cycles[-1] - cycles[0]) / span
     baseband = np.exp(2j * np.pi * (cycles - cycles[0] - mean * (times - times[0])))
-    window = np.hanning(times.size)
-    power = np.abs(np.fft.fft(baseband * window)) ** 2
+    power = np.abs(np.fft.fft(baseband)) ** 2
     power = np.fft.fftshift(power) / np.sum(power)
     offsets = np.fft.fftshift(np.fft.fftfreq(times.size, (times[-1] - times[0]) / (times.size - 1)))
     bins = max(1, int(round(rbw * span)))
@@ -52,10 +55,10 @@ def peak_power(times, cycles, rbw=RBW):
     return float(np.max(rbw_power(times, cycles, rbw)[1]))
 
 
-def peak_reduction_db(edges, start, stop, grid=GRID, rbw=RBW):
-    """Peak of the spread record against a carrier of the same mean frequency, in dB (positive when lower)."""
+def peak_reduction_db(edges, start, stop, grid=GRID, rbw=RBW, carrier=CARRIER):
+    """Peak of the spread record against an unspread carrier at carrier Hz over the same grid, in dB (positive
+    when lower). The record should hold whole profile periods."""
     times, cycles = phase_on_grid(edges, start, stop, grid)
     spread = peak_power(times, cycles, rbw)
-    mean = (cycles[-1] - cycles[0]) / (times[-1] - times[0])
-    carrier = peak_power(times, mean * (times - times[0]), rbw)
-    return 10 * np.log10(carrier / spread)
+    unspread = peak_power(times, carrier * (times - times[0]), rbw)
+    return 10 * np.log10(unspread / spread)

@@ -35,18 +35,28 @@ def test_power_split_over_hops_in_both_orders():
     reverse = hopping_edges([3.98e9, 4.0e9], 32e-6)
     assert spectrum.peak_reduction_db(reverse, 0, 64e-6 - 1e-9, rbw=1e6) == pytest.approx(3.0, abs=0.1)
 
-    # Hann weighting leaves 3/32 + 1/(4 pi) of the 3/8 total in each middle quarter
+    # with no window each quarter holds a quarter of the power
     four = hopping_edges([4.0e9, 3.99e9, 3.98e9, 3.97e9], 16e-6)
-    middle = (3 / 32 + 1 / (4 * np.pi)) / (3 / 8)
-    assert spectrum.peak_reduction_db(four, 0, 64e-6 - 1e-9, rbw=1e6) == \
-        pytest.approx(-10 * np.log10(middle), abs=0.1)
+    assert spectrum.peak_reduction_db(four, 0, 64e-6 - 1e-9, rbw=1e6) == pytest.approx(6.02, abs=0.15)
+    unequal = hopping_edges([4.0e9, 3.99e9, 3.99e9, 3.97e9], 16e-6)
+    assert spectrum.peak_reduction_db(unequal, 0, 64e-6 - 1e-9, rbw=1e6) == pytest.approx(3.01, abs=0.15)
+    unequal = hopping_edges([3.97e9, 3.99e9, 3.99e9, 4.0e9], 16e-6)
+    assert spectrum.peak_reduction_db(unequal, 0, 64e-6 - 1e-9, rbw=1e6) == pytest.approx(3.01, abs=0.15)
 
 
 def test_triangle_spread_and_half_depth():
+    # an ideal 5000 ppm, 31.25 kHz triangle over two whole periods gives 20.26 dB in 100 kHz
     full = spectrum.peak_reduction_db(triangle_edges(5000e-6), 1e-9, 64e-6)
     half = spectrum.peak_reduction_db(triangle_edges(2500e-6), 1e-9, 64e-6)
-    assert 15 < full < 23
-    assert full - half == pytest.approx(3.0, abs=1.0)
+    assert full == pytest.approx(20.26, abs=0.1)
+    assert full - half == pytest.approx(3.0, abs=0.5)
+
+
+def test_peak_reduction_does_not_depend_on_where_whole_periods_start():
+    edges = triangle_edges(5000e-6, periods=3)
+    figures = [spectrum.peak_reduction_db(edges, start, start + 64e-6) for start in (1e-9, 5e-6, 13.3e-6, 31e-6)]
+    assert np.ptp(figures) < 0.05
+    assert figures[0] == pytest.approx(20.26, abs=0.1)
 
 
 def test_bad_records_fail():

@@ -88,7 +88,7 @@ The monitor counter runs as XSPICE flops in this bench (`monitor="native"`: a tw
 | detector_jitter_ps | σ at the detector from the time-domain run |
 | bandwidth_mhz, bandwidth_full_depth_mhz | -3 dB bandwidth, spread off and at full depth, and the peaking of each |
 
-The spectrum is a Hann-windowed periodogram of exp(j*2*pi*(cycles - mean frequency * t)), summed over a sliding 100 kHz band. The carrier of the same length gives the reference peak. The readout fits the counts of windows inside the two periods with
+The spectrum is the periodogram of exp(j*2*pi*(cycles - mean frequency * t)) over the two whole profile periods, with no window, summed over a sliding 100 kHz band. Over whole periods the record is periodic, so the figure does not depend on where it starts (a Hann window moved it by up to 1.2 dB with the start, and read an ideal 5000 ppm, 31.25 kHz triangle at 19.0 to 19.5 dB where the rectangular window reads 20.26 dB at any start). An unspread 4.000 GHz carrier over the same grid gives the reference peak. The readout fits the counts of windows inside the two periods with
 
     count = f_top * (window length) * (1 - depth * mean of the triangle over the window)
 
