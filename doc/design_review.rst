@@ -241,7 +241,7 @@ The whole specification as built was read in six areas (oscillator, buffer and m
 and counter; the transistor loop and its lock rule; the logic, its flow and faults; the model, noise budget,
 spectrum and readout; the IP as a new user sees it), with reruns of the benches, single-line mutants of the RTL
 and of the lock rule, and small step-by-step loop models. The rows below are those that the present build
-answers; the others (M3, M4, M7 to M12, M15 to M17 and N1 to N3) stay open with the loop logic, the transistor
+answers; the others (M3, M4, M7 to M12, M16, M17 and N1 to N3) stay open with the loop logic, the transistor
 lock rule and the documents.
 
 .. list-table::
@@ -278,6 +278,17 @@ lock rule and the documents.
        and the bound figures); ``tests/test_mismatch.py`` (an added device leaves every other offset unchanged,
        sigma over 20,000 names, garbled inputs fail). The spacing bound is over 3 ps at tt and ss, so 60 seeds
        do not show that row met at 97.5 % confidence (doc/mismatch.md).
+   * - M15
+     - The peak-reduction figure moved with its window: a Hann window over exactly two profile periods read an
+       ideal 5000 ppm, 31.25 kHz triangle at 19.04 to 19.55 dB by where the record starts, against the ideal
+       20.26 dB, and the unit test asked only 15 < x < 23.
+     - medium
+     - The periodogram of the two whole profile periods with no window, so the record is periodic and its lines
+       fall on the FFT's bins, and the unspread reference is a 4.000 GHz carrier over the same grid; the 100 kHz
+       band is defined once in hubrotor/spectrum.py.
+     - ``tests/test_spectrum.py``: the ideal triangle reads 20.26 dB within 0.1 dB, the same within 0.05 dB
+       from four starts, and hops of unequal power in both orders. ``peak_reduction`` and
+       ``peak_reduction_stretch`` read the new figure in the model bench.
    * - M17 (cost)
      - The derate fault reran the whole layout (2869 CPU s) to check one SDC line, and the DCO fault reran the
        model bench at three corners (790 to 930 CPU s each).
