@@ -241,8 +241,10 @@ The whole specification as built was read in six areas (oscillator, buffer and m
 and counter; the transistor loop and its lock rule; the logic, its flow and faults; the model, noise budget,
 spectrum and readout; the IP as a new user sees it), with reruns of the benches, single-line mutants of the RTL
 and of the lock rule, and small step-by-step loop models. The rows below are those that the present build
-answers; the others (M3, M4, M7 to M12, M16, M17 and N1 to N3) stay open with the loop logic, the transistor
-lock rule and the documents.
+answers; the others (M1 to M12, M16, M17 and N1 to N5) stay open with the loop logic, the transistor lock rule
+and the documents. The varactor banks, the arbiter detector and the counter's new synchroniser (M1, M2, M5, M6,
+M13's counter part, N4 and N5's bank part) are built and met their own benches, but wait outside the product for
+the shorter decision delay of M11 (doc/failures/dco-varactor-model-lock.md).
 
 .. list-table::
    :header-rows: 1
