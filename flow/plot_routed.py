@@ -3,6 +3,7 @@ import os
 import re
 from pathlib import Path
 
+import klayout.db as db
 import klayout.lay as lay
 
 LAYER_PROPERTIES = Path(os.environ["FLOW_HOME"]) / "platforms" / "asap7" / "KLayout" / "asap7.lyp"
@@ -16,6 +17,8 @@ def main():
     parser.add_argument("gds", type=Path)
     parser.add_argument("png", type=Path)
     parser.add_argument("--pixels", type=int, default=600)
+    parser.add_argument("--label", required=True, help="the run that made the layout")
+    parser.add_argument("--scale", type=float, default=10.0, help="length of the scale bar in um")
     args = parser.parse_args()
 
     view = lay.LayoutView()
@@ -38,7 +41,28 @@ def main():
     view.set_config("background-color", "#000000")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
-    view.zoom_fit()
+
+    # SCALE BAR AND TITLE
+    # Rulers below and above the die carry the scale and the run's name, so the plot stands on its own.
+    box = view.active_cellview().layout().top_cell().dbbox()
+    margin = 0.06 * box.height()
+    scale = lay.Annotation()
+    scale.style = lay.Annotation.StyleRuler
+    scale.outline = lay.Annotation.OutlineDiag
+    scale.p1 = db.DPoint(box.left, box.bottom - margin)
+    scale.p2 = db.DPoint(box.left + args.scale, box.bottom - margin)
+    scale.fmt = f"{args.scale:g} um"
+    view.insert_annotation(scale)
+    title = lay.Annotation()
+    title.style = lay.Annotation.StyleLine
+    title.outline = lay.Annotation.OutlineDiag
+    title.p1 = db.DPoint(box.left, box.top + margin)
+    title.p2 = db.DPoint(box.right, box.top + margin)
+    title.fmt = f"routed logic, M1 to M7, {box.width():.1f} x {box.height():.1f} um, {args.label}"
+    view.insert_annotation(title)
+    view.set_config("ruler-color", "#ffffff")
+
+    view.zoom_box(box.enlarged(margin, 2.5 * margin))
     view.save_image(str(args.png), args.pixels, args.pixels)
 
 

@@ -112,13 +112,15 @@ def lock(run, label, out, corner="tt"):
     from matplotlib import pyplot
     fig, (top, middle, bottom) = pyplot.subplots(3, 1, figsize=(7.0, 7.2), dpi=DPI)
     top.plot(running[1:] * 1e6, frequency / 1e9, linewidth=0.6)
-    for time, name in ((calibrated, "cal_done"), (lock_at, "lock")):
+    low, high = np.min(frequency) / 1e9, np.max(frequency) / 1e9
+    for time, name, height in ((calibrated, "cal_done", 0.9), (lock_at, "lock", 0.75)):
         if time.size:
             top.axvline(time[0] * 1e6, color="k", linestyle=":", linewidth=0.8)
-            top.annotate(name, (time[0] * 1e6, 4.03), fontsize=8)
-    top.set_ylim(3.95, 4.05)
+            top.annotate(f" {name} {time[0] * 1e6:.1f} us", (time[0] * 1e6, low + height * (high - low)), fontsize=8)
+    top.set_xlabel("time (us)")
     top.set_ylabel("DCO (GHz), each ref cycle")
-    top.set_title(f"Model cold start at {corner}, {label}", fontsize=9, loc="left")
+    top.set_title(f"Model cold start at {corner}: band search, calibration, lock and the spread profile, {label}",
+                  fontsize=9, loc="left")
 
     inside = np.abs(errors) < 1e-9
     middle.plot(reference[inside] * 1e6, errors[inside] * 1e12, ".", markersize=1)

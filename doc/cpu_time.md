@@ -110,3 +110,28 @@ time. The loop benches took 750 to 1476 CPU s a corner, the model bench 750 to 9
 to 1342 s. The fault stage is now set by the DCO fault's single model run at tt.
 
 Whole CI: 329 CPU minutes, 58 minutes of wall time, commit b7cf3de
+
+## Whole CI with the loop bench's progress lines and the peak reduction over whole periods
+
+`.ci/run` in a fresh clone of a4dd222, with an empty HOME and a copy of the locked files beside it, on this machine
+(8 cores; a 60-seed mismatch run of another tree and one loop run shared it for most of the time), ended SIGNOFF
+OPEN (spec 50 of 58 items, every failure on the pending list, faults 4 of 4 in 642 s). `/usr/bin/time` around it
+read 3848 s of wall time and 18576 s of user and 251 s of system time. Bench CPU seconds of that run:
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| loop | 827 | 777 | 1442 |
+| loop_spread | 763 | 720 | 1254 |
+| model | 738 | 668 | 856 |
+| mismatch | 1249 | 1204 | 1355 |
+| dco | 391 | 460 | 534 |
+| mux | 397 | 369 | 430 |
+| divider (wfac = 2) | 52 | 50 | 58 |
+| flow | 2848 | | |
+| timing | 38 | | |
+| logic | 2 | | |
+
+The loop at ff is still the longest single bench (24 CPU minutes), and the flow (47 CPU minutes on four router
+threads) the costliest. The faults took 642 s of wall time, set by the DCO fault's model run at tt.
+
+Whole CI: 314 CPU minutes, 64 minutes of wall time, commit a4dd222

@@ -6,7 +6,8 @@ The loop logic (`hubrotor_logic`, rtl/*.sv) is laid out by the stock OpenROAD-fl
 
     make flow                                           # or: python3 -m hubrotor.benches.flow
     python3 -m hubrotor.benches.flow --run build/flow   # read a finished run
-    $PYTHON_EXE flow/plot_routed.py build/flow/results/asap7/hubrotor_logic/base/6_final.gds doc/plots/flow_routed.png
+    $PYTHON_EXE flow/plot_routed.py build/flow/results/asap7/hubrotor_logic/base/6_final.gds doc/plots/flow_routed.png \
+        --label "CI run of COMMIT"                      # the scale bar and title name the run
 
 flow/run.sh empties build/flow, runs `make finish` of ORFS there at nice 10 with four threads (FLOW_THREADS), and then runs flow/timing.tcl in OpenROAD once for the slow and once for the fast library. Each timing session loads only that corner's Liberty files, the routed database (6_final.odb), the SPEF that the flow extracted from the routing (6_final.spef) and the committed SDC, with propagated clocks. The bench (hubrotor/benches/flow.py) reads the reports through hubrotor/flow_report.py and prints these figures:
 
@@ -56,8 +57,9 @@ The hold exception on mon_q is needed because mon_q[3] is a clock net. The captu
 The figures below come from one run of `python3 -m hubrotor.benches.flow` with four router threads, started on
 2026-12-21 at 15:23 UTC on the tree that this note is committed with (the RTL of 890ac61 with the register
 saturation fix). They are read from the stock flow's routed, filled layout and its extracted parasitics.
-doc/plots/flow_routed.png shows the same layout (metals M1 to M7), drawn by flow/plot_routed.py from its
-6_final.gds. The CI run of the same commit runs the flow again through `signoff run`.
+The CI run of a4dd222 gave the same figures (setup 0.269 ns, hold 0.029 ns, 10,815 cells, 2.21 mW at the fast
+library, 2848 CPU s), and doc/plots/flow_routed.png shows its layout (metals M1 to M7), drawn by
+flow/plot_routed.py from that run's 6_final.gds with a 10 µm scale bar.
 
 | figure | slow | fast |
 |---|---|---|

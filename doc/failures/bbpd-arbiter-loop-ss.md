@@ -26,3 +26,11 @@ put sigma near 0.43 ps for 10 mV, about 1.3 ps at 3 sigma against the 2 ps row (
 Moving the detector's offset to place the last edge would only tune the check, so the detector was left
 symmetric. It goes into the product with the lock rule and the loop's shorter decision delay, which keep the limit
 cycle inside the rule by design, or with the varactor DCO.
+
+The detector stage's stop was later traced to the bench, not the cell: the rising and falling ramps of its last run
+met the same divider edge time within 3e-19 s, which ngspice could neither merge nor step across. With every ramp
+started a quarter step along its own direction (commit 6f6fd43), the 60-seed mismatch bench on that tree read the
+arbiter's offset at 3 sigma as 1.47, 2.23 and 0.99 ps at tt, ss and ff against the 2 ps row (sigma 0.47, 0.71 and
+0.32 ps, nominal offsets 0.01 to 0.11 ps; schematic). The input inverters and the NAND arbiter carry the whole
+spread, so the ss miss needs faster input stages for their load. The product's mismatch bench keeps its ramps as
+they were, because its own detector stage runs through.
