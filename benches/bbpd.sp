@@ -1,6 +1,7 @@
 bbpd decision offset and resolution on a slow phase ramp
 .include header.spice
 .include params.spice
+.param div_rise={ref_delay+div_start} div_period={ref_period+div_step}
 .include kit.spice
 .include cells.spice
 .option klu reltol=1e-4 chgtol=1e-17
@@ -13,8 +14,11 @@ cdecouple vdd 0 200p
 
 * REFERENCE AND DIVIDER EDGES
 * The divider period differs from the reference by div_step, so the edge offset moves by div_step every cycle.
+* Rotation moves div's high time between 1985 and 2010 ps in the loop, so div alternates div_short and div_long.
 vref ref_source 0 pulse(0 {vdd} {ref_delay} 20p 20p {ref_period/2-20p} {ref_period})
-vdiv div_source 0 pulse(0 {vdd} {ref_delay+div_start} 20p 20p {ref_period/2-20p} {ref_period+div_step})
+vdiv div_source 0 pwl(0 0 {div_rise} 0 {div_rise+20p} {vdd} {div_rise+div_short} {vdd} {div_rise+div_short+20p} 0
++ {div_rise+div_period} 0 {div_rise+div_period+20p} {vdd} {div_rise+div_period+div_long} {vdd}
++ {div_rise+div_period+div_long+20p} 0 {div_rise+2*div_period} 0) r={div_rise}
 xdrive_ref 0 bench ref_source ref BUFx2_ASAP7_75t_R
 xdrive_div 0 bench div_source div BUFx2_ASAP7_75t_R
 cref ref 0 {0.5f*wfac*cfac}
@@ -32,6 +36,6 @@ xlogic 0 bench early logic_input INVx1_ASAP7_75t_R
 
 .control
 run
-wrdata bbpd.dat v(ref) v(div) v(early) v(xdetector.sampled)
+wrdata bbpd.dat v(ref) v(div) v(early) v(xdetector.ref_led)
 .endc
 .end

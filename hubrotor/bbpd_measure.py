@@ -46,3 +46,16 @@ def flip_offset(offsets, decisions):
     early = offsets[decisions == 1]
     width = max(0.0, early.max() - late.min())
     return offset, width
+
+
+
+def high_times(rises, falls):
+    """Time from each rising edge, in time order, to the next falling edge."""
+    rises = np.sort(np.asarray(rises, dtype=float))
+    falls = np.sort(np.asarray(falls, dtype=float))
+    if rises.size == 0 or falls.size == 0:
+        raise MeasureError("high times need rising and falling edges")
+    index = np.searchsorted(falls, rises, side="right")
+    if index[-1] >= falls.size:
+        raise MeasureError("a rising edge has no falling edge after it")
+    return falls[index] - rises

@@ -248,3 +248,54 @@ def fine_range_excess(f_low, f_high, band):
     steps = fine_range_steps(f_low, f_high, band)
     width = f_high[band] - f_low[band]
     return float(width - width / steps)
+
+
+def pushing(f_low_supply, f_high_supply, vdd_low, vdd_high):
+    """Supply pushing in MHz/mV from the frequency at two supplies."""
+    if not vdd_high > vdd_low:
+        raise MeasureError(f"the supplies must rise, got {vdd_low:.6g} and {vdd_high:.6g} V")
+    if not (np.isfinite(f_low_supply) and np.isfinite(f_high_supply) and f_low_supply > 0 and f_high_supply > 0):
+        raise MeasureError("pushing needs two positive frequencies")
+    return float((f_high_supply - f_low_supply) / 1e6 / ((vdd_high - vdd_low) * 1e3))
+
+
+def carry_bands(bands, spacing):
+    """Both bands of every pair that crosses a multiple of spacing, in order."""
+    if spacing < 2 or bands <= spacing:
+        raise MeasureError(f"no carry of {spacing} inside {bands} bands")
+    return [band for carry in range(spacing, bands, spacing) for band in (carry - 1, carry)]
+
+
+def nearest_band(bands, f_low, f_high, target):
+    """The band, interpolated in period between measured bands, whose middle frequency is nearest target.
+
+    bands must rise, and the middle frequency must rise with the band."""
+    bands = np.asarray(bands, dtype=int)
+    f_low, f_high = _bands(f_low, f_high)
+    if bands.shape != f_low.shape or np.any(np.diff(bands) <= 0):
+        raise MeasureError("measured bands must rise and match the table")
+    middle = (f_low + f_high) / 2
+    if np.any(np.diff(middle) <= 0):
+        raise MeasureError("the band's middle frequency does not rise with the band")
+    if not middle[0] <= target <= middle[-1]:
+        raise MeasureError(f"{target:.6g} Hz lies outside the measured bands")
+    return int(round(float(np.interp(1 / target, (1 / middle)[::-1], bands[::-1].astype(float)))))
+
+
+def overlap_min_pairs(bands, f_low, f_high):
+    """Least overlap, as a share of the narrower band, over the pairs of adjacent bands that were both measured.
+
+    Returns (share, lower band of that pair)."""
+    bands = np.asarray(bands, dtype=int)
+    f_low, f_high = _bands(f_low, f_high)
+    if bands.shape != f_low.shape or np.any(np.diff(bands) <= 0):
+        raise MeasureError("measured bands must rise and match the table")
+    pairs = np.nonzero(np.diff(bands) == 1)[0]
+    if pairs.size == 0:
+        raise MeasureError("no two adjacent bands were measured")
+    width = f_high - f_low
+    if np.any(width <= 0):
+        raise MeasureError(f"fine code does not raise the frequency in band {int(bands[np.argmin(width)])}")
+    share = (f_high[pairs] - f_low[pairs + 1]) / np.minimum(width[pairs], width[pairs + 1])
+    worst = int(np.argmin(share))
+    return float(share[worst]), int(bands[pairs[worst]])

@@ -32,5 +32,6 @@ xdco vdd 0 en coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 fine0 fine1 fine2 
 .control
 run
 wrdata kick.dat v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9)
+* STATE COMMANDS
 .endc
 .end

@@ -24,10 +24,12 @@ xdco vdd 0 en coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 fine0 fine1 fine2 
 * BIAS POINT
 * Each phase is held at its value at one instant of the cycle through a noiseless 1 ohm sense resistor, so
 * the voltage across rsense0 is the noise current that the devices on ph0 deliver at that bias point.
-* The switched-capacitor plates have no DC path, and the operating point fails without a shunt on every node
-* and a larger gmin. Their noise is 1e-29 A^2/Hz, far below that of the devices.
+* The shunt on every node and the larger gmin are kept from the switched-capacitor bank, whose plates had no
+* DC path. Their noise is 1e-29 A^2/Hz, far below that of the devices.
 .include hold.spice
 .option rshunt=1e9 gmin=1e-9
+
+* STARTING GUESS
 
 .control
 * BIAS POINT COMMANDS

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from hubrotor.bbpd_measure import flip_offset, levels_at
+from hubrotor.bbpd_measure import flip_offset, high_times, levels_at
 from hubrotor.measure import MeasureError
 
 
@@ -57,3 +57,25 @@ def test_flip_rejects_inverted_constant_and_garbled_decisions():
         flip_offset(offsets, 2 * (offsets < 0).astype(int))
     with pytest.raises(MeasureError):
         flip_offset(offsets[:-1], (offsets < 0).astype(int))
+
+
+# HIGH TIMES
+def test_high_times_alternate_as_driven():
+    rises = np.array([1.0, 5.0, 9.0, 13.0]) * 1e-9
+    highs = np.array([1985.0, 2010.0, 1985.0, 2010.0]) * 1e-12
+    falls = rises + highs
+    assert high_times(rises, falls) == pytest.approx(highs)
+    assert high_times(rises[::-1], falls[::-1]) == pytest.approx(highs)
+
+
+def test_high_times_skip_a_fall_before_the_first_rise():
+    rises = np.array([1.0, 5.0]) * 1e-9
+    falls = np.array([0.5e-9, 2.985e-9, 7.01e-9])
+    assert high_times(rises, falls) == pytest.approx([1985e-12, 2010e-12])
+
+
+def test_high_times_reject_a_missing_fall():
+    with pytest.raises(MeasureError):
+        high_times([1e-9, 5e-9], [2.985e-9])
+    with pytest.raises(MeasureError):
+        high_times([], [2.985e-9])

@@ -205,7 +205,7 @@ def test_sweep_holds_every_band_end_once_and_three_starts():
 def test_a_stopped_run_runs_again_at_the_finer_step(tmp_path, monkeypatch):
     steps = []
 
-    def stopping(folder, segments, core, name="dco", step=dco.STEP):
+    def stopping(folder, segments, core, name="dco", step=dco.STEP, supply_scale=1.0):
         steps.append(step)
         folder.mkdir(parents=True, exist_ok=True)
         if step == dco.STEP:
@@ -228,7 +228,7 @@ def test_a_stopped_run_runs_again_at_the_finer_step(tmp_path, monkeypatch):
 def test_a_run_that_passes_leaves_the_step_alone(tmp_path, monkeypatch):
     steps = []
 
-    def passing(folder, segments, core, name="dco", step=dco.STEP):
+    def passing(folder, segments, core, name="dco", step=dco.STEP, supply_scale=1.0):
         steps.append(step)
         return "run"
 
@@ -240,7 +240,7 @@ def test_a_run_that_passes_leaves_the_step_alone(tmp_path, monkeypatch):
 
 
 def test_a_run_that_fails_another_way_is_not_run_again(tmp_path, monkeypatch):
-    def failing(folder, segments, core, name="dco", step=dco.STEP):
+    def failing(folder, segments, core, name="dco", step=dco.STEP, supply_scale=1.0):
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "dco_sweep.log").write_text("Error: unknown subckt\n")
         raise dco.spice.SimulationError("dco_sweep: ngspice exit code 1")
@@ -420,3 +420,77 @@ def test_a_short_core_window_runs_again_with_wider_segments(tmp_path, monkeypatc
         monkeypatch.setattr(dco, "core_frequencies", lambda *args: (_ for _ in ()).throw(
             dco.dco_measure.MeasureError("short")))
         dco.run_core(tmp_path / "core", [(12, 0)], periods=[250e-12])
+
+
+# SUPPLY PUSHING
+
+def test_pushing_is_the_frequency_step_over_the_supply_step():
+    # 14 mV moves the ring from 3.96 to 4.04 GHz: 80 MHz over 14 mV
+    assert dco_measure.pushing(3.96e9, 4.04e9, 0.693, 0.707) == pytest.approx(80 / 14)
+    # a ring that slows with the supply gives a negative figure
+    assert dco_measure.pushing(4.04e9, 3.96e9, 0.693, 0.707) == pytest.approx(-80 / 14)
+
+
+def test_pushing_rejects_supplies_in_the_wrong_order_and_missing_frequencies():
+    with pytest.raises(MeasureError):
+        dco_measure.pushing(3.96e9, 4.04e9, 0.707, 0.693)
+    with pytest.raises(MeasureError):
+        dco_measure.pushing(float("nan"), 4.04e9, 0.693, 0.707)
+    with pytest.raises(MeasureError):
+        dco_measure.pushing(0.0, 4.04e9, 0.693, 0.707)
+
+
+def test_supply_pushing_runs_the_code_at_both_supplies(tmp_path, monkeypatch):
+    calls = []
+
+    def core(folder, codes, periods, long_codes=(), name="dco_codes", supply_scale=1.0):
+        calls.append((folder.name, codes, supply_scale))
+        return [4e9 * (1 + 2.0 * (supply_scale - 1))], [], None, 0
+
+    monkeypatch.setattr(dco, "run_core", core)
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    push, retried = dco.supply_pushing(tmp_path, (43, 40), 4e9)
+    assert [scale for _, _, scale in calls] == pytest.approx([0.99, 1.01])
+    assert all(codes == [(43, 40)] for _, codes, _ in calls)
+    assert calls[0][0] != calls[1][0]
+    # 2 % of 4 GHz a 1 % step: 160 MHz over 14 mV
+    assert push == pytest.approx(160 / 14) and retried == 0
+
+
+# WIRE-LOAD RUN
+
+def test_carry_bands_hold_both_sides_of_every_carry():
+    assert dco_measure.carry_bands(64, 8) == [7, 8, 15, 16, 23, 24, 31, 32, 39, 40, 47, 48, 55, 56]
+    assert dco_measure.carry_bands(16, 4) == [3, 4, 7, 8, 11, 12]
+    with pytest.raises(MeasureError):
+        dco_measure.carry_bands(8, 8)
+
+
+def test_nearest_band_interpolates_between_measured_bands():
+    bands = [7, 8, 15, 16]
+    low = np.array([3.0e9, 3.04e9, 3.6e9, 3.66e9])
+    high = low + 0.1e9
+    # 3.3 GHz lies between bands 8 and 15 by period
+    guess = dco_measure.nearest_band(bands, low, high, 3.35e9)
+    assert 9 <= guess <= 13
+    assert dco_measure.nearest_band(bands, low, high, 3.05e9) == 7
+    with pytest.raises(MeasureError):
+        dco_measure.nearest_band(bands, low, high, 5e9)
+    with pytest.raises(MeasureError):
+        dco_measure.nearest_band([8, 7, 15, 16], low, high, 3.35e9)
+
+
+def test_overlap_of_measured_pairs_skips_gaps_and_finds_the_worst_in_either_order():
+    bands = [7, 8, 15, 16, 17]
+    low = np.array([3.00e9, 3.05e9, 3.50e9, 3.58e9, 3.62e9])
+    high = low + 0.1e9
+    # pairs 7/8 (50 %), 15/16 (20 %), 16/17 (60 %); 8/15 are not adjacent
+    share, pair = dco_measure.overlap_min_pairs(bands, low, high)
+    assert share == pytest.approx(0.2) and pair == 15
+    low[1] = 3.09e9
+    share, pair = dco_measure.overlap_min_pairs(bands, low, low + 0.1e9)
+    assert share == pytest.approx(0.1) and pair == 7
+    with pytest.raises(MeasureError):
+        dco_measure.overlap_min_pairs([7, 9], low[:2], high[:2])
+    with pytest.raises(MeasureError):
+        dco_measure.overlap_min_pairs(bands, low, low)

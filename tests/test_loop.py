@@ -180,12 +180,17 @@ def fake_runs(monkeypatch, tmp_path, outcomes):
     return calls
 
 
-def test_run_transistors_retries_at_trtol_1_after_a_step_stop(monkeypatch, tmp_path):
+def test_run_transistors_retries_at_a_shorter_step_then_at_trtol_1(monkeypatch, tmp_path):
+    fit = [f"set xtrtol={loop.FIT_TRTOL}"]
     calls = fake_runs(monkeypatch, tmp_path, ["small", "ok"])
     plan = loop.phase_plan(40, 64.0, GAINS, 4e9)
     *_, retried = loop.run_transistors(tmp_path / "phase", "loop_phase", plan, 0.7)
+    assert retried == 0
+    assert calls == [("phase", fit), ("phase_step", fit)]
+    calls = fake_runs(monkeypatch, tmp_path, ["small", "small", "ok"])
+    *_, retried = loop.run_transistors(tmp_path / "phase", "loop_phase", plan, 0.7)
     assert retried == 1
-    assert calls == [("phase", [f"set xtrtol={loop.FIT_TRTOL}"]), ("phase_trtol1", [])]
+    assert calls == [("phase", fit), ("phase_step", fit), ("phase_trtol1", [])]
 
 
 def test_run_transistors_keeps_the_fit_trtol_when_it_runs(monkeypatch, tmp_path):
@@ -203,7 +208,7 @@ def test_run_transistors_at_trtol_1_alone_and_other_failures_raise(monkeypatch, 
     fake_runs(monkeypatch, tmp_path, ["other"])
     with pytest.raises(spice.SimulationError):
         loop.run_transistors(tmp_path / "other", "loop_locked", plan, 0.7)
-    fake_runs(monkeypatch, tmp_path, ["small", "small"])
+    fake_runs(monkeypatch, tmp_path, ["small", "small", "small"])
     with pytest.raises(spice.SimulationError):
         loop.run_transistors(tmp_path / "twice", "loop_locked", plan, 0.7)
 

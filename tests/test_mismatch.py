@@ -386,9 +386,9 @@ def test_start_leads_the_last_edge_of_any_phase():
 
 # CODE SEARCH
 def test_next_band_moves_toward_the_target():
-    assert bench.next_band({42: [3.80e9, 3.85e9, 3.90e9]}) == 45
-    assert bench.next_band({42: [3.50e9, 3.55e9, 3.60e9]}) == 51
-    assert bench.next_band({42: [4.30e9, 4.35e9, 4.40e9]}) == 35
+    assert bench.next_band({42: [3.80e9, 3.85e9, 3.90e9]}) == 49
+    assert bench.next_band({42: [3.50e9, 3.55e9, 3.60e9]}) == 62
+    assert bench.next_band({42: [4.30e9, 4.35e9, 4.40e9]}) == 26
     assert bench.next_band({42: [3.50e9, 3.55e9, 3.60e9], 50: [3.90e9, 3.95e9, 3.98e9]}) == 51
     with pytest.raises(MeasureError):
         bench.next_band({42: [3.80e9, 3.85e9, 3.90e9], 43: [4.05e9, 4.10e9, 4.15e9]})

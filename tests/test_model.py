@@ -308,6 +308,59 @@ def test_noise_log_accepts_only_completed_gmin_stepping():
         bench.check_noise_log(completed + "Error: The operating point could not be simulated successfully.\n")
 
 
+def test_noise_log_accepts_warnings_before_a_stepping_that_completes():
+    newton = "Warning: singular matrix:  check nodes n.xdco.nfine_unit2_3#t and n.xdco.nfine_unit3_3#t\n\n"
+    dynamic = ("Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node n.xdco.ncoarse1_6#t\n\n"
+               "Warning: Dynamic gmin stepping failed\n")
+    true_gmin = ("Note: Starting true gmin stepping\n"
+                 "Warning: singular matrix:  check nodes n.xdco.ncoarse0_2#di and n.xdco.nfine_unit5_8#t\n\n")
+    source = "Warning: True gmin stepping failed\nNote: Starting source stepping\nNote: Source stepping completed\n"
+    rows = "No. of Data Rows : 21\nNo. of Data Rows : 1\n"
+    point = newton + dynamic + true_gmin + source + rows
+    bench.check_noise_log(point + point)
+    bench.check_noise_log(newton + dynamic + true_gmin + "Note: True gmin stepping completed\n" + rows)
+    glued = dynamic.replace("Warning: Dynamic gmin stepping failed", "Note: Dynamic gmin stepping completed")
+    bench.check_noise_log(" Reference value :  1.00000e+04" + glued + rows)
+
+    with pytest.raises(spice.SimulationError):
+        bench.check_noise_log(newton + dynamic + true_gmin + "Warning: True gmin stepping failed\n"
+                              "Note: Starting source stepping\nWarning: source stepping failed\n")
+    with pytest.raises(spice.SimulationError):
+        bench.check_noise_log(point + newton + dynamic + true_gmin)
+    with pytest.raises(spice.SimulationError):
+        failed = source.replace("Note: Source stepping completed", "Warning: source stepping failed")
+        bench.check_noise_log(newton + dynamic + true_gmin + failed + "Note: Transient op started\n" + point)
+    with pytest.raises(spice.SimulationError):
+        bench.check_noise_log(newton + "Note: Source stepping completed\n")
+    with pytest.raises(spice.SimulationError):
+        bench.check_noise_log(point + "Error: The operating point could not be simulated successfully.\n")
+
+
+def test_noise_point_commands_and_starting_guess():
+    commands = bench.noise_commands(3, [0.1 * k for k in range(10)]).splitlines()
+    assert commands[0] == "alter vhold0 dc = 0.000000" and commands[9] == "alter vhold9 dc = 0.900000"
+    assert commands[10] == "noise v(ph0,hold0) vhold0 dec 4 10000 1e+09"
+    assert commands[11] == "wrdata noise3.dat noise1.onoise_spectrum" and "op" not in commands
+
+    t = np.array([0.0, 1e-9, 2e-9])
+    state = np.array([[0.0, 0.7], [0.2, 0.7], [0.6, 0.0]])
+    assert bench.nodesets(t, state, ["sb0", "ncoarse0"], 1.5e-9) == ".nodeset v(xdco.sb0)=0.400000 v(xdco.ncoarse0)=0.350000\n"
+
+
+def test_cell_nets_leave_out_the_ports(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt other a b\nR1 a inner 1\n.ends other\n"
+                       ".subckt dco vdd vss en ph0\n+ ph1\nN1 line ph0 line vdd pmos_lvt l=20n nfin=1 $ varactor\n"
+                       "* comment\nNinv line en vss vss nmos_rvt l=20n nfin=2\nC1 line vss 1f\nC2 sb0 0 1f\n.ends dco\n")
+    assert bench.cell_nets(netlist) == ["line", "sb0"]
+    netlist.write_text(".subckt dco vdd ph0\nX1 vdd ph0 sub\n.ends dco\n")
+    with pytest.raises(bench.ModelBenchError):
+        bench.cell_nets(netlist)
+    netlist.write_text(".subckt other a\n.ends other\n")
+    with pytest.raises(bench.ModelBenchError):
+        bench.cell_nets(netlist)
+
+
 def test_cold_start_program_requests_windows_after_calibration():
     writes = bench.cold_start_program()
     cycles = [cycle for cycle, _, _ in writes]

@@ -375,16 +375,19 @@ def fake_dco(monkeypatch, per_band=0.05, zero=2.0):
     return calls
 
 
+GUESS = mux_bench.GUESS["tt"]
+
+
 def test_codes_found_from_a_good_guess(monkeypatch):
-    calls = fake_dco(monkeypatch, zero=1.93)
+    calls = fake_dco(monkeypatch, zero=3.98 - 0.05 * (GUESS - 1))
     band, fine, f_ghz = mux_bench.find_codes(Path("unused"), "tt")
-    assert band == 41 and calls == [[42, 42], [41, 41]]
+    assert band == GUESS - 1 and calls == [[GUESS, GUESS], [GUESS - 1, GUESS - 1]]
     assert fine == round((4.0 - 3.98) / 0.12 * 127)
     assert f_ghz == pytest.approx(4.0, abs=0.12 / 127)
 
 
 def test_codes_search_moves_both_ways(monkeypatch):
-    for zero, direction in ((2.1, -1), (1.7, 1)):
+    for zero, direction in ((4.3 - 0.05 * GUESS, -1), (3.7 - 0.05 * GUESS, 1)):
         calls = fake_dco(monkeypatch, zero=zero)
         _, _, f_ghz = mux_bench.find_codes(Path("unused"), "tt")
         assert np.sign(calls[-1][0] - calls[0][0]) == direction
@@ -392,10 +395,10 @@ def test_codes_search_moves_both_ways(monkeypatch):
 
 
 def test_codes_search_reaches_a_band_far_from_the_guess(monkeypatch):
-    # 4.000 GHz lies in band 33, nine bands below the guess, as at a corner crossing
-    calls = fake_dco(monkeypatch, zero=4.0 - 0.05 * 33 - 0.06)
+    # 4.000 GHz lies nine bands below the guess, as at a corner crossing
+    calls = fake_dco(monkeypatch, zero=4.0 - 0.05 * (GUESS - 9) - 0.06)
     band, _, f_ghz = mux_bench.find_codes(Path("unused"), "tt")
-    assert band in (33, 34) and len(calls) <= 4          # both bands hold 4.000 GHz
+    assert band in (GUESS - 9, GUESS - 8) and len(calls) <= 4          # both bands hold 4.000 GHz
     assert all(later[0] < earlier[0] for earlier, later in zip(calls, calls[1:]))
     assert f_ghz == pytest.approx(4.0, abs=0.12 / 127)
 

@@ -4,41 +4,51 @@
 import numpy as np
 
 from hubrotor import measure, spice
-from hubrotor.bbpd_measure import flip_offset, levels_at
+from hubrotor.bbpd_measure import flip_offset, high_times, levels_at
 from hubrotor.kitcells import write_kit_cells
 
 REF_PERIOD = 4e-9
 REF_DELAY = 1e-9
 SKIP = 2
 COARSE_STEP, COARSE_CYCLES, COARSE_START = -2e-12, 24, 24e-12
-FINE_STEP, FINE_CYCLES, FINE_SPAN = 0.1e-12, 26, 1.1e-12
+FINE_STEP, FINE_CYCLES, FINE_SPAN = 0.1e-12, 34, 1.5e-12
+DIV_SHORT, DIV_LONG = 1985e-12, 2010e-12
 
 
 def ramp(folder, name, vdd, start, step, cycles):
-    """One run with the divider edge moving by step each reference cycle. Returns offsets, decisions, clean flags."""
+    """One run with the divider edge moving by step each reference cycle.
+
+    Returns offsets, decisions, clean flags and whether div's high time was the long one, each per decision."""
     params = {"ref_period": REF_PERIOD, "ref_delay": REF_DELAY, "div_start": start, "div_step": step,
-              "cycles": cycles, "step": 1e-12, "tmax": 20e-12}
+              "div_short": DIV_SHORT, "div_long": DIV_LONG, "cycles": cycles, "step": 1e-12, "tmax": 20e-12}
     spice.run_deck(spice.ROOT / "benches" / "bbpd.sp", folder, name=name, params=params)
     (folder / "bbpd.dat").replace(folder / f"{name}.dat")
     t, values = spice.read_wrdata(folder / f"{name}.dat", columns=4)
-    ref, div, early, sampled = values.T
+    ref, div, early, latched = values.T
 
     ref_rises = measure.crossings(t, ref, vdd / 2, "rise")
     ref_falls = measure.crossings(t, ref, vdd / 2, "fall")
     div_rises = measure.crossings(t, div, vdd / 2, "rise")
+    div_falls = measure.crossings(t, div, vdd / 2, "fall")
     if ref_rises.size < SKIP + 3:
         raise measure.MeasureError(f"{name}: only {ref_rises.size} reference edges")
     offsets = measure.nearest_offsets(ref_rises, div_rises)
 
-    # each decision is taken at ref rising, retimed at ref falling and read by the logic at the next ref rising
+    # each decision is latched once both inputs are high, retimed at ref falling and read by the logic at the
+    # next ref rising
     decided = ref_rises[SKIP:-1]
     retime = np.array([ref_falls[ref_falls > edge][0] for edge in decided])
     read = ref_rises[SKIP + 1:]
-    resolved, resolved_clean = levels_at(t, sampled, retime, vdd)
+    resolved, resolved_clean = levels_at(t, latched, retime, vdd)
     decisions, early_clean = levels_at(t, early, read, vdd)
     if np.any(resolved == decisions):
-        raise measure.MeasureError(f"{name}: early does not follow the sampled decision")
-    return offsets[SKIP:-1], decisions, resolved_clean & early_clean
+        raise measure.MeasureError(f"{name}: early does not follow the latched decision")
+
+    rises = decided + offsets[SKIP:-1]
+    long_high = high_times(rises, div_falls) > 0.5 * (DIV_SHORT + DIV_LONG)
+    if np.count_nonzero(long_high) < 2 or np.count_nonzero(~long_high) < 2:
+        raise measure.MeasureError(f"{name}: div's high time does not alternate")
+    return offsets[SKIP:-1], decisions, resolved_clean & early_clean, long_high
 
 
 def programmed(start, step, count):
@@ -51,8 +61,8 @@ def main():
     vdd = float(spice.corner_value("vdd"))
     write_kit_cells(folder, ["BUFx2_ASAP7_75t_R", "INVx1_ASAP7_75t_R"])
 
-    offsets, decisions, clean = ramp(folder, "bbpd_coarse", vdd, COARSE_START, COARSE_STEP, COARSE_CYCLES)
-    coarse, _ = flip_offset(offsets, decisions)
+    offsets, decisions, clean, _ = ramp(folder, "bbpd_coarse", vdd, COARSE_START, COARSE_STEP, COARSE_CYCLES)
+    coarse, coarse_width = flip_offset(offsets, decisions)
     all_clean = [clean]
 
     # Edge times read from the waveform carry about 0.1 ps of interpolation error, so the fine ramps use
@@ -62,21 +72,29 @@ def main():
         raise measure.MeasureError("the driver skew is not constant over the coarse ramp")
     centre = coarse - skew
 
-    flips, widths = {}, []
-    for name, step in (("bbpd_falling", -FINE_STEP), ("bbpd_rising", FINE_STEP)):
+    # FINE RAMPS
+    # A grant that changes hands as the first input falls turns decisions a few ps from the flip, on one high time
+    # only, so the coarse ramp's mixed band counts too.
+    flips, widths, by_high = {}, [coarse_width], {False: [], True: []}
+    for direction, step in (("falling", -FINE_STEP), ("rising", FINE_STEP)):
         start = centre - np.sign(step) * FINE_SPAN - step * SKIP
-        _, decisions, clean = ramp(folder, name, vdd, start, step, FINE_CYCLES)
-        flips[name], width = flip_offset(programmed(start, step, decisions.size) + skew, decisions)
+        _, decisions, clean, long_high = ramp(folder, f"bbpd_{direction}", vdd, start, step, FINE_CYCLES)
+        programmed_offsets = programmed(start, step, decisions.size) + skew
+        flips[direction], width = flip_offset(programmed_offsets, decisions)
         widths.append(width)
         all_clean.append(clean)
+        for high in (False, True):
+            by_high[high].append(flip_offset(programmed_offsets[long_high == high], decisions[long_high == high])[0])
 
-    offset = 0.5 * (flips["bbpd_falling"] + flips["bbpd_rising"])
-    hysteresis = flips["bbpd_falling"] - flips["bbpd_rising"]
+    offset = 0.5 * (flips["falling"] + flips["rising"])
+    hysteresis = flips["falling"] - flips["rising"]
     resolve_ok = int(all(np.all(flags) for flags in all_clean))
 
     print(f"offset_ps = {1e12 * offset:.3f}")
     print(f"hysteresis_ps = {1e12 * hysteresis:.3f}")
     print(f"mixed_band_ps = {1e12 * max(widths):.3f}")
+    print(f"offset_div_short_ps = {1e12 * np.mean(by_high[False]):.3f}")
+    print(f"offset_div_long_ps = {1e12 * np.mean(by_high[True]):.3f}")
     print(f"offset_coarse_ps = {1e12 * coarse:.2f}")
     print(f"resolve_ok = {resolve_ok}")
     return 0

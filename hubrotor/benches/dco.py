@@ -3,6 +3,7 @@
 import os
 import resource
 import shutil
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -23,6 +24,9 @@ TARGET = 4.0e9
 SPREAD_LOW, SPREAD_HIGH = 3.8e9, 4.2e9
 RESET_CODE = (32, 64)
 STARTUP_CYCLES = 10
+PUSH_SHARE = 0.01         # supply step either side for the pushing figure
+CARRY_SPACING = 8         # the wire-load run measures both bands of every carry of 8 bands
+NEAR_BANDS = 3            # and three band pairs either side of the band that serves 4 GHz
 
 # The loop deck's own step, so that a fit and the loop agree. The sweep uses it too, because at 5 ps it stopped
 # with "timestep too small" at tt in band 0 and saved only a fifth of the CPU time. At ff both decks also stop that
@@ -47,7 +51,7 @@ SWEEP_START = 2.5         # periods from en to a steady ring, the first of them 
 # Segments are sized from a rough band model: period linear in the code between the slowest and fastest
 # frequency of the corner's process, widened by MARGIN for supply and temperature. It is within 5 % of the
 # sweep at tt, ss and ff.
-BAND_RANGE = {"tt": (2.2e9, 6.3e9), "ss": (1.3e9, 4.7e9), "ff": (3.5e9, 7.8e9)}
+BAND_RANGE = {"tt": (2.9e9, 6.2e9), "ss": (2.3e9, 4.6e9), "ff": (3.3e9, 7.6e9)}
 MARGIN = 1.15
 # Off the locked corners the ring can run slower than the margin allows: at ss with the wire loads doubled, band 63
 # left only two phases with a whole period in its window. A sweep run whose windows come up short is run once more
@@ -106,14 +110,14 @@ def write_codes(path, segments, vdd, reset=False):
     return now
 
 
-def simulate(folder, segments, core, name="dco", step=STEP):
-    """Run the core deck or the sweep deck over the segments.
+def simulate(folder, segments, core, name="dco", step=STEP, supply_scale=1.0):
+    """Run the core deck or the sweep deck over the segments, with the corner's supply times supply_scale.
 
     Returns (t, en, phases[n, 10], supply current, segment starts, vdd)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     spice.corner_files(folder)
-    vdd = float(spice.corner_value("vdd"))
+    vdd = float(spice.corner_value("vdd")) * supply_scale
     write_kit_cells(folder, KIT)
     if core:
         netlist = (folder / "cells.spice").read_text().lower()
@@ -122,7 +126,10 @@ def simulate(folder, segments, core, name="dco", step=STEP):
             raise spice.SimulationError(f"the netlist lacks {', '.join(missing)}: the bench must list every cell of the core")
         shutil.copyfile(CORE, folder / "core.spice")
     stop = write_codes(folder / "codes.spice", segments, vdd, reset=core)
-    spice.run_deck(DECK if core else SWEEP_DECK, folder, name=name, params={"step": step, "stop": stop})
+    params = {"step": step, "stop": stop}
+    if supply_scale != 1.0:
+        params["vdd"] = f"{vdd:.6g}"
+    spice.run_deck(DECK if core else SWEEP_DECK, folder, name=name, params=params)
     t, values = spice.read_wrdata(folder / "dco.dat", columns=12)
     starts = np.cumsum([0.0] + [segment.length for segment in segments])
     return t, values[:, 0], values[:, 1:11], values[:, 11], starts, vdd
@@ -137,7 +144,7 @@ def deck_kind(core):
     return "core" if core else "sweep"
 
 
-def simulate_checked(folder, segments, core, name="dco"):
+def simulate_checked(folder, segments, core, name="dco", supply_scale=1.0):
     """simulate, run once more at RETRY_STEP in a folder of its own if ngspice stops with "timestep too small",
     or at RETRY_STEP alone once a run of the same deck has stopped so in this process.
 
@@ -145,14 +152,14 @@ def simulate_checked(folder, segments, core, name="dco"):
     folder = Path(folder)
     retry = folder.with_name(folder.name + "_retry")
     if deck_kind(core) in FINER_STEP:
-        return simulate(retry, segments, core, name, step=RETRY_STEP), 1
+        return simulate(retry, segments, core, name, RETRY_STEP, supply_scale), 1
     try:
-        return simulate(folder, segments, core, name), 0
+        return simulate(folder, segments, core, name, STEP, supply_scale), 0
     except spice.SimulationError:
         if not spice.stopped_on_step(folder / f"{name}.log"):
             raise
     FINER_STEP.add(deck_kind(core))
-    return simulate(retry, segments, core, name, step=RETRY_STEP), 1
+    return simulate(retry, segments, core, name, RETRY_STEP, supply_scale), 1
 
 
 def window_frequencies(t, phases, starts, segments, vdd, min_phases=None):
@@ -173,14 +180,14 @@ def core_segments(codes, periods, long_codes=()):
     return segments
 
 
-def run_core(folder, codes, periods=None, long_codes=(), name="dco_codes"):
+def run_core(folder, codes, periods=None, long_codes=(), name="dco_codes", supply_scale=1.0):
     """Frequencies in Hz of codes in the core, the segments, the run for any other figure and 1 if it was run
     again."""
     codes = [tuple(code) for code in codes]
     if not codes:
         raise ValueError("no codes to measure")
     if periods is not None:
-        return core_frequencies(folder, codes, periods, long_codes, name)
+        return core_frequencies(folder, codes, periods, long_codes, name, supply_scale)
     # Segments from the rough band model are made once more at WIDE_MARGIN when a window comes up short, as in
     # the sweep (at ff, 100 °C and 0.665 V the mux bench's code search left 8 of 10 phases a whole period).
     try:
@@ -190,9 +197,9 @@ def run_core(folder, codes, periods=None, long_codes=(), name="dco_codes"):
                                 [rough_period(*code, WIDE_MARGIN) for code in codes], long_codes, name)
 
 
-def core_frequencies(folder, codes, periods, long_codes, name):
+def core_frequencies(folder, codes, periods, long_codes, name, supply_scale=1.0):
     segments = core_segments(codes, periods, long_codes)
-    run, retried = simulate_checked(folder, segments, core=True, name=name)
+    run, retried = simulate_checked(folder, segments, True, name, supply_scale)
     t, _, phases, _, starts, vdd = run
     frequencies = window_frequencies(t, phases, starts[2:-1], segments[2:], vdd)
     return frequencies, segments, run, retried
@@ -274,6 +281,56 @@ def sweep_table(folder, index):
         return measure_sweep(folder / f"sweep{index}_wide", *sweep_runs(WIDE_MARGIN)[index]) + (1,)
 
 
+def band_sweep(folder, bands, margin=MARGIN):
+    """Fine 0 and the top fine code of each of bands in one sweep run started from en.
+
+    Returns ({(coarse, fine): Hz}, 1 if it went to the finer step)."""
+    codes = [(coarse, fine) for coarse in bands for fine in (0, FINE_TOP)]
+    period = rough_period(*codes[0], margin)
+    settle = SWEEP_START * period + SWEEP_SETTLE
+    segments = [Segment(*codes[0], 0, STOP), Segment(*codes[0], 1, settle + SWEEP_PERIODS * period, settle)]
+    segments += [Segment(*code, 1, SWEEP_SETTLE + SWEEP_PERIODS * rough_period(*code, margin), SWEEP_SETTLE)
+                 for code in codes[1:]]
+    found, _, again = measure_sweep(folder, segments, list(range(1, len(segments))), [])
+    return found, again
+
+
+def band_sweep_checked(folder, bands):
+    """band_sweep, made once more with segments sized at WIDE_MARGIN when a window holds too few edges.
+
+    Returns (table, 1 if it went to the finer step, 1 if it was widened)."""
+    try:
+        return band_sweep(folder, bands) + (0,)
+    except dco_measure.MeasureError:
+        return band_sweep(folder.with_name(folder.name + "_wide"), bands, WIDE_MARGIN) + (1,)
+
+
+def fine_law_in_core(folder, band, f_low, f_high):
+    """The fine law of band in the core: every element alone, both sides of every thermometer boundary, fine 64
+    long enough for the phase spacing and the top code.
+
+    Returns (codes, {code: Hz}, core segments, the run, 1 if it was run again)."""
+    codes = sorted(set(dco_measure.fine_law_codes()) | set(dco_measure.boundary_codes()) | {64, FINE_TOP})
+    periods = [1.02 / np.interp(code, [0, FINE_TOP], [f_low, f_high]) for code in codes]
+    found, segments, run, again = run_core(folder, [(band, code) for code in codes], periods,
+                                           long_codes=[(band, 64)])
+    return codes, dict(zip(codes, found)), segments, run, again
+
+
+def supply_pushing(folder, code, frequency):
+    """Pushing in MHz/mV at code, from two core runs at the corner's supply -1 % and +1 %, and the number of them
+    run again."""
+    vdd = float(spice.corner_value("vdd"))
+    found, retried = [], 0
+    for scale in (1 - PUSH_SHARE, 1 + PUSH_SHARE):
+        # the window is sized for the slower supply
+        period = 1.05 / frequency
+        f, _, _, again = run_core(folder / f"push_{scale:.2f}", [code], [period], name="dco_push", supply_scale=scale)
+        found.append(f[0])
+        retried += again
+    return dco_measure.pushing(found[0], found[1], vdd * (1 - PUSH_SHARE), vdd * (1 + PUSH_SHARE)), retried
+
+
 def main():
     folder = spice.bench_folder()
 
@@ -295,12 +352,8 @@ def main():
     excess = dco_measure.fine_range_excess(f_low, f_high, band)
 
     # FINE LAW IN THE CORE
-    codes = sorted(set(dco_measure.fine_law_codes()) | set(dco_measure.boundary_codes()) | {64, FINE_TOP})
-    periods = [1.02 / np.interp(code, [0, FINE_TOP], [f_low[band], f_high[band]]) for code in codes]
-    found, core_segs, run, again = run_core(folder / "core", [(band, code) for code in codes], periods,
-                                            long_codes=[(band, 64)])
+    codes, law, core_segs, run, again = fine_law_in_core(folder / "core", band, f_low[band], f_high[band])
     retried += again
-    law = dict(zip(codes, found))
     dnl_weights, dnl_boundaries = dco_measure.fine_dnl(law)
     fine_law = dco_measure.fine_law(law)
     fine = int(np.argmin(np.abs(fine_law - TARGET)))
@@ -314,6 +367,10 @@ def main():
     whole = (t4 >= rises[0]) & (t4 <= rises[-1])
     power = measure.average_power(t4[whole], current4[whole], vdd)
 
+    # SUPPLY PUSHING AT THE 4 GHZ CODE
+    push, again = supply_pushing(folder, (band, fine), fine_law[fine])
+    retried += again
+
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures = {
         "fmin_ghz": f_low.min() / 1e9,
@@ -321,6 +378,8 @@ def main():
         "overlap_min_pct": 100 * overlap_share.min(),
         "overlap_min_mhz": dco_measure.overlap_min_in(f_low, f_high, SPREAD_LOW, SPREAD_HIGH) / 1e6,
         "startup_ns": max(slow_start, fast_start) * 1e9,
+        "startup_slow_ns": slow_start * 1e9,
+        "startup_fast_ns": fast_start * 1e9,
         "startup_reset_ns": reset_start * 1e9,
         "fine_dnl_lsb": max(dnl_weights, dnl_boundaries),
         "fine_dnl_weights_lsb": dnl_weights,
@@ -331,6 +390,7 @@ def main():
         "fine_4g": fine,
         "f_4g_ghz": fine_law[fine] / 1e9,
         "fine_lsb_mhz": (law[FINE_TOP] - law[0]) / FINE_TOP / 1e6,
+        "pushing_mhz_per_mv": push,
         "sweep_offset_pct": 100 * (f_low[band] / law[0] - 1),
         "phase_spacing_max_ps": np.max(np.abs(delays - period / 10)) * 1e12,
         "core_power_mw": power * 1e3,
@@ -345,12 +405,75 @@ def main():
         table_file.write("band,f_fine0_ghz,f_fine127_ghz\n")
         for coarse in range(BANDS):
             table_file.write(f"{coarse},{f_low[coarse] / 1e9:.5f},{f_high[coarse] / 1e9:.5f}\n")
+    write_law(folder, codes, law)
+    return 0
+
+
+def write_law(folder, codes, law):
     with open(folder / "fine_law.csv", "w") as law_file:
         law_file.write("fine,f_ghz\n")
         for code in codes:
             law_file.write(f"{code},{law[code] / 1e9:.6f}\n")
+
+
+def main_wire():
+    """The figures that rest on bank weights, for runs with the wire loads moved: overlap at every carry of 8
+    bands and around 4 GHz, and the fine law of the band that serves 4 GHz."""
+    folder = spice.bench_folder()
+
+    # CARRIES
+    carries = dco_measure.carry_bands(BANDS, CARRY_SPACING)
+    table, retried, widened = {}, 0, 0
+    found, again, wide = band_sweep_checked(folder / "carries", carries)
+    table.update(found)
+    retried += again
+    widened += wide
+
+    # AROUND 4 GHZ
+    measured = sorted({coarse for coarse, _ in table})
+    guess = dco_measure.nearest_band(measured, [table[(c, 0)] for c in measured],
+                                     [table[(c, FINE_TOP)] for c in measured], TARGET)
+    around = list(range(max(0, guess - NEAR_BANDS), min(BANDS, guess + NEAR_BANDS + 1)))
+    found, again, wide = band_sweep_checked(folder / "near", around)
+    table.update(found)
+    retried += again
+    widened += wide
+    measured = sorted({coarse for coarse, _ in table})
+    f_low = np.array([table[(c, 0)] for c in measured])
+    f_high = np.array([table[(c, FINE_TOP)] for c in measured])
+    overlap, overlap_pair = dco_measure.overlap_min_pairs(measured, f_low, f_high)
+    near_low = np.array([table[(c, 0)] for c in around])
+    near_high = np.array([table[(c, FINE_TOP)] for c in around])
+    local = dco_measure.band_for(near_low, near_high, TARGET)
+    if local in (0, len(around) - 1):
+        raise dco_measure.MeasureError(f"the band that serves 4 GHz, {around[local]}, lies at the edge of the bands "
+                                       f"measured around it")
+    band = around[local]
+
+    # FINE LAW IN THE CORE
+    codes, law, _, _, again = fine_law_in_core(folder / "core", band, near_low[local], near_high[local])
+    retried += again
+    dnl_weights, dnl_boundaries = dco_measure.fine_dnl(law)
+
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures = {
+        "overlap_min_pct": 100 * overlap,
+        "overlap_min_pair": overlap_pair,
+        "fine_dnl_lsb": max(dnl_weights, dnl_boundaries),
+        "fine_dnl_weights_lsb": dnl_weights,
+        "fine_dnl_boundary_lsb": dnl_boundaries,
+        "fine_range_steps": dco_measure.fine_range_steps(near_low, near_high, local),
+        "band_4g": band,
+        "fine_lsb_mhz": (law[FINE_TOP] - law[0]) / FINE_TOP / 1e6,
+        "runs_retried": retried,
+        "sweeps_widened": widened,
+        "cpu_s": cpu.ru_utime + cpu.ru_stime,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    write_law(folder, codes, law)
     return 0
 
 
 if __name__ == "__main__":
-    spice.run_bench(main, "dco")
+    spice.run_bench(main_wire if "--wire" in sys.argv[1:] else main, "dco")

@@ -57,6 +57,9 @@ DECK_STEP = 2.5e-12                       # 100 points a DCO cycle, as the fit
 # runs at the fit's trtol. At ff it stopped with "timestep too small" 4.5 to 7 ns in, near the DCO's start, at
 # xtrtol 2, 3 and 7, so a run that stops so is made again at ngspice's trtol of 1 in a folder of its own.
 FIT_TRTOL = 7
+# With the varactor banks both tt decks stopped at 4.76 ns at xtrtol 7 on the 2.5 ps step and passed that instant
+# on a 2.4 ps step, which keeps the fit's trtol; trtol 1 runs the ring about 500 ppm faster than the fit.
+RETRY_STEP = 2.4e-12
 REPLAY_STEP = 0.25e-12
 
 # FIT
@@ -198,15 +201,18 @@ def supply_source(plan, step):
 
 
 def run_transistors(folder, name, plan, vdd, fit_trtol=True, supply_step=0.0):
-    """One run of the transistor deck at FIT_TRTOL, made again at trtol 1 if it stops with "timestep too small",
-    or at trtol 1 alone without fit_trtol.
+    """One run of the transistor deck at FIT_TRTOL, made again at RETRY_STEP and then at trtol 1 while it stops
+    with "timestep too small", or at trtol 1 alone without fit_trtol.
 
-    Returns the time, the waveforms, the events, the CPU seconds of both attempts and 1 if it ran at trtol 1."""
+    Returns the time, the waveforms, the events, the CPU seconds of every attempt and 1 if it ran at trtol 1."""
     began = model.child_cpu()
-    attempts = ([f"set xtrtol={FIT_TRTOL}"], []) if fit_trtol else ([],)
-    for attempt, settings in enumerate(attempts):
+    fit = [f"set xtrtol={FIT_TRTOL}"]
+    attempts = [(fit, DECK_STEP, ""), (fit, RETRY_STEP, "_step"), ([], DECK_STEP, "_trtol1")]
+    if not fit_trtol:
+        attempts = attempts[-1:]
+    for attempt, (settings, step, suffix) in enumerate(attempts):
         retried = int(not settings)
-        run = folder if not retried else folder.with_name(folder.name + "_trtol1")
+        run = folder.with_name(folder.name + suffix)
         prepare(run)
         if not LOGIC.is_file():
             raise LoopError(f"{LOGIC} is missing (make cosim)")
@@ -214,7 +220,7 @@ def run_transistors(folder, name, plan, vdd, fit_trtol=True, supply_step=0.0):
         (run / "regwrites.txt").write_text(plan.regwrites())
         (run / "ref.spice").write_text(plan.reference(vdd))
         (run / "supply.spice").write_text(supply_source(plan, supply_step))
-        params = {"tstep": f"{DECK_STEP:.3e}", "tmax": f"{DECK_STEP:.3e}", "tstop": f"{plan.stop:.6e}",
+        params = {"tstep": f"{step:.3e}", "tmax": f"{step:.3e}", "tstop": f"{plan.stop:.6e}",
                   "logic_delay": model.DELAYS["logic_delay"]}
         try:
             text = spice.run_deck(DECK, run, name=name, params=params, settings=settings)

@@ -31,9 +31,9 @@ FINE_TOP = 127
 # try measures both ends of the fine range only, because every code costs a segment of a core run. The top of
 # the range goes first, since at ff the core run from fine 0 in band 11 stopped with "timestep too small".
 FINE_ORDER = (127, 0)
-GUESS = {"tt": 42, "ss": 58, "ff": 11}
+GUESS = {"tt": 30, "ss": 52, "ff": 15}
 BAND_TRIES = 5
-STEP_GUESS = 0.5                # coarse step over fine range, for the first move only
+STEP_GUESS = 0.22               # coarse step over fine range, for the first move only
 
 # NOMINAL START
 # The ring at the 4 GHz bands runs within two cycles of en. The mux is released once it runs, and the state

@@ -3,6 +3,7 @@ through two profile periods."""
 
 import re
 import resource
+from pathlib import Path
 
 import numpy as np
 
@@ -167,81 +168,148 @@ def kick_times(period):
     return first + np.arange(KICKS) * (KICK_SPACING + 1.5 / KICKS) * period
 
 
+def cell_nets(netlist, name="dco"):
+    """Nets inside a subcircuit of the netlist, its ports left out, as ngspice names them in an instance."""
+    lines = re.sub(r"\n\+", " ", Path(netlist).read_text()).splitlines()
+    starts = [index for index, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", name]]
+    if len(starts) != 1:
+        raise ModelBenchError(f"{netlist} holds {len(starts)} subcircuits named {name}")
+    ports = set(lines[starts[0]].lower().split()[2:])
+    nets = []
+    for line in lines[starts[0] + 1:]:
+        words = line.lower().split("$")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0] == ".ends":
+            break
+        count = {"n": 4, "m": 4, "c": 2, "r": 2}.get(words[0][0])
+        if count is None:
+            raise ModelBenchError(f"{netlist}: no rule for the nets of '{line.strip()}'")
+        for net in words[1:1 + count]:
+            if net not in ports and net != "0" and net not in nets:
+                nets.append(net)
+    return nets
+
+
 def run_kicks(folder, fit, fine, vdd):
-    """One transient of the DCO with charge kicks into ph0. Returns the time, the ten phases and the kick times."""
+    """One transient of the DCO with charge kicks into ph0. Returns the time, the ten phases and the kick times.
+
+    The run also writes state.dat, the DCO's own nets, for the noise points' starting guesses.
+    """
     prepare(folder, fit, fine, vdd)
     times = kick_times(1 / fit.frequency(fine))
     stop = times[-1] + (KICK_SPACING + 2) / fit.frequency(fine)
     (folder / "kicks.spice").write_text(kick_source(times))
+    nets = cell_nets(folder / "cells.spice")
+    state = "wrdata state.dat " + " ".join(f"v(xdco.{net})" for net in nets) + "\n"
+    (folder / "kick_points.sp").write_text(KICK_DECK.read_text().replace("* STATE COMMANDS\n", state))
     params = {"vdd": vdd, "enable": "0.2n", "step": f"{KICK_STEP:.3e}", "stop": f"{stop:.6e}"}
-    spice.run_deck(KICK_DECK, folder, name="dco_kick", params=params)
+    spice.run_deck(folder / "kick_points.sp", folder, name="dco_kick", params=params)
     t, values = spice.read_wrdata(folder / "kick.dat", columns=PHASE_NODES)
     return t, values, times
 
 
-def impulse_sensitivity(t, values, times, vdd):
-    """ISF of ph0 from the kick run, and the phase voltages at BIAS_POINTS instants of one cycle before the kicks."""
+def read_state(folder):
+    """Time and the DCO's own nets from the kick run, with the nets' names."""
+    nets = cell_nets(folder / "cells.spice")
+    t, values = spice.read_wrdata(folder / "state.dat", columns=len(nets))
+    return t, values, nets
+
+
+def bias_instants(t, values, times, vdd):
+    """Edges of ph0 after the start, the measured period and BIAS_POINTS instants of one cycle before the kicks."""
     edges = measure.crossings(t, values[:, 0], vdd / 2, "rise")
     edges = edges[edges > KICK_START]
     if edges.size < KICKS * KICK_SPACING:
         raise ModelBenchError(f"only {edges.size} ph0 edges in the kick run")
     delays, measured_period = edge_delays(edges, times)
+    start = edges[edges < times[0]][-1]
+    return edges, delays, measured_period, start + np.arange(BIAS_POINTS) / BIAS_POINTS * measured_period
+
+
+def impulse_sensitivity(t, values, times, vdd):
+    """ISF of ph0 from the kick run, and the phase voltages at BIAS_POINTS instants of one cycle before the kicks."""
+    edges, delays, measured_period, instants = bias_instants(t, values, times, vdd)
     last_before = np.array([edges[edges < time][-1] for time in times])
     place, isf = noise.impulse_sensitivity(times - last_before, delays, KICK_CHARGE, measured_period)
-
-    start = edges[edges < times[0]][-1]
-    instants = start + np.arange(BIAS_POINTS) / BIAS_POINTS * measured_period
     bias = np.array([[np.interp(instant, t, values[:, k]) for k in range(PHASE_NODES)] for instant in instants])
     return place, isf, np.arange(BIAS_POINTS) / BIAS_POINTS, bias, measured_period
 
 
-def noise_commands(bias):
-    lines = []
-    for index, point in enumerate(bias):
-        lines += [f"alter vhold{k} dc = {level:.6f}" for k, level in enumerate(point)]
-        lines += ["op", f"noise v(ph0,hold0) vhold0 dec 4 {NOISE_LOW:g} {NOISE_HIGH:g}",
-                  f"wrdata noise{index}.dat noise1.onoise_spectrum", "destroy all"]
+def nodesets(t, state, nets, instant):
+    """A .nodeset of every DCO net at its level in the kick run at instant."""
+    levels = [np.interp(instant, t, state[:, k]) for k in range(len(nets))]
+    return ".nodeset " + " ".join(f"v(xdco.{net})={level:.6f}" for net, level in zip(nets, levels)) + "\n"
+
+
+OPERATING_POINT_EVENTS = re.compile(r"(?P<singular>Warning: singular matrix: +check nodes? \S+( and \S+)?)|"
+                                    r"Note: Starting (?P<start>dynamic gmin|true gmin|source) stepping|"
+                                    r"Note: (?P<done>Dynamic gmin|True gmin|Source) stepping completed|"
+                                    r"(?P<given_up>Warning: source stepping failed|Note: Transient op started)")
+
+
+def noise_commands(index, point):
+    lines = [f"alter vhold{k} dc = {level:.6f}" for k, level in enumerate(point)]
+    lines += [f"noise v(ph0,hold0) vhold0 dec 4 {NOISE_LOW:g} {NOISE_HIGH:g}",
+              f"wrdata noise{index}.dat noise1.onoise_spectrum"]
     return "\n".join(lines) + "\n"
 
 
-def device_noise(folder, fit, fine, vdd, bias):
-    """Noise current PSD into ph0 at each bias point: white level (A^2/Hz) and flicker corner (Hz)."""
+def device_noise(folder, fit, fine, vdd, bias, starts):
+    """Noise current PSD into ph0 at each bias point: white level (A^2/Hz) and flicker corner (Hz).
+
+    Each point runs in a deck of its own, whose .nodeset lines (starts) hold the DCO's nets at the kick run's
+    levels at that instant.
+    """
     prepare(folder, fit, fine, vdd)
     hold = [f"vhold{k} hold{k} 0 dc 0{' ac 1' if k == 0 else ''}\nrsense{k} ph{k} hold{k} 1 noisy=0"
             for k in range(PHASE_NODES)]
     (folder / "hold.spice").write_text("\n".join(hold) + "\n")
-    deck = NOISE_DECK.read_text().replace("* BIAS POINT COMMANDS\n", noise_commands(bias))
-    (folder / "noise_points.sp").write_text(deck)
-    try:
-        spice.run_deck(folder / "noise_points.sp", folder, name="dco_noise", params={"vdd": vdd})
-    except spice.SimulationError:
-        check_noise_log((folder / "dco_noise.log").read_text())
     white, corner = [], []
-    for index in range(len(bias)):
+    for index, (point, start) in enumerate(zip(bias, starts)):
+        deck = NOISE_DECK.read_text().replace("* BIAS POINT COMMANDS\n", noise_commands(index, point))
+        (folder / f"noise_point{index}.sp").write_text(deck.replace("* STARTING GUESS\n", start))
+        name = f"dco_noise{index}"
+        try:
+            spice.run_deck(folder / f"noise_point{index}.sp", folder, name=name, params={"vdd": vdd})
+        except spice.SimulationError:
+            check_noise_log((folder / f"{name}.log").read_text(), name)
         frequency, values = spice.read_wrdata(folder / f"noise{index}.dat", columns=1)
-        psd = values[:, 0] ** 2
-        level, knee = flicker_fit(frequency, psd)
+        level, knee = flicker_fit(frequency, values[:, 0] ** 2)
         white.append(level)
         corner.append(knee)
     return np.array(white), np.array(corner)
 
 
-def check_noise_log(text):
+def check_noise_log(text, name="dco_noise"):
     """Accept a noise log whose only complaint is a singular matrix on the way to an operating point that the
     gmin or source stepping then reached.
 
-    Floating capacitor plates and the internal nodes of their off switches have no DC path, and ngspice warns
-    while it steps gmin to the operating point. Anything else in the log fails, and a point without its noise
-    file fails later.
+    Every BSIM-CMG device adds source and drain nodes inside, tied to its terminals through about 1 mOhm, and
+    the varactors (source and drain on one code line) carry the most of them. Newton's first steps and the gmin
+    steps meet singular pivots there. A warning is accepted only when the stepping that follows it completes.
+    Warnings before a failed source stepping or a transient operating point stay, and so does anything else
+    in the log. A point without its noise file fails later.
     """
-    tolerated = re.compile(r"Note: Starting dynamic gmin stepping\s*(Warning: singular matrix: +check nodes? \S+( and \S+)?\s*)+"
-                           r"(Warning: Dynamic gmin stepping failed\s*Note: Starting true gmin stepping\s*"
-                           r"(Warning: True gmin stepping failed\s*Note: Starting source stepping\s*)?)?"
-                           r"Note: (Dynamic gmin|True gmin|Source) stepping completed")
-    rest = tolerated.sub("", text)
-    if spice.FAILURE.search(rest):
-        line = spice.FAILURE.search(rest)
-        raise spice.SimulationError(f"dco_noise: {rest[line.start():rest.find(chr(10), line.end())].strip()}")
+    tolerated, pending, started = [], [], None
+    for event in OPERATING_POINT_EVENTS.finditer(text):
+        if event.group("singular"):
+            pending.append(event.span())
+        elif event.group("start"):
+            started = event.group("start").lower()
+        elif event.group("given_up"):
+            pending, started = [], None
+        elif event.group("done"):
+            if event.group("done").lower() != started:
+                raise spice.SimulationError(f"{name}: '{event.group(0)}' without its start")
+            tolerated += pending
+            pending, started = [], None
+    rest = text
+    for begin, end in reversed(tolerated):
+        rest = rest[:begin] + rest[end:]
+    line = spice.FAILURE.search(rest)
+    if line:
+        raise spice.SimulationError(f"{name}: {rest[line.start():rest.find(chr(10), line.end())].strip()}")
 
 
 def flicker_fit(frequency, psd):
@@ -378,7 +446,9 @@ def main():
     fine = int(np.clip(round(fit.preset(TARGET)), 0, 127))
     t, values, times = run_kicks(folder / "kick", fit, fine, vdd)
     place, isf, noise_place, bias, period = impulse_sensitivity(t, values, times, vdd)
-    white, corner = device_noise(folder / "noise", fit, fine, vdd, bias)
+    state_time, state, nets = read_state(folder / "kick")
+    starts = [nodesets(state_time, state, nets, instant) for instant in bias_instants(t, values, times, vdd)[3]]
+    white, corner = device_noise(folder / "noise", fit, fine, vdd, bias, starts)
     rj, sigma, free, rj_time = jitter_budget(place, isf, noise_place, white, corner, (model.KP_HZ, model.KI_HZ))
     cpu["noise"] = model.child_cpu() - began
     kd = noise.detector_gain(sigma)

@@ -27,9 +27,9 @@ CYCLES = 12
 STEP = 3e-12
 
 # band nearest 4 GHz at each corner, checked by the dco at both ends of its fine code
-GUESS = {"tt": 42, "ss": 58, "ff": 12}
+GUESS = {"tt": 30, "ss": 52, "ff": 15}
 BAND_MOVE = 1
-FINE_STEPS = 1.7             # the fine range in coarse steps, at least (row dco_fine_range)
+FINE_STEPS = 1.8             # the fine range in coarse steps, at least (row dco_fine_range)
 ATTEMPTS = 6
 
 T_EN = 0.2e-9

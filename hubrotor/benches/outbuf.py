@@ -10,7 +10,7 @@ from hubrotor.kitcells import write_kit_cells
 from hubrotor.outbuf_measure import crossing_delays, crossing_skew, offset_copy, transition_times
 
 # Bands near 4 GHz at fine code 64, from the DCO's band table at each corner
-BANDS = {"tt": 42, "ss": 58, "ff": 11}
+BANDS = {"tt": 30, "ss": 52, "ff": 15}
 FINE = 64
 STEPS_PER_CYCLE = 200
 NOMINAL_PERIOD = 250e-12

@@ -21,21 +21,53 @@ over a window set by the logic. All three are hand-drawn transistor cells with n
 
 ## Bang-bang detector
 
-ref samples div in a TSPC flop. A keeper latch on its precharged node regenerates a decision taken near equal edges
-to a rail, and because the latch starts from the precharged state every cycle it adds no memory of the last
-decision. A second TSPC flop retimes the decision on the falling edge of ref, so early is steady for the logic's
-flop at the next rising edge. Two small inverters delay div by about the sampling flop's clock-to-evaluate time,
-which brings the offset near zero.
+The detector is symmetric by construction. ref and div each pass through the same two inverters into a mutual
+exclusion arbiter of two cross-coupled NAND gates, so the offset between the two paths comes from device mismatch
+alone and not from a match between unlike circuits. The input that rises first pulls its own arbiter node low and
+holds the other side off. A metastability filter (four devices) raises a grant only when one arbiter node lies a
+threshold below the other, so an unresolved tie grants neither side.
+
+The arbiter holds a grant only while its input is high. With rotation, div stays high for 1985 to 2010 ps against
+ref's 2000 ps, so the grant changes hands as the first input falls, right at the falling edge of ref where the
+decision is retimed. The decision is therefore captured in a NAND latch during a short window. The window opens
+when both inputs are high and closes about 60 ps later (five long-channel inverters at tt), long before either
+input falls. Outside the window the latch holds the decision until the next evaluation. The window's NAND gate is
+built as two gates with the inputs in swapped stack order and a shared output, so ref_in and div_in carry the
+same load.
+
+A TSPC flop retimes the latched decision on the falling edge of ref, so early is steady for the logic's flop at
+the next rising edge (the input delay of early in the flow's constraints). The flop's clock comes from its own
+inverter on ref, and div drives an identical inverter into an equal gate load, so both ports see the same load.
+
+| stage | devices | names |
+|---|---|---|
+| input stages | 8 | Nref_first_p/n, Nref_second_p/n, Ndiv_first_p/n, Ndiv_second_p/n |
+| arbiter | 8 | Narb_ref_in_p/n, Narb_ref_fb_p/n, Narb_div_in_p/n, Narb_div_fb_p/n |
+| filter | 4 | Nfilter_ref_p/n, Nfilter_div_p/n |
+| window | 22 | Nboth_a_*, Nboth_b_*, Ndelay1_p/n to Ndelay5_p/n, Nwindow_a_p/n, Nwindow_b_p/n |
+| decision latch | 16 | Nset_ref_*, Nset_div_*, Nled_*, Nled_n_* |
+| retiming clock and its twin on div | 6 | Nclock_p/n, Ndummy_p/n, Ndummy_load_p/n |
+| retiming flop and output | 13 | Nretime_*, Nlate_p/n, Nearly_p/n |
+
+Near an exact tie the arbiter takes longer to resolve: at tt the grant comes 26 ps after the later input edge for
+offsets above 1 ps, 41 ps at 0.2 ps and 63 ps at 0 ps, and the window stays open until about 92 ps. A tie that
+has not resolved when the window closes leaves the last decision in the latch.
 
 The testbench drives ref and div through kit buffers from 20 ps-edge sources, with div's period a little longer or
-shorter than ref's, so the edge offset moves by a fixed step every cycle. A coarse ramp in 2 ps steps finds the
-flip, and two fine ramps in 0.1 ps steps cross it from either side. The figures are:
+shorter than ref's, so the edge offset moves by a fixed step every cycle. div's high time alternates between 1985
+and 2010 ps from cycle to cycle, so every ramp covers both ends of the rotation's range. A coarse ramp in 2 ps
+steps finds the flip, and two fine ramps in 0.1 ps steps cross it from either side over ±1.5 ps. The figures are:
 
-- offset_ps, the mean of the two fine flips, div's edge against ref's,
+- offset_ps, the mean of the two fine flips, div's edge against ref's, which the model takes as its detector's
+  offset at the corner,
 - hysteresis_ps, the falling ramp's flip less the rising ramp's, so a detector that holds its last decision reads
   negative,
-- mixed_band_ps, the width of offsets over which decisions are mixed,
-- resolve_ok, 1 when the sampled node and early were within 10 % of a rail at every retiming and read edge.
+- mixed_band_ps, the width of offsets over which decisions are mixed on the coarse and the fine ramps. With the
+  latch bypassed (the planted fault bbpd_no_latch) the grant that changes hands as div falls reached early at
+  every 1985 ps cycle with div 12 ps or more ahead at tt, which the coarse ramp shows as a 20 ps band,
+- offset_div_short_ps and offset_div_long_ps, the flips found from the cycles of each high time alone (0.2 ps
+  steps),
+- resolve_ok, 1 when the latched decision and early were within 10 % of a rail at every retiming and read edge.
 
 ## Output buffer
 
@@ -102,15 +134,23 @@ the setting of the loop's transistor deck.
 ## Results
 
 Schematic, noiseless, from `signoff sim BENCH --corner C` on the cells as committed. CPU seconds are user time of
-the whole bench command on a shared machine.
+the whole bench command on a shared machine. The bbpd rows come from runs of commit fa15282, where one `signoff sim`
+at a corner also runs the rows' points at wfac = 2 and at 100 °C, 0.665 V. Its flips lie on a 0.1 ps grid (0.2 ps
+for each high time alone), so offsets within ±0.05 ps read as equal edges.
 
 | bench | figure | tt | ss | ff |
 |---|---|---|---|---|
-| bbpd | offset_ps | 0.808 | -0.480 | 1.653 |
-| bbpd | hysteresis_ps | -0.2 | -0.3 | -0.3 |
+| bbpd | offset_ps | 0 | 0.005 | 0 |
+| bbpd | hysteresis_ps | -0.1 | -0.1 | -0.1 |
 | bbpd | mixed_band_ps | 0 | 0 | 0 |
+| bbpd | offset_div_short_ps, offset_div_long_ps | 0, 0 | 0.005, 0.005 | 0, 0 |
 | bbpd | resolve_ok | 1 | 1 | 1 |
-| bbpd | CPU s | 45 | 32 | 38 |
+| bbpd, wfac = 2 | offset_ps | -0.049 | 0.002 | -0.05 |
+| bbpd, wfac = 2 | hysteresis_ps | 0 | -0.1 | 0 |
+| bbpd, wfac = 2 | mixed_band_ps | 0 | 0 | 0 |
+| bbpd, wfac = 2 | offset_div_short_ps, offset_div_long_ps | 0.001, -0.099 | 0.002, 0.002 | 0, -0.1 |
+| bbpd, wfac = 2 | resolve_ok | 1 | 1 | 1 |
+| bbpd | CPU s (each of the three runs) | 70 | 67 | 83 |
 | moncount | count_error (24 and 41 edges) | 0 | 0 | 0 |
 | moncount | latency_cycles | 2 | 2 | 2 |
 | moncount | retention_error | 0 | 0 | 0 |
@@ -134,9 +174,13 @@ The crossings outside the locked corners were run the same way with `--at`:
 
 | bench | corner | figures |
 |---|---|---|
-| bbpd | ff, 100 °C, 0.665 V | offset 2.07 ps, hysteresis -0.3 ps, mixed band 0, resolve_ok 1 |
+| bbpd | ff, 100 °C, 0.665 V | offset -0.001 ps, hysteresis -0.1 ps, mixed band 0, resolve_ok 1 |
 | moncount | ff, 100 °C, 0.735 V | count errors 0, retention error 0, droop 0.07 mV |
 | moncount | ss, -20 °C, 0.665 V | count errors 0, retention error 0, droop 0 |
+
+The first detector, two static inverters on div ahead of a TSPC sampling flop, gave offsets of 0.808, -0.480 and
+1.653 ps at tt, ss and ff, -1.74 and -3.99 ps at tt and ss with every wire load doubled (no figure at ff, where
+the bench stopped), and 2.07 ps at ff, 100 °C, 0.665 V (the wire-load study and the crossings, runs of 890ac61).
 
 Before the keeper and the high-threshold pull-ups, the counter's droop was 316 mV at ss (rvt, a window ending at 8)
 and 235 mV at ff, 100 °C (pull-ups only). Before the slvt change the buffer gave 50.17, 50.05 and 50.22 % duty at

@@ -62,6 +62,7 @@ The budget follows the usual impulse-sensitivity method, with both halves on the
 
 - One transient of the DCO with 24 charge kicks of 2 fC into ph0, three cycles apart, walking 1.5 cycles through the cycle. A least-squares fit of every later ph0 edge gives the delay that each kick adds. The delay per unit charge against the kick's place in the cycle is the impulse sensitivity h (s/C).
 - The ten phases are held at their voltages at 10 instants of one cycle through noiseless 1 Ω sense resistors, and .noise gives the noise current into ph0 at each bias point from 10 kHz to 1 GHz. Each spectrum is fitted with a white floor and a flicker corner. These runs use the default solver, because KLU breaks .noise.
+- Each bias point runs in a deck of its own. The kick run also writes every net of the DCO, and the point's deck starts from a .nodeset of each net at its level at that instant. .noise finds the operating point itself, with no separate op. With the varactor banks only source stepping reaches it, and ngspice warns of singular pivots at the devices' internal source and drain nodes on the way. The bench accepts a warning only when the stepping after it completes.
 - Every one of the ten phases is taken as ph0 moved in time, so the free-running DCO's time deviation has the one-sided spectrum
 
       S_x(f) = 10 * (mean(h^2 * S_white) + mean(h * sqrt(S_white * f_corner))^2 / f) / (2*pi*f)^2
@@ -95,6 +96,32 @@ The spectrum is a Hann-windowed periodogram of exp(j*2*pi*(cycles - mean frequen
 by a grid over the rate (20 to 45 kHz) and the start of the profile, refined four times, with f_top and depth by least squares at each point.
 
 ## Results
+
+### DCO with varactor banks
+
+These are model figures from `signoff sim signoff/hubrotor.toml model --corner C` on the schematic netlists of commit eb8f487, the first runs with the banks as pmos_lvt varactors and the noise points started from the kick run's levels. Other benches shared the machine. At ff the bench stopped in the fit, before the noise budget: in band 15 the fine law read bits 0 and 1 as lowering the frequency (-2.16 and -0.79 MHz) after the DCO bench's measure_codes had retried the survey and the near bands.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| locked | 0 | 0 | not run (fit stopped) |
+| lock asserted at | 32.06 us, lol at 60.78 us | 27.77 us, dropped | |
+| worst phase error in the profile | | 8238 ps | |
+| peak_reduction_db | not printed | 0.02 (not in lock) | |
+| readout_error_pct | not printed | 99.4 (not in lock) | |
+| rj_ps (estimate) | 0.42 | 0.63 | |
+| rj from the time-domain run | 0.47 | 0.69 | |
+| free-running DCO, 100 kHz to 100 MHz | 2.9 ps | 3.9 ps | |
+| jitter at the detector | 0.47 ps | 0.70 ps | |
+| bandwidth, spread off | 27.2 MHz (0.5 dB) | 14.1 MHz (0.7 dB) | |
+| bandwidth at full depth | 3.5 MHz (1.7 dB) | 2.5 MHz (2.2 dB) | |
+| fitted band, mean fine LSB, coarse step | 30, 1.51 MHz, 41.6 MHz | 52, 1.94 MHz, 49.9 MHz | |
+| step from fine 63 to 64 in the bit-weight law | 8.6 MHz (5.7 LSB) | 10.1 MHz (5.2 LSB) | |
+| band chosen by the logic | 30 | 51 | |
+| CPU (fit, noise, model) | 890 s (168, 369, 354) | 757 s (166, 223, 368) | |
+
+Both corners lose lock in the model, as the binary fine bank did, and the step from fine 63 to 64 in the fitted law is again about 5 LSB. Fine code 64 switches in four units, which measure 25 MHz each at tt against 16 LSB of 1.26 MHz from bits 0 to 3.
+
+### Earlier DCO
 
 The figures below are model figures from `signoff sim signoff/hubrotor.toml model --corner C` on the schematic netlists. rj_ps is an estimate from the transistor DCO of the corner. The first two columns are the last tt and ss runs, with the DCO whose top three fine bits drive seven thermometer unit cells. The other two ran on the earlier DCO with seven binary fine bits. Their noise and bandwidth rows were computed again from each run's own kick and noise outputs by the bench's functions, after the loop's latency was corrected from one edge to two. No ff figures exist yet, because the DCO bench's measure_codes stopped at ff with "timestep too small" at node vdd in the survey and in its retry at a 2 ps step.
 

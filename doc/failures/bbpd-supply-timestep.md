@@ -14,3 +14,6 @@ The step was set by tmax alone. The default chgtol of 10 fC is far above the cha
 The counter needs reltol=1e-4 as well: with the default reltol it stopped at 9.1 ns at ff. At chgtol=1e-17 and a 5 ps tmax the old 170 ns counter run took 734 CPU seconds, so its windows are now 24 and 41 edges, and the clock runs at 1 GHz during the 64 ns hold.
 
 The kit cells also failed their operating point, depending on the order of the netlist lines. Their extraction holds resistors down to 10 micro-ohm, which we raise to 1 ohm when the cells are converted for the bench, and the benches start from uic so that no operating point is solved.
+
+The arbiter detector (doc/blocks.md) runs to the end at ff with every wire load doubled, where the first
+detector stopped at node vdd after 93 ns, with the same options and tmax.
