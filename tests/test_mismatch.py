@@ -474,3 +474,26 @@ def test_a_stage_line_moves_its_edge_by_the_level_shift():
     assert "vdiv_s07 div_source_s07 0 pulse({+1.000000e-01*vdd} {vdd+1.000000e-01*vdd} {ref_delay-8.000000e-12}" in text
     assert "{ref_period+2.000000e-12})" in text
     assert "xdetector_s07 vdd_s07 0 ref_s07 div_s07 early_s07 bbpd_s07" in text
+
+
+def source_edges(line, cycles, ref_delay=1e-9, ref_period=4e-9):
+    """Rising edge times of a stage's divider source over the first cycles."""
+    delay, period = re.search(r"\{ref_delay([+-][0-9.e+-]+)\}.*\{ref_period([+-][0-9.e+-]+)\}\)", line).groups()
+    return ref_delay + float(delay) + np.arange(cycles) * (ref_period + float(period))
+
+
+def test_rising_and_falling_ramps_never_share_an_edge_time():
+    step, count, centre = 0.1e-12, 11, 1.413243e-12
+    rising = bench.ramp_first(centre, step, count)
+    falling = bench.ramp_first(centre, -step, count)
+    samples = {sign: first + sign * step * np.arange(count) for sign, first in ((1, rising), (-1, falling))}
+    assert samples[1].mean() == pytest.approx(centre + step / 4, abs=1e-16)
+    assert samples[-1].mean() == pytest.approx(centre - step / 4, abs=1e-16)
+    assert np.abs(samples[1][:, None] - samples[-1][None, :]).min() == pytest.approx(step / 2, abs=1e-16)
+
+    lines = {sign: bench.stage_lines(label, "bbpd", first - sign * step * bench.DECISION_SKIP, sign * step, 0.0)
+             for sign, label, first in ((1, "r", rising), (-1, "f", falling))}
+    sources = {sign: next(line for line in stage if line.startswith("vdiv_")) for sign, stage in lines.items()}
+    edges = {sign: source_edges(line, count + bench.DECISION_SKIP) for sign, line in sources.items()}
+    assert np.abs(edges[1] - edges[-1]).min() == pytest.approx(step / 2, abs=1e-16)
+    assert np.abs(edges[1] - (1e-9 + 4e-9 * np.arange(count + bench.DECISION_SKIP))).min() > step / 4

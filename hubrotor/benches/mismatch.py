@@ -76,6 +76,10 @@ SHIFT_POINTS = (-7e-12, -5e-12, -3e-12, -1.5e-12)    # calibration of the level-
 SHIFT_GAIN = 1.0                # largest departure of a shift's delay from the linear edge's, as a share
 DETECTOR_STEP = 1e-12
 DETECTOR_TMAX = 200e-12
+# Each ramp starts a quarter step along its own direction, so a rising and a falling ramp about one centre
+# interleave half a step apart. Centred alike, both crossed the centre in the same cycle, and their edge times,
+# written to seven digits, fell 3e-19 s apart: above ngspice's smallest step, far too close to step across.
+STAGGER = 0.25
 SKEW_SPREAD = 0.5e-12           # largest spread of one stage's driver skew over its ramp
 
 # OFFSET CHECK
@@ -265,6 +269,11 @@ def stage_lines(label, cell, start, step, delay):
             ""]
 
 
+def ramp_first(centre, step, count):
+    """First edge offset of a ramp of count decisions about centre, moved a quarter step along the ramp."""
+    return centre - step * (count - 1) / 2 + STAGGER * step
+
+
 def ramp_decisions(t, ref, div, early, vdd, count, skip=DECISION_SKIP, period=REF_PERIOD, read_at=READ_AT):
     """Edge offset (div less ref) at each deciding reference edge after the first skip, and the decision read
     read_at of a period later (1 when div led). Returns (offsets, decisions, clean flags)."""
@@ -307,7 +316,7 @@ def ramp_flips(folder, name, netlist, copies, ramps, count, vdd, skew=0.0, shift
 
     ramps maps a label to (cell, centre, step): count decisions centred on centre, an offset at the detector's
     pins. The sources of the stages with one step share their edge times, centred on the stages' latest centre
-    less the driver skew, and shift(delay) gives the level-shift delay that moves a stage's edge by delay at
+    less the driver skew (ramp_first), and shift(delay) gives the level-shift delay that moves a stage's edge by delay at
     the pins. calibration maps more labels to (cell, delay) on the first source, for a shift's own law. Returns
     (flips, total skew of every stage, mixed band widths, decisions read off a rail), a stage's total skew
     being its offset at the pins less its source's shared ramp."""
@@ -315,7 +324,7 @@ def ramp_flips(folder, name, netlist, copies, ramps, count, vdd, skew=0.0, shift
     for step in sorted({step for _, _, step in ramps.values()}):
         centres = {label: centre for label, (_, centre, own) in ramps.items() if own == step}
         middle = max(centres.values())
-        first = middle - skew - step * (count - 1) / 2
+        first = ramp_first(middle - skew, step, count)
         members = {label: (ramps[label][0], (shift or (lambda delay: delay))(centre - middle))
                    for label, centre in centres.items()}
         if calibration and not stages:
