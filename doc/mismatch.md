@@ -66,6 +66,14 @@ Each seed's flip is found with three ramps, each across the flip that the ramp b
 | ramp2 | 0.4 ps | ±1.4 ps | 8 |
 | ramp3 | 0.1 ps, rising and falling | ±0.5 ps | 11 each way |
 
+Each ramp starts a quarter step along its own direction, so the span sits a quarter step off its centre. The
+rising and falling ramps of the last run then interleave 0.05 ps apart, and the first run's edges never fall on
+the reference edge. With both ramps on the same centre the two crossed it in the same cycle, and their edge
+times there, equal in value but written to seven digits, fell 3e-19 s apart and stopped the run (the failure note
+on the detector stage's edge times).
+A flip lies midway between two samples, so a cell without hysteresis reads ±0.05 ps of it, and the mean of the
+two flips has a 0.05 ps grid.
+
 The seed's offset is the mean of its rising and falling flips, as in the bbpd bench, and each flip is the
 threshold that misclassifies the fewest decisions (`flip_offset`). The skew is the div edge less the ref edge at
 the detector's pins, so the driver skew is included. The bench fails if a ramp does not cross its flip, if a
@@ -113,66 +121,87 @@ at 97.5 % confidence on sigma. A figure that passes while its bound does not say
 ## Results
 
 The figures come from the schematic, each from `signoff sim signoff/hubrotor.toml mismatch --corner C` at wfac = 1
-on 60 seeds: tt on commit eb57997, ss and ff on commit 17c0131 of branch mismatch (the two differ only in the
-tolerance of the level-shift law's check, which the tt run passed). Limits are those of the specification, and
-bbpd_offset_mismatch is a project row.
+on 60 seeds, on commit 6f6fd43 of branch mismatch2. That tree carries the arbiter detector (identical input
+stages into cross-coupled NAND gates with a metastability filter, a decision latch and the retiming flop) and
+the DCO with pmos_lvt varactor banks. Limits are those of the specification, and mismatch_offset and
+bbpd_offset_mismatch are project rows.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| spacing_err_3sigma_ps | ≤ 3 | 2.599 | 2.510 | 2.253 |
-| its 95 % bound | | 3.164 | 3.054 | 2.748 |
-| worst pair, its mean and sigma (ps) | | 9, 0.027, 0.857 | 9, 0.037, 0.825 | 9, 0.002, 0.750 |
-| duty_low_pct | ≥ 48 | 48.786 | 48.585 | 48.968 |
-| its 95 % bound | | 48.505 | 48.288 | 48.711 |
-| duty_high_pct | ≤ 52 | 51.349 | 51.298 | 51.307 |
-| its 95 % bound | | 51.631 | 51.596 | 51.564 |
-| duty mean and sigma (%) | | 50.068, 0.427 | 49.942, 0.452 | 50.138, 0.390 |
-| bbpd_offset_3sigma_ps | ≤ 2 | 2.907 (missed) | 2.758 (missed) | 3.322 (missed) |
-| its 95 % bound | | 3.323 | 3.311 | 3.658 |
-| detector mean, sigma and nominal (ps) | | 1.015, 0.631, 0.900 | -0.240, 0.839, -0.391 | 1.794, 0.510, 1.690 |
-| worst hysteresis, mixed band (ps) | | -0.294, 0 | -0.299, 0 | -0.297, 0 |
-| period sigma (ps) | | 1.618 | 1.538 | 1.442 |
-| code (band, fine) and core frequency (GHz) | | 42, 96, 3.9992 | 58, 98, 3.9970 | 12, 91, 3.9985 |
-| nominal start retried at 2 ps | | no | no | yes |
+| spacing_err_3sigma_ps | ≤ 3 | 2.243 | 2.210 | 2.197 |
+| its 95 % bound | | 2.671 | 2.644 | 2.635 |
+| worst pair, its mean and sigma (ps) | | 9, -0.293, 0.650 | 9, -0.234, 0.659 | 9, -0.206, 0.664 |
+| duty_low_pct | ≥ 48 | 48.598 | 48.225 | 48.769 |
+| its 95 % bound | | 48.286 | 47.885 | 48.471 |
+| duty_high_pct | ≤ 52 | 51.441 | 51.316 | 51.487 |
+| its 95 % bound | | 51.754 | 51.655 | 51.785 |
+| duty mean and sigma (%) | | 50.020, 0.474 | 49.770, 0.515 | 50.128, 0.453 |
+| bbpd_offset_3sigma_ps | ≤ 2 | 1.469 | 2.234 (missed) | 0.990 |
+| its 95 % bound | | 1.777 | 2.698 | 1.199 |
+| detector mean, sigma and nominal (ps) | | 0.069, 0.467, 0.042 | 0.120, 0.705, 0.106 | 0.035, 0.318, 0.012 |
+| worst hysteresis, mixed band (ps) | | 0.054, 0 | -0.058, 0 | -0.052, 0 |
+| driver skew spread, decisions off a rail | | 0.046 ps, 0 | 0.051 ps, 0 | 0.045 ps, 0 |
+| threshold_shift_mv | 9.8 to 10.2 | 10.000 | 10.000 | 10.000 |
+| period sigma (ps) | | 1.484 | 1.354 | 1.462 |
+| code (band, fine) and core frequency (GHz) | | 30, 59, 3.9965 | 52, 60, 3.9952 | 15, 66, 3.9947 |
+| nominal start retried at 2 ps | | no | no | no |
 
-The spacing and duty rows are met at every corner, but the 95 % bound of the spacing figure passes 3 ps at tt
-and ss, so 60 seeds show the row met with less than 97.5 % confidence there. The duty bounds stay inside 48 to
-52 %. Pair 9 (ph9 to ph0) is the worst at every corner, with each pair's sigma between 0.66 and 0.86 ps at tt.
+The spacing and duty rows are met at every corner. The spacing bound stays under 3 ps everywhere, so 60 seeds
+show that row met at 97.5 % confidence on sigma. The duty_low bound at ss (47.885 %) passes 48 %, so there 60
+seeds cannot tell. Pair 9 (ph9 to ph0) is the worst at every corner, with each pair's sigma between 0.54 and
+0.67 ps.
 
-The detector row is missed at every corner. The present cell's nominal offset already takes up to 1.7 ps, and
-its sigma under mismatch is 0.51 to 0.84 ps. The failure note on the detector offset under mismatch gives the
-cause. The seeds' falling and rising flips differ by -0.19 to -0.30 ps, and no decision fell in a mixed band or
-off a rail.
+The detector row is met at tt and ff and missed at ss. The arbiter's nominal offset is near zero (0.01 to
+0.11 ps), so the figure is almost all mismatch, and its sigma grows from 0.32 ps at ff to 0.71 ps at ss. The
+seeds' offsets spread from -0.95 to 1.27 ps at tt, -1.41 to 1.93 ps at ss and -0.63 to 0.88 ps at ff. Every
+seed's falling and rising flips differ by the 0.05 ps of the interleaved ramps alone (-0.058 to 0.057 ps), and no
+decision fell in a mixed band or off a rail.
 
-The split into halves shows why 30 seeds were not enough. Seeds 1 to 30 and 31 to 60 give a spacing figure of
-2.33 and 2.92 ps at tt, 2.22 and 2.90 ps at ss, and 2.07 and 2.55 ps at ff, and a detector figure of 2.34 and
-3.35 ps at tt. The earlier 30-seed table (cells of commit 11586cd, offsets dealt in netlist order to the dco,
-phase_mux, outbuf and moncount only) gave 2.41, 2.56 and 2.15 ps and duty limits of 48.2 to 51.8 %. With the
-same dealing, the design review's seeds 31 to 60 gave 2.30 ps and 48.44 to 51.46 % at ss.
+Since every offset is known by seed and name, a least-squares fit of the 60 seed offsets of these runs on the
+offsets of the detector's first 20 devices (input stages, arbiter and filter) leaves a residual sigma of 0.015 to
+0.026 ps, so these devices carry the whole spread. Per mV of threshold offset at ss, the first inverters' n devices
+(Nref_first_n, Ndiv_first_n) move the offset by 34 and 33 fs, the second inverters' p devices by 25 and 23 fs, the
+arbiter's input n devices by 21 fs and its feedback n devices by 17 fs, with the sign of their side. These are the
+devices that switch on a rising input edge: the first inverter's pull-down, the second's pull-up and the NAND's
+pull-down stack. At tt the same devices give 22, 16, 14 and 12 fs per mV, and at ff 14, 11, 9 and 9 fs. The miss at
+ss needs a sigma of 0.63 ps or less (mean 0.12 ps), about 11 % under the measured 0.705 ps. The failure note on the
+detector offset under mismatch gives the cause.
 
-The level shift moves a detector's edge shape a little as well as its time. The nominal cell read 0.900 ps at tt
-with the shared sources against 0.839 ps with a source of its own (commit bb03208) and 0.808 ps in the bbpd
-bench, and over the 60 seeds the mean and sigma moved from 0.988 and 0.646 ps to 1.015 and 0.631 ps.
+Seeds 1 to 30 and 31 to 60 give a detector figure of 1.58 and 1.37 ps at tt, 2.40 and 2.08 ps at ss, and 1.08 and
+0.90 ps at ff, and a spacing figure of 2.26 and 2.28, 2.30 and 2.47, and 2.20 and 2.25 ps. With the earlier
+detector and capacitor-bank DCO (tt on commit eb57997, ss and ff on commit 17c0131 of branch mismatch) the bench
+gave a spacing figure of 2.599, 2.510 and 2.253 ps, a duty_low of 48.585 % or more and a duty_high of 51.349 % or
+less, and a detector figure of 2.907, 2.758 and 3.322 ps at tt, ss and ff, where the first cell's nominal offset
+already took up to 1.7 ps.
+
+The level shift moves a detector's edge shape a little as well as its time. With the first cell at tt, the
+nominal detector read 0.900 ps with the shared sources against 0.839 ps with a source of its own (commit bb03208)
+and 0.808 ps in the bbpd bench, and over the 60 seeds the mean and sigma moved from 0.988 and 0.646 ps to 1.015
+and 0.631 ps.
 
 ## CPU
 
 | CPU s | tt | ss | ff |
 |---|---|---|---|
-| detector stage | 725 | 709 | 703 |
-| code search | 19 | 21 | 55 |
-| nominal start | 11 | 11 | 22 |
-| 60 seeds | 287 | 334 | 255 |
-| whole bench | 1042 | 1074 | 1035 |
+| detector stage | 2069 | 1946 | 2117 |
+| code search | 24 | 21 | 56 |
+| nominal start | 12 | 12 | 14 |
+| 60 seeds | 398 | 305 | 305 |
+| whole bench | 2504 | 2284 | 2492 |
 
-The runs shared the 8 cores with other simulations (load average 4 to 8). A core seed run costs 4.3 to 5.6 CPU s,
-so 60 seeds cost 255 to 334 s a corner against 184 to 238 s for 30 seeds in the CI run of 890ac61.
+The runs shared the 8 cores with other simulations at a load average of 9 to 10, which raises the CPU seconds
+of every stage. Each took 38 to 42 minutes of wall time, against the bench's 45-minute allowance in
+signoff/hubrotor.toml. With the first detector the stage took 703 to 725 s and the whole bench 1035 to 1074 s at
+a load average of 4 to 8.
 
-The detector stage costs more than the seeds. Its three runs simulate about 2,500 stage-cycles (65 stages for 8
-cycles, 61 for 9, and 122 for 12), at about 200 time points a cycle and 46 devices a stage, which is about
-1.4 ms a stage and time point. The last run is 60 % of it. Looser tolerances are not a way out, because a trial of
-the stage with reltol = 1e-3 stopped in its first run with "timestep too small" at tt. The levers left are a last ramp one way with
-the hysteresis taken from a few seeds ramped both ways (about 25 % less, since the hysteresis was -0.19 to
--0.30 ps on every seed at every corner), and fewer seeds for the detector alone.
+The detector stage costs five to seven times the seeds. Its three runs simulate about 2,500 stage-cycles (65 stages
+for 8 cycles, 61 for 9, and 122 for 12), at 250 to 280 time points a cycle and 77 transistors in the cell (32 in
+the first one), which is about 3 ms a stage and time point at this load. The last run is close to 60 % of it. The
+quarter-step start did not change the number of time points (272 a cycle in the last run at tt, as far as the
+stopped run went without it). Looser tolerances are not a way out, because a trial of the stage with the first cell
+and reltol = 1e-3 stopped in its first run with "timestep too small" at tt. The levers left are a last ramp one way
+with the hysteresis taken from a few seeds ramped both ways, fewer seeds for the detector alone, and, since 20
+devices carry the whole spread, a summed sensitivity of those devices in place of the seeded copies.
 
 ## Not covered
 

@@ -20,3 +20,26 @@ at 3 sigma. The fix is the detector that is symmetric by construction (ref and d
 into a regenerative arbiter or sense-amplifier flop, then the retiming flop), where the nominal offset is zero
 and only the matched pairs' mismatch remains. The stage reaches the cell by its ports only, so it measures that
 cell unchanged. The row stays missed until then.
+
+## With the arbiter detector
+
+The arbiter cell (identical two-inverter input stages into cross-coupled NAND gates, a metastability filter, a
+decision latch and the retiming flop) removes the nominal offset, but its mismatch still misses the row at ss.
+The runs are `signoff sim signoff/hubrotor.toml mismatch --corner C` at wfac = 1 on commit 6f6fd43 of branch
+mismatch2, schematic:
+
+| corner | nominal | mean over 60 seeds | sigma | \|mean\| + 3 sigma | 95 % bound |
+|---|---|---|---|---|---|
+| tt | 0.042 ps | 0.069 ps | 0.467 ps | 1.469 ps | 1.777 ps |
+| ss | 0.106 ps | 0.120 ps | 0.705 ps | 2.234 ps (missed) | 2.698 ps |
+| ff | 0.012 ps | 0.035 ps | 0.318 ps | 0.990 ps | 1.199 ps |
+
+A least-squares fit of the seeds' offsets on the offsets of the cell's first 20 devices leaves 0.015 to 0.026 ps
+of residual sigma, so the input stages and the arbiter carry the whole spread. At ss the first inverters' n
+devices give 34 fs per mV of threshold offset, the second inverters' p devices 25 fs, the NAND input n devices
+21 fs and the NAND feedback n devices 17 fs, each with the sign of its side. These are the devices that switch on
+a rising input edge, and at ss, where their overdrive is lowest, each gives about 1.5 times its tt figure.
+Both halves of the seeds miss at ss (2.40 and 2.08 ps). The row needs a sigma of 0.63 ps or less at ss, about
+11 % under the measured one, which means less delay in each input stage for its load (the sensitivity goes with
+the stage delay over the overdrive), since every device carries the same 10 mV sigma whatever its size. The cell
+was kept as it is for this measurement, and the row stays missed at ss.
