@@ -18,7 +18,7 @@ Copies of the stopped deck, run to 27 ns, showed that the step sets nothing here
 
 | change | result |
 |---|---|
-| none | stopped at 25.0014 ns |
+| none (the bench's own run) | stopped at 25.0014 ns |
 | step 2 ps in place of 1 ps | stopped at 25.0014 ns |
 | chgtol = 1e-17 | stopped at 25.0014 ns |
 | falling ramp's edges 0.05 ps later | ran to 27 ns |
@@ -27,4 +27,5 @@ A retry at another step or tolerance would therefore stop again, so none was add
 quarter step along its own direction, and a rising and a falling ramp about one centre interleave half a step
 (0.05 ps in the last run) apart. The first run's ramp no longer passes through the reference edge either. The
 detector cell, the ramp steps and spans and the limit are unchanged, and the flips keep the 0.1 ps step of the
-last run. A unit test holds the source edges of the last run's two ramps half a step apart.
+last run. A unit test holds the source edges of the last run's two ramps half a step apart. With the change the
+bench ran to its end at tt, ss and ff on commit 6f6fd43.
