@@ -70,8 +70,9 @@ class ModelError(RuntimeError):
 class Fit:
     """DCO law fitted at one corner: f = f_band + coarse_step*(coarse - band) + k_fine*fine.
 
-    With fine_weights (seven Hz values, bits 0 to 6) the fine term is the sum of the weights of the bits that
-    are set, and k_fine is only the mean LSB that scales the gains.
+    fine_weights (seven Hz values, bits 0 to 6) are each bit's step from fine 0 in the fitted band. They add in
+    period, because a ring's period grows with its load, so the set bits take tau_k = 1/f_band - 1/(f_band + w_k)
+    each from the period of the coarse code. k_fine is then only the mean LSB that scales the gains.
     """
 
     f_band: float
@@ -103,7 +104,19 @@ class Fit:
         coarse = self.band if coarse is None else coarse
         fine = np.asarray(fine, dtype=int)
         bits = (fine[..., None] >> np.arange(FINE_BITS)) & 1
-        return self.f_band + self.coarse_step * (coarse - self.band) + bits @ np.array(self.weights())
+        f_coarse = self.f_band + self.coarse_step * (coarse - self.band)
+        if self.fine_weights is None:
+            return f_coarse + bits @ np.array(self.weights())
+        return 1.0 / (1.0 / f_coarse - bits @ self.periods())
+
+    def periods(self):
+        """Period in seconds that each fine bit takes off, from its weight at the fitted band."""
+        return 1.0 / self.f_band - 1.0 / (self.f_band + np.array(self.fine_weights))
+
+    def mean_lsb(self):
+        """(f(127) - f(0)) / 127 in the fitted band."""
+        top = (1 << FINE_BITS) - 1
+        return float((self.frequency(top) - self.frequency(0)) / top)
 
     def preset(self, target):
         """Fractional fine code whose dithered mean gives target, between the two codes around it."""

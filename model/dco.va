@@ -19,7 +19,8 @@ module dco(en, coarse0, coarse1, coarse2, coarse3, coarse4, coarse5,
     parameter integer band = 32 from [0:63];         // fitted band
     parameter real f_floor = 0.5e9 from (0:inf);
 
-    // Weights of fine bits 0 to 6 in the fitted band. A negative weight0 selects the line k_fine*fine.
+    // Weights of fine bits 0 to 6 in the fitted band, each bit's step from fine 0. They add in period, as the
+    // ring's load does. A negative weight0 selects the line k_fine*fine.
     parameter real weight0 = -1;
     parameter real weight1 = 0;
     parameter real weight2 = 0;
@@ -44,23 +45,28 @@ module dco(en, coarse0, coarse1, coarse2, coarse3, coarse4, coarse5,
     // costs no frequency error even where breakpoints make the steps unequal. tstep is not used then.
     parameter real f_frame = 0 from [0:inf);
 
-    real code_coarse, fine_hz, enable, freq, omega, rate, radius2, s, turn;
+    real code_coarse, fine_hz, fine_s, f_coarse, enable, freq, omega, rate, radius2, s, turn;
     real c0, s0, frame, x, y;
 
     analog begin
         code_coarse = V(coarse0) + 2*V(coarse1) + 4*V(coarse2) + 8*V(coarse3)
                     + 16*V(coarse4) + 32*V(coarse5);
         code_coarse = code_coarse / vlogic;
-        if (weight0 < 0)
+        enable = min(max(V(en) / vlogic, 0.0), 1.0);
+        f_coarse = max(f_band + coarse_step*(code_coarse - band), f_floor);
+
+        // FINE LAW
+        if (weight0 < 0) begin
             fine_hz = k_fine * (V(fine0) + 2*V(fine1) + 4*V(fine2) + 8*V(fine3)
                                   + 16*V(fine4) + 32*V(fine5) + 64*V(fine6));
-        else
-            fine_hz = weight0*V(fine0) + weight1*V(fine1) + weight2*V(fine2) + weight3*V(fine3)
-                      + weight4*V(fine4) + weight5*V(fine5) + weight6*V(fine6);
-        fine_hz = fine_hz / vlogic;
-        enable = min(max(V(en) / vlogic, 0.0), 1.0);
-
-        freq = f_band + coarse_step*(code_coarse - band) + fine_hz;
+            freq = f_coarse + fine_hz / vlogic;
+        end else begin
+            fine_s = (1/f_band - 1/(f_band + weight0))*V(fine0) + (1/f_band - 1/(f_band + weight1))*V(fine1)
+                   + (1/f_band - 1/(f_band + weight2))*V(fine2) + (1/f_band - 1/(f_band + weight3))*V(fine3)
+                   + (1/f_band - 1/(f_band + weight4))*V(fine4) + (1/f_band - 1/(f_band + weight5))*V(fine5)
+                   + (1/f_band - 1/(f_band + weight6))*V(fine6);
+            freq = 1 / max(1/f_coarse - fine_s / vlogic, 0.1/f_coarse);
+        end
         freq = max(freq, f_floor);
         omega = `M_TWO_PI * freq;
         if (tstep > 0 && f_frame == 0)

@@ -1,3 +1,4 @@
+import re
 import shutil
 import subprocess
 
@@ -168,23 +169,35 @@ def test_fit_preset_and_bad_fit():
 BINARY = [0.9e6 * (1 << bit) for bit in range(7)]
 
 
-def test_bit_weights_give_the_law_and_its_inverse():
-    line = model.Fit(3.9424e9, 0.9e6, 67e6, 32)
-    weighted = model.Fit(3.9424e9, 0.9e6, 67e6, 32, fine_weights=BINARY)
+def ring_weights(f_band, tau):
+    """Hz step of each fine bit alone on a ring whose period falls by tau for every LSB of the code."""
+    return [1 / (1 / f_band - (1 << bit) * tau) - f_band for bit in range(7)]
+
+
+def test_bit_weights_add_in_period():
+    tau = 0.9e6 / 3.9424e9 ** 2
+    fit = model.Fit(3.9424e9, 0.9e6, 67e6, 32, fine_weights=ring_weights(3.9424e9, tau))
     codes = np.arange(128)
-    assert weighted.frequency(codes) == pytest.approx(line.frequency(codes), rel=1e-12)
-    assert weighted.frequency(64, coarse=33) == pytest.approx(3.9424e9 + 67e6 + 64 * 0.9e6)
-    assert weighted.preset(4e9) == pytest.approx(64.0)
-    assert weighted.preset(4e9 + 0.45e6) == pytest.approx(64.5)
+    assert fit.frequency(codes) == pytest.approx(1 / (1 / 3.9424e9 - codes * tau), rel=1e-12)
+    assert fit.frequency(64, coarse=33) == pytest.approx(1 / (1 / (3.9424e9 + 67e6) - 64 * tau), rel=1e-12)
+    # the same weights summed in frequency would put code 127 about 1.5 LSB low
+    assert fit.frequency(127) - (3.9424e9 + sum(fit.fine_weights)) > 1.3 * 0.9e6
+    assert fit.mean_lsb() == pytest.approx((fit.frequency(127) - 3.9424e9) / 127)
+    assert fit.preset(fit.frequency(64)) == pytest.approx(64.0)
+    assert fit.preset((fit.frequency(64) + fit.frequency(65)) / 2) == pytest.approx(64.5)
 
 
 def test_a_heavy_bit_moves_the_preset_and_the_step():
-    weights = list(BINARY)
-    weights[6] = 64 * 0.9e6 + 4.5e6                      # code 63 to 64 is a 5.4 MHz step
+    tau = 0.9e6 / 3.9424e9 ** 2
+    weights = ring_weights(3.9424e9, tau)
+    extra = 4.5e6 / 4.0e9 ** 2                              # bit 6 takes 4.5 MHz more off the period near 4 GHz
+    weights[6] = 1 / (1 / 3.9424e9 - 64 * tau - extra) - 3.9424e9
     fit = model.Fit(3.9424e9, 0.9e6, 67e6, 32, fine_weights=weights)
-    assert fit.frequency(64) - fit.frequency(63) == pytest.approx(5.4e6)
-    assert fit.preset(3.9424e9 + 63 * 0.9e6 + 2.7e6) == pytest.approx(63.5)
-    assert fit.preset(4e9 + 4.5e6) == pytest.approx(64.0)
+    f63, f64 = 1 / (1 / 3.9424e9 - 63 * tau), 1 / (1 / 3.9424e9 - 64 * tau - extra)
+    assert f64 - f63 == pytest.approx(5.4e6, rel=0.01)
+    assert fit.frequency(64) - fit.frequency(63) == pytest.approx(f64 - f63, rel=1e-9)
+    assert fit.preset((f63 + f64) / 2) == pytest.approx(63.5)
+    assert fit.preset(f64) == pytest.approx(64.0)
 
 
 def test_a_falling_step_is_never_chosen():
@@ -377,15 +390,21 @@ def test_cold_start_program_requests_windows_after_calibration():
 WEIGHTS = [1.1e6, 2.3e6, 4.4e6, 9.1e6, 17.5e6, 36.0e6, 73.0e6]
 
 
-def fake_dco(weights, calls, survey_scale=1.0, base=3.2e9):
-    """measure_codes of a made-up DCO: bands 20 MHz apart from base at fine 0, the given bit weights in every band.
+def fake_frequency(weights, band, fine, base=3.2e9):
+    """A made-up DCO: bands 20 MHz apart from base at fine 0, each fine bit alone the given Hz step in every band,
+    the bits adding in period."""
+    f_coarse = base + 20e6 * band
+    return 1 / (1 / f_coarse - sum(1 / f_coarse - 1 / (f_coarse + w) for bit, w in enumerate(weights)
+                                   if fine >> bit & 1))
 
-    The first run, the survey, reads every frequency survey_scale times its value."""
+
+def fake_dco(weights, calls, survey_scale=1.0, base=3.2e9):
+    """measure_codes of fake_frequency. The first run, the survey, reads every frequency survey_scale times its
+    value."""
     def measure_codes(folder, codes):
         calls.append(list(codes))
         scale = survey_scale if len(calls) == 1 else 1.0
-        return [scale * (base + 20e6 * band + sum(w for bit, w in enumerate(weights) if fine >> bit & 1)) / 1e9
-                for band, fine in codes]
+        return [scale * fake_frequency(weights, band, fine, base) / 1e9 for band, fine in codes]
     return measure_codes
 
 
@@ -400,9 +419,12 @@ def test_fit_finds_the_band_and_its_bit_weights(monkeypatch, tmp_path):
     assert fit.fine_weights == pytest.approx(weights)
     assert fit.f_band == pytest.approx(3.2e9 + 20e6 * 36)
     assert fit.coarse_step == pytest.approx(20e6)
-    assert fit.k_fine == pytest.approx(sum(weights) / 127)
+    assert fit.k_fine == pytest.approx((fake_frequency(weights, 36, 127) - fake_frequency(weights, 36, 0)) / 127)
+    assert fit.frequency(np.arange(128)) == pytest.approx([fake_frequency(weights, 36, code) for code in range(128)],
+                                                          rel=1e-12)
     assert len(calls) == 2
-    assert all(band == 36 for band, _ in calls[-1][-8:])
+    # the fine law opens the run that compares the bands
+    assert calls[-1][:8] == [(36, 0)] + [(36, 1 << bit) for bit in range(7)]
 
 
 def test_fit_rejects_bands_out_of_order_and_a_falling_bit(monkeypatch, tmp_path):
@@ -451,7 +473,7 @@ def test_coarse_step_when_the_nearest_band_closes_the_compared_run(monkeypatch, 
     calls = []
     monkeypatch.setattr(bench.dco_bench, "measure_codes", fake_dco(WEIGHTS, calls, survey_scale=1.02))
     fit, _ = bench.fit_dco(tmp_path)
-    near = [band for band, _ in calls[1][:2 * bench.NEAR_BANDS + 1]]
+    near = [band for band, _ in calls[1][-(2 * bench.NEAR_BANDS + 1):]]
     assert fit.band == near[-1] < 36
     assert fit.coarse_step == pytest.approx(20e6)
 
@@ -513,3 +535,62 @@ def test_fit_finds_a_band_above_the_eighth_band_of_the_survey(monkeypatch, tmp_p
     fit, _ = bench.fit_dco(tmp_path)
     assert fit.band == 60 and len(calls) == 2
     assert (63, bench.FINE_MID) in calls[0]
+
+
+# DCO MODEL AGAINST THE FIT
+DCO_DECK = """dco model at fixed codes
+.include params.spice
+ven en 0 pwl(0 0 0.2n 0 0.21n {vdd})
+vc0 coarse0 0 0
+vc1 coarse1 0 {vdd}
+vc2 coarse2 0 0
+vc3 coarse3 0 0
+vc4 coarse4 0 0
+vc5 coarse5 0 {vdd}
+vf0 fine0 0 {f0}
+vf1 fine1 0 {f1}
+vf2 fine2 0 {f2}
+vf3 fine3 0 {f3}
+vf4 fine4 0 {f4}
+vf5 fine5 0 {f5}
+vf6 fine6 0 {f6}
+ndco en coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 fine0 fine1 fine2 fine3 fine4 fine5 fine6
++ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 oscillator
+.model oscillator dco f_band={f_band} k_fine={k_fine} coarse_step={coarse_step} band={band}
++ weight0={weight0} weight1={weight1} weight2={weight2} weight3={weight3} weight4={weight4} weight5={weight5}
++ weight6={weight6} f_frame={f_frame} vdd={vdd} vlogic={vdd} tstep={tstep}
+.tran {tstep} 12n 0 {tstep}
+.meas tran first when v(ph0)={vdd/2} rise=10
+.meas tran last when v(ph0)={vdd/2} rise=40
+.end
+"""
+
+
+def test_dco_model_follows_the_fit_in_period(tmp_path):
+    osdi = model.MODEL_BUILD / "dco.osdi"
+    assert osdi.is_file(), f"{osdi} is missing (make model)"
+    tau = 1.5e6 / 3.9e9 ** 2
+    weights = ring_weights(3.9e9, tau)
+    weights[4] *= 1.05                                       # a unit 5 % heavy, so bit 4 is not bit 3 doubled
+    fit = model.Fit(3.9e9, 1.5e6, 40e6, 32, fine_weights=weights)
+    for code, coarse in ((0, 34), (63, 34), (64, 34), (127, 34), (85, 34)):
+        params = model.loop_params(fit, 12e-9, time_step=1e-12, frame=fit.frequency(64))
+        params.update({f"f{bit}": model.VDD * (code >> bit & 1) for bit in range(7)})
+        folder = tmp_path / f"code{code}"
+        log = spice.run_deck(write_deck(tmp_path), folder, name="dco", params=params, osdi=[osdi])
+        measured = 30 / (meas(log, "last") - meas(log, "first"))
+        assert measured == pytest.approx(fit.frequency(code, coarse=coarse), rel=2e-5), code
+    # summed in frequency, code 127 would lie 1.4 MHz (350 ppm) lower
+    assert fit.frequency(127, coarse=34) - (3.9e9 + 80e6 + sum(weights)) > 1e6
+
+
+def write_deck(folder):
+    deck = folder / "dco_model.sp"
+    deck.write_text(DCO_DECK)
+    return deck
+
+
+def meas(log, name):
+    found = re.search(rf"^{name}\s*=\s*([-+0-9.eE]+)", log, re.M)
+    assert found, f"no {name} in the log"
+    return float(found.group(1))

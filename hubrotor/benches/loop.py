@@ -304,8 +304,8 @@ def fit_band(folder, target):
         tried.append(band)
         f0, weights = dco_bench.measure_fine_law(folder / f"law{attempt}", band)
         coarse_step = float(np.interp(band, (coarse[1:] + coarse[:-1]) / 2, np.diff(bands) / np.diff(coarse)))
-        fit = model.Fit(f_band=f0, k_fine=float(np.sum(weights)) / 127, coarse_step=coarse_step, band=band,
-                        fine_weights=tuple(weights))
+        fit = model.Fit(f_band=f0, k_fine=1.0, coarse_step=coarse_step, band=band, fine_weights=tuple(weights))
+        fit.k_fine = fit.mean_lsb()
         code = fit.preset(target)
         if FINE_MARGIN <= code <= 127 - FINE_MARGIN:
             return fit

@@ -73,9 +73,12 @@ def fit_dco(folder):
     guess = int(np.clip(round(np.interp(TARGET, survey, list(SURVEY_BANDS))), NEAR_BANDS, 63 - NEAR_BANDS))
     near = list(range(guess - NEAR_BANDS, guess + NEAR_BANDS + 1))
 
-    codes = [(band, FINE_MID) for band in near] + fine_law_codes(guess)
+    # The fine law goes first, from the run's settled start. Read after a jump from the neighbour band's fine 64,
+    # fine 0 came out about 1 MHz fast at tt with the varactor banks, which took 1 MHz off every bit's weight.
+    law_codes = fine_law_codes(guess)
+    codes = law_codes + [(band, FINE_MID) for band in near]
     frequencies = np.array(dco_bench.measure_codes(folder / "near", codes)) * 1e9
-    local, law = frequencies[:len(near)], frequencies[len(near):]
+    law, local = frequencies[:len(law_codes)], frequencies[len(law_codes):]
     band = near[int(np.argmin(np.abs(local - TARGET)))]
     if band != guess:
         law = np.array(dco_bench.measure_codes(folder / "fine_law", fine_law_codes(band))) * 1e9
@@ -94,9 +97,9 @@ def fit_dco(folder):
         # the nearest band closes the compared run, so the step on its inner side stands in
         side = 2 * index - side
     coarse_step = float(abs(local[side] - f_mid))
-    k_fine = float(np.sum(weights) / 127)
-    fit = model.Fit(f_band=f_mid - weights[-1], k_fine=k_fine, coarse_step=coarse_step, band=band,
+    fit = model.Fit(f_band=f_mid - weights[-1], k_fine=1.0, coarse_step=coarse_step, band=band,
                     fine_weights=tuple(weights))
+    fit.k_fine = fit.mean_lsb()
     return fit, float(law[0] + weights[-1] - f_mid)
 
 
