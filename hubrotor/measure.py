@@ -36,6 +36,26 @@ def crossings(t, v, level, edge="rise"):
     return t0 + (level - v0) * (t1 - t0) / np.where(span == 0, 1.0, span)
 
 
+def clean_rises(t, v, level, low):
+    """Rising crossings of level, each counted only once v has been below low since the last one counted.
+
+    A kick or a glitch on a falling edge near level then gives no extra rise."""
+    if not low < level:
+        raise MeasureError(f"the rearming level {low:g} must lie below the crossing level {level:g}")
+    t, v = _checked(t, v)
+    above = v > level
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    below = np.cumsum(v < low)
+    kept, last = [], None
+    for i in index:
+        if last is None or below[i] > below[last]:
+            kept.append(i)
+            last = i
+    kept = np.array(kept, dtype=int)
+    t0, t1, v0, v1 = t[kept], t[kept + 1], v[kept], v[kept + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
 def periods(times):
     times = np.asarray(times, dtype=float)
     if times.size < 2:

@@ -38,6 +38,26 @@ def test_crossings_rejects_unknown_edge_and_garbled_input():
         measure.crossings(t[::-1], v, 0.5)
 
 
+def test_clean_rises_skip_a_bump_on_a_falling_edge():
+    t, v = square(250e-12, 125e-12, 4, delay=20e-12)
+    # a kick on the second falling edge takes it from 0.45 back to 0.55 for 2 ps
+    fall = 20e-12 + 250e-12 + 125e-12
+    bump = (t > fall + 3.5e-12) & (t < fall + 5.5e-12)
+    v = np.where(bump, 0.55, v)
+    assert measure.crossings(t, v, 0.5, "rise").size == 5
+    rises = measure.clean_rises(t, v, 0.5, 0.25)
+    assert rises == pytest.approx(22.5e-12 + 250e-12 * np.arange(4), abs=0.1e-12)
+    assert measure.clean_rises(t[::2], v[::2], 0.5, 0.25).size == 4
+
+
+def test_clean_rises_reject_a_rearming_level_above_the_crossing():
+    t, v = square(250e-12, 125e-12, 2)
+    with pytest.raises(measure.MeasureError):
+        measure.clean_rises(t, v, 0.5, 0.6)
+    with pytest.raises(measure.MeasureError):
+        measure.clean_rises(t, v[:-1], 0.5, 0.25)
+
+
 # FREQUENCY AND DUTY
 def test_frequency_known_clock():
     t, v = square(250e-12, 125e-12, 12)

@@ -221,7 +221,8 @@ def read_state(folder):
 
 def bias_instants(t, values, times, vdd):
     """Edges of ph0 after the start, the measured period and BIAS_POINTS instants of one cycle before the kicks."""
-    edges = measure.crossings(t, values[:, 0], vdd / 2, "rise")
+    # A kick that lands on a falling edge near vdd/2 can take ph0 back above it for a moment (ss, fine 64).
+    edges = measure.clean_rises(t, values[:, 0], vdd / 2, vdd / 4)
     edges = edges[edges > KICK_START]
     if edges.size < KICKS * KICK_SPACING:
         raise ModelBenchError(f"only {edges.size} ph0 edges in the kick run")
