@@ -1,4 +1,4 @@
-# dco: the varactor banks meet the DCO rows, but the model loses lock with them
+# dco: the model lost lock with the varactor banks until its fit read the fine law right
 
 Because every weight of the switched-capacitor banks rests on the wire load of its open plate, the banks were
 rebuilt as pmos_lvt varactors, the gate on a phase and source and drain on a code line driven by the existing
@@ -38,6 +38,34 @@ and at ff its fit stopped with "a fine bit lowers the frequency in band 15" (bit
 MHz). The model's fine law reads each fine unit at about 25 MHz at tt against about 20 MHz for the 16 LSB of bits
 0 to 3, a step of 5.7 LSB from fine 63 to 64, while the dco bench reads the same cell's DNL as 0.09 LSB. The loop
 benches' preset error also grew from +293 to +520 ppm at tt and from +676 to +993 ppm at ss, because the fit sums
-the bit weights in frequency and the varactor bank's fine range is 4.5 coarse steps wide. Which of the two
-readings is right has not been settled, so the product keeps the capacitor banks until the model's fit of the
-varactor bank agrees with the dco bench and the model locks at every corner.
+the bit weights in frequency and the varactor bank's fine range is 4.5 coarse steps wide. The product kept the capacitor banks until the model's
+fit agreed with the dco bench.
+
+## Cause
+
+Both readings came from the same core runs, but the model's fit measured fine 0 of its band right after the
+neighbour band's fine 64, a jump of two coarse steps and four units, with only the 0.2 ns settle of a segment.
+Fine 0 then read about 1 MHz fast at tt, so every bit's weight against it came out about 1 MHz light: the LSB
+bits read 0.47, 2.03, 5.10 and 11.32 MHz where the dco bench reads about 1.6 MHz a step. The fit also summed the
+weights in frequency, which adds about one more LSB at fine 64 across a fine range of 190 MHz.
+
+## Fix
+
+The fit measures its fine law first in the run, from the settled start, and the model adds the bits' weights in
+period, both in hubrotor.model.Fit and in the DCO model (model/dco.va). A test runs the DCO model in ngspice and
+checks its frequency against the fit's law at five codes to 20 ppm. The step from fine 63 to 64 in the model's
+law is now 0.97, 0.91 and 0.90 LSB at tt, ss and ff, and the model locks at every corner:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| fitted band, mean fine LSB | 30, 1.63 MHz | 52, 2.10 MHz | 15, 1.41 MHz |
+| step from fine 63 to 64 | 1.58 MHz | 1.92 MHz | 1.27 MHz |
+| locked, lock time | 1, 35.8 us | 1, 27.6 us | 1, 30.2 us |
+| peak reduction | 18.8 dB | 20.2 dB | 19.4 dB |
+| readout error | 0.24 % | 0.73 % | 0.47 % |
+
+These are model bench runs (`signoff sim`, schematic netlists) of commit 9983947. Its ss
+run read rj_ps as 299 ps, because a kick that landed on a falling edge of ph0 near vdd/2 took it back above
+vdd/2 and added an edge to the ISF's record. The kick run now counts a rise only after ph0 has been below a
+quarter of vdd (commit 2b603ef), which gives an ISF of 0.27 ps/fC rms at ss from the same record, against 0.15 at
+tt.
