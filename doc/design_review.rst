@@ -253,6 +253,51 @@ lock rule and the documents.
      - severity
      - fix
      - covered by
+   * - M1
+     - Every bank weight rested on the 0.15 fF wire load of its open plate. With every wire load doubled the
+       fine DNL went from 0.10 to 2.37 LSB at tt (2.83 at ss, 2.06 at ff) and the band overlap from 57 to 31 %,
+       and the coarse bridge switches sat at 0.30 to 0.33 V with 28 to 41 kOhm.
+     - high
+     - Both banks are pmos_lvt varactors with the gate on a phase and source and drain on a driven code line, so
+       each weight is fins times length and no plate or bridge switch remains. Coarse bits 0 to 3 are 1, 2, 4
+       and 8 fins at 540 nm on every phase and coarse[5:4] are three thermometer units of 16 fins. The fine
+       units are seven thermometer units of 16 fins at 20 nm on every phase, and the LSBs are 10 to 80 fins on
+       complementary pairs.
+     - ``dco`` rows at wfac = 1 and ``dco_fine_dnl_wire_load`` and ``dco_band_overlap_wire_load`` at wfac = 2
+       (``dco_wire`` bench) at tt, ss and ff: DNL 0.09 and 0.11 LSB at tt and ss (0.10, 0.11 and 0.10 at
+       wfac = 2), overlap 78.4 and 79.3 % (78.2, 79.0 and 77.4 % at wfac = 2), ``signoff sim`` runs of commit
+       1c00a20 (doc/dco.md). The model's fit reads the same law since commit 9983947
+       (doc/failures/dco-varactor-model-lock.md), and ``model_lock`` holds at tt, ss and ff.
+   * - M2
+     - The detector's offset rested on a match between unlike circuits, two static inverters on div against the
+       sampling flop's clock-to-evaluate time: 0.8, -0.5 and 1.65 ps at tt, ss and ff, -3.99 ps at ss with every
+       wire load doubled and 2.07 ps at ff, 100 °C, 0.665 V. At ff with doubled wire loads the bench stopped.
+     - high
+     - ref and div pass through identical two-inverter stages into a mutual exclusion arbiter of cross-coupled
+       NAND gates with a metastability filter, and the retiming flop is kept. The retiming clock's inverter on
+       ref has an identical twin on div, and the window's NAND takes both inputs in both stack orders, so both
+       paths carry equal loads. The offset is then mismatch alone.
+     - ``bbpd`` rows at tt, ss and ff, the same rows at wfac = 2 (``bbpd_*_wire_load``) and
+       ``bbpd_offset_fast_hot_low`` at ff, 100 °C, 0.665 V: offsets within ±0.05 ps, hysteresis at most
+       0.1 ps, no mixed decisions (``signoff sim`` runs of commit 1c00a20); ``bbpd_offset_mismatch`` in the
+       mismatch bench. The model's detector does not take the bench's offset yet (signoff/pending).
+   * - M5
+     - Supply pushing was 5.8 MHz/mV at tt, and nothing bounded the supply noise.
+     - medium
+     - Pushing is printed at every corner from vdd ±1 % at the 4 GHz code; a locked transistor run with a 1 mV
+       supply step gives the phase error it causes (``loop_supply``, by hand).
+     - ``dco_pushing`` (dco bench, at most 8 MHz/mV): 4.39 and 6.02 MHz/mV at tt and ss (``signoff sim`` runs
+       of commit 1c00a20); ``loop_supply`` at tt on the capacitor banks (doc/datasheet.md). A regulated ring
+       supply is not built.
+   * - M6
+     - ``dco_startup`` was listed as out of reach after one attempt: the ideal capacitors' cfac gave the slowest
+       band an ff-to-ss ratio of 2.64, and ph0, held high while stopped, first rose 0.68 of a period after en.
+     - high
+     - The varactor coarse bank (slowest band 2.36 GHz at ss against 3.41 GHz at ff, a ratio of 1.44), and ph0
+       held low while stopped, so it rises first.
+     - ``dco_startup`` 3.41 and 4.31 ns and ``dco_startup_reset`` 2.50 and 3.20 ns at tt and ss (``signoff
+       sim`` runs of commit 1c00a20), with both attempts in doc/failures/dco-startup-slow-band.md. The
+       crossings were not run again by ``make crossings`` (signoff/pending).
    * - M13
      - The rotation rows cannot see two mux enables stuck on together. The counter's en synchroniser was two
        plain TSPC flops: at ss a rising en 21.588 ps after the clock edge held sync1 at 0.35 to 0.55 vdd for a
@@ -278,6 +323,26 @@ lock rule and the documents.
        and the bound figures); ``tests/test_mismatch.py`` (an added device leaves every other offset unchanged,
        sigma over 20,000 names, garbled inputs fail). The spacing bound is over 3 ps at tt and ss, so 60 seeds
        do not show that row met at 97.5 % confidence (doc/mismatch.md).
+   * - N4
+     - An arbiter holds its grant only while its input is high, and div is high for 1985 to 2010 ps with
+       rotation, so the grant changes hands as the first input falls, at the falling edge of ref where the
+       decision is retimed.
+     - high
+     - The grant sets a NAND latch during a window that opens when both inputs are high and closes about 60 ps
+       later at tt. The latch holds the decision until the next evaluation, so the retiming flop never sees the
+       handover. The shorter decision-to-code delay is not built.
+     - The ``bbpd`` bench alternates div's high time between 1985 and 2010 ps on every ramp, and
+       ``bbpd_resolution`` counts mixed decisions on the coarse ramp too. The planted fault ``bbpd_no_latch``
+       (retiming flop on the grant) gives wrong decisions with div 12 ps or more ahead on every 1985 ps cycle at
+       tt, and the bench fails.
+   * - N5 (banks)
+     - With MOS capacitors mismatch reaches the weights, a single-instance coarse bit 5 is off by 0.64 steps
+       sigma, and hops that cannot chatter at ff need 1.8 coarse steps of fine range.
+     - high
+     - coarse[5:4] are three thermometer units of 16 fins on all ten phases, so each weight spreads over ten
+       devices; the fine range is measured per corner from its LSB and its row asks 1.8 steps.
+     - ``dco_fine_range`` 4.52 and 4.63 steps at tt and ss (``signoff sim`` runs of commit 1c00a20). Carry
+       overlap and fine DNL under mismatch are not built (signoff/pending).
    * - M17 (cost)
      - The derate fault reran the whole layout (2869 CPU s) to check one SDC line, and the DCO fault reran the
        model bench at three corners (790 to 930 CPU s each).
