@@ -434,14 +434,18 @@ takes about three times the analog core's estimated area.
 
 **Supply.** The core runs from 0.7 V ±5 %. Every transistor figure was made with the IP fed from its supply
 through 0.25 Ω with 200 pF of decoupling, and the SoC's supply network must be at least as stiff. The ring runs
-straight from vdd, so supply noise moves the clock. The review of the built design measured 5.8 MHz/mV of pushing
-at tt at the 4 GHz code (band 43, fine 64). A locked transistor run at tt with a 1 mV step on the supply, 4.25
+straight from vdd, so supply noise moves the clock. The dco bench reads 4.4 and 6.0 MHz/mV of pushing at the
+4 GHz code at tt and ss with the varactor banks (`signoff sim` runs of commit 1c00a20, schematic), and the row
+`dco_pushing` holds it under 8 MHz/mV at every corner. The earlier capacitor banks gave 5.8 MHz/mV at tt (band 43,
+fine 64), and the supply-step run below was made on them. A locked transistor run at tt with a 1 mV step on the
+supply, 4.25
 reference cycles after the loop closed (`loop_supply` bench, schematic, tree of commit b1b85da, at the bench's
 acquisition gains of 3 MHz and 0.15 MHz a decision, which are stronger than the product's tracking gains), moved
 the phase error from -11.0 ps before the step to -36.7 ps nine cycles later, -28.0 ps per mV with the loop still
 slewing. That sets what the SoC must hold. To keep the supply's share of the phase error within the 1 ps of
 the jitter budget over a few reference cycles, noise at the IP's vdd must stay near 0.04 mV inside the loop
-bandwidth, and a 1 mV step is already more than the loop corrects in ten cycles. Such a supply needs a regulator
+bandwidth at 5.8 MHz/mV, or 0.03 mV at the row's 8 MHz/mV, and a 1 mV step is already more than the loop corrects
+in ten cycles. Such a supply needs a regulator
 for the ring, which is not part of this IP yet.
 
 **Reference.** The reference is 250 MHz and must drive both ref (core) and clk_ref (logic), as one clock. Every
