@@ -15,15 +15,15 @@ Here w = 2*pi*f, wf = 2*pi*f_frame, a = 0.2*2*pi*f_band and g = 5, which gives e
 
 The frequency follows the law of the fitted band:
 
-    f = f_band + coarse_step*(coarse - band) + sum over fine bits i of bit_i * w_i
+    1/f = 1/(f_band + coarse_step*(coarse - band)) - sum over fine bits i of bit_i * (1/f_band - 1/(f_band + w_i))
 
-With no bit weights the fine term is k_fine*fine. k_fine is always the mean LSB, (f(127) - f(0))/127, and it scales the gains.
+w_i is the step of fine bit i alone from fine 0. The bits add in period, because the ring's period grows with its load, and a sum in frequency put code 127 about one LSB low across the varactor bank's 190 MHz fine range. With no bit weights the fine term is k_fine*fine, added in frequency. k_fine is always the mean LSB, (f(127) - f(0))/127, and it scales the gains.
 
 With f_frame = 0 the pair turns at the full DCO frequency. Trapezoidal integration then turns it by 2*atan(w*h/2) a step instead of w*h, so w is predistorted to (2/h)*tan(w*h/2) with h = tstep, the deck's maximum step. This holds only while every step is h long. The loop benches run this way at a 2.5 ps step, where the open-loop DCO matches its law within 1 ppm. The model bench runs at a 10 ps step with f_frame = 4.000 GHz. The pair then moves only at the offset from 4.000 GHz, the integration error falls below 1 ppm at any step, and the breakpoints of the code ramps no longer bias the frequency.
 
 ## Fit at each corner
 
-The model bench fits the DCO at its own corner with the DCO bench's measure_codes, which runs the ring in the core with its own phase loads at the loop's time step and solver settings. The fine law uses the codes of measure_fine_law (fine 0 and each bit alone), measured in the same run as the bands around the guess.
+The model bench fits the DCO at its own corner with the DCO bench's measure_codes, which runs the ring in the core with its own phase loads at the loop's time step and solver settings. The fine law uses the codes of measure_fine_law (fine 0 and each bit alone). They open the run that then compares the bands around the guess, because fine 0 read after a jump from a neighbour band's fine 64 came out about 1 MHz fast at tt.
 
 | quantity | how it is measured |
 |---|---|
@@ -99,27 +99,25 @@ by a grid over the rate (20 to 45 kHz) and the start of the profile, refined fou
 
 ### DCO with varactor banks
 
-These are model figures from `signoff sim signoff/hubrotor.toml model --corner C` on the schematic netlists of commit eb8f487, the first runs with the banks as pmos_lvt varactors and the noise points started from the kick run's levels. Other benches shared the machine. At ff the bench stopped in the fit, before the noise budget: in band 15 the fine law read bits 0 and 1 as lowering the frequency (-2.16 and -0.79 MHz) after the DCO bench's measure_codes had retried the survey and the near bands.
+These are model figures from `signoff sim signoff/hubrotor.toml model --corner C` on the schematic netlists of commit 9983947, the first runs with the fine law measured first in its run and the bits added in period. Other benches shared the machine. The ss run's noise figures are not valid: a kick on a falling edge of ph0 added an edge to the ISF's record (rj_ps read 299 ps). The kick run counts a rise only after ph0 has been below a quarter of vdd since commit 2b603ef, which reads an ISF of 0.27 ps/fC rms from the same record. The ss noise budget was not run again here.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| locked | 0 | 0 | not run (fit stopped) |
-| lock asserted at | 32.06 us, lol at 60.78 us | 27.77 us, dropped | |
-| worst phase error in the profile | | 8238 ps | |
-| peak_reduction_db | not printed | 0.02 (not in lock) | |
-| readout_error_pct | not printed | 99.4 (not in lock) | |
-| rj_ps (estimate) | 0.42 | 0.63 | |
-| rj from the time-domain run | 0.47 | 0.69 | |
-| free-running DCO, 100 kHz to 100 MHz | 2.9 ps | 3.9 ps | |
-| jitter at the detector | 0.47 ps | 0.70 ps | |
-| bandwidth, spread off | 27.2 MHz (0.5 dB) | 14.1 MHz (0.7 dB) | |
-| bandwidth at full depth | 3.5 MHz (1.7 dB) | 2.5 MHz (2.2 dB) | |
-| fitted band, mean fine LSB, coarse step | 30, 1.51 MHz, 41.6 MHz | 52, 1.94 MHz, 49.9 MHz | |
-| step from fine 63 to 64 in the bit-weight law | 8.6 MHz (5.7 LSB) | 10.1 MHz (5.2 LSB) | |
-| band chosen by the logic | 30 | 51 | |
-| CPU (fit, noise, model) | 890 s (168, 369, 354) | 757 s (166, 223, 368) | |
+| locked | 1 | 1 | 1 |
+| lock asserted at | 35.8 us | 27.6 us | 30.2 us |
+| peak_reduction_db | 18.8 | 20.2 | 19.4 |
+| readout_error_pct | 0.24 | 0.73 | 0.47 |
+| rj_ps (estimate) | 0.46 | not valid | 0.26 |
+| rj from the time-domain run | 0.51 | not valid | 0.32 |
+| free-running DCO, 100 kHz to 100 MHz | 3.3 ps | not valid | 1.9 ps |
+| bandwidth, spread off | 23.8 MHz (0.6 dB) | not valid | 45.6 MHz (2.2 dB) |
+| bandwidth at full depth | 3.3 MHz (1.7 dB) | not valid | 5.1 MHz (1.2 dB) |
+| fitted band, mean fine LSB, coarse step | 30, 1.63 MHz, 41.6 MHz | 52, 2.10 MHz, 49.8 MHz | 15, 1.41 MHz, 39.5 MHz |
+| step from fine 63 to 64 in the fitted law | 1.58 MHz (0.97 LSB) | 1.92 MHz (0.91 LSB) | 1.27 MHz (0.90 LSB) |
+| band chosen by the logic | 30 | 52 | 15 |
+| CPU (fit, noise, model) | 822 s (187, 223, 412) | 788 s (180, 205, 404) | 977 s (340, 239, 399) |
 
-Both corners lose lock in the model, as the binary fine bank did, and the step from fine 63 to 64 in the fitted law is again about 5 LSB. Fine code 64 switches in four units, which measure 25 MHz each at tt against 16 LSB of 1.26 MHz from bits 0 to 3.
+With the fit of commit eb8f487, which read fine 0 after the neighbour band and added the weights in frequency, the model lost lock at tt (lock at 32.1 us, loss of lock at 60.8 us) and at ss, and at ff the fit read bits 0 and 1 as lowering the frequency. Its step from fine 63 to 64 was 5.7 LSB at tt (doc/failures/dco-varactor-model-lock.md).
 
 ### Earlier DCO
 
@@ -171,6 +169,6 @@ None of them brings the bench under 8 minutes. That would need the profile in a 
 ## Limits
 
 - Edges move by up to one step, 10 ps in the model bench, so the detector sees the phase error in 10 ps steps. The model bench's phase figures are therefore coarser than the loop benches' replays at 2.5 ps.
-- Only the fitted band has its measured law, and the bit-weight law cannot show the thermometer decoding of the top three fine bits, where code 96 is not bit 5 plus bit 6.
+- Only the fitted band has its measured law, and the bit-weight law cannot show the thermometer decoding of the top three fine bits, where code 96 is not bit 5 plus bit 6. With the dco bench's DNL near 0.1 LSB the difference is under that.
 - The model is noiseless, so its lock and spectrum do not include the DCO's wander.
 - The mux and divider still run through d_cosim with an 8 ps delay, shorter than the model bench's 10 ps step, so an input that follows an output-changing one within a step can be lost there too (rot at the mux is the exposed one). No run has shown it yet.
