@@ -463,9 +463,10 @@ next rising edge) holds for a low half of at least about 1 ns, so the reference'
 and clk_ref is not characterised. The benches drive both from one net.
 
 **Reference jitter.** The random jitter estimate leaves the reference out. The reference's own jitter reaches
-clk_out through the jitter transfer (plot below), flat up to the loop bandwidth, and adds to the DCO's share in
-quadrature. The specification's 5 ps random-jitter limit, less the DCO's largest share (0.65 ps at ss, model
-estimate), leaves about 4.9 ps rms from 100 kHz to 100 MHz for the reference after that transfer. A reference
+clk_out through the jitter transfer (Plots), flat up to the loop bandwidth, and adds to the DCO's share in
+quadrature. The specification's 5 ps random-jitter limit, less the DCO's largest share (0.66 ps at ss, model
+estimate, CI run of a4dd222), leaves about 4.9 ps rms from 100 kHz to 100 MHz for the reference after that
+transfer. A reference
 with 1 ps rms in that band keeps the total within the 4 ps stretch goal at every corner.
 
 **Loop bandwidth.** The architecture plan (Frequency plan) aims at about 2 MHz. The linearised bandwidth that the
@@ -554,8 +555,9 @@ not met stands in `signoff/pending` with its figure and reason, and the followin
   with the varactor banks.
 - **Jitter-transfer bandwidth and peaking (four rows).** Not built: they need the loop logic's gain calibration,
   gear ladder and dithers. The model's linearised figures are in the integration notes.
-- **The varactor banks, the symmetric detector and the counter's new synchroniser.** Each met its own benches,
-  and with the model's fit mended the model locks with the varactor banks at every corner, but on that tree the
+- **The varactor banks, the symmetric detector and the counter's new synchroniser.** Each met its own bench's
+  rows, except the symmetric detector's offset under mismatch at ss (2.23 ps at 3 sigma against 2 ps), and with the
+  model's fit mended the model locks with the varactor banks at every corner, but on that tree the
   transistor loop missed lock at three of six windows by a turn of the bang-bang limit cycle, whose ±7.5 ps the
   lock rule's 5 ps samples (doc/loop_bench.md, doc/failures/dco-varactor-model-lock.md). They wait for the
   shorter decision-to-code delay.
