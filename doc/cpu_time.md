@@ -135,3 +135,14 @@ The loop at ff is still the longest single bench (24 CPU minutes), and the flow 
 threads) the costliest. The faults took 642 s of wall time, set by the DCO fault's model run at tt.
 
 Whole CI: 314 CPU minutes, 64 minutes of wall time, commit a4dd222
+
+## Whole CI of the documents' commit
+
+`.ci/run` in a fresh clone of 36d1a23 (the code of a4dd222 with the documents made from its run), the same way and
+with nothing else running on the machine, ended SIGNOFF OPEN (spec 50 of 58 items, every failure on the pending
+list, faults 4 of 4 in 934 s). `/usr/bin/time` read 3338 s of wall time and 17613 s of user and 239 s of system
+time. The benches took 709 / 677 / 1285 CPU s (loop, tt / ss / ff), 663 / 631 / 1266 s (loop_spread), 704 / 645 /
+848 s (model), 1091 / 1047 / 1245 s (mismatch), 322 / 380 / 431 s (dco), 307 / 296 / 341 s (mux) and 3107 s
+(flow), about 10 % under the shared-machine figures of a4dd222.
+
+Whole CI: 298 CPU minutes, 56 minutes of wall time, commit 36d1a23
