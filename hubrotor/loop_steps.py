@@ -5,10 +5,10 @@ import argparse
 
 import numpy as np
 
+from hubrotor import measure
+
 T_REF = 4e-9
 F_TARGET = 4e9
-LOCK_LAST = 5e-12              # last phase error of the window, as the lock rule asks
-LOCK_WINDOW = 40e-12           # every phase error of the window
 
 
 class StepError(ValueError):
@@ -64,10 +64,10 @@ def window(kp_hz, ki_hz, start_error, frequency_error_ppm, delay=2.0, cycles=12,
 
 
 def passes(errors, decisions):
-    """The lock rule's phase conditions: two decision reversals, every error within 40 ps, the last under 5 ps."""
-    errors, decisions = np.asarray(errors), np.asarray(decisions)
-    reversals = int(np.sum(decisions[1:] != decisions[:-1]))
-    return reversals >= 2 and bool(np.all(np.abs(errors) < LOCK_WINDOW)) and abs(errors[-1]) < LOCK_LAST
+    """The lock rule's phase conditions (measure.phase_checks) on a window. The decision on the last edge acts
+    after the window, so the rule does not count it."""
+    checks, _ = measure.phase_checks(errors, np.asarray(decisions)[:-1])
+    return all(checks.values())
 
 
 def pass_rate(kp_hz, ki_hz, delay, start_errors, frequency_errors, cycles=12, lsb_hz=0.0, fractions=(0.0,)):

@@ -168,6 +168,16 @@ def filter_codes(preset, decisions, kp, ki, feed_forward=None):
     return preset + ki * np.cumsum(sign) + kp * sign - feed_forward
 
 
+def phase_checks(phase_error, decisions, window=40e-12, final=5e-12, reversals=2):
+    """The lock rule's phase conditions: every error within window, the last under final, and at least
+    reversals changes of decision. Returns window_ok, reversals_ok and final_ok as 0 or 1, and the reversals."""
+    phase_error, decisions = np.asarray(phase_error, dtype=float), np.asarray(decisions)
+    turned = int(np.count_nonzero(np.diff(decisions.astype(int))))
+    return {"window_ok": int(np.all(np.abs(phase_error) <= window)),
+            "reversals_ok": int(turned >= reversals),
+            "final_ok": int(abs(phase_error[-1]) < final)}, turned
+
+
 def loop_lock(phase_error, decisions, fine, preset, kp, ki, mux_counts, dco_count, dco_expected,
               feed_forward=None, window=40e-12, final=5e-12, reversals=2, ratio=16):
     """Lock of a short closed-loop run started with a phase error.
@@ -193,12 +203,10 @@ def loop_lock(phase_error, decisions, fine, preset, kp, ki, mux_counts, dco_coun
         raise MeasureError("the DCO edge count is missing")
 
     expected = np.clip(filter_codes(preset, decisions, kp, ki, feed_forward), 0, 127)
-    turned = int(np.count_nonzero(np.diff(decisions.astype(int))))
+    phase, turned = phase_checks(phase_error, decisions, window, final, reversals)
     checks = {"count_ok": int(abs(dco_count - dco_expected) <= 1),
               "periods_ok": int(np.all(mux_counts == ratio)),
-              "window_ok": int(np.all(np.abs(phase_error) <= window)),
-              "reversals_ok": int(turned >= reversals),
-              "final_ok": int(abs(phase_error[-1]) < final),
+              **phase,
               "steps_ok": int(np.all(np.abs(fine - expected) < 1 + 1 / 128))}
     checks["locked"] = int(all(checks.values()))
     checks["reversals"] = turned

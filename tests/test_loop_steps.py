@@ -51,6 +51,8 @@ def test_passes_needs_two_reversals_and_a_small_last_error():
     assert not steps.passes([-10e-12, 2e-12, -1e-12, 3e-12, 6e-12], [-1, 1, -1, 1, 1])
     assert not steps.passes([-10e-12, 2e-12, -1e-12, 3e-12, -6e-12], [-1, 1, -1, 1, -1])
     assert not steps.passes([-41e-12, 2e-12, -1e-12, 3e-12, 1e-12], [-1, 1, -1, 1, 1])
+    # the decision on the last edge acts after the window, so its reversal does not count
+    assert not steps.passes([-10e-12, 2e-12, 3e-12, 1e-12, -1e-12], [-1, 1, 1, 1, -1])
 
 
 def test_shorter_delay_passes_more_windows():
