@@ -306,3 +306,4 @@ def test_progress_names_the_stage_and_its_cpu(capsys):
     assert all(" = " not in line for line in lines)
     assert lines == ["loop: fit done in 120 CPU s (120 s so far)",
                                          "loop: model settling run done in 300 CPU s (421 s so far)"]
+

@@ -11,7 +11,9 @@ REF_PERIOD = 4e-9
 REF_DELAY = 1e-9
 SKIP = 2
 COARSE_STEP, COARSE_CYCLES, COARSE_START = -2e-12, 24, 24e-12
-FINE_STEP, FINE_CYCLES, FINE_SPAN = 0.1e-12, 26, 1.1e-12
+# The coarse ramp places the flip within 1 ps, so each fine ramp spans 1.6 ps either side of it, which leaves
+# room for half a picosecond of hysteresis.
+FINE_STEP, FINE_CYCLES, FINE_SPAN = 0.1e-12, 36, 1.6e-12
 
 
 def ramp(folder, name, vdd, start, step, cycles):
@@ -40,13 +42,15 @@ def ramp(folder, name, vdd, start, step, cycles):
     resolved, resolved_clean = levels_at(t, sampled, retime, vdd)
     taken, taken_clean = levels_at(t, early, filter_read, vdd)
     decisions, early_clean = levels_at(t, early, read, vdd)
-    if np.any(resolved == decisions) or np.any(taken != decisions):
+    if np.any(resolved == decisions):
         raise measure.MeasureError(f"{name}: early does not follow the sampled decision")
+    # a decision that reaches early after ref falls gives the filter the one before it
+    settled = taken == decisions
     changes = np.concatenate([measure.crossings(t, early, vdd / 2, "rise"),
                               measure.crossings(t, early, vdd / 2, "fall")])
     changes = changes[changes > decided[0]]
     delays = early_delays(ref_rises, changes) if changes.size else np.array([])
-    return offsets[SKIP:-1], decisions, resolved_clean & taken_clean & early_clean, delays
+    return offsets[SKIP:-1], decisions, resolved_clean & taken_clean & early_clean & settled, delays
 
 
 def programmed(start, step, count):
