@@ -248,7 +248,7 @@ module hubrotor_logic (
 
   // ROTATION TIMING
   // The mux takes a rotation in the divided period after the one in which rot is set. The filter's
-  // feed-forward reaches the DCO as two half steps on the second and third falling edges after A changes,
+  // feed-forward reaches the DCO as two half steps on the third and fourth falling edges after A changes,
   // which act as one step on the third rising edge; rot is held back a cycle so that the rotation shortens
   // the divided period that starts there.
   always_ff @(posedge clk_ref or negedge rst_sync_n) begin
