@@ -548,9 +548,9 @@ not met stands in `signoff/pending` with its figure and reason, and the followin
   to stay under 3.8 GHz at ff, and ten cycles of it take 7.5 ns alone. The varactor banks read 4.31 ns at ss
   (doc/failures/dco-startup-slow-band.md) but are not in the product yet (below).
 - **DCO start-up at the reset code (project row).** 5.02 ns at ss against 5 ns, 3.20 ns with the varactor banks.
-- **Phase-step agreement of model and transistors.** 33.6 % at tt and 43.6 % at ss against 20 % (6.8 % at ff,
-  loop bench, model and schematic). The window ends near a turn of the bang-bang limit cycle, where the model's
-  last edges and the transistors' differ most, and the figure moves with any change of the edges.
+- **Phase-step agreement of model and transistors.** 28.3 % at tt and ss against 20 % (7.9 % at ff, loop bench,
+  model and schematic, tree of commit da3912a). The RMS difference over a 10 ps step measures where the two limit
+  cycles happen to be, and the plan's response figures are not built yet.
 - **Detector offset under mismatch (project row).** 2.91, 2.76 and 3.32 ps at 3 sigma at tt, ss and ff against
   2 ps (mismatch bench, 60 seeds). The detector symmetric by construction replaces the matched delay, but waits
   with the varactor banks.
@@ -558,10 +558,14 @@ not met stands in `signoff/pending` with its figure and reason, and the followin
   gear ladder and dithers. The model's linearised figures are in the integration notes.
 - **The varactor banks, the symmetric detector and the counter's new synchroniser.** Each met its own bench's
   rows, except the symmetric detector's offset under mismatch at ss (2.23 ps at 3 sigma against 2 ps), and with the
-  model's fit mended the model locks with the varactor banks at every corner, but on that tree the
-  transistor loop missed lock at three of six windows by a turn of the bang-bang limit cycle, whose ±7.5 ps the
-  lock rule's 5 ps samples (doc/loop_bench.md, doc/failures/dco-varactor-model-lock.md). They wait for the
-  shorter decision-to-code delay.
+  model's fit mended the model locks with the varactor banks at every corner, but with the one-cycle decision
+  delay the transistor loop missed lock at three of six windows by a turn of the bang-bang limit cycle
+  (doc/failures/dco-varactor-model-lock.md). The half-cycle delay is now built with the capacitor banks and the
+  first detector, and these blocks are still to be run in the loop with it.
+- **Lock at full depth at ss.** The transistor window ends at 5.9 ps against 5 ps (loop_spread bench, schematic
+  and model, tree of commit da3912a), because the DCO sits about 1.8 MHz slow in hold and the window's
+  integrator can't take that up in nine cycles; its full-depth jitter is therefore not printed at ss
+  (doc/failures/loop-spread-hold-offset-ss.md).
 - **Logic size.** The stock flow places 10,815 cells against the architecture plan's budget of 2,000 to 4,000,
   and its power (2.21 mW at the fast library) is above the plan's 1 mW (doc/flow.md).
 - **Wire loads doubled and corner crossings.** Fine DNL, detector offset and lock with every wire load doubled,
