@@ -32,50 +32,29 @@ N28 sample_second sample_bar sample_foot2 vss nmos_rvt l=20n nfin=1 $ holds a di
 * The logic takes the decision on its falling edge, 2 ns after ref rises, so early must settle well before
 * that and hold well after the next rising edge: 0.5 to 1.5 ns after ref rises at every corner (the SDC's
 * input delay), about 0.85 ns at tt in the middle of that range on a log scale, so that ss and ff fall
-* either side. Seven inverters with 200 nm gates, each loaded by spare gates of the same length, give the
-* delay on device geometry alone, so a doubled wire load moves it little; a 20 nm inverter restores a
-* sharp edge for the flop's clock gates. Eight inversions in all, so the flop takes ref's rising edge.
+* either side. Three inverters with 200 nm gates, each loaded by a spare gate of the same length, give the
+* delay on device geometry alone, so a doubled wire load moves it little; a 20 nm inverter restores a sharp
+* edge for the flop's clock gates. Four inversions in all, so the flop takes ref's rising edge. Few stages
+* keep the number of switching nodes small, which the 60-seed mismatch deck pays for at every edge.
 N10 retime_d1 ref vdd vdd pmos_rvt l=200n nfin=1 $ long gate for delay; one fin keeps the load on ref small
 N11 retime_d1 ref vss vss nmos_rvt l=200n nfin=1 $ long gate for delay; one fin keeps the load on ref small
 N33 retime_d2 retime_d1 vdd vdd pmos_rvt l=200n nfin=1 $ long gate for delay
 N34 retime_d2 retime_d1 vss vss nmos_rvt l=200n nfin=1 $ long gate for delay
 N35 retime_d3 retime_d2 vdd vdd pmos_rvt l=200n nfin=1 $ long gate for delay
 N36 retime_d3 retime_d2 vss vss nmos_rvt l=200n nfin=1 $ long gate for delay
-N37 retime_d4 retime_d3 vdd vdd pmos_rvt l=200n nfin=1 $ long gate for delay
-N38 retime_d4 retime_d3 vss vss nmos_rvt l=200n nfin=1 $ long gate for delay
-N39 retime_d5 retime_d4 vdd vdd pmos_rvt l=200n nfin=1 $ long gate for delay
-N40 retime_d5 retime_d4 vss vss nmos_rvt l=200n nfin=1 $ long gate for delay
-N41 retime_d6 retime_d5 vdd vdd pmos_rvt l=200n nfin=1 $ long gate for delay
-N42 retime_d6 retime_d5 vss vss nmos_rvt l=200n nfin=1 $ long gate for delay
-N43 retime_d7 retime_d6 vdd vdd pmos_rvt l=200n nfin=1 $ long gate for delay
-N44 retime_d7 retime_d6 vss vss nmos_rvt l=200n nfin=1 $ long gate for delay
-N45 retime_clock retime_d7 vdd vdd pmos_rvt l=20n nfin=2 $ sharp edge for four clock gates of the flop
-N46 retime_clock retime_d7 vss vss nmos_rvt l=20n nfin=2 $ sharp edge for four clock gates of the flop
-* Gate loads: spare 200 nm gate pairs (two on stages 1 to 3, one on 4 to 7) set each stage's load with a
-* device capacitance, which tracks the driving stage over corners better than a wire would.
-N47 vdd retime_d1 vdd vdd pmos_rvt l=200n nfin=1 $ gate load, source and drain tied to the rail
-N48 vss retime_d1 vss vss nmos_rvt l=200n nfin=1 $ gate load, source and drain tied to the rail
-N49 vdd retime_d1 vdd vdd pmos_rvt l=200n nfin=1 $ gate load, source and drain tied to the rail
-N50 vss retime_d1 vss vss nmos_rvt l=200n nfin=1 $ gate load, source and drain tied to the rail
-N51 vdd retime_d2 vdd vdd pmos_rvt l=200n nfin=1 $ gate load, source and drain tied to the rail
-N52 vss retime_d2 vss vss nmos_rvt l=200n nfin=1 $ gate load, source and drain tied to the rail
-N53 vdd retime_d2 vdd vdd pmos_rvt l=200n nfin=1 $ gate load, source and drain tied to the rail
-N54 vss retime_d2 vss vss nmos_rvt l=200n nfin=1 $ gate load, source and drain tied to the rail
-N55 vdd retime_d3 vdd vdd pmos_rvt l=200n nfin=1 $ gate load, source and drain tied to the rail
-N56 vss retime_d3 vss vss nmos_rvt l=200n nfin=1 $ gate load, source and drain tied to the rail
-N57 vdd retime_d3 vdd vdd pmos_rvt l=200n nfin=1 $ gate load, source and drain tied to the rail
-N58 vss retime_d3 vss vss nmos_rvt l=200n nfin=1 $ gate load, source and drain tied to the rail
-N59 vdd retime_d4 vdd vdd pmos_rvt l=200n nfin=1 $ gate load, source and drain tied to the rail
-N60 vss retime_d4 vss vss nmos_rvt l=200n nfin=1 $ gate load, source and drain tied to the rail
-N63 vdd retime_d5 vdd vdd pmos_rvt l=200n nfin=1 $ gate load, source and drain tied to the rail
-N64 vss retime_d5 vss vss nmos_rvt l=200n nfin=1 $ gate load, source and drain tied to the rail
-N67 vdd retime_d6 vdd vdd pmos_rvt l=200n nfin=1 $ gate load, source and drain tied to the rail
-N68 vss retime_d6 vss vss nmos_rvt l=200n nfin=1 $ gate load, source and drain tied to the rail
-N69 vdd retime_d7 vdd vdd pmos_rvt l=200n nfin=1 $ gate load, source and drain tied to the rail
-N70 vss retime_d7 vss vss nmos_rvt l=200n nfin=1 $ gate load, source and drain tied to the rail
+N37 retime_clock retime_d3 vdd vdd pmos_rvt l=20n nfin=2 $ sharp edge for four clock gates of the flop
+N38 retime_clock retime_d3 vss vss nmos_rvt l=20n nfin=2 $ sharp edge for four clock gates of the flop
+* Gate loads: a spare 200 nm gate pair of 6 fins on each stage sets its load with a device capacitance, which
+* tracks the driving stage over corners better than a wire would.
+N39 vdd retime_d1 vdd vdd pmos_rvt l=200n nfin=6 $ gate load, source and drain tied to the rail
+N40 vss retime_d1 vss vss nmos_rvt l=200n nfin=6 $ gate load, source and drain tied to the rail
+N41 vdd retime_d2 vdd vdd pmos_rvt l=200n nfin=6 $ gate load, source and drain tied to the rail
+N42 vss retime_d2 vss vss nmos_rvt l=200n nfin=6 $ gate load, source and drain tied to the rail
+N43 vdd retime_d3 vdd vdd pmos_rvt l=200n nfin=6 $ gate load, source and drain tied to the rail
+N44 vss retime_d3 vss vss nmos_rvt l=200n nfin=6 $ gate load, source and drain tied to the rail
 * A dummy of the first delay stage on div gives div the same gate load as ref, so the chain adds no offset.
-N71 div_dummy div vdd vdd pmos_rvt l=200n nfin=1 $ matches N10 on ref
-N72 div_dummy div vss vss nmos_rvt l=200n nfin=1 $ matches N11 on ref
+N45 div_dummy div vdd vdd pmos_rvt l=200n nfin=1 $ matches N10 on ref
+N46 div_dummy div vss vss nmos_rvt l=200n nfin=1 $ matches N11 on ref
 
 * RETIMING FLOP ON THE DELAYED REF RISING
 N12 retime_top sampled vdd vdd pmos_rvt l=20n nfin=2 $ minimum useful size, a nanosecond to settle
@@ -105,10 +84,6 @@ C7 retime_clock vss {0.15f*wfac*cfac}
 C18 retime_d1 vss {0.15f*wfac*cfac}
 C19 retime_d2 vss {0.15f*wfac*cfac}
 C20 retime_d3 vss {0.15f*wfac*cfac}
-C21 retime_d4 vss {0.15f*wfac*cfac}
-C22 retime_d5 vss {0.15f*wfac*cfac}
-C24 retime_d6 vss {0.15f*wfac*cfac}
-C25 retime_d7 vss {0.15f*wfac*cfac}
 C23 div_dummy vss {0.15f*wfac*cfac}
 C8 retime_top vss {0.15f*wfac*cfac}
 C9 retime_first vss {0.15f*wfac*cfac}

@@ -23,7 +23,7 @@ over a window set by the logic. All three are hand-drawn transistor cells with n
 
 ref samples div in a TSPC flop. A keeper latch on its precharged node regenerates a decision taken near equal edges
 to a rail, and because the latch starts from the precharged state every cycle it adds no memory of the last
-decision. A second TSPC flop retimes the decision on ref delayed through seven inverters with 200 nm gates and
+decision. A second TSPC flop retimes the decision on ref delayed through three inverters with 200 nm gates and
 spare gate loads, so early settles 0.5 to 1.5 ns after ref rises. The PI filter takes it on the falling edge of ref
 and the rest of the logic on the next rising edge, and the delay is set by device geometry, so a doubled wire
 load moves it little. A dummy of the chain's first stage on div keeps the two inputs' loads equal. Two small
@@ -107,16 +107,16 @@ the setting of the loop's transistor deck.
 ## Results
 
 Schematic, noiseless, from `signoff sim BENCH --corner C` on the cells as committed. CPU seconds are user time of
-the whole bench command on a shared machine. The bbpd rows come from the tree of commit da3912a with its wider fine
-ramps.
+the whole bench command on a shared machine. The bbpd rows come from the three-stage retiming chain with the wider fine
+ramps (the tree after commit c3bb281).
 
 | bench | figure | tt | ss | ff |
 |---|---|---|---|---|
-| bbpd | offset_ps | 0.608 | -0.838 | 1.494 |
+| bbpd | offset_ps | 0.578 | -0.872 | 1.466 |
 | bbpd | hysteresis_ps | -0.2 | -0.2 | -0.3 |
 | bbpd | mixed_band_ps | 0 | 0 | 0 |
 | bbpd | resolve_ok | 1 | 1 | 1 |
-| bbpd | early_delay_min_ps, early_delay_max_ps | 886, 896 | 1215, 1229 | 694, 700 |
+| bbpd | early_delay_min_ps, early_delay_max_ps | 832, 841 | 1094, 1109 | 677, 684 |
 | bbpd | CPU s | 89 | 72 | 100 |
 | moncount | count_error (24 and 41 edges) | 0 | 0 | 0 |
 | moncount | latency_cycles | 2 | 2 | 2 |
@@ -141,9 +141,9 @@ The crossings outside the locked corners were run the same way with `--at`:
 
 | bench | corner | figures |
 |---|---|---|
-| bbpd | ff, 100 °C, 0.665 V | offset 1.81 ps, hysteresis -0.2 ps, mixed band 0, resolve_ok 1, early 999 to 1008 ps |
-| bbpd | ss, -20 °C, 0.735 V | offset -0.78 ps, hysteresis -0.2 ps, mixed band 0, resolve_ok 1, early 839 to 849 ps |
-| bbpd | ss, wfac = 2 | offset -4.44 ps, hysteresis -0.2 ps, mixed band 0, resolve_ok 1, early 1419 to 1439 ps |
+| bbpd | ff, 100 °C, 0.665 V | offset 1.83 ps, hysteresis -0.3 ps, mixed band 0, resolve_ok 1, early 958 to 967 ps |
+| bbpd | ss, -20 °C, 0.735 V | offset -0.81 ps, hysteresis -0.2 ps, mixed band 0, resolve_ok 1, early 770 to 781 ps |
+| bbpd | ss, wfac = 2 | offset -4.47 ps, hysteresis -0.2 ps, mixed band 0, resolve_ok 1, early 1185 to 1206 ps |
 | moncount | ff, 100 °C, 0.735 V | count errors 0, retention error 0, droop 0.07 mV |
 | moncount | ss, -20 °C, 0.665 V | count errors 0, retention error 0, droop 0 |
 

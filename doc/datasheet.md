@@ -52,7 +52,7 @@ The IP's pins are those of the analog core and of the logic that do not join the
 |---|---|---|---|
 | vdd | core | supply | analog supply, 0.7 V ±5 % |
 | vss | core | supply | analog ground |
-| ref | core | in | 250 MHz reference to the bang-bang detector (div sampled on the rising edge, decision retimed about 0.9 ns later) |
+| ref | core | in | 250 MHz reference to the bang-bang detector (div sampled on the rising edge, decision retimed about 0.85 ns later) |
 | clk_ref | logic | in | 250 MHz reference clock of the logic, the same clock as ref |
 | clk_out | core | out | DCO clock to the serializer (4.000 GHz with spread off), from the ph0/ph5 crossing |
 | rst_n | logic | in | reset, active low, asserted asynchronously and released through a two-flop synchroniser |
@@ -456,7 +456,7 @@ for the ring, which is not part of this IP yet.
 **Reference.** The reference is 250 MHz and must drive both ref (core) and clk_ref (logic), as one clock. Every
 figure was made with ref driven by a kit buffer (BUFx2_ASAP7_75t_R) from a 50 % source with 20 ps edges. The
 detector samples div on the rising edge of ref and retimes its decision on ref delayed through its own inverter
-chain, so early settles 0.5 to 1.5 ns after the rising edge (0.70 to 1.23 ns at the locked corners, 1.44 ns at ss
+chain, so early settles 0.5 to 1.5 ns after the rising edge (0.68 to 1.11 ns at the locked corners, 1.21 ns at ss
 with doubled wire loads, bbpd bench, schematic). The PI filter takes it on the falling edge of clk_ref, so the
 high half of the reference must last at least 1.6 ns, and the benches drove ref at 50 % duty only. The reference's
 duty must therefore stay between 40 and 60 % (the low half bounds the filter's paths back to the rising-edge

@@ -66,7 +66,7 @@ own acquisition gains, which aim at a 2 MHz loop bandwidth.
   the decisions the logic took (the dither's residue lies in [0, 1), so the applied code never differs from it
   by one LSB or more).
 
-The detector retimes its decision on ref delayed by about 0.9 ns, and the PI filter takes it on the falling edge,
+The detector retimes its decision on ref delayed by about 0.85 ns, and the PI filter takes it on the falling edge,
 so the code set after the decision on edge n first moves the phase error on edge n + 1. The filter's stage
 registers see the loop close on the falling edge after the closing edge, which still loads the preset, so the
 decision on the closing edge is not taken and the rule starts from the next edge. The filter takes the mean of
@@ -109,8 +109,8 @@ counter's new synchroniser (doc/failures/moncount-enable-synchroniser.md) each m
 the cycle. The step model's steps are smaller than the transistors' (about 3 ps against 3 to 5 ps a cycle in
 that ss run), so it shows the effect of the delay, not each run's edges.
 
-The shorter delay is built: the detector retimes about 0.9 ns after ref rises (0.70 to 1.23 ns over the corners,
-1.44 ns at ss with doubled wire loads), and the filter's state, dither and code register are on the falling edge
+The shorter delay is built: the detector retimes about 0.85 ns after ref rises (0.68 to 1.11 ns over the corners,
+1.21 ns at ss with doubled wire loads), and the filter's state, dither and code register are on the falling edge
 (doc/logic.md). Spread off, the windows on it ended at 0.17, 0.44 and 0.29 ps at tt, ss and ff with three or four
 reversals (Results), against 4.9, -1.2 and 1.8 ps in the CI run of 4ec1f64 with the one-cycle delay, and the
 first two errors now differ (-10.4 and -7.8 ps in loop_spread at ss), as half a cycle of delay gives.
@@ -137,7 +137,8 @@ Jitter is the deterministic jitter of a noiseless run at 100 points a DCO cycle,
 
 The figures below come from `signoff sim signoff/hubrotor.toml BENCH --corner C` runs of the tree of commit
 da3912a (the detector retimed on delayed ref and the filter on the falling edge) on the schematic (transistor
-cells, no extraction) with the logic's RTL, and from the model for the settling run and the replay. Jitter is
+cells, no extraction) with the logic's RTL; their detector retimed through seven inverters (0.89 ns at tt), which
+now has three (0.84 ns), and from the model for the settling run and the replay. Jitter is
 deterministic jitter of a noiseless run.
 
 | figure | loop tt | loop ss | loop ff | loop_spread tt | loop_spread ss | loop_spread ff |
