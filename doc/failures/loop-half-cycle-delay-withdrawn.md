@@ -1,0 +1,23 @@
+# Half-cycle decision delay: built, then taken out of the product again
+
+The half-cycle decision-to-code delay was built in commits da3912a to ef44a9c: the detector retimed on ref
+delayed through long-gate inverters, the PI filter's state, dither and code on the falling edge with a
+carry-select on the decision, the band with it, rot a cycle later, the SDC's input delay of 0.5 to 1.5 ns for
+early, rows and a planted fault for the detector's early delay, and the loop bench reading codes after the fall.
+On the schematic (tree of da3912a) the spread-off windows locked at tt, ss and ff with last errors of 0.17, 0.44
+and 0.29 ps, and at full depth tt and ff locked (2.48 and -0.10 ps) while ss ended at 5.90 ps, because the DCO sat
+about 1.8 MHz slow in hold for longer than the window; a 16-cycle window gave 6.34 ps and a feed-forward gain
+from the fitted fine law 7.00 ps. The routed logic met setup and hold at both libraries.
+
+Two CI runs of that work failed in the mismatch bench, whose detector stage simulates 61 detectors, one a seed,
+in one deck:
+
+- commit c3bb281, retiming chain of seven inverters: the bench passed its 45-minute time-out at every corner
+  (each detector ramp about 660 s at tt);
+- commit ef44a9c, chain of three inverters with six-fin gate loads and a 60-minute time-out: the first ramp at
+  ff stopped with "timestep too small" at a stage's supply node (7.7 ns), and the last ramp at tt ran past 20
+  minutes.
+
+The product is back at the design of 638c6b4 until the mismatch bench's detector deck can hold the retiming
+chain: a rerun at another step on that stop, as the bench's nominal start already does, or the detectors in
+smaller decks. The work stays in the history from da3912a on.
