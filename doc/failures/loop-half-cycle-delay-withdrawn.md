@@ -15,8 +15,9 @@ in one deck:
 - commit c3bb281, retiming chain of seven inverters: the bench passed its 45-minute time-out at every corner
   (each detector ramp about 660 s at tt);
 - commit ef44a9c, chain of three inverters with six-fin gate loads and a 60-minute time-out: the first ramp at
-  ff stopped with "timestep too small" at a stage's supply node (7.7 ns), and the last ramp at tt ran past 20
-  minutes.
+  ff stopped with "timestep too small" at a stage's supply node (7.7 ns), and the run was stopped there. In a
+  `signoff sim` run of the bench at tt beside it, the first two detector ramps took about 8 and 9 minutes and
+  the last was still running after 20.
 
 The product is back at the design of 638c6b4 until the mismatch bench's detector deck can hold the retiming
 chain: a rerun at another step on that stop, as the bench's nominal start already does, or the detectors in
