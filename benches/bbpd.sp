@@ -32,6 +32,6 @@ xlogic 0 bench early logic_input INVx1_ASAP7_75t_R
 
 .control
 run
-wrdata bbpd.dat v(ref) v(div) v(early) v(xdetector.sampled)
+wrdata bbpd.dat v(ref) v(div) v(early) v(xdetector.sampled) v(xdetector.retime_clock)
 .endc
 .end

@@ -28,19 +28,43 @@ N26 sample_bar sample_second vss vss nmos_rvt l=20n nfin=1 $ senses the precharg
 N27 sample_second sample_bar vdd vdd pmos_rvt l=20n nfin=1 $ weak hold of the precharge, sets most of the offset
 N28 sample_second sample_bar sample_foot2 vss nmos_rvt l=20n nfin=1 $ holds a discharged node through the clocked foot
 
-* REF INVERTER FOR THE RETIMING CLOCK
-N10 ref_bar ref vdd vdd pmos_rvt l=20n nfin=2 $ drives four clock gates of the retiming flop
-N11 ref_bar ref vss vss nmos_rvt l=20n nfin=2 $ drives four clock gates of the retiming flop
+* RETIMING CLOCK: REF DELAYED ABOUT A NANOSECOND
+* The logic takes the decision on its falling edge, 2 ns after ref rises, so early must settle well before
+* that and hold well after the next rising edge: 0.5 to 1.5 ns after ref rises at every corner (the SDC's
+* input delay), about 0.85 ns at tt in the middle of that range on a log scale, so that ss and ff fall
+* either side. Three inverters with 200 nm gates, each loaded by a spare gate of the same length, give the
+* delay on device geometry alone, so a doubled wire load moves it little; a 20 nm inverter restores a sharp
+* edge for the flop's clock gates. Four inversions in all, so the flop takes ref's rising edge. Few stages
+* keep the number of switching nodes small, which the 60-seed mismatch deck pays for at every edge.
+N10 retime_d1 ref vdd vdd pmos_rvt l=200n nfin=1 $ long gate for delay; one fin keeps the load on ref small
+N11 retime_d1 ref vss vss nmos_rvt l=200n nfin=1 $ long gate for delay; one fin keeps the load on ref small
+N33 retime_d2 retime_d1 vdd vdd pmos_rvt l=200n nfin=1 $ long gate for delay
+N34 retime_d2 retime_d1 vss vss nmos_rvt l=200n nfin=1 $ long gate for delay
+N35 retime_d3 retime_d2 vdd vdd pmos_rvt l=200n nfin=1 $ long gate for delay
+N36 retime_d3 retime_d2 vss vss nmos_rvt l=200n nfin=1 $ long gate for delay
+N37 retime_clock retime_d3 vdd vdd pmos_rvt l=20n nfin=2 $ sharp edge for four clock gates of the flop
+N38 retime_clock retime_d3 vss vss nmos_rvt l=20n nfin=2 $ sharp edge for four clock gates of the flop
+* Gate loads: a spare 200 nm gate pair of 6 fins on each stage sets its load with a device capacitance, which
+* tracks the driving stage over corners better than a wire would.
+N39 vdd retime_d1 vdd vdd pmos_rvt l=200n nfin=6 $ gate load, source and drain tied to the rail
+N40 vss retime_d1 vss vss nmos_rvt l=200n nfin=6 $ gate load, source and drain tied to the rail
+N41 vdd retime_d2 vdd vdd pmos_rvt l=200n nfin=6 $ gate load, source and drain tied to the rail
+N42 vss retime_d2 vss vss nmos_rvt l=200n nfin=6 $ gate load, source and drain tied to the rail
+N43 vdd retime_d3 vdd vdd pmos_rvt l=200n nfin=6 $ gate load, source and drain tied to the rail
+N44 vss retime_d3 vss vss nmos_rvt l=200n nfin=6 $ gate load, source and drain tied to the rail
+* A dummy of the first delay stage on div gives div the same gate load as ref, so the chain adds no offset.
+N45 div_dummy div vdd vdd pmos_rvt l=200n nfin=1 $ matches N10 on ref
+N46 div_dummy div vss vss nmos_rvt l=200n nfin=1 $ matches N11 on ref
 
-* RETIMING FLOP ON REF FALLING
-N12 retime_top sampled vdd vdd pmos_rvt l=20n nfin=2 $ minimum useful size, two nanoseconds to settle
-N13 retime_first ref_bar retime_top vdd pmos_rvt l=20n nfin=2 $ series with N12, equal size
+* RETIMING FLOP ON THE DELAYED REF RISING
+N12 retime_top sampled vdd vdd pmos_rvt l=20n nfin=2 $ minimum useful size, a nanosecond to settle
+N13 retime_first retime_clock retime_top vdd pmos_rvt l=20n nfin=2 $ series with N12, equal size
 N14 retime_first sampled vss vss nmos_rvt l=20n nfin=2 $ minimum useful size
-N15 retime_second ref_bar vdd vdd pmos_rvt l=20n nfin=2 $ minimum useful size
+N15 retime_second retime_clock vdd vdd pmos_rvt l=20n nfin=2 $ minimum useful size
 N16 retime_second retime_first retime_foot2 vss nmos_rvt l=20n nfin=2 $ minimum useful size
-N17 retime_foot2 ref_bar vss vss nmos_rvt l=20n nfin=2 $ minimum useful size
+N17 retime_foot2 retime_clock vss vss nmos_rvt l=20n nfin=2 $ minimum useful size
 N18 retimed retime_second vdd vdd pmos_rvt l=20n nfin=2 $ drives one inverter
-N19 retimed ref_bar retime_foot3 vss nmos_rvt l=20n nfin=2 $ drives one inverter
+N19 retimed retime_clock retime_foot3 vss nmos_rvt l=20n nfin=2 $ drives one inverter
 N20 retime_foot3 retime_second vss vss nmos_rvt l=20n nfin=2 $ drives one inverter
 
 * OUTPUT DRIVER
@@ -56,7 +80,11 @@ C3 sample_second vss {0.15f*wfac*cfac}
 C4 sample_foot2 vss {0.15f*wfac*cfac}
 C5 sample_foot3 vss {0.15f*wfac*cfac}
 C6 sampled vss {0.15f*wfac*cfac}
-C7 ref_bar vss {0.15f*wfac*cfac}
+C7 retime_clock vss {0.15f*wfac*cfac}
+C18 retime_d1 vss {0.15f*wfac*cfac}
+C19 retime_d2 vss {0.15f*wfac*cfac}
+C20 retime_d3 vss {0.15f*wfac*cfac}
+C23 div_dummy vss {0.15f*wfac*cfac}
 C8 retime_top vss {0.15f*wfac*cfac}
 C9 retime_first vss {0.15f*wfac*cfac}
 C10 retime_second vss {0.15f*wfac*cfac}

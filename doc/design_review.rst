@@ -243,8 +243,10 @@ spectrum and readout; the IP as a new user sees it), with reruns of the benches,
 and of the lock rule, and small step-by-step loop models. The rows below are those that the present build
 answers; the others (M1 to M12, M16, M17 and N1 to N5) stay open with the loop logic, the transistor lock rule
 and the documents. The varactor banks, the arbiter detector and the counter's new synchroniser (M1, M2, M5, M6,
-M13's counter part, N4 and N5's bank part) are built and met their own benches, but wait outside the product for
-the shorter decision delay of M11 (doc/failures/dco-varactor-model-lock.md).
+M13's counter part, N4 and N5's bank part) are built and met their own benches, but wait outside the product:
+with the one-cycle decision delay the transistor loop missed lock with them (doc/failures/dco-varactor-model-lock.md).
+M11's half-cycle delay is now built with the capacitor banks and the first detector (doc/loop_bench.md), and they
+are still to be run in the loop with it.
 
 .. list-table::
    :header-rows: 1

@@ -21,10 +21,10 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # INPUTS
-# early is retimed in the detector on the falling edge of ref. 300 ps allows three times a kit flop's
-# clock-to-output at ss for its TSPC flop and the skew of ref between the detector and the logic.
-set_input_delay -clock clk_ref -clock_fall -max 300 [get_ports early]
-set_input_delay -clock clk_ref -clock_fall -min 0 [get_ports early]
+# The detector retimes early on ref delayed through an inverter chain, so early changes 0.5 to 1.5 ns
+# after ref rises. The filter takes it on the falling edge and the rising-edge flops hold the last decision.
+set_input_delay -clock clk_ref -max 1500 [get_ports early]
+set_input_delay -clock clk_ref -min 500 [get_ports early]
 
 # mon_q comes from the DCO domain and is captured four reference cycles after mon_en falls, when the count
 # has stopped. It changes again only when mon_clr rises a cycle later, so its capture has no hold check.
@@ -43,9 +43,11 @@ set_false_path -hold -from [get_ports rst_n]
 
 # OUTPUTS
 # The DCO's switches take coarse, fine and dco_en with no clock. A code settled 1 ns after the edge keeps
-# its late part within a quarter of the reference cycle.
-set_output_delay -clock clk_ref -max 3000 [get_ports {coarse[*] fine[*] dco_en}]
-set_output_delay -clock clk_ref -min 0 [get_ports {coarse[*] fine[*] dco_en}]
+# its late part within a quarter of the reference cycle. coarse and fine leave on the falling edge.
+set_output_delay -clock clk_ref -clock_fall -max 3000 [get_ports {coarse[*] fine[*]}]
+set_output_delay -clock clk_ref -clock_fall -min 0 [get_ports {coarse[*] fine[*]}]
+set_output_delay -clock clk_ref -max 3000 [get_ports dco_en]
+set_output_delay -clock clk_ref -min 0 [get_ports dco_en]
 
 # The phase mux samples rot at tc, 1.72 ns after the reference edge in lock, so rot settles by 1.5 ns.
 set_output_delay -clock clk_ref -max 2500 [get_ports rot]

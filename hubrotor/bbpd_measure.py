@@ -46,3 +46,22 @@ def flip_offset(offsets, decisions):
     early = offsets[decisions == 1]
     width = max(0.0, early.max() - late.min())
     return offset, width
+
+
+def early_delays(ref_rises, early_edges):
+    """Delay of each change of early from the reference rise before it.
+
+    The detector retimes a decision taken on a reference rise about a nanosecond later, so every crossing of
+    early, rising or falling, belongs to the latest reference rise before it."""
+    ref_rises = np.asarray(ref_rises, dtype=float)
+    early_edges = np.asarray(early_edges, dtype=float)
+    if ref_rises.ndim != 1 or ref_rises.size == 0 or not np.all(np.isfinite(ref_rises)):
+        raise MeasureError("no reference rises")
+    if early_edges.ndim != 1 or early_edges.size == 0 or not np.all(np.isfinite(early_edges)):
+        raise MeasureError("early never changes")
+    if np.any(np.diff(ref_rises) <= 0):
+        raise MeasureError("reference rises out of order")
+    index = np.searchsorted(ref_rises, early_edges, side="right") - 1
+    if np.any(index < 0):
+        raise MeasureError("early changes before the first reference rise")
+    return early_edges - ref_rises[index]

@@ -59,7 +59,8 @@ RESET_CYCLES = 3
 START_ERROR = 10e-12
 START_RAMP = 7.3e-12                      # enable ramp to the first ph0 edge, seen in the model
 THETA_REST = 0.15708
-DELAYS = {"logic_delay": 30e-12, "mux_delay": 8e-12, "div_delay": 8e-12, "mon_delay": 8e-12, "bbpd_delay": 5e-12}
+DELAYS = {"logic_delay": 30e-12, "mux_delay": 8e-12, "div_delay": 8e-12, "mon_delay": 8e-12, "bbpd_delay": 5e-12,
+          "bbpd_retime": 0.85e-9}
 
 
 class ModelError(RuntimeError):
@@ -477,8 +478,8 @@ def run_model(folder, fit, spread=False, lock_cycles=LOCK_CYCLES, spread_cycles=
     if np.any(np.isnan([integ, count])):
         raise ModelError("the register port reads unknown values")
     result.update({
-        "settled_fine": mean_code(events, "fine", 7, end_edges + T_REF / 2),
-        "settled_fine_lock": mean_code(events, "fine", 7, lock_edges + T_REF / 2),
+        "settled_fine": mean_code(events, "fine", 7, end_edges + T_REF / 4),
+        "settled_fine_lock": mean_code(events, "fine", 7, lock_edges + T_REF / 4),
         "settled_integ": integ / 256,
         "monitor_count": count,
         "monitor_expected": MONITOR_WINDOW * RATIO,

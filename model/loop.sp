@@ -52,8 +52,12 @@ adivider [mux_out div_rst_n] [tc div] divider
 .include monitor.spice
 
 * BBPD
+* The decision is retimed on ref delayed by the detector's inverter chain (about 0.85 ns at tt), and the
+* logic's filter takes it on ref falling.
 asample div clk_ref null null sample null flop
-aretime sample ~clk_ref null null early null flop
+aretime_clock clk_ref retime_clock retime_chain
+.model retime_chain d_buffer rise_delay={bbpd_retime} fall_delay={bbpd_retime}
+aretime sample retime_clock null null early null flop
 .model flop d_dff clk_delay={bbpd_delay} set_delay={bbpd_delay} reset_delay={bbpd_delay} ic=0
 + rise_delay=1e-12 fall_delay=1e-12
 

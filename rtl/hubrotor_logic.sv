@@ -59,7 +59,8 @@ module hubrotor_logic (
   logic [14:0] integ;
   logic        saturated;
   logic [9:0]  a;
-  logic [9:0]  a_ff;           // A as the feed-forward takes it
+  logic        rot_request;    // the modulator's rotation, a cycle before the mux takes it
+  logic [5:0]  band;           // the sequencer's band on the rising edge
 
   logic        mon_done;
   logic [19:0] mon_count;
@@ -124,7 +125,7 @@ module hubrotor_logic (
     .cal_done       (cal_done),
     .cal_fail       (cal_fail),
     .mon_done       (mon_done),
-    .band           (coarse),
+    .band           (band),
     .mon_count      (mon_count),
     .integ          (integ),
     .fine_gain      (fine_gain),
@@ -169,7 +170,7 @@ module hubrotor_logic (
     .div_rst_n           (div_rst_n),
     .loop_active         (loop_active),
     .rot_allowed         (rot_allowed),
-    .coarse              (coarse),
+    .coarse              (band),
     .preset              (preset),
     .load                (load),
     .load_value          (load_value),
@@ -210,18 +211,18 @@ module hubrotor_logic (
     .preset     (preset),
     .load       (load),
     .load_value (load_value),
-    .a          (a_ff),
+    .a          (a),
     .fine       (fine),
     .integ      (integ),
     .saturated  (saturated)
   );
 
-  // FEED-FORWARD TIMING
-  // The mux takes a rotation in the divided period after the one in which rot is set, so the feed-forward
-  // follows A a cycle late and slows the DCO in the period that the first rotation shortens.
-  always_ff @(posedge clk_ref or negedge rst_sync_n) begin
-    if (!rst_sync_n) a_ff <= '0;
-    else             a_ff <= a;
+  // BAND TO THE DCO
+  // The band leaves on the falling edge with the fine code, so a hop's band and the filter's reload reach
+  // the DCO on the same edge.
+  always_ff @(negedge clk_ref or negedge rst_sync_n) begin
+    if (!rst_sync_n) coarse <= 6'd32;
+    else             coarse <= band;
   end
 
   // PROFILE AND MODULATOR
@@ -242,8 +243,19 @@ module hubrotor_logic (
     .rst_n (rst_sync_n),
     .clear (!rot_allowed),
     .a     (a),
-    .rot   (rot)
+    .rot   (rot_request)
   );
+
+  // ROTATION TIMING
+  // The mux takes a rotation in the divided period after the one in which rot is set. The filter's
+  // feed-forward reaches the DCO as two half steps on the third and fourth falling edges after A changes,
+  // which act as one step on the third rising edge; rot is held back a cycle so that the rotation shortens
+  // the divided period that starts there.
+  always_ff @(posedge clk_ref or negedge rst_sync_n) begin
+    if (!rst_sync_n)       rot <= 1'b0;
+    else if (!rot_allowed) rot <= 1'b0;
+    else                   rot <= rot_request;
+  end
 
   // MONITOR
   hubrotor_monitor monitor (

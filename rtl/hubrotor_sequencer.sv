@@ -248,6 +248,20 @@ module hubrotor_sequencer (
   assign integ_total   = integ_sum + 23'(integ);
   assign integ_average = integ_total[22:8];
 
+  // Distance of the average from integ_home
+  // integ changes on the falling edge, half a cycle before this is taken. The sum's offset from
+  // integ_home comes from rising-edge registers alone, so that integ passes a single subtractor:
+  // integ_home - average = ceil((home_offset - integ) / 256), average - integ_home = floor((integ - home_offset) / 256).
+  logic signed [24:0] home_offset;
+  logic signed [24:0] step_below;
+  logic signed [24:0] step_above;
+  logic [15:0]        step_measured;
+
+  assign home_offset   = $signed({2'b00, integ_home, 8'd0}) - $signed({2'b00, integ_sum});
+  assign step_below    = home_offset + 25'sd255 - $signed({10'd0, integ});
+  assign step_above    = $signed({10'd0, integ}) - home_offset;
+  assign step_measured = step_above < 0 ? 16'(step_below >>> 8) : 16'(step_above >>> 8);
+
   // Monitor check net of the profile
   // Each rotation in the window takes a tenth of a DCO cycle off the count, so the check is
   // scaled by ten and uses the rotations that the modulator actually sent.
@@ -558,8 +572,7 @@ module hubrotor_sequencer (
               state         <= STEP_ESTIMATE;
               scale_started <= 1'b0;
             end else begin
-              coarse_step <= integ_home > integ_average ? 16'(integ_home - integ_average) :
-                                                          16'(integ_average - integ_home);
+              coarse_step      <= step_measured;
               state            <= STEP_BACK;
               band             <= home_band;
               load             <= 1'b1;

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from hubrotor.bbpd_measure import flip_offset, levels_at
+from hubrotor.bbpd_measure import early_delays, flip_offset, levels_at
 from hubrotor.measure import MeasureError
 
 
@@ -57,3 +57,22 @@ def test_flip_rejects_inverted_constant_and_garbled_decisions():
         flip_offset(offsets, 2 * (offsets < 0).astype(int))
     with pytest.raises(MeasureError):
         flip_offset(offsets[:-1], (offsets < 0).astype(int))
+
+
+# EARLY DELAY
+def test_early_delays_from_the_rise_before_each_change():
+    rises = np.array([0.0, 4e-9, 8e-9])
+    delays = early_delays(rises, np.array([4.9e-9, 1.1e-9, 9.45e-9]))
+    assert delays == pytest.approx([0.9e-9, 1.1e-9, 1.45e-9])
+
+
+def test_early_delays_reject_a_change_before_any_rise_and_garbled_input():
+    rises = np.array([1e-9, 5e-9])
+    with pytest.raises(MeasureError):
+        early_delays(rises, np.array([0.5e-9]))
+    with pytest.raises(MeasureError):
+        early_delays(rises, np.array([]))
+    with pytest.raises(MeasureError):
+        early_delays(rises[::-1], np.array([6e-9]))
+    with pytest.raises(MeasureError):
+        early_delays(rises, np.array([np.nan]))

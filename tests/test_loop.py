@@ -117,11 +117,18 @@ def test_mean_frequency_of_a_fractional_preset():
 # FEED-FORWARD
 def test_hold_feed_forward_found_at_the_code_step():
     step = ((800 * GAINS["ff_gain"] + 128) >> 8) / 256
-    fine = np.array([64, 63, 65, 64 - step, 63 - step, 64 - step], dtype=float).round()
-    feed_forward = loop.hold_feed_forward(fine, GAINS["ff_gain"])
-    assert list(feed_forward > 0) == [False, False, False, True, True, True]
+    unfed = np.array([64, 63, 65, 64, 63, 64, 65], dtype=float)
+    fine = np.floor(unfed - np.array([0, 0, 0, step / 2, step, step, step]) + 0.5)
+    feed_forward = loop.hold_feed_forward(fine, GAINS["ff_gain"], unfed)
+    assert feed_forward == pytest.approx([0, 0, 0, step / 2, step, step, step])
+    # a code one LSB under the unfed code is dither, not feed-forward
     with pytest.raises(loop.LoopError):
-        loop.hold_feed_forward(np.array([64, 63, 65, 64, 63, 64.0]), GAINS["ff_gain"])
+        loop.hold_feed_forward(unfed - 1, GAINS["ff_gain"], unfed)
+    # a drop before the hold write is not the hold's step
+    early = np.floor(unfed - np.array([step, 0, 0, 0, step / 2, step, step]) + 0.5)
+    assert loop.hold_feed_forward(early, GAINS["ff_gain"], unfed)[:4] == pytest.approx([0, 0, 0, 0])
+    with pytest.raises(loop.LoopError):
+        loop.hold_feed_forward(fine[:-1], GAINS["ff_gain"], unfed)
 
 
 # AGREEMENT
@@ -299,3 +306,4 @@ def test_progress_names_the_stage_and_its_cpu(capsys):
     assert all(" = " not in line for line in lines)
     assert lines == ["loop: fit done in 120 CPU s (120 s so far)",
                                          "loop: model settling run done in 300 CPU s (421 s so far)"]
+

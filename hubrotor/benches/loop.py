@@ -341,24 +341,28 @@ def transistor_figures(t, waves, events, vdd, plan, preset, gains, spread):
     errors = measure.nearest_offsets(window, divider)
 
     # decisions and codes
-    # The detector retimes its decision on the falling reference edge, so the logic takes the decision on
-    # edge n at edge n + 1, and the fine code it then sets is read half a cycle later.
-    taken = window[1:]
-    decisions = level_at(events, "dearly", taken)
-    fine = model.bus_at(events, "dfine", 7, taken + T_REF / 2)
-    rotation = level_at(events, "drot", taken + T_REF / 2)
+    # The detector retimes its decision on ref delayed by about a nanosecond and the filter takes it on the
+    # falling edge, so the code set after the decision on edge n is read a quarter cycle after that fall and
+    # first moves the error on edge n + 1. The filter's stage registers see the loop close on the falling edge
+    # after the closing edge, which still sets the preset: the decision on the closing edge is not taken.
+    falls = window[1:-1] + T_REF / 2
+    decisions = level_at(events, "dearly", falls)
+    fine = model.bus_at(events, "dfine", 7, falls + T_REF / 4)
+    rotation = level_at(events, "drot", window[1:] + T_REF / 2)
     if np.any(np.isnan(fine)):
         raise LoopError("a fine code is unknown in the closed-loop run")
     feed_forward = np.zeros(decisions.size)
     if spread:
-        feed_forward = hold_feed_forward(fine, gains["ff_gain"])
+        unfed = measure.filter_codes(round(preset * 256) / 256, decisions.astype(int), gains["kp_acq"] / 256,
+                                     gains["ki_acq"] / 65536)
+        feed_forward = hold_feed_forward(fine, gains["ff_gain"], unfed)
 
     # divided periods and DCO edges
     periods = [measure.count_between(mux, start, stop) for start, stop in zip(divider[:-1], divider[1:])
                if start >= window[0] - T_REF / 2 and stop <= window[-1] + T_REF / 2]
     count = measure.count_between(ph0, window[0], window[-1])
     expected = RATIO * (window.size - 1) - float(np.sum(rotation[:-1])) / model.DCO_PHASES
-    lock = measure.loop_lock(errors, decisions.astype(int), fine, round(preset * 256) / 256,
+    lock = measure.loop_lock(errors[1:], decisions.astype(int), fine, round(preset * 256) / 256,
                              gains["kp_acq"] / 256, gains["ki_acq"] / 65536, np.array(periods), count, expected,
                              feed_forward)
 
@@ -392,15 +396,26 @@ def level_at(events, name, instants):
     return level
 
 
-def hold_feed_forward(fine, ff_gain):
-    """Feed-forward in LSB after each decision. It starts where the code first drops by half its step, no
-    earlier than the hold write; the decision that A takes effect on is the logic's own timing."""
+def hold_feed_forward(fine, ff_gain, unfed):
+    """Feed-forward in LSB after each decision, from the applied codes against the filter's codes without it.
+
+    The filter takes the mean of the last two feed-forward products, so the step at hold arrives as two
+    halves a cycle apart. The first half is placed where the code first falls below the unfed code by a
+    quarter of the step, no earlier than the hold write; the dither alone keeps the two within one LSB."""
+    fine, unfed = np.asarray(fine, dtype=float), np.asarray(unfed, dtype=float)
+    if fine.shape != unfed.shape:
+        raise LoopError("the applied and unfed codes differ in length")
     step = ((round(model.DENSITY_FULL * model.A_FULL) * ff_gain + 128) >> 8) / 256
-    drops = np.nonzero(np.diff(fine[HOLD_AFTER - 1:]) < -step / 2)[0]
-    if drops.size == 0:
+    if step < 8:
+        raise LoopError(f"a feed-forward step of {step:.1f} LSB can't be told from the dither")
+    start = HOLD_AFTER - 1
+    fed = np.nonzero(unfed[start:] - fine[start:] > step / 4)[0]
+    if fed.size == 0:
         raise LoopError(f"the fine code shows no feed-forward step of {step:.1f} LSB after the hold write")
+    first = start + fed[0]
     feed_forward = np.zeros(fine.size)
-    feed_forward[HOLD_AFTER + drops[0]:] = step
+    feed_forward[first] = step / 2
+    feed_forward[first + 1:] = step
     return feed_forward
 
 

@@ -106,6 +106,19 @@ module logic_tb;
     repeat (count) @(posedge clk_ref);
   endtask
 
+  // The detector's decision settles about 1 ns after ref rises
+  task automatic set_early(input logic value);
+    @(posedge clk_ref);
+    #1 early = value;
+  endtask
+
+  // Fine and coarse change on the falling edge that follows the next rising edge
+  task automatic code_edge;
+    @(posedge clk_ref);
+    @(negedge clk_ref);
+    #0.1;
+  endtask
+
   task automatic restart;
     rst_n = 1'b0;
     cycles(2);
@@ -185,19 +198,18 @@ module logic_tb;
     write_reg(ADDR_KI_ACQ, 0);
     write_reg(ADDR_ACQ_CYCLES, acq_cycles);
     write_reg(ADDR_FINE_PRESET, 64 << 8);
-    @(negedge clk_ref) early = 1'b1;
+    set_early(1'b1);
     write_reg(ADDR_CTRL, DCO_EN | LOOP_EN);
     wait (div_rst_n);
     acquiring = 0;
     repeat (run) begin
-      @(posedge clk_ref);
-      #0.1;
+      code_edge;
       acquiring += fine == 62;
     end
     check($sformatf("acquisition gain for %0d cycles, expected %0d", acquiring,
                     acq_cycles == 'hffff ? run : acq_cycles), acquiring == (acq_cycles == 'hffff ? run : acq_cycles));
     write_reg(ADDR_CTRL, 0);
-    @(negedge clk_ref) early = 1'b0;
+    set_early(1'b0);
     write_reg(ADDR_ACQ_CYCLES, 0);
     write_reg(ADDR_KP, 51);
     write_reg(ADDR_KI, 256);
@@ -224,12 +236,12 @@ module logic_tb;
     write_reg(ADDR_KI, 'h4000);
     write_reg(ADDR_CTRL, DCO_EN | LOOP_EN);
     wait (div_rst_n);
-    @(negedge clk_ref) early = 1'b1;
+    set_early(1'b1);
     cycles(2);
     fine_start = fine;
     cycles(40);
     check("early lowers fine", fine <= fine_start - 9);
-    @(negedge clk_ref) early = 1'b0;
+    set_early(1'b0);
     cycles(2);
     fine_start = fine;
     cycles(40);
@@ -238,7 +250,7 @@ module logic_tb;
     write_reg(ADDR_KI, 256);
   endtask
 
-  // Exact carry count over a long run at a constant A
+  // Exact carry count over a long run at a constant A, with rot a cycle behind the modulator's carry
   task automatic test_density(input int amax, input int run);
     int phase_start, carries, expected;
     write_reg(ADDR_AMAX, amax);
@@ -246,6 +258,7 @@ module logic_tb;
     wait (dut.a == amax[9:0]);
     @(negedge clk_ref);
     phase_start = int'(dut.modulator.phase);
+    @(posedge clk_ref);
     carries = 0;
     repeat (run) begin
       @(posedge clk_ref);
@@ -289,10 +302,11 @@ module logic_tb;
     write_reg(ADDR_STEP, 5);
   endtask
 
-  // Hold entry: the first rotation on the edge after A = AMAX, and the feed-forward one edge later,
-  // because the mux takes a rotation in the divided period after rot
+  // Hold entry: the first rotation two edges after A = AMAX. The feed-forward reaches fine as two half
+  // steps on the falling edges of that cycle and the next, which act as one step on the rising edge
+  // between them, where the divided period that the rotation shortens begins.
   task automatic test_hold;
-    int a_edge, rot_edge, ff_edge;
+    int a_edge, rot_edge, half_edge, ff_edge;
     write_reg(ADDR_AMAX, 800);
     write_reg(ADDR_KP, 0);
     write_reg(ADDR_KI, 0);
@@ -309,17 +323,25 @@ module logic_tb;
     @(negedge clk_ref) reg_we = 1'b0;
     a_edge = -1;
     rot_edge = -1;
+    half_edge = -1;
     ff_edge = -1;
     for (int edge_count = 0; edge_count < 6; edge_count++) begin
       @(posedge clk_ref);
       #0.1;
       if (dut.a == 800 && a_edge < 0) a_edge = edge_count;
       if (rot && rot_edge < 0) rot_edge = edge_count;
-      if (fine == 20 && ff_edge < 0) ff_edge = edge_count;
-      else if (fine != 120 && ff_edge < 0) ff_edge = -2;
+      @(negedge clk_ref);
+      #0.1;
+      if (ff_edge < 0) begin
+        if (fine == 70 && half_edge < 0) half_edge = edge_count;
+        else if (fine == 20 && half_edge >= 0) ff_edge = edge_count;
+        else if (fine != 120 && !(fine == 70 && half_edge >= 0)) ff_edge = -2;
+      end
     end
-    check($sformatf("hold: A at edge %0d, first rotation at %0d, feed-forward at %0d", a_edge, rot_edge, ff_edge),
-          a_edge >= 0 && rot_edge == a_edge + 1 && ff_edge == rot_edge + 1);
+    check($sformatf("hold: A at edge %0d, first rotation at %0d", a_edge, rot_edge),
+          a_edge >= 0 && rot_edge == a_edge + 2);
+    check($sformatf("hold: feed-forward half steps at falling edges %0d and %0d", half_edge, ff_edge),
+          half_edge == rot_edge && ff_edge == half_edge + 1);
 
     // Spread off from full depth runs down with its feed-forward
     write_reg(ADDR_CTRL, DCO_EN | LOOP_EN | FF_EN | ROT_FREE);
@@ -387,14 +409,14 @@ module logic_tb;
     write_reg(ADDR_CTRL, DCO_EN | LOOP_EN | FF_EN | HOLD | ROT_FREE);
     wait (div_rst_n);
     wait (dut.a == 800);
-    cycles(3);
+    cycles(4);
     fine_low = fine;
     check($sformatf("code 10 - 100 clamps to fine 0, got %0d", fine_low), fine_low == 0);
     write_reg(ADDR_CTRL, 0);
 
     write_reg(ADDR_FINE_PRESET, 0);
     write_reg(ADDR_KP, 'h100);
-    @(negedge clk_ref) early = 1'b1;
+    set_early(1'b1);
     write_reg(ADDR_CTRL, DCO_EN | LOOP_EN);
     wait (div_rst_n);
     cycles(3);
@@ -404,7 +426,7 @@ module logic_tb;
 
     write_reg(ADDR_FINE_PRESET, (127 << 8) + 255);
     write_reg(ADDR_KP, 'h800);
-    @(negedge clk_ref) early = 1'b0;
+    set_early(1'b0);
     write_reg(ADDR_CTRL, DCO_EN | LOOP_EN);
     wait (div_rst_n);
     cycles(3);

@@ -19,6 +19,10 @@ constexpr int SUBSTEPS = 8;
 constexpr double WINDOW_S = 40e-12;
 constexpr double LOCK_PPM = 100.0;
 
+// The detector's decision settles about 1 ns after ref rises and holds until about 1 ns after the
+// next rise, so it is presented two slices into the cycle.
+constexpr int DECISION_SLICE = 2;
+
 // DCO random walk of 0.63 ps a reference cycle, which is L(1 MHz) = -88 dBc/Hz at 4 GHz, the
 // budget at ss. The reference and detector add 1 ps rms of white jitter at each sample.
 constexpr double DCO_WALK_S = 0.63e-12;
@@ -101,7 +105,6 @@ class Loop {
   int integrator() const { return top->rootp->hubrotor_logic__DOT__integ; }
 
   void cycle() {
-    top->early = early_input;
     top->clk_ref = 1;
     top->eval();
 
@@ -113,11 +116,19 @@ class Loop {
     bool rotating = divider_running && rot_sampled;
     rot_sampled = divider_running && top->rot;
     double walk = noisy ? f * DCO_WALK_S * gaussian(random) : 0.0;
-    cycle_frequency = f;
     rotations += top->rot;
 
     for (int slice = 0; slice < SUBSTEPS; ++slice) {
-      if (slice == SUBSTEPS / 2) top->clk_ref = 0;
+      if (slice == DECISION_SLICE) {
+        top->early = decision;
+        top->eval();
+      }
+      // The filter and the band register change on the falling edge, and the DCO follows at once
+      if (slice == SUBSTEPS / 2) {
+        top->clk_ref = 0;
+        top->eval();
+        f = frequency();
+      }
       double advance = f * T_REF / SUBSTEPS + walk / SUBSTEPS;
       double before = dco_phase;
       dco_phase += advance;
@@ -138,9 +149,7 @@ class Loop {
     double wrapped = std::fmod(mux_phase, 16.0);
     phase_error = f > 0.0 && divider_running ? (wrapped - 8.0) / f : 0.0;
     double sample = mux_phase + (noisy ? f * DETECTOR_JITTER_S * gaussian(random) : 0.0);
-    bool divider_high = divider_running && std::fmod(std::fmod(sample, 16.0) + 16.0, 16.0) >= 8.0;
-    early_input = decision_retimed;
-    decision_retimed = divider_high;
+    decision = divider_running && std::fmod(std::fmod(sample, 16.0) + 16.0, 16.0) >= 8.0;
     drift_hz += drift_per_cycle;
     ++cycles;
     if (trace && state() != last_state) {
@@ -203,11 +212,9 @@ class Loop {
   bool rot_sampled = false;
   long monitor_count = 0;
   double phase_error = 0.0;
-  double cycle_frequency = 0.0;
   long rotations = 0;
   long cycles = 0;
-  int early_input = 0;
-  int decision_retimed = 0;
+  int decision = 0;             // taken at the coming reference edge
   std::vector<std::function<void()>> watches;
   int last_state = -1;
   static bool trace;

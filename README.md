@@ -101,10 +101,12 @@ The closed-loop figures use the specification's two-run form: a settling run on 
 and a run on transistors alone (twelve reference cycles with spread off, eleven with hold at full depth from
 the third), started in lock with the divider 10 ps ahead and the acquisition gains (doc/loop_bench.md). Lock on
 transistors needs the edge count, every divided period, the ±40 ps window, two decision reversals, a last phase
-error under 5 ps and every fine step consistent with its decision. The spread-off run now locks at every corner;
-at tt its last phase error is 4.9 ps, near a turn of the bang-bang limit cycle, so the margin is small. At full
-depth the feed-forward slows the DCO in the divided period that the first rotation shortens, and the run locks at
-every corner with its largest phase error 11 to 17 ps. Jitter is the deterministic jitter of a noiseless run and is printed only from a locked
+error under 5 ps and every fine step consistent with its decision. The detector retimes its decision about
+0.9 ns after ref rises and the PI filter takes it on the falling edge, so a decision moves the code half a cycle
+later, and the spread-off run locks at every corner with its last phase error under 0.5 ps. At full depth the
+feed-forward slows the DCO in the divided period that the first rotation shortens; the run locks at tt and ff,
+and at ss its last phase error is 5.9 ps, because the DCO sits about 1.8 MHz slow in hold for longer than the
+window (doc/failures/loop-spread-hold-offset-ss.md). Jitter is the deterministic jitter of a noiseless run and is printed only from a locked
 run. Power counts the analog blocks only, because the logic is simulated as RTL. The stock flow's report for the
 routed logic adds 1.38 mW at the slow library and 2.21 mW at the fast one (doc/flow.md), about 4.1 mW for the
 whole IP at tt.

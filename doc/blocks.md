@@ -10,7 +10,7 @@ over a window set by the logic. All three are hand-drawn transistor cells with n
 |---|---|---|---|
 | bbpd | ref | in | reference clock, 250 MHz |
 | bbpd | div | in | divided clock from div16 |
-| bbpd | early | out | decision, 1 when div led ref, valid from the falling edge of ref |
+| bbpd | early | out | decision, 1 when div led ref, settled 0.5 to 1.5 ns after ref rises and held for a cycle |
 | outbuf | inp, inn | in | ph0 and ph5 |
 | outbuf | clk_out | out | serializer clock, 40 fF load |
 | moncount | clk | in | ph3 |
@@ -23,9 +23,11 @@ over a window set by the logic. All three are hand-drawn transistor cells with n
 
 ref samples div in a TSPC flop. A keeper latch on its precharged node regenerates a decision taken near equal edges
 to a rail, and because the latch starts from the precharged state every cycle it adds no memory of the last
-decision. A second TSPC flop retimes the decision on the falling edge of ref, so early is steady for the logic's
-flop at the next rising edge. Two small inverters delay div by about the sampling flop's clock-to-evaluate time,
-which brings the offset near zero.
+decision. A second TSPC flop retimes the decision on ref delayed through three inverters with 200 nm gates and
+spare gate loads, so early settles 0.5 to 1.5 ns after ref rises. The PI filter takes it on the falling edge of ref
+and the rest of the logic on the next rising edge, and the delay is set by device geometry, so a doubled wire
+load moves it little. A dummy of the chain's first stage on div keeps the two inputs' loads equal. Two small
+inverters delay div by about the sampling flop's clock-to-evaluate time, which brings the offset near zero.
 
 The testbench drives ref and div through kit buffers from 20 ps-edge sources, with div's period a little longer or
 shorter than ref's, so the edge offset moves by a fixed step every cycle. A coarse ramp in 2 ps steps finds the
@@ -35,7 +37,10 @@ flip, and two fine ramps in 0.1 ps steps cross it from either side. The figures 
 - hysteresis_ps, the falling ramp's flip less the rising ramp's, so a detector that holds its last decision reads
   negative,
 - mixed_band_ps, the width of offsets over which decisions are mixed,
-- resolve_ok, 1 when the sampled node and early were within 10 % of a rail at every retiming and read edge.
+- resolve_ok, 1 when the sampled node was within 10 % of a rail at every retiming edge and early was at a rail
+  with the new decision at both of the logic's read edges (ref falling and the next ref rising),
+- early_delay_min_ps and early_delay_max_ps, the earliest and latest change of early after its ref rise over the
+  three ramps, against the 0.5 to 1.5 ns input delay of the logic's timing constraints.
 
 ## Output buffer
 
@@ -102,15 +107,17 @@ the setting of the loop's transistor deck.
 ## Results
 
 Schematic, noiseless, from `signoff sim BENCH --corner C` on the cells as committed. CPU seconds are user time of
-the whole bench command on a shared machine.
+the whole bench command on a shared machine. The bbpd rows come from the three-stage retiming chain with the wider fine
+ramps (the tree after commit c3bb281).
 
 | bench | figure | tt | ss | ff |
 |---|---|---|---|---|
-| bbpd | offset_ps | 0.808 | -0.480 | 1.653 |
-| bbpd | hysteresis_ps | -0.2 | -0.3 | -0.3 |
+| bbpd | offset_ps | 0.578 | -0.872 | 1.466 |
+| bbpd | hysteresis_ps | -0.2 | -0.2 | -0.3 |
 | bbpd | mixed_band_ps | 0 | 0 | 0 |
 | bbpd | resolve_ok | 1 | 1 | 1 |
-| bbpd | CPU s | 45 | 32 | 38 |
+| bbpd | early_delay_min_ps, early_delay_max_ps | 832, 841 | 1094, 1109 | 677, 684 |
+| bbpd | CPU s | 89 | 72 | 100 |
 | moncount | count_error (24 and 41 edges) | 0 | 0 | 0 |
 | moncount | latency_cycles | 2 | 2 | 2 |
 | moncount | retention_error | 0 | 0 | 0 |
@@ -134,7 +141,9 @@ The crossings outside the locked corners were run the same way with `--at`:
 
 | bench | corner | figures |
 |---|---|---|
-| bbpd | ff, 100 °C, 0.665 V | offset 2.07 ps, hysteresis -0.3 ps, mixed band 0, resolve_ok 1 |
+| bbpd | ff, 100 °C, 0.665 V | offset 1.83 ps, hysteresis -0.3 ps, mixed band 0, resolve_ok 1, early 958 to 967 ps |
+| bbpd | ss, -20 °C, 0.735 V | offset -0.81 ps, hysteresis -0.2 ps, mixed band 0, resolve_ok 1, early 770 to 781 ps |
+| bbpd | ss, wfac = 2 | offset -4.47 ps, hysteresis -0.2 ps, mixed band 0, resolve_ok 1, early 1185 to 1206 ps |
 | moncount | ff, 100 °C, 0.735 V | count errors 0, retention error 0, droop 0.07 mV |
 | moncount | ss, -20 °C, 0.665 V | count errors 0, retention error 0, droop 0 |
 

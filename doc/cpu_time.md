@@ -154,3 +154,10 @@ pending list, faults 4 of 4 in 633 s). `/usr/bin/time` read 3067 s of wall time 
 and system time; the per-bench figures of that run were not kept.
 
 Whole CI: 299 CPU minutes, 51 minutes of wall time, commit 638c6b4
+
+## Benches with the half-cycle decision delay
+
+Single `signoff sim` runs of the tree of commit da3912a, several at once on the shared machine: loop 570 / 542 /
+1013 CPU s (tt / ss / ff), loop_spread 534 / 495 / 939 s, and bbpd 89 / 72 / 100 s with its longer fine ramps.
+In the CI run of 36d1a23 the same benches took 709 / 677 / 1285 s and 663 / 631 / 1266 s; what part of the
+difference comes from the deck and what from the machine's load was not studied.

@@ -52,7 +52,7 @@ The IP's pins are those of the analog core and of the logic that do not join the
 |---|---|---|---|
 | vdd | core | supply | analog supply, 0.7 V ±5 % |
 | vss | core | supply | analog ground |
-| ref | core | in | 250 MHz reference to the bang-bang detector (div sampled on the rising edge, decision retimed on the falling edge) |
+| ref | core | in | 250 MHz reference to the bang-bang detector (div sampled on the rising edge, decision retimed about 0.85 ns later) |
 | clk_ref | logic | in | 250 MHz reference clock of the logic, the same clock as ref |
 | clk_out | core | out | DCO clock to the serializer (4.000 GHz with spread off), from the ph0/ph5 crossing |
 | rst_n | logic | in | reset, active low, asserted asynchronously and released through a two-flop synchroniser |
@@ -455,11 +455,12 @@ for the ring, which is not part of this IP yet.
 
 **Reference.** The reference is 250 MHz and must drive both ref (core) and clk_ref (logic), as one clock. Every
 figure was made with ref driven by a kit buffer (BUFx2_ASAP7_75t_R) from a 50 % source with 20 ps edges. The
-detector samples div on the rising edge of ref and retimes its decision on the falling edge, and the logic takes
-the decision at the next rising edge, so the logic's path from early has the low half of the cycle. The benches
-drove ref at 50 % duty only. The timing budget below (early valid 300 ps after the falling edge, captured on the
-next rising edge) holds for a low half of at least about 1 ns, so the reference's duty must stay between 25 and
-75 %, and a high half of at least 1 ns also leaves the detector's decision latch its window. The skew between ref
+detector samples div on the rising edge of ref and retimes its decision on ref delayed through its own inverter
+chain, so early settles 0.5 to 1.5 ns after the rising edge (0.68 to 1.11 ns at the locked corners, 1.21 ns at ss
+with doubled wire loads, bbpd bench, schematic). The PI filter takes it on the falling edge of clk_ref, so the
+high half of the reference must last at least 1.6 ns, and the benches drove ref at 50 % duty only. The reference's
+duty must therefore stay between 40 and 60 % (the low half bounds the filter's paths back to the rising-edge
+logic in the same way). The skew between ref
 and clk_ref is not characterised. The benches drive both from one net.
 
 **Reference jitter.** The random jitter estimate leaves the reference out. The reference's own jitter reaches
@@ -526,11 +527,11 @@ at tt, ss and ff (0.26, 0.51 and 0.22 % from 5000 ppm) and 31.30, 31.17 and 31.2
 - clk_ref is a 4 ns clock. `mon_q[3]` is a clock of its own, up to 1.8 ns period (a DCO at 8.9 GHz, above the
   fastest band at ff, because COARSE can select any band), asynchronous to clk_ref. The count is read only after
   the counter has stopped for several reference cycles, so no path between the two domains is timed.
-- coarse, fine and dco_en must settle within 1 ns of the rising edge of clk_ref, because the DCO takes them with no
-  clock.
+- coarse and fine must settle within 1 ns of the falling edge of clk_ref, and dco_en within 1 ns of the rising
+  edge, because the DCO takes them with no clock.
 - rot must settle within 1.5 ns and stay stable to 1.9 ns after the reference edge, because the mux samples it at
   tc, 1.72 ns after the reference edge at tt and ss and 1.74 ns at ff.
-- early is valid 300 ps after the falling edge of ref.
+- early changes 0.5 to 1.5 ns after the rising edge of ref and is taken on the falling edge of clk_ref.
 - The register port, status outputs, div_rst_n, mon_en, mon_clr and mon_q each have half the reference period. The
   release of rst_n is bounded by half a period, and its hold is not timed.
 - In the benches every logic output reaches its core pin through a kit INVx1, and early and q3 to q0 each drive a
@@ -547,9 +548,9 @@ not met stands in `signoff/pending` with its figure and reason, and the followin
   to stay under 3.8 GHz at ff, and ten cycles of it take 7.5 ns alone. The varactor banks read 4.31 ns at ss
   (doc/failures/dco-startup-slow-band.md) but are not in the product yet (below).
 - **DCO start-up at the reset code (project row).** 5.02 ns at ss against 5 ns, 3.20 ns with the varactor banks.
-- **Phase-step agreement of model and transistors.** 33.6 % at tt and 43.6 % at ss against 20 % (6.8 % at ff,
-  loop bench, model and schematic). The window ends near a turn of the bang-bang limit cycle, where the model's
-  last edges and the transistors' differ most, and the figure moves with any change of the edges.
+- **Phase-step agreement of model and transistors.** 28.3 % at tt and ss against 20 % (7.9 % at ff, loop bench,
+  model and schematic, tree of commit da3912a). The RMS difference over a 10 ps step measures where the two limit
+  cycles happen to be, and the plan's response figures are not built yet.
 - **Detector offset under mismatch (project row).** 2.91, 2.76 and 3.32 ps at 3 sigma at tt, ss and ff against
   2 ps (mismatch bench, 60 seeds). The detector symmetric by construction replaces the matched delay, but waits
   with the varactor banks.
@@ -557,10 +558,14 @@ not met stands in `signoff/pending` with its figure and reason, and the followin
   gear ladder and dithers. The model's linearised figures are in the integration notes.
 - **The varactor banks, the symmetric detector and the counter's new synchroniser.** Each met its own bench's
   rows, except the symmetric detector's offset under mismatch at ss (2.23 ps at 3 sigma against 2 ps), and with the
-  model's fit mended the model locks with the varactor banks at every corner, but on that tree the
-  transistor loop missed lock at three of six windows by a turn of the bang-bang limit cycle, whose ±7.5 ps the
-  lock rule's 5 ps samples (doc/loop_bench.md, doc/failures/dco-varactor-model-lock.md). They wait for the
-  shorter decision-to-code delay.
+  model's fit mended the model locks with the varactor banks at every corner, but with the one-cycle decision
+  delay the transistor loop missed lock at three of six windows by a turn of the bang-bang limit cycle
+  (doc/failures/dco-varactor-model-lock.md). The half-cycle delay is now built with the capacitor banks and the
+  first detector, and these blocks are still to be run in the loop with it.
+- **Lock at full depth at ss.** The transistor window ends at 5.9 ps against 5 ps (loop_spread bench, schematic
+  and model, tree of commit da3912a), because the DCO sits about 1.8 MHz slow in hold and the window's
+  integrator can't take that up in nine cycles; its full-depth jitter is therefore not printed at ss
+  (doc/failures/loop-spread-hold-offset-ss.md).
 - **Logic size.** The stock flow places 10,815 cells against the architecture plan's budget of 2,000 to 4,000,
   and its power (2.21 mW at the fast library) is above the plan's 1 mW (doc/flow.md).
 - **Wire loads doubled and corner crossings.** Fine DNL, detector offset and lock with every wire load doubled,

@@ -40,11 +40,12 @@ The SDC is in ps and fF. clk_ref has a 4000 ps period. The upper monitor counter
 
 | port | delay (ps) | reason |
 |---|---|---|
-| early | in, 0 to 300 after the falling clk_ref edge | retimed by the detector's TSPC flop on the falling edge of ref; 300 ps allows three times a kit flop's clock-to-output at ss and the skew of ref |
+| early | in, 500 to 1500 after the rising clk_ref edge | retimed by the detector on ref delayed through an inverter chain (about 0.77, 0.9 and 1.3 ns at ff, tt and ss); the filter takes it on the falling edge and the rising-edge flops hold the last decision |
 | mon_q[3:0] | in, max 2000, no hold check | a DCO-domain count captured four reference cycles after mon_en falls, and changed again only after mon_clr rises a cycle later |
 | reg_addr, reg_wdata, reg_we | in, 0 to 2000 | SoC bus flops on clk_ref, half the period to the block |
 | rst_n | in, max 2000 (set_max_delay), no hold check | asserted asynchronously and released through the reset synchroniser |
-| coarse, fine, dco_en | out, 0 to 3000 | the DCO's switches have no clock; the code settles within 1 ns of the edge |
+| coarse, fine | out, 0 to 3000 after the falling clk_ref edge | launched on the falling edge; the DCO's switches have no clock, and the code settles within 1 ns of the edge |
+| dco_en | out, 0 to 3000 | the DCO's switches have no clock; the enable settles within 1 ns of the edge |
 | rot | out, 0 to 2500 | the mux samples rot at tc, 1.72 ns after the edge in lock, so rot settles by 1.5 ns |
 | div_rst_n | out, 0 to 2000 | asynchronous reset of the mux and divider, released four cycles after dco_en |
 | mon_en, mon_clr | out, 0 to 2000 | taken by the counter's two-flop TSPC synchroniser in the DCO domain |
@@ -54,50 +55,54 @@ The hold exception on mon_q is needed because mon_q[3] is a clock net. The captu
 
 ## Results
 
-The figures below come from one run of `python3 -m hubrotor.benches.flow` with four router threads, started on
-2026-12-21 at 15:23 UTC on the tree that this note is committed with (the RTL of 890ac61 with the register
-saturation fix). They are read from the stock flow's routed, filled layout and its extracted parasitics.
-The CI run of a4dd222 gave the same figures (setup 0.269 ns, hold 0.029 ns, 10,815 cells, 2.21 mW at the fast
-library, 2848 CPU s), and doc/plots/flow_routed.png shows its layout (metals M1 to M7), drawn by
-flow/plot_routed.py from that run's 6_final.gds with a 10 µm scale bar.
+The figures below come from one run of the flow bench (`signoff sim signoff/hubrotor.toml flow`) on d5d9da9, with
+the PI filter and the band register on the falling edge of clk_ref, started on 2026-12-22 at 20:58 UTC with three
+router threads (FLOW_THREADS=3). They are read from the stock flow's routed, filled layout and its extracted parasitics.
 
 | figure | slow | fast |
 |---|---|---|
-| worst setup slack (ns) | 0.269 | 0.825 |
-| setup path | early to pi_filter.fine[2] | sequencer.coarse[5] to the port coarse[5] |
-| worst hold slack (ns) | 0.064 | 0.029 |
+| worst setup slack (ns) | 0.337 | 0.419 |
+| setup path | early to pi_filter.dither_residue[0] | the same |
+| worst hold slack (ns) | 0.063 | 0.029 |
 | hold path | reset_sync.stage to reset_sync.rst_sync_n | the same |
-| power (mW) | 1.38 | 2.21 |
+| power (mW) | 1.77 | 2.84 |
 
 | figure | value |
 |---|---|
-| setup_slack_ns | 0.2689 (slow) |
-| hold_slack_ns | 0.0292 (fast) |
+| setup_slack_ns | 0.3365 (slow) |
+| hold_slack_ns | 0.0288 (fast) |
 | derate_pct | 5, read back at both corners |
-| route_violations | 0 (2397 after the first pass) |
-| cells | 10,815 |
-| area_um2 | 1249.2 |
+| route_violations | 0 (2343 after the first pass) |
+| cells | 11,396 |
+| area_um2 | 1332.3 |
 | utilisation | 49 % |
-| power_mw | 2.21 (fast) |
-| cpu_s | 3241.5 |
-| wall time | 1099 s with four router threads |
+| power_mw | 2.84 (fast) |
+| cpu_s | 2145 |
+| wall time | 895 s with three router threads |
 
-The worst setup path starts at early, which arrives 300 ps after the falling clk_ref edge, and runs through the PI
-filter's adders and clamp into the fine code. It has half a period, as the detector's retiming intends. At the
-fast corner the worst setup path is an output to the DCO against its 3000 ps budget. The worst hold path is the
-flop-to-flop step of the reset synchroniser, at both corners. The flow inserted 209 hold buffers after the clock
-tree.
+The worst setup path at both corners starts at early, which arrives up to 1500 ps after the rising clk_ref edge,
+and ends at a falling-edge flop of the filter. It passes two buffers and the decision's select before the flop, in
+the 500 ps left to the falling edge. The half-cycle paths from the falling-edge integrator into the sequencer keep
+0.43 ns at the slow library (integ to sequencer.coarse_step, timed again on the same routed block). In a first run
+of the same tree without the rewritten step arithmetic (da3912a with this SDC, stopped after global routing), that
+path was left 96 ps short. The recovery of the falling-edge flops from the reset synchroniser has 1.66 ns. The
+worst hold path is the flop-to-flop step of the reset synchroniser, at both corners. The flow inserted 222 hold
+buffers after the clock tree.
 
-The cell count holds 962 tie cells, which hold the unused set or reset pins of the asynchronous-reset flops
-(DFFASRHQNx1), about 560 tap and end cells, 516 buffers from timing repair and 132 clock buffers and inverters,
-beside 961 flops. The logic stays well over the plan's 2,000 to 4,000 cells (doc/failures/logic-area.md).
+The cell count holds 998 tie cells, 581 tap and end cells, 537 buffers from timing repair, 95 clock buffers and
+102 clock inverters (one on the clock pin of each falling-edge flop), beside 1077 flops. The falling-edge stage
+registers, the feed-forward's two products and the second band register add 116 flops to the 961 of a4dd222.
+The logic stays well over the plan's 2,000 to 4,000 cells (doc/failures/logic-area.md).
 
 The power is the flow's own report_power at each corner in its final report, with clocks at their constraint
-periods. The fast library gives the higher figure, 2.21 mW against the plan's 1 mW logic budget.
+periods. The fast library gives the higher figure, 2.84 mW against the plan's 1 mW logic budget.
 
-An earlier run on one thread at nice 10 (890ac61, 14:22 UTC, the machine's other cores busy) took 54 minutes, 44 of
-them in detailed routing, and gave 0.215 ns of setup slack, 0.029 ns of hold slack and 10,995 cells. The router's
-CPU time is the same on four threads, and its wall time falls to a third.
+Before the filter moved to the falling edge, the CI run of a4dd222 gave 0.269 ns of setup slack (early, then
+300 ps after the falling edge, into the filter's adders), 0.029 ns of hold slack, 10,815 cells on 1249.2 µm² and
+1.38 and 2.21 mW at the slow and fast libraries, in 2848 CPU s. doc/plots/flow_routed.png shows that run's layout
+(metals M1 to M7), drawn by flow/plot_routed.py from its 6_final.gds with a 10 µm scale bar. An earlier run on one
+thread at nice 10 (890ac61, the machine's other cores busy) took 54 minutes, 44 of them in detailed routing. The
+router's CPU time is the same on several threads, and its wall time falls with them.
 
 ## Netlist timing bench
 
@@ -106,7 +111,10 @@ times the synthesised netlist (1_synth.odb) at the slow and fast libraries with 
 with ideal clocks and no wires. It prints the same slack and derate figures as the flow bench. Only the derate has
 a row (`timing_derate`, at least 5 %). The netlist's setup slack at the slow library is negative (-2.20 ns in its
 first run on the tree after fbf5b6e), because synthesis leaves high-fanout nets unbuffered and the flow's repair
-comes later, so that figure says nothing about the routed block and no row reads it. The bench took 28 CPU s.
+comes later, so that figure says nothing about the routed block and no row reads it. The bench took 28 CPU s. On the tree of d5d9da9
+it read -4.43 ns at slow and -0.75 ns at fast, both on the recovery of the falling-edge flops from the unbuffered
+reset net (the routed block meets it with 1.66 ns), and 0.009 and 0.002 ns of hold slack. Its worst flop input
+there is early into the filter, with 0.28 ns at slow. That run took 31 CPU s.
 
 The planted fault tests/faults/flow_no_derate.patch leaves the derate out of the SDC. `signoff run` reruns the
 timing bench with it, not the whole layout, and the bench must then read a derate of 0 % against the row's 5 %

@@ -20,13 +20,13 @@ Reset is asserted asynchronously and released through a two-flop synchroniser. E
 
 ## Ports
 
-Every output comes from a flop, so it changes one clock-to-out after clk_ref rises.
+Every output comes from a flop. coarse and fine change one clock-to-out after clk_ref falls, and the others after it rises.
 
 | port | dir | width | meaning |
 |---|---|---|---|
 | clk_ref | in | 1 | 250 MHz reference |
 | rst_n | in | 1 | asynchronous reset, synchronous release |
-| early | in | 1 | bbpd decision (1 when div led ref), sampled on clk_ref rising |
+| early | in | 1 | bbpd decision (1 when div led ref), settled 0.5 to 1.5 ns after clk_ref rises, taken on clk_ref falling by the filter and rising by the lock detector |
 | mon_q | in | 4 | moncount ripple count, `mon_q[3]` falling clocks the upper counter |
 | reg_addr | in | 6 | register address |
 | reg_wdata | in | 16 | write data |
@@ -89,7 +89,8 @@ We keep the port simple and fully synchronous:
 - Reset is released through two flops, so the first edge that takes a write is the third rising edge after rst_n rises. A write at either of the first two is lost, and the register keeps its reset value.
 - reg_rdata is registered. It shows the register selected by reg_addr at the previous rising edge, so a read needs reg_addr stable for one edge.
 - A CTRL field reaches its output one cycle after the write (dco_en, for example, rises at the edge after the write edge). div_rst_n rises 4 edges after dco_en.
-- early goes straight into the integrator and fine flops, so fine answers a decision at the same edge that samples it. The bbpd retimes early on the falling edge of ref, which leaves half a cycle for this path.
+- The bbpd retimes its decision on ref delayed through an inverter chain, so early changes 0.5 to 1.5 ns after clk_ref rises and then holds for a cycle. The filter takes it on the falling edge, half a cycle after the decision is taken, and the lock detector takes the same decision on the next rising edge.
+- coarse and fine leave on the falling edge, so a band hop and the filter's reload reach the DCO together.
 
 ## Sequences
 
@@ -144,7 +145,7 @@ While locked, the sequencer runs 1024-cycle monitor windows back to back and che
 - 1024 equal decisions in a row,
 - the integrator meeting a rail.
 
-DCO noise gives runs of 32 equal decisions every microsecond or two (the bench sees runs over 100 at tt), so a short run never counts as a loss. The same three rules apply during the step measurement, and the return to the chosen band also restarts the calibration when it does not meet the lock criterion within 32767 cycles. On a loss, rot stops and the profile returns to A = 0 at once, lol is set and lock falls one cycle later, and the sequencer recalibrates from RESTART. The recalibration starts with div_rst_n low for 4 cycles, which gives the mux exactly one enable again even if a late rot edge left it with none.
+DCO noise gives runs of 32 equal decisions every microsecond or two (the bench sees runs over 80 at tt), so a short run never counts as a loss. The same three rules apply during the step measurement, and the return to the chosen band also restarts the calibration when it does not meet the lock criterion within 32767 cycles. On a loss, rot stops and the profile returns to A = 0 at once, lol is set and lock falls one cycle later, and the sequencer recalibrates from RESTART. The recalibration starts with div_rst_n low for 4 cycles, which gives the mux exactly one enable again even if a late rot edge left it with none.
 
 A **band hop** is made when the integrator stays in its outer 10 % for 64 cycles. The integrator holds the loop's code net of the feed-forward, so the profile alone never causes a hop. The band moves by one and the integrator is reloaded by COARSE_STEP in the same cycle.
 
@@ -158,7 +159,7 @@ Without rot_unlocked, rot is held low and A held at 0 until lock is asserted, an
 
 - The profile starts from A = 0 after lock and rises by one every STEP cycles to AMAX and back, so a period is 2 · AMAX · STEP cycles (8000 cycles, 31.25 kHz, at the reset values).
 - When spread_en is cleared, A falls at the profile slope to 0, and rot stops by itself.
-- hold sets A = AMAX at once. The modulator takes it on the next edge, and the feed-forward an edge later, because the mux samples rot at tc and shortens the divided period after the one in which rot was set. The feed-forward then slows the DCO in exactly the period that the first rotation shortens. Clearing hold lets A run down to 0, or continue the triangle when spread_en is set.
+- hold sets A = AMAX at once. The modulator takes it on the next edge, and rot follows a cycle later. The feed-forward reaches fine as two half steps on the falling edges of that cycle and the next, which act as one step on the rising edge between them. The mux samples rot at tc and shortens the divided period after the one in which rot was set, which is the period that starts on that edge. Clearing hold lets A run down to 0, or continue the triangle when spread_en is set.
 - The modulator restarts at half its modulus (500) whenever rotation is stopped, so the count of rotations stays within half a rotation of the running sum of A from the first cycle.
 - The feed-forward needs ff_en in every mode.
 
@@ -175,16 +176,24 @@ Each closed-loop cycle the decision e is +1 when early is 1 (the DCO is fast) an
 - the integral step KI' in Q8, with the low byte of KI accumulated in its own residue register so that the mean step keeps the full Q16 precision,
 - I(n) = sat(I(n-1) - e·KI'),
 - the code P = I(n) - e·KP in Q8, using the updated integrator,
-- with ff_en, the code P - round(A·FF / 256), also in Q8,
+- with ff_en, the code P less the mean of round(A·FF / 256) over the last two cycles, also in Q8,
 - fine = the integer part of the code, taken with an arithmetic shift, plus the carry of a first-order error-feedback accumulator on its eight fraction bits, clamped to 0..127.
 
 The mean of fine over 256 cycles equals the Q8 code exactly. Codes raise the frequency as they rise, so an early decision lowers fine.
+
+### Timing
+
+The filter's state (I, both residues and the rail flag) and fine are registered on the falling edge of clk_ref, so a decision changes fine half a cycle after the reference edge at which it was taken. Its inputs from the rising-edge logic (loop closed, load, load value, preset, KP, KI and the feed-forward) are first held in falling-edge stage registers, which gives every adder a full cycle. The next state is computed for both decisions, and early only selects one of them before the registers. A load or gain change made on a rising edge therefore reaches fine on the falling edge a cycle and a half later.
+
+The product A·FF is registered on the rising edge, and the code takes the mean of the last two products. A step of A reaches fine as two half steps on the third and fourth falling edges after A changes, which act as one step on the third rising edge. rot is held a cycle after the modulator, so the rotation shortens the divided period that starts on that edge.
+
+The sequencer reads I half a cycle after it changes. The closed-loop step is therefore formed from the distance between integ_home and the running sum, which comes from rising-edge registers, so that I passes a single subtractor on its way to COARSE_STEP.
 
 ### Gains
 
 The cold-start gains are given in Hz and scaled by the measured fine LSB: KP_CAL = KP_HZ · 16 · 256 / LSB and KI_CAL = KI_HZ · 65536 / LSB, rounded and saturated to 16 bits. The feed-forward is FF_HZ · 65536 / LSB, where 25 kHz per unit of A is a tenth of 250 MHz over 1000.
 
-The default tracking gains (180 kHz and 3.6 kHz) are twice and four times the values derived from a detector gain of √(2/π)/σ with σ = 1.4 ps. With the DCO random walk of the budget (0.63 ps a reference cycle), 90 kHz lets the phase error grow to 4.6 ps rms in the logic bench, which lowers the detector gain and takes the loop to about 0.6 MHz. At 180 kHz the bench measures 2.0 to 2.4 ps rms, which gives about 2.3 MHz. The acquisition gains (1 MHz and 60 kHz) bring the loop from its preset to the lock criterion in about 1000 cycles in the bench. With ACQ_CYCLES at 0 the tracking gains alone take several thousand cycles, which the bench also covers.
+The default tracking gains (180 kHz and 3.6 kHz) are twice and four times the values derived from a detector gain of √(2/π)/σ with σ = 1.4 ps. With the DCO random walk of the budget (0.63 ps a reference cycle), 90 kHz lets the phase error grow to 4.6 ps rms in the logic bench, which lowers the detector gain and takes the loop to about 0.6 MHz. At 180 kHz the bench measures about 2 ps rms (1.9 ps in its noise case), which gives about 2.3 MHz. The acquisition gains (1 MHz and 60 kHz) bring the loop from its preset to the lock criterion in about 1000 cycles in the bench. With ACQ_CYCLES at 0 the tracking gains alone take several thousand cycles, which the bench also covers.
 
 ## Monitor
 
@@ -212,14 +221,15 @@ A deck must respect the following:
 
 ## Verification
 
-`make lint` runs Verilator lint with -Wall on the product RTL and on the wrapper, with no warning. `make reset-test` and `make logic-test` run the Icarus benches in tests/logic, and the self-check compares every figure with an exact expected value.
+`make lint` runs Verilator lint with -Wall on the product RTL and on the wrapper, with no warning. `make reset-test` and `make logic-test` run the Icarus benches in tests/logic, and the self-check compares every figure with an exact expected value. The testbench drives early 1 ns after clk_ref rises, as the detector does, and reads fine after the falling edge.
 
 | check | case | expected |
 |---|---|---|
-| carry count | A = 1, 333, 800, 999, 1000, hold, 1000 to 100000 cycles | floor((phase + N·A) / 1000) |
+| carry count | A = 1, 333, 800, 999, 1000, hold, 1000 to 100000 cycles | floor((phase + N·A) / 1000) rotations on rot, a cycle behind the modulator |
 | triangle period | AMAX·STEP = 800·5, 37·3, 5·1 | 2·AMAX·STEP cycles |
 | spread off | after a period | A runs down to 0, then rot stays low |
-| hold entry | preset 120, FF_GAIN 0x2000, AMAX 800 | the first rotation on the edge after A = 800, and fine steps to 20 one edge later |
+| hold entry | preset 120, FF_GAIN 0x2000, AMAX 800 | the first rotation two edges after A = 800 |
+| feed-forward half steps | as hold entry | fine 70 on the falling edge of the first rotation's cycle and 20 on the next, with no other value |
 | dither mean | loop open, loop closed with Kp, hold with feed-forward | sum of 256 fine codes equals the Q8 code |
 | clamp | codes 10 - 100, -1 and 136 | fine 0, 0 and 127 |
 | acquisition gear | ACQ_CYCLES 10, 1 and 0xFFFF | acquisition gain for exactly that many cycles |
@@ -234,7 +244,7 @@ The clamp cases fail on the unsigned part-select that the filter used before (bo
 
 ### Loop bench
 
-`make build` builds the Verilator bench tests/verilator/logic_bench.cpp, and the logic bench command runs it with the Icarus reset test. The bench closes the loop around a behavioural DCO, mux, divider, counter and detector, advanced in eight slices a reference cycle. The DCO follows f = f_band + step · (coarse - band) + LSB · fine. It carries a random walk of 0.63 ps a reference cycle, which is L(1 MHz) = -88 dBc/Hz at 4 GHz (the ss budget), and the detector sees 1 ps rms of white jitter, both from fixed seeds. The decision reaches the logic one cycle after it is sampled, as through the bbpd's retiming flop. A rotation shortens the divided period after the one in which rot is set, as in the phase_mux cell. `hubrotor_logic_bench trace` prints every state change.
+`make build` builds the Verilator bench tests/verilator/logic_bench.cpp, and the logic bench command runs it with the Icarus reset test. The bench closes the loop around a behavioural DCO, mux, divider, counter and detector, advanced in eight slices a reference cycle. The DCO follows f = f_band + step · (coarse - band) + LSB · fine. It carries a random walk of 0.63 ps a reference cycle, which is L(1 MHz) = -88 dBc/Hz at 4 GHz (the ss budget), and the detector sees 1 ps rms of white jitter, both from fixed seeds. The decision taken at a reference edge is presented to the logic 1 ns later and held until 1 ns after the next edge, as the detector's retiming gives it, and the DCO takes fine and coarse from the falling edge on. A rotation shortens the divided period after the one in which rot is set, as in the phase_mux cell. `hubrotor_logic_bench trace` prints every state change.
 
 | line | f_band at band | step | fine LSB | source |
 |---|---|---|---|---|
@@ -242,27 +252,27 @@ The clamp cases fail on the unsigned part-select that the filter used before (bo
 | ss | 3.872 GHz at 30 | 64.0 MHz | 2.56 MHz | fine LSB of the plan, fine range 5.1 steps |
 | ff | 3.9475 GHz at 52 | 56.0 MHz | 0.75 MHz | fine LSB of the plan, fine range 1.7 steps |
 
-A case passes when every check in it holds. "In lock" below means every reference edge within ±40 ps of its divider edge, the mean frequency within 100 ppm of (16 - 0.1·density) · 250 MHz, and neither a drop of lock nor lol.
+The results below are from the bench built on d5d9da9. A case passes when every check in it holds. "In lock" below means every reference edge within ±40 ps of its divider edge, the mean frequency within 100 ppm of (16 - 0.1·density) · 250 MHz, and neither a drop of lock nor lol.
 
 | case | checks | result |
 |---|---|---|
-| cold start, tt line | lock, nearest band, FINE_GAIN within 2 %, COARSE_STEP within 1 LSB, in lock for 4000 cycles | lock after 6802 cycles, 1.4674 MHz, 46.77 LSB (line 46.75) |
-| cold start, ss line | as above | 7746 cycles, 2.5584 MHz, 25.02 LSB (line 25.00) |
-| cold start, ff line | as above, step from the open-loop windows | 6527 cycles, 0.7502 MHz, 74.52 LSB (line 74.67) |
+| cold start, tt line | lock, nearest band, FINE_GAIN within 2 %, COARSE_STEP within 1 LSB, in lock for 4000 cycles | lock after 6834 cycles, 1.4674 MHz, 46.76 LSB (line 46.75) |
+| cold start, ss line | as above | 7690 cycles, 2.5609 MHz, 25.02 LSB (line 25.00) |
+| cold start, ff line | as above, step from the open-loop windows | 6607 cycles, 0.7502 MHz, 74.85 LSB (line 74.67) |
 | warm start | band from COARSE, lock, in lock for 4000 cycles | pass |
 | cold start with spread | band nearest 3.990 GHz, A = 0 at lock, in lock for 17000 cycles with rotation | pass |
 | target midway between bands | lock in either band, in lock | pass |
 | target across a coarse step | 16 places a line at all three lines, a third with spread, a fifth with ACQ_CYCLES 0, a quarter without noise: lock, COARSE_STEP within 1 LSB, in lock for 2000 cycles | pass, 48 cold starts |
 | calibration that cannot succeed (whole range under 2.9 GHz) | cal_fail, never lock, band 63, fine 64, STATUS | pass, cal_fail_flagged = 1 |
-| DCO noise | 20000 cycles in lock, no lol, runs of 32 equal decisions do occur | 2.0 ps rms, 10.8 ps worst, longest run 105 |
+| DCO noise | 20000 cycles in lock, no lol, runs of 32 equal decisions do occur | 1.9 ps rms, 8.6 ps worst, longest run 84 |
 | profile | both turn-arounds at A_max and 0, in lock, rot stops after A reaches 0 | pass |
 | hold at full depth | A = A_max a cycle after the write, in lock in hold and after exit | pass |
-| forced band hop with spread on | ring slows by one step over 60000 cycles, exactly one hop up, reload within 1 LSB of COARSE_STEP, in lock | one hop 42 to 43, reload 46.75 LSB |
+| forced band hop with spread on | ring slows by one step over 60000 cycles, exactly one hop up, reload within 1 LSB of COARSE_STEP, in lock | one hop 42 to 43, reload 46.74 LSB |
 | DCO disable and re-enable, pointer corrupted | outputs off, release 4 cycles after dco_en, mux restored, lock again | pass |
 | mux with no enable | lol after more than 32 equal decisions, rot and lock low a cycle later, div_rst_n pulse, lock again | pass |
 | reset in every sequencer state | each of the 15 states reached, reset values on every output, OFF after release, lock again after a reset in LOCKED | pass |
 
-The whole bench runs in about 3.5 s of CPU time. The fault tests/logic/faults/short_equal_run.patch (loss of lock after 32 equal decisions) makes 26 checks fail.
+The whole bench runs in about 2 s of CPU time. The fault tests/logic/faults/short_equal_run.patch (loss of lock after 32 equal decisions) makes 27 checks fail.
 
 ### Synthesis
 

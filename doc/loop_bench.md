@@ -66,8 +66,12 @@ own acquisition gains, which aim at a 2 MHz loop bandwidth.
   the decisions the logic took (the dither's residue lies in [0, 1), so the applied code never differs from it
   by one LSB or more).
 
-The detector retimes its decision on the falling reference edge, so the logic takes the decision on edge n at
-edge n + 1. In hold the feed-forward starts where the fine code first drops by half its step.
+The detector retimes its decision on ref delayed by about 0.85 ns, and the PI filter takes it on the falling edge,
+so the code set after the decision on edge n first moves the phase error on edge n + 1. The filter's stage
+registers see the loop close on the falling edge after the closing edge, which still loads the preset, so the
+decision on the closing edge is not taken and the rule starts from the next edge. The filter takes the mean of
+the last two feed-forward products, so in hold the feed-forward arrives as two half steps a cycle apart; the
+first is placed where the fine code first lies a quarter of the step under the filter's code without it.
 
 The bench's `locked` also needs the settling run's own lock (the model's 32-edge criterion with the 100 ppm
 frequency condition). In a ten-cycle window the correction of the 10 ps step alone needs 250 ppm, so the mean
@@ -76,9 +80,11 @@ frequency error is printed beside it and not judged.
 ## Limit cycle and the lock rule
 
 A bang-bang loop settles into a limit cycle, and the rule's last phase error samples it wherever the window
-ends. With today's timing a decision taken on edge n changes the code on edge n + 1, so it first moves the phase
-error seen on edge n + 2. At the window's gains (3 MHz and 0.15 MHz a decision, about 3 ps a cycle) the limit
-cycle swings about ±7.5 ps, wider than the rule's 5 ps, so whether a run passes depends on where its window ends.
+ends. When a decision taken on edge n changed the code on edge n + 1, it first moved the phase error seen on
+edge n + 2, and at the window's gains (3 MHz and 0.15 MHz a decision, about 3 ps a cycle) the limit cycle swung
+about ±7.5 ps, wider than the rule's 5 ps, so whether a run passed depended on where its window ended. The code
+now changes on the falling edge after the decision, half a cycle later, and the decision first moves the error
+on edge n + 1.
 
 `python3 -m hubrotor.loop_steps` models the window step by step: the phase error at each reference edge, the
 decision there, the proportional and integral steps, the preset's error in ppm and, where asked, the PI filter's
@@ -88,10 +94,10 @@ fractions:
 
 | delay from decision edge to code, cycles | code | pass rate |
 |---|---|---|
-| 1 (today) | exact | 84.0 % |
-| 1 (today) | dithered, 1.5 MHz LSB | 83.6 % |
-| 0.5 (code register on the falling edge) | exact | 99.6 % |
-| 0.5 (code register on the falling edge) | dithered, 1.5 MHz LSB | 98.9 % |
+| 1 (first build) | exact | 84.0 % |
+| 1 (first build) | dithered, 1.5 MHz LSB | 83.6 % |
+| 0.5 (code register on the falling edge, built) | exact | 99.6 % |
+| 0.5 (code register on the falling edge, built) | dithered, 1.5 MHz LSB | 98.9 % |
 
 The table's delay column counts from the edge that took the decision; the model's own `delay` argument counts
 to the edge whose error the decision first moves, 2.0 and 1.5. The transistor runs agree with the first row as
@@ -103,8 +109,11 @@ counter's new synchroniser (doc/failures/moncount-enable-synchroniser.md) each m
 the cycle. The step model's steps are smaller than the transistors' (about 3 ps against 3 to 5 ps a cycle in
 that ss run), so it shows the effect of the delay, not each run's edges.
 
-The fix the plan asks for is the shorter delay: the detector retimed about 1 ns after ref rises, and the code
-register and dither on the falling edge. It is not built.
+The shorter delay is built: the detector retimes about 0.85 ns after ref rises (0.68 to 1.11 ns over the corners,
+1.21 ns at ss with doubled wire loads), and the filter's state, dither and code register are on the falling edge
+(doc/logic.md). Spread off, the windows on it ended at 0.17, 0.44 and 0.29 ps at tt, ss and ff with three or four
+reversals (Results), against 4.9, -1.2 and 1.8 ps in the CI run of 4ec1f64 with the one-cycle delay, and the
+first two errors now differ (-10.4 and -7.8 ps in loop_spread at ss), as half a cycle of delay gives.
 
 ## Figures
 
@@ -126,50 +135,47 @@ Jitter is the deterministic jitter of a noiseless run at 100 points a DCO cycle,
 
 ## Results
 
-The figures below come from the CI run of commit 4ec1f64 (`signoff run` in a fresh clone) on the schematic
-(transistor cells, no extraction) with the logic's RTL, and from the model for the settling run and the replay.
-Jitter is deterministic jitter of a noiseless run.
+The figures below come from `signoff sim signoff/hubrotor.toml BENCH --corner C` runs of the tree of commit
+da3912a (the detector retimed on delayed ref and the filter on the falling edge) on the schematic (transistor
+cells, no extraction) with the logic's RTL; their detector retimed through seven inverters (0.89 ns at tt), which
+now has three (0.84 ns), and from the model for the settling run and the replay. Jitter is
+deterministic jitter of a noiseless run.
 
 | figure | loop tt | loop ss | loop ff | loop_spread tt | loop_spread ss | loop_spread ff |
 |---|---|---|---|---|---|---|
-| locked | 1 | 1 | 1 | 1 | 1 | 1 |
-| reversals | 3 | 2 | 2 | 3 | 3 | 3 |
-| phase error, last / largest (ps) | 4.9 / 10.2 | -1.2 / 10.4 | 1.8 / 11.0 | -2.4 / 11.4 | 3.2 / 16.0 | 0.9 / 16.7 |
-| DCO edges over the window (expected) | 192 (192) | 192 (192) | 192 (192) | 175 (175.4) | 176 (175.4) | 175 (175.4) |
-| frequency error over the window (ppm) | -317 | -192 | -252 | +1989 | +1856 | +1906 |
-| preset error at the model's code (ppm) | +293 | +676 | +337 | +293 | +676 | +337 |
-| jitter_pp_ps (160 periods) | 0.51 | 0.79 | 0.45 | 1.58 | 1.86 | 1.61 |
+| locked | 1 | 1 | 1 | 1 | 0 | 1 |
+| reversals | 3 | 3 | 4 | 3 | 3 | 3 |
+| phase error, last / largest (ps) | 0.17 / 10.3 | 0.44 / 10.6 | 0.29 / 10.7 | 2.48 / 12.7 | 5.90 / 14.7 | -0.10 / 12.0 |
+| DCO edges over the window (expected) | 192 (192) | 192 (192) | 192 (192) | 175 (175.5) | 176 (175.5) | 175 (175.5) |
+| frequency error over the window (ppm) | -219 | -231 | -225 | +2442 | +2345 | +2498 |
+| preset error at the model's code (ppm) | +294 | +676 | +339 | +294 | +676 | +339 |
+| jitter_pp_ps (160 periods) | 0.51 | 0.91 | 0.42 | 1.76 | not printed | 1.58 |
 | monitor_error_counts | 0 (72 edges) | 0 (71 edges) | 0 (72 edges) | | | |
-| power_mw | 1.90 | 1.19 | 3.03 | 1.90 | 1.19 | 3.03 |
-| phase_step_error_pct | 33.6 | 43.6 | 6.8 | | | |
-| frequency_step_error_pct | | | | 11.6 | 14.5 | 11.7 |
+| power_mw | 1.90 | 1.19 | 3.03 | 1.90 | 1.19 | 3.04 |
+| phase_step_error_pct | 28.3 | 28.3 | 7.9 | | | |
+| frequency_step_error_pct | | | | 6.1 | 8.6 | 1.3 |
 | runs made at trtol 1 | 0 | 0 | 2 | 0 | 0 | 2 |
 
-The first phase error is -10.1 to -10.3 ps in every run. In loop_spread the frequency error is against
-3.980 GHz and includes the first two cycles at 4.000 GHz. The spread-off run at tt now locks, with its last phase
-error 4.9 ps against the 5 ps of the rule (7.4 ps in the run of e70b5d4, before the div16 mend and the refitted
-band): the window still ends near a turn of the bang-bang limit cycle (doc/failures/loop-limit-cycle-ss.md), so
-the margin is small, and the model's last edges differ most from the transistors' there, which sets the
-phase-step figures of 33.6 % at tt and 43.6 % at ss. At ff both loop runs went to trtol 1 at once, because the
-fit's core runs had needed the finer step; no attempt failed. At full depth the divider swings by about 20 ps over
-the modulator's five-cycle pattern, so the largest phase error lies 11 to 17 ps out and the last edge falls
-where the pattern allows.
+The first phase error is -10.2 to -10.3 ps in every run. Spread off, every corner ends well inside the 5 ps of the
+rule, as the step model's row for the half-cycle delay leads us to expect. At full depth the rotation residue is
+a staircase of about ±12.5 ps over the modulator's five-cycle pattern, and at ss the error net of it sits near
++5.5 ps at the end of the window, because the DCO is about 1.8 MHz slow in hold and the window's integrator is
+too slow to take that up in nine cycles (doc/failures/loop-spread-hold-offset-ss.md). In loop_spread the
+frequency error is against 3.980 GHz and includes the first two cycles at 4.000 GHz.
 
 ## CPU time
 
 | stage | loop tt | loop ss | loop ff | loop_spread tt | loop_spread ss | loop_spread ff |
 |---|---|---|---|---|---|---|
-| fit (five bands and the fine law, in the core) | 214 s | 223 s | 345 s | 210 s | 218 s | 345 s |
-| model settling run | 42 s | 40 s | 39 s | 40 s | 40 s | 41 s |
-| phase run | 162 s | 147 s | 232 s | 162 s | 141 s | 249 s |
-| locked run | 1131 s | 1044 s | 1934 s | 1049 s | 962 s | 1726 s |
-| replay | 12 s | 11 s | 7 s | 11 s | 12 s | 9 s |
-| total | 1561 s | 1466 s | 2556 s | 1472 s | 1373 s | 2371 s |
+| fit (five bands and the fine law, in the core) | 77 s | 81 s | 118 s | 76 s | 80 s | 119 s |
+| model settling run | 19 s | 19 s | 18 s | 19 s | 19 s | 17 s |
+| phase run | 59 s | 53 s | 88 s | 60 s | 56 s | 88 s |
+| locked run | 409 s | 383 s | 783 s | 375 s | 335 s | 709 s |
+| replay | 5 s | 6 s | 5 s | 5 s | 5 s | 5 s |
+| total | 570 s | 542 s | 1013 s | 534 s | 495 s | 939 s |
 
-From the CI run of 4ec1f64. At ff the fit's core runs stop at the 2.5 ps step and run again at 1.5 ps, and the
-phase and locked runs then go to trtol 1 at once; the failed phase attempt at trtol 7 (about 160 s) is gone. A
-simulated nanosecond of the core costs about 20 CPU s at tt and ss and about 35 at ff, and neither bench stays
-under 16 CPU minutes a corner. The smaller phase_mux is the lever left.
+From the same runs, on a machine shared with other runs. At ff the fit's core runs stop at the 2.5 ps step and
+run again at 1.5 ps, and the phase and locked runs then go to trtol 1 at once.
 
 ## Simulator settings
 

@@ -1,6 +1,6 @@
 # Behavioural model
 
-The model is the loop in ngspice with the logic's own RTL. The DCO is a Verilog-A model compiled by OpenVAF, the phase mux, divider and monitor counter are behavioural Verilog, and the logic, mux, divider and counter run through d_cosim and Verilator. The bang-bang detector is two d_dff in the deck, as in the cell (a sampling flop on the reference's rising edge and a retiming flop on its falling edge). The mux model samples rot as tc rises and passes it on as tc falls, as the cell's synchroniser does, so a request sampled in one divided period shortens the next. An earlier model took rot within the same period, which put the hold entry one cycle ahead of the transistors (replay of loop_spread at tt: 23.5 ps at hold entry against 24.0 ps on transistors, and 46.5 against 43.4 ps a cycle later, once the model took the cell's timing). The model is noiseless. Random jitter comes from a separate budget, described below, and is always an estimate.
+The model is the loop in ngspice with the logic's own RTL. The DCO is a Verilog-A model compiled by OpenVAF, the phase mux, divider and monitor counter are behavioural Verilog, and the logic, mux, divider and counter run through d_cosim and Verilator. The bang-bang detector is two d_dff in the deck, as in the cell (a sampling flop on the reference's rising edge and a retiming flop on the reference delayed by a d_buffer of 0.85 ns, about the cell's inverter chain at tt). The mux model samples rot as tc rises and passes it on as tc falls, as the cell's synchroniser does, so a request sampled in one divided period shortens the next. An earlier model took rot within the same period, which put the hold entry one cycle ahead of the transistors (replay of loop_spread at tt: 23.5 ps at hold entry against 24.0 ps on transistors, and 46.5 against 43.4 ps a cycle later, once the model took the cell's timing). The model is noiseless. Random jitter comes from a separate budget, described below, and is always an estimate.
 
 ## DCO
 
