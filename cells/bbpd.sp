@@ -32,29 +32,62 @@ N28 sample_second sample_bar sample_foot2 vss nmos_rvt l=20n nfin=1 $ holds a di
 * The logic takes the decision on its falling edge, 2 ns after ref rises, so early must settle well before
 * that and hold well after the next rising edge: 0.5 to 1.5 ns after ref rises at every corner (the SDC's
 * input delay), about 0.85 ns at tt in the middle of that range on a log scale, so that ss and ff fall
-* either side. Three inverters with 200 nm gates, each loaded by a spare gate of the same length, give the
-* delay on device geometry alone, so a doubled wire load moves it little; a 20 nm inverter restores a sharp
-* edge for the flop's clock gates. Four inversions in all, so the flop takes ref's rising edge. Few stages
-* keep the number of switching nodes small, which the 60-seed mismatch deck pays for at every edge.
-N10 retime_d1 ref vdd vdd pmos_rvt l=200n nfin=1 $ long gate for delay; one fin keeps the load on ref small
-N11 retime_d1 ref vss vss nmos_rvt l=200n nfin=1 $ long gate for delay; one fin keeps the load on ref small
-N33 retime_d2 retime_d1 vdd vdd pmos_rvt l=200n nfin=1 $ long gate for delay
-N34 retime_d2 retime_d1 vss vss nmos_rvt l=200n nfin=1 $ long gate for delay
-N35 retime_d3 retime_d2 vdd vdd pmos_rvt l=200n nfin=1 $ long gate for delay
-N36 retime_d3 retime_d2 vss vss nmos_rvt l=200n nfin=1 $ long gate for delay
+* either side. Each of the three delay stages is an inverter of five stacked 20 nm gates on one fin, loaded
+* by a 32-fin MOS gate, so the delay rests on device geometry and a doubled wire load moves it little. The
+* stacks share diffusion between their gates, so their inner nodes carry no wire. A 20 nm inverter restores
+* a sharp edge for the flop's clock gates. Four inversions in all, so the flop takes ref's rising edge. Few
+* stages keep the number of switching nodes small.
+NRP11 stage1_pstack1 ref vdd vdd pmos_rvt l=20n nfin=1 $ five-gate stack for delay; one fin keeps the load on ref small
+NRP12 stage1_pstack2 ref stage1_pstack1 vdd pmos_rvt l=20n nfin=1
+NRP13 stage1_pstack3 ref stage1_pstack2 vdd pmos_rvt l=20n nfin=1
+NRP14 stage1_pstack4 ref stage1_pstack3 vdd pmos_rvt l=20n nfin=1
+NRP15 retime_d1 ref stage1_pstack4 vdd pmos_rvt l=20n nfin=1
+NRN11 stage1_nstack1 ref vss vss nmos_rvt l=20n nfin=1 $ five-gate stack for delay; one fin keeps the load on ref small
+NRN12 stage1_nstack2 ref stage1_nstack1 vss nmos_rvt l=20n nfin=1
+NRN13 stage1_nstack3 ref stage1_nstack2 vss nmos_rvt l=20n nfin=1
+NRN14 stage1_nstack4 ref stage1_nstack3 vss nmos_rvt l=20n nfin=1
+NRN15 retime_d1 ref stage1_nstack4 vss nmos_rvt l=20n nfin=1
+NRP21 stage2_pstack1 retime_d1 vdd vdd pmos_rvt l=20n nfin=1 $ five-gate stack for delay
+NRP22 stage2_pstack2 retime_d1 stage2_pstack1 vdd pmos_rvt l=20n nfin=1
+NRP23 stage2_pstack3 retime_d1 stage2_pstack2 vdd pmos_rvt l=20n nfin=1
+NRP24 stage2_pstack4 retime_d1 stage2_pstack3 vdd pmos_rvt l=20n nfin=1
+NRP25 retime_d2 retime_d1 stage2_pstack4 vdd pmos_rvt l=20n nfin=1
+NRN21 stage2_nstack1 retime_d1 vss vss nmos_rvt l=20n nfin=1 $ five-gate stack for delay
+NRN22 stage2_nstack2 retime_d1 stage2_nstack1 vss nmos_rvt l=20n nfin=1
+NRN23 stage2_nstack3 retime_d1 stage2_nstack2 vss nmos_rvt l=20n nfin=1
+NRN24 stage2_nstack4 retime_d1 stage2_nstack3 vss nmos_rvt l=20n nfin=1
+NRN25 retime_d2 retime_d1 stage2_nstack4 vss nmos_rvt l=20n nfin=1
+NRP31 stage3_pstack1 retime_d2 vdd vdd pmos_rvt l=20n nfin=1 $ five-gate stack for delay
+NRP32 stage3_pstack2 retime_d2 stage3_pstack1 vdd pmos_rvt l=20n nfin=1
+NRP33 stage3_pstack3 retime_d2 stage3_pstack2 vdd pmos_rvt l=20n nfin=1
+NRP34 stage3_pstack4 retime_d2 stage3_pstack3 vdd pmos_rvt l=20n nfin=1
+NRP35 retime_d3 retime_d2 stage3_pstack4 vdd pmos_rvt l=20n nfin=1
+NRN31 stage3_nstack1 retime_d2 vss vss nmos_rvt l=20n nfin=1 $ five-gate stack for delay
+NRN32 stage3_nstack2 retime_d2 stage3_nstack1 vss nmos_rvt l=20n nfin=1
+NRN33 stage3_nstack3 retime_d2 stage3_nstack2 vss nmos_rvt l=20n nfin=1
+NRN34 stage3_nstack4 retime_d2 stage3_nstack3 vss nmos_rvt l=20n nfin=1
+NRN35 retime_d3 retime_d2 stage3_nstack4 vss nmos_rvt l=20n nfin=1
 N37 retime_clock retime_d3 vdd vdd pmos_rvt l=20n nfin=2 $ sharp edge for four clock gates of the flop
 N38 retime_clock retime_d3 vss vss nmos_rvt l=20n nfin=2 $ sharp edge for four clock gates of the flop
-* Gate loads: a spare 200 nm gate pair of 6 fins on each stage sets its load with a device capacitance, which
-* tracks the driving stage over corners better than a wire would.
-N39 vdd retime_d1 vdd vdd pmos_rvt l=200n nfin=6 $ gate load, source and drain tied to the rail
-N40 vss retime_d1 vss vss nmos_rvt l=200n nfin=6 $ gate load, source and drain tied to the rail
-N41 vdd retime_d2 vdd vdd pmos_rvt l=200n nfin=6 $ gate load, source and drain tied to the rail
-N42 vss retime_d2 vss vss nmos_rvt l=200n nfin=6 $ gate load, source and drain tied to the rail
-N43 vdd retime_d3 vdd vdd pmos_rvt l=200n nfin=6 $ gate load, source and drain tied to the rail
-N44 vss retime_d3 vss vss nmos_rvt l=200n nfin=6 $ gate load, source and drain tied to the rail
+* Gate loads: a 32-fin MOS gate on each stage sets its load with a device capacitance, which tracks the
+* driving stack over corners better than a wire would.
+N39 vdd retime_d1 vdd vdd pmos_rvt l=20n nfin=32 $ gate load, source and drain tied to the rail
+N40 vss retime_d1 vss vss nmos_rvt l=20n nfin=32 $ gate load, source and drain tied to the rail
+N41 vdd retime_d2 vdd vdd pmos_rvt l=20n nfin=32 $ gate load, source and drain tied to the rail
+N42 vss retime_d2 vss vss nmos_rvt l=20n nfin=32 $ gate load, source and drain tied to the rail
+N43 vdd retime_d3 vdd vdd pmos_rvt l=20n nfin=32 $ gate load, source and drain tied to the rail
+N44 vss retime_d3 vss vss nmos_rvt l=20n nfin=32 $ gate load, source and drain tied to the rail
 * A dummy of the first delay stage on div gives div the same gate load as ref, so the chain adds no offset.
-N45 div_dummy div vdd vdd pmos_rvt l=200n nfin=1 $ matches N10 on ref
-N46 div_dummy div vss vss nmos_rvt l=200n nfin=1 $ matches N11 on ref
+NDP1 dummy_pstack1 div vdd vdd pmos_rvt l=20n nfin=1 $ matches the first stage's stack on ref
+NDP2 dummy_pstack2 div dummy_pstack1 vdd pmos_rvt l=20n nfin=1
+NDP3 dummy_pstack3 div dummy_pstack2 vdd pmos_rvt l=20n nfin=1
+NDP4 dummy_pstack4 div dummy_pstack3 vdd pmos_rvt l=20n nfin=1
+NDP5 div_dummy div dummy_pstack4 vdd pmos_rvt l=20n nfin=1
+NDN1 dummy_nstack1 div vss vss nmos_rvt l=20n nfin=1 $ matches the first stage's stack on ref
+NDN2 dummy_nstack2 div dummy_nstack1 vss nmos_rvt l=20n nfin=1
+NDN3 dummy_nstack3 div dummy_nstack2 vss nmos_rvt l=20n nfin=1
+NDN4 dummy_nstack4 div dummy_nstack3 vss nmos_rvt l=20n nfin=1
+NDN5 div_dummy div dummy_nstack4 vss nmos_rvt l=20n nfin=1
 
 * RETIMING FLOP ON THE DELAYED REF RISING
 N12 retime_top sampled vdd vdd pmos_rvt l=20n nfin=2 $ minimum useful size, a nanosecond to settle

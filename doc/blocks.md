@@ -23,8 +23,8 @@ over a window set by the logic. All three are hand-drawn transistor cells with n
 
 ref samples div in a TSPC flop. A keeper latch on its precharged node regenerates a decision taken near equal edges
 to a rail, and because the latch starts from the precharged state every cycle it adds no memory of the last
-decision. A second TSPC flop retimes the decision on ref delayed through three inverters with 200 nm gates and
-spare gate loads, so early settles 0.5 to 1.5 ns after ref rises. The PI filter takes it on the falling edge of ref
+decision. A second TSPC flop retimes the decision on ref delayed through three inverters, each a stack of five 20 nm
+gates loaded by a 32-fin MOS gate, so early settles 0.5 to 1.5 ns after ref rises. The PI filter takes it on the falling edge of ref
 and the rest of the logic on the next rising edge, and the delay is set by device geometry, so a doubled wire
 load moves it little. A dummy of the chain's first stage on div keeps the two inputs' loads equal. Two small
 inverters delay div by about the sampling flop's clock-to-evaluate time, which brings the offset near zero.
