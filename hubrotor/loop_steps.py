@@ -16,7 +16,7 @@ class StepError(ValueError):
 
 
 def window(kp_hz, ki_hz, start_error, frequency_error_ppm, delay=2.0, cycles=12, substeps=40, lsb_hz=0.0,
-           fraction=0.0):
+           fraction=0.0, detector_offset=0.0):
     """Phase error at each reference edge of the window and the decisions taken there.
 
     The phase error is the divider edge less the reference edge, so a negative error is a divider ahead. The
@@ -41,7 +41,7 @@ def window(kp_hz, ki_hz, start_error, frequency_error_ppm, delay=2.0, cycles=12,
     errors, decisions, arriving = [], [], []
     for edge in range(cycles + 1):
         errors.append(error)
-        decision = 1 if error > 0 else -1
+        decision = 1 if error > detector_offset else -1
         decisions.append(decision)
         integral += ki_hz * decision
         arriving.append((edge + delay - 1, kp_hz * decision + integral))
@@ -70,9 +70,11 @@ def passes(errors, decisions):
     return all(checks.values())
 
 
-def pass_rate(kp_hz, ki_hz, delay, start_errors, frequency_errors, cycles=12, lsb_hz=0.0, fractions=(0.0,)):
+def pass_rate(kp_hz, ki_hz, delay, start_errors, frequency_errors, cycles=12, lsb_hz=0.0, fractions=(0.0,),
+              detector_offset=0.0):
     """Share of the grid of start errors, preset errors (ppm) and preset fractions whose window passes."""
-    results = [passes(*window(kp_hz, ki_hz, start, ppm, delay, cycles, lsb_hz=lsb_hz, fraction=fraction))
+    results = [passes(*window(kp_hz, ki_hz, start, ppm, delay, cycles, lsb_hz=lsb_hz, fraction=fraction,
+                              detector_offset=detector_offset))
                for start in start_errors for ppm in frequency_errors for fraction in fractions]
     if not results:
         raise StepError("the grid is empty")

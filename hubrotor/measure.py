@@ -154,44 +154,81 @@ def spacing_error_3sigma(deltas, nominal):
 
 
 # LOCK ON TRANSISTORS
-def filter_codes(preset, decisions, kp, ki, feed_forward=None):
-    """Fine code of the PI filter before its dither, after each decision (1 when div led, else 0).
+INTEG_MAX = 32767
+FINE_MAX = 127
 
-    The proportional step is kp either way of the integrator, which moves ki a decision. Codes in LSB."""
+
+def filter_replay(preset, decisions, kp, ki, dither=0, feed_forward=None):
+    """Fine codes of the PI filter after each decision (1 when div led, else 0), bit for bit, from its state at the
+    closing edge: the integrator at preset (Q7.8), the integral's residue at 0 and the dither's residue at dither
+    (eight fraction bits). kp is in Q8, ki in Q16 and feed_forward, the filter's mean product, in Q8."""
     decisions = np.asarray(decisions)
     if decisions.ndim != 1 or decisions.size == 0 or not np.all(np.isin(decisions, (0, 1))):
         raise MeasureError(f"decisions must be a row of 0 and 1, got {decisions!r}")
-    sign = np.where(decisions == 1, -1.0, 1.0)
-    feed_forward = np.zeros(sign.size) if feed_forward is None else np.asarray(feed_forward, dtype=float)
-    if feed_forward.shape != sign.shape:
+    feed_forward = np.zeros(decisions.size, dtype=int) if feed_forward is None else np.asarray(feed_forward)
+    if feed_forward.shape != decisions.shape:
         raise MeasureError("feed-forward must give one value a decision")
-    return preset + ki * np.cumsum(sign) + kp * sign - feed_forward
+    state = [preset, kp, ki, dither, *feed_forward]
+    if not all(float(value).is_integer() and value >= 0 for value in state):
+        raise MeasureError("the filter's state, gains and feed-forward must be whole non-negative numbers")
+    if not (preset <= INTEG_MAX and kp < 1 << 16 and ki < 1 << 16 and dither < 256):
+        raise MeasureError(f"preset {preset}, kp {kp}, ki {ki} or dither {dither} is out of its register")
+
+    integ, kp, ki, residue, ki_residue = int(preset), int(kp), int(ki), int(dither), 0
+    codes = []
+    for early, fed in zip(decisions, feed_forward):
+        ki_sum = ki_residue + (ki & 0xFF)
+        ki_step = (ki >> 8) + (ki_sum >> 8)
+        ki_residue = ki_sum & 0xFF
+        integ = min(max(integ - ki_step if early else integ + ki_step, 0), INTEG_MAX)
+        code = integ + (-kp if early else kp) - int(fed)
+
+        # first-order error feedback on the fraction
+        total = residue + (code & 0xFF)
+        residue = total & 0xFF
+        codes.append(min(max((code >> 8) + (total >> 8), 0), FINE_MAX))
+    return np.array(codes, dtype=int)
 
 
-def phase_checks(phase_error, decisions, window=40e-12, final=5e-12, reversals=2):
-    """The lock rule's phase conditions: every error within window, the last under final, and at least
-    reversals changes of decision. Returns window_ok, reversals_ok and final_ok as 0 or 1, and the reversals."""
+def open_loop_dither(preset, updates, dither=0):
+    """Dither residue after updates falling edges with the loop open at code preset (Q7.8), and the code
+    applied at each of them."""
+    if not (float(preset).is_integer() and 0 <= preset <= INTEG_MAX and 0 <= dither < 256 and updates >= 0):
+        raise MeasureError(f"preset {preset}, dither {dither} or {updates} updates out of range")
+    totals = int(dither) + (int(preset) & 0xFF) * np.arange(updates + 1)
+    codes = np.minimum((int(preset) >> 8) + np.diff(totals // 256), FINE_MAX)
+    return int(totals[-1] % 256), codes
+
+
+def phase_checks(phase_error, decisions, window=40e-12, final=5e-12, reversals=2, last=4, residue=None):
+    """The lock rule's phase conditions: every error within window, every one of the last edges within final
+    once the rotation residue is taken off, and at least reversals changes of decision. Returns window_ok,
+    reversals_ok and final_ok as 0 or 1, and the reversals."""
     phase_error, decisions = np.asarray(phase_error, dtype=float), np.asarray(decisions)
+    residue = np.zeros(phase_error.size) if residue is None else np.asarray(residue, dtype=float)
+    if residue.shape != phase_error.shape or phase_error.size < last:
+        raise MeasureError(f"the rule needs {last} edges at least and one residue an edge")
     turned = int(np.count_nonzero(np.diff(decisions.astype(int))))
+    net = (phase_error - residue)[-last:]
     return {"window_ok": int(np.all(np.abs(phase_error) <= window)),
             "reversals_ok": int(turned >= reversals),
-            "final_ok": int(abs(phase_error[-1]) < final)}, turned
+            "final_ok": int(np.all(np.abs(net) <= final))}, turned
 
 
-def loop_lock(phase_error, decisions, fine, preset, kp, ki, mux_counts, dco_count, dco_expected,
-              feed_forward=None, window=40e-12, final=5e-12, reversals=2, ratio=16):
+def loop_lock(phase_error, decisions, fine, preset, kp, ki, mux_counts, dco_count, dco_expected, dither=0,
+              feed_forward=None, residue=None, window=40e-12, final=5e-12, reversals=2, last=4, ratio=16):
     """Lock of a short closed-loop run started with a phase error.
 
     phase_error holds divider minus reference at every edge of the window (first edge first), decisions the
-    detector output that the logic took at each later edge, and fine the code it applied after each. A
-    code may differ from the undithered filter code by less than one LSB, because the dither's residue
-    lies in [0, 1). Returns each check as 0 or 1, the reversals, and locked."""
+    detector output that the logic took at each later edge, and fine the code it applied after each. Every code
+    must equal filter_replay from the filter's state at the closing edge. residue is the rotation residue at each
+    edge, centred. Returns each check as 0 or 1, the reversals, and locked."""
     phase_error = np.asarray(phase_error, dtype=float)
     decisions = np.asarray(decisions)
     fine = np.asarray(fine, dtype=float)
     mux_counts = np.asarray(mux_counts)
-    if phase_error.ndim != 1 or phase_error.size < 3 or not np.all(np.isfinite(phase_error)):
-        raise MeasureError("the phase error needs three finite values at least")
+    if phase_error.ndim != 1 or phase_error.size < last + 1 or not np.all(np.isfinite(phase_error)):
+        raise MeasureError(f"the phase error needs {last + 1} finite values at least")
     if decisions.size != phase_error.size - 1 or fine.shape != decisions.shape:
         raise MeasureError(f"{phase_error.size} phase errors need {phase_error.size - 1} decisions and codes, "
                            f"got {decisions.size} and {fine.size}")
@@ -202,12 +239,12 @@ def loop_lock(phase_error, decisions, fine, preset, kp, ki, mux_counts, dco_coun
     if not np.isfinite(dco_expected) or dco_count < 0:
         raise MeasureError("the DCO edge count is missing")
 
-    expected = np.clip(filter_codes(preset, decisions, kp, ki, feed_forward), 0, 127)
-    phase, turned = phase_checks(phase_error, decisions, window, final, reversals)
+    expected = filter_replay(preset, decisions, kp, ki, dither, feed_forward)
+    phase, turned = phase_checks(phase_error, decisions, window, final, reversals, last, residue)
     checks = {"count_ok": int(abs(dco_count - dco_expected) <= 1),
               "periods_ok": int(np.all(mux_counts == ratio)),
               **phase,
-              "steps_ok": int(np.all(np.abs(fine - expected) < 1 + 1 / 128))}
+              "steps_ok": int(np.array_equal(fine, expected))}
     checks["locked"] = int(all(checks.values()))
     checks["reversals"] = turned
     return checks

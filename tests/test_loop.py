@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from hubrotor import model, spice
+from hubrotor import measure, model, spice
 from hubrotor.benches import loop
 
 GAINS = loop.gains_for(1.46e6)
@@ -78,11 +78,14 @@ def test_locked_plan_needs_room_for_the_monitor():
         loop.locked_plan(40, 64.0, GAINS, loop.fast_edges(20, 13)[-1])
 
 
-def test_gains_are_acquisition_gains_for_good():
+def test_gains_are_the_window_gains_for_good():
     slow = loop.gains_for(2.92e6)
+    spread = loop.gains_for(1.46e6, spread=True)
     assert GAINS["acq_cycles"] == 0xFFFF
     assert GAINS["kp_acq"] == GAINS["kp"] and GAINS["ki_acq"] == GAINS["ki"]
-    assert GAINS["kp_acq"] / 256 * 1.46e6 == pytest.approx(loop.KP_ACQ_HZ, rel=0.01)
+    assert GAINS["kp_acq"] / 256 * 1.46e6 == pytest.approx(2e6, rel=0.01)
+    assert GAINS["ki_acq"] / 65536 * 1.46e6 == pytest.approx(0.1e6, rel=0.01)
+    assert spread["kp_acq"] / 256 * 1.46e6 == pytest.approx(1e6, rel=0.01)
     assert slow["kp_acq"] == pytest.approx(GAINS["kp_acq"] / 2, abs=1)
 
 
@@ -109,6 +112,103 @@ def test_first_divider_edge_after_release():
         loop.first_divider_edge([1e-9], 4e-9)
 
 
+def test_phase_plan_holds_each_code_after_the_first_divider_edge():
+    bare = loop.phase_plan(40, 64.3, GAINS, 4e9)
+    plan = loop.phase_plan(40, 64.3, GAINS, 4e9, codes=[62, 63, 64, 65])
+    writes = [(cycle, value) for cycle, address, value in plan.writes if address == model.FINE_PRESET]
+    assert [value for _, value in writes] == [round(64.3 * 256), 62 << 8, 63 << 8, 64 << 8, 65 << 8]
+    assert plan.edges[writes[1][0]] >= bare.stop - loop.RUN_TAIL
+    assert np.diff([cycle for cycle, _ in writes[1:]]).tolist() == [loop.PRESET_SPAN] * 3
+    assert [code for code, _, _ in plan.holds] == [62, 63, 64, 65]
+    for (cycle, _), (_, start, stop) in zip(writes[1:], plan.holds):
+        assert start == pytest.approx(plan.edges[cycle] + loop.PRESET_SETTLE)
+        assert stop - start == pytest.approx(loop.PRESET_SPAN * loop.FAST_PERIOD + loop.CODE_DELAY
+                                             - loop.PRESET_SETTLE)
+    assert plan.stop == pytest.approx(plan.holds[-1][2] + loop.RUN_TAIL)
+    assert plan.edges[-1] >= plan.stop
+
+
+def test_preset_codes_reach_two_below_and_one_above():
+    assert loop.preset_codes(64.3) == [62, 63, 64, 65]
+    assert loop.preset_codes(1.5) == [0, 1, 2]
+
+
+def test_held_frequency_of_a_jittered_clock():
+    edges = 1e-9 + np.arange(12) / 4.001e9 + np.resize([0.1e-12, -0.1e-12], 12)
+    assert loop.held_frequency(edges, 0.9e-9, 4e-9) == pytest.approx(4.001e9, rel=50e-6)
+    with pytest.raises(loop.LoopError):
+        loop.held_frequency(edges, 1.9e-9, 2.6e-9)
+
+
+def test_preset_law_between_and_beyond_the_held_codes():
+    law = loop.PresetLaw([65, 63, 64], [4.002e9, 3.999e9, 4.0005e9])
+    assert law.preset(4.0e9) == pytest.approx(63 + 1 / 1.5)
+    assert law.frequency(63.5) == pytest.approx(3.99975e9)
+    assert law.preset(4.0035e9) == pytest.approx(66.0)
+    assert law.preset(3.9975e9) == pytest.approx(62.0)
+    assert law.bracketed(64.9) and not law.bracketed(62.5)
+    assert law.step() == pytest.approx(1.5e6)
+    with pytest.raises(loop.LoopError):
+        loop.PresetLaw([63, 64], [4.0e9, 3.9e9])
+    with pytest.raises(loop.LoopError):
+        loop.PresetLaw([63, 65], [4.0e9, 4.1e9])
+
+
+def test_quantised_preset_is_whole_in_q8():
+    assert loop.quantised(64.3) * 256 == round(64.3 * 256)
+
+
+def test_hold_gain_brings_the_preset_to_the_hold_code():
+    law = loop.PresetLaw([50, 51], [loop.HOLD_TARGET - 0.5e6, loop.HOLD_TARGET + 1e6])
+    gain = loop.hold_gain(64.0, law)
+    hold = 64.0 - loop.feed_forward_step(gain) / 256
+    assert law.frequency(hold) == pytest.approx(loop.HOLD_TARGET, abs=20e3)
+    with pytest.raises(loop.LoopError):
+        loop.hold_gain(49.0, law)
+
+
+# DITHER AND ROTATION RESIDUE
+def clock_events(rises, high=0.1e-9):
+    times = np.sort(np.r_[rises, np.asarray(rises) + high])
+    return times, np.resize([1.0, 0.0], times.size)
+
+
+def test_closing_dither_from_the_preset_write():
+    plan = loop.locked_plan(40, 64.3, GAINS, 14.123e-9)
+    edges = np.array(plan.edges) + 20e-12
+    clock = clock_events(edges)
+    write = [cycle for cycle, address, _ in plan.writes if address == model.FINE_PRESET][0]
+    falls = clock[0][clock[1] == 0]
+    opened = falls[(falls > edges[write]) & (falls < edges[plan.close + 1])]
+    residue, codes = measure.open_loop_dither(round(64.3 * 256), opened.size - 1)
+    code_times = np.r_[0.0, opened[1:] + 30e-12]
+    code_values = np.r_[64, codes]
+    events = {"clk_ref": clock}
+    for bit in range(7):
+        events[f"dfine{bit}"] = (code_times, (code_values >> bit) & 1)
+    assert loop.closing_dither(events, plan, round(64.3 * 256), edges[plan.close + 1]) == residue
+    # one code off the rebuilt dither stops the check
+    code_values[5] += 1
+    for bit in range(7):
+        events[f"dfine{bit}"] = (code_times, (code_values >> bit) & 1)
+    with pytest.raises(loop.LoopError):
+        loop.closing_dither(events, plan, round(64.3 * 256), edges[plan.close + 1])
+
+
+def test_rotation_residue_of_four_rotations_in_five():
+    rotation = np.array([0, 0, 0, 1, 1, 1, 1, 0, 1, 1, 1, 1])
+    residue = loop.rotation_residue(rotation, period=250e-12) * 1e12
+    tenth = 25.0
+    raw = np.array([0.8 * cycles - before for cycles, before in
+                    zip(range(1, 8), [1, 2, 3, 4, 4, 5, 6])]) * tenth
+    assert residue[:5] == pytest.approx([0] * 5)
+    assert residue[5:] == pytest.approx(raw - raw.mean())
+    with pytest.raises(loop.LoopError):
+        loop.rotation_residue(np.zeros(8))
+    with pytest.raises(loop.LoopError):
+        loop.rotation_residue(np.array([0, 0, 0, 0, 0, 1, 1, 1]))
+
+
 def test_mean_frequency_of_a_fractional_preset():
     fit = model.Fit(f_band=3.9e9, k_fine=1e6, coarse_step=60e6, band=40)
     assert loop.mean_frequency(fit, 64.25) == pytest.approx(3.9e9 + 64.25e6)
@@ -116,11 +216,11 @@ def test_mean_frequency_of_a_fractional_preset():
 
 # FEED-FORWARD
 def test_hold_feed_forward_found_at_the_code_step():
-    step = ((800 * GAINS["ff_gain"] + 128) >> 8) / 256
+    step = (800 * GAINS["ff_gain"] + 128) >> 8
     unfed = np.array([64, 63, 65, 64, 63, 64, 65], dtype=float)
-    fine = np.floor(unfed - np.array([0, 0, 0, step / 2, step, step, step]) + 0.5)
+    fine = np.floor(unfed - np.array([0, 0, 0, step / 2, step, step, step]) / 256 + 0.5)
     feed_forward = loop.hold_feed_forward(fine, GAINS["ff_gain"], unfed)
-    assert feed_forward == pytest.approx([0, 0, 0, step / 2, step, step, step])
+    assert feed_forward.tolist() == [0, 0, 0, (step + 1) // 2, step, step, step]
     # a code one LSB under the unfed code is dither, not feed-forward
     with pytest.raises(loop.LoopError):
         loop.hold_feed_forward(unfed - 1, GAINS["ff_gain"], unfed)

@@ -20,13 +20,18 @@ RATIO = model.RATIO
 TARGET = F_REF * RATIO
 HOLD_TARGET = TARGET * (1 - model.DENSITY_FULL / model.DCO_PHASES / RATIO)
 START_ERROR = 10e-12                      # divider ahead of the reference at the closing edge
+SPREAD_START_ERROR = 0.0                  # loop_spread closes in phase
 FREQUENCY_STEP = F_REF / model.DCO_PHASES * model.DENSITY_FULL
+A_HOLD = round(model.DENSITY_FULL * model.A_FULL)
 
-# ACQUISITION GAINS
+# WINDOW GAINS
 # The window must show the 10 ps phase error corrected and the bang-bang limit cycle, so the transistor run keeps
-# the acquisition gains for good (ACQ_CYCLES = 0xFFFF). 3 MHz a decision moves the divider about 3 ps a cycle.
-KP_ACQ_HZ = 3e6
-KI_ACQ_HZ = 0.15e6
+# its gains for good (ACQ_CYCLES = 0xFFFF). 2 MHz a decision moves the divider 2 ps a cycle. At full depth the
+# rotation residue sets most decisions, so loop_spread starts in phase at half the gain.
+KP_WINDOW_HZ = 2e6
+KI_WINDOW_HZ = 0.1e6
+KP_SPREAD_HZ = 1e6
+KI_SPREAD_HZ = 0.05e6
 ACQ_FOREVER = 0xFFFF
 
 # REFERENCE PLAN
@@ -43,9 +48,13 @@ WINDOW_CYCLES = 12                        # closed-loop cycles after the closing
 SPREAD_CYCLES = 11                        # and in loop_spread: two spread off, then nine in hold
 HOLD_AFTER = 2                            # loop_spread enters hold this many cycles after closing
 MONITOR_CYCLES = 8
+PRESET_SPAN = 7                           # fast edges a held integer preset lasts in the phase run
+PRESET_SETTLE = 1.0e-9                    # from its write to the first DCO edge fitted
+CODE_DELAY = 0.6e-9                       # from a preset write to the code at the DCO
 MONITOR_LEAD = 7                          # monitor start this many edges before closing
 MONITOR_SPAN = 17                         # edges from the start to a readable count
 RUN_TAIL = 0.25e-9                        # past the last edge, for its divider edge and the count read
+CODE_SAMPLE = 0.1e-9                      # after a falling edge of clk_ref, the logic's code has settled
 JITTER_CYCLES = 160
 SUPPLY_STEP_AFTER = 2                     # the supply step comes a quarter cycle after this closed-loop edge
 DECK_STEP = 2.5e-12                       # 100 points a DCO cycle, as the fit
@@ -80,6 +89,7 @@ class Plan:
     reads: list = field(default_factory=list)
     close: int = None
     stop: float = None
+    holds: list = field(default_factory=list)
 
     def setup(self, cycle):
         return (self.edges[cycle - 1] + self.edges[cycle]) / 2
@@ -130,14 +140,34 @@ def fast_edges(count, enable):
             for index in range(count)]
 
 
-def phase_plan(band, preset, gains, f_dco, extra=0):
+def phase_plan(band, preset, gains, f_dco, extra=0, codes=()):
     """Open loop until just past the divider's first edge, on the fast reference throughout, and extra DCO
-    cycles more. The divider's output first rises eight mux cycles after its release."""
+    cycles more. The divider's output first rises eight mux cycles after its release. Each of codes is then
+    held as the fine preset for PRESET_SPAN edges; holds lists each with the span of DCO edges to fit."""
     writes, enable = programming(band, preset, gains)
     release = fast_edges(enable + RELEASE_EDGES + 1, enable)[-1]
     stop = release + (RATIO // 2 + 3 + extra) / f_dco + RUN_TAIL
     count = enable + int(np.ceil((stop - release) / FAST_PERIOD)) + RELEASE_EDGES + 2
-    return Plan(fast_edges(count, enable), writes, stop=stop)
+    if not codes:
+        return Plan(fast_edges(count, enable), writes, stop=stop)
+
+    first = count - 1
+    count += len(codes) * PRESET_SPAN + 3
+    edges = fast_edges(count, enable)
+    holds = []
+    for index, code in enumerate(codes):
+        write = first + index * PRESET_SPAN
+        writes.append((write, model.FINE_PRESET, int(code) << 8))
+        holds.append((int(code), edges[write] + PRESET_SETTLE, edges[write + PRESET_SPAN] + CODE_DELAY))
+    stop = holds[-1][2] + RUN_TAIL
+    return Plan(edges, writes, stop=stop, holds=holds)
+
+
+def preset_codes(preset):
+    """Integer codes around a fractional preset, two below and one above its own pair, since the fit's presets
+    have run fast."""
+    low = int(np.floor(preset))
+    return [code for code in range(low - 2, low + 2) if 0 <= code <= 127]
 
 
 def window_cycles(spread):
@@ -169,13 +199,13 @@ def locked_plan(band, preset, gains, closing_edge, spread=False):
     return Plan(edges, writes + control, reads, close, stop)
 
 
-def gains_for(k_fine):
-    """Register values: acquisition gains for good, and the feed-forward scaled by the fine LSB.
+def gains_for(k_fine, spread=False):
+    """Register values: the window's gains for good, and the feed-forward scaled by the fine LSB.
 
-    KP and KI get the acquisition values too, so the run does not rest on when the gear would change."""
+    KP and KI get the same values, so the run does not rest on when the gear would change."""
     gains = model.default_gains(k_fine)
-    kp = min(round(KP_ACQ_HZ / k_fine * 256), 0xFFFF)
-    ki = min(round(KI_ACQ_HZ / k_fine * 65536), 0xFFFF)
+    kp = min(round((KP_SPREAD_HZ if spread else KP_WINDOW_HZ) / k_fine * 256), 0xFFFF)
+    ki = min(round((KI_SPREAD_HZ if spread else KI_WINDOW_HZ) / k_fine * 65536), 0xFFFF)
     gains.update({"kp": kp, "ki": ki, "kp_acq": kp, "ki_acq": ki, "acq_cycles": ACQ_FOREVER})
     return gains
 
@@ -265,6 +295,54 @@ def dco_frequency(edges, start, stop, least=RATIO):
     return (inside.size - 1) / (inside[-1] - inside[0])
 
 
+def held_frequency(edges, start, stop, least=6):
+    """Frequency of a line fitted to the DCO edges between start and stop."""
+    edges = np.asarray(edges)
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < least:
+        raise LoopError(f"only {inside.size} DCO edges between {start:.4e} and {stop:.4e} s")
+    slope = np.polyfit(np.arange(inside.size), inside, 1)[0]
+    return float(1 / slope)
+
+
+class PresetLaw:
+    """Open-loop DCO frequency against the fine code, from integer presets held in the phase run. Between two
+    held codes the dither's mean lies on the line through them, and outside them the end pair is extended."""
+
+    def __init__(self, codes, frequencies):
+        codes, frequencies = np.asarray(codes, dtype=float), np.asarray(frequencies, dtype=float)
+        order = np.argsort(codes)
+        self.codes, self.frequencies = codes[order], frequencies[order]
+        if self.codes.size < 2 or np.any(np.diff(self.codes) != 1) or not np.all(np.isfinite(self.frequencies)):
+            raise LoopError(f"held codes {codes} need two adjacent codes or more with a frequency each")
+        if np.any(np.diff(self.frequencies) <= 0):
+            raise LoopError(f"held frequencies {self.frequencies} do not rise with the code")
+
+    def _segment(self, index):
+        index = int(np.clip(index, 0, self.codes.size - 2))
+        return self.codes[index], self.frequencies[index], self.frequencies[index + 1] - self.frequencies[index]
+
+    def frequency(self, preset):
+        code, base, step = self._segment(np.floor(preset) - self.codes[0])
+        return float(base + (preset - code) * step)
+
+    def preset(self, target):
+        index = np.searchsorted(self.frequencies, target) - 1
+        code, base, step = self._segment(index)
+        return float(code + (target - base) / step)
+
+    def bracketed(self, preset):
+        return bool(self.codes[0] <= preset <= self.codes[-1])
+
+    def step(self):
+        return float(np.mean(np.diff(self.frequencies)))
+
+
+def quantised(preset):
+    """A fine preset as the FINE_PRESET register holds it (Q7.8)."""
+    return round(preset * 256) / 256
+
+
 def mean_frequency(fit, preset):
     """Open-loop frequency of a fractional preset, which the dither spreads over the two codes around it."""
     low = int(np.floor(preset))
@@ -346,32 +424,38 @@ def transistor_figures(t, waves, events, vdd, plan, preset, gains, spread):
     # first moves the error on edge n + 1. The filter's stage registers see the loop close on the falling edge
     # after the closing edge, which still sets the preset: the decision on the closing edge is not taken.
     falls = window[1:-1] + T_REF / 2
-    decisions = level_at(events, "dearly", falls)
+    decisions = level_at(events, "dearly", falls).astype(int)
     fine = model.bus_at(events, "dfine", 7, falls + T_REF / 4)
     rotation = level_at(events, "drot", window[1:] + T_REF / 2)
     if np.any(np.isnan(fine)):
         raise LoopError("a fine code is unknown in the closed-loop run")
-    feed_forward = np.zeros(decisions.size)
+    preset_code = round(preset * 256)
+    dither = closing_dither(events, plan, preset_code, window[1])
+    feed_forward = np.zeros(decisions.size, dtype=int)
+    residue = None
     if spread:
-        unfed = measure.filter_codes(round(preset * 256) / 256, decisions.astype(int), gains["kp_acq"] / 256,
-                                     gains["ki_acq"] / 65536)
+        unfed = measure.filter_replay(preset_code, decisions, gains["kp_acq"], gains["ki_acq"], dither)
         feed_forward = hold_feed_forward(fine, gains["ff_gain"], unfed)
+        residue = rotation_residue(rotation)
 
     # divided periods and DCO edges
     periods = [measure.count_between(mux, start, stop) for start, stop in zip(divider[:-1], divider[1:])
                if start >= window[0] - T_REF / 2 and stop <= window[-1] + T_REF / 2]
     count = measure.count_between(ph0, window[0], window[-1])
     expected = RATIO * (window.size - 1) - float(np.sum(rotation[:-1])) / model.DCO_PHASES
-    lock = measure.loop_lock(errors[1:], decisions.astype(int), fine, round(preset * 256) / 256,
-                             gains["kp_acq"] / 256, gains["ki_acq"] / 65536, np.array(periods), count, expected,
-                             feed_forward)
+    lock = measure.loop_lock(errors[1:], decisions, fine, preset_code, gains["kp_acq"], gains["ki_acq"],
+                             np.array(periods), count, expected, dither, feed_forward, residue)
+    net = errors[1:] - (0 if residue is None else residue)
+    tail = net[-4:][np.argmax(np.abs(net[-4:]))]
 
     target = HOLD_TARGET if spread else TARGET
     span = (t >= window[0]) & (t <= window[-1])
     figures = {f"lock_{name}": value for name, value in lock.items() if name != "locked"}
     figures.update({"transistor_locked": lock["locked"], "dco_count": count, "dco_count_expected": expected,
                     "phase_error_first_ps": errors[0] * 1e12, "phase_error_last_ps": errors[-1] * 1e12,
-                    "phase_error_max_ps": float(np.max(np.abs(errors))) * 1e12,
+                    "phase_error_max_ps": float(np.max(np.abs(errors))) * 1e12, "phase_error_tail_ps": tail * 1e12,
+                    "dither_at_closing": dither,
+                    "first_cycle_error_ppm": (dco_frequency(ph0, window[0], window[1], RATIO // 2) / TARGET - 1) * 1e6,
                     "frequency_error_ppm": (dco_frequency(ph0, window[0], window[-1]) / target - 1) * 1e6,
                     "power_mw": measure.average_power(t[span], waves["supply"][span], vdd) * 1e3})
     if lock["locked"]:
@@ -396,8 +480,21 @@ def level_at(events, name, instants):
     return level
 
 
+def feed_forward_step(ff_gain):
+    """The filter's feed-forward product at full depth (Q8)."""
+    return (A_HOLD * ff_gain + 128) >> 8
+
+
+def hold_gain(preset, hold_law):
+    """FF_GAIN whose step at full depth brings the preset down to the code that hold_law gives HOLD_TARGET at."""
+    step = round(preset * 256) - round(hold_law.preset(HOLD_TARGET) * 256)
+    if step <= 0:
+        raise LoopError(f"the hold code lies {-step / 256:.2f} LSB above the preset")
+    return min(round(step * 256 / A_HOLD), 0xFFFF)
+
+
 def hold_feed_forward(fine, ff_gain, unfed):
-    """Feed-forward in LSB after each decision, from the applied codes against the filter's codes without it.
+    """Feed-forward in Q8 after each decision, from the applied codes against the filter's codes without it.
 
     The filter takes the mean of the last two feed-forward products, so the step at hold arrives as two
     halves a cycle apart. The first half is placed where the code first falls below the unfed code by a
@@ -405,18 +502,69 @@ def hold_feed_forward(fine, ff_gain, unfed):
     fine, unfed = np.asarray(fine, dtype=float), np.asarray(unfed, dtype=float)
     if fine.shape != unfed.shape:
         raise LoopError("the applied and unfed codes differ in length")
-    step = ((round(model.DENSITY_FULL * model.A_FULL) * ff_gain + 128) >> 8) / 256
-    if step < 8:
-        raise LoopError(f"a feed-forward step of {step:.1f} LSB can't be told from the dither")
+    step = feed_forward_step(ff_gain)
+    if step < 8 * 256:
+        raise LoopError(f"a feed-forward step of {step / 256:.1f} LSB can't be told from the dither")
     start = HOLD_AFTER - 1
-    fed = np.nonzero(unfed[start:] - fine[start:] > step / 4)[0]
+    fed = np.nonzero(unfed[start:] - fine[start:] > step / 256 / 4)[0]
     if fed.size == 0:
-        raise LoopError(f"the fine code shows no feed-forward step of {step:.1f} LSB after the hold write")
+        raise LoopError(f"the fine code shows no feed-forward step of {step / 256:.1f} LSB after the hold write")
     first = start + fed[0]
-    feed_forward = np.zeros(fine.size)
-    feed_forward[first] = step / 2
+    feed_forward = np.zeros(fine.size, dtype=int)
+    feed_forward[first] = (step + 1) >> 1
     feed_forward[first + 1:] = step
     return feed_forward
+
+
+def falling_edges(history):
+    times, values = history
+    previous = np.concatenate(([1.0], values[:-1]))
+    return times[(values == 0) & (previous == 1)]
+
+
+def closing_dither(events, plan, preset_code, before, prefix="d"):
+    """Dither residue of the PI filter as the loop closes.
+
+    The RTL does not expose the residue on the register port, so it is rebuilt from the last FINE_PRESET write:
+    the residue is 0 at reset and under the reset preset (a whole code), and every falling edge of clk_ref from
+    the second after the write adds the preset's fraction. Every open-loop code on the way must match."""
+    writes = [cycle for cycle, address, _ in plan.writes if address == model.FINE_PRESET and cycle < plan.close]
+    if not writes:
+        raise LoopError("the plan writes no fine preset before the loop closes")
+    rises, falls = model.rising_edges(events["clk_ref"]), falling_edges(events["clk_ref"])
+    written = rises[rises >= plan.edges[writes[-1]]]
+    if written.size == 0:
+        raise LoopError("clk_ref has no edge at the fine preset write")
+    opened = falls[(falls > written[0]) & (falls < before)]
+    if opened.size < 2:
+        raise LoopError(f"{opened.size} falling edges of clk_ref between the preset write and the first decision")
+    residue, codes = measure.open_loop_dither(preset_code, opened.size - 1)
+    seen = model.bus_at(events, f"{prefix}fine", 7, opened[1:] + CODE_SAMPLE)
+    if not np.array_equal(seen, codes):
+        raise LoopError(f"the open-loop codes {seen.astype(int).tolist()} do not follow the rebuilt dither "
+                        f"{codes.tolist()}")
+    return residue
+
+
+def rotation_residue(rotation, period=1 / HOLD_TARGET):
+    """Phase that the modulator's own rotations leave at each edge after the closing edge, centred on its mean
+    over the edges in hold (0 before).
+
+    rotation holds the rotation request read in each cycle, from the cycle after the closing edge. A request read
+    after edge k shortens the divided period that ends on edge k + 2 by a tenth of a DCO period, and the hold
+    frequency lengthens every period from that one on by DENSITY_FULL of a tenth. What the pointer has not
+    caught up is the residue."""
+    rotation = np.asarray(rotation, dtype=float)
+    requested = np.nonzero(rotation)[0]
+    if requested.size == 0:
+        raise LoopError("the modulator asked for no rotation in the hold window")
+    cycles = np.arange(rotation.size) - requested[0] - 1
+    before = np.r_[0.0, 0.0, np.cumsum(rotation[:-2])]
+    residue = period / model.DCO_PHASES * (model.DENSITY_FULL * cycles - before)
+    hold = cycles > 0
+    if np.count_nonzero(hold) < 4:
+        raise LoopError("fewer than four edges in hold")
+    return np.where(hold, residue - residue[hold].mean(), 0.0)
 
 
 def monitor_figures(t, waves, events, vdd, end):
@@ -525,7 +673,7 @@ def main(argv=None):
     folder = spice.bench_folder()
     spice.corner_files(folder)
     vdd = float(spice.corner_value("vdd"))
-    cpu = {}
+    cpu, figures = {}, {}
 
     # FIT AND MODEL SETTLING RUN
     began = model.child_cpu()
@@ -540,8 +688,13 @@ def main(argv=None):
 
     # PHASE RUN
     # A corner whose core runs stopped at the fit's step (ff so far) has also stopped the loop deck at every
-    # xtrtol above 1, each time after 150 to 300 CPU s, so the phase run then goes to trtol 1 at once.
-    plan = phase_plan(fit.band, preset, gains, mean_frequency(fit, preset))
+    # xtrtol above 1, each time after 150 to 300 CPU s, so the phase run then goes to trtol 1 at once. After the
+    # divider's first edge the run holds whole fine codes around the model's preset (and around the hold code in
+    # loop_spread), and the locked run's preset comes from their frequencies. The fine law is summed from single
+    # bits, and at the model's code that sum missed the transistors by 290 to 680 ppm.
+    codes = preset_codes(preset)
+    hold_codes = preset_codes(preset - FREQUENCY_STEP / fit.k_fine) if options.spread else []
+    plan = phase_plan(fit.band, preset, gains, mean_frequency(fit, preset), codes=codes + hold_codes)
     t, waves, _, cpu["phase"], retried = run_transistors(folder / "phase", "loop_phase", plan, vdd,
                                                          fit_trtol=fit_step_held())
     progress("transistor phase run", cpu)
@@ -549,26 +702,45 @@ def main(argv=None):
     delay = reference_delay(reference, plan.edges)
     release = plan.edges[programming(fit.band, preset, gains)[1] + RELEASE_EDGES]
     divider = first_divider_edge(rises(t, waves["div"], vdd), release)
-    f_phase = dco_frequency(rises(t, waves["ph0"], vdd), release + RELEASE_SETTLE, plan.stop, RATIO // 2)
-    f_preset = mean_frequency(fit, preset)
+    dco = rises(t, waves["ph0"], vdd)
+    f_phase = dco_frequency(dco, release + RELEASE_SETTLE, plan.holds[0][1] - PRESET_SETTLE + CODE_DELAY,
+                            RATIO // 2)
+    held = {code: held_frequency(dco, start, stop) for code, start, stop in plan.holds}
+    law = PresetLaw(codes, [held[code] for code in codes])
+    model_preset = preset
+    preset = quantised(law.preset(TARGET))
+    f_start = law.frequency(preset)
+    if options.spread:
+        hold_law = PresetLaw(hold_codes, [held[code] for code in hold_codes])
+        gains = gains_for(law.step(), spread=True)
+        gains["ff_gain"] = hold_gain(preset, hold_law)
+        hold_code = preset - feed_forward_step(gains["ff_gain"]) / 256
+        figures["hold_start_error_ppm"] = (hold_law.frequency(hold_code) / HOLD_TARGET - 1) * 1e6
+        figures["hold_start_bracketed"] = int(hold_law.bracketed(hold_code))
+    else:
+        gains = gains_for(law.step())
+    figures["start_error_ppm"] = (f_start / TARGET - 1) * 1e6
+    figures["start_bracketed"] = int(law.bracketed(preset))
+    for code in held:
+        figures[f"held_{code}_mhz"] = held[code] / 1e6
 
-    # The fit is moved to the frequency that the transistors show at the model's code, and the preset is taken
-    # again from the moved fit. The fine law comes from single bits, and at tt their sum missed the preset's
-    # frequency by about 750 ppm. The divider's first edge is scaled from the enable to the new frequency.
-    fit = replace(fit, f_band=fit.f_band + f_phase - f_preset)
-    preset = fit.preset(TARGET)
-    started = plan.edges[programming(fit.band, preset, gains)[1] + 1]
-    divider = started + (divider - started) * f_phase / mean_frequency(fit, preset)
+    # The model's fit is moved to the held frequency at the new preset, for the replay. The divider's first edge
+    # is scaled from the enable to that frequency.
+    fit = replace(fit, f_band=fit.f_band + f_start - mean_frequency(fit, preset))
+    started = plan.edges[programming(fit.band, model_preset, gains)[1] + 1]
+    divider = started + (divider - started) * f_phase / f_start
 
     # LOCKED RUN
-    plan = locked_plan(fit.band, preset, gains, closing_edge(divider, delay), options.spread)
+    error = SPREAD_START_ERROR if options.spread else START_ERROR
+    plan = locked_plan(fit.band, preset, gains, closing_edge(divider, delay, error), options.spread)
     # The locked run starts as the phase run did, so it takes the trtol that the phase run needed.
     t, waves, events, cpu["locked"], again = run_transistors(folder / "locked", "loop_locked", plan, vdd,
                                                              fit_trtol=not retried,
                                                              supply_step=options.supply_step_mv * 1e-3)
     retried += again
     progress("transistor locked run", cpu)
-    figures, errors, window = transistor_figures(t, waves, events, vdd, plan, preset, gains, options.spread)
+    locked, errors, window = transistor_figures(t, waves, events, vdd, plan, preset, gains, options.spread)
+    figures.update(locked)
 
     # SUPPLY STEP OR MODEL REPLAY
     if options.supply_step_mv:
@@ -588,6 +760,9 @@ def main(argv=None):
     figures["fine_preset"] = preset
     figures["fine_preset_model"] = settled["settled_integ"]
     figures["fine_gain_mhz"] = fit.k_fine / 1e6
+    figures["held_fine_gain_mhz"] = law.step() / 1e6
+    figures["kp_hz"] = gains["kp_acq"] / 256 * law.step()
+    figures["ki_hz"] = gains["ki_acq"] / 65536 * law.step()
     figures["runs_retried"] = retried
     for stage, seconds in cpu.items():
         figures[f"cpu_{stage}_s"] = seconds
