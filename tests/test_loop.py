@@ -307,6 +307,9 @@ def test_run_transistors_at_trtol_1_alone_and_other_failures_raise(monkeypatch, 
     plan = loop.phase_plan(40, 64.0, GAINS, 4e9)
     *_, retried = loop.run_transistors(tmp_path / "locked", "loop_locked", plan, 0.7, fit_trtol=False)
     assert retried == 1 and calls == [("locked_trtol1", [])]
+    calls = fake_runs(monkeypatch, tmp_path, ["small", "ok"])
+    *_, retried = loop.run_transistors(tmp_path / "back", "loop_locked", plan, 0.7, fit_trtol=False)
+    assert retried == 0 and calls == [("back_trtol1", []), ("back", [f"set xtrtol={loop.FIT_TRTOL}"])]
     fake_runs(monkeypatch, tmp_path, ["other"])
     with pytest.raises(spice.SimulationError):
         loop.run_transistors(tmp_path / "other", "loop_locked", plan, 0.7)

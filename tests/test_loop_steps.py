@@ -44,7 +44,42 @@ def test_bad_inputs_fail():
         steps.pass_rate(3e6, 0.15e6, 2.0, [], [0])
 
 
+def test_detector_offset_moves_the_turning_point():
+    _, centred = steps.window(0, 0, 0.5e-12, 0, cycles=2)
+    _, shifted = steps.window(0, 0, 0.5e-12, 0, cycles=2, detector_offset=1e-12)
+    assert list(centred) == [1, 1, 1] and list(shifted) == [-1, -1, -1]
+
+
+def test_residue_moves_what_the_detector_sees():
+    residue = np.array([0, 0, 3e-12, -3e-12])
+    errors, decisions = steps.window(0, 0, -1e-12, 0, cycles=3, residue=residue)
+    assert errors * 1e12 == pytest.approx([-1, -1, 2, -4], abs=1e-9)
+    assert list(decisions) == [-1, -1, 1, -1]
+    with pytest.raises(steps.StepError):
+        steps.window(0, 0, -1e-12, 0, cycles=3, residue=residue[:3])
+
+
+def test_rotation_residue_of_four_in_five():
+    residue = steps.rotation_residue(0.0, 11) * 1e12
+    assert residue[:3] == pytest.approx([0, 0, 0])
+    # 25 ps a rotation, levels 0, 0.8, 0.6, 0.4, 0.2 of it, centred on the mean of the nine edges in hold
+    levels = np.array([0, 0.8, 0.6, 0.4, 0.2, 0, 0.8, 0.6, 0.4]) * 25
+    assert residue[3:] == pytest.approx(levels - levels.mean())
+    with pytest.raises(steps.StepError):
+        steps.rotation_residue(1.0, 11)
+
+
 # LOCK RULE
+def test_passes_reads_the_last_four_edges_net_of_the_residue():
+    errors = np.array([-10, -5, 1, -1, 2, -1, 1]) * 1e-12
+    decisions = [-1, -1, 1, -1, 1, -1, 1]
+    assert steps.passes(errors, decisions)
+    assert not steps.passes(np.r_[errors[:3], 6e-12, errors[4:]], decisions)
+    residue = np.array([0, 0, 0, 10, -10, 10, -10]) * 1e-12
+    assert not steps.passes(errors, decisions, residue)
+    assert steps.passes(errors + residue, decisions, residue)
+
+
 def test_passes_needs_two_reversals_and_a_small_last_error():
     assert steps.passes([-10e-12, -5e-12, 1e-12, -1e-12, 2e-12], [-1, -1, 1, -1, 1])
     assert not steps.passes([-10e-12, -5e-12, -3e-12, -2e-12, 2e-12], [-1, -1, -1, -1, 1])

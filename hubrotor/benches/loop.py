@@ -31,7 +31,7 @@ A_HOLD = round(model.DENSITY_FULL * model.A_FULL)
 KP_WINDOW_HZ = 2e6
 KI_WINDOW_HZ = 0.1e6
 KP_SPREAD_HZ = 1e6
-KI_SPREAD_HZ = 0.05e6
+KI_SPREAD_HZ = 0.0125e6
 ACQ_FOREVER = 0xFFFF
 
 # REFERENCE PLAN
@@ -64,7 +64,9 @@ DECK_STEP = 2.5e-12                       # 100 points a DCO cycle, as the fit
 # about 530 ppm faster than in the DCO deck (no XSPICE devices, trtol 7), and 19 to 24 % slower in CPU at tt and
 # ss (16 ns of the locked deck: 258 s against 208 s at tt, 283 s against 231 s at ss). The loop deck therefore
 # runs at the fit's trtol. At ff it stopped with "timestep too small" 4.5 to 7 ns in, near the DCO's start, at
-# xtrtol 2, 3 and 7, so a run that stops so is made again at ngspice's trtol of 1 in a folder of its own.
+# xtrtol 2, 3 and 7, so a run that stops so is made again at ngspice's trtol of 1 in a folder of its own. With
+# the detector's retiming chain on stacked gates the ff phase run stopped at trtol 1 as well, 26 ps into the first
+# reference ramp, so a run that starts at trtol 1 is made again at the fit's trtol.
 FIT_TRTOL = 7
 REPLAY_STEP = 0.25e-12
 
@@ -229,11 +231,11 @@ def supply_source(plan, step):
 
 def run_transistors(folder, name, plan, vdd, fit_trtol=True, supply_step=0.0):
     """One run of the transistor deck at FIT_TRTOL, made again at trtol 1 if it stops with "timestep too small",
-    or at trtol 1 alone without fit_trtol.
+    or without fit_trtol the other way round.
 
     Returns the time, the waveforms, the events, the CPU seconds of both attempts and 1 if it ran at trtol 1."""
     began = model.child_cpu()
-    attempts = ([f"set xtrtol={FIT_TRTOL}"], []) if fit_trtol else ([],)
+    attempts = ([f"set xtrtol={FIT_TRTOL}"], []) if fit_trtol else ([], [f"set xtrtol={FIT_TRTOL}"])
     for attempt, settings in enumerate(attempts):
         retried = int(not settings)
         run = folder if not retried else folder.with_name(folder.name + "_trtol1")
