@@ -22,3 +22,8 @@ in one deck:
 The product is back at the design of 638c6b4 until the mismatch bench's detector deck can hold the retiming
 chain: a rerun at another step on that stop, as the bench's nominal start already does, or the detectors in
 smaller decks. The work stays in the history from da3912a on.
+
+The delay is in the product again from commit 135093e on. The retiming chain is now three inverters, each a
+stack of five 20 nm gates with an idle inverter as its load (doc/failures/bbpd-retime-load-singular.md),
+because ASAP7 draws no other gate length, and the mismatch bench runs one small detector deck a seed, so that
+a step stop costs one seed and the stage's cost grows with the seeds alone (doc/mismatch.md).
