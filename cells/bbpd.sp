@@ -122,6 +122,43 @@ C23 div_dummy vss {0.15f*wfac*cfac}
 C24 retime_load1 vss {0.15f*wfac*cfac}
 C25 retime_load2 vss {0.15f*wfac*cfac}
 C26 retime_load3 vss {0.15f*wfac*cfac}
+
+* SHARED DIFFUSION OF THE STACKS
+* The kit's cards model no source or drain junction or fringe capacitance (cfs = cfd = 0), so an inner node of
+* a stack held only gate overlap, and the ff loop run stopped on the time step at the first ref edge. Each shared
+* diffusion carries an estimated 0.02 fF of its own; it is no wire, so it does not scale with wfac.
+C30 stage1_pstack1 vss {0.02f*cfac}
+C31 stage1_pstack2 vss {0.02f*cfac}
+C32 stage1_pstack3 vss {0.02f*cfac}
+C33 stage1_pstack4 vss {0.02f*cfac}
+C34 stage1_nstack1 vss {0.02f*cfac}
+C35 stage1_nstack2 vss {0.02f*cfac}
+C36 stage1_nstack3 vss {0.02f*cfac}
+C37 stage1_nstack4 vss {0.02f*cfac}
+C38 stage2_pstack1 vss {0.02f*cfac}
+C39 stage2_pstack2 vss {0.02f*cfac}
+C40 stage2_pstack3 vss {0.02f*cfac}
+C41 stage2_pstack4 vss {0.02f*cfac}
+C42 stage2_nstack1 vss {0.02f*cfac}
+C43 stage2_nstack2 vss {0.02f*cfac}
+C44 stage2_nstack3 vss {0.02f*cfac}
+C45 stage2_nstack4 vss {0.02f*cfac}
+C46 stage3_pstack1 vss {0.02f*cfac}
+C47 stage3_pstack2 vss {0.02f*cfac}
+C48 stage3_pstack3 vss {0.02f*cfac}
+C49 stage3_pstack4 vss {0.02f*cfac}
+C50 stage3_nstack1 vss {0.02f*cfac}
+C51 stage3_nstack2 vss {0.02f*cfac}
+C52 stage3_nstack3 vss {0.02f*cfac}
+C53 stage3_nstack4 vss {0.02f*cfac}
+C54 dummy_pstack1 vss {0.02f*cfac}
+C55 dummy_pstack2 vss {0.02f*cfac}
+C56 dummy_pstack3 vss {0.02f*cfac}
+C57 dummy_pstack4 vss {0.02f*cfac}
+C58 dummy_nstack1 vss {0.02f*cfac}
+C59 dummy_nstack2 vss {0.02f*cfac}
+C60 dummy_nstack3 vss {0.02f*cfac}
+C61 dummy_nstack4 vss {0.02f*cfac}
 C8 retime_top vss {0.15f*wfac*cfac}
 C9 retime_first vss {0.15f*wfac*cfac}
 C10 retime_second vss {0.15f*wfac*cfac}
