@@ -23,6 +23,10 @@ switch -exact -- $::env(TIMING_VIEW) {
 puts "== units"
 report_units
 
+# The session's own reference duty, as the SDC applied it
+puts "== clocks"
+report_clock_properties
+
 set applied $::env(TIMING_APPLIED_SDC)
 write_sdc -no_timestamp $applied
 puts "== derate"

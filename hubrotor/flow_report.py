@@ -4,7 +4,9 @@ import re
 from pathlib import Path
 
 CORNERS = ("slow", "fast")
-SECTIONS = ("units", "derate", "setup", "hold", "end")
+DUTIES = (40, 60)
+SESSIONS = tuple((corner, duty) for corner in CORNERS for duty in DUTIES)
+SECTIONS = ("units", "clocks", "derate", "setup", "hold", "end")
 TIME_UNITS_NS = {"1ps": 1e-3, "1ns": 1.0}
 LOGS = Path("logs") / "asap7" / "hubrotor_logic" / "base"
 REPORTS = Path("reports") / "asap7" / "hubrotor_logic" / "base"
@@ -13,6 +15,7 @@ NUMBER = r"[-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
 SECTION = re.compile(r"^== (\w+)$", re.MULTILINE)
 TOOL_ERROR = re.compile(r"^(?:\[ERROR|Error:).*$", re.MULTILINE)
 TIME_UNIT = re.compile(r"^\s*time (\S+)\s*$", re.MULTILINE)
+REF_CLOCK = re.compile(rf"^clk_ref\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s*$", re.MULTILINE)
 DERATE = re.compile(r"^set_timing_derate\s+(.*)$", re.MULTILINE)
 WORST_SLACK = re.compile(rf"^worst slack (max|min) ({NUMBER})\s*$", re.MULTILINE)
 PATH_SLACK = re.compile(rf"^\s*({NUMBER})\s+slack \((MET|VIOLATED)\)\s*$", re.MULTILINE)
@@ -110,10 +113,23 @@ def worst_path(text, check, unit_ns):
     return {"slack_ns": slack * unit_ns, "start": path["start"], "end": path["end"]}
 
 
-def corner_timing(text):
+def duty_pct(text):
+    """High time of clk_ref in percent of its period, from report_clock_properties."""
+    clocks = REF_CLOCK.findall(text)
+    if len(clocks) != 1:
+        raise FlowReportError(f"{len(clocks)} rows for clk_ref in the clock report, one expected")
+    period, rise, fall = (float(value) for value in clocks[0])
+    if period <= 0 or not 0 <= rise < fall <= rise + period:
+        raise FlowReportError(f"clk_ref waveform {rise} {fall} does not fit its period {period}")
+    return round(100.0 * (fall - rise) / period, 3)
+
+
+def session_timing(text):
+    """Slack, derate and reference duty of one timing session (one library corner at one duty)."""
     parts = sections(text)
     unit = time_unit_ns(parts["units"])
     return {
+        "duty_pct": duty_pct(parts["clocks"]),
         "derate_pct": derate_pct(parts["derate"]),
         "setup": worst_path(parts["setup"], "max", unit),
         "hold": worst_path(parts["hold"], "min", unit),
@@ -121,18 +137,38 @@ def corner_timing(text):
 
 
 def worst_of(timings):
-    """Worst setup and hold slack and the least derate over the corners, with the corner of each slack."""
-    if set(timings) != set(CORNERS):
-        raise FlowReportError(f"corners {sorted(timings)}, expected {list(CORNERS)}")
-    setup = min(CORNERS, key=lambda corner: timings[corner]["setup"]["slack_ns"])
-    hold = min(CORNERS, key=lambda corner: timings[corner]["hold"]["slack_ns"])
-    return {
-        "setup_slack_ns": timings[setup]["setup"]["slack_ns"],
-        "setup_corner": setup,
-        "hold_slack_ns": timings[hold]["hold"]["slack_ns"],
-        "hold_corner": hold,
-        "derate_pct": min(timings[corner]["derate_pct"] for corner in CORNERS),
-    }
+    """Worst setup and hold slack over the sessions, keyed by (corner, duty), overall, for each corner and for
+    each duty, with the session of each, and the least derate."""
+    if set(timings) != set(SESSIONS):
+        raise FlowReportError(f"timing sessions {sorted(timings)}, expected {list(SESSIONS)}")
+    for (corner, duty), timing in timings.items():
+        if abs(timing["duty_pct"] - duty) > 0.01:
+            raise FlowReportError(f"the {corner} session for {duty} % duty timed clk_ref at {timing['duty_pct']} %")
+
+    def worst(keys):
+        setup = min(keys, key=lambda key: timings[key]["setup"]["slack_ns"])
+        hold = min(keys, key=lambda key: timings[key]["hold"]["slack_ns"])
+        return {
+            "setup_slack_ns": timings[setup]["setup"]["slack_ns"],
+            "setup_session": setup,
+            "setup_path": timings[setup]["setup"],
+            "hold_slack_ns": timings[hold]["hold"]["slack_ns"],
+            "hold_session": hold,
+            "hold_path": timings[hold]["hold"],
+        }
+
+    figures = worst(SESSIONS)
+    figures["setup_corner"], figures["setup_duty"] = figures["setup_session"]
+    figures["hold_corner"], figures["hold_duty"] = figures["hold_session"]
+    figures["derate_pct"] = min(timing["derate_pct"] for timing in timings.values())
+    figures["corners"] = {corner: worst([key for key in SESSIONS if key[0] == corner]) for corner in CORNERS}
+    figures["duties"] = {duty: worst([key for key in SESSIONS if key[1] == duty]) for duty in DUTIES}
+    return figures
+
+
+def read_sessions(run):
+    return {(corner, duty): session_timing(read(Path(run) / f"timing_{corner}_{duty}.rpt"))
+            for corner, duty in SESSIONS}
 
 
 def route_violations(text):
@@ -204,8 +240,7 @@ def cpu_seconds(text):
 def read_run(run):
     """Every figure of a finished run in the folder run (the flow's WORK_HOME)."""
     run = Path(run)
-    timings = {corner: corner_timing(read(run / f"timing_{corner}.rpt")) for corner in CORNERS}
-    figures = worst_of(timings)
+    figures = worst_of(read_sessions(run))
     figures["route_violations"] = route_violations(read(run / LOGS / "5_2_route.log"))
     figures.update(cells_and_area(read(run / LOGS / "6_report.log")))
     power = power_mw(read(run / REPORTS / "6_finish.rpt"))
@@ -213,24 +248,21 @@ def read_run(run):
     figures["power_mw"] = power[figures["power_corner"]]
     figures["power_corners_mw"] = power
     figures["wall_s"], figures["cpu_s"] = total_seconds(run, "flow.time")
-    figures["corners"] = timings
     return figures
 
 
 def total_seconds(run, first):
-    """Wall and CPU seconds of the first stage's time record and the two timing sessions', added up."""
+    """Wall and CPU seconds of the first stage's time record and the timing sessions', added up."""
     wall = cpu = 0.0
-    for name in (first, "timing_slow.time", "timing_fast.time"):
+    for name in (first, *(f"timing_{corner}_{duty}.time" for corner, duty in SESSIONS)):
         seconds = cpu_seconds(read(Path(run) / name))
         wall, cpu = wall + seconds[0], cpu + seconds[1]
     return wall, cpu
 
 
 def read_netlist_run(run):
-    """Figures of a synthesis run in the folder run, timed as a netlist at both library corners."""
+    """Figures of a synthesis run in the folder run, timed as a netlist at both library corners and duties."""
     run = Path(run)
-    timings = {corner: corner_timing(read(run / f"timing_{corner}.rpt")) for corner in CORNERS}
-    figures = worst_of(timings)
+    figures = worst_of(read_sessions(run))
     figures["wall_s"], figures["cpu_s"] = total_seconds(run, "synth.time")
-    figures["corners"] = timings
     return figures

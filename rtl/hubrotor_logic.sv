@@ -58,6 +58,7 @@ module hubrotor_logic (
   logic [15:0] ff_gain;
   logic [14:0] integ;
   logic        saturated;
+  logic        last_decision;  // early as the filter took it on the falling edge
   logic [9:0]  a;
   logic        rot_request;    // the modulator's rotation, a cycle before the mux takes it
   logic [5:0]  band;           // the sequencer's band on the rising edge
@@ -162,7 +163,7 @@ module hubrotor_logic (
     .kp_acq_hz_reg       (kp_acq_hz),
     .ki_acq_hz_reg       (ki_acq_hz),
     .ff_hz_reg           (ff_hz),
-    .early               (early),
+    .last_decision       (last_decision),
     .integ               (integ),
     .saturated           (saturated),
     .rot                 (rot),
@@ -214,7 +215,8 @@ module hubrotor_logic (
     .a          (a),
     .fine       (fine),
     .integ      (integ),
-    .saturated  (saturated)
+    .saturated  (saturated),
+    .last_decision (last_decision)
   );
 
   // BAND TO THE DCO

@@ -1,13 +1,16 @@
 // Proportional-integral loop filter with a dithered fine code and profile feed-forward.
 //
 // TIMING
-// The detector retimes its decision on ref delayed by about a nanosecond, so early is settled 0.5 to
-// 1.5 ns after ref rises (the SDC's input delay). The filter's state and the fine code change on the
-// falling edge, half a cycle after the decision is taken, which halves the loop's decision-to-code delay
-// against a code register on the next rising edge. The inputs from the rising-edge logic are first held
-// in falling-edge stage registers, so every adder of the filter has a full cycle; early only chooses
-// between the two next states computed for either decision (a carry-select on the decision), which leaves
-// it a single multiplexer before the registers.
+// The detector retimes its decision on ref delayed by about a nanosecond, so early settles 0.5 to 1.3 ns
+// after ref rises. The filter's state and the fine code change on the falling edge, half a cycle after the
+// decision is taken, which halves the loop's decision-to-code delay against a code register on the next
+// rising edge. At 40 % reference duty that edge comes only 1.6 ns after the rise. The inputs from the
+// rising-edge logic are first held in falling-edge stage registers, so every adder of the filter has a full
+// cycle; early only chooses between the two next states computed for either decision (a carry-select on
+// the decision), which leaves it a single multiplexer before the registers. The dither residue keeps both
+// next values and the registered decision picks one after the registers. The lock detector reads that
+// registered decision too, so early drives only the selects of the integrator, fine code and rail flag
+// and one flop.
 module hubrotor_pi_filter (
   input  logic        clk,
   input  logic        rst_n,
@@ -23,7 +26,8 @@ module hubrotor_pi_filter (
   input  logic [9:0]  a,
   output logic [6:0]  fine,
   output logic [14:0] integ,        // Q7.8
-  output logic        saturated     // the integrator met a rail at its last update
+  output logic        saturated,    // the integrator met a rail at its last update
+  output logic        last_decision // early as taken on the last falling edge
 );
 
   localparam logic signed [16:0] INTEG_MAX = 17'sd32767;
@@ -82,6 +86,7 @@ module hubrotor_pi_filter (
   // INTEGRAL STEP ROUNDING
   logic [7:0] ki_residue;
   logic [7:0] dither_residue;
+  logic [7:0] dither_after [2];     // the residue after either decision
   logic [8:0] ki_sum;
   logic [8:0] ki_step;
 
@@ -89,10 +94,12 @@ module hubrotor_pi_filter (
   assign ki_step = {1'b0, ki_s[15:8]} + {8'd0, ki_sum[8]};
 
   // NEXT STATE FOR EITHER DECISION
-  // Index 1 is the next state after an early decision, index 0 after a late one.
-  logic [14:0] integ_next [2];
-  logic        saturated_next [2];
-  logic [6:0]  fine_next [2];
+  // Index 1 is the next state after an early decision, index 0 after a late one. The keep attributes hold
+  // both next states as nets, so synthesis leaves early's multiplexer last before the registers. Without
+  // them ABC folded early into the rounding and clamp, three gates deep on the half-cycle path.
+  (* keep *) logic [14:0] integ_next [2];
+  (* keep *) logic        saturated_next [2];
+  (* keep *) logic [6:0]  fine_next [2];
   logic [7:0]  dither_next [2];
 
   for (genvar d = 0; d < 2; d++) begin : decision
@@ -144,18 +151,24 @@ module hubrotor_pi_filter (
   // STATE (falling edge)
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      integ          <= '0;
-      saturated      <= 1'b0;
-      fine           <= '0;
-      ki_residue     <= '0;
-      dither_residue <= '0;
+      integ           <= '0;
+      saturated       <= 1'b0;
+      fine            <= '0;
+      last_decision   <= 1'b0;
+      dither_after[0] <= '0;
+      dither_after[1] <= '0;
+      ki_residue      <= '0;
     end else begin
-      integ          <= early ? integ_next[1]     : integ_next[0];
-      saturated      <= early ? saturated_next[1] : saturated_next[0];
-      fine           <= early ? fine_next[1]      : fine_next[0];
-      dither_residue <= early ? dither_next[1]    : dither_next[0];
-      ki_residue     <= active_s ? ki_sum[7:0] : 8'd0;
+      integ           <= early ? integ_next[1]     : integ_next[0];
+      saturated       <= early ? saturated_next[1] : saturated_next[0];
+      fine            <= early ? fine_next[1]      : fine_next[0];
+      last_decision   <= early;
+      dither_after[0] <= dither_next[0];
+      dither_after[1] <= dither_next[1];
+      ki_residue      <= active_s ? ki_sum[7:0] : 8'd0;
     end
   end
+
+  assign dither_residue = last_decision ? dither_after[1] : dither_after[0];
 
 endmodule

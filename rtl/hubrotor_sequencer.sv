@@ -24,7 +24,7 @@ module hubrotor_sequencer (
   input  logic [15:0] ff_hz_reg,
 
   // LOOP
-  input  logic        early,
+  input  logic        last_decision, // early as the filter took it on the falling edge
   input  logic [14:0] integ,
   input  logic        saturated,
   input  logic        rot,
@@ -143,7 +143,7 @@ module hubrotor_sequencer (
     .rst_n    (rst_n),
     .active   (loop_active),
     .restart  (detector_restart),
-    .early    (early),
+    .early    (last_decision),
     .integ    (integ),
     .in_lock  (in_lock),
     .long_run (long_run)

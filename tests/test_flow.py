@@ -7,16 +7,17 @@ from hubrotor import flow_report
 from hubrotor.flow_report import FlowReportError
 
 CASES = Path(__file__).parent / "cases" / "flow"
+SESSION_FILES = tuple(f"timing_{corner}_{duty}.{kind}" for corner in ("slow", "fast") for duty in (40, 60)
+                      for kind in ("rpt", "time"))
 RUN_FILES = {
-    "timing_slow.rpt": "timing_slow.rpt",
-    "timing_fast.rpt": "timing_fast.rpt",
+    **{name: name for name in SESSION_FILES},
     flow_report.LOGS / "5_2_route.log": "5_2_route.log",
     flow_report.LOGS / "6_report.log": "6_report.log",
     flow_report.REPORTS / "6_finish.rpt": "6_finish.rpt",
     "flow.time": "flow.time",
-    "timing_slow.time": "timing_slow.time",
-    "timing_fast.time": "timing_fast.time",
 }
+SESSION_CPU_S = 18.2 + 1.2 + 17.9 + 1.1 + 0.9 + 1.1 + 16.5 + 1.0
+SESSION_WALL_S = 24.0 + 23.5 + 22.1 + 21.8
 
 
 def case(name):
@@ -39,9 +40,9 @@ def make_run(folder, **texts):
 def test_known_run(tmp_path):
     figures = flow_report.read_run(make_run(tmp_path))
     assert figures["setup_slack_ns"] == pytest.approx(0.08365, abs=1e-6)
-    assert figures["setup_corner"] == "slow"
-    assert figures["hold_slack_ns"] == pytest.approx(0.00927, abs=1e-6)
-    assert figures["hold_corner"] == "fast"
+    assert figures["setup_session"] == ("slow", 40)
+    assert figures["hold_slack_ns"] == pytest.approx(0.00735, abs=1e-6)
+    assert figures["hold_session"] == ("fast", 60)
     assert figures["derate_pct"] == pytest.approx(5.0)
     assert figures["route_violations"] == 0
     assert figures["cells"] == 11873
@@ -49,37 +50,84 @@ def test_known_run(tmp_path):
     assert figures["utilisation_pct"] == pytest.approx(51.0)
     assert figures["power_corner"] == "fast"
     assert figures["power_mw"] == pytest.approx(2.21, abs=1e-6)
-    assert figures["cpu_s"] == pytest.approx(1201.5 + 20.1 + 18.2 + 1.2 + 0.9 + 1.1)
-    assert figures["wall_s"] == pytest.approx(1250.3 + 24.0 + 22.1)
+    assert figures["cpu_s"] == pytest.approx(1201.5 + 20.1 + SESSION_CPU_S)
+    assert figures["wall_s"] == pytest.approx(1250.3 + SESSION_WALL_S)
 
 
-def test_corner_paths():
-    slow = flow_report.corner_timing(case("timing_slow.rpt"))
+def test_known_duties_and_corners(tmp_path):
+    figures = flow_report.read_run(make_run(tmp_path))
+    duties, corners = figures["duties"], figures["corners"]
+    assert duties[40]["setup_slack_ns"] == pytest.approx(0.08365, abs=1e-6)
+    assert duties[40]["hold_slack_ns"] == pytest.approx(0.00927, abs=1e-6)
+    assert duties[60]["setup_slack_ns"] == pytest.approx(0.14210, abs=1e-6)
+    assert duties[60]["setup_path"]["start"] == "pi_filter.integ[1]$_DFF_NN0_"
+    assert duties[60]["hold_slack_ns"] == pytest.approx(0.00735, abs=1e-6)
+    assert corners["slow"]["setup_slack_ns"] == pytest.approx(0.08365, abs=1e-6)
+    assert corners["slow"]["hold_slack_ns"] == pytest.approx(0.02510, abs=1e-6)
+    assert corners["fast"]["setup_slack_ns"] == pytest.approx(1.19055, abs=1e-6)
+    assert corners["fast"]["hold_slack_ns"] == pytest.approx(0.00735, abs=1e-6)
+
+
+def test_session_paths():
+    slow = flow_report.session_timing(case("timing_slow_40.rpt"))
+    assert slow["duty_pct"] == pytest.approx(40.0)
     assert slow["setup"]["start"] == "early"
     assert slow["setup"]["end"] == "pi_filter.fine[0]$_DFF_PN0_"
     assert slow["hold"]["slack_ns"] == pytest.approx(0.0251, abs=1e-6)
+    assert flow_report.session_timing(case("timing_fast_60.rpt"))["duty_pct"] == pytest.approx(60.0)
 
 
-# WORST OF THE CORNERS
+# WORST OF THE SESSIONS
+def sessions():
+    return {(corner, duty): flow_report.session_timing(case(f"timing_{corner}_{duty}.rpt"))
+            for corner, duty in flow_report.SESSIONS}
+
+
 def test_worst_of_either_order():
-    slow = flow_report.corner_timing(case("timing_slow.rpt"))
-    fast = flow_report.corner_timing(case("timing_fast.rpt"))
+    timings = sessions()
+    worst = flow_report.worst_of(timings)
+    assert (worst["setup_session"], worst["hold_session"]) == (("slow", 40), ("fast", 60))
 
-    worst = flow_report.worst_of({"slow": slow, "fast": fast})
-    assert (worst["setup_corner"], worst["hold_corner"]) == ("slow", "fast")
+    swapped = dict(timings)
+    swapped["slow", 40], swapped["fast", 40] = timings["fast", 40], timings["slow", 40]
+    swapped["slow", 60], swapped["fast", 60] = timings["fast", 60], timings["slow", 60]
+    worst = flow_report.worst_of(swapped)
+    assert (worst["setup_session"], worst["hold_session"]) == (("fast", 40), ("slow", 60))
     assert worst["setup_slack_ns"] == pytest.approx(0.08365, abs=1e-6)
-    assert worst["hold_slack_ns"] == pytest.approx(0.00927, abs=1e-6)
+    assert worst["hold_slack_ns"] == pytest.approx(0.00735, abs=1e-6)
+    assert worst["duties"][60]["setup_slack_ns"] == pytest.approx(0.14210, abs=1e-6)
 
-    worst = flow_report.worst_of({"slow": fast, "fast": slow})
-    assert (worst["setup_corner"], worst["hold_corner"]) == ("fast", "slow")
-    assert worst["setup_slack_ns"] == pytest.approx(0.08365, abs=1e-6)
-    assert worst["hold_slack_ns"] == pytest.approx(0.00927, abs=1e-6)
+
+def test_worst_duty_either_order():
+    timings = sessions()
+    assert flow_report.worst_of(timings)["duties"][60]["setup_slack_ns"] == pytest.approx(0.14210, abs=1e-6)
+    lower = case("timing_slow_60.rpt").replace("worst slack max 142.10", "worst slack max 12.10")
+    lower = lower.replace("         142.10   slack (MET)", "          12.10   slack (MET)")
+    timings["slow", 60] = flow_report.session_timing(lower)
+    worst = flow_report.worst_of(timings)
+    assert worst["duties"][60]["setup_slack_ns"] == pytest.approx(0.01210, abs=1e-6)
+    assert worst["duties"][40]["setup_slack_ns"] == pytest.approx(0.08365, abs=1e-6)
+    assert worst["setup_session"] == ("slow", 60)
+
+
+def test_session_at_the_wrong_duty_fails():
+    timings = sessions()
+    timings["fast", 60] = flow_report.session_timing(case("timing_fast_40.rpt"))
+    with pytest.raises(FlowReportError):
+        flow_report.worst_of(timings)
+
+
+def test_missing_session_fails():
+    timings = sessions()
+    del timings["slow", 60]
+    with pytest.raises(FlowReportError):
+        flow_report.worst_of(timings)
 
 
 def test_negative_slack_keeps_its_sign():
-    text = case("timing_slow.rpt").replace("worst slack max 83.65", "worst slack max -83.65")
+    text = case("timing_slow_40.rpt").replace("worst slack max 83.65", "worst slack max -83.65")
     text = text.replace("          83.65   slack (MET)", "         -83.65   slack (VIOLATED)")
-    assert flow_report.corner_timing(text)["setup"]["slack_ns"] == pytest.approx(-0.08365, abs=1e-6)
+    assert flow_report.session_timing(text)["setup"]["slack_ns"] == pytest.approx(-0.08365, abs=1e-6)
 
 
 RECOVERY_PATH = """Startpoint: reset_sync.rst_sync_n$_DFF_PN0_
@@ -97,18 +145,18 @@ Path Type: max
 
 
 def test_worst_of_several_path_groups():
-    text = case("timing_slow.rpt").replace("worst slack max 83.65\n", "worst slack max -12.00\n" + RECOVERY_PATH)
-    setup = flow_report.corner_timing(text)["setup"]
+    text = case("timing_slow_40.rpt").replace("worst slack max 83.65\n", "worst slack max -12.00\n" + RECOVERY_PATH)
+    setup = flow_report.session_timing(text)["setup"]
     assert setup["slack_ns"] == pytest.approx(-0.012, abs=1e-6)
     assert setup["end"] == "sequencer.count_above[13]$_DFFE_PN0P_"
     with pytest.raises(FlowReportError):
-        flow_report.corner_timing(case("timing_slow.rpt").replace("worst slack max 83.65\n",
-                                                                  "worst slack max 83.65\n" + RECOVERY_PATH))
+        flow_report.session_timing(case("timing_slow_40.rpt").replace("worst slack max 83.65\n",
+                                                                      "worst slack max 83.65\n" + RECOVERY_PATH))
 
 
 def test_time_unit_in_ns():
-    text = case("timing_slow.rpt").replace(" time 1ps", " time 1ns")
-    assert flow_report.corner_timing(text)["setup"]["slack_ns"] == pytest.approx(83.65)
+    text = case("timing_slow_40.rpt").replace(" time 1ps", " time 1ns")
+    assert flow_report.session_timing(text)["setup"]["slack_ns"] == pytest.approx(83.65)
 
 
 # DERATES
@@ -132,18 +180,18 @@ def test_instance_derate_fails():
 
 
 # MISSING AND GARBLED REPORTS
-@pytest.mark.parametrize("missing", ["timing_fast_rpt", "5_2_route_log", "6_report_log", "6_finish_rpt",
-                                     "flow_time"])
+@pytest.mark.parametrize("missing", ["timing_fast_60_rpt", "timing_slow_40_time", "5_2_route_log",
+                                     "6_report_log", "6_finish_rpt", "flow_time"])
 def test_missing_file_fails(tmp_path, missing):
     with pytest.raises(FlowReportError):
         flow_report.read_run(make_run(tmp_path, **{missing: None}))
 
 
 def test_missing_hold_section_fails():
-    text = case("timing_slow.rpt")
+    text = case("timing_slow_40.rpt")
     text = text[:text.index("== hold")] + "== end\n"
     with pytest.raises(FlowReportError):
-        flow_report.corner_timing(text)
+        flow_report.session_timing(text)
 
 
 @pytest.mark.parametrize("old, new", [
@@ -155,12 +203,16 @@ def test_missing_hold_section_fails():
     ("set_timing_derate -late 1.0500", "set_timing_derate -late"),
     ("Startpoint: early", "Startpoint early"),
     ("OpenROAD 26Q2", "[ERROR STA-0164] timing_slow.spef line 12, syntax error"),
+    ("clk_ref                4000.00", "clk_ref_40             4000.00"),
+    ("0.00   1600.00", "0.00   sixteen"),
+    ("0.00   1600.00", "0.00   4800.00"),
+    ("== clocks\n", ""),
 ])
 def test_garbled_timing_fails(old, new):
-    text = case("timing_slow.rpt")
+    text = case("timing_slow_40.rpt")
     assert old in text
     with pytest.raises(FlowReportError):
-        flow_report.corner_timing(text.replace(old, new, 1))
+        flow_report.session_timing(text.replace(old, new, 1))
 
 
 def test_route_violations():
@@ -186,7 +238,7 @@ def test_garbled_area_fails():
 
 
 # NETLIST TIMING RUN
-NETLIST_FILES = ("timing_slow.rpt", "timing_fast.rpt", "synth.time", "timing_slow.time", "timing_fast.time")
+NETLIST_FILES = ("synth.time",) + SESSION_FILES
 
 
 def make_netlist_run(folder, leave_out=()):
@@ -199,10 +251,11 @@ def make_netlist_run(folder, leave_out=()):
 def test_known_netlist_run(tmp_path):
     figures = flow_report.read_netlist_run(make_netlist_run(tmp_path))
     assert figures["setup_slack_ns"] == pytest.approx(0.08365, abs=1e-6)
-    assert figures["hold_slack_ns"] == pytest.approx(0.00927, abs=1e-6)
+    assert figures["hold_slack_ns"] == pytest.approx(0.00735, abs=1e-6)
+    assert figures["duties"][60]["setup_slack_ns"] == pytest.approx(0.14210, abs=1e-6)
     assert figures["derate_pct"] == pytest.approx(5.0)
-    assert figures["cpu_s"] == pytest.approx(22.9 + 1.0 + 18.2 + 1.2 + 0.9 + 1.1)
-    assert figures["wall_s"] == pytest.approx(27.7 + 24.0 + 22.1)
+    assert figures["cpu_s"] == pytest.approx(22.9 + 1.0 + SESSION_CPU_S)
+    assert figures["wall_s"] == pytest.approx(27.7 + SESSION_WALL_S)
 
 
 @pytest.mark.parametrize("missing", NETLIST_FILES)

@@ -22,11 +22,18 @@ def run_script(script, folder):
 
 def print_timing(figures):
     for corner, timing in figures["corners"].items():
-        print(f"setup_slack_{corner}_ns = {timing['setup']['slack_ns']:.4f}")
-        print(f"hold_slack_{corner}_ns = {timing['hold']['slack_ns']:.4f}")
+        print(f"setup_slack_{corner}_ns = {timing['setup_slack_ns']:.4f}")
+        print(f"hold_slack_{corner}_ns = {timing['hold_slack_ns']:.4f}")
+    for duty, timing in figures["duties"].items():
+        print(f"setup_slack_duty{duty}_ns = {timing['setup_slack_ns']:.4f}")
+        print(f"hold_slack_duty{duty}_ns = {timing['hold_slack_ns']:.4f}")
     print(f"setup_slack_ns = {figures['setup_slack_ns']:.4f}")
     print(f"hold_slack_ns = {figures['hold_slack_ns']:.4f}")
     print(f"derate_pct = {figures['derate_pct']:g}")
+    for check in ("setup", "hold"):
+        path = figures[f"{check}_path"]
+        corner, duty = figures[f"{check}_session"]
+        print(f"# worst {check} path at {corner}, {duty} % duty: {path['start']} to {path['end']}")
 
 
 def main():
