@@ -161,3 +161,10 @@ Single `signoff sim` runs of the tree of commit da3912a, several at once on the 
 1013 CPU s (tt / ss / ff), loop_spread 534 / 495 / 939 s, and bbpd 89 / 72 / 100 s with its longer fine ramps.
 In the CI run of 36d1a23 the same benches took 709 / 677 / 1285 s and 663 / 631 / 1266 s; what part of the
 difference comes from the deck and what from the machine's load was not studied.
+
+## Flow with its timing at both reference duty limits
+
+A single `signoff sim` run of the flow bench on the tree of commit 63452bd, on the shared machine (load average
+8 to 12 on 8 cores, the netlist timing bench beside it for its first two minutes), took 2938 CPU s (2814 s user,
+124 s system) and 1887 s of wall time with four router threads. The four timing sessions of the routed block
+(slow and fast libraries, each at 40 and 60 % duty) took 20 CPU s of it.
