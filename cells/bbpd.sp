@@ -29,10 +29,10 @@ N27 sample_second sample_bar vdd vdd pmos_rvt l=20n nfin=1 $ weak hold of the pr
 N28 sample_second sample_bar sample_foot2 vss nmos_rvt l=20n nfin=1 $ holds a discharged node through the clocked foot
 
 * RETIMING CLOCK: REF DELAYED ABOUT A NANOSECOND
-* The logic takes the decision on its falling edge, 2 ns after ref rises, so early must settle well before
-* that and hold well after the next rising edge: 0.5 to 1.5 ns after ref rises at every corner (the SDC's
-* input delay), about 0.85 ns at tt in the middle of that range on a log scale, so that ss and ff fall
-* either side. Each of the three delay stages is an inverter of five stacked 20 nm gates on one fin, loaded
+* The logic takes the decision on its falling edge, 1.6 to 2.4 ns after ref rises at 40 to 60 % duty, so
+* early must settle well before that and hold well after the next rising edge: 0.45 to 1.35 ns after ref
+* rises at every corner (the SDC's input delay, 50 ps of skew to clk_ref inside it), about 0.85 ns at tt, so
+* that ss and ff fall either side. Each of the three delay stages is an inverter of five stacked 20 nm gates on one fin, loaded
 * by an idle 24-fin inverter, so the delay rests on device geometry and a doubled wire load moves it little. The
 * stacks share diffusion between their gates, so their inner nodes carry no wire. A 20 nm inverter restores
 * a sharp edge for the flop's clock gates. Four inversions in all, so the flop takes ref's rising edge. Few
