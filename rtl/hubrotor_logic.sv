@@ -59,6 +59,7 @@ module hubrotor_logic (
   logic [14:0] integ;
   logic        saturated;
   logic [9:0]  a;
+  logic        hold_from_rest; // the edge at which hold lifts A from 0 to AMAX
   logic        rot_request;    // the modulator's rotation, a cycle before the mux takes it
   logic [5:0]  band;           // the sequencer's band on the rising edge
 
@@ -238,10 +239,16 @@ module hubrotor_logic (
     .a     (a)
   );
 
+  // The accumulator restarts on the edge at which hold lifts A from 0, so the rotations in hold are centred on
+  // the divider phase that the loop settled to. From a running profile it is kept, because its content is then
+  // the rotation residue that the loop has been averaging, and a restart would move the divider by up to half a
+  // rotation.
+  assign hold_from_rest = hold && a == '0;
+
   hubrotor_modulator modulator (
     .clk   (clk_ref),
     .rst_n (rst_sync_n),
-    .clear (!rot_allowed),
+    .clear (!rot_allowed || hold_from_rest),
     .a     (a),
     .rot   (rot_request)
   );

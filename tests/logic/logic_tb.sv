@@ -353,6 +353,40 @@ module logic_tb;
     write_reg(ADDR_FF_GAIN, 1820);
   endtask
 
+  // Hold entry from A = 0 after a spread run: the accumulator restarts at 500 on the edge at which A reaches
+  // AMAX, whatever the run left in it, and the carries then follow floor((500 + n * AMAX) / 1000)
+  task automatic test_hold_from_rest;
+    int left, restarted, carries, expected, misses;
+    write_reg(ADDR_AMAX, 800);
+    write_reg(ADDR_STEP, 1);
+    write_reg(ADDR_CTRL, DCO_EN | LOOP_EN | SPREAD_EN | ROT_FREE);
+    cycles(123);
+    write_reg(ADDR_CTRL, DCO_EN | LOOP_EN | ROT_FREE);
+    wait (dut.a == 0);
+    cycles(3);
+    left = int'(dut.modulator.phase);
+    // From 400 to 599 the carries at 800 would match a restart's, and the test could not tell
+    check($sformatf("spread run left the accumulator at %0d, outside 400 to 599", left), left < 400 || left >= 600);
+    write_reg(ADDR_CTRL, DCO_EN | LOOP_EN | HOLD | ROT_FREE);
+    wait (dut.a == 800);
+    @(negedge clk_ref);
+    restarted = int'(dut.modulator.phase);
+    check($sformatf("hold from rest: accumulator %0d at A = AMAX, expected 500", restarted), restarted == 500);
+    carries = 0;
+    misses = 0;
+    for (int n = 1; n <= 20; n++) begin
+      @(posedge clk_ref);
+      #0.1;
+      expected = (500 + (n - 1) * 800) / 1000;
+      if (carries + rot != expected) misses++;
+      carries += rot;
+    end
+    check($sformatf("hold from rest: %0d of 20 rotation counts off floor((500 + n * 800) / 1000)", misses),
+          misses == 0);
+    write_reg(ADDR_CTRL, 0);
+    write_reg(ADDR_STEP, 5);
+  endtask
+
   // Mean fine over 256 cycles equals the Q8 code
   task automatic test_dither(input string name, input int control, input int preset, input int code_q8);
     int sum;
@@ -473,6 +507,7 @@ module logic_tb;
 
     restart;
     test_hold;
+    test_hold_from_rest;
 
     test_write_after_reset;
 

@@ -476,6 +476,50 @@ void case_hold() {
   test.check(loop.profile() == 0, "A not back at zero");
 }
 
+// Hold entered from A = 0 after a spread run, with the accumulator left at each of ten values. Noise is off so
+// that one entry shows the step. Over the first two rotation patterns after the feed-forward lands, the mean
+// phase error must stay within 2.5 ps of its mean before the write, half the 5 ps by which the accumulator's
+// state moves it at A = 800.
+void case_hold_from_rest() {
+  Case test("hold entry from rest after a spread run");
+  constexpr int BEFORE = 20;
+  constexpr int FIRST = 3;          // the first edge after the write with the whole feed-forward and a rotation
+  constexpr int PATTERNS = 10;
+  double worst = 0.0;
+  for (int left = 0; left < 1000; left += 100) {
+    Loop loop(LINE_TT, 59, false);
+    bool locked = cold_start(loop, 0);
+    test.check(locked, "lock not asserted");
+    if (!locked) return;
+    loop.write(CTRL, DCO_EN | LOOP_EN | FF_EN | CAL_EN | SPREAD_EN);
+    loop.run(2000);
+    loop.write(CTRL, DCO_EN | LOOP_EN | FF_EN | CAL_EN);
+    bool rested = loop.run_until([&] { return loop.profile() == 0; }, 5000);
+    test.check(rested, "A did not run down to zero");
+    loop.run(1000);
+
+    // The run leaves the accumulator wherever the profile ended, so each value is set in turn
+    loop.top->rootp->hubrotor_logic__DOT__modulator__DOT__phase = left;
+    double before = 0.0;
+    for (int i = 0; i < BEFORE; ++i) {
+      loop.cycle();
+      before += loop.phase_error / BEFORE;
+    }
+    loop.write(CTRL, DCO_EN | LOOP_EN | FF_EN | CAL_EN | HOLD);
+    double after = 0.0;
+    for (int i = 0; i < FIRST + PATTERNS; ++i) {
+      loop.cycle();
+      if (i >= FIRST) after += loop.phase_error / PATTERNS;
+    }
+    double step = after - before;
+    if (std::fabs(step) > std::fabs(worst)) worst = step;
+    test.check(std::fabs(step) <= 2.5e-12,
+               format("entry step %.2f ps", step * 1e12) + format(" with the accumulator left at %.0f", left));
+    test.check(loop.top->lock && !loop.top->lol, format("lock lost at entry from %.0f", left));
+  }
+  std::printf("  hold from rest: largest entry step %.2f ps over ten accumulator values\n", worst * 1e12);
+}
+
 void case_band_hop() {
   Case test("forced band hop with spread on");
   Loop loop(LINE_TT, 61, true);
@@ -637,6 +681,7 @@ int main(int argc, char** argv) {
   case_noise();
   case_profile();
   case_hold();
+  case_hold_from_rest();
   case_band_hop();
   case_disable();
   case_stuck_mux();
