@@ -201,8 +201,11 @@ values this takes up to 4000 cycles (16 µs).
 Setting hold puts A at AMAX at once, so the output steps to 3.980 GHz at AMAX = 800. The modulator takes the new A
 on the next edge and the feed-forward an edge later, because the mux takes a request in the divided period after
 the one in which rot was set. The feed-forward then slows the DCO in exactly the period that the first rotation
-shortens. Clearing hold lets A run down to 0, or continue the triangle when spread_en is set. Without
-rot_unlocked, hold has no effect until lock is asserted.
+shortens. When hold is set with A at 0, the modulator restarts at half its modulus on that edge, so the rotations
+in hold are centred on the phase that the loop held before, whatever an earlier spread run left in the
+accumulator. When hold is set with the triangle running, the accumulator is kept. Clearing hold lets A run down
+to 0, or continue the triangle when spread_en is set. Without rot_unlocked, hold has no effect until lock is
+asserted.
 
 ### Calibration
 

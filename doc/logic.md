@@ -161,6 +161,7 @@ Without rot_unlocked, rot is held low and A held at 0 until lock is asserted, an
 - When spread_en is cleared, A falls at the profile slope to 0, and rot stops by itself.
 - hold sets A = AMAX at once. The modulator takes it on the next edge, and rot follows a cycle later. The feed-forward reaches fine as two half steps on the falling edges of that cycle and the next, which act as one step on the rising edge between them. The mux samples rot at tc and shortens the divided period after the one in which rot was set, which is the period that starts on that edge. Clearing hold lets A run down to 0, or continue the triangle when spread_en is set.
 - The modulator restarts at half its modulus (500) whenever rotation is stopped, so the count of rotations stays within half a rotation of the running sum of A from the first cycle.
+- The modulator also restarts at 500 on the edge at which hold lifts A from 0. A spread run that has ended leaves the accumulator anywhere, and at A = 800 that would move the mean of the rotation residue in hold by up to 0.4 of a rotation (10 ps) from the phase the loop held before. When hold is set with the profile running, the accumulator is kept. Its content is then the residue that the loop has been averaging, so a restart would move the divider by up to half a rotation.
 - The feed-forward needs ff_en in every mode.
 
 ### DCO disable
@@ -229,6 +230,7 @@ A deck must respect the following:
 | triangle period | AMAX·STEP = 800·5, 37·3, 5·1 | 2·AMAX·STEP cycles |
 | spread off | after a period | A runs down to 0, then rot stays low |
 | hold entry | preset 120, FF_GAIN 0x2000, AMAX 800 | the first rotation two edges after A = 800 |
+| hold entry from rest | spread run at AMAX 800 and STEP 1 run down to A = 0, then hold | accumulator 500 at A = 800 whatever the run left, rotation count floor((500 + n·800) / 1000) over 20 cycles |
 | feed-forward half steps | as hold entry | fine 70 on the falling edge of the first rotation's cycle and 20 on the next, with no other value |
 | dither mean | loop open, loop closed with Kp, hold with feed-forward | sum of 256 fine codes equals the Q8 code |
 | clamp | codes 10 - 100, -1 and 136 | fine 0, 0 and 127 |
@@ -267,6 +269,7 @@ The results below are from the bench built on d5d9da9. A case passes when every 
 | DCO noise | 20000 cycles in lock, no lol, runs of 32 equal decisions do occur | 1.9 ps rms, 8.6 ps worst, longest run 84 |
 | profile | both turn-arounds at A_max and 0, in lock, rot stops after A reaches 0 | pass |
 | hold at full depth | A = A_max a cycle after the write, in lock in hold and after exit | pass |
+| hold entry from rest | after a spread run, A = 0 and the accumulator set to 0, 100, ..., 900, no noise: mean phase error over the first ten edges with feed-forward and rotation within 2.5 ps of the mean over the 20 edges before the write, lock held | largest step -0.16 ps on a6fdb0e, and -9.55 to 9.67 ps with the logic of 67bf349, which kept the accumulator |
 | forced band hop with spread on | ring slows by one step over 60000 cycles, exactly one hop up, reload within 1 LSB of COARSE_STEP, in lock | one hop 42 to 43, reload 46.74 LSB |
 | DCO disable and re-enable, pointer corrupted | outputs off, release 4 cycles after dco_en, mux restored, lock again | pass |
 | mux with no enable | lol after more than 32 equal decisions, rot and lock low a cycle later, div_rst_n pulse, lock again | pass |
