@@ -353,7 +353,7 @@ module logic_tb;
     write_reg(ADDR_FF_GAIN, 1820);
   endtask
 
-  // Hold entry from A = 0 after a spread run: the accumulator restarts at 500 on the edge at which A reaches
+  // Hold entered from A = 0 after a spread run restarts the accumulator at 500 on the edge at which A reaches
   // AMAX, whatever the run left in it, and the carries then follow floor((500 + n * AMAX) / 1000)
   task automatic test_hold_from_rest;
     int left, restarted, carries, expected, misses;

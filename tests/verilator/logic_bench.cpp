@@ -483,7 +483,7 @@ void case_hold() {
 void case_hold_from_rest() {
   Case test("hold entry from rest after a spread run");
   constexpr int BEFORE = 20;
-  constexpr int FIRST = 3;          // the first edge after the write with the whole feed-forward and a rotation
+  constexpr int FIRST = 3;          // edges after the write before the whole feed-forward and a rotation show
   constexpr int PATTERNS = 10;
   double worst = 0.0;
   for (int left = 0; left < 1000; left += 100) {

@@ -162,6 +162,7 @@ Without rot_unlocked, rot is held low and A held at 0 until lock is asserted, an
 - hold sets A = AMAX at once. The modulator takes it on the next edge, and rot follows a cycle later. The feed-forward reaches fine as two half steps on the falling edges of that cycle and the next, which act as one step on the rising edge between them. The mux samples rot at tc and shortens the divided period after the one in which rot was set, which is the period that starts on that edge. Clearing hold lets A run down to 0, or continue the triangle when spread_en is set.
 - The modulator restarts at half its modulus (500) whenever rotation is stopped, so the count of rotations stays within half a rotation of the running sum of A from the first cycle.
 - The modulator also restarts at 500 on the edge at which hold lifts A from 0. A spread run that has ended leaves the accumulator anywhere, and at A = 800 that would move the mean of the rotation residue in hold by up to 0.4 of a rotation (10 ps) from the phase the loop held before. When hold is set with the profile running, the accumulator is kept. Its content is then the residue that the loop has been averaging, so a restart would move the divider by up to half a rotation.
+- The loop_spread bench sets rot_unlocked in the same write as hold, so the accumulator is held at 500 up to that edge and the restart changes nothing there. loop_spread at tt on the schematic gave the same waveforms and figures with the logic of a6fdb0e as with that of 67bf349. The restart itself is checked only in the logic benches.
 - The feed-forward needs ff_en in every mode.
 
 ### DCO disable
