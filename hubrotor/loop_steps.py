@@ -11,8 +11,8 @@ T_REF = 4e-9
 F_TARGET = 4e9
 
 # DETECTOR OFFSETS
-# bbpd bench on the three-stage retiming chain with the wider fine ramps (schematic), in seconds
-DETECTOR_OFFSETS = {"tt": 0.578e-12, "ss": -0.872e-12, "ff": 1.466e-12}
+# bbpd bench on the retiming chain of stacked 20 nm gates (schematic, commit 2f224c4), in seconds
+DETECTOR_OFFSETS = {"tt": 0.611e-12, "ss": -0.793e-12, "ff": 1.516e-12}
 
 
 class StepError(ValueError):
@@ -81,7 +81,12 @@ def passes(errors, decisions, residue=None):
     return all(checks.values())
 
 
-def rotation_residue(state, cycles, hold_after=2, density=0.8):
+# loop_spread writes hold two cycles after closing, and its first rotation moves the divider edge six edges after
+# closing (register write, profile to A_max, first carry), so the residue stands from edge 7 on
+HOLD_RESIDUE_AFTER = 6
+
+
+def rotation_residue(state, cycles, hold_after=HOLD_RESIDUE_AFTER, density=0.8):
     """Rotation residue at each edge of a window that enters hold after hold_after cycles, with the modulator's
     accumulator at state (a share of one rotation) there, centred on its mean over the edges in hold."""
     if not 0 <= state < 1 or not 0 < density < 1 or not 0 <= hold_after < cycles - 3:

@@ -60,11 +60,18 @@ def test_residue_moves_what_the_detector_sees():
 
 
 def test_rotation_residue_of_four_in_five():
-    residue = steps.rotation_residue(0.0, 11) * 1e12
+    residue = steps.rotation_residue(0.0, 11, hold_after=2) * 1e12
     assert residue[:3] == pytest.approx([0, 0, 0])
     # 25 ps a rotation, levels 0, 0.8, 0.6, 0.4, 0.2 of it, centred on the mean of the nine edges in hold
     levels = np.array([0, 0.8, 0.6, 0.4, 0.2, 0, 0.8, 0.6, 0.4]) * 25
     assert residue[3:] == pytest.approx(levels - levels.mean())
+
+
+def test_rotation_residue_stands_from_edge_seven_by_default():
+    residue = steps.rotation_residue(0.5, 11) * 1e12
+    assert residue[:7] == pytest.approx(np.zeros(7))
+    levels = np.array([0.5, 0.3, 0.1, 0.9, 0.7]) * 25
+    assert residue[7:] == pytest.approx(levels - levels.mean())
     with pytest.raises(steps.StepError):
         steps.rotation_residue(1.0, 11)
 
