@@ -1,4 +1,4 @@
-mismatch bench detector stage, one detector a seed on its own ramp of the divider edge
+mismatch bench detector stage, one detector on a ramp of the divider edge
 .include header.spice
 .include params.spice
 .include kit.spice
@@ -7,26 +7,33 @@ mismatch bench detector stage, one detector a seed on its own ramp of the divide
 
 * SUPPLIES
 vbench bench 0 {vdd}
+vsupply supply 0 {vdd}
+rsupply supply vdd 0.25
+cdecouple vdd 0 200p
+.ic v(vdd)={vdd}
 
-* REFERENCE
-* Every stage buffers this source through its own kit buffer.
+* REFERENCE AND DIVIDER EDGES
+* divider.spice places each divider rise at its own offset from the reference rise of its cycle.
 vref ref_source 0 pulse(0 {vdd} {ref_delay} 20p 20p {ref_period/2-20p} {ref_period})
+.include divider.spice
+xdrive_ref 0 bench ref_source ref BUFx2_ASAP7_75t_R
+xdrive_div 0 bench div_source div BUFx2_ASAP7_75t_R
+cref ref 0 {0.5f*wfac*cfac}
+cdiv div 0 {0.5f*wfac*cfac}
 
-* STAGES
-* The divider sources differ in period from the reference by their ramp step. Each stage has its own supply
-* and decoupling, its own level-shifted divider source, kit drivers for ref and div, one detector copy and the
-* logic's input.
-.include stages.spice
+* DETECTOR AND LOGIC INPUT
+* cells.spice holds the nominal bbpd or one seed's copy of it under the same name.
+xdetector vdd 0 ref div early bbpd
+cearly early 0 {0.5f*wfac*cfac}
+xlogic 0 bench early logic_input INVx1_ASAP7_75t_R
+.save v(ref) v(div) v(early)
 
 * The default chgtol leaves only tmax to set the step, so a step can land across a fast edge. At 0.1 fC the
 * truncation error shortens the step at every edge, and a long tmax spans the quiet part of each cycle.
 .tran {step} {stop} 0 {tmax} uic
 
 .control
-set wr_vecnames
-set wr_singlescale
 run
-wrdata stages.dat all
-echo stages_done = 1
+wrdata detector.dat v(ref) v(div) v(early)
 .endc
 .end

@@ -450,27 +450,3 @@ def test_ramp_decisions_read_each_edge_offset_and_its_decision():
     assert bench.ramp_decisions(t, ref, div, early, VDD, 4, skip=1)[1].tolist() == [0, 0, 1, 1]
     with pytest.raises(MeasureError):
         bench.ramp_decisions(t, ref, div, early, VDD, 5, skip=1)
-
-
-def test_shift_law_inverts_the_calibrated_moves():
-    delays = {"a": -7e-12, "b": -5e-12, "c": -3e-12, "d": -1.5e-12}
-    skews = {label: 1e-12 + 1.1 * delay for label, delay in delays.items()} | {"zero": 1e-12}
-    shift = bench.shift_law(skews, "zero", delays)
-    assert shift(-1.1 * 4e-12) == pytest.approx(-4e-12)
-    assert shift(0.0) == 0.0
-    with pytest.raises(MeasureError):
-        shift(-9e-12)
-    with pytest.raises(MeasureError):
-        shift(0.5e-12)
-    with pytest.raises(MeasureError):
-        bench.shift_law(skews | {"b": skews["c"] + 0.1e-12}, "zero", delays)
-    with pytest.raises(MeasureError):
-        bench.shift_law({label: 1e-12 + 2.5 * delay for label, delay in delays.items()} | {"zero": 1e-12}, "zero",
-                        delays)
-
-
-def test_a_stage_line_moves_its_edge_by_the_level_shift():
-    text = "\n".join(bench.stage_lines("s07", "bbpd_s07", -8e-12, 2e-12, -2e-12))
-    assert "vdiv_s07 div_source_s07 0 pulse({+1.000000e-01*vdd} {vdd+1.000000e-01*vdd} {ref_delay-8.000000e-12}" in text
-    assert "{ref_period+2.000000e-12})" in text
-    assert "xdetector_s07 vdd_s07 0 ref_s07 div_s07 early_s07 bbpd_s07" in text

@@ -1,7 +1,6 @@
 """Mismatch bench: phase spacing, clk_out duty and detector offset over 60 seeds of threshold offset."""
 
 import csv
-import re
 import resource
 import shutil
 from pathlib import Path
@@ -45,7 +44,7 @@ T_RELEASE = 0.5e-9
 START_STOP = 1.1e-9
 KEPT_PERIODS = 2.2
 SETTLED = 2e-3                  # largest spread of the saved periods, as a share of their mean
-EDGE = 20e-12
+EDGE = 20e-12                   # 0 to 100 % edge of the sources
 
 # SEED RUNS
 # A seed starts a tenth of a cycle ahead of a rising edge of ph0 or ph5, which is long enough for its offsets to
@@ -57,26 +56,20 @@ GUARD = 0.04                    # of a period, a seed's first edge may come this
 MARGIN = 0.04                   # of a period, for a seed's slower ring (up to 0.016 seen)
 
 # DETECTOR STAGE
-# Every seed's detector sits in one deck with its own drivers. Three runs ramp each divider edge in finer steps
-# across the flip that the run before found, and the last ramps each way, because a decision can hold its last
-# value for a step or two. Sources with their own edge times set two breakpoints an edge each, which tripled the
-# time points of a cycle, so the sources of a run share their edge times and a raised level moves each stage's
-# edge earlier along the 20 ps ramp. A lowered level would swing too little (17 ps of driver delay for a 6 ps
-# move at tt), and the driver's delay moves with a raised level too (2.29 ps for 1.5 ps at ss), so the first
-# run calibrates that law and every flip is read against the stage's own edges.
+# Each detector, the nominal cell and every seed's copy, runs in small decks of its own, because detectors that
+# switch at their own times in one deck all set its time step and cost as the square of their number. Three
+# ramps move the divider edge in finer steps across the flip that the ramp before found. The last ramps up and
+# back down in one deck, because a decision can hold its last value for a step or two.
 REF_PERIOD = 4e-9
-REF_DELAY = 1e-9                # the supplies start at vdd, from .ic
+REF_DELAY = 1e-9                # the supply starts at vdd, from .ic
 DECISION_SKIP = 1               # decisions from the uic start
 READ_AT = 0.95                  # of a reference period after the deciding edge, just before the next one
-EDGE = 20e-12                   # 0 to 100 % edge of the sources
-COARSE_RANGE = 6e-12            # either way of equal edges
-RAMPS = ((2e-12, COARSE_RANGE), (0.4e-12, 1.4e-12), (0.1e-12, 0.5e-12))     # step, span either way
-MAX_SHIFT = 7e-12               # largest edge move by level shift, 0.35 vdd on a 20 ps edge
-SHIFT_POINTS = (-7e-12, -5e-12, -3e-12, -1.5e-12)    # calibration of the level-shift law in the first run
-SHIFT_GAIN = 1.0                # largest departure of a shift's delay from the linear edge's, as a share
+RAMPS = ((2e-12, 6e-12), (0.4e-12, 1.4e-12), (0.1e-12, 0.5e-12))     # step, span either way
 DETECTOR_STEP = 1e-12
 DETECTOR_TMAX = 200e-12
-SKEW_SPREAD = 0.5e-12           # largest spread of one stage's driver skew over its ramp
+FINER_STEP = 0.5e-12            # a deck that stops with "timestep too small" runs once more at these
+FINER_TMAX = 20e-12
+SKEW_SPREAD = 0.5e-12           # largest spread of the driver skew over one deck
 
 # OFFSET CHECK
 # Every kit flavour, in the order of the check deck's columns, each nominal then with the offset.
@@ -243,26 +236,20 @@ def seed_run(folder, start, seed, netlist, paths, state, band, fine, vdd, period
 
 
 # DETECTOR STAGE
-def stage_lines(label, cell, start, step, delay):
-    """One detector stage, its divider edge start + k*step from the reference edge k and moved by delay with a
-    level shift of the source."""
-    shift = f"{-delay / EDGE:+.6e}*vdd"
-    return [f"* STAGE {label.upper()}",
-            f"vsupply_{label} supply_{label} 0 {{vdd}}",
-            f"rsupply_{label} supply_{label} vdd_{label} 0.25",
-            f"cdecouple_{label} vdd_{label} 0 200p",
-            f".ic v(vdd_{label})={{vdd}}",
-            f"vdiv_{label} div_source_{label} 0 pulse({{{shift}}} {{vdd{shift}}} {{ref_delay{start:+.6e}}} {EDGE:g} "
-            f"{EDGE:g} {{ref_period/2-{EDGE:g}}} {{ref_period{step:+.6e}}})",
-            f"xdrive_ref_{label} 0 bench ref_source ref_{label} BUFx2_ASAP7_75t_R",
-            f"xdrive_div_{label} 0 bench div_source_{label} div_{label} BUFx2_ASAP7_75t_R",
-            f"cref_{label} ref_{label} 0 {{0.5f*wfac*cfac}}",
-            f"cdiv_{label} div_{label} 0 {{0.5f*wfac*cfac}}",
-            f"xdetector_{label} vdd_{label} 0 ref_{label} div_{label} early_{label} {cell}",
-            f"cearly_{label} early_{label} 0 {{0.5f*wfac*cfac}}",
-            f"xlogic_{label} 0 bench early_{label} logic_input_{label} INVx1_ASAP7_75t_R",
-            f".save v(ref_{label}) v(div_{label}) v(early_{label})",
-            ""]
+def divider_source(offsets, period=REF_PERIOD, delay=REF_DELAY, edge=EDGE):
+    """PWL divider source whose rise k starts offsets[k] after reference rise k, with the reference's edges and
+    high time."""
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.ndim != 1 or offsets.size == 0 or not np.all(np.isfinite(offsets)):
+        raise measure.MeasureError(f"divider offsets must be a finite list, got {offsets!r}")
+    points = [(0.0, "0")]
+    for rise in delay + period * np.arange(offsets.size) + offsets:
+        points += [(rise, "0"), (rise + edge, "{vdd}"), (rise + period / 2, "{vdd}"), (rise + period / 2 + edge, "0")]
+    times = np.array([time for time, _ in points])
+    if np.any(np.diff(times) <= 0):
+        raise measure.MeasureError("divider edges overlap or start before zero")
+    return "\n".join(["vdiv div_source 0 pwl("] + [f"+ {time * 1e12:.4f}p {level}" for time, level in points]
+                     + ["+ )"]) + "\n"
 
 
 def ramp_decisions(t, ref, div, early, vdd, count, skip=DECISION_SKIP, period=REF_PERIOD, read_at=READ_AT):
@@ -277,127 +264,92 @@ def ramp_decisions(t, ref, div, early, vdd, count, skip=DECISION_SKIP, period=RE
     return measure.nearest_offsets(decided, div_rises), decisions, clean
 
 
-def run_stages(folder, name, netlist, copies, stages, count, vdd):
-    """One deck of detector stages. copies is the text of the detector copies and stages a list of (label, cell,
-    start, step, delay). Returns each label's (offsets, decisions, clean flags)."""
+def pin_skew(programmed, offsets, spread=SKEW_SPREAD):
+    """Driver skew of one deck, the median of the edge offsets at the detector's pins less those at the sources.
+    Fails if it spreads by more than spread over the deck."""
+    programmed = np.asarray(programmed, dtype=float)
+    offsets = np.asarray(offsets, dtype=float)
+    if programmed.ndim != 1 or programmed.size == 0 or programmed.shape != offsets.shape:
+        raise measure.MeasureError(f"{programmed.size} source offsets for {offsets.size} offsets at the pins")
+    own = offsets - programmed
+    if not np.all(np.isfinite(own)):
+        raise measure.MeasureError("an edge offset is not finite")
+    if np.ptp(own) > spread:
+        raise measure.MeasureError(f"the driver skew spreads by {np.ptp(own) * 1e12:.2f} ps over the deck")
+    return float(np.median(own))
+
+
+def detector_deck(folder, cells, source, params):
     prepare(folder)
     write_kit_cells(folder, KIT)
-    (folder / "cells.spice").write_text(netlist + copies)
-    (folder / "stages.spice").write_text("\n".join(line for stage in stages for line in stage_lines(*stage)))
+    (folder / "cells.spice").write_text(cells)
+    (folder / "divider.spice").write_text(source)
+    spice.run_deck(DETECTOR_DECK, folder, name="detector", params=params)
+    return spice.read_wrdata(folder / "detector.dat", columns=3)
+
+
+def detector_run(folder, programmed, cells, vdd):
+    """One deck of one detector, divider rise k programmed[k] after reference rise k at the sources. A deck that
+    stops with "timestep too small" runs once more at the finer step in a folder of its own. Returns the edge
+    offsets at the pins, decisions and clean flags after the first DECISION_SKIP, and 1 if the deck ran again."""
     params = {"ref_period": REF_PERIOD, "ref_delay": REF_DELAY, "step": DETECTOR_STEP, "tmax": DETECTOR_TMAX,
-              "stop": REF_DELAY + (DECISION_SKIP + count) * REF_PERIOD}
-    spice.run_deck(DETECTOR_DECK, folder, name=name, params=params)
-
-    names, rows = read_state(folder / "stages.dat")
-    names = [re.sub(r"^v\((.*)\)$", r"\1", label.lower()) for label in names]
-    t = rows[:, names.index("time")]
-    found = {}
-    for label, *_ in stages:
-        columns = []
-        for node in ("ref", "div", "early"):
-            if f"{node}_{label}" not in names:
-                raise spice.SimulationError(f"{name}: the run saved no {node}_{label}")
-            columns.append(rows[:, names.index(f"{node}_{label}")])
-        found[label] = ramp_decisions(t, *columns, vdd, count)
-    return found
-
-
-def ramp_flips(folder, name, netlist, copies, ramps, count, vdd, skew=0.0, shift=None, calibration=None):
-    """Flip of each ramp in one run.
-
-    ramps maps a label to (cell, centre, step): count decisions centred on centre, an offset at the detector's
-    pins. The sources of the stages with one step share their edge times, centred on the stages' latest centre
-    less the driver skew, and shift(delay) gives the level-shift delay that moves a stage's edge by delay at
-    the pins. calibration maps more labels to (cell, delay) on the first source, for a shift's own law. Returns
-    (flips, total skew of every stage, mixed band widths, decisions read off a rail), a stage's total skew
-    being its offset at the pins less its source's shared ramp."""
-    stages, ramp = [], {}
-    for step in sorted({step for _, _, step in ramps.values()}):
-        centres = {label: centre for label, (_, centre, own) in ramps.items() if own == step}
-        middle = max(centres.values())
-        first = middle - skew - step * (count - 1) / 2
-        members = {label: (ramps[label][0], (shift or (lambda delay: delay))(centre - middle))
-                   for label, centre in centres.items()}
-        if calibration and not stages:
-            members.update(calibration)
-        for label, (cell, delay) in members.items():
-            if abs(delay) > MAX_SHIFT:
-                raise measure.MeasureError(f"{name}: stage {label} needs a level shift of {delay * 1e12:.2f} ps")
-            stages.append((label, cell, first - DECISION_SKIP * step, step, delay))
-            ramp[label] = first + step * np.arange(count)
-    found = run_stages(folder / name, name, netlist, copies, stages, count, vdd)
-
-    flips, skews, widths, unclean = {}, {}, [], 0
-    for label in ramp:
-        offsets, decisions, clean = found[label]
-        own = offsets - ramp[label]
-        if np.ptp(own) > SKEW_SPREAD:
-            raise measure.MeasureError(f"{name}: the driver skew of {label} spreads by {np.ptp(own) * 1e12:.2f} ps")
-        skews[label] = float(np.median(own))
-        if label in ramps:
-            flips[label], width = flip_offset(ramp[label] + skews[label], decisions)
-            widths.append(width)
-            unclean += int(np.count_nonzero(~clean))
-    return flips, skews, widths, unclean
+              "stop": REF_DELAY + len(programmed) * REF_PERIOD}
+    source = divider_source(programmed)
+    try:
+        t, values = detector_deck(folder, cells, source, params)
+        rerun = 0
+    except spice.SimulationError as error:
+        if not spice.stopped_on_step(folder / "detector.log"):
+            raise spice.SimulationError(f"detector {folder.name}: {error}") from None
+        finer = folder.with_name(f"{folder.name}_finer")
+        try:
+            t, values = detector_deck(finer, cells, source, dict(params, step=FINER_STEP, tmax=FINER_TMAX))
+        except spice.SimulationError as error:
+            raise spice.SimulationError(f"detector {folder.name} at the finer step: {error}") from None
+        rerun = 1
+    ref, div, early = values.T
+    return (*ramp_decisions(t, ref, div, early, vdd, len(programmed) - DECISION_SKIP), rerun)
 
 
-def shift_law(skews, zero, delays):
-    """The level-shift delay that moves an edge by a wanted delay, interpolated from calibration stages at the
-    given delays and the zero-shift stage zero."""
-    labels = sorted(delays, key=delays.get)
-    programmed = np.array([delays[label] for label in labels])
-    actual = np.array([skews[label] - skews[zero] for label in labels])
-    if np.any(np.diff(actual) <= 0) or np.any(np.abs(actual / programmed - 1) > SHIFT_GAIN):
-        raise measure.MeasureError(f"level shifts of {np.round(programmed * 1e12, 2).tolist()} ps moved the edge by "
-                                   f"{np.round(actual * 1e12, 2).tolist()} ps")
-    actual, programmed = np.concatenate([[0.0], actual]), np.concatenate([[0.0], programmed])
-    order = np.argsort(actual)
-    actual, programmed = actual[order], programmed[order]
+def detector_flip(folder, label, cells, vdd):
+    """Decision offset of one detector from its ramps, each centred on the flip that the one before found.
 
-    def shift(delay):
-        if not actual[0] <= delay <= actual[-1]:
-            raise measure.MeasureError(f"a delay of {delay * 1e12:.2f} ps lies outside the level-shift law")
-        return float(np.interp(delay, actual, programmed))
-    return shift
+    Every flip is read against the programmed source offsets plus the deck's own driver skew. Returns (offset,
+    hysteresis, widest mixed band of the last ramp, driver skew of the first ramp, decisions read off a rail,
+    decks run again)."""
+    centre, skew, skews, unclean, reruns = 0.0, 0.0, [], 0, 0
+    for index, (step, span) in enumerate(RAMPS):
+        last = index == len(RAMPS) - 1
+        count = int(round(2 * span / step)) + 1
+        ramp = centre - skew + step * (np.arange(count) - (count - 1) / 2)
+        if last:
+            ramp = np.concatenate([ramp, ramp[::-1]])
+        programmed = np.concatenate([ramp[0] - step * np.arange(DECISION_SKIP, 0, -1), ramp])
+        offsets, decisions, clean, rerun = detector_run(folder / f"{label}_ramp{index + 1}", programmed, cells, vdd)
+        skew = pin_skew(ramp, offsets)
+        skews.append(skew)
+        unclean += int(np.count_nonzero(~clean))
+        reruns += rerun
+        if not last:
+            centre, _ = flip_offset(ramp + skew, decisions)
+
+    rising, rising_width = flip_offset(ramp[:count] + skew, decisions[:count])
+    falling, falling_width = flip_offset(ramp[count:] + skew, decisions[count:])
+    return (0.5 * (rising + falling), falling - rising, max(rising_width, falling_width), skews[0], unclean,
+            reruns)
 
 
 def detector_offsets(folder, netlist, path, vdd):
     """Decision offset of the nominal detector and of every seed's. Returns (nominal, offsets[seed],
-    hysteresis[seed], widest mixed band of the last run, spread of the zero-shift driver skews, decisions read
-    off a rail)."""
-    cells = {"nominal": "bbpd"} | {f"s{seed:02d}": f"bbpd_s{seed:02d}" for seed in SEEDS}
-    copies = "".join(mismatch.offset_cell(netlist, "bbpd", path, seed, f"bbpd_s{seed:02d}")[0] for seed in SEEDS)
-    calibration = {f"shift{k}": ("bbpd", delay) for k, delay in enumerate(SHIFT_POINTS)}
+    hysteresis[seed], widest mixed band of the last ramps, spread of the first ramps' driver skews, decisions read
+    off a rail, decks run again)."""
+    cells = {"nominal": netlist}
+    cells |= {f"s{seed:02d}": mismatch.offset_netlist(netlist, seed, {"bbpd": path})[0] for seed in SEEDS}
+    found = {label: detector_flip(folder, label, text, vdd) for label, text in cells.items()}
 
-    # first run, every stage at zero shift, with the calibration stages of the level-shift law
-    step, span = RAMPS[0]
-    count = int(round(2 * span / step)) + 1
-    ramps = {label: (cell, 0.0, step) for label, cell in cells.items()}
-    centres, skews, _, unclean = ramp_flips(folder, "ramp1", netlist, copies, ramps, count, vdd,
-                                            calibration=calibration)
-    spread = float(np.ptp([skews[label] for label in cells]))
-    skew = float(np.median([skews[label] for label in cells]))
-    shift = shift_law(skews, "nominal", {label: delay for label, (_, delay) in calibration.items()})
-
-    for index, (step, span) in enumerate(RAMPS[1:-1]):
-        count = int(round(2 * span / step)) + 1
-        ramps = {label: (cell, centres[label], step) for label, cell in cells.items()}
-        centres, _, _, found = ramp_flips(folder, f"ramp{index + 2}", netlist, copies, ramps, count, vdd, skew, shift)
-        unclean += found
-
-    # last run, each way
-    step, span = RAMPS[-1]
-    count = int(round(2 * span / step)) + 1
-    ramps = {f"{label}{way}": (cell, centres[label], sign * step)
-             for label, cell in cells.items() for way, sign in (("r", 1), ("f", -1))}
-    flips, _, widths, found = ramp_flips(folder, f"ramp{len(RAMPS)}", netlist, copies, ramps, count, vdd, skew, shift)
-    unclean += found
-
-    offsets = {label: 0.5 * (flips[f"{label}r"] + flips[f"{label}f"]) for label in cells}
-    hysteresis = {label: flips[f"{label}f"] - flips[f"{label}r"] for label in cells}
-    seeds = [f"s{seed:02d}" for seed in SEEDS]
-    return (offsets["nominal"], np.array([offsets[label] for label in seeds]),
-            np.array([hysteresis[label] for label in seeds]), max(widths), spread, unclean)
+    offsets, hysteresis, widths, skews, unclean, reruns = (np.array(column) for column in zip(*found.values()))
+    return (float(offsets[0]), offsets[1:], hysteresis[1:], float(widths.max()), float(np.ptp(skews)),
+            int(unclean.sum()), int(reruns.sum()))
 
 
 # FIGURES
@@ -423,7 +375,7 @@ def main():
     checked = cpu_seconds()
 
     # DETECTOR
-    detector_nominal, detector, hysteresis, mixed, skew_spread, unclean = detector_offsets(
+    detector_nominal, detector, hysteresis, mixed, skew_spread, unclean, reruns = detector_offsets(
         folder / "detector", netlist, paths["bbpd"], vdd)
     detected = cpu_seconds()
 
@@ -482,6 +434,7 @@ def main():
     print(f"bbpd_mixed_band_ps = {mixed * 1e12:.3f}")
     print(f"bbpd_skew_spread_ps = {skew_spread * 1e12:.3f}")
     print(f"bbpd_unclean_decisions = {unclean}")
+    print(f"bbpd_decks_rerun = {reruns}")
     print(f"seeds = {len(SEEDS)}")
     print(f"confidence_pct = {100 * CONFIDENCE:g}")
     print(f"band = {band}")
