@@ -450,3 +450,121 @@ def test_ramp_decisions_read_each_edge_offset_and_its_decision():
     assert bench.ramp_decisions(t, ref, div, early, VDD, 4, skip=1)[1].tolist() == [0, 0, 1, 1]
     with pytest.raises(MeasureError):
         bench.ramp_decisions(t, ref, div, early, VDD, 5, skip=1)
+
+
+def test_divider_source_places_each_rise_at_its_offset():
+    text = bench.divider_source([0.0, 2e-12, -1.5e-12])
+    lines = text.splitlines()
+    assert lines[0] == "vdiv div_source 0 pwl(" and lines[-1] == "+ )"
+    points = [line.split()[1:] for line in lines[1:-1]]
+    assert points[:5] == [["0.0000p", "0"], ["1000.0000p", "0"], ["1020.0000p", "{vdd}"], ["3000.0000p", "{vdd}"],
+                          ["3020.0000p", "0"]]
+    assert points[5:7] == [["5002.0000p", "0"], ["5022.0000p", "{vdd}"]]
+    assert points[9] == ["8998.5000p", "0"]
+    assert len(points) == 1 + 4 * 3
+
+
+@pytest.mark.parametrize("offsets", [[], [0.0, np.nan], [[0.0, 1e-12]], [-1.2e-9], [0.0, -2.1e-9]])
+def test_divider_source_fails_on_garbled_or_overlapping_edges(offsets):
+    with pytest.raises(MeasureError):
+        bench.divider_source(offsets)
+
+
+def test_pin_skew_reads_pins_less_sources():
+    programmed = np.array([-2e-12, 0.0, 2e-12, 1e-12])
+    assert bench.pin_skew(programmed, programmed - 0.8e-12 + np.array([0.0, 0.1e-12, 0.0, 0.3e-12])) == \
+        pytest.approx(-0.75e-12, abs=1e-16)
+    assert bench.pin_skew(programmed, programmed + 0.8e-12) == pytest.approx(0.8e-12, abs=1e-16)
+    with pytest.raises(MeasureError):
+        bench.pin_skew(programmed, programmed + np.array([0.0, 0.6e-12, 0.0, 0.0]))
+    with pytest.raises(MeasureError):
+        bench.pin_skew(programmed, programmed[:3])
+    with pytest.raises(MeasureError):
+        bench.pin_skew(programmed, np.array([0.0, np.nan, 0.0, 0.0]))
+
+
+class Detector:
+    """Decks of a detector that flips between low and high (at the pins) and holds its last decision in
+    between, behind a driver skew."""
+
+    def __init__(self, low, high, skew, reruns=()):
+        self.low, self.high, self.skew, self.reruns, self.decks = low, high, skew, reruns, []
+
+    def __call__(self, folder, programmed, cells, vdd):
+        self.decks.append((folder.name, np.array(programmed)))
+        offsets = np.asarray(programmed) + self.skew
+        decisions, last = [], 1
+        for offset in offsets:
+            last = 1 if offset < self.low else 0 if offset > self.high else last
+            decisions.append(last)
+        skip = bench.DECISION_SKIP
+        rerun = int(folder.name in self.reruns)
+        return offsets[skip:], np.array(decisions[skip:]), np.ones(len(offsets) - skip, dtype=bool), rerun
+
+
+@pytest.mark.parametrize("low, high, skew", [(0.22e-12, 0.52e-12, -0.8e-12), (-2.9e-12, -2.7e-12, 0.6e-12)])
+def test_detector_flip_reads_offset_and_hysteresis(monkeypatch, tmp_path, low, high, skew):
+    detector = Detector(low, high, skew, reruns=("s07_ramp1", "s07_ramp3"))
+    monkeypatch.setattr(bench, "detector_run", detector)
+    offset, hysteresis, mixed, first_skew, unclean, reruns = bench.detector_flip(tmp_path, "s07", "", VDD)
+    assert offset == pytest.approx(0.5 * (low + high), abs=0.06e-12)
+    assert hysteresis == pytest.approx(low - high, abs=0.11e-12)
+    assert mixed == 0.0 and unclean == 0
+    assert first_skew == pytest.approx(skew, abs=1e-16)
+    assert reruns == 2
+    assert [name for name, _ in detector.decks] == ["s07_ramp1", "s07_ramp2", "s07_ramp3"]
+
+    # the last deck ramps up across the flip at the pins, then back down
+    last = detector.decks[-1][1][bench.DECISION_SKIP:] + skew
+    rising, falling = np.split(last, 2)
+    assert np.all(np.diff(rising) > 0) and np.array_equal(falling, rising[::-1])
+    assert rising[0] < low and rising[-1] > high
+
+
+def test_detector_flip_fails_when_a_ramp_misses_the_flip(monkeypatch, tmp_path):
+    monkeypatch.setattr(bench, "detector_run", Detector(9e-12, 9.2e-12, 0.0))
+    with pytest.raises(MeasureError):
+        bench.detector_flip(tmp_path, "s07", "", VDD)
+
+
+def stopping_deck(stops, message="Timestep too small; time = 1.19e-08"):
+    """A stand-in for detector_deck whose first stops calls fail with the message in their log."""
+    calls = []
+
+    def deck(folder, cells, source, params):
+        calls.append((folder.name, params["step"], params["tmax"]))
+        if len(calls) <= stops:
+            folder.mkdir(parents=True, exist_ok=True)
+            (folder / "detector.log").write_text(f"doAnalyses: TRAN:  {message}\n")
+            raise spice.SimulationError("detector: ngspice exit code 1")
+        return detector_waves([-1e-12, -1e-12, 1e-12])[0], np.stack(detector_waves([-1e-12, -1e-12, 1e-12])[1:], 1)
+    return deck, calls
+
+
+def test_a_deck_stopped_on_the_step_runs_once_more_at_the_finer_step(monkeypatch, tmp_path):
+    deck, calls = stopping_deck(1)
+    monkeypatch.setattr(bench, "detector_deck", deck)
+    offsets, decisions, clean, rerun = bench.detector_run(tmp_path / "s07_ramp2", [-1e-12, -1e-12, 1e-12], "", VDD)
+    assert rerun == 1
+    assert calls == [("s07_ramp2", bench.DETECTOR_STEP, bench.DETECTOR_TMAX),
+                     ("s07_ramp2_finer", bench.FINER_STEP, bench.FINER_TMAX)]
+    assert bench.FINER_STEP < bench.DETECTOR_STEP and bench.FINER_TMAX < bench.DETECTOR_TMAX
+    assert decisions.tolist() == [1, 0]
+
+    deck, calls = stopping_deck(0)
+    monkeypatch.setattr(bench, "detector_deck", deck)
+    assert bench.detector_run(tmp_path / "s08_ramp2", [-1e-12, -1e-12, 1e-12], "", VDD)[3] == 0
+    assert len(calls) == 1
+
+
+def test_a_deck_that_stops_twice_or_fails_otherwise_names_its_seed(monkeypatch, tmp_path):
+    deck, calls = stopping_deck(2)
+    monkeypatch.setattr(bench, "detector_deck", deck)
+    with pytest.raises(spice.SimulationError, match="s07_ramp3 at the finer step"):
+        bench.detector_run(tmp_path / "s07_ramp3", [-1e-12, -1e-12, 1e-12], "", VDD)
+
+    deck, calls = stopping_deck(1, message="singular matrix")
+    monkeypatch.setattr(bench, "detector_deck", deck)
+    with pytest.raises(spice.SimulationError, match="s09_ramp1"):
+        bench.detector_run(tmp_path / "s09_ramp1", [-1e-12, -1e-12, 1e-12], "", VDD)
+    assert len(calls) == 1
