@@ -3,7 +3,9 @@ mismatch bench detector stage, one detector on a ramp of the divider edge
 .include params.spice
 .include kit.spice
 .include cells.spice
-.option klu reltol=1e-4 chgtol=1e-16
+* Trapezoidal steps stopped with "timestep too small" on the supply node as the retiming chain switched, in a
+* quarter of the whole cells at tt and ff. Gear steps ran the same decks through at a fifth more time points.
+.option klu reltol=1e-4 chgtol=1e-16 method=gear
 
 * SUPPLIES
 vbench bench 0 {vdd}
@@ -21,12 +23,11 @@ xdrive_div 0 bench div_source div BUFx2_ASAP7_75t_R
 cref ref 0 {0.5f*wfac*cfac}
 cdiv div 0 {0.5f*wfac*cfac}
 
-* DETECTOR AND LOGIC INPUT
-* cells.spice holds the nominal bbpd or one seed's copy of it under the same name.
-xdetector vdd 0 ref div early bbpd
-cearly early 0 {0.5f*wfac*cfac}
-xlogic 0 bench early logic_input INVx1_ASAP7_75t_R
-.save v(ref) v(div) v(early)
+* DETECTOR
+* cells.spice holds the nominal bbpd or one seed's copy of it, with its decision core as bbpd_core. detector.spice
+* places either, the whole cell with the logic's input on its output.
+.include detector.spice
+.save v(ref) v(div) v(decision)
 
 * The default chgtol leaves only tmax to set the step, so a step can land across a fast edge. At 0.1 fC the
 * truncation error shortens the step at every edge, and a long tmax spans the quiet part of each cycle.
@@ -34,6 +35,6 @@ xlogic 0 bench early logic_input INVx1_ASAP7_75t_R
 
 .control
 run
-wrdata detector.dat v(ref) v(div) v(early)
+wrdata detector.dat v(ref) v(div) v(decision)
 .endc
 .end

@@ -490,7 +490,7 @@ class Detector:
     def __init__(self, low, high, skew, reruns=()):
         self.low, self.high, self.skew, self.reruns, self.decks = low, high, skew, reruns, []
 
-    def __call__(self, folder, programmed, cells, vdd):
+    def __call__(self, folder, programmed, cells, vdd, view="core"):
         self.decks.append((folder.name, np.array(programmed)))
         offsets = np.asarray(programmed) + self.skew
         decisions, last = [], 1
@@ -531,20 +531,22 @@ def stopping_deck(stops, message="Timestep too small; time = 1.19e-08"):
     """A stand-in for detector_deck whose first stops calls fail with the message in their log."""
     calls = []
 
-    def deck(folder, cells, source, params):
+    def deck(folder, cells, source, params, view="core"):
         calls.append((folder.name, params["step"], params["tmax"]))
         if len(calls) <= stops:
             folder.mkdir(parents=True, exist_ok=True)
             (folder / "detector.log").write_text(f"doAnalyses: TRAN:  {message}\n")
             raise spice.SimulationError("detector: ngspice exit code 1")
-        return detector_waves([-1e-12, -1e-12, 1e-12])[0], np.stack(detector_waves([-1e-12, -1e-12, 1e-12])[1:], 1)
+        t, ref, div, early = detector_waves([-1e-12, -1e-12, 1e-12])
+        return t, np.stack([ref, div, early if view == "whole" else VDD - early], 1)
     return deck, calls
 
 
 def test_a_deck_stopped_on_the_step_runs_once_more_at_the_finer_step(monkeypatch, tmp_path):
     deck, calls = stopping_deck(1)
     monkeypatch.setattr(bench, "detector_deck", deck)
-    offsets, decisions, clean, rerun = bench.detector_run(tmp_path / "s07_ramp2", [-1e-12, -1e-12, 1e-12], "", VDD)
+    offsets, decisions, clean, rerun = bench.detector_run(tmp_path / "s07_ramp2", [-1e-12, -1e-12, 1e-12], "", VDD,
+                                                          "whole")
     assert rerun == 1
     assert calls == [("s07_ramp2", bench.DETECTOR_STEP, bench.DETECTOR_TMAX),
                      ("s07_ramp2_finer", bench.FINER_STEP, bench.FINER_TMAX)]
@@ -568,3 +570,98 @@ def test_a_deck_that_stops_twice_or_fails_otherwise_names_its_seed(monkeypatch, 
     with pytest.raises(spice.SimulationError, match="s09_ramp1"):
         bench.detector_run(tmp_path / "s09_ramp1", [-1e-12, -1e-12, 1e-12], "", VDD)
     assert len(calls) == 1
+
+
+def test_detector_offsets_read_cores_and_check_whole_cells(monkeypatch, tmp_path):
+    netlist = CELL_TEXT + ".subckt bbpd vdd vss ref div early\nN1 early ref vss vss nmos_rvt l=20n nfin=2\n.ends bbpd\n"
+    monkeypatch.setattr(bench, "decision_core", lambda text: text + "* core\n")
+    seen = {}
+
+    def flip(folder, label, cells, vdd, view, error=0.0):
+        seen[label] = (cells, view)
+        number = 0 if label.startswith("nominal") else int(label[1:3])
+        offset = 1e-12 * number + (error * number if view == "whole" else 0.0)
+        return (offset, -0.1e-12 * number, 0.01e-12 * number, 0.5e-12 + 0.001e-12 * number, number % 2,
+                int(number in (7, 31) or view == "whole"))
+    monkeypatch.setattr(bench, "detector_flip", flip)
+    nominal, offsets, hysteresis, mixed, spread, unclean, reruns, error = bench.detector_offsets(
+        tmp_path, netlist, "xcore.xbbpd", VDD)
+
+    cores = ["nominal_core"] + [f"s{seed:02d}_core" for seed in bench.SEEDS]
+    wholes = ["nominal_whole"] + [f"s{seed:02d}_whole" for seed in bench.WHOLE_SEEDS]
+    assert list(seen) == cores + wholes
+    assert all(seen[label][1] == "core" and seen[label][0].endswith("* core\n") for label in cores)
+    assert all(seen[label][1] == "whole" and "* core" not in seen[label][0] for label in wholes)
+    assert seen["nominal_whole"][0] == netlist
+    assert "delvtrand" in seen["s02_whole"][0] and seen["s02_whole"][0] != seen["s03_whole"][0]
+    assert nominal == 0.0 and error == 0.0
+    assert offsets.tolist() == pytest.approx([1e-12 * seed for seed in bench.SEEDS])
+    assert hysteresis[-1] == pytest.approx(-6e-12)
+    assert mixed == pytest.approx(0.6e-12) and spread == pytest.approx(0.06e-12)
+    assert unclean == 30 + 2 and reruns == 2 + 4
+
+    # a whole cell that departs from its core by more than the tolerance, either way
+    for sign in (1, -1):
+        step = sign * 0.9 * bench.CORE_TOLERANCE / max(bench.WHOLE_SEEDS)
+        monkeypatch.setattr(bench, "detector_flip", lambda *args, step=step: flip(*args, error=step))
+        assert bench.detector_offsets(tmp_path, netlist, "xcore.xbbpd", VDD)[-1] == pytest.approx(
+            step * max(bench.WHOLE_SEEDS))
+        monkeypatch.setattr(bench, "detector_flip", lambda *args, step=step: flip(*args, error=1.2 * step))
+        with pytest.raises(MeasureError, match="s03"):
+            bench.detector_offsets(tmp_path, netlist, "xcore.xbbpd", VDD)
+
+
+DETECTOR_CELL = """.subckt bbpd vdd vss ref div early
+* SAMPLING
+N1 sampled ref vss vss nmos_rvt l=20n nfin=2 $ sampling
+N2 sample_top div vdd vdd pmos_rvt l=20n nfin=2
+NRP11 retime_d1 ref vdd vdd pmos_rvt l=20n nfin=1
+NRP21 stage2_pstack1 retime_d1 vdd vdd pmos_rvt l=20n nfin=1
+NRP35 retime_d3 retime_d2 stage3_pstack4 vdd pmos_rvt l=20n nfin=1
+N37 retime_clock retime_d3 vdd vdd pmos_rvt l=20n nfin=2
+N39 retime_load1 retime_d1 vdd vdd pmos_rvt l=20n nfin=24
+N41 retime_load2 retime_d2 vdd vdd pmos_rvt l=20n nfin=24
+N43 retime_load3 retime_d3 vdd vdd pmos_rvt l=20n nfin=24
+N12 retime_top sampled vdd vdd pmos_rvt l=20n nfin=2
+N13 retime_first retime_clock retime_top vdd pmos_rvt l=20n nfin=2
+N16 retime_second retime_first retime_foot2 vss nmos_rvt l=20n nfin=2
+N19 retimed retime_clock retime_foot3 vss nmos_rvt l=20n nfin=2
+N21 late retimed vdd vdd pmos_rvt l=20n nfin=2
+N23 early late vdd vdd pmos_rvt l=20n nfin=3
+C6 sampled vss {0.15f*wfac*cfac}
+C7 retime_clock vss {0.15f*wfac*cfac}
+C8 retime_top vss {0.15f*wfac*cfac}
+.ends bbpd
+"""
+
+
+def test_decision_core_keeps_the_sampling_side_and_the_first_stage():
+    text = bench.decision_core(CELL_TEXT + DETECTOR_CELL)
+    assert text.startswith(CELL_TEXT + DETECTOR_CELL)
+    core = text[len(CELL_TEXT + DETECTOR_CELL):].splitlines()
+    assert core[0] == ".subckt bbpd_core vdd vss ref div sampled" and core[-1] == ".ends bbpd_core"
+    assert [line.split()[0] for line in core[1:-1]] == ["N1", "N2", "NRP11", "N39", "N12", "C6", "C8"]
+
+
+@pytest.mark.parametrize("old, new", [("retime_d3", "retime_delay3"), ("early\n", "out\n"), ("N21", "+ N21"),
+                                      ("N23 early", "X23 early"), ("N1 sampled", "N1 sampled_n"),
+                                      ("stage2_", "second_"),
+                                      (".ends bbpd", ".ends")])
+def test_decision_core_fails_on_a_cell_it_cannot_cut(old, new):
+    cell = DETECTOR_CELL.replace(old, new)
+    if new == ".ends":
+        cell = cell.replace(".ends", "*")
+    with pytest.raises(mismatch.NetlistError):
+        bench.decision_core(CELL_TEXT + cell)
+    with pytest.raises(mismatch.NetlistError):
+        bench.decision_core(CELL_TEXT + DETECTOR_CELL + DETECTOR_CELL)
+
+
+def test_a_core_deck_reads_the_inverted_sampling_output():
+    skews = np.array([-3e-12, -1e-12, -0.2e-12, 0.3e-12, 2e-12])
+    t, ref, div, early = detector_waves(skews)
+    assert bench.ramp_decisions(t, ref, div, VDD - early, VDD, 4, skip=1, inverted=True)[1].tolist() == [1, 1, 0, 0]
+    assert "bbpd_core" in bench.detector_lines("core") and "xlogic" not in bench.detector_lines("core")
+    assert "xlogic 0 bench decision" in bench.detector_lines("whole")
+    with pytest.raises(MeasureError):
+        bench.detector_lines("half")

@@ -60,10 +60,21 @@ MARGIN = 0.04                   # of a period, for a seed's slower ring (up to 0
 # switch at their own times in one deck all set its time step and cost as the square of their number. Three
 # ramps move the divider edge in finer steps across the flip that the ramp before found. The last ramps up and
 # back down in one deck, because a decision can hold its last value for a step or two.
+# Every seed runs on its decision core, the cell without the retiming chain past its first stage, the retiming
+# flop and the output driver, read at the sampling flop's output while ref is high. The chain's stacked stages
+# cost about two thirds of a whole cell's time points, and they only retime a settled decision. The nominal cell
+# and a few seeds also run whole, and their offsets must agree with their cores'.
 REF_PERIOD = 4e-9
 REF_DELAY = 1e-9                # the supply starts at vdd, from .ic
 DECISION_SKIP = 1               # decisions from the uic start
 READ_AT = 0.95                  # of a reference period after the deciding edge, just before the next one
+CORE_READ_AT = 0.4              # of a reference period, while ref is high and the sampling flop drives its output
+WHOLE_SEEDS = (1, 2, 3)
+CORE_TOLERANCE = 0.2e-12        # largest offset difference between a whole cell and its core
+RETIMING_NODES = ("retime_d2", "retime_d3", "retime_clock", "retime_load2", "retime_load3", "retime_second",
+                  "retime_foot2", "retime_foot3", "retimed", "late", "early")
+RETIMING_PREFIXES = ("stage2_", "stage3_")
+CORE_OUTPUT = "sampled"
 RAMPS = ((2e-12, 6e-12), (0.4e-12, 1.4e-12), (0.1e-12, 0.5e-12))     # step, span either way
 DETECTOR_STEP = 1e-12
 DETECTOR_TMAX = 200e-12
@@ -236,6 +247,56 @@ def seed_run(folder, start, seed, netlist, paths, state, band, fine, vdd, period
 
 
 # DETECTOR STAGE
+def decision_core(text, cell="bbpd", name="bbpd_core"):
+    """The netlist with a copy of cell added as name, without every element on a retiming node and with the
+    sampling flop's output in place of early."""
+    lines = text.splitlines()
+    starts = [k for k, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", cell]]
+    if len(starts) != 1:
+        raise mismatch.NetlistError(f"the netlist holds {len(starts)} cells {cell}")
+    start = starts[0]
+    end = next((k for k in range(start + 1, len(lines)) if lines[k].lower().startswith(".ends")), None)
+    if end is None:
+        raise mismatch.NetlistError(f"cell {cell} has no .ends")
+    header = lines[start].split()
+    if header[-1].lower() != "early":
+        raise mismatch.NetlistError(f"cell {cell} does not end its ports with early: {lines[start]}")
+
+    kept, seen = [], set()
+    for line in lines[start + 1:end]:
+        words = line.split("$")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        kind = words[0][0].lower()
+        if kind not in "ncr":
+            raise mismatch.NetlistError(f"cell {cell} holds an element the core cut cannot read: {line}")
+        nodes = [node.lower() for node in words[1:5 if kind == "n" else 3]]
+        seen.update(nodes)
+        if not any(node in RETIMING_NODES or node.startswith(RETIMING_PREFIXES) for node in nodes):
+            kept.append(line)
+
+    missing = [node for node in RETIMING_NODES + (CORE_OUTPUT,) if node not in seen]
+    missing += [prefix for prefix in RETIMING_PREFIXES if not any(node.startswith(prefix) for node in seen)]
+    if missing:
+        raise mismatch.NetlistError(f"cell {cell} has no node {', '.join(missing)}")
+    channels = [line.split()[1:4:2] for line in kept if line.lower().startswith("n")]
+    if not any(CORE_OUTPUT in [node.lower() for node in nodes] for nodes in channels):
+        raise mismatch.NetlistError(f"the core of {cell} has no device driving {CORE_OUTPUT}")
+    core = [" ".join([".subckt", name] + header[2:-1] + [CORE_OUTPUT])] + kept + [f".ends {name}"]
+    return text.rstrip("\n") + "\n" + "\n".join(core) + "\n"
+
+
+def detector_lines(view):
+    """The deck's detector, whole with the logic's input on its output or as its decision core."""
+    if view == "whole":
+        return ("xdetector vdd 0 ref div decision bbpd\n"
+                "cdecision decision 0 {0.5f*wfac*cfac}\n"
+                "xlogic 0 bench decision logic_input INVx1_ASAP7_75t_R\n")
+    if view == "core":
+        return "xdetector vdd 0 ref div decision bbpd_core\n"
+    raise measure.MeasureError(f"no detector view {view!r}")
+
+
 def divider_source(offsets, period=REF_PERIOD, delay=REF_DELAY, edge=EDGE):
     """PWL divider source whose rise k starts offsets[k] after reference rise k, with the reference's edges and
     high time."""
@@ -252,15 +313,19 @@ def divider_source(offsets, period=REF_PERIOD, delay=REF_DELAY, edge=EDGE):
                      + ["+ )"]) + "\n"
 
 
-def ramp_decisions(t, ref, div, early, vdd, count, skip=DECISION_SKIP, period=REF_PERIOD, read_at=READ_AT):
+def ramp_decisions(t, ref, div, early, vdd, count, skip=DECISION_SKIP, period=REF_PERIOD, read_at=READ_AT,
+                   inverted=False):
     """Edge offset (div less ref) at each deciding reference edge after the first skip, and the decision read
-    read_at of a period later (1 when div led). Returns (offsets, decisions, clean flags)."""
+    read_at of a period later (1 when div led, or when the output is low if inverted). Returns (offsets,
+    decisions, clean flags)."""
     ref_rises = measure.crossings(t, ref, vdd / 2, "rise")
     div_rises = measure.crossings(t, div, vdd / 2, "rise")
     if ref_rises.size < skip + count:
         raise measure.MeasureError(f"{ref_rises.size} reference edges for {skip + count} decisions")
     decided = ref_rises[skip:skip + count]
     decisions, clean = levels_at(t, early, decided + read_at * period, vdd)
+    if inverted:
+        decisions = 1 - decisions
     return measure.nearest_offsets(decided, div_rises), decisions, clean
 
 
@@ -279,16 +344,17 @@ def pin_skew(programmed, offsets, spread=SKEW_SPREAD):
     return float(np.median(own))
 
 
-def detector_deck(folder, cells, source, params):
+def detector_deck(folder, cells, source, params, view="core"):
     prepare(folder)
     write_kit_cells(folder, KIT)
     (folder / "cells.spice").write_text(cells)
     (folder / "divider.spice").write_text(source)
+    (folder / "detector.spice").write_text(detector_lines(view))
     spice.run_deck(DETECTOR_DECK, folder, name="detector", params=params)
     return spice.read_wrdata(folder / "detector.dat", columns=3)
 
 
-def detector_run(folder, programmed, cells, vdd):
+def detector_run(folder, programmed, cells, vdd, view="core"):
     """One deck of one detector, divider rise k programmed[k] after reference rise k at the sources. A deck that
     stops with "timestep too small" runs once more at the finer step in a folder of its own. Returns the edge
     offsets at the pins, decisions and clean flags after the first DECISION_SKIP, and 1 if the deck ran again."""
@@ -296,22 +362,24 @@ def detector_run(folder, programmed, cells, vdd):
               "stop": REF_DELAY + len(programmed) * REF_PERIOD}
     source = divider_source(programmed)
     try:
-        t, values = detector_deck(folder, cells, source, params)
+        t, values = detector_deck(folder, cells, source, params, view)
         rerun = 0
     except spice.SimulationError as error:
         if not spice.stopped_on_step(folder / "detector.log"):
             raise spice.SimulationError(f"detector {folder.name}: {error}") from None
         finer = folder.with_name(f"{folder.name}_finer")
         try:
-            t, values = detector_deck(finer, cells, source, dict(params, step=FINER_STEP, tmax=FINER_TMAX))
+            t, values = detector_deck(finer, cells, source, dict(params, step=FINER_STEP, tmax=FINER_TMAX), view)
         except spice.SimulationError as error:
             raise spice.SimulationError(f"detector {folder.name} at the finer step: {error}") from None
         rerun = 1
-    ref, div, early = values.T
-    return (*ramp_decisions(t, ref, div, early, vdd, len(programmed) - DECISION_SKIP), rerun)
+    ref, div, decision = values.T
+    read_at, inverted = (READ_AT, False) if view == "whole" else (CORE_READ_AT, True)
+    return (*ramp_decisions(t, ref, div, decision, vdd, len(programmed) - DECISION_SKIP, read_at=read_at,
+                            inverted=inverted), rerun)
 
 
-def detector_flip(folder, label, cells, vdd):
+def detector_flip(folder, label, cells, vdd, view="core"):
     """Decision offset of one detector from its ramps, each centred on the flip that the one before found.
 
     Every flip is read against the programmed source offsets plus the deck's own driver skew. Returns (offset,
@@ -325,7 +393,8 @@ def detector_flip(folder, label, cells, vdd):
         if last:
             ramp = np.concatenate([ramp, ramp[::-1]])
         programmed = np.concatenate([ramp[0] - step * np.arange(DECISION_SKIP, 0, -1), ramp])
-        offsets, decisions, clean, rerun = detector_run(folder / f"{label}_ramp{index + 1}", programmed, cells, vdd)
+        offsets, decisions, clean, rerun = detector_run(folder / f"{label}_ramp{index + 1}", programmed, cells, vdd,
+                                                        view)
         skew = pin_skew(ramp, offsets)
         skews.append(skew)
         unclean += int(np.count_nonzero(~clean))
@@ -340,16 +409,28 @@ def detector_flip(folder, label, cells, vdd):
 
 
 def detector_offsets(folder, netlist, path, vdd):
-    """Decision offset of the nominal detector and of every seed's. Returns (nominal, offsets[seed],
-    hysteresis[seed], widest mixed band of the last ramps, spread of the first ramps' driver skews, decisions read
-    off a rail, decks run again)."""
+    """Decision offset of the nominal detector and of every seed's, from their cores. Returns (nominal,
+    offsets[seed], hysteresis[seed], widest mixed band of the last ramps, spread of the first ramps' driver skews,
+    decisions read off a rail, decks run again, largest offset difference of a whole cell from its core)."""
     cells = {"nominal": netlist}
     cells |= {f"s{seed:02d}": mismatch.offset_netlist(netlist, seed, {"bbpd": path})[0] for seed in SEEDS}
-    found = {label: detector_flip(folder, label, text, vdd) for label, text in cells.items()}
+    found = {label: detector_flip(folder, f"{label}_core", decision_core(text), vdd, "core")
+             for label, text in cells.items()}
+
+    # whole cells
+    checked = ["nominal"] + [f"s{seed:02d}" for seed in WHOLE_SEEDS]
+    whole = {label: detector_flip(folder, f"{label}_whole", cells[label], vdd, "whole") for label in checked}
+    errors = {label: whole[label][0] - found[label][0] for label in checked}
+    worst = max(errors, key=lambda label: abs(errors[label]))
+    if abs(errors[worst]) > CORE_TOLERANCE:
+        raise measure.MeasureError(f"detector {worst} reads {whole[worst][0] * 1e12:.3f} ps whole and "
+                                   f"{found[worst][0] * 1e12:.3f} ps on its core")
 
     offsets, hysteresis, widths, skews, unclean, reruns = (np.array(column) for column in zip(*found.values()))
-    return (float(offsets[0]), offsets[1:], hysteresis[1:], float(widths.max()), float(np.ptp(skews)),
-            int(unclean.sum()), int(reruns.sum()))
+    _, _, whole_widths, _, whole_unclean, whole_reruns = (np.array(column) for column in zip(*whole.values()))
+    return (float(offsets[0]), offsets[1:], hysteresis[1:], float(max(widths.max(), whole_widths.max())),
+            float(np.ptp(skews)), int(unclean.sum() + whole_unclean.sum()), int(reruns.sum() + whole_reruns.sum()),
+            float(errors[worst]))
 
 
 # FIGURES
@@ -375,7 +456,7 @@ def main():
     checked = cpu_seconds()
 
     # DETECTOR
-    detector_nominal, detector, hysteresis, mixed, skew_spread, unclean, reruns = detector_offsets(
+    detector_nominal, detector, hysteresis, mixed, skew_spread, unclean, reruns, core_error = detector_offsets(
         folder / "detector", netlist, paths["bbpd"], vdd)
     detected = cpu_seconds()
 
@@ -435,6 +516,8 @@ def main():
     print(f"bbpd_skew_spread_ps = {skew_spread * 1e12:.3f}")
     print(f"bbpd_unclean_decisions = {unclean}")
     print(f"bbpd_decks_rerun = {reruns}")
+    print(f"bbpd_core_error_ps = {core_error * 1e12:.3f}")
+    print(f"bbpd_whole_cells = {1 + len(WHOLE_SEEDS)}")
     print(f"seeds = {len(SEEDS)}")
     print(f"confidence_pct = {100 * CONFIDENCE:g}")
     print(f"band = {band}")
