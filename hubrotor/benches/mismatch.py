@@ -61,9 +61,9 @@ MARGIN = 0.04                   # of a period, for a seed's slower ring (up to 0
 # ramps move the divider edge in finer steps across the flip that the ramp before found. The last ramps up and
 # back down in one deck, because a decision can hold its last value for a step or two.
 # Every seed runs on its decision core, the cell without the retiming chain past its first stage, the retiming
-# flop and the output driver, read at the sampling flop's output while ref is high. The chain's stacked stages
-# cost about two thirds of a whole cell's time points, and they only retime a settled decision. The nominal cell
-# and a few seeds also run whole, and their offsets must agree with their cores'.
+# flop and the output driver, read at the sampling flop's output while ref is high. A core costs about a third
+# of a whole cell's CPU time, and the stages it leaves out only retime a settled decision. The nominal cell and a
+# few seeds also run whole, and their offsets must agree with their cores'.
 REF_PERIOD = 4e-9
 REF_DELAY = 1e-9                # the supply starts at vdd, from .ic
 DECISION_SKIP = 1               # decisions from the uic start

@@ -161,3 +161,18 @@ Single `signoff sim` runs of the tree of commit da3912a, several at once on the 
 1013 CPU s (tt / ss / ff), loop_spread 534 / 495 / 939 s, and bbpd 89 / 72 / 100 s with its longer fine ramps.
 In the CI run of 36d1a23 the same benches took 709 / 677 / 1285 s and 663 / 631 / 1266 s; what part of the
 difference comes from the deck and what from the machine's load was not studied.
+
+## Mismatch bench with the retiming chain
+
+Single `signoff sim` runs of the mismatch bench on the schematic, tree of commit 99dfafb, the three corners at
+once on the shared machine (load average 6 to 17 on 8 cores), so they are upper figures. Every seed's detector
+runs on its decision core, and the nominal detector and three seeds also run whole. No detector deck ran again
+at the finer step. At ff the nominal start stopped with "timestep too small" and ran once more at its finer step
+(`start_retried = 1`).
+
+| bench | tt | ss | ff | run |
+|---|---|---|---|---|
+| mismatch | 1097 s | 1044 s | 1226 s | detector stage 748 / 708 / 785 s, 60 seeds 318 / 306 / 340 s, codes and start 32 / 31 / 101 s, tree of 99dfafb |
+
+`/usr/bin/time` around `signoff sim` read 1129, 1075 and 1259 s of user and system time and 25.1, 24.3 and 27.3
+minutes of wall time, against the bench's time-out of 60 minutes.
