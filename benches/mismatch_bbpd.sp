@@ -4,7 +4,7 @@ mismatch bench detector stage, one detector on a ramp of the divider edge
 .include kit.spice
 .include cells.spice
 * Trapezoidal steps stopped with "timestep too small" on the supply node as the retiming chain switched, in 5 of
-* 23 whole cells at tt and 2 of 5 at ff. Gear steps ran those decks through at about a third more time points.
+* 23 whole cells at tt and 2 of 6 at ff. Gear steps ran those decks through at about a third more time points.
 .option klu reltol=1e-4 chgtol=1e-16 method=gear
 
 * SUPPLIES
