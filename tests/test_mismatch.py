@@ -452,25 +452,216 @@ def test_ramp_decisions_read_each_edge_offset_and_its_decision():
         bench.ramp_decisions(t, ref, div, early, VDD, 5, skip=1)
 
 
-def test_shift_law_inverts_the_calibrated_moves():
-    delays = {"a": -7e-12, "b": -5e-12, "c": -3e-12, "d": -1.5e-12}
-    skews = {label: 1e-12 + 1.1 * delay for label, delay in delays.items()} | {"zero": 1e-12}
-    shift = bench.shift_law(skews, "zero", delays)
-    assert shift(-1.1 * 4e-12) == pytest.approx(-4e-12)
-    assert shift(0.0) == 0.0
-    with pytest.raises(MeasureError):
-        shift(-9e-12)
-    with pytest.raises(MeasureError):
-        shift(0.5e-12)
-    with pytest.raises(MeasureError):
-        bench.shift_law(skews | {"b": skews["c"] + 0.1e-12}, "zero", delays)
-    with pytest.raises(MeasureError):
-        bench.shift_law({label: 1e-12 + 2.5 * delay for label, delay in delays.items()} | {"zero": 1e-12}, "zero",
-                        delays)
+def test_divider_source_places_each_rise_at_its_offset():
+    text = bench.divider_source([0.0, 2e-12, -1.5e-12])
+    lines = text.splitlines()
+    assert lines[0] == "vdiv div_source 0 pwl(" and lines[-1] == "+ )"
+    points = [line.split()[1:] for line in lines[1:-1]]
+    assert points[:5] == [["0.0000p", "0"], ["1000.0000p", "0"], ["1020.0000p", "{vdd}"], ["3000.0000p", "{vdd}"],
+                          ["3020.0000p", "0"]]
+    assert points[5:7] == [["5002.0000p", "0"], ["5022.0000p", "{vdd}"]]
+    assert points[9] == ["8998.5000p", "0"]
+    assert len(points) == 1 + 4 * 3
 
 
-def test_a_stage_line_moves_its_edge_by_the_level_shift():
-    text = "\n".join(bench.stage_lines("s07", "bbpd_s07", -8e-12, 2e-12, -2e-12))
-    assert "vdiv_s07 div_source_s07 0 pulse({+1.000000e-01*vdd} {vdd+1.000000e-01*vdd} {ref_delay-8.000000e-12}" in text
-    assert "{ref_period+2.000000e-12})" in text
-    assert "xdetector_s07 vdd_s07 0 ref_s07 div_s07 early_s07 bbpd_s07" in text
+@pytest.mark.parametrize("offsets", [[], [0.0, np.nan], [[0.0, 1e-12]], [-1.2e-9], [0.0, -2.1e-9]])
+def test_divider_source_fails_on_garbled_or_overlapping_edges(offsets):
+    with pytest.raises(MeasureError):
+        bench.divider_source(offsets)
+
+
+def test_pin_skew_reads_pins_less_sources():
+    programmed = np.array([-2e-12, 0.0, 2e-12, 1e-12])
+    assert bench.pin_skew(programmed, programmed - 0.8e-12 + np.array([0.0, 0.1e-12, 0.0, 0.3e-12])) == \
+        pytest.approx(-0.75e-12, abs=1e-16)
+    assert bench.pin_skew(programmed, programmed + 0.8e-12) == pytest.approx(0.8e-12, abs=1e-16)
+    with pytest.raises(MeasureError):
+        bench.pin_skew(programmed, programmed + np.array([0.0, 0.6e-12, 0.0, 0.0]))
+    with pytest.raises(MeasureError):
+        bench.pin_skew(programmed, programmed[:3])
+    with pytest.raises(MeasureError):
+        bench.pin_skew(programmed, np.array([0.0, np.nan, 0.0, 0.0]))
+
+
+class Detector:
+    """Decks of a detector that flips between low and high (at the pins) and holds its last decision in
+    between, behind a driver skew."""
+
+    def __init__(self, low, high, skew, reruns=()):
+        self.low, self.high, self.skew, self.reruns, self.decks = low, high, skew, reruns, []
+
+    def __call__(self, folder, programmed, cells, vdd, view="core"):
+        self.decks.append((folder.name, np.array(programmed)))
+        offsets = np.asarray(programmed) + self.skew
+        decisions, last = [], 1
+        for offset in offsets:
+            last = 1 if offset < self.low else 0 if offset > self.high else last
+            decisions.append(last)
+        skip = bench.DECISION_SKIP
+        rerun = int(folder.name in self.reruns)
+        return offsets[skip:], np.array(decisions[skip:]), np.ones(len(offsets) - skip, dtype=bool), rerun
+
+
+@pytest.mark.parametrize("low, high, skew", [(0.22e-12, 0.52e-12, -0.8e-12), (-2.9e-12, -2.7e-12, 0.6e-12)])
+def test_detector_flip_reads_offset_and_hysteresis(monkeypatch, tmp_path, low, high, skew):
+    detector = Detector(low, high, skew, reruns=("s07_ramp1", "s07_ramp3"))
+    monkeypatch.setattr(bench, "detector_run", detector)
+    offset, hysteresis, mixed, first_skew, unclean, reruns = bench.detector_flip(tmp_path, "s07", "", VDD)
+    assert offset == pytest.approx(0.5 * (low + high), abs=0.06e-12)
+    assert hysteresis == pytest.approx(low - high, abs=0.11e-12)
+    assert mixed == 0.0 and unclean == 0
+    assert first_skew == pytest.approx(skew, abs=1e-16)
+    assert reruns == 2
+    assert [name for name, _ in detector.decks] == ["s07_ramp1", "s07_ramp2", "s07_ramp3"]
+
+    # the last deck ramps up across the flip at the pins, then back down
+    last = detector.decks[-1][1][bench.DECISION_SKIP:] + skew
+    rising, falling = np.split(last, 2)
+    assert np.all(np.diff(rising) > 0) and np.array_equal(falling, rising[::-1])
+    assert rising[0] < low and rising[-1] > high
+
+
+def test_detector_flip_fails_when_a_ramp_misses_the_flip(monkeypatch, tmp_path):
+    monkeypatch.setattr(bench, "detector_run", Detector(9e-12, 9.2e-12, 0.0))
+    with pytest.raises(MeasureError):
+        bench.detector_flip(tmp_path, "s07", "", VDD)
+
+
+def stopping_deck(stops, message="Timestep too small; time = 1.19e-08"):
+    """A stand-in for detector_deck whose first stops calls fail with the message in their log."""
+    calls = []
+
+    def deck(folder, cells, source, params, view="core"):
+        calls.append((folder.name, params["step"], params["tmax"]))
+        if len(calls) <= stops:
+            folder.mkdir(parents=True, exist_ok=True)
+            (folder / "detector.log").write_text(f"doAnalyses: TRAN:  {message}\n")
+            raise spice.SimulationError("detector: ngspice exit code 1")
+        t, ref, div, early = detector_waves([-1e-12, -1e-12, 1e-12])
+        return t, np.stack([ref, div, early if view == "whole" else VDD - early], 1)
+    return deck, calls
+
+
+def test_a_deck_stopped_on_the_step_runs_once_more_at_the_finer_step(monkeypatch, tmp_path):
+    deck, calls = stopping_deck(1)
+    monkeypatch.setattr(bench, "detector_deck", deck)
+    offsets, decisions, clean, rerun = bench.detector_run(tmp_path / "s07_ramp2", [-1e-12, -1e-12, 1e-12], "", VDD,
+                                                          "whole")
+    assert rerun == 1
+    assert calls == [("s07_ramp2", bench.DETECTOR_STEP, bench.DETECTOR_TMAX),
+                     ("s07_ramp2_finer", bench.FINER_STEP, bench.FINER_TMAX)]
+    assert bench.FINER_STEP < bench.DETECTOR_STEP and bench.FINER_TMAX < bench.DETECTOR_TMAX
+    assert decisions.tolist() == [1, 0]
+
+    deck, calls = stopping_deck(0)
+    monkeypatch.setattr(bench, "detector_deck", deck)
+    assert bench.detector_run(tmp_path / "s08_ramp2", [-1e-12, -1e-12, 1e-12], "", VDD)[3] == 0
+    assert len(calls) == 1
+
+
+def test_a_deck_that_stops_twice_or_fails_otherwise_names_its_seed(monkeypatch, tmp_path):
+    deck, calls = stopping_deck(2)
+    monkeypatch.setattr(bench, "detector_deck", deck)
+    with pytest.raises(spice.SimulationError, match="s07_ramp3 at the finer step"):
+        bench.detector_run(tmp_path / "s07_ramp3", [-1e-12, -1e-12, 1e-12], "", VDD)
+
+    deck, calls = stopping_deck(1, message="singular matrix")
+    monkeypatch.setattr(bench, "detector_deck", deck)
+    with pytest.raises(spice.SimulationError, match="s09_ramp1"):
+        bench.detector_run(tmp_path / "s09_ramp1", [-1e-12, -1e-12, 1e-12], "", VDD)
+    assert len(calls) == 1
+
+
+def test_detector_offsets_read_cores_and_check_whole_cells(monkeypatch, tmp_path):
+    netlist = CELL_TEXT + ".subckt bbpd vdd vss ref div early\nN1 early ref vss vss nmos_rvt l=20n nfin=2\n.ends bbpd\n"
+    monkeypatch.setattr(bench, "decision_core", lambda text: text + "* core\n")
+    seen = {}
+
+    def flip(folder, label, cells, vdd, view, error=0.0):
+        seen[label] = (cells, view)
+        number = 0 if label.startswith("nominal") else int(label[1:3])
+        offset = 1e-12 * number + (error * number if view == "whole" else 0.0)
+        return (offset, -0.1e-12 * number, 0.01e-12 * number, 0.5e-12 + 0.001e-12 * number, number % 2,
+                int(number in (7, 31) or view == "whole"))
+    monkeypatch.setattr(bench, "detector_flip", flip)
+    nominal, offsets, hysteresis, mixed, spread, unclean, reruns, error = bench.detector_offsets(
+        tmp_path, netlist, "xcore.xbbpd", VDD)
+
+    cores = ["nominal_core"] + [f"s{seed:02d}_core" for seed in bench.SEEDS]
+    wholes = ["nominal_whole"] + [f"s{seed:02d}_whole" for seed in bench.WHOLE_SEEDS]
+    assert list(seen) == cores + wholes
+    assert all(seen[label][1] == "core" and seen[label][0].endswith("* core\n") for label in cores)
+    assert all(seen[label][1] == "whole" and "* core" not in seen[label][0] for label in wholes)
+    assert seen["nominal_whole"][0] == netlist
+    assert "delvtrand" in seen["s02_whole"][0] and seen["s02_whole"][0] != seen["s03_whole"][0]
+    assert nominal == 0.0 and error == 0.0
+    assert offsets.tolist() == pytest.approx([1e-12 * seed for seed in bench.SEEDS])
+    assert hysteresis[-1] == pytest.approx(-6e-12)
+    assert mixed == pytest.approx(0.6e-12) and spread == pytest.approx(0.06e-12)
+    assert unclean == 30 + 2 and reruns == 2 + 4
+
+    # a whole cell that departs from its core by more than the tolerance, either way
+    for sign in (1, -1):
+        step = sign * 0.9 * bench.CORE_TOLERANCE / max(bench.WHOLE_SEEDS)
+        monkeypatch.setattr(bench, "detector_flip", lambda *args, step=step: flip(*args, error=step))
+        assert bench.detector_offsets(tmp_path, netlist, "xcore.xbbpd", VDD)[-1] == pytest.approx(
+            step * max(bench.WHOLE_SEEDS))
+        monkeypatch.setattr(bench, "detector_flip", lambda *args, step=step: flip(*args, error=1.2 * step))
+        with pytest.raises(MeasureError, match="s03"):
+            bench.detector_offsets(tmp_path, netlist, "xcore.xbbpd", VDD)
+
+
+DETECTOR_CELL = """.subckt bbpd vdd vss ref div early
+* SAMPLING
+N1 sampled ref vss vss nmos_rvt l=20n nfin=2 $ sampling
+N2 sample_top div vdd vdd pmos_rvt l=20n nfin=2
+NRP11 retime_d1 ref vdd vdd pmos_rvt l=20n nfin=1
+NRP21 stage2_pstack1 retime_d1 vdd vdd pmos_rvt l=20n nfin=1
+NRP35 retime_d3 retime_d2 stage3_pstack4 vdd pmos_rvt l=20n nfin=1
+N37 retime_clock retime_d3 vdd vdd pmos_rvt l=20n nfin=2
+N39 retime_load1 retime_d1 vdd vdd pmos_rvt l=20n nfin=24
+N41 retime_load2 retime_d2 vdd vdd pmos_rvt l=20n nfin=24
+N43 retime_load3 retime_d3 vdd vdd pmos_rvt l=20n nfin=24
+N12 retime_top sampled vdd vdd pmos_rvt l=20n nfin=2
+N13 retime_first retime_clock retime_top vdd pmos_rvt l=20n nfin=2
+N16 retime_second retime_first retime_foot2 vss nmos_rvt l=20n nfin=2
+N19 retimed retime_clock retime_foot3 vss nmos_rvt l=20n nfin=2
+N21 late retimed vdd vdd pmos_rvt l=20n nfin=2
+N23 early late vdd vdd pmos_rvt l=20n nfin=3
+C6 sampled vss {0.15f*wfac*cfac}
+C7 retime_clock vss {0.15f*wfac*cfac}
+C8 retime_top vss {0.15f*wfac*cfac}
+.ends bbpd
+"""
+
+
+def test_decision_core_keeps_the_sampling_side_and_the_first_stage():
+    text = bench.decision_core(CELL_TEXT + DETECTOR_CELL)
+    assert text.startswith(CELL_TEXT + DETECTOR_CELL)
+    core = text[len(CELL_TEXT + DETECTOR_CELL):].splitlines()
+    assert core[0] == ".subckt bbpd_core vdd vss ref div sampled" and core[-1] == ".ends bbpd_core"
+    assert [line.split()[0] for line in core[1:-1]] == ["N1", "N2", "NRP11", "N39", "N12", "C6", "C8"]
+
+
+@pytest.mark.parametrize("old, new", [("retime_d3", "retime_delay3"), ("early\n", "out\n"), ("N21", "+ N21"),
+                                      ("N23 early", "X23 early"), ("N1 sampled", "N1 sampled_n"),
+                                      ("stage2_", "second_"),
+                                      (".ends bbpd", ".ends")])
+def test_decision_core_fails_on_a_cell_it_cannot_cut(old, new):
+    cell = DETECTOR_CELL.replace(old, new)
+    if new == ".ends":
+        cell = cell.replace(".ends", "*")
+    with pytest.raises(mismatch.NetlistError):
+        bench.decision_core(CELL_TEXT + cell)
+    with pytest.raises(mismatch.NetlistError):
+        bench.decision_core(CELL_TEXT + DETECTOR_CELL + DETECTOR_CELL)
+
+
+def test_a_core_deck_reads_the_inverted_sampling_output():
+    skews = np.array([-3e-12, -1e-12, -0.2e-12, 0.3e-12, 2e-12])
+    t, ref, div, early = detector_waves(skews)
+    assert bench.ramp_decisions(t, ref, div, VDD - early, VDD, 4, skip=1, inverted=True)[1].tolist() == [1, 1, 0, 0]
+    assert "bbpd_core" in bench.detector_lines("core") and "xlogic" not in bench.detector_lines("core")
+    assert "xlogic 0 bench decision" in bench.detector_lines("whole")
+    with pytest.raises(MeasureError):
+        bench.detector_lines("half")

@@ -168,3 +168,18 @@ A single `signoff sim` run of the flow bench on the tree of commit 63452bd, on t
 8 to 12 on 8 cores, the netlist timing bench beside it for its first two minutes), took 2938 CPU s (2814 s user,
 124 s system) and 1887 s of wall time with four router threads. The four timing sessions of the routed block
 (slow and fast libraries, each at 40 and 60 % duty) took 20 CPU s of it.
+
+## Mismatch bench with the retiming chain
+
+Single `signoff sim` runs of the mismatch bench on the schematic, tree of commit 99dfafb, the three corners at
+once on the shared machine (load average 6 to 17 on 8 cores), so they are upper figures. Every seed's detector
+runs on its decision core, and the nominal detector and three seeds also run whole. No detector deck ran again
+at the finer step. At ff the nominal start stopped with "timestep too small" and ran once more at its finer step
+(`start_retried = 1`).
+
+| bench | tt | ss | ff | run |
+|---|---|---|---|---|
+| mismatch | 1097 s | 1044 s | 1226 s | detector stage 748 / 708 / 785 s, 60 seeds 318 / 306 / 340 s, codes and start 32 / 31 / 101 s, tree of 99dfafb |
+
+`/usr/bin/time` around `signoff sim` read 1129, 1075 and 1259 s of user and system time and 25.1, 24.3 and 27.3
+minutes of wall time, against the bench's time-out of 60 minutes.
