@@ -358,8 +358,9 @@ def libraries():
 
 
 def simulate(folder, fit, regwrites_text, reference_text, stop, time_step=TIME_STEP, threshold=VDD / 2, frame=0.0,
-             monitor="cosim"):
-    """One run of the model deck. Returns the events and the CPU seconds of ngspice.
+             monitor="cosim", deck=DECK):
+    """One run of the model deck (or of a copy of it that writes more). Returns the events and the CPU seconds of
+    ngspice.
 
     frame, where given, is the frequency of the DCO model's rotating frame (f_frame), for long steps. monitor picks
     the counter of MONITORS; "native" is needed wherever the step is longer than mon_delay."""
@@ -372,7 +373,7 @@ def simulate(folder, fit, regwrites_text, reference_text, stop, time_step=TIME_S
     (folder / "reference.spice").write_text(reference_text)
     (folder / "monitor.spice").write_text(MONITORS[monitor])
     began = child_cpu()
-    text = spice.run_deck(DECK, folder, name="loop", params=loop_params(fit, stop, time_step, threshold, frame),
+    text = spice.run_deck(deck, folder, name="loop", params=loop_params(fit, stop, time_step, threshold, frame),
                           osdi=[osdi], extra_files=cosim)
     cpu = child_cpu() - began
     if "model_done = 1" not in text:

@@ -65,6 +65,14 @@ def test_locked_plan_holds_two_cycles_after_closing():
     assert plan.reads == []
 
 
+def test_locked_plan_runs_on_for_the_jitter_after_hold():
+    plan = loop.locked_plan(40, 64.0, GAINS, 14.123e-9, spread=True)
+    hold = plan.edges[plan.close + loop.HOLD_AFTER]
+    assert plan.stop - hold > 2 * loop.T_REF + loop.JITTER_CYCLES / loop.HOLD_TARGET
+    assert plan.edges[-1] >= plan.stop
+    assert len(loop.window_edges(np.array(plan.edges) + 20e-12, plan, spread=True)) == loop.SPREAD_CYCLES + 1
+
+
 def test_locked_plan_closes_after_the_release():
     enable = loop.programming(40, 64.0, GAINS)[1]
     release = loop.fast_edges(enable + loop.RELEASE_EDGES + 1, enable)[-1]
@@ -132,11 +140,26 @@ def test_hold_feed_forward_found_at_the_code_step():
 
 
 # AGREEMENT
-def test_phase_agreement_of_a_known_offset():
-    window = np.arange(11) * loop.T_REF
-    errors = np.linspace(-10e-12, 0, 11)
-    result = loop.agreement(window, window + errors + 2e-12, None, window, errors, None, spread=False)
-    assert result["phase_step_error_pct"] == pytest.approx(20.0)
+def test_phase_agreement_of_a_known_slew_and_crossing():
+    window = np.arange(13) * loop.T_REF
+    errors = np.r_[np.linspace(-9e-12, 3.5e-12, 6), np.resize([-1e-12, 1e-12], 7)]
+    slower = np.r_[np.linspace(-9e-12, 1e-12, 6), np.resize([3e-12, -3e-12], 7)]
+    result = loop.agreement(window, window + slower, None, window, errors, None, spread=False)
+    assert result["slew_ps_per_edge"] == pytest.approx(2.5)
+    assert result["model_slew_ps_per_edge"] == pytest.approx(2.0)
+    assert result["crossing_edge"] == pytest.approx(3.6)
+    assert result["model_crossing_edge"] == pytest.approx(4.5)
+    assert result["phase_step_error_pct"] == pytest.approx(25.0)
+    assert result["phase_step_rms_pct"] > 25
+
+
+def test_phase_agreement_of_a_model_that_never_crosses_gives_no_figure(capsys):
+    window = np.arange(13) * loop.T_REF
+    errors = np.r_[np.linspace(-9e-12, 3.5e-12, 6), np.resize([-1e-12, 1e-12], 7)]
+    result = loop.agreement(window, window - 9e-12 - np.arange(13) * 1e-12, None, window, errors, None, spread=False)
+    assert "phase_step_error_pct" not in result
+    assert "phase_step_rms_pct" in result
+    assert "not compared" in capsys.readouterr().out
 
 
 def test_frequency_agreement_of_a_known_offset():
@@ -147,6 +170,51 @@ def test_frequency_agreement_of_a_known_offset():
     assert result["frequency_step_error_pct"] == pytest.approx(20.0, rel=1e-3)
     result = loop.agreement(window, None, transistors, window, None, slower, spread=True)
     assert result["frequency_step_error_pct"] == pytest.approx(20.0, rel=1e-3)
+
+
+# MODEL EDGES
+def test_replay_deck_keeps_every_point_and_writes_the_pair(tmp_path):
+    text = loop.replay_deck(tmp_path).read_text()
+    assert ".options interp" not in text
+    assert ".save ndco#xf ndco#yf ref_source" in text
+    assert text.index("wrdata replay.dat") < text.index("echo model_done = 1")
+
+
+def test_replay_deck_refuses_a_deck_it_does_not_know(monkeypatch, tmp_path):
+    changed = tmp_path / "loop.sp"
+    changed.write_text(model.DECK.read_text().replace(".options interp\n", ""))
+    monkeypatch.setattr(loop.model, "DECK", changed)
+    with pytest.raises(loop.LoopError):
+        loop.replay_deck(tmp_path)
+
+
+def test_dco_crossings_of_a_turning_pair():
+    t = np.arange(0, 1e-9, 2.5e-12)
+    angle = 2 * np.pi * 4e9 * (t - 3e-12) + 0.1
+    times, phases = loop.dco_crossings(t, np.cos(angle), np.sin(angle))
+    expected = 3e-12 + (np.arange(1, times.size + 1) - 0.1 / (2 * np.pi) * 10) / 4e10
+    assert times == pytest.approx(expected, abs=1e-16)
+    assert list(phases[:12]) == [1, 2, 3, 4, 5, 6, 7, 8, 9, 0, 1, 2]
+
+
+def test_dco_crossings_refuse_a_pair_sampled_too_coarsely():
+    t = np.arange(0, 1e-9, 40e-12)
+    angle = 2 * np.pi * 4e9 * t
+    with pytest.raises(loop.LoopError):
+        loop.dco_crossings(t, np.cos(angle), np.sin(angle))
+
+
+def test_edges_moved_onto_their_crossings():
+    crossings = np.array([100e-12, 125e-12, 150e-12])
+    edges = crossings[[0, 2]] + 17e-12 + np.array([0.05e-12, loop.REPLAY_STEP])
+    assert loop.moved_onto(edges, crossings, 17e-12, "divider") == pytest.approx(crossings[[0, 2]] + 17e-12,
+                                                                                 abs=1e-18)
+    with pytest.raises(loop.LoopError):
+        loop.moved_onto(crossings[[1]] + 17e-12 + 1e-12, crossings, 17e-12, "divider")
+    with pytest.raises(loop.LoopError):
+        loop.moved_onto(np.array([90e-12]), crossings, 1e-12, "divider")
+    with pytest.raises(loop.LoopError):
+        loop.moved_onto(np.array([]), crossings, 1e-12, "divider")
 
 
 def test_cycle_frequencies_need_edges():

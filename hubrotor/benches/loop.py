@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from hubrotor import measure, model, moncount_measure, spice
+from hubrotor import measure, model, moncount_measure, spice, step_measure
 from hubrotor.benches import dco as dco_bench
 from hubrotor.kitcells import write_kit_cells
 
@@ -47,6 +47,7 @@ MONITOR_LEAD = 7                          # monitor start this many edges before
 MONITOR_SPAN = 17                         # edges from the start to a readable count
 RUN_TAIL = 0.25e-9                        # past the last edge, for its divider edge and the count read
 JITTER_CYCLES = 160
+HOLD_RUN_CYCLES = 16                      # loop_spread runs on this long after the hold write, for the jitter
 SUPPLY_STEP_AFTER = 2                     # the supply step comes a quarter cycle after this closed-loop edge
 DECK_STEP = 2.5e-12                       # 100 points a DCO cycle, as the fit
 
@@ -153,7 +154,8 @@ def locked_plan(band, preset, gains, closing_edge, spread=False):
     if close <= enable + RELEASE_EDGES:
         raise LoopError(f"the loop would close at edge {close}, before the divider's release")
     cycles = window_cycles(spread)
-    edges += [closing_edge + index * T_REF for index in range(cycles + 2)]
+    run = max(cycles, HOLD_AFTER + HOLD_RUN_CYCLES) if spread else cycles
+    edges += [closing_edge + index * T_REF for index in range(run + 2)]
     closed = model.DCO_EN | model.LOOP_EN | model.FF_EN
     reads = []
     if spread:
@@ -165,7 +167,7 @@ def locked_plan(band, preset, gains, closing_edge, spread=False):
             raise LoopError(f"the monitor window does not fit between edges {enable} and {close + cycles}")
         control = [(start, model.CTRL, model.DCO_EN | model.MON_GO), (close, model.CTRL, closed)]
         reads = [(close + 1, model.MON_COUNT_LO)]
-    stop = edges[close + cycles] + RUN_TAIL
+    stop = edges[close + run] + RUN_TAIL
     return Plan(edges, writes + control, reads, close, stop)
 
 
@@ -374,13 +376,25 @@ def transistor_figures(t, waves, events, vdd, plan, preset, gains, spread):
                     "phase_error_max_ps": float(np.max(np.abs(errors))) * 1e12,
                     "frequency_error_ppm": (dco_frequency(ph0, window[0], window[-1]) / target - 1) * 1e6,
                     "power_mw": measure.average_power(t[span], waves["supply"][span], vdd) * 1e3})
+    # jitter
+    # At full depth the jitter starts once the code holds the whole feed-forward step, a quarter cycle after the
+    # falling edge that applies its second half. The step itself is printed on its own.
+    clk = rises(t, waves["clk_out"], vdd)
+    start = window[0]
+    if spread:
+        first = int(np.argmax(feed_forward > 0))
+        if first + 1 >= falls.size:
+            raise LoopError("the second half of the feed-forward step falls after the window")
+        before = falls[first - 1] + T_REF / 4
+        start = falls[first + 1] + T_REF / 4
+        figures["hold_entry_step_ps"] = period_step(clk, before, start) * 1e12
     if lock["locked"]:
-        clk = rises(t, waves["clk_out"], vdd)
-        clk = clk[clk >= window[0]][:JITTER_CYCLES + 1]
+        clk = clk[clk >= start][:JITTER_CYCLES + 1]
         if clk.size < JITTER_CYCLES + 1:
             raise LoopError(f"only {clk.size} clk_out edges in the closed-loop run")
         figures["jitter_pp_ps"] = measure.pp_jitter(measure.periods(clk)) * 1e12
         figures["jitter_cycles"] = clk.size - 1
+        figures["jitter_start_ns"] = (start - window[0]) * 1e9
     if not spread:
         figures.update(monitor_figures(t, waves, events, vdd, window[-1]))
     return figures, errors, window
@@ -419,6 +433,17 @@ def hold_feed_forward(fine, ff_gain, unfed):
     return feed_forward
 
 
+def period_step(clk, before, after, span=0.75 * T_REF):
+    """Mean clk_out period over span from after, less the mean over span from before."""
+    means = []
+    for start in (before, after):
+        edges = clk[(clk >= start) & (clk <= start + span)]
+        if edges.size < 3:
+            raise LoopError(f"only {edges.size} clk_out edges in {span * 1e9:g} ns from {start:.4e} s")
+        means.append((edges[-1] - edges[0]) / (edges.size - 1))
+    return means[1] - means[0]
+
+
 def monitor_figures(t, waves, events, vdd, end):
     """The monitor's count against the DCO edges at the counter's input over its own synchronised enable."""
     # The synchronised enable starts high for a few picoseconds before reset reaches the counter.
@@ -442,28 +467,91 @@ def cycle_frequencies(dco, reference):
 
 
 # MODEL REPLAY
-def model_run(folder, fit, plan, vdd):
-    """The model deck with the plan's writes and reference at REPLAY_STEP.
+# adc_bridge sets a digital edge on the first time point past its threshold, 1 ps later, so every edge of the model
+# lies up to a time step late. The replay deck also writes the DCO's quadrature pair and the reference at every
+# time point, and each edge is moved back onto the crossing that set it off.
+BRIDGE_DELAY = 1e-12
+REPLAY_VECTORS = ("ndco#xf", "ndco#yf", "ref_source")
+REPLAY_TOLERANCE = 0.01e-12
 
-    The model's edges are events on its time grid, and at its own 2.5 ps step that grid alone would be about
-    10 % of the phase step, so the replay runs the deck at a finer step. It costs a few CPU seconds."""
-    return model.simulate(folder, fit, plan.regwrites(), plan.reference(vdd), plan.stop, time_step=REPLAY_STEP,
-                          threshold=vdd / 2)
+
+def replay_deck(folder):
+    """The model deck with every time point kept and REPLAY_VECTORS written to replay.dat."""
+    text = model.DECK.read_text()
+    vectors = " ".join(REPLAY_VECTORS)
+    changes = {".options interp\n": "", ".save ref_source\n": f".save {vectors}\n",
+               "echo model_done = 1\n": f"wrdata replay.dat {vectors}\necho model_done = 1\n"}
+    for old, new in changes.items():
+        if text.count(old) != 1:
+            raise LoopError(f"the model deck does not hold {old.strip()!r} exactly once")
+        text = text.replace(old, new)
+    deck = folder / "replay_deck.sp"
+    deck.write_text(text)
+    return deck
+
+
+def dco_crossings(t, x, y):
+    """Rising crossings of the model DCO's ten phases, and the phase of each. Phase k crosses half its swing where
+    the angle of the quadrature pair passes k tenths of a turn."""
+    tenths = np.unwrap(np.arctan2(y, x)) / (2 * np.pi) * model.DCO_PHASES
+    level = np.floor(tenths)
+    if np.any(np.abs(np.diff(level)) > 1):
+        raise LoopError("the model's DCO turns past more than one phase in a time step")
+    index = np.nonzero(np.diff(level) > 0)[0]
+    target = level[index + 1]
+    times = t[index] + (target - tenths[index]) * (t[index + 1] - t[index]) / (tenths[index + 1] - tenths[index])
+    return times, target.astype(int) % model.DCO_PHASES
+
+
+def moved_onto(edges, crossings, delay, name):
+    """Each edge moved onto the crossing that set it off, delay earlier, which lies up to one time step before."""
+    edges = np.asarray(edges, dtype=float)
+    index = np.searchsorted(crossings, edges - delay + REPLAY_TOLERANCE, side="right") - 1
+    late = edges - delay - np.asarray(crossings)[np.clip(index, 0, None)]
+    if edges.size == 0 or np.any(index < 0) or np.any(late > REPLAY_STEP + REPLAY_TOLERANCE):
+        raise LoopError(f"a model {name} edge follows no crossing by {delay * 1e12:g} ps and at most a time step")
+    return np.asarray(crossings)[index] + delay
+
+
+def model_run(folder, fit, plan, vdd):
+    """The model deck with the plan's writes and reference at REPLAY_STEP. Returns its reference, divider and DCO
+    (ph0) edges, each moved onto its interpolated crossing, and the CPU seconds.
+
+    The model's detector still decides on its own edges, and at its own 2.5 ps step that grid would be about
+    10 % of the phase step, so the replay runs at a finer step. It costs a few CPU seconds."""
+    folder.mkdir(parents=True, exist_ok=True)
+    events, cpu = model.simulate(folder, fit, plan.regwrites(), plan.reference(vdd), plan.stop,
+                                 time_step=REPLAY_STEP, threshold=vdd / 2, deck=replay_deck(folder))
+    # The vectors at every time point take about 30 MB, so only the edges taken from them are kept.
+    t, values = spice.read_wrdata(folder / "replay.dat", columns=len(REPLAY_VECTORS))
+    (folder / "replay.dat").unlink()
+    x, y, source = values.T
+    times, phases = dco_crossings(t, x, y)
+
+    # The DCO's phases idle high or low before the enable, so their edges are taken from it on.
+    enabled = model.rising_edges(events["dco_en"])
+    if enabled.size != 1:
+        raise LoopError(f"the model's DCO was enabled {enabled.size} times, once expected")
+    dco = model.rising_edges(events["p0"])
+    through_mux = BRIDGE_DELAY + model.DELAYS["mux_delay"] + model.DELAYS["div_delay"]
+    edges = {"reference": moved_onto(model.rising_edges(events["clk_ref"]),
+                                     measure.crossings(t, source, vdd / 2, "rise"), BRIDGE_DELAY, "reference"),
+             "divider": moved_onto(model.rising_edges(events["div"]), times, through_mux, "divider"),
+             "dco": moved_onto(dco[dco > enabled[0]], times[phases == 0], BRIDGE_DELAY, "ph0")}
+    return edges, cpu
 
 
 def replay(folder, fit, band, preset, gains, transistor_error, spread, vdd):
     """The model with the same writes, gains and codes. Its own phase run places its closing edge so that it
     starts with the transistors' phase error. Returns the reference edges, divider edges, DCO edges and CPU s."""
     phase = phase_plan(band, preset, gains, TARGET, extra=RATIO)
-    events, cpu_phase = model_run(folder / "phase", fit, phase, vdd)
-    reference = model.rising_edges(events["clk_ref"])
-    delay = reference_delay(reference, phase.edges)
+    edges, cpu_phase = model_run(folder / "phase", fit, phase, vdd)
+    delay = reference_delay(edges["reference"], phase.edges)
     release = phase.edges[programming(band, preset, gains)[1] + RELEASE_EDGES]
 
     # The model's divider first rises a mux cycle after its release, not eight, so its first edge can come
     # too soon for the monitor write. The next edge, a divided period later, is then taken.
-    divider = model.rising_edges(events["div"])
-    divider = divider[divider > release]
+    divider = edges["divider"][edges["divider"] > release]
     for edge in divider:
         try:
             plan = locked_plan(band, preset, gains, closing_edge(edge, delay, -transistor_error), spread)
@@ -472,19 +560,31 @@ def replay(folder, fit, band, preset, gains, transistor_error, spread, vdd):
             continue
     else:
         raise LoopError(f"no model divider edge among {divider.size} leaves room for the writes")
-    events, cpu = model_run(folder / "locked", fit, plan, vdd)
-    reference = model.rising_edges(events["clk_ref"])
-    window = window_edges(reference, plan, spread)
-    return window, model.rising_edges(events["div"]), model.rising_edges(events["p0"]), cpu_phase + cpu
+    edges, cpu = model_run(folder / "locked", fit, plan, vdd)
+    window = window_edges(edges["reference"], plan, spread)
+    return window, edges["divider"], edges["dco"], cpu_phase + cpu
 
 
 def agreement(model_window, model_divider, model_dco, window, errors, ph0, spread):
-    """RMS difference of model and transistors: phase error at every edge (loop) or the DCO frequency of every
-    reference cycle after rotation starts (loop_spread), as a share of the step."""
+    """Model against transistors. Spread off, the slew and the first zero crossing of the phase step, with the
+    RMS difference of the phase error at every edge beside them. In loop_spread, the RMS difference of the DCO
+    frequency of every reference cycle after rotation starts, as a share of the frequency step."""
     if not spread:
         model_errors = model.phase_errors(model_window, model_divider)
-        return {"phase_step_error_pct": rms(model_errors - errors) / START_ERROR * 100,
-                "model_phase_error_last_ps": model_errors[-1] * 1e12}
+        figures = {"phase_step_rms_pct": rms(model_errors - errors) / START_ERROR * 100,
+                   "model_phase_error_first_ps": model_errors[0] * 1e12,
+                   "model_phase_error_last_ps": model_errors[-1] * 1e12}
+        try:
+            step = step_measure.step_agreement(model_errors, errors)
+        except measure.MeasureError as error:
+            print(f"loop: phase step not compared: {error}", flush=True)
+            return figures
+        figures.update({"phase_step_error_pct": step["error_pct"],
+                        "phase_step_slew_error_pct": step["slew_pct"],
+                        "phase_step_crossing_error_pct": step["crossing_pct"],
+                        "slew_ps_per_edge": step["slew"] * 1e12, "model_slew_ps_per_edge": step["model_slew"] * 1e12,
+                        "crossing_edge": step["crossing"], "model_crossing_edge": step["model_crossing"]})
+        return figures
     rotating = slice(HOLD_AFTER + 1, None)
     model_cycles = cycle_frequencies(model_dco, model_window)[rotating]
     transistor_cycles = cycle_frequencies(ph0, window)[rotating]

@@ -1,0 +1,112 @@
+import numpy as np
+import pytest
+
+from hubrotor import loop_steps
+from hubrotor.measure import MeasureError
+from hubrotor.step_measure import step_agreement, step_response
+
+PS = 1e-12
+LIMIT_CYCLE = np.array([1.0, 3.0, -1.0, -3.0]) * PS
+
+
+def slewing(start, slew, edges=12):
+    """A straight slew from start until it crosses zero, then a four-edge limit cycle."""
+    ramp = start + slew * np.arange(edges)
+    crossed = np.nonzero(np.sign(ramp) != np.sign(start))[0][0]
+    ramp[crossed + 1:] = np.resize(LIMIT_CYCLE, edges - crossed - 1)
+    return ramp
+
+
+def half_cycle_later(errors):
+    """The same record with its limit cycle after the first crossing shifted by half a cycle."""
+    errors = np.array(errors)
+    crossed = np.nonzero(np.sign(errors) != np.sign(errors[0]))[0][0]
+    errors[crossed + 1:] = np.roll(errors[crossed + 1:], len(LIMIT_CYCLE) // 2)
+    return errors
+
+
+# KNOWN ANSWERS
+def test_straight_slew_and_its_crossing():
+    slew, crossing = step_response(slewing(-9 * PS, 2.5 * PS))
+    assert slew == pytest.approx(2.5 * PS, rel=1e-9)
+    assert crossing == pytest.approx(3.6, rel=1e-9)
+
+
+def test_slew_from_above_keeps_its_sign():
+    slew, crossing = step_response(slewing(9 * PS, -2.5 * PS))
+    assert slew == pytest.approx(-2.5 * PS, rel=1e-9)
+    assert crossing == pytest.approx(3.6, rel=1e-9)
+
+
+def test_equal_records_agree():
+    record = slewing(-9 * PS, 2.5 * PS)
+    assert step_agreement(record, record)["error_pct"] == 0
+
+
+def test_half_slew_in_the_model():
+    result = step_agreement(slewing(-9 * PS, 1.25 * PS), slewing(-9 * PS, 2.5 * PS))
+    assert result["slew_pct"] == pytest.approx(50.0)
+    assert result["crossing_pct"] == pytest.approx(100.0)
+    assert result["error_pct"] == pytest.approx(100.0)
+
+
+def test_double_slew_in_the_model():
+    result = step_agreement(slewing(-9 * PS, 5 * PS), slewing(-9 * PS, 2.5 * PS))
+    assert result["slew_pct"] == pytest.approx(100.0)
+    assert result["crossing_pct"] == pytest.approx(50.0)
+    assert result["error_pct"] == pytest.approx(100.0)
+
+
+def test_later_crossing_at_the_same_slew():
+    transistors = slewing(-9 * PS, 2.5 * PS)
+    held = np.r_[transistors[0], transistors[:-1]]
+    result = step_agreement(held, transistors)
+    assert result["crossing_pct"] == pytest.approx(1 / 3.6 * 100, rel=1e-6)
+    assert result["error_pct"] == result["crossing_pct"] > result["slew_pct"]
+
+
+# SIGN
+def test_model_of_opposite_sign_is_far_off():
+    transistors = slewing(-9 * PS, 2.5 * PS)
+    assert step_agreement(-transistors, transistors)["slew_pct"] == pytest.approx(200.0)
+
+
+def test_record_moving_away_from_zero_fails():
+    transistors = slewing(-9 * PS, 2.5 * PS)
+    with pytest.raises(MeasureError):
+        step_agreement(-9 * PS - 2.5 * PS * np.arange(12), transistors)
+    with pytest.raises(MeasureError):
+        step_agreement(transistors, np.r_[-9, -11, -13, 4, 1, -1] * PS)
+
+
+# LIMIT CYCLE PHASE
+def test_half_limit_cycle_shift_after_the_crossing_moves_under_five_points():
+    transistors = slewing(-9 * PS, 2.5 * PS)
+    model = slewing(-9 * PS, 2.3 * PS)
+    assert not np.array_equal(half_cycle_later(model), model)
+    moved = step_agreement(half_cycle_later(model), transistors)["error_pct"]
+    assert abs(moved - step_agreement(model, transistors)["error_pct"]) < 5
+
+
+def test_bang_bang_windows_of_other_dither_fractions():
+    transistors, _ = loop_steps.window(3e6, 0.15e6, -10 * PS, 0, delay=1.5, cycles=12, lsb_hz=1.46e6)
+    for fraction in np.arange(10) / 10:
+        model, _ = loop_steps.window(3e6, 0.15e6, -10 * PS, 0, delay=1.5, cycles=12, lsb_hz=1.46e6,
+                                     fraction=fraction)
+        near = step_agreement(model, transistors)["error_pct"]
+        assert near < 15
+        assert abs(step_agreement(half_cycle_later(model), transistors)["error_pct"] - near) < 5
+
+
+# GARBLED RECORDS
+@pytest.mark.parametrize("errors", [
+    [-9, 1, -1, 1, -1],              # one edge before the crossing
+    [-9, -7, -5, -4, -3.5],          # no crossing
+    [-9, -6, np.nan, 1, -1],
+    [0, -3, 1, -1],
+    [-9, -6],
+    [[-9, -6], [-3, 1]],
+])
+def test_garbled_records_fail(errors):
+    with pytest.raises(MeasureError):
+        step_response(np.array(errors, dtype=float) * PS)
