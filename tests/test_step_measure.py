@@ -1,3 +1,6 @@
+import json
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -6,6 +9,7 @@ from hubrotor.measure import MeasureError
 from hubrotor.step_measure import step_agreement, step_response
 
 PS = 1e-12
+CASE = Path(__file__).parent / "cases" / "loop" / "ss_phase_step.json"
 LIMIT_CYCLE = np.array([1.0, 3.0, -1.0, -3.0]) * PS
 
 
@@ -96,6 +100,32 @@ def test_bang_bang_windows_of_other_dither_fractions():
         near = step_agreement(model, transistors)["error_pct"]
         assert near < 15
         assert abs(step_agreement(half_cycle_later(model), transistors)["error_pct"] - near) < 5
+
+
+# RECORDED RUN
+# The spread-off window at ss against its model replay, with the model's edges interpolated and on its 0.25 ps grid.
+def recorded(name):
+    return np.array(json.loads(CASE.read_text())[name]) * PS
+
+
+def test_recorded_ss_model_crosses_about_an_edge_late():
+    result = step_agreement(recorded("model_phase_error_ps"), recorded("phase_error_ps"))
+    assert result["crossing"] == pytest.approx(3.780, abs=1e-3)
+    assert result["model_crossing"] == pytest.approx(4.734, abs=1e-3)
+    assert result["slew_pct"] == pytest.approx(17.93, abs=0.01)
+    assert result["error_pct"] == pytest.approx(25.24, abs=0.01)
+
+
+def test_recorded_ss_model_on_its_time_grid_moves_under_a_point():
+    transistors = recorded("phase_error_ps")
+    interpolated = step_agreement(recorded("model_phase_error_ps"), transistors)["error_pct"]
+    on_grid = step_agreement(recorded("grid_model_phase_error_ps"), transistors)["error_pct"]
+    assert 0 < abs(on_grid - interpolated) < 1
+
+
+def test_recorded_ss_model_mirrored_is_far_off():
+    result = step_agreement(-recorded("model_phase_error_ps"), recorded("phase_error_ps"))
+    assert result["slew_pct"] > 150
 
 
 # GARBLED RECORDS

@@ -504,7 +504,8 @@ def dco_crossings(t, x, y):
 
 
 def moved_onto(edges, crossings, delay, name):
-    """Each edge moved onto the crossing that set it off, delay earlier, which lies up to one time step before."""
+    """Each edge moved onto the crossing that set it off. An edge follows its crossing by delay and up to one time
+    step more."""
     edges = np.asarray(edges, dtype=float)
     index = np.searchsorted(crossings, edges - delay + REPLAY_TOLERANCE, side="right") - 1
     late = edges - delay - np.asarray(crossings)[np.clip(index, 0, None)]

@@ -31,8 +31,7 @@ then replayed with the transistor run's own register writes, reference and codes
    moved to the phase run's frequency. A short model run to its own divider edges places its closing edge so
    that it starts with the transistors' measured phase error, because the model's start-up and block delays
    differ from the transistors' by tens of picoseconds, and its divider first rises one mux cycle after its
-   release instead of eight. The model's edges are events on its time grid, so the replay runs at a 0.25 ps
-   step (a 2.5 ps grid alone would be about 10 % of the phase step).
+   release instead of eight. The replay is described under Model edges.
 
 The register writes, the DCO's start and the divider's release run on a fast reference (0.2 ns while writing,
 0.4 ns from the enable on). The loop is open and the detector is not read until the closing edge, and the
@@ -43,7 +42,8 @@ fast reference saves about 6 ns of simulation in each transistor run.
 | closing edge − 7 | CTRL = dco_en, mon_go (MON_WIN = 8) | |
 | closing edge | CTRL = dco_en, loop_en, ff_en | the same |
 | closing edge + 2 | | CTRL adds spread_en, hold, rot_unlocked |
-| window | 12 reference cycles | 11 reference cycles (160 DCO cycles at 3.980 GHz) |
+| window | 12 reference cycles | 11 reference cycles |
+| end of the run | end of the window | closing edge + 18, for 160 clk_out periods after hold entry |
 
 ## Gains
 
@@ -115,6 +115,89 @@ The shorter delay is built: the detector retimes about 0.85 ns after ref rises (
 reversals (Results), against 4.9, -1.2 and 1.8 ps in the CI run of 4ec1f64 with the one-cycle delay, and the
 first two errors now differ (-10.4 and -7.8 ps in loop_spread at ss), as half a cycle of delay gives.
 
+## Model edges
+
+The model's digital edges fall on its analog time points. adc_bridge sets an edge on the first point past its
+threshold, 1 ps later, so every reference, ph0 and divider edge of the model lies up to one time step late. The
+replay deck is a copy of the model deck that keeps every time point and writes the DCO's quadrature pair
+(ndco#xf, ndco#yf) and the reference source. Phase k of the DCO crosses half its swing where the pair's angle
+passes k tenths of a turn, so the crossings of all ten phases are interpolated from the pair. Each model edge is
+then moved back onto the crossing that set it off:
+
+- a reference edge onto the reference source's crossing of half its level, plus the bridge's 1 ps;
+- a ph0 edge onto the pair's crossing of phase 0, plus 1 ps, from the DCO's enable on;
+- a divider edge onto the crossing of whichever phase the mux passed, plus 1 ps and the mux and divider delays
+  (8 ps each).
+
+An edge that does not follow its crossing by that delay and at most one time step stops the bench. The replay
+still runs at a 0.25 ps step, because the model's detector decides on its own edges. The file of vectors
+(about 30 MB) is removed once the edges are taken. In a replay with the tt fit of 683a8f0, moving the edges
+changed the model's phase errors by up to 0.12 ps, and in the replays below the model's start error matches the
+transistors' to 0.01 ps.
+
+## Phase-step agreement
+
+A bang-bang loop answers a phase step by slewing towards zero until the error first crosses it, and then falls
+into its limit cycle. Where that limit cycle stands at a given edge depends on the preset's fraction, the dither
+and a fraction of a ppm, so a difference taken at every edge mostly measures the two limit cycles against each
+other (the design review, M12). We compare the model with the transistors on the slew and the first crossing
+alone (`hubrotor.step_measure`):
+
+- the slew is the slope of a least-squares line through the phase errors at the edges before the first zero
+  crossing, the closing edge included, and at least two edges are needed;
+- the crossing is the fractional edge index at which the error first changes sign, interpolated between the two
+  edges either side of it.
+
+phase_step_error_pct is the larger of the slew difference and the crossing difference, each as a percentage of
+the transistors' own value. A record that never crosses zero, crosses after fewer than two edges or slews away
+from zero gives no figure. The bench then prints the reason and the row reads as not measured. The earlier
+figure, the RMS difference of the phase errors at every edge over the 10 ps step, is still printed as
+phase_step_rms_pct.
+
+Nothing after the first crossing enters the figure, so shifting a record's limit cycle by half a period leaves it
+unchanged. In the step model (`hubrotor.loop_steps`, Kp 3 MHz, Ki 150 kHz, half a cycle of delay, 1.46 MHz LSB)
+we compared a 10 ps step at dither fraction 0 and 0 ppm with ten dither fractions at -50, 0 and +50 ppm:
+
+| figure | median | 90th percentile | largest |
+|---|---|---|---|
+| phase_step_error_pct | 5.5 % | 10.8 % | 11.3 % |
+| phase_step_rms_pct | 17.3 % | 27.4 % | |
+
+At the window's gains the 10 ps step crosses zero after about four edges, so the slew rests on four or five
+edges and a whole edge of difference in the crossing is about 25 %. A larger step would slew for longer, but the
+bench keeps the 10 ps start error of the lock rule.
+
+The figures below come from the `loop` runs of the tree of 683a8f0 (`signoff sim signoff/hubrotor.toml loop
+--corner C`, schematic), with their model replay as recorded (edges on the 0.25 ps grid) and made again from the
+same fit, preset and start error with interpolated edges. The runs at ff stopped in the phase run and gave no
+record.
+
+| run | model edges | slew, transistors / model (ps an edge) | crossing, transistors / model (edge) | phase_step_error_pct | phase_step_rms_pct |
+|---|---|---|---|---|---|
+| loop tt, 683a8f0 | grid | 2.43 / 2.10 | 4.18 / 4.57 | 13.6 | 31.2 |
+| loop tt, 683a8f0 | interpolated | 2.43 / 2.13 | 4.18 / 4.55 | 12.6 | 31.1 |
+| loop ss, 683a8f0 | grid | 2.40 / 1.99 | 3.78 / 4.75 | 25.7 | 27.7 |
+| loop ss, 683a8f0 | interpolated | 2.40 / 1.97 | 3.78 / 4.73 | 25.2 | 27.8 |
+
+The model slews 13 % slower than the transistors at tt and 18 % slower at ss. At ss the model's first correction
+moves the error by 0.8 ps where the transistors move it by 2.6 ps, and the model crosses zero about an edge
+later. The new figure reads that difference, which the RMS figure mixed with the limit cycles.
+
+## Jitter
+
+Spread off, jitter_pp_ps is the peak-to-peak of the 160 clk_out periods from the closing edge. At full depth the
+entry into hold moves the fine code by the whole feed-forward step (about 20 MHz, 1.26 ps of period) in two
+halves a cycle apart, and a peak-to-peak taken through the entry mostly measures that step. In `loop_spread` the
+160 periods start a quarter cycle after the falling edge that applies the second half, and the run goes on to
+the closing edge + 18 for them. The step is printed on its own as hold_entry_step_ps, the mean clk_out period
+over three quarters of a cycle from the start of the jitter less the mean over the same span of the cycle before
+the first half. It includes the PI filter's own moves over those two cycles.
+
+In the loop_spread runs of 683a8f0 at tt and ss the first half came on the falling edge after window edge 5,
+three cycles after the hold write. Taken from those records, hold_entry_step_ps reads 0.89 ps at tt and 1.29 ps
+at ss (the filter moved the code 4.5 LSB up at tt over the same cycles). The 67 periods after entry that those shorter runs hold have a
+peak-to-peak of 0.54 ps at both corners. Neither window locked.
+
 ## Figures
 
 | figure | run | meaning |
@@ -124,10 +207,14 @@ first two errors now differ (-10.4 and -7.8 ps in loop_spread at ss), as half a 
 | phase_error_first_ps, phase_error_last_ps, phase_error_max_ps | locked run | divider edge less reference edge at the core |
 | frequency_error_ppm | locked run | mean DCO frequency over the window against 4.000 GHz (3.980 GHz in `loop_spread`) |
 | preset_error_ppm | phase run | DCO frequency at the preset, before the loop closes, against 4.000 GHz |
-| jitter_pp_ps | locked run | peak-to-peak of clk_out periods over the window, printed only when the run locked |
+| jitter_pp_ps, jitter_cycles, jitter_start_ns | locked run | peak-to-peak of 160 clk_out periods from the closing edge, or from hold entry in `loop_spread`, printed only when the run locked |
+| hold_entry_step_ps | locked run (`loop_spread`) | clk_out period after hold entry less the period before it |
 | monitor_error_counts | locked run (`loop`) | the monitor's count against the DCO edges at the counter's input over its synchronised enable |
 | power_mw | locked run | supply power of the analog blocks over the window; the logic is RTL |
-| phase_step_error_pct | locked run and replay (`loop`) | RMS of the model's less the transistors' phase error at each edge, over the 10 ps step |
+| phase_step_error_pct | locked run and replay (`loop`) | larger of the slew and first-crossing differences, as a percentage of the transistors' |
+| phase_step_slew_error_pct, phase_step_crossing_error_pct | locked run and replay (`loop`) | the two differences |
+| slew_ps_per_edge, crossing_edge, model_slew_ps_per_edge, model_crossing_edge | locked run and replay (`loop`) | the two responses |
+| phase_step_rms_pct | locked run and replay (`loop`) | RMS of the model's less the transistors' phase error at each edge, over the 10 ps step |
 | frequency_step_error_pct | locked run and replay (`loop_spread`) | RMS of the model's less the transistors' DCO frequency over each reference cycle after rotation starts, over the 20 MHz step |
 | cpu_fit_s, cpu_model_s, cpu_phase_s, cpu_locked_s, cpu_replay_s | | CPU seconds of each stage |
 
@@ -149,10 +236,10 @@ deterministic jitter of a noiseless run.
 | DCO edges over the window (expected) | 192 (192) | 192 (192) | 192 (192) | 175 (175.5) | 176 (175.5) | 175 (175.5) |
 | frequency error over the window (ppm) | -219 | -231 | -225 | +2442 | +2345 | +2498 |
 | preset error at the model's code (ppm) | +294 | +676 | +339 | +294 | +676 | +339 |
-| jitter_pp_ps (160 periods) | 0.51 | 0.91 | 0.42 | 1.76 | not printed | 1.58 |
+| jitter_pp_ps (160 periods from the closing edge) | 0.51 | 0.91 | 0.42 | 1.76 | not printed | 1.58 |
 | monitor_error_counts | 0 (72 edges) | 0 (71 edges) | 0 (72 edges) | | | |
 | power_mw | 1.90 | 1.19 | 3.03 | 1.90 | 1.19 | 3.04 |
-| phase_step_error_pct | 28.3 | 28.3 | 7.9 | | | |
+| RMS phase-step difference (%) | 28.3 | 28.3 | 7.9 | | | |
 | frequency_step_error_pct | | | | 6.1 | 8.6 | 1.3 |
 | runs made at trtol 1 | 0 | 0 | 2 | 0 | 0 | 2 |
 
