@@ -239,6 +239,28 @@ def test_hold_feed_forward_found_at_the_code_step():
         loop.hold_feed_forward(fine[:-1], GAINS["ff_gain"], unfed)
 
 
+# HOLD ENTRY STEP
+def stepped_clock(before, after, change=2e-9, stop=5e-9):
+    edges = list(np.arange(0, change, before))
+    while edges[-1] < stop:
+        edges.append(edges[-1] + after)
+    return np.array(edges)
+
+
+def test_period_step_of_a_slower_clock_after_entry():
+    clk = stepped_clock(250e-12, 251.25e-12)
+    assert loop.period_step(clk, 0.1e-9, 2.5e-9) == pytest.approx(1.25e-12, rel=1e-6)
+    assert loop.period_step(clk, 2.5e-9, 0.1e-9) == pytest.approx(-1.25e-12, rel=1e-6)
+
+
+def test_period_step_needs_edges_in_both_spans():
+    clk = stepped_clock(250e-12, 251.25e-12)
+    with pytest.raises(loop.LoopError):
+        loop.period_step(clk, 0.1e-9, 4.8e-9)
+    with pytest.raises(loop.LoopError):
+        loop.period_step(clk[:2], 0.0, 2.5e-9)
+
+
 # AGREEMENT
 def test_phase_agreement_of_a_known_slew_and_crossing():
     window = np.arange(13) * loop.T_REF

@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from hubrotor import loop_steps
+from hubrotor.benches import loop
 from hubrotor.measure import MeasureError
 from hubrotor.step_measure import step_agreement, step_response
 
@@ -93,13 +94,17 @@ def test_half_limit_cycle_shift_after_the_crossing_moves_under_five_points():
 
 
 def test_bang_bang_windows_of_other_dither_fractions():
-    transistors, _ = loop_steps.window(3e6, 0.15e6, -10 * PS, 0, delay=1.5, cycles=12, lsb_hz=1.46e6)
+    gains = (loop.KP_WINDOW_HZ, loop.KI_WINDOW_HZ)
+    transistors, _ = loop_steps.window(*gains, -loop.START_ERROR, 0, delay=1.5, cycles=12, lsb_hz=1.46e6)
+    assert 4 < step_response(transistors)[1] < 5
     for fraction in np.arange(10) / 10:
-        model, _ = loop_steps.window(3e6, 0.15e6, -10 * PS, 0, delay=1.5, cycles=12, lsb_hz=1.46e6,
+        model, _ = loop_steps.window(*gains, -loop.START_ERROR, 0, delay=1.5, cycles=12, lsb_hz=1.46e6,
                                      fraction=fraction)
+        assert not np.array_equal(half_cycle_later(model), model)
         near = step_agreement(model, transistors)["error_pct"]
-        assert near < 15
+        assert near < 10
         assert abs(step_agreement(half_cycle_later(model), transistors)["error_pct"] - near) < 5
+        assert abs(step_agreement(model, half_cycle_later(transistors))["error_pct"] - near) < 5
 
 
 # RECORDED RUN
