@@ -19,14 +19,16 @@ then replayed with the transistor run's own register writes, reference and codes
 2. **Settling run (model).** `hubrotor.model.run_model` warm-starts the behavioural loop from a 10 ps phase
    error, locks it and reads the settled integrator back through the register port.
 3. **Phase run (transistors).** The transistor deck runs open-loop at the settled code until just past the
-   divider's first edge. It gives the delay of the reference driver, the time of that edge and the DCO's
-   frequency with the mux and divider running. The fit is moved to that frequency and the preset is taken
-   again from it, because the fine law is summed from single bits and that sum missed the transistors by about
-   750 ppm at tt. The divider's first edge is scaled from the enable to the new frequency.
+   divider's first edge, and then holds four whole fine codes for seven fast edges each, from two below the
+   settled code's whole part to one above it, and in `loop_spread` four more around the hold code. It gives
+   the delay of the reference driver, the time of the divider's first edge and the frequency of each held
+   code. The locked run's preset is interpolated between the held codes (start_error_ppm), because the fine
+   law is summed from single bits and at the model's code that sum missed the transistors by 290 to 680 ppm.
+   The divider's first edge is scaled from the enable to the preset's frequency.
 4. **Locked run (transistors).** The deck runs again with the same writes. The reference edge on which the
-   loop closes is placed so that it reaches the core 10 ps after the divider's first edge, and from there the
-   reference runs at 4 ns for the window. In `loop` a monitor window of 8 cycles is started seven edges before
-   the loop closes and read back at the end of the window.
+   loop closes is placed so that it reaches the core 10 ps after the divider's first edge (in phase in
+   `loop_spread`), and from there the reference runs at 4 ns for the window. In `loop` a monitor window of 8
+   cycles is started seven edges before the loop closes and read back at the end of the window.
 5. **Replay (model).** The model deck runs with the same register values, gains and preset, and its fit
    moved to the phase run's frequency. A short model run to its own divider edges places its closing edge so
    that it starts with the transistors' measured phase error, because the model's start-up and block delays
@@ -47,11 +49,18 @@ fast reference saves about 6 ns of simulation in each transistor run.
 
 ## Gains
 
-Both runs use the acquisition gains for good (ACQ_CYCLES = 0xFFFF), and KP and KI get the same values, so the
-run does not depend on when the gear would change. A 10 ps phase error must be corrected inside the window and the
-bang-bang limit cycle must show, so the transistor run uses Kp = 3 MHz and Ki = 150 kHz a decision, scaled
-by the fitted fine LSB. At these gains the divider moves about 3 ps a cycle. They are higher than the model's
-own acquisition gains, which aim at a 2 MHz loop bandwidth.
+Both runs keep the acquisition gear for good (ACQ_CYCLES = 0xFFFF), and KP and KI get the same values, so the
+run does not depend on when the gear would change. The gains are scaled by the fine LSB of the held codes.
+
+| bench | Kp a decision | Ki a decision | start |
+|---|---|---|---|
+| `loop` | 2 MHz | 100 kHz | divider 10 ps ahead |
+| `loop_spread` | 1 MHz | 12.5 kHz | in phase |
+
+Spread off, a 10 ps phase error must be corrected inside the window and the bang-bang limit cycle must show, and
+at 2 MHz the divider moves about 2 ps a cycle. At full depth the rotation residue sets most decisions, so
+`loop_spread` starts in phase at half the gain. Its FF_GAIN is set so that the feed-forward step brings the
+preset down to the held code that gives 3.980 GHz.
 
 ## Lock on transistors
 
@@ -61,10 +70,10 @@ own acquisition gains, which aim at a 2 MHz loop bandwidth.
 - 16 mux cycles in every divided period;
 - the phase error within ±40 ps at every edge;
 - at least two decision reversals, because an open loop at a constant frequency gives at most one;
-- the last phase error under 5 ps;
-- every fine code within one LSB of the PI filter's undithered code, rebuilt from the preset, the gains and
-  the decisions the logic took (the dither's residue lies in [0, 1), so the applied code never differs from it
-  by one LSB or more).
+- every phase error of the last four edges within ±5 ps, net of the rotation residue in `loop_spread`;
+- every fine code equal to a bit-true replay of the PI filter from its state at the closing edge, with the
+  preset, the gains, the decisions the logic took and the dither's residue. The RTL does not show that residue
+  on the register port, so it is rebuilt from the last FINE_PRESET write and the open-loop codes after it.
 
 The detector retimes its decision on ref delayed by about 0.85 ns, and the PI filter takes it on the falling edge,
 so the code set after the decision on edge n first moves the phase error on edge n + 1. The filter's stage
@@ -81,7 +90,7 @@ frequency error is printed beside it and not judged.
 
 A bang-bang loop settles into a limit cycle, and the rule's last phase error samples it wherever the window
 ends. When a decision taken on edge n changed the code on edge n + 1, it first moved the phase error seen on
-edge n + 2, and at the window's gains (3 MHz and 0.15 MHz a decision, about 3 ps a cycle) the limit cycle swung
+edge n + 2, and at the first window gains (3 MHz and 0.15 MHz a decision, about 3 ps a cycle) the limit cycle swung
 about ±7.5 ps, wider than the rule's 5 ps, so whether a run passed depended on where its window ended. The code
 now changes on the falling edge after the decision, half a cycle later, and the decision first moves the error
 on edge n + 1.
@@ -155,22 +164,23 @@ figure, the RMS difference of the phase errors at every edge over the 10 ps step
 phase_step_rms_pct.
 
 Nothing after the first crossing enters the figure, so shifting a record's limit cycle by half a period leaves it
-unchanged. In the step model (`hubrotor.loop_steps`, Kp 3 MHz, Ki 150 kHz, half a cycle of delay, 1.46 MHz LSB)
-we compared a 10 ps step at dither fraction 0 and 0 ppm with ten dither fractions at -50, 0 and +50 ppm:
+unchanged, and the unit tests check this with either record shifted. In the step model (`hubrotor.loop_steps`,
+Kp 2 MHz, Ki 100 kHz, half a cycle of delay, 1.46 MHz LSB) we compared a 10 ps step at dither fraction 0 and
+0 ppm with ten dither fractions at -50, 0 and +50 ppm:
 
 | figure | median | 90th percentile | largest |
 |---|---|---|---|
-| phase_step_error_pct | 5.5 % | 10.8 % | 11.3 % |
-| phase_step_rms_pct | 17.3 % | 27.4 % | |
+| phase_step_error_pct | 7.3 % | 12.5 % | 15.8 % |
+| phase_step_rms_pct | 14.0 % | 17.5 % | |
 
-At the window's gains the 10 ps step crosses zero after about four edges, so the slew rests on four or five
-edges and a whole edge of difference in the crossing is about 25 %. A larger step would slew for longer, but the
-bench keeps the 10 ps start error of the lock rule.
+What remains is the dither's own spread of the slew and the crossing. At 2 MHz the 10 ps step crosses zero after
+about 4.6 edges, so the slew rests on five edges and the bench keeps the 10 ps start error of the lock rule. At
+the earlier 3 MHz it crossed after 3.3 edges, where a step of 20 ps or more would have been needed.
 
-The figures below come from the `loop` runs of the tree of 683a8f0 (`signoff sim signoff/hubrotor.toml loop
---corner C`, schematic), with their model replay as recorded (edges on the 0.25 ps grid) and made again from the
-same fit, preset and start error with interpolated edges. The runs at ff stopped in the phase run and gave no
-record.
+The figures below come from the `loop` runs of the tree of 683a8f0 at the earlier gains of 3 MHz and 150 kHz
+(`signoff sim signoff/hubrotor.toml loop --corner C`, schematic), with their model replay as recorded (edges on
+the 0.25 ps grid) and made again from the same fit, preset and start error with interpolated edges. The runs at
+ff stopped in the phase run and gave no record.
 
 | run | model edges | slew, transistors / model (ps an edge) | crossing, transistors / model (edge) | phase_step_error_pct | phase_step_rms_pct |
 |---|---|---|---|---|---|
