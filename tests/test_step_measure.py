@@ -10,7 +10,7 @@ from hubrotor.measure import MeasureError
 from hubrotor.step_measure import step_agreement, step_response
 
 PS = 1e-12
-CASE = Path(__file__).parent / "cases" / "loop" / "ss_phase_step.json"
+CASES = Path(__file__).parent / "cases" / "loop"
 LIMIT_CYCLE = np.array([1.0, 3.0, -1.0, -3.0]) * PS
 
 
@@ -22,11 +22,11 @@ def slewing(start, slew, edges=12):
     return ramp
 
 
-def half_cycle_later(errors):
-    """The same record with its limit cycle after the first crossing shifted by half a cycle."""
+def shifted(errors, edges=len(LIMIT_CYCLE) // 2):
+    """The same record with its limit cycle after the first crossing shifted by edges, half a cycle unless told."""
     errors = np.array(errors)
     crossed = np.nonzero(np.sign(errors) != np.sign(errors[0]))[0][0]
-    errors[crossed + 1:] = np.roll(errors[crossed + 1:], len(LIMIT_CYCLE) // 2)
+    errors[crossed + 1:] = np.roll(errors[crossed + 1:], edges)
     return errors
 
 
@@ -88,8 +88,8 @@ def test_record_moving_away_from_zero_fails():
 def test_half_limit_cycle_shift_after_the_crossing_moves_under_five_points():
     transistors = slewing(-9 * PS, 2.5 * PS)
     model = slewing(-9 * PS, 2.3 * PS)
-    assert not np.array_equal(half_cycle_later(model), model)
-    moved = step_agreement(half_cycle_later(model), transistors)["error_pct"]
+    assert not np.array_equal(shifted(model), model)
+    moved = step_agreement(shifted(model), transistors)["error_pct"]
     assert abs(moved - step_agreement(model, transistors)["error_pct"]) < 5
 
 
@@ -100,36 +100,66 @@ def test_bang_bang_windows_of_other_dither_fractions():
     for fraction in np.arange(10) / 10:
         model, _ = loop_steps.window(*gains, -loop.START_ERROR, 0, delay=1.5, cycles=12, lsb_hz=1.46e6,
                                      fraction=fraction)
-        assert not np.array_equal(half_cycle_later(model), model)
+        assert not np.array_equal(shifted(model), model)
         near = step_agreement(model, transistors)["error_pct"]
         assert near < 10
-        assert abs(step_agreement(half_cycle_later(model), transistors)["error_pct"] - near) < 5
-        assert abs(step_agreement(model, half_cycle_later(transistors))["error_pct"] - near) < 5
+        assert abs(step_agreement(shifted(model), transistors)["error_pct"] - near) < 5
+        assert abs(step_agreement(model, shifted(transistors))["error_pct"] - near) < 5
 
 
-# RECORDED RUN
-# The spread-off window at ss against its model replay, with the model's edges interpolated and on its 0.25 ps grid.
-def recorded(name):
-    return np.array(json.loads(CASE.read_text())[name]) * PS
+# RECORDED RUNS
+# Spread-off windows against their model replay, with the model's edges interpolated and on its 0.25 ps grid: ss at
+# Kp 3 MHz and tt at Kp 2 MHz.
+def recorded(case, name):
+    return np.array(json.loads((CASES / f"{case}_phase_step.json").read_text())[name]) * PS
 
 
 def test_recorded_ss_model_crosses_about_an_edge_late():
-    result = step_agreement(recorded("model_phase_error_ps"), recorded("phase_error_ps"))
+    result = step_agreement(recorded("ss", "model_phase_error_ps"), recorded("ss", "phase_error_ps"))
     assert result["crossing"] == pytest.approx(3.780, abs=1e-3)
     assert result["model_crossing"] == pytest.approx(4.734, abs=1e-3)
     assert result["slew_pct"] == pytest.approx(17.93, abs=0.01)
     assert result["error_pct"] == pytest.approx(25.24, abs=0.01)
 
 
-def test_recorded_ss_model_on_its_time_grid_moves_under_a_point():
-    transistors = recorded("phase_error_ps")
-    interpolated = step_agreement(recorded("model_phase_error_ps"), transistors)["error_pct"]
-    on_grid = step_agreement(recorded("grid_model_phase_error_ps"), transistors)["error_pct"]
+def test_recorded_tt_model_slews_six_percent_slower():
+    result = step_agreement(recorded("tt", "model_phase_error_ps"), recorded("tt", "phase_error_ps"))
+    assert result["slew"] == pytest.approx(1.857 * PS, abs=1e-3 * PS)
+    assert result["model_slew"] == pytest.approx(1.737 * PS, abs=1e-3 * PS)
+    assert result["crossing"] == pytest.approx(6.159, abs=1e-3)
+    assert result["model_crossing"] == pytest.approx(6.458, abs=1e-3)
+    assert result["error_pct"] == result["slew_pct"] == pytest.approx(6.45, abs=0.01)
+
+
+@pytest.mark.parametrize("case", ["ss", "tt"])
+def test_recorded_model_on_its_time_grid_moves_under_a_point(case):
+    transistors = recorded(case, "phase_error_ps")
+    interpolated = step_agreement(recorded(case, "model_phase_error_ps"), transistors)["error_pct"]
+    on_grid = step_agreement(recorded(case, "grid_model_phase_error_ps"), transistors)["error_pct"]
     assert 0 < abs(on_grid - interpolated) < 1
 
 
-def test_recorded_ss_model_mirrored_is_far_off():
-    result = step_agreement(-recorded("model_phase_error_ps"), recorded("phase_error_ps"))
+@pytest.mark.parametrize("case", ["ss", "tt"])
+@pytest.mark.parametrize("edges", [2, 3])
+def test_recorded_limit_cycles_shifted_by_half_a_cycle_move_under_five_points(case, edges):
+    model, transistors = recorded(case, "model_phase_error_ps"), recorded(case, "phase_error_ps")
+    near = step_agreement(model, transistors)["error_pct"]
+    for pair in [(shifted(model, edges), transistors), (model, shifted(transistors, edges))]:
+        assert not np.array_equal(pair[0], model) or not np.array_equal(pair[1], transistors)
+        assert abs(step_agreement(*pair)["error_pct"] - near) < 5
+
+
+def test_recorded_tt_difference_at_every_edge_moves_with_the_limit_cycle():
+    model, transistors = recorded("tt", "model_phase_error_ps"), recorded("tt", "phase_error_ps")
+    for edges in (2, 3):
+        rms = [np.sqrt(np.mean((pair[0] - pair[1]) ** 2)) / (10 * PS) * 100
+               for pair in [(model, transistors), (shifted(model, edges), transistors)]]
+        assert rms[1] - rms[0] > 5
+
+
+@pytest.mark.parametrize("case", ["ss", "tt"])
+def test_recorded_model_mirrored_is_far_off(case):
+    result = step_agreement(-recorded(case, "model_phase_error_ps"), recorded(case, "phase_error_ps"))
     assert result["slew_pct"] > 150
 
 
