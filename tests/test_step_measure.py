@@ -108,8 +108,8 @@ def test_bang_bang_windows_of_other_dither_fractions():
 
 
 # RECORDED RUNS
-# Spread-off windows against their model replay, with the model's edges interpolated and on its 0.25 ps grid: ss at
-# Kp 3 MHz and tt at Kp 2 MHz.
+# Spread-off windows against their model replay, with the model's edges interpolated and on its 0.25 ps grid: the
+# loop run at ss of 683a8f0 (Kp 3 MHz) and at tt of d79c824 (Kp 2 MHz), schematic.
 def recorded(case, name):
     return np.array(json.loads((CASES / f"{case}_phase_step.json").read_text())[name]) * PS
 

@@ -177,10 +177,11 @@ What remains is the dither's own spread of the slew and the crossing. At 2 MHz t
 about 4.6 edges, so the slew rests on five edges and the bench keeps the 10 ps start error of the lock rule. At
 the earlier 3 MHz it crossed after 3.3 edges, where a step of 20 ps or more would have been needed.
 
-The figures below come from the `loop` runs of the tree of 683a8f0 at the earlier gains of 3 MHz and 150 kHz
-(`signoff sim signoff/hubrotor.toml loop --corner C`, schematic), with their model replay as recorded (edges on
-the 0.25 ps grid) and made again from the same fit, preset and start error with interpolated edges. The runs at
-ff stopped in the phase run and gave no record.
+The figures below come from `loop` runs (`signoff sim signoff/hubrotor.toml loop --corner C`, schematic). The
+runs of 683a8f0, at the earlier gains of 3 MHz and 150 kHz, are shown with their model replay as recorded (edges
+on the 0.25 ps grid) and made again from the same fit, preset and start error with interpolated edges. The run
+of d79c824 (this bench at 2 MHz and 100 kHz) printed the interpolated row, and its replay deck was run again
+from its own folder for the grid row. The runs at ff stopped in the phase run and gave no record.
 
 | run | model edges | slew, transistors / model (ps an edge) | crossing, transistors / model (edge) | phase_step_error_pct | phase_step_rms_pct |
 |---|---|---|---|---|---|
@@ -188,10 +189,14 @@ ff stopped in the phase run and gave no record.
 | loop tt, 683a8f0 | interpolated | 2.43 / 2.13 | 4.18 / 4.55 | 12.6 | 31.1 |
 | loop ss, 683a8f0 | grid | 2.40 / 1.99 | 3.78 / 4.75 | 25.7 | 27.7 |
 | loop ss, 683a8f0 | interpolated | 2.40 / 1.97 | 3.78 / 4.73 | 25.2 | 27.8 |
+| loop tt, d79c824 | grid | 1.86 / 1.74 | 6.16 / 6.48 | 6.3 | 9.8 |
+| loop tt, d79c824 | interpolated | 1.86 / 1.74 | 6.16 / 6.46 | 6.4 | 10.0 |
 
-The model slews 13 % slower than the transistors at tt and 18 % slower at ss. At ss the model's first correction
-moves the error by 0.8 ps where the transistors move it by 2.6 ps, and the model crosses zero about an edge
-later. The new figure reads that difference, which the RMS figure mixed with the limit cycles.
+At 3 MHz the model slewed 13 % slower than the transistors at tt and 18 % slower at ss. At ss the model's first
+correction moved the error by 0.8 ps where the transistors moved it by 2.6 ps, and the model crossed zero about an
+edge later. The new figure reads that difference, which the RMS figure mixed with the limit cycles. At 2 MHz the
+tt run slews for six edges and the model is 6 % slower. Shifting either tt record by two or three edges after
+its first crossing leaves phase_step_error_pct as it is, and moves phase_step_rms_pct by 5 to 9.5 points.
 
 ## Jitter
 
