@@ -181,7 +181,9 @@ The figures below come from `loop` runs (`signoff sim signoff/hubrotor.toml loop
 runs of 683a8f0, at the earlier gains of 3 MHz and 150 kHz, are shown with their model replay as recorded (edges
 on the 0.25 ps grid) and made again from the same fit, preset and start error with interpolated edges. The run
 of d79c824 (this bench at 2 MHz and 100 kHz) printed the interpolated row, and its replay deck was run again
-from its own folder for the grid row. The runs at ff stopped in the phase run and gave no record.
+from its own folder for the grid row. The runs of 67bf349 have the same gains and transistor deck, and their
+replay is on the grid, and the figures were taken from their records afterwards. The runs at ff stopped in the
+phase run and gave no record.
 
 | run | model edges | slew, transistors / model (ps an edge) | crossing, transistors / model (edge) | phase_step_error_pct | phase_step_rms_pct |
 |---|---|---|---|---|---|
@@ -191,12 +193,22 @@ from its own folder for the grid row. The runs at ff stopped in the phase run an
 | loop ss, 683a8f0 | interpolated | 2.40 / 1.97 | 3.78 / 4.73 | 25.2 | 27.8 |
 | loop tt, d79c824 | grid | 1.86 / 1.74 | 6.16 / 6.48 | 6.3 | 9.8 |
 | loop tt, d79c824 | interpolated | 1.86 / 1.74 | 6.16 / 6.46 | 6.4 | 10.0 |
+| loop tt, 67bf349 | grid | 1.86 / 1.72 | 6.16 / 6.48 | 7.2 | 10.4 |
+| loop ss, 67bf349 | grid | 1.66 (edges 0 to 6) / 1.74 | none / 6.44 | not measured | 30.1 |
 
 At 3 MHz the model slewed 13 % slower than the transistors at tt and 18 % slower at ss. At ss the model's first
 correction moved the error by 0.8 ps where the transistors moved it by 2.6 ps, and the model crossed zero about an
 edge later. The new figure reads that difference, which the RMS figure mixed with the limit cycles. At 2 MHz the
 tt run slews for six edges and the model is 6 % slower. Shifting either tt record by two or three edges after
 its first crossing leaves phase_step_error_pct as it is, and moves phase_step_rms_pct by 5 to 9.5 points.
+
+The transistor runs at tt of d79c824 and 67bf349 are the same to the last digit, and their grid replays differ by
+the model's start, 0.13 ps off the transistors' in 67bf349. At ss the transistors' error never crosses zero. It
+slews from -11.0 ps to -1.8 ps by edge 6 (1.66 ps an edge over those edges) and then stays between -3.9 and -1.1
+ps, because the detector there calls the divider late once it leads by less than 2.2 to 3.0 ps (bracketed by the
+run's own decisions), against an offset of 0.9 ps in the detector bench. The bench prints no
+phase_step_error_pct for that run. Measuring the crossing against the detector's own threshold would give a
+figure, but it would also hide the detector's offset, which the model does not have.
 
 ## Jitter
 
@@ -208,10 +220,18 @@ the closing edge + 18 for them. The step is printed on its own as hold_entry_ste
 over three quarters of a cycle from the start of the jitter less the mean over the same span of the cycle before
 the first half. It includes the PI filter's own moves over those two cycles.
 
-In the loop_spread runs of 683a8f0 at tt and ss the first half came on the falling edge after window edge 5,
-three cycles after the hold write. Taken from those records, hold_entry_step_ps reads 0.89 ps at tt and 1.29 ps
-at ss (the filter moved the code 4.5 LSB up at tt over the same cycles). The 67 periods after entry that those shorter runs hold have a
-peak-to-peak of 0.54 ps at both corners. Neither window locked.
+The runs of 683a8f0 and 67bf349 ended with the window, so they hold only 67 periods after entry. In all four
+the first half came on the falling edge after window edge 5, three cycles after the hold write.
+
+| run | hold_entry_step_ps | peak-to-peak after entry | peak-to-peak of 160 periods from the closing edge | window locked |
+|---|---|---|---|---|
+| loop_spread tt, 683a8f0 | 0.89 | 0.54 ps (67 periods) | | no |
+| loop_spread ss, 683a8f0 | 1.29 | 0.54 ps (67 periods) | | no |
+| loop_spread tt, 67bf349 | 1.06 | 0.23 ps (67 periods) | 1.44 ps | yes |
+| loop_spread ss, 67bf349 | 1.44 | 0.21 ps (67 periods) | 1.62 ps | yes |
+
+At 683a8f0 the filter moved the code 4.5 LSB up at tt over the two cycles of the step. The figures of 67bf349 were
+taken from its records with this bench's functions.
 
 ## Figures
 
