@@ -220,8 +220,10 @@ the closing edge + 18 for them. The step is printed on its own as hold_entry_ste
 over three quarters of a cycle from the start of the jitter less the mean over the same span of the cycle before
 the first half. It includes the PI filter's own moves over those two cycles.
 
-The runs of 683a8f0 and 67bf349 ended with the window, so they hold only 67 periods after entry. In all four
-the first half came on the falling edge after window edge 5, three cycles after the hold write.
+The run of d79c824 (`signoff sim signoff/hubrotor.toml loop_spread --corner tt`, schematic) is this bench, and
+its 160 periods start 27 ns after the closing edge. The runs of 683a8f0 and 67bf349 ended with the window, so
+they hold only 67 periods after entry. In all five the first half came on the falling edge after window edge 5,
+three cycles after the hold write.
 
 | run | hold_entry_step_ps | peak-to-peak after entry | peak-to-peak of 160 periods from the closing edge | window locked |
 |---|---|---|---|---|
@@ -229,6 +231,7 @@ the first half came on the falling edge after window edge 5, three cycles after 
 | loop_spread ss, 683a8f0 | 1.29 | 0.54 ps (67 periods) | | no |
 | loop_spread tt, 67bf349 | 1.06 | 0.23 ps (67 periods) | 1.44 ps | yes |
 | loop_spread ss, 67bf349 | 1.44 | 0.21 ps (67 periods) | 1.62 ps | yes |
+| loop_spread tt, d79c824 | 1.06 | 0.24 ps (160 periods) | | yes |
 
 At 683a8f0 the filter moved the code 4.5 LSB up at tt over the two cycles of the step. The figures of 67bf349 were
 taken from its records with this bench's functions.
