@@ -19,20 +19,21 @@ then replayed with the transistor run's own register writes, reference and codes
 2. **Settling run (model).** `hubrotor.model.run_model` warm-starts the behavioural loop from a 10 ps phase
    error, locks it and reads the settled integrator back through the register port.
 3. **Phase run (transistors).** The transistor deck runs open-loop at the settled code until just past the
-   divider's first edge. It gives the delay of the reference driver, the time of that edge and the DCO's
-   frequency with the mux and divider running. The fit is moved to that frequency and the preset is taken
-   again from it, because the fine law is summed from single bits and that sum missed the transistors by about
-   750 ppm at tt. The divider's first edge is scaled from the enable to the new frequency.
+   divider's first edge, and then holds four whole fine codes for seven fast edges each, from two below the
+   settled code's whole part to one above it, and in `loop_spread` four more around the hold code. It gives
+   the delay of the reference driver, the time of the divider's first edge and the frequency of each held
+   code. The locked run's preset is interpolated between the held codes (start_error_ppm), because the fine
+   law is summed from single bits and at the model's code that sum missed the transistors by 290 to 680 ppm.
+   The divider's first edge is scaled from the enable to the preset's frequency.
 4. **Locked run (transistors).** The deck runs again with the same writes. The reference edge on which the
-   loop closes is placed so that it reaches the core 10 ps after the divider's first edge, and from there the
-   reference runs at 4 ns for the window. In `loop` a monitor window of 8 cycles is started seven edges before
-   the loop closes and read back at the end of the window.
+   loop closes is placed so that it reaches the core 10 ps after the divider's first edge (in phase in
+   `loop_spread`), and from there the reference runs at 4 ns for the window. In `loop` a monitor window of 8
+   cycles is started seven edges before the loop closes and read back at the end of the window.
 5. **Replay (model).** The model deck runs with the same register values, gains and preset, and its fit
    moved to the phase run's frequency. A short model run to its own divider edges places its closing edge so
    that it starts with the transistors' measured phase error, because the model's start-up and block delays
    differ from the transistors' by tens of picoseconds, and its divider first rises one mux cycle after its
-   release instead of eight. The model's edges are events on its time grid, so the replay runs at a 0.25 ps
-   step (a 2.5 ps grid alone would be about 10 % of the phase step).
+   release instead of eight. The replay is described under Model edges.
 
 The register writes, the DCO's start and the divider's release run on a fast reference (0.2 ns while writing,
 0.4 ns from the enable on). The loop is open and the detector is not read until the closing edge, and the
@@ -43,15 +44,23 @@ fast reference saves about 6 ns of simulation in each transistor run.
 | closing edge − 7 | CTRL = dco_en, mon_go (MON_WIN = 8) | |
 | closing edge | CTRL = dco_en, loop_en, ff_en | the same |
 | closing edge + 2 | | CTRL adds spread_en, hold, rot_unlocked |
-| window | 12 reference cycles | 11 reference cycles (160 DCO cycles at 3.980 GHz) |
+| window | 12 reference cycles | 11 reference cycles |
+| end of the run | end of the window | closing edge + 18, for 160 clk_out periods after hold entry |
 
 ## Gains
 
-Both runs use the acquisition gains for good (ACQ_CYCLES = 0xFFFF), and KP and KI get the same values, so the
-run does not depend on when the gear would change. A 10 ps phase error must be corrected inside the window and the
-bang-bang limit cycle must show, so the transistor run uses Kp = 3 MHz and Ki = 150 kHz a decision, scaled
-by the fitted fine LSB. At these gains the divider moves about 3 ps a cycle. They are higher than the model's
-own acquisition gains, which aim at a 2 MHz loop bandwidth.
+Both runs keep the acquisition gear for good (ACQ_CYCLES = 0xFFFF), and KP and KI get the same values, so the
+run does not depend on when the gear would change. The gains are scaled by the fine LSB of the held codes.
+
+| bench | Kp a decision | Ki a decision | start |
+|---|---|---|---|
+| `loop` | 2 MHz | 100 kHz | divider 10 ps ahead |
+| `loop_spread` | 1 MHz | 12.5 kHz | in phase |
+
+Spread off, a 10 ps phase error must be corrected inside the window and the bang-bang limit cycle must show, and
+at 2 MHz the divider moves about 2 ps a cycle. At full depth the rotation residue sets most decisions, so
+`loop_spread` starts in phase at half the gain. Its FF_GAIN is set so that the feed-forward step brings the
+preset down to the held code that gives 3.980 GHz.
 
 ## Lock on transistors
 
@@ -61,10 +70,10 @@ own acquisition gains, which aim at a 2 MHz loop bandwidth.
 - 16 mux cycles in every divided period;
 - the phase error within ±40 ps at every edge;
 - at least two decision reversals, because an open loop at a constant frequency gives at most one;
-- the last phase error under 5 ps;
-- every fine code within one LSB of the PI filter's undithered code, rebuilt from the preset, the gains and
-  the decisions the logic took (the dither's residue lies in [0, 1), so the applied code never differs from it
-  by one LSB or more).
+- every phase error of the last four edges within ±5 ps, net of the rotation residue in `loop_spread`;
+- every fine code equal to a bit-true replay of the PI filter from its state at the closing edge, with the
+  preset, the gains, the decisions the logic took and the dither's residue. The RTL does not show that residue
+  on the register port, so it is rebuilt from the last FINE_PRESET write and the open-loop codes after it.
 
 The detector retimes its decision on ref delayed by about 0.85 ns, and the PI filter takes it on the falling edge,
 so the code set after the decision on edge n first moves the phase error on edge n + 1. The filter's stage
@@ -81,7 +90,7 @@ frequency error is printed beside it and not judged.
 
 A bang-bang loop settles into a limit cycle, and the rule's last phase error samples it wherever the window
 ends. When a decision taken on edge n changed the code on edge n + 1, it first moved the phase error seen on
-edge n + 2, and at the window's gains (3 MHz and 0.15 MHz a decision, about 3 ps a cycle) the limit cycle swung
+edge n + 2, and at the first window gains (3 MHz and 0.15 MHz a decision, about 3 ps a cycle) the limit cycle swung
 about ±7.5 ps, wider than the rule's 5 ps, so whether a run passed depended on where its window ended. The code
 now changes on the falling edge after the decision, half a cycle later, and the decision first moves the error
 on edge n + 1.
@@ -115,6 +124,118 @@ The shorter delay is built: the detector retimes about 0.85 ns after ref rises (
 reversals (Results), against 4.9, -1.2 and 1.8 ps in the CI run of 4ec1f64 with the one-cycle delay, and the
 first two errors now differ (-10.4 and -7.8 ps in loop_spread at ss), as half a cycle of delay gives.
 
+## Model edges
+
+The model's digital edges fall on its analog time points. adc_bridge sets an edge on the first point past its
+threshold, 1 ps later, so every reference, ph0 and divider edge of the model lies up to one time step late. The
+replay deck is a copy of the model deck that keeps every time point and writes the DCO's quadrature pair
+(ndco#xf, ndco#yf) and the reference source. Phase k of the DCO crosses half its swing where the pair's angle
+passes k tenths of a turn, so the crossings of all ten phases are interpolated from the pair. Each model edge is
+then moved back onto the crossing that set it off:
+
+- a reference edge onto the reference source's crossing of half its level, plus the bridge's 1 ps;
+- a ph0 edge onto the pair's crossing of phase 0, plus 1 ps, from the DCO's enable on;
+- a divider edge onto the crossing of whichever phase the mux passed, plus 1 ps and the mux and divider delays
+  (8 ps each).
+
+An edge that does not follow its crossing by that delay and at most one time step stops the bench. The replay
+still runs at a 0.25 ps step, because the model's detector decides on its own edges. The file of vectors
+(about 30 MB) is removed once the edges are taken. In a replay with the tt fit of 683a8f0, moving the edges
+changed the model's phase errors by up to 0.12 ps, and in the replays below the model's start error matches the
+transistors' to 0.01 ps.
+
+## Phase-step agreement
+
+A bang-bang loop answers a phase step by slewing towards zero until the error first crosses it, and then falls
+into its limit cycle. Where that limit cycle stands at a given edge depends on the preset's fraction, the dither
+and a fraction of a ppm, so a difference taken at every edge mostly measures the two limit cycles against each
+other (the design review, M12). We compare the model with the transistors on the slew and the first crossing
+alone (`hubrotor.step_measure`):
+
+- the slew is the slope of a least-squares line through the phase errors at the edges before the first zero
+  crossing, the closing edge included, and at least two edges are needed;
+- the crossing is the fractional edge index at which the error first changes sign, interpolated between the two
+  edges either side of it.
+
+phase_step_error_pct is the larger of the slew difference and the crossing difference, each as a percentage of
+the transistors' own value. A record that never crosses zero, crosses after fewer than two edges or slews away
+from zero gives no figure. The bench then prints the reason and the row reads as not measured. The earlier
+figure, the RMS difference of the phase errors at every edge over the 10 ps step, is still printed as
+phase_step_rms_pct.
+
+Nothing after the first crossing enters the figure, so shifting a record's limit cycle by half a period leaves it
+unchanged, and the unit tests check this with either record shifted. In the step model (`hubrotor.loop_steps`,
+Kp 2 MHz, Ki 100 kHz, half a cycle of delay, 1.46 MHz LSB) we compared a 10 ps step at dither fraction 0 and
+0 ppm with ten dither fractions at -50, 0 and +50 ppm:
+
+| figure | median | 90th percentile | largest |
+|---|---|---|---|
+| phase_step_error_pct | 7.3 % | 12.5 % | 15.8 % |
+| phase_step_rms_pct | 14.0 % | 17.5 % | |
+
+What remains is the dither's own spread of the slew and the crossing. At 2 MHz the 10 ps step crosses zero after
+about 4.6 edges, so the slew rests on five edges and the bench keeps the 10 ps start error of the lock rule. At
+the earlier 3 MHz it crossed after 3.3 edges, where a step of 20 ps or more would have been needed.
+
+The figures below come from `loop` runs (`signoff sim signoff/hubrotor.toml loop --corner C`, schematic). The
+runs of 683a8f0, at the earlier gains of 3 MHz and 150 kHz, are shown with their model replay as recorded (edges
+on the 0.25 ps grid) and made again from the same fit, preset and start error with interpolated edges. The run
+of d79c824 (this bench at 2 MHz and 100 kHz) printed the interpolated row, and its replay deck was run again
+from its own folder for the grid row. The runs of 67bf349 have the same gains and transistor deck, and their
+replay is on the grid, and the figures were taken from their records afterwards. The runs at ff stopped in the
+phase run and gave no record.
+
+| run | model edges | slew, transistors / model (ps an edge) | crossing, transistors / model (edge) | phase_step_error_pct | phase_step_rms_pct |
+|---|---|---|---|---|---|
+| loop tt, 683a8f0 | grid | 2.43 / 2.10 | 4.18 / 4.57 | 13.6 | 31.2 |
+| loop tt, 683a8f0 | interpolated | 2.43 / 2.13 | 4.18 / 4.55 | 12.6 | 31.1 |
+| loop ss, 683a8f0 | grid | 2.40 / 1.99 | 3.78 / 4.75 | 25.7 | 27.7 |
+| loop ss, 683a8f0 | interpolated | 2.40 / 1.97 | 3.78 / 4.73 | 25.2 | 27.8 |
+| loop tt, d79c824 | grid | 1.86 / 1.74 | 6.16 / 6.48 | 6.3 | 9.8 |
+| loop tt, d79c824 | interpolated | 1.86 / 1.74 | 6.16 / 6.46 | 6.4 | 10.0 |
+| loop tt, 67bf349 | grid | 1.86 / 1.72 | 6.16 / 6.48 | 7.2 | 10.4 |
+| loop ss, 67bf349 | grid | 1.66 (edges 0 to 6) / 1.74 | none / 6.44 | not measured | 30.1 |
+
+At 3 MHz the model slewed 13 % slower than the transistors at tt and 18 % slower at ss. At ss the model's first
+correction moved the error by 0.8 ps where the transistors moved it by 2.6 ps, and the model crossed zero about an
+edge later. The new figure reads that difference, which the RMS figure mixed with the limit cycles. At 2 MHz the
+tt run slews for six edges and the model is 6 % slower. Shifting either tt record by two or three edges after
+its first crossing leaves phase_step_error_pct as it is, and moves phase_step_rms_pct by 5 to 9.5 points.
+
+The transistor runs at tt of d79c824 and 67bf349 are the same to the last digit, and their grid replays differ by
+the model's start, 0.13 ps off the transistors' in 67bf349. At ss the transistors' error never crosses zero. It
+slews from -11.0 ps to -1.8 ps by edge 6 (1.66 ps an edge over those edges) and then stays between -3.9 and -1.1
+ps, because the detector there calls the divider late once it leads by less than 2.2 to 3.0 ps (bracketed by the
+run's own decisions), against an offset of 0.9 ps in the detector bench. The bench prints no
+phase_step_error_pct for that run. Measuring the crossing against the detector's own threshold would give a
+figure, but it would also hide the detector's offset, which the model does not have.
+
+## Jitter
+
+Spread off, jitter_pp_ps is the peak-to-peak of the 160 clk_out periods from the closing edge. At full depth the
+entry into hold moves the fine code by the whole feed-forward step (about 20 MHz, 1.26 ps of period) in two
+halves a cycle apart, and a peak-to-peak taken through the entry mostly measures that step. In `loop_spread` the
+160 periods start a quarter cycle after the falling edge that applies the second half, and the run goes on to
+the closing edge + 18 for them. The step is printed on its own as hold_entry_step_ps, the mean clk_out period
+over three quarters of a cycle from the start of the jitter less the mean over the same span of the cycle before
+the first half. It includes the PI filter's own moves over those two cycles.
+
+The run of d79c824 (`signoff sim signoff/hubrotor.toml loop_spread --corner tt`, schematic) is this bench, and
+its 160 periods start 27 ns after the closing edge. The runs of 683a8f0 and 67bf349 ended with the window, so
+they hold only 67 periods after entry. In all five the first half came on the falling edge after window edge 5,
+three cycles after the hold write.
+
+| run | hold_entry_step_ps | peak-to-peak after entry | peak-to-peak of 160 periods from the closing edge | window locked |
+|---|---|---|---|---|
+| loop_spread tt, 683a8f0 | 0.89 | 0.54 ps (67 periods) | | no |
+| loop_spread ss, 683a8f0 | 1.29 | 0.54 ps (67 periods) | | no |
+| loop_spread tt, 67bf349 | 1.06 | 0.23 ps (67 periods) | 1.44 ps | yes |
+| loop_spread ss, 67bf349 | 1.44 | 0.21 ps (67 periods) | 1.62 ps | yes |
+| loop_spread tt, d79c824 | 1.06 | 0.24 ps (160 periods) | | yes |
+
+At 683a8f0 the filter moved the code 4.5 LSB up at tt over the two cycles of the step. The figures of 67bf349 were
+taken from its records with this bench's functions.
+
 ## Figures
 
 | figure | run | meaning |
@@ -124,10 +245,14 @@ first two errors now differ (-10.4 and -7.8 ps in loop_spread at ss), as half a 
 | phase_error_first_ps, phase_error_last_ps, phase_error_max_ps | locked run | divider edge less reference edge at the core |
 | frequency_error_ppm | locked run | mean DCO frequency over the window against 4.000 GHz (3.980 GHz in `loop_spread`) |
 | preset_error_ppm | phase run | DCO frequency at the preset, before the loop closes, against 4.000 GHz |
-| jitter_pp_ps | locked run | peak-to-peak of clk_out periods over the window, printed only when the run locked |
+| jitter_pp_ps, jitter_cycles, jitter_start_ns | locked run | peak-to-peak of 160 clk_out periods from the closing edge, or from hold entry in `loop_spread`, printed only when the run locked |
+| hold_entry_step_ps | locked run (`loop_spread`) | clk_out period after hold entry less the period before it |
 | monitor_error_counts | locked run (`loop`) | the monitor's count against the DCO edges at the counter's input over its synchronised enable |
 | power_mw | locked run | supply power of the analog blocks over the window; the logic is RTL |
-| phase_step_error_pct | locked run and replay (`loop`) | RMS of the model's less the transistors' phase error at each edge, over the 10 ps step |
+| phase_step_error_pct | locked run and replay (`loop`) | larger of the slew and first-crossing differences, as a percentage of the transistors' |
+| phase_step_slew_error_pct, phase_step_crossing_error_pct | locked run and replay (`loop`) | the two differences |
+| slew_ps_per_edge, crossing_edge, model_slew_ps_per_edge, model_crossing_edge | locked run and replay (`loop`) | the two responses |
+| phase_step_rms_pct | locked run and replay (`loop`) | RMS of the model's less the transistors' phase error at each edge, over the 10 ps step |
 | frequency_step_error_pct | locked run and replay (`loop_spread`) | RMS of the model's less the transistors' DCO frequency over each reference cycle after rotation starts, over the 20 MHz step |
 | cpu_fit_s, cpu_model_s, cpu_phase_s, cpu_locked_s, cpu_replay_s | | CPU seconds of each stage |
 
@@ -149,10 +274,10 @@ deterministic jitter of a noiseless run.
 | DCO edges over the window (expected) | 192 (192) | 192 (192) | 192 (192) | 175 (175.5) | 176 (175.5) | 175 (175.5) |
 | frequency error over the window (ppm) | -219 | -231 | -225 | +2442 | +2345 | +2498 |
 | preset error at the model's code (ppm) | +294 | +676 | +339 | +294 | +676 | +339 |
-| jitter_pp_ps (160 periods) | 0.51 | 0.91 | 0.42 | 1.76 | not printed | 1.58 |
+| jitter_pp_ps (160 periods from the closing edge) | 0.51 | 0.91 | 0.42 | 1.76 | not printed | 1.58 |
 | monitor_error_counts | 0 (72 edges) | 0 (71 edges) | 0 (72 edges) | | | |
 | power_mw | 1.90 | 1.19 | 3.03 | 1.90 | 1.19 | 3.04 |
-| phase_step_error_pct | 28.3 | 28.3 | 7.9 | | | |
+| RMS phase-step difference (%) | 28.3 | 28.3 | 7.9 | | | |
 | frequency_step_error_pct | | | | 6.1 | 8.6 | 1.3 |
 | runs made at trtol 1 | 0 | 0 | 2 | 0 | 0 | 2 |
 
