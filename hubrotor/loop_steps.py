@@ -81,9 +81,9 @@ def passes(errors, decisions, residue=None):
     return all(checks.values())
 
 
-# loop_spread writes hold two cycles after closing, and its first rotation moves the divider edge six edges after
-# closing (register write, profile to A_max, first carry), so the residue stands from edge 7 on
-HOLD_RESIDUE_AFTER = 6
+# loop_spread writes hold two cycles after closing, and the residue that its bench rebuilds from the rotations
+# stands from edge 6 on (register write, profile to A_max, first carry)
+HOLD_RESIDUE_AFTER = 5
 
 
 def rotation_residue(state, cycles, hold_after=HOLD_RESIDUE_AFTER, density=0.8):

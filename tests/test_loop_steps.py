@@ -67,11 +67,10 @@ def test_rotation_residue_of_four_in_five():
     assert residue[3:] == pytest.approx(levels - levels.mean())
 
 
-def test_rotation_residue_stands_from_edge_seven_by_default():
+def test_rotation_residue_stands_from_edge_six_by_default():
     residue = steps.rotation_residue(0.5, 11) * 1e12
-    assert residue[:7] == pytest.approx(np.zeros(7))
-    levels = np.array([0.5, 0.3, 0.1, 0.9, 0.7]) * 25
-    assert residue[7:] == pytest.approx(levels - levels.mean())
+    assert residue[:6] == pytest.approx(np.zeros(6))
+    assert residue[6:] == pytest.approx([0, -5, -10, 10, 5, 0])
     with pytest.raises(steps.StepError):
         steps.rotation_residue(1.0, 11)
 

@@ -60,9 +60,12 @@ def test_bench_rebuilds_the_restart_from_rot():
 
 
 def test_step_model_follows_the_restart():
-    levels = uncentred_residue(RESTART, 9) * ROTATION_PS
+    levels = uncentred_residue(RESTART, 6) * ROTATION_PS
     residue = steps.rotation_residue(RESTART / MODULUS, 11) * 1e12
-    assert residue[:3] == pytest.approx([0] * 3)
-    assert residue[3:] == pytest.approx(levels - levels.mean())
+    assert residue[:6] == pytest.approx([0] * 6)
+    assert residue[6:] == pytest.approx(levels - levels.mean())
+    # the bench's own rebuild from the rotations, edges 1 to 11
+    bench = loop.rotation_residue(hold_record(RESTART), period=250e-12) * 1e12
+    assert residue[1:] == pytest.approx(bench)
     moved = steps.rotation_residue(0.0, 11) * 1e12
     assert not np.allclose(moved, residue)

@@ -7,7 +7,7 @@ import pytest
 from hubrotor import loop_steps
 from hubrotor.benches import loop
 from hubrotor.measure import MeasureError
-from hubrotor.step_measure import step_agreement, step_response
+from hubrotor.step_measure import decision_threshold, step_agreement, step_response
 
 PS = 1e-12
 CASES = Path(__file__).parent / "cases" / "loop"
@@ -175,3 +175,43 @@ def test_recorded_model_mirrored_is_far_off(case):
 def test_garbled_records_fail(errors):
     with pytest.raises(MeasureError):
         step_response(np.array(errors, dtype=float) * PS)
+
+
+# DETECTOR THRESHOLD
+def test_threshold_bracketed_by_the_decisions():
+    # a loop settled about -2.5 ps: div led at -3.9 and -3.0 ps, lagged at -1.1 and -1.8 ps
+    errors = np.array([-8.0, -3.0, -1.1, -3.9, -1.8]) * PS
+    middle, half = decision_threshold(errors, [1, 1, 0, 1, 0])
+    assert middle == pytest.approx(-2.4 * PS)
+    assert half == pytest.approx(0.6 * PS)
+
+
+def test_threshold_keeps_its_sign_either_side_of_zero():
+    errors = np.array([-8.0, 3.0, 1.2, 2.0]) * PS
+    middle, _ = decision_threshold(errors, [1, 0, 1, 0])
+    assert middle == pytest.approx(1.6 * PS)
+    middle, _ = decision_threshold(-errors, [0, 1, 0, 1])
+    assert middle == pytest.approx(-1.6 * PS)
+
+
+def test_step_read_against_the_threshold_crosses_where_the_decisions_turn():
+    errors = np.array([-11.0, -8.0, -5.0, -2.0, -1.5, -2.8, -1.2, -3.0]) * PS
+    with pytest.raises(MeasureError):
+        step_response(errors)
+    slew, crossing = step_response(errors, zero=-2.4 * PS)
+    assert slew == pytest.approx(3.0 * PS)
+    assert crossing == pytest.approx(2 + 2.6 / 3.0)
+
+
+@pytest.mark.parametrize("errors, decisions", [
+    ([-3.0, -1.0, -2.0], [1, 1, 0]),     # led at -1 ps but lagged at -2 ps
+    ([-3.0, -1.0], [1, 1]),              # never turns
+    ([-3.0, -1.0], [0, 0]),
+    ([-3.0, float("nan")], [1, 0]),
+    ([-3.0, -1.0], [1, 2]),
+    ([-3.0, -1.0, 0.5], [1, 0]),
+])
+def test_threshold_fails_on_inconsistent_or_garbled_records(errors, decisions):
+    with pytest.raises(MeasureError):
+        decision_threshold(np.array(errors) * PS, decisions)
+

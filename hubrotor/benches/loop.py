@@ -483,7 +483,7 @@ def transistor_figures(t, waves, events, vdd, plan, preset, gains, spread):
         figures["jitter_start_ns"] = (start - window[0]) * 1e9
     if not spread:
         figures.update(monitor_figures(t, waves, events, vdd, window[-1]))
-    return figures, errors, window
+    return figures, errors, window, decisions
 
 
 def level_at(events, name, instants):
@@ -842,16 +842,25 @@ def main(argv=None):
                                                              supply_step=options.supply_step_mv * 1e-3)
     retried += again
     progress("transistor locked run", cpu)
-    locked, errors, window = transistor_figures(t, waves, events, vdd, plan, preset, gains, options.spread)
+    locked, errors, window, decisions = transistor_figures(t, waves, events, vdd, plan, preset, gains,
+                                                           options.spread)
     figures.update(locked)
 
     # SUPPLY STEP OR MODEL REPLAY
     if options.supply_step_mv:
         figures.update(supply_step_figures(errors, options.supply_step_mv))
     else:
+        # The transistors' detector turns at its own threshold in the loop, which the model's ideal detector
+        # lacks, so the model starts as far from its zero as the transistors from theirs and both steps are
+        # read against their own zero. Spread off only: at full depth the residue sets the decisions.
+        threshold = 0.0
+        if not options.spread:
+            threshold, bracket = step_measure.decision_threshold(errors[1:-1], decisions)
+            figures["detector_threshold_ps"] = threshold * 1e12
+            figures["detector_threshold_bracket_ps"] = bracket * 1e12
         model_window, model_divider, model_dco, cpu["replay"] = replay(
-            folder / "replay", fit, fit.band, preset, gains, errors[0], options.spread, vdd)
-        figures.update(agreement(model_window, model_divider, model_dco, window, errors,
+            folder / "replay", fit, fit.band, preset, gains, errors[0] - threshold, options.spread, vdd)
+        figures.update(agreement(model_window, model_divider, model_dco, window, errors - threshold,
                                  rises(t, waves["ph0"], vdd), options.spread))
         progress("model replay", cpu)
 
