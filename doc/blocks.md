@@ -10,7 +10,7 @@ over a window set by the logic. All three are hand-drawn transistor cells with n
 |---|---|---|---|
 | bbpd | ref | in | reference clock, 250 MHz |
 | bbpd | div | in | divided clock from div16 |
-| bbpd | early | out | decision, 1 when div led ref, settled 0.5 to 1.5 ns after ref rises and held for a cycle |
+| bbpd | early | out | decision, 1 when div led ref, settled 0.45 to 1.35 ns after ref rises and held for a cycle |
 | outbuf | inp, inn | in | ph0 and ph5 |
 | outbuf | clk_out | out | serializer clock, 40 fF load |
 | moncount | clk | in | ph3 |
@@ -24,7 +24,7 @@ over a window set by the logic. All three are hand-drawn transistor cells with n
 ref samples div in a TSPC flop. A keeper latch on its precharged node regenerates a decision taken near equal edges
 to a rail, and because the latch starts from the precharged state every cycle it adds no memory of the last
 decision. A second TSPC flop retimes the decision on ref delayed through three inverters, each a stack of five 20 nm
-gates loaded by a 32-fin MOS gate, so early settles 0.5 to 1.5 ns after ref rises. The PI filter takes it on the falling edge of ref
+gates loaded by an idle 24-fin inverter, so early settles 0.45 to 1.35 ns after ref rises. The PI filter takes it on the falling edge of ref
 and the rest of the logic on the next rising edge, and the delay is set by device geometry, so a doubled wire
 load moves it little. A dummy of the chain's first stage on div keeps the two inputs' loads equal. Two small
 inverters delay div by about the sampling flop's clock-to-evaluate time, which brings the offset near zero.
@@ -40,7 +40,8 @@ flip, and two fine ramps in 0.1 ps steps cross it from either side. The figures 
 - resolve_ok, 1 when the sampled node was within 10 % of a rail at every retiming edge and early was at a rail
   with the new decision at both of the logic's read edges (ref falling and the next ref rising),
 - early_delay_min_ps and early_delay_max_ps, the earliest and latest change of early after its ref rise over the
-  three ramps, against the 0.5 to 1.5 ns input delay of the logic's timing constraints.
+  three ramps, against the logic's input delay of 0.45 to 1.35 ns, which holds 50 ps of skew between ref at the
+  detector and clk_ref at the logic.
 
 ## Output buffer
 

@@ -459,12 +459,13 @@ for the ring, which is not part of this IP yet.
 **Reference.** The reference is 250 MHz and must drive both ref (core) and clk_ref (logic), as one clock. Every
 figure was made with ref driven by a kit buffer (BUFx2_ASAP7_75t_R) from a 50 % source with 20 ps edges. The
 detector samples div on the rising edge of ref and retimes its decision on ref delayed through its own inverter
-chain, so early settles 0.5 to 1.5 ns after the rising edge (0.68 to 1.11 ns at the locked corners, 1.21 ns at ss
-with doubled wire loads, bbpd bench, schematic). The PI filter takes it on the falling edge of clk_ref, so the
+chain, so early settles 0.45 to 1.35 ns after the rising edge (0.67 to 1.16 ns at tt, ss and ff and 1.25 ns at ss
+with doubled wire loads, bbpd bench of commit 2f224c4, schematic). The PI filter takes it on the falling edge of clk_ref, so the
 high half of the reference must last at least 1.6 ns, and the benches drove ref at 50 % duty only. The reference's
 duty must therefore stay between 40 and 60 % (the low half bounds the filter's paths back to the rising-edge
-logic in the same way). The skew between ref
-and clk_ref is not characterised. The benches drive both from one net.
+logic in the same way). The logic's timing
+closes at 40 and at 60 % duty with 50 ps of skew between ref at the detector and clk_ref at the logic and 20 ps of
+reference jitter (doc/flow.md), so the SoC must hold that skew. The transistor benches drive both from one net.
 
 **Reference jitter.** The random jitter estimate leaves the reference out. The reference's own jitter reaches
 clk_out through the jitter transfer (Plots), flat up to the loop bandwidth, and adds to the DCO's share in
@@ -534,7 +535,7 @@ at tt, ss and ff (0.26, 0.51 and 0.22 % from 5000 ppm) and 31.30, 31.17 and 31.2
   edge, because the DCO takes them with no clock.
 - rot must settle within 1.5 ns and stay stable to 1.9 ns after the reference edge, because the mux samples it at
   tc, 1.72 ns after the reference edge at tt and ss and 1.74 ns at ff.
-- early changes 0.5 to 1.5 ns after the rising edge of ref and is taken on the falling edge of clk_ref.
+- early changes 0.45 to 1.35 ns after the rising edge of ref and is taken on the falling edge of clk_ref.
 - The register port, status outputs, div_rst_n, mon_en, mon_clr and mon_q each have half the reference period. The
   release of rst_n is bounded by half a period, and its hold is not timed.
 - In the benches every logic output reaches its core pin through a kit INVx1, and early and q3 to q0 each drive a

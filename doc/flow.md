@@ -40,7 +40,7 @@ The SDC is in ps and fF. clk_ref has a 4000 ps period. The upper monitor counter
 
 | port | delay (ps) | reason |
 |---|---|---|
-| early | in, 500 to 1500 after the rising clk_ref edge | retimed by the detector on ref delayed through an inverter chain (about 0.77, 0.9 and 1.3 ns at ff, tt and ss); the filter takes it on the falling edge and the rising-edge flops hold the last decision |
+| early | in, 450 to 1350 after the rising clk_ref edge | retimed by the detector on ref delayed through an inverter chain (0.68, 0.86 and 1.15 ns at ff, tt and ss, 1.25 ns at ss with doubled wire loads); the window holds 50 ps of skew between ref at the detector and clk_ref at the logic; the filter takes it on the falling edge and registers it there |
 | mon_q[3:0] | in, max 2000, no hold check | a DCO-domain count captured four reference cycles after mon_en falls, and changed again only after mon_clr rises a cycle later |
 | reg_addr, reg_wdata, reg_we | in, 0 to 2000 | SoC bus flops on clk_ref, half the period to the block |
 | rst_n | in, max 2000 (set_max_delay), no hold check | asserted asynchronously and released through the reset synchroniser |
@@ -50,6 +50,10 @@ The SDC is in ps and fF. clk_ref has a 4000 ps period. The upper monitor counter
 | div_rst_n | out, 0 to 2000 | asynchronous reset of the mux and divider, released four cycles after dco_en |
 | mon_en, mon_clr | out, 0 to 2000 | taken by the counter's two-flop TSPC synchroniser in the DCO domain |
 | reg_rdata, lock, lol, cal_done, cal_fail | out, 0 to 2000 | SoC flops on clk_ref, half the period to the block |
+
+The reference may run at 40 to 60 % duty. The timing sessions of the bench time clk_ref at exactly 40 % and at 60 % (falling edge at 1600 and 2400 ps) at both libraries, and the report reader fails when a session's clock is not at its stated duty. The flow itself sizes and repairs against one 50 % waveform, so it adds 400 ps of setup uncertainty between the two edges, which leaves each half-cycle path the time of the tighter duty limit. Reference jitter adds 20 ps of setup uncertainty. Outputs carry the gate fins they drive in the core at 0.11 fF a fin plus 1 fF of wire, and early and mon_q are driven by the kit inverters that match the cells' output stages.
+
+In the flow run of commit 63452bd (signoff sim of the flow bench, 2938 CPU s) the worst setup slack was 0.185 ns at 40 % duty (early to pi_filter.integ[14], slow library) and 0.111 ns at 60 % (pi_filter.integ[0] to sequencer.coarse_step[8], slow library), and the worst hold slack 0.029 ns at both, in the monitor's clock domain at the fast library. The netlist timing bench of the same tree gave 0.033 and 0.256 ns of setup slack at 40 and 60 % and 0.007 ns of hold slack. The Results below predate the duty limits.
 
 The hold exception on mon_q is needed because mon_q[3] is a clock net. The capture of user_count[3] hangs on the buffers of the mon_q3 tree, and hold repair does not touch a clock net. In a first run of the same flow on 890ac61, earlier the same day with a zero minimum input delay on mon_q, that path was left 91 ps short of hold at slow and 61 ps at fast. The count is steady at its capture, so the check is not a real one.
 

@@ -26,7 +26,7 @@ Every output comes from a flop. coarse and fine change one clock-to-out after cl
 |---|---|---|---|
 | clk_ref | in | 1 | 250 MHz reference |
 | rst_n | in | 1 | asynchronous reset, synchronous release |
-| early | in | 1 | bbpd decision (1 when div led ref), settled 0.5 to 1.5 ns after clk_ref rises, taken on clk_ref falling by the filter and rising by the lock detector |
+| early | in | 1 | bbpd decision (1 when div led ref), settled 0.45 to 1.35 ns after clk_ref rises, taken on clk_ref falling by the filter, which registers it there for the lock detector |
 | mon_q | in | 4 | moncount ripple count, `mon_q[3]` falling clocks the upper counter |
 | reg_addr | in | 6 | register address |
 | reg_wdata | in | 16 | write data |
@@ -89,7 +89,7 @@ We keep the port simple and fully synchronous:
 - Reset is released through two flops, so the first edge that takes a write is the third rising edge after rst_n rises. A write at either of the first two is lost, and the register keeps its reset value.
 - reg_rdata is registered. It shows the register selected by reg_addr at the previous rising edge, so a read needs reg_addr stable for one edge.
 - A CTRL field reaches its output one cycle after the write (dco_en, for example, rises at the edge after the write edge). div_rst_n rises 4 edges after dco_en.
-- The bbpd retimes its decision on ref delayed through an inverter chain, so early changes 0.5 to 1.5 ns after clk_ref rises and then holds for a cycle. The filter takes it on the falling edge, half a cycle after the decision is taken, and the lock detector takes the same decision on the next rising edge.
+- The bbpd retimes its decision on ref delayed through an inverter chain, so early changes 0.45 to 1.35 ns after clk_ref rises and then holds for a cycle. The filter takes it on the falling edge, half a cycle after the decision is taken, and registers it there (last_decision) for the dither residue and the lock detector, so early feeds only one multiplexer ahead of the falling-edge registers.
 - coarse and fine leave on the falling edge, so a band hop and the filter's reload reach the DCO together.
 
 ## Sequences
