@@ -33,7 +33,7 @@ N28 sample_second sample_bar sample_foot2 vss nmos_rvt l=20n nfin=1 $ holds a di
 * that and hold well after the next rising edge: 0.5 to 1.5 ns after ref rises at every corner (the SDC's
 * input delay), about 0.85 ns at tt in the middle of that range on a log scale, so that ss and ff fall
 * either side. Each of the three delay stages is an inverter of five stacked 20 nm gates on one fin, loaded
-* by a 32-fin MOS gate, so the delay rests on device geometry and a doubled wire load moves it little. The
+* by an idle 24-fin inverter, so the delay rests on device geometry and a doubled wire load moves it little. The
 * stacks share diffusion between their gates, so their inner nodes carry no wire. A 20 nm inverter restores
 * a sharp edge for the flop's clock gates. Four inversions in all, so the flop takes ref's rising edge. Few
 * stages keep the number of switching nodes small.
@@ -69,14 +69,15 @@ NRN34 stage3_nstack4 retime_d2 stage3_nstack3 vss nmos_rvt l=20n nfin=1
 NRN35 retime_d3 retime_d2 stage3_nstack4 vss nmos_rvt l=20n nfin=1
 N37 retime_clock retime_d3 vdd vdd pmos_rvt l=20n nfin=2 $ sharp edge for four clock gates of the flop
 N38 retime_clock retime_d3 vss vss nmos_rvt l=20n nfin=2 $ sharp edge for four clock gates of the flop
-* Gate loads: a 32-fin MOS gate on each stage sets its load with a device capacitance, which tracks the
-* driving stack over corners better than a wire would.
-N39 vdd retime_d1 vdd vdd pmos_rvt l=20n nfin=32 $ gate load, source and drain tied to the rail
-N40 vss retime_d1 vss vss nmos_rvt l=20n nfin=32 $ gate load, source and drain tied to the rail
-N41 vdd retime_d2 vdd vdd pmos_rvt l=20n nfin=32 $ gate load, source and drain tied to the rail
-N42 vss retime_d2 vss vss nmos_rvt l=20n nfin=32 $ gate load, source and drain tied to the rail
-N43 vdd retime_d3 vdd vdd pmos_rvt l=20n nfin=32 $ gate load, source and drain tied to the rail
-N44 vss retime_d3 vss vss nmos_rvt l=20n nfin=32 $ gate load, source and drain tied to the rail
+* Gate loads: an idle inverter of 24 fins on each stage sets its load with device capacitance, which tracks
+* the driving stack over corners better than a wire would. A gate with drain, source and bulk on one rail left
+* the simulator a singular drain node at ff, so each load has an output of its own.
+N39 retime_load1 retime_d1 vdd vdd pmos_rvt l=20n nfin=24 $ gate load of stage 1
+N40 retime_load1 retime_d1 vss vss nmos_rvt l=20n nfin=24 $ gate load of stage 1
+N41 retime_load2 retime_d2 vdd vdd pmos_rvt l=20n nfin=24 $ gate load of stage 2
+N42 retime_load2 retime_d2 vss vss nmos_rvt l=20n nfin=24 $ gate load of stage 2
+N43 retime_load3 retime_d3 vdd vdd pmos_rvt l=20n nfin=24 $ gate load of stage 3
+N44 retime_load3 retime_d3 vss vss nmos_rvt l=20n nfin=24 $ gate load of stage 3
 * A dummy of the first delay stage on div gives div the same gate load as ref, so the chain adds no offset.
 NDP1 dummy_pstack1 div vdd vdd pmos_rvt l=20n nfin=1 $ matches the first stage's stack on ref
 NDP2 dummy_pstack2 div dummy_pstack1 vdd pmos_rvt l=20n nfin=1
@@ -118,6 +119,9 @@ C18 retime_d1 vss {0.15f*wfac*cfac}
 C19 retime_d2 vss {0.15f*wfac*cfac}
 C20 retime_d3 vss {0.15f*wfac*cfac}
 C23 div_dummy vss {0.15f*wfac*cfac}
+C24 retime_load1 vss {0.15f*wfac*cfac}
+C25 retime_load2 vss {0.15f*wfac*cfac}
+C26 retime_load3 vss {0.15f*wfac*cfac}
 C8 retime_top vss {0.15f*wfac*cfac}
 C9 retime_first vss {0.15f*wfac*cfac}
 C10 retime_second vss {0.15f*wfac*cfac}
