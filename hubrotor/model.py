@@ -349,6 +349,22 @@ MONITORS = {
 }
 
 
+# CALIBRATION STOP
+# The deck stops the run once cal_fail rises, and ngspice reports the breakpoint with a "doAnalyses" line that the
+# log check would take for a failure.
+CAL_FAIL_STOP = re.compile(r"^\d+ : condition met: stop\s+when v\(cal_fail_stop\) > 0\.5\s*\n"
+                           r"doAnalyses: pause requested\s*\n\s*run simulation interrupted[ \t]*$", re.MULTILINE)
+
+
+def calibration_failure(events):
+    """Time at which cal_fail was first asserted, or None if it never was."""
+    if "cal_fail" not in events:
+        raise ModelError("the events hold no cal_fail")
+    times, values = events["cal_fail"]
+    high = np.nonzero(values == 1)[0]
+    return float(times[high[0]]) if high.size else None
+
+
 def libraries():
     found = [MODEL_BUILD / name for name in BLOCK_LIBRARIES] + [LOGIC_LIBRARY, MODEL_BUILD / "dco.osdi"]
     missing = [str(path) for path in found if not path.is_file()]
@@ -359,7 +375,8 @@ def libraries():
 
 def simulate(folder, fit, regwrites_text, reference_text, stop, time_step=TIME_STEP, threshold=VDD / 2, frame=0.0,
              monitor="cosim"):
-    """One run of the model deck. Returns the events and the CPU seconds of ngspice.
+    """One run of the model deck, which ends early if cal_fail is asserted. Returns the events and the CPU seconds
+    of ngspice.
 
     frame, where given, is the frequency of the DCO model's rotating frame (f_frame), for long steps. monitor picks
     the counter of MONITORS; "native" is needed wherever the step is longer than mon_delay."""
@@ -373,11 +390,15 @@ def simulate(folder, fit, regwrites_text, reference_text, stop, time_step=TIME_S
     (folder / "monitor.spice").write_text(MONITORS[monitor])
     began = child_cpu()
     text = spice.run_deck(DECK, folder, name="loop", params=loop_params(fit, stop, time_step, threshold, frame),
-                          osdi=[osdi], extra_files=cosim)
+                          osdi=[osdi], extra_files=cosim, expected=CAL_FAIL_STOP)
     cpu = child_cpu() - began
     if "model_done = 1" not in text:
         raise ModelError(f"the model deck did not finish (see {folder / 'loop.log'})")
-    return read_vcd(folder / "events.vcd"), cpu
+    events = read_vcd(folder / "events.vcd")
+    stopped = len(CAL_FAIL_STOP.findall(text))
+    if stopped > 1 or stopped and calibration_failure(events) is None:
+        raise ModelError(f"the model deck stopped without cal_fail in its events (see {folder / 'loop.log'})")
+    return events, cpu
 
 
 def run_replay(folder, fit, regwrites_text, reference_text, stop):

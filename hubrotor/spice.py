@@ -62,11 +62,13 @@ def write_params(path, params):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def run_deck(deck, folder, name=None, params=None, osdi=(), extra_files=(), settings=()):
+def run_deck(deck, folder, name=None, params=None, osdi=(), extra_files=(), settings=(), expected=None):
     """Copy a deck into folder, write its params.spice and .spiceinit, run ngspice in batch and check the log.
 
     The deck includes header.spice, cells.spice and params.spice by those names. settings are further lines of
-    .spiceinit (control variables such as "set xtrtol=7"). Returns the log's text.
+    .spiceinit (control variables such as "set xtrtol=7"). expected, where given, is a compiled pattern for log
+    text that the deck itself causes (a breakpoint's report), which is left out of the check. Returns the log's
+    text.
     """
     deck, folder = Path(deck), Path(folder)
     name = name or deck.stem
@@ -90,9 +92,10 @@ def run_deck(deck, folder, name=None, params=None, osdi=(), extra_files=(), sett
     log.write_text(text)
     if done.returncode != 0:
         raise SimulationError(f"{name}: ngspice exit code {done.returncode}, see {log}")
-    bad = FAILURE.search(text)
+    checked = expected.sub("", text) if expected else text
+    bad = FAILURE.search(checked)
     if bad:
-        line = text[text.rfind("\n", 0, bad.start()) + 1:text.find("\n", bad.end())]
+        line = checked[checked.rfind("\n", 0, bad.start()) + 1:checked.find("\n", bad.end())]
         raise SimulationError(f"{name}: {line.strip()} (see {log})")
     return text
 

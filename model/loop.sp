@@ -61,12 +61,19 @@ aretime sample retime_clock null null early null flop
 .model flop d_dff clk_delay={bbpd_delay} set_delay={bbpd_delay} reset_delay={bbpd_delay} ic=0
 + rise_delay=1e-12 fall_delay=1e-12
 
+* CALIBRATION STOP
+* A failed calibration leaves the loop open until dco_en or cal_en is cleared, so the run is stopped once
+* cal_fail rises. The flag is bridged to its own node, which holds 0 while cal_fail is unknown.
+acal_fail [cal_fail] [cal_fail_stop] stop_flag
+.model stop_flag dac_bridge out_low=0 out_high=1 out_undef=0 input_load=1e-15 t_rise=10p t_fall=10p
+
 * Only events are read back, so analog points are kept on a coarse grid to save memory.
 .options interp
 .tran {tgrid} {tstop} 0 {tstep}
-.save ref_source
+.save ref_source cal_fail_stop
 
 .control
+stop when v(cal_fail_stop) > 0.5
 run
 eprvcd clk_ref div p0 early rot dco_en div_rst_n mon_en mon_clr lock lol cal_done cal_fail
 + fine6 fine5 fine4 fine3 fine2 fine1 fine0 coarse5 coarse4 coarse3 coarse2 coarse1 coarse0

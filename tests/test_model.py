@@ -461,3 +461,129 @@ def test_fit_finds_a_band_above_the_eighth_band_of_the_survey(monkeypatch, tmp_p
     fit, _ = bench.fit_dco(tmp_path)
     assert fit.band == 60 and len(calls) == 2
     assert (63, bench.FINE_MID) in calls[0]
+
+
+# CALIBRATION STOP
+def stop_deck(tmp_path, flag_changes):
+    """The model deck's own calibration stop around a d_source that drives cal_fail, on a 1 us run. Returns the
+    deck and its run folder."""
+    lines = model.DECK.read_text().splitlines()
+    bridge = [line for line in lines if line.startswith(("acal_fail", ".model stop_flag"))]
+    stop = [line for line in lines if line.startswith("stop when")]
+    assert len(bridge) == 2 and len(stop) == 1
+    (tmp_path / "run").mkdir()
+    (tmp_path / "run" / "flag.txt").write_text("".join(f"{time:.6e} {state}\n" for time, state in flag_changes))
+    text = ["calibration stop check", "vref ref_source 0 sin(0.35 0.35 250e6 0 0 0)", "rload ref_source 0 1k",
+            "asource [cal_fail] flag", '.model flag d_source input_file="flag.txt"', *bridge,
+            ".options interp", ".tran 1n 1u 0 10p", ".save ref_source cal_fail_stop", ".control", *stop, "run",
+            "let last = time[length(time) - 1]", "print last", "eprvcd cal_fail > events.vcd",
+            "echo model_done = 1", ".endc", ".end"]
+    path = tmp_path / "stop.sp"
+    path.write_text("\n".join(text) + "\n")
+    return path, tmp_path / "run"
+
+
+def last_time(text):
+    return float(text.split("last = ")[1].split()[0])
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
+def test_deck_stops_within_a_grid_step_of_cal_fail(tmp_path):
+    path, run = stop_deck(tmp_path, [(0, "0s"), (0.33e-6, "1s")])
+    text = spice.run_deck(path, run, expected=model.CAL_FAIL_STOP)
+    assert len(model.CAL_FAIL_STOP.findall(text)) == 1 and "model_done = 1" in text
+    assert 0.33e-6 < last_time(text) <= 0.332e-6
+    events = model.read_vcd(run / "events.vcd")
+    assert model.calibration_failure(events) == pytest.approx(0.33e-6)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
+def test_deck_runs_to_the_end_without_cal_fail(tmp_path):
+    # an unknown cal_fail at the start must not stop the run either
+    path, run = stop_deck(tmp_path, [(0, "Us"), (2e-9, "0s")])
+    text = spice.run_deck(path, run, expected=model.CAL_FAIL_STOP)
+    assert not model.CAL_FAIL_STOP.search(text) and "model_done = 1" in text
+    assert last_time(text) == pytest.approx(1e-6)
+    assert model.calibration_failure(model.read_vcd(run / "events.vcd")) is None
+
+
+def test_calibration_failure_is_the_first_high_cal_fail(tmp_path):
+    path = tmp_path / "events.vcd"
+    path.write_text(vcd_text({"cal_fail": [(0, "x"), (1000, 0), (5000, 1), (7000, 0), (9000, 1)]}, scale="1 ns"))
+    assert model.calibration_failure(model.read_vcd(path)) == pytest.approx(5e-6)
+    path.write_text(vcd_text({"cal_fail": [(0, "x"), (1000, 0)]}, scale="1 ns"))
+    assert model.calibration_failure(model.read_vcd(path)) is None
+    path.write_text(vcd_text({"cal_done": [(0, 0), (1000, 1)]}, scale="1 ns"))
+    with pytest.raises(model.ModelError, match="cal_fail"):
+        model.calibration_failure(model.read_vcd(path))
+
+
+STOP_LOG = ("7 : condition met: stop  when v(cal_fail_stop) > 0.5\ndoAnalyses: pause requested\n\n"
+            "run simulation interrupted\nmodel_done = 1\n")
+
+
+def fake_deck(monkeypatch, tmp_path, log, cal_fail):
+    """simulate() around a deck that writes the given log and a record in which cal_fail takes these values."""
+    libraries = [tmp_path / name for name in (*model.BLOCK_LIBRARIES, "logic.so", "dco.osdi")]
+    for path in libraries:
+        path.write_text("")
+    monkeypatch.setattr(model, "libraries", lambda: (libraries[:-1], libraries[-1]))
+
+    def run_deck(deck, folder, name=None, params=None, osdi=(), extra_files=(), settings=(), expected=None):
+        changes = [(index * 1000, value) for index, value in enumerate(cal_fail)]
+        (folder / "events.vcd").write_text(vcd_text({"clk_ref": [(0, 0), (500, 1)], "cal_fail": changes}))
+        if expected is None or spice.FAILURE.search(expected.sub("", log)):
+            raise spice.SimulationError("log check")
+        return log
+    monkeypatch.setattr(model.spice, "run_deck", run_deck)
+
+
+def test_simulate_takes_a_stop_only_with_cal_fail_in_the_record(monkeypatch, tmp_path):
+    fit = model.Fit(f_band=3.9e9, k_fine=1e6, coarse_step=60e6, band=40)
+    fake_deck(monkeypatch, tmp_path, STOP_LOG, [0, 1])
+    events, _ = model.simulate(tmp_path / "stopped", fit, "", "", 1e-6)
+    assert model.calibration_failure(events) == pytest.approx(1e-12)
+
+    fake_deck(monkeypatch, tmp_path, STOP_LOG, [0, 0])
+    with pytest.raises(model.ModelError, match="without cal_fail"):
+        model.simulate(tmp_path / "no_flag", fit, "", "", 1e-6)
+
+    fake_deck(monkeypatch, tmp_path, STOP_LOG + STOP_LOG, [0, 1])
+    with pytest.raises(model.ModelError):
+        model.simulate(tmp_path / "twice", fit, "", "", 1e-6)
+
+    fake_deck(monkeypatch, tmp_path, STOP_LOG.replace("v(cal_fail_stop)", "v(ref_source)"), [0, 1])
+    with pytest.raises(spice.SimulationError):
+        model.simulate(tmp_path / "other_stop", fit, "", "", 1e-6)
+
+
+def cold_start_events(cal_fail):
+    """clk_ref, cal_fail and band 59 in ns."""
+    reference = [(0, 0)] + [(time, level) for cycle in range(1, 6) for time, level in
+                            ((cycle * 4, 1), (cycle * 4 + 2, 0))]
+    signals = {"clk_ref": reference, "cal_fail": cal_fail}
+    signals.update({f"coarse{bit}": [(0, 59 >> bit & 1)] for bit in range(6)})
+    return signals
+
+
+def test_cold_start_with_cal_fail_gives_only_the_failure(monkeypatch, tmp_path):
+    def no_lock_figures(events, write_cycles):
+        raise AssertionError("a failed calibration has no lock figures")
+    monkeypatch.setattr(bench, "loop_figures", no_lock_figures)
+    path = tmp_path / "events.vcd"
+    path.write_text(vcd_text(cold_start_events([(0, "x"), (1, 0), (13000, 1)]), scale="1 ns"))
+    figures = bench.cold_start_figures(model.read_vcd(path), [])
+    assert figures == {"locked": 0, "cal_fail_time_us": pytest.approx(13.0), "logic_band": 59, "cal_fail": 1.0}
+
+
+def test_cold_start_without_cal_fail_is_measured_in_full(monkeypatch, tmp_path):
+    calls = []
+    def lock_figures(events, write_cycles):
+        calls.append(write_cycles)
+        return {"locked": 1, "lock_time_us": 2.0}
+    monkeypatch.setattr(bench, "loop_figures", lock_figures)
+    path = tmp_path / "events.vcd"
+    path.write_text(vcd_text(cold_start_events([(0, "x"), (1, 0)]), scale="1 ns"))
+    figures = bench.cold_start_figures(model.read_vcd(path), [7, 8])
+    assert calls == [[7, 8]]
+    assert figures == {"locked": 1, "lock_time_us": 2.0, "logic_band": 59, "cal_fail": 0.0}

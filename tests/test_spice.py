@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -57,3 +59,18 @@ def test_stopped_on_step_reads_the_log(tmp_path):
     assert spice.stopped_on_step(log)
     log.write_text("Error: singular matrix\n")
     assert not spice.stopped_on_step(log)
+
+
+def test_run_deck_leaves_out_only_the_expected_text(tmp_path):
+    body = ("v1 a 0 pulse(0 1 10n 1n 1n 50n 100n)\nr1 a 0 1k\n.tran 1n 100n\n"
+            ".control\nstop when v(a) > 0.5\nrun\necho finished = 1\n.endc")
+    path = deck(tmp_path, body)
+    expected = re.compile(r"^\d+ : condition met: stop\s+when v\(a\) > 0\.5\s*\ndoAnalyses: pause requested$",
+                          re.MULTILINE)
+    with pytest.raises(spice.SimulationError, match="doAnalyses"):
+        spice.run_deck(path, tmp_path / "plain")
+    assert "finished = 1" in spice.run_deck(path, tmp_path / "stopped", expected=expected)
+
+    broken = deck(tmp_path, body.replace("r1 a 0 1k", "r1 a 0 1k\nx1 a nosuchcell"))
+    with pytest.raises(spice.SimulationError):
+        spice.run_deck(broken, tmp_path / "broken", expected=expected)

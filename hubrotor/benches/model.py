@@ -366,6 +366,21 @@ def loop_figures(events, write_cycles):
             "band": model.bus_at(events, "coarse", 6, np.array([reference[start]]))[0]}
 
 
+def cold_start_figures(events, write_cycles):
+    """Figures of the cold-start run, or only the failure where cal_fail was asserted and the deck stopped."""
+    failed = model.calibration_failure(events)
+    if failed is None:
+        figures = loop_figures(events, write_cycles)
+    else:
+        print(f"note: cal_fail was asserted at {failed * 1e6:.2f} us and the model run stopped there, so there is "
+              "no lock, profile, spectrum or readout to measure")
+        figures = {"locked": 0, "cal_fail_time_us": failed * 1e6}
+    end = model.rising_edges(events["clk_ref"])[-2:-1]
+    figures["logic_band"] = model.bus_at(events, "coarse", 6, end)[0]
+    figures["cal_fail"] = float(events["cal_fail"][1][-1])
+    return figures
+
+
 def main():
     folder = spice.bench_folder()
     spice.corner_files(folder)
@@ -405,10 +420,7 @@ def main():
 
     # COLD START AND TWO PROFILE PERIODS
     events, cpu["model"], write_cycles = run_cold_start(folder / "run", fit)
-    figures = loop_figures(events, write_cycles)
-    end = model.rising_edges(events["clk_ref"])[-2:-1]
-    figures["logic_band"] = model.bus_at(events, "coarse", 6, end)[0]
-    figures["cal_fail"] = float(events["cal_fail"][1][-1])
+    figures = cold_start_figures(events, write_cycles)
     for stage, seconds in cpu.items():
         figures[f"cpu_{stage}_s"] = seconds
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
