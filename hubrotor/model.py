@@ -351,9 +351,11 @@ MONITORS = {
 
 # CALIBRATION STOP
 # The deck stops the run once cal_fail rises, and ngspice reports the breakpoint with a "doAnalyses" line that the
-# log check would take for a failure.
-CAL_FAIL_STOP = re.compile(r"^\d+ : condition met: stop\s+when v\(cal_fail_stop\) > 0\.5\s*\n"
-                           r"doAnalyses: pause requested\s*\n\s*run simulation interrupted[ \t]*$", re.MULTILINE)
+# log check would take for a failure. The report goes to stderr while the cosim messages sit in the stdout buffer,
+# so it can land in the middle of a line. The pattern is not anchored to a line and takes its last newline, so
+# that removing it joins the split line again.
+CAL_FAIL_STOP = re.compile(r"\d+ ?: condition met: stop\s+when v\(cal_fail_stop\) > 0\.5[ \t]*\n"
+                           r"doAnalyses: pause requested[ \t]*\n\s*run simulation interrupted[ \t]*(?:\n|\Z)")
 
 
 def calibration_failure(events):

@@ -521,6 +521,28 @@ def test_calibration_failure_is_the_first_high_cal_fail(tmp_path):
 STOP_LOG = ("7 : condition met: stop  when v(cal_fail_stop) > 0.5\ndoAnalyses: pause requested\n\n"
             "run simulation interrupted\nmodel_done = 1\n")
 
+# The stderr report inside a cosim line of the stdout buffer, as the DCO fault's run at tt wrote it
+COSIM_LINES = ("Instance: adivider   Message: XSPICE time is behind vtime:\nXSPICE 1.348148856718671e-05\n"
+               "Cosim  1.348149490052004e-05\n\nInstance: adivider   Message: XSPICE time is behind vtime:\n"
+               "XSPICE 1.348161956718672e-05\nCosim  1.348162590052005e-05\nmodel_done = 1\n")
+SPLIT_STOP_LOG = COSIM_LINES.replace("vtime:\nXSPICE 1.3481619", "vtim3 : condition met: stop  when "
+                                     "v(cal_fail_stop) > 0.5\ndoAnalyses: pause requested\n\n"
+                                     "run simulation interrupted\ne:\nXSPICE 1.3481619")
+
+
+def test_stop_report_inside_a_cosim_line_is_taken_out_whole():
+    assert SPLIT_STOP_LOG != COSIM_LINES
+    assert spice.FAILURE.search(SPLIT_STOP_LOG)
+    assert len(model.CAL_FAIL_STOP.findall(SPLIT_STOP_LOG)) == 1
+    assert model.CAL_FAIL_STOP.sub("", SPLIT_STOP_LOG) == COSIM_LINES
+    assert model.CAL_FAIL_STOP.sub("", STOP_LOG) == "model_done = 1\n"
+
+    # a stop on another node or a second abort stays in the check
+    other = SPLIT_STOP_LOG.replace("v(cal_fail_stop)", "v(ref_source)")
+    assert spice.FAILURE.search(model.CAL_FAIL_STOP.sub("", other))
+    aborted = SPLIT_STOP_LOG + "doAnalyses: TRAN:  Timestep too small\n"
+    assert spice.FAILURE.search(model.CAL_FAIL_STOP.sub("", aborted))
+
 
 def fake_deck(monkeypatch, tmp_path, log, cal_fail):
     """simulate() around a deck that writes the given log and a record in which cal_fail takes these values."""
@@ -542,6 +564,10 @@ def test_simulate_takes_a_stop_only_with_cal_fail_in_the_record(monkeypatch, tmp
     fit = model.Fit(f_band=3.9e9, k_fine=1e6, coarse_step=60e6, band=40)
     fake_deck(monkeypatch, tmp_path, STOP_LOG, [0, 1])
     events, _ = model.simulate(tmp_path / "stopped", fit, "", "", 1e-6)
+    assert model.calibration_failure(events) == pytest.approx(1e-12)
+
+    fake_deck(monkeypatch, tmp_path, SPLIT_STOP_LOG, [0, 1])
+    events, _ = model.simulate(tmp_path / "split", fit, "", "", 1e-6)
     assert model.calibration_failure(events) == pytest.approx(1e-12)
 
     fake_deck(monkeypatch, tmp_path, STOP_LOG, [0, 0])
