@@ -352,8 +352,9 @@ MONITORS = {
 # CALIBRATION STOP
 # The deck stops the run once cal_fail rises, and ngspice reports the breakpoint with a "doAnalyses" line that the
 # log check would take for a failure. The report goes to stderr while the cosim messages sit in the stdout buffer,
-# so it can land in the middle of a line. The pattern is not anchored to a line and takes its last newline, so
-# that removing it joins the split line again.
+# so it can land in the middle of a line. The pattern is therefore not anchored to a line, and it takes its last
+# newline so that the split line is joined again (less any digits of that line that run into the breakpoint's
+# number).
 CAL_FAIL_STOP = re.compile(r"\d+ ?: condition met: stop\s+when v\(cal_fail_stop\) > 0\.5[ \t]*\n"
                            r"doAnalyses: pause requested[ \t]*\n\s*run simulation interrupted[ \t]*(?:\n|\Z)")
 

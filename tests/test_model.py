@@ -537,6 +537,13 @@ def test_stop_report_inside_a_cosim_line_is_taken_out_whole():
     assert model.CAL_FAIL_STOP.sub("", SPLIT_STOP_LOG) == COSIM_LINES
     assert model.CAL_FAIL_STOP.sub("", STOP_LOG) == "model_done = 1\n"
 
+    # the report inside a number of the cosim line
+    inside = COSIM_LINES.replace("XSPICE 1.348161956718672e-05\n", "XSPICE 1.3481619563 : condition met: stop  when "
+                                 "v(cal_fail_stop) > 0.5\ndoAnalyses: pause requested\n\n"
+                                 "run simulation interrupted\n6718672e-05\n")
+    assert model.CAL_FAIL_STOP.sub("", inside) == COSIM_LINES.replace("1.348161956718672e-05", "1.6718672e-05")
+    assert not spice.FAILURE.search(model.CAL_FAIL_STOP.sub("", inside))
+
     # a stop on another node or a second abort stays in the check
     other = SPLIT_STOP_LOG.replace("v(cal_fail_stop)", "v(ref_source)")
     assert spice.FAILURE.search(model.CAL_FAIL_STOP.sub("", other))
