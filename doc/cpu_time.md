@@ -161,3 +161,23 @@ Single `signoff sim` runs of the tree of commit da3912a, several at once on the 
 1013 CPU s (tt / ss / ff), loop_spread 534 / 495 / 939 s, and bbpd 89 / 72 / 100 s with its longer fine ramps.
 In the CI run of 36d1a23 the same benches took 709 / 677 / 1285 s and 663 / 631 / 1266 s; what part of the
 difference comes from the deck and what from the machine's load was not studied.
+
+## The DCO fault's model run ends at cal_fail
+
+The model deck now stops once cal_fail is asserted, and the model bench then prints `locked = 0` with the time of
+the failure, so the planted DCO fault no longer simulates the whole cold start. Single `signoff sim` runs of the
+model bench at tt on the schematic, on a machine shared with other runs (load average about 16 on 8 cores),
+with the user and system time read by `/usr/bin/time`:
+
+| run | commit | CPU s | fit / noise / cold start (bench) |
+|---|---|---|---|
+| DCO fault, whole cold start | 6560cff | 847 | 232 / 113 / 474 s |
+| DCO fault, stopped at cal_fail at 13.48 us | 9f0a2db | 280 | 163 / 72 / 40 s |
+| healthy design | 6560cff | 725 | 225 / 79 / 397 s |
+| healthy design | 3e01f2f | 857 | 215 / 83 / 523 s |
+| healthy design | 4722e4e | 755 | 218 / 74 / 422 s |
+
+The fault's run saves about 430 CPU s in its cold start, and the whole run falls from 847 to 280 CPU s. The fit
+and noise stages do the same work in both fault runs, so their difference is the machine's load. The three
+healthy runs printed the same figures, lock at 34.589 us included, and the spread of their CPU time is the load
+as well.
