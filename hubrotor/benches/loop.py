@@ -629,7 +629,7 @@ def replay_deck(folder):
     """The model deck with every time point kept and REPLAY_VECTORS written to replay.dat."""
     text = model.DECK.read_text()
     vectors = " ".join(REPLAY_VECTORS)
-    changes = {".options interp\n": "", ".save ref_source\n": f".save {vectors}\n",
+    changes = {".options interp\n": "", ".save ref_source cal_fail_stop\n": f".save {vectors} cal_fail_stop\n",
                "echo model_done = 1\n": f"wrdata replay.dat {vectors}\necho model_done = 1\n"}
     for old, new in changes.items():
         if text.count(old) != 1:
