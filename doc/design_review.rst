@@ -302,3 +302,91 @@ are still to be run in the loop with it.
        aimed at a model row at typical alone (``model_lock_typical``).
      - ``timing_derate`` and the fault entries in signoff/hubrotor.toml; the derate fault gave derate_pct = 0 in
        a patched copy.
+
+Review of the third build and of its revision
+---------------------------------------------
+
+The third build was reviewed with reruns of the loop and mismatch benches and two independent step-by-step
+models of the transistor window, and the revision of its plan with the same models. The rows below are those
+that the present build answers. P3 to P9, P11, P13, P14, Q1 and Q5 stay open with the DCO banks, the symmetric
+detector, the counter's synchroniser, the loop logic and the documents. Each figure names its run; all are
+schematic runs (transistor cells, no extraction) with the logic's RTL, or the step model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - P1, M11
+     - With the decision acting a whole reference cycle late at Kp = 3 MHz the window's limit cycle swung about
+       ±7.5 ps, the start frequency was off by +293 to +993 ppm, and a rule that read the last edge against
+       5 ps passed 71 to 90 % of windows, so a block change that kept the loop's gains could flip lock.
+     - high
+     - The decision in half a cycle (detector retimed about 0.85 ns after ref rises on a chain of stacked
+       20 nm gates, filter, dither, band and code on the falling edge). A settled start: the phase run holds
+       whole fine codes either side of 4 GHz (and of the hold code in loop_spread) and the preset is
+       interpolated between them, with ``start_error_ppm`` a row of the project (at most 50 ppm). Kp 2 MHz
+       and Ki 100 kHz spread off over 12 cycles; Kp 1 MHz and Ki 12.5 kHz at full depth over 11 cycles,
+       starting in phase. The step model (``python3 -m hubrotor.loop_steps``) passes 98.4 to 100 % at each
+       corner's bbpd-bench offset.
+     - ``loop`` and ``loop_spread`` at tt, ss and ff (signoff sim of the tree of 1cc2fdf): locked at every
+       corner, start errors -1.1 to +0.3 ppm, the last four edges within 3.9 ps spread off and 4.5 ps at full
+       depth. The step-model table in doc/loop_bench.md. The detector's threshold in the loop reads up to
+       -2.6 ps at ss, where the model passes only 87 % at full depth, so lock by design rests on the
+       symmetric detector too (signoff/pending, bbpd-loop-threshold).
+   * - P2
+     - The mismatch bench's detector stage held 61 detectors in one deck; with the retiming chain its cost grew
+       as the square of the detectors and it stopped on the time step at ff.
+     - high
+     - Every seed's detector on its decision core (the chain's first stage kept as ref's load) in a deck of
+       its own, with Gear steps; the nominal cell and three seeds also run whole, and the bench fails if a
+       whole cell and its core differ by more than 0.2 ps.
+     - ``mismatch`` at tt, ss and ff (tree of 99dfafb): 1097, 1044 and 1226 CPU s, no detector deck run again;
+       ``tests/test_mismatch.py`` (the core cut, its failures, the 0.2 ps check either way).
+   * - P10
+     - The half-cycle paths were timed at 50 % ref duty only, with no skew, uncertainty, drive or load.
+     - medium
+     - clk_ref timed at exactly 40 and 60 % duty in the timing sessions, 400 ps of setup uncertainty between
+       the edges in the flow, 20 ps of reference jitter, 50 ps of skew inside early's input delay of 0.45 to
+       1.35 ns, kit drivers on the inputs and the driven fins as output loads; the filter registers early on
+       the falling edge so that it feeds one multiplexer only.
+     - ``flow`` and ``timing`` rows at both duty limits (flow of 63452bd: setup 0.185 and 0.111 ns, hold
+       0.029 ns); ``bbpd_early_delay_max`` at 1300 ps; ``tests/test_constraints.py``.
+   * - P12, Q2
+     - The lock function's own tests were weak (reversals ≥ 1 passed all 381), and its code check accepted a
+       code within one LSB of the undithered filter, which a second-order dither breaks.
+     - medium
+     - The code check replays the filter and its dither bit for bit from the state rebuilt at the closing edge
+       and compares exactly; the phase check reads every one of the last four edges, net of the rotation
+       residue rebuilt from the logic's rotations.
+     - ``tests/test_measure.py``: open-loop, inverted, frozen-code and one-reversal records, a code one LSB
+       off the replay and a step of the wrong sign give 0; dithered records pass; the recorded runs. The
+       replay of a gain perturbation waits for the loop logic's calibration.
+   * - Q3
+     - At full depth the last-four rule passed 61 to 96 % of the review model's windows.
+     - high
+     - loop_spread starts in phase at Kp 1 MHz, the residue centred on its mean; the modulator restarts at
+       half its modulus when hold lifts A from 0, so hold entry from rest adds no step.
+     - Step model extended to rotation (98.4 to 100 %); the logic bench's case of hold entry from rest and
+       the Icarus check; ``tests/test_modulator.py``; ``loop_spread`` at tt, ss and ff.
+   * - Q4
+     - The revision's items add CPU to a CI already over its budget; the DCO fault's model run simulated the
+       whole cold start, and the ff loop runs stopped on the time step.
+     - high
+     - The model deck stops at cal_fail; the ff stop was traced to the stacks' inner nodes, which the kit's
+       cards leave without capacitance, and each now carries 0.02 fF (doc/failures/loop-ff-retime-stack-step.md).
+     - The DCO fault's model run at tt, 847 against 280 CPU s; each bench's CPU in doc/cpu_time.md and the
+       Whole CI line.
+   * - M12
+     - agree_phase_step (RMS over the 10 ps step) measured where the two limit cycles stood, and
+       jitter_full_depth was mostly the hold-entry step.
+     - high
+     - The slew before the first crossing and the edge of that crossing, on the model's interpolated edges,
+       read against the detector's own threshold bracketed by the run's decisions, with the model started as
+       far from its zero; full-depth jitter over 160 periods from hold entry, with the entry step printed apart.
+     - ``tests/test_step_measure.py`` (records shifted by half a limit cycle move the figure under 5 points);
+       ``loop`` at tt, ss and ff: 6.2, 23.0 and 0.2 %, so the row stays pending at ss (signoff/pending).

@@ -203,3 +203,20 @@ The fault's run saves about 430 CPU s in its cold start, and the whole run falls
 and noise stages do the same work in both fault runs, so their difference is the machine's load. The three
 healthy runs printed the same figures, lock at 34.589 us included, and the spread of their CPU time is the load
 as well.
+
+## Loop benches with the settled start and the new rule
+
+Single `signoff sim` runs of the tree of commit 1cc2fdf on the schematic, all six at once and beside the
+wire-load runs below (load average 8 to 12 on 8 cores), so they are upper figures. The settled start holds four
+whole codes in the phase run (eight in `loop_spread`), which is where the phase run's added cost lies, and the
+windows are 12 and 11 cycles as before. The stage figures are the bench's own.
+
+| bench | tt | ss | ff | fit / model / phase / locked / replay |
+|---|---|---|---|---|
+| loop | 1264 s | 775 s | 1453 s | 149 / 18 / 271 / 820 / 6 s at tt, 87 / 19 / 166 / 497 / 6 s at ss, 145 / 17 / 319 / 965 / 6 s at ff |
+| loop_spread | 1703 s | 1122 s | 2124 s | 143 / 18 / 422 / 1110 / 10 s at tt, 91 / 18 / 271 / 733 / 9 s at ss, 147 / 18 / 547 / 1403 / 9 s at ff |
+
+Against the runs of da3912a (570 / 542 / 1013 s and 534 / 495 / 939 s) the phase run adds about 110 to 360 CPU s
+a corner, and at tt the fit's band scan now stops at node vdd, runs again at 1.5 ps, and sends the phase and
+locked runs to trtol 1, which costs 19 to 24 % (doc/failures/loop-ff-retime-stack-step.md). The same loop bench at
+tt with doubled wire loads did not stop there and took 852 CPU s at trtol 7.

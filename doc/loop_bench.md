@@ -96,33 +96,26 @@ now changes on the falling edge after the decision, half a cycle later, and the 
 on edge n + 1.
 
 `python3 -m hubrotor.loop_steps` models the window step by step: the phase error at each reference edge, the
-decision there, the proportional and integral steps, the preset's error in ppm and, where asked, the PI filter's
-first-order dither to whole LSBs. It applies the rule's phase conditions (two reversals, every error within
-40 ps, the last under 5 ps) over start errors of -8 to -12 ps, preset errors of -300 to +300 ppm and ten dither
-fractions:
+decision there against the detector's offset, the proportional and integral steps, the preset's error in ppm
+and the PI filter's first-order dither to whole LSBs (1.5 MHz). It applies the rule's phase conditions (two
+reversals, every error within 40 ps, every one of the last four edges within 5 ps net of the rotation residue)
+with the decision reaching the code in half a cycle. Spread off it runs start errors of -8 to -12 ps, preset
+errors within ±50 ppm and ten dither fractions at Kp 2 MHz and Ki 100 kHz over 12 cycles. At full depth it
+starts within ±2 ps, takes ten modulator states and the residue of four rotations in five from edge 6 on,
+centred on its mean, as the bench rebuilds it, at Kp 1 MHz and Ki 12.5 kHz over 11 cycles. The detector offsets
+are those of the bbpd bench on the stacked chain (commit 2f224c4):
 
-| delay from decision edge to code, cycles | code | pass rate |
-|---|---|---|
-| 1 (first build) | exact | 84.0 % |
-| 1 (first build) | dithered, 1.5 MHz LSB | 83.6 % |
-| 0.5 (code register on the falling edge, built) | exact | 99.6 % |
-| 0.5 (code register on the falling edge, built) | dithered, 1.5 MHz LSB | 98.9 % |
+| corner | detector offset | `loop`, exact code | `loop`, dithered | `loop_spread`, dithered |
+|---|---|---|---|---|
+| tt | +0.61 ps | 100.0 % | 100.0 % | 100.0 % |
+| ss | -0.79 ps | 100.0 % | 100.0 % | 99.6 % |
+| ff | +1.52 ps | 100.0 % | 98.6 % | 98.4 % |
 
-The table's delay column counts from the edge that took the decision; the model's own `delay` argument counts
-to the edge whose error the decision first moves, 2.0 and 1.5. The transistor runs agree with the first row as
-far as they go. Their first two errors are equal (-10.2 and -10.2 ps at ss with the arbiter detector,
-doc/failures/bbpd-arbiter-loop-ss.md), as a one-cycle delay gives, and of the spread-off windows recorded
-since the div16 mend, those of the CI run of b7cf3de passed at every corner (4.9 ps last at tt), while the
-runs with the varactor banks and the arbiter detector (doc/failures/dco-varactor-model-lock.md) and with the
-counter's new synchroniser (doc/failures/moncount-enable-synchroniser.md) each missed one corner by a turn of
-the cycle. The step model's steps are smaller than the transistors' (about 3 ps against 3 to 5 ps a cycle in
-that ss run), so it shows the effect of the delay, not each run's edges.
-
-The shorter delay is built: the detector retimes about 0.85 ns after ref rises (0.68 to 1.11 ns over the corners,
-1.21 ns at ss with doubled wire loads), and the filter's state, dither and code register are on the falling edge
-(doc/logic.md). Spread off, the windows on it ended at 0.17, 0.44 and 0.29 ps at tt, ss and ff with three or four
-reversals (Results), against 4.9, -1.2 and 1.8 ps in the CI run of 4ec1f64 with the one-cycle delay, and the
-first two errors now differ (-10.4 and -7.8 ps in loop_spread at ss), as half a cycle of delay gives.
+With a one-cycle delay, Kp 3 MHz and preset errors of ±300 ppm, the first build's window, the same model passed
+84 % of windows. The margin rests on the detector's threshold in the loop. At an offset of ±1.5 ps the model
+still passes 98 % or more in both benches, but at -2.5 ps, about what the loop at ss reads (Results), it passes
+99.4 % spread off and only 87.4 % at full depth. The loop benches bracket that threshold from their own decisions
+and print it as detector_threshold_ps.
 
 ## Model edges
 
@@ -203,12 +196,25 @@ tt run slews for six edges and the model is 6 % slower. Shifting either tt recor
 its first crossing leaves phase_step_error_pct as it is, and moves phase_step_rms_pct by 5 to 9.5 points.
 
 The transistor runs at tt of d79c824 and 67bf349 are the same to the last digit, and their grid replays differ by
-the model's start, 0.13 ps off the transistors' in 67bf349. At ss the transistors' error never crosses zero. It
-slews from -11.0 ps to -1.8 ps by edge 6 (1.66 ps an edge over those edges) and then stays between -3.9 and -1.1
-ps, because the detector there calls the divider late once it leads by less than 2.2 to 3.0 ps (bracketed by the
-run's own decisions), against an offset of 0.9 ps in the detector bench. The bench prints no
-phase_step_error_pct for that run. Measuring the crossing against the detector's own threshold would give a
-figure, but it would also hide the detector's offset, which the model does not have.
+the model's start, 0.13 ps off the transistors' in 67bf349. At ss the transistors' error of 67bf349 never crossed
+zero. It slewed from -11.0 ps to -1.8 ps by edge 6 and then stayed between -3.9 and -1.1 ps, because the detector
+there calls the divider late once it leads by less than 2.2 to 3.0 ps in the loop, against an offset of -0.8 ps
+on the bbpd bench. A bang-bang loop's zero is its detector's threshold, so the bench now reads the slew and the
+crossing against that threshold, bracketed by the run's own decisions (every error taken as div leading lies
+under it and every other over it), and the model, whose detector is ideal, starts as far from its own zero as
+the transistors from theirs. The threshold is printed, so the offset is not hidden, and it stands in
+signoff/pending (bbpd-loop-threshold).
+
+| run | detector threshold in the loop | slew, transistors / model (ps an edge) | crossing, transistors / model (edge) | phase_step_error_pct |
+|---|---|---|---|---|
+| loop tt, 1cc2fdf | -0.23 ± 0.36 ps | 1.85 / 1.74 | 6.13 / 6.40 | 6.2 |
+| loop ss, 1cc2fdf | -2.57 ± 0.43 ps | 1.35 / 1.65 | 5.74 / 5.26 | 23.0 |
+| loop ff, 1cc2fdf | +0.61 ± 0.56 ps | 1.82 / 1.82 | 6.40 / 6.39 | 0.2 |
+
+At ss the fine LSB is 2.41 MHz, above the 2 MHz proportional step, so every edge moves the code by a whole LSB
+one way or the other. The model's dither residue at closing is not the transistors' (the codes part on the
+second cycle: 48 against 49), and over the five edges of the slew that quantisation alone moves the slope by
+about a fifth. The row stays pending at ss.
 
 ## Jitter
 
@@ -261,46 +267,47 @@ Jitter is the deterministic jitter of a noiseless run at 100 points a DCO cycle,
 ## Results
 
 The figures below come from `signoff sim signoff/hubrotor.toml BENCH --corner C` runs of the tree of commit
-da3912a (the detector retimed on delayed ref and the filter on the falling edge) on the schematic (transistor
-cells, no extraction) with the logic's RTL; their detector retimed through seven inverters (0.89 ns at tt), which
-now has three (0.84 ns), and from the model for the settling run and the replay. Jitter is
-deterministic jitter of a noiseless run.
+1cc2fdf on the schematic (transistor cells, no extraction) with the logic's RTL, and from the model for the
+settling run and the replay. Jitter is the deterministic jitter of a noiseless run.
 
 | figure | loop tt | loop ss | loop ff | loop_spread tt | loop_spread ss | loop_spread ff |
 |---|---|---|---|---|---|---|
-| locked | 1 | 1 | 1 | 1 | 0 | 1 |
-| reversals | 3 | 3 | 4 | 3 | 3 | 3 |
-| phase error, last / largest (ps) | 0.17 / 10.3 | 0.44 / 10.6 | 0.29 / 10.7 | 2.48 / 12.7 | 5.90 / 14.7 | -0.10 / 12.0 |
-| DCO edges over the window (expected) | 192 (192) | 192 (192) | 192 (192) | 175 (175.5) | 176 (175.5) | 175 (175.5) |
-| frequency error over the window (ppm) | -219 | -231 | -225 | +2442 | +2345 | +2498 |
-| preset error at the model's code (ppm) | +294 | +676 | +339 | +294 | +676 | +339 |
-| jitter_pp_ps (160 periods from the closing edge) | 0.51 | 0.91 | 0.42 | 1.76 | not printed | 1.58 |
+| locked | 1 | 1 | 1 | 1 | 1 | 1 |
+| start_error_ppm (hold code in loop_spread) | -0.12 | -1.12 | +0.29 | -0.02 | +0.29 | -1.39 |
+| first_cycle_error_ppm | +70 | +324 | -14 | +58 | +335 | -17 |
+| reversals | 2 | 3 | 2 | 3 | 4 | 5 |
+| phase error, first / largest (ps) | -10.7 / 11.1 | -11.0 / 12.6 | -10.5 / 10.5 | -0.8 / 12.4 | -0.9 / 14.5 | -0.5 / 10.7 |
+| largest of the last four edges, net of the residue (ps) | 1.65 | -3.84 | 2.39 | -3.44 | -4.45 | 0.88 |
+| DCO edges over the window (expected) | 192 (192) | 192 (192) | 192 (192) | 176 (175.5) | 176 (175.5) | 175 (175.5) |
+| jitter_pp_ps (160 periods) | 0.37 | 0.38 | 0.27 | 0.29 | 0.21 | 0.20 |
+| hold_entry_step_ps | | | | 1.24 | 1.44 | 1.23 |
 | monitor_error_counts | 0 (72 edges) | 0 (71 edges) | 0 (72 edges) | | | |
-| power_mw | 1.90 | 1.19 | 3.03 | 1.90 | 1.19 | 3.04 |
-| RMS phase-step difference (%) | 28.3 | 28.3 | 7.9 | | | |
-| frequency_step_error_pct | | | | 6.1 | 8.6 | 1.3 |
-| runs made at trtol 1 | 0 | 0 | 2 | 0 | 0 | 2 |
+| power_mw | 1.91 | 1.19 | 3.04 | 1.91 | 1.20 | 3.04 |
+| phase_step_error_pct | 6.2 | 23.0 | 0.2 | | | |
+| frequency_step_error_pct | | | | 1.6 | 10.0 | 0.9 |
+| runs made at trtol 1 | 2 | 0 | 2 | 2 | 0 | 2 |
 
-The first phase error is -10.2 to -10.3 ps in every run. Spread off, every corner ends well inside the 5 ps of the
-rule, as the step model's row for the half-cycle delay leads us to expect. At full depth the rotation residue is
-a staircase of about ±12.5 ps over the modulator's five-cycle pattern, and at ss the error net of it sits near
-+5.5 ps at the end of the window, because the DCO is about 1.8 MHz slow in hold and the window's integrator is
-too slow to take that up in nine cycles (doc/failures/loop-spread-hold-offset-ss.md). In loop_spread the
-frequency error is against 3.980 GHz and includes the first two cycles at 4.000 GHz.
+The first cycle's open-loop error is the preset's whole code during that cycle, so it lies within one LSB of
+the start error (1.39 MHz, 347 ppm at tt; 2.41 MHz, 603 ppm at ss). With every wire load doubled (`--at wfac=2`,
+same tree) the spread-off window missed at tt (last four edges to -5.71 ps, threshold in the loop -4.19 ps) and
+at ss (-9.36 ps, threshold -7.78 ps) and locked at ff (-3.92 ps, threshold -1.67 ps); at full depth it locked at tt (-4.97 ps) and
+ss (-4.42 ps), WFF_SPREAD. The loop then settles on the detector's own offset (signoff/pending, wireload-loop).
 
 ## CPU time
 
+From the same runs, all six at once beside the wire-load runs, so they are upper figures (doc/cpu_time.md).
+
 | stage | loop tt | loop ss | loop ff | loop_spread tt | loop_spread ss | loop_spread ff |
 |---|---|---|---|---|---|---|
-| fit (five bands and the fine law, in the core) | 77 s | 81 s | 118 s | 76 s | 80 s | 119 s |
-| model settling run | 19 s | 19 s | 18 s | 19 s | 19 s | 17 s |
-| phase run | 59 s | 53 s | 88 s | 60 s | 56 s | 88 s |
-| locked run | 409 s | 383 s | 783 s | 375 s | 335 s | 709 s |
-| replay | 5 s | 6 s | 5 s | 5 s | 5 s | 5 s |
-| total | 570 s | 542 s | 1013 s | 534 s | 495 s | 939 s |
+| fit (bands and the fine law, in the core) | 149 s | 87 s | 145 s | 143 s | 91 s | 147 s |
+| model settling run | 18 s | 19 s | 17 s | 18 s | 18 s | 18 s |
+| phase run with the held codes | 271 s | 166 s | 319 s | 422 s | 271 s | 547 s |
+| locked run | 820 s | 497 s | 965 s | 1110 s | 733 s | 1403 s |
+| replay | 6 s | 6 s | 6 s | 10 s | 9 s | 9 s |
+| total | 1264 s | 775 s | 1453 s | 1703 s | 1122 s | 2124 s |
 
-From the same runs, on a machine shared with other runs. At ff the fit's core runs stop at the 2.5 ps step and
-run again at 1.5 ps, and the phase and locked runs then go to trtol 1 at once.
+At tt and ff the fit's band scan stops at node vdd and runs again at 1.5 ps, and the phase and locked runs then go
+to trtol 1 at once.
 
 ## Simulator settings
 
