@@ -566,10 +566,12 @@ not met stands in `signoff/pending` with its figure and reason, and the followin
   delay the transistor loop missed lock at three of six windows by a turn of the bang-bang limit cycle
   (doc/failures/dco-varactor-model-lock.md). The half-cycle delay is now built with the capacitor banks and the
   first detector, and these blocks are still to be run in the loop with it.
-- **Lock at full depth at ss.** The transistor window ends at 5.9 ps against 5 ps (loop_spread bench, schematic
-  and model, tree of commit da3912a), because the DCO sits about 1.8 MHz slow in hold and the window's
-  integrator can't take that up in nine cycles; its full-depth jitter is therefore not printed at ss
-  (doc/failures/loop-spread-hold-offset-ss.md).
+- **Phase-step agreement at ss.** The transistor and model slews differ by 23.0 % at ss against 20 % (6.2 and
+  0.2 % at tt and ff, loop bench, schematic and model, tree of commit 1cc2fdf): the 2.41 MHz fine LSB at ss
+  quantises the five-edge slew (doc/failures/loop-phase-step-ss.md).
+- **The detector's threshold in the loop.** The loop's own decisions bracket the detector's threshold at -2.57 ps
+  at ss, where the detector bench reads -0.79 ps, and at -4.19 and -7.78 ps at tt and ss with doubled wire loads;
+  lock on transistors holds at every corner, but its margin needs the symmetric detector (signoff/pending).
 - **Logic size.** The stock flow places 10,815 cells against the architecture plan's budget of 2,000 to 4,000,
   and its power (2.21 mW at the fast library) is above the plan's 1 mW (doc/flow.md).
 - **Wire loads doubled and corner crossings.** Fine DNL, detector offset and lock with every wire load doubled,
