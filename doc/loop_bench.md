@@ -291,7 +291,7 @@ The first cycle's open-loop error is the preset's whole code during that cycle, 
 the start error (1.39 MHz, 347 ppm at tt; 2.41 MHz, 603 ppm at ss). With every wire load doubled (`--at wfac=2`,
 same tree) the spread-off window missed at tt (last four edges to -5.71 ps, threshold in the loop -4.19 ps) and
 at ss (-9.36 ps, threshold -7.78 ps) and locked at ff (-3.92 ps, threshold -1.67 ps); at full depth it locked at tt (-4.97 ps) and
-ss (-4.42 ps), WFF_SPREAD. The loop then settles on the detector's own offset (signoff/pending, wireload-loop).
+ss (-4.42 ps) and ff (-2.54 ps). The loop then settles on the detector's own offset (signoff/pending, wireload-loop).
 
 ## CPU time
 
