@@ -219,4 +219,6 @@ windows are 12 and 11 cycles as before. The stage figures are the bench's own.
 Against the runs of da3912a (570 / 542 / 1013 s and 534 / 495 / 939 s) the phase run adds about 110 to 360 CPU s
 a corner, and at tt the fit's band scan now stops at node vdd, runs again at 1.5 ps, and sends the phase and
 locked runs to trtol 1, which costs 19 to 24 % (doc/failures/loop-ff-retime-stack-step.md). The same loop bench at
-tt with doubled wire loads did not stop there and took 852 CPU s at trtol 7.
+tt with doubled wire loads did not stop there and took 852 CPU s at trtol 7. The wire-load runs of the same tree
+(`--at wfac=2`, beside the six above) took 852, 768 and 1471 CPU s for loop and 1159, 1123 and 2211 s for
+loop_spread at tt, ss and ff.
