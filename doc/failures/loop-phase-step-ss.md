@@ -18,6 +18,13 @@ Over the five edges of the slew that quantisation moves the slope by about a fif
 attempt. The levers left are the fine LSB of about 0.8 MHz at tt that the varactor fine bank brings, and a model
 replay started from the transistors' dither state at closing.
 
+The second attempt wrote the same fine preset again three edges before closing in both the transistor plan and
+the replay, so that both would close on the same residue. The filter keeps its dither residue through a preset
+write, so the open-loop codes after the second write (49, 50, 49 at ss) no longer followed the residue that the
+bench rebuilds from the first write (49, 49, 49), and the bench stopped on that check (loop at ss, an
+experimental tree on top of 1a42278, not kept). Restarting the residue on a preset write is a logic change, to
+be made with a logic-bench case before the bench can lean on it.
+
 The threshold in the loop also sets the margin of lock. The step model passes 99.4 % of spread-off windows and
 87.4 % at full depth at -2.5 ps, against 98 % or more within ±1.5 ps, and with every wire load doubled the
 threshold reads -4.19 ps at tt and -7.78 ps at ss, where the spread-off windows miss. The symmetric detector with
