@@ -1,23 +1,41 @@
 # CPU time of the benches
 
 Each figure is the CPU time of one bench at one corner, as the bench prints it (`cpu_s`, the user and system
-time of its ngspice and Verilator children), from the CI run of commit 890ac61: `.ci/run` in a fresh clone with
+time of its ngspice and Verilator children), from the CI run of commit 1a42278: `.ci/run` in a fresh clone with
 an empty HOME and a copy of the locked files beside it, on this machine (8 cores, every ngspice run on one
-thread), with two more single-thread jobs beside it for part of the run (the stock flow of the logic, and the
-model bench of the planted DCO fault in a copy of the project). In CI signoff runs eight benches at once.
+thread), with one more single-thread loop run beside it for its first 40 minutes. In CI signoff runs eight
+benches at once, and a bench's CPU time is 15 to 35 % higher there than in a run of its own.
 
 | bench | tt | ss | ff | notes |
 |---|---|---|---|---|
-| dco | 451 s | 534 s | 607 s | band table on the light sweep deck, codes and fine law in the core, three start-ups |
-| mux | 451 s | 414 s | 515 s | ten rotations at full depth in one run, codes from the core |
-| loop | 1061 s | 1033 s | 1871 s | fit 133 to 210 s, model 21 to 25 s, phase run 96 to 159 s, locked run (12 cycles) 763 to 1472 s, replay 6 to 8 s |
-| loop_spread | 1038 s | 973 s | 1769 s | the same stages, locked run (11 cycles) 722 to 1349 s |
-| mismatch | 236 s | 221 s | 388 s | codes 24 to 102 s, nominal start 11 to 48 s, 30 seeds 184 to 238 s |
-| model | 969 s | 894 s | 1166 s | DCO fit 238 to 574 s, noise budget 122 to 151 s, cold start and two profile periods 469 to 529 s |
-| divider, bbpd, moncount, outbuf | | | | these benches print no CPU figure; their own runs with `/usr/bin/time` took 100 to 200 s a corner (doc/blocks.md) |
-| logic | 2 s | | | Verilator loop bench and Icarus reset test, no corner |
+| dco | 456 s | 517 s | 572 s | band table on the light sweep deck, codes and fine law in the core, three start-ups |
+| mux | 419 s | 401 s | 464 s | ten rotations at full depth in one run, codes from the core |
+| loop | 1605 s | 1085 s | 1881 s | fit 126 to 205 s, model 23 to 26 s, phase run with four held codes 240 to 451 s, locked run (12 cycles) 687 to 1196 s, replay 7 s; tt and ff at trtol 1 |
+| loop_spread | 2168 s | 1450 s | 2454 s | the same stages with eight held codes (375 to 697 s) and the locked run on to 160 periods after hold entry (921 to 1497 s) |
+| mismatch | 1310 s | 1227 s | 1453 s | detector stage 791 to 874 s (61 decision cores and four whole cells, a deck each), 60 seeds 400 to 430 s, codes and start 37 to 149 s |
+| model | 888 s | 766 s | 945 s | DCO fit 195 to 386 s, noise budget 77 to 91 s, cold start and two profile periods 472 to 505 s |
+| flow | 2950 s | | | stock flow with four router threads and the four timing sessions, no corner |
+| divider (wfac = 2) | 48 s | 41 s | 55 s | |
+| timing | 65 s | | | synthesis and the netlist timed at both libraries and both duty limits |
+| bbpd, moncount, outbuf | | | | these benches print no CPU figure; their own runs with `/usr/bin/time` took 100 to 390 s a corner |
+| logic | 3 s | | | Verilator loop bench and Icarus reset test, no corner |
+
+The five planted faults took 308 s of wall time after the rows, the DCO fault's model run at tt (about 280 CPU s,
+now ending at cal_fail) the longest of them.
 
 ## Whole CI
+
+Whole CI: 415 CPU minutes, 71 minutes of wall time, commit 1a42278
+
+That run took 24455 s of user and 435 s of system time of `.ci/run` and all its children, read by `/usr/bin/time`
+around it, and 4273 s of wall time. It is over the 200-minute budget and over the 302 of the clean clone of
+697dd65. The loop benches alone took 177 CPU minutes (92 in the CI run of 638c6b4): the settled start holds four
+or eight whole codes in the phase run, loop_spread's locked run goes on to 160 periods after hold entry, and at
+tt the fit's band scan stops at node vdd, so the tt phase and locked runs go to trtol 1 at once (19 to 24 % more).
+The mismatch bench took 66 CPU minutes, the flow 49, the model 43, the dco bench 26 and the mux bench 21. The
+cuts left are the phase run's trtol chosen from its own deck rather than from the band scan, the band scan's stop
+at vdd itself (doc/failures/loop-ff-retime-stack-step.md), and fewer held codes in loop_spread.
+
 
 The CI run of commit 890ac61 took 49.3 minutes of wall time (2960 s) and 262 CPU minutes: 15433 s of user and
 266 s of system time of `.ci/run` and all its children, read by `/usr/bin/time` around it (build, unit tests,
