@@ -3,7 +3,8 @@
 Each figure is the CPU time of one bench at one corner, as the bench prints it (`cpu_s`, the user and system
 time of its ngspice and Verilator children), from the CI run of commit 1a42278: `.ci/run` in a fresh clone with
 an empty HOME and a copy of the locked files beside it, on this machine (8 cores, every ngspice run on one
-thread), with one more single-thread loop run beside it for its first 40 minutes. In CI signoff runs eight
+thread), with single-thread loop runs beside it for parts of its first 40 minutes (one for 6 minutes, one
+for 21). In CI signoff runs eight
 benches at once, and a bench's CPU time is 15 to 35 % higher there than in a run of its own.
 
 | bench | tt | ss | ff | notes |
@@ -17,7 +18,7 @@ benches at once, and a bench's CPU time is 15 to 35 % higher there than in a run
 | flow | 2950 s | | | stock flow with four router threads and the four timing sessions, no corner |
 | divider (wfac = 2) | 48 s | 41 s | 55 s | |
 | timing | 65 s | | | synthesis and the netlist timed at both libraries and both duty limits |
-| bbpd, moncount, outbuf | | | | these benches print no CPU figure; their own runs with `/usr/bin/time` took 100 to 390 s a corner |
+| bbpd, moncount, outbuf | | | | these benches print no CPU figure; their own runs with `/usr/bin/time` took 100 to 200 s a corner (bbpd 95 to 118 s on the tree of 2f224c4) |
 | logic | 3 s | | | Verilator loop bench and Icarus reset test, no corner |
 
 The five planted faults took 308 s of wall time after the rows, the DCO fault's model run at tt (about 280 CPU s,
