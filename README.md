@@ -25,7 +25,7 @@ The figures below come from the CI run of commit 1a42278 (`.ci/run` in a fresh c
 `signoff run signoff/hubrotor.toml`), on the schematic (transistor cells, no extraction), the behavioural model,
 the logic's RTL and its stock flow, as each row says. That run ended SIGNOFF OPEN: 62 of 70 specification items
 passed, every one that failed is listed in `signoff/pending` with its reason, and the five planted faults were
-caught. The plots in doc/plots/ are older than that run and name their own. The datasheet (doc/datasheet.md) carries the same table with the pins, registers, operating modes and
+caught. The datasheet (doc/datasheet.md) carries the same table with the pins, registers, operating modes and
 integration notes, and doc/plots/ holds the tuning curves, the lock transient, the spread spectrum, the phase
 noise by source, the jitter transfer and the routed logic, made by `make plots` and flow/plot_routed.py from the
 same run.
