@@ -400,13 +400,13 @@ logic by flow/plot_routed.py from the same run's GDS.
 ## Power
 
 The analog blocks draw the following supply power in the closed loop, spread off, over the 12-cycle window of the
-loop bench on transistors (CI run of a4dd222, schematic, noiseless). The figure includes clk_out driving
+loop bench on transistors (CI run of 1a42278, schematic, noiseless). The figure includes clk_out driving
 its 40 fF load. loop_spread, at full depth, gives the same figures to 0.01 mW. The specification's limit is 15 mW
 at typical.
 
 | supply | tt | ss | ff | source |
 |---|---|---|---|---|
-| analog blocks (mW) | 1.90 | 1.19 | 3.03 | loop bench, CI run of a4dd222, schematic |
+| analog blocks (mW) | 1.91 | 1.19 | 3.04 | loop bench, CI run of 1a42278, schematic |
 
 No per-block split of the closed-loop power was measured. The block benches give 0.116 mW for the output buffer
 and 0.011 mW for the monitor counter at tt (outbuf and moncount benches, CI run of a4dd222, schematic). The
