@@ -26,17 +26,6 @@ now ending at cal_fail) the longest of them.
 
 ## Whole CI
 
-Whole CI: 415 CPU minutes, 71 minutes of wall time, commit 1a42278
-
-That run took 24455 s of user and 435 s of system time of `.ci/run` and all its children, read by `/usr/bin/time`
-around it, and 4273 s of wall time. It is over the 200-minute budget and over the 302 of the clean clone of
-697dd65. The loop benches alone took 177 CPU minutes (92 in the CI run of 638c6b4): the settled start holds four
-or eight whole codes in the phase run, loop_spread's locked run goes on to 160 periods after hold entry, and at
-tt the fit's band scan stops at node vdd, so the tt phase and locked runs go to trtol 1 at once (19 to 24 % more).
-The mismatch bench took 66 CPU minutes, the flow 49, the model 43, the dco bench 26 and the mux bench 21. The
-cuts left are the phase run's trtol chosen from its own deck rather than from the band scan, the band scan's stop
-at vdd itself (doc/failures/loop-ff-retime-stack-step.md), and fewer held codes in loop_spread.
-
 
 The CI run of commit 890ac61 took 49.3 minutes of wall time (2960 s) and 262 CPU minutes: 15433 s of user and
 266 s of system time of `.ci/run` and all its children, read by `/usr/bin/time` around it (build, unit tests,
@@ -241,3 +230,16 @@ locked runs to trtol 1, which costs 19 to 24 % (doc/failures/loop-ff-retime-stac
 tt with doubled wire loads did not stop there and took 852 CPU s at trtol 7. The wire-load runs of the same tree
 (`--at wfac=2`, beside the six above) took 852, 768 and 1471 CPU s for loop and 1159, 1123 and 2211 s for
 loop_spread at tt, ss and ff.
+
+## CI run of 1a42278
+
+Whole CI: 415 CPU minutes, 71 minutes of wall time, commit 1a42278
+
+That run took 24455 s of user and 435 s of system time of `.ci/run` and all its children, read by `/usr/bin/time`
+around it, and 4273 s of wall time. It is over the 200-minute budget and over the 302 of the clean clone of
+697dd65. The loop benches alone took 177 CPU minutes (92 in the CI run of 638c6b4): the settled start holds four
+or eight whole codes in the phase run, loop_spread's locked run goes on to 160 periods after hold entry, and at
+tt the fit's band scan stops at node vdd, so the tt phase and locked runs go to trtol 1 at once (19 to 24 % more).
+The mismatch bench took 66 CPU minutes, the flow 49, the model 43, the dco bench 26 and the mux bench 21. The
+cuts left are the phase run's trtol chosen from its own deck rather than from the band scan, the band scan's stop
+at vdd itself (doc/failures/loop-ff-retime-stack-step.md), and fewer held codes in loop_spread.
