@@ -243,3 +243,12 @@ tt the fit's band scan stops at node vdd, so the tt phase and locked runs go to 
 The mismatch bench took 66 CPU minutes, the flow 49, the model 43, the dco bench 26 and the mux bench 21. The
 cuts left are the phase run's trtol chosen from its own deck rather than from the band scan, the band scan's stop
 at vdd itself (doc/failures/loop-ff-retime-stack-step.md), and fewer held codes in loop_spread.
+
+## CI run of 4f2f172
+
+The same code as 1a42278 with documents, plots and the pending list after it, run the same way with nothing
+beside it: SIGNOFF OPEN with the same figures, 62 of 70 specification items and the five planted faults caught.
+It took 21163 s of user and 388 s of system time and 3472 s of wall time. The difference from 1a42278 is the
+machine's load (two single-thread loop runs beside that one for part of it).
+
+Whole CI: 359 CPU minutes, 58 minutes of wall time, commit 4f2f172
