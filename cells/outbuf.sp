@@ -43,4 +43,10 @@ C3 main2 vss {0.15f*wfac*cfac}
 C4 mirror2 vss {0.15f*wfac*cfac}
 C5 main3 vss {0.15f*wfac*cfac}
 C6 mirror3 vss {0.15f*wfac*cfac}
+
+* MIRROR OUTPUT LOAD
+* mirror3 carries the output stage's gate capacitance, so the mirror side is loaded like the main side through
+* the third stage. Unloaded, the 26-fin stage drove 0.15 fF, and at ff a 2.5 ps step across its edge sent the
+* Newton iterates to 14 V and stopped the transient.
+C7 mirror3 vss {3.8f*cfac} $ gate of N21 and N22 with their drain held, 3.8 fF at tt
 .ends outbuf

@@ -247,23 +247,29 @@ def phase_errors(reference, divider):
     return nearest - reference
 
 
-def edge_frequency(edges, start, stop):
-    """Mean frequency of the edges that fall in [start, stop], over whole cycles."""
-    edges = np.asarray(edges)
+def line_frequency(edges, start, stop):
+    """Mean frequency of the edges that fall in [start, stop], from the slope of a least-squares line through them."""
+    edges = np.asarray(edges, dtype=float)
+    if not np.all(np.isfinite(edges)):
+        raise ModelError("an edge time is not a finite number")
     inside = edges[(edges >= start) & (edges <= stop)]
-    if len(inside) < 3:
-        raise ModelError(f"only {len(inside)} edges between {start:.3e} and {stop:.3e} s")
-    return (len(inside) - 1) / (inside[-1] - inside[0])
+    if len(inside) < 3 or np.any(np.diff(inside) <= 0):
+        raise ModelError(f"{len(inside)} edges between {start:.3e} and {stop:.3e} s, three rising ones needed")
+    return float(1 / np.polyfit(np.arange(inside.size), inside, 1)[0])
 
 
 def lock_figures(reference, divider, dco, target, edges=LOCK_EDGES):
-    """Lock over the last edges reference edges: each within the window and the mean frequency on target."""
+    """Lock over the last edges reference edges: each within the window and the mean frequency on target.
+
+    The frequency is the slope of a line through the DCO edges. Read from the first and last edge alone, the bang-bang
+    limit cycle moved it by up to 10 ps over the 124 ns window, 80 ppm of the 100 allowed, as the window's ends fell
+    (113 ppm at ff with errors of +5 and -5 ps at the ends)."""
     reference = np.asarray(reference)
     if len(reference) < edges + 1:
         raise ModelError(f"{len(reference)} reference edges, {edges + 1} needed")
     last = reference[-edges - 1:-1]
     error = phase_errors(last, divider)
-    frequency = edge_frequency(dco, last[0], last[-1])
+    frequency = line_frequency(dco, last[0], last[-1])
     ppm = (frequency / target - 1) * 1e6
     locked = bool(np.all(np.abs(error) <= LOCK_WINDOW) and abs(ppm) <= LOCK_PPM)
     return {"locked": int(locked), "frequency_hz": frequency, "frequency_ppm": ppm,

@@ -203,6 +203,44 @@ def test_closing_dither_from_the_preset_write():
         loop.closing_dither(events, plan, round(64.3 * 256), edges[plan.close + 1])
 
 
+def test_preset_updates_count_the_edges_from_the_write_to_closing():
+    plan = loop.locked_plan(40, 64.3, GAINS, 14.123e-9)
+    write = [cycle for cycle, address, _ in plan.writes if address == model.FINE_PRESET][0]
+    assert loop.preset_updates(plan) == plan.close - write
+    later = loop.locked_plan(40, 64.3, GAINS, 14.123e-9 + 3 * loop.WRITE_PERIOD, pause=3)
+    assert later.close == plan.close + 3
+    assert loop.preset_updates(later) == loop.preset_updates(plan) + 3
+    with pytest.raises(loop.LoopError):
+        loop.preset_updates(loop.Plan(plan.edges, [], close=plan.close))
+
+
+def test_pause_delays_the_enable_and_the_closing_edge_alike():
+    plan = loop.locked_plan(40, 64.3, GAINS, 14.123e-9)
+    later = loop.locked_plan(40, 64.3, GAINS, 14.123e-9 + 5 * loop.WRITE_PERIOD, pause=5)
+    enable = [cycle for cycle, _, value in plan.writes if value == model.DCO_EN][0]
+    moved = [cycle for cycle, _, value in later.writes if value == model.DCO_EN][0]
+    assert moved == enable + 5
+    assert later.edges[moved] - plan.edges[enable] == pytest.approx(5 * loop.WRITE_PERIOD)
+    assert later.edges[later.close] - plan.edges[plan.close] == pytest.approx(5 * loop.WRITE_PERIOD)
+
+
+def test_replay_pause_gives_the_model_the_transistors_residue():
+    plan = loop.locked_plan(40, 64.3, GAINS, 14.123e-9)
+    code = round(64.3 * 256)                              # fraction 77 of 256
+    updates = loop.preset_updates(plan)
+    own = measure.open_loop_dither(code, updates)[0]
+    assert loop.replay_pause(plan, code, own) == 0
+    # a residue three updates on needs three idle edges, and one three updates back needs the rest of the cycle
+    assert loop.replay_pause(plan, code, measure.open_loop_dither(code, updates + 3)[0]) == 3
+    assert loop.replay_pause(plan, code, (own - 3 * 77) % 256) == 253
+    # a whole preset never moves the residue, and an odd residue can't come from an even fraction
+    assert loop.replay_pause(plan, 64 * 256, 0) == 0
+    with pytest.raises(loop.LoopError):
+        loop.replay_pause(plan, 64 * 256, 5)
+    with pytest.raises(loop.LoopError):
+        loop.replay_pause(plan, 64 * 256 + 2, 1)
+
+
 def test_rotation_residue_of_four_rotations_in_five():
     rotation = np.array([0, 0, 0, 1, 1, 1, 1, 0, 1, 1, 1, 1])
     residue = loop.rotation_residue(rotation, period=250e-12) * 1e12
@@ -406,15 +444,6 @@ def test_run_transistors_at_trtol_1_alone_and_other_failures_raise(monkeypatch, 
     fake_runs(monkeypatch, tmp_path, ["small", "small"])
     with pytest.raises(spice.SimulationError):
         loop.run_transistors(tmp_path / "twice", "loop_locked", plan, 0.7)
-
-
-def test_fit_step_held_follows_the_fit_core_runs(monkeypatch):
-    monkeypatch.setattr(loop.dco_bench, "FINER_STEP", set())
-    assert loop.fit_step_held()
-    monkeypatch.setattr(loop.dco_bench, "FINER_STEP", {"sweep"})
-    assert loop.fit_step_held()
-    monkeypatch.setattr(loop.dco_bench, "FINER_STEP", {"core"})
-    assert not loop.fit_step_held()
 
 
 def made_up_ring(period_56=281.7e-12, per_band=7.3e-12, per_lsb=0.0977e-12):

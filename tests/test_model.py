@@ -68,12 +68,30 @@ def test_phase_error_rejects_empty_edges():
         model.phase_errors(np.arange(4) * 4e-9, np.array([]))
 
 
-def test_edge_frequency_counts_whole_cycles():
-    edges = np.arange(200) * T_DCO
-    assert model.edge_frequency(edges, 0, 100e-9) == pytest.approx(4e9, rel=1e-9)
-    assert model.edge_frequency(edges[::2], 0, 100e-9) == pytest.approx(2e9, rel=1e-9)
+def test_line_frequency_of_known_clocks_and_a_limit_cycle():
+    edges = np.arange(600) * T_DCO
+    assert model.line_frequency(edges, 0, 124e-9) == pytest.approx(4e9, rel=1e-9)
+    assert model.line_frequency(edges[::2], 0, 124e-9) == pytest.approx(2e9, rel=1e-9)
+    assert model.line_frequency(edges * (1 + 200e-6), 0, 124e-9) == pytest.approx(4e9 / (1 + 200e-6), rel=1e-9)
+    # a +-5 ps limit cycle of 4 ns with the window's ends on opposite sides
+    swing = np.where((edges // 4e-9) % 2 == 0, 5e-12, -5e-12)
+    swung = edges + swing
+    start, stop = 0.0, 31 * 4e-9 + 0.5e-9
+    inside = swung[(swung >= start) & (swung <= stop)]
+    assert abs((inside.size - 1) / (inside[-1] - inside[0]) / 4e9 - 1) > 70e-6    # the end edges alone
+    assert abs(model.line_frequency(swung, start, stop) / 4e9 - 1) < 10e-6
+
+
+def test_line_frequency_refuses_few_or_garbled_edges():
+    edges = np.arange(100) * T_DCO
     with pytest.raises(model.ModelError):
-        model.edge_frequency(edges, 1, 2)
+        model.line_frequency(edges, 1, 2)
+    with pytest.raises(model.ModelError):
+        model.line_frequency(edges[::-1], 0, 1e-6)
+    garbled = edges.copy()
+    garbled[10] = np.nan
+    with pytest.raises(model.ModelError):
+        model.line_frequency(garbled, 0, 1e-6)
 
 
 def loop_edges(errors, frequency=4e9):

@@ -64,10 +64,10 @@ DECK_STEP = 2.5e-12                       # 100 points a DCO cycle, as the fit
 # ngspice lowers trtol from 7 to 1 in a deck with XSPICE devices unless xtrtol is set. At trtol 1 the core ran
 # about 530 ppm faster than in the DCO deck (no XSPICE devices, trtol 7), and 19 to 24 % slower in CPU at tt and
 # ss (16 ns of the locked deck: 258 s against 208 s at tt, 283 s against 231 s at ss). The loop deck therefore
-# runs at the fit's trtol. At ff it stopped with "timestep too small" 4.5 to 7 ns in, near the DCO's start, at
-# xtrtol 2, 3 and 7, so a run that stops so is made again at ngspice's trtol of 1 in a folder of its own. With
-# the detector's retiming chain on stacked gates the ff phase run stopped at trtol 1 as well, 26 ps into the first
-# reference ramp, so a run that starts at trtol 1 is made again at the fit's trtol.
+# runs at the fit's trtol, and a run that stops with "timestep too small" is made again at ngspice's trtol of 1 in
+# a folder of its own; the locked run starts at the trtol that the phase run needed. At ff the phase run stopped so
+# about 5.6 ns in until the output buffer's mirror stage got its load. A locked run that starts at trtol 1 and
+# stops is made again at the fit's trtol.
 FIT_TRTOL = 7
 REPLAY_STEP = 0.25e-12
 
@@ -127,13 +127,13 @@ def gain_writes(gains):
             (model.FF_GAIN, gains["ff_gain"])]
 
 
-def programming(band, preset, gains):
-    """Writes of the warm start and the DCO enable, one an edge from WRITE_START; returns them and the
-    enable's edge."""
+def programming(band, preset, gains, pause=0):
+    """Writes of the warm start and the DCO enable, one an edge from WRITE_START, with pause idle edges before the
+    enable; returns them and the enable's edge."""
     registers = gain_writes(gains) + [(model.COARSE, band), (model.FINE_PRESET, int(round(preset * 256))),
                                       (model.MON_WIN, MONITOR_CYCLES)]
     writes = [(WRITE_START + index, address, value) for index, (address, value) in enumerate(registers)]
-    enable = WRITE_START + len(writes)
+    enable = WRITE_START + len(writes) + pause
     return writes + [(enable, model.CTRL, model.DCO_EN)], enable
 
 
@@ -177,9 +177,10 @@ def window_cycles(spread):
     return SPREAD_CYCLES if spread else WINDOW_CYCLES
 
 
-def locked_plan(band, preset, gains, closing_edge, spread=False):
-    """Fast edges up to the closing edge, then the 4 ns reference; the loop closes at the closing edge."""
-    writes, enable = programming(band, preset, gains)
+def locked_plan(band, preset, gains, closing_edge, spread=False, pause=0):
+    """Fast edges up to the closing edge, then the 4 ns reference; the loop closes at the closing edge. pause
+    idle edges before the enable delay the DCO and everything after it by pause write periods."""
+    writes, enable = programming(band, preset, gains, pause)
     edges = [t for t in fast_edges(int((closing_edge - model.REF_DELAY) / WRITE_PERIOD) + 1, enable)
              if t <= closing_edge - FAST_PERIOD]
     close = len(edges)
@@ -302,11 +303,10 @@ def dco_frequency(edges, start, stop, least=RATIO):
 def held_frequency(edges, start, stop, least=6):
     """Frequency of a line fitted to the DCO edges between start and stop."""
     edges = np.asarray(edges)
-    inside = edges[(edges >= start) & (edges <= stop)]
-    if inside.size < least:
-        raise LoopError(f"only {inside.size} DCO edges between {start:.4e} and {stop:.4e} s")
-    slope = np.polyfit(np.arange(inside.size), inside, 1)[0]
-    return float(1 / slope)
+    count = np.count_nonzero((edges >= start) & (edges <= stop))
+    if count < least:
+        raise LoopError(f"only {count} DCO edges between {start:.4e} and {stop:.4e} s")
+    return model.line_frequency(edges, start, stop)
 
 
 class PresetLaw:
@@ -359,11 +359,6 @@ def closing_edge(divider_edge, reference_delay, error=START_ERROR):
 
 
 # FIT
-def fit_step_held():
-    """True unless a core run of the fit stopped at the DCO bench's step and ran again at the finer one."""
-    return "core" not in dco_bench.FINER_STEP
-
-
 def fit_band(folder, target):
     """The band that holds target with margin and its fine law (the bit weights), measured in the core."""
     coarse = np.array(BAND_SCAN)
@@ -549,6 +544,15 @@ def falling_edges(history):
     return times[(values == 0) & (previous == 1)]
 
 
+def preset_updates(plan):
+    """Falling edges of clk_ref that add the fine preset's fraction to the dither residue before the first decision,
+    one for each edge from the last FINE_PRESET write to the closing edge."""
+    writes = [cycle for cycle, address, _ in plan.writes if address == model.FINE_PRESET and cycle < plan.close]
+    if not writes:
+        raise LoopError("the plan writes no fine preset before the loop closes")
+    return plan.close - writes[-1]
+
+
 def closing_dither(events, plan, preset_code, before, prefix="d"):
     """Dither residue of the PI filter as the loop closes.
 
@@ -565,6 +569,8 @@ def closing_dither(events, plan, preset_code, before, prefix="d"):
     opened = falls[(falls > written[0]) & (falls < before)]
     if opened.size < 2:
         raise LoopError(f"{opened.size} falling edges of clk_ref between the preset write and the first decision")
+    if opened.size - 1 != preset_updates(plan):
+        raise LoopError(f"{opened.size - 1} open-loop updates of the dither, {preset_updates(plan)} in the plan")
     residue, codes = measure.open_loop_dither(preset_code, opened.size - 1)
     seen = model.bus_at(events, f"{prefix}fine", 7, opened[1:] + CODE_SAMPLE)
     if not np.array_equal(seen, codes):
@@ -666,7 +672,7 @@ def moved_onto(edges, crossings, delay, name):
 
 def model_run(folder, fit, plan, vdd):
     """The model deck with the plan's writes and reference at REPLAY_STEP. Returns its reference, divider and DCO
-    (ph0) edges, each moved onto its interpolated crossing, and the CPU seconds.
+    (ph0) edges, each moved onto its interpolated crossing, its events and the CPU seconds.
 
     The model's detector still decides on its own edges, and at its own 2.5 ps step that grid would be about
     10 % of the phase step, so the replay runs at a finer step. It costs a few CPU seconds."""
@@ -689,14 +695,29 @@ def model_run(folder, fit, plan, vdd):
                                      measure.crossings(t, source, vdd / 2, "rise"), BRIDGE_DELAY, "reference"),
              "divider": moved_onto(model.rising_edges(events["div"]), times, through_mux, "divider"),
              "dco": moved_onto(dco[dco > enabled[0]], times[phases == 0], BRIDGE_DELAY, "ph0")}
-    return edges, cpu
+    return edges, events, cpu
 
 
-def replay(folder, fit, band, preset, gains, transistor_error, spread, vdd):
+def replay_pause(plan, preset_code, dither):
+    """Idle edges before the model's enable that give its filter the transistors' dither residue at closing.
+
+    The residue at closing is the preset's fraction summed over the open-loop falling edges, whose count follows
+    where each run's divider puts its closing edge. With a fine LSB above the proportional step every decision
+    moves the code by a whole LSB, so a model that closes on another residue takes other codes from the second
+    edge on (48 against 49 at ss), and the two slews part by quantisation alone."""
+    updates = preset_updates(plan)
+    for pause in range(256):
+        if measure.open_loop_dither(preset_code, updates + pause)[0] == dither:
+            return pause
+    raise LoopError(f"no pause gives the model a dither residue of {dither} at preset {preset_code}")
+
+
+def replay(folder, fit, band, preset, gains, transistor_error, dither, spread, vdd):
     """The model with the same writes, gains and codes. Its own phase run places its closing edge so that it
-    starts with the transistors' phase error. Returns the reference edges, divider edges, DCO edges and CPU s."""
+    starts with the transistors' phase error, and idle edges before its enable close it on the transistors'
+    dither residue. Returns the reference edges, divider edges, DCO edges, the idle edges and CPU s."""
     phase = phase_plan(band, preset, gains, TARGET, extra=RATIO)
-    edges, cpu_phase = model_run(folder / "phase", fit, phase, vdd)
+    edges, _, cpu_phase = model_run(folder / "phase", fit, phase, vdd)
     delay = reference_delay(edges["reference"], phase.edges)
     release = phase.edges[programming(band, preset, gains)[1] + RELEASE_EDGES]
 
@@ -704,16 +725,23 @@ def replay(folder, fit, band, preset, gains, transistor_error, spread, vdd):
     # too soon for the monitor write. The next edge, a divided period later, is then taken.
     divider = edges["divider"][edges["divider"] > release]
     for edge in divider:
+        closing = closing_edge(edge, delay, -transistor_error)
         try:
-            plan = locked_plan(band, preset, gains, closing_edge(edge, delay, -transistor_error), spread)
+            plan = locked_plan(band, preset, gains, closing, spread)
             break
         except LoopError:
             continue
     else:
         raise LoopError(f"no model divider edge among {divider.size} leaves room for the writes")
-    edges, cpu = model_run(folder / "locked", fit, plan, vdd)
+    preset_code = round(preset * 256)
+    pause = replay_pause(plan, preset_code, dither)
+    plan = locked_plan(band, preset, gains, closing + pause * WRITE_PERIOD, spread, pause)
+    edges, events, cpu = model_run(folder / "locked", fit, plan, vdd)
     window = window_edges(edges["reference"], plan, spread)
-    return window, edges["divider"], edges["dco"], cpu_phase + cpu
+    model_dither = closing_dither(events, plan, preset_code, window[1], prefix="")
+    if model_dither != dither:
+        raise LoopError(f"the model closed on a dither residue of {model_dither}, the transistors on {dither}")
+    return window, edges["divider"], edges["dco"], pause, cpu_phase + cpu
 
 
 def agreement(model_window, model_divider, model_dco, window, errors, ph0, spread):
@@ -790,16 +818,15 @@ def main(argv=None):
     gains = gains_for(fit.k_fine)
 
     # PHASE RUN
-    # A corner whose core runs stopped at the fit's step (ff so far) has also stopped the loop deck at every
-    # xtrtol above 1, each time after 150 to 300 CPU s, so the phase run then goes to trtol 1 at once. After the
-    # divider's first edge the run holds whole fine codes around the model's preset (and around the hold code in
+    # The phase run starts at the fit's trtol at every corner and runs again at trtol 1 only if it stops there. After
+    # the divider's first edge the run holds whole fine codes around the model's preset (and around the hold code in
     # loop_spread), and the locked run's preset comes from their frequencies. The fine law is summed from single
     # bits, and at the model's code that sum missed the transistors by 290 to 680 ppm.
     codes = preset_codes(preset)
     hold_codes = preset_codes(preset - FREQUENCY_STEP / fit.k_fine) if options.spread else []
     plan = phase_plan(fit.band, preset, gains, mean_frequency(fit, preset), codes=codes + hold_codes)
     t, waves, _, cpu["phase"], retried = run_transistors(folder / "phase", "loop_phase", plan, vdd,
-                                                         fit_trtol=fit_step_held())
+                                                         fit_trtol=True)
     progress("transistor phase run", cpu)
     reference = rises(t, waves["ref"], vdd)
     delay = reference_delay(reference, plan.edges)
@@ -858,8 +885,9 @@ def main(argv=None):
             threshold, bracket = step_measure.decision_threshold(errors[1:-1], decisions)
             figures["detector_threshold_ps"] = threshold * 1e12
             figures["detector_threshold_bracket_ps"] = bracket * 1e12
-        model_window, model_divider, model_dco, cpu["replay"] = replay(
-            folder / "replay", fit, fit.band, preset, gains, errors[0] - threshold, options.spread, vdd)
+        model_window, model_divider, model_dco, figures["replay_pause_edges"], cpu["replay"] = replay(
+            folder / "replay", fit, fit.band, preset, gains, errors[0] - threshold, figures["dither_at_closing"],
+            options.spread, vdd)
         figures.update(agreement(model_window, model_divider, model_dco, window, errors - threshold,
                                  rises(t, waves["ph0"], vdd), options.spread))
         progress("model replay", cpu)
