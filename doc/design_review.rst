@@ -379,6 +379,9 @@ schematic runs (transistor cells, no extraction) with the logic's RTL, or the st
      - high
      - The model deck stops at cal_fail; the ff stop was traced to the stacks' inner nodes, which the kit's
        cards leave without capacitance, and each now carries 0.02 fF (doc/failures/loop-ff-retime-stack-step.md).
+       The ff stop at trtol 7 was traced to the output buffer's unloaded mirror stage, which now carries the
+       output stage's gate capacitance (doc/failures/loop-ff-trtol7-stop.md); the phase run starts at trtol 7
+       at every corner.
      - The DCO fault's model run at tt, 847 against 280 CPU s; each bench's CPU in doc/cpu_time.md and the
        Whole CI line.
    * - M12
@@ -389,4 +392,7 @@ schematic runs (transistor cells, no extraction) with the logic's RTL, or the st
        read against the detector's own threshold bracketed by the run's decisions, with the model started as
        far from its zero; full-depth jitter over 160 periods from hold entry, with the entry step printed apart.
      - ``tests/test_step_measure.py`` (records shifted by half a limit cycle move the figure under 5 points);
-       ``loop`` at tt, ss and ff: 6.2, 23.0 and 0.2 %, so the row stays pending at ss (signoff/pending).
+       ``loop`` at tt, ss and ff on the tree of 1cc2fdf: 6.2, 23.0 and 0.2 %. The miss at ss was the DCO
+       running up to 210 ppm fast for tens of nanoseconds after en, from coarse plates left off their level;
+       with slvt coarse switches and the model replayed on the transistors' dither residue, 14.9, 5.95 and
+       0.70 % (signoff sim of the tree with slvt coarse switches, before the output buffer's mirror load, doc/failures/loop-phase-step-ss.md).

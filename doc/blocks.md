@@ -49,7 +49,9 @@ The input stage is a pseudo-differential pair: an inverter from ph0 (main side) 
 joined by a cross-coupled inverter pair of half their strength. Neither side switches alone, so the pair switches
 near the point where ph0 and ph5 cross. The second stage repeats this with a taper of about 3, and a third stage
 tapers by 3 again on both sides, so the main and mirror nodes carry equal loads up to the last stage. The output
-stage (46 p-fins, 40 n-fins) drives the 40 fF serializer pin from the main side.
+stage (46 p-fins, 40 n-fins) drives the 40 fF serializer pin from the main side, and the mirror side's third
+stage carries 3.8 fF, the output stage's gate capacitance, so that both sides see a load there too. Unloaded, that
+node stopped the ff loop deck at trtol 7 (doc/failures/loop-ff-trtol7-stop.md); the capacitor adds about 7 uW.
 
 Every device is slvt. With 10 mV on one device at a time, the buffer's own duty sigma at tt is 0.36 % with rvt
 devices and 0.20 % with slvt (outbuf_offsets bench, schematic), because the same offset is a smaller share of the

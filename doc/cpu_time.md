@@ -252,3 +252,69 @@ It took 21163 s of user and 388 s of system time and 3472 s of wall time. The di
 machine's load (two single-thread loop runs beside that one for part of it).
 
 Whole CI: 359 CPU minutes, 58 minutes of wall time, commit 4f2f172
+
+## Loop benches with the phase run at trtol 7 and the settled coarse bank
+
+The runs of this section and the next three were made on commits (bd8650c, 7c18fc1, 575dc9d, 1e57bdd) that were
+not kept in the history; their code went in again as one commit after them, and the next CI run recorded below is
+of that commit. Each is named here by its hash and by what its tree held.
+
+The phase run now starts at the fit's trtol at every corner and goes to trtol 1 only if it stops there; before,
+the tt runs went to trtol 1 whenever the fit's band scan had stopped on its step. Single `signoff sim` runs on the
+schematic, nine at once with two other single-thread runs beside them (load average 8 to 11 on 8 cores), so they
+are upper figures. Stage figures are the bench's own (fit / model / phase / locked / replay), the total is the user
+and system time of `signoff sim` read by `/usr/bin/time`.
+
+| bench | tt | ss | ff | tree |
+|---|---|---|---|---|
+| loop | 784 s (110 / 23 / 198 / 441 / 8) | 748 s (115 / 24 / 187 / 409 / 10) | 1300 s (172 / 20 / 328 / 767 / 8), trtol 1 | bd8650c |
+| loop_spread | 1052 s (110 / 23 / 297 / 607 / 10) | 984 s (112 / 23 / 273 / 559 / 12) | 1792 s (174 / 19 / 487 / 1098 / 8), trtol 1 | bd8650c |
+| model | 758 s | 705 s | 858 s | bd8650c |
+
+Against the runs of 1cc2fdf above (1264 / 775 / 1453 s and 1703 / 1122 / 2124 s) the tt runs at trtol 7 take 38
+to 40 % less. At ff the phase run still stopped at trtol 7 on that tree, about 5.6 ns in, and the retry cost
+about 100 CPU s a bench before it. The stop came from the output buffer's unloaded mirror stage
+(doc/failures/loop-ff-trtol7-stop.md); with its load `loop` at ff ran at trtol 7 in 872 CPU s (phase 178 s,
+locked 592 s) on the cells of 4806f83 with that mend alone.
+
+## CI run of 7c18fc1
+
+`.ci/run` in a fresh clone of 7c18fc1 (slvt coarse switches, the output buffer's mirror load, the phase run at
+trtol 7 at every corner), with an empty HOME and a copy of the locked files beside it and nothing else running,
+took 15576 s of user and 355 s of system time and 2420 s of wall time: 266 CPU minutes and 40 minutes. It ended
+SIGNOFF FAIL on one row outside the pending list, model_lock at ff, whose frequency reading the next commit
+mends (doc/failures/model-lock-frequency-window-end.md). Bench CPU seconds of that run, as the benches print them:
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| loop | 707 | 670 | 761 |
+| loop_spread | 1006 | 939 | 1130 |
+| model | 679 | 639 | 685 |
+| mismatch | 942 | 885 | 1021 |
+| dco | 294 | 340 | 318 |
+| mux | 290 | 284 | 313 |
+| flow | 2524 | | |
+| timing | 51 | | |
+
+No loop run went to trtol 1; the loop benches took 87 CPU minutes against 148 in the CI run of 4f2f172. The
+faults took 234 s of wall time.
+
+## CI run of 575dc9d
+
+The code of 7c18fc1 with the model lock's frequency read from a line through the DCO edges, run the same way with
+nothing else on the machine: SIGNOFF OPEN, 63 of 70 specification items with every miss on the pending list, the
+five planted faults caught in 241 s. `/usr/bin/time` read 15053 s of user and 346 s of system time and 2347 s of
+wall time. Bench CPU seconds (tt / ss / ff): loop 684 / 639 / 741, loop_spread 967 / 917 / 1055, model 678 / 618 /
+669, mismatch 930 / 878 / 997, dco 270 / 321 / 291, mux 273 / 258 / 281, flow 2418, timing 53. That is under the 320
+CPU minutes that the loop's revision allowed and still over the 200-minute budget; the flow (40 CPU minutes), the
+mismatch bench (47) and the loop benches (83) are the largest parts.
+
+Whole CI: 257 CPU minutes, 39 minutes of wall time, commit 575dc9d
+
+## CI run of 1e57bdd
+
+The code of 575dc9d with the held codes read by the model's line fit and the end-edge frequency reading removed,
+run the same way: SIGNOFF OPEN with the same 63 of 70 specification items and the five planted faults caught.
+`/usr/bin/time` read 15482 s of user and 349 s of system time and 2414 s of wall time.
+
+Whole CI: 264 CPU minutes, 40 minutes of wall time, commit 1e57bdd

@@ -17,8 +17,11 @@ ten phase steps stay equal at every code. A higher code removes capacitance and 
 
 The six coarse bits switch binary-weighted capacitor pairs, from 1.35 fF to 38.7 fF a plate. Each element is two
 capacitors joined by one nmos switch, which sits at the virtual ground between the pair and serves both phases.
-The 64 bands run from 2.2 to 6.35 GHz at tt, and adjacent bands overlap by more than half a band. The coarse bank
-is unchanged from the first cut.
+The 64 bands run from 2.2 to 6.35 GHz at tt, and adjacent bands overlap by more than half a band. The switches
+are slvt. A pair that opens away from its phases' crossing is left about 0.3 V off its running level, and only the
+open switch's subthreshold current brings it back; with rvt switches the ring ran 341 ppm fast 1 to 5 ns after en
+at ss and still 14 ppm fast 50 ns later, with slvt 135 ppm and then under 10 ppm from 5 ns on
+(doc/failures/dco-settling-after-enable.md).
 
 ## Fine bank
 
@@ -46,7 +49,8 @@ fine[6:4] is below k.
 | 7 | fine[6:4] < 7 | NAND3 |
 
 Note that an open plate swings below vss and pumps its own level up through the switch. The frequency therefore
-settles for about 150 ps after a switch opens, against one stage delay after a switch closes. Every measured code
+settles for about 150 ps after a fine switch opens, against one stage delay after a switch closes, which is the
+large part of the step only; a coarse pair's offset decays over a few nanoseconds more (above). Every measured code
 waits 0.2 ns before its window.
 
 ## Loads

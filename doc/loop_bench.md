@@ -214,7 +214,20 @@ signoff/pending (bbpd-loop-threshold).
 At ss the fine LSB is 2.41 MHz, above the 2 MHz proportional step, so every edge moves the code by a whole LSB
 one way or the other. The model's dither residue at closing is not the transistors' (the codes part on the
 second cycle: 48 against 49), and over the five edges of the slew that quantisation alone moves the slope by
-about a fifth. The row stays pending at ss.
+about a fifth.
+
+That was not the cause. With the model closed on the transistors' residue (it waits idle edges before its enable
+until it has summed the same count of the preset's fraction, and the bench checks the residue its codes show) the
+codes of the two runs are equal at every edge and the ss figure still read 22.5 %. The difference was the first,
+open-loop cycle: the transistor DCO ran up to 210 ppm fast for tens of nanoseconds after en at ss, because coarse
+plates that open while the ring is held are left about 0.3 V off their running level
+(doc/failures/dco-settling-after-enable.md). With slvt coarse switches the ring settles within about 10 ns:
+
+| run | detector threshold in the loop | slew, transistors / model (ps an edge) | crossing, transistors / model (edge) | phase_step_error_pct |
+|---|---|---|---|---|
+| loop tt, slvt switches | -0.17 ps | 2.06 / 1.77 | 5.15 / 5.92 | 14.9 |
+| loop ss, slvt switches | -2.72 ps | 1.51 / 1.42 | 5.26 / 5.42 | 5.95 |
+| loop ff, slvt switches | +1.22 ps | 1.88 / 1.89 | 6.47 / 6.43 | 0.70 |
 
 ## Jitter
 
@@ -316,5 +329,6 @@ as the DCO fit does, so the DCO's frequency error from the integration method is
 loop. ngspice lowers trtol from 7 to 1 in a deck with XSPICE devices, and the DCO deck has none, so the bench sets
 xtrtol to 7 in the loop deck's .spiceinit. At trtol 1 the same locked deck ran the DCO 530 ppm faster and took
 258 CPU s for 16 ns against 208 s at tt (283 against 231 s at ss). At ff the deck stops with "timestep too small"
-near the DCO's start at any xtrtol from 2 to 7, so a phase run that stops so is made again at trtol 1, and the
-locked run then starts at trtol 1 (`runs_retried` counts both). A 5 ps step read the DCO about 0.3 % slow. Only the nodes that are measured are saved.
+near the DCO's start at any xtrtol from 2 to 7, until the output buffer's mirror stage got its load
+(doc/failures/loop-ff-trtol7-stop.md). A phase run that stops so is made again at trtol 1, and the locked run then
+starts at trtol 1 (`runs_retried` counts both). A 5 ps step read the DCO about 0.3 % slow. Only the nodes that are measured are saved.

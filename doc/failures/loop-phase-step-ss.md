@@ -25,6 +25,31 @@ bench rebuilds from the first write (49, 49, 49), and the bench stopped on that 
 experimental tree on top of 1a42278, not kept). Restarting the residue on a preset write is a logic change, to
 be made with a logic-bench case before the bench can lean on it.
 
+The third attempt closes the model on the transistors' residue without a logic change. The residue at closing is
+the preset's fraction summed over the open-loop falling edges, and the model now waits a number of idle edges before
+its enable so that it sums the same count modulo the fraction's period (`replay_pause`); the bench checks the residue
+that the model's own codes show. Replayed on the transistor run at ss of the CI run of 4f2f172 (a model run of
+10 CPU s, 251 idle edges), the model's codes then equal the transistors' at every falling edge from before closing
+to the end of the window, and the figure still reads 22.5 % (slew 1.35 against 1.65 ps an edge, crossing 5.74
+against 5.21; RMS difference 14.4 % against 17.2 %). So the residue was not the cause.
+
+What differs is the first cycle, in which the loop is still open. With the same codes the transistors' error moves
+-1.62 ps and the model's -0.55 ps; from the second edge on the two slew alike (1.46 to 1.79 against 1.79 to 1.86 ps
+an edge). Fitted over each span in which the code stayed constant, the transistor DCO at ss runs above the frequency
+that the same code gives later in the run and in the phase run's held codes: +210 ppm 5 to 7 ns after its enable,
++100 ppm at 9 to 13 ns, +38 at 13 to 17 ns, +12 at 21 to 33 ns and 0 at 38 to 42 ns. The phase run's preset error
+shows the same excess right after enable (about 186 ppm at ss, 68 at tt, 4 at ff, against the held codes' law). The
+locked run closes about 5 ns after the enable, so the step starts while the DCO still settles, and the model's DCO
+does not settle.
+
+The cause was the coarse bank (doc/failures/dco-settling-after-enable.md): a coarse pair that opens while the ring
+is held is left about 0.3 V off its running level, and only the open switch's subthreshold current brings it back.
+The coarse switches are now slvt, and the ring settles within about 10 ns of en at ss. With that cell, the residue
+replay and the phase run at trtol 7 where it runs (signoff sim of the tree with slvt coarse switches, before the output buffer's mirror load, schematic), the figure reads
+14.9 % at tt, 5.95 % at ss and 0.70 % at ff, and every row of `loop` holds at the three corners. At tt the
+transistors still slew faster than the model (2.06 against 1.77 ps an edge), by 0.2 to 0.5 ps a cycle at fine codes
+51 and 52 whose held frequencies the model takes exactly, which was not analysed further.
+
 The threshold in the loop also sets the margin of lock. The step model passes 99.4 % of spread-off windows and
 87.4 % at full depth at -2.5 ps, against 98 % or more within ±1.5 ps, and with every wire load doubled the
 threshold reads -4.19 ps at tt and -7.78 ps at ss, where the spread-off windows miss. The symmetric detector with
