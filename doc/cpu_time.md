@@ -318,3 +318,25 @@ run the same way: SIGNOFF OPEN with the same 63 of 70 specification items and th
 `/usr/bin/time` read 15482 s of user and 349 s of system time and 2414 s of wall time.
 
 Whole CI: 264 CPU minutes, 40 minutes of wall time, commit 1e57bdd
+
+## CI run of 92b06ed
+
+The code of 1e57bdd committed again as 0b99fdc, with its records in 92b06ed. `.ci/run` in a fresh clone with an
+empty HOME and a copy of the locked files beside it, while four other single-thread simulation jobs shared the
+machine (load average 7 to 13 on 8 cores), so the wall time is an upper figure: SIGNOFF OPEN, 63 of 70
+specification items with every miss on the pending list, the five planted faults caught in 268 s. `/usr/bin/time`
+read 15667 s of user and 374 s of system time and 2800 s of wall time. Bench CPU seconds, as the benches print them:
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| loop | 701 | 669 | 758 |
+| loop_spread | 1008 | 926 | 1088 |
+| model | 673 | 641 | 686 |
+| mismatch | 968 | 917 | 1024 |
+| dco | 273 | 335 | 313 |
+| mux | 277 | 275 | 291 |
+| divider, wfac = 2 | 37 | 36 | 39 |
+| flow | 2644 | | |
+| timing | 50 | | |
+
+Whole CI: 267 CPU minutes, 47 minutes of wall time, commit 92b06ed
