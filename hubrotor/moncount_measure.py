@@ -62,3 +62,91 @@ def hold_droop(t, nodes, start, stop, vdd):
     if not np.any(high):
         raise MeasureError("no stored node is high when the hold starts")
     return max(0.0, float(np.max(before[high] - after[high])))
+
+
+def runts(t, wave, vdd, longest, start=None, stop=None, low=0.2, high=0.8):
+    """Runts of a clock over [start, stop]: every stay between low and high (shares of vdd) that returns to the
+    rail it came from or lasts longer than longest. Returns (runts, the longest stay).
+
+    Both ends of the span must lie at a rail."""
+    t = np.asarray(t, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if t.ndim != 1 or t.shape != wave.shape or t.size < 2:
+        raise MeasureError("time and wave must be equal 1-D arrays of two points or more")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(wave))) or np.any(np.diff(t) <= 0):
+        raise MeasureError("time must increase and every value must be finite")
+    if vdd <= 0 or longest <= 0 or not 0 < low < high < 1:
+        raise MeasureError("vdd, the longest stay and the levels must be positive and in order")
+    start = t[0] if start is None else start
+    stop = t[-1] if stop is None else stop
+    inside = (t >= start) & (t <= stop)
+    if not t[0] <= start < stop <= t[-1] or np.count_nonzero(inside) < 2:
+        raise MeasureError("the span lies outside the wave")
+    t, wave = t[inside], wave[inside]
+
+    # sample classes: -1 below low, +1 above high, 0 between
+    side = np.where(wave < low * vdd, -1, np.where(wave > high * vdd, 1, 0))
+    if side[0] == 0 or side[-1] == 0:
+        raise MeasureError("the span starts or ends between the rails")
+    middle = side == 0
+    entries = np.nonzero(~middle[:-1] & middle[1:])[0]      # last rail sample before each stay
+    exits = np.nonzero(middle[:-1] & ~middle[1:])[0] + 1    # first rail sample after it
+
+    def crossing(a, b):
+        level = (low if min(side[a], side[b]) < 0 else high) * vdd
+        return t[a] + (level - wave[a]) * (t[b] - t[a]) / (wave[b] - wave[a])
+
+    count, widest = 0, 0.0
+    for before, after in zip(entries, exits):
+        width = crossing(after - 1, after) - crossing(before, before + 1)
+        widest = max(widest, width)
+        if side[before] == side[after] or width > longest:
+            count += 1
+    return count, float(widest)
+
+
+def flip_bracket(offsets, cycles):
+    """Offsets either side of the step where an edge is sampled one clock cycle later.
+
+    offsets are edge times against the clock edge (any order) and cycles the clock cycle in which each was taken.
+    The cycle must rise by exactly one, once, as the offset grows. Returns (last early offset, first late offset)."""
+    offsets = np.asarray(offsets, dtype=float)
+    cycles = np.asarray(cycles)
+    if offsets.ndim != 1 or offsets.shape != cycles.shape or offsets.size < 2:
+        raise MeasureError("offsets and cycles must be equal lists of two or more")
+    if not np.all(np.isfinite(offsets)) or np.unique(offsets).size != offsets.size:
+        raise MeasureError("offsets must be finite and distinct")
+    if not np.all(np.equal(np.mod(cycles, 1), 0)):
+        raise MeasureError("cycles must be whole numbers")
+    order = np.argsort(offsets)
+    offsets, cycles = offsets[order], cycles[order].astype(int)
+    steps = np.diff(cycles)
+    if np.any((steps != 0) & (steps != 1)) or np.count_nonzero(steps) != 1:
+        raise MeasureError(f"the sampled cycle does not step once by one across the offsets: {list(cycles)}")
+    step = int(np.nonzero(steps)[0][0])
+    return float(offsets[step]), float(offsets[step + 1])
+
+
+def window_counts(t, clock, enable, outputs, cleared, spans, vdd):
+    """Count of each span against the clock edges seen while the enable is high in it.
+
+    spans are (begin, read) pairs in time order after the clear at cleared, each read after its enable has fallen.
+    Returns one (counted, edges) pair a span; a span whose enable is still high at its read has edges -1."""
+    rises = crossings(t, enable, vdd / 2, "rise")
+    falls = crossings(t, enable, vdd / 2, "fall")
+    edges = crossings(t, clock, vdd / 2, "rise")
+    results, before, last = [], 0, cleared
+    for begin, read in spans:
+        if not last <= begin < read:
+            raise MeasureError("spans must follow the clear and each other in order")
+        total = monitor_count(t, outputs, cleared, read, vdd)
+        seen = 0
+        for rise in rises[(rises >= begin) & (rises < read)]:
+            after = falls[falls > rise]
+            if after.size == 0 or after[0] >= read:
+                seen = -1
+                break
+            seen += count_between(edges, rise, after[0])
+        results.append((total - before, seen))
+        before, last = total, read
+    return results

@@ -3,7 +3,8 @@ import pytest
 
 from hubrotor.benches.moncount import clock_source
 from hubrotor.measure import MeasureError, crossings
-from hubrotor.moncount_measure import decode, hold_droop, monitor_count, read_counter, window_edges
+from hubrotor.moncount_measure import (decode, flip_bracket, hold_droop, monitor_count, read_counter, runts,
+                                       window_counts, window_edges)
 
 VDD = 0.7
 PERIOD = 250e-12
@@ -111,3 +112,113 @@ def test_droop_needs_a_high_node_and_a_hold_inside_the_run():
         hold_droop(t, low, 0.0, 100e-9, VDD)
     with pytest.raises(MeasureError):
         hold_droop(t, low + VDD, 0.0, 200e-9, VDD)
+
+
+# RUNTS
+def clock_with(ramp, dip=None, step=1e-12, cycles=8):
+    """A 4 GHz clock whose third falling edge takes ramp seconds; dip, if given, pulls the fifth high phase down to
+    that level and back instead of a full cycle."""
+    t = np.arange(0.0, cycles * PERIOD, step)
+    wave = np.where(np.mod(t, PERIOD) < PERIOD / 2, VDD, 0.0)
+    edge = 2 * PERIOD + PERIOD / 2
+    slow = (t >= edge) & (t < edge + ramp)
+    wave[slow] = VDD * (1 - (t[slow] - edge) / ramp)
+    wave[(t >= edge + ramp) & (t < 3 * PERIOD)] = 0.0
+    if dip is not None:
+        middle = 4 * PERIOD + PERIOD / 4
+        inside = np.abs(t - middle) < 20e-12
+        wave[inside] = VDD - (VDD - dip) * (1 - np.abs(t[inside] - middle) / 20e-12)
+    return t, wave
+
+
+def test_clean_clock_has_no_runts():
+    t, wave = clock_with(10e-12)
+    found, longest = runts(t, wave, VDD, PERIOD / 4, 0.1e-9, 1.9e-9)
+    assert found == 0
+    assert longest == pytest.approx(0.6 * 10e-12, abs=1e-12)
+
+
+def test_slow_edge_and_dip_are_runts():
+    t, wave = clock_with(120e-12)
+    found, longest = runts(t, wave, VDD, PERIOD / 4, 0.1e-9, 1.9e-9)
+    assert found == 1
+    assert longest == pytest.approx(0.6 * 120e-12, abs=1e-12)
+    # a slow edge just inside a quarter period is no runt
+    assert runts(t, wave, VDD, 0.6 * 130e-12, 0.1e-9, 1.9e-9)[0] == 0
+    t, wave = clock_with(10e-12, dip=0.4 * VDD)
+    assert runts(t, wave, VDD, PERIOD / 4, 0.1e-9, 1.9e-9)[0] == 1
+    t, wave = clock_with(10e-12, dip=0.85 * VDD)
+    assert runts(t, wave, VDD, PERIOD / 4, 0.1e-9, 1.9e-9)[0] == 0
+
+
+def test_longest_stay_in_both_orders():
+    t, wave = clock_with(120e-12)
+    wave[(t > 6 * PERIOD + 50e-12) & (t < 6 * PERIOD + 70e-12)] = 0.5 * VDD     # 20 ps stay, then back high
+    assert runts(t, wave, VDD, PERIOD / 4, 0.1e-9, 1.9e-9) == (2, pytest.approx(72e-12, abs=1e-12))
+    assert runts(t, wave[::-1].copy(), VDD, PERIOD / 4, 0.1e-9, 1.9e-9) == (2, pytest.approx(72e-12, abs=1e-12))
+
+
+def test_runts_reject_garbled_input():
+    t, wave = clock_with(10e-12)
+    with pytest.raises(MeasureError):
+        runts(t, wave[:-1], VDD, PERIOD / 4)
+    with pytest.raises(MeasureError):
+        runts(t, wave, VDD, PERIOD / 4, 0.1e-9, 3e-9)
+    t, wave = clock_with(120e-12)
+    with pytest.raises(MeasureError):
+        runts(t, wave, VDD, PERIOD / 4, 0.1e-9, 2.5 * PERIOD + 60e-12)   # ends on an edge
+    wave[100] = np.nan
+    with pytest.raises(MeasureError):
+        runts(t, wave, VDD, PERIOD / 4)
+
+
+# SAMPLING FLIP
+def test_flip_bracket_known_answer_in_any_order():
+    offsets = [-20e-12, 0.0, 10e-12, 20e-12, 30e-12]
+    cycles = [3, 3, 3, 4, 4]
+    assert flip_bracket(offsets, cycles) == (10e-12, 20e-12)
+    assert flip_bracket(offsets[::-1], cycles[::-1]) == (10e-12, 20e-12)
+
+
+def test_flip_bracket_needs_one_step_of_one():
+    with pytest.raises(MeasureError):
+        flip_bracket([0.0, 1e-12, 2e-12], [3, 3, 3])
+    with pytest.raises(MeasureError):
+        flip_bracket([0.0, 1e-12, 2e-12], [3, 5, 5])
+    with pytest.raises(MeasureError):
+        flip_bracket([0.0, 1e-12, 2e-12, 3e-12], [3, 4, 3, 4])
+    with pytest.raises(MeasureError):
+        flip_bracket([0.0, 1e-12, 2e-12], [3, -1, 4])
+    with pytest.raises(MeasureError):
+        flip_bracket([0.0, 0.0], [3, 4])
+    with pytest.raises(MeasureError):
+        flip_bracket([0.0, 1e-12], [3])
+
+
+# SWEEP WINDOW COUNTS
+def test_window_counts_known_answer():
+    t = np.arange(0.0, 60 * PERIOD, 1e-12)
+    clock = np.where(np.mod(t, PERIOD) < PERIOD / 2, VDD, 0.0)
+    enable = np.where((t > 2.5 * PERIOD) & (t < 12.5 * PERIOD), VDD, 0.0)
+    enable += np.where((t > 30.5 * PERIOD) & (t < 33.5 * PERIOD), VDD, 0.0)
+    edges = np.floor(t / PERIOD)
+    value = np.clip(edges - 2, 0, 10) + np.clip(edges - 30, 0, 3)
+    outputs = np.stack([(value.astype(int) >> bit) & 1 for bit in range(4)], axis=1) * VDD
+    spans = [(0.2e-9, 25 * PERIOD), (25 * PERIOD, 45 * PERIOD)]
+    assert window_counts(t, clock, enable, outputs, 0.1e-9, spans, VDD) == [(10, 10), (3, 3)]
+    # an extra counted edge in the second window
+    outputs = np.stack([(value.astype(int) + (t > 40 * PERIOD) >> bit) & 1 for bit in range(4)], axis=1) * VDD
+    assert window_counts(t, clock, enable, outputs, 0.1e-9, spans, VDD) == [(10, 10), (4, 3)]
+
+
+def test_window_counts_reject_bad_spans():
+    t = np.arange(0.0, 20 * PERIOD, 1e-12)
+    clock = np.where(np.mod(t, PERIOD) < PERIOD / 2, VDD, 0.0)
+    enable = np.zeros_like(t)
+    outputs = np.zeros((t.size, 4))
+    with pytest.raises(MeasureError):
+        window_counts(t, clock, enable, outputs, 1e-9, [(0.5e-9, 2e-9)], VDD)
+    with pytest.raises(MeasureError):
+        window_counts(t, clock, enable, outputs, 0.1e-9, [(1e-9, 2e-9), (1.5e-9, 3e-9)], VDD)
+    with pytest.raises(MeasureError):
+        window_counts(t, clock, enable, outputs, 0.1e-9, [(1e-9, 9e-9)], VDD)
