@@ -3,13 +3,14 @@
 * CLOCK INPUT
 N1 clock_bar clk vdd vdd pmos_slvt l=20n nfin=2 $ same gate as every phase dummy
 N2 clock_bar clk vss vss nmos_slvt l=20n nfin=2 $ same gate as every phase dummy
-N3 clock clock_bar vdd vdd pmos_rvt l=20n nfin=2 $ drives both synchroniser clocks
-N4 clock clock_bar vss vss nmos_rvt l=20n nfin=2 $ drives both synchroniser clocks
+N3 clock clock_bar vdd vdd pmos_rvt l=20n nfin=3 $ drives the three synchroniser clocks
+N4 clock clock_bar vss vss nmos_rvt l=20n nfin=3 $ drives the three synchroniser clocks
 
 * ENABLE SYNCHRONISER
-* Both flops are sense-amplifier flops clocked by the rising clock, as in phase_mux. An en edge on the clock edge
-* only delays the decision, because the SR latch holds its old value until one side of the cross-coupled pair
-* has fallen, so neither q nor ens ever rests at a mid level.
+* All three flops are sense-amplifier flops clocked by the rising clock, as in phase_mux. An en edge on the clock
+* edge only delays the decision, because the SR latch holds its old value until one side of the cross-coupled pair
+* has fallen, so neither q nor ens ever rests at a mid level. The third flop gives a late sync1 decision a second
+* whole cycle to die out in, which the MTBF needs (doc/moncount.md).
 Nenp en_n en vdd vdd pmos_lvt l=20n nfin=1 $ complement for the input pair, light load on en
 Nenn en_n en vss vss nmos_lvt l=20n nfin=1 $ complement for the input pair, light load on en
 Nsync1t sync1tail clock vss vss nmos_lvt l=20n nfin=2 $ tail, carries both sides while they fall together
@@ -50,8 +51,27 @@ Nsync2bp sync2q_n sync2low_n vdd vdd pmos_lvt l=20n nfin=1 $ SR latch, q_n set b
 Nsync2bf sync2q_n sync2q vdd vdd pmos_lvt l=20n nfin=1 $ SR latch feedback
 Nsync2bn sync2q_n sync2low_n sync2bs vss nmos_lvt l=20n nfin=1 $ SR latch, q_n set by low_n
 Nsync2bm sync2bs sync2q vss vss nmos_lvt l=20n nfin=1 $ SR latch feedback
-N25 ens sync2q_n vdd vdd pmos_rvt l=20n nfin=2 $ static copy of the enable for the clock gate
-N26 ens sync2q_n vss vss nmos_rvt l=20n nfin=2 $ static copy of the enable for the clock gate
+* sync3 samples sync2 in the same way.
+Nsync3t sync3tail clock vss vss nmos_lvt l=20n nfin=2 $ tail, carries both sides while they fall together
+Nsync3ia sync3left sync2q sync3tail vss nmos_lvt l=20n nfin=2 $ input pair
+Nsync3ib sync3right sync2q_n sync3tail vss nmos_lvt l=20n nfin=2 $ input pair
+Nsync3sh sync3left vdd sync3right vss nmos_lvt l=20n nfin=1 $ always on, keeps the low side static after sync2 moves
+Nsync3ln sync3high_n sync3low_n sync3left vss nmos_lvt l=20n nfin=2 $ cross-coupled pair, regenerates
+Nsync3rn sync3low_n sync3high_n sync3right vss nmos_lvt l=20n nfin=2 $ cross-coupled pair, regenerates
+Nsync3lp sync3high_n sync3low_n vdd vdd pmos_lvt l=20n nfin=1 $ cross-coupled pair, regenerates
+Nsync3rp sync3low_n sync3high_n vdd vdd pmos_lvt l=20n nfin=1 $ cross-coupled pair, regenerates
+Nsync3lc sync3high_n clock vdd vdd pmos_lvt l=20n nfin=1 $ precharge while the clock is low
+Nsync3rc sync3low_n clock vdd vdd pmos_lvt l=20n nfin=1 $ precharge while the clock is low
+Nsync3qp sync3q sync3high_n vdd vdd pmos_lvt l=20n nfin=1 $ SR latch, q set by high_n
+Nsync3qf sync3q sync3q_n vdd vdd pmos_lvt l=20n nfin=1 $ SR latch feedback
+Nsync3qn sync3q sync3high_n sync3qs vss nmos_lvt l=20n nfin=1 $ SR latch, q set by high_n
+Nsync3qm sync3qs sync3q_n vss vss nmos_lvt l=20n nfin=1 $ SR latch feedback
+Nsync3bp sync3q_n sync3low_n vdd vdd pmos_lvt l=20n nfin=1 $ SR latch, q_n set by low_n
+Nsync3bf sync3q_n sync3q vdd vdd pmos_lvt l=20n nfin=1 $ SR latch feedback
+Nsync3bn sync3q_n sync3low_n sync3bs vss nmos_lvt l=20n nfin=1 $ SR latch, q_n set by low_n
+Nsync3bm sync3bs sync3q vss vss nmos_lvt l=20n nfin=1 $ SR latch feedback
+N25 ens sync3q_n vdd vdd pmos_rvt l=20n nfin=2 $ static copy of the enable for the clock gate
+N26 ens sync3q_n vss vss nmos_rvt l=20n nfin=2 $ static copy of the enable for the clock gate
 
 * COUNT CLOCK GATE
 * ens changes only while clock_bar is low, so the gated clock is parked high with no runt pulse.
@@ -146,6 +166,15 @@ Cwsync2q sync2q vss {0.15f*wfac*cfac}
 Cwsync2q_n sync2q_n vss {0.15f*wfac*cfac}
 Cwsync2qs sync2qs vss {0.15f*wfac*cfac}
 Cwsync2bs sync2bs vss {0.15f*wfac*cfac}
+Cwsync3tail sync3tail vss {0.15f*wfac*cfac}
+Cwsync3left sync3left vss {0.15f*wfac*cfac}
+Cwsync3right sync3right vss {0.15f*wfac*cfac}
+Cwsync3high_n sync3high_n vss {0.15f*wfac*cfac}
+Cwsync3low_n sync3low_n vss {0.15f*wfac*cfac}
+Cwsync3q sync3q vss {0.15f*wfac*cfac}
+Cwsync3q_n sync3q_n vss {0.15f*wfac*cfac}
+Cwsync3qs sync3qs vss {0.15f*wfac*cfac}
+Cwsync3bs sync3bs vss {0.15f*wfac*cfac}
 C16 ens vss {0.15f*wfac*cfac}
 C17 count_clock vss {0.15f*wfac*cfac}
 C18 gate_foot vss {0.15f*wfac*cfac}
