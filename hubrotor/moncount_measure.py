@@ -150,3 +150,48 @@ def window_counts(t, clock, enable, outputs, cleared, spans, vdd):
         results.append((total - before, seen))
         before, last = total, read
     return results
+
+
+def regeneration_fit(offsets, delays, flip, shortest, longest, unit=1e-12):
+    """Fit of a flop's decision delay near its flip, delay = t0 - tau ln(|offset - flip| / unit).
+
+    Only points with shortest <= |offset - flip| <= longest enter the fit. Returns (t0, tau, points, rms residue),
+    t0 being the delay at one unit from the flip."""
+    offsets = np.asarray(offsets, dtype=float)
+    delays = np.asarray(delays, dtype=float)
+    if offsets.ndim != 1 or offsets.shape != delays.shape:
+        raise MeasureError("offsets and delays must be equal 1-D lists")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(delays))) or np.any(delays <= 0):
+        raise MeasureError("offsets and delays must be finite, and every delay positive")
+    if not (np.isfinite(flip) and 0 < shortest < longest and unit > 0):
+        raise MeasureError("the flip must be finite and the distance range positive and in order")
+    distance = np.abs(offsets - flip)
+    inside = (distance >= shortest) & (distance <= longest)
+    logs = np.log(distance[inside] / unit)
+    if np.count_nonzero(inside) < 4 or np.ptp(logs) < np.log(10):
+        raise MeasureError("the fit needs four points or more over at least a decade of distance from the flip")
+    slope, t0 = np.polyfit(logs, delays[inside], 1)
+    tau = -slope
+    residue = float(np.sqrt(np.mean((delays[inside] - (t0 + slope * logs)) ** 2)))
+    # A scatter of a fifth of tau would move the fitted tau by more than the margins it is used for.
+    if not tau > 0 or residue > 0.2 * tau:
+        raise MeasureError(f"the delays do not follow a logarithm of the distance (tau {tau:.3e} s, "
+                           f"rms residue {residue:.3e} s)")
+    return float(t0), float(tau), int(np.count_nonzero(inside)), residue
+
+
+def synchroniser_mtbf(t0, tau, period, edge_rate, flops, unit=1e-12):
+    """Mean time between failures, as log10 of seconds, of a chain of flops with the delay law of regeneration_fit.
+
+    A flop fails when its output has not crossed half vdd at the next clock edge. An edge within
+    w = 2 unit exp((t0 - period) / tau) of the first flop's flip, either side, does so, and so does an input
+    within w of each later flop's flip, which a late output lands on with a chance of w / tau. The chain fails
+    when every flop but the last has failed."""
+    if not (tau > 0 and period > 0 and edge_rate > 0 and unit > 0 and np.isfinite(t0)):
+        raise MeasureError("tau, period, edge rate and unit must be positive and t0 finite")
+    if int(flops) != flops or flops < 2:
+        raise MeasureError("a synchroniser has two flops or more")
+    exponent = (t0 - period) / tau
+    log_window = np.log(2 * unit) + exponent
+    log_failure = np.log(edge_rate) + log_window - np.log(period) + (flops - 2) * (log_window - np.log(tau))
+    return float(-log_failure / np.log(10))

@@ -3,8 +3,8 @@ import pytest
 
 from hubrotor.benches.moncount import clock_source
 from hubrotor.measure import MeasureError, crossings
-from hubrotor.moncount_measure import (decode, flip_bracket, hold_droop, monitor_count, read_counter, runts,
-                                       window_counts, window_edges)
+from hubrotor.moncount_measure import (decode, flip_bracket, hold_droop, monitor_count, read_counter, regeneration_fit,
+                                       runts, synchroniser_mtbf, window_counts, window_edges)
 
 VDD = 0.7
 PERIOD = 250e-12
@@ -222,3 +222,60 @@ def test_window_counts_reject_bad_spans():
         window_counts(t, clock, enable, outputs, 0.1e-9, [(1e-9, 2e-9), (1.5e-9, 3e-9)], VDD)
     with pytest.raises(MeasureError):
         window_counts(t, clock, enable, outputs, 0.1e-9, [(1e-9, 9e-9)], VDD)
+
+
+# REGENERATION
+def regeneration_points(t0=46e-12, tau=4.4e-12, flip=17.356e-12):
+    distances = 1e-15 * np.array([30, 50, 100, 200, 300, 500, 1000])
+    return flip - distances, t0 - tau * np.log(distances / 1e-12), flip
+
+
+def test_regeneration_fit_known_answer():
+    offsets, delays, flip = regeneration_points()
+    t0, tau, points, residue = regeneration_fit(offsets, delays, flip, 20e-15, 1.2e-12)
+    assert t0 == pytest.approx(46e-12, rel=1e-9)
+    assert tau == pytest.approx(4.4e-12, rel=1e-9)
+    assert points == 7
+    assert residue < 1e-18
+    # points outside the range are left out
+    offsets = np.r_[offsets, flip - 5e-15, flip - 10e-12]
+    delays = np.r_[delays, 90e-12, 40e-12]
+    assert regeneration_fit(offsets, delays, flip, 20e-15, 1.2e-12)[:3] == (pytest.approx(46e-12),
+                                                                            pytest.approx(4.4e-12), 7)
+
+
+def test_regeneration_fit_rejects_garbled_input():
+    offsets, delays, flip = regeneration_points()
+    with pytest.raises(MeasureError):
+        regeneration_fit(offsets, delays[::-1], flip, 20e-15, 1.2e-12)          # delay falls towards the flip
+    with pytest.raises(MeasureError):
+        regeneration_fit(offsets, delays[np.array([3, 0, 5, 1, 6, 2, 4])], flip, 20e-15, 1.2e-12)   # shuffled
+    with pytest.raises(MeasureError):
+        regeneration_fit(offsets[:3], delays[:3], flip, 20e-15, 1.2e-12)        # too few points
+    with pytest.raises(MeasureError):
+        regeneration_fit(offsets, delays, flip, 150e-15, 1.2e-12)               # less than a decade left
+    with pytest.raises(MeasureError):
+        regeneration_fit(offsets[:-1], delays, flip, 20e-15, 1.2e-12)
+    delays[2] = np.nan
+    with pytest.raises(MeasureError):
+        regeneration_fit(offsets, delays, flip, 20e-15, 1.2e-12)
+
+
+def test_mtbf_known_answer():
+    # w = 2 ps e^-50, one failure per edge rate * w / T
+    t0, tau, period, rate = 50e-12, 4e-12, 250e-12, 1e6
+    window = 2e-12 * np.exp(-50)
+    assert synchroniser_mtbf(t0, tau, period, rate, 2) == pytest.approx(np.log10(period / (rate * window)))
+    assert synchroniser_mtbf(t0, tau, period, rate, 3) == pytest.approx(
+        np.log10(period / (rate * window) * tau / window))
+    # a slower regeneration shortens it
+    assert synchroniser_mtbf(t0, 8e-12, period, rate, 2) < synchroniser_mtbf(t0, tau, period, rate, 2)
+
+
+def test_mtbf_rejects_bad_input():
+    with pytest.raises(MeasureError):
+        synchroniser_mtbf(50e-12, -4e-12, 250e-12, 1e6, 2)
+    with pytest.raises(MeasureError):
+        synchroniser_mtbf(50e-12, 4e-12, 250e-12, 1e6, 1)
+    with pytest.raises(MeasureError):
+        synchroniser_mtbf(np.nan, 4e-12, 250e-12, 1e6, 3)

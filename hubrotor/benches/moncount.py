@@ -6,8 +6,8 @@ import numpy as np
 
 from hubrotor import measure, spice
 from hubrotor.kitcells import write_kit_cells
-from hubrotor.moncount_measure import (flip_bracket, hold_droop, monitor_count, read_counter, runts,
-                                       window_counts, window_edges)
+from hubrotor.moncount_measure import (flip_bracket, hold_droop, monitor_count, read_counter, regeneration_fit,
+                                       runts, synchroniser_mtbf, window_counts, window_edges)
 
 DECK = spice.ROOT / "benches" / "moncount.sp"
 PERIOD = 250e-12
@@ -39,6 +39,24 @@ REVIEWED_RISE = 21.588e-12
 REVIEWED_FALL = -1.611e-12
 FINE_STEP = 0.5e-12
 BISECTIONS = 9          # from the fine step to about 1 fs, one short run each
+
+# REGENERATION
+# One run places both en edges these distances ahead of their flips, where sync1 decides in the early cycle and
+# its delay grows as the log of the distance up to about 2 ps at ss. Below about 20 fs the flip moves from run to
+# run with the time steps, so the fit starts above it.
+DISTANCES = tuple(1e-15 * distance for distance in (30, 50, 100, 200, 300, 500, 1000))
+FIT_RANGE = (20e-15, 1.2e-12)
+
+# ENABLE RATE
+# A monitor window spends 2 reference cycles in clear, its W cycles with en high and 4 in settle, and the monitor
+# then idles a cycle before the next one (rtl/hubrotor_monitor.sv). In lock the sequencer runs 1024-cycle check
+# windows back to back; the register port's shortest window is 4 cycles.
+REFERENCE_PERIOD = 4e-9
+WINDOW_OVERHEAD = 7
+LOCK_WINDOW = 1024
+PORT_WINDOW = 4
+FLOPS = 3
+YEAR = 365.25 * 86400
 
 
 def pwl(name, points):
@@ -133,11 +151,22 @@ def sweep_figures(t, waves, plan, vdd):
 
     if not delays:
         raise measure.MeasureError("sync1 never moved in the sweep windows")
+
+    # sync1 decision that follows each window's rising and falling en edge
+    def decision(edges, reference):
+        taken = edges[(edges > reference - PERIOD / 2) & (edges < reference + 2 * PERIOD)]
+        return taken[0] - clock_rises[clock_rises < taken[0]][-1] if taken.size else np.nan
+
+    sync1_rises = measure.crossings(t, waves["sync1"], vdd / 2, "rise")
+    sync1_falls = measure.crossings(t, waves["sync1"], vdd / 2, "fall")
+    rise_delays = [decision(sync1_rises, up) for up, _ in references]
+    fall_delays = [decision(sync1_falls, down) for _, down in references]
     found, longest = runts(t, waves["count_clock"], vdd, PERIOD / 4, clear_ends[0], spans[-1][1])
     held, _ = runts(t, waves["sync1"], vdd, PERIOD / 4, clear_ends[0], spans[-1][1])
     return {"rising": list(rising), "falling": list(falling), "rise_cycles": rise_cycles,
             "fall_cycles": fall_cycles, "count_errors": sum(counted != edges for counted, edges in counts),
-            "runts": found + held, "longest": longest, "counts": counts, "delay": max(delays)}
+            "runts": found + held, "longest": longest, "counts": counts, "delay": max(delays),
+            "rise_delays": rise_delays, "fall_delays": fall_delays}
 
 
 def distinct(offsets, cycles):
@@ -236,6 +265,31 @@ def main():
         rise_bracket = (rise_bracket[0], middle_rise) if late_rise else (middle_rise, rise_bracket[1])
         fall_bracket = (fall_bracket[0], middle_fall) if late_fall else (middle_fall, fall_bracket[1])
 
+    # REGENERATION RUN
+    rise_flip, fall_flip = sum(rise_bracket) / 2, sum(fall_bracket) / 2
+    early_rise = early_cycle(results, "rising", rise_bracket)
+    early_fall = early_cycle(results, "falling", fall_bracket)
+    plan = sweep_plan([rise_flip - distance for distance in DISTANCES],
+                      [fall_flip - distance for distance in DISTANCES])
+    stop = plan[3][-1][1] + PERIOD
+    t, waves = run(folder, "regeneration", vdd, plan[2], [(CLEAR, CLEAR + CLEAR_LENGTH)], stop, stop + PERIOD)
+    regeneration = sweep_figures(t, waves, plan, vdd)
+    results.append(regeneration)
+    fits = {}
+    for direction, flip, early, cycles, delays in (
+            ("rise", rise_flip, early_rise, regeneration["rise_cycles"], regeneration["rise_delays"]),
+            ("fall", fall_flip, early_fall, regeneration["fall_cycles"], regeneration["fall_delays"])):
+        offsets = regeneration["rising" if direction == "rise" else "falling"]
+        taken = [k for k, cycle in enumerate(cycles) if cycle == early and np.isfinite(delays[k])]
+        fits[direction] = regeneration_fit([offsets[k] for k in taken], [delays[k] for k in taken], flip,
+                                           *FIT_RANGE)
+    rates = {"lock": 2 / ((LOCK_WINDOW + WINDOW_OVERHEAD) * REFERENCE_PERIOD),
+             "port": 2 / ((PORT_WINDOW + WINDOW_OVERHEAD) * REFERENCE_PERIOD)}
+    mtbf = {name: min(synchroniser_mtbf(t0, tau, PERIOD, rate, FLOPS) for t0, tau, _, _ in fits.values())
+            - np.log10(YEAR) for name, rate in rates.items()}
+    mtbf_two = {name: min(synchroniser_mtbf(t0, tau, PERIOD, rate, 2) for t0, tau, _, _ in fits.values())
+                - np.log10(YEAR) for name, rate in rates.items()}
+
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     sweep_runts = sum(result["runts"] for result in results) + count_runts
     sweep_count_errors = sum(result["count_errors"] for result in results)
@@ -257,12 +311,23 @@ def main():
     print(f"flip_rise_ps = {1e12 * (rise_bracket[0] + rise_bracket[1]) / 2:.4f}")
     print(f"flip_fall_ps = {1e12 * (fall_bracket[0] + fall_bracket[1]) / 2:.4f}")
     print(f"flip_width_fs = {1e15 * max(rise_bracket[1] - rise_bracket[0], fall_bracket[1] - fall_bracket[0]):.2f}")
-    names = ["coarse", "fine"] + [f"bisection {k}" for k in range(len(results) - 2)]
+    for direction, (t0, tau, points, residue) in fits.items():
+        print(f"regeneration_tau_{direction}_ps = {1e12 * tau:.3f}")
+        print(f"regeneration_t0_{direction}_ps = {1e12 * t0:.2f}")
+        print(f"regeneration_points_{direction} = {points}")
+        print(f"regeneration_residue_{direction}_ps = {1e12 * residue:.3f}")
+    for name in rates:
+        print(f"enable_edges_per_s_{name} = {rates[name]:.4g}")
+        print(f"mtbf_log10_years_{name} = {mtbf[name]:.1f}")
+        print(f"mtbf_two_flops_log10_years_{name} = {mtbf_two[name]:.1f}")
+    names = ["coarse", "fine"] + [f"bisection {k}" for k in range(len(results) - 3)] + ["regeneration"]
     for name, result in zip(names, results):
         for k, (up, down) in enumerate(zip(result["rising"], result["falling"])):
             counted, edges = result["counts"][k]
-            print(f"sweep {name} {k}: rise {1e12 * up:+.3f} ps cycle {result['rise_cycles'][k]}, "
-                  f"fall {1e12 * down:+.3f} ps cycle {result['fall_cycles'][k]}, count {counted} of {edges}")
+            print(f"sweep {name} {k}: rise {1e12 * up:+.4f} ps cycle {result['rise_cycles'][k]} sync1 "
+                  f"{1e12 * result['rise_delays'][k]:.2f} ps, fall {1e12 * down:+.4f} ps cycle "
+                  f"{result['fall_cycles'][k]} sync1 {1e12 * result['fall_delays'][k]:.2f} ps, "
+                  f"count {counted} of {edges}")
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
     return 0
 
