@@ -155,8 +155,8 @@ def window_counts(t, clock, enable, outputs, cleared, spans, vdd):
 def regeneration_fit(offsets, delays, flip, shortest, longest, unit=1e-12):
     """Fit of a flop's decision delay near its flip, delay = t0 - tau ln(|offset - flip| / unit).
 
-    Only points with shortest <= |offset - flip| <= longest enter the fit. Returns (t0, tau, points, rms residue),
-    t0 being the delay at one unit from the flip."""
+    Only points with shortest <= |offset - flip| <= longest enter the fit. Returns (t0, tau, standard error of tau,
+    points), t0 being the delay at one unit from the flip."""
     offsets = np.asarray(offsets, dtype=float)
     delays = np.asarray(delays, dtype=float)
     if offsets.ndim != 1 or offsets.shape != delays.shape:
@@ -168,16 +168,18 @@ def regeneration_fit(offsets, delays, flip, shortest, longest, unit=1e-12):
     distance = np.abs(offsets - flip)
     inside = (distance >= shortest) & (distance <= longest)
     logs = np.log(distance[inside] / unit)
-    if np.count_nonzero(inside) < 4 or np.ptp(logs) < np.log(10):
+    points = int(np.count_nonzero(inside))
+    if points < 4 or np.ptp(logs) < np.log(10):
         raise MeasureError("the fit needs four points or more over at least a decade of distance from the flip")
     slope, t0 = np.polyfit(logs, delays[inside], 1)
     tau = -slope
-    residue = float(np.sqrt(np.mean((delays[inside] - (t0 + slope * logs)) ** 2)))
-    # A scatter of a fifth of tau would move the fitted tau by more than the margins it is used for.
-    if not tau > 0 or residue > 0.2 * tau:
+    residue = delays[inside] - (t0 + slope * logs)
+    error = np.sqrt(np.sum(residue ** 2) / (points - 2) / np.sum((logs - logs.mean()) ** 2))
+    # An error of a quarter of tau would move the MTBF by many decades.
+    if not tau > 0 or error > 0.25 * tau:
         raise MeasureError(f"the delays do not follow a logarithm of the distance (tau {tau:.3e} s, "
-                           f"rms residue {residue:.3e} s)")
-    return float(t0), float(tau), int(np.count_nonzero(inside)), residue
+                           f"standard error {error:.3e} s)")
+    return float(t0), float(tau), float(error), points
 
 
 def synchroniser_mtbf(t0, tau, period, edge_rate, flops, unit=1e-12):

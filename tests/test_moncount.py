@@ -232,16 +232,20 @@ def regeneration_points(t0=46e-12, tau=4.4e-12, flip=17.356e-12):
 
 def test_regeneration_fit_known_answer():
     offsets, delays, flip = regeneration_points()
-    t0, tau, points, residue = regeneration_fit(offsets, delays, flip, 20e-15, 1.2e-12)
+    t0, tau, error, points = regeneration_fit(offsets, delays, flip, 20e-15, 1.2e-12)
     assert t0 == pytest.approx(46e-12, rel=1e-9)
     assert tau == pytest.approx(4.4e-12, rel=1e-9)
+    assert error < 1e-18
     assert points == 7
-    assert residue < 1e-18
+    # a scatter of 0.3 ps leaves tau within its error
+    delays = delays + 0.3e-12 * np.array([1, -1, 1, -1, 1, -1, 1])
+    t0, tau, error, points = regeneration_fit(offsets, delays, flip, 20e-15, 1.2e-12)
+    assert abs(tau - 4.4e-12) < 2 * error < 0.25 * tau
     # points outside the range are left out
     offsets = np.r_[offsets, flip - 5e-15, flip - 10e-12]
     delays = np.r_[delays, 90e-12, 40e-12]
-    assert regeneration_fit(offsets, delays, flip, 20e-15, 1.2e-12)[:3] == (pytest.approx(46e-12),
-                                                                            pytest.approx(4.4e-12), 7)
+    fit = regeneration_fit(offsets, delays, flip, 20e-15, 1.2e-12)
+    assert (fit[0], fit[1], fit[3]) == (pytest.approx(46e-12), pytest.approx(4.4e-12), 7)
 
 
 def test_regeneration_fit_rejects_garbled_input():

@@ -42,10 +42,11 @@ BISECTIONS = 9          # from the fine step to about 1 fs, one short run each
 
 # REGENERATION
 # One run places both en edges these distances ahead of their flips, where sync1 decides in the early cycle and
-# its delay grows as the log of the distance up to about 2 ps at ss. Below about 20 fs the flip moves from run to
-# run with the time steps, so the fit starts above it.
-DISTANCES = tuple(1e-15 * distance for distance in (30, 50, 100, 200, 300, 500, 1000))
-FIT_RANGE = (20e-15, 1.2e-12)
+# its delay grows as the log of the distance up to about 2 ps at ss. The flip of a window moves by some 10 to
+# 20 fs with the time steps around it, which scattered the delays at 30 and 50 fs by several ps at ss, so the
+# nearest distance is 80 fs.
+DISTANCES = tuple(1e-15 * distance for distance in (80, 120, 200, 300, 500, 700, 1000))
+FIT_RANGE = (50e-15, 1.2e-12)
 
 # ENABLE RATE
 # A monitor window spends 2 reference cycles in clear, its W cycles with en high and 4 in settle, and the monitor
@@ -285,6 +286,7 @@ def main():
                                            *FIT_RANGE)
     rates = {"lock": 2 / ((LOCK_WINDOW + WINDOW_OVERHEAD) * REFERENCE_PERIOD),
              "port": 2 / ((PORT_WINDOW + WINDOW_OVERHEAD) * REFERENCE_PERIOD)}
+    # Each direction is given every edge, which counts the worse one twice.
     mtbf = {name: min(synchroniser_mtbf(t0, tau, PERIOD, rate, FLOPS) for t0, tau, _, _ in fits.values())
             - np.log10(YEAR) for name, rate in rates.items()}
     mtbf_two = {name: min(synchroniser_mtbf(t0, tau, PERIOD, rate, 2) for t0, tau, _, _ in fits.values())
@@ -311,11 +313,11 @@ def main():
     print(f"flip_rise_ps = {1e12 * (rise_bracket[0] + rise_bracket[1]) / 2:.4f}")
     print(f"flip_fall_ps = {1e12 * (fall_bracket[0] + fall_bracket[1]) / 2:.4f}")
     print(f"flip_width_fs = {1e15 * max(rise_bracket[1] - rise_bracket[0], fall_bracket[1] - fall_bracket[0]):.2f}")
-    for direction, (t0, tau, points, residue) in fits.items():
+    for direction, (t0, tau, error, points) in fits.items():
         print(f"regeneration_tau_{direction}_ps = {1e12 * tau:.3f}")
+        print(f"regeneration_tau_error_{direction}_ps = {1e12 * error:.3f}")
         print(f"regeneration_t0_{direction}_ps = {1e12 * t0:.2f}")
         print(f"regeneration_points_{direction} = {points}")
-        print(f"regeneration_residue_{direction}_ps = {1e12 * residue:.3f}")
     for name in rates:
         print(f"enable_edges_per_s_{name} = {rates[name]:.4g}")
         print(f"mtbf_log10_years_{name} = {mtbf[name]:.1f}")
