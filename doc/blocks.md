@@ -13,10 +13,6 @@ over a window set by the logic. All three are hand-drawn transistor cells with n
 | bbpd | early | out | decision, 1 when div led ref, settled 0.45 to 1.35 ns after ref rises and held for a cycle |
 | outbuf | inp, inn | in | ph0 and ph5 |
 | outbuf | clk_out | out | serializer clock, 40 fF load |
-| moncount | clk | in | ph3 |
-| moncount | en | in | count window from the logic, clk_ref domain |
-| moncount | clr | in | clears the count while en is low |
-| moncount | q0 ... q3 | out | low four bits of the count, q0 first |
 | phase_dummy | in | in | a DCO phase, the load of one buffer input |
 
 ## Bang-bang detector
@@ -75,29 +71,8 @@ mismatch row, and the bench does not replace it.
 
 ## Monitor counter
 
-clk passes a 2-fin slvt inverter, the same gate as every phase dummy, and a second inverter that clocks the
-synchroniser. en crosses into the DCO domain through two TSPC flops, and the synchronised enable (ens) gates the
-count clock in a NAND. ens changes only while the inverted clock is low, so the gated clock is parked high with no
-runt pulse. The four bits are TSPC toggle flops in a ripple chain, each clocked by the state of the bit below. clr
-discharges every stage 2 node while the count clock is parked. The logic holds the upper count in q3's falling
-edges.
-
-While the count is held, a bit whose clock is high and whose state is low keeps its stored high on the stage 2
-node, and its first stage floats low. Two leaks threaten the stored high at 100 °C. At ss an rvt pull-up stack
-raised the floating first stage into the evaluate device, which pulled the node down to 0.34 V within the 64 ns
-hold, so both pmos of each first-stage pull-up are the kit's high-threshold flavour (pmos_sram). At ff the node
-also leaked through its own off evaluate device, so each stage 2 node has a weak keeper (one fin, 40 nm) gated by
-the bit's state. The keeper holds the node while state is low and lets go as soon as an evaluation pulls the node
-down and state rises.
-
-The testbench counts two windows of 24 and 41 clock edges, each after a 1 ns clear, with the enable edges 100 and
-130 ps after a clock edge. The count is read 2 ns after each window and again 64 ns (16 reference cycles) after the
-last one. The second window ends at 9 (1001), which leaves bits 0 and 3 with a floating first stage through the
-hold. The clock runs at 4 GHz up to the last read and at 1 GHz during the hold. The count clock is parked and
-driven high through the hold, so the clock rate does not reach the held bits, and the slower clock saves steps
-while still refreshing the synchroniser. The figures are the count error of each window against the clock edges
-seen while ens is high, the latency from en to ens in clock cycles, the change of the count over the hold, and the
-largest droop of a stored high stage 2 node over the hold.
+The counter, its three-flop enable synchroniser, its keepers, its bench and the synchroniser's MTBF are described
+in doc/moncount.md, with their results.
 
 ## Simulation settings
 
@@ -121,12 +96,6 @@ ramps (the tree after commit c3bb281).
 | bbpd | resolve_ok | 1 | 1 | 1 |
 | bbpd | early_delay_min_ps, early_delay_max_ps | 832, 841 | 1094, 1109 | 677, 684 |
 | bbpd | CPU s | 89 | 72 | 100 |
-| moncount | count_error (24 and 41 edges) | 0 | 0 | 0 |
-| moncount | latency_cycles | 2 | 2 | 2 |
-| moncount | retention_error | 0 | 0 | 0 |
-| moncount | retention_droop_mv | 0 | 0.01 | 0 |
-| moncount | power_mw | 0.0114 | 0.0102 | 0.0132 |
-| moncount | CPU s | 100 | 108 | 113 |
 | outbuf | duty_pct | 50.007 | 49.869 | 50.083 |
 | outbuf | ph0_duty_pct, ph5_duty_pct | 47.77, 48.20 | 47.91, 48.44 | 47.99, 48.38 |
 | outbuf | ph5_fall_to_ph0_rise_ps | 4.67 | 4.13 | 4.19 |
@@ -147,8 +116,6 @@ The crossings outside the locked corners were run the same way with `--at`:
 | bbpd | ff, 100 °C, 0.665 V | offset 1.83 ps, hysteresis -0.3 ps, mixed band 0, resolve_ok 1, early 958 to 967 ps |
 | bbpd | ss, -20 °C, 0.735 V | offset -0.81 ps, hysteresis -0.2 ps, mixed band 0, resolve_ok 1, early 770 to 781 ps |
 | bbpd | ss, wfac = 2 | offset -4.47 ps, hysteresis -0.2 ps, mixed band 0, resolve_ok 1, early 1185 to 1206 ps |
-| moncount | ff, 100 °C, 0.735 V | count errors 0, retention error 0, droop 0.07 mV |
-| moncount | ss, -20 °C, 0.665 V | count errors 0, retention error 0, droop 0 |
 
 Before the keeper and the high-threshold pull-ups, the counter's droop was 316 mV at ss (rvt, a window ending at 8)
 and 235 mV at ff, 100 °C (pull-ups only). Before the slvt change the buffer gave 50.17, 50.05 and 50.22 % duty at
