@@ -35,10 +35,14 @@ edges.
 The sense-amplifier synchroniser is back in the product with a third flop, which the MTBF at ss with every wire
 load doubled asked for (doc/moncount.md), and the counter's four keepers are stacks of two 20 nm gates in place of
 one 40 nm gate. The rows moncount_enable_sweep, divider_ratio_fastest_band and moncount_count_fastest_band are
-back. With this cell in the core the transistor loop locks at tt and ss (loop bench, schematic, tree of commit
-88684c4):
+back. With this cell in the core the transistor loop locks at every corner, spread off and at full depth (loop
+and loop_spread benches, schematic, tree of commit 88684c4):
 
 | bench | corner | locked | phase error of the last edge | monitor_error_counts | CPU |
 |---|---|---|---|---|---|
 | loop | tt | 1 | 1.50 ps | 0 | 796 s |
 | loop | ss | 1 | -0.13 ps | 0 | 808 s |
+| loop | ff | 1 | -0.08 ps | 0 | 808 s |
+| loop_spread | tt | 1 | -1.11 ps | | 1131 s |
+| loop_spread | ss | 1 | -3.01 ps | | 1118 s |
+| loop_spread | ff | 1 | 2.59 ps | | 1174 s |
