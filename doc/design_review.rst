@@ -242,8 +242,8 @@ and counter; the transistor loop and its lock rule; the logic, its flow and faul
 spectrum and readout; the IP as a new user sees it), with reruns of the benches, single-line mutants of the RTL
 and of the lock rule, and small step-by-step loop models. The rows below are those that the present build
 answers; the others (M1 to M12, M16, M17 and N1 to N5) stay open with the loop logic, the transistor lock rule
-and the documents. The varactor banks, the arbiter detector and the counter's new synchroniser (M1, M2, M5, M6,
-M13's counter part, N4 and N5's bank part) are built and met their own benches, but wait outside the product:
+and the documents. The varactor banks and the arbiter detector (M1, M2, M5, M6, N4 and N5's bank part) are built and met their own
+benches, but wait outside the product:
 with the one-cycle decision delay the transistor loop missed lock with them (doc/failures/dco-varactor-model-lock.md).
 M11's half-cycle delay is now built with the capacitor banks and the first detector (doc/loop_bench.md), and they
 are still to be run in the loop with it.
@@ -265,11 +265,13 @@ are still to be run in the loop with it.
      - medium
      - The mux bench saves the ten enables and checks them at a quarter and three quarters of every divided
        period, and it fails unless the pointer stands alone on every input during its ten rotations. The
-       counter's en through two sense-amplifier flops with SR latches, an en-sweep bench and the divider and
-       counter at 8.0 GHz were built (commit c09d6b7), but the new counter moved the transistor loop at tt out of
-       lock by M11's limit cycle, so they wait outside the product.
-     - ``rotation_enables`` (mux bench) at tt, ss and ff. The counter's part stands in signoff/pending
-       (doc/failures/moncount-enable-synchroniser.md).
+       counter's en goes through three sense-amplifier flops with SR latches (phase_mux's topology), and the
+       counter bench sweeps rising and falling en edges through the sampling window and bisects each flip to
+       about 1 fs; the divider bench carries the counter at 4 and 8 GHz.
+     - ``rotation_enables`` (mux bench) at tt, ss and ff; ``moncount_enable_sweep`` at tt, ss and ff (no runt
+       and no count error; the TSPC cell read 119 errors at ss); ``divider_ratio_fastest_band`` and
+       ``moncount_count_fastest_band`` at ff; ``loop`` and ``loop_spread`` locked at tt, ss and ff with the
+       counter (signoff sim of the tree of 88684c4, doc/failures/moncount-enable-synchroniser.md).
    * - M14
      - Mismatch margins rested on one draw of 30 seeds, where a 3-sigma figure carries about 13 % standard error
        (seeds 31 to 60 gave 2.30 ps and 48.44 to 51.46 % at ss; at the 97.5 % bound on sigma 3.40 ps and
@@ -308,8 +310,8 @@ Review of the third build and of its revision
 
 The third build was reviewed with reruns of the loop and mismatch benches and two independent step-by-step
 models of the transistor window, and the revision of its plan with the same models. The rows below are those
-that the present build answers. P3 to P9, P11, P13, P14, Q1 and Q5 stay open with the DCO banks, the symmetric
-detector, the counter's synchroniser, the loop logic and the documents. Each figure names its run; all are
+that the present build answers. P3 to P8, P11, P13, P14, Q1 and Q5 stay open with the DCO banks, the symmetric
+detector, the loop logic and the documents. Each figure names its run; all are
 schematic runs (transistor cells, no extraction) with the logic's RTL, or the step model.
 
 .. list-table::
@@ -396,3 +398,12 @@ schematic runs (transistor cells, no extraction) with the logic's RTL, or the st
        running up to 210 ppm fast for tens of nanoseconds after en, from coarse plates left off their level;
        with slvt coarse switches and the model replayed on the transistors' dither residue, 14.9, 5.95 and
        0.70 % (signoff sim of the tree with slvt coarse switches, before the output buffer's mirror load, doc/failures/loop-phase-step-ss.md).
+   * - P9
+     - The counter's synchroniser had no stated MTBF.
+     - medium
+     - The counter bench ends with a regeneration run (both en edges 80 fs to 1 ps ahead of their flips) and
+       fits delay = t0 - tau ln(d / 1 ps). With two flops the MTBF at ss with every wire load doubled was about
+       0.8 years at the register port's shortest windows, so a third flop was added.
+     - ``moncount`` at tt, ss and ff and at ss with wfac = 2 (tree of c052765): tau 3.91 ps at ss and 6.15 ps
+       at ss with wfac = 2, MTBF 2e13 years there at the port's rate; ``tests/test_moncount.py`` (the fit's
+       known answer and garbled inputs).

@@ -16,7 +16,8 @@ slowing the DCO.
 - Ring DCO of five pseudo-differential stages with ten phases, 64 switched-capacitor coarse bands and a 7-bit fine
   bank (three thermometer-coded MSBs, four binary LSBs).
 - Glitch-free 10:1 phase-select mux, TSPC divide-by-16, bang-bang detector with a retiming flop, tapered CMOS
-  output buffer and a 4-bit TSPC monitor counter, all hand-written transistor circuits.
+  output buffer and a 4-bit TSPC monitor counter with a three-flop sense-amplifier enable synchroniser, all
+  hand-written transistor circuits.
 - PI filter with a dithered fine LSB, acquisition and tracking gains.
 - Cold start with band search and fine-gain calibration. Gains are programmed in Hz and scaled by the measured
   fine LSB, so the loop dynamics hold across corners. Band hops follow temperature drift.
@@ -76,7 +77,7 @@ clk_ref rises.
 | dco_en | dco_en | out | DCO enable (ph0 held high and ph5 low while low) |
 | div_rst_n | div_rst_n | out | reset of phase_mux and div16, released 4 reference cycles after dco_en rises |
 | rot | rot | out | rotation request, at most one per reference cycle |
-| mon_en | mon_en | out | monitor window, synchronised into the DCO domain by two TSPC flops |
+| mon_en | mon_en | out | monitor window, synchronised into the DCO domain by three sense-amplifier flops |
 | mon_clr | mon_clr | out | monitor clear, high for 2 cycles before each window |
 | early | early | in | detector decision, 1 when div led ref |
 | mon_q[3:0] | q3 ... q0 | in | monitor ripple count, `mon_q[3]` falling clocks the 16-bit upper counter |
