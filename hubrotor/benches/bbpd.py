@@ -85,11 +85,15 @@ def programmed(start, step, count):
 
 
 def edge_flip(folder, name, vdd, edges):
-    """Rising-ramp flip with both pins driven straight by ramps of the given lengths, centred by a coarse ramp."""
-    offsets, decisions, _, _, _ = ramp(folder, f"{name}_coarse", vdd, COARSE_START, COARSE_STEP, COARSE_CYCLES, edges)
+    """Rising-ramp flip with both pins driven straight by ramps of the given lengths, centred by a coarse ramp.
+
+    Each ramp starts a quarter step off the grid, because sources whose breakpoints met within 1e-19 s stopped
+    ngspice on the time step at tt."""
+    start = COARSE_START + 0.25 * COARSE_STEP
+    offsets, decisions, _, _, _ = ramp(folder, f"{name}_coarse", vdd, start, COARSE_STEP, COARSE_CYCLES, edges)
     coarse, _ = flip_offset(offsets, decisions)
-    skew = float(np.median(offsets - programmed(COARSE_START, COARSE_STEP, offsets.size)))
-    start = coarse - skew - FINE_SPAN - FINE_STEP * SKIP
+    skew = float(np.median(offsets - programmed(start, COARSE_STEP, offsets.size)))
+    start = coarse - skew - FINE_SPAN - FINE_STEP * SKIP + 0.25 * FINE_STEP
     _, decisions, _, _, _ = ramp(folder, f"{name}_fine", vdd, start, FINE_STEP, FINE_CYCLES, edges)
     flip, _ = flip_offset(programmed(start, FINE_STEP, decisions.size) + skew, decisions)
     return flip
