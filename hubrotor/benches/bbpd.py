@@ -87,9 +87,10 @@ def programmed(start, step, count):
 def edge_flip(folder, name, vdd, edges):
     """Rising-ramp flip with both pins driven straight by ramps of the given lengths, centred by a coarse ramp.
 
-    Each ramp starts a quarter step off the grid, because sources whose breakpoints met within 1e-19 s stopped
-    ngspice on the time step at tt."""
-    start = COARSE_START + 0.25 * COARSE_STEP
+    The coarse ramp is centred on the pins' mid-level crossings, which a slower div ramp moves later. Each ramp
+    starts a quarter step off the grid, because sources whose breakpoints met within 1e-19 s stopped ngspice on
+    the time step at tt."""
+    start = COARSE_START - 0.5 * (edges[1] - edges[0]) + 0.25 * COARSE_STEP
     offsets, decisions, _, _, _ = ramp(folder, f"{name}_coarse", vdd, start, COARSE_STEP, COARSE_CYCLES, edges)
     coarse, _ = flip_offset(offsets, decisions)
     skew = float(np.median(offsets - programmed(start, COARSE_STEP, offsets.size)))
