@@ -73,7 +73,8 @@ flip, and two fine ramps in 0.1 ps steps cross it from either side. The figures 
   the difference, which is the offset that such an edge mismatch adds in the loop.
 
 div16's output inverter has four lvt fins, so div rises at the detector pin within 0.6 ps of ref from the kit
-buffer (7.5, 11.2 and 5.4 ps for ref and 8.0, 11.8 and 6.0 ps for div at tt, ss and ff, scratch decks with div16
+buffer (7.5, 11.2 and 5.4 ps for ref and 8.0, 11.8 and 6.0 ps for div at tt, ss and ff, each net on both pins of a
+detector, scratch decks with div16
 clocked at 4 GHz; two fins gave 13.4 ps at tt).
 
 ## Output buffer
