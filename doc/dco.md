@@ -31,9 +31,9 @@ between corners. Every inner stack node carries 0.02 fF, because the kit's cards
 
 The ring replaces one whose 50 devices had 50 nm gates, which ASAP7 cannot draw. We sized it so that the band
 table and the 4 GHz code stay where the banks were sized, and the banks are unchanged. The sizes were chosen on
-the sweep deck held at one code, with the cell alone and the phases' lumped loads (schematic, tree of 36e34c5 with
-the ring replaced as listed). The step spread is the largest minus the smallest of the ten phase steps in one
-cycle, worst over the five codes.
+the sweep deck held at one code, with the cell alone and the phases' lumped loads (schematic, tree of 92b06ed with
+the ring replaced as listed, and the built ring as in 36e34c5). The step spread is the largest minus the smallest
+of the ten phase steps in one cycle, worst over the codes of the table.
 
 | ring | tt slowest, GHz | tt fastest | ss slowest | ss fastest | ff slowest | step spread, ps |
 |---|---|---|---|---|---|---|
@@ -47,8 +47,9 @@ With every 50 nm device as a two-gate stack the ring is loaded mostly by its own
 no speed and the fastest band stays under 4.2 GHz at ss (failure note "dco-ring-20nm"). A four-gate stacked side
 against a one-gate current device is fast enough, but its halves' steps differ by up to 6.5 ps and the sign of the
 difference changes between the slowest and the fastest band. The built ring's fastest bands and its slowest band at
-ff are within 1.2 % of the former ring, and its slowest band is 5.5 % faster at tt and 11 % at ss. That band moves by 2.38 between ss and ff instead of 2.64, which raises that
-band at ss from 1.32 to 1.47 GHz while it stays at 3.48 GHz at ff.
+ff are within 1.2 % of the former ring, and its slowest band is 5.5 % faster at tt and 11 % at ss. That band
+moves by 2.38 between ss and ff instead of 2.64, so it rises at ss from 1.32 to 1.47 GHz and stays at 3.48 GHz
+at ff. The 4 GHz code at tt moves from band 44, fine 53 to band 42, fine 78.
 
 ## Coarse bands
 
@@ -175,6 +176,22 @@ f² across the band. A sum of bit weights therefore reads 4.3 MHz (3.4 LSB) low 
 above, which adds the seven unit cells in period, is within 0.1 MHz there.
 
 WIRE_LOADS
+
+## Doubled wire loads
+
+At ss with every wire load doubled (`--at wfac=2`, tree of 36e34c5, schematic) the bench reads fmin 1.460 GHz,
+fmax 4.515 GHz, overlap 26.1 % (at the carry from band 31 to 32) and 88.4 MHz, start-up 7.28 ns and 4.76 ns at
+the reset code, fine DNL 2.73 LSB and fine range 1.91 steps. The DNL misses as it did on the 50 nm ring (2.83 LSB),
+because the LSB capacitors rest on their plates' wire load. The overlap now misses too, against 31.8 % on the
+50 nm ring (failure note "dco-ring-20nm"). We did not run tt and ff with doubled loads on this ring yet.
+
+## In the loop
+
+The loop benches lock on this ring at every corner spread off and at tt and ff at full depth, but not at full
+depth at ss, where the last phase error reads -5.42 ps against 5 ps (loop and loop_spread benches, tree of
+36e34c5, schematic; failure note "dco-ring-20nm"). The mux bench at tt reads a 0.346 ps rotation step with no
+edge or enable errors, and the model bench at tt fits a 1.211 MHz fine LSB and a 68.8 MHz coarse step in band 42
+and locks at 29.1 us.
 
 ## CPU
 

@@ -17,3 +17,26 @@ which together form the stacked side, and only the current-setting devices and t
 With 80 fins on the stacked side, 92 on the current-setting stack and 69 on the keepers, the band table stays
 within 1.2 % of the 50 nm ring at its fastest bands and at ff's slowest band, and the phase steps within 0.9 ps.
 The dco bench meets its rows at tt, ss and ff with the banks unchanged (doc/dco.md, section Ring).
+
+## The loop at full depth at ss
+
+With the built ring the transistor loop locks spread off at tt, ss and ff and at full depth at tt and ff, but
+not at full depth at ss (loop_spread bench at ss, tree of 36e34c5, schematic). Every lock check holds but the
+last one: four reversals, every error within 40 ps, and the last phase error at -5.42 ps with the tail at
+-5.69 ps, against 5 ps. The 50 nm ring read -3.13 and -3.37 ps there in the CI run of 92b06ed.
+
+The window ends on a turn of the bang-bang limit cycle. The detector's threshold in the loop at ss reads
+-2.21 ps on the loop bench with this ring, and at about -2.5 ps the step model of the lock rule passes only
+87 % of full-depth windows (doc/loop_bench.md, section Limit cycle and the lock rule). The new ring moves the
+4 GHz code at ss from band 59 to band 58, fine 84, and the fine LSB from 2.45 to 2.11 MHz, which moves the dither
+and with it where the window ends. We did not run further seeds or windows. The fix is the one that pending
+already names for the detector's threshold in the loop, the symmetric detector, not a change of the rule.
+
+## Band overlap with doubled wire loads
+
+With every wire load doubled the band overlap at ss reads 26.1 % at the carry from band 31 to 32, against 30 %
+(dco bench at ss, --at wfac=2, tree of 36e34c5, schematic). The 50 nm ring read 31.8 % there, already close to
+the limit, because the coarse weights rest on the wire load of their open plates as the fine LSBs do. The ring's
+own load is slightly lighter against the banks now, and that difference is enough to take the carry under 30 %.
+Not mended here: a coarse bank of identical switched cells, whose weights are counts of one cell, removes the
+dependence (design review, M1 and Q1).
