@@ -37,6 +37,6 @@ already names for the detector's threshold in the loop, the symmetric detector, 
 With every wire load doubled the band overlap at ss reads 26.1 % at the carry from band 31 to 32, against 30 %
 (dco bench at ss, --at wfac=2, tree of 36e34c5, schematic). The 50 nm ring read 31.8 % there, already close to
 the limit, because the coarse weights rest on the wire load of their open plates as the fine LSBs do. The ring's
-own load is slightly lighter against the banks now, and that difference is enough to take the carry under 30 %.
-Not mended here: a coarse bank of identical switched cells, whose weights are counts of one cell, removes the
+own load is heavier against the banks now (its fastest band is 2.72 times its slowest at tt, against 2.91), and
+how that moves this carry was not analysed further. Not mended here: a coarse bank of identical switched cells, whose weights are counts of one cell, removes the
 dependence (design review, M1 and Q1).
