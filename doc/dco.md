@@ -183,7 +183,9 @@ At ss with every wire load doubled (`--at wfac=2`, tree of 36e34c5, schematic) t
 fmax 4.515 GHz, overlap 26.1 % (at the carry from band 31 to 32) and 88.4 MHz, start-up 7.28 ns and 4.76 ns at
 the reset code, fine DNL 2.73 LSB and fine range 1.91 steps. The DNL misses as it did on the 50 nm ring (2.83 LSB),
 because the LSB capacitors rest on their plates' wire load. The overlap now misses too, against 31.8 % on the
-50 nm ring (failure note "dco-ring-20nm"). We did not run tt and ff with doubled loads on this ring yet.
+50 nm ring (failure note "dco-ring-20nm"). At ff with doubled loads it reads fmin 3.472 GHz,
+fmax 7.448 GHz, overlap 24.3 % (carry 31 to 32) and 22.2 MHz, fine DNL 2.15 LSB and fine range 1.41 steps against
+1.7, a new miss. We did not run tt with doubled loads on this ring.
 
 ## In the loop
 

@@ -34,8 +34,9 @@ already names for the detector's threshold in the loop, the symmetric detector, 
 
 ## Band overlap with doubled wire loads
 
-With every wire load doubled the band overlap at ss reads 26.1 % at the carry from band 31 to 32, against 30 %
-(dco bench at ss, --at wfac=2, tree of 36e34c5, schematic). The 50 nm ring read 31.8 % there, already close to
+With every wire load doubled the band overlap reads 26.1 % at ss and 24.3 % at ff at the carry from band 31 to 32,
+against 30 %, and the fine range at ff 1.41 steps against 1.7 (dco bench, --at wfac=2, tree of 36e34c5,
+schematic). The 50 nm ring read 31.8 % there, already close to
 the limit, because the coarse weights rest on the wire load of their open plates as the fine LSBs do. The ring's
 own load is heavier against the banks now (its fastest band is 2.72 times its slowest at tt, against 2.91), and
 how that moves this carry was not analysed further. Not mended here: a coarse bank of identical switched cells, whose weights are counts of one cell, removes the
