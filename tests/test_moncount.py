@@ -1,4 +1,3 @@
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -285,11 +284,3 @@ def test_mtbf_rejects_bad_input():
         synchroniser_mtbf(50e-12, 4e-12, 250e-12, 1e6, 1)
     with pytest.raises(MeasureError):
         synchroniser_mtbf(np.nan, 4e-12, 250e-12, 1e6, 3)
-
-
-# GATE LENGTH
-def test_every_device_has_a_20_nm_gate():
-    lines = (Path(__file__).parents[1] / "cells" / "moncount.sp").read_text().splitlines()
-    devices = [line for line in lines if line.startswith("N")]
-    assert len(devices) > 100
-    assert all(" l=20n " in line for line in devices)

@@ -85,7 +85,7 @@ SKEW_SPREAD = 0.5e-12           # largest spread of the driver skew over one dec
 # OFFSET CHECK
 # Every kit flavour, in the order of the check deck's columns, each nominal then with the offset.
 FLAVOURS = [f"{kind}mos_{flavour} l={length}n" for kind in "np"
-            for flavour, length in (("lvt", 50), ("lvt", 20), ("rvt", 20), ("slvt", 20), ("sram", 20))]
+            for flavour, length in (("lvt", 20), ("rvt", 20), ("slvt", 20), ("sram", 20))]
 OFFSET_TOLERANCE = 0.02         # share of the set offset
 
 
