@@ -15,9 +15,9 @@ slowing the DCO.
 - Profile fed forward into the fine code, so the loop corrects only the residue.
 - Ring DCO of five pseudo-differential stages with ten phases, 64 switched-capacitor coarse bands and a 7-bit fine
   bank (three thermometer-coded MSBs, four binary LSBs).
-- Glitch-free 10:1 phase-select mux, TSPC divide-by-16, bang-bang detector with a retiming flop, tapered CMOS
-  output buffer and a 4-bit TSPC monitor counter with a three-flop sense-amplifier enable synchroniser, all
-  hand-written transistor circuits.
+- Glitch-free 10:1 phase-select mux, TSPC divide-by-16, bang-bang arbiter detector with a decision latch and a
+  retiming flop, tapered CMOS output buffer and a 4-bit TSPC monitor counter with a three-flop sense-amplifier
+  enable synchroniser, all hand-written transistor circuits on 20 nm gates.
 - PI filter with a dithered fine LSB, acquisition and tracking gains.
 - Cold start with band search and fine-gain calibration. Gains are programmed in Hz and scaled by the measured
   fine LSB, so the loop dynamics hold across corners. Band hops follow temperature drift.
@@ -53,7 +53,7 @@ The IP's pins are those of the analog core and of the logic that do not join the
 |---|---|---|---|
 | vdd | core | supply | analog supply, 0.7 V ±5 % |
 | vss | core | supply | analog ground |
-| ref | core | in | 250 MHz reference to the bang-bang detector (div sampled on the rising edge, decision retimed about 0.85 ns later) |
+| ref | core | in | 250 MHz reference to the bang-bang detector (arbitrated against div on the rising edge, decision retimed about 0.85 ns later) |
 | clk_ref | logic | in | 250 MHz reference clock of the logic, the same clock as ref |
 | clk_out | core | out | DCO clock to the serializer (4.000 GHz with spread off), from the ph0/ph5 crossing |
 | rst_n | logic | in | reset, active low, asserted asynchronously and released through a two-flop synchroniser |
@@ -427,7 +427,7 @@ The analog blocks are not drawn on ASAP7, so their area is an estimate and not a
 the device counts of cells/*.sp with these assumptions:
 
 - A device is split into fingers of at most three fins, as in the kit's 7.5-track standard cells.
-- A finger takes one contacted gate pitch (54 nm at the 20 nm gate, L + 34 nm for the 50 nm ring devices) by half
+- A finger takes one contacted gate pitch (54 nm at the 20 nm gate) by half
   of the 270 nm cell height, which is 0.0073 µm² at 20 nm.
 - The finger area is doubled for diffusion breaks, wells, taps and local wiring. The kit's DFFHQNx1_ASAP7_75t_R
   (24 devices on 1.08 µm × 0.27 µm) has 1.7 times its finger area.
@@ -439,16 +439,16 @@ the device counts of cells/*.sp with these assumptions:
 
 | block | transistors | fins | fingers | transistor area (µm², estimate) | capacitor area (µm², estimate) |
 |---|---|---|---|---|---|
-| dco | 252 | 5804 | 2057 | 41 | 404 |
+| dco | 282 | 8044 | 2797 | 41 | 404 |
 | phase_mux | 360 | 503 | 361 | 5.3 | |
-| div16 | 56 | 85 | 56 | 0.8 | |
-| bbpd | 32 | 68 | 34 | 0.5 | |
+| div16 | 56 | 89 | 58 | 0.8 | |
+| bbpd | 127 | 322 | 169 | 2.5 | |
 | outbuf | 22 | 176 | 68 | 1.0 | |
-| moncount | 82 | 162 | 82 | 1.2 | |
+| moncount | 122 | 199 | 122 | 1.8 | |
 | phase_dummy (17) | 34 | 68 | 34 | 0.5 | |
-| analog core | 838 | 6866 | 2692 | 50 | 404 |
+| analog core | 1003 | 9401 | 3609 | 53 | 404 |
 
-The analog core thus comes to about 450 µm² by this estimate, nine tenths of it the DCO's capacitors. Before
+The analog core thus comes to about 460 µm² by this estimate, nine tenths of it the DCO's capacitors. Before
 placement, Yosys and ABC map the logic to 7436 ASAP7 RVT cells and 896 µm² against the TT libraries (mapping
 recorded in doc/logic.md). The placed area of the logic comes from the stock OpenROAD flow:
 
@@ -471,9 +471,12 @@ for the ring, which is not part of this IP yet.
 
 **Reference.** The reference is 250 MHz and must drive both ref (core) and clk_ref (logic), as one clock. Every
 figure was made with ref driven by a kit buffer (BUFx2_ASAP7_75t_R) from a 50 % source with 20 ps edges. The
-detector samples div on the rising edge of ref and retimes its decision on ref delayed through its own inverter
-chain, so early settles 0.45 to 1.35 ns after the rising edge (0.67 to 1.16 ns at tt, ss and ff and 1.25 ns at ss
-with doubled wire loads, bbpd bench of commit 2f224c4, schematic). The PI filter takes it on the falling edge of clk_ref, so the
+detector arbitrates ref against div on the rising edge and retimes its decision on ref delayed through its own inverter
+chain, so early settles 0.45 to 1.35 ns after the rising edge (0.85, 1.15 and 0.68 ns at tt, ss and ff and
+1.25 ns at ss with doubled wire loads, bbpd bench of the arbiter detector, trees of ced3da1 and 6c70969,
+schematic). ref's edge must match div's, which div16 drives with 6 to 12 ps from 20 to 80 %: with both pins driven
+by ramps, a div edge 25 ps slower than ref's moves the threshold by -2.2, -3.0 and -1.5 ps at tt, ss and ff
+(same benches). The PI filter takes it on the falling edge of clk_ref, so the
 high half of the reference must last at least 1.6 ns, and the benches drove ref at 50 % duty only. The reference's
 duty must therefore stay between 40 and 60 % (the low half bounds the filter's paths back to the rising-edge
 logic in the same way). The logic's timing
