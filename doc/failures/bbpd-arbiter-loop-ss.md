@@ -45,3 +45,11 @@ three stacked 20 nm gates. The same cell with rvt devices gave offsets of -0.053
 and ff with no hysteresis or mixed band and early 851 to 1155 ps after ref (bbpd bench, schematic, tree of
 3ee288e). The loop at ss locked with it and div16's four-fin driver (tree of 835aeab, last four edges within
 2.03 ps, two reversals, 848 CPU s). The slvt version's runs are in the detector's block notes.
+
+## In the loop with the slvt cell
+
+The slvt cell, with the 20 nm DCO ring and the counter's three-flop synchroniser in the same tree, locks in the
+loop and loop_spread at tt, ss and ff (signoff sim of the tree of 6c70969, schematic). The loop's own decisions
+bracket the detector's threshold at +0.05, +0.24 and +0.19 ps at tt, ss and ff, against -0.17, -2.72 and +1.22 ps
+with the detector that matched two inverters against a flop. On that tree the bbpd bench reads offsets of -0.045
+and +0.033 ps at ss and ff, and a div edge 25 ps slower than ref's adds -3.0 and -1.5 ps there.

@@ -41,3 +41,11 @@ the limit, because the coarse weights rest on the wire load of their open plates
 own load is heavier against the banks now (its fastest band is 2.72 times its slowest at tt, against 2.91), and
 how that moves this carry was not analysed further. Not mended here: a coarse bank of identical switched cells, whose weights are counts of one cell, removes the
 dependence (design review, M1 and Q1).
+
+## Outcome with the arbiter detector
+
+With the arbiter detector, div16's four-fin driver and the counter's three-flop synchroniser in the same tree,
+the loop and loop_spread lock at tt, ss and ff on this ring (signoff sim of the tree of 6c70969, schematic). The
+detector's threshold in the loop reads +0.05, +0.24 and +0.19 ps at tt, ss and ff, and at full depth at ss the
+last phase error is within the rule with the hold start at -3.1 ppm. The overlap and fine range with doubled wire
+loads are still open with the banks.
