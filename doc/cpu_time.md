@@ -340,3 +340,26 @@ read 15667 s of user and 374 s of system time and 2800 s of wall time. Bench CPU
 | timing | 50 | | |
 
 Whole CI: 267 CPU minutes, 47 minutes of wall time, commit 92b06ed
+
+## Blocks on 20 nm gates: the DCO ring, the arbiter detector and the counter's synchroniser
+
+Single `signoff sim` runs on the schematic, with up to eight single-thread runs on the machine at once, so they are
+upper figures. CPU is the user and system time of `signoff sim` read by `/usr/bin/time`.
+
+| bench | tt | ss | ff | tree |
+|---|---|---|---|---|
+| dco, ring of 20 nm gates | 320 s | 392 s | 387 s | 36e34c5 |
+| dco, ring of 20 nm gates, wfac = 2 | | 380 s | 292 s | 36e34c5 |
+| moncount, three-flop synchroniser with its regeneration run | 217 s | 224 s | 219 s | c052765 |
+| divider with the counter, wfac = 2 | 51 s | 51 s | 58 s | c052765 |
+| divider_fast (8 GHz), ff only | | | 33 s | c052765 |
+| bbpd, arbiter with its wide and unequal-edge cases | 336 s | 286 s | 367 s | ced3da1 (tt), 6c70969 |
+| mismatch, arbiter with slvt input stages | | 1903 s | | 100cf26 |
+| loop | 859 s | 818 s | 911 s | 6c70969 |
+| loop_spread | 1196 s | 1108 s | 1269 s | 6c70969 |
+
+Against the CI run of 92b06ed the counter bench adds about 110 CPU s a corner for its en sweep's regeneration run,
+the detector bench about 150 to 190 s a corner for its wide ramp and its unequal-edge case, and the loop benches
+about 100 to 180 s a corner with the larger core (1003 transistors against 838). The mismatch bench at ss took
+1903 CPU s on the arbiter tree, about twice its 917 s in the CI run of 92b06ed; the CI run below measures it at
+every corner.

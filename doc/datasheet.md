@@ -40,7 +40,7 @@ slowing the DCO.
 ```
 
 The IP has two parts. The analog core (top/hubrotor_core.sp) holds the dco, phase_mux, div16, bbpd, outbuf and
-moncount cells and 17 phase_dummy loads that give every phase the same load, 838 transistors in all. The logic
+moncount cells and 17 phase_dummy loads that give every phase the same load, 1003 transistors in all. The logic
 (rtl/hubrotor_logic.sv) runs on the reference clock and holds the sequencer, band search and gain calibration, PI
 filter, profile and modulator, lock detection, register block and the monitor's upper counter. Only the upper
 counter runs in another domain, clocked by the falling edge of the counter's bit 3.
@@ -560,36 +560,26 @@ at tt, ss and ff (0.26, 0.51 and 0.22 % from 5000 ppm) and 31.30, 31.17 and 31.2
 
 ## Not yet met
 
-The CI run of commit 1a42278 ended SIGNOFF OPEN with 62 of its 70 specification items met. Every item that is
-not met stands in `signoff/pending` with its figure and reason, and the following are open.
+The CI run of commit CICOMMIT ended CIRESULT. Every item that is not met stands in `signoff/pending` with its figure
+and reason, and the following are open.
 
-- **DCO start-up at the slowest and fastest bands.** 7.97 ns at ss against the specification's 5 ns (4.82 ns at
-  tt, 3.03 ns at ff, dco bench, schematic). With the capacitor banks the slowest band must sit near 1.33 GHz at ss
-  to stay under 3.8 GHz at ff, and ten cycles of it take 7.5 ns alone. The varactor banks read 4.31 ns at ss
-  (doc/failures/dco-startup-slow-band.md) but are not in the product yet (below).
-- **DCO start-up at the reset code (project row).** 5.02 ns at ss against 5 ns, 3.20 ns with the varactor banks.
-- **Phase-step agreement of model and transistors.** 28.3 % at tt and ss against 20 % (7.9 % at ff, loop bench,
-  model and schematic, tree of commit da3912a). The RMS difference over a 10 ps step measures where the two limit
-  cycles happen to be, and the plan's response figures are not built yet.
-- **Detector offset under mismatch (project row).** 2.73, 3.24 and 3.21 ps at 3 sigma at tt, ss and ff against
-  2 ps (mismatch bench, 60 seeds, CI run of 1a42278). The detector symmetric by construction replaces the matched delay, but waits
-  with the varactor banks.
+- **DCO start-up at the slowest and fastest bands.** 7.24 ns at ss against the specification's 5 ns (4.61 ns at
+  tt, 3.05 ns at ff, dco bench on the ring of 20 nm gates, schematic). With the capacitor banks the slowest band
+  must sit near 1.47 GHz at ss to stay under 3.8 GHz at ff, and ten cycles of it take 6.8 ns alone. A coarse bank
+  of identical switched MOS-capacitor cells with 20 nm fine varactors reads 4.67 ns at ss on the dco bench, but
+  is not in the product yet (below).
+- **Detector offset under mismatch (project row).** MISMATCHLINE
 - **Jitter-transfer bandwidth and peaking (four rows).** Not built: they need the loop logic's gain calibration,
   gear ladder and dithers. The model's linearised figures are in the integration notes.
-- **The varactor banks, the symmetric detector and the counter's new synchroniser.** Each met its own bench's
-  rows, except the symmetric detector's offset under mismatch at ss (2.23 ps at 3 sigma against 2 ps), and with the
-  model's fit mended the model locks with the varactor banks at every corner, but with the one-cycle decision
-  delay the transistor loop missed lock at three of six windows by a turn of the bang-bang limit cycle
-  (doc/failures/dco-varactor-model-lock.md). The half-cycle delay is now built with the capacitor banks and the
-  first detector, and these blocks are still to be run in the loop with it.
-- **The detector's threshold in the loop.** The loop's own decisions bracket the detector's threshold at -2.57 ps
-  at ss, where the detector bench reads -0.79 ps, and at -4.19 and -7.78 ps at tt and ss with doubled wire loads;
-  lock on transistors holds at every corner, but its margin needs the symmetric detector (signoff/pending).
-- **Logic size.** The stock flow places 10,815 cells against the architecture plan's budget of 2,000 to 4,000,
-  and its power (2.21 mW at the fast library) is above the plan's 1 mW (doc/flow.md).
-- **Wire loads doubled and corner crossings.** Fine DNL, detector offset and lock with every wire load doubled,
-  and the start-up when cold or with the passives low, miss their limits in the last study (a clone of 890ac61,
-  outside CI); the study was not run again since.
+- **DCO banks on device geometry.** The coarse bank's weights still rest on the wire load of their open plates.
+  With every wire load doubled the fine DNL reads 2.73 LSB at ss and 2.15 at ff and the band overlap 26.1 and
+  24.3 % (limits 0.5 LSB and 30 %). The bank of identical switched cells meets overlap there (57 to 61 %), and its
+  fine DNL waits for the bench's direct reading at every boundary and carry.
+- **Logic size.** The stock flow places about 11,000 cells against the architecture plan's budget of 2,000 to
+  4,000, and its power is above the plan's 1 mW (doc/flow.md).
+- **Wire loads doubled and corner crossings.** Fine DNL, band overlap and lock with every wire load doubled, and
+  the start-up when cold or with the passives low, miss their limits in the last studies, which were not run
+  again on the present cells (signoff/pending).
 - **DCO disable and re-enable on transistors.** The case with a corrupted mux pointer has not been run on
   transistors. The logic bench holds it on the behavioural loop.
-- **Cost of CI.** Over 200 CPU minutes (doc/cpu_time.md), and the loop at ff is the longest single bench.
+- **Cost of CI.** Over 200 CPU minutes (doc/cpu_time.md).
