@@ -47,7 +47,7 @@ SWEEP_START = 2.5         # periods from en to a steady ring, the first of them 
 # Segments are sized from a rough band model: period linear in the code between the slowest and fastest
 # frequency of the corner's process, widened by MARGIN for supply and temperature. It is within 5 % of the
 # sweep at tt, ss and ff.
-BAND_RANGE = {"tt": (2.2e9, 6.3e9), "ss": (1.3e9, 4.7e9), "ff": (3.5e9, 7.8e9)}
+BAND_RANGE = {"tt": (2.9e9, 6.4e9), "ss": (2.2e9, 4.8e9), "ff": (3.5e9, 8.0e9)}
 MARGIN = 1.15
 # Off the locked corners the ring can run slower than the margin allows: at ss with the wire loads doubled, band 63
 # left only two phases with a whole period in its window. A sweep run whose windows come up short is run once more
