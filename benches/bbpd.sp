@@ -12,9 +12,11 @@ rsupply supply vdd 0.25
 cdecouple vdd 0 200p
 
 * REFERENCE AND DIVIDER EDGES
-* drivers.spice holds the sources, whose divider period differs from the reference by div_step, so the edge
-* offset moves by div_step every cycle. They drive the pins through kit buffers, or straight with set edges.
-.include drivers.spice
+* The divider period differs from the reference by div_step, so the edge offset moves by div_step every cycle.
+vref ref_source 0 pulse(0 {vdd} {ref_delay} 20p 20p {ref_period/2-20p} {ref_period})
+vdiv div_source 0 pulse(0 {vdd} {ref_delay+div_start} 20p 20p {ref_period/2-20p} {ref_period+div_step})
+xdrive_ref 0 bench ref_source ref BUFx2_ASAP7_75t_R
+xdrive_div 0 bench div_source div BUFx2_ASAP7_75t_R
 cref ref 0 {0.5f*wfac*cfac}
 cdiv div 0 {0.5f*wfac*cfac}
 

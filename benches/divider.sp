@@ -1,4 +1,4 @@
-divider phase_mux, div16 and moncount counting kit-driven phases, no rotation
+divider phase_mux and div16 counting kit-driven phases at 4 GHz, no rotation
 .include header.spice
 .include params.spice
 .include kit.spice
@@ -12,8 +12,8 @@ rsupply supply vdd 0.25
 cdecouple vdd 0 200p
 
 * PHASES
-* Kit inverters driven by sines 36 degrees apart stand in for the ring at the bench's frequency, so that the margin
-* is judged at that frequency whatever the corner's ring would run at. Sines rather than pulses, because pulse
+* Kit inverters driven by sines 36 degrees apart stand in for the ring at 4 GHz, so that the divider's margin is
+* judged at the loop's frequency whatever the corner's ring would run at. Sines rather than pulses, because pulse
 * corners would force a time point every 12.5 ps.
 vph0 ph0_source 0 sin({vdd/2} {vdd/2} {1/period} 0 0 {-36*0})
 vph1 ph1_source 0 sin({vdd/2} {vdd/2} {1/period} 0 0 {-36*1})
@@ -47,7 +47,7 @@ cph8 ph8 0 {0.5f*wfac*cfac}
 cph9 ph9 0 {0.5f*wfac*cfac}
 
 * OTHER PHASE LOADS
-* Every phase also carries the output buffer's input gate or its dummy, and the counter's clock input or its dummy.
+* Every phase also carries the output buffer's input gate, or the dummy that matches it.
 .subckt phase_load vdd vss in
 n1 out in vss vss nmos_rvt l=20n nfin=2
 n2 out in vdd vdd pmos_rvt l=20n nfin=2
@@ -63,15 +63,6 @@ xload6 vdd 0 ph6 phase_load
 xload7 vdd 0 ph7 phase_load
 xload8 vdd 0 ph8 phase_load
 xload9 vdd 0 ph9 phase_load
-xcount0 vdd 0 ph0 phase_load
-xcount1 vdd 0 ph1 phase_load
-xcount2 vdd 0 ph2 phase_load
-xcount4 vdd 0 ph4 phase_load
-xcount5 vdd 0 ph5 phase_load
-xcount6 vdd 0 ph6 phase_load
-xcount7 vdd 0 ph7 phase_load
-xcount8 vdd 0 ph8 phase_load
-xcount9 vdd 0 ph9 phase_load
 
 * RESET AND ROT
 * rot is held low, so every divided period must be 16 mux cycles.
@@ -80,26 +71,6 @@ xdrive_rst 0 bench rst_source rst_n INVx1_ASAP7_75t_R
 xdrive_rot 0 bench bench rot INVx1_ASAP7_75t_R
 crst rst_n 0 {0.5f*wfac*cfac}
 crot rot 0 {0.5f*wfac*cfac}
-
-* COUNTER
-* One window of window_cycles edges after a clear, read after the window has closed.
-vclear clear_source 0 pwl(0 0 {t_clear} 0 {t_clear+20p} {vdd} {t_clear+clear_length} {vdd}
-+ {t_clear+clear_length+20p} 0)
-venable enable_source 0 pwl(0 0 {t_enable} 0 {t_enable+20p} {vdd} {t_enable+window_cycles*period} {vdd}
-+ {t_enable+window_cycles*period+20p} 0)
-xdrive_clear 0 bench clear_source clr BUFx2_ASAP7_75t_R
-xdrive_enable 0 bench enable_source en BUFx2_ASAP7_75t_R
-cclr clr 0 {0.5f*wfac*cfac}
-cen en 0 {0.5f*wfac*cfac}
-xmon vdd 0 ph3 en clr q0 q1 q2 q3 moncount
-cq0 q0 0 {0.5f*wfac*cfac}
-cq1 q1 0 {0.5f*wfac*cfac}
-cq2 q2 0 {0.5f*wfac*cfac}
-cq3 q3 0 {0.5f*wfac*cfac}
-xlogic0 0 bench q0 logic0 INVx1_ASAP7_75t_R
-xlogic1 0 bench q1 logic1 INVx1_ASAP7_75t_R
-xlogic2 0 bench q2 logic2 INVx1_ASAP7_75t_R
-xlogic3 0 bench q3 logic3 INVx1_ASAP7_75t_R
 
 * MUX AND DIVIDER
 xmux vdd 0 rst_n ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 rot tc mux_out phase_mux
@@ -112,10 +83,8 @@ ctc tc 0 {0.5f*wfac*cfac}
 .tran {step} {stop} 0 {step} uic
 
 .control
-save v(mux_out) v(div) v(tc) v(xdiv.b0z) v(xdiv.b1z) v(xdiv.b2z) v(xdiv.b3z) v(ph3) v(xmon.ens) v(clr) v(q0)
-+ v(q1) v(q2) v(q3)
+save v(mux_out) v(div) v(tc) v(xdiv.b0z) v(xdiv.b1z) v(xdiv.b2z) v(xdiv.b3z)
 run
-wrdata divider.dat v(mux_out) v(div) v(tc) v(xdiv.b0z) v(xdiv.b1z) v(xdiv.b2z) v(xdiv.b3z) v(ph3) v(xmon.ens)
-+ v(clr) v(q0) v(q1) v(q2) v(q3)
+wrdata divider.dat v(mux_out) v(div) v(tc) v(xdiv.b0z) v(xdiv.b1z) v(xdiv.b2z) v(xdiv.b3z)
 .endc
 .end

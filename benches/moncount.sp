@@ -1,4 +1,4 @@
-moncount enable edges swept through the sampling window, count windows and a hold
+moncount count windows against the clock edges seen while ens is high
 .include header.spice
 .include params.spice
 .include kit.spice
@@ -11,16 +11,24 @@ vsupply supply 0 {vdd}
 rsupply supply vdd 0.25
 cdecouple vdd 0 200p
 
-* DCO PHASE AND LOGIC SIGNALS
-* sources.spice holds the clock, clear and enable sources. The clock runs at 4 GHz through every window and its
-* read, then slower for the hold. The count clock is parked and driven high while ens is low, so the held bits
-* see no clock edge at either rate, and the slower clock only saves time steps while the synchroniser is kept
-* refreshed.
-.include sources.spice
+* DCO PHASE
+* clock.spice holds the clock source: 4 GHz through both windows and their reads, then a slower clock for the
+* hold. The count clock is parked and driven high while ens is low, so the held bits see no clock edge at
+* either rate, and the slower clock only saves time steps while the synchroniser is kept refreshed.
+.include clock.spice
 xdrive_clock 0 bench clock_source clk BUFx2_ASAP7_75t_R
+cclk clk 0 {0.5f*wfac*cfac}
+
+* LOGIC SIGNALS
+* Two windows of window1 and window2 clock periods, each after a clear. Enable edges fall between clock edges
+* at the offsets set in params.spice.
+vclear clear_source 0 pwl(0 0 {clear1} 0 {clear1+20p} {vdd} {clear1+clear_length} {vdd} {clear1+clear_length+20p} 0
++ {clear2} 0 {clear2+20p} {vdd} {clear2+clear_length} {vdd} {clear2+clear_length+20p} 0)
+venable enable_source 0 pwl(0 0 {start1} 0 {start1+20p} {vdd} {start1+window1*period} {vdd}
++ {start1+window1*period+20p} 0 {start2} 0 {start2+20p} {vdd} {start2+window2*period} {vdd}
++ {start2+window2*period+20p} 0)
 xdrive_clear 0 bench clear_source clr BUFx2_ASAP7_75t_R
 xdrive_enable 0 bench enable_source en BUFx2_ASAP7_75t_R
-cclk clk 0 {0.5f*wfac*cfac}
 cclr clr 0 {0.5f*wfac*cfac}
 cen en 0 {0.5f*wfac*cfac}
 
@@ -44,6 +52,5 @@ xlogic3 0 bench q3 logic3 INVx1_ASAP7_75t_R
 run
 wrdata moncount.dat v(clk) v(en) v(clr) v(xmonitor.ens) v(q0) v(q1) v(q2) v(q3) i(vsupply)
 + v(xmonitor.bit0_second) v(xmonitor.bit1_second) v(xmonitor.bit2_second) v(xmonitor.bit3_second)
-+ v(xmonitor.count_clock) v(xmonitor.sync1q)
 .endc
 .end

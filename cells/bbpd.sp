@@ -1,93 +1,32 @@
 .subckt bbpd vdd vss ref div early
 
-* INPUT STAGES
-* The input stages, arbiter and filter carry the offset under mismatch, and at ss the slvt devices give the least
-* offset for a threshold step (0.42 ps sigma at 10 mV against 0.70 ps with rvt), because their larger overdrive
-* both shortens the edges and shrinks the current change that a threshold step makes.
-Nref_first_p ref_bar ref vdd vdd pmos_slvt l=20n nfin=2 $ light load on the reference net
-Nref_first_n ref_bar ref vss vss nmos_slvt l=20n nfin=2 $ light load on the reference net
-Nref_second_p ref_in ref_bar vdd vdd pmos_slvt l=20n nfin=3 $ sharp edge into the arbiter
-Nref_second_n ref_in ref_bar vss vss nmos_slvt l=20n nfin=3 $ sharp edge into the arbiter
-Ndiv_first_p div_bar div vdd vdd pmos_slvt l=20n nfin=2 $ same as the reference stage
-Ndiv_first_n div_bar div vss vss nmos_slvt l=20n nfin=2 $ same as the reference stage
-Ndiv_second_p div_in div_bar vdd vdd pmos_slvt l=20n nfin=3 $ same as the reference stage
-Ndiv_second_n div_in div_bar vss vss nmos_slvt l=20n nfin=3 $ same as the reference stage
+* DIV DELAY
+* Two inverters delay div by about the clock-to-evaluate time of the sampling flop, which brings the decision
+* offset near zero.
+N29 div_bar div vdd vdd pmos_rvt l=20n nfin=2 $ small gate keeps the divider load light
+N30 div_bar div vss vss nmos_rvt l=20n nfin=2 $ small gate keeps the divider load light
+N31 div_late div_bar vdd vdd pmos_rvt l=20n nfin=2 $ delay set by fin count, tuned with the stack size
+N32 div_late div_bar vss vss nmos_rvt l=20n nfin=2 $ delay set by fin count, tuned with the stack size
 
-* ARBITER
-* Cross-coupled NAND gates: the input that rises first pulls its own node low and holds the other node high for
-* as long as it stays high.
-Narb_ref_in_p ref_wins_n ref_in vdd vdd pmos_slvt l=20n nfin=2 $ pull-up of the NAND
-Narb_ref_fb_p ref_wins_n div_wins_n vdd vdd pmos_slvt l=20n nfin=2 $ pull-up of the NAND
-Narb_ref_in_n ref_wins_n ref_in arb_ref_foot vss nmos_slvt l=20n nfin=3 $ input next to the output, fastest grant
-Narb_ref_fb_n arb_ref_foot div_wins_n vss vss nmos_slvt l=20n nfin=3 $ series with the input device
-Narb_div_in_p div_wins_n div_in vdd vdd pmos_slvt l=20n nfin=2 $ mirror of the reference side
-Narb_div_fb_p div_wins_n ref_wins_n vdd vdd pmos_slvt l=20n nfin=2 $ mirror of the reference side
-Narb_div_in_n div_wins_n div_in arb_div_foot vss nmos_slvt l=20n nfin=3 $ mirror of the reference side
-Narb_div_fb_n arb_div_foot ref_wins_n vss vss nmos_slvt l=20n nfin=3 $ mirror of the reference side
+* SAMPLING FLOP ON REF RISING
+N1 sample_top div_late vdd vdd pmos_rvt l=20n nfin=2 $ stage 1 only charges the stack gate
+N2 sample_first ref sample_top vdd pmos_rvt l=20n nfin=2 $ series with N1, equal size
+N3 sample_first div_late vss vss nmos_rvt l=20n nfin=2 $ stage 1 only discharges the stack gate
+N4 sample_second ref vdd vdd pmos_rvt l=20n nfin=2 $ precharge needs only the ref low time
+N5 sample_second sample_first sample_foot2 vss nmos_rvt l=20n nfin=5 $ strong stack overrides the keeper quickly, which keeps the offset small
+N6 sample_foot2 ref vss vss nmos_rvt l=20n nfin=5 $ strong stack overrides the keeper quickly, which keeps the offset small
+N7 sampled sample_second vdd vdd pmos_rvt l=20n nfin=2 $ drives only the retiming flop input
+N8 sampled ref sample_foot3 vss nmos_rvt l=20n nfin=2 $ drives only the retiming flop input
+N9 sample_foot3 sample_second vss vss nmos_rvt l=20n nfin=2 $ drives only the retiming flop input
 
-* METASTABILITY FILTER
-* A grant rises only when its node lies a threshold below the other, so a tie that has not yet resolved grants
-* neither side.
-Nfilter_ref_p ref_grant ref_wins_n div_wins_n vdd pmos_slvt l=20n nfin=1 $ drives only the latch stack gates
-Nfilter_ref_n ref_grant ref_wins_n vss vss nmos_slvt l=20n nfin=1 $ drives only the latch stack gates
-Nfilter_div_p div_grant div_wins_n ref_wins_n vdd pmos_slvt l=20n nfin=1 $ mirror of the reference side
-Nfilter_div_n div_grant div_wins_n vss vss nmos_slvt l=20n nfin=1 $ mirror of the reference side
-
-* CAPTURE WINDOW
-* The window opens when the first input rises, so the decision settles a few gate delays after the earlier edge
-* and always ahead of the retiming clock, however late div comes. It closes about a hundred picoseconds later,
-* long before either input falls and hands the grant to the other. Two NOR gates with the inputs in swapped stack
-* order share one output, so ref_in and div_in carry equal loads.
-Nany_a_ref_p any_a_top ref_in vdd vdd pmos_rvt l=20n nfin=1 $ ref_in at the rail
-Nany_a_div_p any_n div_in any_a_top vdd pmos_rvt l=20n nfin=1 $ series pair
-Nany_a_ref_n any_n ref_in vss vss nmos_rvt l=20n nfin=1 $ NOR pull-down
-Nany_b_div_p any_b_top div_in vdd vdd pmos_rvt l=20n nfin=1 $ div_in at the rail
-Nany_b_ref_p any_n ref_in any_b_top vdd pmos_rvt l=20n nfin=1 $ series pair
-Nany_b_div_n any_n div_in vss vss nmos_rvt l=20n nfin=1 $ NOR pull-down
-NWP11 window1_pstack1 any_n vdd vdd pmos_rvt l=20n nfin=1 $ three-gate stack, one fin, sets the window
-NWP12 window1_pstack2 any_n window1_pstack1 vdd pmos_rvt l=20n nfin=1 $ series gate of the stack
-NWP13 window_d1 any_n window1_pstack2 vdd pmos_rvt l=20n nfin=1 $ series gate of the stack
-NWN11 window1_nstack1 any_n vss vss nmos_rvt l=20n nfin=1 $ three-gate stack, one fin, sets the window
-NWN12 window1_nstack2 any_n window1_nstack1 vss nmos_rvt l=20n nfin=1 $ series gate of the stack
-NWN13 window_d1 any_n window1_nstack2 vss nmos_rvt l=20n nfin=1 $ series gate of the stack
-NWP21 window2_pstack1 window_d1 vdd vdd pmos_rvt l=20n nfin=1 $ three-gate stack, one fin, sets the window
-NWP22 window2_pstack2 window_d1 window2_pstack1 vdd pmos_rvt l=20n nfin=1 $ series gate of the stack
-NWP23 window_d2 window_d1 window2_pstack2 vdd pmos_rvt l=20n nfin=1 $ series gate of the stack
-NWN21 window2_nstack1 window_d1 vss vss nmos_rvt l=20n nfin=1 $ three-gate stack, one fin, sets the window
-NWN22 window2_nstack2 window_d1 window2_nstack1 vss nmos_rvt l=20n nfin=1 $ series gate of the stack
-NWN23 window_d2 window_d1 window2_nstack2 vss nmos_rvt l=20n nfin=1 $ series gate of the stack
-NWP31 window3_pstack1 window_d2 vdd vdd pmos_rvt l=20n nfin=1 $ three-gate stack, one fin, sets the window
-NWP32 window3_pstack2 window_d2 window3_pstack1 vdd pmos_rvt l=20n nfin=1 $ series gate of the stack
-NWP33 any_late window_d2 window3_pstack2 vdd pmos_rvt l=20n nfin=1 $ series gate of the stack
-NWN31 window3_nstack1 window_d2 vss vss nmos_rvt l=20n nfin=1 $ three-gate stack, one fin, sets the window
-NWN32 window3_nstack2 window_d2 window3_nstack1 vss nmos_rvt l=20n nfin=1 $ series gate of the stack
-NWN33 any_late window_d2 window3_nstack2 vss nmos_rvt l=20n nfin=1 $ series gate of the stack
-Nwindow_a_p window_top any_n vdd vdd pmos_rvt l=20n nfin=2 $ NOR pull-up, two in series
-Nwindow_b_p window any_late window_top vdd pmos_rvt l=20n nfin=2 $ NOR pull-up, two in series
-Nwindow_a_n window any_n vss vss nmos_rvt l=20n nfin=1 $ NOR pull-down
-Nwindow_b_n window any_late vss vss nmos_rvt l=20n nfin=1 $ NOR pull-down
-
-* DECISION LATCH
-* The granted side sets a NAND latch while the window is open. Outside the window the latch holds the decision,
-* so the grant that changes hands as the first input falls never reaches the retiming flop.
-Nset_ref_grant_p set_ref_n ref_grant vdd vdd pmos_rvt l=20n nfin=1 $ NAND pull-up
-Nset_ref_window_p set_ref_n window vdd vdd pmos_rvt l=20n nfin=1 $ NAND pull-up
-Nset_ref_grant_n set_ref_n ref_grant set_ref_foot vss nmos_rvt l=20n nfin=2 $ series pair, sets within the window
-Nset_ref_window_n set_ref_foot window vss vss nmos_rvt l=20n nfin=2 $ series pair, sets within the window
-Nset_div_grant_p set_div_n div_grant vdd vdd pmos_rvt l=20n nfin=1 $ mirror of the reference side
-Nset_div_window_p set_div_n window vdd vdd pmos_rvt l=20n nfin=1 $ mirror of the reference side
-Nset_div_grant_n set_div_n div_grant set_div_foot vss nmos_rvt l=20n nfin=2 $ mirror of the reference side
-Nset_div_window_n set_div_foot window vss vss nmos_rvt l=20n nfin=2 $ mirror of the reference side
-Nled_set_p sampled set_ref_n vdd vdd pmos_rvt l=20n nfin=2 $ latch NAND, drives the retiming flop input
-Nled_hold_p sampled sampled_bar vdd vdd pmos_rvt l=20n nfin=2 $ latch NAND
-Nled_set_n sampled set_ref_n led_foot vss nmos_rvt l=20n nfin=2 $ latch NAND
-Nled_hold_n led_foot sampled_bar vss vss nmos_rvt l=20n nfin=2 $ latch NAND
-Nled_bar_set_p sampled_bar set_div_n vdd vdd pmos_rvt l=20n nfin=2 $ latch NAND, same size as its partner
-Nled_bar_hold_p sampled_bar sampled vdd vdd pmos_rvt l=20n nfin=2 $ latch NAND
-Nled_bar_set_n sampled_bar set_div_n led_bar_foot vss nmos_rvt l=20n nfin=2 $ latch NAND
-Nled_bar_hold_n led_bar_foot sampled vss vss nmos_rvt l=20n nfin=2 $ latch NAND
-Nled_bar_load_p sampled_load sampled_bar vdd vdd pmos_rvt l=20n nfin=2 $ matches the retiming flop's gates on sampled
-Nled_bar_load_n sampled_load sampled_bar vss vss nmos_rvt l=20n nfin=2 $ matches the retiming flop's gates on sampled
+* SAMPLING KEEPER
+* The precharged node and its inverse form a latch while ref is high, so a decision taken near equal edges
+* regenerates to a rail instead of freezing at a mid level. The latch starts from the precharged state every
+* cycle, so it adds a fixed offset and no memory of the last decision.
+N25 sample_bar sample_second vdd vdd pmos_rvt l=20n nfin=1 $ senses the precharged node, one fin keeps its load small
+N26 sample_bar sample_second vss vss nmos_rvt l=20n nfin=1 $ senses the precharged node, one fin keeps its load small
+N27 sample_second sample_bar vdd vdd pmos_rvt l=20n nfin=1 $ weak hold of the precharge, sets most of the offset
+N28 sample_second sample_bar sample_foot2 vss nmos_rvt l=20n nfin=1 $ holds a discharged node through the clocked foot
 
 * RETIMING CLOCK: REF DELAYED ABOUT A NANOSECOND
 * The logic takes the decision on its falling edge, 1.6 to 2.4 ns after ref rises at 40 to 60 % duty, so
@@ -169,33 +108,12 @@ N23 early late vdd vdd pmos_rvt l=20n nfin=3 $ drives the logic flop input and i
 N24 early late vss vss nmos_rvt l=20n nfin=3 $ drives the logic flop input and its wire
 
 * WIRE LOAD
-C1 ref_bar vss {0.15f*wfac*cfac}
-C2 ref_in vss {0.15f*wfac*cfac}
-C3 div_bar vss {0.15f*wfac*cfac}
-C4 div_in vss {0.15f*wfac*cfac}
-C5 ref_wins_n vss {0.15f*wfac*cfac}
-C6 div_wins_n vss {0.15f*wfac*cfac}
-C15 arb_ref_foot vss {0.15f*wfac*cfac}
-C16 arb_div_foot vss {0.15f*wfac*cfac}
-C17 ref_grant vss {0.15f*wfac*cfac}
-C21 div_grant vss {0.15f*wfac*cfac}
-C22 any_n vss {0.15f*wfac*cfac}
-C27 any_a_top vss {0.15f*wfac*cfac}
-C28 any_b_top vss {0.15f*wfac*cfac}
-C29 window_d1 vss {0.15f*wfac*cfac}
-C62 window_d2 vss {0.15f*wfac*cfac}
-C63 any_late vss {0.15f*wfac*cfac}
-C64 window_top vss {0.15f*wfac*cfac}
-C65 window vss {0.15f*wfac*cfac}
-C66 set_ref_n vss {0.15f*wfac*cfac}
-C67 set_div_n vss {0.15f*wfac*cfac}
-C68 set_ref_foot vss {0.15f*wfac*cfac}
-C69 set_div_foot vss {0.15f*wfac*cfac}
-C90 sampled vss {0.15f*wfac*cfac}
-C91 sampled_bar vss {0.15f*wfac*cfac}
-C92 led_foot vss {0.15f*wfac*cfac}
-C93 led_bar_foot vss {0.15f*wfac*cfac}
-C94 sampled_load vss {0.15f*wfac*cfac}
+C1 sample_top vss {0.15f*wfac*cfac}
+C2 sample_first vss {0.15f*wfac*cfac}
+C3 sample_second vss {0.15f*wfac*cfac}
+C4 sample_foot2 vss {0.15f*wfac*cfac}
+C5 sample_foot3 vss {0.15f*wfac*cfac}
+C6 sampled vss {0.15f*wfac*cfac}
 C7 retime_clock vss {0.15f*wfac*cfac}
 C18 retime_d1 vss {0.15f*wfac*cfac}
 C19 retime_d2 vss {0.15f*wfac*cfac}
@@ -204,13 +122,6 @@ C23 div_dummy vss {0.15f*wfac*cfac}
 C24 retime_load1 vss {0.15f*wfac*cfac}
 C25 retime_load2 vss {0.15f*wfac*cfac}
 C26 retime_load3 vss {0.15f*wfac*cfac}
-C8 retime_top vss {0.15f*wfac*cfac}
-C9 retime_first vss {0.15f*wfac*cfac}
-C10 retime_second vss {0.15f*wfac*cfac}
-C11 retime_foot2 vss {0.15f*wfac*cfac}
-C12 retime_foot3 vss {0.15f*wfac*cfac}
-C13 retimed vss {0.15f*wfac*cfac}
-C14 late vss {0.15f*wfac*cfac}
 
 * SHARED DIFFUSION OF THE STACKS
 * The kit's cards model no source or drain junction or fringe capacitance (cfs = cfd = 0), so an inner node of
@@ -248,16 +159,14 @@ C58 dummy_nstack1 vss {0.02f*cfac}
 C59 dummy_nstack2 vss {0.02f*cfac}
 C60 dummy_nstack3 vss {0.02f*cfac}
 C61 dummy_nstack4 vss {0.02f*cfac}
-C70 window1_pstack1 vss {0.02f*cfac}
-C71 window1_pstack2 vss {0.02f*cfac}
-C72 window1_nstack1 vss {0.02f*cfac}
-C73 window1_nstack2 vss {0.02f*cfac}
-C74 window2_pstack1 vss {0.02f*cfac}
-C75 window2_pstack2 vss {0.02f*cfac}
-C76 window2_nstack1 vss {0.02f*cfac}
-C77 window2_nstack2 vss {0.02f*cfac}
-C78 window3_pstack1 vss {0.02f*cfac}
-C79 window3_pstack2 vss {0.02f*cfac}
-C80 window3_nstack1 vss {0.02f*cfac}
-C81 window3_nstack2 vss {0.02f*cfac}
+C8 retime_top vss {0.15f*wfac*cfac}
+C9 retime_first vss {0.15f*wfac*cfac}
+C10 retime_second vss {0.15f*wfac*cfac}
+C11 retime_foot2 vss {0.15f*wfac*cfac}
+C12 retime_foot3 vss {0.15f*wfac*cfac}
+C13 retimed vss {0.15f*wfac*cfac}
+C14 late vss {0.15f*wfac*cfac}
+C15 sample_bar vss {0.15f*wfac*cfac}
+C16 div_bar vss {0.15f*wfac*cfac}
+C17 div_late vss {0.15f*wfac*cfac}
 .ends bbpd

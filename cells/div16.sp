@@ -55,8 +55,8 @@ Nb3_zc b3z b2z b3zs vss nmos_lvt l=20n nfin=2 $ clocked device next to z, so y r
 Nb3_zn b3zs b3y vss vss nmos_lvt l=20n nfin=2 $ two-stack pull-down, data at the foot
 
 * OUTPUTS
-Ndvp div b3z vdd vdd pmos_lvt l=20n nfin=4 $ rise at the detector pin within 0.6 ps of the kit buffer on ref
-Ndvn div b3z vss vss nmos_lvt l=20n nfin=4 $ rise at the detector pin within 0.6 ps of the kit buffer on ref
+Ndvp div b3z vdd vdd pmos_lvt l=20n nfin=2 $ drives the detector's sampling flop
+Ndvn div b3z vss vss nmos_lvt l=20n nfin=2 $ drives the detector's sampling flop
 * tc marks count 15, the only state with every inverted bit low.
 Ntc3 tc3 b3z vdd vdd pmos_lvt l=20n nfin=2 $ four-stack pull-up, slowest input at the rail
 Ntc2 tc2 b2z tc3 vdd pmos_lvt l=20n nfin=2 $ four-stack pull-up

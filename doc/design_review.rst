@@ -242,10 +242,11 @@ and counter; the transistor loop and its lock rule; the logic, its flow and faul
 spectrum and readout; the IP as a new user sees it), with reruns of the benches, single-line mutants of the RTL
 and of the lock rule, and small step-by-step loop models. The rows below are those that the present build
 answers; the others (M1 to M12, M16, M17 and N1 to N5) stay open with the loop logic, the transistor lock rule
-and the documents. The arbiter detector (M2, N4) is now in the product on M11's half-cycle delay, and the loop
-locks with it at every corner (P8 in the next table). The varactor banks (M1, M5, M6 and N5's bank part) were
-built and met their own benches, but their 540 nm devices can't be drawn (P3), and the banks on 20 nm gates wait
-outside the product (doc/failures/dco-varactor-model-lock.md).
+and the documents. The varactor banks, the arbiter detector and the counter's new synchroniser (M1, M2, M5, M6,
+M13's counter part, N4 and N5's bank part) are built and met their own benches, but wait outside the product:
+with the one-cycle decision delay the transistor loop missed lock with them (doc/failures/dco-varactor-model-lock.md).
+M11's half-cycle delay is now built with the capacitor banks and the first detector (doc/loop_bench.md), and they
+are still to be run in the loop with it.
 
 .. list-table::
    :header-rows: 1
@@ -264,13 +265,11 @@ outside the product (doc/failures/dco-varactor-model-lock.md).
      - medium
      - The mux bench saves the ten enables and checks them at a quarter and three quarters of every divided
        period, and it fails unless the pointer stands alone on every input during its ten rotations. The
-       counter's en goes through three sense-amplifier flops with SR latches (phase_mux's topology), and the
-       counter bench sweeps rising and falling en edges through the sampling window and bisects each flip to
-       about 1 fs; the divider bench carries the counter at 4 and 8 GHz.
-     - ``rotation_enables`` (mux bench) at tt, ss and ff; ``moncount_enable_sweep`` at tt, ss and ff (no runt
-       and no count error; the TSPC cell read 119 errors at ss); ``divider_ratio_fastest_band`` and
-       ``moncount_count_fastest_band`` at ff; ``loop`` and ``loop_spread`` locked at tt, ss and ff with the
-       counter (signoff sim of the tree of 88684c4, doc/failures/moncount-enable-synchroniser.md).
+       counter's en through two sense-amplifier flops with SR latches, an en-sweep bench and the divider and
+       counter at 8.0 GHz were built (commit c09d6b7), but the new counter moved the transistor loop at tt out of
+       lock by M11's limit cycle, so they wait outside the product.
+     - ``rotation_enables`` (mux bench) at tt, ss and ff. The counter's part stands in signoff/pending
+       (doc/failures/moncount-enable-synchroniser.md).
    * - M14
      - Mismatch margins rested on one draw of 30 seeds, where a 3-sigma figure carries about 13 % standard error
        (seeds 31 to 60 gave 2.30 ps and 48.44 to 51.46 % at ss; at the 97.5 % bound on sigma 3.40 ps and
@@ -309,8 +308,8 @@ Review of the third build and of its revision
 
 The third build was reviewed with reruns of the loop and mismatch benches and two independent step-by-step
 models of the transistor window, and the revision of its plan with the same models. The rows below are those
-that the present build answers. P4 to P7, P11, P13, P14, Q1 and Q5 stay open with the DCO banks, the loop logic and
-the documents. Each figure names its run; all are
+that the present build answers. P3 to P9, P11, P13, P14, Q1 and Q5 stay open with the DCO banks, the symmetric
+detector, the counter's synchroniser, the loop logic and the documents. Each figure names its run; all are
 schematic runs (transistor cells, no extraction) with the logic's RTL, or the step model.
 
 .. list-table::
@@ -338,8 +337,7 @@ schematic runs (transistor cells, no extraction) with the logic's RTL, or the st
        corner, start errors -1.1 to +0.3 ppm, the last four edges within 3.9 ps spread off and 4.5 ps at full
        depth. The step-model table in doc/loop_bench.md. The detector's threshold in the loop reads up to
        -2.6 ps at ss, where the model passes only 87 % at full depth, so lock by design rests on the
-       symmetric detector too. With the arbiter detector the threshold reads +0.05, +0.24 and +0.19 ps at
-       tt, ss and ff and the loop benches lock at every corner (signoff sim of the tree of 6c70969).
+       symmetric detector too (signoff/pending, bbpd-loop-threshold).
    * - P2
      - The mismatch bench's detector stage held 61 detectors in one deck; with the retiming chain its cost grew
        as the square of the detectors and it stopped on the time step at ff.
@@ -398,33 +396,3 @@ schematic runs (transistor cells, no extraction) with the logic's RTL, or the st
        running up to 210 ppm fast for tens of nanoseconds after en, from coarse plates left off their level;
        with slvt coarse switches and the model replayed on the transistors' dither residue, 14.9, 5.95 and
        0.70 % (signoff sim of the tree with slvt coarse switches, before the output buffer's mirror load, doc/failures/loop-phase-step-ss.md).
-   * - P3
-     - The DCO had 50 devices at 50 nm and the counter 4 at 40 nm, lengths that ASAP7's gate rules do not allow.
-     - high
-     - In the DCO ring each input and its foot or head are single 20 nm gates in series, and the
-       current-setting devices and the keepers are stacks of two 20 nm gates, so both pull paths of a stage
-       are two gates deep. The counter's keepers are stacks of two 20 nm gates. Each inner stack node carries
-       0.02 fF.
-     - ``tests/test_gate_length.py`` (every device line of cells/ and benches/); ``dco`` at tt, ss and ff
-       (tree of 36e34c5); ``moncount`` at tt, ss and ff (tree of c052765); ``loop`` and ``loop_spread``
-       locked at tt, ss and ff (tree of 6c70969). The coarse bank of identical switched MOS-capacitor cells
-       and the 20 nm fine varactors (Q1) are not in the product yet.
-   * - P8
-     - The detector's zero assumed equal input edges, with div from div16's 2-fin inverter and ref from a kit
-       buffer, and the arbiter's offset under mismatch read 2.23 ps at ss against 2.
-     - medium
-     - div16's output driver at four fins, so div rises at the detector within 0.6 ps of ref from the kit
-       buffer. A one-device-at-a-time study at ss ranked the levers (rvt 2.10 ps at 3 sigma, six-fin second
-       inverters 2.10, lvt input stages 1.47, slvt 1.27), and the input stages, arbiter and filter are slvt.
-       One input inverter a side was not studied, because it needs an arbiter on falling inputs.
-     - ``bbpd`` with both pins driven by ramps and div's edge 25 ps slower: -2.2, -3.0 and -1.5 ps at tt, ss
-       and ff (trees of ced3da1 and 6c70969); ``mismatch`` at ss 1.40 ps at 3 sigma (tree of 100cf26).
-   * - P9
-     - The counter's synchroniser had no stated MTBF.
-     - medium
-     - The counter bench ends with a regeneration run (both en edges 80 fs to 1 ps ahead of their flips) and
-       fits delay = t0 - tau ln(d / 1 ps). With two flops the MTBF at ss with every wire load doubled was about
-       0.8 years at the register port's shortest windows, so a third flop was added.
-     - ``moncount`` at tt, ss and ff and at ss with wfac = 2 (tree of c052765): tau 3.91 ps at ss and 6.15 ps
-       at ss with wfac = 2, MTBF 2e13 years there at the port's rate; ``tests/test_moncount.py`` (the fit's
-       known answer and garbled inputs).

@@ -65,18 +65,3 @@ def early_delays(ref_rises, early_edges):
     if np.any(index < 0):
         raise MeasureError("early changes before the first reference rise")
     return early_edges - ref_rises[index]
-
-
-def wrong_decisions(offsets, decisions, guard=20e-12):
-    """Decisions that disagree with the edge order (1 when div led, a negative offset), counted where the offset
-    lies more than guard from zero."""
-    offsets = np.asarray(offsets, dtype=float)
-    decisions = np.asarray(decisions)
-    if offsets.ndim != 1 or offsets.size == 0 or offsets.shape != decisions.shape:
-        raise MeasureError(f"{offsets.size} offsets for {decisions.size} decisions")
-    if not np.all(np.isfinite(offsets)) or not np.all(np.isin(decisions, (0, 1))):
-        raise MeasureError("offsets must be finite and decisions 0 or 1")
-    judged = np.abs(offsets) > guard
-    if np.count_nonzero(judged & (offsets < 0)) == 0 or np.count_nonzero(judged & (offsets > 0)) == 0:
-        raise MeasureError("wide decisions need offsets beyond the guard on both sides")
-    return int(np.count_nonzero(judged & (decisions != (offsets < 0))))

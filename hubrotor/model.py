@@ -324,7 +324,7 @@ def moved_reference(shift_cycle, shift):
 
 
 # MONITOR COUNTER
-# The deck includes one of these as monitor.spice. Both count p0 rising edges behind a three-flop synchroniser of
+# The deck includes one of these as monitor.spice. Both count p0 rising edges behind a two-flop synchroniser of
 # mon_en and clear at once on mon_clr, as model/moncount.v does, with q mon_delay after p0. An XSPICE flop's
 # output follows its clock by clk_delay plus rise_delay or fall_delay (1 ns unless set).
 #
@@ -340,14 +340,13 @@ MONITORS = {
     "native": (
         "amon_sync1 mon_en p0 null mon_clr mon_en1 null mon_sync\n"
         "amon_sync2 mon_en1 p0 null mon_clr mon_en2 null mon_sync\n"
-        "amon_sync3 mon_en2 p0 null mon_clr mon_en3 null mon_sync\n"
         ".model mon_sync d_dff clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12"
         " ic=0\n"
-        "amon_t1 [mon_en3 mon_q0] mon_t1 mon_and\n"
+        "amon_t1 [mon_en2 mon_q0] mon_t1 mon_and\n"
         "amon_t2 [mon_t1 mon_q1] mon_t2 mon_and\n"
         "amon_t3 [mon_t2 mon_q2] mon_t3 mon_and\n"
         ".model mon_and d_and rise_delay=1e-12 fall_delay=1e-12\n"
-        "amon_q0 mon_en3 p0 null mon_clr mon_q0 null mon_bit\n"
+        "amon_q0 mon_en2 p0 null mon_clr mon_q0 null mon_bit\n"
         "amon_q1 mon_t1 p0 null mon_clr mon_q1 null mon_bit\n"
         "amon_q2 mon_t2 p0 null mon_clr mon_q2 null mon_bit\n"
         "amon_q3 mon_t3 p0 null mon_clr mon_q3 null mon_bit\n"

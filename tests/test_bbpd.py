@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from hubrotor.bbpd_measure import early_delays, flip_offset, levels_at, wrong_decisions
+from hubrotor.bbpd_measure import early_delays, flip_offset, levels_at
 from hubrotor.measure import MeasureError
 
 
@@ -76,22 +76,3 @@ def test_early_delays_reject_a_change_before_any_rise_and_garbled_input():
         early_delays(rises[::-1], np.array([6e-9]))
     with pytest.raises(MeasureError):
         early_delays(rises, np.array([np.nan]))
-
-
-# WIDE DECISIONS
-def test_wrong_decisions_count_each_side_and_skip_the_guard():
-    offsets = np.array([1.5, 0.9, 0.01, -0.01, -0.9, -1.5]) * 1e-9
-    assert wrong_decisions(offsets, np.array([0, 0, 1, 0, 1, 1])) == 0
-    assert wrong_decisions(offsets, np.array([0, 1, 0, 1, 1, 0])) == 2
-    assert wrong_decisions(offsets, np.array([1, 1, 0, 0, 0, 0])) == 4
-
-
-def test_wrong_decisions_reject_one_sided_and_garbled_input():
-    with pytest.raises(MeasureError):
-        wrong_decisions(np.array([1.0, 2.0]) * 1e-9, np.array([0, 0]))
-    with pytest.raises(MeasureError):
-        wrong_decisions(np.array([1.0, -1.0]) * 1e-9, np.array([0, 2]))
-    with pytest.raises(MeasureError):
-        wrong_decisions(np.array([1.0, np.nan]) * 1e-9, np.array([0, 1]))
-    with pytest.raises(MeasureError):
-        wrong_decisions(np.array([1.0, -1.0]) * 1e-9, np.array([0]))

@@ -13,8 +13,8 @@ PERIOD = 250e-12
 
 CELL_TEXT = """.subckt dco vdd vss en ph0 ph1
 * RING
-N1 ph1 ph0 vss vss nmos_lvt l=20n nfin=4 $ stage pull-down
-N2 ph1 ph0 vdd vdd pmos_lvt l=20n nfin=4
+N1 ph1 ph0 vss vss nmos_lvt l=50n nfin=4 $ stage pull-down
+N2 ph1 ph0 vdd vdd pmos_lvt l=50n nfin=4
 + nfin=4 $ continued
 C1 ph1 vss {0.15f*wfac*cfac} $ wire load
 .ends dco

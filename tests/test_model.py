@@ -442,7 +442,7 @@ eprvcd p0 mon_en mon_clr mon_q3 mon_q2 mon_q1 mon_q0 > count.vcd
 
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
 def test_native_monitor_counts_like_moncount(tmp_path):
-    # mon_en falls on a p0 edge, at 10 ps steps: the count stops three edges later and is held until mon_clr
+    # mon_en falls on a p0 edge, at 10 ps steps: the count stops two edges later and is held until mon_clr
     (tmp_path / "monitor.spice").write_text(model.MONITORS["native"])
     (tmp_path / "count.sp").write_text(COUNTER_DECK)
     subprocess.run(["ngspice", "-b", "count.sp"], cwd=tmp_path, capture_output=True, timeout=60, check=True)
@@ -451,7 +451,7 @@ def test_native_monitor_counts_like_moncount(tmp_path):
     fall = events["mon_en"][0][-1]
     assert np.min(np.abs(p0 - fall)) < 1e-15
 
-    # p0 edges at 0.1 ns + k*250 ps; en rises before edge 4, so edges 7 to 22 count (16), or to 23 where the edge
+    # p0 edges at 0.1 ns + k*250 ps; en rises before edge 4, so edges 6 to 21 count (16), or to 22 where the edge
     # on which en falls still takes it high, and q follows each edge by 8 ps
     def count(at):
         return model.bus_at(events, "mon_q", 4, np.array([at]))[0]
@@ -460,7 +460,7 @@ def test_native_monitor_counts_like_moncount(tmp_path):
     assert len(steps) in (16, 17)
     assert not np.any((times > 5.62e-9) & (times < 6.5e-9))    # held until mon_clr
     assert steps[0] - p0[p0 < steps[0]][-1] == pytest.approx(8e-12, abs=0.5e-12)
-    assert count(3.3e-9) == 6
+    assert count(3.3e-9) == 7
     assert count(6.6e-9) == 0                                   # cleared
 
 

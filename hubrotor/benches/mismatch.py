@@ -61,14 +61,14 @@ MARGIN = 0.04                   # of a period, for a seed's slower ring (up to 0
 # ramps move the divider edge in finer steps across the flip that the ramp before found. The last ramps up and
 # back down in one deck, because a decision can hold its last value for a step or two.
 # Every seed runs on its decision core, the cell without the retiming chain past its first stage, the retiming
-# flop and the output driver, read at the decision latch's output while ref is high. A core costs about a third
+# flop and the output driver, read at the sampling flop's output while ref is high. A core costs about a third
 # of a whole cell's CPU time, and the stages it leaves out only retime a settled decision. The nominal cell and a
 # few seeds also run whole, and their offsets must agree with their cores'.
 REF_PERIOD = 4e-9
 REF_DELAY = 1e-9                # the supply starts at vdd, from .ic
 DECISION_SKIP = 1               # decisions from the uic start
 READ_AT = 0.95                  # of a reference period after the deciding edge, just before the next one
-CORE_READ_AT = 0.4              # of a reference period, while ref is high and the latch holds the decision
+CORE_READ_AT = 0.4              # of a reference period, while ref is high and the sampling flop drives its output
 WHOLE_SEEDS = (1, 2, 3)
 CORE_TOLERANCE = 0.2e-12        # largest offset difference between a whole cell and its core
 RETIMING_NODES = ("retime_d2", "retime_d3", "retime_clock", "retime_load2", "retime_load3", "retime_second",
@@ -85,7 +85,7 @@ SKEW_SPREAD = 0.5e-12           # largest spread of the driver skew over one dec
 # OFFSET CHECK
 # Every kit flavour, in the order of the check deck's columns, each nominal then with the offset.
 FLAVOURS = [f"{kind}mos_{flavour} l={length}n" for kind in "np"
-            for flavour, length in (("lvt", 20), ("rvt", 20), ("slvt", 20), ("sram", 20))]
+            for flavour, length in (("lvt", 50), ("lvt", 20), ("rvt", 20), ("slvt", 20), ("sram", 20))]
 OFFSET_TOLERANCE = 0.02         # share of the set offset
 
 
@@ -249,7 +249,7 @@ def seed_run(folder, start, seed, netlist, paths, state, band, fine, vdd, period
 # DETECTOR STAGE
 def decision_core(text, cell="bbpd", name="bbpd_core"):
     """The netlist with a copy of cell added as name, without every element on a retiming node and with the
-    decision latch's output in place of early."""
+    sampling flop's output in place of early."""
     lines = text.splitlines()
     starts = [k for k, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", cell]]
     if len(starts) != 1:

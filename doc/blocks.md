@@ -13,39 +13,21 @@ over a window set by the logic. All three are hand-drawn transistor cells with n
 | bbpd | early | out | decision, 1 when div led ref, settled 0.45 to 1.35 ns after ref rises and held for a cycle |
 | outbuf | inp, inn | in | ph0 and ph5 |
 | outbuf | clk_out | out | serializer clock, 40 fF load |
+| moncount | clk | in | ph3 |
+| moncount | en | in | count window from the logic, clk_ref domain |
+| moncount | clr | in | clears the count while en is low |
+| moncount | q0 ... q3 | out | low four bits of the count, q0 first |
 | phase_dummy | in | in | a DCO phase, the load of one buffer input |
 
 ## Bang-bang detector
 
-The detector is symmetric by construction. ref and div pass through identical two-inverter stages into an arbiter
-of cross-coupled NAND gates, so the input that rises first pulls its own node low and holds the other high. A
-metastability filter grants a side only once its node lies a threshold below the other, so an unresolved tie
-grants neither. The granted side sets a NAND latch during a capture window that opens when the first input rises
-and closes about a hundred picoseconds later. The window's delay is three inverters of three stacked 20 nm gates.
-Outside the window the latch holds the decision, so the grant that changes hands when the first input falls never
-reaches the retiming flop. Because the window opens on the earlier edge, the decision is in the latch well before
-the retiming clock however late div comes.
-
-A TSPC flop retimes the latched decision on ref delayed through three inverters, each a stack of five 20 nm gates
-loaded by an idle 24-fin inverter, so early settles 0.45 to 1.35 ns after ref rises. The PI filter takes it on the
-falling edge of ref and the rest of the logic on the next rising edge, and the delay is set by device geometry, so
-a doubled wire load moves it little. A dummy of the chain's first stage on div keeps the two inputs' loads equal.
-
-The input stages, the arbiter and the filter are slvt devices. Under threshold mismatch these devices carry the
-whole offset, and a study that moved one device at a time by 30 mV at ss ranked the levers as follows (sigma of
-the offset for 10 mV on every device, from the reference side's sensitivities doubled for the mirror side):
-
-| cell | sigma | 3 sigma | largest share |
-|---|---|---|---|
-| rvt, two inverters of 2 and 3 fins | 0.700 ps | 2.10 ps | first inverter's n device, 0.34 ps per 10 mV |
-| second inverters at 6 fins | 0.699 ps | 2.10 ps | first inverter's n device, 0.37 ps |
-| lvt input stages, arbiter and filter | 0.491 ps | 1.47 ps | first inverter's n device, 0.24 ps |
-| slvt input stages, arbiter and filter | 0.424 ps | 1.27 ps | first inverter's n device, 0.21 ps |
-
-The capture window, the latch and the retiming path add nothing. A larger second inverter only loads the first,
-so faster edges into the arbiter do not help. One inverter a side would need an arbiter on falling inputs (NOR
-gates) and was not studied. The runs are scratch decks on the mismatch bench's detector core at ss, schematic,
-tree of commit 3ee288e, 2 ps, 0.4 ps and 0.1 ps ramps for each point.
+ref samples div in a TSPC flop. A keeper latch on its precharged node regenerates a decision taken near equal edges
+to a rail, and because the latch starts from the precharged state every cycle it adds no memory of the last
+decision. A second TSPC flop retimes the decision on ref delayed through three inverters, each a stack of five 20 nm
+gates loaded by an idle 24-fin inverter, so early settles 0.45 to 1.35 ns after ref rises. The PI filter takes it on the falling edge of ref
+and the rest of the logic on the next rising edge, and the delay is set by device geometry, so a doubled wire
+load moves it little. A dummy of the chain's first stage on div keeps the two inputs' loads equal. Two small
+inverters delay div by about the sampling flop's clock-to-evaluate time, which brings the offset near zero.
 
 The testbench drives ref and div through kit buffers from 20 ps-edge sources, with div's period a little longer or
 shorter than ref's, so the edge offset moves by a fixed step every cycle. A coarse ramp in 2 ps steps finds the
@@ -58,20 +40,8 @@ flip, and two fine ramps in 0.1 ps steps cross it from either side. The figures 
 - resolve_ok, 1 when the sampled node was within 10 % of a rail at every retiming edge and early was at a rail
   with the new decision at both of the logic's read edges (ref falling and the next ref rising),
 - early_delay_min_ps and early_delay_max_ps, the earliest and latest change of early after its ref rise over the
-  ramps, against the logic's input delay of 0.45 to 1.35 ns, which holds 50 ps of skew between ref at the
-  detector and clk_ref at the logic,
-- wide_errors, the decisions against the edge order on a wide ramp that moves div from 1.7 ns late to 1.7 ns
-  early in 0.2 ns steps. With div early by more than about 1.1 ns at tt, div falls before the retiming clock and
-  only the latch keeps its grant, so the planted fault bbpd_no_latch (the latch's set gates tied on) fails here,
-- ref_rise_ps and div_rise_ps, the pins' 20 to 80 % rise times from the kit buffers,
-- edge_offset_equal_ps, edge_offset_slow_div_ps and edge_offset_added_ps, the rising-ramp flip with both pins
-  driven straight by linear ramps, first equal (20 ps) and then with div's edge 25 ps slower from 20 to 80 %, and
-  the difference, which is the offset that such an edge mismatch adds in the loop.
-
-div16's output inverter has four lvt fins, so div rises at the detector pin within 0.6 ps of ref from the kit
-buffer (7.5, 11.2 and 5.4 ps for ref and 8.0, 11.8 and 6.0 ps for div at tt, ss and ff, each net on both pins of a
-detector, scratch decks with div16
-clocked at 4 GHz; two fins gave 13.4 ps at tt).
+  three ramps, against the logic's input delay of 0.45 to 1.35 ns, which holds 50 ps of skew between ref at the
+  detector and clk_ref at the logic.
 
 ## Output buffer
 
@@ -105,8 +75,29 @@ mismatch row, and the bench does not replace it.
 
 ## Monitor counter
 
-The counter, its three-flop enable synchroniser, its keepers, its bench and the synchroniser's MTBF are described
-in doc/moncount.md, with their results.
+clk passes a 2-fin slvt inverter, the same gate as every phase dummy, and a second inverter that clocks the
+synchroniser. en crosses into the DCO domain through two TSPC flops, and the synchronised enable (ens) gates the
+count clock in a NAND. ens changes only while the inverted clock is low, so the gated clock is parked high with no
+runt pulse. The four bits are TSPC toggle flops in a ripple chain, each clocked by the state of the bit below. clr
+discharges every stage 2 node while the count clock is parked. The logic holds the upper count in q3's falling
+edges.
+
+While the count is held, a bit whose clock is high and whose state is low keeps its stored high on the stage 2
+node, and its first stage floats low. Two leaks threaten the stored high at 100 °C. At ss an rvt pull-up stack
+raised the floating first stage into the evaluate device, which pulled the node down to 0.34 V within the 64 ns
+hold, so both pmos of each first-stage pull-up are the kit's high-threshold flavour (pmos_sram). At ff the node
+also leaked through its own off evaluate device, so each stage 2 node has a weak keeper (one fin, 40 nm) gated by
+the bit's state. The keeper holds the node while state is low and lets go as soon as an evaluation pulls the node
+down and state rises.
+
+The testbench counts two windows of 24 and 41 clock edges, each after a 1 ns clear, with the enable edges 100 and
+130 ps after a clock edge. The count is read 2 ns after each window and again 64 ns (16 reference cycles) after the
+last one. The second window ends at 9 (1001), which leaves bits 0 and 3 with a floating first stage through the
+hold. The clock runs at 4 GHz up to the last read and at 1 GHz during the hold. The count clock is parked and
+driven high through the hold, so the clock rate does not reach the held bits, and the slower clock saves steps
+while still refreshing the synchroniser. The figures are the count error of each window against the clock edges
+seen while ens is high, the latency from en to ens in clock cycles, the change of the count over the hold, and the
+largest droop of a stored high stage 2 node over the hold.
 
 ## Simulation settings
 
@@ -130,6 +121,12 @@ ramps (the tree after commit c3bb281).
 | bbpd | resolve_ok | 1 | 1 | 1 |
 | bbpd | early_delay_min_ps, early_delay_max_ps | 832, 841 | 1094, 1109 | 677, 684 |
 | bbpd | CPU s | 89 | 72 | 100 |
+| moncount | count_error (24 and 41 edges) | 0 | 0 | 0 |
+| moncount | latency_cycles | 2 | 2 | 2 |
+| moncount | retention_error | 0 | 0 | 0 |
+| moncount | retention_droop_mv | 0 | 0.01 | 0 |
+| moncount | power_mw | 0.0114 | 0.0102 | 0.0132 |
+| moncount | CPU s | 100 | 108 | 113 |
 | outbuf | duty_pct | 50.007 | 49.869 | 50.083 |
 | outbuf | ph0_duty_pct, ph5_duty_pct | 47.77, 48.20 | 47.91, 48.44 | 47.99, 48.38 |
 | outbuf | ph5_fall_to_ph0_rise_ps | 4.67 | 4.13 | 4.19 |
@@ -150,22 +147,9 @@ The crossings outside the locked corners were run the same way with `--at`:
 | bbpd | ff, 100 °C, 0.665 V | offset 1.83 ps, hysteresis -0.3 ps, mixed band 0, resolve_ok 1, early 958 to 967 ps |
 | bbpd | ss, -20 °C, 0.735 V | offset -0.81 ps, hysteresis -0.2 ps, mixed band 0, resolve_ok 1, early 770 to 781 ps |
 | bbpd | ss, wfac = 2 | offset -4.47 ps, hysteresis -0.2 ps, mixed band 0, resolve_ok 1, early 1185 to 1206 ps |
+| moncount | ff, 100 °C, 0.735 V | count errors 0, retention error 0, droop 0.07 mV |
+| moncount | ss, -20 °C, 0.665 V | count errors 0, retention error 0, droop 0 |
 
 Before the keeper and the high-threshold pull-ups, the counter's droop was 316 mV at ss (rvt, a window ending at 8)
 and 235 mV at ff, 100 °C (pull-ups only). Before the slvt change the buffer gave 50.17, 50.05 and 50.22 % duty at
 tt, ss and ff, with ph5 shares of 0.52 to 0.58, and an outbuf_offsets sigma of 0.361 % at tt.
-## Arbiter detector on the half-cycle retiming
-
-Schematic runs of `signoff sim` on the slvt cell (trees of commits 100cf26 and ced3da1, which share the cell):
-
-| bench | point | figures | CPU s |
-|---|---|---|---|
-| bbpd | tt | offset -0.052 ps, hysteresis 0, mixed band 0, resolve_ok 1, early 851 to 861 ps, wide_errors 0, ref and div rise 6.30 and 6.29 ps, 25 ps slower div edge adds -2.2 ps | 334 |
-| bbpd | ss, wfac = 2 | offset -0.004 ps, hysteresis 0, mixed band 0, resolve_ok 1, early 1226 to 1247 ps, wide_errors 0, rise 12.0 ps, 25 ps slower div edge adds -3.7 ps | 323 |
-| mismatch | ss | bbpd_offset_3sigma_ps 1.40 (bound 1.70), mean 0.026 ps, sigma 0.458 ps, nominal -0.044 ps, cores within 0.002 ps of whole cells | 1903 |
-
-The rvt cell of commit 3ee288e read offsets of -0.053, -0.044 and -0.065 ps at tt, ss and ff with the bench before
-its wide ramp and edge cases (141 to 177 CPU s). The loop at ss locked with it and div16's four-fin driver (commit
-835aeab, last four edges within 2.03 ps, detector threshold in the loop 0.29 ps, bracket 0.67 ps, 852 CPU s).
-Not yet run on the slvt cell: bbpd at ss and ff, at tt and ff with wfac = 2 and at ff, 100 °C, 0.665 V, the
-mismatch bench at tt and ff, the planted fault bbpd_no_latch, and loop and loop_spread at every corner.

@@ -363,3 +363,38 @@ the detector bench about 150 to 190 s a corner for its wide ramp and its unequal
 about 100 to 180 s a corner with the larger core (1003 transistors against 838). The mismatch bench at ss took
 1903 CPU s on the arbiter tree, about twice its 917 s in the CI run of 92b06ed; the CI run below measures it at
 every corner.
+
+## CI run of af11e29
+
+`.ci/run` in a fresh clone of af11e29 (the DCO ring on 20 nm gates, the arbiter detector with div16's four-fin
+driver and the counter's three-flop synchroniser), with an empty HOME, a copy of the locked files beside it and
+nothing else running, ended SIGNOFF FAIL with exit status 2: 65 of 74 specification items met, the model bench's
+DCO noise run at ff stopped on a singular matrix, and its four rows gave no value at ff
+(doc/failures/model-noise-ff-20nm-ring.md). The six planted faults were caught in 1124 s. `/usr/bin/time` read
+27701 s of user and 386 s of system time and 4644 s of wall time: 468 CPU minutes and 77 minutes. Bench CPU seconds,
+as the benches print them (the machine ran at a load average of 8 to 10, above its 8 cores, for much of the run,
+and the same loop bench took 859 CPU s at tt in a single run of the same cells beside seven others):
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| loop | 1118 | 1060 | 1190 |
+| loop_spread | 1504 | 1411 | 1730 |
+| model | 810 | 795 | stopped |
+| mismatch | 2284 | 2189 | 2483 |
+| dco | 419 | 501 | 492 |
+| mux | 393 | 368 | 433 |
+| moncount | 262 | 225 | 266 |
+| divider, wfac = 2 | 75 | 65 | 79 |
+| divider_fast | | | 46 |
+| flow | 3095 | | |
+| timing | 62 | | |
+
+The mismatch bench's detector stage took 1730 to 1977 CPU s a corner against about 500 before, because each
+seed's decision core now holds the arbiter's 127 devices against the former detector's 32. The faults took 1124 s
+against 268, from the two detector faults that rerun the detector bench with its new wide and unequal-edge cases.
+main went back to the cells and benches of 92b06ed after this run, so the CI run of 92b06ed is the one that stands
+for main.
+
+Whole CI: 468 CPU minutes, 77 minutes of wall time, commit af11e29 (SIGNOFF FAIL, withdrawn)
+
+Whole CI: 267 CPU minutes, 47 minutes of wall time, commit 92b06ed

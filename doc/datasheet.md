@@ -15,9 +15,8 @@ slowing the DCO.
 - Profile fed forward into the fine code, so the loop corrects only the residue.
 - Ring DCO of five pseudo-differential stages with ten phases, 64 switched-capacitor coarse bands and a 7-bit fine
   bank (three thermometer-coded MSBs, four binary LSBs).
-- Glitch-free 10:1 phase-select mux, TSPC divide-by-16, bang-bang arbiter detector with a decision latch and a
-  retiming flop, tapered CMOS output buffer and a 4-bit TSPC monitor counter with a three-flop sense-amplifier
-  enable synchroniser, all hand-written transistor circuits on 20 nm gates.
+- Glitch-free 10:1 phase-select mux, TSPC divide-by-16, bang-bang detector with a retiming flop, tapered CMOS
+  output buffer and a 4-bit TSPC monitor counter, all hand-written transistor circuits.
 - PI filter with a dithered fine LSB, acquisition and tracking gains.
 - Cold start with band search and fine-gain calibration. Gains are programmed in Hz and scaled by the measured
   fine LSB, so the loop dynamics hold across corners. Band hops follow temperature drift.
@@ -40,7 +39,7 @@ slowing the DCO.
 ```
 
 The IP has two parts. The analog core (top/hubrotor_core.sp) holds the dco, phase_mux, div16, bbpd, outbuf and
-moncount cells and 17 phase_dummy loads that give every phase the same load, 1003 transistors in all. The logic
+moncount cells and 17 phase_dummy loads that give every phase the same load, 838 transistors in all. The logic
 (rtl/hubrotor_logic.sv) runs on the reference clock and holds the sequencer, band search and gain calibration, PI
 filter, profile and modulator, lock detection, register block and the monitor's upper counter. Only the upper
 counter runs in another domain, clocked by the falling edge of the counter's bit 3.
@@ -53,7 +52,7 @@ The IP's pins are those of the analog core and of the logic that do not join the
 |---|---|---|---|
 | vdd | core | supply | analog supply, 0.7 V ±5 % |
 | vss | core | supply | analog ground |
-| ref | core | in | 250 MHz reference to the bang-bang detector (arbitrated against div on the rising edge, decision retimed about 0.85 ns later) |
+| ref | core | in | 250 MHz reference to the bang-bang detector (div sampled on the rising edge, decision retimed about 0.85 ns later) |
 | clk_ref | logic | in | 250 MHz reference clock of the logic, the same clock as ref |
 | clk_out | core | out | DCO clock to the serializer (4.000 GHz with spread off), from the ph0/ph5 crossing |
 | rst_n | logic | in | reset, active low, asserted asynchronously and released through a two-flop synchroniser |
@@ -77,7 +76,7 @@ clk_ref rises.
 | dco_en | dco_en | out | DCO enable (ph0 held high and ph5 low while low) |
 | div_rst_n | div_rst_n | out | reset of phase_mux and div16, released 4 reference cycles after dco_en rises |
 | rot | rot | out | rotation request, at most one per reference cycle |
-| mon_en | mon_en | out | monitor window, synchronised into the DCO domain by three sense-amplifier flops |
+| mon_en | mon_en | out | monitor window, synchronised into the DCO domain by two TSPC flops |
 | mon_clr | mon_clr | out | monitor clear, high for 2 cycles before each window |
 | early | early | in | detector decision, 1 when div led ref |
 | mon_q[3:0] | q3 ... q0 | in | monitor ripple count, `mon_q[3]` falling clocks the 16-bit upper counter |
@@ -427,7 +426,7 @@ The analog blocks are not drawn on ASAP7, so their area is an estimate and not a
 the device counts of cells/*.sp with these assumptions:
 
 - A device is split into fingers of at most three fins, as in the kit's 7.5-track standard cells.
-- A finger takes one contacted gate pitch (54 nm at the 20 nm gate) by half
+- A finger takes one contacted gate pitch (54 nm at the 20 nm gate, L + 34 nm for the 50 nm ring devices) by half
   of the 270 nm cell height, which is 0.0073 µm² at 20 nm.
 - The finger area is doubled for diffusion breaks, wells, taps and local wiring. The kit's DFFHQNx1_ASAP7_75t_R
   (24 devices on 1.08 µm × 0.27 µm) has 1.7 times its finger area.
@@ -439,16 +438,16 @@ the device counts of cells/*.sp with these assumptions:
 
 | block | transistors | fins | fingers | transistor area (µm², estimate) | capacitor area (µm², estimate) |
 |---|---|---|---|---|---|
-| dco | 282 | 8044 | 2797 | 41 | 404 |
+| dco | 252 | 5804 | 2057 | 41 | 404 |
 | phase_mux | 360 | 503 | 361 | 5.3 | |
-| div16 | 56 | 89 | 58 | 0.8 | |
-| bbpd | 127 | 322 | 169 | 2.5 | |
+| div16 | 56 | 85 | 56 | 0.8 | |
+| bbpd | 32 | 68 | 34 | 0.5 | |
 | outbuf | 22 | 176 | 68 | 1.0 | |
-| moncount | 122 | 199 | 122 | 1.8 | |
+| moncount | 82 | 162 | 82 | 1.2 | |
 | phase_dummy (17) | 34 | 68 | 34 | 0.5 | |
-| analog core | 1003 | 9401 | 3609 | 53 | 404 |
+| analog core | 838 | 6866 | 2692 | 50 | 404 |
 
-The analog core thus comes to about 460 µm² by this estimate, nine tenths of it the DCO's capacitors. Before
+The analog core thus comes to about 450 µm² by this estimate, nine tenths of it the DCO's capacitors. Before
 placement, Yosys and ABC map the logic to 7436 ASAP7 RVT cells and 896 µm² against the TT libraries (mapping
 recorded in doc/logic.md). The placed area of the logic comes from the stock OpenROAD flow:
 
@@ -471,12 +470,9 @@ for the ring, which is not part of this IP yet.
 
 **Reference.** The reference is 250 MHz and must drive both ref (core) and clk_ref (logic), as one clock. Every
 figure was made with ref driven by a kit buffer (BUFx2_ASAP7_75t_R) from a 50 % source with 20 ps edges. The
-detector arbitrates ref against div on the rising edge and retimes its decision on ref delayed through its own inverter
-chain, so early settles 0.45 to 1.35 ns after the rising edge (0.85, 1.15 and 0.68 ns at tt, ss and ff and
-1.25 ns at ss with doubled wire loads, bbpd bench of the arbiter detector, trees of ced3da1 and 6c70969,
-schematic). ref's edge must match div's, which div16 drives with 6 to 12 ps from 20 to 80 %: with both pins driven
-by ramps, a div edge 25 ps slower than ref's moves the threshold by -2.2, -3.0 and -1.5 ps at tt, ss and ff
-(same benches). The PI filter takes it on the falling edge of clk_ref, so the
+detector samples div on the rising edge of ref and retimes its decision on ref delayed through its own inverter
+chain, so early settles 0.45 to 1.35 ns after the rising edge (0.67 to 1.16 ns at tt, ss and ff and 1.25 ns at ss
+with doubled wire loads, bbpd bench of commit 2f224c4, schematic). The PI filter takes it on the falling edge of clk_ref, so the
 high half of the reference must last at least 1.6 ns, and the benches drove ref at 50 % duty only. The reference's
 duty must therefore stay between 40 and 60 % (the low half bounds the filter's paths back to the rising-edge
 logic in the same way). The logic's timing
@@ -560,26 +556,36 @@ at tt, ss and ff (0.26, 0.51 and 0.22 % from 5000 ppm) and 31.30, 31.17 and 31.2
 
 ## Not yet met
 
-The CI run of commit CICOMMIT ended CIRESULT. Every item that is not met stands in `signoff/pending` with its figure
-and reason, and the following are open.
+The CI run of commit 1a42278 ended SIGNOFF OPEN with 62 of its 70 specification items met. Every item that is
+not met stands in `signoff/pending` with its figure and reason, and the following are open.
 
-- **DCO start-up at the slowest and fastest bands.** 7.24 ns at ss against the specification's 5 ns (4.61 ns at
-  tt, 3.05 ns at ff, dco bench on the ring of 20 nm gates, schematic). With the capacitor banks the slowest band
-  must sit near 1.47 GHz at ss to stay under 3.8 GHz at ff, and ten cycles of it take 6.8 ns alone. A coarse bank
-  of identical switched MOS-capacitor cells with 20 nm fine varactors reads 4.67 ns at ss on the dco bench, but
-  is not in the product yet (below).
-- **Detector offset under mismatch (project row).** MISMATCHLINE
+- **DCO start-up at the slowest and fastest bands.** 7.97 ns at ss against the specification's 5 ns (4.82 ns at
+  tt, 3.03 ns at ff, dco bench, schematic). With the capacitor banks the slowest band must sit near 1.33 GHz at ss
+  to stay under 3.8 GHz at ff, and ten cycles of it take 7.5 ns alone. The varactor banks read 4.31 ns at ss
+  (doc/failures/dco-startup-slow-band.md) but are not in the product yet (below).
+- **DCO start-up at the reset code (project row).** 5.02 ns at ss against 5 ns, 3.20 ns with the varactor banks.
+- **Phase-step agreement of model and transistors.** 28.3 % at tt and ss against 20 % (7.9 % at ff, loop bench,
+  model and schematic, tree of commit da3912a). The RMS difference over a 10 ps step measures where the two limit
+  cycles happen to be, and the plan's response figures are not built yet.
+- **Detector offset under mismatch (project row).** 2.73, 3.24 and 3.21 ps at 3 sigma at tt, ss and ff against
+  2 ps (mismatch bench, 60 seeds, CI run of 1a42278). The detector symmetric by construction replaces the matched delay, but waits
+  with the varactor banks.
 - **Jitter-transfer bandwidth and peaking (four rows).** Not built: they need the loop logic's gain calibration,
   gear ladder and dithers. The model's linearised figures are in the integration notes.
-- **DCO banks on device geometry.** The coarse bank's weights still rest on the wire load of their open plates.
-  With every wire load doubled the fine DNL reads 2.73 LSB at ss and 2.15 at ff and the band overlap 26.1 and
-  24.3 % (limits 0.5 LSB and 30 %). The bank of identical switched cells meets overlap there (57 to 61 %), and its
-  fine DNL waits for the bench's direct reading at every boundary and carry.
-- **Logic size.** The stock flow places about 11,000 cells against the architecture plan's budget of 2,000 to
-  4,000, and its power is above the plan's 1 mW (doc/flow.md).
-- **Wire loads doubled and corner crossings.** Fine DNL, band overlap and lock with every wire load doubled, and
-  the start-up when cold or with the passives low, miss their limits in the last studies, which were not run
-  again on the present cells (signoff/pending).
+- **The varactor banks, the symmetric detector and the counter's new synchroniser.** Each met its own bench's
+  rows, except the symmetric detector's offset under mismatch at ss (2.23 ps at 3 sigma against 2 ps), and with the
+  model's fit mended the model locks with the varactor banks at every corner, but with the one-cycle decision
+  delay the transistor loop missed lock at three of six windows by a turn of the bang-bang limit cycle
+  (doc/failures/dco-varactor-model-lock.md). The half-cycle delay is now built with the capacitor banks and the
+  first detector, and these blocks are still to be run in the loop with it.
+- **The detector's threshold in the loop.** The loop's own decisions bracket the detector's threshold at -2.57 ps
+  at ss, where the detector bench reads -0.79 ps, and at -4.19 and -7.78 ps at tt and ss with doubled wire loads;
+  lock on transistors holds at every corner, but its margin needs the symmetric detector (signoff/pending).
+- **Logic size.** The stock flow places 10,815 cells against the architecture plan's budget of 2,000 to 4,000,
+  and its power (2.21 mW at the fast library) is above the plan's 1 mW (doc/flow.md).
+- **Wire loads doubled and corner crossings.** Fine DNL, detector offset and lock with every wire load doubled,
+  and the start-up when cold or with the passives low, miss their limits in the last study (a clone of 890ac61,
+  outside CI); the study was not run again since.
 - **DCO disable and re-enable on transistors.** The case with a corrupted mux pointer has not been run on
   transistors. The logic bench holds it on the behavioural loop.
-- **Cost of CI.** Over 200 CPU minutes (doc/cpu_time.md).
+- **Cost of CI.** Over 200 CPU minutes (doc/cpu_time.md), and the loop at ff is the longest single bench.

@@ -13,49 +13,11 @@ ten phase steps stay equal at every code. A higher code removes capacitance and 
 | fine[6:0] | in | fine code within the band |
 | ph[9:0] | out | the ten phases |
 
-## Ring
-
-Every device of the ring is a single 20 nm gate or a series stack of them. Each stage has a stacked side, the
-input in series with a foot (true half) or a head (complement half), which stage 1 needs for en and the other
-stages copy so that all five have the same delay. The other side is the current-setting device, a stack of two
-20 nm gates on the same input, so both edges of a stage pass through two gates in series. The keepers are
-two-gate stacks too, with 3/4 of the current-setting device's fins, so their ratio to the stage does not move
-between corners. Every inner stack node carries 0.02 fF, because the kit's cards leave it without capacitance.
-
-| device | gates in series | fins | role |
-|---|---|---|---|
-| Na*n, Nb*p | 1 | 80 | input of the stacked side |
-| Na*s, Nb*s | 1 | 80 | foot or head, en on stage 1 and a rail elsewhere |
-| Na*p1/2, Nb*n1/2 | 2 | 92 | current-setting side |
-| Nk*1/2 | 2 | 69 | keepers, 3/4 of the current-setting stack |
-
-The ring replaces one whose 50 devices had 50 nm gates, which ASAP7 cannot draw. We sized it so that the band
-table and the 4 GHz code stay where the banks were sized, and the banks are unchanged. The sizes were chosen on
-the sweep deck held at one code, with the cell alone and the phases' lumped loads (schematic, tree of 92b06ed with
-the ring replaced as listed, and the built ring as in 36e34c5). The step spread is the largest minus the smallest
-of the ten phase steps in one cycle, worst over the codes of the table.
-
-| ring | tt slowest, GHz | tt fastest | ss slowest | ss fastest | ff slowest | step spread, ps |
-|---|---|---|---|---|---|---|
-| 50 nm gates, before | 2.186 | 6.353 | 1.320 | 4.757 | 3.492 | 2.56 |
-| every 50 nm device as two 20 nm gates, same fins | 1.694 | 4.727 | 1.072 | 3.566 | 2.569 | 1.31 |
-| the same, twice the fins | 2.586 | 5.081 | 1.709 | 3.872 | 3.685 | 0.88 |
-| four gates on the stacked side (148 fins), one-gate current device (36) | 2.175 | 7.672 | 1.351 | 5.723 | 3.422 | 6.53 |
-| as built | 2.306 | 6.277 | 1.467 | 4.767 | 3.485 | 0.90 |
-
-With every 50 nm device as a two-gate stack the ring is loaded mostly by its own gates, so more fins buy almost
-no speed and the fastest band stays under 4.2 GHz at ss (failure note "dco-ring-20nm"). A four-gate stacked side
-against a one-gate current device is fast enough, but its halves' steps differ by up to 6.5 ps and the sign of the
-difference changes between the slowest and the fastest band. The built ring's fastest bands and its slowest band at
-ff are within 1.2 % of the former ring, and its slowest band is 5.5 % faster at tt and 11 % at ss. That band
-moves by 2.38 between ss and ff instead of 2.64, so it rises at ss from 1.32 to 1.47 GHz and stays at 3.48 GHz
-at ff. The 4 GHz code at tt moves from band 44, fine 53 to band 42, fine 78.
-
 ## Coarse bands
 
 The six coarse bits switch binary-weighted capacitor pairs, from 1.35 fF to 38.7 fF a plate. Each element is two
 capacitors joined by one nmos switch, which sits at the virtual ground between the pair and serves both phases.
-The 64 bands run from 2.31 to 6.28 GHz at tt, and adjacent bands overlap by more than half a band. The switches
+The 64 bands run from 2.2 to 6.35 GHz at tt, and adjacent bands overlap by more than half a band. The switches
 are slvt. A pair that opens away from its phases' crossing is left about 0.3 V off its running level, and only the
 open switch's subthreshold current brings it back; with rvt switches the ring ran 341 ppm fast 1 to 5 ns after en
 at ss and still 14 ppm fast 50 ns later, with slvt 135 ppm and then under 10 ppm from 5 ns on
@@ -70,7 +32,7 @@ a closed plate sits at vss with full gate drive. The bridge switch of the first 
 0.39 V above vss, and its weights then depended on the switch's gate drive.
 
 An open plate keeps its 0.15 fF wire load whatever the element's size, so the LSB capacitors are not binary
-(0.0703, 0.1082, 0.1706 and 0.279 fF). They were sized from the measured weights at tt on the 50 nm ring so that the four LSBs
+(0.0703, 0.1082, 0.1706 and 0.279 fF). They were sized from the measured weights at tt so that the four LSBs
 together are 15/16 of a unit.
 
 The decoder is one static gate for each unit, driven straight from the fine pins. Unit k is in circuit while
@@ -136,78 +98,59 @@ carries about 0.05 LSB of cycle-to-cycle variation from the running divider.
 
 ## Results
 
-The figures below come from `signoff sim` runs of the dco bench on the schematic, one corner at a time, on the
-tree of 36e34c5 (the 20 nm ring). The band table, start-up and overlap figures come from the sweep deck, and the
-fine law, DNL, 4 GHz code, phase spacing and power from the core. The last column of each corner is the 50 nm
-ring in the CI run of 92b06ed. At ff two sweep runs were run again at 1.5 ps, as before.
+The figures below come from `signoff sim` runs of the dco bench on the schematic, one corner at a time. The band
+table, start-up and overlap figures come from the sweep deck, and the fine law, DNL, 4 GHz code, phase spacing and
+power from the core. Every run used the cells as committed. At ff two sweep runs and the core run were run again
+at 1.5 ps.
 
-| figure | limit | tt | tt, 50 nm | ss | ss, 50 nm | ff | ff, 50 nm |
-|---|---|---|---|---|---|---|---|
-| fmin_ghz | ≤ 3.8 | 2.306 | 2.186 | 1.467 | 1.320 | 3.485 | 3.492 |
-| fmax_ghz | ≥ 4.2 | 6.276 | 6.353 | 4.763 | 4.752 | 7.679 | 7.888 |
-| overlap_min_pct | ≥ 30 | 56.3 | 56.2 | 57.1 | 56.3 | 54.3 | 54.0 |
-| overlap_min_mhz | ≥ 20 | 84.3 | 86.1 | 139.2 | | 44.6 | |
-| startup_ns | ≤ 5 | 4.61 | 4.87 | 7.24 | 8.05 | 3.05 | 3.05 |
-| startup_reset_ns | ≤ 5 | 3.13 | 3.25 | 4.69 | 5.13 | 2.21 | 2.19 |
-| fine_dnl_lsb | ≤ 0.5 | 0.22 | 0.08 | 0.32 | 0.39 | 0.35 | 0.39 |
-| fine_dnl_weights_lsb | | 0.22 | 0.08 | 0.30 | | 0.31 | |
-| fine_dnl_boundary_lsb | | 0.16 | 0.06 | 0.32 | | 0.35 | |
-| fine_range_steps | ≥ 1.7 | 2.20 | 2.17 | 2.14 | 2.21 | 2.22 | 2.21 |
-| fine_excess_mhz | ≥ 20 | 85.2 | 93.9 | 140.7 | | 48.5 | |
-| band_4g, fine_4g | | 42, 78 | 44, 53 | 58, 84 | | 14, 70 | |
-| fine_lsb_mhz | | 1.245 | 1.377 | 2.110 | 2.448 | 0.705 | 0.724 |
-| sweep_offset_pct | | -0.11 | -0.16 | -0.16 | | -0.07 | |
-| phase_spacing_max_ps | | 0.21 | 0.19 | 0.27 | | 0.11 | |
-| core_power_mw | | 2.09 | 1.87 | 1.39 | 1.19 | 3.14 | 2.99 |
-| runs_retried | | 0 | 0 | 0 | 0 | 2 | 2 |
-| cpu_s | | 317 | 273 | 390 | 335 | 384 | 313 |
+| figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| fmin_ghz | ≤ 3.8 | 2.206 | 1.334 | 3.522 |
+| fmax_ghz | ≥ 4.2 | 6.352 | 4.752 | 7.888 |
+| overlap_min_pct | ≥ 30 | 57.2 | 58.2 | 56.2 |
+| overlap_min_mhz | ≥ 20 | 93.1 | 165.7 | 47.7 |
+| startup_ns | ≤ 5 | 4.82 | 7.97 | 3.03 |
+| startup_reset_ns | ≤ 5 | 3.20 | 5.02 | 2.17 |
+| fine_dnl_lsb | ≤ 0.5 | 0.10 | 0.38 | 0.24 |
+| fine_dnl_weights_lsb | | 0.07 | 0.30 | 0.24 |
+| fine_dnl_boundary_lsb | | 0.10 | 0.38 | 0.22 |
+| fine_range_steps | ≥ 1.7 | 2.27 | 2.39 | 2.17 |
+| fine_excess_mhz | ≥ 20 | 100.2 | 187.9 | 49.7 |
+| band_4g, fine_4g | | 43, 43 | 59, 49 | 13, 37 |
+| fine_lsb_mhz | | 1.429 | 2.574 | 0.737 |
+| sweep_offset_pct | | -0.12 | -0.16 | -0.13 |
+| phase_spacing_max_ps | | 0.17 | 0.19 | 0.13 |
+| core_power_mw | | 1.91 | 1.19 | 3.04 |
+| runs_retried | | 0 | 0 | 3 |
+| cpu_s | | 726 | 583 | 802 |
 
-One start-up figure misses at ss. The slowest band must stay under 3.8 GHz at ff, and the ring's slowest band
-moves by 2.38 between ss and ff, so at ss it runs at 1.47 GHz and ten cycles take 6.8 ns on their own (design
-review, finding L10). At the reset code, coarse 32 and fine 64, the ring now starts within 4.69 ns at ss.
+Two start-up figures miss at ss. The slowest band must stay under 3.8 GHz at ff, so at ss it runs at 1.33 GHz and
+ten cycles take 7.5 ns on their own (design review, finding L10). At the reset code the ring runs at 2.13 GHz at
+ss. ph0 is held high while the ring is stopped, so its first rising edge comes 0.32 ns after en, and ten periods
+of 469 ps follow, which gives 5.02 ns.
 
-The fine bank is monotonic at every corner. The DNL is set by the LSBs, which were sized against the unit on the
-50 nm ring. They weigh less against a unit at ss than at tt and more at ff. The boundary steps run from 0.95 to
-1.16 LSB at tt, 1.17 to 1.32 at ss and 0.65 to 0.98 at ff.
+The fine bank is monotonic at every corner. The DNL is set by the LSBs, which weigh less against a unit at ss
+than at tt and more at ff. The boundary steps run from 0.90 to 1.07 LSB at tt, 1.19 to 1.38 at ss
+and 0.78 to 0.85 at ff.
 `measure_fine_law` returns the measured f at fine 0 and the seven bit weights, each bit switched alone against
-code 0. Note that the bit weights of the top three bits do not add up to the unit cells they switch. Bit 4 is
-unit 1, bit 5 units 1 and 2, and bit 6 units 1 to 4, while code 112 switches units 1 to 7, whose steps grow with
-f² across the band. A sum of bit weights therefore reads 4.3 MHz (3.4 LSB) low at code 127 at tt. The weight law
-above, which adds the seven unit cells in period, is within 0.1 MHz there.
-
-WIRE_LOADS
-
-## Doubled wire loads
-
-At ss with every wire load doubled (`--at wfac=2`, tree of 36e34c5, schematic) the bench reads fmin 1.460 GHz,
-fmax 4.515 GHz, overlap 26.1 % (at the carry from band 31 to 32) and 88.4 MHz, start-up 7.28 ns and 4.76 ns at
-the reset code, fine DNL 2.73 LSB and fine range 1.91 steps. The DNL misses as it did on the 50 nm ring (2.83 LSB),
-because the LSB capacitors rest on their plates' wire load. The overlap now misses too, against 31.8 % on the
-50 nm ring (failure note "dco-ring-20nm"). At ff with doubled loads it reads fmin 3.472 GHz,
-fmax 7.448 GHz, overlap 24.3 % (carry 31 to 32) and 22.2 MHz, fine DNL 2.15 LSB and fine range 1.41 steps against
-1.7, a new miss. We did not run tt with doubled loads on this ring.
-
-## In the loop
-
-The loop benches lock on this ring at every corner spread off and at tt and ff at full depth, but not at full
-depth at ss, where the last phase error reads -5.42 ps against 5 ps (loop and loop_spread benches, tree of
-36e34c5, schematic; failure note "dco-ring-20nm"). The mux bench at tt reads a 0.346 ps rotation step with no
-edge or enable errors, and the model bench at tt fits a 1.211 MHz fine LSB and a 68.8 MHz coarse step in band 42
-and locks at 29.1 us.
+code 0. Note that the bit weights of the top three bits do not add up to the unit cells they switch. Bit 4 is unit 1, bit 5 units 1 and 2,
+and bit 6 units 1 to 4, while code 112 switches units 1 to 7, whose steps grow with f² across the band. A sum of
+bit weights therefore reads 5.4 MHz (3.8 LSB) low at code 127 at tt. The weight law above, which adds the seven
+unit cells in period, is within 0.1 MHz there.
 
 ## CPU
 
-The bench takes 5 to 7 CPU minutes a corner on the 20 nm ring, against a budget of 5 (failure note "over its CPU
-budget"). The figures are user and system time of the whole `signoff sim` run, on a machine shared with other
-runs.
+The bench takes 10 to 14 CPU minutes a corner, against a budget of 5 (failure note "over its CPU budget").
 
-| corner | whole bench | cpu_s printed |
-|---|---|---|
-| tt | 320 s | 317 s |
-| ss | 392 s | 390 s |
-| ff | 387 s | 384 s, two sweep runs again at 1.5 ps |
+| corner | sweep | core | whole bench |
+|---|---|---|---|
+| tt | 522 s, 81 ns | 221 s, 14 ns | 726 s |
+| ss | 434 s, 118 ns | 150 s, 14 ns | 583 s |
+| ff | 497 s, 60 ns, two runs again at 1.5 ps | 308 s, 14 ns, again at 1.5 ps | 802 s |
 
-## Steps at ff
+## Open at ff
 
-At ff two of the four sweep runs stop with "timestep too small" at 2.5 ps and pass at 1.5 ps, on the 50 nm ring
-and on the 20 nm ring alike. The core deck ran at 2.5 ps at ff on both.
+With the cells as committed now (the output buffer and phase dummies on slvt, and the latest phase_mux), the core
+deck stops at ff with "timestep too small" at node vdd 0.3 to 0.6 ns after en, before the first code is measured,
+at 2.5 ps and at 2 ps, and passes at 1.5 ps. The first DCO cell stops the same way in the same deck, so the stop
+comes with the new loads, not with the fine bank. The loop deck starts the same core at 2.5 ps and may meet it.

@@ -48,7 +48,7 @@ The SDC is in ps and fF. clk_ref has a 4000 ps period. The upper monitor counter
 | dco_en | out, 0 to 3000 | the DCO's switches have no clock; the enable settles within 1 ns of the edge |
 | rot | out, 0 to 2500 | the mux samples rot at tc, 1.72 ns after the edge in lock, so rot settles by 1.5 ns |
 | div_rst_n | out, 0 to 2000 | asynchronous reset of the mux and divider, released four cycles after dco_en |
-| mon_en, mon_clr | out, 0 to 2000 | taken by the counter's three-flop sense-amplifier synchroniser in the DCO domain |
+| mon_en, mon_clr | out, 0 to 2000 | taken by the counter's two-flop TSPC synchroniser in the DCO domain |
 | reg_rdata, lock, lol, cal_done, cal_fail | out, 0 to 2000 | SoC flops on clk_ref, half the period to the block |
 
 The reference may run at 40 to 60 % duty. The timing sessions of the bench time clk_ref at exactly 40 % and at 60 % (falling edge at 1600 and 2400 ps) at both libraries, and the report reader fails when a session's clock is not at its stated duty. The flow itself sizes and repairs against one 50 % waveform, so it adds 400 ps of setup uncertainty between the two edges, which leaves each half-cycle path the time of the tighter duty limit. Reference jitter adds 20 ps of setup uncertainty. Outputs carry the gate fins they drive in the core at 0.11 fF a fin plus 1 fF of wire, and early and mon_q are driven by the kit inverters that match the cells' output stages.

@@ -202,7 +202,8 @@ there calls the divider late once it leads by less than 2.2 to 3.0 ps in the loo
 on the bbpd bench. A bang-bang loop's zero is its detector's threshold, so the bench now reads the slew and the
 crossing against that threshold, bracketed by the run's own decisions (every error taken as div leading lies
 under it and every other over it), and the model, whose detector is ideal, starts as far from its own zero as
-the transistors from theirs. The threshold is printed, so the offset is not hidden.
+the transistors from theirs. The threshold is printed, so the offset is not hidden, and it stands in
+signoff/pending (bbpd-loop-threshold).
 
 | run | detector threshold in the loop | slew, transistors / model (ps an edge) | crossing, transistors / model (edge) | phase_step_error_pct |
 |---|---|---|---|---|
@@ -227,18 +228,6 @@ plates that open while the ring is held are left about 0.3 V off their running l
 | loop tt, slvt switches | -0.17 ps | 2.06 / 1.77 | 5.15 / 5.92 | 14.9 |
 | loop ss, slvt switches | -2.72 ps | 1.51 / 1.42 | 5.26 / 5.42 | 5.95 |
 | loop ff, slvt switches | +1.22 ps | 1.88 / 1.89 | 6.47 / 6.43 | 0.70 |
-
-With the arbiter detector, the ring on 20 nm gates and the counter's three-flop synchroniser (tree of 6c70969)
-the threshold in the loop moved within 0.25 ps of zero at every corner. The tt figure now sits at the limit. The
-transistors cross zero 5.12 edges after the step and the model 6.13 edges after it, while the slews differ by
-14 %. The step model's own spread of the figure over dither fractions and start frequencies reaches 15.8 % (table
-above), and the 19.9 % at tt was not analysed further:
-
-| run | detector threshold in the loop | slew, transistors / model (ps an edge) | crossing, transistors / model (edge) | phase_step_error_pct |
-|---|---|---|---|---|
-| loop tt, 6c70969 | +0.05 ± 0.36 ps | 2.05 / 1.76 | 5.12 / 6.13 | 19.9 |
-| loop ss, 6c70969 | +0.24 ± 0.52 ps | 1.71 / 1.67 | 6.56 / 6.63 | 2.2 |
-| loop ff, 6c70969 | +0.19 ± 0.51 ps | 1.67 / 1.67 | 5.82 / 5.86 | 0.61 |
 
 ## Jitter
 

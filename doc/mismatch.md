@@ -27,8 +27,8 @@ on:
 - a seed that is not a whole number, or a name that is not a dotted hierarchical name.
 
 A positive DELVTRAND lowers the threshold magnitude of either device type by exactly its value. At each corner
-the bench checks this on every kit flavour (nmos and pmos in lvt, rvt, slvt and sram, all at 20 nm) by the gate
-voltage at a constant current, and fails if any of them is more than 2 % off.
+the bench checks this on every kit flavour (nmos and pmos in lvt, rvt, slvt and sram at 20 nm, and lvt at
+50 nm) by the gate voltage at a constant current, and fails if any of them is more than 2 % off.
 
 ## Core runs
 

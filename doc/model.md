@@ -76,7 +76,7 @@ The bench `python3 -m hubrotor.benches.model` fits the DCO, runs the noise budge
 
 The reference is a sine through mid-rail at each reference edge, because a PWL source sets breakpoints that would cut the long steps short. Events fall on the 10 ps grid of the analog solver.
 
-The monitor counter runs as XSPICE flops in this bench (`monitor="native"`: a three-flop synchroniser of mon_en and a 4-bit counter on p0, as model/moncount.v). Its d_cosim drops an input that follows an output-changing input within one analog step when the step reaches more than the instance's 8 ps delay past it, and at ff a mon_en fall in the same femtosecond as a p0 edge was lost that way, so the band search read 4095 counts for 4034 edges (failure note model-ff-band-search). The loop benches, at a 2.5 ps step, keep the d_cosim counter.
+The monitor counter runs as XSPICE flops in this bench (`monitor="native"`: a two-flop synchroniser of mon_en and a 4-bit counter on p0, as model/moncount.v). Its d_cosim drops an input that follows an output-changing input within one analog step when the step reaches more than the instance's 8 ps delay past it, and at ff a mon_en fall in the same femtosecond as a p0 edge was lost that way, so the band search read 4095 counts for 4034 edges (failure note model-ff-band-search). The loop benches, at a 2.5 ps step, keep the d_cosim counter.
 
 | figure | meaning |
 |---|---|

@@ -151,29 +151,10 @@ before, so only bit 0 runs at the DCO rate. A rotated mux_out cycle is 225 ps wi
 count 8 (54 ps at tt, 76 ps at ss and 41 ps at ff). tc is a NOR4 of the inverted bits. It rises and falls with bit
 0 only, because the other bits are stable around count 15, so it is one clean mux cycle wide.
 
-The divider bench drives phase_mux, div16 and the monitor counter from kit inverters fed by sines 36 degrees
-apart, with rot held low, so every divided period must be 16 mux cycles with one tc pulse. Every phase carries two
-more gates of the buffer's input size, real or dummy, as in the core, and the counter sits on ph3 and counts one
-window of 40 edges after a clear. The bench runs at 4 GHz with every wire load doubled (rows
-divider_ratio_wire_load and divider_tc_wire_load) and, as divider_fast, at 8.0 GHz at ff. The coarse override can
-select any band, and the fastest band at ff runs at 7.89 GHz (dco bench, ff, schematic), so the rows
-divider_ratio_fastest_band and moncount_count_fastest_band hold the divider and the counter at a clock above any
-that the DCO can give them. Those rows are judged at ff alone, because the fastest bands at tt and ss stop at
-6.35 and 4.75 GHz.
-
-| bench | corner | wfac | clock | divided periods | period_errors | tc_errors | count_error | lowest high level | CPU |
-|---|---|---|---|---|---|---|---|---|---|
-| divider | tt | 2 | 4 GHz | 3 | 0 | 0 | 0 | 99.4 % | 51 s |
-| divider | ss | 2 | 4 GHz | 3 | 0 | 0 | 0 | 98.6 % | 51 s |
-| divider | ff | 2 | 4 GHz | 3 | 0 | 0 | 0 | 99.3 % | 58 s |
-| divider_fast | ff | 1 | 8 GHz | 2 | 0 | 0 | 0 | 99.0 % | 33 s |
-| divider_fast | ff | 2 | 8 GHz | 2 | 0 | 0 | 0 | 99.3 % | 35 s |
-
-These are `signoff sim` runs on the schematic, tree of commit c052765, with the counter's three-flop synchroniser.
-The count window holds 40 edges in every run. An earlier build with two sense-amplifier flops in the counter
-(commit 6233c5c) also counted right at 8 GHz at tt and ss, which are not rows. With the planted fault
-(tests/faults/div16_stack_order.patch applied to a copy) that build's divider bench at ss with wfac = 2 read 6 of 6
-divided periods at 8 mux cycles, with the counter in the deck.
+The divider bench drives phase_mux and div16 from kit inverters fed by sines 36 degrees apart, with rot held low,
+at 4 GHz with every wire load doubled (rows divider_ratio_wire_load and divider_tc_wire_load). A version that also
+carries the monitor counter and runs at 8.0 GHz at ff, above the fastest band, was built with the counter's new
+synchroniser and is not in the product yet (doc/failures/moncount-enable-synchroniser.md).
 
 ## Reset
 

@@ -34,22 +34,3 @@ arbiter's offset at 3 sigma as 1.47, 2.23 and 0.99 ps at tt, ss and ff against t
 0.32 ps, nominal offsets 0.01 to 0.11 ps; schematic). The input inverters and the NAND arbiter carry the whole
 spread, so the ss miss needs faster input stages for their load. The product's mismatch bench keeps its ramps as
 they were, because its own detector stage runs through.
-
-## Outcome on the half-cycle retiming
-
-The arbiter now retimes on the half-cycle chain (ref delayed about 0.85 ns at tt), and the lock rule reads the
-last four edges. Two changes were needed on the way. The old capture window opened when both inputs were high,
-so with div late by more than about 0.8 ns the decision reached the latch after the retiming clock had passed.
-The window now opens on the first input rise. Its delay chain, five 50 nm inverters before, is three inverters of
-three stacked 20 nm gates. The same cell with rvt devices gave offsets of -0.053, -0.044 and -0.065 ps at tt, ss
-and ff with no hysteresis or mixed band and early 851 to 1155 ps after ref (bbpd bench, schematic, tree of
-3ee288e). The loop at ss locked with it and div16's four-fin driver (tree of 835aeab, last four edges within
-2.03 ps, two reversals, 848 CPU s). The slvt version's runs are in the detector's block notes.
-
-## In the loop with the slvt cell
-
-The slvt cell, with the 20 nm DCO ring and the counter's three-flop synchroniser in the same tree, locks in the
-loop and loop_spread at tt, ss and ff (signoff sim of the tree of 6c70969, schematic). The loop's own decisions
-bracket the detector's threshold at +0.05, +0.24 and +0.19 ps at tt, ss and ff, against -0.17, -2.72 and +1.22 ps
-with the detector that matched two inverters against a flop. On that tree the bbpd bench reads offsets of -0.045
-and +0.033 ps at ss and ff, and a div edge 25 ps slower than ref's adds -3.0 and -1.5 ps there.

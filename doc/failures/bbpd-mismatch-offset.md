@@ -20,16 +20,3 @@ at 3 sigma. The fix is the detector that is symmetric by construction (ref and d
 into a regenerative arbiter or sense-amplifier flop, then the retiming flop), where the nominal offset is zero
 and only the matched pairs' mismatch remains. The stage reaches the cell by its ports only, so it measures that
 cell unchanged. The row stays missed until then.
-
-## The arbiter detector under mismatch
-
-The arbiter detector, retimed on the half-cycle chain with rvt devices (tree of commit 3ee288e), still missed the
-row at ss. Its 60-seed mismatch run at ss was stopped after 38 seeds of the detector stage to free the machine
-for the lever study. Those 38 cores read a mean of 0.105 ps and a sigma of 0.733 ps, about 2.3 ps at 3 sigma
-(read from the ramps' pin offsets, not the bench's figure). A study that moved one device at a time by 30 mV on
-the same core at ss put 3 sigma at 2.10 ps, with the first input inverter's n device and the second's p device
-(0.34 and 0.23 ps per 10 mV) and the arbiter's two n devices (0.20 and 0.17 ps) carrying nearly all of it.
-
-Of the levers, slvt input stages, arbiter and filter gave 1.27 ps at 3 sigma, lvt 1.47 ps, and six-fin second
-inverters no change (2.10 ps), because the larger gate only loads the first inverter. The cell now uses slvt
-devices there (commit 100cf26). The mismatch bench's figures on that tree are in the detector's block notes.

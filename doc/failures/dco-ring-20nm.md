@@ -16,7 +16,7 @@ The fix keeps every pull path of a stage two gates deep. The input and its foot 
 which together form the stacked side, and only the current-setting devices and the keepers are two-gate stacks.
 With 80 fins on the stacked side, 92 on the current-setting stack and 69 on the keepers, the band table stays
 within 1.2 % of the 50 nm ring at its fastest bands and at ff's slowest band, and the phase steps within 0.9 ps.
-The dco bench meets its rows at tt, ss and ff with the banks unchanged (doc/dco.md, section Ring).
+The dco bench meets its rows at tt, ss and ff with the banks unchanged (doc/dco.md of the tree of 471f0bf, section Ring).
 
 ## The loop at full depth at ss
 

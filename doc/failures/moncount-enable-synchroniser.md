@@ -23,26 +23,30 @@ cycle before it samples sync1. ens is a static inverter from sync2's latch. On t
 runt and no count error at tt, ss and ff, with each flip bisected to under 1 fs. sync1's longest delay from its
 clock edge is 64, 99 and 44 ps at tt, ss and ff, well inside the 250 ps cycle.
 
-## Withdrawn, then back in the product
+## Not in the product yet
 
-With the mended counter in the core, the transistor loop at tt no longer locked under the rule of that time, which
-read the last edge alone: its 12-cycle window ended at 7.5 ps against 5 ps, with every other lock check met (loop
-bench at tt, schematic, tree of commit ee7a25c). The rule sampled a bang-bang limit cycle of about ±7.5 ps, so any
-change to the core moved where the window ended on it, and the product kept the TSPC synchroniser for a while. The
-loop now decides in half a reference cycle, which keeps the limit cycle inside ±5 ps, and lock reads the last four
-edges.
+With the mended counter in the core, the transistor loop at tt no longer locked: its fit moved the start by about
+70 ppm (preset error 221 ppm against 293 ppm) and its 12-cycle window ended at 7.5 ps against the lock rule's
+5 ps, with every other lock check met (loop bench at tt, schematic, tree of commit ee7a25c). The same tree with the
+old counter cell locked at 4.9 ps. The rule samples a bang-bang limit cycle of about ±7.5 ps, so any change to the
+core moves where the window ends on it. The counter's new cell, its en-sweep bench and row
+(moncount_enable_sweep), and the divider bench that carries the counter at 8.0 GHz (rows
+divider_ratio_fastest_band and moncount_count_fastest_band) therefore wait for the shorter decision delay that keeps
+the limit cycle inside the rule, and the product keeps the TSPC synchroniser. These runs were made with them on the
+schematic:
 
-The sense-amplifier synchroniser is back in the product with a third flop, which the MTBF at ss with every wire
-load doubled asked for (doc/moncount.md), and the counter's four keepers are stacks of two 20 nm gates in place of
-one 40 nm gate. The rows moncount_enable_sweep, divider_ratio_fastest_band and moncount_count_fastest_band are
-back. With this cell in the core the transistor loop locks at every corner, spread off and at full depth (loop
-and loop_spread benches, schematic, tree of commit 88684c4):
+| bench | corner | wfac | clock | divided periods | period_errors | tc_errors | count_error | lowest high level | CPU |
+|---|---|---|---|---|---|---|---|---|---|
+| divider | tt | 2 | 4 GHz | 3 | 0 | 0 | 0 | 99.4 % | 54 s |
+| divider | ss | 2 | 4 GHz | 3 | 0 | 0 | 0 | 98.6 % | 54 s |
+| divider | ff | 2 | 4 GHz | 3 | 0 | 0 | 0 | 99.3 % | 62 s |
+| divider_fast | ff | 1 | 8 GHz | 2 | 0 | 0 | 0 | 99.0 % | 33 s |
+| divider_fast | ff | 2 | 8 GHz | 2 | 0 | 0 | 0 | 99.3 % | 35 s |
+| divider_fast | tt | 1 | 8 GHz | 3 | 0 | 0 | 0 | 99.1 % | 35 s |
+| divider_fast | ss | 1 | 8 GHz | 3 | 0 | 0 | 0 | 98.9 % | 32 s |
 
-| bench | corner | locked | phase error of the last edge | monitor_error_counts | CPU |
-|---|---|---|---|---|---|
-| loop | tt | 1 | 1.50 ps | 0 | 796 s |
-| loop | ss | 1 | -0.13 ps | 0 | 808 s |
-| loop | ff | 1 | -0.08 ps | 0 | 808 s |
-| loop_spread | tt | 1 | -1.11 ps | | 1131 s |
-| loop_spread | ss | 1 | -3.01 ps | | 1118 s |
-| loop_spread | ff | 1 | 2.59 ps | | 1174 s |
+These are `signoff sim` runs on the schematic with the divider files and cells of commit 6233c5c (the divider_fast
+run at ff with wfac = 1 was made at 48baf97, with the same files). The count window holds 40 edges in every run.
+The tt and ss runs at 8 GHz are not rows. They show that the cells count right there too, above the fastest band
+of those corners. With the planted fault (tests/faults/div16_stack_order.patch applied to a copy) the divider
+bench at ss with wfac = 2 still reads 6 of 6 divided periods at 8 mux cycles, with the counter in the deck.
