@@ -150,6 +150,26 @@ crossings: crossing-runs
 	$(PYTHON) -m hubrotor.study crossings --config $(CONFIG) --runs $(STUDY_DIR)/crossings --causes doc/study_causes.toml \
 		--out doc/crossings.md
 
+# BAND TABLES OF THE LOGIC BENCH'S HOP CASES (outside CI)
+# tests/cases/logic/dco_bands_CORNER.csv are generated here: the dco bench's band table at each corner, with a first
+# line that names the tree it came from (TREE, for example a commit).
+HOP_TABLE_RUNS := $(foreach c,$(CORNERS),$(STUDY_DIR)/hop_tables/bands-$(c).csv)
+
+.PHONY: hop-tables
+
+$(STUDY_DIR)/hop_tables/bands-%.csv:
+	rm -rf $(STUDY_DIR)/hop_tables/dco-$* && mkdir -p $(STUDY_DIR)/hop_tables
+	$(SIGNOFF) sim $(CONFIG) dco --corner $* --out $(STUDY_DIR)/hop_tables/dco-$* > $(STUDY_DIR)/hop_tables/dco-$*.log 2>&1
+	cp $(STUDY_DIR)/hop_tables/dco-$*/spec/dco/$*/bands.csv $@
+
+hop-tables: $(HOP_TABLE_RUNS)
+	test -n "$(TREE)" || (echo "TREE names the tree of the dco runs, e.g. TREE=760d877"; exit 1)
+	mkdir -p tests/cases/logic
+	for c in $(CORNERS); do \
+		{ echo "# Generated: the band table of the dco bench (schematic) at $$c, signoff sim $(CONFIG) dco --corner $$c on the tree of $(TREE) (make hop-tables)"; \
+		  cat $(STUDY_DIR)/hop_tables/bands-$$c.csv; } > tests/cases/logic/dco_bands_$$c.csv; \
+	done
+
 # DATASHEET PLOTS AND RESULTS TABLE
 # Made from the bench folders and spec/values.csv of a finished sign-off run, which RUN names (for example a CI
 # clone's build/signoff/hubrotor) and LABEL describes (for example "CI run of 890ac61").

@@ -12,7 +12,9 @@ RTL = sorted((spice.ROOT / "rtl").glob("*.sv"))
 RESET_BENCH = spice.ROOT / "tests" / "logic" / "reset_tb.sv"
 LOOP_BENCH = Path(os.environ.get("HUBROTOR_LOGIC_BENCH",
                                  spice.ROOT / "build" / "logic_bench" / "hubrotor_logic_bench"))
-LOOP_FIGURES = ("failures", "cases", "cal_fail_flagged")
+LOOP_FIGURES = ("failures", "cases", "cal_fail_flagged", "hop_lock_losses")
+LOOP_MEASURES = ("hop_phase_error_max_ps",)
+CASES = spice.ROOT / "tests" / "cases" / "logic"
 
 FIGURE = re.compile(r"^(\w+) = (.*)$", re.MULTILINE)
 CASE = re.compile(r"^case (.+): (pass|fail)$", re.MULTILINE)
@@ -51,6 +53,23 @@ def figures(text, names):
     return found
 
 
+def measures(text, names):
+    """The figures `name = X` of names, each printed exactly once as a finite number that is not negative."""
+    found = {}
+    for name, value in FIGURE.findall(text):
+        if name not in names:
+            continue
+        if name in found:
+            raise LogicBenchError(f"{name} is printed twice")
+        if not re.fullmatch(r"\d+(\.\d+)?", value.strip()):
+            raise LogicBenchError(f"{name} = {value} is not a number")
+        found[name] = float(value)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise LogicBenchError("missing figures: " + ", ".join(missing))
+    return found
+
+
 def loop_results(text, status=0):
     """Figures of the loop bench, checked against its own case lines and its exit status, which is 1 exactly
     when a case failed."""
@@ -65,13 +84,14 @@ def loop_results(text, status=0):
         raise LogicBenchError(f"failed cases {failed} against failures = {result['failures']}")
     if result["cal_fail_flagged"] > 1:
         raise LogicBenchError(f"cal_fail_flagged = {result['cal_fail_flagged']} is not 0 or 1")
+    result.update(measures(text, LOOP_MEASURES))
     return result
 
 
 def loop_bench(folder):
     if not LOOP_BENCH.is_file():
         raise LogicBenchError(f"{LOOP_BENCH} is missing (make build)")
-    return loop_results(*run([str(LOOP_BENCH)], folder, failed_checks=True))
+    return loop_results(*run([str(LOOP_BENCH), "--cases", str(CASES)], folder, failed_checks=True))
 
 
 def reset_unknown_outputs(folder):

@@ -5,9 +5,12 @@
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
+#include <fstream>
 #include <functional>
 #include <memory>
 #include <random>
+#include <sstream>
+#include <stdexcept>
 #include <string>
 #include <vector>
 
@@ -66,6 +69,56 @@ const DcoLine LINE_TT{"tt", 3.887397490e9, 42, 68.58678e6, 1.467121e6};
 const DcoLine LINE_SS{"ss", 3.872e9, 30, 64.0e6, 2.56e6};
 const DcoLine LINE_FF{"ff", 3.9475e9, 52, 56.0e6, 0.75e6};
 
+// BAND TABLES
+// Every band's frequency at fine 0 and 127 from the dco bench at one corner, with the period linear in the
+// fine code between them. Adjacent coarse steps differ as the transistor bank's do, most at its carries.
+struct BandTable {
+  std::string name;
+  std::vector<double> low;      // Hz at fine 0
+  std::vector<double> high;     // Hz at fine 127
+
+  double frequency(int coarse, int fine) const {
+    double period = 1.0 / low[coarse] + (1.0 / high[coarse] - 1.0 / low[coarse]) * fine / 127.0;
+    return 1.0 / period;
+  }
+};
+
+std::string case_folder = "tests/cases/logic";
+
+// A missing or garbled table stops the bench with status 2: a check that can't run never passes.
+BandTable read_bands(const std::string& corner) {
+  std::string path = case_folder + "/dco_bands_" + corner + ".csv";
+  std::ifstream file(path);
+  if (!file) throw std::runtime_error("cannot read " + path);
+  BandTable table{corner, {}, {}};
+  std::string line;
+  bool header = false;
+  while (std::getline(file, line)) {
+    if (line.empty() || line[0] == '#') continue;
+    if (!header) {
+      if (line != "band,f_fine0_ghz,f_fine127_ghz") throw std::runtime_error(path + ": unexpected header " + line);
+      header = true;
+      continue;
+    }
+    std::istringstream fields(line);
+    std::string band, low, high, extra;
+    if (!std::getline(fields, band, ',') || !std::getline(fields, low, ',') || !std::getline(fields, high, ',') ||
+        std::getline(fields, extra, ','))
+      throw std::runtime_error(path + ": garbled line " + line);
+    std::size_t used_band = 0, used_low = 0, used_high = 0;
+    int index = std::stoi(band, &used_band);
+    double f_low = std::stod(low, &used_low) * 1e9;
+    double f_high = std::stod(high, &used_high) * 1e9;
+    if (used_band != band.size() || used_low != low.size() || used_high != high.size() ||
+        index != int(table.low.size()) || !(f_low > 0.0) || !(f_high > f_low))
+      throw std::runtime_error(path + ": garbled line " + line);
+    table.low.push_back(f_low);
+    table.high.push_back(f_high);
+  }
+  if (table.low.size() != 64) throw std::runtime_error(path + ": not 64 bands");
+  return table;
+}
+
 enum class Mux { SINGLE, NONE, DOUBLE };
 
 // BEHAVIOURAL LOOP
@@ -96,7 +149,8 @@ class Loop {
 
   double frequency() const {
     if (!top->dco_en) return 0.0;
-    double f = line.f_band + line.step * (int(top->coarse) - line.band) + line.lsb * top->fine + drift_hz;
+    double f = table ? table->frequency(top->coarse, top->fine) * (1.0 + drift_ratio)
+                     : line.f_band + line.step * (int(top->coarse) - line.band) + line.lsb * top->fine + drift_hz;
     return std::max(f, 0.5e9);
   }
 
@@ -151,6 +205,7 @@ class Loop {
     double sample = mux_phase + (noisy ? f * DETECTOR_JITTER_S * gaussian(random) : 0.0);
     decision = divider_running && std::fmod(std::fmod(sample, 16.0) + 16.0, 16.0) >= 8.0;
     drift_hz += drift_per_cycle;
+    drift_ratio += drift_ratio_per_cycle;
     ++cycles;
     if (trace && state() != last_state) {
       std::printf("  trace %ld: %s, band %d, fine %d, integ %.2f, phase %.1f ps\n", cycles, STATE_NAMES[state()],
@@ -199,6 +254,7 @@ class Loop {
   }
 
   DcoLine line;
+  const BandTable* table = nullptr;   // in place of the line when set
   std::unique_ptr<VerilatedContext> context;
   std::unique_ptr<Vhubrotor_logic> top;
   std::mt19937_64 random;
@@ -207,6 +263,8 @@ class Loop {
   Mux mux = Mux::SINGLE;
   double drift_hz = 0.0;
   double drift_per_cycle = 0.0;
+  double drift_ratio = 0.0;           // every band scaled alike, as a temperature or supply drift
+  double drift_ratio_per_cycle = 0.0;
   double dco_phase = 0.0;
   double mux_phase = 0.0;
   bool rot_sampled = false;
@@ -554,6 +612,130 @@ void case_band_hop() {
   test.check(lost == 0, "lock lost across the hop");
 }
 
+// BAND HOPS ON THE TRANSISTOR BAND TABLES
+// Cold start at the reset values but ACQ_CYCLES, spread off, with 4.000 GHz placed at fine 46 or 82 of the band
+// that serves it, so that the operating point lies on either side of mid-range. Every band is then scaled alike until the loop hops once, up (the ring slows) or down. The
+// approach runs fast up to 0.4 MHz short of the hop threshold and the last part at 300 ppm/ms, as a warm-up or a
+// supply drift does; the drift rate plays no part in the reload. Loss-of-lock events and the phase error after
+// the hop are figures of their own.
+constexpr int HOP_ACQ_CYCLES = 2048;
+constexpr double HOP_FAST_PER_CYCLE = 0.375e-6;            // 1.5 kHz a cycle, under the tracking Ki of 3.6 kHz
+constexpr double HOP_SLOW_PER_CYCLE = 300e-6 / 250e3;      // 300 ppm/ms
+constexpr double HOP_MARGIN_HZ = 0.4e6;
+constexpr double HOP_HIGH_LSB = 115.2;                     // outer 10 % of the integrator
+constexpr double HOP_LOW_LSB = 12.8;
+constexpr long HOP_AFTER_CYCLES = 20000;
+
+struct HopTotals {
+  long losses = 0;
+  double worst_error = 0.0;
+  double worst_reload_error = 0.0;
+  int runs = 0;
+};
+
+HopTotals hop_totals;
+
+// A copy of the table whose steps either side of band scale by (1 + above) and (1 + below), in frequency ratio
+// at fine 64; the bands beyond keep their own steps.
+BandTable stretched(const BandTable& table, int band, double above, double below) {
+  BandTable result = table;
+  result.name += format(" with steps %+.0f %%", above * 100) + format(" above and %+.0f %% below", below * 100);
+  double ratio_above = table.frequency(band + 1, 64) / table.frequency(band, 64);
+  double ratio_below = table.frequency(band, 64) / table.frequency(band - 1, 64);
+  double scale_above = (1.0 + (ratio_above - 1.0) * (1.0 + above)) / ratio_above;
+  double scale_below = ratio_below / (1.0 + (ratio_below - 1.0) * (1.0 + below));
+  for (int b = 0; b < 64; ++b) {
+    double scale = b > band ? scale_above : b < band ? scale_below : 1.0;
+    result.low[b] *= scale;
+    result.high[b] *= scale;
+  }
+  return result;
+}
+
+// The band whose code `fine` lies nearest 4.000 GHz, and the scaling that puts 4.000 GHz exactly there
+std::pair<int, double> placement(const BandTable& table, int fine) {
+  int best = 1;
+  for (int b = 1; b < 63; ++b)
+    if (std::fabs(table.frequency(b, fine) - F_TARGET) < std::fabs(table.frequency(best, fine) - F_TARGET)) best = b;
+  return {best, F_TARGET / table.frequency(best, fine) - 1.0};
+}
+
+void run_hop(Case& test, const BandTable& table, int fine, int direction, unsigned seed) {
+  std::string where = table.name + format(", 4 GHz at fine %.0f, hop ", fine) + (direction > 0 ? "up" : "down");
+  Loop loop(LINE_TT, seed, true);
+  loop.table = &table;
+  loop.drift_ratio = placement(table, fine).second;
+  loop.write(ACQ_CYCLES, HOP_ACQ_CYCLES);
+  loop.write(CTRL, DCO_EN | LOOP_EN | FF_EN | CAL_EN);
+  bool locked = loop.run_until([&] { return loop.top->lock != 0; }, 60000);
+  test.check(locked, "no lock, " + where);
+  if (!locked) return;
+  int chosen = loop.top->coarse;
+
+  long losses = 0;
+  bool held = true;
+  auto watch = [&] {
+    bool now = loop.top->lock && !loop.top->lol;
+    if (held && !now) ++losses;
+    held = now;
+  };
+  loop.watches.push_back(watch);
+
+  double lsb = (table.frequency(chosen, 127) - table.frequency(chosen, 0)) / 127.0;
+  double threshold = direction > 0 ? HOP_HIGH_LSB - HOP_MARGIN_HZ / lsb : HOP_LOW_LSB + HOP_MARGIN_HZ / lsb;
+  loop.drift_ratio_per_cycle = -direction * HOP_FAST_PER_CYCLE;
+  bool near = loop.run_until([&] {
+    double integ = loop.integrator() / 256.0;
+    return direction > 0 ? integ >= threshold : integ <= threshold;
+  }, 400000);
+  test.check(near, "integrator never reached the hop threshold, " + where);
+  loop.drift_ratio_per_cycle = -direction * HOP_SLOW_PER_CYCLE;
+
+  int before = loop.integrator();
+  bool hopped = loop.run_until([&] {
+    if (int(loop.top->coarse) != chosen) return true;
+    before = loop.integrator();
+    return false;
+  }, 400000);
+  test.check(hopped && int(loop.top->coarse) == chosen + direction, "no hop, " + where);
+  if (!hopped) return;
+  int reload = loop.integrator();
+
+  double worst = 0.0, settled = 0.0;
+  for (long i = 0; i < HOP_AFTER_CYCLES; ++i) {
+    loop.cycle();
+    worst = std::max(worst, std::fabs(loop.phase_error));
+    if (i >= HOP_AFTER_CYCLES - 4096) settled += loop.integrator() / 4096.0;
+  }
+  test.check(int(loop.top->coarse) == chosen + direction, "more than one hop, " + where);
+  double reload_error = (reload - settled) / 256.0;
+  std::printf("  %s: band %d to %d, integrator %.2f to %.2f, settled %.2f, reload error %.2f LSB, "
+              "worst phase error %.1f ps, %ld lock losses\n", where.c_str(), chosen, chosen + direction,
+              before / 256.0, reload / 256.0, settled / 256.0, reload_error, worst * 1e12, losses);
+  hop_totals.losses += losses;
+  hop_totals.worst_error = std::max(hop_totals.worst_error, worst);
+  if (std::fabs(reload_error) > std::fabs(hop_totals.worst_reload_error)) hop_totals.worst_reload_error = reload_error;
+  ++hop_totals.runs;
+}
+
+std::vector<BandTable> band_tables;
+
+void case_hop_tables() {
+  Case test("band hops on the transistor band tables");
+  unsigned seed = 400;
+  for (const BandTable& table : band_tables) {
+    for (int fine : {46, 82}) {
+      int band = placement(table, fine).first;
+      BandTable uneven = fine < 64 ? stretched(table, band, 0.10, -0.08) : stretched(table, band, -0.08, 0.10);
+      for (int direction : {1, -1}) {
+        run_hop(test, table, fine, direction, seed++);
+        run_hop(test, uneven, fine, direction, seed++);
+      }
+    }
+  }
+  test.check(hop_totals.runs == 24, format("%.0f of 24 hop runs finished", hop_totals.runs));
+}
+
 void case_disable() {
   Case test("DCO disable and re-enable with the pointer corrupted");
   Loop loop(LINE_TT, 71, true);
@@ -668,7 +850,21 @@ void case_reset_states() {
 
 int main(int argc, char** argv) {
   Verilated::commandArgs(argc, argv);
-  Loop::trace = argc > 1 && std::string(argv[1]) == "trace";
+  for (int i = 1; i < argc; ++i) {
+    std::string argument = argv[i];
+    if (argument == "trace") Loop::trace = true;
+    else if (argument == "--cases" && i + 1 < argc) case_folder = argv[++i];
+    else {
+      std::fprintf(stderr, "usage: hubrotor_logic_bench [trace] [--cases FOLDER]\n");
+      return 2;
+    }
+  }
+  try {
+    for (const char* corner : {"tt", "ss", "ff"}) band_tables.push_back(read_bands(corner));
+  } catch (const std::exception& error) {
+    std::fprintf(stderr, "band tables: %s\n", error.what());
+    return 2;
+  }
 
   case_cold_start(LINE_TT);
   case_cold_start(LINE_SS);
@@ -683,6 +879,7 @@ int main(int argc, char** argv) {
   case_hold();
   case_hold_from_rest();
   case_band_hop();
+  case_hop_tables();
   case_disable();
   case_stuck_mux();
   case_reset_states();
@@ -690,5 +887,7 @@ int main(int argc, char** argv) {
   std::printf("failures = %d\n", failures);
   std::printf("cases = %d\n", cases);
   std::printf("cal_fail_flagged = %d\n", cal_fail_flagged);
+  std::printf("hop_lock_losses = %ld\n", hop_totals.losses);
+  std::printf("hop_phase_error_max_ps = %.2f\n", hop_totals.worst_error * 1e12);
   return failures == 0 ? 0 : 1;
 }
