@@ -100,6 +100,9 @@ module hubrotor_sequencer (
   localparam logic [14:0] INTEG_LOW      = 15'd3277;          // 12.8, outer 10 %
   localparam logic [14:0] INTEG_HIGH     = 15'd29491;         // 115.2
   localparam logic [14:0] INTEG_MAX      = 15'h7FFF;
+  localparam int          BANDS          = 5;                // measured at calibration, home-2 to home+2
+  localparam int          CARRIES        = 6;
+  localparam logic [2:0]  NO_CARRY       = 3'd6;             // band 63 has no band above
   localparam logic signed [24:0] CHECK_EXPECTED  = 25'sd163840;     // 10 * 16 * 1024
   localparam logic signed [24:0] CHECK_TOLERANCE = 25'sd164;        // 0.1 %
 
@@ -118,8 +121,11 @@ module hubrotor_sequencer (
   logic [19:0] count_fine_low;
   logic [1:0]  gain_phase;
   logic [5:0]  home_band;
-  logic [19:0] count_home;
-  logic [19:0] count_neighbour;
+  logic [15:0] band_counts [BANDS];  // 1024-cycle counts at fine 64, home-2 to home+2
+  logic        band_valid [BANDS];
+  logic [15:0] pair_scaled;
+  logic [1:0]  pair_index;
+  logic [1:0]  pair_pass;
   logic [2:0]  scale_index;
   logic        scale_started;
   logic        want_window;
@@ -127,6 +133,13 @@ module hubrotor_sequencer (
   logic [14:0] integ_home;
   logic        step_up;
   logic [6:0]  hop_count;
+  logic        learn_pending;
+  logic        learn_averaging;
+  logic        learn_ready;
+  logic        learn_up;
+  logic [2:0]  learn_carry;
+  logic [14:0] learn_before;
+  logic [14:0] learn_average;
   logic [10:0] rotations;
   logic        warm_lock;
   logic        detector_restart;
@@ -151,6 +164,7 @@ module hubrotor_sequencer (
 
   // GAIN SCALER
   logic        scaler_start;
+  logic [15:0] scaler_divisor;          // fine_gain but for the pair steps' count ratios
   logic [15:0] scaler_operand;
   logic [35:0] scaler_factor;
   logic        scaler_done;
@@ -162,47 +176,117 @@ module hubrotor_sequencer (
     .start   (scaler_start),
     .operand (scaler_operand),
     .factor  (scaler_factor),
-    .divisor (fine_gain),
+    .divisor (scaler_divisor),
     .done    (scaler_done),
     .result  (scaler_result)
   );
 
   logic [19:0] preset_span;
   logic [16:0] preset_sum;
-  logic [19:0] step_counts;
   logic [19:0] gain_counts;
 
   assign gain_counts = sequencer_count - count_fine_low;
 
   assign preset_sum = 17'(scaler_result) + 17'(FINE_LOW);
 
-  assign step_counts = count_neighbour > count_home ? count_neighbour - count_home : count_home - count_neighbour;
-
   // The profile starts from A = 0 after lock, so the preset is the 4.000 GHz code even with spread
   assign preset_span = TARGET_GAIN - count_fine_low;
+
+  // PAIR STEPS
+  // Scale index 5 takes the band pairs from c to c+1 in the order c = home-2, home+1, home-1, home, so that the
+  // pairs next to the chosen band are written last and win their carry's entry. The ring's fine codes and bands
+  // both move its period (the fine law at tt lies within 0.03 LSB of a straight period line), so a pair's step
+  // in fine codes is N_home^2 * (1/N_c - 1/N_c+1) / G for counts N at fine 64 and G counts a code at home. Three
+  // passes take the count difference times N_home/N_c and N_home/N_c+1, with four fraction bits, and then over
+  // G. The count difference over G alone reads a pair above home 2 to 3 % long and one below as short.
+  logic [2:0]  scale_pair;
+  logic        scale_skip;
+  logic        pair_scaling;
+  logic [15:0] pair_low;
+  logic [15:0] pair_high;
+  logic [15:0] pair_difference;
+
+  always_comb begin
+    case (pair_index)
+      2'd0:    scale_pair = 3'd0;
+      2'd1:    scale_pair = 3'd3;
+      2'd2:    scale_pair = 3'd1;
+      default: scale_pair = 3'd2;
+    endcase
+  end
+
+  assign pair_scaling    = scale_index == 3'd5;
+  assign pair_low        = band_counts[scale_pair];
+  assign pair_high       = band_counts[scale_pair + 3'd1];
+  assign pair_difference = pair_high > pair_low ? pair_high - pair_low : 16'd0;
+  assign scale_skip      = pair_scaling && !(band_valid[scale_pair] && band_valid[scale_pair + 3'd1]);
 
   always_comb begin
     scaler_operand = '0;
     scaler_factor  = FACTOR_KI;
-    if (state == STEP_ESTIMATE) begin
-      scaler_operand = |step_counts[19:16] ? 16'hFFFF : step_counts[15:0];
-      scaler_factor  = FACTOR_CODES;
-    end else begin
-      case (scale_index)
-        3'd0: begin scaler_operand = kp_hz_reg;     scaler_factor = FACTOR_KP; end
-        3'd1: begin scaler_operand = ki_hz_reg;     scaler_factor = FACTOR_KI; end
-        3'd2: begin scaler_operand = kp_acq_hz_reg; scaler_factor = FACTOR_KP; end
-        3'd3: begin scaler_operand = ki_acq_hz_reg; scaler_factor = FACTOR_KI; end
-        3'd4: begin scaler_operand = ff_hz_reg;     scaler_factor = FACTOR_KI; end
-        default: begin
-          scaler_operand = |preset_span[19:16] ? 16'hFFFF : preset_span[15:0];
-          scaler_factor  = FACTOR_CODES;
-        end
-      endcase
-    end
+    scaler_divisor = fine_gain;
+    case (scale_index)
+      3'd0: begin scaler_operand = kp_hz_reg;     scaler_factor = FACTOR_KP; end
+      3'd1: begin scaler_operand = ki_hz_reg;     scaler_factor = FACTOR_KI; end
+      3'd2: begin scaler_operand = kp_acq_hz_reg; scaler_factor = FACTOR_KP; end
+      3'd3: begin scaler_operand = ki_acq_hz_reg; scaler_factor = FACTOR_KI; end
+      3'd4: begin scaler_operand = ff_hz_reg;     scaler_factor = FACTOR_KI; end
+      3'd5: begin
+        case (pair_pass)
+          2'd0: begin
+            scaler_operand = pair_difference;
+            scaler_factor  = {band_counts[2], 20'd0};
+            scaler_divisor = pair_low;
+          end
+          2'd1: begin
+            scaler_operand = pair_scaled;
+            scaler_factor  = {4'd0, band_counts[2], 16'd0};
+            scaler_divisor = pair_high;
+          end
+          default: begin
+            scaler_operand = pair_scaled;
+            scaler_factor  = FACTOR_CODES >> 4;
+          end
+        endcase
+      end
+      default: begin
+        scaler_operand = |preset_span[19:16] ? 16'hFFFF : preset_span[15:0];
+        scaler_factor  = FACTOR_CODES;
+      end
+    endcase
   end
 
-  assign scaler_start = (state == SCALE || state == STEP_ESTIMATE) && !scale_started;
+  assign scaler_start = state == SCALE && !scale_started && !scale_skip;
+
+  // STEP TABLE
+  // The binary coarse bank's step from band c to c+1 depends mostly on its carry, the count of trailing ones
+  // of c: the dco bench's band tables give steps 2 to 8 LSB shorter at carries of two bits or more than at
+  // carries of none or one, and within about 2 LSB along the bands for each carry. Each entry holds the step of a pair with
+  // that carry, measured open-loop at calibration, closed-loop for the pair of the step measurement, and again
+  // after every hop across a pair of that carry. A carry never measured takes the step of its own class
+  // (carries 0 and 1, or 2 and up), and failing that any measured step.
+  localparam logic [1:0] QUALITY_NONE  = 2'd0;
+  localparam logic [1:0] QUALITY_OTHER = 2'd1;
+  localparam logic [1:0] QUALITY_CLASS = 2'd2;
+  localparam logic [1:0] QUALITY_OWN   = 2'd3;
+
+  logic [14:0] step_table [CARRIES];
+  logic [1:0]  step_quality [CARRIES];
+
+  function automatic logic [2:0] carry_of(input logic [5:0] lower);
+    carry_of = NO_CARRY;
+    for (int bit_index = 5; bit_index >= 0; bit_index--)
+      if (!lower[bit_index]) carry_of = 3'(bit_index);
+  endfunction
+
+  function automatic logic [14:0] saturate_step(input logic [15:0] step);
+    return step[15] ? INTEG_MAX : step[14:0];
+  endfunction
+
+  logic        step_write;            // a measured step for step_write_carry, from the sequence
+  logic        step_clear;
+  logic [2:0]  step_write_carry;
+  logic [14:0] step_write_value;
 
   // SEARCH AND CHECK TARGETS
   logic [15:0] target_search;
@@ -262,6 +346,14 @@ module hubrotor_sequencer (
   assign step_above    = $signed({10'd0, integ}) - home_offset;
   assign step_measured = step_above < 0 ? 16'(step_below >>> 8) : 16'(step_above >>> 8);
 
+  // Step learned after a hop, from the integrator before it and its average once the loop holds again
+  logic signed [15:0] learn_difference;
+  logic [14:0]        learn_step;
+
+  assign learn_difference = learn_up ? $signed({1'b0, learn_before}) - $signed({1'b0, learn_average})
+                                     : $signed({1'b0, learn_average}) - $signed({1'b0, learn_before});
+  assign learn_step       = learn_difference < 0 ? 15'd0 : learn_difference[14:0];
+
   // Monitor check net of the profile
   // Each rotation in the window takes a tenth of a DCO cycle off the count, so the check is
   // scaled by ten and uses the rotations that the modulator actually sent.
@@ -272,18 +364,30 @@ module hubrotor_sequencer (
                         $signed({14'd0, rotations});
   assign check_failed = check_error > CHECK_TOLERANCE || check_error < -CHECK_TOLERANCE;
 
-  // Predicted integrator in the neighbouring band, valid with scaler_done
+  // Open-loop step of the pair of the step measurement and the predicted integrator in the neighbouring band
+  logic [2:0]         step_carry;
+  logic [14:0]        step_open_loop;
   logic signed [16:0] step_reload;
 
-  assign step_reload = step_up ? $signed({2'b00, integ_home}) - $signed({1'b0, scaler_result})
-                               : $signed({2'b00, integ_home}) + $signed({1'b0, scaler_result});
+  assign step_carry     = carry_of(step_up ? home_band : home_band - 6'd1);
+  assign step_open_loop = step_carry == NO_CARRY ? 15'd0 : step_table[step_carry];
+  assign step_reload    = step_up ? $signed({2'b00, integ_home}) - $signed({2'b00, step_open_loop})
+                                  : $signed({2'b00, integ_home}) + $signed({2'b00, step_open_loop});
 
-  // Integrator reload of a band hop
+  // Integrator reload of a band hop, by the step of the pair that it crosses
+  logic [2:0]  carry_above;
+  logic [2:0]  carry_below;
+  logic [14:0] hop_step_up;
+  logic [14:0] hop_step_down;
   logic [15:0] hop_up_value;
   logic [16:0] hop_down_value;
 
-  assign hop_up_value   = {1'b0, integ} - coarse_step;
-  assign hop_down_value = {2'b00, integ} + {1'b0, coarse_step};
+  assign carry_above    = carry_of(band);
+  assign carry_below    = carry_of(band - 6'd1);
+  assign hop_step_up    = carry_above == NO_CARRY ? 15'd0 : step_table[carry_above];
+  assign hop_step_down  = carry_below == NO_CARRY ? 15'd0 : step_table[carry_below];
+  assign hop_up_value   = {1'b0, integ} - {1'b0, hop_step_up};
+  assign hop_down_value = {2'b00, integ} + {2'b00, hop_step_down};
 
   // SEQUENCE
   logic closed_state;
@@ -313,8 +417,9 @@ module hubrotor_sequencer (
       count_fine_low   <= '0;
       gain_phase       <= '0;
       home_band        <= 6'd32;
-      count_home       <= '0;
-      count_neighbour  <= '0;
+      pair_scaled      <= '0;
+      pair_index       <= '0;
+      pair_pass        <= '0;
       scale_index      <= '0;
       scale_started    <= 1'b0;
       want_window      <= 1'b0;
@@ -322,6 +427,17 @@ module hubrotor_sequencer (
       integ_home       <= '0;
       step_up          <= 1'b0;
       hop_count        <= '0;
+      learn_pending    <= 1'b0;
+      learn_averaging  <= 1'b0;
+      learn_ready      <= 1'b0;
+      learn_up         <= 1'b0;
+      learn_carry      <= '0;
+      learn_before     <= '0;
+      learn_average    <= '0;
+      step_write       <= 1'b0;
+      step_clear       <= 1'b0;
+      step_write_carry <= '0;
+      step_write_value <= '0;
       rotations        <= '0;
       warm_lock        <= 1'b0;
       detector_restart <= 1'b0;
@@ -350,9 +466,16 @@ module hubrotor_sequencer (
       load             <= 1'b0;
       detector_restart <= 1'b0;
       cal_done         <= 1'b0;
+      learn_pending    <= 1'b0;
+      learn_averaging  <= 1'b0;
+      learn_ready      <= 1'b0;
+      step_write       <= 1'b0;
+      step_clear       <= 1'b0;
     end else begin
       load             <= 1'b0;
       detector_restart <= 1'b0;
+      step_write       <= 1'b0;
+      step_clear       <= 1'b0;
 
       case (state)
         OFF: begin
@@ -415,6 +538,7 @@ module hubrotor_sequencer (
           if (timer > 1) timer <= timer - 16'd1;
           else begin
             state        <= SEARCH;
+            step_clear   <= 1'b1;
             search_index <= '0;
             search_band  <= '0;
             band         <= 6'd32;
@@ -471,38 +595,43 @@ module hubrotor_sequencer (
           state       <= GAIN;
           gain_phase  <= '0;
           want_window <= 1'b1;
+          for (int index = 0; index < BANDS; index++) band_valid[index] <= 1'b0;
         end
 
         // GAIN CALIBRATION
-        // The fine gain comes from fine 16 and 112 in the chosen band. Both bands of the
-        // closed-loop step are then measured at fine 64, which gives the reload of the step
-        // measurement, or the step itself where the loop cannot hold the neighbour.
+        // The fine gain comes from fine 16 and 112 in the chosen band. The bands from two below to two above
+        // it are then measured at fine 64, which gives the open-loop steps of the four pairs around it: the
+        // reload of the step measurement, and the first steps of the table that band hops reload by.
         GAIN: if (sequencer_done) begin
-          gain_phase <= gain_phase + 2'd1;
           case (gain_phase)
-            2'd0: count_fine_low <= sequencer_count;
+            2'd0: begin
+              count_fine_low <= sequencer_count;
+              gain_phase     <= 2'd1;
+            end
             2'd1: begin
-              fine_gain <= sequencer_count <= count_fine_low ? 16'd0 :
-                           |gain_counts[19:16] ? 16'hFFFF : gain_counts[15:0];
-              step_up   <= home_band == 6'd0 ||
-                           (home_band != 6'd63 && (preset_span << 1) >= sequencer_count - count_fine_low);
+              fine_gain  <= sequencer_count <= count_fine_low ? 16'd0 :
+                            |gain_counts[19:16] ? 16'hFFFF : gain_counts[15:0];
+              step_up    <= home_band == 6'd0 ||
+                            (home_band != 6'd63 && (preset_span << 1) >= sequencer_count - count_fine_low);
+              gain_phase <= 2'd2;
               if (!(sequencer_count > count_fine_low && count_fine_low <= target_gain &&
                     target_gain <= sequencer_count)) begin
                 state       <= FAIL;
                 want_window <= 1'b0;
-              end
-            end
-            2'd2: begin
-              count_home <= sequencer_count;
-              band       <= step_up ? home_band + 6'd1 : home_band - 6'd1;
+              end else band <= home_band < 6'd2 ? 6'd0 : home_band - 6'd2;
             end
             default: begin
-              count_neighbour <= sequencer_count;
-              want_window   <= 1'b0;
-              band          <= home_band;
-              state         <= SCALE;
-              scale_index   <= '0;
-              scale_started <= 1'b0;
+              band_counts[3'(band - home_band + 6'd2)] <= window_count;
+              band_valid[3'(band - home_band + 6'd2)]  <= 1'b1;
+              if (band == 6'd63 || band == home_band + 6'd2) begin
+                want_window   <= 1'b0;
+                band          <= home_band;
+                state         <= SCALE;
+                scale_index   <= '0;
+                scale_started <= 1'b0;
+                pair_index    <= '0;
+                pair_pass     <= '0;
+              end else band <= band + 6'd1;
             end
           endcase
         end
@@ -510,15 +639,30 @@ module hubrotor_sequencer (
         // GAIN SCALING
         SCALE: begin
           if (scaler_start) scale_started <= 1'b1;
-          if (scaler_done) begin
+          if (scale_skip) begin
+            pair_index <= pair_index + 2'd1;
+            if (pair_index == 2'd3) scale_index <= scale_index + 3'd1;
+          end else if (scaler_done) begin
             scale_started <= 1'b0;
-            scale_index   <= scale_index + 3'd1;
+            if (!pair_scaling || (pair_pass == 2'd2 && pair_index == 2'd3)) scale_index <= scale_index + 3'd1;
+            if (pair_scaling) begin
+              pair_pass <= pair_pass == 2'd2 ? 2'd0 : pair_pass + 2'd1;
+              if (pair_pass == 2'd2) pair_index <= pair_index + 2'd1;
+            end
             case (scale_index)
               3'd0: kp_cal     <= scaler_result;
               3'd1: ki_cal     <= scaler_result;
               3'd2: kp_acq_cal <= scaler_result;
               3'd3: ki_acq_cal <= scaler_result;
               3'd4: ff_cal     <= scaler_result;
+              3'd5: begin
+                pair_scaled <= scaler_result;
+                if (pair_pass == 2'd2) begin
+                  step_write       <= 1'b1;
+                  step_write_carry <= carry_of(home_band - 6'd2 + 6'(scale_pair));
+                  step_write_value <= saturate_step(scaler_result);
+                end
+              end
               // The loop closes at once, so the preset goes in through the closed-loop load
               default: begin
                 preset_cal <= preset_sum > 17'(INTEG_MAX) ? INTEG_MAX : preset_sum[14:0];
@@ -558,7 +702,7 @@ module hubrotor_sequencer (
             timer     <= PULSE_CYCLES;
           end else if (wait_over) begin
             // The neighbouring band never met the lock criterion, so the open-loop step is kept
-            coarse_step      <= scaler_result;
+            coarse_step      <= {1'b0, step_open_loop};
             state            <= STEP_BACK;
             band             <= home_band;
             load             <= 1'b1;
@@ -573,6 +717,9 @@ module hubrotor_sequencer (
               scale_started <= 1'b0;
             end else begin
               coarse_step      <= step_measured;
+              step_write       <= 1'b1;
+              step_write_carry <= step_carry;
+              step_write_value <= saturate_step(step_measured);
               state            <= STEP_BACK;
               band             <= home_band;
               load             <= 1'b1;
@@ -583,24 +730,24 @@ module hubrotor_sequencer (
         end
 
         STEP_ESTIMATE: begin
-          if (scaler_start) scale_started <= 1'b1;
-          if (scaler_done) begin
-            if (step_reload < $signed({2'b00, RELOAD_LOW}) || step_reload > $signed({2'b00, RELOAD_HIGH})) begin
-              coarse_step <= scaler_result;
-              state       <= LOCKED;
-              want_window <= 1'b1;
-              rotations   <= '0;
-              hop_count   <= '0;
-              lol         <= 1'b0;
-            end else begin
-              state            <= STEP_AWAY;
-              band             <= step_up ? home_band + 6'd1 : home_band - 6'd1;
-              load             <= 1'b1;
-              load_value       <= step_reload[14:0];
-              detector_restart <= 1'b1;
-              timer            <= AVERAGE_CYCLES;
-              integ_sum        <= '0;
-            end
+          if (step_reload < $signed({2'b00, RELOAD_LOW}) || step_reload > $signed({2'b00, RELOAD_HIGH})) begin
+            coarse_step     <= {1'b0, step_open_loop};
+            state           <= LOCKED;
+            want_window     <= 1'b1;
+            rotations       <= '0;
+            hop_count       <= '0;
+            lol             <= 1'b0;
+            learn_pending   <= 1'b0;
+            learn_averaging <= 1'b0;
+            learn_ready     <= 1'b0;
+          end else begin
+            state            <= STEP_AWAY;
+            band             <= step_up ? home_band + 6'd1 : home_band - 6'd1;
+            load             <= 1'b1;
+            load_value       <= step_reload[14:0];
+            detector_restart <= 1'b1;
+            timer            <= AVERAGE_CYCLES;
+            integ_sum        <= '0;
           end
         end
 
@@ -611,11 +758,14 @@ module hubrotor_sequencer (
             div_rst_n <= 1'b0;
             timer     <= PULSE_CYCLES;
           end else if (in_lock && !detector_restart) begin
-            state       <= LOCKED;
-            want_window <= 1'b1;
-            rotations   <= '0;
-            hop_count   <= '0;
-            lol         <= 1'b0;
+            state           <= LOCKED;
+            want_window     <= 1'b1;
+            rotations       <= '0;
+            hop_count       <= '0;
+            lol             <= 1'b0;
+            learn_pending   <= 1'b0;
+            learn_averaging <= 1'b0;
+            learn_ready     <= 1'b0;
           end
         end
 
@@ -624,20 +774,55 @@ module hubrotor_sequencer (
           if (sequencer_window_on && rot) rotations <= rotations + 11'd1;
           if (sequencer_done) rotations <= '0;
 
+          // Step learning
+          // After a hop the integrator is averaged once the loop meets the lock criterion again, and the
+          // difference from its value before the hop is the step of the pair crossed.
+          learn_ready <= 1'b0;
+          if (learn_pending) begin
+            if (!learn_averaging) begin
+              if (in_lock && !detector_restart) begin
+                learn_averaging <= 1'b1;
+                timer           <= AVERAGE_CYCLES;
+                integ_sum       <= '0;
+              end
+            end else begin
+              integ_sum <= integ_total;
+              if (timer > 1) timer <= timer - 16'd1;
+              else begin
+                learn_average   <= integ_average;
+                learn_ready     <= 1'b1;
+                learn_pending   <= 1'b0;
+                learn_averaging <= 1'b0;
+              end
+            end
+          end
+
           // Band hop
+          // The integrator is reloaded by the step of the pair crossed, and the lock detector and the
+          // acquisition gear restart, so the acquisition gains take up what is left of the reload error.
           if (integ < INTEG_LOW || integ > INTEG_HIGH) begin
             if (hop_count != HOP_CYCLES) hop_count <= hop_count + 7'd1;
           end else hop_count <= '0;
           if (hop_count == HOP_CYCLES && loop_active) begin
             hop_count <= '0;
+            if ((integ < INTEG_LOW && band != 6'd0) || (integ > INTEG_HIGH && band != 6'd63)) begin
+              load             <= 1'b1;
+              detector_restart <= 1'b1;
+              learn_pending    <= 1'b1;
+              learn_averaging  <= 1'b0;
+              learn_ready      <= 1'b0;
+              learn_before     <= integ;
+            end
             if (integ < INTEG_LOW && band != 6'd0) begin
-              band       <= band - 6'd1;
-              load       <= 1'b1;
-              load_value <= hop_down_value > 17'(INTEG_MAX) ? INTEG_MAX : hop_down_value[14:0];
+              band        <= band - 6'd1;
+              load_value  <= hop_down_value > 17'(INTEG_MAX) ? INTEG_MAX : hop_down_value[14:0];
+              learn_up    <= 1'b0;
+              learn_carry <= carry_below;
             end else if (integ > INTEG_HIGH && band != 6'd63) begin
-              band       <= band + 6'd1;
-              load       <= 1'b1;
-              load_value <= hop_up_value[15] ? 15'd0 : hop_up_value[14:0];
+              band        <= band + 6'd1;
+              load_value  <= hop_up_value[15] ? 15'd0 : hop_up_value[14:0];
+              learn_up    <= 1'b1;
+              learn_carry <= carry_above;
             end
           end
 
@@ -661,6 +846,41 @@ module hubrotor_sequencer (
         state       <= WARM;
         want_window <= 1'b0;
         div_rst_n   <= 1'b1;
+      end
+    end
+  end
+
+  // STEP TABLE WRITES
+  // A measured step sets its own carry's entry, every entry of its class not measured yet, and any entry
+  // still empty.
+  logic        table_write;
+  logic [2:0]  table_carry;
+  logic [14:0] table_value;
+
+  assign table_write = step_write || learn_ready;
+  assign table_carry = step_write ? step_write_carry : learn_carry;
+  assign table_value = step_write ? step_write_value : learn_step;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      for (int carry = 0; carry < CARRIES; carry++) begin
+        step_table[carry]   <= '0;
+        step_quality[carry] <= QUALITY_NONE;
+      end
+    end else if (step_clear) begin
+      for (int carry = 0; carry < CARRIES; carry++) step_quality[carry] <= QUALITY_NONE;
+    end else if (table_write && table_carry != NO_CARRY) begin
+      for (int carry = 0; carry < CARRIES; carry++) begin
+        if (3'(carry) == table_carry) begin
+          step_table[carry]   <= table_value;
+          step_quality[carry] <= QUALITY_OWN;
+        end else if (step_quality[carry] != QUALITY_OWN && (carry >= 2) == (table_carry >= 3'd2)) begin
+          step_table[carry]   <= table_value;
+          step_quality[carry] <= QUALITY_CLASS;
+        end else if (step_quality[carry] == QUALITY_NONE) begin
+          step_table[carry]   <= table_value;
+          step_quality[carry] <= QUALITY_OTHER;
+        end
       end
     end
   end

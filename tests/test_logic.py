@@ -12,6 +12,7 @@ cases = 2
 cal_fail_flagged = 1
 hop_lock_losses = 0
 hop_phase_error_max_ps = 9.30
+hop_run_phase_error_max_ps = 107.26
 """
 
 FAILING = """case cold start to lock, tt line: pass
@@ -23,17 +24,18 @@ cases = 2
 cal_fail_flagged = 0
 hop_lock_losses = 3
 hop_phase_error_max_ps = 2471.04
+hop_run_phase_error_max_ps = 3884.18
 """
 
 
 def test_passing_run():
     assert loop_results(PASSING) == {"failures": 0, "cases": 2, "cal_fail_flagged": 1, "hop_lock_losses": 0,
-                                     "hop_phase_error_max_ps": 9.3}
+                                     "hop_phase_error_max_ps": 9.3, "hop_run_phase_error_max_ps": 107.26}
 
 
 def test_failing_run_keeps_its_count():
     assert loop_results(FAILING, 1) == {"failures": 2, "cases": 2, "cal_fail_flagged": 0, "hop_lock_losses": 3,
-                                        "hop_phase_error_max_ps": 2471.04}
+                                        "hop_phase_error_max_ps": 2471.04, "hop_run_phase_error_max_ps": 3884.18}
 
 
 def test_exit_status_must_match_the_failures():
@@ -104,6 +106,8 @@ def test_hop_figures_missing_or_garbled_fail():
         loop_results(PASSING.replace("hop_lock_losses = 0\n", ""))
     with pytest.raises(LogicBenchError, match="hop_phase_error_max_ps"):
         loop_results(PASSING.replace("hop_phase_error_max_ps = 9.30\n", ""))
+    with pytest.raises(LogicBenchError, match="hop_run_phase_error_max_ps"):
+        loop_results(PASSING.replace("hop_run_phase_error_max_ps = 107.26\n", ""))
     with pytest.raises(LogicBenchError, match="not a number"):
         loop_results(PASSING.replace("= 9.30", "= nan"))
     with pytest.raises(LogicBenchError, match="not a number"):

@@ -13,7 +13,7 @@ RESET_BENCH = spice.ROOT / "tests" / "logic" / "reset_tb.sv"
 LOOP_BENCH = Path(os.environ.get("HUBROTOR_LOGIC_BENCH",
                                  spice.ROOT / "build" / "logic_bench" / "hubrotor_logic_bench"))
 LOOP_FIGURES = ("failures", "cases", "cal_fail_flagged", "hop_lock_losses")
-LOOP_MEASURES = ("hop_phase_error_max_ps",)
+LOOP_MEASURES = ("hop_phase_error_max_ps", "hop_run_phase_error_max_ps")
 CASES = spice.ROOT / "tests" / "cases" / "logic"
 
 FIGURE = re.compile(r"^(\w+) = (.*)$", re.MULTILINE)

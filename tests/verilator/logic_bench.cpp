@@ -54,15 +54,37 @@ const char* const STATE_NAMES[STATE_COUNT] = {
 };
 
 // DCO LINES
-// f = f_band + step * (coarse - band) + lsb * fine. The tt line is the model fit of the loop
-// bench at tt. The ss and ff lines take the fine LSB of the plan (2.56 and 0.75 MHz) and a
-// coarse step that leaves 5.1 and 1.7 coarse steps in the fine range.
+// The period is linear in both codes, as the ring's capacitive banks make it: the dco bench's fine law at tt lies
+// within 0.03 LSB of a straight period line, and a band's step in period is the same at fine 0 and 127 to about
+// half an LSB, where a straight frequency line is off by 1.4 LSB at mid-range. A line is given by the frequency
+// at fine 0 of one band, the step to the next band and the fine LSB there, and scale moves every frequency alike.
+// The tt line is the model fit of the loop bench at tt. The ss and ff lines take the fine LSB of the plan (2.56
+// and 0.75 MHz) and a coarse step that leaves 5.1 and 1.7 coarse steps in the fine range.
 struct DcoLine {
   std::string name;
   double f_band;
   int band;
   double step;
   double lsb;
+  double scale = 1.0;
+
+  double coarse_period() const { return 1.0 / f_band - 1.0 / (f_band + step); }
+  double fine_period() const { return lsb / (f_band * f_band); }
+
+  double frequency(int coarse, double fine) const {
+    double period = 1.0 / f_band - coarse_period() * (coarse - band) - fine_period() * fine;
+    return period > 0.0 ? scale / period : 1e12;
+  }
+
+  // A band step in fine codes, the same at every code and band
+  double step_codes() const { return coarse_period() / fine_period(); }
+
+  // The fine LSB that calibration measures, from fine 16 to 112
+  double lsb_at(int coarse) const { return (frequency(coarse, 112) - frequency(coarse, 16)) / 96.0; }
+
+  double code_for(int coarse, double f) const {
+    return (1.0 / f_band - coarse_period() * (coarse - band) - scale / f) / fine_period();
+  }
 };
 
 const DcoLine LINE_TT{"tt", 3.887397490e9, 42, 68.58678e6, 1.467121e6};
@@ -150,7 +172,7 @@ class Loop {
   double frequency() const {
     if (!top->dco_en) return 0.0;
     double f = table ? table->frequency(top->coarse, top->fine) * (1.0 + drift_ratio)
-                     : line.f_band + line.step * (int(top->coarse) - line.band) + line.lsb * top->fine + drift_hz;
+                     : line.frequency(top->coarse, top->fine) + drift_hz;
     return std::max(f, 0.5e9);
   }
 
@@ -355,8 +377,8 @@ bool cold_start(Loop& loop, int control, long limit = 40000) {
 int nearest_band(const DcoLine& line, double target) {
   int best = 0;
   for (int band = 1; band < 64; ++band) {
-    double here = line.f_band + line.step * (band - line.band) + 64 * line.lsb;
-    double there = line.f_band + line.step * (best - line.band) + 64 * line.lsb;
+    double here = line.frequency(band, 64);
+    double there = line.frequency(best, 64);
     if (std::fabs(here - target) < std::fabs(there - target)) best = band;
   }
   return best;
@@ -382,11 +404,12 @@ void case_cold_start(const DcoLine& line) {
              format("band %.0f is not the nearest", loop.top->coarse));
 
   double fine_gain = loop.read(FINE_GAIN) * 250e6 / 98304;
-  test.check(std::fabs(fine_gain / line.lsb - 1.0) < 0.02, format("fine gain %.4g Hz", fine_gain));
+  double expected_lsb = line.lsb_at(loop.top->coarse);
+  test.check(std::fabs(fine_gain / expected_lsb - 1.0) < 0.02, format("fine gain %.4g Hz", fine_gain));
   double step = loop.read(COARSE_STEP) / 256.0;
-  double expected_step = line.step / line.lsb;
-  std::printf("  %s: fine LSB %.4f MHz, coarse step %.2f LSB (line %.2f)\n", line.name.c_str(), fine_gain / 1e6,
-              step, expected_step);
+  double expected_step = line.step_codes();
+  std::printf("  %s: fine LSB %.4f MHz (line %.4f), coarse step %.2f LSB (line %.2f)\n", line.name.c_str(),
+              fine_gain / 1e6, expected_lsb / 1e6, step, expected_step);
   test.check(std::fabs(step - expected_step) < 1.0, format("coarse step off by %.2f LSB", step - expected_step));
   check_lock(test, loop, 4000);
 }
@@ -409,7 +432,7 @@ void case_midway() {
   Case test("target midway between bands");
   DcoLine line = LINE_TT;
   // 4.000 GHz at fine 64 half way between bands 42 and 43
-  line.f_band = F_TARGET - 64 * line.lsb - 0.5 * line.step;
+  line.scale = 2.0 * F_TARGET / (line.frequency(42, 64) + line.frequency(43, 64));
   Loop loop(line, 23, true);
   bool locked = cold_start(loop, 0);
   test.check(locked, "lock not asserted");
@@ -425,7 +448,7 @@ void case_target_sweep() {
   for (const DcoLine* base : {&LINE_TT, &LINE_SS, &LINE_FF}) {
     for (int place = 0; place < 16; ++place) {
       DcoLine line = *base;
-      line.f_band += line.step * place / 16.0;
+      line.scale = 1.0 + line.step / line.f_band * place / 16.0;
       Loop loop(line, 200 + place, place % 4 != 1);
       int spread = place % 3 == 0 ? SPREAD_EN : 0;
       if (place % 5 != 2) loop.write(ACQ_CYCLES, 4096);
@@ -435,7 +458,7 @@ void case_target_sweep() {
       test.check(locked, "no lock, " + where);
       if (!locked) continue;
       double step = loop.read(COARSE_STEP) / 256.0;
-      test.check(std::fabs(step - line.step / line.lsb) < 1.0, format("coarse step %.2f LSB, ", step) + where);
+      test.check(std::fabs(step - line.step_codes()) < 1.0, format("coarse step %.2f LSB, ", step) + where);
       Tracking run = track(loop, 2000);
       test.check(run.worst_error <= WINDOW_S && run.lol_cycles == 0, "not held in lock, " + where);
     }
@@ -446,7 +469,7 @@ void case_calibration_failure() {
   Case test("calibration that cannot succeed");
   DcoLine line = LINE_TT;
   // The whole range stays below 3.8 GHz
-  line.f_band = 1.2e9;
+  line.scale = 0.4;
   Loop loop(line, 5, true);
   configure_cold_start(loop);
   loop.write(CTRL, DCO_EN | LOOP_EN | FF_EN | CAL_EN);
@@ -630,6 +653,7 @@ struct HopTotals {
   long losses = 0;
   double worst_error = 0.0;
   double worst_reload_error = 0.0;
+  double worst_run_error = 0.0;
   int runs = 0;
 };
 
@@ -736,6 +760,73 @@ void case_hop_tables() {
   test.check(hop_totals.runs == 24, format("%.0f of 24 hop runs finished", hop_totals.runs));
 }
 
+// Eight hops in a row each way from a cold start at mid-range, on each corner's table. Each approach runs fast up
+// to 0.4 MHz short of the hop threshold, and the last part and the 3000 cycles after the hop at 60 Hz a cycle,
+// which moves the step learned after the hop by under 0.03 LSB. Carries that calibration did not measure are
+// crossed here for the first time.
+constexpr int HOP_RUN_HOPS = 8;
+constexpr double HOP_RUN_SLOW_PER_CYCLE = 0.015e-6;        // 60 Hz a cycle
+constexpr long HOP_RUN_AFTER_CYCLES = 3000;
+
+void case_hop_runs() {
+  Case test("band hops in a row on the transistor band tables");
+  unsigned seed = 500;
+  for (const BandTable& table : band_tables) {
+    for (int direction : {1, -1}) {
+      std::string where = table.name + (direction > 0 ? ", hops up" : ", hops down");
+      Loop loop(LINE_TT, seed++, true);
+      loop.table = &table;
+      loop.drift_ratio = placement(table, 64).second;
+      loop.write(ACQ_CYCLES, HOP_ACQ_CYCLES);
+      loop.write(CTRL, DCO_EN | LOOP_EN | FF_EN | CAL_EN);
+      bool locked = loop.run_until([&] { return loop.top->lock != 0; }, 60000);
+      test.check(locked, "no lock, " + where);
+      if (!locked) continue;
+      long losses = 0;
+      bool held = true;
+      loop.watches.push_back([&] {
+        bool now = loop.top->lock && !loop.top->lol;
+        if (held && !now) ++losses;
+        held = now;
+      });
+
+      int band = loop.top->coarse;
+      int hops = 0;
+      double worst = 0.0;
+      std::string excursions;
+      while (hops < HOP_RUN_HOPS && band + direction > 0 && band + direction < 63) {
+        double lsb = (table.frequency(band, 127) - table.frequency(band, 0)) / 127.0;
+        double threshold = direction > 0 ? HOP_HIGH_LSB - HOP_MARGIN_HZ / lsb : HOP_LOW_LSB + HOP_MARGIN_HZ / lsb;
+        loop.drift_ratio_per_cycle = -direction * HOP_FAST_PER_CYCLE;
+        bool near = loop.run_until([&] {
+          double integ = loop.integrator() / 256.0;
+          return direction > 0 ? integ >= threshold : integ <= threshold;
+        }, 400000);
+        loop.drift_ratio_per_cycle = -direction * HOP_RUN_SLOW_PER_CYCLE;
+        bool hopped = near && loop.run_until([&] { return int(loop.top->coarse) != band; }, 400000);
+        test.check(hopped && int(loop.top->coarse) == band + direction, format("no hop from band %.0f, ", band) + where);
+        if (!hopped) break;
+        int lower = direction > 0 ? band : band - 1;
+        int carry = 0;
+        while (lower & (1 << carry)) ++carry;
+        band = loop.top->coarse;
+        ++hops;
+        double after = 0.0;
+        for (long i = 0; i < HOP_RUN_AFTER_CYCLES; ++i) {
+          loop.cycle();
+          after = std::max(after, std::fabs(loop.phase_error));
+        }
+        worst = std::max(worst, after);
+        excursions += format(" %.0f", band) + format(" (carry %.0f", carry) + format(", %.1f ps)", after * 1e12);
+      }
+      test.check(hops == HOP_RUN_HOPS || band == 1 || band == 62, format("only %.0f hops, ", hops) + where);
+      std::printf("  %s:%s, %ld lock losses\n", where.c_str(), excursions.c_str(), losses);
+      hop_totals.losses += losses;
+      hop_totals.worst_run_error = std::max(hop_totals.worst_run_error, worst);
+    }
+  }
+}
+
 void case_disable() {
   Case test("DCO disable and re-enable with the pointer corrupted");
   Loop loop(LINE_TT, 71, true);
@@ -796,14 +887,15 @@ void case_stuck_mux() {
 void case_warm_start() {
   Case test("warm start from COARSE and FINE_PRESET");
   Loop loop(LINE_TT, 97, true);
-  double preset = (F_TARGET - LINE_TT.f_band) / LINE_TT.lsb;
+  double preset = LINE_TT.code_for(LINE_TT.band, F_TARGET);
+  double lsb = LINE_TT.lsb_at(LINE_TT.band);
   loop.write(COARSE, LINE_TT.band);
   loop.write(FINE_PRESET, int(std::lround(preset * 256)));
-  loop.write(KP_ACQ, int(std::lround(1e6 / LINE_TT.lsb * 256)));
-  loop.write(KI_ACQ, int(std::lround(60e3 / LINE_TT.lsb * 65536)));
+  loop.write(KP_ACQ, int(std::lround(1e6 / lsb * 256)));
+  loop.write(KI_ACQ, int(std::lround(60e3 / lsb * 65536)));
   loop.write(ACQ_CYCLES, 4096);
-  loop.write(KP, int(std::lround(180e3 / LINE_TT.lsb * 256)));
-  loop.write(KI, int(std::lround(3.6e3 / LINE_TT.lsb * 65536)));
+  loop.write(KP, int(std::lround(180e3 / lsb * 256)));
+  loop.write(KI, int(std::lround(3.6e3 / lsb * 65536)));
   loop.write(CTRL, DCO_EN | LOOP_EN | FF_EN);
   loop.run(5);
   test.check(loop.top->coarse == LINE_TT.band, "band not taken from COARSE");
@@ -817,7 +909,7 @@ void case_reset_states() {
   Case test("reset in every sequencer state");
   for (int target = 0; target < STATE_COUNT; ++target) {
     DcoLine line = LINE_TT;
-    if (target == FAIL) line.f_band = 1.2e9;
+    if (target == FAIL) line.scale = 0.4;
     Loop loop(line, 100 + target, true);
     configure_cold_start(loop);
     bool found = loop.state() == OFF;
@@ -880,6 +972,7 @@ int main(int argc, char** argv) {
   case_hold_from_rest();
   case_band_hop();
   case_hop_tables();
+  case_hop_runs();
   case_disable();
   case_stuck_mux();
   case_reset_states();
@@ -889,5 +982,6 @@ int main(int argc, char** argv) {
   std::printf("cal_fail_flagged = %d\n", cal_fail_flagged);
   std::printf("hop_lock_losses = %ld\n", hop_totals.losses);
   std::printf("hop_phase_error_max_ps = %.2f\n", hop_totals.worst_error * 1e12);
+  std::printf("hop_run_phase_error_max_ps = %.2f\n", hop_totals.worst_run_error * 1e12);
   return failures == 0 ? 0 : 1;
 }
