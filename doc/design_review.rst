@@ -396,3 +396,8 @@ schematic runs (transistor cells, no extraction) with the logic's RTL, or the st
        running up to 210 ppm fast for tens of nanoseconds after en, from coarse plates left off their level;
        with slvt coarse switches and the model replayed on the transistors' dither residue, 14.9, 5.95 and
        0.70 % (signoff sim of the tree with slvt coarse switches, before the output buffer's mirror load, doc/failures/loop-phase-step-ss.md).
+   * - N5
+     - A hop across any pair but the calibrated one reloaded a wrong step: 10 losses of lock in 24 hops.
+     - high
+     - Four pair steps measured at calibration, kept by carry, relearned after each hop.
+     - ``logic_hop_*`` rows, logic bench.

@@ -19,7 +19,8 @@ slowing the DCO.
   output buffer and a 4-bit TSPC monitor counter, all hand-written transistor circuits.
 - PI filter with a dithered fine LSB, acquisition and tracking gains.
 - Cold start with band search and fine-gain calibration. Gains are programmed in Hz and scaled by the measured
-  fine LSB, so the loop dynamics hold across corners. Band hops follow temperature drift.
+  fine LSB, so the loop dynamics hold across corners. Band hops follow temperature and supply drift in lock, each
+  reloading the loop by the measured step of the pair of bands that it crosses.
 - Lock, loss of lock, calibration done and calibration failure on status pins and in a register.
 - Frequency monitor that counts DCO cycles over 4 to 4096 reference cycles into a 20-bit count, with a Python
   readout of mean frequency, spread depth and modulation rate.
@@ -104,11 +105,11 @@ is at the third rising edge after rst_n rises, because reset is released through
 | 0x0B | STATUS | ro | [10:0] | 0x0400 | status and band in use (table below) |
 | 0x0C | INTEG | ro | [14:0] | 0 | integrator, fine LSB, Q7.8. While the loop is open it holds the preset in use. |
 | 0x0D | FINE_GAIN | ro | [15:0] | 0 | DCO cycles gained from fine 16 to fine 112 over 1024 reference cycles. One fine LSB is FINE_GAIN · 250 MHz / 98304. |
-| 0x0E | COARSE_STEP | ro | [15:0] | 0 | coarse step in fine LSB, Q7.8 |
+| 0x0E | COARSE_STEP | ro | [15:0] | 0 | coarse step of the closed-loop step measurement (the chosen band and its neighbour on the side of the operating point) in fine LSB, Q7.8 |
 | 0x0F | A | ro | [9:0] | 0 | current profile word A |
 | 0x10 | KP_ACQ | rw | [15:0] | 204 | acquisition proportional gain for a warm start, Q8 |
 | 0x11 | KI_ACQ | rw | [15:0] | 4096 | acquisition integral gain for a warm start, Q16 |
-| 0x12 | ACQ_CYCLES | rw | [15:0] | 0 | reference cycles with the acquisition gains after the loop closes. 0xFFFF keeps them for good, 0 uses the tracking gains alone. |
+| 0x12 | ACQ_CYCLES | rw | [15:0] | 0 | reference cycles with the acquisition gains after the loop closes and after each band hop. 0xFFFF keeps them for good, 0 uses the tracking gains alone. |
 | 0x13 | KP_HZ | rw | [15:0] | 11250 | tracking proportional gain for a cold start, 16 Hz a unit (180 kHz) |
 | 0x14 | KI_HZ | rw | [15:0] | 3600 | tracking integral gain for a cold start, 1 Hz a unit (3.6 kHz) |
 | 0x15 | KP_ACQ_HZ | rw | [15:0] | 62500 | acquisition proportional gain for a cold start, 16 Hz a unit (1 MHz) |
@@ -218,26 +219,28 @@ on the monitor:
   windows, and the nearest is kept. The target is 4.000 GHz, or 3.990 GHz (the centre of the spread) when
   spread_en is already set as the divider is released.
 - **Gain calibration.** With the loop still open, 1024-cycle windows at fine 16 and fine 112 in the chosen band
-  give FINE_GAIN (61 ppm a count). Two more 1024-cycle windows at fine 64 measure the chosen band and the
-  neighbour on the side of the operating point.
-- **Scaling.** A serial multiply-divide unit computes the *_CAL gains and PRESET_CAL, about 70 cycles each.
+  give FINE_GAIN (61 ppm a count). Five more 1024-cycle windows at fine 64 measure the bands from two below to
+  two above the chosen one, which give the steps of the four pairs of bands around it.
+- **Scaling.** A serial multiply-divide unit computes the *_CAL gains, the four pair steps (taken as changes of
+  the ring's period, three passes each) and PRESET_CAL, about 70 cycles a pass.
 - **Acquisition.** The loop closes at PRESET_CAL with the acquisition gains, and waits for the lock criterion.
 - **Closed-loop coarse step.** The integrator is averaged over 256 cycles in the chosen band and again in the
-  neighbouring band, and COARSE_STEP is the difference. The open-loop step from the two fine-64 windows is kept
-  when the reload would fall outside 14.8 to 113.2 LSB or the neighbour does not meet the lock criterion.
+  neighbouring band on the side of the operating point, and COARSE_STEP is the difference, which then stands for
+  that pair. Its open-loop step is kept when the reload would fall outside 14.8 to 113.2 LSB or the neighbour does
+  not meet the lock criterion.
 
 cal_done rises at the end of scaling. In the Verilator logic bench (RTL, doc/logic.md) the whole sequence takes
-about 7000 reference cycles (28 µs), most of it fixed by the windows.
+about 10,500 to 12,000 reference cycles (42 to 48 µs), most of it fixed by the windows.
 
 | phase | reference cycles (logic bench) |
 |---|---|
 | release and settle | 68 |
 | binary search, 6 windows of 64 | about 430 |
 | neighbour check, 3 windows of 256 | about 790 |
-| gain and step windows, 4 of 1024 | about 4120 |
-| scaling | about 430 |
-| acquisition with the acquisition gains | about 1000 |
-| closed-loop step | about 900 |
+| gain and step windows, 7 of 1024 | about 7220 |
+| scaling | about 1280 |
+| acquisition with the acquisition gains | about 500 to 2000 |
+| closed-loop step | about 650 to 900 |
 
 **Calibration failure.** The calibration fails when the target does not lie between the fine-16 and fine-112
 counts of the chosen band. cal_fail is then asserted, the loop stays open at that band with fine 64, and lock is
@@ -264,9 +267,29 @@ criterion, restarts the calibration, because pull-in from a large phase error gi
 ### Band hop
 
 When the integrator stays in its outer 10 % (under 12.8 or over 115.2 LSB) for 64 cycles in LOCKED, the band moves
-by one towards the operating point and the integrator is reloaded by COARSE_STEP in the same cycle. The integrator
-holds the loop's code net of the feed-forward, so the profile alone never causes a hop. The fine range of at least
-1.7 coarse steps keeps hops from chattering.
+by one towards the operating point, and in the same cycle the integrator is reloaded by the step of the pair of
+bands that the hop crosses. The integrator holds the loop's code net of the feed-forward, so the profile alone
+never causes a hop. The fine range of at least 1.7 coarse steps keeps hops from chattering. A hop also restarts
+the acquisition gear, so the acquisition gains take up what is left of the reload error for ACQ_CYCLES cycles.
+
+The binary coarse bank's steps differ from pair to pair, most at its carries: in the dco bench's band tables a
+pair whose lower band ends in two or more ones steps 2 to 8 LSB shorter than the others. The sequencer keeps one
+step for each carry (the trailing ones of the lower band). Calibration measures the four pairs around the chosen
+band, the closed-loop step measurement refines its own pair, and every hop measures the step it crossed once the
+loop holds again and keeps it. A carry not yet measured takes the step of its class (carries 0 and 1, or 2 and up).
+
+In the Verilator logic bench (RTL, behavioural loop on the dco bench's band tables at tt, ss and ff, tree of
+34b13ce):
+
+| case | loss-of-lock events | reload error | worst phase error |
+|---|---|---|---|
+| 24 single hops onto either neighbour of the chosen band, also with its steps 10 % longer and 8 % shorter | 0 | -0.29 to 0.39 LSB | 13.5 ps |
+| 43 hops in runs of up to eight in a row, each way at every corner | 0 | | 15.5 ps, but 110 ps at the first crossing of carry 4 at tt (47 to 48) and 56 and 72 ps at two no-carry pairs at ss |
+
+A hop onto a neighbour of the chosen band therefore holds lock within the ±40 ps window. Further from it, the
+first crossing of a carry that calibration did not measure moves the phase by up to about 110 ps and then holds
+lock, and the step learned there serves the next crossing of that carry. These are logic bench figures; no
+transistor or model run has made a hop.
 
 ### Warm start
 

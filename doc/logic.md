@@ -61,11 +61,11 @@ Registers are 16 bits wide in the clk_ref domain. Unlisted bits and addresses re
 | 0x0B | STATUS | ro | [0] lock, [1] lol, [2] cal_done, [3] cal_fail, [4] mon_done, [10:5] band in use | 0 |
 | 0x0C | INTEG | ro | [14:0] integrator, Q7.8 | 0 |
 | 0x0D | FINE_GAIN | ro | [15:0] DCO cycles gained from fine 16 to 112 over 1024 reference cycles | 0 |
-| 0x0E | COARSE_STEP | ro | [15:0] coarse step in fine LSB, Q7.8 | 0 |
+| 0x0E | COARSE_STEP | ro | [15:0] coarse step of the closed-loop step measurement in fine LSB, Q7.8 | 0 |
 | 0x0F | A | ro | [9:0] current profile word A | 0 |
 | 0x10 | KP_ACQ | rw | [15:0] acquisition proportional gain, Q8, warm start | 204 |
 | 0x11 | KI_ACQ | rw | [15:0] acquisition integral gain, Q16, warm start | 4096 |
-| 0x12 | ACQ_CYCLES | rw | [15:0] reference cycles with the acquisition gains after the loop closes, 0xFFFF keeps them | 0 |
+| 0x12 | ACQ_CYCLES | rw | [15:0] reference cycles with the acquisition gains after the loop closes and after each band hop, 0xFFFF keeps them | 0 |
 | 0x13 | KP_HZ | rw | [15:0] tracking proportional gain for a cold start, 16 Hz a unit | 11250 (180 kHz) |
 | 0x14 | KI_HZ | rw | [15:0] tracking integral gain for a cold start, Hz | 3600 |
 | 0x15 | KP_ACQ_HZ | rw | [15:0] acquisition proportional gain for a cold start, 16 Hz a unit | 62500 (1 MHz) |
@@ -119,23 +119,24 @@ The sequencer state reads in SEQUENCE.
 A cold start is a write of CTRL with dco_en, loop_en and cal_en set. The sequencer enables the DCO at coarse 32 and fine 64, releases the divider 4 cycles later and waits 64 cycles.
 
 - **Band search.** Six binary steps over the 64 bands, each a 64-cycle monitor window at fine 64, find the highest band whose count is at or below the target. The target is 1024 counts (4.000 GHz), or 1021 (3.990 GHz, the centre of the spread) when spread_en is set at the start. That band and its two neighbours are measured again over 256-cycle windows (target 4096 or 4086), and the one nearest the target is kept. The longer windows resolve about 1 MHz, because a 64-cycle count (3.9 MHz a count) often ties two bands at ff.
-- **Gain calibration.** Open loop at the chosen band, 1024-cycle windows at fine 16 and 112 give FINE_GAIN. One fine LSB is FINE_GAIN · 250 MHz / 98304 (2543 Hz a count, 0.2 % at tt). The target must lie between the two counts, otherwise the calibration fails. Two more 1024-cycle windows at fine 64 measure the chosen band and the neighbour on the side of the operating point.
-- **Scaling.** One serial multiply-divide unit computes KP_CAL, KI_CAL, KP_ACQ_CAL, KI_ACQ_CAL and FF_CAL from the Hz registers and FINE_GAIN, and PRESET_CAL as the fine code that the two gain windows put on 4.000 GHz. The preset is the 4.000 GHz code even with spread, because the profile starts from A = 0 after lock. The unit takes about 70 cycles per value.
+- **Gain calibration.** Open loop at the chosen band, 1024-cycle windows at fine 16 and 112 give FINE_GAIN. One fine LSB is FINE_GAIN · 250 MHz / 98304 (2543 Hz a count, 0.2 % at tt). The target must lie between the two counts, otherwise the calibration fails. Five more 1024-cycle windows at fine 64 measure the bands from two below to two above the chosen one (fewer at the ends of the range), which gives the steps of the four band pairs around it.
+- **Scaling.** One serial multiply-divide unit computes KP_CAL, KI_CAL, KP_ACQ_CAL, KI_ACQ_CAL and FF_CAL from the Hz registers and FINE_GAIN, the four pair steps, and PRESET_CAL as the fine code that the two gain windows put on 4.000 GHz. The preset is the 4.000 GHz code even with spread, because the profile starts from A = 0 after lock. The unit takes about 70 cycles per value and three per pair step.
+- **Pair steps.** The ring's fine codes and its bands both move its period (the fine law of the 4 GHz band at tt lies within 0.03 LSB of a straight period line), so the step from band c to c+1 in fine codes is N_home² · (1/N_c − 1/N_c+1) / G, for counts N at fine 64 and G counts a code at the chosen band. The unit forms it as the count difference times N_home/N_c and N_home/N_c+1, then over G. Taken in frequency alone, the step of a pair above the chosen band reads 2 to 3 % long and one below as short, 1 to 2 LSB.
 - **Acquisition.** The loop closes with the integrator at PRESET_CAL and the acquisition gains for ACQ_CYCLES cycles. The lock criterion is both decisions in each of eight consecutive 8-cycle slices (64 cycles) with the integrator inside its middle 80 % (12.8 to 115.2). Pull-in from a large phase error gives long runs of equal decisions, so in this state only an integrator rail, or 32767 cycles without the lock criterion, restarts the calibration.
-- **Closed-loop coarse step.** In lock, the integrator is averaged over 256 cycles. The loop then moves to the neighbouring band with the integrator reloaded by the open-loop step, waits for the lock criterion again and averages once more. COARSE_STEP is the difference, and the loop returns to the chosen band with its own averaged integrator. The open-loop step from the two 1024-cycle windows, good to about 0.3 LSB, is kept instead when the reload would fall outside 14.8 to 113.2 (the lock range less 2 LSB), or when the neighbouring band does not meet the lock criterion within 32767 cycles. On the ff line below this happens whenever the operating point is near mid-range.
+- **Closed-loop coarse step.** In lock, the integrator is averaged over 256 cycles. The loop then moves to the neighbour on the side of the operating point with the integrator reloaded by that pair's open-loop step, waits for the lock criterion again and averages once more. COARSE_STEP is the difference, it replaces the open-loop step of that pair's carry in the step table, and the loop returns to the chosen band with its own averaged integrator. The open-loop step, good to about 0.4 LSB, is kept instead when the reload would fall outside 14.8 to 113.2 (the lock range less 2 LSB), or when the neighbouring band does not meet the lock criterion within 32767 cycles. On the ff line below this happens whenever the operating point is near mid-range.
 - **Lock.** lock and cal_done are asserted, lol is cleared, and the profile may start.
 
-The sequence takes about 7000 reference cycles (28 µs) in the loop bench, and most of it is fixed by the windows.
+The sequence takes about 10,500 to 12,000 reference cycles (42 to 48 µs) in the logic bench, and most of it is fixed by the windows.
 
 | phase | reference cycles |
 |---|---|
 | release and settle | 68 |
 | binary search, 6 windows of 64 | about 430 |
 | neighbour check, 3 windows of 256 | about 790 |
-| gain and step windows, 4 of 1024 | about 4120 |
-| scaling | about 430 |
-| acquisition | about 1000 in the bench, with the acquisition gear |
-| closed-loop step | about 900 |
+| gain and step windows, 7 of 1024 | about 7220 |
+| scaling, 5 gains, 4 pair steps and the preset | about 1280 |
+| acquisition | about 500 to 2000 in the bench, with the acquisition gear |
+| closed-loop step | about 650 to 900 |
 
 ### Tracking and loss of lock
 
@@ -147,7 +148,16 @@ While locked, the sequencer runs 1024-cycle monitor windows back to back and che
 
 DCO noise gives runs of 32 equal decisions every microsecond or two (the bench sees runs over 80 at tt), so a short run never counts as a loss. The same three rules apply during the step measurement, and the return to the chosen band also restarts the calibration when it does not meet the lock criterion within 32767 cycles. On a loss, rot stops and the profile returns to A = 0 at once, lol is set and lock falls one cycle later, and the sequencer recalibrates from RESTART. The recalibration starts with div_rst_n low for 4 cycles, which gives the mux exactly one enable again even if a late rot edge left it with none.
 
-A **band hop** is made when the integrator stays in its outer 10 % for 64 cycles. The integrator holds the loop's code net of the feed-forward, so the profile alone never causes a hop. The band moves by one and the integrator is reloaded by COARSE_STEP in the same cycle.
+A **band hop** is made when the integrator stays in its outer 10 % for 64 cycles. The integrator holds the loop's code net of the feed-forward, so the profile alone never causes a hop. The band moves by one and the integrator is reloaded in the same cycle by the step of the pair that the hop crosses. The lock detector and the acquisition gear restart with it, so the acquisition gains hold for ACQ_CYCLES cycles and take up what is left of the reload error (with ACQ_CYCLES at 0 a hop stays at the tracking gains).
+
+The binary coarse bank's step between two bands depends mostly on the carry, the number of trailing ones of the lower band. In the dco bench's band tables a pair with a carry of two bits or more steps 2 to 8 LSB shorter than one with a carry of none or one, and pairs with the same carry lie within about 2 LSB of each other along the bands. The sequencer therefore keeps one step for each carry, 0 to 5:
+
+- calibration writes the four pairs around the chosen band, the two next to it last, so that their own steps stand,
+- the closed-loop step measurement overwrites its pair's carry,
+- after every hop the integrator is averaged over 256 cycles once the loop meets the lock criterion again, and its distance from the integrator before the hop is written back as the step of the carry crossed,
+- a carry not yet measured takes a measured step of its class (carries 0 and 1, or 2 and up), or any measured step when its class has none.
+
+The steps next to the chosen band are exact to the open-loop windows, so a hop onto either neighbour of any chosen band reloads within about 0.4 LSB. A carry that calibration did not reach (3, 4 or 5 for most bands) is first crossed with its class's step, and then relearned.
 
 ### Warm start
 
@@ -247,7 +257,7 @@ The clamp cases fail on the unsigned part-select that the filter used before (bo
 
 ### Loop bench
 
-`make build` builds the Verilator bench tests/verilator/logic_bench.cpp, and the logic bench command runs it with the Icarus reset test. The bench closes the loop around a behavioural DCO, mux, divider, counter and detector, advanced in eight slices a reference cycle. The DCO follows f = f_band + step · (coarse - band) + LSB · fine. It carries a random walk of 0.63 ps a reference cycle, which is L(1 MHz) = -88 dBc/Hz at 4 GHz (the ss budget), and the detector sees 1 ps rms of white jitter, both from fixed seeds. The decision taken at a reference edge is presented to the logic 1 ns later and held until 1 ns after the next edge, as the detector's retiming gives it, and the DCO takes fine and coarse from the falling edge on. A rotation shortens the divided period after the one in which rot is set, as in the phase_mux cell. `hubrotor_logic_bench trace` prints every state change.
+`make build` builds the Verilator bench tests/verilator/logic_bench.cpp, and the logic bench command runs it with the Icarus reset test. The bench closes the loop around a behavioural DCO, mux, divider, counter and detector, advanced in eight slices a reference cycle. The DCO's period is linear in both codes, as the ring's is (its fine law lies within 0.03 LSB of a straight period line at tt, and a band's step in period is the same at fine 0 and 127 to about half an LSB). Each line below gives the frequency at fine 0 of one band, the step to the next band and the fine LSB there, and its checks take the step in codes and the LSB that calibration sees from the same law. The hop cases use the dco bench's band tables instead (tests/cases/logic, generated by `make hop-tables` from the dco bench at tt, ss and ff on the tree of 760d877), with the period linear in the fine code between fine 0 and 127 of each band. The DCO carries a random walk of 0.63 ps a reference cycle, which is L(1 MHz) = -88 dBc/Hz at 4 GHz (the ss budget), and the detector sees 1 ps rms of white jitter, both from fixed seeds. The decision taken at a reference edge is presented to the logic 1 ns later and held until 1 ns after the next edge, as the detector's retiming gives it, and the DCO takes fine and coarse from the falling edge on. A rotation shortens the divided period after the one in which rot is set, as in the phase_mux cell. `hubrotor_logic_bench trace` prints every state change.
 
 | line | f_band at band | step | fine LSB | source |
 |---|---|---|---|---|
@@ -255,28 +265,30 @@ The clamp cases fail on the unsigned part-select that the filter used before (bo
 | ss | 3.872 GHz at 30 | 64.0 MHz | 2.56 MHz | fine LSB of the plan, fine range 5.1 steps |
 | ff | 3.9475 GHz at 52 | 56.0 MHz | 0.75 MHz | fine LSB of the plan, fine range 1.7 steps |
 
-The results below are from the bench built on d5d9da9. A case passes when every check in it holds. "In lock" below means every reference edge within ±40 ps of its divider edge, the mean frequency within 100 ppm of (16 - 0.1·density) · 250 MHz, and neither a drop of lock nor lol.
+The results below are from the bench built on the tree of 34b13ce (RTL, behavioural loop). A case passes when every check in it holds. "In lock" below means every reference edge within ±40 ps of its divider edge, the mean frequency within 100 ppm of (16 - 0.1·density) · 250 MHz, and neither a drop of lock nor lol.
 
 | case | checks | result |
 |---|---|---|
-| cold start, tt line | lock, nearest band, FINE_GAIN within 2 %, COARSE_STEP within 1 LSB, in lock for 4000 cycles | lock after 6834 cycles, 1.4674 MHz, 46.76 LSB (line 46.75) |
-| cold start, ss line | as above | 7690 cycles, 2.5609 MHz, 25.02 LSB (line 25.00) |
-| cold start, ff line | as above, step from the open-loop windows | 6607 cycles, 0.7502 MHz, 74.85 LSB (line 74.67) |
+| cold start, tt line | lock, nearest band, FINE_GAIN within 2 %, COARSE_STEP within 1 LSB, in lock for 4000 cycles | lock after 10936 cycles, 1.5386 MHz (line 1.5412), 45.96 LSB (line 45.94) |
+| cold start, ss line | as above | 11096 cycles, 2.7008 MHz (2.7017), 24.58 LSB (24.59) |
+| cold start, ff line | as above, step from the open-loop windows | 11925 cycles, 0.7680 MHz (0.7686), 73.95 LSB (73.62) |
 | warm start | band from COARSE, lock, in lock for 4000 cycles | pass |
 | cold start with spread | band nearest 3.990 GHz, A = 0 at lock, in lock for 17000 cycles with rotation | pass |
 | target midway between bands | lock in either band, in lock | pass |
 | target across a coarse step | 16 places a line at all three lines, a third with spread, a fifth with ACQ_CYCLES 0, a quarter without noise: lock, COARSE_STEP within 1 LSB, in lock for 2000 cycles | pass, 48 cold starts |
 | calibration that cannot succeed (whole range under 2.9 GHz) | cal_fail, never lock, band 63, fine 64, STATUS | pass, cal_fail_flagged = 1 |
-| DCO noise | 20000 cycles in lock, no lol, runs of 32 equal decisions do occur | 1.9 ps rms, 8.6 ps worst, longest run 84 |
+| DCO noise | 20000 cycles in lock, no lol, runs of 32 equal decisions do occur | 2.0 ps rms, 11.8 ps worst, longest run 94 |
 | profile | both turn-arounds at A_max and 0, in lock, rot stops after A reaches 0 | pass |
 | hold at full depth | A = A_max a cycle after the write, in lock in hold and after exit | pass |
-| hold entry from rest | after a spread run, A = 0 and the accumulator set to 0, 100, ..., 900, no noise: mean phase error over the first ten edges with feed-forward and rotation within 2.5 ps of the mean over the 20 edges before the write, lock held | largest step -0.16 ps on a6fdb0e, and -9.55 to 9.67 ps with the logic of 67bf349, which kept the accumulator |
-| forced band hop with spread on | ring slows by one step over 60000 cycles, exactly one hop up, reload within 1 LSB of COARSE_STEP, in lock | one hop 42 to 43, reload 46.74 LSB |
+| hold entry from rest | after a spread run, A = 0 and the accumulator set to 0, 100, ..., 900, no noise: mean phase error over the first ten edges with feed-forward and rotation within 2.5 ps of the mean over the 20 edges before the write, lock held | largest step 0.03 ps, and -9.55 to 9.67 ps with the logic of 67bf349, which kept the accumulator (on the straight frequency lines of that time) |
+| forced band hop with spread on | ring slows by one step over 60000 cycles, exactly one hop up, reload within 1 LSB of COARSE_STEP, in lock | one hop 42 to 43, reload 45.89 LSB |
+| single hops on the band tables | 24 cold starts on the dco bench's band tables at tt, ss and ff and on copies with steps 10 % longer and 8 % shorter either side of the chosen band, 4.000 GHz at fine 46 or 82, spread off, ACQ_CYCLES 2048; every band scaled until one hop up or down, the last 0.4 MHz at 300 ppm/ms; 20000 cycles after the hop | exactly one hop each; 0 loss-of-lock events, reload errors -0.29 to 0.39 LSB, worst phase error 13.5 ps |
+| hops in a row on the band tables | one run each way at tt, ss and ff from 4.000 GHz at fine 64, up to eight hops, the last 0.4 MHz of each and 3000 cycles after it at 60 Hz a cycle | 43 hops, 0 loss-of-lock events; worst phase error 15.5 ps but at three hops: 110 ps at tt 47 to 48 (carry 4, first crossed), 56 and 72 ps at ss 57 to 56 and 55 to 54 (carry 0, table steps 1.7 LSB off the one learned two bands away) |
 | DCO disable and re-enable, pointer corrupted | outputs off, release 4 cycles after dco_en, mux restored, lock again | pass |
 | mux with no enable | lol after more than 32 equal decisions, rot and lock low a cycle later, div_rst_n pulse, lock again | pass |
 | reset in every sequencer state | each of the 15 states reached, reset values on every output, OFF after release, lock again after a reset in LOCKED | pass |
 
-The whole bench runs in about 2 s of CPU time. The fault tests/logic/faults/short_equal_run.patch (loss of lock after 32 equal decisions) makes 27 checks fail.
+The whole bench runs in about 19 s of CPU time, 15 s of it in the hop cases. The fault tests/logic/faults/short_equal_run.patch (loss of lock after 32 equal decisions) makes 102 checks fail and gives 197 loss-of-lock events in the hop cases. The fault tests/logic/faults/hop_single_step.patch (every hop reloads by COARSE_STEP) fails no check of the other cases and gives 7 loss-of-lock events, up to 4028 ps after a single hop, which the row logic_hop_lock_losses catches.
 
 ### Synthesis
 
