@@ -477,6 +477,13 @@ module hubrotor_sequencer (
       step_write       <= 1'b0;
       step_clear       <= 1'b0;
 
+      // Step learning runs in LOCKED alone, so every entry to LOCKED finds it idle
+      if (state != LOCKED) begin
+        learn_pending   <= 1'b0;
+        learn_averaging <= 1'b0;
+        learn_ready     <= 1'b0;
+      end
+
       case (state)
         OFF: begin
           dco_en <= 1'b1;
@@ -731,15 +738,12 @@ module hubrotor_sequencer (
 
         STEP_ESTIMATE: begin
           if (step_reload < $signed({2'b00, RELOAD_LOW}) || step_reload > $signed({2'b00, RELOAD_HIGH})) begin
-            coarse_step     <= {1'b0, step_open_loop};
-            state           <= LOCKED;
-            want_window     <= 1'b1;
-            rotations       <= '0;
-            hop_count       <= '0;
-            lol             <= 1'b0;
-            learn_pending   <= 1'b0;
-            learn_averaging <= 1'b0;
-            learn_ready     <= 1'b0;
+            coarse_step <= {1'b0, step_open_loop};
+            state       <= LOCKED;
+            want_window <= 1'b1;
+            rotations   <= '0;
+            hop_count   <= '0;
+            lol         <= 1'b0;
           end else begin
             state            <= STEP_AWAY;
             band             <= step_up ? home_band + 6'd1 : home_band - 6'd1;
@@ -758,14 +762,11 @@ module hubrotor_sequencer (
             div_rst_n <= 1'b0;
             timer     <= PULSE_CYCLES;
           end else if (in_lock && !detector_restart) begin
-            state           <= LOCKED;
-            want_window     <= 1'b1;
-            rotations       <= '0;
-            hop_count       <= '0;
-            lol             <= 1'b0;
-            learn_pending   <= 1'b0;
-            learn_averaging <= 1'b0;
-            learn_ready     <= 1'b0;
+            state       <= LOCKED;
+            want_window <= 1'b1;
+            rotations   <= '0;
+            hop_count   <= '0;
+            lol         <= 1'b0;
           end
         end
 

@@ -36,38 +36,31 @@ def run(command, folder, failed_checks=False):
     return text, done.returncode
 
 
-def figures(text, names):
-    """The integer figures `name = N` of names, each printed exactly once."""
+def printed(text, names, value_pattern, convert, kind):
+    """The figures `name = value` of names, each printed exactly once with a value that value_pattern matches."""
     found = {}
     for name, value in FIGURE.findall(text):
         if name not in names:
             continue
         if name in found:
             raise LogicBenchError(f"{name} is printed twice")
-        if not re.fullmatch(r"\d+", value.strip()):
-            raise LogicBenchError(f"{name} = {value} is not a count")
-        found[name] = int(value)
+        if not re.fullmatch(value_pattern, value.strip()):
+            raise LogicBenchError(f"{name} = {value} is not {kind}")
+        found[name] = convert(value)
     missing = [name for name in names if name not in found]
     if missing:
         raise LogicBenchError("missing figures: " + ", ".join(missing))
     return found
+
+
+def figures(text, names):
+    """The integer figures `name = N` of names, each printed exactly once."""
+    return printed(text, names, r"\d+", int, "a count")
 
 
 def measures(text, names):
     """The figures `name = X` of names, each printed exactly once as a finite number that is not negative."""
-    found = {}
-    for name, value in FIGURE.findall(text):
-        if name not in names:
-            continue
-        if name in found:
-            raise LogicBenchError(f"{name} is printed twice")
-        if not re.fullmatch(r"\d+(\.\d+)?", value.strip()):
-            raise LogicBenchError(f"{name} = {value} is not a number")
-        found[name] = float(value)
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise LogicBenchError("missing figures: " + ", ".join(missing))
-    return found
+    return printed(text, names, r"\d+(\.\d+)?", float, "a number")
 
 
 def loop_results(text, status=0):

@@ -684,36 +684,44 @@ std::pair<int, double> placement(const BandTable& table, int fine) {
   return {best, F_TARGET / table.frequency(best, fine) - 1.0};
 }
 
-void run_hop(Case& test, const BandTable& table, int fine, int direction, unsigned seed) {
-  std::string where = table.name + format(", 4 GHz at fine %.0f, hop ", fine) + (direction > 0 ? "up" : "down");
-  Loop loop(LINE_TT, seed, true);
+// Cold start on the table with 4.000 GHz at fine, and a count of every fall of lock or rise of lol from lock on
+bool hop_start(Loop& loop, const BandTable& table, int fine, long& losses) {
   loop.table = &table;
   loop.drift_ratio = placement(table, fine).second;
   loop.write(ACQ_CYCLES, HOP_ACQ_CYCLES);
   loop.write(CTRL, DCO_EN | LOOP_EN | FF_EN | CAL_EN);
-  bool locked = loop.run_until([&] { return loop.top->lock != 0; }, 60000);
-  test.check(locked, "no lock, " + where);
-  if (!locked) return;
-  int chosen = loop.top->coarse;
-
-  long losses = 0;
-  bool held = true;
-  auto watch = [&] {
+  if (!loop.run_until([&] { return loop.top->lock != 0; }, 60000)) return false;
+  loop.watches.push_back([&loop, &losses, held = true]() mutable {
     bool now = loop.top->lock && !loop.top->lol;
     if (held && !now) ++losses;
     held = now;
-  };
-  loop.watches.push_back(watch);
+  });
+  return true;
+}
 
-  double lsb = (table.frequency(chosen, 127) - table.frequency(chosen, 0)) / 127.0;
+// Fast drift until the integrator is 0.4 MHz short of the hop threshold of band, then the slow rate
+bool approach_hop(Loop& loop, int band, int direction, double slow_per_cycle) {
+  double lsb = (loop.table->frequency(band, 127) - loop.table->frequency(band, 0)) / 127.0;
   double threshold = direction > 0 ? HOP_HIGH_LSB - HOP_MARGIN_HZ / lsb : HOP_LOW_LSB + HOP_MARGIN_HZ / lsb;
   loop.drift_ratio_per_cycle = -direction * HOP_FAST_PER_CYCLE;
   bool near = loop.run_until([&] {
     double integ = loop.integrator() / 256.0;
     return direction > 0 ? integ >= threshold : integ <= threshold;
   }, 400000);
+  loop.drift_ratio_per_cycle = -direction * slow_per_cycle;
+  return near;
+}
+
+void run_hop(Case& test, const BandTable& table, int fine, int direction, unsigned seed) {
+  std::string where = table.name + format(", 4 GHz at fine %.0f, hop ", fine) + (direction > 0 ? "up" : "down");
+  Loop loop(LINE_TT, seed, true);
+  long losses = 0;
+  bool locked = hop_start(loop, table, fine, losses);
+  test.check(locked, "no lock, " + where);
+  if (!locked) return;
+  int chosen = loop.top->coarse;
+  bool near = approach_hop(loop, chosen, direction, HOP_SLOW_PER_CYCLE);
   test.check(near, "integrator never reached the hop threshold, " + where);
-  loop.drift_ratio_per_cycle = -direction * HOP_SLOW_PER_CYCLE;
 
   int before = loop.integrator();
   bool hopped = loop.run_until([&] {
@@ -775,34 +783,17 @@ void case_hop_runs() {
     for (int direction : {1, -1}) {
       std::string where = table.name + (direction > 0 ? ", hops up" : ", hops down");
       Loop loop(LINE_TT, seed++, true);
-      loop.table = &table;
-      loop.drift_ratio = placement(table, 64).second;
-      loop.write(ACQ_CYCLES, HOP_ACQ_CYCLES);
-      loop.write(CTRL, DCO_EN | LOOP_EN | FF_EN | CAL_EN);
-      bool locked = loop.run_until([&] { return loop.top->lock != 0; }, 60000);
+      long losses = 0;
+      bool locked = hop_start(loop, table, 64, losses);
       test.check(locked, "no lock, " + where);
       if (!locked) continue;
-      long losses = 0;
-      bool held = true;
-      loop.watches.push_back([&] {
-        bool now = loop.top->lock && !loop.top->lol;
-        if (held && !now) ++losses;
-        held = now;
-      });
 
       int band = loop.top->coarse;
       int hops = 0;
       double worst = 0.0;
       std::string excursions;
       while (hops < HOP_RUN_HOPS && band + direction > 0 && band + direction < 63) {
-        double lsb = (table.frequency(band, 127) - table.frequency(band, 0)) / 127.0;
-        double threshold = direction > 0 ? HOP_HIGH_LSB - HOP_MARGIN_HZ / lsb : HOP_LOW_LSB + HOP_MARGIN_HZ / lsb;
-        loop.drift_ratio_per_cycle = -direction * HOP_FAST_PER_CYCLE;
-        bool near = loop.run_until([&] {
-          double integ = loop.integrator() / 256.0;
-          return direction > 0 ? integ >= threshold : integ <= threshold;
-        }, 400000);
-        loop.drift_ratio_per_cycle = -direction * HOP_RUN_SLOW_PER_CYCLE;
+        bool near = approach_hop(loop, band, direction, HOP_RUN_SLOW_PER_CYCLE);
         bool hopped = near && loop.run_until([&] { return int(loop.top->coarse) != band; }, 400000);
         test.check(hopped && int(loop.top->coarse) == band + direction, format("no hop from band %.0f, ", band) + where);
         if (!hopped) break;
