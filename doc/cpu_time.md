@@ -398,3 +398,33 @@ for main.
 Whole CI: 468 CPU minutes, 77 minutes of wall time, commit af11e29 (SIGNOFF FAIL, withdrawn)
 
 Whole CI: 267 CPU minutes, 47 minutes of wall time, commit 92b06ed
+
+## CI run of 1d6dae9
+
+`.ci/run` in a fresh clone of 1d6dae9 (band hops by the step of the pair crossed: three more 1024-cycle windows
+in the calibration, the logic bench's hop cases and the planted fault hop_single_step), with an empty HOME, a copy
+of the locked files beside it and nothing else running on the machine, ended SIGNOFF OPEN with exit status 0: 65
+of 73 specification items met and the six planted faults caught in 252 s. `/usr/bin/time` read 18672 s of user
+and 421 s of system time and 2985 s of wall time: 318 CPU minutes and 50 minutes. Bench CPU seconds, as the
+benches print them:
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| loop | 870 | 834 | 958 |
+| loop_spread | 1231 | 1112 | 1216 |
+| model | 751 | 710 | 758 |
+| mismatch | 1159 | 1085 | 1195 |
+| dco | 344 | 399 | 381 |
+| mux | 353 | 322 | 380 |
+| divider, wfac = 2 | 44 | 40 | 47 |
+| flow | 3250 | | |
+| timing | 62 | | |
+| logic | 20 | | |
+
+The logic bench took 20 CPU s against 3, the hop cases 15 s of it, and the new fault about 30 s of wall time for
+its build and bench. The model bench runs a fixed number of reference cycles, so the longer calibration (lock at
+47.9, 42.6 and 42.9 µs against 31 to 34 µs) costs it nothing. Every transistor bench, with cells and decks
+unchanged since the CI run of 92b06ed, took 15 to 30 % more CPU here; that run shared the machine with four other
+jobs, and the cause of the difference was not looked into.
+
+Whole CI: 318 CPU minutes, 50 minutes of wall time, commit 1d6dae9
