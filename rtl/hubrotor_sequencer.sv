@@ -261,9 +261,9 @@ module hubrotor_sequencer (
   // STEP TABLE
   // The binary coarse bank's step from band c to c+1 depends mostly on its carry, the count of trailing ones
   // of c: the dco bench's band tables give steps 2 to 8 LSB shorter at carries of two bits or more than at
-  // carries of none or one, and within about 2 LSB along the bands for each carry. Each entry holds the step of a pair with
-  // that carry, measured open-loop at calibration, closed-loop for the pair of the step measurement, and again
-  // after every hop across a pair of that carry. A carry never measured takes the step of its own class
+  // carries of none or one, and within about 2 LSB along the bands for each carry. Each entry holds the step of a
+  // pair with that carry, measured open-loop at calibration, closed-loop for the pair of the step measurement, and
+  // again after every hop across a pair of that carry. A carry never measured takes the step of its own class
   // (carries 0 and 1, or 2 and up), and failing that any measured step.
   localparam logic [1:0] QUALITY_NONE  = 2'd0;
   localparam logic [1:0] QUALITY_OTHER = 2'd1;
@@ -719,9 +719,8 @@ module hubrotor_sequencer (
             integ_sum <= integ_total;
             if (timer > 1) timer <= timer - 16'd1;
             else if (state == STEP_HOME) begin
-              integ_home    <= integ_average;
-              state         <= STEP_ESTIMATE;
-              scale_started <= 1'b0;
+              integ_home <= integ_average;
+              state      <= STEP_ESTIMATE;
             end else begin
               coarse_step      <= step_measured;
               step_write       <= 1'b1;

@@ -53,6 +53,21 @@ const char* const STATE_NAMES[STATE_COUNT] = {
   "STEP_ESTIMATE", "STEP_AWAY", "STEP_BACK", "LOCKED", "FAIL"
 };
 
+// BAND TABLES
+// The DCO of every case is a table of each band's frequency at fine 0 and 127, with the period linear in the fine
+// code between them, as the ring's is. The hop cases take the dco bench's tables, whose adjacent coarse steps differ
+// as the transistor bank's do, most at its carries. The other cases take a table made from a line.
+struct BandTable {
+  std::string name;
+  std::vector<double> low;      // Hz at fine 0
+  std::vector<double> high;     // Hz at fine 127
+
+  double frequency(int coarse, int fine) const {
+    double period = 1.0 / low[coarse] + (1.0 / high[coarse] - 1.0 / low[coarse]) * fine / 127.0;
+    return 1.0 / period;
+  }
+};
+
 // DCO LINES
 // The period is linear in both codes, as the ring's capacitive banks make it: the dco bench's fine law at tt lies
 // within 0.03 LSB of a straight period line, and a band's step in period is the same at fine 0 and 127 to about
@@ -85,25 +100,20 @@ struct DcoLine {
   double code_for(int coarse, double f) const {
     return (1.0 / f_band - coarse_period() * (coarse - band) - scale / f) / fine_period();
   }
+
+  BandTable table() const {
+    BandTable result{name, {}, {}};
+    for (int coarse = 0; coarse < 64; ++coarse) {
+      result.low.push_back(frequency(coarse, 0));
+      result.high.push_back(frequency(coarse, 127));
+    }
+    return result;
+  }
 };
 
 const DcoLine LINE_TT{"tt", 3.887397490e9, 42, 68.58678e6, 1.467121e6};
 const DcoLine LINE_SS{"ss", 3.872e9, 30, 64.0e6, 2.56e6};
 const DcoLine LINE_FF{"ff", 3.9475e9, 52, 56.0e6, 0.75e6};
-
-// BAND TABLES
-// Every band's frequency at fine 0 and 127 from the dco bench at one corner, with the period linear in the
-// fine code between them. Adjacent coarse steps differ as the transistor bank's do, most at its carries.
-struct BandTable {
-  std::string name;
-  std::vector<double> low;      // Hz at fine 0
-  std::vector<double> high;     // Hz at fine 127
-
-  double frequency(int coarse, int fine) const {
-    double period = 1.0 / low[coarse] + (1.0 / high[coarse] - 1.0 / low[coarse]) * fine / 127.0;
-    return 1.0 / period;
-  }
-};
 
 std::string case_folder = "tests/cases/logic";
 
@@ -148,8 +158,10 @@ enum class Mux { SINGLE, NONE, DOUBLE };
 // are advanced in SUBSTEPS slices so that every wrap of the ripple count is seen on mon_q[3].
 class Loop {
  public:
-  Loop(const DcoLine& dco_line, unsigned seed, bool noise)
-      : line(dco_line), random(seed), noisy(noise) {
+  Loop(const DcoLine& line, unsigned seed, bool noise) : Loop(line.table(), seed, noise) {}
+
+  Loop(BandTable dco_table, unsigned seed, bool noise)
+      : table(std::move(dco_table)), random(seed), noisy(noise) {
     context = std::make_unique<VerilatedContext>();
     top = std::make_unique<Vhubrotor_logic>(context.get());
     top->clk_ref = 0;
@@ -171,9 +183,7 @@ class Loop {
 
   double frequency() const {
     if (!top->dco_en) return 0.0;
-    double f = table ? table->frequency(top->coarse, top->fine) * (1.0 + drift_ratio)
-                     : line.frequency(top->coarse, top->fine) + drift_hz;
-    return std::max(f, 0.5e9);
+    return std::max(table.frequency(top->coarse, top->fine) * (1.0 + drift_ratio), 0.5e9);
   }
 
   int state() const { return top->rootp->hubrotor_logic__DOT__sequencer__DOT__state; }
@@ -226,7 +236,6 @@ class Loop {
     phase_error = f > 0.0 && divider_running ? (wrapped - 8.0) / f : 0.0;
     double sample = mux_phase + (noisy ? f * DETECTOR_JITTER_S * gaussian(random) : 0.0);
     decision = divider_running && std::fmod(std::fmod(sample, 16.0) + 16.0, 16.0) >= 8.0;
-    drift_hz += drift_per_cycle;
     drift_ratio += drift_ratio_per_cycle;
     ++cycles;
     if (trace && state() != last_state) {
@@ -275,16 +284,13 @@ class Loop {
     cycle();
   }
 
-  DcoLine line;
-  const BandTable* table = nullptr;   // in place of the line when set
+  BandTable table;
   std::unique_ptr<VerilatedContext> context;
   std::unique_ptr<Vhubrotor_logic> top;
   std::mt19937_64 random;
   std::normal_distribution<double> gaussian{0.0, 1.0};
   bool noisy;
   Mux mux = Mux::SINGLE;
-  double drift_hz = 0.0;
-  double drift_per_cycle = 0.0;
   double drift_ratio = 0.0;           // every band scaled alike, as a temperature or supply drift
   double drift_ratio_per_cycle = 0.0;
   double dco_phase = 0.0;
@@ -611,7 +617,7 @@ void case_band_hop() {
   int band = loop.top->coarse;
   double step_lsb = loop.read(COARSE_STEP) / 256.0;
   // The ring slows by one coarse step over 60000 cycles, as a temperature drift would
-  loop.drift_per_cycle = -LINE_TT.step / 60000.0;
+  loop.drift_ratio_per_cycle = -LINE_TT.step / LINE_TT.f_band / 60000.0;
   int hops = 0, last_band = band;
   double worst = 0.0, reload = 0.0;
   long lost = 0;
@@ -637,10 +643,10 @@ void case_band_hop() {
 
 // BAND HOPS ON THE TRANSISTOR BAND TABLES
 // Cold start at the reset values but ACQ_CYCLES, spread off, with 4.000 GHz placed at fine 46 or 82 of the band
-// that serves it, so that the operating point lies on either side of mid-range. Every band is then scaled alike until the loop hops once, up (the ring slows) or down. The
-// approach runs fast up to 0.4 MHz short of the hop threshold and the last part at 300 ppm/ms, as a warm-up or a
-// supply drift does; the drift rate plays no part in the reload. Loss-of-lock events and the phase error after
-// the hop are figures of their own.
+// that serves it, so that the operating point lies on either side of mid-range. Every band is then scaled alike
+// until the loop hops once, up (the ring slows) or down. The approach runs fast up to 0.4 MHz short of the hop
+// threshold and the last part at 300 ppm/ms, as a warm-up or a supply drift does; the drift rate plays no part in
+// the reload. Loss-of-lock events and the phase error after the hop are figures of their own.
 constexpr int HOP_ACQ_CYCLES = 2048;
 constexpr double HOP_FAST_PER_CYCLE = 0.375e-6;            // 1.5 kHz a cycle, under the tracking Ki of 3.6 kHz
 constexpr double HOP_SLOW_PER_CYCLE = 300e-6 / 250e3;      // 300 ppm/ms
@@ -652,7 +658,6 @@ constexpr long HOP_AFTER_CYCLES = 20000;
 struct HopTotals {
   long losses = 0;
   double worst_error = 0.0;
-  double worst_reload_error = 0.0;
   double worst_run_error = 0.0;
   int runs = 0;
 };
@@ -685,9 +690,8 @@ std::pair<int, double> placement(const BandTable& table, int fine) {
 }
 
 // Cold start on the table with 4.000 GHz at fine, and a count of every fall of lock or rise of lol from lock on
-bool hop_start(Loop& loop, const BandTable& table, int fine, long& losses) {
-  loop.table = &table;
-  loop.drift_ratio = placement(table, fine).second;
+bool hop_start(Loop& loop, int fine, long& losses) {
+  loop.drift_ratio = placement(loop.table, fine).second;
   loop.write(ACQ_CYCLES, HOP_ACQ_CYCLES);
   loop.write(CTRL, DCO_EN | LOOP_EN | FF_EN | CAL_EN);
   if (!loop.run_until([&] { return loop.top->lock != 0; }, 60000)) return false;
@@ -701,7 +705,7 @@ bool hop_start(Loop& loop, const BandTable& table, int fine, long& losses) {
 
 // Fast drift until the integrator is 0.4 MHz short of the hop threshold of band, then the slow rate
 bool approach_hop(Loop& loop, int band, int direction, double slow_per_cycle) {
-  double lsb = (loop.table->frequency(band, 127) - loop.table->frequency(band, 0)) / 127.0;
+  double lsb = (loop.table.frequency(band, 127) - loop.table.frequency(band, 0)) / 127.0;
   double threshold = direction > 0 ? HOP_HIGH_LSB - HOP_MARGIN_HZ / lsb : HOP_LOW_LSB + HOP_MARGIN_HZ / lsb;
   loop.drift_ratio_per_cycle = -direction * HOP_FAST_PER_CYCLE;
   bool near = loop.run_until([&] {
@@ -714,9 +718,9 @@ bool approach_hop(Loop& loop, int band, int direction, double slow_per_cycle) {
 
 void run_hop(Case& test, const BandTable& table, int fine, int direction, unsigned seed) {
   std::string where = table.name + format(", 4 GHz at fine %.0f, hop ", fine) + (direction > 0 ? "up" : "down");
-  Loop loop(LINE_TT, seed, true);
+  Loop loop(table, seed, true);
   long losses = 0;
-  bool locked = hop_start(loop, table, fine, losses);
+  bool locked = hop_start(loop, fine, losses);
   test.check(locked, "no lock, " + where);
   if (!locked) return;
   int chosen = loop.top->coarse;
@@ -746,7 +750,6 @@ void run_hop(Case& test, const BandTable& table, int fine, int direction, unsign
               before / 256.0, reload / 256.0, settled / 256.0, reload_error, worst * 1e12, losses);
   hop_totals.losses += losses;
   hop_totals.worst_error = std::max(hop_totals.worst_error, worst);
-  if (std::fabs(reload_error) > std::fabs(hop_totals.worst_reload_error)) hop_totals.worst_reload_error = reload_error;
   ++hop_totals.runs;
 }
 
@@ -782,9 +785,9 @@ void case_hop_runs() {
   for (const BandTable& table : band_tables) {
     for (int direction : {1, -1}) {
       std::string where = table.name + (direction > 0 ? ", hops up" : ", hops down");
-      Loop loop(LINE_TT, seed++, true);
+      Loop loop(table, seed++, true);
       long losses = 0;
-      bool locked = hop_start(loop, table, 64, losses);
+      bool locked = hop_start(loop, 64, losses);
       test.check(locked, "no lock, " + where);
       if (!locked) continue;
 
@@ -795,7 +798,8 @@ void case_hop_runs() {
       while (hops < HOP_RUN_HOPS && band + direction > 0 && band + direction < 63) {
         bool near = approach_hop(loop, band, direction, HOP_RUN_SLOW_PER_CYCLE);
         bool hopped = near && loop.run_until([&] { return int(loop.top->coarse) != band; }, 400000);
-        test.check(hopped && int(loop.top->coarse) == band + direction, format("no hop from band %.0f, ", band) + where);
+        test.check(hopped && int(loop.top->coarse) == band + direction,
+                   format("no hop from band %.0f, ", band) + where);
         if (!hopped) break;
         int lower = direction > 0 ? band : band - 1;
         int carry = 0;
