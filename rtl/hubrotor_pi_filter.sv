@@ -7,10 +7,10 @@
 // rising edge. At 40 % reference duty that edge comes only 1.6 ns after the rise. The inputs from the
 // rising-edge logic are first held in falling-edge stage registers, so every adder of the filter has a full
 // cycle; early only chooses between the two next states computed for either decision (a carry-select on
-// the decision), which leaves it a single multiplexer before the registers. The dither residue keeps both
-// next values and the registered decision picks one after the registers. The lock detector reads that
-// registered decision too, so early drives only the selects of the integrator, fine code and rail flag
-// and one flop.
+// the decision), which leaves it a single multiplexer before the registers. The integrator, the rail flag
+// and the dither residue keep both next values, and the registered decision picks one after the registers.
+// The lock detector reads that registered decision too, so early drives only the selects of the seven fine
+// code flops and one flop, which keeps its buffer tree short on this half-cycle path.
 module hubrotor_pi_filter (
   input  logic        clk,
   input  logic        rst_n,
@@ -84,9 +84,11 @@ module hubrotor_pi_filter (
   end
 
   // INTEGRAL STEP ROUNDING
-  logic [7:0] ki_residue;
-  logic [7:0] dither_residue;
-  logic [7:0] dither_after [2];     // the residue after either decision
+  logic [7:0]  ki_residue;
+  logic [7:0]  dither_residue;
+  logic [7:0]  dither_after [2];    // the residue after either decision
+  logic [14:0] integ_after [2];     // the integrator after either decision
+  logic        saturated_after [2];
   logic [8:0] ki_sum;
   logic [8:0] ki_step;
 
@@ -151,24 +153,30 @@ module hubrotor_pi_filter (
   // STATE (falling edge)
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      integ           <= '0;
-      saturated       <= 1'b0;
-      fine            <= '0;
-      last_decision   <= 1'b0;
-      dither_after[0] <= '0;
-      dither_after[1] <= '0;
-      ki_residue      <= '0;
+      integ_after[0]     <= '0;
+      integ_after[1]     <= '0;
+      saturated_after[0] <= 1'b0;
+      saturated_after[1] <= 1'b0;
+      fine               <= '0;
+      last_decision      <= 1'b0;
+      dither_after[0]    <= '0;
+      dither_after[1]    <= '0;
+      ki_residue         <= '0;
     end else begin
-      integ           <= early ? integ_next[1]     : integ_next[0];
-      saturated       <= early ? saturated_next[1] : saturated_next[0];
-      fine            <= early ? fine_next[1]      : fine_next[0];
-      last_decision   <= early;
-      dither_after[0] <= dither_next[0];
-      dither_after[1] <= dither_next[1];
-      ki_residue      <= active_s ? ki_sum[7:0] : 8'd0;
+      integ_after[0]     <= integ_next[0];
+      integ_after[1]     <= integ_next[1];
+      saturated_after[0] <= saturated_next[0];
+      saturated_after[1] <= saturated_next[1];
+      fine               <= early ? fine_next[1] : fine_next[0];
+      last_decision      <= early;
+      dither_after[0]    <= dither_next[0];
+      dither_after[1]    <= dither_next[1];
+      ki_residue         <= active_s ? ki_sum[7:0] : 8'd0;
     end
   end
 
+  assign integ          = last_decision ? integ_after[1] : integ_after[0];
+  assign saturated      = last_decision ? saturated_after[1] : saturated_after[0];
   assign dither_residue = last_decision ? dither_after[1] : dither_after[0];
 
 endmodule

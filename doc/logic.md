@@ -195,7 +195,7 @@ The mean of fine over 256 cycles equals the Q8 code exactly. Codes raise the fre
 
 ### Timing
 
-The filter's state (I, both residues and the rail flag) and fine are registered on the falling edge of clk_ref, so a decision changes fine half a cycle after the reference edge at which it was taken. Its inputs from the rising-edge logic (loop closed, load, load value, preset, KP, KI and the feed-forward) are first held in falling-edge stage registers, which gives every adder a full cycle. The next state is computed for both decisions, and early only selects one of them before the registers. A load or gain change made on a rising edge therefore reaches fine on the falling edge a cycle and a half later.
+The filter's state (I, both residues and the rail flag) and fine are registered on the falling edge of clk_ref, so a decision changes fine half a cycle after the reference edge at which it was taken. Its inputs from the rising-edge logic (loop closed, load, load value, preset, KP, KI and the feed-forward) are first held in falling-edge stage registers, which gives every adder a full cycle. The next state is computed for both decisions. early selects between them only for the seven fine bits, before their registers; the integrator, the rail flag and the dither residue register both and take the registered decision after the registers, so early loads eight flops in all. A load or gain change made on a rising edge therefore reaches fine on the falling edge a cycle and a half later.
 
 The product A·FF is registered on the rising edge, and the code takes the mean of the last two products. A step of A reaches fine as two half steps on the third and fourth falling edges after A changes, which act as one step on the third rising edge. rot is held a cycle after the modulator, so the rotation shortens the divided period that starts on that edge.
 
