@@ -428,3 +428,25 @@ unchanged since the CI run of 92b06ed, took 15 to 30 % more CPU here; that run s
 jobs, and the cause of the difference was not looked into.
 
 Whole CI: 318 CPU minutes, 50 minutes of wall time, commit 1d6dae9
+
+## CI run of 4388bdd
+
+The same with the filter's integrator selected after its flops (doc/failures/logic-early-fanout.md), after the CI
+run of 53840b3 had failed timing_setup_slack_duty40 at -4.9 ps. `.ci/run` in a fresh clone, empty HOME, locked
+files beside it, nothing else running: SIGNOFF OPEN, exit status 0, 65 of 73 specification items met, six faults
+caught in 294 s. `/usr/bin/time` read 19136 s of user and 420 s of system time and 3099 s of wall time.
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| loop | 908 | 876 | 966 |
+| loop_spread | 1233 | 1157 | 1214 |
+| model | 731 | 677 | 722 |
+| mismatch | 1183 | 1137 | 1195 |
+| dco | 368 | 459 | 404 |
+| mux | 421 | 361 | 400 |
+| divider, wfac = 2 | 38 | 36 | 47 |
+| flow | 3275 | | |
+| timing | 59 | | |
+| logic | 16 | | |
+
+Whole CI: 326 CPU minutes, 52 minutes of wall time, commit 4388bdd

@@ -103,8 +103,8 @@ periods. The fast library gives the higher figure, 2.84 mW against the plan's 1 
 
 Before the filter moved to the falling edge, the CI run of a4dd222 gave 0.269 ns of setup slack (early, then
 300 ps after the falling edge, into the filter's adders), 0.029 ns of hold slack, 10,815 cells on 1249.2 µm² and
-1.38 and 2.21 mW at the slow and fast libraries, in 2848 CPU s. The CI run of 1d6dae9, with the band-pair step
-table in the sequencer, placed 13,918 cells on 1631.4 µm² at 1.91 and 3.06 mW in 3250 CPU s, and
+1.38 and 2.21 mW at the slow and fast libraries, in 2848 CPU s. The CI run of 4388bdd, with the band-pair step
+table in the sequencer, placed 13,760 cells on 1615.9 µm² at 2.01 and 3.21 mW in 3275 CPU s, and
 doc/plots/flow_routed.png shows its layout (metals M1 to M7), drawn by flow/plot_routed.py from its 6_final.gds
 with a 10 µm scale bar. An earlier run on one
 thread at nice 10 (890ac61, the machine's other cores busy) took 54 minutes, 44 of them in detailed routing. The
